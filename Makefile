@@ -1,0 +1,60 @@
+# ==============================================================================
+# Makefile   Netlists, logic, benches and tests of agrquad
+# ==============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/agrquad.toml
+CORNER  ?= tt
+
+CELLS := ref_buffer dco_bias dco_core divider retimer tdc clock_gate \
+         phase_buffer phase_dummy sampler_load
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+RTL      := $(sort $(wildcard rtl/*.sv))
+
+.PHONY: all netlist rtl test loop dco bench signoff clean
+
+all: netlist rtl
+
+# ------------------------------------------------------------------------------
+# Schematics to SPICE
+# ------------------------------------------------------------------------------
+# xschem exits 1 with no netlist when HOME lacks .xschem, so make it first.
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
+	    -o build/netlist $< > build/netlist/$*.log 2>&1
+	@test -s $@ || { cat build/netlist/$*.log; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+rtl: build/rtl/agrquad_ctrl.vvp
+
+build/rtl/agrquad_ctrl.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s agrquad_ctrl -o $@ $(RTL)
+
+# ------------------------------------------------------------------------------
+# Benches and tests
+# ------------------------------------------------------------------------------
+test: all
+	$(PYTHON) -m pytest -q tests
+
+loop: all
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+dco: all
+	$(SIGNOFF) sim $(CONFIG) dco --corner $(CORNER)
+
+bench: all
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# dco.py   Band map, lock margins and drift of the DCO
+# ==============================================================================
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import dco_sweep
+import measure
+
+TARGETS  = {"500": 500e6, "800": 800e6}
+DRIFT_TV = ((-40, 1.71), (-40, 1.89), (125, 1.71), (125, 1.89))
+
+
+def lock_and_drift(header, netlists, folder, low, high, state):
+    """Lock code, margin and drift for each target, from one batch of runs.
+
+    The drift runs sit at the code that a straight line across the band
+    predicts, a few codes from the true lock point. Their nominal point is
+    the corner's own temperature and supply.
+    """
+    middle = dco_sweep.CODES // 2
+    plan, jobs = {}, []
+    for name, target in TARGETS.items():
+        band = dco_sweep.lock_codes(low, high, target)
+        code = int(round((target - low[band]) / (high[band] - low[band]) * (dco_sweep.CODES - 1)))
+        plan[name] = (band, code, len(jobs))
+        guess_middle = (low[band] + high[band]) / 2
+        jobs.append((band, middle, guess_middle, None, None))
+        jobs += [(band, code, target, temp, vdd) for temp, vdd in ((None, None),) + DRIFT_TV]
+    found = dco_sweep.ring_frequencies(header, netlists, folder, jobs, ic=state)
+
+    results = {}
+    for name, target in TARGETS.items():
+        band, code, first = plan[name]
+        curve = [low[band], found[first], high[band]]
+        lock = dco_sweep.lock_code([0, middle, dco_sweep.CODES - 1], curve, target)
+        drift = found[first + 1:first + 2 + len(DRIFT_TV)]
+        kdco = (curve[2] - curve[0]) / (dco_sweep.CODES - 1)
+        print(f"lock at {name} MHz: band {band}, fine {lock:.1f}, "
+              f"{kdco / 1e3:.1f} kHz a code ({kdco / target * 100:.4f} %)")
+        for (temp, vdd), frequency in zip(((None, None),) + DRIFT_TV, drift):
+            where = "corner" if temp is None else f"{temp} C {vdd:.2f} V"
+            print(f"  fine {code} at {where}: {frequency / 1e6:8.2f} MHz")
+        results[name] = (dco_sweep.code_margin_pct(lock), dco_sweep.drift_pct(drift))
+    return results
+
+
+def main():
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlists = [Path(path) for path in os.environ["SIGNOFF_NETLIST"].split(os.pathsep)]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+
+    states = {}
+    low, high = dco_sweep.band_map(header, netlists, folder / "map", states)
+    for band in range(dco_sweep.BANDS):
+        print(f"band {band:2d}: {low[band] / 1e6:8.2f} to {high[band] / 1e6:8.2f} MHz")
+    figures = dco_sweep.band_figures(low, high)
+
+    results = lock_and_drift(header, netlists, folder / "lock", low, high, states[0])
+    for name, (margin, drift) in results.items():
+        figures[f"margin_{name}_pct"] = margin
+    figures["drift_pct"] = max(drift for _, drift in results.values())
+    figures["drift_margin_pct"] = (figures["fine_range_pct"] - figures["band_step_pct"]
+                                   - 2.0 * figures["drift_pct"])
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    used = os.times()
+    print(f"cpu seconds, bench and simulators: {used.user + used.children_user:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (dco_sweep.SweepError, measure.MeasureError, dco_sweep.spice.SpiceError,
+            KeyError, FileNotFoundError) as error:
+        print(f"dco bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

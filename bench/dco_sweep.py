@@ -1,0 +1,407 @@
+# ==============================================================================
+# dco_sweep.py   Ring frequency runs, band map and lock codes
+# ==============================================================================
+import os
+import re
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+import measure
+import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+ANALOG = ROOT / "spice" / "agrquad_analog.spice"
+
+# ------------------------------------------------------------------------------
+# Run plan
+# ------------------------------------------------------------------------------
+BANDS          = 32
+CODES          = 1024
+STEPS_CYCLE    = 50
+SETTLE_CYCLES  = 1           # from a settled state
+STATE_CYCLES   = 3           # from the clamp state
+MEASURE_CYCLES = 4
+GUESS_SPREAD   = 0.04        # stop time covers a ring this much slower than its guess
+FIRST_SPREAD   = 0.40        # the same for runs with no neighbour to guess from
+DRIVE_OHM      = 1e3
+REF_OHM        = 50
+WORKERS        = int(os.environ.get("AGRQUAD_WORKERS", "3"))
+
+RING = ("ph0", "ph90", "ph180", "ph270")
+CORE_NODES = ("head1", "foot1", "head2", "foot2",
+              "latch_head1a", "latch_head1b", "latch_foot1a", "latch_foot1b",
+              "latch_head2a", "latch_head2b", "latch_foot2a", "latch_foot2b")
+
+PORTS = (["ref_in"] + [f"band{bit}" for bit in range(4, -1, -1)]
+         + [f"fine{bit}" for bit in range(9, -1, -1)]
+         + ["dco_en", "bias_en", "dac_en", "n_sel1", "n_sel0", "div_rst", "tdc_clr",
+            "gate_en", "gate_clr", "clk_ref", "div_rt"]
+         + [f"tdc_q{bit}" for bit in range(11, -1, -1)]
+         + ["tdc_sign", "gate_st"] + [f"clk_out{phase}" for phase in range(4)]
+         + ["VDD", "VSS"])
+
+# Band search as the IP holds it: ring on, divider at N = 8, gates closed
+HELD = {"dco_en": 1, "bias_en": 1, "dac_en": 1, "n_sel1": 1, "n_sel0": 1, "div_rst": 0,
+        "tdc_clr": 0, "gate_en": 0, "gate_clr": 0}
+
+
+class SweepError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+def header_value(header, name):
+    """A number set in the corner header by .param NAME= or .temp."""
+    text = Path(header).read_text()
+    pattern = r"^\s*\.temp\s+([-+0-9.eE]+)" if name == "temp" else \
+        rf"^\s*\.param\s+{name}\s*=\s*([-+0-9.eE]+)"
+    found = re.findall(pattern, text, re.M | re.I)
+    if not found:
+        raise SweepError(f"{header} sets no {name}")
+    return float(found[-1])
+
+
+def levels(band, fine):
+    if not (0 <= band < BANDS and 0 <= fine < CODES):
+        raise SweepError(f"codes out of range: band {band}, fine {fine}")
+    values = dict(HELD)
+    values.update({f"band{bit}": (band >> bit) & 1 for bit in range(5)})
+    values.update({f"fine{bit}": (fine >> bit) & 1 for bit in range(10)})
+    return values
+
+
+def deck(header, netlist_files, runs, probes=("xana.ph0",), ic=None):
+    """One ngspice session that runs every (band, fine, step, stop, temp, vdd) of RUNS.
+
+    Codes, supply and temperature change between runs with alter and option,
+    so the kit's subcircuits are expanded once.
+    """
+    vdd_header = header_value(header, "vdd")
+    temp_header = header_value(header, "temp")
+    # rshunt (1 Tohm on every node, 2 pA at most) lets the operating point
+    # converge without true gmin stepping, which took 1500 iterations a run at ff_cold
+    lines = ["* agrquad ring runs", ".option method=trap rshunt=1e12",
+             f".include {Path(header).resolve()}"]
+    lines += [f".include {Path(path).resolve()}" for path in netlist_files]
+    lines += [f".include {ANALOG}", "", "vsup VDD 0 {vdd}", "vgnd VSS 0 0"]
+
+    # static controls through the logic's drive resistance
+    band, fine = runs[0][:2]
+    for name, level in levels(band, fine).items():
+        lines.append(f"vctl_{name} drv_{name} 0 {vdd_header * level:g}")
+        lines.append(f"rctl_{name} drv_{name} {name} {DRIVE_OHM:g}")
+    lines += ["vref ref_src 0 0", f"rref ref_src ref_in {REF_OHM:g}", ""]
+    lines.append("xana " + " ".join(PORTS) + " agrquad_analog")
+
+    # start from a settled state if given, else from the clamp state with ph0 about to rise
+    clamp = (0.0, 0.0, vdd_header, vdd_header)
+    start = ic or {f"xana.{node}": value for node, value in zip(RING, clamp)}
+    lines.append(".ic " + " ".join(f"v({node})={value:.4f}" for node, value in start.items()))
+
+    saved = " ".join(f"v({node})" for node in probes)
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale"]
+    for index, (band, fine, step, stop, temp, vdd) in enumerate(runs):
+        vdd = vdd_header if vdd is None else vdd
+        lines.append(f"option temp={temp_header if temp is None else temp:g}")
+        lines.append(f"alter vsup dc={vdd:g}")
+        lines += [f"alter vctl_{name} dc={vdd * level:g}"
+                  for name, level in levels(band, fine).items()]
+        lines += [f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata run{index}.dat {saved}",
+                  "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Ring runs
+# ------------------------------------------------------------------------------
+def _plan(guess, spread, settle):
+    step = 1.0 / (guess * (1.0 + spread) * STEPS_CYCLE)
+    stop = (settle + MEASURE_CYCLES) / (guess * (1.0 - spread))
+    return step, stop
+
+
+def _frequency(time, wave, vdd, start):
+    if np.ptp(wave[time >= start]) < 0.6 * vdd:
+        raise SweepError("ring swing below 60 % of the supply: stopped or latched")
+    edges = measure.crossings(time, wave, vdd / 2, "rise")
+    edges = edges[edges >= start]
+    if edges.size < MEASURE_CYCLES - 1:
+        raise SweepError(f"only {edges.size} settled cycles")
+    return measure.frequency(edges)
+
+
+def _session(task):
+    """One ngspice session over its jobs; frequency and, if CAPTURE, state of each."""
+    header, netlist_files, folder, jobs, ic, capture, prefix = task
+    vdd_header = header_value(header, "vdd")
+    settle = SETTLE_CYCLES if ic else STATE_CYCLES
+    runs = [(band, fine) + _plan(guess, spread, settle) + (temp, vdd)
+            for band, fine, guess, spread, temp, vdd in jobs]
+    nodes = list(RING) + [f"xdco.{node}" for node in CORE_NODES] if capture else ["ph0"]
+    folder = Path(folder)
+    spice.run(deck(header, netlist_files, runs, [f"xana.{node}" for node in nodes], ic),
+              folder, "runs")
+
+    found = []
+    for index, (band, fine, guess, spread, temp, vdd) in enumerate(jobs):
+        data = spice.read_columns(folder / f"run{index}.dat")
+        time, supply = data[:, 0], vdd or vdd_header
+        start = settle / (guess * (1.0 + spread))
+        try:
+            frequency = _frequency(time, data[:, 1], supply, start)
+        except (SweepError, measure.MeasureError) as error:
+            raise SweepError(f"{folder} run {index} (band {band}, fine {fine}): {error}")
+        state = None
+        if capture:
+            # ph0 at its minimum, just before a rising edge: with ph0 at a rail the
+            # divider and retimer it clocks find their operating point at once
+            edges = measure.crossings(time, data[:, 1], supply / 2, "rise")
+            edges = edges[edges >= start]
+            window = (time >= edges[-2]) & (time <= edges[-1])
+            instant = np.flatnonzero(window)[np.argmin(data[window, 1])]
+            state = {f"{prefix}.{node}": float(data[instant, 1 + column])
+                     for column, node in enumerate(nodes)}
+        found.append((frequency, state))
+    return found
+
+
+def _runs(header, netlist_files, folder, jobs, ic=None, capture=False, prefix="xana"):
+    """(frequency, state) of JOBS (band, fine, guess, spread, temp, vdd), a session a worker."""
+    count = max(1, min(WORKERS, len(jobs)))
+    chunks = np.array_split(np.arange(len(jobs)), count)
+    tasks = [(str(header), [str(path) for path in netlist_files],
+              str(Path(folder) / f"worker{index}"), [jobs[item] for item in chunk], ic, capture,
+              prefix)
+             for index, chunk in enumerate(chunks)]
+    if count > 1:
+        with ProcessPoolExecutor(count) as pool:
+            results = list(pool.map(_session, tasks))
+    else:
+        results = [_session(tasks[0])]
+    return [result for chunk in results for result in chunk]
+
+
+def _guess(band, fine):
+    """First guess before any run: 1.25 GHz at the top, 7.5 % of C0 a band unit."""
+    return 1.25e9 * (0.82 + 0.18 * fine / (CODES - 1)) / (1.0 + 0.075 * band)
+
+
+def ring_frequencies(header, netlist_files, folder, jobs, ic=None):
+    """Frequencies in Hz of (band, fine, guess, temp, vdd) jobs in one batch.
+
+    A guess of None starts the run from the clamp state with a wide window.
+    """
+    spread = [(GUESS_SPREAD, guess) if guess else (FIRST_SPREAD, _guess(band, fine))
+              for band, fine, guess, temp, vdd in jobs]
+    full = [(band, fine, first, width, temp, vdd)
+            for (band, fine, _, temp, vdd), (width, first) in zip(jobs, spread)]
+    found = _runs(header, netlist_files, folder, full, ic)
+    return np.array([frequency for frequency, _ in found])
+
+
+def ring_frequency(header, netlist_files, folder, band, fine, temp=None, vdd=None, guess=None,
+                   ic=None):
+    """Frequency in Hz at one code pair with agrquad_analog's loads."""
+    return float(ring_frequencies(header, netlist_files, folder, [(band, fine, guess, temp, vdd)],
+                                  ic)[0])
+
+
+def ring_state(header, netlist_files, folder, band, fine, guess, prefix="xana"):
+    """Node voltages of a settled run at BAND and FINE, taken where ph0 is lowest.
+
+    The keys are the ring nodes and the tail nodes of dco_core under the
+    agrquad_analog instance PREFIX, ready for a .ic line. Started from this
+    state, a run near these codes settles within a cycle.
+    """
+    job = (band, fine, guess, GUESS_SPREAD, None, None)
+    return _runs(header, netlist_files, folder, [job], capture=True, prefix=prefix)[0][1]
+
+
+# ------------------------------------------------------------------------------
+# Band map
+# ------------------------------------------------------------------------------
+def band_map(header, netlist_files, folder, states=None):
+    """Arrays (low_hz, high_hz) of bands 0..31 at fine 0 and fine 1023.
+
+    STATES, if a dict, receives the settled state of band 0 at each DAC end.
+    """
+    folder = Path(folder)
+    ends = (0, CODES - 1)
+
+    # both ends of bands 0 and 31 from the clamp state
+    jobs = [(band, fine, _guess(band, fine), FIRST_SPREAD, None, None)
+            for band in (0, BANDS - 1) for fine in ends]
+    first = _runs(header, netlist_files, folder / "ends", jobs, capture=True)
+    top = {fine: first[index][0] for index, fine in enumerate(ends)}
+    bottom = {fine: first[2 + index][0] for index, fine in enumerate(ends)}
+    found = {fine: first[index][1] for index, fine in enumerate(ends)}
+    if states is not None:
+        states.update(found)
+
+    # the rest from band 0's state, guessed from f = f0 / (1 + s k)
+    jobs = []
+    for fine in ends:
+        slope = (top[fine] / bottom[fine] - 1.0) / (BANDS - 1)
+        jobs += [(band, fine, top[fine] / (1.0 + slope * band), GUESS_SPREAD, None, None)
+                 for band in range(1, BANDS - 1)]
+    rest = np.array([frequency for frequency, _ in
+                     _runs(header, netlist_files, folder / "bands", jobs, found[0])])
+    rest = rest.reshape(2, BANDS - 2)
+    low = np.concatenate(([top[0]], rest[0], [bottom[0]]))
+    high = np.concatenate(([top[ends[1]]], rest[1], [bottom[ends[1]]]))
+    return low, high
+
+
+def fine_curve(header, netlist_files, folder, band, codes, low_hz=None, high_hz=None, ic=None):
+    """Frequencies at CODES in one band; LOW_HZ and HIGH_HZ, if known, guide the runs."""
+    jobs = []
+    for code in (int(code) for code in codes):
+        guess = low_hz + (high_hz - low_hz) * code / (CODES - 1) if low_hz and high_hz else None
+        jobs.append((band, code, guess, None, None))
+    return ring_frequencies(header, netlist_files, folder, jobs, ic)
+
+
+# ------------------------------------------------------------------------------
+# Band search and lock point
+# ------------------------------------------------------------------------------
+def _checked_map(low_hz, high_hz):
+    low = np.asarray(low_hz, dtype=float)
+    high = np.asarray(high_hz, dtype=float)
+    if low.ndim != 1 or low.shape != high.shape or low.size < 2:
+        raise SweepError("band map needs equal 1-D arrays of two or more bands")
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
+        raise SweepError("band map holds a non-finite frequency")
+    if np.any(low <= 0) or np.any(high <= low):
+        raise SweepError("each band's high end must lie above its positive low end")
+    return low, high
+
+
+def lock_codes(low_hz, high_hz, target_hz):
+    """Band that the search chooses for TARGET_HZ.
+
+    The search climbs from the band of lowest frequency (the highest band
+    code) and stops at the first band whose middle lies at or above the
+    target. Of that band and the one before it, it chooses the one that
+    leaves the target farther from both DAC ends, which is the band a search
+    that keeps 12.5 % of the range chooses whenever such a band exists. The
+    bench prints the margin, so a shortfall shows there.
+    """
+    low, high = _checked_map(low_hz, high_hz)
+    if not (np.isfinite(target_hz) and target_hz > 0):
+        raise SweepError(f"target must be a positive frequency, not {target_hz!r}")
+    if target_hz < low.min() or target_hz > high.max():
+        raise SweepError(f"no band reaches {target_hz / 1e6:.1f} MHz")
+
+    order = np.argsort(low)
+    candidates = []
+    for band in order:
+        candidates = (candidates + [int(band)])[-2:]
+        if (low[band] + high[band]) / 2 >= target_hz:
+            break
+    margins = [lock_margin(low[band], high[band], target_hz) for band in candidates]
+    return candidates[int(np.argmax(margins))]
+
+
+def lock_margin(low, high, target):
+    """Least distance of TARGET to a band end, as a share of the band's span."""
+    position = (target - low) / (high - low)
+    return float(min(position, 1.0 - position))
+
+
+def lock_code(codes, frequencies, target):
+    """Fine code that gives TARGET, interpolated on a monotonic fine curve."""
+    codes = np.asarray(codes, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if codes.ndim != 1 or codes.shape != frequencies.shape or codes.size < 2:
+        raise SweepError("fine curve needs equal 1-D arrays of two or more points")
+    if np.any(np.diff(codes) <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise SweepError("fine curve must rise with the code")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise SweepError(f"{target / 1e6:.1f} MHz lies outside the fine curve")
+    return float(np.interp(target, frequencies, codes))
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+def band_figures(low_hz, high_hz):
+    """Cover (MHz), least overlap, least fine range and largest band step (%)."""
+    low, high = _checked_map(low_hz, high_hz)
+    cover_low, cover_high, overlap = measure.band_cover(low, high)
+    fine_range = float(np.min(high / low - 1.0) * 100.0)
+    steps = np.concatenate((low[:-1] / low[1:], high[:-1] / high[1:])) - 1.0
+    if np.any(steps <= 0):
+        raise SweepError("frequency does not fall at every band step")
+    return dict(cover_low_mhz=cover_low / 1e6, cover_high_mhz=cover_high / 1e6,
+                overlap_pct=overlap, fine_range_pct=fine_range,
+                band_step_pct=float(steps.max() * 100.0))
+
+
+def drift_pct(frequencies):
+    """Largest frequency change over a set of conditions, as a share of the lowest."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size < 2:
+        raise SweepError("drift needs two or more frequencies")
+    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise SweepError("drift needs positive finite frequencies")
+    return float((frequencies.max() - frequencies.min()) / frequencies.min() * 100.0)
+
+
+def code_margin_pct(code):
+    """Distance of a fine code to the nearer DAC end, as a share of the code range."""
+    if not (np.isfinite(code) and 0 <= code <= CODES - 1):
+        raise SweepError(f"fine code {code!r} outside the DAC")
+    return float(min(code, CODES - 1 - code) / CODES * 100.0)
+
+
+# ------------------------------------------------------------------------------
+# Preset for the loop bench
+# ------------------------------------------------------------------------------
+def preset_for(header, netlist_files, folder, target):
+    """Band, fine code, Kdco (Hz a code), band ends and ring state near TARGET.
+
+    Bisects the bands at mid code instead of mapping all of them, and lands
+    on the band that lock_codes picks from a full map.
+    """
+    folder = Path(folder)
+    middle = CODES // 2
+
+    def at(band):
+        return ring_frequency(header, netlist_files, folder / f"search{band}", band, middle)
+
+    # highest band code whose middle reaches the target
+    if at(BANDS - 1) >= target:
+        found = BANDS - 1
+    else:
+        lower, upper = 0, BANDS - 1
+        while upper - lower > 1:
+            probe = (lower + upper) // 2
+            if at(probe) >= target:
+                lower = probe
+            else:
+                upper = probe
+        found = lower
+
+    bands = sorted({found, min(found + 1, BANDS - 1)})
+    jobs = [(band, fine, None, None, None) for band in bands for fine in (0, CODES - 1)]
+    measured = ring_frequencies(header, netlist_files, folder / "ends", jobs)
+    measured = measured.reshape(len(bands), 2)
+    band = bands[0]
+    if len(bands) > 1:
+        band = bands[lock_codes(measured[:, 0], measured[:, 1], target)]
+
+    low_hz, high_hz = measured[bands.index(band)]
+    codes = [0, 256, 512, 768, CODES - 1]
+    inner = list(fine_curve(header, netlist_files, folder / "curve", band, codes[1:-1],
+                            low_hz, high_hz))
+    curve = np.array([low_hz] + inner + [high_hz])
+    code = lock_code(codes, curve, target)
+    fine = int(round(code))
+    kdco = float(np.interp(code, codes, np.gradient(curve, codes)))
+    state = ring_state(header, netlist_files, folder / "state", band, fine, target)
+    return band, fine, kdco, float(low_hz), float(high_hz), state

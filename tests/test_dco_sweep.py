@@ -1,0 +1,195 @@
+# ==============================================================================
+# test_dco_sweep.py   Band search, lock point and DCO figures
+# ==============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import dco_sweep  # noqa: E402
+from dco_sweep import SweepError  # noqa: E402
+
+MHZ = 1e6
+
+
+def band_map(spans):
+    """Arrays of low and high ends from (low, high) pairs in MHz, band 0 first."""
+    low = np.array([span[0] for span in spans]) * MHZ
+    high = np.array([span[1] for span in spans]) * MHZ
+    return low, high
+
+
+# Four bands, frequency falling as the band rises, each 200 MHz wide
+PLAIN = [(900, 1100), (800, 1000), (700, 900), (600, 800)]
+
+
+# ------------------------------------------------------------------------------
+# Band search
+# ------------------------------------------------------------------------------
+def test_search_stops_at_first_band_past_the_target():
+    low, high = band_map(PLAIN)
+
+    # 650 sits at a quarter of band 3, whose middle (700) is already past it
+    assert dco_sweep.lock_codes(low, high, 650 * MHZ) == 3
+    # 760: band 3 is below it at its middle, band 2 (middle 800) is the first past it
+    assert dco_sweep.lock_codes(low, high, 760 * MHZ) == 2
+    # 1050 lies above every middle, so the search ends on band 0
+    assert dco_sweep.lock_codes(low, high, 1050 * MHZ) == 0
+
+
+def test_search_keeps_the_band_with_more_margin_either_way():
+    # 850 lies in bands 1 and 2; only the spans decide which is better
+    later = band_map([(900, 1100), (790, 1010), (700, 900), (600, 800)])
+    earlier = band_map([(900, 1100), (800, 1000), (690, 905), (600, 800)])
+
+    assert dco_sweep.lock_codes(*later, 850 * MHZ) == 1
+    assert dco_sweep.lock_codes(*earlier, 850 * MHZ) == 2
+
+
+def test_search_never_reaches_bands_far_above_the_target():
+    # band 1 would centre 800 exactly, but the climb stops at band 2 and keeps it
+    low, high = band_map([(950, 1150), (760, 840), (740, 940), (640, 840)])
+    assert dco_sweep.lock_codes(low, high, 800 * MHZ) == 2
+
+
+def test_search_follows_the_frequencies_not_the_array_order():
+    low, high = band_map(PLAIN[::-1])
+    assert dco_sweep.lock_codes(low, high, 760 * MHZ) == 1
+
+
+def test_margin_of_a_lock_point():
+    assert dco_sweep.lock_margin(700 * MHZ, 900 * MHZ, 850 * MHZ) == pytest.approx(0.25)
+    assert dco_sweep.lock_margin(700 * MHZ, 900 * MHZ, 720 * MHZ) == pytest.approx(0.10)
+
+
+@pytest.mark.parametrize("target", [500 * MHZ, 1200 * MHZ, 0.0, -700 * MHZ, np.nan])
+def test_search_refuses_a_target_out_of_reach(target):
+    low, high = band_map(PLAIN)
+    with pytest.raises(SweepError):
+        dco_sweep.lock_codes(low, high, target)
+
+
+@pytest.mark.parametrize("low, high", [
+    ([900e6, 800e6], [1100e6]),                  # lengths differ
+    ([900e6, np.nan], [1100e6, 1000e6]),         # not a number
+    ([900e6, 800e6], [1100e6, 700e6]),           # high end below low end
+    ([[900e6, 800e6]], [[1100e6, 1000e6]]),      # not one-dimensional
+    ([900e6], [1100e6]),                         # a single band
+    ([], []),                                    # nothing
+])
+def test_search_refuses_a_garbled_map(low, high):
+    with pytest.raises(SweepError):
+        dco_sweep.lock_codes(low, high, 950e6)
+
+
+# ------------------------------------------------------------------------------
+# Lock code on a fine curve
+# ------------------------------------------------------------------------------
+def test_lock_code_interpolates_the_curve():
+    codes = [0, 512, 1023]
+    curve = np.array([700, 820, 900]) * MHZ
+    assert dco_sweep.lock_code(codes, curve, 760 * MHZ) == pytest.approx(256.0)
+    assert dco_sweep.lock_code(codes, curve, 860 * MHZ) == pytest.approx(767.5)
+
+
+@pytest.mark.parametrize("codes, curve, target", [
+    ([0, 512, 1023], [700e6, 690e6, 900e6], 800e6),   # curve falls
+    ([0, 512, 1023], [700e6, 820e6, 900e6], 950e6),   # target beyond the curve
+    ([0, 1023], [700e6, 900e6, 950e6], 800e6),        # lengths differ
+    ([0, 512, 512], [700e6, 800e6, 900e6], 750e6),    # codes repeat
+])
+def test_lock_code_refuses_a_bad_curve(codes, curve, target):
+    with pytest.raises(SweepError):
+        dco_sweep.lock_code(codes, curve, target)
+
+
+def test_code_margin_counts_from_the_nearer_end():
+    assert dco_sweep.code_margin_pct(128) == pytest.approx(12.5)
+    assert dco_sweep.code_margin_pct(1023 - 128) == pytest.approx(12.5)
+    assert dco_sweep.code_margin_pct(511.5) == pytest.approx(49.95, abs=0.01)
+    with pytest.raises(SweepError):
+        dco_sweep.code_margin_pct(1100)
+
+
+# ------------------------------------------------------------------------------
+# Band figures and drift
+# ------------------------------------------------------------------------------
+def test_band_figures_of_a_known_map():
+    figures = dco_sweep.band_figures(*band_map(PLAIN))
+
+    assert figures["cover_low_mhz"] == pytest.approx(600)
+    assert figures["cover_high_mhz"] == pytest.approx(1100)
+    # band 0 spans 900 to 1100, 22.2 %; band 3 spans 600 to 800, 33.3 %
+    assert figures["fine_range_pct"] == pytest.approx(200 / 900 * 100)
+    # largest step is 700 to 600 at the low ends, 16.7 %
+    assert figures["band_step_pct"] == pytest.approx(100 / 600 * 100)
+    # each neighbour shares half its span
+    assert figures["overlap_pct"] == pytest.approx(50)
+
+
+def test_band_figures_pick_the_worst_band_wherever_it_sits():
+    narrow_top = band_map([(900, 1010), (800, 1000), (700, 900), (600, 800)])
+    narrow_bottom = band_map([(900, 1100), (800, 1000), (700, 900), (600, 650)])
+
+    assert dco_sweep.band_figures(*narrow_top)["fine_range_pct"] == pytest.approx(110 / 900 * 100)
+    assert dco_sweep.band_figures(*narrow_bottom)["fine_range_pct"] == pytest.approx(50 / 600 * 100)
+
+    big_top = band_map([(950, 1150), (800, 1000), (700, 900), (600, 800)])
+    big_bottom = band_map([(900, 1100), (800, 1000), (700, 900), (550, 750)])
+    assert dco_sweep.band_figures(*big_top)["band_step_pct"] == pytest.approx(150 / 800 * 100)
+    assert dco_sweep.band_figures(*big_bottom)["band_step_pct"] == pytest.approx(150 / 550 * 100)
+
+
+def test_band_figures_refuse_a_band_that_does_not_fall():
+    with pytest.raises(SweepError):
+        dco_sweep.band_figures(*band_map([(900, 1100), (950, 1150), (700, 900)]))
+
+
+def test_drift_is_the_spread_over_the_lowest():
+    assert dco_sweep.drift_pct([500e6, 520e6, 510e6]) == pytest.approx(4.0)
+    assert dco_sweep.drift_pct([520e6, 500e6, 510e6]) == pytest.approx(4.0)
+    for bad in ([500e6], [500e6, np.nan], [500e6, 0.0], []):
+        with pytest.raises(SweepError):
+            dco_sweep.drift_pct(bad)
+
+
+# ------------------------------------------------------------------------------
+# Ring frequency from a waveform
+# ------------------------------------------------------------------------------
+def ring_wave(frequency, cycles, vdd=1.8, step=10e-12):
+    time = np.arange(0.0, cycles / frequency, step)
+    return time, vdd / 2 * (1.0 + np.sin(2 * np.pi * frequency * time))
+
+
+def test_frequency_of_a_known_ring():
+    time, wave = ring_wave(800e6, 8)
+    assert dco_sweep._frequency(time, wave, 1.8, 1.0 / 800e6) == pytest.approx(800e6, rel=1e-4)
+    time, wave = ring_wave(400e6, 8)
+    assert dco_sweep._frequency(time, wave, 1.8, 1.0 / 400e6) == pytest.approx(400e6, rel=1e-4)
+
+
+def test_frequency_refuses_a_stopped_or_short_ring():
+    time, wave = ring_wave(800e6, 8)
+    with pytest.raises(SweepError):
+        dco_sweep._frequency(time, 0.9 + 0.1 * (wave - 0.9), 1.8, 0.0)
+    with pytest.raises(SweepError):
+        dco_sweep._frequency(time, wave, 1.8, 5.5 / 800e6)
+
+
+def test_codes_and_header_values(tmp_path):
+    levels = dco_sweep.levels(19, 645)
+    assert [levels[f"band{bit}"] for bit in range(4, -1, -1)] == [1, 0, 0, 1, 1]
+    assert sum(levels[f"fine{bit}"] << bit for bit in range(10)) == 645
+    assert levels["n_sel1"] == levels["n_sel0"] == 1 and levels["gate_en"] == 0
+    with pytest.raises(SweepError):
+        dco_sweep.levels(32, 0)
+
+    header = tmp_path / "corner.spice"
+    header.write_text("* corner\n.temp -40\n.param vdd=1.89\n")
+    assert dco_sweep.header_value(header, "vdd") == pytest.approx(1.89)
+    assert dco_sweep.header_value(header, "temp") == pytest.approx(-40)
+    header.write_text("* corner without a supply\n.temp 27\n")
+    with pytest.raises(SweepError):
+        dco_sweep.header_value(header, "vdd")

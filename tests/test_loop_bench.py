@@ -1,0 +1,127 @@
+# ==============================================================================
+# test_loop_bench.py   Alignment, device count and lock figures of the loop bench
+# ==============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import loop
+import measure
+
+CASES = ROOT / "tests" / "cases"
+
+
+# ------------------------------------------------------------------------------
+# Alignment of the reference to the free-running divider
+# ------------------------------------------------------------------------------
+def test_shift_puts_divider_late_by_the_error():
+    reference = 5e-9 + 10e-9 * np.arange(4)
+    divider = 8.2e-9 + 10e-9 * np.arange(3)
+    shift = loop.alignment_shift(reference, divider, 2, 150e-12)
+    assert shift == pytest.approx(3.05e-9, abs=1e-15)
+
+
+def test_shift_for_an_early_divider_stays_within_a_period():
+    reference = 5e-9 + 10e-9 * np.arange(4)
+    divider = 4.0e-9 + 10e-9 * np.arange(3)
+    shift = loop.alignment_shift(reference, divider, 2, 150e-12)
+    assert shift == pytest.approx(10e-9 - 1.15e-9, abs=1e-15)
+
+
+def test_shift_carries_on_a_slow_divider_at_its_own_period():
+    # a 10.08 ns divider: its third edge is at 30.36 ns, not 30.2 ns
+    reference = 5e-9 + 10e-9 * np.arange(3)
+    divider = 10.2e-9 + 10.08e-9 * np.arange(3)
+    shift = loop.alignment_shift(reference, divider, 2, 150e-12)
+    assert shift == pytest.approx(10.2e-9 + 2 * 10.08e-9 - 25.15e-9, abs=1e-15)
+    assert loop.alignment_shift(reference, divider, 1, 150e-12) == \
+        pytest.approx(10.2e-9 + 10.08e-9 - 15.15e-9, abs=1e-15)
+
+
+def test_shift_refuses_a_short_pre_run():
+    reference = 5e-9 + 10e-9 * np.arange(2)
+    with pytest.raises(measure.MeasureError):
+        loop.alignment_shift(reference, 1e-9 + 10e-9 * np.arange(3), 2, 150e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.alignment_shift(reference, reference + 1e-9, 0, 150e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.alignment_shift(reference, [1e-9, np.nan, 2e-9], 0, 150e-12)
+
+
+# ------------------------------------------------------------------------------
+# Lock figures
+# ------------------------------------------------------------------------------
+def clocks(wander, tie_phase=None, tie=0.0):
+    """Reference and four output phases with a known wander and TIE."""
+    period = 1.25e-9
+    reference = 5e-9 + 10e-9 * np.arange(70)
+    edges = {"ref_in": reference}
+    base = reference[0] + period * np.arange(70 * 8)
+    # one reference cycle of the output moves by WANDER in the kept window
+    shift = np.where((base > reference[-10]) & (base < reference[-9]), wander, 0.0)
+    for phase in range(4):
+        extra = np.zeros(base.size)
+        if phase == tie_phase:
+            extra[-30] = tie
+        edges[f"clk_out{phase}"] = base + 0.3e-9 + phase * period / 4 + shift + extra
+    return edges, period
+
+
+def test_figures_take_the_worst_phase_and_wander_only_at_reference_edges():
+    # edges moved between two reference edges are TIE, not wander
+    found, period = clocks(12e-12, tie_phase=2, tie=20e-12)
+    wander, tie = loop.loop_figures(found, period)
+    assert wander == pytest.approx(0.0, abs=1e-15)
+    assert tie == pytest.approx(20e-12, rel=1e-6)
+
+    found, period = clocks(12e-12)
+    assert loop.loop_figures(found, period)[1] == pytest.approx(12e-12, rel=1e-6)
+
+    found, period = clocks(0.0, tie_phase=0, tie=-7e-12)
+    assert loop.loop_figures(found, period)[1] == pytest.approx(7e-12, rel=1e-6)
+
+
+def test_figures_see_an_output_edge_on_a_reference_edge():
+    found, period = clocks(0.0)
+    found["clk_out0"] = found["clk_out0"].copy()
+    index = np.searchsorted(found["clk_out0"], found["ref_in"][-5]) - 1
+    found["clk_out0"][index:] += 30e-12
+    wander, tie = loop.loop_figures(found, period)
+    assert wander == pytest.approx(30e-12, rel=1e-6)
+    assert tie == pytest.approx(30e-12, rel=1e-6)
+
+
+def test_figures_refuse_a_missing_phase():
+    found, period = clocks(0.0)
+    del found["clk_out3"]
+    with pytest.raises(KeyError):
+        loop.loop_figures(found, period)
+    found, period = clocks(0.0)
+    found["clk_out1"] = np.array([])
+    with pytest.raises(measure.MeasureError):
+        loop.loop_figures(found, period)
+
+
+# ------------------------------------------------------------------------------
+# MOSFET count of the loop deck
+# ------------------------------------------------------------------------------
+def test_mosfets_are_counted_through_the_hierarchy():
+    assert loop.count_mosfets([CASES / "mosfet_count.spice"]) == 2 * 2 * 2 + 2 + 1
+
+
+def test_quoted_parameters_hide_no_master():
+    assert loop.count_mosfets([CASES / "mosfet_count.spice"], top="quoted") == 2
+
+
+def test_count_refuses_an_unknown_cell(tmp_path):
+    broken = tmp_path / "broken.spice"
+    broken.write_text(".subckt agrquad_analog a VSS\nx1 a VSS missing_cell\n.ends\n")
+    with pytest.raises(ValueError):
+        loop.count_mosfets([broken])
+    with pytest.raises(ValueError):
+        loop.count_mosfets([CASES / "mosfet_count.spice"], top="nothing")

@@ -1,0 +1,268 @@
+# ==============================================================================
+# test_loop_model.py   Tests of the quantised loop recurrence
+# ==============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import loop_model as model  # noqa: E402
+from model.loop_model import ModelError  # noqa: E402
+
+PS   = 1e-12
+F0   = 800e6
+N    = 8
+KDCO = 0.00015 * F0
+
+
+def exact_table(step_s, t_ref_s=10e-9, fine0=512):
+    """DCO table whose divider period falls by exactly STEP_S per fine code."""
+    return N / (t_ref_s - (np.arange(model.FINE_CODES) - fine0) * step_s)
+
+
+def tt_run(t_lsb_s, offset, cycles=200, **options):
+    table = model.dco_line(F0, KDCO, fine0=512 + offset)
+    gains = model.gains(model.loop_gain(N, KDCO, F0, t_lsb_s))
+    return model.simulate(gains, N, t_lsb_s, table, cycles, t_ref_s=N / F0, **options)
+
+
+# ------------------------------------------------------------------------------
+# Controller arithmetic
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("error_ps, code, sign", [
+    (1.0, 6, 1), (-1.0, 5, 0), (0.0, 6, 0), (24.0, 6, 1), (26.0, 7, 1), (-26.0, 4, 0),
+    (140.0, 11, 1), (150.0, 12, 1), (-130.0, 0, 0), (-1000.0, 0, 0), (1000.0, 12, 1),
+])
+def test_tdc_code_and_sign(error_ps, code, sign):
+    assert model.tdc(error_ps * PS, 25 * PS) == (code, sign)
+
+
+@pytest.mark.parametrize("code, sign, error2", [
+    (6, 0, 1), (5, 1, -1), (7, 1, 3), (1, 0, -9), (11, 1, 11), (12, 1, 24), (0, 0, -24),
+    (12, 0, -24), (0, 1, 24),
+])
+def test_half_code_error(code, sign, error2):
+    assert model.half_codes(code, sign) == error2
+
+
+def test_filter_rounds_half_up_and_floors_shifts():
+    start = 512 << model.FRACTION
+
+    assert model.filter_step(start, 1, (1, 0, 0, 0)) == (513, start)
+    assert model.filter_step(start, -1, (1, 0, 0, 0)) == (512, start)
+    assert model.filter_step(start, -3, (1, 0, 0, 0)) == (511, start)
+
+    # 2^-16 of an LSB: toward minus infinity, never toward zero
+    assert model.filter_step(start, -1, (0, 0, 1, 15)) == (512, start - 1)
+    assert model.filter_step(start, 1, (0, 0, 1, 15)) == (512, start)
+
+    assert model.filter_step(start, 5, (0, 0, 3, 2)) == (512, start + 3 * 5 * 1024 // 8)
+
+
+def test_filter_uses_the_integrator_before_its_increment():
+    start = 512 << model.FRACTION
+    fine, integrator = model.filter_step(start, 24, (0, 0, 1, 0))
+    assert fine == 512
+    assert integrator == start + (12 << model.FRACTION)
+
+
+def test_filter_clamps():
+    top, bottom = model.INTEGRATOR_MAX, 0
+
+    assert model.filter_step(top, 24, (63, 0, 63, 0)) == (1023, top)
+    assert model.filter_step(bottom, -24, (63, 0, 63, 0)) == (0, bottom)
+    assert model.filter_step(top, -1, (0, 0, 0, 0)) == (1023, top)
+    assert model.filter_step(top - 511, 0, (0, 0, 0, 0))[0] == 1023
+    assert model.filter_step(1023 << model.FRACTION, 0, (0, 0, 0, 0))[0] == 1023
+
+
+@pytest.mark.parametrize("integrator, error2, gains", [
+    (-1, 0, (1, 0, 0, 0)), (model.INTEGRATOR_MAX + 1, 0, (1, 0, 0, 0)), (0, 25, (1, 0, 0, 0)),
+    (0, 1, (64, 0, 0, 0)), (0, 1, (1, 16, 0, 0)), (0, 1, (1, 0, -1, 0)), (0, 1, (1, 0, 0)),
+    (0, 1.5, (1, 0, 0, 0)), (0, 1, (1.0, 0, 0, 0)),
+])
+def test_filter_refuses_garbled_input(integrator, error2, gains):
+    with pytest.raises(ModelError):
+        model.filter_step(integrator, error2, gains)
+
+
+# ------------------------------------------------------------------------------
+# Gains
+# ------------------------------------------------------------------------------
+def test_loop_gain_at_800_mhz():
+    assert model.loop_gain(N, KDCO, F0, 25 * PS) == pytest.approx(0.06)
+    assert model.loop_gain(5, 0.00015 * 500e6, 500e6, 25 * PS) == pytest.approx(0.06)
+    assert model.loop_gain(N, KDCO, F0, 45 * PS) == pytest.approx(0.06 * 25 / 45)
+
+
+def test_gains_at_the_typical_corner():
+    assert model.gains(0.06) == (45, 4, 43, 9)
+
+
+@pytest.mark.parametrize("g", [0.0035, 0.01, 0.0333, 0.06, 0.1, 0.3, 1.0, 3.0])
+def test_gains_round_trip(g):
+    kp_mant, kp_shift, ki_mant, ki_shift = model.gains(g)
+
+    assert g * model.decode(kp_mant, kp_shift) == pytest.approx(0.17, rel=1 / 64)
+    assert g * model.decode(ki_mant, ki_shift) == pytest.approx(0.005, rel=1 / 64)
+    assert 32 <= kp_mant <= 63 or kp_shift in (0, model.SHIFT_MAX)
+    assert 32 <= ki_mant <= 63 or ki_shift in (0, model.SHIFT_MAX)
+
+
+def test_encode_keeps_the_largest_mantissa():
+    assert model.encode(63.4) == (63, 0)
+    assert model.encode(63.6 / 2) == (32, 0)
+    assert model.encode(1.0) == (32, 5)
+    assert model.encode(2.0 ** -16 * 1.1) == (1, 15)
+
+
+@pytest.mark.parametrize("g", [0.0, -0.06, np.nan, np.inf, 0.002, 400.0, "0.06x"])
+def test_gains_refuse_what_cannot_be_set(g):
+    with pytest.raises(ModelError):
+        model.gains(g)
+
+
+# ------------------------------------------------------------------------------
+# Recurrence
+# ------------------------------------------------------------------------------
+def test_proportional_loop_known_answer():
+    run = model.simulate((1, 0, 0, 0), N, 10 * PS, exact_table(2 * PS), 13,
+                         start_error_s=37 * PS)
+
+    expect = [37, 37, 29, 21, 15, 9, 5, 3, 1, -1, -3, -3, -3]
+    assert run.error_s / PS == pytest.approx(expect, abs=1e-6)
+    assert list(run.code) == [9, 9, 8, 8, 7, 6, 6, 6, 6, 5, 5, 5, 5]
+    assert list(run.fine) == [516, 516, 515, 515, 514, 513, 513, 513, 513, 512, 512, 512, 512]
+
+
+@pytest.mark.parametrize("start_ps, rises", [(40.0, True), (-40.0, False),
+                                             (200.0, True), (-200.0, False)])
+def test_late_divider_raises_the_fine_code(start_ps, rises):
+    run = tt_run(25 * PS, 0.0, cycles=4, start_error_s=start_ps * PS)
+    assert (run.fine[0] > 512) == rises and run.fine[0] != 512
+    assert abs(run.error_s[2]) < abs(run.error_s[0])
+
+
+def test_reference_step_delays_the_reference():
+    run = tt_run(25 * PS, 0.5, cycles=12, step_s=100 * PS, step_cycle=6)
+    assert run.error_s[6] - run.error_s[5] == pytest.approx(-100 * PS, abs=5 * PS)
+    assert run.fine[6] < run.fine[5]
+
+
+def test_frequency_offset_moves_the_fine_code():
+    run = tt_run(25 * PS, 0.0, cycles=600, ref_offset=0.002)
+    assert np.mean(run.fine[-200:]) == pytest.approx(512 + 0.002 * F0 / KDCO, abs=1.0)
+    assert np.ptp(run.error_s[-200:]) < 25 * PS
+
+
+def test_fine_code_clamps_at_the_top():
+    run = model.simulate((63, 0, 63, 0), N, 25 * PS, model.dco_line(F0, KDCO), 20,
+                         t_ref_s=N / F0, start_error_s=400 * PS, fine_start=1000)
+    assert run.fine.max() == 1023
+    assert run.code[0] == 12 and run.sign[0] == 1
+
+
+# ------------------------------------------------------------------------------
+# Settling and limit cycle
+# ------------------------------------------------------------------------------
+def test_settling_cycles():
+    error = np.array([5.0, 3.0, 1.0, 0.5, 2.0, 0.1, -0.9, 0.1])
+    assert model.settling_cycles(error, 1.0) == 5
+    assert model.settling_cycles(error, 1.0, start=5) == 0
+    assert model.settling_cycles(error, 6.0) == 0
+    with pytest.raises(ModelError):
+        model.settling_cycles(error[:5], 1.0)
+
+
+OFFSETS = [index / 16 for index in range(16)]
+
+
+@pytest.mark.parametrize("offset", OFFSETS)
+def test_step_settles_within_the_plan(offset):
+    run = tt_run(25 * PS, offset, cycles=300, start_error_s=150 * PS,
+                 step_s=100 * PS, step_cycle=150)
+    assert model.settling_cycles(run.error_s, 25 * PS, start=150) <= 32
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: when the lock frequency lies less than half "
+                   "a fine step above a code, the integrator charge from the two sign-only cycles "
+                   "drains at an error of half a code, and the error stays beyond one TDC step "
+                   "until cycle 31")
+def test_offset_settles_within_the_plan():
+    worst = 0
+    for offset in OFFSETS:
+        run = tt_run(25 * PS, offset, cycles=150, start_error_s=150 * PS)
+        worst = max(worst, model.settling_cycles(run.error_s, 25 * PS))
+    assert worst <= 14
+
+
+def test_limit_cycle_at_the_ends_of_the_tdc_step():
+    typical = model.limit_cycle_pp(model.gains(model.loop_gain(N, KDCO, F0, 25 * PS)),
+                                   N, 25 * PS, F0, KDCO)
+    slow = model.limit_cycle_pp(model.gains(model.loop_gain(N, KDCO, F0, 45 * PS)),
+                                N, 45 * PS, F0, KDCO)
+
+    assert 6 * PS < typical < 12 * PS
+    assert 14 * PS < slow <= 20 * PS
+
+
+# ------------------------------------------------------------------------------
+# Linear response
+# ------------------------------------------------------------------------------
+def test_linear_response_of_the_plan():
+    bandwidth, peaking = model.linear_response(0.17, 0.005, integrator_delay=0)
+    assert bandwidth == pytest.approx(4.5e6, rel=0.01)
+    assert peaking == pytest.approx(1.1, abs=0.02)
+
+    bandwidth, _ = model.linear_response(0.16, 0.0035, integrator_delay=0)
+    assert bandwidth == pytest.approx(4.0e6, rel=0.01)
+
+
+def test_linear_response_of_the_controller():
+    bandwidth, peaking = model.linear_response(0.17, 0.005)
+    assert bandwidth == pytest.approx(4.32e6, rel=0.01)
+    assert peaking == pytest.approx(1.15, abs=0.02)
+
+    low, _ = model.linear_response(0.75 * 0.17, 0.75 * 0.005)
+    high, high_peaking = model.linear_response(1.22 * 0.17, 1.22 * 0.005)
+    assert 3e6 < low < high < 6e6
+    assert high_peaking < 2.0
+
+
+def test_bandwidth_follows_the_reference():
+    at_100, _ = model.linear_response(0.17, 0.005, f_ref_hz=100e6)
+    at_50, _ = model.linear_response(0.17, 0.005, f_ref_hz=50e6)
+    assert at_50 == pytest.approx(at_100 / 2, rel=1e-3)
+
+
+@pytest.mark.parametrize("alpha, beta, delay", [(1.2, 0.005, 1), (0.0, 0.005, 1), (0.17, np.nan, 1),
+                                                (0.17, 0.005, 2)])
+def test_linear_response_refuses_an_unusable_loop(alpha, beta, delay):
+    with pytest.raises(ModelError):
+        model.linear_response(alpha, beta, integrator_delay=delay)
+
+
+# ------------------------------------------------------------------------------
+# Garbled input
+# ------------------------------------------------------------------------------
+GOOD = dict(gains=(45, 4, 43, 9), n=N, t_lsb_s=25 * PS, dco_hz=model.dco_line(F0, KDCO), cycles=10)
+
+
+@pytest.mark.parametrize("change", [
+    dict(gains=(64, 4, 43, 9)), dict(n=0), dict(t_lsb_s=0.0), dict(t_lsb_s=np.nan),
+    dict(dco_hz=model.dco_line(F0, KDCO)[:-1]), dict(dco_hz=np.full(1024, np.nan)),
+    dict(dco_hz=np.zeros(1024)), dict(cycles=1), dict(cycles=10.0), dict(start_error_s=np.inf),
+    dict(fine_start=1024), dict(step_s=100 * PS), dict(step_s=100 * PS, step_cycle=10),
+    dict(ref_offset=-1.0), dict(t_ref_s=-10e-9),
+])
+def test_simulate_refuses_garbled_input(change):
+    with pytest.raises(ModelError):
+        model.simulate(**dict(GOOD, **change))
+
+
+@pytest.mark.parametrize("f0, kdco", [(F0, 0.0), (F0, -KDCO), (1e6, KDCO), (np.nan, KDCO)])
+def test_dco_line_refuses_a_bad_line(f0, kdco):
+    with pytest.raises(ModelError):
+        model.dco_line(f0, kdco)

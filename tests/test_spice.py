@@ -1,0 +1,140 @@
+# ==============================================================================
+# test_spice.py   Tests of the ngspice runner and readers
+# ==============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from bench import spice  # noqa: E402
+from bench.spice import SpiceError  # noqa: E402
+
+LOG = """
+No. of Data Rows : 2056
+trise               =  1.743567e-09
+tdiff               =  4.950510e-09 targ=  6.694077e-09 trig=  1.743567e-09
+ix                  =  5.646054e-06 at=  1.035000e-09
+v(mid) = 9.000000e-01
+duty_error_pct = 1.25
+Note: Simulation executed from .control section
+"""
+
+
+# ------------------------------------------------------------------------------
+# figures
+# ------------------------------------------------------------------------------
+def test_figures_reads_every_form():
+    found = spice.figures(LOG, ["trise", "TDIFF", "ix", "v(mid)", "duty_error_pct"])
+
+    assert found["trise"] == 1.743567e-09
+    assert found["tdiff"] == 4.950510e-09
+    assert found["ix"] == 5.646054e-06
+    assert found["v(mid)"] == 0.9
+    assert found["duty_error_pct"] == 1.25
+
+
+def test_figures_takes_the_last_print():
+    assert spice.figures("x = 1.0\nx = 2.0\n", ["x"])["x"] == 2.0
+    assert "x" not in spice.figures("x = 1.0\nx = --\n")
+
+
+def test_figures_refuses_a_missing_name():
+    with pytest.raises(SpiceError, match="period"):
+        spice.figures(LOG, ["trise", "period"])
+
+
+@pytest.mark.parametrize("line", ["x = 1.2.3", "x = nan", "x = failed", "x = 1e999",
+                                  "x = 1.0\nx = --"])
+def test_figures_refuses_a_garbled_number(line):
+    with pytest.raises(SpiceError, match="x"):
+        spice.figures(LOG + line + "\n", ["trise", "x"])
+
+
+# ------------------------------------------------------------------------------
+# read_columns
+# ------------------------------------------------------------------------------
+def test_read_columns_of_wrdata(tmp_path):
+    path = tmp_path / "out.txt"
+    path.write_text(" 0.0e+00  1.0e-01  0.0e+00  2.0e-01\n"
+                    " 1.0e-12  3.0e-01  1.0e-12  4.0e-01\n"
+                    " 2.0e-12  5.0e-01  2.0e-12  6.0e-01\n")
+
+    data = spice.read_columns(path)
+
+    assert data.shape == (3, 4)
+    assert data[:, 1] == pytest.approx([0.1, 0.3, 0.5])
+    assert data[:, 3] == pytest.approx([0.2, 0.4, 0.6])
+
+
+@pytest.mark.parametrize("text", [None, "", "0.0 1.0\n", "0.0 1.0\n1.0 nan\n", "0.0 1.0\n1.0 x\n",
+                                  "0.0 1.0\n1.0\n"])
+def test_read_columns_refuses_bad_files(tmp_path, text):
+    path = tmp_path / "out.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SpiceError):
+        spice.read_columns(path)
+
+
+# ------------------------------------------------------------------------------
+# run
+# ------------------------------------------------------------------------------
+DIVIDER = """divider error check
+vsupply top 0 1.8
+rupper top mid 10k
+rlower mid 0 20k
+.control
+set num_threads=1
+op
+print v(mid)
+echo "divider_error_pct = 0.0"
+.endc
+.end
+"""
+
+BAD_DECK = """bad
+rload a 0 1k
+xmissing a b nosuch
+.control
+op
+.endc
+.end
+"""
+
+FAILED_MEASURE = """failed measure
+vstep a 0 pulse(0 1 1n 0.1n 0.1n 2n 5n)
+rseries a b 1k
+cload b 0 1p
+.control
+set num_threads=1
+tran 10p 5n
+meas tran never when v(b)=2 rise=1
+.endc
+.end
+"""
+
+
+def test_run_divider(tmp_path):
+    log = spice.run(DIVIDER, tmp_path / "run", "divider")
+
+    found = spice.figures(log, ["v(mid)", "divider_error_pct"])
+    assert found["v(mid)"] == pytest.approx(1.2, rel=1e-6)
+    assert (tmp_path / "run" / "divider.log").read_text() == log
+
+
+@pytest.mark.parametrize("deck", [BAD_DECK, FAILED_MEASURE])
+def test_run_refuses_a_failed_run(tmp_path, deck):
+    with pytest.raises(SpiceError):
+        spice.run(deck, tmp_path, "deck")
+
+
+def test_read_columns_of_a_real_run(tmp_path):
+    deck = FAILED_MEASURE.replace("meas tran never when v(b)=2 rise=1", "wrdata out.txt v(a) v(b)")
+    spice.run(deck, tmp_path, "wave")
+
+    data = spice.read_columns(tmp_path / "out.txt")
+    assert data.shape[1] == 4
+    assert np.all(np.diff(data[:, 0]) > 0)
+    assert data[-1, 1] == pytest.approx(0.0, abs=1e-9)

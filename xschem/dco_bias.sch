@@ -1,0 +1,184 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {dco_bias.sch   Vgs over R reference for the DCO} 0 -400 0 0 0.5 0.5 {}
+T {----------------------------------------} 0 -300 0 0 0.3 0.3 {}
+T {Ports} 0 -280 0 0 0.35 0.35 {}
+C {ipin.sym} 0 -200 0 0 {name=p1 lab=en}
+C {ipin.sym} 200 -200 0 0 {name=p2 lab=en_dac}
+C {opin.sym} 400 -200 0 0 {name=p3 lab=vbn}
+C {opin.sym} 600 -200 0 0 {name=p4 lab=vbp}
+C {iopin.sym} 800 -200 0 0 {name=p5 lab=VDD}
+C {iopin.sym} 1000 -200 0 0 {name=p6 lab=VSS}
+T {----------------------------------------} 0 80 0 0 0.3 0.3 {}
+T {Reference} 0 100 0 0 0.35 0.35 {}
+T {The resistor current is Vgs of Mref over R. Mref runs below its zero-TC current density, so the current falls about 10 % from -40 to 125 C} 0 130 0 0 0.25 0.25 {}
+T {as R rises and Vgs falls. That cancels the ring, which speeds up when hot at a fixed current. Long channels keep supply pushing low.} 0 155 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 60 790 0 0 {name=R1 W=0.35 L=57.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 60 760 0 1 {name=l1 lab=x}
+C {lab_pin.sym} 60 820 0 1 {name=l2 lab=r1}
+C {lab_pin.sym} 40 790 0 0 {name=l3 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 260 790 0 0 {name=R2 W=0.35 L=57.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 260 760 0 1 {name=l4 lab=r1}
+C {lab_pin.sym} 260 820 0 1 {name=l5 lab=r2}
+C {lab_pin.sym} 240 790 0 0 {name=l6 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 460 790 0 0 {name=R3 W=0.35 L=57.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 460 760 0 1 {name=l7 lab=r2}
+C {lab_pin.sym} 460 820 0 1 {name=l8 lab=r3}
+C {lab_pin.sym} 440 790 0 0 {name=l9 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 660 790 0 0 {name=R4 W=0.35 L=57.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 660 760 0 1 {name=l10 lab=r3}
+C {lab_pin.sym} 660 820 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 640 790 0 0 {name=l12 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 570 0 0 {name=Mref W=1.4 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 540 0 1 {name=l13 lab=y}
+C {lab_pin.sym} -20 570 0 0 {name=l14 lab=x}
+C {lab_pin.sym} 20 600 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 20 570 0 1 {name=l16 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 570 0 0 {name=Mfollow W=8 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 280 540 0 1 {name=l17 lab=z}
+C {lab_pin.sym} 240 570 0 0 {name=l18 lab=y}
+C {lab_pin.sym} 280 600 0 1 {name=l19 lab=x}
+C {lab_pin.sym} 280 570 0 1 {name=l20 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 350 0 0 {name=Mmirror_in W=8 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 320 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} -20 350 0 0 {name=l22 lab=z}
+C {lab_pin.sym} 20 380 0 1 {name=l23 lab=y}
+C {lab_pin.sym} 20 350 0 1 {name=l24 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 350 0 0 {name=Mmirror_diode W=8 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 280 320 0 1 {name=l25 lab=VDD}
+C {lab_pin.sym} 240 350 0 0 {name=l26 lab=z}
+C {lab_pin.sym} 280 380 0 1 {name=l27 lab=z}
+C {lab_pin.sym} 280 350 0 1 {name=l28 lab=VDD}
+T {----------------------------------------} 1000 80 0 0 0.3 0.3 {}
+T {Start-up and power-down} 1000 100 0 0 0.35 0.35 {}
+T {Mkick pulls z low until x rises. It is long and weak so that it cannot hold z low against the loop.} 1000 130 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 350 0 0 {name=Mstart_load W=0.42 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 320 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 980 350 0 0 {name=l30 lab=VSS}
+C {lab_pin.sym} 1020 380 0 1 {name=l31 lab=start}
+C {lab_pin.sym} 1020 350 0 1 {name=l32 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 570 0 0 {name=Mstart_sense W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 540 0 1 {name=l33 lab=start}
+C {lab_pin.sym} 980 570 0 0 {name=l34 lab=x}
+C {lab_pin.sym} 1020 600 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 1020 570 0 1 {name=l36 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 350 0 0 {name=Mkick W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 320 0 1 {name=l37 lab=z}
+C {lab_pin.sym} 1240 350 0 0 {name=l38 lab=start}
+C {lab_pin.sym} 1280 380 0 1 {name=l39 lab=kick}
+C {lab_pin.sym} 1280 350 0 1 {name=l40 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 570 0 0 {name=Mkick_en W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 540 0 1 {name=l41 lab=kick}
+C {lab_pin.sym} 1240 570 0 0 {name=l42 lab=en}
+C {lab_pin.sym} 1280 600 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 1280 570 0 1 {name=l44 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 350 0 0 {name=Moff_z W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1540 320 0 1 {name=l45 lab=VDD}
+C {lab_pin.sym} 1500 350 0 0 {name=l46 lab=en}
+C {lab_pin.sym} 1540 380 0 1 {name=l47 lab=z}
+C {lab_pin.sym} 1540 350 0 1 {name=l48 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 570 0 0 {name=Moff_y W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1540 540 0 1 {name=l49 lab=y}
+C {lab_pin.sym} 1500 570 0 0 {name=l50 lab=en_b}
+C {lab_pin.sym} 1540 600 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 1540 570 0 1 {name=l52 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 350 0 0 {name=Men_p W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1800 320 0 1 {name=l53 lab=VDD}
+C {lab_pin.sym} 1760 350 0 0 {name=l54 lab=en}
+C {lab_pin.sym} 1800 380 0 1 {name=l55 lab=en_b}
+C {lab_pin.sym} 1800 350 0 1 {name=l56 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 570 0 0 {name=Men_n W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1800 540 0 1 {name=l57 lab=en_b}
+C {lab_pin.sym} 1760 570 0 0 {name=l58 lab=en}
+C {lab_pin.sym} 1800 600 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} 1800 570 0 1 {name=l60 lab=VSS}
+T {----------------------------------------} 0 1000 0 0 0.3 0.3 {}
+T {DAC leg, 20 uA} 0 1020 0 0 0.35 0.35 {}
+T {vbn and vbp diodes share finger geometry with the base legs and the DAC feed in dco_core.} 0 1050 0 0 0.25 0.25 {}
+T {en_dac = 0 opens the leg and pulls vbn to VSS and vbp to VDD, which stops the ring and the DAC.} 0 1075 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1250 0 0 {name=Mout W=24 L=2 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1220 0 1 {name=l61 lab=VDD}
+C {lab_pin.sym} -20 1250 0 0 {name=l62 lab=z}
+C {lab_pin.sym} 20 1280 0 1 {name=l63 lab=out}
+C {lab_pin.sym} 20 1250 0 1 {name=l64 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1470 0 0 {name=Mout_switch W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1440 0 1 {name=l65 lab=out}
+C {lab_pin.sym} -20 1470 0 0 {name=l66 lab=en_dac_b}
+C {lab_pin.sym} 20 1500 0 1 {name=l67 lab=vbn}
+C {lab_pin.sym} 20 1470 0 1 {name=l68 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1690 0 0 {name=Mvbn_diode W=15.6 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1660 0 1 {name=l69 lab=vbn}
+C {lab_pin.sym} -20 1690 0 0 {name=l70 lab=vbn}
+C {lab_pin.sym} 20 1720 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 20 1690 0 1 {name=l72 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1690 0 0 {name=Mvbp_sink W=15.6 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 1660 0 1 {name=l73 lab=vbp}
+C {lab_pin.sym} 240 1690 0 0 {name=l74 lab=vbn}
+C {lab_pin.sym} 280 1720 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 280 1690 0 1 {name=l76 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1470 0 0 {name=Mvbp_diode W=16 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 1440 0 1 {name=l77 lab=VDD}
+C {lab_pin.sym} 240 1470 0 0 {name=l78 lab=vbp}
+C {lab_pin.sym} 280 1500 0 1 {name=l79 lab=vbp}
+C {lab_pin.sym} 280 1470 0 1 {name=l80 lab=VDD}
+T {Msupply adds about 5 % that rises with the supply, because at a fixed current the ring slows at high supply.} 520 1190 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1250 0 0 {name=Msupply1 W=0.42 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 1220 0 1 {name=l81 lab=VDD}
+C {lab_pin.sym} 500 1250 0 0 {name=l82 lab=VSS}
+C {lab_pin.sym} 540 1280 0 1 {name=l83 lab=supply1}
+C {lab_pin.sym} 540 1250 0 1 {name=l84 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1470 0 0 {name=Msupply2 W=0.42 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 1440 0 1 {name=l85 lab=supply1}
+C {lab_pin.sym} 500 1470 0 0 {name=l86 lab=VSS}
+C {lab_pin.sym} 540 1500 0 1 {name=l87 lab=out}
+C {lab_pin.sym} 540 1470 0 1 {name=l88 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 780 1250 0 0 {name=Mhold_vbp W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 1220 0 1 {name=l89 lab=VDD}
+C {lab_pin.sym} 760 1250 0 0 {name=l90 lab=en_dac}
+C {lab_pin.sym} 800 1280 0 1 {name=l91 lab=vbp}
+C {lab_pin.sym} 800 1250 0 1 {name=l92 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1470 0 0 {name=Mhold_vbn W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 1440 0 1 {name=l93 lab=vbn}
+C {lab_pin.sym} 760 1470 0 0 {name=l94 lab=en_dac_b}
+C {lab_pin.sym} 800 1500 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 800 1470 0 1 {name=l96 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1250 0 0 {name=Mdac_p W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1220 0 1 {name=l97 lab=VDD}
+C {lab_pin.sym} 1020 1250 0 0 {name=l98 lab=en_dac}
+C {lab_pin.sym} 1060 1280 0 1 {name=l99 lab=en_dac_b}
+C {lab_pin.sym} 1060 1250 0 1 {name=l100 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1470 0 0 {name=Mdac_n W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1440 0 1 {name=l101 lab=en_dac_b}
+C {lab_pin.sym} 1020 1470 0 0 {name=l102 lab=en_dac}
+C {lab_pin.sym} 1060 1500 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 1060 1470 0 1 {name=l104 lab=VSS}
+T {----------------------------------------} 1600 1000 0 0 0.3 0.3 {}
+T {Wire estimates} 1600 1020 0 0 0.35 0.35 {}
+C {capa.sym} 1600 1200 0 0 {name=cw_x value=1f}
+C {lab_pin.sym} 1600 1170 0 1 {name=l105 lab=x}
+C {lab_pin.sym} 1600 1230 0 1 {name=l106 lab=VSS}
+T {wire estimate} 1620 1190 0 0 0.2 0.2 {}
+C {capa.sym} 1860 1200 0 0 {name=cw_y value=1f}
+C {lab_pin.sym} 1860 1170 0 1 {name=l107 lab=y}
+C {lab_pin.sym} 1860 1230 0 1 {name=l108 lab=VSS}
+T {wire estimate} 1880 1190 0 0 0.2 0.2 {}
+C {capa.sym} 2120 1200 0 0 {name=cw_z value=2f}
+C {lab_pin.sym} 2120 1170 0 1 {name=l109 lab=z}
+C {lab_pin.sym} 2120 1230 0 1 {name=l110 lab=VSS}
+T {wire estimate} 2140 1190 0 0 0.2 0.2 {}
+C {capa.sym} 1600 1360 0 0 {name=cw_out value=1f}
+C {lab_pin.sym} 1600 1330 0 1 {name=l111 lab=out}
+C {lab_pin.sym} 1600 1390 0 1 {name=l112 lab=VSS}
+T {wire estimate} 1620 1350 0 0 0.2 0.2 {}
+C {capa.sym} 1860 1360 0 0 {name=cw_vbn value=3f}
+C {lab_pin.sym} 1860 1330 0 1 {name=l113 lab=vbn}
+C {lab_pin.sym} 1860 1390 0 1 {name=l114 lab=VSS}
+T {wire estimate} 1880 1350 0 0 0.2 0.2 {}
+C {capa.sym} 2120 1360 0 0 {name=cw_vbp value=3f}
+C {lab_pin.sym} 2120 1330 0 1 {name=l115 lab=vbp}
+C {lab_pin.sym} 2120 1390 0 1 {name=l116 lab=VSS}
+T {wire estimate} 2140 1350 0 0 0.2 0.2 {}
