@@ -123,4 +123,67 @@ A second reading of the plan and the specification gave six further cases.
 Each was checked with the shortest run that shows it, or, for a part not yet
 built, carried as a rule of that part and an open item in signoff/pending.
 
-CASES_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 22 12
+
+   * - Case
+     - Failing case
+     - Fix or reason
+     - Test or run
+     - State
+   * - R1
+     - The band is chosen once at cold start, so temperature and supply
+       drift in lock must fit in the fine range left beside the lock code.
+       With a 15 % fine range and the 9.4 % band step nothing is left for
+       the drift that a ring shows at fixed codes.
+     - The fine range is sized as the band step plus twice the drift at fixed
+       codes over -40 to 125 C and 1.71 to 1.89 V at the corner's process.
+     - dco bench figures drift_pct and drift_margin_pct, project row
+       drift_allowance at every corner.
+     - fixed
+   * - R2
+     - A standby request during the band search, or held from power-up,
+       retains an early band with mid code, and its exit opens the gates on
+       a wrong clock that cannot lock; the same after cal_fail.
+     - The sequencer keeps a calibration-done flag. Without it, standby exit
+       or reference return reruns cold start with the gates closed, and
+       after cal_fail the gates stay closed.
+     - logic bench cases, with the sequencer.
+     - not built
+   * - R3
+     - The sign arbiter keeps an unmatched edge from before a restart and
+       pairs the next edges wrongly, so a divider edge 400 ps early reads
+       as late and the loop runs away. The behavioural loop of this project
+       showed the same wrong pairing from its start-up edges.
+     - The arbiter has a clear (tdc port clr). The controller holds it from
+       reset, or from the clamp, through the starting reference edge and
+       releases it on the falling edge that follows.
+     - tdc bench restart cases with lone edges and offsets of 400 ps and
+       1 ns each way (row tdc_sign); the fault tdc_clear_misses_pfd;
+       controller benches.
+     - fixed
+   * - R4
+     - With every row in one configuration of kind models, a drawn dco_core
+       with a spacing error or a changed device can pass every row.
+     - A second configuration of kind analog for the drawn dco_core, with
+       its DRC, LVS and extracted DCO bench, and the layout fault there.
+     - analog configuration, with the layout.
+     - not built
+   * - R5
+     - In lock the loop sits on one TDC threshold, where jitter rather than
+       the step sets the gain, so the real bandwidth can be about twice the
+       normalised one while a linear bandwidth row still passes.
+     - Bandwidth and peaking are to be measured by small phase modulation
+       on the quantised model with noise, and the gains near lock set from
+       the threshold's effective gain.
+     - model bench.
+     - not built
+   * - R6
+     - Recovery from holdover clamps the ring with the gates open, so a
+       runt pulse reaches the lanes.
+     - The gates close, and gate_st reports them closed, before the clamp,
+       and they reopen in phase order after relock.
+     - standby bench pulse measurement through holdover recovery, with the
+       sequencer.
+     - not built

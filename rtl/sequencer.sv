@@ -59,6 +59,14 @@ module sequencer #(
 
     // Calibration is not built yet. Outside preset mode the ring stays clamped
     // with the divider held and the gates closed and cleared.
+    //
+    // Rules the calibration sequence must keep. A calibration-done flag gates
+    // every restart: standby exit or reference return without it reruns cold
+    // start with the gates closed, and after cal_fail the gates stay closed.
+    // Before any clamp (standby, reset, recovery from holdover) gate_en falls
+    // and the clamp waits for gate_st low; after relock the gates reopen in
+    // phase order. The arbiter clear is held from the clamp through the
+    // starting reference edge.
 
     localparam int GATE_DELAY = 5;
 

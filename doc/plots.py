@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# plots.py   Datasheet plots from sign-off run folders
+# ==============================================================================
+# Writes doc/plots/tuning_curves.png and doc/plots/lock_transient.png, both
+# committed, from the folders of a signoff run (default build/signoff/agrquad).
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+BAND = re.compile(r"^band\s+(\d+):\s+([0-9.]+) to\s+([0-9.]+) MHz")
+CORNERS = ("tt", "ss_hot", "ff_cold")
+
+
+def band_map(log):
+    """Band number, low and high frequency (MHz) printed by the dco bench."""
+    rows = [BAND.match(line) for line in Path(log).read_text().splitlines()]
+    rows = [(int(m.group(1)), float(m.group(2)), float(m.group(3))) for m in rows if m]
+    if len(rows) != 32:
+        raise ValueError(f"{log}: expected 32 bands, found {len(rows)}")
+    return np.array(rows)
+
+
+def tuning_curves(run, target):
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for corner, colour in zip(CORNERS, ("k", "tab:red", "tab:blue")):
+        rows = band_map(run / "spec" / "dco" / corner / "command.log")
+        for band, low, high in rows:
+            axes.plot([0, 1023], [low, high], color=colour, linewidth=0.7,
+                      label=corner if band == 0 else None)
+    axes.axhspan(500, 800, color="0.9", zorder=0)
+    axes.set_xlabel("fine code")
+    axes.set_ylabel("frequency (MHz)")
+    axes.set_title("DCO bands, fine code 0 to 1023 (schematic)")
+    axes.legend(loc="upper left", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+def lock_transient(run, target):
+    data = np.loadtxt(run / "spec" / "loop" / "tt" / "phase_error.txt") * 1e12
+    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
+    cycles = np.arange(data.shape[0])
+    axes.plot(cycles, data[:, 0], "k.-", linewidth=0.8, label="transistor loop")
+    axes.plot(cycles, data[:, 1], "r-", linewidth=0.8, label="quantised model")
+    axes.set_xlabel("reference cycle after loop closure")
+    axes.set_ylabel("divider minus reference (ps)")
+    axes.set_title("Lock from 150 ps and a 100 ps reference step, tt (schematic)")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="datasheet plots from a signoff run")
+    parser.add_argument("run", nargs="?", default=ROOT / "build" / "signoff" / "agrquad",
+                        type=Path)
+    args = parser.parse_args()
+    out = ROOT / "doc" / "plots"
+    out.mkdir(exist_ok=True)
+    tuning_curves(args.run, out / "tuning_curves.png")
+    lock_transient(args.run, out / "lock_transient.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
