@@ -22,7 +22,7 @@ CODES          = 1024
 STEPS_CYCLE    = 50
 SETTLE_CYCLES  = 1           # from a settled state
 STATE_CYCLES   = 3           # from the clamp state
-MEASURE_CYCLES = 4
+MEASURE_CYCLES = 3
 GUESS_SPREAD   = 0.04        # stop time covers a ring this much slower than its guess
 FIRST_SPREAD   = 0.40        # the same for runs with no neighbour to guess from
 DRIVE_OHM      = 1e3
@@ -130,8 +130,8 @@ def _frequency(time, wave, vdd, start):
         raise SweepError("ring swing below 60 % of the supply: stopped or latched")
     edges = measure.crossings(time, wave, vdd / 2, "rise")
     edges = edges[edges >= start]
-    if edges.size < MEASURE_CYCLES - 1:
-        raise SweepError(f"only {edges.size} settled cycles")
+    if edges.size < 3:
+        raise SweepError(f"only {edges.size} settled rising edges")
     return measure.frequency(edges)
 
 

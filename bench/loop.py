@@ -37,7 +37,7 @@ STEP_CYCLE  = 16
 STEP        = 100e-12
 KEPT        = 20          # locked cycles at the end
 STEPS_CYCLE = 200         # time steps a DCO cycle
-PRE_RUN     = 42e-9
+PRE_RUN     = 62e-9       # the ring's start transient is over by its last divider edges
 
 SAVED = ["ref_in", "clk_ref", "div_rt"] + [f"clk_out{phase}" for phase in range(4)]
 
@@ -66,6 +66,41 @@ def alignment_shift(ref_edges, div_edges, cycle, error):
     wanted = ref_edges[cycle] + error
     count = np.ceil((wanted - div_edges[-1]) / period)
     return float(div_edges[-1] + count * period - wanted)
+
+
+def corrected_fine(div_edges, n, target, kdco, fine, codes=1024):
+    """Preset fine code moved by the frequency error the open-loop pre-run shows.
+
+    The block runs judge frequency a few cycles after the clamp and at
+    coarser steps than the loop, so the code they give can sit several
+    codes off. The last three divider edges of the pre-run give the ring's
+    own frequency under the loop's load and step. Returns (code, frequency
+    at that code in Hz).
+    """
+    if not (kdco > 0 and target > 0 and n > 0 and 0 <= fine < codes):
+        raise measure.MeasureError("preset correction needs a positive gain and a code in range")
+    div_edges = np.asarray(div_edges, dtype=float)
+    if div_edges.ndim != 1 or div_edges.size < 3:
+        raise measure.MeasureError("need three divider edges in the pre-run")
+    found = n * measure.frequency(div_edges[-3:])
+    code = int(np.clip(np.round(fine + (target - found) / kdco), 0, codes - 1))
+    return code, float(found + (code - fine) * kdco)
+
+
+def plate_ic(band, vdd):
+    """Voltages of the off band plates at the clamp, for the loop's operating point.
+
+    After a long clamp the plates of ph180 and ph270 leak to ground under a
+    ring node held at the supply, so on restart they swing below ground and
+    pump for microseconds (doc/failures/dco_plate_restart.rst). At the aligned
+    restart before lock the ring has run through the band search and the
+    clamp is short, so every off cap starts with no charge across it.
+    """
+    if not 0 <= band < 32:
+        raise ValueError(f"band {band} out of range")
+    clamp = {"ph0": 0.0, "ph90": 0.0, "ph180": vdd, "ph270": vdd}
+    return {f"xana.xdco.plate{bit}_{phase}": level
+            for bit in range(5) if not (band >> bit) & 1 for phase, level in clamp.items()}
 
 
 def loop_figures(found, period):
@@ -228,12 +263,24 @@ def main():
         fitted.write_text(f".param beh_f_lo={blocks['f_lo']:.6e} beh_f_hi={blocks['f_hi']:.6e}\n"
                           f".param beh_lsb={blocks['lsb']:.4e} beh_n={N_DIV} beh_tq=120p\n")
         analog = [header, fitted, BEHAVIOURAL]
-    ic = None
+    ic = None if args.behavioural else plate_ic(blocks["band"], vdd)
 
-    # loop open through the pre-run: only the divider's phase is read
+    # loop open through the pre-runs: the first corrects the preset code,
+    # the second gives the divider's phase at that code
     data, _ = run_loop(folder, analog, vvp, blocks, 0.0, PRE_RUN, "prerun", ic,
                        parameters, vdd)
     found = edges(data, SAVED, vdd / 2)
+    fine, blocks["f_preset"] = corrected_fine(found["div_rt"], N_DIV, blocks["target"],
+                                              blocks["kdco"], blocks["fine"])
+    print(f"prerun_mhz = {N_DIV * measure.frequency(found['div_rt'][-3:]) / 1e6:.3f}")
+    print(f"loop_fine = {fine}")
+    if fine != blocks["fine"]:
+        blocks["fine"] = parameters["FINE"] = fine
+        vvp = loop_deck.compile_controller(folder, parameters)
+        data, _ = run_loop(folder, analog, vvp, blocks, 0.0, PRE_RUN, "prerun2", ic,
+                           parameters, vdd)
+        found = edges(data, SAVED, vdd / 2)
+    (folder / "blocks.json").write_text(json.dumps(blocks, indent=1))
     shift = alignment_shift(found["clk_ref"], found["div_rt"], CLOSE_CYCLE, START_ERROR)
 
     data, _ = run_loop(folder, analog, vvp, blocks, shift, CYCLES * T_REF, "loop", ic,

@@ -133,6 +133,8 @@ def deck(title, includes, vvp, ref_points, release, stop, step_max, ic=None, sav
     nodes = " ".join(f"v({node})" for node in save)
     lines += [
         "", ".control", "set num_threads=1", "set wr_singlescale",
+        # time points after a breakpoint can lie 1e-16 s apart
+        "set numdgt=15",
         f"tran {step_max:.4e} {stop:.4e} 0 {step_max:.4e}",
         f"wrdata {data} {nodes}",
         "rusage totiter", ".endc", ".end", ""]

@@ -30,7 +30,9 @@ def main():
     print(f"lsb_ps = {result.lsb * 1e12:.2f}")
     print(f"range_ps = {tdc_char.BITS * result.lsb * 1e12:.1f}")
     print(f"offset_ps = {result.offset * 1e12:.2f}")
-    print(f"dnl_max_lsb = {result.dnl_max:.3f}")
+    # No DNL figure: the thresholds here come from the tap crossings and one
+    # shared sampler aperture, which hides sampler differences under a quarter
+    # step. A 2 to 3 ps delay sweep outside CI gave up to 0.2 LSB.
     print(f"sign_errors = {result.sign_errors}")
     print(f"sign_cases = {result.sign_cases}")
     print(f"code_errors = {result.code_errors}")

@@ -140,8 +140,10 @@ built, carried as a rule of that part and an open item in signoff/pending.
      - The fine range is sized as the band step plus twice the drift at fixed
        codes over -40 to 125 C and 1.71 to 1.89 V at the corner's process.
      - dco bench figures drift_pct and drift_margin_pct, project row
-       drift_allowance at every corner.
-     - fixed
+       drift_allowance at every corner. Met at tt (5.1 %) and ff_cold
+       (1.2 %); missed at ss_hot (-8.8 %) since the DAC switches starve at
+       -40 C and 1.71 V (doc/failures/dco_drift_ss_cold.rst).
+     - open at ss_hot, listed
    * - R2
      - A standby request during the band search, or held from power-up,
        retains an early band with mid code, and its exit opens the gates on

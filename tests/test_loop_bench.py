@@ -54,6 +54,59 @@ def test_shift_refuses_a_short_pre_run():
 
 
 # ------------------------------------------------------------------------------
+# Preset correction from the pre-run
+# ------------------------------------------------------------------------------
+def divider(frequency_hz, start=20e-9, count=4):
+    return start + np.arange(count) / frequency_hz
+
+
+@pytest.mark.parametrize("ring_mhz,moved", [(796.0, +20), (804.0, -20)])
+def test_slow_ring_moves_the_code_up_and_fast_down(ring_mhz, moved):
+    code, found = loop.corrected_fine(divider(ring_mhz * 1e6 / 8), 8, 800e6, 200e3, 500)
+    assert code == 500 + moved
+    assert found == pytest.approx(800e6, abs=1e3)
+
+
+def test_code_on_target_stays():
+    code, found = loop.corrected_fine(divider(100e6), 8, 800e6, 200e3, 500)
+    assert code == 500 and found == pytest.approx(800e6, rel=1e-9)
+
+
+def test_divide_ratio_scales_the_frequency():
+    # 125 MHz at the divider is 625 MHz at N = 5, 1000 MHz at N = 8
+    code, _ = loop.corrected_fine(divider(125e6), 5, 625e6, 200e3, 500)
+    assert code == 500
+    code, _ = loop.corrected_fine(divider(125e6), 8, 800e6, 200e3, 500)
+    assert code == 0
+
+
+def test_correction_stops_at_the_dac_ends():
+    code, found = loop.corrected_fine(divider(90e6), 8, 800e6, 200e3, 1000)
+    assert code == 1023
+    assert found == pytest.approx(720e6 + 23 * 200e3, rel=1e-9)
+
+
+def test_plate_state_covers_the_off_bits_only():
+    ic = loop.plate_ic(0b00101, 1.8)
+    assert len(ic) == 12
+    assert {key.split(".")[-1].split("_")[0] for key in ic} == {"plate1", "plate3", "plate4"}
+    assert ic["xana.xdco.plate3_ph180"] == 1.8 and ic["xana.xdco.plate3_ph270"] == 1.8
+    assert ic["xana.xdco.plate3_ph0"] == 0.0 and ic["xana.xdco.plate4_ph90"] == 0.0
+    assert loop.plate_ic(31, 1.8) == {}
+    with pytest.raises(ValueError):
+        loop.plate_ic(32, 1.8)
+
+
+def test_correction_refuses_short_or_bad_input():
+    with pytest.raises(measure.MeasureError):
+        loop.corrected_fine(divider(100e6, count=2), 8, 800e6, 200e3, 500)
+    with pytest.raises(measure.MeasureError):
+        loop.corrected_fine(divider(100e6), 8, 800e6, -200e3, 500)
+    with pytest.raises(measure.MeasureError):
+        loop.corrected_fine(divider(100e6)[::-1], 8, 800e6, 200e3, 500)
+
+
+# ------------------------------------------------------------------------------
 # Lock figures
 # ------------------------------------------------------------------------------
 def clocks(wander, tie_phase=None, tie=0.0):

@@ -1,0 +1,156 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# dco_step.py   Phase disturbance of fine-code steps at the carries
+# ==============================================================================
+# The ring runs at a fixed band while the fine code steps through the
+# carries the loop crosses most and one proportional kick. For each change
+# the ph0 edges after it are compared with ideal edges that keep the old
+# phase at the change and advance at the new period. An ideal DAC gives
+# zero; a first-order lag of tau gives about -tau * df / f; a switch glitch
+# gives a phase step that stays after the period has settled.
+#
+#   step_error_ps    worst settled phase error over every carry change
+#   kick_error_ps    settled phase error of the 35-code kick and its return
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import dco_sweep
+import measure
+import spice
+
+# ------------------------------------------------------------------------------
+# Run plan
+# ------------------------------------------------------------------------------
+CODES       = (384, 383, 384, 383, 512, 511, 512, 511)   # carries of 7 and 9 bits
+JUMP        = 35           # largest proportional kick of the loop
+TARGET      = 800e6
+RELEASE     = 0.5e-9       # dco_en rises, the ring leaves its clamp
+FIRST_HOLD  = 14e-9
+HOLD        = 9e-9
+WINDOW      = 5e-9         # end of each hold that gives its settled period, 3 edges or more
+SETTLED     = 4            # last edges of a hold averaged for the settled error
+EDGE        = 60e-12
+STEPS_CYCLE = 80
+
+
+# ------------------------------------------------------------------------------
+# Measurement
+# ------------------------------------------------------------------------------
+def _line(edges, start, stop):
+    """Period and intercept of the edges in [START, STOP), fitted on their count."""
+    inside = np.flatnonzero((edges >= start) & (edges < stop))
+    if inside.size < 3:
+        raise measure.MeasureError(f"fewer than 3 edges between {start * 1e9:.2f} and "
+                                   f"{stop * 1e9:.2f} ns")
+    period, intercept = np.polyfit(inside.astype(float), edges[inside], 1)
+    if not period > 0:
+        raise measure.MeasureError("edges do not advance")
+    return float(period), float(intercept)
+
+
+def step_errors(edges, changes, stop, window=WINDOW, settled=SETTLED):
+    """(worst, settled) phase error in seconds after each change, later edges positive.
+
+    EDGES are the rising edges of one ring phase; CHANGES the times the code
+    changes; STOP the end of the last hold. Each hold must hold WINDOW of
+    edges before its end.
+    """
+    edges = np.asarray(edges, dtype=float)
+    changes = np.asarray(changes, dtype=float)
+    if edges.ndim != 1 or edges.size < 8 or np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError("need a rising train of at least 8 edges")
+    if changes.size == 0 or np.any(np.diff(changes) <= window) or stop - changes[-1] <= window:
+        raise measure.MeasureError("every hold must last longer than the fit window")
+    ends = np.append(changes[1:], stop)
+    results = []
+    for change, end in zip(changes, ends):
+        period_old, intercept_old = _line(edges, change - window, change)
+        period_new, _ = _line(edges, end - window, end)
+        after = np.flatnonzero((edges >= change) & (edges < end))
+        if after.size < settled + 2:
+            raise measure.MeasureError("too few edges after a change")
+        count_at_change = (change - intercept_old) / period_old
+        ideal = change + (after - count_at_change) * period_new
+        error = edges[after] - ideal
+        results.append((float(error[np.argmax(np.abs(error))]),
+                        float(np.mean(error[-settled:]))))
+    return results
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.5e} {level:g}" for time, level in points) + ")"
+
+
+def deck(header, netlist_files, band, codes, step):
+    """Ring at BAND stepping through CODES; returns (deck, change times, stop)."""
+    vdd = dco_sweep.header_value(header, "vdd")
+    changes = RELEASE + FIRST_HOLD + HOLD * np.arange(len(codes) - 1)
+    stop = changes[-1] + HOLD
+    lines = ["* agrquad fine-code steps", ".option method=trap rshunt=1e12",
+             f".include {Path(header).resolve()}"]
+    lines += [f".include {Path(path).resolve()}" for path in netlist_files]
+    lines += [f".include {dco_sweep.ANALOG}", "", "vsup VDD 0 {vdd}", "vgnd VSS 0 0"]
+
+    # static controls, then the fine bits and dco_en with the logic's edges
+    levels = dco_sweep.levels(band, codes[0])
+    for name, level in levels.items():
+        if not (name.startswith("fine") or name == "dco_en"):
+            lines.append(f"vctl_{name} drv_{name} 0 {vdd * level:g}")
+    for bit in range(10):
+        points = [(0.0, vdd * ((codes[0] >> bit) & 1))]
+        for time, old, new in zip(changes, codes[:-1], codes[1:]):
+            if (old >> bit) & 1 != (new >> bit) & 1:
+                points += [(time - EDGE / 2, vdd * ((old >> bit) & 1)),
+                           (time + EDGE / 2, vdd * ((new >> bit) & 1))]
+        lines.append(f"vctl_fine{bit} drv_fine{bit} 0 {pwl(points)}")
+    lines.append(f"vctl_dco_en drv_dco_en 0 "
+                 f"{pwl([(0.0, 0.0), (RELEASE - EDGE / 2, 0.0), (RELEASE + EDGE / 2, vdd)])}")
+    lines += [f"rctl_{name} drv_{name} {name} {dco_sweep.DRIVE_OHM:g}" for name in levels]
+    lines += ["vref ref_src 0 0", f"rref ref_src ref_in {dco_sweep.REF_OHM:g}", ""]
+    lines.append("xana " + " ".join(dco_sweep.PORTS) + " agrquad_analog")
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale",
+              f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", "wrdata steps.dat v(xana.ph0)",
+              ".endc", ".end", ""]
+    return "\n".join(lines), changes, stop
+
+
+def main():
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlists = [Path(path) for path in os.environ["SIGNOFF_NETLIST"].split(os.pathsep)]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = dco_sweep.header_value(header, "vdd")
+
+    band, fine, *_ = dco_sweep.preset_for(header, netlists, folder / "preset", TARGET)
+    codes = [fine] + list(CODES) + [fine, fine + JUMP, fine]
+    text, changes, stop = deck(header, netlists, band, codes, 1.0 / (TARGET * STEPS_CYCLE))
+    spice.run(text, folder, "steps")
+    data = spice.read_columns(folder / "steps.dat")
+    edges = measure.crossings(data[:, 0], data[:, 1], vdd / 2, "rise")
+    results = step_errors(edges, changes, stop)
+
+    for (old, new), (worst, settled) in zip(zip(codes[:-1], codes[1:]), results):
+        print(f"fine {old:4d} to {new:4d}: worst {worst * 1e12:7.1f} ps, "
+              f"settled {settled * 1e12:7.1f} ps")
+    carries = [settled for (old, new), (_, settled) in zip(zip(codes[:-1], codes[1:]), results)
+               if {old, new} in ({383, 384}, {511, 512})]
+    kicks = [settled for _, settled in results[-2:]]
+    print(f"band = {band}")
+    print(f"step_error_ps = {max(abs(value) for value in carries) * 1e12:.2f}")
+    print(f"kick_error_ps = {max(abs(value) for value in kicks) * 1e12:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (dco_sweep.SweepError, measure.MeasureError, spice.SpiceError,
+            KeyError, FileNotFoundError) as error:
+        print(f"dco step bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,176 @@
+agrquad datasheet
+=================
+
+1 Description
+-------------
+
+agrquad makes the four sampling phases of a four-lane receiver from a 100 MHz
+reference. The DCO runs at N times the reference, N = 5 to 8, so the phases
+run at 500 to 800 MHz and each lane samples at quarter rate. The loop is
+all-digital: a 12-stage flash TDC compares the reference with the retimed
+divider edge, and a PI filter in the controller sets a 10-bit fine code and a
+5-bit band code of a two-stage ring DCO.
+
+The macro has two parts. ``agrquad_analog`` holds the reference buffer, DCO
+bias and core, divider, retimer, TDC, four clock gates and four phase
+buffers. ``agrquad_ctrl`` is synthesisable SystemVerilog clocked by the
+buffered reference.
+
+2 Operating conditions
+----------------------
+
+The IP is specified over the conditions below. The corners of the sign-off
+runs sit at the ends of this range.
+
+========================= =========== =========== =========
+Parameter                 Min         Typ         Max
+========================= =========== =========== =========
+Supply VDD                1.71 V      1.80 V      1.89 V
+Junction temperature      -40 C       25 C        125 C
+Reference frequency                   100 MHz
+Division ratio N          5                       8
+Output frequency          500 MHz                 800 MHz
+Load on each clk_out                  40 fF
+========================= =========== =========== =========
+
+The 40 fF load is a 20 fF lane-sampler input and 20 fF of wire. The
+sign-off corners are tt (tt devices, 25 C, 1.80 V), ss_hot (ss, 125 C,
+1.71 V) and ff_cold (ff, -40 C, 1.89 V).
+
+3 Pins
+------
+
+The analog macro has the ports below. Codes and enables come from
+``agrquad_ctrl`` at 1.8 V logic levels.
+
+=================== ====== ==========================================================
+Port                Dir    Function
+=================== ====== ==========================================================
+ref_in              in     100 MHz reference
+band[4:0]           in     coarse band, capacitance rises with the code
+fine[9:0]           in     fine code, frequency rises with the code
+dco_en              in     ring runs when high, clamped when low
+bias_en, dac_en     in     bias core and DAC leg on
+n_sel[1:0]          in     divide by 5 + n_sel
+div_rst             in     divider held while high
+tdc_clr             in     clears the TDC sign arbiter while high
+gate_en, gate_clr   in     opens the four clock gates in phase order, clears them
+clk_ref             out    buffered reference, the logic clock
+div_rt              out    divider edge retimed on ph0
+tdc_q[11:0]         out    TDC thermometer code
+tdc_sign            out    sign of the phase error beyond the TDC range
+gate_st             out    high while any gate is open
+clk_out[3:0]        out    0, 90, 180 and 270 degree phases
+VDD, VSS            supply 1.8 V and ground
+=================== ====== ==========================================================
+
+The controller adds ``rst_n``, ``standby``, a register port (``reg_addr``,
+``reg_wdata``, ``reg_we``, ``reg_rdata``) and the status outputs ``locked``,
+``ref_lost`` and ``cal_fail``.
+
+4 Characteristics
+-----------------
+
+The table gives each figure at the three sign-off corners, from the schematic
+benches named in the last column (``signoff sim signoff/agrquad.toml BENCH
+--corner CORNER``; the tt loop by the same script outside signoff). A figure
+outside its limit is marked and listed in ``signoff/pending``.
+
+===================================== ============== ======= ========= ========= ==========
+Parameter                             Limit          tt      ss_hot    ff_cold   Bench
+===================================== ============== ======= ========= ========= ==========
+Band cover, low end (MHz)             at most 500    313.8   236.4     430.7     dco
+Band cover, high end (MHz)            at least 800   1215.3  989.9     1515.0    dco
+Band overlap (% of fine range)        at least 25    67.1    54.3      77.2      dco
+Fine range (% of frequency)                          21.3    17.5      26.2      dco
+Band step (%)                                        6.9     8.0       5.7       dco
+Drift at fixed codes (%)                             4.7     9.1       9.7       dco
+Drift allowance (%)                   at least 0     5.1     -8.8 (1)  1.2       dco
+DAC carry step (ps)                   at most 25     14.9    13.9      17.7      dco_step
+TDC step (ps)                         at most 45     27.5    35.7      21.2      loop
+Lock wander (ps p-p)                  at most 50     32.2    52.4 (1)  43.1      loop
+Deterministic jitter (ps p-p)         at most 35     34.9    54.7 (1)  45.9 (1)  loop
+===================================== ============== ======= ========= ========= ==========
+
+(1) missed, listed in ``signoff/pending``.
+
+5 Band map
+----------
+
+Each band spans the whole fine code. Adjacent bands overlap, so a frequency
+can be reached with its lock code at least 12.5 % of the fine range from
+either DAC end. The plot shows the 32 bands at the three corners (dco bench,
+schematic).
+
+.. image:: plots/tuning_curves.png
+
+6 Loop
+------
+
+The filter acts once a reference cycle on the TDC code taken about a
+threshold of 6 codes. Beyond the TDC range the arbiter's sign is worth 12
+codes. The gains are set from the loop gain G = N Kdco T_lsb, the DCO step in
+seconds of divider phase for one fine code against one TDC step, so that the
+normalised gains are alpha = 0.17 and beta = 0.005. These give a 4.3 MHz
+closed-loop bandwidth with 1.2 dB of peaking in the linear model. The
+sequencer will measure G on chip; until then the preset mode loads the gains
+from the register block.
+
+The loop bench starts the ring from its clamp with the preset band and fine
+code and the divider edge 150 ps late, closes the loop two cycles after the
+reset synchroniser, steps the reference by 100 ps at cycle 16, and keeps the
+last 20 of 70 reference cycles. Before the run a 62 ns open-loop pre-run
+measures the ring under the loop's own load and corrects the preset code
+(44 codes at tt). The plot shows the tt run (schematic). The loop follows
+the step, but it also tracks a slow frequency transient of the DCO after its
+restart and sits 50 to 80 ps above the TDC threshold through the kept cycles,
+while the quantised model settles within 10 ps. The model does not hold that
+transient or the DAC's settling, so the two differ by 135 % of the step at
+tt.
+
+.. image:: plots/lock_transient.png
+
+7 Registers
+-----------
+
+The register block sits on the reference clock. Reset values are the
+parameters of ``agrquad_ctrl``.
+
+======= ============ ===== ===============================================
+Address Name         Bits  Content
+======= ============ ===== ===============================================
+0x0     CONFIG       1:0   n_sel, N = 5 + n_sel; bit 7 reads the preset mode
+0x1     BAND         4:0   preset band
+0x2     FINE_LO      7:0   preset fine code, low byte
+0x3     FINE_HI      1:0   preset fine code, high bits
+0x4     KP           5:0   Kp mantissa
+0x5     KI           5:0   Ki mantissa
+0x6     SHIFT        7:0   Ki shift (7:4), Kp shift (3:0)
+0x7     LOCK         3:0   TDC threshold code
+0x8     STATUS       2:0   cal_fail, ref_lost, locked
+0x9     CODE_LO      7:0   fine code in use, low byte
+0xA     CODE_HI      1:0   fine code in use, high bits
+0xB     BAND_OUT     4:0   band in use
+======= ============ ===== ===============================================
+
+8 Sequences
+-----------
+
+In the preset mode the controller leaves reset with the ring clamped, the
+divider held and the TDC arbiter cleared. The first reference edge after
+the reset synchroniser releases the ring and the divider, ``tdc_clr`` falls
+on the following falling reference edge, and the loop closes one cycle
+later with the preset band, fine code and gains. The clock gates open five
+reference cycles after the loop closes, in phase order.
+
+Cold start with band search and gain normalisation, holdover on a lost
+reference, standby and the lock monitor are not built yet. Their rules are
+kept in ``rtl/sequencer.sv`` and the open items in ``signoff/pending``.
+
+9 Open items
+------------
+
+The figures above come from schematics. The DCO core is not drawn yet, so no
+figure is from an extracted layout. The jitter, bandwidth, relock,
+quadrature, standby, power, logic and flow rows have no bench yet. Every open
+item is listed with its reason in ``signoff/pending``.

@@ -1,0 +1,80 @@
+# ==============================================================================
+# test_dco_step.py   Known-answer tests of the fine-step phase measurement
+# ==============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import dco_step  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+PS = 1e-12
+NS = 1e-9
+
+
+def train(change, old, new, jump=0.0, stop=20 * NS, start=0.3 * NS, bump=None):
+    """Edges whose phase runs at period OLD until CHANGE and at NEW after it, plus a step JUMP.
+
+    BUMP (index, seconds) adds an extra error to one edge after the change.
+    """
+    at_change = (change - start) / old      # cycles done when the period changes
+    count = np.arange(int(at_change + (stop - change) / new) + 1)
+    edges = np.where(count <= at_change, start + count * old,
+                     change + (count - at_change) * new)
+    edges = edges[edges < stop]
+    after = np.flatnonzero(edges >= change)
+    edges[after] += jump
+    if bump:
+        edges[after[bump[0]]] += bump[1]
+    return edges
+
+
+def test_ideal_period_change_gives_no_error():
+    edges = train(8 * NS, 1250 * PS, 1200 * PS)
+    (worst, settled), = dco_step.step_errors(edges, [8 * NS], 20 * NS)
+    assert abs(worst) < 0.5 * PS and abs(settled) < 0.5 * PS
+
+
+@pytest.mark.parametrize("jump", [20 * PS, -20 * PS])
+def test_phase_step_keeps_its_sign(jump):
+    edges = train(8 * NS, 1250 * PS, 1240 * PS, jump=jump)
+    (worst, settled), = dco_step.step_errors(edges, [8 * NS], 20 * NS)
+    assert settled == pytest.approx(jump, abs=0.5 * PS)
+    assert worst == pytest.approx(jump, abs=0.5 * PS)
+
+
+@pytest.mark.parametrize("first,later", [(30 * PS, -10 * PS), (-30 * PS, 10 * PS)])
+def test_worst_is_the_largest_either_way(first, later):
+    edges = train(8 * NS, 1250 * PS, 1250 * PS, jump=later, bump=(1, first - later))
+    (worst, settled), = dco_step.step_errors(edges, [8 * NS], 20 * NS)
+    assert worst == pytest.approx(first, abs=0.5 * PS)
+    assert settled == pytest.approx(later, abs=0.5 * PS)
+
+
+def test_two_changes_are_judged_apart():
+    edges = train(8 * NS, 1250 * PS, 1250 * PS, stop=24 * NS)
+    edges[edges >= 16 * NS] -= 15 * PS
+    results = dco_step.step_errors(edges, [8 * NS, 16 * NS], 24 * NS)
+    assert results[0][1] == pytest.approx(0.0, abs=0.5 * PS)
+    assert results[1][1] == pytest.approx(-15 * PS, abs=0.5 * PS)
+
+
+def test_too_few_edges_fail():
+    with pytest.raises(MeasureError):
+        dco_step.step_errors([1 * NS, 2 * NS, 3 * NS], [2 * NS], 4 * NS)
+
+
+def test_unordered_edges_fail():
+    edges = train(8 * NS, 1250 * PS, 1250 * PS)
+    edges[5], edges[6] = edges[6], edges[5]
+    with pytest.raises(MeasureError):
+        dco_step.step_errors(edges, [8 * NS], 20 * NS)
+
+
+def test_short_hold_fails():
+    edges = train(8 * NS, 1250 * PS, 1250 * PS)
+    with pytest.raises(MeasureError):
+        dco_step.step_errors(edges, [8 * NS, 12 * NS], 20 * NS)
