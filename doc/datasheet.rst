@@ -73,24 +73,24 @@ The controller adds ``rst_n``, ``standby``, a register port (``reg_addr``,
 
 The table gives each figure at the three sign-off corners, from the schematic
 benches named in the last column (``signoff sim signoff/agrquad.toml BENCH
---corner CORNER``; the tt loop by the same script outside signoff). A figure
+--corner CORNER``; the loop rows from ``signoff run`` in ``.ci/run``). A figure
 outside its limit is marked and listed in ``signoff/pending``.
 
-===================================== ============== ======= ========= ========= ==========
-Parameter                             Limit          tt      ss_hot    ff_cold   Bench
-===================================== ============== ======= ========= ========= ==========
-Band cover, low end (MHz)             at most 500    313.8   236.4     430.7     dco
-Band cover, high end (MHz)            at least 800   1215.3  989.9     1515.0    dco
-Band overlap (% of fine range)        at least 25    67.1    54.3      77.2      dco
-Fine range (% of frequency)                          21.3    17.5      26.2      dco
-Band step (%)                                        6.9     8.0       5.7       dco
-Drift at fixed codes (%)                             4.7     9.1       9.7       dco
-Drift allowance (%)                   at least 0     5.1     -8.8 (1)  1.2       dco
-DAC carry step (ps)                   at most 25     14.9    13.9      17.7      dco_step
-TDC step (ps)                         at most 45     27.5    35.7      21.2      loop
-Lock wander (ps p-p)                  at most 50     32.2    52.4 (1)  43.1      loop
-Deterministic jitter (ps p-p)         at most 35     34.9    54.7 (1)  45.9 (1)  loop
-===================================== ============== ======= ========= ========= ==========
+===================================== ============== ========= ========= ========= ==========
+Parameter                             Limit          tt        ss_hot    ff_cold   Bench
+===================================== ============== ========= ========= ========= ==========
+Band cover, low end (MHz)             at most 500    313.8     236.4     430.7     dco
+Band cover, high end (MHz)            at least 800   1215.3    989.9     1515.0    dco
+Band overlap (% of fine range)        at least 25    67.1      54.3      77.2      dco
+Fine range (% of frequency)                          21.3      17.5      26.2      dco
+Band step (%)                                        6.9       8.0       5.7       dco
+Drift at fixed codes (%)                             4.7       9.1       9.7       dco
+Drift allowance (%)                   at least 0     5.1       -8.8 (1)  1.2       dco
+DAC carry step (ps)                   at most 25     14.9      13.9      17.7      dco_step
+TDC step (ps)                         at most 45     27.5      35.7      21.2      loop
+Lock wander (ps p-p)                  at most 50     60.0 (1)  52.4 (1)  43.1      loop
+Deterministic jitter (ps p-p)         at most 35     63.1 (1)  54.7 (1)  45.9 (1)  loop
+===================================== ============== ========= ========= ========= ==========
 
 (1) missed, listed in ``signoff/pending``.
 
@@ -121,11 +121,11 @@ code and the divider edge 150 ps late, closes the loop two cycles after the
 reset synchroniser, steps the reference by 100 ps at cycle 16, and keeps the
 last 20 of 70 reference cycles. Before the run a 62 ns open-loop pre-run
 measures the ring under the loop's own load and corrects the preset code
-(44 codes at tt). The plot shows the tt run (schematic). The loop follows
+(45 codes at tt). The plot shows the tt run of that CI run (schematic). The loop follows
 the step, but it also tracks a slow frequency transient of the DCO after its
-restart and sits 50 to 80 ps above the TDC threshold through the kept cycles,
+restart and sits well above the TDC threshold through the kept cycles,
 while the quantised model settles within 10 ps. The model does not hold that
-transient or the DAC's settling, so the two differ by 135 % of the step at
+transient or the DAC's settling, so the two differ by 129 % of the step at
 tt.
 
 .. image:: plots/lock_transient.png

@@ -42,10 +42,14 @@ closes the loop.
 
 The figures below come from the benches named in the last column, run with
 `signoff sim signoff/agrquad.toml BENCH --corner CORNER` on the schematics
-(no layout is drawn yet), except the two model figures. The tt loop was run
-by the same script on the same corner header and netlist outside signoff. The corners are tt
+(no layout is drawn yet), except the two model figures. The loop figures
+come from `signoff run signoff/agrquad.toml` in `.ci/run` on a clean clone. The corners are tt
 (25 C, 1.80 V), ss_hot (125 C, 1.71 V) and ff_cold (-40 C, 1.89 V). A figure
 outside its limit is marked "missed" and is listed in `signoff/pending`.
+The loop at tt reached 32.2 ps of wander in a development run of the same
+cells with the netlist files in another order, and 60.0 ps here: the loop is
+still tracking the DCO's restart transient in the kept cycles, so small
+numerical differences move the figure.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -58,9 +62,9 @@ outside its limit is marked "missed" and is listed in `signoff/pending`.
 | DAC carry step (ps) | at most 25 | 14.9 | 13.9 | 17.7 | dco_step |
 | TDC step (ps) | at most 45, 20 to 30 at tt | 27.5 | 35.7 | 21.2 | loop (block measurement) |
 | TDC threshold offset (ps) | -25 to 25 | -4.5 | 3.5 | -10.6 | loop (block measurement) |
-| Lock wander, last 20 cycles (ps p-p) | at most 50 | 32.2 | 52.4, missed | 43.1 | loop |
-| Deterministic jitter, worst phase (ps p-p) | at most 35 | 34.9 | 54.7, missed | 45.9, missed | loop |
-| Model against transistors (%) | at most 20 | 135, missed | 145, missed | 116, missed | loop |
+| Lock wander, last 20 cycles (ps p-p) | at most 50 | 60.0, missed | 52.4, missed | 43.1 | loop |
+| Deterministic jitter, worst phase (ps p-p) | at most 35 | 63.1, missed | 54.7, missed | 45.9, missed | loop |
+| Model against transistors (%) | at most 20 | 129, missed | 145, missed | 116, missed | loop |
 | Closed-loop bandwidth (MHz) | 3 to 6 | 4.3 | | | linear model, alpha 0.17, beta 0.005 |
 | Closed-loop peaking (dB) | at most 2 | 1.2 | | | linear model, alpha 0.17, beta 0.005 |
 
@@ -70,8 +74,8 @@ the bandwidth and peaking rows call for.
 
 The closed-loop deck holds 804 MOSFETs (the loop bench's own count
 through the hierarchy of `agrquad_analog`). The loop bench at tt took
-69 minutes of wall time (4117 s), block measurements included, on an 8-core
-machine running nine other simulations beside it. That is over the 30-minute
+77 minutes of wall time (4612 s), block measurements included, in that
+run on an 8-core machine, beside the other benches of the run. That is over the 30-minute
 aim of the plan; the behavioural cells under `bench/behavioural/` are kept
 for the two-run split that takes its place.
 
