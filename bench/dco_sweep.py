@@ -211,17 +211,6 @@ def ring_frequency(header, netlist_files, folder, band, fine, temp=None, vdd=Non
                                   ic)[0])
 
 
-def ring_state(header, netlist_files, folder, band, fine, guess, prefix="xana"):
-    """Node voltages of a settled run at BAND and FINE, taken where ph0 is lowest.
-
-    The keys are the ring nodes and the tail nodes of dco_core under the
-    agrquad_analog instance PREFIX, ready for a .ic line. Started from this
-    state, a run near these codes settles within a cycle.
-    """
-    job = (band, fine, guess, GUESS_SPREAD, None, None)
-    return _runs(header, netlist_files, folder, [job], capture=True, prefix=prefix)[0][1]
-
-
 # ------------------------------------------------------------------------------
 # Band map
 # ------------------------------------------------------------------------------
@@ -363,7 +352,7 @@ def code_margin_pct(code):
 # Preset for the loop bench
 # ------------------------------------------------------------------------------
 def preset_for(header, netlist_files, folder, target):
-    """Band, fine code, Kdco (Hz a code), band ends and ring state near TARGET.
+    """Band, fine code, Kdco (Hz a code) and band ends near TARGET.
 
     Bisects the bands at mid code instead of mapping all of them, and lands
     on the band that lock_codes picks from a full map.
@@ -403,5 +392,4 @@ def preset_for(header, netlist_files, folder, target):
     code = lock_code(codes, curve, target)
     fine = int(round(code))
     kdco = float(np.interp(code, codes, np.gradient(curve, codes)))
-    state = ring_state(header, netlist_files, folder / "state", band, fine, target)
-    return band, fine, kdco, float(low_hz), float(high_hz), state
+    return band, fine, kdco, float(low_hz), float(high_hz)

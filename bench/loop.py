@@ -193,15 +193,15 @@ def model_error(offsets, blocks, parameters):
 # Block measurements at the corner
 # ------------------------------------------------------------------------------
 def measure_blocks(header, netlists, folder):
-    """DCO codes and gain near 800 MHz, TDC step, and ring voltages for .ic."""
+    """DCO codes and gain near 800 MHz, and the TDC step."""
     import dco_sweep
     import tdc_char
 
     target = N_DIV / T_REF
-    band, fine, kdco, f_lo, f_hi, ic = dco_sweep.preset_for(header, netlists, folder / "dco", target)
+    band, fine, kdco, f_lo, f_hi = dco_sweep.preset_for(header, netlists, folder / "dco", target)
     lsb, offset = tdc_char.measure_lsb(header, netlists, folder / "tdc")
     # the preset code is the lock code rounded, so it runs within half a step of the target
-    return dict(band=band, fine=fine, kdco=kdco, f_lo=f_lo, f_hi=f_hi, ic=ic, lsb=lsb,
+    return dict(band=band, fine=fine, kdco=kdco, f_lo=f_lo, f_hi=f_hi, lsb=lsb,
                 offset=offset, target=target, f_preset=target)
 
 

@@ -14,7 +14,7 @@ import loop
 
 # A DCO of 117 kHz a code that runs 0.06 MHz above 800 MHz at code 512, and a
 # 25 ps TDC step: the plan's typical corner.
-BLOCKS = dict(band=10, fine=512, kdco=120e6 / 1023, f_lo=740e6, f_hi=860e6, ic=None,
+BLOCKS = dict(band=10, fine=512, kdco=120e6 / 1023, f_lo=740e6, f_hi=860e6,
               lsb=25e-12, offset=0.0, target=800e6, f_preset=740e6 + 120e6 * 512 / 1023)
 
 
