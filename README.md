@@ -42,8 +42,9 @@ closes the loop.
 
 The figures below come from the benches named in the last column, run with
 `signoff sim signoff/agrquad.toml BENCH --corner CORNER` on the schematics
-(no layout is drawn yet), except the two model figures. The loop figures
-come from `signoff run signoff/agrquad.toml` in `.ci/run` on a clean clone. The corners are tt
+(no layout is drawn yet), except the two model figures. The last
+`signoff run signoff/agrquad.toml`, in `.ci/run` on a clean clone, gave the
+same dco, dco_step and TDC figures to the digits shown, and the loop figures. The corners are tt
 (25 C, 1.80 V), ss_hot (125 C, 1.71 V) and ff_cold (-40 C, 1.89 V). A figure
 outside its limit is marked "missed" and is listed in `signoff/pending`.
 The loop at tt reached 32.2 ps of wander in a development run of the same
