@@ -14,7 +14,28 @@ C {iopin.sym} 300 -100 0 0 {name=p6 lab=VDD}
 C {iopin.sym} 300 -60 0 0 {name=p7 lab=VSS}
 T {----------------------------------------} 0 -10 0 0 0.3 0.3 {}
 T {Clock and clear buffers} 0 10 0 0 0.3 0.3 {}
-T {The latches run on ckd, two inverters after clk, so enabled changes only after clk is low at the AND.} 2060 60 0 0 0.2 0.2 {}
+T {The AND takes ckd, so the ring node drives only the ckb inverter, whose load is the same with the gate open or closed. Driven from the ring node, the AND's Miller charge slowed the ring by 0.7 % when the gate opened (doc/failures/clk_gate_load_step.rst).} 2060 40 0 0 0.2 0.2 {}
+T {The latches run on ckd2, two inverters after ckd, so enabled changes only after ckd is low at the AND.} 2060 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 160 0 0 {name=MNck3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 160 0 0 {name=l200 lab=ckd}
+C {lab_pin.sym} 2420 130 0 1 {name=l201 lab=ckb2}
+C {lab_pin.sym} 2420 190 0 1 {name=l202 lab=VSS}
+C {lab_pin.sym} 2420 160 0 1 {name=l203 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2720 160 0 0 {name=MPck3 W=0.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2700 160 0 0 {name=l204 lab=ckd}
+C {lab_pin.sym} 2740 130 0 1 {name=l205 lab=VDD}
+C {lab_pin.sym} 2740 190 0 1 {name=l206 lab=ckb2}
+C {lab_pin.sym} 2740 160 0 1 {name=l207 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3040 160 0 0 {name=MNck4 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 160 0 0 {name=l208 lab=ckb2}
+C {lab_pin.sym} 3060 130 0 1 {name=l209 lab=ckd2}
+C {lab_pin.sym} 3060 190 0 1 {name=l210 lab=VSS}
+C {lab_pin.sym} 3060 160 0 1 {name=l211 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3360 160 0 0 {name=MPck4 W=0.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3340 160 0 0 {name=l212 lab=ckb2}
+C {lab_pin.sym} 3380 130 0 1 {name=l213 lab=VDD}
+C {lab_pin.sym} 3380 190 0 1 {name=l214 lab=ckd2}
+C {lab_pin.sym} 3380 160 0 1 {name=l215 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=MNck1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 100 0 0 {name=l1 lab=clk}
 C {lab_pin.sym} 120 70 0 1 {name=l2 lab=ckb}
@@ -49,12 +70,12 @@ T {----------------------------------------} 0 230 0 0 0.3 0.3 {}
 T {Master latch, open while clk is high} 0 250 0 0 0.3 0.3 {}
 T {en_next is taken from the master. It holds from the falling edge, and the next gate samples it a quarter period later.} 3340 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 340 0 0 {name=MNmi W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 340 0 0 {name=l25 lab=ckd}
+C {lab_pin.sym} 80 340 0 0 {name=l25 lab=ckd2}
 C {lab_pin.sym} 120 310 0 1 {name=l26 lab=m}
 C {lab_pin.sym} 120 370 0 1 {name=l27 lab=en}
 C {lab_pin.sym} 120 340 0 1 {name=l28 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 420 340 0 0 {name=MPmi W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 400 340 0 0 {name=l29 lab=ckb}
+C {lab_pin.sym} 400 340 0 0 {name=l29 lab=ckb2}
 C {lab_pin.sym} 440 310 0 1 {name=l30 lab=en}
 C {lab_pin.sym} 440 370 0 1 {name=l31 lab=m}
 C {lab_pin.sym} 440 340 0 1 {name=l32 lab=VDD}
@@ -89,24 +110,24 @@ C {lab_pin.sym} 2360 310 0 1 {name=l54 lab=VDD}
 C {lab_pin.sym} 2360 370 0 1 {name=l55 lab=en_next}
 C {lab_pin.sym} 2360 340 0 1 {name=l56 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2660 340 0 0 {name=MNmh W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2640 340 0 0 {name=l57 lab=ckb}
+C {lab_pin.sym} 2640 340 0 0 {name=l57 lab=ckb2}
 C {lab_pin.sym} 2680 310 0 1 {name=l58 lab=m}
 C {lab_pin.sym} 2680 370 0 1 {name=l59 lab=en_next}
 C {lab_pin.sym} 2680 340 0 1 {name=l60 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2980 340 0 0 {name=MPmh W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2960 340 0 0 {name=l61 lab=ckd}
+C {lab_pin.sym} 2960 340 0 0 {name=l61 lab=ckd2}
 C {lab_pin.sym} 3000 310 0 1 {name=l62 lab=en_next}
 C {lab_pin.sym} 3000 370 0 1 {name=l63 lab=m}
 C {lab_pin.sym} 3000 340 0 1 {name=l64 lab=VDD}
 T {----------------------------------------} 0 470 0 0 0.3 0.3 {}
 T {Slave latch, open while clk is low} 0 490 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 580 0 0 {name=MNsi W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 580 0 0 {name=l65 lab=ckb}
+C {lab_pin.sym} 80 580 0 0 {name=l65 lab=ckb2}
 C {lab_pin.sym} 120 550 0 1 {name=l66 lab=s}
 C {lab_pin.sym} 120 610 0 1 {name=l67 lab=en_next}
 C {lab_pin.sym} 120 580 0 1 {name=l68 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 420 580 0 0 {name=MPsi W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 400 580 0 0 {name=l69 lab=ckd}
+C {lab_pin.sym} 400 580 0 0 {name=l69 lab=ckd2}
 C {lab_pin.sym} 440 550 0 1 {name=l70 lab=en_next}
 C {lab_pin.sym} 440 610 0 1 {name=l71 lab=s}
 C {lab_pin.sym} 440 580 0 1 {name=l72 lab=VDD}
@@ -141,12 +162,12 @@ C {lab_pin.sym} 2360 550 0 1 {name=l94 lab=VDD}
 C {lab_pin.sym} 2360 610 0 1 {name=l95 lab=enabled}
 C {lab_pin.sym} 2360 580 0 1 {name=l96 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2660 580 0 0 {name=MNsh W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2640 580 0 0 {name=l97 lab=ckd}
+C {lab_pin.sym} 2640 580 0 0 {name=l97 lab=ckd2}
 C {lab_pin.sym} 2680 550 0 1 {name=l98 lab=s}
 C {lab_pin.sym} 2680 610 0 1 {name=l99 lab=enabled}
 C {lab_pin.sym} 2680 580 0 1 {name=l100 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2980 580 0 0 {name=MPsh W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2960 580 0 0 {name=l101 lab=ckb}
+C {lab_pin.sym} 2960 580 0 0 {name=l101 lab=ckb2}
 C {lab_pin.sym} 3000 550 0 1 {name=l102 lab=enabled}
 C {lab_pin.sym} 3000 610 0 1 {name=l103 lab=s}
 C {lab_pin.sym} 3000 580 0 1 {name=l104 lab=VDD}
@@ -154,7 +175,7 @@ T {----------------------------------------} 0 710 0 0 0.3 0.3 {}
 T {Clock AND} 0 730 0 0 0.3 0.3 {}
 T {0.75 um PMOS matches rise and fall delay for 50 % duty.} 2060 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 820 0 0 {name=MNaa W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 820 0 0 {name=l105 lab=clk}
+C {lab_pin.sym} 80 820 0 0 {name=l105 lab=ckd}
 C {lab_pin.sym} 120 790 0 1 {name=l106 lab=gclkb}
 C {lab_pin.sym} 120 850 0 1 {name=l107 lab=xa}
 C {lab_pin.sym} 120 820 0 1 {name=l108 lab=VSS}
@@ -164,7 +185,7 @@ C {lab_pin.sym} 440 790 0 1 {name=l110 lab=xa}
 C {lab_pin.sym} 440 850 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 440 820 0 1 {name=l112 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 740 820 0 0 {name=MPaa W=0.75 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 820 0 0 {name=l113 lab=clk}
+C {lab_pin.sym} 720 820 0 0 {name=l113 lab=ckd}
 C {lab_pin.sym} 760 790 0 1 {name=l114 lab=VDD}
 C {lab_pin.sym} 760 850 0 1 {name=l115 lab=gclkb}
 C {lab_pin.sym} 760 820 0 1 {name=l116 lab=VDD}
