@@ -189,3 +189,91 @@ built, carried as a rule of that part and an open item in signoff/pending.
      - standby bench pulse measurement through holdover recovery, with the
        sequencer.
      - not built
+
+3 Review of the first closed loop
+---------------------------------
+
+The first closed loop on transistors was read case by case: the cell
+netlists, the benches, the lock transient, and the dco and tdc benches at
+two crossings of the ranges that the sign-off corners do not hold (process ss
+at -40 C and 1.71 V, process ff at 125 C and 1.71 V). The DCO findings are
+below. Each case is kept as a row of ``signoff/agrquad.toml`` or a test, and
+the loop findings follow with the loop bench's split into its two runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 22 12
+
+   * - Case
+     - Failing case
+     - Fix or reason
+     - Test or run
+     - State
+   * - C1
+     - Off band plates floated on the switch junction. After a long clamp
+       the plates under ph180 and ph270 sat at ground and pumped for
+       microseconds on restart: -0.109 % of frequency between 50 ns and
+       230 ns after release at tt.
+     - Each off plate is held at its own ring node by a minimum p switch
+       whose gate is the band bit (doc/failures/dco_plate_restart.rst).
+     - dco bench figure restart_error_pct from the operating point with
+       dco_en low, row restart_settling at every corner.
+     - RESTART_STATE
+   * - C2
+     - The fine range fell to 7.9 % against an 8.0 % band step at the ss
+       crossing, so adjacent bands overlapped by 2.7 % of the fine range.
+       The DAC's p switches starve there, with their source one diode drop
+       below 1.71 V.
+     - Each side of a DAC leg is a complementary pair, so the n switch
+       carries the leg where the p switch starves
+       (doc/failures/dco_drift_ss_cold.rst).
+     - dco bench rows at the ss_cold crossing (band_overlap_ss_cold and the
+       others), dac_carry_step at every corner.
+     - CROSS_SS_STATE
+   * - C3
+     - At fixed codes the ring drifted 15.6 % over temperature and supply at
+       ff, so the drift allowance needed 36 % of fine range against 17.9 %,
+       and the lowest band started at 498.7 MHz at the ff crossing.
+     - The main tails keep their current at fine 0 with 3:1 tails and two
+       thirds of the base, which moves the 500 MHz lock code off the DAC's
+       end, and the DAC at twice its unit current widens the fine range
+       (doc/failures/dco_ring_pushing.rst).
+     - rows drift_allowance at every corner and at both crossings,
+       lock_code_margin_500_ff_hot.
+     - CROSS_FF_STATE
+   * - C4
+     - Each ring node carried 4 fF of estimated wire, while its MIM bank
+       spreads 31 units. With a floorplan's wire the top band at ss_hot fell
+       to 707 MHz, under the 800 MHz row.
+     - Wire estimated from a floorplan of the core (12 fF a ring node, plate
+       straps by size), and the ring's tails raised to 3:1 of their diodes
+       (doc/failures/dco_ring_speed_wire.rst).
+     - row band_margin_high (880 MHz at ss_hot), band_cover_high at every
+       corner.
+     - MARGIN_STATE
+   * - C5
+     - Opening the four clock gates slowed the ring by 0.70 % at tt, 0.58 %
+       at ss_hot and 0.88 % at ff_cold, which threw the locked loop 100 to
+       200 ps off.
+     - The gate's AND takes the second clock inverter, so the ring node
+       drives one inverter whose load never changes
+       (doc/failures/clk_gate_load_step.rst).
+     - dco bench figure gate_step_pct, row gate_load_step at every corner;
+       clock_path bench for duty and pulses.
+     - GATE_STATE
+   * - C6
+     - The loop had no DCO dynamics, while the carry bench showed a settling
+       lag of about 15 ps after a 129-code step.
+     - The dco_step bench measures the frequency after a 64-code step at the
+       800 MHz lock code, both ways, and prints the settling time and the
+       fitted time constant for the loop's model.
+     - dco_step figures settle_ns and tau_ns at every corner.
+     - SETTLE_STATE
+   * - C7
+     - The dco bench used 21 CPU minutes at ss_hot, because every frequency
+       point solved the whole analog deck with the TDC's 297 MOSFETs.
+     - The ring and every load it drives up to div_rt form agrquad_ring,
+       which the DCO benches simulate alone, and the frequency is fitted on
+       the edges of all four phases.
+     - CPU time of the dco bench in the clean-clone CI run (README).
+     - CPU_STATE

@@ -19,12 +19,36 @@ ph270 hold the whole supply across them. On restart those plates swing below
 ground, the switch's drain junction conducts on every cycle, and the plates
 climb only as fast as that pumping allows.
 
-What stands now. At the aligned restart before lock the ring has run through
-the band search and the clamp lasts a few reference cycles, so the plates keep
-their charge. The loop bench starts from that state, with no charge across
-any off cap. After a long clamp (power-up or standby) the creep remains. A
-bias that holds the off plates near 0.7 V was tried with a 140 kOhm pull
-(nfet_01v8, W = 0.42, L = 8, to vbp). It loaded the plates through their
-junction capacitance, slowed the ring by 8 % and still moved for 100 ns, so it
-was not kept. The fix belongs with the standby sequence, and the item is
-listed in ``signoff/pending``.
+First attempt, not kept. A bias that held the off plates near 0.7 V through
+a 140 kOhm pull (nfet_01v8, W = 0.42, L = 8, to vbp) loaded the plates with
+the pull's own channel capacitance, slowed the ring by 8 % and still moved for
+100 ns. Until the fix below, the loop bench started every off cap with no
+charge across it, a state that the product never guarantees after a long
+clamp.
+
+Fix. Each off plate is tied to its own ring node by a minimum p switch
+(Mhold, pfet_01v8, W = 0.42, L = 0.15) whose gate is the band bit, so it is on
+exactly when the band switch is off. The plate then follows its node at DC:
+during a clamp it sits at the node's clamped level, and on release the MIM
+carries the node's swing to it, so the plate stays within the rails and the
+switch junction never conducts. The p switch conducts only above about 1 V
+of node voltage, which is enough to take any leftover offset back within a
+few cycles. Its channel and junctions add about 1.3 fF to a ring node for
+each off bit, a small share of the node's load next to the 8 % of the long
+pull.
+
+A run of agrquad_analog at band 5, fine 512, released at 2 ns from the
+operating point with dco_en low (the state of an infinitely long clamp), gave
+these periods (development deck, schematic, tt).
+
+=================== ========== ========== ========== ====================
+Design              20-30 ns   52-62 ns   210-250 ns error from 50 ns
+=================== ========== ========== ========== ====================
+plates floating     1145.7 ps  1144.6 ps  1143.4 ps  -0.109 %
+plates held (kept)  1524.6 ps  1524.8 ps  1524.9 ps  0.004 %
+=================== ========== ========== ========== ====================
+
+The held design runs slower at the same codes because the same commit added
+the floorplan wire estimates to the ring nodes and the plates. The dco bench
+now measures the restart at every corner (restart_settling in
+``signoff/agrquad.toml``).
