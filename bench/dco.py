@@ -4,17 +4,26 @@
 # ==============================================================================
 import os
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import dco_restart
 import dco_sweep
 import measure
 
 TARGETS  = {"500": 500e6, "800": 800e6}
 DRIFT_TV = ((-40, 1.71), (-40, 1.89), (125, 1.71), (125, 1.89))
+
+
+def straight_code(low, high, target):
+    """Band the search chooses and the fine code a straight line across it predicts."""
+    band = dco_sweep.lock_codes(low, high, target)
+    code = int(round((target - low[band]) / (high[band] - low[band]) * (dco_sweep.CODES - 1)))
+    return band, code
 
 
 def lock_and_drift(header, netlists, folder, low, high, state):
@@ -27,8 +36,7 @@ def lock_and_drift(header, netlists, folder, low, high, state):
     middle = dco_sweep.CODES // 2
     plan, jobs = {}, []
     for name, target in TARGETS.items():
-        band = dco_sweep.lock_codes(low, high, target)
-        code = int(round((target - low[band]) / (high[band] - low[band]) * (dco_sweep.CODES - 1)))
+        band, code = straight_code(low, high, target)
         plan[name] = (band, code, len(jobs))
         guess_middle = (low[band] + high[band]) / 2
         jobs.append((band, middle, guess_middle, None, None))
@@ -61,15 +69,28 @@ def main():
     for band in range(dco_sweep.BANDS):
         print(f"band {band:2d}: {low[band] / 1e6:8.2f} to {high[band] / 1e6:8.2f} MHz")
     figures = dco_sweep.band_figures(low, high)
-
-    results = lock_and_drift(header, netlists, folder / "lock", low, high, states[0])
-    for name, (margin, drift) in results.items():
-        figures[f"margin_{name}_pct"] = margin
-    figures["drift_pct"] = max(drift for _, drift in results.values())
-    figures["drift_margin_pct"] = (figures["fine_range_pct"] - figures["band_step_pct"]
-                                   - 2.0 * figures["drift_pct"])
-
+    # band figures first, so that a target out of reach still leaves them in the log
     for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+    # restart and gate opening at the 800 MHz code beside the lock runs
+    band, code = straight_code(low, high, TARGETS["800"])
+    task = (str(header), [str(path) for path in netlists], str(folder / "restart"), band, code,
+            TARGETS["800"])
+    with ProcessPoolExecutor(1) as pool:
+        restart = pool.submit(dco_restart.run, task)
+        results = lock_and_drift(header, netlists, folder / "lock", low, high, states[0])
+        restart_error, gate_step = restart.result()
+    print(f"restart at 800 MHz (band {band}, fine {code}): {restart_error:+.4f} % "
+          f"{dco_restart.EARLY * 1e9:.0f} ns after the release, gates opened {gate_step:+.4f} %")
+
+    lock = {f"margin_{name}_pct": margin for name, (margin, _) in results.items()}
+    lock["drift_pct"] = max(drift for _, drift in results.values())
+    lock["drift_margin_pct"] = (figures["fine_range_pct"] - figures["band_step_pct"]
+                                - 2.0 * lock["drift_pct"])
+    lock["restart_error_pct"] = abs(restart_error)
+    lock["gate_step_pct"] = abs(gate_step)
+    for name, value in lock.items():
         print(f"{name} = {value:.4f}")
     used = os.times()
     print(f"cpu seconds, bench and simulators: {used.user + used.children_user:.0f}")

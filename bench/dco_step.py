@@ -1,16 +1,19 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# dco_step.py   Phase disturbance of fine-code steps at the carries
+# dco_step.py   Fine-code steps: carry glitches, kicks and settling
 # ==============================================================================
 # The ring runs at a fixed band while the fine code steps through the
-# carries the loop crosses most and one proportional kick. For each change
-# the ph0 edges after it are compared with ideal edges that keep the old
-# phase at the change and advance at the new period. An ideal DAC gives
-# zero; a first-order lag of tau gives about -tau * df / f; a switch glitch
-# gives a phase step that stays after the period has settled.
+# carries the loop crosses most, one proportional kick and a larger step up
+# and back. For each change the ph0 edges after it are compared with ideal
+# edges that keep the old phase at the change and advance at the new
+# period. An ideal DAC gives zero; a first-order lag of tau gives about
+# -tau * df / f; a switch glitch gives a phase step that stays after the
+# period has settled.
 #
 #   step_error_ps    worst settled phase error over every carry change
 #   kick_error_ps    settled phase error of the 35-code kick and its return
+#   settle_ns        worst time of the large step and its return to stay
+#                    within 5 % of the final frequency change
 import os
 import sys
 from pathlib import Path
@@ -28,10 +31,15 @@ import spice
 # ------------------------------------------------------------------------------
 CODES       = (384, 383, 384, 383, 512, 511, 512, 511)   # carries of 7 and 9 bits
 JUMP        = 35           # largest proportional kick of the loop
+STEP        = 64           # step of the settling run, about 1 % of the frequency
 TARGET      = 800e6
 RELEASE     = 0.5e-9       # dco_en rises, the ring leaves its clamp
 FIRST_HOLD  = 14e-9
 HOLD        = 9e-9
+STEP_HOLD   = 30e-9
+FINAL       = 8e-9         # end of a step hold that gives its final frequency
+SHARE       = 0.05         # settled within this share of the final change
+STEP_TIMES  = (1e-9, 2e-9, 5e-9, 10e-9, 20e-9)
 WINDOW      = 5e-9         # end of each hold that gives its settled period, 3 edges or more
 SETTLED     = 4            # last edges of a hold averaged for the settled error
 EDGE        = 60e-12
@@ -89,15 +97,40 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.5e} {level:g}" for time, level in points) + ")"
 
 
-def deck(header, netlist_files, band, codes, step):
-    """Ring at BAND stepping through CODES; returns (deck, change times, stop)."""
+def step_response(edges, change, hold, window=WINDOW, final=FINAL, share=SHARE,
+                  times=STEP_TIMES):
+    """(settle time, shares of the change at TIMES, time constant) of one large step.
+
+    The old frequency comes from WINDOW before CHANGE and the final one from
+    the last FINAL of the HOLD after it.
+    """
+    before = (change - window, change)
+    after = (change + hold - final, change + hold)
+    return (measure.settle_time(edges, change, before, after, share),
+            measure.step_fractions(edges, change, before, after, times),
+            measure.step_time_constant(edges, change, before, after))
+
+
+def worst_settle(edges, changes, hold):
+    """Longest settling time over CHANGES, each followed by a hold of HOLD, and every response."""
+    responses = [step_response(edges, change, hold) for change in changes]
+    if not responses:
+        raise measure.MeasureError("no step to judge")
+    return max(settle for settle, _, _ in responses), responses
+
+
+def deck(header, netlist_files, band, codes, step, holds=None):
+    """Ring at BAND stepping through CODES; returns (deck, change times, stop).
+
+    HOLDS gives the hold of each code after the first, HOLD by default.
+    """
     vdd = dco_sweep.header_value(header, "vdd")
-    changes = RELEASE + FIRST_HOLD + HOLD * np.arange(len(codes) - 1)
-    stop = changes[-1] + HOLD
-    lines = ["* agrquad fine-code steps", ".option method=trap rshunt=1e12",
-             f".include {Path(header).resolve()}"]
-    lines += [f".include {Path(path).resolve()}" for path in netlist_files]
-    lines += [f".include {dco_sweep.ANALOG}", "", "vsup VDD 0 {vdd}", "vgnd VSS 0 0"]
+    holds = np.full(len(codes) - 1, HOLD) if holds is None else np.asarray(holds, dtype=float)
+    if holds.size != len(codes) - 1:
+        raise dco_sweep.SweepError("one hold for each code after the first")
+    changes = RELEASE + FIRST_HOLD + np.concatenate(([0.0], np.cumsum(holds[:-1])))
+    stop = changes[-1] + holds[-1]
+    lines = dco_sweep.preamble("agrquad fine-code steps", header, netlist_files)
 
     # static controls, then the fine bits and dco_en with the logic's edges
     levels = dco_sweep.levels(band, codes[0])
@@ -114,11 +147,10 @@ def deck(header, netlist_files, band, codes, step):
     lines.append(f"vctl_dco_en drv_dco_en 0 "
                  f"{pwl([(0.0, 0.0), (RELEASE - EDGE / 2, 0.0), (RELEASE + EDGE / 2, vdd)])}")
     lines += [f"rctl_{name} drv_{name} {name} {dco_sweep.DRIVE_OHM:g}" for name in levels]
-    lines += ["vref ref_src 0 0", f"rref ref_src ref_in {dco_sweep.REF_OHM:g}", ""]
-    lines.append("xana " + " ".join(dco_sweep.PORTS) + " agrquad_analog")
+    lines += ["", dco_sweep.ring_instance()]
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale",
-              f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", "wrdata steps.dat v(xana.ph0)",
-              ".endc", ".end", ""]
+              f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+              f"wrdata steps.dat v({dco_sweep.INSTANCE}.ph0)", ".endc", ".end", ""]
     return "\n".join(lines), changes, stop
 
 
@@ -129,22 +161,37 @@ def main():
     vdd = dco_sweep.header_value(header, "vdd")
 
     band, fine, *_ = dco_sweep.preset_for(header, netlists, folder / "preset", TARGET)
-    codes = [fine] + list(CODES) + [fine, fine + JUMP, fine]
-    text, changes, stop = deck(header, netlists, band, codes, 1.0 / (TARGET * STEPS_CYCLE))
+    codes = [fine] + list(CODES) + [fine, fine + JUMP, fine, fine + STEP, fine]
+    holds = [HOLD] * (len(codes) - 3) + [STEP_HOLD, STEP_HOLD]
+    text, changes, stop = deck(header, netlists, band, codes, 1.0 / (TARGET * STEPS_CYCLE),
+                               holds)
     spice.run(text, folder, "steps")
     data = spice.read_columns(folder / "steps.dat")
     edges = measure.crossings(data[:, 0], data[:, 1], vdd / 2, "rise")
     results = step_errors(edges, changes, stop)
+
+    slowest, responses = worst_settle(edges, changes[-2:], STEP_HOLD)
+    for (settle, shares, tau), direction in zip(responses, ("up", "down")):
+        listed = ", ".join(f"{share:.3f} at {time * 1e9:g} ns"
+                           for share, time in zip(shares, STEP_TIMES))
+        print(f"{STEP}-code step {direction}: settled in {settle * 1e9:.2f} ns, tau "
+              f"{tau * 1e9:.2f} ns, share of the change {listed}")
+        print(f"step_tau_{direction}_ns = {tau * 1e9:.3f}")
+        for share, time in zip(shares, STEP_TIMES):
+            print(f"step_share_{direction}_{time * 1e9:g}ns = {share:.4f}")
 
     for (old, new), (worst, settled) in zip(zip(codes[:-1], codes[1:]), results):
         print(f"fine {old:4d} to {new:4d}: worst {worst * 1e12:7.1f} ps, "
               f"settled {settled * 1e12:7.1f} ps")
     carries = [settled for (old, new), (_, settled) in zip(zip(codes[:-1], codes[1:]), results)
                if {old, new} in ({383, 384}, {511, 512})]
-    kicks = [settled for _, settled in results[-2:]]
+    kicks = [settled for _, settled in results[-4:-2]]
     print(f"band = {band}")
     print(f"step_error_ps = {max(abs(value) for value in carries) * 1e12:.2f}")
     print(f"kick_error_ps = {max(abs(value) for value in kicks) * 1e12:.2f}")
+    print(f"settle_ns = {slowest * 1e9:.3f}")
+    used = os.times()
+    print(f"cpu seconds, bench and simulators: {used.user + used.children_user:.0f}")
 
 
 if __name__ == "__main__":

@@ -13,6 +13,8 @@ import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 ANALOG = ROOT / "spice" / "agrquad_analog.spice"
+RING_CELL = "agrquad_ring"
+INSTANCE  = "xring"
 
 # ------------------------------------------------------------------------------
 # Run plan
@@ -22,29 +24,27 @@ CODES          = 1024
 STEPS_CYCLE    = 50
 SETTLE_CYCLES  = 1           # from a settled state
 STATE_CYCLES   = 3           # from the clamp state
-MEASURE_CYCLES = 3
-GUESS_SPREAD   = 0.04        # stop time covers a ring this much slower than its guess
+MEASURE_CYCLES = 1.3         # half the ring's edge trains then hold a whole cycle
+GUESS_SPREAD   = 0.08        # time step and stop cover a ring this much off its guess
 FIRST_SPREAD   = 0.40        # the same for runs with no neighbour to guess from
 DRIVE_OHM      = 1e3
-REF_OHM        = 50
 WORKERS        = int(os.environ.get("AGRQUAD_WORKERS", "3"))
+SESSION_RUNS   = 64          # runs that pay for one more session's netlist expansion
 
 RING = ("ph0", "ph90", "ph180", "ph270")
 CORE_NODES = ("head1", "foot1", "head2", "foot2",
               "latch_head1a", "latch_head1b", "latch_foot1a", "latch_foot1b",
               "latch_head2a", "latch_head2b", "latch_foot2a", "latch_foot2b")
 
-PORTS = (["ref_in"] + [f"band{bit}" for bit in range(4, -1, -1)]
+PORTS = ([f"band{bit}" for bit in range(4, -1, -1)]
          + [f"fine{bit}" for bit in range(9, -1, -1)]
-         + ["dco_en", "bias_en", "dac_en", "n_sel1", "n_sel0", "div_rst", "tdc_clr",
-            "gate_en", "gate_clr", "clk_ref", "div_rt"]
-         + [f"tdc_q{bit}" for bit in range(11, -1, -1)]
-         + ["tdc_sign", "gate_st"] + [f"clk_out{phase}" for phase in range(4)]
+         + ["dco_en", "bias_en", "dac_en", "n_sel1", "n_sel0", "div_rst", "gate_en", "gate_clr",
+            "div_rt", "gate_st"] + [f"clk_out{phase}" for phase in range(4)]
          + ["VDD", "VSS"])
 
 # Band search as the IP holds it: ring on, divider at N = 8, gates closed
 HELD = {"dco_en": 1, "bias_en": 1, "dac_en": 1, "n_sel1": 1, "n_sel0": 1, "div_rst": 0,
-        "tdc_clr": 0, "gate_en": 0, "gate_clr": 0}
+        "gate_en": 0, "gate_clr": 0}
 
 
 class SweepError(RuntimeError):
@@ -74,7 +74,22 @@ def levels(band, fine):
     return values
 
 
-def deck(header, netlist_files, runs, probes=("xana.ph0",), ic=None):
+def preamble(title, header, netlist_files):
+    """Title, options, the corner and the netlists, with the supply at the header's vdd."""
+    # rshunt (1 Tohm on every node, 2 pA at most) lets the operating point
+    # converge without true gmin stepping
+    lines = [f"* {title}", ".option method=trap rshunt=1e12",
+             f".include {Path(header).resolve()}"]
+    lines += [f".include {Path(path).resolve()}" for path in netlist_files]
+    lines += [f".include {ANALOG}", "", "vsup VDD 0 {vdd}", "vgnd VSS 0 0"]
+    return lines
+
+
+def ring_instance():
+    return f"{INSTANCE} " + " ".join(PORTS) + f" {RING_CELL}"
+
+
+def deck(header, netlist_files, runs, probes=(f"{INSTANCE}.ph0",), ic=None):
     """One ngspice session that runs every (band, fine, step, stop, temp, vdd) of RUNS.
 
     Codes, supply and temperature change between runs with alter and option,
@@ -82,24 +97,18 @@ def deck(header, netlist_files, runs, probes=("xana.ph0",), ic=None):
     """
     vdd_header = header_value(header, "vdd")
     temp_header = header_value(header, "temp")
-    # rshunt (1 Tohm on every node, 2 pA at most) lets the operating point
-    # converge without true gmin stepping, which took 1500 iterations a run at ff_cold
-    lines = ["* agrquad ring runs", ".option method=trap rshunt=1e12",
-             f".include {Path(header).resolve()}"]
-    lines += [f".include {Path(path).resolve()}" for path in netlist_files]
-    lines += [f".include {ANALOG}", "", "vsup VDD 0 {vdd}", "vgnd VSS 0 0"]
+    lines = preamble("agrquad ring runs", header, netlist_files)
 
     # static controls through the logic's drive resistance
     band, fine = runs[0][:2]
     for name, level in levels(band, fine).items():
         lines.append(f"vctl_{name} drv_{name} 0 {vdd_header * level:g}")
         lines.append(f"rctl_{name} drv_{name} {name} {DRIVE_OHM:g}")
-    lines += ["vref ref_src 0 0", f"rref ref_src ref_in {REF_OHM:g}", ""]
-    lines.append("xana " + " ".join(PORTS) + " agrquad_analog")
+    lines += ["", ring_instance()]
 
     # start from a settled state if given, else from the clamp state with ph0 about to rise
     clamp = (0.0, 0.0, vdd_header, vdd_header)
-    start = ic or {f"xana.{node}": value for node, value in zip(RING, clamp)}
+    start = ic or {f"{INSTANCE}.{node}": value for node, value in zip(RING, clamp)}
     lines.append(".ic " + " ".join(f"v({node})={value:.4f}" for node, value in start.items()))
 
     saved = " ".join(f"v({node})" for node in probes)
@@ -135,27 +144,69 @@ def _frequency(time, wave, vdd, start):
     return measure.frequency(edges)
 
 
+def ring_edges(time, waves, vdd):
+    """Rising and falling mid-supply edges of every wave (columns of WAVES)."""
+    waves = np.asarray(waves, dtype=float)
+    if waves.ndim != 2 or waves.shape[0] != np.size(time):
+        raise SweepError("waves must be a column for each node")
+    return [measure.crossings(time, waves[:, column], vdd / 2, edge)
+            for column in range(waves.shape[1]) for edge in ("rise", "fall")]
+
+
+def ring_frequency_of(time, waves, vdd, start):
+    """Frequency from the edges of the ring phases after START.
+
+    Every edge train (phase and direction) with a whole cycle after START
+    enters one fit with its own offset. Four of the eight trains must take
+    part, which a window of 1.3 cycles from a ph0 rising edge gives.
+    """
+    waves = np.asarray(waves, dtype=float)
+    late = np.asarray(time) >= start
+    if not np.any(late) or np.min(np.ptp(waves[late], axis=0)) < 0.6 * vdd:
+        raise SweepError("ring swing below 60 % of the supply: stopped or latched")
+    edges = [train[train >= start] for train in ring_edges(time, waves, vdd)]
+    whole = [train for train in edges if train.size >= 2]
+    if len(whole) < min(4, len(edges)):
+        raise SweepError(f"only {len(whole)} edge trains hold a whole cycle after settling")
+    return 1.0 / measure.common_period(whole)
+
+
+def settled_start(time, wave, vdd, cycles):
+    """Time of the rising edge that ends CYCLES cycles of WAVE, counted from its first."""
+    edges = measure.crossings(time, wave, vdd / 2, "rise")
+    if edges.size <= cycles:
+        raise SweepError(f"only {edges.size} rising edges, {cycles + 1} needed to settle")
+    return float(edges[cycles])
+
+
 def _session(task):
     """One ngspice session over its jobs; frequency and, if CAPTURE, state of each."""
     header, netlist_files, folder, jobs, ic, capture, prefix = task
     vdd_header = header_value(header, "vdd")
     settle = SETTLE_CYCLES if ic else STATE_CYCLES
-    runs = [(band, fine) + _plan(guess, spread, settle) + (temp, vdd)
+    # the first rising edge comes up to half a cycle late from a state, a cycle from the clamp
+    planned = settle + 0.5 if ic else settle + 1
+    runs = [(band, fine) + _plan(guess, spread, planned) + (temp, vdd)
             for band, fine, guess, spread, temp, vdd in jobs]
-    nodes = list(RING) + [f"xdco.{node}" for node in CORE_NODES] if capture else ["ph0"]
+    nodes = list(RING) + ([f"xdco.{node}" for node in CORE_NODES] if capture else [])
     folder = Path(folder)
-    spice.run(deck(header, netlist_files, runs, [f"xana.{node}" for node in nodes], ic),
+    spice.run(deck(header, netlist_files, runs, [f"{INSTANCE}.{node}" for node in nodes], ic),
               folder, "runs")
 
     found = []
     for index, (band, fine, guess, spread, temp, vdd) in enumerate(jobs):
         data = spice.read_columns(folder / f"run{index}.dat")
         time, supply = data[:, 0], vdd or vdd_header
-        start = settle / (guess * (1.0 + spread))
         try:
-            frequency = _frequency(time, data[:, 1], supply, start)
+            # the settling counts whole ring cycles, whatever the guess
+            start = settled_start(time, data[:, 1], supply, settle) - 1e-15
+            frequency = ring_frequency_of(time, data[:, 1:1 + len(RING)], supply, start)
         except (SweepError, measure.MeasureError) as error:
             raise SweepError(f"{folder} run {index} (band {band}, fine {fine}): {error}")
+        if runs[index][2] * frequency * STEPS_CYCLE > 1.0 + 1e-6:
+            raise SweepError(f"{folder} run {index} (band {band}, fine {fine}): ring at "
+                             f"{frequency / 1e6:.1f} MHz outran its guess, fewer than "
+                             f"{STEPS_CYCLE} steps a cycle")
         state = None
         if capture:
             # ph0 at its minimum, just before a rising edge: with ph0 at a rail the
@@ -170,9 +221,13 @@ def _session(task):
     return found
 
 
-def _runs(header, netlist_files, folder, jobs, ic=None, capture=False, prefix="xana"):
-    """(frequency, state) of JOBS (band, fine, guess, spread, temp, vdd), a session a worker."""
-    count = max(1, min(WORKERS, len(jobs)))
+def _runs(header, netlist_files, folder, jobs, ic=None, capture=False, prefix=INSTANCE):
+    """(frequency, state) of JOBS (band, fine, guess, spread, temp, vdd), a session a worker.
+
+    Each session expands the netlist once, which costs as much as a few
+    short runs, so a batch takes one more session only for SESSION_RUNS runs.
+    """
+    count = max(1, min(WORKERS, -(-len(jobs) // SESSION_RUNS)))
     chunks = np.array_split(np.arange(len(jobs)), count)
     tasks = [(str(header), [str(path) for path in netlist_files],
               str(Path(folder) / f"worker{index}"), [jobs[item] for item in chunk], ic, capture,
@@ -187,8 +242,8 @@ def _runs(header, netlist_files, folder, jobs, ic=None, capture=False, prefix="x
 
 
 def _guess(band, fine):
-    """First guess before any run: 1.25 GHz at the top, 7.5 % of C0 a band unit."""
-    return 1.25e9 * (0.82 + 0.18 * fine / (CODES - 1)) / (1.0 + 0.075 * band)
+    """First guess before any run: 850 MHz at the top, 4.2 % of C0 a band unit (tt)."""
+    return 0.85e9 * (0.78 + 0.22 * fine / (CODES - 1)) / (1.0 + 0.042 * band)
 
 
 def ring_frequencies(header, netlist_files, folder, jobs, ic=None):
@@ -206,7 +261,7 @@ def ring_frequencies(header, netlist_files, folder, jobs, ic=None):
 
 def ring_frequency(header, netlist_files, folder, band, fine, temp=None, vdd=None, guess=None,
                    ic=None):
-    """Frequency in Hz at one code pair with agrquad_analog's loads."""
+    """Frequency in Hz at one code pair with the ring's loads in agrquad_analog."""
     return float(ring_frequencies(header, netlist_files, folder, [(band, fine, guess, temp, vdd)],
                                   ic)[0])
 

@@ -99,7 +99,7 @@ def plate_ic(band, vdd):
     if not 0 <= band < 32:
         raise ValueError(f"band {band} out of range")
     clamp = {"ph0": 0.0, "ph90": 0.0, "ph180": vdd, "ph270": vdd}
-    return {f"xana.xdco.plate{bit}_{phase}": level
+    return {f"xana.xring.xdco.plate{bit}_{phase}": level
             for bit in range(5) if not (band >> bit) & 1 for phase, level in clamp.items()}
 
 

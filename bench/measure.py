@@ -111,6 +111,144 @@ def min_pulse_pct(rises, falls, period):
 
 
 # ------------------------------------------------------------------------------
+# Ring frequency over windows and after a step
+# ------------------------------------------------------------------------------
+def _edge_sets(edges):
+    """One train of like edges, or a list of them, as a list of checked arrays."""
+    if isinstance(edges, np.ndarray) and edges.ndim == 1:
+        edges = [edges]
+    sets = [_edges(train, 0) for train in edges]
+    if not sets:
+        raise MeasureError("need at least one edge train")
+    return sets
+
+
+def common_period(edges):
+    """Period fitted to one or more trains of like edges, each with its own offset.
+
+    The trains (such as the rising and falling edges of every ring phase)
+    share one slope in a least-squares fit on their edge counts, so a
+    window of one cycle already gives the period of every train.
+    """
+    sets = _edge_sets(edges)
+    if any(train.size < 2 for train in sets):
+        raise MeasureError("every edge train needs two or more edges")
+    counts = [np.arange(train.size, dtype=float) for train in sets]
+    centred_counts = np.concatenate([count - count.mean() for count in counts])
+    centred_edges = np.concatenate([train - train.mean() for train in sets])
+    period = float(np.dot(centred_counts, centred_edges) / np.dot(centred_counts, centred_counts))
+    if not period > 0:
+        raise MeasureError("edges do not advance")
+    return period
+
+
+def window_frequency(edges, start, stop, least=3):
+    """Mean frequency of the edges in [START, STOP), LEAST or more edges a train."""
+    if not (np.isfinite(start) and np.isfinite(stop) and stop > start):
+        raise MeasureError("window must run forward between finite times")
+    inside = []
+    for train in _edge_sets(edges):
+        chosen = train[(train >= start) & (train < stop)]
+        if chosen.size < least:
+            raise MeasureError(f"{chosen.size} edges between {start * 1e9:.2f} and "
+                               f"{stop * 1e9:.2f} ns, {least} needed")
+        inside.append(chosen)
+    return 1.0 / common_period(inside)
+
+
+def frequency_change_pct(edges, reference, window):
+    """Change of the mean frequency in WINDOW against REFERENCE, in percent.
+
+    REFERENCE and WINDOW are (start, stop) pairs. A ring running faster in
+    WINDOW gives a positive change.
+    """
+    before = window_frequency(edges, *reference)
+    after = window_frequency(edges, *window)
+    return float((after - before) / before * 100.0)
+
+
+def cycle_frequencies(edges):
+    """Time of each cycle's closing edge and the cycle's own frequency."""
+    edges = _edges(edges, 3)
+    return edges[1:], 1.0 / np.diff(edges)
+
+
+def _step_sides(edges, change, before, after):
+    """Old and new frequency of a step at CHANGE, from windows BEFORE and AFTER it."""
+    if not (np.isfinite(change) and before[1] <= change <= after[0]):
+        raise MeasureError("the step must lie between the two windows")
+    old = window_frequency(edges, *before)
+    new = window_frequency(edges, *after)
+    if abs(new - old) < 1e-6 * old:
+        raise MeasureError("the frequency did not change by 1 ppm or more")
+    return old, new
+
+
+def settle_time(edges, change, before, after, share=0.05):
+    """Time from CHANGE until every cycle's frequency stays within SHARE of the final change.
+
+    EDGES are like edges of one ring phase. BEFORE and AFTER are windows
+    (start, stop) holding the old and the settled new frequency. A cycle
+    counts from its closing edge, and a step the first cycle already meets
+    settles in no time.
+    """
+    edges = _edges(edges, 3)
+    old, new = _step_sides(edges, change, before, after)
+    ends, frequencies = cycle_frequencies(edges)
+    judged = (ends > change) & (ends < after[1])
+    outside = np.flatnonzero(judged & (np.abs(frequencies - new) > share * abs(new - old)))
+    if not np.any(judged):
+        raise MeasureError("no whole cycle after the step")
+    return float(ends[outside[-1]] - change) if outside.size else 0.0
+
+
+def step_fractions(edges, change, before, after, times):
+    """Share of the final frequency change reached TIMES after CHANGE.
+
+    Cycle frequencies are placed at their mid-times and interpolated, so a
+    share is an average over the cycle around it.
+    """
+    edges = _edges(edges, 3)
+    old, new = _step_sides(edges, change, before, after)
+    times = np.asarray(times, dtype=float)
+    middles = (edges[1:] + edges[:-1]) / 2
+    if times.size == 0 or np.any(change + times > middles[-1]) or np.any(times <= 0):
+        raise MeasureError("step times must be positive and inside the run")
+    frequency = np.interp(change + times, middles, 1.0 / np.diff(edges))
+    return (frequency - old) / (new - old)
+
+
+def step_time_constant(edges, change, before, after, longest=50e-9):
+    """Time constant of a first-order frequency step fitted to the cycle frequencies.
+
+    Each cycle's frequency is compared with the exact mean of the model
+    old + (new - old) (1 - exp(-t / tau)) over that cycle, so cycles near
+    the step are fitted without bias. Searches 1 ps to LONGEST.
+    """
+    edges = _edges(edges, 3)
+    old, new = _step_sides(edges, change, before, after)
+    use = (edges[1:] > change) & (edges[1:] < after[1])
+    if np.count_nonzero(use) < 3:
+        raise MeasureError("fewer than 3 cycles after the step")
+    start, stop = edges[:-1][use], edges[1:][use]
+    measured = (1.0 / (stop - start) - old) / (new - old)
+
+    def model(tau):
+        # integral of (1 - exp(-t / tau)) over the part of each cycle past the step
+        low = np.maximum(start - change, 0.0)
+        high = stop - change
+        integral = (high - low) - tau * (np.exp(-low / tau) - np.exp(-high / tau))
+        return integral / (stop - start)
+
+    taus = np.geomspace(1e-12, longest, 400)
+    errors = [np.sum((model(tau) - measured) ** 2) for tau in taus]
+    best = int(np.argmin(errors))
+    fine = np.geomspace(taus[max(best - 1, 0)], taus[min(best + 1, taus.size - 1)], 200)
+    errors = [np.sum((model(tau) - measured) ** 2) for tau in fine]
+    return float(fine[int(np.argmin(errors))])
+
+
+# ------------------------------------------------------------------------------
 # Lock and jitter figures
 # ------------------------------------------------------------------------------
 def edge_offsets(reference, clock):

@@ -23,6 +23,52 @@ cw_ref clk_ref VSS 9f
 cl_ref clk_ref VSS 4f
 
 * ------------------------------------------------------------------------------
+* Ring and the loads it drives
+* ------------------------------------------------------------------------------
+xring band4 band3 band2 band1 band0
++ fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ dco_en bias_en dac_en n_sel1 n_sel0 div_rst gate_en gate_clr
++ div_rt gate_st clk_out0 clk_out1 clk_out2 clk_out3 VDD VSS agrquad_ring
+
+* ------------------------------------------------------------------------------
+* Time-to-digital converter
+* ------------------------------------------------------------------------------
+xtdc clk_ref div_rt tdc_clr
++ tdc_q11 tdc_q10 tdc_q9 tdc_q8 tdc_q7 tdc_q6 tdc_q5 tdc_q4 tdc_q3 tdc_q2 tdc_q1 tdc_q0
++ tdc_sign VDD VSS tdc
+
+* Each output into one flop input of the logic, 30 um away
+cl_q11 tdc_q11 VSS 6f
+cl_q10 tdc_q10 VSS 6f
+cl_q9  tdc_q9  VSS 6f
+cl_q8  tdc_q8  VSS 6f
+cl_q7  tdc_q7  VSS 6f
+cl_q6  tdc_q6  VSS 6f
+cl_q5  tdc_q5  VSS 6f
+cl_q4  tdc_q4  VSS 6f
+cl_q3  tdc_q3  VSS 6f
+cl_q2  tdc_q2  VSS 6f
+cl_q1  tdc_q1  VSS 6f
+cl_q0  tdc_q0  VSS 6f
+cl_sign tdc_sign VSS 6f
+
+.ends agrquad_analog
+
+
+* ------------------------------------------------------------------------------
+* Ring with every load it drives, up to div_rt and clk_out
+* ------------------------------------------------------------------------------
+* The DCO benches simulate this level alone, since the TDC does not load the
+* ring. The retimer's output wire and the logic's input on div_rt stay here.
+
+.subckt agrquad_ring
++ band4 band3 band2 band1 band0
++ fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ dco_en bias_en dac_en n_sel1 n_sel0 div_rst gate_en gate_clr
++ div_rt gate_st clk_out0 clk_out1 clk_out2 clk_out3
++ VDD VSS
+
+* ------------------------------------------------------------------------------
 * Oscillator
 * ------------------------------------------------------------------------------
 xbias bias_en dac_en vbn vbp VDD VSS dco_bias
@@ -54,28 +100,6 @@ xdum180 ph180 VDD VSS phase_dummy
 xdum270 ph270 VDD VSS phase_dummy
 
 * ------------------------------------------------------------------------------
-* Time-to-digital converter
-* ------------------------------------------------------------------------------
-xtdc clk_ref div_rt tdc_clr
-+ tdc_q11 tdc_q10 tdc_q9 tdc_q8 tdc_q7 tdc_q6 tdc_q5 tdc_q4 tdc_q3 tdc_q2 tdc_q1 tdc_q0
-+ tdc_sign VDD VSS tdc
-
-* Each output into one flop input of the logic, 30 um away
-cl_q11 tdc_q11 VSS 6f
-cl_q10 tdc_q10 VSS 6f
-cl_q9  tdc_q9  VSS 6f
-cl_q8  tdc_q8  VSS 6f
-cl_q7  tdc_q7  VSS 6f
-cl_q6  tdc_q6  VSS 6f
-cl_q5  tdc_q5  VSS 6f
-cl_q4  tdc_q4  VSS 6f
-cl_q3  tdc_q3  VSS 6f
-cl_q2  tdc_q2  VSS 6f
-cl_q1  tdc_q1  VSS 6f
-cl_q0  tdc_q0  VSS 6f
-cl_sign tdc_sign VSS 6f
-
-* ------------------------------------------------------------------------------
 * Clock gates, enable passed ph0 -> ph90 -> ph180 -> ph270
 * ------------------------------------------------------------------------------
 xg0 ph0   gate_en  gate_clr en1     gclk0 VDD VSS clock_gate
@@ -105,4 +129,4 @@ xs1 clk_out1 VDD VSS sampler_load
 xs2 clk_out2 VDD VSS sampler_load
 xs3 clk_out3 VDD VSS sampler_load
 
-.ends agrquad_analog
+.ends agrquad_ring

@@ -78,3 +78,49 @@ def test_short_hold_fails():
     edges = train(8 * NS, 1250 * PS, 1250 * PS)
     with pytest.raises(MeasureError):
         dco_step.step_errors(edges, [8 * NS, 12 * NS], 20 * NS)
+
+
+# ------------------------------------------------------------------------------
+# Settling of the large step
+# ------------------------------------------------------------------------------
+def lagged(periods_and_taus, changes, stop, step=0.05 * PS):
+    """Edges of a ring whose frequency moves to each new value with its own time constant.
+
+    PERIODS_AND_TAUS holds the first period, then a (period, tau) for each change.
+    """
+    time = np.arange(0.0, stop, step)
+    frequency = np.full(time.size, 1.0 / periods_and_taus[0])
+    for change, (period, tau) in zip(changes, periods_and_taus[1:]):
+        late = time >= change
+        old = frequency[np.argmax(late) - 1]
+        frequency[late] = 1.0 / period + (old - 1.0 / period) * np.exp(-(time[late] - change) / tau)
+    phase = np.concatenate(([0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2) * step))
+    return np.interp(np.arange(np.ceil(phase[-1])), phase, time)[1:]
+
+
+@pytest.mark.parametrize("up_tau, down_tau", [(3 * NS, 1 * NS), (1 * NS, 3 * NS)])
+def test_worst_settle_is_the_slower_direction_either_way(up_tau, down_tau):
+    changes = [10 * NS, 40 * NS]
+    edges = lagged([1250 * PS, (1237.5 * PS, up_tau), (1250 * PS, down_tau)], changes, 70 * NS)
+    worst, responses = dco_step.worst_settle(edges, changes, 30 * NS)
+    assert worst == pytest.approx(3 * NS * np.log(20), abs=1250 * PS)
+    assert responses[0][2] == pytest.approx(up_tau, rel=0.05)
+    assert responses[1][2] == pytest.approx(down_tau, rel=0.05)
+    shares = responses[0][1]
+    assert shares[3] == pytest.approx(1 - np.exp(-10 * NS / up_tau), abs=0.02)
+
+
+def test_step_response_of_an_instant_step():
+    edges = lagged([1250 * PS, (1237.5 * PS, 1 * PS)], [10 * NS], 40 * NS)
+    settle, shares, tau = dco_step.step_response(edges, 10 * NS, 30 * NS)
+    assert settle <= 1250 * PS
+    assert shares[1:] == pytest.approx(1.0, abs=0.01)
+    assert tau < 100 * PS
+
+
+def test_settle_refuses_a_step_without_edges_after_it():
+    edges = lagged([1250 * PS], [], 20 * NS)
+    with pytest.raises(MeasureError):
+        dco_step.worst_settle(edges, [10 * NS], 30 * NS)
+    with pytest.raises(MeasureError):
+        dco_step.worst_settle(edges, [], 30 * NS)

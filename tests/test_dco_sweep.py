@@ -193,3 +193,47 @@ def test_codes_and_header_values(tmp_path):
     header.write_text("* corner without a supply\n.temp 27\n")
     with pytest.raises(SweepError):
         dco_sweep.header_value(header, "vdd")
+
+
+# ------------------------------------------------------------------------------
+# Ring frequency from all four phases
+# ------------------------------------------------------------------------------
+def quadrature(frequency, cycles, vdd=1.8, step=10e-12, skew=0.0):
+    """Four phases of a ring, ph0 first, with ph90 SKEW seconds late."""
+    time = np.arange(0.0, cycles / frequency, step)
+    delays = np.array([0.0, 0.25 / frequency + skew, 0.5 / frequency, 0.75 / frequency])
+    waves = [vdd / 2 * (1.0 - np.cos(2 * np.pi * frequency * (time - delay))) for delay in delays]
+    return time, np.column_stack(waves)
+
+
+@pytest.mark.parametrize("frequency", [800e6, 450e6])
+def test_ring_frequency_from_one_cycle_of_every_phase(frequency):
+    time, waves = quadrature(frequency, 6, skew=30e-12)
+    start = dco_sweep.settled_start(time, waves[:, 0], 1.8, 3)
+    assert start == pytest.approx(3.25 / frequency, rel=1e-3)
+    found = dco_sweep.ring_frequency_of(time, waves, 1.8, start - 1e-15)
+    assert found == pytest.approx(frequency, rel=2e-4)
+
+
+def test_ring_edges_split_phases_and_directions():
+    time, waves = quadrature(800e6, 4)
+    trains = dco_sweep.ring_edges(time, waves, 1.8)
+    assert len(trains) == 8
+    # ph0 rises a quarter cycle in, ph90 a quarter cycle later, ph0 falls half a cycle after rising
+    assert trains[0][0] == pytest.approx(0.25 / 800e6, rel=1e-3)
+    assert trains[2][0] == pytest.approx(0.5 / 800e6, rel=1e-3)
+    assert trains[1][0] == pytest.approx(0.75 / 800e6, rel=1e-3)
+
+
+def test_ring_frequency_refuses_a_short_or_stopped_ring():
+    time, waves = quadrature(800e6, 6)
+    with pytest.raises(SweepError):
+        dco_sweep.ring_frequency_of(time, waves, 1.8, 5.4 / 800e6)
+    stopped = waves.copy()
+    stopped[:, 2] = 0.9
+    with pytest.raises(SweepError):
+        dco_sweep.ring_frequency_of(time, stopped, 1.8, 0.0)
+    with pytest.raises(SweepError):
+        dco_sweep.settled_start(time, waves[:, 0], 1.8, 6)
+    with pytest.raises(SweepError):
+        dco_sweep.ring_edges(time, waves[:-1], 1.8)

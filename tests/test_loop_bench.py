@@ -90,8 +90,8 @@ def test_plate_state_covers_the_off_bits_only():
     ic = loop.plate_ic(0b00101, 1.8)
     assert len(ic) == 12
     assert {key.split(".")[-1].split("_")[0] for key in ic} == {"plate1", "plate3", "plate4"}
-    assert ic["xana.xdco.plate3_ph180"] == 1.8 and ic["xana.xdco.plate3_ph270"] == 1.8
-    assert ic["xana.xdco.plate3_ph0"] == 0.0 and ic["xana.xdco.plate4_ph90"] == 0.0
+    assert ic["xana.xring.xdco.plate3_ph180"] == 1.8 and ic["xana.xring.xdco.plate3_ph270"] == 1.8
+    assert ic["xana.xring.xdco.plate3_ph0"] == 0.0 and ic["xana.xring.xdco.plate4_ph90"] == 0.0
     assert loop.plate_ic(31, 1.8) == {}
     with pytest.raises(ValueError):
         loop.plate_ic(32, 1.8)

@@ -282,3 +282,120 @@ def test_band_cover_reports_a_gap():
 def test_band_cover_refuses_garbled_spans(low, high):
     with pytest.raises(MeasureError):
         measure.band_cover(low, high)
+
+
+# ------------------------------------------------------------------------------
+# Windowed frequency and step response
+# ------------------------------------------------------------------------------
+def train_of(frequency, stop, offset=0.0, step=0.05 * PS):
+    """Edges where the integral of FREQUENCY(t) crosses whole cycles plus OFFSET."""
+    time = np.arange(0.0, stop, step)
+    phase = np.concatenate(([0.0], np.cumsum((frequency(time[1:]) + frequency(time[:-1])) / 2)
+                            * step))
+    counts = np.arange(np.ceil(offset), np.floor(phase[-1]))
+    return np.interp(counts[counts >= offset] - offset, phase - phase[0], time)
+
+
+def stepped(old, new, change, tau=0.0):
+    """Frequency OLD before CHANGE, then NEW, reached with time constant TAU."""
+    def frequency(time):
+        late = np.clip(time - change, 0.0, None)
+        fraction = 1.0 - np.exp(-late / tau) if tau > 0 else (late > 0).astype(float)
+        return old + (new - old) * fraction
+    return frequency
+
+
+def test_common_period_ignores_offsets_between_trains():
+    first = 3 * NS + PERIOD * np.arange(2)
+    second = 3.4 * NS + PERIOD * np.arange(3)
+    third = 3.9 * NS + PERIOD * np.arange(2)
+    assert measure.common_period([first, second, third]) == pytest.approx(PERIOD, rel=1e-12)
+    assert measure.common_period(second) == pytest.approx(PERIOD, rel=1e-12)
+
+
+@pytest.mark.parametrize("edges", [
+    [[0.0, PERIOD], [0.3 * NS]],                    # a train of one edge
+    [[0.0, PERIOD, 0.5 * PERIOD]],                  # not rising
+    [[0.0, np.nan, 2 * PERIOD]],                    # not a number
+    [],                                             # nothing
+    [[0.0, PERIOD], [PERIOD, 0.0]],                 # a falling train
+])
+def test_common_period_refuses_garbled_trains(edges):
+    with pytest.raises(MeasureError):
+        measure.common_period([np.asarray(train, dtype=float) for train in edges])
+
+
+def test_window_frequency_uses_only_its_window():
+    edges = train_of(stepped(800e6, 820e6, 40 * NS), 80 * NS)
+    assert measure.window_frequency(edges, 10 * NS, 38 * NS) == pytest.approx(800e6, rel=1e-7)
+    assert measure.window_frequency(edges, 42 * NS, 80 * NS) == pytest.approx(820e6, rel=1e-7)
+
+
+@pytest.mark.parametrize("start, stop", [(10 * NS, 11 * NS), (20 * NS, 10 * NS),
+                                         (np.nan, 10 * NS), (90 * NS, 99 * NS)])
+def test_window_frequency_refuses_a_bad_window(start, stop):
+    edges = 1 * NS + PERIOD * np.arange(60)
+    with pytest.raises(MeasureError):
+        measure.window_frequency(edges, start, stop)
+
+
+@pytest.mark.parametrize("old, new", [(800e6, 800.04e6), (800.04e6, 800e6)])
+def test_frequency_change_resolves_fifty_ppm_with_its_sign(old, new):
+    change = 30 * NS
+    trains = [train_of(stepped(old, new, change), 60 * NS, offset)
+              for offset in (0.0, 0.25, 0.5, 0.75)]
+    found = measure.frequency_change_pct(trains, (5 * NS, 25 * NS), (35 * NS, 55 * NS))
+    assert found == pytest.approx((new - old) / old * 100, abs=2e-4)
+
+
+def test_settle_time_of_a_known_lag():
+    tau, change = 2 * NS, 10 * NS
+    edges = train_of(stepped(800e6, 808e6, change, tau), 50 * NS)
+    settle = measure.settle_time(edges, change, (2 * NS, change), (40 * NS, 50 * NS))
+    # frequency stays within 5 % from tau ln 20, give or take the cycle that straddles it
+    assert settle == pytest.approx(tau * np.log(20), abs=PERIOD)
+
+
+@pytest.mark.parametrize("old, new", [(800e6, 792e6), (800e6, 808e6)])
+def test_settle_time_either_way_and_at_once(old, new):
+    change = 10 * NS
+    slow = train_of(stepped(old, new, change, 3 * NS), 50 * NS)
+    instant = train_of(stepped(old, new, change), 50 * NS)
+    windows = (change, (2 * NS, change), (40 * NS, 50 * NS))
+    assert measure.settle_time(slow, *windows) == pytest.approx(3 * NS * np.log(20), abs=PERIOD)
+    assert measure.settle_time(instant, *windows) <= PERIOD
+
+
+def test_step_fractions_and_time_constant():
+    tau, change = 2 * NS, 10 * NS
+    edges = train_of(stepped(800e6, 790e6, change, tau), 60 * NS)
+    before, after = (2 * NS, change), (50 * NS, 60 * NS)
+    times = np.array([1, 2, 5, 10, 20]) * NS
+    shares = measure.step_fractions(edges, change, before, after, times)
+    # within a cycle of the change the share is an average over that cycle
+    assert shares[0] == pytest.approx(1 - np.exp(-1 * NS / tau), abs=0.05)
+    assert shares[1:] == pytest.approx(1 - np.exp(-times[1:] / tau), abs=0.02)
+    assert measure.step_time_constant(edges, change, before, after) == pytest.approx(tau, rel=0.02)
+
+
+@pytest.mark.parametrize("edges, change", [
+    (1 * NS + PERIOD * np.arange(40), 10 * NS),                # no change at all
+    (np.array([1, 2]) * NS, 1.5 * NS),                         # too few edges
+    (np.array([1, 2, 4, 3, 5]) * NS, 2.5 * NS),                # not rising
+    (np.array([1, 2, np.nan, 4, 5]) * NS, 2.5 * NS),           # not a number
+])
+def test_step_measurements_refuse_what_they_cannot_judge(edges, change):
+    before, after = (0.0, change), (change + 20 * NS, change + 30 * NS)
+    for judge in (measure.settle_time, measure.step_time_constant):
+        with pytest.raises(MeasureError):
+            judge(edges, change, before, after)
+    with pytest.raises(MeasureError):
+        measure.step_fractions(edges, change, before, after, [1 * NS])
+
+
+def test_step_windows_must_bracket_the_change():
+    edges = train_of(stepped(800e6, 808e6, 10 * NS), 50 * NS)
+    with pytest.raises(MeasureError):
+        measure.settle_time(edges, 10 * NS, (2 * NS, 12 * NS), (40 * NS, 50 * NS))
+    with pytest.raises(MeasureError):
+        measure.step_fractions(edges, 10 * NS, (2 * NS, 10 * NS), (40 * NS, 50 * NS), [45 * NS])
