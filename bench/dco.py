@@ -92,6 +92,9 @@ def main():
     lock["gate_step_pct"] = abs(gate_step)
     for name, value in lock.items():
         print(f"{name} = {value:.4f}")
+
+
+def print_cpu():
     used = os.times()
     print(f"cpu seconds, bench and simulators: {used.user + used.children_user:.0f}")
 
@@ -103,3 +106,5 @@ if __name__ == "__main__":
             KeyError, FileNotFoundError) as error:
         print(f"dco bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print_cpu()

@@ -36,8 +36,9 @@ TARGET      = 800e6
 RELEASE     = 0.5e-9       # dco_en rises, the ring leaves its clamp
 FIRST_HOLD  = 14e-9
 HOLD        = 9e-9
-STEP_HOLD   = 30e-9
-FINAL       = 8e-9         # end of a step hold that gives its final frequency
+STEP_HOLD   = 40e-9
+FINAL       = 26e-9        # end of a step hold that gives its final frequency, 20 cycles
+DIVIDE      = 8            # the divider's load repeats every DIVIDE ring cycles
 SHARE       = 0.05         # settled within this share of the final change
 STEP_TIMES  = (1e-9, 2e-9, 5e-9, 10e-9, 20e-9)
 WINDOW      = 5e-9         # end of each hold that gives its settled period, 3 edges or more
@@ -97,18 +98,19 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.5e} {level:g}" for time, level in points) + ")"
 
 
-def step_response(edges, change, hold, window=WINDOW, final=FINAL, share=SHARE,
-                  times=STEP_TIMES):
+def step_response(edges, change, hold, final=FINAL, share=SHARE, times=STEP_TIMES,
+                  pattern=DIVIDE):
     """(settle time, shares of the change at TIMES, time constant) of one large step.
 
-    The old frequency comes from WINDOW before CHANGE and the final one from
-    the last FINAL of the HOLD after it.
+    The old frequency comes from FINAL before CHANGE and the final one from
+    the last FINAL of the HOLD after it. The divider's fixed pattern over
+    PATTERN cycles is taken off the cycle frequencies first.
     """
-    before = (change - window, change)
+    before = (change - final, change)
     after = (change + hold - final, change + hold)
-    return (measure.settle_time(edges, change, before, after, share),
-            measure.step_fractions(edges, change, before, after, times),
-            measure.step_time_constant(edges, change, before, after))
+    return (measure.settle_time(edges, change, before, after, share, pattern),
+            measure.step_fractions(edges, change, before, after, times, pattern),
+            measure.step_time_constant(edges, change, before, after, pattern=pattern))
 
 
 def worst_settle(edges, changes, hold):
@@ -162,7 +164,7 @@ def main():
 
     band, fine, *_ = dco_sweep.preset_for(header, netlists, folder / "preset", TARGET)
     codes = [fine] + list(CODES) + [fine, fine + JUMP, fine, fine + STEP, fine]
-    holds = [HOLD] * (len(codes) - 3) + [STEP_HOLD, STEP_HOLD]
+    holds = [HOLD] * (len(codes) - 4) + [STEP_HOLD] * 3
     text, changes, stop = deck(header, netlists, band, codes, 1.0 / (TARGET * STEPS_CYCLE),
                                holds)
     spice.run(text, folder, "steps")
@@ -190,6 +192,9 @@ def main():
     print(f"step_error_ps = {max(abs(value) for value in carries) * 1e12:.2f}")
     print(f"kick_error_ps = {max(abs(value) for value in kicks) * 1e12:.2f}")
     print(f"settle_ns = {slowest * 1e9:.3f}")
+
+
+def print_cpu():
     used = os.times()
     print(f"cpu seconds, bench and simulators: {used.user + used.children_user:.0f}")
 
@@ -201,3 +206,5 @@ if __name__ == "__main__":
             KeyError, FileNotFoundError) as error:
         print(f"dco step bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print_cpu()

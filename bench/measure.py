@@ -167,10 +167,28 @@ def frequency_change_pct(edges, reference, window):
     return float((after - before) / before * 100.0)
 
 
-def cycle_frequencies(edges):
-    """Time of each cycle's closing edge and the cycle's own frequency."""
+def cycle_frequencies(edges, pattern=1, after=None):
+    """Time of each cycle's closing edge and the cycle's own frequency.
+
+    With PATTERN above 1, the mean deviation of each cycle position modulo
+    PATTERN over the last whole patterns that end before AFTER[1] is taken
+    off every cycle. A divider by N on the ring loads one edge in N a little
+    more, and this removes that fixed pattern from the cycle frequencies.
+    """
     edges = _edges(edges, 3)
-    return edges[1:], 1.0 / np.diff(edges)
+    ends, frequencies = edges[1:], 1.0 / np.diff(edges)
+    pattern = _count(pattern, 1, "pattern")
+    if pattern == 1:
+        return ends, frequencies
+    inside = np.flatnonzero((ends > after[0]) & (ends <= after[1]))
+    whole = inside.size // pattern * pattern
+    if whole < 2 * pattern:
+        raise MeasureError(f"the settled window holds fewer than {2 * pattern} cycles")
+    chosen = inside[-whole:]
+    deviation = frequencies[chosen] - frequencies[chosen].mean()
+    offsets = np.array([deviation[chosen % pattern == position].mean()
+                        for position in range(pattern)])
+    return ends, frequencies - offsets[np.arange(frequencies.size) % pattern]
 
 
 def _step_sides(edges, change, before, after):
@@ -184,17 +202,17 @@ def _step_sides(edges, change, before, after):
     return old, new
 
 
-def settle_time(edges, change, before, after, share=0.05):
+def settle_time(edges, change, before, after, share=0.05, pattern=1):
     """Time from CHANGE until every cycle's frequency stays within SHARE of the final change.
 
     EDGES are like edges of one ring phase. BEFORE and AFTER are windows
-    (start, stop) holding the old and the settled new frequency. A cycle
-    counts from its closing edge, and a step the first cycle already meets
-    settles in no time.
+    (start, stop) holding the old and the settled new frequency; PATTERN is
+    as in cycle_frequencies. A cycle counts from its closing edge, and a
+    step the first cycle already meets settles in no time.
     """
     edges = _edges(edges, 3)
     old, new = _step_sides(edges, change, before, after)
-    ends, frequencies = cycle_frequencies(edges)
+    ends, frequencies = cycle_frequencies(edges, pattern, after)
     judged = (ends > change) & (ends < after[1])
     outside = np.flatnonzero(judged & (np.abs(frequencies - new) > share * abs(new - old)))
     if not np.any(judged):
@@ -202,7 +220,7 @@ def settle_time(edges, change, before, after, share=0.05):
     return float(ends[outside[-1]] - change) if outside.size else 0.0
 
 
-def step_fractions(edges, change, before, after, times):
+def step_fractions(edges, change, before, after, times, pattern=1):
     """Share of the final frequency change reached TIMES after CHANGE.
 
     Cycle frequencies are placed at their mid-times and interpolated, so a
@@ -214,11 +232,12 @@ def step_fractions(edges, change, before, after, times):
     middles = (edges[1:] + edges[:-1]) / 2
     if times.size == 0 or np.any(change + times > middles[-1]) or np.any(times <= 0):
         raise MeasureError("step times must be positive and inside the run")
-    frequency = np.interp(change + times, middles, 1.0 / np.diff(edges))
+    _, frequencies = cycle_frequencies(edges, pattern, after)
+    frequency = np.interp(change + times, middles, frequencies)
     return (frequency - old) / (new - old)
 
 
-def step_time_constant(edges, change, before, after, longest=50e-9):
+def step_time_constant(edges, change, before, after, longest=50e-9, pattern=1):
     """Time constant of a first-order frequency step fitted to the cycle frequencies.
 
     Each cycle's frequency is compared with the exact mean of the model
@@ -231,7 +250,7 @@ def step_time_constant(edges, change, before, after, longest=50e-9):
     if np.count_nonzero(use) < 3:
         raise MeasureError("fewer than 3 cycles after the step")
     start, stop = edges[:-1][use], edges[1:][use]
-    measured = (1.0 / (stop - start) - old) / (new - old)
+    measured = (cycle_frequencies(edges, pattern, after)[1][use] - old) / (new - old)
 
     def model(tau):
         # integral of (1 - exp(-t / tau)) over the part of each cycle past the step

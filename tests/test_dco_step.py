@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 import dco_step  # noqa: E402
+import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 PS = 1e-12
@@ -124,3 +125,24 @@ def test_settle_refuses_a_step_without_edges_after_it():
         dco_step.worst_settle(edges, [10 * NS], 30 * NS)
     with pytest.raises(MeasureError):
         dco_step.worst_settle(edges, [], 30 * NS)
+
+
+def test_divider_pattern_is_taken_off_before_judging():
+    changes = [10 * NS, 50 * NS]
+    edges = lagged([1250 * PS, (1235 * PS, 1 * NS), (1250 * PS, 1 * NS)], changes, 90 * NS)
+    # the divider's load delays one edge in eight by 2.6 ps
+    edges[::8] += 2.6 * PS
+    worst, responses = dco_step.worst_settle(edges, changes, 40 * NS)
+    assert worst == pytest.approx(1 * NS * np.log(20), abs=1250 * PS)
+    assert responses[0][2] == pytest.approx(1 * NS, rel=0.1)
+
+    # judged cycle by cycle without the pattern taken off, the disturbance looks unsettled
+    late = measure.settle_time(edges, changes[0], (changes[0] - 26 * NS, changes[0]),
+                               (changes[1] - 26 * NS, changes[1]))
+    assert late > 20 * NS
+
+
+def test_pattern_needs_two_whole_patterns_in_the_settled_window():
+    edges = lagged([1250 * PS, (1235 * PS, 1 * NS)], [10 * NS], 50 * NS)
+    with pytest.raises(MeasureError):
+        measure.settle_time(edges, 10 * NS, (2 * NS, 10 * NS), (38 * NS, 50 * NS), pattern=8)

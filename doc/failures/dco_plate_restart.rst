@@ -28,3 +28,12 @@ bias that holds the off plates near 0.7 V was tried with a 140 kOhm pull
 junction capacitance, slowed the ring by 8 % and still moved for 100 ns, so it
 was not kept. The fix belongs with the standby sequence, and the item is
 listed in ``signoff/pending``.
+
+Hold switches. Each off plate is now held at its own ring node by a minimum
+p switch (Mhold in ``xschem/dco_core.sch``), so the operating point with
+dco_en low, which is the state any long clamp leaves, has no charge across an
+off cap. The dco bench releases dco_en from that state through the logic's
+1 kOhm with a 60 ps edge and compares the ring frequency over 51 to 67 ns
+with its frequency over 185 to 201 ns. At the 800 MHz code (band 0, fine
+742) the dco bench at tt (schematic) gave -0.0037 %, against 0.1 % of creep
+in 200 ns before the switches.
