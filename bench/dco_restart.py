@@ -41,22 +41,22 @@ def check_gates(time, gate_st, vdd, release=RELEASE):
     """Fail unless gate_st stays low until gate_en rises and is high through the open window."""
     _, _, opened, gate_open = windows(release)
     time, gate_st = np.asarray(time), np.asarray(gate_st)
-    closed = gate_st[time < gate_open]
-    open_ = gate_st[(time >= opened[0]) & (time <= opened[1])]
-    if closed.size == 0 or open_.size == 0:
+    before = gate_st[time < gate_open]
+    after = gate_st[(time >= opened[0]) & (time <= opened[1])]
+    if before.size == 0 or after.size == 0:
         raise measure.MeasureError("the run does not cover both gate windows")
-    if np.max(closed) > vdd / 2:
+    if np.max(before) > vdd / 2:
         raise measure.MeasureError("a clock gate opened before gate_en rose")
-    if np.min(open_) < vdd / 2:
+    if np.min(after) < vdd / 2:
         raise measure.MeasureError("the clock gates were not all open in the gate-open window")
 
 
 def figures(edges, release=RELEASE):
     """Restart error and gate step in percent, signed, from the ring's edge trains.
 
-    The restart error is the frequency of the early window against the
-    settled one; the gate step is the frequency with the gates open against
-    the settled one with them closed.
+    The restart error compares the early window with the settled one, and
+    the gate step compares the window with the gates open with the settled
+    one before gate_en rose.
     """
     restart, settled, opened, _ = windows(release)
     return (measure.frequency_change_pct(edges, settled, restart),
@@ -92,7 +92,7 @@ def deck(header, netlist_files, band, fine, step, hold_ic):
     # The operating point with dco_en low is the state a clamp of any length
     # leaves. The clock gates' latches that the held phases leave closed are
     # bistable there, so only they are set, to the closed state that gate_en
-    # low gives; leakage decides the divider's dynamic nodes.
+    # low gives. Leakage decides the divider's dynamic nodes.
     if hold_ic:
         lines.append(".ic " + " ".join(f"v({dco_sweep.INSTANCE}.{node})={level * vdd:g}"
                                        for node, level in hold_ic.items()))
@@ -108,7 +108,7 @@ def deck(header, netlist_files, band, fine, step, hold_ic):
 # Run
 # ------------------------------------------------------------------------------
 def run(task):
-    """Restart and gate figures (percent, signed) of one code pair; TASK suits a process pool."""
+    """Restart and gate figures (percent, signed) of one code pair, TASK as a pool passes it."""
     header, netlist_files, folder, band, fine, target = task
     vdd = dco_sweep.header_value(header, "vdd")
     step = 1.0 / (target * (1.0 + SPREAD) * STEPS_CYCLE)

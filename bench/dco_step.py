@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# dco_step.py   Fine-code steps: carry glitches, kicks and settling
+# dco_step.py   Carry glitches, kicks and settling of fine-code steps
 # ==============================================================================
 # The ring runs at a fixed band while the fine code steps through the
 # carries the loop crosses most, one proportional kick and a larger step up

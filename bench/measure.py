@@ -206,8 +206,8 @@ def settle_time(edges, change, before, after, share=0.05, pattern=1):
     """Time from CHANGE until every cycle's frequency stays within SHARE of the final change.
 
     EDGES are like edges of one ring phase. BEFORE and AFTER are windows
-    (start, stop) holding the old and the settled new frequency; PATTERN is
-    as in cycle_frequencies. A cycle counts from its closing edge, and a
+    (start, stop) holding the old and the settled new frequency, and PATTERN
+    is as in cycle_frequencies. A cycle counts from its closing edge, and a
     step the first cycle already meets settles in no time.
     """
     edges = _edges(edges, 3)
