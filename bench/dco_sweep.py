@@ -27,6 +27,7 @@ STATE_CYCLES   = 3           # from the clamp state
 MEASURE_CYCLES = 1.3         # half the ring's edge trains then hold a whole cycle
 GUESS_SPREAD   = 0.08        # time step and stop cover a ring this much off its guess
 FIRST_SPREAD   = 0.40        # the same for runs with no neighbour to guess from
+DRIFT_SPREAD   = 0.15        # the same for runs at another temperature or supply
 DRIVE_OHM      = 1e3
 WORKERS        = int(os.environ.get("AGRQUAD_WORKERS", "3"))
 SESSION_RUNS   = 64          # runs that pay for one more session's netlist expansion
@@ -251,7 +252,8 @@ def ring_frequencies(header, netlist_files, folder, jobs, ic=None):
 
     A guess of None starts the run from the clamp state with a wide window.
     """
-    spread = [(GUESS_SPREAD, guess) if guess else (FIRST_SPREAD, _guess(band, fine))
+    spread = [((GUESS_SPREAD if temp is None and vdd is None else DRIFT_SPREAD), guess)
+              if guess else (FIRST_SPREAD, _guess(band, fine))
               for band, fine, guess, temp, vdd in jobs]
     full = [(band, fine, first, width, temp, vdd)
             for (band, fine, _, temp, vdd), (width, first) in zip(jobs, spread)]
