@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 import dco_step  # noqa: E402
+import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 PS = 1e-12
@@ -78,3 +79,70 @@ def test_short_hold_fails():
     edges = train(8 * NS, 1250 * PS, 1250 * PS)
     with pytest.raises(MeasureError):
         dco_step.step_errors(edges, [8 * NS, 12 * NS], 20 * NS)
+
+
+# ------------------------------------------------------------------------------
+# Settling of the large step
+# ------------------------------------------------------------------------------
+def lagged(periods_and_taus, changes, stop, step=0.05 * PS):
+    """Edges of a ring whose frequency moves to each new value with its own time constant.
+
+    PERIODS_AND_TAUS holds the first period, then a (period, tau) for each change.
+    """
+    time = np.arange(0.0, stop, step)
+    frequency = np.full(time.size, 1.0 / periods_and_taus[0])
+    for change, (period, tau) in zip(changes, periods_and_taus[1:]):
+        late = time >= change
+        old = frequency[np.argmax(late) - 1]
+        frequency[late] = 1.0 / period + (old - 1.0 / period) * np.exp(-(time[late] - change) / tau)
+    phase = np.concatenate(([0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2) * step))
+    return np.interp(np.arange(np.ceil(phase[-1])), phase, time)[1:]
+
+
+@pytest.mark.parametrize("up_tau, down_tau", [(3 * NS, 1 * NS), (1 * NS, 3 * NS)])
+def test_worst_settle_is_the_slower_direction_either_way(up_tau, down_tau):
+    changes = [10 * NS, 40 * NS]
+    edges = lagged([1250 * PS, (1237.5 * PS, up_tau), (1250 * PS, down_tau)], changes, 70 * NS)
+    worst, responses = dco_step.worst_settle(edges, changes, 30 * NS)
+    assert worst == pytest.approx(3 * NS * np.log(20), abs=1250 * PS)
+    assert responses[0][2] == pytest.approx(up_tau, rel=0.05)
+    assert responses[1][2] == pytest.approx(down_tau, rel=0.05)
+    shares = responses[0][1]
+    assert shares[3] == pytest.approx(1 - np.exp(-10 * NS / up_tau), abs=0.02)
+
+
+def test_step_response_of_an_instant_step():
+    edges = lagged([1250 * PS, (1237.5 * PS, 1 * PS)], [10 * NS], 40 * NS)
+    settle, shares, tau = dco_step.step_response(edges, 10 * NS, 30 * NS)
+    assert settle <= 1250 * PS
+    assert shares[1:] == pytest.approx(1.0, abs=0.01)
+    assert tau < 100 * PS
+
+
+def test_settle_refuses_a_step_without_edges_after_it():
+    edges = lagged([1250 * PS], [], 20 * NS)
+    with pytest.raises(MeasureError):
+        dco_step.worst_settle(edges, [10 * NS], 30 * NS)
+    with pytest.raises(MeasureError):
+        dco_step.worst_settle(edges, [], 30 * NS)
+
+
+def test_divider_pattern_is_taken_off_before_judging():
+    changes = [10 * NS, 50 * NS]
+    edges = lagged([1250 * PS, (1235 * PS, 1 * NS), (1250 * PS, 1 * NS)], changes, 90 * NS)
+    # the divider's load delays one edge in eight by 2.6 ps
+    edges[::8] += 2.6 * PS
+    worst, responses = dco_step.worst_settle(edges, changes, 40 * NS)
+    assert worst == pytest.approx(1 * NS * np.log(20), abs=1250 * PS)
+    assert responses[0][2] == pytest.approx(1 * NS, rel=0.1)
+
+    # judged cycle by cycle without the pattern taken off, the disturbance looks unsettled
+    late = measure.settle_time(edges, changes[0], (changes[0] - 26 * NS, changes[0]),
+                               (changes[1] - 26 * NS, changes[1]))
+    assert late > 20 * NS
+
+
+def test_pattern_needs_two_whole_patterns_in_the_settled_window():
+    edges = lagged([1250 * PS, (1235 * PS, 1 * NS)], [10 * NS], 50 * NS)
+    with pytest.raises(MeasureError):
+        measure.settle_time(edges, 10 * NS, (2 * NS, 10 * NS), (38 * NS, 50 * NS), pattern=8)
