@@ -15,7 +15,7 @@ import spice
 RELEASE      = 1e-9        # dco_en rises
 EARLY        = 50e-9       # restart window opens this long after the release
 WINDOW       = 16e-9       # every averaging window, 13 cycles at 800 MHz
-SETTLED      = 200e-9      # end of the settled window, after the release
+SETTLED      = 120e-9      # end of the settled window, after the release
 GATE_DELAY   = 5e-9        # gate-open window starts this long after gate_en rises
 EDGE         = 60e-12
 STEPS_CYCLE  = 50

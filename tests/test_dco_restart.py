@@ -57,10 +57,12 @@ def test_known_creep_and_gate_step_keep_their_signs(creep, gate):
 
 
 def test_five_ppm_of_creep_is_resolved():
-    # a 50 ppm step that lasts until 150 ns after the release
+    # a 50 ppm step that ends between the restart and the settled window
+    restart, settled, opened, _ = dco_restart.windows()
+    end = (restart[1] + settled[0]) / 2
+
     def frequency(time):
-        return F0 * (1.0 + 5e-5 * (time < dco_restart.RELEASE + 150 * NS))
-    _, _, opened, _ = dco_restart.windows()
+        return F0 * (1.0 + 5e-5 * (time < end))
     error, step = dco_restart.figures(ring_trains(frequency, opened[1] + 1 * NS))
     assert error == pytest.approx(0.005, abs=3e-4)
     assert step == pytest.approx(0.0, abs=3e-4)
