@@ -42,3 +42,28 @@ diode node moves the ring in proportion to the mirror ratio from that node
 to the tails, so the ratio went from 8:1 to 2:1, with four times the DAC and
 base currents. That halved both the carry error and the
 DAC's settling lag (15 ps against 36 ps after the 129-code step 383 to 512).
+
+Carries after the complementary switches and 3:1 tails
+------------------------------------------------------
+
+The complementary switch pairs and the 3:1 tails with the DAC at twice its
+unit current (dco_drift_ss_cold.rst, dco_ring_speed_wire.rst) brought the
+carry error to 23.1 ps at tt (band 5) and 24.4 ps at ss_hot (band 0), and to
+33.4 ps at ff_cold (band 15) against 25 (``signoff sim
+signoff/agrquad.toml dco_step``, schematic, with 1 x 1 um band units).
+
+============== ========= ========= =========
+change         tt        ss_hot    ff_cold
+============== ========= ========= =========
+384 to 383     -19.0 ps  -16.6 ps  -27.0 ps
+383 to 384     -10.7 ps  -5.8 ps   -24.2 ps
+512 to 511     -19.2 ps  -19.3 ps  -24.3 ps
+511 to 512     -18.3 ps  -16.9 ps  -33.4 ps
+============== ========= ========= =========
+
+Every carry now moves the phase the same way, up or down, so the error is
+no longer the charge of one switch edge, which changes sign with the
+direction. The diode nodes feed 3 tails instead of 2, which scales any
+disturbance of main_p and latch_p by 1.5, and the ff_cold lock sits in
+band 15 with a fine step of 0.055 % against 0.043 % at tt. The source of the
+common offset is not isolated yet, and the row stays unmet at ff_cold.
