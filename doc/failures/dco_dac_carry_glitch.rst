@@ -66,4 +66,5 @@ no longer the charge of one switch edge, which changes sign with the
 direction. The diode nodes feed 3 tails instead of 2, which scales any
 disturbance of main_p and latch_p by 1.5, and the ff_cold lock sits in
 band 15 with a fine step of 0.055 % against 0.043 % at tt. The source of the
-common offset is not isolated yet, and the row stays unmet at ff_cold.
+common offset is not isolated yet, and the row stays unmet at ff_cold. The
+same bench on 1.05 x 1.05 um band units gave 33.4 ps there again.

@@ -37,15 +37,15 @@ ss_hot moved from 886.8 to 884.0 MHz with it.
 The table gives the dco bench's figures on the kept schematic (``signoff sim
 signoff/agrquad.toml dco``, the crossings with ``--corner ss_hot --at
 temp=-40 --at vdd=1.71`` and ``--corner ff_cold --at temp=125 --at
-vdd=1.71``). The ff_cold row was run with 1 x 1 um band units. Every row
-holds a drift margin above 0 and both lock margins above 12.5 %.
+vdd=1.71``). Every row holds a drift margin above 0 and both lock margins
+above 12.5 %.
 
 ======= ========== ========= ======= ============ ========== ==========
 Run     fine range band step drift   drift margin margin 500 margin 800
 ======= ========== ========= ======= ============ ========== ==========
 tt      50.8 %     8.4 %     6.2 %   30.0 %       43.8 %     43.8 %
 ss_hot  41.4 %     8.6 %     10.4 %  12.0 %       38.6 %     41.1 %
-ff_cold 64.7 %     8.2 %     7.8 %   40.8 %       29.5 %     44.4 %
+ff_cold 65.0 %     8.5 %     6.1 %   44.3 %       39.1 %     44.2 %
 ss_cold 39.5 %     7.9 %     10.7 %  10.3 %       44.6 %     35.5 %
 ff_hot  40.9 %     6.7 %     10.3 %  13.6 %       23.5 %     42.1 %
 ======= ========== ========= ======= ============ ========== ==========
