@@ -26,7 +26,7 @@ SETTLE_CYCLES  = 1           # from a settled state
 STATE_CYCLES   = 3           # from the clamp state
 MEASURE_CYCLES = 1.3         # half the ring's edge trains then hold a whole cycle
 GUESS_SPREAD   = 0.08        # time step and stop cover a ring this much off its guess
-FIRST_SPREAD   = 0.40        # the same for runs with no neighbour to guess from
+FIRST_SPREAD   = 0.60        # the same for runs with no neighbour to guess from
 DRIFT_SPREAD   = 0.15        # the same for runs at another temperature or supply
 DRIVE_OHM      = 1e3
 WORKERS        = int(os.environ.get("AGRQUAD_WORKERS", "3"))
@@ -243,8 +243,13 @@ def _runs(header, netlist_files, folder, jobs, ic=None, capture=False, prefix=IN
 
 
 def _guess(band, fine):
-    """First guess before any run: 850 MHz at the top, 4.2 % of C0 a band unit (tt)."""
-    return 0.85e9 * (0.78 + 0.22 * fine / (CODES - 1)) / (1.0 + 0.042 * band)
+    """First guess before any run: 1.24 GHz at the top, 5.6 % of C0 a band unit.
+
+    The guess sits 10 % over the typical ring. With FIRST_SPREAD it covers
+    band 31 at ff_cold, 1.57 times its typical frequency, and band 0 at the
+    ss crossing, 0.78 times.
+    """
+    return 1.24e9 * (0.667 + 0.333 * fine / (CODES - 1)) / (1.0 + 0.0556 * band)
 
 
 def ring_frequencies(header, netlist_files, folder, jobs, ic=None):

@@ -11,10 +11,20 @@ all-digital: a 12-stage flash TDC compares the reference with the retimed
 divider edge, and a PI filter in the controller sets a 10-bit fine code and a
 5-bit band code of a two-stage ring DCO.
 
-The macro has two parts. ``agrquad_analog`` holds the reference buffer, DCO
-bias and core, divider, retimer, TDC, four clock gates and four phase
+The macro has two parts. ``agrquad_analog`` holds the reference buffer, the
+TDC and ``agrquad_ring``, which is the DCO bias and core with every load the
+ring drives: divider, retimer, phase dummies, four clock gates and four phase
 buffers. ``agrquad_ctrl`` is synthesisable SystemVerilog clocked by the
 buffered reference.
+
+Each ring stage pairs a main inverter with a cross-coupled latch, and the
+fine DAC steers its legs between the main and the latch tails, which are
+three times their diodes. Each side of a leg is a complementary switch pair,
+so the legs keep their headroom at -40 C and 1.71 V. Every off band
+capacitor has its plate held at its own ring node by a minimum p switch, so
+a clamp of any length leaves no charge across it and the ring restarts at its
+settled frequency. Each clock gate takes its phase through two inverters, so
+the ring sees the same load with the gate open or closed.
 
 2 Operating conditions
 ----------------------
