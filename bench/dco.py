@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dco_restart
 import dco_sweep
 import measure
+import spice
 
 TARGETS  = {"500": 500e6, "800": 800e6}
 DRIFT_TV = ((-40, 1.71), (-40, 1.89), (125, 1.71), (125, 1.89))
@@ -94,11 +95,6 @@ def main():
         print(f"{name} = {value:.4f}")
 
 
-def print_cpu():
-    used = os.times()
-    print(f"cpu seconds, bench and simulators: {used.user + used.children_user:.0f}")
-
-
 if __name__ == "__main__":
     try:
         main()
@@ -107,4 +103,4 @@ if __name__ == "__main__":
         print(f"dco bench failed: {error}", file=sys.stderr)
         sys.exit(1)
     finally:
-        print_cpu()
+        spice.print_cpu()

@@ -194,11 +194,6 @@ def main():
     print(f"settle_ns = {slowest * 1e9:.3f}")
 
 
-def print_cpu():
-    used = os.times()
-    print(f"cpu seconds, bench and simulators: {used.user + used.children_user:.0f}")
-
-
 if __name__ == "__main__":
     try:
         main()
@@ -207,4 +202,4 @@ if __name__ == "__main__":
         print(f"dco step bench failed: {error}", file=sys.stderr)
         sys.exit(1)
     finally:
-        print_cpu()
+        spice.print_cpu()

@@ -299,6 +299,7 @@ def main():
     print(f"dj_pp_ps = {tie * 1e12:.2f}")
     print(f"model_error_pct = {agreement:.1f}")
     print(f"wall_s = {time.time() - started:.0f}")
+    spice.print_cpu()
     return 0
 
 

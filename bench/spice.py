@@ -105,3 +105,9 @@ def read_columns(path):
     if data.shape[0] < 2 or not np.all(np.isfinite(data)):
         raise SpiceError(f"garbled data in {path}")
     return data
+
+
+def print_cpu():
+    """CPU seconds of this bench and every simulator it ran, for the bench's log."""
+    used = os.times()
+    print(f"cpu seconds, bench and simulators: {used.user + used.children_user:.0f}")
