@@ -66,5 +66,100 @@ no longer the charge of one switch edge, which changes sign with the
 direction. The diode nodes feed 3 tails instead of 2, which scales any
 disturbance of main_p and latch_p by 1.5, and the ff_cold lock sits in
 band 15 with a fine step of 0.055 % against 0.043 % at tt. The source of the
-common offset is not isolated yet, and the row stays unmet at ff_cold. The
+common offset is traced in the next section. The
 same bench on 1.05 x 1.05 um band units gave 33.4 ps there again.
+
+Handover of the switch pairs
+----------------------------
+
+The n switch to main_p and the p switch to latch_p took the bit itself on
+their gates, and the other two switches of the leg took fine_b from the
+local inverter, one inverter delay later. Every switching leg therefore
+changed its two sides at different times. A carry switches 8 or 10 legs at
+once, and the switches are the same size in every leg, so the error of a
+carry follows the number of bits that change rather than their weight.
+
+A development deck (the dco_step deck cut to 511, 512 and 511 with 6 ns
+holds, ff_cold, band 15, not kept) saved main_p, latch_p and the leg nodes
+on the schematic as committed and with the pass gates of attempt A below.
+It showed the following.
+
+* main_p and latch_p sit at 1.196 V and 1.195 V at these codes, so the
+  short between them through the two sides of a leg carries almost no
+  charge. The short alone does not explain the offset.
+* In both directions main_p is pulled below its new level and latch_p
+  above it for 1 to 3 ns. With the static step removed, the integrals over
+  3 ns are -3.5 and +2.9 mV ns after 511 to 512 and -2.6 and +2.3 mV ns
+  after 512 to 511. The main tails get more current and the latch tails
+  less, which speeds up the ring whichever way the code moves.
+* Every leg node dips by 100 to 200 mV at a change (leg9 by 106 mV going up
+  and by 125 mV going down), so a leg briefly loses its strong switches.
+  At ff_cold the n switches have their sources more than 1 V up, where
+  body effect leaves them weak, so each leg is expected to hand over
+  mainly between its two p switches, whose gates are an inverter delay
+  apart.
+* The same deck gave -30.8 and -21.3 ps on the committed schematic and
+  -19.5 and -20.8 ps with attempt A, from two settled edges per hold.
+
+The attempts below keep the switches, dummies and tails and change only the
+gate drive of the switch pairs. Attempt A drives every gate that took the
+bit (the n switch to main_p, the p switch to latch_p and their dummies)
+from a true copy fine_t, passed by an always-on minimum transmission gate
+(n and p at 0.42/0.15), so that fine_t and fine_b move about one inverter
+delay after the bit. Attempt B adds to A a local inverter with a higher
+threshold (p at 0.84/0.15, n at 0.42/0.3), so that fine_b falls later and
+rises sooner. Attempt C keeps the inverter of A and lengthens the pass gate
+to 0.42/0.3, so that fine_t lags fine_b in both directions.
+Attempt C was stopped before its figures to free the machine for attempt D.
+Attempt D adds to B dummies of 0.55 um (from 0.42 um) on the p side.
+
+The figures of the attempts are the settled errors of each change from
+``signoff sim signoff/agrquad.toml dco_step`` on the schematic at the
+corner named (ff_cold in band 13, ss_hot in band 0, tt in band 5). Each
+change is listed in the order the bench makes it.
+
+The following table gives the ff_cold figures.
+
+============== ========= ========= =========
+change         A         B         D
+============== ========= ========= =========
+384 to 383     -26.6 ps  -30.2 ps  -19.0 ps
+383 to 384     -11.9 ps  -6.2 ps   -17.2 ps
+384 to 383     -24.3 ps  -28.3 ps  -17.0 ps
+512 to 511     -23.1 ps  -25.6 ps  -12.9 ps
+511 to 512     -21.1 ps  -12.0 ps  -24.8 ps
+512 to 511     -23.0 ps  -25.2 ps  -12.4 ps
+step_error_ps  26.58     30.22     24.84
+============== ========= ========= =========
+
+The following table gives the ss_hot figures.
+
+============== ========= ========= =========
+change         A         B         D
+============== ========= ========= =========
+384 to 383     -17.5 ps  -17.7 ps  -10.8 ps
+383 to 384     +4.8 ps   +8.4 ps   +1.4 ps
+384 to 383     -25.1 ps  -24.9 ps  -18.1 ps
+512 to 511     -21.4 ps  -20.2 ps  -12.5 ps
+511 to 512     -2.7 ps   +3.5 ps   -4.1 ps
+512 to 511     -15.0 ps  -13.8 ps  -6.2 ps
+step_error_ps  25.07     24.89     18.12
+============== ========= ========= =========
+
+Attempt A gave 24.86 ps at tt (-20.0, -1.5, -24.9, -19.1, -11.4 and
+-24.1 ps in the same order).
+
+A and B moved the changes made mostly of falling bits (383 to 384 and 511
+to 512) by 10 to 20 ps toward zero at ff_cold and left those made mostly of
+rising bits within 4 ps, and D moved the two groups in opposite directions.
+The offset therefore has two parts. One follows the handover timing and has
+the same sign either way. The other follows the direction of the bits and
+comes from the channel charge of the p switches. A p switch that turns off
+leaves most of its charge on the low-impedance diode node rather than on its
+leg, so half-width dummies take back too little.
+
+Attempt D is the schematic as committed. It brings the row to 24.84 ps at
+ff_cold and 18.12 ps at ss_hot. The dco_step bench at tt and the dco bench at
+ss, -40 C and 1.71 V were not run on it. The static fine range does not
+depend on the gate drive, and the dummies carry no current because their
+sources and drains are tied.
