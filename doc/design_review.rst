@@ -218,7 +218,7 @@ the loop findings follow with the loop bench's split into its two runs.
        whose gate is the band bit (doc/failures/dco_plate_restart.rst).
      - dco bench figure restart_error_pct from the operating point with
        dco_en low, row restart_settling at every corner.
-     - RESTART_STATE
+     - fixed, met at every corner
    * - C2
      - The fine range fell to 7.9 % against an 8.0 % band step at the ss
        crossing, so adjacent bands overlapped by 2.7 % of the fine range.
@@ -229,7 +229,7 @@ the loop findings follow with the loop bench's split into its two runs.
        (doc/failures/dco_drift_ss_cold.rst).
      - dco bench rows at the ss_cold crossing (band_overlap_ss_cold and the
        others), dac_carry_step at every corner.
-     - CROSS_SS_STATE
+     - fixed, met at the crossing
    * - C3
      - At fixed codes the ring drifted 15.6 % over temperature and supply at
        ff, so the drift allowance needed 36 % of fine range against 17.9 %,
@@ -240,7 +240,7 @@ the loop findings follow with the loop bench's split into its two runs.
        (doc/failures/dco_ring_pushing.rst).
      - rows drift_allowance at every corner and at both crossings,
        lock_code_margin_500_ff_hot.
-     - CROSS_FF_STATE
+     - fixed, met at every corner and crossing
    * - C4
      - Each ring node carried 4 fF of estimated wire, while its MIM bank
        spreads 31 units. With a floorplan's wire the top band at ss_hot fell
@@ -250,7 +250,7 @@ the loop findings follow with the loop bench's split into its two runs.
        (doc/failures/dco_ring_speed_wire.rst).
      - row band_margin_high (880 MHz at ss_hot), band_cover_high at every
        corner.
-     - MARGIN_STATE
+     - fixed, met with 2.5 % to spare
    * - C5
      - Opening the four clock gates slowed the ring by 0.70 % at tt, 0.58 %
        at ss_hot and 0.88 % at ff_cold, which threw the locked loop 100 to
@@ -260,7 +260,7 @@ the loop findings follow with the loop bench's split into its two runs.
        (doc/failures/clk_gate_load_step.rst).
      - dco bench figure gate_step_pct, row gate_load_step at every corner;
        clock_path bench for duty and pulses.
-     - GATE_STATE
+     - fixed, met at every corner
    * - C6
      - The loop had no DCO dynamics, while the carry bench showed a settling
        lag of about 15 ps after a 129-code step.
@@ -268,7 +268,7 @@ the loop findings follow with the loop bench's split into its two runs.
        800 MHz lock code, both ways, and prints the settling time and the
        fitted time constant for the loop's model.
      - dco_step figures settle_ns and tau_ns at every corner.
-     - SETTLE_STATE
+     - measured; the loop's model does not carry it yet
    * - C7
      - The dco bench used 21 CPU minutes at ss_hot, because every frequency
        point solved the whole analog deck with the TDC's 297 MOSFETs.
@@ -276,4 +276,14 @@ the loop findings follow with the loop bench's split into its two runs.
        which the DCO benches simulate alone, and the frequency is fitted on
        the edges of all four phases.
      - CPU time of the dco bench in the clean-clone CI run (README).
-     - CPU_STATE
+     - open, about 12 CPU minutes a corner, listed
+   * - C8
+     - The complementary DAC pairs and 3:1 tails of C2 and C4 made every
+       carry move the phase the same way, up or down, and took the carry
+       error to 33.4 ps at ff_cold against 25.
+     - The gates that took the bit now take a true copy through an
+       always-on pass gate matched to the local inverter, the inverter's
+       threshold is raised and the p dummies are 0.55 um
+       (doc/failures/dco_dac_carry_glitch.rst).
+     - row dac_carry_step at every corner.
+     - fixed, 24.8 ps at ff_cold with 0.2 ps to spare
