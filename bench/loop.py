@@ -90,11 +90,11 @@ def corrected_fine(div_edges, n, target, kdco, fine, codes=1024):
 def plate_ic(band, vdd):
     """Voltages of the off band plates at the clamp, for the loop's operating point.
 
-    After a long clamp the plates of ph180 and ph270 leak to ground under a
-    ring node held at the supply, so on restart they swing below ground and
-    pump for microseconds (doc/failures/dco_plate_restart.rst). At the aligned
-    restart before lock the ring has run through the band search and the
-    clamp is short, so every off cap starts with no charge across it.
+    The hold switches tie every off plate to its own ring node, so at the
+    clamp each plate sits at its node's clamped level, whatever the clamp's
+    length (doc/failures/dco_plate_restart.rst). The operating point of the
+    whole deck is found with the ring clamped, and these levels spare it
+    the search.
     """
     if not 0 <= band < 32:
         raise ValueError(f"band {band} out of range")
