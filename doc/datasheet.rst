@@ -81,28 +81,51 @@ The controller adds ``rst_n``, ``standby``, a register port (``reg_addr``,
 4 Characteristics
 -----------------
 
-The table gives each figure at the three sign-off corners, from the schematic
-benches named in the last column (``signoff sim signoff/agrquad.toml BENCH
---corner CORNER``; the loop rows from ``signoff run`` in ``.ci/run``). A figure
-outside its limit is marked and listed in ``signoff/pending``.
+The table gives each figure at the three sign-off corners, from the
+schematic benches named in the last column, all in one ``signoff run
+signoff/agrquad.toml`` in ``.ci/run`` on a clean clone. A figure outside its
+limit is marked and listed in ``signoff/pending``.
 
 ===================================== ============== ========= ========= ========= ==========
 Parameter                             Limit          tt        ss_hot    ff_cold   Bench
 ===================================== ============== ========= ========= ========= ==========
-Band cover, low end (MHz)             at most 500    313.8     236.4     430.7     dco
-Band cover, high end (MHz)            at least 800   1215.3    989.9     1515.0    dco
-Band overlap (% of fine range)        at least 25    67.1      54.3      77.2      dco
-Fine range (% of frequency)                          21.3      17.5      26.2      dco
-Band step (%)                                        6.9       8.0       5.7       dco
-Drift at fixed codes (%)                             4.7       9.1       9.7       dco
-Drift allowance (%)                   at least 0     5.1       -8.8 (1)  1.2       dco
-DAC carry step (ps)                   at most 25     14.9      13.9      17.7      dco_step
-TDC step (ps)                         at most 45     27.5      35.7      21.2      loop
-Lock wander (ps p-p)                  at most 50     60.0 (1)  52.4 (1)  43.1      loop
-Deterministic jitter (ps p-p)         at most 35     63.1 (1)  54.7 (1)  45.9 (1)  loop
+Band cover, low end (MHz)             at most 500    277.4     207.8     372.3     dco
+Band cover, high end (MHz)            at least 800   1134.5    902.3     1443.6    dco
+Band overlap (% of fine range)        at least 25    83.9      80.4      85.5      dco
+Fine range (% of frequency)                          50.1      41.4      63.8      dco
+Band step (%)                                        8.6       8.7       8.6       dco
+Drift at fixed codes (%)                             6.0       10.1      6.6       dco
+Drift allowance (%)                   at least 0     29.4      12.3      42.0      dco
+Restart error after a long clamp (%)  at most 0.01   0.0012    0.0009    0.0023    dco
+Step when the gates open (%)          at most 0.05   0.0016    0.0016    0.0014    dco
+DAC carry step (ps)                   at most 25     16.7      17.7      24.0      dco_step
+DCO settling to 5 % (ns)                             4.2       5.0       2.9       dco_step
+TDC step (ps)                         at most 45     27.6      35.7      21.2      tdc
+Lock wander (ps p-p)                  at most 50     36.6      19.2      30.9      loop
+Deterministic jitter (ps p-p)         at most 35     41.9 (1)  21.5      35.7 (1)  loop
 ===================================== ============== ========= ========= ========= ==========
 
 (1) missed, listed in ``signoff/pending``.
+
+The restart error is the ring's frequency 50 ns after its release from the
+operating point with dco_en low, against its settled frequency. The DCO
+settling is the time from a 64-code step at the 800 MHz lock code until the
+ring's frequency stays within 5 % of its final change.
+
+The DCO rows also hold at two crossings of the ranges, process ss at -40 C
+and 1.71 V and process ff at 125 C and 1.71 V, each with its own rows in the
+same run.
+
+===================================== ============== ============ ============
+Parameter                             Limit          ss crossing  ff crossing
+===================================== ============== ============ ============
+Band cover, low end (MHz)             at most 500    205.4        448.3       
+Band cover, high end (MHz)            at least 800   886.0        1298.4      
+Band overlap (% of fine range)        at least 25    79.7         82.2        
+Lock code margin at 500 MHz (%)       at least 12.5  41.7         20.7        
+Lock code margin at 800 MHz (%)       at least 12.5  43.4         40.8        
+Drift allowance (%)                   at least 0     10.4         10.9        
+===================================== ============== ============ ============
 
 5 Band map
 ----------
@@ -130,13 +153,13 @@ The loop bench starts the ring from its clamp with the preset band and fine
 code and the divider edge 150 ps late, closes the loop two cycles after the
 reset synchroniser, steps the reference by 100 ps at cycle 16, and keeps the
 last 20 of 70 reference cycles. Before the run a 62 ns open-loop pre-run
-measures the ring under the loop's own load and corrects the preset code
-(45 codes at tt). The plot shows the tt run of that CI run (schematic). The loop follows
-the step, but it also tracks a slow frequency transient of the DCO after its
-restart and sits well above the TDC threshold through the kept cycles,
-while the quantised model settles within 10 ps. The model does not hold that
-transient or the DAC's settling, so the two differ by 129 % of the step at
-tt.
+measures the ring under the loop's own load and corrects the preset code.
+The plot shows the tt run of the clean-clone CI run (schematic). The ring no
+longer creeps after its restart or steps when the gates open, and the lock
+wander over the kept cycles is 36.6 ps at tt, 19.2 ps at ss_hot and 30.9 ps at ff_cold. After
+the reference step the transistor loop still sits about 100 ps below the
+threshold and comes back slowly, which the quantised model, with no DAC
+settling yet, does not show. The two differ by 87 % of the step at tt.
 
 .. image:: plots/lock_transient.png
 

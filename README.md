@@ -40,45 +40,71 @@ closes the loop.
 1 Results
 ---------
 
-The figures below come from the benches named in the last column, run with
-`signoff sim signoff/agrquad.toml BENCH --corner CORNER` on the schematics
-(no layout is drawn yet), except the two model figures. The last
-`signoff run signoff/agrquad.toml`, in `.ci/run` on a clean clone, gave the
-same dco, dco_step and TDC figures to the digits shown, and the loop figures. The corners are tt
-(25 C, 1.80 V), ss_hot (125 C, 1.71 V) and ff_cold (-40 C, 1.89 V). A figure
-outside its limit is marked "missed" and is listed in `signoff/pending`.
-The loop at tt reached 32.2 ps of wander in a development run of the same
-cells with the netlist files in another order, and 60.0 ps here: the loop is
-still tracking the DCO's restart transient in the kept cycles, so small
-numerical differences move the figure.
+The figures below come from `signoff run signoff/agrquad.toml` in `.ci/run`
+on a clean clone with an empty HOME, on the schematics (no layout is drawn
+yet), except the two model figures. The corners are tt (27 C, 1.80 V),
+ss_hot (125 C, 1.71 V) and ff_cold (-40 C, 1.89 V). A figure outside its
+limit is marked "missed" and is listed in `signoff/pending`.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| Band cover, low end (MHz) | at most 500 | 313.8 | 236.4 | 430.7 | dco |
-| Band cover, high end (MHz) | at least 800 | 1215.3 | 989.9 | 1515.0 | dco |
-| Band overlap (% of fine range) | at least 25 | 67.1 | 54.3 | 77.2 | dco |
-| Lock code margin at 500 MHz (%) | at least 12.5 | 42.8 | 49.6 | 49.9 | dco |
-| Lock code margin at 800 MHz (%) | at least 12.5 | 43.7 | 47.6 | 47.0 | dco |
-| Drift allowance (%) | at least 0 | 5.1 | -8.8, missed | 1.2 | dco |
-| DAC carry step (ps) | at most 25 | 14.9 | 13.9 | 17.7 | dco_step |
-| TDC step (ps) | at most 45, 20 to 30 at tt | 27.5 | 35.7 | 21.2 | loop (block measurement) |
-| TDC threshold offset (ps) | -25 to 25 | -4.5 | 3.5 | -10.6 | loop (block measurement) |
-| Lock wander, last 20 cycles (ps p-p) | at most 50 | 60.0, missed | 52.4, missed | 43.1 | loop |
-| Deterministic jitter, worst phase (ps p-p) | at most 35 | 63.1, missed | 54.7, missed | 45.9, missed | loop |
-| Model against transistors (%) | at most 20 | 129, missed | 145, missed | 116, missed | loop |
+| Band cover, low end (MHz) | at most 500 | 277.4 | 207.8 | 372.3 | dco |
+| Band cover, high end (MHz) | at least 800, 880 at ss_hot | 1134.5 | 902.3 | 1443.6 | dco |
+| Band overlap (% of fine range) | at least 25 | 83.9 | 80.4 | 85.5 | dco |
+| Fine range (% of frequency) | | 50.1 | 41.4 | 63.8 | dco |
+| Lock code margin at 500 MHz (%) | at least 12.5 | 44.6 | 43.4 | 37.2 | dco |
+| Lock code margin at 800 MHz (%) | at least 12.5 | 39.9 | 49.2 | 43.6 | dco |
+| Drift at fixed codes (%) | | 6.0 | 10.1 | 6.6 | dco |
+| Drift allowance (%) | at least 0 | 29.4 | 12.3 | 42.0 | dco |
+| Restart error 50 ns after a long clamp (%) | at most 0.01 | 0.0012 | 0.0009 | 0.0023 | dco |
+| Frequency step when the gates open (%) | at most 0.05 | 0.0016 | 0.0016 | 0.0014 | dco |
+| DAC carry step (ps) | at most 25 | 16.7 | 17.7 | 24.0 | dco_step |
+| DCO settling after a 64-code step (ns, to 5 %) | | 4.2 | 5.0 | 2.9 | dco_step |
+| TDC step (ps) | at most 45, 20 to 30 at tt | 27.6 | 35.7 | 21.2 | tdc |
+| TDC threshold offset (ps) | -25 to 25 | -4.5 | 3.9 | -10.6 | tdc |
+| Lock wander, last 20 cycles (ps p-p) | at most 50 | 36.6 | 19.2 | 30.9 | loop |
+| Deterministic jitter, worst phase (ps p-p) | at most 35 | 41.9, missed | 21.5 | 35.7, missed | loop |
+| Model against transistors (%) | at most 20 | 87, missed | 88, missed | 53, missed | loop |
 | Closed-loop bandwidth (MHz) | 3 to 6 | 4.3 | | | linear model, alpha 0.17, beta 0.005 |
 | Closed-loop peaking (dB) | at most 2 | 1.2 | | | linear model, alpha 0.17, beta 0.005 |
 
-The model figures are the linear
-response of `model/loop_model.py`, not the quantised model with noise that
-the bandwidth and peaking rows call for.
+The model figures are the linear response of `model/loop_model.py`, not the
+quantised model with noise that the bandwidth and peaking rows call for.
 
-The closed-loop deck holds 804 MOSFETs (the loop bench's own count
-through the hierarchy of `agrquad_analog`). The loop bench at tt took
-77 minutes of wall time (4612 s), block measurements included, in that
-run on an 8-core machine, beside the other benches of the run. That is over the 30-minute
-aim of the plan; the behavioural cells under `bench/behavioural/` are kept
-for the two-run split that takes its place.
+The same run holds the DCO rows at two crossings of the ranges that no
+sign-off corner holds. The ss crossing is process ss with high resistance
+and capacitance at -40 C and 1.71 V, and the ff crossing is process ff with
+low resistance and capacitance at 125 C and 1.71 V.
+
+| Figure | Limit | ss crossing | ff crossing |
+|---|---|---|---|
+| Band cover, low end (MHz) | at most 500 | 205.4 | 448.3 |
+| Band cover, high end (MHz) | at least 800 | 886.0 | 1298.4 |
+| Band overlap (% of fine range) | at least 25 | 79.7 | 82.2 |
+| Lock code margin at 500 MHz (%) | at least 12.5 | 41.7 | 20.7 |
+| Lock code margin at 800 MHz (%) | at least 12.5 | 43.4 | 40.8 |
+| Drift allowance (%) | at least 0 | 10.4 | 10.9 |
+
+The bench CPU time of the same run is given below, bench and simulators
+together, as each bench prints it. The whole `.ci/run` took 96
+minutes of wall time on 8 cores, of which the loop bench at tt took
+81 minutes.
+
+| Bench | tt | ss_hot | ff_cold | ss crossing | ff crossing |
+|---|---|---|---|---|---|
+| dco (CPU minutes) | 12.0 | 10.4 | 19.8 | 14.0 | 13.2 |
+| dco_step (CPU minutes) | 11.0 | 9.8 | 15.2 | | |
+| tdc (CPU minutes) | 0.6 | 0.6 | 0.7 | | |
+| loop (CPU minutes) | 78.8 | 81.3 | 91.5 | | |
+
+The dco bench runs on `agrquad_ring`, the ring with every load it drives,
+without the TDC, and still takes more than the 5 CPU minutes a corner of the
+plan. That item is listed in `signoff/pending`. The closed-loop deck holds
+894 MOSFETs (the loop bench's own count through the hierarchy of
+`agrquad_analog`). The loop bench still runs the whole settling run on
+transistors at every corner, over its 30-minute aim; the behavioural cells
+under `bench/behavioural/` are kept for the two-run split that takes its
+place.
 
 2 Sign-off
 ----------
