@@ -135,16 +135,6 @@ def _plan(guess, spread, settle):
     return step, stop
 
 
-def _frequency(time, wave, vdd, start):
-    if np.ptp(wave[time >= start]) < 0.6 * vdd:
-        raise SweepError("ring swing below 60 % of the supply: stopped or latched")
-    edges = measure.crossings(time, wave, vdd / 2, "rise")
-    edges = edges[edges >= start]
-    if edges.size < 3:
-        raise SweepError(f"only {edges.size} settled rising edges")
-    return measure.frequency(edges)
-
-
 def ring_edges(time, waves, vdd):
     """Rising and falling mid-supply edges of every wave (columns of WAVES)."""
     waves = np.asarray(waves, dtype=float)

@@ -155,29 +155,6 @@ def test_drift_is_the_spread_over_the_lowest():
             dco_sweep.drift_pct(bad)
 
 
-# ------------------------------------------------------------------------------
-# Ring frequency from a waveform
-# ------------------------------------------------------------------------------
-def ring_wave(frequency, cycles, vdd=1.8, step=10e-12):
-    time = np.arange(0.0, cycles / frequency, step)
-    return time, vdd / 2 * (1.0 + np.sin(2 * np.pi * frequency * time))
-
-
-def test_frequency_of_a_known_ring():
-    time, wave = ring_wave(800e6, 8)
-    assert dco_sweep._frequency(time, wave, 1.8, 1.0 / 800e6) == pytest.approx(800e6, rel=1e-4)
-    time, wave = ring_wave(400e6, 8)
-    assert dco_sweep._frequency(time, wave, 1.8, 1.0 / 400e6) == pytest.approx(400e6, rel=1e-4)
-
-
-def test_frequency_refuses_a_stopped_or_short_ring():
-    time, wave = ring_wave(800e6, 8)
-    with pytest.raises(SweepError):
-        dco_sweep._frequency(time, 0.9 + 0.1 * (wave - 0.9), 1.8, 0.0)
-    with pytest.raises(SweepError):
-        dco_sweep._frequency(time, wave, 1.8, 5.5 / 800e6)
-
-
 def test_codes_and_header_values(tmp_path):
     levels = dco_sweep.levels(19, 645)
     assert [levels[f"band{bit}"] for bit in range(4, -1, -1)] == [1, 0, 0, 1, 1]
