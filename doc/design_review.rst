@@ -274,9 +274,11 @@ the loop findings follow with the loop bench's split into its two runs.
        point solved the whole analog deck with the TDC's 297 MOSFETs.
      - The ring and every load it drives up to div_rt form agrquad_ring,
        which the DCO benches simulate alone, and the frequency is fitted on
-       the edges of all four phases.
+       the edges of all four phases. Chaining band steps in one run, to
+       spare the operating points, moved the map by up to 6.5 % and was
+       not kept (doc/failures/dco_bench_cpu.rst, three attempts).
      - CPU time of the dco bench in the clean-clone CI run (README).
-     - open, about 12 CPU minutes a corner, listed
+     - open, 10 to 20 CPU minutes a corner, listed after three attempts
    * - C8
      - The complementary DAC pairs and 3:1 tails of C2 and C4 made every
        carry move the phase the same way, up or down, and took the carry
