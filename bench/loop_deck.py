@@ -80,11 +80,13 @@ def reset_levels(parameters):
 
 
 def deck(title, includes, vvp, ref_points, release, stop, step_max, ic=None, save=(),
-         data="loop.dat", vdd_line=None, levels=None, vdd=1.8):
+         data="loop.dat", vdd_line=None, levels=None, vdd=1.8, top="agrquad_analog"):
     """Text of a closed-loop deck. REF_POINTS are (time, share of vdd).
 
     IC holds node voltages for the operating point, and LEVELS the
     controlled pins' reset levels (shares of vdd) until the controller drives.
+    TOP is the analog subcircuit, agrquad_analog or one of the same ports
+    that an included file defines.
     """
     lines = [f"* {title}", ".option method=trap"]
     if vdd_line:
@@ -126,7 +128,7 @@ def deck(title, includes, vvp, ref_points, release, stop, step_max, ic=None, sav
         lines.append(f"rdrv_{name} {source} {name} {LOGIC_DRIVE:g}")
 
     # the IP's analog part
-    lines += ["", f"xana {' '.join(ANALOG_PORTS)} agrquad_analog"]
+    lines += ["", f"xana {' '.join(ANALOG_PORTS)} {top}"]
     if ic:
         lines.append(".ic " + " ".join(f"v({node})={value:.4f}" for node, value in ic.items()))
 
