@@ -173,14 +173,30 @@ def _dco_table(dco_hz):
     return table
 
 
+def dco_period(n, f_start_hz, f_target_hz, tau_s):
+    """Time for N DCO cycles, and the frequency at their end, after a code change.
+
+    The frequency moves from F_START_HZ to F_TARGET_HZ with a first-order lag
+    of TAU_S, so N cycles take n / f1 - (f0 - f1) tau (1 - exp(-T / tau)) / f1,
+    with T their own length, taken here as n / f1.
+    """
+    if tau_s == 0.0:
+        return n / f_target_hz, f_target_hz
+    length = n / f_target_hz
+    decay = math.exp(-length / tau_s)
+    period = (n - (f_start_hz - f_target_hz) * tau_s * (1.0 - decay)) / f_target_hz
+    return period, f_target_hz + (f_start_hz - f_target_hz) * decay
+
+
 def simulate(gains, n, t_lsb_s, dco_hz, cycles, t_ref_s=10e-9, start_error_s=0.0,
-             fine_start=512, step_s=0.0, step_cycle=None, ref_offset=0.0):
+             fine_start=512, step_s=0.0, step_cycle=None, ref_offset=0.0, dco_tau_s=0.0):
     """Per-cycle phase error, TDC code, sign and fine code of the locked loop.
 
     Cycle k samples the phase error at reference edge k. Its fine code governs
     the DCO over the reference period that ends at edge k+2, and FINE_START
     governs the periods up to edge 1. STEP_S delays every reference edge from
     STEP_CYCLE on. REF_OFFSET raises the reference frequency by that share.
+    DCO_TAU_S is the lag with which the ring follows a new fine code.
     """
     gains = _check_gains(gains)
     n = _whole(n, 1, 1 << 16, "N")
@@ -196,8 +212,12 @@ def simulate(gains, n, t_lsb_s, dco_hz, cycles, t_ref_s=10e-9, start_error_s=0.0
     step_s = _finite(step_s, "step")
     if step_s != 0.0:
         step_cycle = _whole(step_cycle, 0, cycles - 1, "step cycle")
+    dco_tau_s = _finite(dco_tau_s, "DCO lag")
+    if dco_tau_s < 0.0:
+        raise ModelError("the DCO lag must not be negative")
 
     integrator = fine_start << FRACTION
+    frequency = table[fine_start]
     governing = [fine_start, fine_start]
     run = Run(np.empty(cycles), np.empty(cycles, int), np.empty(cycles, int),
               np.empty(cycles, int))
@@ -210,7 +230,8 @@ def simulate(gains, n, t_lsb_s, dco_hz, cycles, t_ref_s=10e-9, start_error_s=0.0
         run.error_s[k], run.code[k], run.sign[k], run.fine[k] = error, code, sign, fine
 
         governing.append(fine)
-        error += n / table[governing[k + 1]] - period
+        length, frequency = dco_period(n, frequency, table[governing[k + 1]], dco_tau_s)
+        error += length - period
     return run
 
 

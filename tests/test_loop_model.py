@@ -255,7 +255,8 @@ GOOD = dict(gains=(45, 4, 43, 9), n=N, t_lsb_s=25 * PS, dco_hz=model.dco_line(F0
     dict(dco_hz=model.dco_line(F0, KDCO)[:-1]), dict(dco_hz=np.full(1024, np.nan)),
     dict(dco_hz=np.zeros(1024)), dict(cycles=1), dict(cycles=10.0), dict(start_error_s=np.inf),
     dict(fine_start=1024), dict(step_s=100 * PS), dict(step_s=100 * PS, step_cycle=10),
-    dict(ref_offset=-1.0), dict(t_ref_s=-10e-9),
+    dict(ref_offset=-1.0), dict(t_ref_s=-10e-9), dict(dco_tau_s=-1e-9),
+    dict(dco_tau_s=np.nan),
 ])
 def test_simulate_refuses_garbled_input(change):
     with pytest.raises(ModelError):
@@ -266,3 +267,30 @@ def test_simulate_refuses_garbled_input(change):
 def test_dco_line_refuses_a_bad_line(f0, kdco):
     with pytest.raises(ModelError):
         model.dco_line(f0, kdco)
+
+
+# ------------------------------------------------------------------------------
+# DCO lag
+# ------------------------------------------------------------------------------
+def test_lagging_dco_gains_the_lag_times_the_frequency_step():
+    # from 0.8 MHz above the target with a 1 ns lag, 8 cycles come 1 ps early
+    length, end = model.dco_period(8, 800.8e6, 800e6, 1e-9)
+    assert length == pytest.approx(10e-9 - 1e-12, abs=1e-16)
+    assert end == pytest.approx(800e6 + 0.8e6 * np.exp(-10.0), rel=1e-12)
+    # and from below, 1 ps late
+    assert model.dco_period(8, 799.2e6, 800e6, 1e-9)[0] == pytest.approx(10e-9 + 1e-12,
+                                                                          abs=1e-16)
+    assert model.dco_period(8, 700e6, 800e6, 0.0) == (10e-9, 800e6)
+
+
+def test_lag_shifts_the_period_after_each_code_change():
+    plain = tt_run(25 * PS, 0.3, cycles=60, step_s=100 * PS, step_cycle=30)
+    lagged = tt_run(25 * PS, 0.3, cycles=60, step_s=100 * PS, step_cycle=30, dco_tau_s=2e-9)
+    difference = lagged.error_s - plain.error_s
+    # the step's first correction: 12 codes down, so the ring starts fast and gains
+    first = 30
+    step = int(plain.fine[first]) - int(plain.fine[first - 1])
+    assert step == -12
+    gained = step * KDCO * 2e-9 / F0 * (1.0 - np.exp(-5.0))
+    assert difference[first + 2] - difference[first + 1] == pytest.approx(gained, rel=1e-3)
+    assert abs(gained) > 3 * PS
