@@ -156,6 +156,23 @@ def deck(header, netlist_files, band, codes, step, holds=None):
     return "\n".join(lines), changes, stop
 
 
+def lag(header, netlists, folder, band, fine):
+    """Time constant in seconds of the ring after a STEP-code step up and back at FINE.
+
+    The mean of the two directions' first-order fits, for the loop bench's
+    model and its behavioural ring.
+    """
+    vdd = dco_sweep.header_value(header, "vdd")
+    codes = [fine, fine + STEP, fine]
+    text, changes, stop = deck(header, netlists, band, codes, 1.0 / (TARGET * STEPS_CYCLE),
+                               [STEP_HOLD, STEP_HOLD])
+    spice.run(text, folder, "lag")
+    data = spice.read_columns(Path(folder) / "steps.dat")
+    edges = measure.crossings(data[:, 0], data[:, 1], vdd / 2, "rise")
+    _, responses = worst_settle(edges, changes, STEP_HOLD)
+    return float(np.mean([tau for _, _, tau in responses]))
+
+
 def main():
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlists = [Path(path) for path in os.environ["SIGNOFF_NETLIST"].split(os.pathsep)]

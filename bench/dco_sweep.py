@@ -404,7 +404,9 @@ def code_margin_pct(code):
 # Preset for the loop bench
 # ------------------------------------------------------------------------------
 def preset_for(header, netlist_files, folder, target):
-    """Band, fine code, Kdco (Hz a code) and band ends near TARGET.
+    """Band, fine code, Kdco (Hz a code), band ends and fine curve near TARGET.
+
+    The curve is a pair of lists, codes and frequencies in Hz.
 
     Bisects the bands at mid code instead of mapping all of them, and lands
     on the band that lock_codes picks from a full map.
@@ -444,4 +446,4 @@ def preset_for(header, netlist_files, folder, target):
     code = lock_code(codes, curve, target)
     fine = int(round(code))
     kdco = float(np.interp(code, codes, np.gradient(curve, codes)))
-    return band, fine, kdco, float(low_hz), float(high_hz)
+    return band, fine, kdco, float(low_hz), float(high_hz), (codes, [float(f) for f in curve])

@@ -9,6 +9,7 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -28,18 +29,22 @@ BEHAVIOURAL = ROOT / "bench" / "behavioural" / "cells.spice"
 # ------------------------------------------------------------------------------
 T_REF       = 10e-9
 N_DIV       = 8
-CYCLES      = 70          # 0.7 us of reference
 RELEASE     = 2e-9        # rst_n rises before the first reference edge
 FIRST_EDGE  = 5e-9
-START_ERROR = 150e-12     # divider edge late at loop closure
 CLOSE_CYCLE = 2           # first cycle the filter acts on, after the reset synchroniser
-STEP_CYCLE  = 16
+JUDGE_CYCLE = 8           # first judged cycle: the gates are open and the restart over
+KEPT        = 20          # judged cycles of each transistor run
 STEP        = 100e-12
-KEPT        = 20          # locked cycles at the end
+STEP_CYCLE  = JUDGE_CYCLE # the step run's reference moves late from this edge on
+CYCLES      = JUDGE_CYCLE + KEPT + 1
+SIGN_BAND   = 2           # TDC steps off the threshold where every correction is judged
 STEPS_CYCLE = 200         # time steps a DCO cycle
 PRE_RUN     = 62e-9       # the ring's start transient is over by its last divider edges
 
-SAVED = ["ref_in", "clk_ref", "div_rt"] + [f"clk_out{phase}" for phase in range(4)]
+RING_PH0 = "xana.xring.ph0"
+SAVED = (["ref_in", "clk_ref", "div_rt"] + [f"clk_out{phase}" for phase in range(4)]
+         + [RING_PH0])
+FINE_PINS = [f"fine{bit}" for bit in range(10)]
 
 
 def edges(data, names, level):
@@ -49,12 +54,14 @@ def edges(data, names, level):
             for index, name in enumerate(names)}
 
 
-def alignment_shift(ref_edges, div_edges, cycle, error):
+def alignment_shift(ref_edges, div_edges, cycle, error, release=0.0, scale=1.0):
     """Delay of the reference that puts a divider edge ERROR after reference edge CYCLE.
 
     The divider edges of the open-loop pre-run are carried on at the mean
     period of the last three, so a preset code off the target still lands
-    on ERROR. The delay is less than one divider period.
+    on ERROR. A run at another code has its divider edges come SCALE times
+    as late after RELEASE, the ratio of the old ring frequency to the new.
+    The delay is less than one divider period.
     """
     ref_edges = np.asarray(ref_edges, dtype=float)
     if ref_edges.ndim != 1 or not 0 <= cycle < ref_edges.size:
@@ -62,6 +69,9 @@ def alignment_shift(ref_edges, div_edges, cycle, error):
     div_edges = np.asarray(div_edges, dtype=float)
     if div_edges.ndim != 1 or div_edges.size < 3:
         raise measure.MeasureError("need three divider edges in the pre-run")
+    if not (np.isfinite(scale) and 0.5 < scale < 2.0):
+        raise measure.MeasureError(f"frequency ratio {scale!r} out of reach of a code correction")
+    div_edges = release + (div_edges - release) * scale
     period = 1.0 / measure.frequency(div_edges[-3:])
     wanted = ref_edges[cycle] + error
     count = np.ceil((wanted - div_edges[-1]) / period)
@@ -104,15 +114,89 @@ def plate_ic(band, vdd):
 
 
 def loop_figures(found, period):
-    """Lock wander at clk_out0 and the worst TIE over the kept cycles."""
+    """Lock wander of div_rt and the worst TIE over the reference edges given.
+
+    FOUND holds the judged reference edges (ref_in), div_rt and the output
+    edges.
+    """
     reference = found["ref_in"]
-    wander = measure.wander_pp(reference, found["clk_out0"], KEPT)
-    start = reference[-KEPT]
+    wander = measure.wander_pp(reference, found["div_rt"], reference.size)
     ties = []
     for phase in range(4):
         clock = found[f"clk_out{phase}"]
-        ties.append(measure.tie_pp(clock[clock >= start], period))
+        if clock.size == 0 or clock[0] > reference[0]:
+            raise measure.MeasureError(f"clk_out{phase} is not running from the first "
+                                       "judged reference edge")
+        ties.append(measure.tie_pp(clock[(clock >= reference[0]) & (clock <= reference[-1])],
+                                   period))
     return wander, max(ties)
+
+
+def divider_latency(ph0_edges, div_edges):
+    """Median time from the last ph0 rising edge before each divider edge to that edge."""
+    ph0_edges = np.asarray(ph0_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    if ph0_edges.ndim != 1 or div_edges.ndim != 1 or div_edges.size < 1 or ph0_edges.size < 2:
+        raise measure.MeasureError("need ring and divider edges")
+    before = np.searchsorted(ph0_edges, div_edges) - 1
+    if np.any(before < 0):
+        raise measure.MeasureError("a divider edge comes before any ring edge")
+    return float(np.median(div_edges - ph0_edges[before]))
+
+
+def count_errors(ph0_edges, div_edges, n):
+    """Divider cycles that do not hold exactly N ring cycles, and the cycles judged.
+
+    Each pair of successive divider edges must enclose N rising ph0 edges,
+    counted from the first divider edge, which it includes.
+    """
+    ph0_edges = np.asarray(ph0_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    if div_edges.ndim != 1 or div_edges.size < 2 or np.any(np.diff(div_edges) <= 0):
+        raise measure.MeasureError("need a rising train of two or more divider edges")
+    if ph0_edges.ndim != 1 or ph0_edges.size == 0 or ph0_edges[0] > div_edges[0] \
+            or ph0_edges[-1] < div_edges[-1]:
+        raise measure.MeasureError("ring edges do not span the divider edges")
+    counts = np.diff(np.searchsorted(ph0_edges, div_edges))
+    return int(np.count_nonzero(counts != n)), int(counts.size)
+
+
+def sign_errors(errors, lsb, band=SIGN_BAND):
+    """Corrections of the wrong sign, and the corrections judged.
+
+    ERRORS holds the phase error (divider edge after the reference, less
+    the TDC threshold) of successive reference cycles. The code of cycle k
+    governs the period that ends at cycle k+2. Every cycle more than BAND
+    TDC steps off the threshold is judged: that period must move the error
+    back toward it.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 3 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("need three or more finite phase errors")
+    if not (np.isfinite(lsb) and lsb > 0):
+        raise measure.MeasureError("the TDC step must be positive")
+    judged = np.flatnonzero(np.abs(errors[:-2]) > band * lsb)
+    moves = errors[judged + 2] - errors[judged + 1]
+    wrong = np.sign(moves) == np.sign(errors[judged])
+    return int(np.count_nonzero(wrong)), int(judged.size)
+
+
+def fine_codes(time, pins, vdd, instants):
+    """Fine code on the pins (columns fine0 first) at each of INSTANTS."""
+    time = np.asarray(time, dtype=float)
+    pins = np.asarray(pins, dtype=float)
+    if pins.ndim != 2 or pins.shape != (time.size, 10):
+        raise measure.MeasureError("need the ten fine pins against time")
+    instants = np.asarray(instants, dtype=float)
+    if instants.size == 0 or instants.min() < time[0] or instants.max() > time[-1]:
+        raise measure.MeasureError("an instant lies outside the run")
+    codes = np.zeros(instants.size, dtype=int)
+    for bit in range(10):
+        level = np.interp(instants, time, pins[:, bit])
+        if np.any(np.abs(level - vdd / 2) < 0.3 * vdd):
+            raise measure.MeasureError(f"fine{bit} is between levels at a sampling instant")
+        codes += (level > vdd / 2).astype(int) << bit
+    return codes
 
 
 def spice_lines(text):
@@ -165,44 +249,76 @@ def count_mosfets(paths, top="agrquad_analog"):
     return count(top.lower(), 0)
 
 
-def model_error(offsets, blocks, parameters):
+def dco_table(blocks):
+    """Fine curve of the preset band over every code, moved to run at F_PRESET at the preset code."""
+    import loop_model
+
+    codes = np.arange(loop_model.FINE_CODES)
+    table = np.interp(codes, blocks["curve_codes"], blocks["curve_hz"])
+    return table + blocks["f_preset"] - table[blocks["fine"]]
+
+
+def model_error(errors, fine_start, blocks, parameters):
     """RMS difference of model and transistor phase error after the step, as a share of it.
 
-    OFFSETS holds the divider-minus-reference edge time of every reference
-    cycle. The model starts from the closing cycle with the preset code and
-    the measured error, about the TDC's own threshold.
+    ERRORS holds the phase error less the TDC threshold from the cycle
+    before the step on. The model starts from that error with FINE_START,
+    the code on the pins in the period that follows, and carries the ring's
+    measured lag.
     """
     import loop_model
 
-    offsets = np.asarray(offsets, dtype=float)
-    if offsets.ndim != 1 or offsets.size <= STEP_CYCLE + 2 or not np.all(np.isfinite(offsets)):
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 4 or not np.all(np.isfinite(errors)):
         raise measure.MeasureError("phase error sequence too short for the step window")
-    measured = offsets[CLOSE_CYCLE:] - blocks["offset"]
     gains = (parameters["KP_MANT"], parameters["KP_SHIFT"], parameters["KI_MANT"],
              parameters["KI_SHIFT"])
-    table = loop_model.dco_line(blocks["f_preset"], blocks["kdco"], parameters["FINE"])
-    run = loop_model.simulate(gains, N_DIV, blocks["lsb"], table, measured.size, t_ref_s=T_REF,
-                              start_error_s=measured[0], fine_start=parameters["FINE"],
-                              step_s=STEP, step_cycle=STEP_CYCLE - CLOSE_CYCLE)
-    window = slice(STEP_CYCLE - CLOSE_CYCLE, None)
-    difference = run.error_s[window] - measured[window]
+    run = loop_model.simulate(gains, N_DIV, blocks["lsb"], dco_table(blocks), errors.size,
+                              t_ref_s=T_REF, start_error_s=errors[0], fine_start=int(fine_start),
+                              step_s=STEP, step_cycle=1, dco_tau_s=blocks["tau_s"])
+    difference = run.error_s[1:] - errors[1:]
     return float(np.sqrt(np.mean(difference ** 2)) / STEP * 100.0), run.error_s
 
 
 # ------------------------------------------------------------------------------
 # Block measurements at the corner
 # ------------------------------------------------------------------------------
-def measure_blocks(header, netlists, folder):
-    """DCO codes and gain near 800 MHz, and the TDC step."""
+def _dco_blocks(task):
     import dco_sweep
+
+    header, netlists, folder, target = task
+    band, fine, kdco, f_lo, f_hi, (codes, curve) = dco_sweep.preset_for(
+        header, netlists, folder, target)
+    return dict(band=band, fine=fine, kdco=kdco, f_lo=f_lo, f_hi=f_hi, curve_codes=codes,
+                curve_hz=curve)
+
+
+def _tdc_blocks(task):
     import tdc_char
 
+    header, netlists, folder = task
+    lsb, offset = tdc_char.measure_lsb(header, netlists, folder)
+    return dict(lsb=lsb, offset=offset)
+
+
+def _lag(task):
+    import dco_step
+
+    header, netlists, folder, band, fine = task
+    return dco_step.lag(header, netlists, folder, band, fine)
+
+
+def measure_blocks(header, netlists, folder):
+    """DCO codes, gain and fine curve near 800 MHz, and the TDC step, side by side."""
     target = N_DIV / T_REF
-    band, fine, kdco, f_lo, f_hi = dco_sweep.preset_for(header, netlists, folder / "dco", target)
-    lsb, offset = tdc_char.measure_lsb(header, netlists, folder / "tdc")
+    folder = Path(folder)
+    with ProcessPoolExecutor(2) as pool:
+        dco = pool.submit(_dco_blocks, (header, netlists, folder / "dco", target))
+        tdc = pool.submit(_tdc_blocks, (header, netlists, folder / "tdc"))
+        blocks = dict(dco.result(), **tdc.result())
     # the preset code is the lock code rounded, so it runs within half a step of the target
-    return dict(band=band, fine=fine, kdco=kdco, f_lo=f_lo, f_hi=f_hi, lsb=lsb,
-                offset=offset, target=target, f_preset=target)
+    blocks.update(target=target, f_preset=target)
+    return blocks
 
 
 def controller_parameters(blocks):
@@ -218,20 +334,55 @@ def controller_parameters(blocks):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-def run_loop(folder, includes, vvp, blocks, shift, stop, name, ic, parameters, vdd):
+def run_loop(task):
+    """One closed-loop deck; TASK as a pool passes it. Returns the data file."""
+    folder, includes, vvp, shift, cycles, step_cycle, name, ic, parameters, vdd, target = task
+    pre_run = cycles == 0
+    stop = PRE_RUN if pre_run else FIRST_EDGE + shift + (cycles - 1) * T_REF + 2e-9
     ref = loop_deck.reference_pwl(FIRST_EDGE + shift, int(round(stop / T_REF)) + 1,
-                                  step_cycle=STEP_CYCLE if stop > PRE_RUN else None, step=STEP)
-    step_max = 1.0 / (blocks["target"] * STEPS_CYCLE)
+                                  step_cycle=step_cycle, step=STEP)
+    step_max = 1.0 / (target * STEPS_CYCLE)
     # The operating point with the ring running and its nodes set by .ic does
     # not converge in the whole deck, so the ring is held clamped through it and
     # restarts from its clamp when the controller takes over dco_en at 3 ps.
     levels = loop_deck.reset_levels(parameters)
     levels["dco_en"] = 0
-    text = loop_deck.deck(f"agrquad closed loop, {name}", includes, vvp.name, ref,
-                          RELEASE if stop > PRE_RUN else stop, stop, step_max,
-                          ic=ic, save=SAVED, data=f"{name}.dat", levels=levels, vdd=vdd)
-    log = spice.run(text, folder, name)
-    return spice.read_columns(folder / f"{name}.dat"), log
+    text = loop_deck.deck(f"agrquad closed loop, {name}", includes, vvp, ref,
+                          stop if pre_run else RELEASE, stop, step_max, ic=ic,
+                          save=SAVED + FINE_PINS, data=f"{name}.dat", levels=levels, vdd=vdd)
+    spice.run(text, folder, name)
+    return str(Path(folder) / f"{name}.dat")
+
+
+def read_run(path, vdd):
+    """Edges of every saved node and the fine pins against time of one run."""
+    data = spice.read_columns(path)
+    if data.shape[1] != 1 + len(SAVED) + len(FINE_PINS):
+        raise spice.SpiceError(f"{path}: expected {1 + len(SAVED) + len(FINE_PINS)} columns")
+    found = edges(data[:, :1 + len(SAVED)], SAVED, vdd / 2)
+    return found, data[:, 0], data[:, 1 + len(SAVED):]
+
+
+def judged(found, time, pins, blocks, vdd, first):
+    """Phase errors, codes and divider counts of a run.
+
+    The errors are those of every reference edge, the codes those of the
+    periods from the one that ends at edge FIRST, and the counts those of
+    the divider cycles from edge FIRST on.
+    """
+    reference = found["clk_ref"]
+    if reference.size < first + 3:
+        raise measure.MeasureError(f"only {reference.size} reference edges, "
+                                   f"{first + 3} needed")
+    errors = measure.edge_offsets(reference, found["div_rt"]) - blocks["offset"]
+    # each code is read midway through the period it governs, from the period
+    # that ends at FIRST on
+    middles = reference[first - 1:] + T_REF / 2
+    middles = middles[middles < time[-1]]
+    codes = fine_codes(time, pins, vdd, middles)
+    divider = found["div_rt"]
+    divider = divider[(divider >= reference[first] - T_REF / 2)]
+    return errors, codes, count_errors(found[RING_PH0], divider, N_DIV)
 
 
 def main():
@@ -248,53 +399,99 @@ def main():
     started = time.time()
 
     blocks = measure_blocks(header, [netlist], folder / "blocks")
-    (folder / "blocks.json").write_text(json.dumps(blocks, indent=1))
     parameters, gain = controller_parameters(blocks)
-    vvp = loop_deck.compile_controller(folder, parameters)
+    vvp = loop_deck.compile_controller(folder / "preset", parameters)
     print(f"preset_band = {blocks['band']}")
     print(f"preset_fine = {blocks['fine']}")
     print(f"kdco_khz = {blocks['kdco'] / 1e3:.3f}")
     print(f"tdc_lsb_ps = {blocks['lsb'] * 1e12:.2f}")
     print(f"loop_gain = {gain:.4f}")
 
-    analog = [header, netlist]
+    analog = [str(header), str(netlist)]
     if args.behavioural:
         fitted = folder / "behavioural.spice"
         fitted.write_text(f".param beh_f_lo={blocks['f_lo']:.6e} beh_f_hi={blocks['f_hi']:.6e}\n"
                           f".param beh_lsb={blocks['lsb']:.4e} beh_n={N_DIV} beh_tq=120p\n")
-        analog = [header, fitted, BEHAVIOURAL]
+        analog = [str(header), str(fitted), str(BEHAVIOURAL)]
     ic = None if args.behavioural else plate_ic(blocks["band"], vdd)
+    target = blocks["target"]
 
-    # loop open through the pre-runs: the first corrects the preset code,
-    # the second gives the divider's phase at that code
-    data, _ = run_loop(folder, analog, vvp, blocks, 0.0, PRE_RUN, "prerun", ic,
-                       parameters, vdd)
-    found = edges(data, SAVED, vdd / 2)
-    fine, blocks["f_preset"] = corrected_fine(found["div_rt"], N_DIV, blocks["target"],
-                                              blocks["kdco"], blocks["fine"])
-    print(f"prerun_mhz = {N_DIV * measure.frequency(found['div_rt'][-3:]) / 1e6:.3f}")
-    print(f"loop_fine = {fine}")
-    if fine != blocks["fine"]:
-        blocks["fine"] = parameters["FINE"] = fine
-        vvp = loop_deck.compile_controller(folder, parameters)
-        data, _ = run_loop(folder, analog, vvp, blocks, 0.0, PRE_RUN, "prerun2", ic,
-                           parameters, vdd)
-        found = edges(data, SAVED, vdd / 2)
+    # one open-loop pre-run at the preset code, beside the ring's lag at that code
+    with ProcessPoolExecutor(2) as pool:
+        lag = None if args.behavioural else pool.submit(
+            _lag, (header, [netlist], folder / "lag", blocks["band"], blocks["fine"]))
+        prerun = pool.submit(run_loop, (str(folder), analog, str(vvp), 0.0, 0, None, "prerun",
+                                        ic, parameters, vdd, target))
+        found, _, _ = read_run(prerun.result(), vdd)
+        blocks["tau_s"] = lag.result() if lag else blocks.get("tau_s", 0.0)
+
+    # The pre-run's frequency corrects the preset code, and the divider edges,
+    # carried on at the corrected code, place the reference so that the loop
+    # closes on the TDC's threshold.
+    ring = N_DIV * measure.frequency(found["div_rt"][-3:])
+    fine, blocks["f_preset"] = corrected_fine(found["div_rt"], N_DIV, target, blocks["kdco"],
+                                              blocks["fine"])
+    blocks["div_latency_s"] = divider_latency(found[RING_PH0], found["div_rt"])
+    shift = alignment_shift(found["clk_ref"], found["div_rt"], CLOSE_CYCLE, blocks["offset"],
+                            RELEASE, ring / blocks["f_preset"])
+    blocks["fine"] = parameters["FINE"] = fine
+    vvp = loop_deck.compile_controller(folder, parameters)
     (folder / "blocks.json").write_text(json.dumps(blocks, indent=1))
-    shift = alignment_shift(found["clk_ref"], found["div_rt"], CLOSE_CYCLE, START_ERROR)
+    print(f"prerun_mhz = {ring / 1e6:.3f}")
+    print(f"loop_fine = {fine}")
+    print(f"dco_tau_ns = {blocks['tau_s'] * 1e9:.3f}")
+    print(f"divider_latency_ps = {blocks['div_latency_s'] * 1e12:.1f}")
 
-    data, _ = run_loop(folder, analog, vvp, blocks, shift, CYCLES * T_REF, "loop", ic,
-                       parameters, vdd)
-    found = edges(data, SAVED, vdd / 2)
-    wander, tie = loop_figures(found, T_REF / N_DIV)
+    # hold and step runs side by side, both from the same restart
+    runs = {}
+    with ProcessPoolExecutor(2) as pool:
+        for name, step_cycle in (("hold", None), ("step", STEP_CYCLE)):
+            runs[name] = pool.submit(run_loop, (str(folder), analog, str(vvp), shift, CYCLES,
+                                                step_cycle, name, ic, parameters, vdd, target))
+        runs = {name: read_run(future.result(), vdd) for name, future in runs.items()}
 
-    offsets = measure.edge_offsets(found["clk_ref"], found["div_rt"])
-    agreement, predicted = model_error(offsets, blocks, parameters)
+    counts, cases, wrong, signs, lengths = 0, 0, 0, 0, []
+    figures = {}
+    for name, (found, moments, pins) in runs.items():
+        errors, codes, (miscounts, cycles) = judged(found, moments, pins, blocks, vdd,
+                                                    JUDGE_CYCLE)
+        closure = errors[CLOSE_CYCLE]
+        window = errors[JUDGE_CYCLE:JUDGE_CYCLE + KEPT]
+        bad, judged_signs = sign_errors(errors[JUDGE_CYCLE:], blocks["lsb"])
+        counts, cases = counts + miscounts, cases + cycles
+        wrong, signs = wrong + bad, signs + judged_signs
+        lengths.append(min(window.size, cycles))
+        figures[name] = (errors, codes, closure)
+        print(f"{name} run: closing error {closure * 1e12:+.1f} ps, {cycles} divider cycles "
+              f"counted, {miscounts} miscounted, {judged_signs} corrections judged, "
+              f"{bad} of the wrong sign")
+
+    # hold run: wander and TIE over the judged cycles
+    found = runs["hold"][0]
+    kept = {key: value for key, value in found.items()}
+    kept["ref_in"] = found["ref_in"][JUDGE_CYCLE:JUDGE_CYCLE + KEPT]
+    wander, tie = loop_figures(kept, T_REF / N_DIV)
+
+    # step run against the model from the cycle before the step
+    errors, codes, _ = figures["step"]
+    before = STEP_CYCLE - 1
+    agreement, predicted = model_error(errors[before:JUDGE_CYCLE + KEPT], codes[0], blocks,
+                                       parameters)
     np.savetxt(folder / "phase_error.txt",
-               np.column_stack([offsets[CLOSE_CYCLE:], predicted + blocks["offset"]]),
-               header="div_rt minus clk_ref from the closing cycle: run, model (s)")
+               np.column_stack([errors[before:JUDGE_CYCLE + KEPT], predicted]),
+               header="divider minus reference less the TDC threshold from the cycle before "
+                      "the step: step run, model (s)")
+    np.savetxt(folder / "hold_error.txt", figures["hold"][0],
+               header="divider minus reference less the TDC threshold: hold run (s)")
+
     files = [ROOT / "spice" / "agrquad_analog.spice", netlist]
     print(f"mosfets = {count_mosfets(files) if not args.behavioural else 0}")
+    print(f"closure_error_lsb = "
+          f"{max(abs(closure) for _, _, closure in figures.values()) / blocks['lsb']:.3f}")
+    print(f"judged_cycles = {min(lengths)}")
+    print(f"count_errors = {counts}")
+    print(f"sign_errors = {wrong}")
+    print(f"sign_cases = {signs}")
     print(f"lock_wander_ps = {wander * 1e12:.2f}")
     print(f"dj_pp_ps = {tie * 1e12:.2f}")
     print(f"model_error_pct = {agreement:.1f}")

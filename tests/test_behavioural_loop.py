@@ -1,6 +1,8 @@
 # ==============================================================================
 # test_behavioural_loop.py   Controller closed around the behavioural cells
 # ==============================================================================
+import contextlib
+import io
 import sys
 from pathlib import Path
 
@@ -11,11 +13,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
 import loop
+import spice
 
 # A DCO of 117 kHz a code that runs 0.06 MHz above 800 MHz at code 512, and a
 # 25 ps TDC step: the plan's typical corner.
 BLOCKS = dict(band=10, fine=512, kdco=120e6 / 1023, f_lo=740e6, f_hi=860e6,
-              lsb=25e-12, offset=0.0, target=800e6, f_preset=740e6 + 120e6 * 512 / 1023)
+              lsb=25e-12, offset=0.0, target=800e6, f_preset=740e6 + 120e6 * 512 / 1023,
+              curve_codes=[0, 1023], curve_hz=[740e6, 860e6], tau_s=0.0)
 
 
 @pytest.fixture(scope="module")
@@ -29,30 +33,40 @@ def run(tmp_path_factory):
     patch.setenv("SIGNOFF_NETLIST", str(header))
     patch.setenv("SIGNOFF_DIR", str(folder))
     patch.setattr(sys, "argv", ["loop.py", "--behavioural"])
+    printed = io.StringIO()
     try:
-        assert loop.main() == 0
+        with contextlib.redirect_stdout(printed):
+            assert loop.main() == 0
     finally:
         patch.undo()
+    (folder / "printed.txt").write_text(printed.getvalue())
     return folder
 
 
-def test_loop_closes_at_the_preset_and_corrects_the_start_error(run):
+def figures(folder):
+    return spice.figures((folder / "printed.txt").read_text())
+
+
+def test_runs_close_on_the_threshold_and_hold_lock(run):
+    hold = np.loadtxt(run / "hold_error.txt")
+    assert abs(hold[loop.CLOSE_CYCLE]) < BLOCKS["lsb"]
+    kept = hold[loop.JUDGE_CYCLE:loop.JUDGE_CYCLE + loop.KEPT]
+    assert kept.size == loop.KEPT
+    assert np.max(np.abs(kept)) < 2 * BLOCKS["lsb"]
+
+
+def test_every_count_and_correction_is_right(run):
+    found = figures(run)
+    assert found["judged_cycles"] == loop.KEPT
+    assert found["count_errors"] == 0
+    assert found["sign_errors"] == 0
+    assert found["sign_cases"] >= 1
+    assert found["closure_error_lsb"] < 1
+
+
+def test_step_is_followed_and_the_model_agrees(run):
     error = np.loadtxt(run / "phase_error.txt")
-    assert error[0, 0] == pytest.approx(150e-12, abs=10e-12)
+    assert error[1, 0] < error[0, 0] - 0.8 * loop.STEP
     assert error[0, 1] == error[0, 0]
-    # the late divider is pulled in, not pushed away
-    assert abs(error[12, 0]) < 30e-12
-
-
-def test_step_is_followed_and_settles(run):
-    error = np.loadtxt(run / "phase_error.txt")[:, 0]
-    step = loop.STEP_CYCLE - loop.CLOSE_CYCLE
-    assert error[step] < error[step - 1] - 60e-12
-    assert np.ptp(error[-loop.KEPT:]) < 25e-12
-
-
-def test_model_follows_the_behavioural_loop(run):
-    error = np.loadtxt(run / "phase_error.txt")
-    window = slice(loop.STEP_CYCLE - loop.CLOSE_CYCLE, None)
-    difference = error[window, 0] - error[window, 1]
-    assert np.sqrt(np.mean(difference ** 2)) < 0.2 * loop.STEP
+    assert np.max(np.abs(error[-5:, 0])) < 2 * BLOCKS["lsb"]
+    assert figures(run)["model_error_pct"] < 20

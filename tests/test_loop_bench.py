@@ -110,54 +110,111 @@ def test_correction_refuses_short_or_bad_input():
 # Lock figures
 # ------------------------------------------------------------------------------
 def clocks(wander, tie_phase=None, tie=0.0):
-    """Reference and four output phases with a known wander and TIE."""
+    """Judged reference edges, divider and four output phases with a known wander and TIE."""
     period = 1.25e-9
-    reference = 5e-9 + 10e-9 * np.arange(70)
-    edges = {"ref_in": reference}
-    base = reference[0] + period * np.arange(70 * 8)
-    # one reference cycle of the output moves by WANDER in the kept window
-    shift = np.where((base > reference[-10]) & (base < reference[-9]), wander, 0.0)
+    reference = 85e-9 + 10e-9 * np.arange(20)
+    base = 60e-9 + period * np.arange(40 * 8)
+    # the ring moves by WANDER for one reference cycle inside the judged window
+    shift = np.where((base > reference[10] - 1e-9) & (base < reference[11] - 1e-9), wander, 0.0)
+    edges = {"ref_in": reference, "div_rt": (base + shift)[::8] + 0.35e-9}
     for phase in range(4):
         extra = np.zeros(base.size)
         if phase == tie_phase:
-            extra[-30] = tie
+            extra[np.searchsorted(base, reference[5]) + 3] = tie
         edges[f"clk_out{phase}"] = base + 0.3e-9 + phase * period / 4 + shift + extra
     return edges, period
 
 
-def test_figures_take_the_worst_phase_and_wander_only_at_reference_edges():
-    # edges moved between two reference edges are TIE, not wander
-    found, period = clocks(12e-12, tie_phase=2, tie=20e-12)
+def test_figures_take_the_worst_phase_and_wander_only_at_divider_edges():
+    # an output edge moved between divider edges is TIE, not wander
+    found, period = clocks(0.0, tie_phase=2, tie=20e-12)
     wander, tie = loop.loop_figures(found, period)
     assert wander == pytest.approx(0.0, abs=1e-15)
     assert tie == pytest.approx(20e-12, rel=1e-6)
 
     found, period = clocks(12e-12)
-    assert loop.loop_figures(found, period)[1] == pytest.approx(12e-12, rel=1e-6)
+    wander, tie = loop.loop_figures(found, period)
+    assert wander == pytest.approx(12e-12, rel=1e-6)
+    assert tie == pytest.approx(12e-12, rel=1e-6)
 
     found, period = clocks(0.0, tie_phase=0, tie=-7e-12)
     assert loop.loop_figures(found, period)[1] == pytest.approx(7e-12, rel=1e-6)
 
 
-def test_figures_see_an_output_edge_on_a_reference_edge():
-    found, period = clocks(0.0)
-    found["clk_out0"] = found["clk_out0"].copy()
-    index = np.searchsorted(found["clk_out0"], found["ref_in"][-5]) - 1
-    found["clk_out0"][index:] += 30e-12
-    wander, tie = loop.loop_figures(found, period)
-    assert wander == pytest.approx(30e-12, rel=1e-6)
-    assert tie == pytest.approx(30e-12, rel=1e-6)
-
-
-def test_figures_refuse_a_missing_phase():
+def test_figures_refuse_a_missing_or_late_phase():
     found, period = clocks(0.0)
     del found["clk_out3"]
     with pytest.raises(KeyError):
         loop.loop_figures(found, period)
     found, period = clocks(0.0)
+    found["clk_out1"] = found["clk_out1"][found["clk_out1"] > found["ref_in"][2]]
+    with pytest.raises(measure.MeasureError):
+        loop.loop_figures(found, period)
+    found, period = clocks(0.0)
     found["clk_out1"] = np.array([])
     with pytest.raises(measure.MeasureError):
         loop.loop_figures(found, period)
+
+
+# ------------------------------------------------------------------------------
+# Divider latency, counts and correction signs
+# ------------------------------------------------------------------------------
+def test_latency_is_taken_from_the_ring_edge_before_each_divider_edge():
+    ring = 1e-9 + 1.25e-9 * np.arange(40)
+    assert loop.divider_latency(ring, ring[7::8] + 0.35e-9) == pytest.approx(0.35e-9)
+    assert loop.divider_latency(ring, ring[7::8] + 1.0e-9) == pytest.approx(1.0e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.divider_latency(ring, np.array([0.5e-9, 20e-9]))
+    with pytest.raises(measure.MeasureError):
+        loop.divider_latency(ring[:1], ring[7::8])
+
+
+def test_counts_find_a_divider_cycle_of_seven_or_nine():
+    ring = 1e-9 + 1.25e-9 * np.arange(60)
+    divider = ring[[3, 11, 19, 27, 35, 43]] + 0.35e-9
+    assert loop.count_errors(ring, divider, 8) == (0, 5)
+    short = divider.copy()
+    short[2] = ring[18] + 0.35e-9            # 7 cycles, then 9
+    assert loop.count_errors(ring, short, 8) == (2, 5)
+    assert loop.count_errors(ring, divider, 5) == (5, 5)
+    with pytest.raises(measure.MeasureError):
+        loop.count_errors(ring[10:], divider, 8)
+    with pytest.raises(measure.MeasureError):
+        loop.count_errors(ring, divider[::-1], 8)
+
+
+def test_signs_judge_only_errors_off_the_threshold_band():
+    lsb = 25e-12
+    # a late divider (+80 ps) pulled in two cycles later, and an early one pushed out
+    good = np.array([80, 80, 60, 30, 10, 0, -70, -70, -40, -10, 0]) * 1e-12
+    assert loop.sign_errors(good, lsb) == (0, 5)
+    bad = np.array([80, 80, 90, 100, 0]) * 1e-12
+    assert loop.sign_errors(bad, lsb) == (2, 3)
+    flipped = -bad
+    assert loop.sign_errors(flipped, lsb) == (2, 3)
+    # within two steps nothing is judged
+    assert loop.sign_errors(np.array([40, 45, 49, -49, 0]) * 1e-12, lsb) == (0, 0)
+    with pytest.raises(measure.MeasureError):
+        loop.sign_errors(good[:2], lsb)
+    with pytest.raises(measure.MeasureError):
+        loop.sign_errors(good, 0.0)
+    with pytest.raises(measure.MeasureError):
+        loop.sign_errors(np.append(good, np.nan), lsb)
+
+
+def test_fine_codes_read_the_pins_midway():
+    time = np.linspace(0, 10e-9, 101)
+    pins = np.zeros((101, 10))
+    pins[:, 0] = np.where(time < 5e-9, 1.8, 0.0)      # code 1, then 0
+    pins[:, 9] = 1.8                                   # plus 512 throughout
+    assert list(loop.fine_codes(time, pins, 1.8, [2e-9, 8e-9])) == [513, 512]
+    with pytest.raises(measure.MeasureError):
+        loop.fine_codes(time, pins, 1.8, [12e-9])
+    pins[:, 3] = 0.9
+    with pytest.raises(measure.MeasureError):
+        loop.fine_codes(time, pins, 1.8, [2e-9])
+    with pytest.raises(measure.MeasureError):
+        loop.fine_codes(time, pins[:, :9], 1.8, [2e-9])
 
 
 # ------------------------------------------------------------------------------
