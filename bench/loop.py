@@ -280,6 +280,20 @@ def model_error(errors, fine_start, blocks, parameters):
     return float(np.sqrt(np.mean(difference ** 2)) / STEP * 100.0), run.error_s
 
 
+def behavioural_fit(settling, transistor):
+    """RMS difference of two step responses, each less its error before the step, in % of STEP.
+
+    Both sequences start at the cycle before the step and must be as long.
+    """
+    settling = np.asarray(settling, dtype=float)
+    transistor = np.asarray(transistor, dtype=float)
+    if settling.ndim != 1 or settling.shape != transistor.shape or settling.size < 3 \
+            or not (np.all(np.isfinite(settling)) and np.all(np.isfinite(transistor))):
+        raise measure.MeasureError("need two finite step responses of one length")
+    difference = (settling[1:] - settling[0]) - (transistor[1:] - transistor[0])
+    return float(np.sqrt(np.mean(difference ** 2)) / STEP * 100.0)
+
+
 # ------------------------------------------------------------------------------
 # Block measurements at the corner
 # ------------------------------------------------------------------------------
@@ -299,6 +313,21 @@ def _tdc_blocks(task):
     header, netlists, folder = task
     lsb, offset = tdc_char.measure_lsb(header, netlists, folder)
     return dict(lsb=lsb, offset=offset)
+
+
+def _settle(task):
+    """Settling run on the behavioural ring; its figures and what it printed."""
+    import contextlib
+    import io
+
+    import loop_settle
+
+    folder, header, netlist, blocks, parameters, vvp, vdd, cells = task
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        figures = loop_settle.settling_run(folder, header, netlist, blocks, parameters, vvp, vdd,
+                                           analog=cells)
+    return figures, printed.getvalue()
 
 
 def _lag(task):
@@ -442,13 +471,19 @@ def main():
     print(f"dco_tau_ns = {blocks['tau_s'] * 1e9:.3f}")
     print(f"divider_latency_ps = {blocks['div_latency_s'] * 1e12:.1f}")
 
-    # hold and step runs side by side, both from the same restart
+    # hold and step runs side by side, both from the same restart, beside the
+    # settling run on the behavioural ring
     runs = {}
-    with ProcessPoolExecutor(2) as pool:
+    settle_cells = analog[1:] if args.behavioural else None
+    with ProcessPoolExecutor(3) as pool:
+        settling = pool.submit(_settle, (folder / "settle", header, netlist, dict(blocks),
+                                         dict(parameters), vvp, vdd, settle_cells))
         for name, step_cycle in (("hold", None), ("step", STEP_CYCLE)):
             runs[name] = pool.submit(run_loop, (str(folder), analog, str(vvp), shift, CYCLES,
                                                 step_cycle, name, ic, parameters, vdd, target))
         runs = {name: read_run(future.result(), vdd) for name, future in runs.items()}
+        settled, printed = settling.result()
+    print(printed, end="")
 
     counts, cases, wrong, signs, lengths = 0, 0, 0, 0, []
     figures = {}
@@ -484,6 +519,14 @@ def main():
     np.savetxt(folder / "hold_error.txt", figures["hold"][0],
                header="divider minus reference less the TDC threshold: hold run (s)")
 
+    # the behavioural fit against the transistor step run, each from its level before the step
+    import loop_settle
+
+    response = np.loadtxt(folder / "settle" / "settle_error.txt")[:, 1]
+    start = loop_settle.STEP_CYCLE - loop_settle.CLOSE_CYCLE - 1
+    fit = behavioural_fit(response[start:start + KEPT + 1],
+                          errors[before:before + KEPT + 1])
+
     files = [ROOT / "spice" / "agrquad_analog.spice", netlist]
     print(f"mosfets = {count_mosfets(files) if not args.behavioural else 0}")
     print(f"closure_error_lsb = "
@@ -495,6 +538,7 @@ def main():
     print(f"lock_wander_ps = {wander * 1e12:.2f}")
     print(f"dj_pp_ps = {tie * 1e12:.2f}")
     print(f"model_error_pct = {agreement:.1f}")
+    print(f"settle_fit_pct = {fit:.1f}")
     print(f"wall_s = {time.time() - started:.0f}")
     spice.print_cpu()
     return 0

@@ -297,6 +297,7 @@ def settling_run(folder, header, netlist, blocks, parameters, vvp, vdd, analog=N
         fine_start=fitted["fine"],
         step_s=STEP,
         step_cycle=STEP_CYCLE - CLOSE_CYCLE,
+        dco_tau_s=fitted["tau_s"],
     ).error_s
 
     # figures

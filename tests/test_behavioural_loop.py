@@ -19,7 +19,9 @@ import spice
 # 25 ps TDC step: the plan's typical corner.
 BLOCKS = dict(band=10, fine=512, kdco=120e6 / 1023, f_lo=740e6, f_hi=860e6,
               lsb=25e-12, offset=0.0, target=800e6, f_preset=740e6 + 120e6 * 512 / 1023,
-              curve_codes=[0, 1023], curve_hz=[740e6, 860e6], tau_s=0.0)
+              curve_codes=[0, 256, 512, 768, 1023],
+              curve_hz=[740e6 + 120e6 * code / 1023 for code in (0, 256, 512, 768, 1023)],
+              tau_s=1e-9)
 
 
 @pytest.fixture(scope="module")
@@ -70,3 +72,10 @@ def test_step_is_followed_and_the_model_agrees(run):
     assert error[0, 1] == error[0, 0]
     assert np.max(np.abs(error[-5:, 0])) < 2 * BLOCKS["lsb"]
     assert figures(run)["model_error_pct"] < 20
+
+
+def test_settling_run_beside_the_transistor_runs(run):
+    found = figures(run)
+    assert found["settle_excess_cycles"] <= 1
+    assert found["settle_wander_ps"] < 50
+    assert found["settle_fit_pct"] < 20
