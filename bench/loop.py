@@ -7,6 +7,7 @@ import itertools
 import json
 import os
 import re
+import resource
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -280,17 +281,21 @@ def model_error(errors, fine_start, blocks, parameters):
     return float(np.sqrt(np.mean(difference ** 2)) / STEP * 100.0), run.error_s
 
 
-def behavioural_fit(settling, transistor):
-    """RMS difference of two step responses, each less its error before the step, in % of STEP.
+def behavioural_fit(settling, settling_step, transistor, transistor_step, count=KEPT, before=3):
+    """RMS difference of two step responses, in % of STEP.
 
-    Both sequences start at the cycle before the step and must be as long.
+    Each sequence of phase errors is taken from its own step cycle for COUNT
+    cycles, less its mean over the BEFORE cycles ahead of the step, so that
+    where the step lands in the dither of the lock matters less.
     """
-    settling = np.asarray(settling, dtype=float)
-    transistor = np.asarray(transistor, dtype=float)
-    if settling.ndim != 1 or settling.shape != transistor.shape or settling.size < 3 \
-            or not (np.all(np.isfinite(settling)) and np.all(np.isfinite(transistor))):
-        raise measure.MeasureError("need two finite step responses of one length")
-    difference = (settling[1:] - settling[0]) - (transistor[1:] - transistor[0])
+    responses = []
+    for errors, step in ((settling, settling_step), (transistor, transistor_step)):
+        errors = np.asarray(errors, dtype=float)
+        if errors.ndim != 1 or not before <= step <= errors.size - count \
+                or not np.all(np.isfinite(errors)):
+            raise measure.MeasureError("a step response is too short or not finite")
+        responses.append(errors[step:step + count] - np.mean(errors[step - before:step]))
+    difference = responses[0] - responses[1]
     return float(np.sqrt(np.mean(difference ** 2)) / STEP * 100.0)
 
 
@@ -324,10 +329,12 @@ def _settle(task):
 
     folder, header, netlist, blocks, parameters, vvp, vdd, cells = task
     printed = io.StringIO()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with contextlib.redirect_stdout(printed):
         figures = loop_settle.settling_run(folder, header, netlist, blocks, parameters, vvp, vdd,
                                            analog=cells)
-    return figures, printed.getvalue()
+    used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return figures, printed.getvalue(), used
 
 
 def _lag(task):
@@ -364,7 +371,7 @@ def controller_parameters(blocks):
 # Runs
 # ------------------------------------------------------------------------------
 def run_loop(task):
-    """One closed-loop deck; TASK as a pool passes it. Returns the data file."""
+    """One closed-loop deck; TASK as a pool passes it. Returns the data file and CPU seconds."""
     folder, includes, vvp, shift, cycles, step_cycle, name, ic, parameters, vdd, target = task
     pre_run = cycles == 0
     stop = PRE_RUN if pre_run else FIRST_EDGE + shift + (cycles - 1) * T_REF + 2e-9
@@ -373,14 +380,17 @@ def run_loop(task):
     step_max = 1.0 / (target * STEPS_CYCLE)
     # The operating point with the ring running and its nodes set by .ic does
     # not converge in the whole deck, so the ring is held clamped through it and
-    # restarts from its clamp when the controller takes over dco_en at 3 ps.
+    # restarts from its clamp when the controller takes over dco_en at the
+    # hand-over.
     levels = loop_deck.reset_levels(parameters)
     levels["dco_en"] = 0
     text = loop_deck.deck(f"agrquad closed loop, {name}", includes, vvp, ref,
                           stop if pre_run else RELEASE, stop, step_max, ic=ic,
                           save=SAVED + FINE_PINS, data=f"{name}.dat", levels=levels, vdd=vdd)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run(text, folder, name)
-    return str(Path(folder) / f"{name}.dat")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return str(Path(folder) / f"{name}.dat"), used
 
 
 def read_run(path, vdd):
@@ -451,7 +461,9 @@ def main():
             _lag, (header, [netlist], folder / "lag", blocks["band"], blocks["fine"]))
         prerun = pool.submit(run_loop, (str(folder), analog, str(vvp), 0.0, 0, None, "prerun",
                                         ic, parameters, vdd, target))
-        found, _, _ = read_run(prerun.result(), vdd)
+        path, used = prerun.result()
+        found, _, _ = read_run(path, vdd)
+        print(f"prerun_cpu_min = {used / 60:.1f}")
         blocks["tau_s"] = lag.result() if lag else blocks.get("tau_s", 0.0)
 
     # The pre-run's frequency corrects the preset code, and the divider edges,
@@ -481,9 +493,13 @@ def main():
         for name, step_cycle in (("hold", None), ("step", STEP_CYCLE)):
             runs[name] = pool.submit(run_loop, (str(folder), analog, str(vvp), shift, CYCLES,
                                                 step_cycle, name, ic, parameters, vdd, target))
-        runs = {name: read_run(future.result(), vdd) for name, future in runs.items()}
-        settled, printed = settling.result()
+        runs = {name: future.result() for name, future in runs.items()}
+        settled, printed, used = settling.result()
     print(printed, end="")
+    print(f"settle_cpu_min = {used / 60:.1f}")
+    for name, (_, spent) in runs.items():
+        print(f"{name}_cpu_min = {spent / 60:.1f}")
+    runs = {name: read_run(path, vdd) for name, (path, _) in runs.items()}
 
     counts, cases, wrong, signs, lengths = 0, 0, 0, 0, []
     figures = {}
@@ -523,9 +539,9 @@ def main():
     import loop_settle
 
     response = np.loadtxt(folder / "settle" / "settle_error.txt")[:, 1]
-    start = loop_settle.STEP_CYCLE - loop_settle.CLOSE_CYCLE - 1
-    fit = behavioural_fit(response[start:start + KEPT + 1],
-                          errors[before:before + KEPT + 1])
+    fit = behavioural_fit(response, loop_settle.STEP_CYCLE - loop_settle.CLOSE_CYCLE,
+                          errors[:JUDGE_CYCLE + KEPT], STEP_CYCLE,
+                          count=min(KEPT, JUDGE_CYCLE + KEPT - STEP_CYCLE))
 
     files = [ROOT / "spice" / "agrquad_analog.spice", netlist]
     print(f"mosfets = {count_mosfets(files) if not args.behavioural else 0}")

@@ -33,12 +33,15 @@ ANALOG_PORTS = (["ref_in"] + [f"band{bit}" for bit in range(4, -1, -1)]
 
 # Logic outputs: a 1 kohm driver into the pin. d_cosim passes outputs on only
 # after an input event, so at the operating point every bridge output is low.
-# Each pin's driver therefore holds the register's reset level until HANDOVER,
-# and the reset edge at 1 ps has the controller itself driving by then. The
-# flop's own clock-to-output delay is left out to keep that hand-over short;
-# it would move each code update by 3 % of a reference period.
+# Each pin's driver therefore holds the register's reset level until HANDOVER.
+# The reset edge at 1 ps has the controller driving, and its bridges have
+# finished their 60 ps ramps well before HANDOVER; a hand-over inside the ramps
+# dipped bias_en and the codes for 100 ps and left the ring creeping by 0.45 %
+# over 100 ns (doc/failures/loop_handover_glitch.rst). The flop's own
+# clock-to-output delay is left out; it would move each code update by 3 % of
+# a reference period.
 LOGIC_DELAY = 1e-12
-HANDOVER = 3e-12
+HANDOVER = 0.5e-9
 LOGIC_EDGE = 60e-12
 LOGIC_DRIVE = 1e3
 

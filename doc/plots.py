@@ -45,15 +45,23 @@ def tuning_curves(run, target):
 
 
 def lock_transient(run, target):
-    data = np.loadtxt(run / "spec" / "loop" / "tt" / "phase_error.txt") * 1e12
+    """Settling run, transistor step run and model on one axis of cycles after the step."""
+    folder = run / "spec" / "loop" / "tt"
+    settling = np.loadtxt(folder / "settle" / "settle_error.txt")
+    step = np.loadtxt(folder / "phase_error.txt")
+    step_at = int(np.flatnonzero(np.diff(settling[:, 1]) < -50e-12)[0]) + 1
     figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
-    cycles = np.arange(data.shape[0])
-    axes.plot(cycles, data[:, 0], "k.-", linewidth=0.8, label="transistor loop")
-    axes.plot(cycles, data[:, 1], "r-", linewidth=0.8, label="quantised model")
-    axes.set_xlabel("reference cycle after loop closure")
-    axes.set_ylabel("divider minus reference (ps)")
+    axes.plot(settling[:, 0] - settling[step_at, 0], settling[:, 1] * 1e12, "b.-",
+              linewidth=0.8, label="settling run (behavioural ring, transistor TDC)")
+    cycles = np.arange(step.shape[0]) - 1
+    axes.plot(cycles, step[:, 0] * 1e12, "k.-", linewidth=0.8, label="step run (transistors)")
+    axes.plot(cycles, step[:, 1] * 1e12, "r-", linewidth=0.8,
+              label="model from the step run's state")
+    axes.axhline(0.0, color="0.6", linewidth=0.5)
+    axes.set_xlabel("reference cycle after the 100 ps step")
+    axes.set_ylabel("divider minus reference, less threshold (ps)")
     axes.set_title("Lock from 150 ps and a 100 ps reference step, tt (schematic)")
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(target)
 

@@ -235,3 +235,22 @@ def test_count_refuses_an_unknown_cell(tmp_path):
         loop.count_mosfets([broken])
     with pytest.raises(ValueError):
         loop.count_mosfets([CASES / "mosfet_count.spice"], top="nothing")
+
+
+# ------------------------------------------------------------------------------
+# Behavioural fit
+# ------------------------------------------------------------------------------
+def test_fit_compares_responses_from_their_own_levels():
+    response = np.array([0, -100, -80, -60, -40, -20, -10, -5, 0, 0]) * 1e-12
+    settling = np.concatenate((np.full(5, 7e-12), response + 7e-12))
+    transistor = np.concatenate((np.full(3, -4e-12), response - 4e-12))
+    assert loop.behavioural_fit(settling, 6, transistor, 4, count=9) == pytest.approx(0.0, abs=1e-9)
+    # a response twice as slow differs by a known share
+    slow = np.concatenate((np.full(3, 0.0), response * 2))
+    expected = np.sqrt(np.mean((response[1:] * 1e12) ** 2)) / 100 * 100
+    assert loop.behavioural_fit(settling, 6, slow, 4, count=9) == pytest.approx(expected, rel=1e-6)
+    assert loop.behavioural_fit(slow, 4, settling, 6, count=9) == pytest.approx(expected, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        loop.behavioural_fit(settling, 2, transistor, 4, count=9)
+    with pytest.raises(measure.MeasureError):
+        loop.behavioural_fit(settling, 6, transistor, 4, count=20)
