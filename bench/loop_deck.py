@@ -91,6 +91,9 @@ def deck(title, includes, vvp, ref_points, release, stop, step_max, ic=None, sav
     TOP is the analog subcircuit, agrquad_analog or one of the same ports
     that an included file defines.
     """
+    # ngspice lowers the case of the netlist, the d_cosim path with it
+    if str(vvp) != str(vvp).lower():
+        raise ValueError(f"{vvp}: ngspice would lower the case of this path")
     lines = [f"* {title}", ".option method=trap"]
     if vdd_line:
         lines.append(vdd_line)
