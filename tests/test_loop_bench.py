@@ -254,3 +254,12 @@ def test_fit_compares_responses_from_their_own_levels():
         loop.behavioural_fit(settling, 2, transistor, 4, count=9)
     with pytest.raises(measure.MeasureError):
         loop.behavioural_fit(settling, 6, transistor, 4, count=20)
+
+
+def test_deck_refuses_a_controller_path_that_ngspice_would_change():
+    import loop_deck
+
+    with pytest.raises(ValueError):
+        loop_deck.deck("t", [], "/tmp/Run/agrquad_ctrl.vvp", [(0.0, 0.0)], 1e-9, 2e-9, 1e-12)
+    assert "d_cosim" in loop_deck.deck("t", [], "/tmp/run/agrquad_ctrl.vvp", [(0.0, 0.0)],
+                                       1e-9, 2e-9, 1e-12)
