@@ -98,22 +98,6 @@ def corrected_fine(div_edges, n, target, kdco, fine, codes=1024):
     return code, float(found + (code - fine) * kdco)
 
 
-def plate_ic(band, vdd):
-    """Voltages of the off band plates at the clamp, for the loop's operating point.
-
-    The hold switches tie every off plate to its own ring node, so at the
-    clamp each plate sits at its node's clamped level, whatever the clamp's
-    length (doc/failures/dco_plate_restart.rst). The operating point of the
-    whole deck is found with the ring clamped, and these levels spare it
-    the search.
-    """
-    if not 0 <= band < 32:
-        raise ValueError(f"band {band} out of range")
-    clamp = {"ph0": 0.0, "ph90": 0.0, "ph180": vdd, "ph270": vdd}
-    return {f"xana.xring.xdco.plate{bit}_{phase}": level
-            for bit in range(5) if not (band >> bit) & 1 for phase, level in clamp.items()}
-
-
 def loop_figures(found, period):
     """Lock wander of div_rt and the worst TIE over the reference edges given.
 
@@ -452,7 +436,9 @@ def main():
         fitted.write_text(f".param beh_f_lo={blocks['f_lo']:.6e} beh_f_hi={blocks['f_hi']:.6e}\n"
                           f".param beh_lsb={blocks['lsb']:.4e} beh_n={N_DIV} beh_tq=120p\n")
         analog = [str(header), str(fitted), str(BEHAVIOURAL)]
-    ic = None if args.behavioural else plate_ic(blocks["band"], vdd)
+    # every run starts from the operating point with the ring clamped, the
+    # state that a clamp of any length leaves (doc/failures/dco_plate_restart.rst)
+    ic = None
     target = blocks["target"]
 
     # one open-loop pre-run at the preset code, beside the ring's lag at that code

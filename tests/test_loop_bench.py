@@ -86,17 +86,6 @@ def test_correction_stops_at_the_dac_ends():
     assert found == pytest.approx(720e6 + 23 * 200e3, rel=1e-9)
 
 
-def test_plate_state_covers_the_off_bits_only():
-    ic = loop.plate_ic(0b00101, 1.8)
-    assert len(ic) == 12
-    assert {key.split(".")[-1].split("_")[0] for key in ic} == {"plate1", "plate3", "plate4"}
-    assert ic["xana.xring.xdco.plate3_ph180"] == 1.8 and ic["xana.xring.xdco.plate3_ph270"] == 1.8
-    assert ic["xana.xring.xdco.plate3_ph0"] == 0.0 and ic["xana.xring.xdco.plate4_ph90"] == 0.0
-    assert loop.plate_ic(31, 1.8) == {}
-    with pytest.raises(ValueError):
-        loop.plate_ic(32, 1.8)
-
-
 def test_correction_refuses_short_or_bad_input():
     with pytest.raises(measure.MeasureError):
         loop.corrected_fine(divider(100e6, count=2), 8, 800e6, 200e3, 500)
