@@ -474,7 +474,11 @@ def main():
     runs = {}
     settle_cells = analog[1:] if args.behavioural else None
     with ProcessPoolExecutor(3) as pool:
-        settling = pool.submit(_settle, (folder / "settle", header, netlist, dict(blocks),
+        # the behavioural ring runs where the transistor ring ran in the pre-run
+        curve = np.asarray(blocks["curve_hz"], dtype=float)
+        moved = curve + blocks["f_preset"] - np.interp(blocks["fine"], blocks["curve_codes"], curve)
+        fitted_blocks = dict(blocks, curve_hz=[float(value) for value in moved])
+        settling = pool.submit(_settle, (folder / "settle", header, netlist, fitted_blocks,
                                          dict(parameters), vvp, vdd, settle_cells))
         for name, step_cycle in (("hold", None), ("step", STEP_CYCLE)):
             runs[name] = pool.submit(run_loop, (str(folder), analog, str(vvp), shift, CYCLES,
