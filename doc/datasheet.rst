@@ -149,17 +149,37 @@ closed-loop bandwidth with 1.2 dB of peaking in the linear model. The
 sequencer will measure G on chip; until then the preset mode loads the gains
 from the register block.
 
-The loop bench starts the ring from its clamp with the preset band and fine
-code and the divider edge 150 ps late, closes the loop two cycles after the
-reset synchroniser, steps the reference by 100 ps at cycle 16, and keeps the
-last 20 of 70 reference cycles. Before the run a 62 ns open-loop pre-run
-measures the ring under the loop's own load and corrects the preset code.
-The plot shows the tt run of the clean-clone CI run (schematic). The ring no
-longer creeps after its restart or steps when the gates open, and the lock
-wander over the kept cycles is 36.6 ps at tt, 19.2 ps at ss_hot and 30.9 ps at ff_cold. After
-the reference step the transistor loop still sits about 100 ps below the
-threshold and comes back slowly, which the quantised model, with no DAC
-settling yet, does not show. The two differ by 87 % of the step at tt.
+The loop bench measures the corner's blocks first, side by side: the fine
+curve of the band that the search chooses for 800 MHz and the TDC step. A
+62 ns open-loop pre-run on transistors then gives the ring's frequency under
+the loop's own load, which corrects the preset code, the divider's phase for
+the restart, and the latency from the counted ph0 edge to div_rt. Beside it
+the ring's lag after a 64-code fine step is fitted at the preset code. Three
+runs follow side by side, each from the operating point with the ring
+clamped, which is the state a clamp of any length leaves.
+
+- The hold run (transistors) closes the loop on the TDC threshold and judges
+  20 reference cycles from the eighth, once the gates are open: the wander
+  of div_rt against the reference, the TIE of every phase, the count of N
+  ring cycles in every divider cycle and the sign of every correction more
+  than two TDC steps off the threshold.
+- The step run (transistors) is the same run with the reference 100 ps late
+  from the eighth cycle. The quantised model, started from its state in the
+  cycle before the step and carrying the measured lag, is compared with it.
+- The settling run uses a behavioural ring fitted to the blocks with the
+  TDC, reference buffer and controller as in the product. It starts 150 ps
+  off, steps by 100 ps at cycle 20, and is held to the model's count.
+
+The plot shows the three responses to the step at tt, from the clean-clone CI
+run (settling run, transistor step run, model). Over the 20 judged cycles of
+the hold run the wander is 1.9 ps at tt, 19.5 ps at ss_hot and 28.5 ps at
+ff_cold, and the worst TIE 4.3, 21.6 and 28.8 ps. Every divider cycle held
+N ring cycles and every judged correction had the right sign. At tt the
+transistor loop holds its lock about 25 ps below the threshold that the tdc
+bench gives, so after the step it settles 60 ps away from the model, which
+settles on the threshold; the two differ by 70.9 % of the step there, and by
+19.3 % at ss_hot and 13.3 % at ff_cold. The settling run settles within the
+model's count plus one cycle at every corner.
 
 .. image:: plots/lock_transient.png
 

@@ -289,3 +289,62 @@ the loop findings follow with the loop bench's split into its two runs.
        (doc/failures/dco_dac_carry_glitch.rst).
      - row dac_carry_step at every corner.
      - fixed, 24.8 ps at ff_cold with 0.2 ps to spare
+
+4 Review of the loop bench
+--------------------------
+
+The closed loop on transistors was read again once the ring was mended: the
+lock transient, the loop deck and the bench's run time. The findings below
+each name the test or run that covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 22 12
+
+   * - Case
+     - Failing case
+     - Fix or reason
+     - Test or run
+     - State
+   * - L1
+     - The transistor loop did not follow the model: after the reference
+       step it sat 100 to 200 ps off for 40 cycles where the model settled
+       in 8, and the wander moved from 32 to 60 ps when only the order of
+       the netlist files changed.
+     - The loop deck handed the pins to the controller inside its bridges'
+       first ramps, so bias_en and every high code bit dipped for 100 ps
+       and the ring crept by 0.45 % over 100 ns. The hand-over is now at
+       0.5 ns (doc/failures/loop_handover_glitch.rst). The model carries
+       the ring's lag after a fine step, which the bench measures at the
+       preset code (dco_step's 64-code step, first-order fit), and every
+       run starts from the operating point with the ring clamped.
+     - loop bench, step run against the model, row model_agreement.
+     - open: model_agreement met at ss_hot and ff_cold (19.3, 13.3 %), missed at tt (70.9 %), listed
+   * - L2
+     - The loop bench took 77 minutes of wall time at tt for two pre-runs
+       and a 700 ns run, over the 30 minutes a corner that the
+       specification allows a run.
+     - Three runs take its place, each figure naming its run: the settling
+       run on a behavioural ring fitted to the corner's own blocks (fine
+       curve, lag, divider latency) with the TDC, reference buffer and
+       controller as in the product, and two transistor runs from one
+       shared pre-run that start in lock, the hold run (20 judged cycles,
+       wander and TIE) and the step run (100 ps step against the model).
+       They run side by side, one ngspice thread each.
+     - loop bench, CPU minutes of each run (README); rows settle_cycles,
+       settle_wander, settle_fit, loop_closure, loop_judged, loop_count,
+       loop_sign, loop_sign_cases.
+     - fixed but for ff_cold, where the hold and step runs used 30.5 and 30.3 CPU minutes; settle_fit missed at ss_hot (23.9 %), listed
+   * - L3
+     - CI took 96 minutes with less than half of the benches built.
+     - The loop bench's split above; the dco bench stays over its 5 CPU
+       minutes a corner (C7).
+     - wall time of the clean-clone CI run (README).
+     - open: 61 minutes, listed
+   * - L4
+     - A d_cosim controller whose path holds capitals never loaded, since
+       ngspice lowers the case of the netlist, and the loop ran with every
+       logic pin low.
+     - loop_deck refuses such a path.
+     - tests/test_loop_bench.py.
+     - fixed

@@ -62,9 +62,15 @@ limit is marked "missed" and is listed in `signoff/pending`.
 | DCO settling after a 64-code step (ns, to 5 %) | | 4.2 | 5.0 | 2.9 | dco_step |
 | TDC step (ps) | at most 45, 20 to 30 at tt | 27.6 | 35.7 | 21.2 | tdc |
 | TDC threshold offset (ps) | -25 to 25 | -4.5 | 3.9 | -10.6 | tdc |
-| Lock wander, last 20 cycles (ps p-p) | at most 50 | 36.6 | 19.2 | 30.9 | loop |
-| Deterministic jitter, worst phase (ps p-p) | at most 35 | 41.9, missed | 21.5 | 35.7, missed | loop |
-| Model against transistors (%) | at most 20 | 87, missed | 88, missed | 53, missed | loop |
+| Lock wander, 20 judged cycles (ps p-p) | at most 50 | 1.9 | 19.5 | 28.5 | loop, hold run |
+| Deterministic jitter, worst phase (ps p-p) | at most 35 | 4.3 | 21.6 | 28.8 | loop, hold run |
+| Model against transistors (%) | at most 20 | 70.9, missed | 19.3 | 13.3 | loop, step run |
+| Loop closure off the threshold (TDC steps) | at most 1 | 0.32 | 0.00 | 0.17 | loop, hold and step runs |
+| Miscounted divider cycles, wrong-sign corrections | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, hold and step runs |
+| Corrections judged for sign | at least 1 | 11 | 6 | 6 | loop, hold and step runs |
+| Settling cycles over the model's | at most 2 | 0 | 1 | 0 | loop, settling run |
+| Settling run wander, last 20 cycles (ps p-p) | at most 50 | 15.1 | 14.6 | 21.4 | loop, settling run |
+| Behavioural ring against the step run (%) | at most 20 | 12.4 | 23.9, missed | 8.5 | loop, settling and step runs |
 | Closed-loop bandwidth (MHz) | 3 to 6 | 4.3 | | | linear model, alpha 0.17, beta 0.005 |
 | Closed-loop peaking (dB) | at most 2 | 1.2 | | | linear model, alpha 0.17, beta 0.005 |
 
@@ -86,25 +92,27 @@ low resistance and capacitance at 125 C and 1.71 V.
 | Drift allowance (%) | at least 0 | 10.4 | 10.9 |
 
 The bench CPU time of the same run is given below, bench and simulators
-together, as each bench prints it. The whole `.ci/run` took 96
-minutes of wall time on 8 cores, of which the loop bench at tt took
-81 minutes.
+together, as each bench prints it, and the CPU minutes of each loop run. The
+whole `.ci/run` took 61 minutes of wall time on 8 cores.
 
 | Bench | tt | ss_hot | ff_cold | ss crossing | ff crossing |
 |---|---|---|---|---|---|
-| dco (CPU minutes) | 12.0 | 10.4 | 19.8 | 14.0 | 13.2 |
-| dco_step (CPU minutes) | 11.0 | 9.8 | 15.2 | | |
-| tdc (CPU minutes) | 0.6 | 0.6 | 0.7 | | |
-| loop (CPU minutes) | 78.8 | 81.3 | 91.5 | | |
+| dco (CPU minutes) | 14.1 | 12.4 | 22.0 | 13.6 | 13.5 |
+| dco_step (CPU minutes) | 12.7 | 11.2 | 14.9 | | |
+| tdc (CPU minutes) | 1.0 | 0.9 | 1.0 | | |
+| loop (CPU minutes) | 89.4 | 86.7 | 93.6 | | |
+| loop pre-run (CPU minutes) | 6.8 | 6.6 | 7.4 | | |
+| loop hold run (CPU minutes) | 29.3 | 28.7 | 30.5 | | |
+| loop step run (CPU minutes) | 29.7 | 28.4 | 30.3 | | |
+| loop settling run (CPU minutes) | 14.0 | 14.7 | 13.9 | | |
 
-The dco bench runs on `agrquad_ring`, the ring with every load it drives,
-without the TDC, and still takes more than the 5 CPU minutes a corner of the
-plan. That item is listed in `signoff/pending`. The closed-loop deck holds
-894 MOSFETs (the loop bench's own count through the hierarchy of
-`agrquad_analog`). The loop bench still runs the whole settling run on
-transistors at every corner, over its 30-minute aim; the behavioural cells
-under `bench/behavioural/` are kept for the two-run split that takes its
-place.
+The loop bench's three runs run side by side, one ngspice thread each, after
+its block measurements and its pre-run. At tt the hold and step runs used 29.3 and 29.7 CPU minutes, at ff_cold 30.5 and 30.3, over the 30 a run; that item is listed in `signoff/pending`, as is the 61 minutes of the whole run against 45. The dco bench runs
+on `agrquad_ring`, the ring with every load it drives, without the TDC, and
+still takes more than the 5 CPU minutes a corner of the plan after three
+attempts (doc/failures/dco_bench_cpu.rst). That item is listed in
+`signoff/pending`. The closed-loop deck holds 894 MOSFETs (the loop bench's
+own count through the hierarchy of `agrquad_analog`).
 
 2 Sign-off
 ----------
