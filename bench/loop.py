@@ -234,13 +234,17 @@ def count_mosfets(paths, top="agrquad_analog"):
     return count(top.lower(), 0)
 
 
+def moved_curve(blocks):
+    """Fine curve of the preset band, moved to run at F_PRESET at the preset code."""
+    curve = np.asarray(blocks["curve_hz"], dtype=float)
+    return curve + blocks["f_preset"] - np.interp(blocks["fine"], blocks["curve_codes"], curve)
+
+
 def dco_table(blocks):
-    """Fine curve of the preset band over every code, moved to run at F_PRESET at the preset code."""
+    """The moved fine curve over every code."""
     import loop_model
 
-    codes = np.arange(loop_model.FINE_CODES)
-    table = np.interp(codes, blocks["curve_codes"], blocks["curve_hz"])
-    return table + blocks["f_preset"] - table[blocks["fine"]]
+    return np.interp(np.arange(loop_model.FINE_CODES), blocks["curve_codes"], moved_curve(blocks))
 
 
 def model_error(errors, fine_start, blocks, parameters):
@@ -475,23 +479,21 @@ def main():
     settle_cells = analog[1:] if args.behavioural else None
     with ProcessPoolExecutor(3) as pool:
         # the behavioural ring runs where the transistor ring ran in the pre-run
-        curve = np.asarray(blocks["curve_hz"], dtype=float)
-        moved = curve + blocks["f_preset"] - np.interp(blocks["fine"], blocks["curve_codes"], curve)
-        fitted_blocks = dict(blocks, curve_hz=[float(value) for value in moved])
+        fitted_blocks = dict(blocks, curve_hz=[float(value) for value in moved_curve(blocks)])
         settling = pool.submit(_settle, (folder / "settle", header, netlist, fitted_blocks,
                                          dict(parameters), vvp, vdd, settle_cells))
         for name, step_cycle in (("hold", None), ("step", STEP_CYCLE)):
             runs[name] = pool.submit(run_loop, (str(folder), analog, str(vvp), shift, CYCLES,
                                                 step_cycle, name, ic, parameters, vdd, target))
         runs = {name: future.result() for name, future in runs.items()}
-        settled, printed, used = settling.result()
+        _, printed, used = settling.result()
     print(printed, end="")
     print(f"settle_cpu_min = {used / 60:.1f}")
     for name, (_, spent) in runs.items():
         print(f"{name}_cpu_min = {spent / 60:.1f}")
     runs = {name: read_run(path, vdd) for name, (path, _) in runs.items()}
 
-    counts, cases, wrong, signs, lengths = 0, 0, 0, 0, []
+    counts, wrong, signs, lengths = 0, 0, 0, []
     figures = {}
     for name, (found, moments, pins) in runs.items():
         errors, codes, (miscounts, cycles) = judged(found, moments, pins, blocks, vdd,
@@ -499,7 +501,7 @@ def main():
         closure = errors[CLOSE_CYCLE]
         window = errors[JUDGE_CYCLE:JUDGE_CYCLE + KEPT]
         bad, judged_signs = sign_errors(errors[JUDGE_CYCLE:], blocks["lsb"])
-        counts, cases = counts + miscounts, cases + cycles
+        counts = counts + miscounts
         wrong, signs = wrong + bad, signs + judged_signs
         lengths.append(min(window.size, cycles))
         figures[name] = (errors, codes, closure)
@@ -509,7 +511,7 @@ def main():
 
     # hold run: wander and TIE over the judged cycles
     found = runs["hold"][0]
-    kept = {key: value for key, value in found.items()}
+    kept = dict(found)
     kept["ref_in"] = found["ref_in"][JUDGE_CYCLE:JUDGE_CYCLE + KEPT]
     wander, tie = loop_figures(kept, T_REF / N_DIV)
 
