@@ -265,8 +265,7 @@ def model_error(errors, fine_start, blocks, parameters):
     run = loop_model.simulate(gains, N_DIV, blocks["lsb"], dco_table(blocks), errors.size,
                               t_ref_s=T_REF, start_error_s=errors[0], fine_start=int(fine_start),
                               step_s=STEP, step_cycle=1, dco_tau_s=blocks["tau_s"])
-    difference = run.error_s[1:] - errors[1:]
-    return float(np.sqrt(np.mean(difference ** 2)) / STEP * 100.0), run.error_s
+    return measure.rms_share_pct(run.error_s[1:], errors[1:], STEP), run.error_s
 
 
 def behavioural_fit(settling, settling_step, transistor, transistor_step, count=KEPT, before=3):
@@ -283,8 +282,7 @@ def behavioural_fit(settling, settling_step, transistor, transistor_step, count=
                 or not np.all(np.isfinite(errors)):
             raise measure.MeasureError("a step response is too short or not finite")
         responses.append(errors[step:step + count] - np.mean(errors[step - before:step]))
-    difference = responses[0] - responses[1]
-    return float(np.sqrt(np.mean(difference ** 2)) / STEP * 100.0)
+    return measure.rms_share_pct(responses[0], responses[1], STEP)
 
 
 # ------------------------------------------------------------------------------

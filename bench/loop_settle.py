@@ -201,9 +201,7 @@ def phase_errors(reference, divider, count, offset):
     if not math.isfinite(offset):
         raise SettleError("offset must be finite")
 
-    after = np.clip(np.searchsorted(divider, reference), 1, divider.size - 1)
-    nearest = np.where(np.abs(divider[after] - reference) < np.abs(divider[after - 1] - reference),
-                       after, after - 1)
+    nearest = measure.nearest_edges(reference, divider)
     if np.any(np.diff(nearest) != 1):
         raise SettleError("the divider slips a cycle against the reference")
     return divider[nearest] - reference - offset
@@ -218,14 +216,11 @@ def step_error_pct(run, model, start, count, step):
     if not (isinstance(start, int) and isinstance(count, int) and start >= 0 and count >= 1
             and start + count <= run.size):
         raise SettleError(f"window of {count} cycles from {start} lies outside {run.size} cycles")
-    step = float(step)
-    if not (math.isfinite(step) and step != 0.0):
-        raise SettleError("step must be finite and not zero")
     window = slice(start, start + count)
-    difference = run[window] - model[window]
-    if not np.all(np.isfinite(difference)):
-        raise SettleError("error sequence holds a value that is not finite")
-    return float(np.sqrt(np.mean(difference ** 2)) / abs(step) * 100.0)
+    try:
+        return measure.rms_share_pct(run[window], model[window], step)
+    except measure.MeasureError as error:
+        raise SettleError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------

@@ -270,18 +270,38 @@ def step_time_constant(edges, change, before, after, longest=50e-9, pattern=1):
 # ------------------------------------------------------------------------------
 # Lock and jitter figures
 # ------------------------------------------------------------------------------
+def nearest_edges(reference, clock):
+    """For each reference edge, the index of the nearest clock edge."""
+    reference = _edges(reference, 1, "reference edges")
+    clock = _edges(clock, 1, "clock edges")
+    if clock.size == 1:
+        return np.zeros(reference.size, dtype=int)
+
+    after = np.clip(np.searchsorted(clock, reference), 1, clock.size - 1)
+    return np.where(np.abs(clock[after] - reference) < np.abs(clock[after - 1] - reference),
+                    after, after - 1)
+
+
 def edge_offsets(reference, clock):
     """For each reference edge, the time from it to the nearest clock edge."""
     reference = _edges(reference, 1, "reference edges")
     clock = _edges(clock, 1, "clock edges")
-    if clock.size == 1:
-        return clock[0] - reference
+    return clock[nearest_edges(reference, clock)] - reference
 
-    after = np.clip(np.searchsorted(clock, reference), 1, clock.size - 1)
-    before = after - 1
-    near = np.where(np.abs(clock[after] - reference) < np.abs(clock[before] - reference),
-                    clock[after], clock[before])
-    return near - reference
+
+def rms_share_pct(first, second, step):
+    """RMS difference of two equal-length error sequences, in % of STEP."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.ndim != 1 or first.size == 0 or first.shape != second.shape:
+        raise MeasureError("need two error sequences of one length")
+    step = float(step)
+    if not (np.isfinite(step) and step != 0.0):
+        raise MeasureError("step must be finite and not zero")
+    difference = first - second
+    if not np.all(np.isfinite(difference)):
+        raise MeasureError("an error sequence holds a value that is not finite")
+    return float(np.sqrt(np.mean(difference ** 2)) / abs(step) * 100.0)
 
 
 def wander_pp(reference, clock, cycles):

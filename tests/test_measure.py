@@ -155,6 +155,35 @@ def test_edge_offsets_keep_their_sign():
     assert offsets == pytest.approx([30 * PS, -20 * PS, 5 * PS], abs=1e-6 * PS)
 
 
+def test_nearest_edges_pick_the_closer_neighbour_either_side():
+    reference = 10 * NS * np.arange(1, 4)
+    clock = np.sort(np.concatenate([reference + [30 * PS, -20 * PS, 5 * PS],
+                                    reference + [-60 * PS, 50 * PS, 9 * PS]]))
+
+    nearest = measure.nearest_edges(reference, clock)
+
+    assert clock[nearest] - reference == pytest.approx([30 * PS, -20 * PS, 5 * PS],
+                                                       abs=1e-6 * PS)
+
+
+def test_rms_share_of_a_known_difference():
+    first = np.array([10.0, -10.0, 10.0, -10.0]) * PS
+    assert measure.rms_share_pct(first, np.zeros(4), 100 * PS) == pytest.approx(10.0)
+    assert measure.rms_share_pct(np.zeros(4), first, -50 * PS) == pytest.approx(20.0)
+    assert measure.rms_share_pct(first, first, 100 * PS) == 0.0
+
+
+@pytest.mark.parametrize("first, second, step", [
+    ([1.0, 2.0], [1.0], 1.0),                    # lengths differ
+    ([], [], 1.0),                               # empty
+    ([1.0, float("nan")], [1.0, 1.0], 1.0),      # garbled
+    ([1.0, 2.0], [1.0, 2.0], 0.0),               # no step
+])
+def test_rms_share_refuses_bad_inputs(first, second, step):
+    with pytest.raises(MeasureError):
+        measure.rms_share_pct(first, second, step)
+
+
 def test_wander_uses_only_the_last_cycles():
     reference = 10 * NS * np.arange(1, 41)
     offsets = np.zeros(40)
