@@ -14,6 +14,8 @@
 #   kick_error_ps    settled phase error of the 35-code kick and its return
 #   settle_ns        worst time of the large step and its return to stay
 #                    within 5 % of the final frequency change
+#   dac_dnl_lsb      worst DNL of the fine DAC's current at its binary
+#                    carries, bands 0 and 31, ring clamped
 import os
 import sys
 from pathlib import Path
@@ -45,6 +47,10 @@ WINDOW      = 5e-9         # end of each hold that gives its settled period, 3 e
 SETTLED     = 4            # last edges of a hold averaged for the settled error
 EDGE        = 60e-12
 STEPS_CYCLE = 80
+DNL_BANDS   = (0, 31)      # least and most unit current
+DNL_CODES   = sorted({0, 1, 1023} | {code for bit in range(1, 10)
+                                     for code in ((1 << bit) - 1, 1 << bit)})
+MAIN_DIODE  = f"@m.{dco_sweep.INSTANCE}.xdco.xmmain_diode.msky130_fd_pr__pfet_01v8_lvt[id]"
 
 
 # ------------------------------------------------------------------------------
@@ -89,6 +95,58 @@ def step_errors(edges, changes, stop, window=WINDOW, settled=SETTLED):
         results.append((float(error[np.argmax(np.abs(error))]),
                         float(np.mean(error[-settled:]))))
     return results
+
+
+def carry_dnl(codes, currents, full=1023):
+    """DNL in LSB of each one-code step among CODES, and the worst by size.
+
+    CURRENTS are the DAC's output at CODES, which must hold 0 and FULL. The
+    LSB is the end-point one. Returns ({lower code: dnl}, worst signed dnl).
+    """
+    codes = np.asarray(codes, dtype=int)
+    currents = np.asarray(currents, dtype=float)
+    if codes.ndim != 1 or codes.shape != currents.shape or not np.all(np.isfinite(currents)):
+        raise measure.MeasureError("need one finite current for each code")
+    if np.unique(codes).size != codes.size:
+        raise measure.MeasureError("a code is given twice")
+    at = dict(zip(codes.tolist(), currents.tolist()))
+    if 0 not in at or full not in at:
+        raise measure.MeasureError(f"codes 0 and {full} set the LSB")
+    lsb = (at[full] - at[0]) / full
+    if not lsb > 0:
+        raise measure.MeasureError("the DAC's output does not rise over the range")
+    steps = {code: (at[code + 1] - at[code]) / lsb - 1.0 for code in sorted(at)
+             if code + 1 in at}
+    if not steps:
+        raise measure.MeasureError("no one-code step among the codes")
+    worst = max(steps.values(), key=abs)
+    return steps, float(worst)
+
+
+def dac_currents(header, netlist_files, folder, band, codes=DNL_CODES):
+    """Current in A of the main tails' diode at each fine code, the ring clamped."""
+    vdd = dco_sweep.header_value(header, "vdd")
+    levels = dict(dco_sweep.levels(band, 0), dco_en=0)
+    lines = dco_sweep.preamble("agrquad fine DAC currents", header, netlist_files)
+    for name, level in levels.items():
+        lines += [f"vctl_{name} drv_{name} 0 {vdd * level:g}",
+                  f"rctl_{name} drv_{name} {name} {dco_sweep.DRIVE_OHM:g}"]
+    lines += ["", dco_sweep.ring_instance(), "", ".control", "set num_threads=1"]
+    for code in codes:
+        for bit in range(10):
+            lines.append(f"alter vctl_fine{bit} dc={vdd * ((code >> bit) & 1):g}")
+        lines += ["op", f"echo dac_current {code} $&{MAIN_DIODE}"]
+    lines += [".endc", ".end", ""]
+    log = spice.run("\n".join(lines), folder, f"dac{band}")
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "dac_current":
+            found[int(words[1])] = abs(float(words[2]))
+    missing = [code for code in codes if code not in found]
+    if missing:
+        raise measure.MeasureError(f"band {band}: no DAC current at codes {missing}")
+    return np.array([found[code] for code in codes])
 
 
 # ------------------------------------------------------------------------------
@@ -209,6 +267,15 @@ def main():
     print(f"step_error_ps = {max(abs(value) for value in carries) * 1e12:.2f}")
     print(f"kick_error_ps = {max(abs(value) for value in kicks) * 1e12:.2f}")
     print(f"settle_ns = {slowest * 1e9:.3f}")
+
+    worst = []
+    for dnl_band in DNL_BANDS:
+        steps, band_worst = carry_dnl(DNL_CODES, dac_currents(header, netlists, folder / "dnl",
+                                                              dnl_band))
+        listed = ", ".join(f"{code}: {value:+.2f}" for code, value in steps.items())
+        print(f"band {dnl_band} DNL at the carries (LSB): {listed}")
+        worst.append(band_worst)
+    print(f"dac_dnl_lsb = {max(abs(value) for value in worst):.3f}")
 
 
 if __name__ == "__main__":

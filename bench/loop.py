@@ -39,7 +39,8 @@ STEP        = 100e-12
 STEP_CYCLE  = JUDGE_CYCLE # the step run's reference moves late from this edge on
 CYCLES      = JUDGE_CYCLE + KEPT + 1
 SIGN_BAND   = 2           # TDC steps off the threshold where every correction is judged
-STEPS_CYCLE = 200         # time steps a DCO cycle
+STEPS_CYCLE = 100         # time steps a DCO cycle, 52 ppm slow against 200 at 0.64 of its CPU
+BEHAVIOURAL_STEPS = 200   # the behavioural TDC sees its inputs only at time points
 PRE_RUN     = 62e-9       # the ring's start transient is over by its last divider edges
 
 RING_PH0 = "xana.xring.ph0"
@@ -314,11 +315,13 @@ def _settle(task):
     import loop_settle
 
     folder, header, netlist, blocks, parameters, vvp, vdd, cells = task
+    # the behavioural TDC needs the finer steps in the settling run too
+    steps = loop_settle.STEPS_CYCLE if cells is None else BEHAVIOURAL_STEPS
     printed = io.StringIO()
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with contextlib.redirect_stdout(printed):
         figures = loop_settle.settling_run(folder, header, netlist, blocks, parameters, vvp, vdd,
-                                           analog=cells)
+                                           analog=cells, steps=steps)
     used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     return figures, printed.getvalue(), used
 
@@ -358,12 +361,13 @@ def controller_parameters(blocks):
 # ------------------------------------------------------------------------------
 def run_loop(task):
     """One closed-loop deck; TASK as a pool passes it. Returns the data file and CPU seconds."""
-    folder, includes, vvp, shift, cycles, step_cycle, name, ic, parameters, vdd, target = task
+    (folder, includes, vvp, shift, cycles, step_cycle, name, ic, parameters, vdd, target,
+     steps) = task
     pre_run = cycles == 0
     stop = PRE_RUN if pre_run else FIRST_EDGE + shift + (cycles - 1) * T_REF + 2e-9
     ref = loop_deck.reference_pwl(FIRST_EDGE + shift, int(round(stop / T_REF)) + 1,
                                   step_cycle=step_cycle, step=STEP)
-    step_max = 1.0 / (target * STEPS_CYCLE)
+    step_max = 1.0 / (target * steps)
     # The operating point with the ring running and its nodes set by .ic does
     # not converge in the whole deck, so the ring is held clamped through it and
     # restarts from its clamp when the controller takes over dco_en at the
@@ -442,13 +446,14 @@ def main():
     # state that a clamp of any length leaves (doc/failures/dco_plate_restart.rst)
     ic = None
     target = blocks["target"]
+    steps = BEHAVIOURAL_STEPS if args.behavioural else STEPS_CYCLE
 
     # one open-loop pre-run at the preset code, beside the ring's lag at that code
     with ProcessPoolExecutor(2) as pool:
         lag = None if args.behavioural else pool.submit(
             _lag, (header, [netlist], folder / "lag", blocks["band"], blocks["fine"]))
         prerun = pool.submit(run_loop, (str(folder), analog, str(vvp), 0.0, 0, None, "prerun",
-                                        ic, parameters, vdd, target))
+                                        ic, parameters, vdd, target, steps))
         path, used = prerun.result()
         found, _, _ = read_run(path, vdd)
         print(f"prerun_cpu_min = {used / 60:.1f}")
@@ -482,7 +487,8 @@ def main():
                                          dict(parameters), vvp, vdd, settle_cells))
         for name, step_cycle in (("hold", None), ("step", STEP_CYCLE)):
             runs[name] = pool.submit(run_loop, (str(folder), analog, str(vvp), shift, CYCLES,
-                                                step_cycle, name, ic, parameters, vdd, target))
+                                                step_cycle, name, ic, parameters, vdd, target,
+                                                steps))
         runs = {name: future.result() for name, future in runs.items()}
         _, printed, used = settling.result()
     print(printed, end="")

@@ -36,7 +36,7 @@ STEP        = 100e-12
 CYCLES      = 60
 STEP_WINDOW = 20          # cycles after the step compared with the model
 KEPT        = 20          # last cycles, for wander
-STEPS_CYCLE = 200
+STEPS_CYCLE = 100         # 200 moved the figures by 0.3 % at 1.5 times the CPU
 LOCK_CODES  = 2           # lock monitor window, in TDC steps either side
 
 # ------------------------------------------------------------------------------
@@ -227,10 +227,10 @@ def step_error_pct(run, model, start, count, step):
 # Runs
 # ------------------------------------------------------------------------------
 def _run(folder, includes, vvp, parameters, target, vdd, name, shift, cycles, stop, release,
-         step_cycle=None):
+         steps, step_cycle=None):
     ref = loop_deck.reference_pwl(FIRST_EDGE + shift, cycles, period=T_REF,
                                   step_cycle=step_cycle, step=STEP)
-    step_max = 1.0 / (target * STEPS_CYCLE)
+    step_max = 1.0 / (target * steps)
     text = loop_deck.deck(f"agrquad settling run, {name}", includes, vvp, ref, release, stop,
                           step_max, save=SAVED, data=f"{name}.dat",
                           levels=loop_deck.reset_levels(parameters), vdd=vdd, top=TOP)
@@ -238,11 +238,13 @@ def _run(folder, includes, vvp, parameters, target, vdd, name, shift, cycles, st
     return edges(spice.read_columns(folder / f"{name}.dat"), SAVED, vdd / 2)
 
 
-def settling_run(folder, header, netlist, blocks, parameters, vvp, vdd, analog=None):
+def settling_run(folder, header, netlist, blocks, parameters, vvp, vdd, analog=None,
+                 steps=STEPS_CYCLE):
     """Settling of the start error and of a reference step on the behavioural ring.
 
     ANALOG lists the files that define ref_buffer and tdc, by default the
-    transistor NETLIST. Returns the figures, which are also printed.
+    transistor NETLIST. STEPS is the time steps a DCO cycle. Returns the
+    figures, which are also printed.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -264,7 +266,7 @@ def settling_run(folder, header, netlist, blocks, parameters, vvp, vdd, analog=N
 
     # pre-run with the controller in reset gives the divider's phase
     found = _run(folder, includes, str(vvp), parameters, fitted["target"], vdd, "settle_prerun",
-                 0.0, round(PRE_RUN / T_REF) + 1, PRE_RUN, PRE_RUN)
+                 0.0, round(PRE_RUN / T_REF) + 1, PRE_RUN, PRE_RUN, steps)
     running = n * measure.frequency(found["div_rt"])
     wanted = float(np.interp(fitted["fine"], fitted["curve_codes"], fitted["curve_hz"]))
     if abs(running / wanted - 1.0) > RUN_SHARE:
@@ -275,7 +277,7 @@ def settling_run(folder, header, netlist, blocks, parameters, vvp, vdd, analog=N
     # one divider edge past the last reference edge, which wander_pp needs
     stop = FIRST_EDGE + shift + (CYCLES + 0.5) * T_REF
     found = _run(folder, includes, str(vvp), parameters, fitted["target"], vdd, "settle",
-                 shift, CYCLES, stop, RELEASE, step_cycle=STEP_CYCLE)
+                 shift, CYCLES, stop, RELEASE, steps, step_cycle=STEP_CYCLE)
     errors = phase_errors(found["clk_ref"], found["div_rt"], CYCLES, fitted["offset"])
     if abs(errors[CLOSE_CYCLE] + fitted["offset"] - START_ERROR) > fitted["lsb"]:
         raise SettleError(f"divider {errors[CLOSE_CYCLE] * 1e12:.1f} ps off at closure, "

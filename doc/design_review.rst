@@ -348,3 +348,18 @@ each name the test or run that covers them.
      - loop_deck refuses such a path.
      - tests/test_loop_bench.py.
      - fixed
+   * - L5
+     - At tt the loop held lock at fine 452, inside a 64-code segment of the
+       fine DAC, where the ring moved 252 kHz a code against the 345 kHz
+       of the band's five-point curve. The step from 447 to 448 was 26 of
+       those codes, and at ss and -40 C the 63 to 64 carry stepped by 48
+       LSB of current.
+     - The sixteenth unit that feeds the low segment sat in triode under a
+       splitter gate taken down from VDD. The gate now comes from a vbp
+       copy into five units in series, which tracks the n devices
+       (doc/failures/dco_dac_split_headroom.rst). The p dummies and the
+       local inverters of the switch pairs were retuned for the carries it
+       unmasked (doc/failures/dco_dac_carry_glitch.rst).
+     - dco_step figure dac_dnl_lsb, row dac_dnl at every corner;
+       dac_carry_step; loop bench, row model_agreement.
+     - fixed

@@ -146,3 +146,56 @@ def test_pattern_needs_two_whole_patterns_in_the_settled_window():
     edges = lagged([1250 * PS, (1235 * PS, 1 * NS)], [10 * NS], 50 * NS)
     with pytest.raises(MeasureError):
         measure.settle_time(edges, 10 * NS, (2 * NS, 10 * NS), (38 * NS, 50 * NS), pattern=8)
+
+
+# ------------------------------------------------------------------------------
+# Fine DAC DNL at the carries
+# ------------------------------------------------------------------------------
+def binary_dac(codes, low_weight=1.0):
+    """Output of a 10-bit binary DAC whose six low bits carry LOW_WEIGHT of their share."""
+    codes = np.asarray(codes)
+    return (codes & 63) * low_weight + (codes & ~63) + 5.0
+
+
+def test_ideal_dac_has_no_dnl():
+    steps, worst = dco_step.carry_dnl(dco_step.DNL_CODES, binary_dac(dco_step.DNL_CODES))
+    assert abs(worst) < 1e-9
+    assert set(steps) == {0, 1, 2, 3, 7, 15, 31, 63, 127, 255, 511}
+
+
+def test_weak_low_segment_shows_at_the_64_carries():
+    # low six bits at 0.73: the 63 to 64 step is 64 - 0.73 * 63 units, end-point LSB
+    steps, worst = dco_step.carry_dnl(dco_step.DNL_CODES, binary_dac(dco_step.DNL_CODES, 0.73))
+    lsb = (0.73 * 63 + 960) / 1023
+    assert worst == pytest.approx((64 - 0.73 * 63) / lsb - 1, rel=1e-9)
+    assert steps[0] == pytest.approx(0.73 / lsb - 1, rel=1e-9)
+
+
+@pytest.mark.parametrize("small, large", [(0.4, -1.5), (-0.4, 1.5)])
+def test_worst_is_the_larger_in_size_whatever_its_sign(small, large):
+    codes = np.array(dco_step.DNL_CODES)
+    currents = binary_dac(codes)
+    # errors at 7 to 8 and 255 to 256, taken back at 511 to 512 so the LSB stays 1
+    currents[codes >= 8] += small
+    currents[codes >= 256] += large
+    currents[codes >= 512] -= small + large
+    steps, worst = dco_step.carry_dnl(codes, currents)
+    assert steps[7] == pytest.approx(small) and steps[511] == pytest.approx(-small - large)
+    assert worst == pytest.approx(large)
+
+
+def test_falling_dac_is_refused():
+    with pytest.raises(MeasureError):
+        dco_step.carry_dnl(dco_step.DNL_CODES, -binary_dac(dco_step.DNL_CODES))
+
+
+@pytest.mark.parametrize("codes, currents", [
+    ([1, 2, 1023], [1.0, 2.0, 1023.0]),              # no code 0
+    ([0, 1, 1, 1023], [0.0, 1.0, 1.0, 1023.0]),     # a code twice
+    ([0, 5, 1023], [0.0, 5.0, 1023.0]),             # no one-code step
+    ([0, 1, 1023], [0.0, float("nan"), 1023.0]),    # garbled
+    ([0, 1, 1023], [0.0, 1.0]),                     # short
+])
+def test_bad_inputs_fail(codes, currents):
+    with pytest.raises(MeasureError):
+        dco_step.carry_dnl(codes, currents)

@@ -164,3 +164,42 @@ and 1.71 V on it kept an overlap of 80.2 % of the fine range and a drift
 allowance of 10.27 %, as before, because the static fine range does not
 depend on the gate drive and the dummies carry no current (their sources and
 drains are tied). The ff_cold figure leaves only 0.16 ps to the limit.
+
+Carries after the split gate
+----------------------------
+
+The split gate of dco_dac_split_headroom.rst gave the low segment its full
+weight. Before it, a carry such as 511 to 512 also stepped the frequency by
+7 to 70 LSB, and the ring's lag after that step put a positive phase error
+of a few picoseconds on the carry, which hid part of the negative offset
+above. With the low segment fixed, ``signoff sim signoff/agrquad.toml
+dco_step`` read 27.61 ps at ff_cold (511 to 512) against 25, and 17.93 ps at
+tt.
+
+The table below gives the settled error of each carry from the dco_step
+deck cut to its carries (development runs, schematic, ff_cold in band 14,
+not kept). The split gate's own node was ruled out first: a 200 fF MIM
+capacitor on split_gate or on split1, or a fifth unit in the gate stack,
+moved no carry by more than 0.4 ps. Each column then changes one thing
+against the first: p dummies of 0.45, 0.5 or 0.65 um, n dummies of 0.84 um,
+pass gates of 0.84 um, or the local inverter's n device at 0.42/0.15 or
+0.42/0.5.
+
+============== ======== ======== ======== ======== ======== ======== ======== ========
+change         as was   p 0.45   p 0.65   n 0.84   pass     inv 0.15 inv 0.5  p 0.5 +
+                                                   0.84                       inv 0.15
+============== ======== ======== ======== ======== ======== ======== ======== ========
+384 to 383     -15.3    -23.4    -4.8     -39.1    -16.9    -11.0    -22.0    -15.0
+383 to 384     -21.5    -13.4    -31.7    +3.8     -26.3    -18.4    -26.0    -14.3
+384 to 383     -13.2    -21.3    -2.6     -37.0    -15.0    -8.8     -20.0    -12.8
+512 to 511     -9.9     -19.1    +2.2     -37.5    -11.9    -5.8     -16.1    -10.3
+511 to 512     -26.8    -17.9    -38.7    +1.6     -32.4    -24.6    -30.5    -20.0
+512 to 511     -13.5    -22.5    -1.5     -40.9    -15.4    -9.6     -19.8    -14.0
+============== ======== ======== ======== ======== ======== ======== ======== ========
+
+The dummies trade the carries up against the carries down by about 9 ps for
+each 0.1 um, and the shorter inverter moves every carry by 2 to 5 ps toward
+zero. The last column is the schematic as committed: p dummies of 0.5 um
+and the inverter's n device at 0.42/0.15. The p dummies of 0.5 um alone gave
+22.4 ps at worst. The same deck on the committed schematic gave 13.9 ps
+at worst at tt (band 5) and 13.2 ps at ss_hot (band 0).
