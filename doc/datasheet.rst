@@ -20,7 +20,10 @@ buffered reference.
 Each ring stage pairs a main inverter with a cross-coupled latch, and the
 fine DAC steers its legs between the main and the latch tails, which are
 three times their diodes. Each side of a leg is a complementary switch pair,
-so the legs keep their headroom at -40 C and 1.71 V. Every off band
+so the legs keep their headroom at -40 C and 1.71 V. The six low bits share
+one unit through two stages of equal splitters, whose gate is set by a stack
+of five units in series, so the shared unit stays in saturation at every
+corner and the DAC's DNL at its carries stays under 1 LSB. Every off band
 capacitor has its plate held at its own ring node by a minimum p switch, so
 a clamp of any length leaves no charge across it and the ring restarts at its
 settled frequency. Each clock gate takes its phase through two inverters, so
@@ -83,34 +86,36 @@ The controller adds ``rst_n``, ``standby``, a register port (``reg_addr``,
 
 The table gives each figure at the three sign-off corners, from the
 schematic benches named in the last column, all in one ``signoff run
-signoff/agrquad.toml`` in ``.ci/run`` on a clean clone. A figure outside its
-limit is marked and listed in ``signoff/pending``.
+signoff/agrquad.toml`` in ``.ci/run`` on a clean clone. Every figure meets
+its limit.
 
 ===================================== ============== ========= ========= ========= ==========
 Parameter                             Limit          tt        ss_hot    ff_cold   Bench
 ===================================== ============== ========= ========= ========= ==========
-Band cover, low end (MHz)             at most 500    277.4     207.8     372.3     dco
-Band cover, high end (MHz)            at least 800   1134.5    902.3     1443.6    dco
-Band overlap (% of fine range)        at least 25    83.9      80.4      85.5      dco
-Fine range (% of frequency)                          50.1      41.4      63.8      dco
+Band cover, low end (MHz)             at most 500    277.2     207.7     372.2     dco
+Band cover, high end (MHz)            at least 800   1138.0    905.2     1446.3    dco
+Band overlap (% of fine range)        at least 25    84.0      80.6      85.4      dco
+Fine range (% of frequency)                          50.7      41.9      64.2      dco
 Band step (%)                                        8.6       8.7       8.6       dco
-Drift at fixed codes (%)                             6.0       10.1      6.6       dco
-Drift allowance (%)                   at least 0     29.4      12.3      42.0      dco
-Restart error after a long clamp (%)  at most 0.01   0.0012    0.0009    0.0023    dco
-Step when the gates open (%)          at most 0.05   0.0016    0.0016    0.0014    dco
-DAC carry step (ps)                   at most 25     16.7      17.7      24.0      dco_step
-DCO settling to 5 % (ns)                             4.2       5.0       2.9       dco_step
+Drift at fixed codes (%)                             5.7       9.7       6.6       dco
+Drift allowance (%)                   at least 0     30.8      13.7      42.5      dco
+Restart error after a long clamp (%)  at most 0.01   0.0013    0.0007    0.0026    dco
+Step when the gates open (%)          at most 0.05   0.0012    0.0018    0.0014    dco
+DAC carry step (ps)                   at most 25     13.1      13.5      20.1      dco_step
+DAC DNL at the carries (LSB)          at most 1      0.54      0.78      0.72      dco_step
+DCO settling to 5 % (ns)                             3.9       5.4       3.8       dco_step
 TDC step (ps)                         at most 45     27.6      35.7      21.2      tdc
-Lock wander (ps p-p)                  at most 50     36.6      19.2      30.9      loop
-Deterministic jitter (ps p-p)         at most 35     41.9 (1)  21.5      35.7 (1)  loop
+Lock wander (ps p-p)                  at most 50     19.2      12.6      26.3      loop
+Deterministic jitter (ps p-p)         at most 35     22.6      15.9      29.0      loop
+Model against transistors (%)         at most 20     5.1       7.9       15.5      loop
 ===================================== ============== ========= ========= ========= ==========
-
-(1) missed, listed in ``signoff/pending``.
 
 The restart error is the ring's frequency 50 ns after its release from the
 operating point with dco_en low, against its settled frequency. The DCO
 settling is the time from a 64-code step at the 800 MHz lock code until the
-ring's frequency stays within 5 % of its final change.
+ring's frequency stays within 5 % of its final change. The DAC DNL is the
+worst one-code step of the current into the main tails at the binary carries,
+in bands 0 and 31 with the ring clamped, against the end-point LSB.
 
 The DCO rows also hold at two crossings of the ranges, process ss at -40 C
 and 1.71 V and process ff at 125 C and 1.71 V, each with its own rows in the
@@ -119,12 +124,12 @@ same run.
 ===================================== ============== ============ ============
 Parameter                             Limit          ss crossing  ff crossing
 ===================================== ============== ============ ============
-Band cover, low end (MHz)             at most 500    205.4        448.3       
-Band cover, high end (MHz)            at least 800   886.0        1298.4      
-Band overlap (% of fine range)        at least 25    79.7         82.2        
-Lock code margin at 500 MHz (%)       at least 12.5  41.7         20.7        
-Lock code margin at 800 MHz (%)       at least 12.5  43.4         40.8        
-Drift allowance (%)                   at least 0     10.4         10.9        
+Band cover, low end (MHz)             at most 500    205.0        448.2
+Band cover, high end (MHz)            at least 800   893.0        1300.4
+Band overlap (% of fine range)        at least 25    80.2         82.1
+Lock code margin at 500 MHz (%)       at least 12.5  42.0         20.8
+Lock code margin at 800 MHz (%)       at least 12.5  43.5         40.9
+Drift allowance (%)                   at least 0     12.4         11.2
 ===================================== ============== ============ ============
 
 5 Band map
@@ -170,15 +175,15 @@ clamped, which is the state a clamp of any length leaves.
   TDC, reference buffer and controller as in the product. It starts 150 ps
   off, steps by 100 ps at cycle 20, and is held to the model's count.
 
-The plot shows the three responses to the step at tt, from the clean-clone CI
-run (settling run, transistor step run, model). Over the 20 judged cycles of
-the hold run the wander is 1.9 ps at tt, 19.5 ps at ss_hot and 28.5 ps at
-ff_cold, and the worst TIE 4.3, 21.6 and 28.8 ps. Every divider cycle held
-N ring cycles and every judged correction had the right sign. At tt the
-transistor loop holds its lock about 25 ps below the threshold that the tdc
-bench gives, so after the step it settles 60 ps away from the model, which
-settles on the threshold; the two differ by 70.9 % of the step there, and by
-19.3 % at ss_hot and 13.3 % at ff_cold. The settling run settles within the
+The transistor runs take 100 time steps a DCO cycle and the settling run
+the same. The plot shows the three responses to the step at tt, from the
+clean-clone CI run (settling run, transistor step run, model). Over the 20
+judged cycles of the hold run the wander is 19.2 ps at tt, 12.6 ps at ss_hot
+and 26.3 ps at ff_cold, and the worst TIE 22.6, 15.9 and 29.0 ps. Every
+divider cycle held N ring cycles and every judged correction had the right
+sign. After the step the model differs from the transistors by 5.1 % of the
+step at tt, 7.9 % at ss_hot and 15.5 % at ff_cold, and the settling run from
+the step run by 7.4, 13.4 and 5.9 %. The settling run settles within the
 model's count plus one cycle at every corner.
 
 .. image:: plots/lock_transient.png

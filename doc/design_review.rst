@@ -288,7 +288,7 @@ the loop findings follow with the loop bench's split into its two runs.
        threshold is raised and the p dummies are 0.55 um
        (doc/failures/dco_dac_carry_glitch.rst).
      - row dac_carry_step at every corner.
-     - fixed, 24.8 ps at ff_cold with 0.2 ps to spare
+     - fixed, 20.1 ps at ff_cold after the retune of L5
 
 4 Review of the loop bench
 --------------------------
@@ -319,7 +319,8 @@ each name the test or run that covers them.
        preset code (dco_step's 64-code step, first-order fit), and every
        run starts from the operating point with the ring clamped.
      - loop bench, step run against the model, row model_agreement.
-     - open: model_agreement met at ss_hot and ff_cold (19.3, 13.3 %), missed at tt (70.9 %), listed
+     - fixed with L5, model_agreement met at every corner (5.1, 7.9 and
+       15.5 %)
    * - L2
      - The loop bench took 77 minutes of wall time at tt for two pre-runs
        and a 700 ns run, over the 30 minutes a corner that the
@@ -334,13 +335,15 @@ each name the test or run that covers them.
      - loop bench, CPU minutes of each run (README); rows settle_cycles,
        settle_wander, settle_fit, loop_closure, loop_judged, loop_count,
        loop_sign, loop_sign_cases.
-     - fixed but for ff_cold, where the hold and step runs used 30.5 and 30.3 CPU minutes; settle_fit missed at ss_hot (23.9 %), listed
+     - fixed at 100 time steps a DCO cycle, 20.6 to 25.1 CPU minutes a
+       run; settle_fit met at every corner (7.4, 13.4 and 5.9 %)
    * - L3
      - CI took 96 minutes with less than half of the benches built.
-     - The loop bench's split above; the dco bench stays over its 5 CPU
+     - The loop bench's split above, and its transistor and settling runs
+       at 100 time steps a DCO cycle; the dco bench stays over its 5 CPU
        minutes a corner (C7).
      - wall time of the clean-clone CI run (README).
-     - open: 61 minutes, listed
+     - open: 48.6 minutes for 325 CPU minutes of benches, listed
    * - L4
      - A d_cosim controller whose path holds capitals never loaded, since
        ngspice lowers the case of the netlist, and the loop ran with every

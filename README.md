@@ -48,29 +48,31 @@ limit is marked "missed" and is listed in `signoff/pending`.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| Band cover, low end (MHz) | at most 500 | 277.4 | 207.8 | 372.3 | dco |
-| Band cover, high end (MHz) | at least 800, 880 at ss_hot | 1134.5 | 902.3 | 1443.6 | dco |
-| Band overlap (% of fine range) | at least 25 | 83.9 | 80.4 | 85.5 | dco |
-| Fine range (% of frequency) | | 50.1 | 41.4 | 63.8 | dco |
-| Lock code margin at 500 MHz (%) | at least 12.5 | 44.6 | 43.4 | 37.2 | dco |
-| Lock code margin at 800 MHz (%) | at least 12.5 | 39.9 | 49.2 | 43.6 | dco |
-| Drift at fixed codes (%) | | 6.0 | 10.1 | 6.6 | dco |
-| Drift allowance (%) | at least 0 | 29.4 | 12.3 | 42.0 | dco |
-| Restart error 50 ns after a long clamp (%) | at most 0.01 | 0.0012 | 0.0009 | 0.0023 | dco |
-| Frequency step when the gates open (%) | at most 0.05 | 0.0016 | 0.0016 | 0.0014 | dco |
-| DAC carry step (ps) | at most 25 | 16.7 | 17.7 | 24.0 | dco_step |
-| DCO settling after a 64-code step (ns, to 5 %) | | 4.2 | 5.0 | 2.9 | dco_step |
+| Band cover, low end (MHz) | at most 500 | 277.2 | 207.7 | 372.2 | dco |
+| Band cover, high end (MHz) | at least 800 | 1138.0 | 905.2 | 1446.3 | dco |
+| Band overlap (% of fine range) | at least 25 | 84.0 | 80.6 | 85.4 | dco |
+| Fine range (% of frequency) | | 50.7 | 41.9 | 64.2 | dco |
+| Lock code margin at 500 MHz (%) | at least 12.5 | 44.7 | 43.6 | 37.3 | dco |
+| Lock code margin at 800 MHz (%) | at least 12.5 | 40.1 | 48.9 | 43.7 | dco |
+| Band step (%) | | 8.6 | 8.7 | 8.6 | dco |
+| Drift at fixed codes (%) | | 5.7 | 9.7 | 6.6 | dco |
+| Drift allowance (%) | at least 0 | 30.8 | 13.7 | 42.5 | dco |
+| Restart error 50 ns after a long clamp (%) | at most 0.01 | 0.0013 | 0.0007 | 0.0026 | dco |
+| Frequency step when the gates open (%) | at most 0.05 | 0.0012 | 0.0018 | 0.0014 | dco |
+| DAC carry step (ps) | at most 25 | 13.1 | 13.5 | 20.1 | dco_step |
+| DAC DNL at the binary carries (LSB) | at most 1 | 0.54 | 0.78 | 0.72 | dco_step |
+| DCO settling after a 64-code step (ns, to 5 %) | | 3.9 | 5.4 | 3.8 | dco_step |
 | TDC step (ps) | at most 45, 20 to 30 at tt | 27.6 | 35.7 | 21.2 | tdc |
 | TDC threshold offset (ps) | -25 to 25 | -4.5 | 3.9 | -10.6 | tdc |
-| Lock wander, 20 judged cycles (ps p-p) | at most 50 | 1.9 | 19.5 | 28.5 | loop, hold run |
-| Deterministic jitter, worst phase (ps p-p) | at most 35 | 4.3 | 21.6 | 28.8 | loop, hold run |
-| Model against transistors (%) | at most 20 | 70.9, missed | 19.3 | 13.3 | loop, step run |
-| Loop closure off the threshold (TDC steps) | at most 1 | 0.32 | 0.00 | 0.17 | loop, hold and step runs |
+| Lock wander, 20 judged cycles (ps p-p) | at most 50 | 19.2 | 12.6 | 26.3 | loop, hold run |
+| Deterministic jitter, worst phase (ps p-p) | at most 35 | 22.6 | 15.9 | 29.0 | loop, hold run |
+| Model against transistors (%) | at most 20 | 5.1 | 7.9 | 15.5 | loop, step run |
+| Loop closure off the threshold (TDC steps) | at most 1 | 0.17 | 0.02 | 0.00 | loop, hold and step runs |
 | Miscounted divider cycles, wrong-sign corrections | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, hold and step runs |
-| Corrections judged for sign | at least 1 | 11 | 6 | 6 | loop, hold and step runs |
+| Corrections judged for sign | at least 1 | 6 | 5 | 6 | loop, hold and step runs |
 | Settling cycles over the model's | at most 2 | 0 | 1 | 0 | loop, settling run |
-| Settling run wander, last 20 cycles (ps p-p) | at most 50 | 15.1 | 14.6 | 21.4 | loop, settling run |
-| Behavioural ring against the step run (%) | at most 20 | 12.4 | 23.9, missed | 8.5 | loop, settling and step runs |
+| Settling run wander, last 20 cycles (ps p-p) | at most 50 | 18.3 | 11.8 | 9.9 | loop, settling run |
+| Behavioural ring against the step run (%) | at most 20 | 7.4 | 13.4 | 5.9 | loop, settling and step runs |
 | Closed-loop bandwidth (MHz) | 3 to 6 | 4.3 | | | linear model, alpha 0.17, beta 0.005 |
 | Closed-loop peaking (dB) | at most 2 | 1.2 | | | linear model, alpha 0.17, beta 0.005 |
 
@@ -84,34 +86,40 @@ low resistance and capacitance at 125 C and 1.71 V.
 
 | Figure | Limit | ss crossing | ff crossing |
 |---|---|---|---|
-| Band cover, low end (MHz) | at most 500 | 205.4 | 448.3 |
-| Band cover, high end (MHz) | at least 800 | 886.0 | 1298.4 |
-| Band overlap (% of fine range) | at least 25 | 79.7 | 82.2 |
-| Lock code margin at 500 MHz (%) | at least 12.5 | 41.7 | 20.7 |
-| Lock code margin at 800 MHz (%) | at least 12.5 | 43.4 | 40.8 |
-| Drift allowance (%) | at least 0 | 10.4 | 10.9 |
+| Band cover, low end (MHz) | at most 500 | 205.0 | 448.2 |
+| Band cover, high end (MHz) | at least 800 | 893.0 | 1300.4 |
+| Band overlap (% of fine range) | at least 25 | 80.2 | 82.1 |
+| Lock code margin at 500 MHz (%) | at least 12.5 | 42.0 | 20.8 |
+| Lock code margin at 800 MHz (%) | at least 12.5 | 43.5 | 40.9 |
+| Drift allowance (%) | at least 0 | 12.4 | 11.2 |
 
 The bench CPU time of the same run is given below, bench and simulators
 together, as each bench prints it, and the CPU minutes of each loop run. The
-whole `.ci/run` took 61 minutes of wall time on 8 cores.
+whole `.ci/run` took 48.6 minutes of wall time on 8 cores.
 
 | Bench | tt | ss_hot | ff_cold | ss crossing | ff crossing |
 |---|---|---|---|---|---|
-| dco (CPU minutes) | 14.1 | 12.4 | 22.0 | 13.6 | 13.5 |
-| dco_step (CPU minutes) | 12.7 | 11.2 | 14.9 | | |
-| tdc (CPU minutes) | 1.0 | 0.9 | 1.0 | | |
-| loop (CPU minutes) | 89.4 | 86.7 | 93.6 | | |
-| loop pre-run (CPU minutes) | 6.8 | 6.6 | 7.4 | | |
-| loop hold run (CPU minutes) | 29.3 | 28.7 | 30.5 | | |
-| loop step run (CPU minutes) | 29.7 | 28.4 | 30.3 | | |
-| loop settling run (CPU minutes) | 14.0 | 14.7 | 13.9 | | |
+| dco (CPU minutes) | 15.5 | 11.4 | 22.1 | 13.6 | 12.9 |
+| dco_step (CPU minutes) | 13.6 | 11.2 | 18.1 | | |
+| tdc (CPU minutes) | 0.8 | 0.8 | 0.9 | | |
+| loop (CPU minutes) | 67.3 | 62.3 | 74.5 | | |
+| loop pre-run (CPU minutes) | 4.3 | 3.9 | 4.8 | | |
+| loop hold run (CPU minutes) | 22.2 | 20.8 | 25.0 | | |
+| loop step run (CPU minutes) | 22.1 | 20.6 | 25.1 | | |
+| loop settling run (CPU minutes) | 9.9 | 9.8 | 9.5 | | |
 
 The loop bench's three runs run side by side, one ngspice thread each, after
-its block measurements and its pre-run. At tt the hold and step runs used 29.3 and 29.7 CPU minutes, at ff_cold 30.5 and 30.3, over the 30 a run; that item is listed in `signoff/pending`, as is the 61 minutes of the whole run against 45. The dco bench runs
-on `agrquad_ring`, the ring with every load it drives, without the TDC, and
+its block measurements and its pre-run. The transistor runs take 100 time
+steps a DCO cycle, which moved the ring by 52 ppm against 200. They used 21
+to 25 CPU minutes a run here against 28 to 31 at 200 steps in the previous
+CI run, under the 30 a run. The whole run is still 3.6 minutes over its
+45-minute budget. Its benches used 325 CPU minutes, so even fully packed on
+8 cores the sign-off needs 41 minutes after the 3 minutes of build and tests.
+That item is listed in `signoff/pending`. The dco bench runs on
+`agrquad_ring`, the ring with every load it drives, without the TDC, and
 still takes more than the 5 CPU minutes a corner of the plan after three
 attempts (doc/failures/dco_bench_cpu.rst). That item is listed in
-`signoff/pending`. The closed-loop deck holds 894 MOSFETs (the loop bench's
+`signoff/pending`. The closed-loop deck holds 898 MOSFETs (the loop bench's
 own count through the hierarchy of `agrquad_analog`).
 
 2 Sign-off
