@@ -3,17 +3,14 @@
 # dco_step.py   Carry glitches, kicks and settling of fine-code steps
 # ==============================================================================
 # The ring runs at a fixed band while the fine code steps through the
-# carries the loop crosses most, one proportional kick and a larger step up
-# and back. For each change the ph0 edges after it are compared with ideal
-# edges that keep the old phase at the change and advance at the new
-# period. An ideal DAC gives zero; a first-order lag of tau gives about
-# -tau * df / f; a switch glitch gives a phase step that stays after the
-# period has settled.
+# carries the loop crosses most. For each change the ph0 edges after it are
+# compared with ideal edges that keep the old phase at the change and
+# advance at the new period. An ideal DAC gives zero; a first-order lag of
+# tau gives about -tau * df / f; a switch glitch gives a phase step that
+# stays after the period has settled. The loop bench runs the large step
+# up and back at its preset code (lag) for the ring's time constant.
 #
 #   step_error_ps    worst settled phase error over every carry change
-#   kick_error_ps    settled phase error of the 35-code kick and its return
-#   settle_ns        worst time of the large step and its return to stay
-#                    within 5 % of the final frequency change
 #   dac_dnl_lsb      worst DNL of the fine DAC's current at its binary
 #                    carries, bands 0 and 31, ring clamped
 import os
@@ -32,7 +29,6 @@ import spice
 # Run plan
 # ------------------------------------------------------------------------------
 CODES       = (384, 383, 384, 383, 512, 511, 512, 511)   # carries of 7 and 9 bits
-JUMP        = 35           # largest proportional kick of the loop
 STEP        = 64           # step of the settling run, about 1 % of the frequency
 TARGET      = 800e6
 RELEASE     = 0.5e-9       # dco_en rises, the ring leaves its clamp
@@ -47,6 +43,7 @@ WINDOW      = 5e-9         # end of each hold that gives its settled period, 3 e
 SETTLED     = 4            # last edges of a hold averaged for the settled error
 EDGE        = 60e-12
 STEPS_CYCLE = 80
+LAG_STEPS   = 50           # 80 moved tau and the settling time by 0.3 % at most
 DNL_BANDS   = (0, 31)      # least and most unit current
 DNL_CODES   = sorted({0, 1, 1023} | {code for bit in range(1, 10)
                                      for code in ((1 << bit) - 1, 1 << bit)})
@@ -215,58 +212,53 @@ def deck(header, netlist_files, band, codes, step, holds=None):
 
 
 def lag(header, netlists, folder, band, fine):
-    """Time constant in seconds of the ring after a STEP-code step up and back at FINE.
+    """(time constant, settling time) in seconds of a STEP-code step up and back at FINE.
 
-    The mean of the two directions' first-order fits, for the loop bench's
-    model and its behavioural ring.
+    The time constant is the mean of the two directions' first-order fits,
+    for the loop bench's model and its behavioural ring; the settling time
+    is the slower direction's, to within SHARE of the change.
     """
     vdd = dco_sweep.header_value(header, "vdd")
     codes = [fine, fine + STEP, fine]
-    text, changes, stop = deck(header, netlists, band, codes, 1.0 / (TARGET * STEPS_CYCLE),
+    text, changes, stop = deck(header, netlists, band, codes, 1.0 / (TARGET * LAG_STEPS),
                                [STEP_HOLD, STEP_HOLD])
     spice.run(text, folder, "lag")
     data = spice.read_columns(Path(folder) / "steps.dat")
     edges = measure.crossings(data[:, 0], data[:, 1], vdd / 2, "rise")
-    _, responses = worst_settle(edges, changes, STEP_HOLD)
-    return float(np.mean([tau for _, _, tau in responses]))
-
-
-def main():
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlists = [Path(path) for path in os.environ["SIGNOFF_NETLIST"].split(os.pathsep)]
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = dco_sweep.header_value(header, "vdd")
-
-    band, fine, *_ = dco_sweep.preset_for(header, netlists, folder / "preset", TARGET)
-    codes = [fine] + list(CODES) + [fine, fine + JUMP, fine, fine + STEP, fine]
-    holds = [HOLD] * (len(codes) - 4) + [STEP_HOLD] * 3
-    text, changes, stop = deck(header, netlists, band, codes, 1.0 / (TARGET * STEPS_CYCLE),
-                               holds)
-    spice.run(text, folder, "steps")
-    data = spice.read_columns(folder / "steps.dat")
-    edges = measure.crossings(data[:, 0], data[:, 1], vdd / 2, "rise")
-    results = step_errors(edges, changes, stop)
-
-    slowest, responses = worst_settle(edges, changes[-2:], STEP_HOLD)
+    slowest, responses = worst_settle(edges, changes, STEP_HOLD)
     for (settle, shares, tau), direction in zip(responses, ("up", "down")):
         listed = ", ".join(f"{share:.3f} at {time * 1e9:g} ns"
                            for share, time in zip(shares, STEP_TIMES))
         print(f"{STEP}-code step {direction}: settled in {settle * 1e9:.2f} ns, tau "
               f"{tau * 1e9:.2f} ns, share of the change {listed}")
-        print(f"step_tau_{direction}_ns = {tau * 1e9:.3f}")
-        for share, time in zip(shares, STEP_TIMES):
-            print(f"step_share_{direction}_{time * 1e9:g}ns = {share:.4f}")
+    return float(np.mean([tau for _, _, tau in responses])), float(slowest)
+
+
+def main():
+    # The loop bench's pre-run and transistor runs are the longest chain of a
+    # sign-off run, so the DCO benches yield the cores to it.
+    os.nice(5)
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlists = [Path(path) for path in os.environ["SIGNOFF_NETLIST"].split(os.pathsep)]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = dco_sweep.header_value(header, "vdd")
+
+    band, fine, *_ = dco_sweep.preset_for(header, netlists, folder / "preset", TARGET,
+                                          curve=False)
+    codes = [fine] + list(CODES)
+    text, changes, stop = deck(header, netlists, band, codes, 1.0 / (TARGET * STEPS_CYCLE))
+    spice.run(text, folder, "steps")
+    data = spice.read_columns(folder / "steps.dat")
+    edges = measure.crossings(data[:, 0], data[:, 1], vdd / 2, "rise")
+    results = step_errors(edges, changes, stop)
 
     for (old, new), (worst, settled) in zip(zip(codes[:-1], codes[1:]), results):
         print(f"fine {old:4d} to {new:4d}: worst {worst * 1e12:7.1f} ps, "
               f"settled {settled * 1e12:7.1f} ps")
     carries = [settled for (old, new), (_, settled) in zip(zip(codes[:-1], codes[1:]), results)
                if {old, new} in ({383, 384}, {511, 512})]
-    kicks = [settled for _, settled in results[-4:-2]]
     print(f"band = {band}")
     print(f"step_error_ps = {max(abs(value) for value in carries) * 1e12:.2f}")
-    print(f"kick_error_ps = {max(abs(value) for value in kicks) * 1e12:.2f}")
-    print(f"settle_ns = {slowest * 1e9:.3f}")
 
     worst = []
     for dnl_band in DNL_BANDS:

@@ -403,10 +403,11 @@ def code_margin_pct(code):
 # ------------------------------------------------------------------------------
 # Preset for the loop bench
 # ------------------------------------------------------------------------------
-def preset_for(header, netlist_files, folder, target):
+def preset_for(header, netlist_files, folder, target, curve=True):
     """Band, fine code, Kdco (Hz a code), band ends and fine curve near TARGET.
 
-    The curve is a pair of lists, codes and frequencies in Hz.
+    The curve is a pair of lists, codes and frequencies in Hz. Without CURVE
+    it holds the band's ends alone and the code lies on the line between them.
 
     Bisects the bands at mid code instead of mapping all of them, and lands
     on the band that lock_codes picks from a full map.
@@ -439,11 +440,11 @@ def preset_for(header, netlist_files, folder, target):
         band = bands[lock_codes(measured[:, 0], measured[:, 1], target)]
 
     low_hz, high_hz = measured[bands.index(band)]
-    codes = [0, 256, 512, 768, CODES - 1]
+    codes = [0, 256, 512, 768, CODES - 1] if curve else [0, CODES - 1]
     inner = list(fine_curve(header, netlist_files, folder / "curve", band, codes[1:-1],
-                            low_hz, high_hz))
-    curve = np.array([low_hz] + inner + [high_hz])
-    code = lock_code(codes, curve, target)
+                            low_hz, high_hz)) if curve else []
+    found = np.array([low_hz] + inner + [high_hz])
+    code = lock_code(codes, found, target)
     fine = int(round(code))
-    kdco = float(np.interp(code, codes, np.gradient(curve, codes)))
-    return band, fine, kdco, float(low_hz), float(high_hz), (codes, [float(f) for f in curve])
+    kdco = float(np.interp(code, codes, np.gradient(found, codes)))
+    return band, fine, kdco, float(low_hz), float(high_hz), (codes, [float(f) for f in found])

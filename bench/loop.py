@@ -457,7 +457,8 @@ def main():
         path, used = prerun.result()
         found, _, _ = read_run(path, vdd)
         print(f"prerun_cpu_min = {used / 60:.1f}")
-        blocks["tau_s"] = lag.result() if lag else blocks.get("tau_s", 0.0)
+        blocks["tau_s"], blocks["dco_settle_s"] = lag.result() if lag else (
+            blocks.get("tau_s", 0.0), 0.0)
 
     # The pre-run's frequency corrects the preset code, and the divider edges,
     # carried on at the corrected code, place the reference so that the loop
@@ -474,6 +475,7 @@ def main():
     print(f"prerun_mhz = {ring / 1e6:.3f}")
     print(f"loop_fine = {fine}")
     print(f"dco_tau_ns = {blocks['tau_s'] * 1e9:.3f}")
+    print(f"dco_settle_ns = {blocks['dco_settle_s'] * 1e9:.3f}")
     print(f"divider_latency_ps = {blocks['div_latency_s'] * 1e12:.1f}")
 
     # hold and step runs side by side, both from the same restart, beside the

@@ -267,7 +267,8 @@ the loop findings follow with the loop bench's split into its two runs.
      - The dco_step bench measures the frequency after a 64-code step at the
        800 MHz lock code, both ways, and prints the settling time and the
        fitted time constant for the loop's model.
-     - dco_step figures settle_ns and tau_ns at every corner.
+     - loop bench figures dco_settle_ns and dco_tau_ns (lag run) at
+       every corner.
      - measured; the loop's model does not carry it yet
    * - C7
      - The dco bench used 21 CPU minutes at ss_hot, because every frequency

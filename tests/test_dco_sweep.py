@@ -214,3 +214,45 @@ def test_ring_frequency_refuses_a_short_or_stopped_ring():
         dco_sweep.settled_start(time, waves[:, 0], 1.8, 6)
     with pytest.raises(SweepError):
         dco_sweep.ring_edges(time, waves[:-1], 1.8)
+
+
+# ------------------------------------------------------------------------------
+# Preset search
+# ------------------------------------------------------------------------------
+def _fake_ring(band, fine):
+    """A ring whose bands fall 5 % each from 1.2 GHz and tune 40 % up over the code."""
+    return 1.2e9 / 1.05 ** band * (0.7 + 0.4 * fine / (dco_sweep.CODES - 1))
+
+
+def _fake_frequencies(header, netlists, folder, jobs, ic=None):
+    return np.array([_fake_ring(band, fine) for band, fine, *_ in jobs])
+
+
+def test_preset_without_the_curve_takes_the_line_between_the_ends(monkeypatch):
+    monkeypatch.setattr(dco_sweep, "ring_frequencies", _fake_frequencies)
+
+    def no_curve(*args, **kwargs):
+        raise AssertionError("the inner curve was run")
+
+    monkeypatch.setattr(dco_sweep, "fine_curve", no_curve)
+    band, fine, kdco, low, high, (codes, curve) = dco_sweep.preset_for(
+        "header", [], "folder", 800 * MHZ, curve=False)
+    assert codes == [0, dco_sweep.CODES - 1] and curve == [low, high]
+    assert low <= 800 * MHZ <= high
+    assert fine == round((800 * MHZ - low) / (high - low) * (dco_sweep.CODES - 1))
+    assert kdco == pytest.approx((high - low) / (dco_sweep.CODES - 1))
+
+
+def test_preset_with_the_curve_runs_its_inner_points(monkeypatch):
+    monkeypatch.setattr(dco_sweep, "ring_frequencies", _fake_frequencies)
+    asked = []
+
+    def inner(header, netlists, folder, band, codes, low, high, ic=None):
+        asked.extend(codes)
+        return [_fake_ring(band, code) for code in codes]
+
+    monkeypatch.setattr(dco_sweep, "fine_curve", inner)
+    band, fine, kdco, low, high, (codes, curve) = dco_sweep.preset_for(
+        "header", [], "folder", 800 * MHZ)
+    assert asked == [256, 512, 768] and codes == [0, 256, 512, 768, dco_sweep.CODES - 1]
+    assert curve[0] == low and curve[-1] == high
