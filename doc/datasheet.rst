@@ -101,19 +101,20 @@ Drift at fixed codes (%)                             5.7       9.7       6.6    
 Drift allowance (%)                   at least 0     30.8      13.7      42.5      dco
 Restart error after a long clamp (%)  at most 0.01   0.0013    0.0007    0.0026    dco
 Step when the gates open (%)          at most 0.05   0.0012    0.0018    0.0014    dco
-DAC carry step (ps)                   at most 25     13.1      13.5      20.1      dco_step
+DAC carry step (ps)                   at most 25     14.4      10.8      20.9      dco_step
 DAC DNL at the carries (LSB)          at most 1      0.54      0.78      0.72      dco_step
-DCO settling to 5 % (ns)                             3.9       5.4       3.8       dco_step
+DCO settling to 5 % (ns)                             4.0       5.7       3.8       loop
 TDC step (ps)                         at most 45     27.6      35.7      21.2      tdc
 Lock wander (ps p-p)                  at most 50     19.2      12.6      26.3      loop
 Deterministic jitter (ps p-p)         at most 35     22.6      15.9      29.0      loop
-Model against transistors (%)         at most 20     5.1       7.9       15.5      loop
+Model against transistors (%)         at most 20     5.0       7.9       15.5      loop
 ===================================== ============== ========= ========= ========= ==========
 
 The restart error is the ring's frequency 50 ns after its release from the
 operating point with dco_en low, against its settled frequency. The DCO
-settling is the time from a 64-code step at the 800 MHz lock code until the
-ring's frequency stays within 5 % of its final change. The DAC DNL is the
+settling is the time from a 64-code step at the 800 MHz preset code until the
+ring's frequency stays within 5 % of its final change, the slower of the step
+up and back (loop bench, lag run). The DAC DNL is the
 worst one-code step of the current into the main tails at the binary carries,
 in bands 0 and 31 with the ring clamped, against the end-point LSB.
 
@@ -181,7 +182,7 @@ clean-clone CI run (settling run, transistor step run, model). Over the 20
 judged cycles of the hold run the wander is 19.2 ps at tt, 12.6 ps at ss_hot
 and 26.3 ps at ff_cold, and the worst TIE 22.6, 15.9 and 29.0 ps. Every
 divider cycle held N ring cycles and every judged correction had the right
-sign. After the step the model differs from the transistors by 5.1 % of the
+sign. After the step the model differs from the transistors by 5.0 % of the
 step at tt, 7.9 % at ss_hot and 15.5 % at ff_cold, and the settling run from
 the step run by 7.4, 13.4 and 5.9 %. The settling run settles within the
 model's count plus one cycle at every corner.

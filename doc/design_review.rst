@@ -289,7 +289,7 @@ the loop findings follow with the loop bench's split into its two runs.
        threshold is raised and the p dummies are 0.55 um
        (doc/failures/dco_dac_carry_glitch.rst).
      - row dac_carry_step at every corner.
-     - fixed, 20.1 ps at ff_cold after the retune of L5
+     - fixed, 20.9 ps at ff_cold after the retune of L5
 
 4 Review of the loop bench
 --------------------------
@@ -320,7 +320,7 @@ each name the test or run that covers them.
        preset code (dco_step's 64-code step, first-order fit), and every
        run starts from the operating point with the ring clamped.
      - loop bench, step run against the model, row model_agreement.
-     - fixed with L5, model_agreement met at every corner (5.1, 7.9 and
+     - fixed with L5, model_agreement met at every corner (5.0, 7.9 and
        15.5 %)
    * - L2
      - The loop bench took 77 minutes of wall time at tt for two pre-runs
@@ -336,15 +336,18 @@ each name the test or run that covers them.
      - loop bench, CPU minutes of each run (README); rows settle_cycles,
        settle_wander, settle_fit, loop_closure, loop_judged, loop_count,
        loop_sign, loop_sign_cases.
-     - fixed at 100 time steps a DCO cycle, 20.6 to 25.1 CPU minutes a
+     - fixed at 100 time steps a DCO cycle, 20.3 to 23.4 CPU minutes a
        run; settle_fit met at every corner (7.4, 13.4 and 5.9 %)
    * - L3
      - CI took 96 minutes with less than half of the benches built.
      - The loop bench's split above, and its transistor and settling runs
-       at 100 time steps a DCO cycle; the dco bench stays over its 5 CPU
-       minutes a corner (C7).
+       at 100 time steps a DCO cycle. The 64-code step runs once a corner,
+       in the loop bench's lag run, and the dco_step bench keeps only its
+       carries and DNL. The DCO benches run at a lower priority than the
+       loop bench. The dco bench stays over its 5 CPU minutes a corner
+       (C7).
      - wall time of the clean-clone CI run (README).
-     - open: 48.6 minutes for 325 CPU minutes of benches, listed
+     - fixed, 43.1 minutes
    * - L4
      - A d_cosim controller whose path holds capitals never loaded, since
        ngspice lowers the case of the netlist, and the loop ran with every

@@ -59,14 +59,14 @@ limit is marked "missed" and is listed in `signoff/pending`.
 | Drift allowance (%) | at least 0 | 30.8 | 13.7 | 42.5 | dco |
 | Restart error 50 ns after a long clamp (%) | at most 0.01 | 0.0013 | 0.0007 | 0.0026 | dco |
 | Frequency step when the gates open (%) | at most 0.05 | 0.0012 | 0.0018 | 0.0014 | dco |
-| DAC carry step (ps) | at most 25 | 13.1 | 13.5 | 20.1 | dco_step |
+| DAC carry step (ps) | at most 25 | 14.4 | 10.8 | 20.9 | dco_step |
 | DAC DNL at the binary carries (LSB) | at most 1 | 0.54 | 0.78 | 0.72 | dco_step |
-| DCO settling after a 64-code step (ns, to 5 %) | | 3.9 | 5.4 | 3.8 | dco_step |
+| DCO settling after a 64-code step (ns, to 5 %) | | 4.0 | 5.7 | 3.8 | loop, lag run |
 | TDC step (ps) | at most 45, 20 to 30 at tt | 27.6 | 35.7 | 21.2 | tdc |
 | TDC threshold offset (ps) | -25 to 25 | -4.5 | 3.9 | -10.6 | tdc |
 | Lock wander, 20 judged cycles (ps p-p) | at most 50 | 19.2 | 12.6 | 26.3 | loop, hold run |
 | Deterministic jitter, worst phase (ps p-p) | at most 35 | 22.6 | 15.9 | 29.0 | loop, hold run |
-| Model against transistors (%) | at most 20 | 5.1 | 7.9 | 15.5 | loop, step run |
+| Model against transistors (%) | at most 20 | 5.0 | 7.9 | 15.5 | loop, step run |
 | Loop closure off the threshold (TDC steps) | at most 1 | 0.17 | 0.02 | 0.00 | loop, hold and step runs |
 | Miscounted divider cycles, wrong-sign corrections | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, hold and step runs |
 | Corrections judged for sign | at least 1 | 6 | 5 | 6 | loop, hold and step runs |
@@ -95,27 +95,27 @@ low resistance and capacitance at 125 C and 1.71 V.
 
 The bench CPU time of the same run is given below, bench and simulators
 together, as each bench prints it, and the CPU minutes of each loop run. The
-whole `.ci/run` took 48.6 minutes of wall time on 8 cores.
+whole `.ci/run` took 43.1 minutes of wall time on 8 cores.
 
 | Bench | tt | ss_hot | ff_cold | ss crossing | ff crossing |
 |---|---|---|---|---|---|
-| dco (CPU minutes) | 15.5 | 11.4 | 22.1 | 13.6 | 12.9 |
-| dco_step (CPU minutes) | 13.6 | 11.2 | 18.1 | | |
-| tdc (CPU minutes) | 0.8 | 0.8 | 0.9 | | |
-| loop (CPU minutes) | 67.3 | 62.3 | 74.5 | | |
-| loop pre-run (CPU minutes) | 4.3 | 3.9 | 4.8 | | |
-| loop hold run (CPU minutes) | 22.2 | 20.8 | 25.0 | | |
-| loop step run (CPU minutes) | 22.1 | 20.6 | 25.1 | | |
-| loop settling run (CPU minutes) | 9.9 | 9.8 | 9.5 | | |
+| dco (CPU minutes) | 18.6 | 14.6 | 23.0 | 12.6 | 11.4 |
+| dco_step (CPU minutes) | 10.6 | 8.6 | 11.4 | | |
+| tdc (CPU minutes) | 0.9 | 0.8 | 1.0 | | |
+| loop (CPU minutes) | 65.8 | 63.0 | 72.7 | | |
+| loop pre-run (CPU minutes) | 5.0 | 4.8 | 5.4 | | |
+| loop hold run (CPU minutes) | 20.6 | 20.3 | 23.4 | | |
+| loop step run (CPU minutes) | 20.9 | 20.3 | 22.9 | | |
+| loop settling run (CPU minutes) | 9.3 | 9.3 | 9.2 | | |
 
 The loop bench's three runs run side by side, one ngspice thread each, after
 its block measurements and its pre-run. The transistor runs take 100 time
-steps a DCO cycle, which moved the ring by 52 ppm against 200. They used 21
-to 25 CPU minutes a run here against 28 to 31 at 200 steps in the previous
-CI run, under the 30 a run. The whole run is still 3.6 minutes over its
-45-minute budget. Its benches used 325 CPU minutes, so even fully packed on
-8 cores the sign-off needs 41 minutes after the 3 minutes of build and tests.
-That item is listed in `signoff/pending`. The dco bench runs on
+steps a DCO cycle, which moved the ring by 52 ppm against 200, and used 20
+to 23 CPU minutes a run, under the 30 a run. The 64-code step up and back
+runs once a corner, as the loop bench's lag run, which gives the ring's time
+constant to the model and the DCO settling to the table. The DCO benches run
+at a lower priority than the loop bench, whose pre-run and transistor runs
+are the longest chain of the sign-off. The dco bench runs on
 `agrquad_ring`, the ring with every load it drives, without the TDC, and
 still takes more than the 5 CPU minutes a corner of the plan after three
 attempts (doc/failures/dco_bench_cpu.rst). That item is listed in
