@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# dco_step.py   Carry glitches, kicks and settling of fine-code steps
+# dco_step.py   Fine DAC carries: phase glitches and DNL
 # ==============================================================================
 # The ring runs at a fixed band while the fine code steps through the
 # carries the loop crosses most. For each change the ph0 edges after it are
@@ -123,11 +123,8 @@ def carry_dnl(codes, currents, full=1023):
 def dac_currents(header, netlist_files, folder, band, codes=DNL_CODES):
     """Current in A of the main tails' diode at each fine code, the ring clamped."""
     vdd = dco_sweep.header_value(header, "vdd")
-    levels = dict(dco_sweep.levels(band, 0), dco_en=0)
     lines = dco_sweep.preamble("agrquad fine DAC currents", header, netlist_files)
-    for name, level in levels.items():
-        lines += [f"vctl_{name} drv_{name} 0 {vdd * level:g}",
-                  f"rctl_{name} drv_{name} {name} {dco_sweep.DRIVE_OHM:g}"]
+    lines += dco_sweep.control_sources(dict(dco_sweep.levels(band, 0), dco_en=0), vdd)
     lines += ["", dco_sweep.ring_instance(), "", ".control", "set num_threads=1"]
     for code in codes:
         for bit in range(10):

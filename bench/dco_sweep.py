@@ -86,6 +86,15 @@ def preamble(title, header, netlist_files):
     return lines
 
 
+def control_sources(values, vdd):
+    """Static control pins, each through the logic's drive resistance."""
+    lines = []
+    for name, level in values.items():
+        lines.append(f"vctl_{name} drv_{name} 0 {vdd * level:g}")
+        lines.append(f"rctl_{name} drv_{name} {name} {DRIVE_OHM:g}")
+    return lines
+
+
 def ring_instance():
     return f"{INSTANCE} " + " ".join(PORTS) + f" {RING_CELL}"
 
@@ -100,11 +109,8 @@ def deck(header, netlist_files, runs, probes=(f"{INSTANCE}.ph0",), ic=None):
     temp_header = header_value(header, "temp")
     lines = preamble("agrquad ring runs", header, netlist_files)
 
-    # static controls through the logic's drive resistance
     band, fine = runs[0][:2]
-    for name, level in levels(band, fine).items():
-        lines.append(f"vctl_{name} drv_{name} 0 {vdd_header * level:g}")
-        lines.append(f"rctl_{name} drv_{name} {name} {DRIVE_OHM:g}")
+    lines += control_sources(levels(band, fine), vdd_header)
     lines += ["", ring_instance()]
 
     # start from a settled state if given, else from the clamp state with ph0 about to rise

@@ -314,9 +314,7 @@ def _settle(task):
 
     import loop_settle
 
-    folder, header, netlist, blocks, parameters, vvp, vdd, cells = task
-    # the behavioural TDC needs the finer steps in the settling run too
-    steps = loop_settle.STEPS_CYCLE if cells is None else BEHAVIOURAL_STEPS
+    folder, header, netlist, blocks, parameters, vvp, vdd, cells, steps = task
     printed = io.StringIO()
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with contextlib.redirect_stdout(printed):
@@ -480,13 +478,17 @@ def main():
 
     # hold and step runs side by side, both from the same restart, beside the
     # settling run on the behavioural ring
+    import loop_settle
+
     runs = {}
     settle_cells = analog[1:] if args.behavioural else None
     with ProcessPoolExecutor(3) as pool:
         # the behavioural ring runs where the transistor ring ran in the pre-run
         fitted_blocks = dict(blocks, curve_hz=[float(value) for value in moved_curve(blocks)])
+        # the behavioural TDC needs the finer steps in the settling run too
+        settle_steps = BEHAVIOURAL_STEPS if args.behavioural else loop_settle.STEPS_CYCLE
         settling = pool.submit(_settle, (folder / "settle", header, netlist, fitted_blocks,
-                                         dict(parameters), vvp, vdd, settle_cells))
+                                         dict(parameters), vvp, vdd, settle_cells, settle_steps))
         for name, step_cycle in (("hold", None), ("step", STEP_CYCLE)):
             runs[name] = pool.submit(run_loop, (str(folder), analog, str(vvp), shift, CYCLES,
                                                 step_cycle, name, ic, parameters, vdd, target,
@@ -534,8 +536,6 @@ def main():
                header="divider minus reference less the TDC threshold: hold run (s)")
 
     # the behavioural fit against the transistor step run, each from its level before the step
-    import loop_settle
-
     response = np.loadtxt(folder / "settle" / "settle_error.txt")[:, 1]
     fit = behavioural_fit(response, loop_settle.STEP_CYCLE - loop_settle.CLOSE_CYCLE,
                           errors[:JUDGE_CYCLE + KEPT], STEP_CYCLE,
