@@ -264,12 +264,12 @@ the loop findings follow with the loop bench's split into its two runs.
    * - C6
      - The loop had no DCO dynamics, while the carry bench showed a settling
        lag of about 15 ps after a 129-code step.
-     - The dco_step bench measures the frequency after a 64-code step at the
-       800 MHz lock code, both ways, and prints the settling time and the
-       fitted time constant for the loop's model.
+     - The loop bench's lag run measures the frequency after a 64-code step
+       at the 800 MHz preset code, both ways, and prints the settling time
+       and the fitted time constant, which the loop's model carries.
      - loop bench figures dco_settle_ns and dco_tau_ns (lag run) at
        every corner.
-     - measured; the loop's model does not carry it yet
+     - fixed with L1
    * - C7
      - The dco bench used 21 CPU minutes at ss_hot, because every frequency
        point solved the whole analog deck with the TDC's 297 MOSFETs.

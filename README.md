@@ -49,7 +49,7 @@ limit is marked "missed" and is listed in `signoff/pending`.
 | Figure | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
 | Band cover, low end (MHz) | at most 500 | 277.2 | 207.7 | 372.2 | dco |
-| Band cover, high end (MHz) | at least 800 | 1138.0 | 905.2 | 1446.3 | dco |
+| Band cover, high end (MHz) | at least 800, 880 at ss_hot | 1138.0 | 905.2 | 1446.3 | dco |
 | Band overlap (% of fine range) | at least 25 | 84.0 | 80.6 | 85.4 | dco |
 | Fine range (% of frequency) | | 50.7 | 41.9 | 64.2 | dco |
 | Lock code margin at 500 MHz (%) | at least 12.5 | 44.7 | 43.6 | 37.3 | dco |
