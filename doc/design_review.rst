@@ -336,7 +336,7 @@ each name the test or run that covers them.
      - loop bench, CPU minutes of each run (README); rows settle_cycles,
        settle_wander, settle_fit, loop_closure, loop_judged, loop_count,
        loop_sign, loop_sign_cases.
-     - fixed at 100 time steps a DCO cycle, 20.3 to 23.4 CPU minutes a
+     - fixed at 100 time steps a DCO cycle, 16.9 to 21.4 CPU minutes a
        run; settle_fit met at every corner (7.4, 13.4 and 5.9 %)
    * - L3
      - CI took 96 minutes with less than half of the benches built.
@@ -347,7 +347,7 @@ each name the test or run that covers them.
        loop bench. The dco bench stays over its 5 CPU minutes a corner
        (C7).
      - wall time of the clean-clone CI run (README).
-     - fixed, 43.1 minutes
+     - fixed, 35.9 minutes
    * - L4
      - A d_cosim controller whose path holds capitals never loaded, since
        ngspice lowers the case of the netlist, and the loop ran with every

@@ -95,23 +95,23 @@ low resistance and capacitance at 125 C and 1.71 V.
 
 The bench CPU time of the same run is given below, bench and simulators
 together, as each bench prints it, and the CPU minutes of each loop run. The
-whole `.ci/run` took 43.1 minutes of wall time on 8 cores.
+whole `.ci/run` took 35.9 minutes of wall time on 8 cores.
 
 | Bench | tt | ss_hot | ff_cold | ss crossing | ff crossing |
 |---|---|---|---|---|---|
-| dco (CPU minutes) | 18.6 | 14.6 | 23.0 | 12.6 | 11.4 |
-| dco_step (CPU minutes) | 10.6 | 8.6 | 11.4 | | |
-| tdc (CPU minutes) | 0.9 | 0.8 | 1.0 | | |
-| loop (CPU minutes) | 65.8 | 63.0 | 72.7 | | |
-| loop pre-run (CPU minutes) | 5.0 | 4.8 | 5.4 | | |
-| loop hold run (CPU minutes) | 20.6 | 20.3 | 23.4 | | |
-| loop step run (CPU minutes) | 20.9 | 20.3 | 22.9 | | |
-| loop settling run (CPU minutes) | 9.3 | 9.3 | 9.2 | | |
+| dco (CPU minutes) | 14.2 | 10.7 | 19.6 | 11.7 | 11.0 |
+| dco_step (CPU minutes) | 7.9 | 6.3 | 10.6 | | |
+| tdc (CPU minutes) | 0.6 | 0.6 | 0.8 | | |
+| loop (CPU minutes) | 54.0 | 49.5 | 61.9 | | |
+| loop pre-run (CPU minutes) | 3.3 | 3.5 | 3.6 | | |
+| loop hold run (CPU minutes) | 18.4 | 16.9 | 21.4 | | |
+| loop step run (CPU minutes) | 18.7 | 16.9 | 21.0 | | |
+| loop settling run (CPU minutes) | 6.4 | 6.3 | 7.0 | | |
 
 The loop bench's three runs run side by side, one ngspice thread each, after
 its block measurements and its pre-run. The transistor runs take 100 time
-steps a DCO cycle, which moved the ring by 52 ppm against 200, and used 20
-to 23 CPU minutes a run, under the 30 a run. The 64-code step up and back
+steps a DCO cycle, which moved the ring by 52 ppm against 200, and used 17
+to 21 CPU minutes a run, under the 30 a run. The 64-code step up and back
 runs once a corner, as the loop bench's lag run, which gives the ring's time
 constant to the model and the DCO settling to the table. The DCO benches run
 at a lower priority than the loop bench, whose pre-run and transistor runs
