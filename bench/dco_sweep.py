@@ -28,6 +28,8 @@ MEASURE_CYCLES = 1.3         # half the ring's edge trains then hold a whole cyc
 GUESS_SPREAD   = 0.08        # time step and stop cover a ring this much off its guess
 FIRST_SPREAD   = 0.60        # the same for runs with no neighbour to guess from
 DRIFT_SPREAD   = 0.15        # the same for runs at another temperature or supply
+RERUN_SPREAD   = 0.15        # the same around the frequency a run off its guess measured
+RERUNS         = 2           # runs of a point off its guess, after the first
 DRIVE_OHM      = 1e3
 WORKERS        = int(os.environ.get("AGRQUAD_WORKERS", "3"))
 SESSION_RUNS   = 64          # runs that pay for one more session's netlist expansion
@@ -168,6 +170,12 @@ def ring_frequency_of(time, waves, vdd, start):
     return 1.0 / measure.common_period(whole)
 
 
+def last_cycle_frequency(time, waves, vdd):
+    """Frequency from the last cycle of every edge train, None without a whole cycle."""
+    trains = [train[-2:] for train in ring_edges(time, waves, vdd) if train.size >= 2]
+    return 1.0 / measure.common_period(trains) if trains else None
+
+
 def settled_start(time, wave, vdd, cycles):
     """Time of the rising edge that ends CYCLES cycles of WAVE, counted from its first."""
     edges = measure.crossings(time, wave, vdd / 2, "rise")
@@ -177,7 +185,11 @@ def settled_start(time, wave, vdd, cycles):
 
 
 def _session(task):
-    """One ngspice session over its jobs; frequency and, if CAPTURE, state of each."""
+    """One ngspice session over its jobs; frequency, state if CAPTURE, and error of each.
+
+    A run off its guess returns the frequency it could measure, if any, with
+    its error and no state.
+    """
     header, netlist_files, folder, jobs, ic, capture, prefix = task
     vdd_header = header_value(header, "vdd")
     settle = SETTLE_CYCLES if ic else STATE_CYCLES
@@ -194,16 +206,19 @@ def _session(task):
     for index, (band, fine, guess, spread, temp, vdd) in enumerate(jobs):
         data = spice.read_columns(folder / f"run{index}.dat")
         time, supply = data[:, 0], vdd or vdd_header
+        waves = data[:, 1:1 + len(RING)]
+        where = f"{folder} run {index} (band {band}, fine {fine})"
         try:
             # the settling counts whole ring cycles, whatever the guess
             start = settled_start(time, data[:, 1], supply, settle) - 1e-15
-            frequency = ring_frequency_of(time, data[:, 1:1 + len(RING)], supply, start)
+            frequency = ring_frequency_of(time, waves, supply, start)
         except (SweepError, measure.MeasureError) as error:
-            raise SweepError(f"{folder} run {index} (band {band}, fine {fine}): {error}")
+            found.append((last_cycle_frequency(time, waves, supply), None, f"{where}: {error}"))
+            continue
         if runs[index][2] * frequency * STEPS_CYCLE > 1.0 + 1e-6:
-            raise SweepError(f"{folder} run {index} (band {band}, fine {fine}): ring at "
-                             f"{frequency / 1e6:.1f} MHz outran its guess, fewer than "
-                             f"{STEPS_CYCLE} steps a cycle")
+            found.append((frequency, None, f"{where}: ring at {frequency / 1e6:.1f} MHz outran "
+                                           f"its guess, fewer than {STEPS_CYCLE} steps a cycle"))
+            continue
         state = None
         if capture:
             # ph0 at its minimum, just before a rising edge: with ph0 at a rail the
@@ -214,12 +229,12 @@ def _session(task):
             instant = np.flatnonzero(window)[np.argmin(data[window, 1])]
             state = {f"{prefix}.{node}": float(data[instant, 1 + column])
                      for column, node in enumerate(nodes)}
-        found.append((frequency, state))
+        found.append((frequency, state, None))
     return found
 
 
-def _runs(header, netlist_files, folder, jobs, ic=None, capture=False, prefix=INSTANCE):
-    """(frequency, state) of JOBS (band, fine, guess, spread, temp, vdd), a session a worker.
+def _sessions(header, netlist_files, folder, jobs, ic, capture, prefix):
+    """Results of _session for JOBS, a session a worker.
 
     Each session expands the netlist once, which costs as much as a few
     short runs, so a batch takes one more session only for SESSION_RUNS runs.
@@ -236,6 +251,38 @@ def _runs(header, netlist_files, folder, jobs, ic=None, capture=False, prefix=IN
     else:
         results = [_session(tasks[0])]
     return [result for chunk in results for result in chunk]
+
+
+def _runs(header, netlist_files, folder, jobs, ic=None, capture=False, prefix=INSTANCE):
+    """(frequency, state) of JOBS (band, fine, guess, spread, temp, vdd).
+
+    The runs off their guess run again as one more batch, each around the
+    frequency it measured. A point still off after RERUNS such batches
+    fails the batch.
+    """
+    jobs = list(jobs)
+    found = [None] * len(jobs)
+    pending = list(range(len(jobs)))
+    for attempt in range(RERUNS + 1):
+        where = Path(folder) / f"rerun{attempt}" if attempt else folder
+        results = _sessions(header, netlist_files, where, [jobs[index] for index in pending],
+                            ic, capture, prefix)
+        failed = []
+        for index, (frequency, state, error) in zip(pending, results):
+            if error is None:
+                found[index] = (frequency, state)
+                continue
+            band, fine, guess, spread, temp, vdd = jobs[index]
+            # No whole cycle in the window means a stopped ring or one far below
+            # the window, so the next window reaches down to a fifth of its low end.
+            window = (frequency, RERUN_SPREAD) if frequency else \
+                (guess * (1.0 - spread) / 2, FIRST_SPREAD)
+            jobs[index] = (band, fine) + window + (temp, vdd)
+            failed.append((index, error))
+        if not failed:
+            return found
+        pending = [index for index, _ in failed]
+    raise SweepError(f"{failed[0][1]}, still after {RERUNS} reruns")
 
 
 def _guess(band, fine):

@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_dco_sweep.py   Band search, lock point and DCO figures
 # ==============================================================================
+import re
 import sys
 from pathlib import Path
 
@@ -183,11 +184,21 @@ def quadrature(frequency, cycles, vdd=1.8, step=10e-12, skew=0.0):
     return time, np.column_stack(waves)
 
 
+def whole_trains(time, waves, start):
+    """Number of edge trains with a whole cycle after START."""
+    return sum(np.count_nonzero(train >= start) >= 2
+               for train in dco_sweep.ring_edges(time, waves, 1.8))
+
+
+# 6 cycles leave every train a whole cycle after the settling edge at 3.25,
+# and 4.55 cycles leave the 1.3 cycles of a run, in which exactly four do
+@pytest.mark.parametrize("cycles, trains", [(6, 8), (4.55, 4)])
 @pytest.mark.parametrize("frequency", [800e6, 450e6])
-def test_ring_frequency_from_one_cycle_of_every_phase(frequency):
-    time, waves = quadrature(frequency, 6, skew=30e-12)
+def test_ring_frequency_from_one_cycle_of_every_phase(frequency, cycles, trains):
+    time, waves = quadrature(frequency, cycles, skew=30e-12)
     start = dco_sweep.settled_start(time, waves[:, 0], 1.8, 3)
     assert start == pytest.approx(3.25 / frequency, rel=1e-3)
+    assert whole_trains(time, waves, start - 1e-15) == trains
     found = dco_sweep.ring_frequency_of(time, waves, 1.8, start - 1e-15)
     assert found == pytest.approx(frequency, rel=2e-4)
 
@@ -216,12 +227,40 @@ def test_ring_frequency_refuses_a_short_or_stopped_ring():
         dco_sweep.ring_edges(time, waves[:-1], 1.8)
 
 
+# 1.1 cycles after the settling edge hold a whole cycle of two trains, and
+# 1.3 cycles with ph90 a tenth of a cycle late hold one of three
+@pytest.mark.parametrize("cycles, skew, trains", [(4.35, 0.0, 2), (4.55, 0.1, 3)])
+def test_ring_frequency_refuses_fewer_than_four_whole_trains(cycles, skew, trains):
+    time, waves = quadrature(800e6, cycles, skew=skew / 800e6)
+    start = dco_sweep.settled_start(time, waves[:, 0], 1.8, 3) - 1e-15
+    assert whole_trains(time, waves, start) == trains
+    with pytest.raises(SweepError):
+        dco_sweep.ring_frequency_of(time, waves, 1.8, start)
+
+
 # ------------------------------------------------------------------------------
 # Preset search
 # ------------------------------------------------------------------------------
 def _fake_ring(band, fine):
-    """A ring whose bands fall 5 % each from 1.2 GHz and tune 40 % up over the code."""
-    return 1.2e9 / 1.05 ** band * (0.7 + 0.4 * fine / (dco_sweep.CODES - 1))
+    """A ring whose bands fall 5 % each from 1.2 GHz and tune 40 % up over the code.
+
+    The fine curve winds about the line between its ends, which it meets at
+    both ends and at the middle code.
+    """
+    share = fine / (dco_sweep.CODES - 1)
+    return 1.2e9 / 1.05 ** band * (0.7 + 0.4 * (share + 0.1 * np.sin(2 * np.pi * share)))
+
+
+# The bisection at mid code and a full map both land on band 6 for 800 MHz,
+# though bands 1 to 10 all reach it
+PRESET_BAND = 6
+
+
+def test_fake_ring_chooses_band_6_from_a_full_map():
+    low = np.array([_fake_ring(band, 0) for band in range(dco_sweep.BANDS)])
+    high = np.array([_fake_ring(band, dco_sweep.CODES - 1) for band in range(dco_sweep.BANDS)])
+    assert dco_sweep.lock_codes(low, high, 800 * MHZ) == PRESET_BAND
+    assert np.count_nonzero((low <= 800 * MHZ) & (high >= 800 * MHZ)) == 10
 
 
 def _fake_frequencies(header, netlists, folder, jobs, ic=None):
@@ -242,6 +281,11 @@ def test_preset_without_the_curve_takes_the_line_between_the_ends(monkeypatch):
     assert fine == round((800 * MHZ - low) / (high - low) * (dco_sweep.CODES - 1))
     assert kdco == pytest.approx((high - low) / (dco_sweep.CODES - 1))
 
+    assert band == PRESET_BAND
+    ends = [_fake_ring(PRESET_BAND, 0), _fake_ring(PRESET_BAND, dco_sweep.CODES - 1)]
+    assert [low, high] == ends
+    assert fine == round(np.interp(800 * MHZ, ends, codes))
+
 
 def test_preset_with_the_curve_runs_its_inner_points(monkeypatch):
     monkeypatch.setattr(dco_sweep, "ring_frequencies", _fake_frequencies)
@@ -256,3 +300,127 @@ def test_preset_with_the_curve_runs_its_inner_points(monkeypatch):
         "header", [], "folder", 800 * MHZ)
     assert asked == [256, 512, 768] and codes == [0, 256, 512, 768, dco_sweep.CODES - 1]
     assert curve[0] == low and curve[-1] == high
+
+    # the inner points move the code 11 codes off the line between the ends
+    assert band == PRESET_BAND
+    known = [_fake_ring(PRESET_BAND, code) for code in codes]
+    assert curve == known
+    expected = np.interp(800 * MHZ, known, codes)
+    line = np.interp(800 * MHZ, [known[0], known[-1]], [codes[0], codes[-1]])
+    assert fine == round(expected) and abs(fine - line) > 10
+    assert kdco == pytest.approx(np.interp(expected, codes, np.gradient(known, codes)))
+
+
+# ------------------------------------------------------------------------------
+# Runs off their guess
+# ------------------------------------------------------------------------------
+STATE = {"xring.ph0": 0.0, "xring.ph90": 0.0, "xring.ph180": 1.8, "xring.ph270": 1.8}
+
+
+def fake_spice(monkeypatch, ring, held=None, lag=0.45):
+    """ngspice stand-in: each run writes the phases of RING(band, fine) in Hz.
+
+    ph0 first rises LAG cycles in, and the phases in HELD (column, level)
+    stay at their level. Returns the (band, fine, step, stop) of every run,
+    a list a session.
+    """
+    sessions = []
+
+    def run(deck, folder, name):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        runs = []
+        for block in deck.split(".control")[1].split("destroy all")[:-1]:
+            levels = {pin: float(value) > 0
+                      for pin, value in re.findall(r"alter vctl_(\w+) dc=(\S+)", block)}
+            band = sum(levels[f"band{bit}"] << bit for bit in range(5))
+            fine = sum(levels[f"fine{bit}"] << bit for bit in range(10))
+            step, stop = map(float, re.search(r"^tran (\S+) (\S+)", block, re.M).groups())
+            probes = re.search(r"^wrdata \S+ (.*)$", block, re.M).group(1).split()
+            runs.append((band, fine, step, stop))
+
+            time = np.arange(0.0, stop, step)
+            phases = np.arange(4) / 4
+            waves = 0.9 * (1 + np.sin(2 * np.pi * (ring(band, fine) * time[:, None] - lag
+                                                   - phases)))
+            for column, level in (held or {}).items():
+                waves[:, column] = level
+            data = np.zeros((time.size, 1 + len(probes)))
+            data[:, 0], data[:, 1:5] = time, waves
+            np.savetxt(folder / f"run{len(runs) - 1}.dat", data)
+        sessions.append(runs)
+        return ""
+
+    monkeypatch.setattr(dco_sweep.spice, "run", run)
+    return sessions
+
+
+@pytest.fixture
+def header(tmp_path):
+    path = tmp_path / "corner.spice"
+    path.write_text("* corner\n.temp 27\n.param vdd=1.8\n")
+    return path
+
+
+def test_run_within_its_guess_runs_once(monkeypatch, header, tmp_path):
+    sessions = fake_spice(monkeypatch, lambda band, fine: 800e6)
+    found = dco_sweep.ring_frequency(header, [], tmp_path / "runs", 7, 1023, guess=770e6,
+                                     ic=STATE)
+    assert found == pytest.approx(800e6, rel=1e-4)
+    step, stop = dco_sweep._plan(770e6, dco_sweep.GUESS_SPREAD, 1.5)
+    assert sessions == [[(7, 1023, pytest.approx(step, rel=1e-4), pytest.approx(stop, rel=1e-4))]]
+
+
+# a guess 20 % low outruns its time step, one 20 % high stops before a whole cycle
+@pytest.mark.parametrize("guess", [640e6, 960e6])
+def test_run_off_its_guess_runs_again_from_what_it_measured(monkeypatch, header, tmp_path,
+                                                            guess):
+    sessions = fake_spice(monkeypatch, lambda band, fine: 800e6)
+    found = dco_sweep.ring_frequency(header, [], tmp_path / "runs", 7, 1023, guess=guess,
+                                     ic=STATE)
+    assert found == pytest.approx(800e6, rel=1e-4)
+    assert len(sessions) == 2 and len(sessions[1]) == 1
+    window = dco_sweep._plan(800e6, dco_sweep.RERUN_SPREAD, 1.5)
+    assert sessions[1][0][2:] == pytest.approx(window, rel=1e-3)
+
+
+def test_runs_off_their_guess_share_one_more_session(monkeypatch, header, tmp_path):
+    sessions = fake_spice(monkeypatch, lambda band, fine: 1.2e9 / (1 + 0.05 * band))
+    jobs = [(band, 512, 1.2e9 / (1 + 0.05 * band) * scale, None, None)
+            for band, scale in ((3, 0.8), (4, 1.0), (5, 1.2))]
+    found = dco_sweep.ring_frequencies(header, [], tmp_path / "runs", jobs, ic=STATE)
+    assert found == pytest.approx(1.2e9 / (1 + 0.05 * np.array([3, 4, 5])), rel=1e-4)
+    assert [[run[:2] for run in runs] for runs in sessions] == [[(3, 512), (4, 512), (5, 512)],
+                                                                 [(3, 512), (5, 512)]]
+
+
+@pytest.mark.parametrize("held", [
+    {0: 0.0, 1: 0.0, 2: 1.8, 3: 1.8},     # stopped in the clamp state
+    {2: 0.9},                             # ph180 latched at mid supply
+])
+def test_ring_that_cannot_be_measured_fails_after_its_reruns(monkeypatch, header, tmp_path,
+                                                             held):
+    sessions = fake_spice(monkeypatch, lambda band, fine: 800e6, held)
+    with pytest.raises(SweepError, match="band 7, fine 1023"):
+        dco_sweep.ring_frequency(header, [], tmp_path / "runs", 7, 1023, guess=800e6, ic=STATE)
+    assert len(sessions) == 1 + dco_sweep.RERUNS
+
+
+def test_band_map_takes_bands_off_the_line_between_its_ends(monkeypatch, header, tmp_path):
+    # the middle bands run up to 25 % fast of f0 / (1 + s k) and the upper ones as slow
+    def ring(band, fine):
+        line = 1.2e9 / (1 + 0.05 * band) * (0.7 + 0.4 * fine / (dco_sweep.CODES - 1))
+        return line * (1 + 0.25 * np.sin(2 * np.pi * band / (dco_sweep.BANDS - 1)))
+
+    sessions = fake_spice(monkeypatch, ring)
+    low, high = dco_sweep.band_map(header, [], tmp_path / "map")
+    bands = np.arange(dco_sweep.BANDS)
+    assert low == pytest.approx(ring(bands, 0), rel=1e-4)
+    assert high == pytest.approx(ring(bands, dco_sweep.CODES - 1), rel=1e-4)
+
+    # ends, bands and one rerun of the bands off their guess
+    assert len(sessions) == 3
+    share = 1 + 0.25 * np.sin(2 * np.pi * bands / (dco_sweep.BANDS - 1))
+    again = {band for band, _, _, _ in sessions[2]}
+    assert {band for band in bands if share[band] > 1.08} <= again
+    assert all(abs(share[band] - 1) > 0.08 for band in again)
