@@ -15,7 +15,7 @@ import loop_deck
 import loop_model
 import measure
 import spice
-from loop import alignment_shift, edges
+from loop_edges import alignment_shift, edges
 
 ROOT   = Path(__file__).resolve().parent.parent
 RING   = ROOT / "bench" / "behavioural" / "ring.spice"

@@ -56,16 +56,19 @@ def test_known_creep_and_gate_step_keep_their_signs(creep, gate):
     assert step == pytest.approx(((1 + gate) - 1) * 100, abs=2e-3)
 
 
-def test_five_ppm_of_creep_is_resolved():
-    # a 50 ppm step that ends between the restart and the settled window
+@pytest.mark.parametrize("creep", [5e-5, 5e-6, -5e-6])
+def test_five_ppm_of_creep_is_resolved(creep):
+    # a step of CREEP that ends between the restart and the settled window
     restart, settled, opened, _ = dco_restart.windows()
     end = (restart[1] + settled[0]) / 2
 
     def frequency(time):
-        return F0 * (1.0 + 5e-5 * (time < end))
+        return F0 * (1.0 + creep * (time < end))
     error, step = dco_restart.figures(ring_trains(frequency, opened[1] + 1 * NS))
-    assert error == pytest.approx(0.005, abs=3e-4)
+    assert error == pytest.approx(creep * 100, abs=3e-4)
+    assert error == pytest.approx(creep * 100, rel=0.05)
     assert step == pytest.approx(0.0, abs=3e-4)
+    assert abs(step) < 0.05 * abs(creep) * 100
 
 
 def test_opening_itself_is_left_out():

@@ -126,6 +126,23 @@ def test_settle_refuses_a_step_without_edges_after_it():
     with pytest.raises(MeasureError):
         dco_step.worst_settle(edges, [], 30 * NS)
 
+    # a real step whose edges stop 4 ns before the end of its hold
+    step = [1250 * PS, (1237.5 * PS, 1 * NS)]
+    whole = lagged(step, [10 * NS], 40 * NS)
+    assert dco_step.worst_settle(whole, [10 * NS], 30 * NS)[0] == \
+        pytest.approx(1 * NS * np.log(20), abs=1250 * PS)
+    with pytest.raises(MeasureError):
+        dco_step.worst_settle(whole[whole < 36 * NS], [10 * NS], 30 * NS)
+    with pytest.raises(MeasureError):
+        dco_step.step_response(whole[whole < 36 * NS], 10 * NS, 30 * NS)
+
+    # the same for the second of two steps only
+    steps = [1250 * PS, (1237.5 * PS, 1 * NS), (1250 * PS, 1 * NS)]
+    whole = lagged(steps, [10 * NS, 40 * NS], 70 * NS)
+    dco_step.worst_settle(whole, [10 * NS, 40 * NS], 30 * NS)
+    with pytest.raises(MeasureError):
+        dco_step.worst_settle(whole[whole < 66 * NS], [10 * NS, 40 * NS], 30 * NS)
+
 
 def test_divider_pattern_is_taken_off_before_judging():
     changes = [10 * NS, 50 * NS]

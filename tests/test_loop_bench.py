@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
 import loop
+import loop_edges
 import measure
 
 CASES = ROOT / "tests" / "cases"
@@ -22,14 +23,14 @@ CASES = ROOT / "tests" / "cases"
 def test_shift_puts_divider_late_by_the_error():
     reference = 5e-9 + 10e-9 * np.arange(4)
     divider = 8.2e-9 + 10e-9 * np.arange(3)
-    shift = loop.alignment_shift(reference, divider, 2, 150e-12)
+    shift = loop_edges.alignment_shift(reference, divider, 2, 150e-12)
     assert shift == pytest.approx(3.05e-9, abs=1e-15)
 
 
 def test_shift_for_an_early_divider_stays_within_a_period():
     reference = 5e-9 + 10e-9 * np.arange(4)
     divider = 4.0e-9 + 10e-9 * np.arange(3)
-    shift = loop.alignment_shift(reference, divider, 2, 150e-12)
+    shift = loop_edges.alignment_shift(reference, divider, 2, 150e-12)
     assert shift == pytest.approx(10e-9 - 1.15e-9, abs=1e-15)
 
 
@@ -37,20 +38,20 @@ def test_shift_carries_on_a_slow_divider_at_its_own_period():
     # a 10.08 ns divider: its third edge is at 30.36 ns, not 30.2 ns
     reference = 5e-9 + 10e-9 * np.arange(3)
     divider = 10.2e-9 + 10.08e-9 * np.arange(3)
-    shift = loop.alignment_shift(reference, divider, 2, 150e-12)
+    shift = loop_edges.alignment_shift(reference, divider, 2, 150e-12)
     assert shift == pytest.approx(10.2e-9 + 2 * 10.08e-9 - 25.15e-9, abs=1e-15)
-    assert loop.alignment_shift(reference, divider, 1, 150e-12) == \
+    assert loop_edges.alignment_shift(reference, divider, 1, 150e-12) == \
         pytest.approx(10.2e-9 + 10.08e-9 - 15.15e-9, abs=1e-15)
 
 
 def test_shift_refuses_a_short_pre_run():
     reference = 5e-9 + 10e-9 * np.arange(2)
     with pytest.raises(measure.MeasureError):
-        loop.alignment_shift(reference, 1e-9 + 10e-9 * np.arange(3), 2, 150e-12)
+        loop_edges.alignment_shift(reference, 1e-9 + 10e-9 * np.arange(3), 2, 150e-12)
     with pytest.raises(measure.MeasureError):
-        loop.alignment_shift(reference, reference + 1e-9, 0, 150e-12)
+        loop_edges.alignment_shift(reference, reference + 1e-9, 0, 150e-12)
     with pytest.raises(measure.MeasureError):
-        loop.alignment_shift(reference, [1e-9, np.nan, 2e-9], 0, 150e-12)
+        loop_edges.alignment_shift(reference, [1e-9, np.nan, 2e-9], 0, 150e-12)
 
 
 # ------------------------------------------------------------------------------
@@ -98,18 +99,24 @@ def test_correction_refuses_short_or_bad_input():
 # ------------------------------------------------------------------------------
 # Lock figures
 # ------------------------------------------------------------------------------
-def clocks(wander, tie_phase=None, tie=0.0):
-    """Judged reference edges, divider and four output phases with a known wander and TIE."""
+def clocks(wander, tie_phase=None, tie=0.0, tie_edge=3, divider=0.0):
+    """Judged reference edges, divider and four output phases with a known wander and TIE.
+
+    TIE moves the output edge TIE_EDGE edges after the sixth reference edge,
+    and DIVIDER moves the divider edge nearest the fifteenth one alone.
+    """
     period = 1.25e-9
     reference = 85e-9 + 10e-9 * np.arange(20)
     base = 60e-9 + period * np.arange(40 * 8)
     # the ring moves by WANDER for one reference cycle inside the judged window
     shift = np.where((base > reference[10] - 1e-9) & (base < reference[11] - 1e-9), wander, 0.0)
-    edges = {"ref_in": reference, "div_rt": (base + shift)[::8] + 0.35e-9}
+    retimed = (base + shift)[::8] + 0.35e-9
+    retimed[np.argmin(np.abs(retimed - reference[14]))] += divider
+    edges = {"ref_in": reference, "div_rt": retimed}
     for phase in range(4):
         extra = np.zeros(base.size)
         if phase == tie_phase:
-            extra[np.searchsorted(base, reference[5]) + 3] = tie
+            extra[np.searchsorted(base, reference[5]) + tie_edge] = tie
         edges[f"clk_out{phase}"] = base + 0.3e-9 + phase * period / 4 + shift + extra
     return edges, period
 
@@ -128,6 +135,18 @@ def test_figures_take_the_worst_phase_and_wander_only_at_divider_edges():
 
     found, period = clocks(0.0, tie_phase=0, tie=-7e-12)
     assert loop.loop_figures(found, period)[1] == pytest.approx(7e-12, rel=1e-6)
+
+    # the divider alone late is wander without TIE
+    found, period = clocks(0.0, divider=6e-12)
+    wander, tie = loop.loop_figures(found, period)
+    assert wander == pytest.approx(6e-12, rel=1e-6)
+    assert tie == pytest.approx(0.0, abs=1e-15)
+
+    # clk_out0 late at a reference edge is TIE without wander
+    found, period = clocks(0.0, tie_phase=0, tie=9e-12, tie_edge=0)
+    wander, tie = loop.loop_figures(found, period)
+    assert wander == pytest.approx(0.0, abs=1e-15)
+    assert tie == pytest.approx(9e-12, rel=1e-6)
 
 
 def test_figures_refuse_a_missing_or_late_phase():
@@ -181,6 +200,15 @@ def test_signs_judge_only_errors_off_the_threshold_band():
     assert loop.sign_errors(bad, lsb) == (2, 3)
     flipped = -bad
     assert loop.sign_errors(flipped, lsb) == (2, 3)
+    # The code of cycle k acts first on the period that ends at k+2, so the
+    # error may still grow from k to k+1 without a wrong correction.
+    drifting = np.array([80, 100, 70, 40, 0]) * 1e-12
+    assert loop.sign_errors(drifting, lsb) == (0, 3)
+    assert loop.sign_errors(-drifting, lsb) == (0, 3)
+    # and a period ending at k+2 that moves away is wrong after any move to k+1
+    away = np.array([60, 40, 80, 20]) * 1e-12
+    assert loop.sign_errors(away, lsb) == (1, 1)
+    assert loop.sign_errors(-away, lsb) == (1, 1)
     # within two steps nothing is judged
     assert loop.sign_errors(np.array([40, 45, 49, -49, 0]) * 1e-12, lsb) == (0, 0)
     with pytest.raises(measure.MeasureError):

@@ -14,6 +14,8 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import loop
 import loop_deck
+import loop_edges
+import loop_model
 import loop_settle
 import measure
 import spice
@@ -200,13 +202,31 @@ def test_parameters_give_the_divide_ratio():
     {name: value for name, value in BLOCKS.items() if name != "tau_s"},
     dict(BLOCKS, lsb="garbled"),
 ])
-def test_settling_run_refuses_bad_blocks_before_simulating(tmp_path, blocks):
+def test_settling_run_refuses_bad_blocks_before_simulating(tmp_path, monkeypatch, blocks):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.8\n")
     with pytest.raises(SettleError):
         loop_settle.settling_run(tmp_path, header, header, blocks, parameters(),
                                  tmp_path / "none.vvp", 1.8)
     assert not list(tmp_path.glob("*.sp"))
+
+    # With every file present, only the block check is left to refuse them.
+    class Simulated(Exception):
+        pass
+
+    def simulate(text, folder, name):
+        raise Simulated(name)
+
+    monkeypatch.setattr(spice, "run", simulate)
+    vvp = tmp_path / "agrquad_ctrl.vvp"
+    vvp.write_text("#! vvp\n")
+    with pytest.raises(Simulated):
+        loop_settle.settling_run(tmp_path / "good", header, header, dict(BLOCKS), parameters(),
+                                 vvp, 1.8)
+    with pytest.raises(SettleError):
+        loop_settle.settling_run(tmp_path / "bad", header, header, blocks, parameters(), vvp,
+                                 1.8)
+    assert not list((tmp_path / "bad").iterdir())
 
 
 # ------------------------------------------------------------------------------
@@ -260,7 +280,7 @@ def ring(tmp_path_factory):
               ".endc", ".end", ""]
     spice.run("\n".join(lines), folder, "ring")
     data = spice.read_columns(folder / "ring.dat")
-    return fitted, loop.edges(data[:, :-1], RING_SAVED, 0.9), (data[:, 0], data[:, -1])
+    return fitted, loop_edges.edges(data[:, :-1], RING_SAVED, 0.9), (data[:, 0], data[:, -1])
 
 
 def test_ring_runs_at_the_curve_and_follows_the_code_with_its_lag(ring):
@@ -361,3 +381,22 @@ def test_settling_run_follows_the_model(settled):
     assert figures["settle_excess_cycles"] == \
         figures["settle_cycles"] - figures["settle_model_cycles"]
     assert figures["settle_step_error_pct"] < 20.0
+
+    # both run the first period at the preset code
+    assert table[1, 2] == pytest.approx(table[1, 1], abs=1 * PS)
+
+    # counts taken again from each column of the saved errors
+    band = loop_settle.LOCK_CODES * BLOCKS["lsb"]
+    step = loop_settle.STEP_CYCLE - loop_settle.CLOSE_CYCLE
+    cycles = loop_model.settling_cycles(table[:step, 1], band)
+    model_cycles = loop_model.settling_cycles(table[:step, 2], band)
+    assert figures["settle_cycles"] == cycles
+    assert figures["settle_model_cycles"] == model_cycles
+    assert figures["settle_excess_cycles"] == cycles - model_cycles
+
+    # the model takes the step in the run's cycle and is judged on its saved errors
+    assert table[step, 2] < table[step - 1, 2] - 80 * PS
+    window = slice(step, step + loop_settle.STEP_WINDOW)
+    rms = np.sqrt(np.mean((table[window, 1] - table[window, 2]) ** 2))
+    assert figures["settle_step_error_pct"] == pytest.approx(rms / loop_settle.STEP * 100,
+                                                             rel=1e-4)

@@ -171,6 +171,12 @@ def test_rms_share_of_a_known_difference():
     assert measure.rms_share_pct(first, np.zeros(4), 100 * PS) == pytest.approx(10.0)
     assert measure.rms_share_pct(np.zeros(4), first, -50 * PS) == pytest.approx(20.0)
     assert measure.rms_share_pct(first, first, 100 * PS) == 0.0
+    # a difference with a mean counts its mean too
+    offset = np.array([30.0, 10.0, 30.0, 10.0]) * PS
+    assert measure.rms_share_pct(offset, np.zeros(4), 100 * PS) == pytest.approx(np.sqrt(500.0))
+    assert measure.rms_share_pct(np.zeros(4), offset, 100 * PS) == pytest.approx(np.sqrt(500.0))
+    assert measure.rms_share_pct(np.full(4, -5 * PS), np.zeros(4), 100 * PS) == \
+        pytest.approx(5.0)
 
 
 @pytest.mark.parametrize("first, second, step", [
