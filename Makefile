@@ -5,6 +5,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/agrquad.toml
+CROSS   := signoff/crossings.toml
 CORNER  ?= tt
 
 CELLS := ref_buffer dco_bias dco_core divider retimer tdc clock_gate \
@@ -13,7 +14,7 @@ CELLS := ref_buffer dco_bias dco_core divider retimer tdc clock_gate \
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL      := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all netlist rtl test loop dco bench signoff clean
+.PHONY: all netlist rtl test loop dco bench signoff crossings clean
 
 all: netlist rtl
 
@@ -55,6 +56,9 @@ bench: all
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+
+crossings: all
+	$(SIGNOFF) run $(CROSS)
 
 clean:
 	rm -rf build

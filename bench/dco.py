@@ -28,36 +28,58 @@ def straight_code(low, high, target):
 
 
 def lock_and_drift(header, netlists, folder, low, high, state):
-    """Lock code, margin and drift for each target, from one batch of runs.
+    """Lock code, margin, drift and supply pushing for each target.
 
-    The drift runs sit at the code that a straight line across the band
-    predicts, a few codes from the true lock point. Their nominal point is
-    the corner's own temperature and supply.
+    The middle code of each chosen band runs first, and the lock code comes
+    from the curve through it and the band's ends. The drift runs then sit
+    at that code, where the nominal point is the corner's own temperature
+    and supply.
     """
     middle = dco_sweep.CODES // 2
+    bands = {name: straight_code(low, high, target)[0] for name, target in TARGETS.items()}
+    found = dco_sweep.ring_frequencies(
+        header, netlists, folder / "middle",
+        [(band, middle, (low[band] + high[band]) / 2, None, None) for band in bands.values()],
+        ic=state)
+
     plan, jobs = {}, []
-    for name, target in TARGETS.items():
-        band, code = straight_code(low, high, target)
-        plan[name] = (band, code, len(jobs))
-        guess_middle = (low[band] + high[band]) / 2
-        jobs.append((band, middle, guess_middle, None, None))
-        jobs += [(band, code, target, temp, vdd) for temp, vdd in ((None, None),) + DRIFT_TV]
-    found = dco_sweep.ring_frequencies(header, netlists, folder, jobs, ic=state)
+    for (name, target), centre in zip(TARGETS.items(), found):
+        band = bands[name]
+        curve = [low[band], centre, high[band]]
+        lock = dco_sweep.lock_code([0, middle, dco_sweep.CODES - 1], curve, target)
+        plan[name] = (band, lock, curve, len(jobs))
+        jobs += [(band, int(round(lock)), target, temp, vdd)
+                 for temp, vdd in ((None, None),) + DRIFT_TV]
+    drift_found = dco_sweep.ring_frequencies(header, netlists, folder / "drift", jobs, ic=state)
 
     results = {}
     for name, target in TARGETS.items():
-        band, code, first = plan[name]
-        curve = [low[band], found[first], high[band]]
-        lock = dco_sweep.lock_code([0, middle, dco_sweep.CODES - 1], curve, target)
-        drift = found[first + 1:first + 2 + len(DRIFT_TV)]
+        band, lock, curve, first = plan[name]
+        drift = drift_found[first:first + 1 + len(DRIFT_TV)]
         kdco = (curve[2] - curve[0]) / (dco_sweep.CODES - 1)
         print(f"lock at {name} MHz: band {band}, fine {lock:.1f}, "
               f"{kdco / 1e3:.1f} kHz a code ({kdco / target * 100:.4f} %)")
         for (temp, vdd), frequency in zip(((None, None),) + DRIFT_TV, drift):
             where = "corner" if temp is None else f"{temp} C {vdd:.2f} V"
-            print(f"  fine {code} at {where}: {frequency / 1e6:8.2f} MHz")
-        results[name] = (dco_sweep.code_margin_pct(lock), dco_sweep.drift_pct(drift))
+            print(f"  fine {int(round(lock))} at {where}: {frequency / 1e6:8.2f} MHz")
+        results[name] = (dco_sweep.code_margin_pct(lock), dco_sweep.drift_pct(drift),
+                         pushing_pct(drift[1:]))
     return results
+
+
+def pushing_pct(drift):
+    """Frequency change in % per 100 mV over the supply range at the cold end.
+
+    DRIFT holds the frequencies at DRIFT_TV, in order.
+    """
+    (cold, low_vdd), (cold_again, high_vdd) = DRIFT_TV[:2]
+    if cold != cold_again or high_vdd <= low_vdd:
+        raise dco_sweep.SweepError("the first two drift points must be one temperature, "
+                                   "low supply then high")
+    low_hz, high_hz = drift[0], drift[1]
+    if not (np.isfinite(low_hz) and np.isfinite(high_hz) and low_hz > 0 and high_hz > 0):
+        raise dco_sweep.SweepError("pushing needs positive finite frequencies")
+    return float((high_hz / low_hz - 1.0) * 100.0 * 0.1 / (high_vdd - low_vdd))
 
 
 def main():
@@ -88,12 +110,14 @@ def main():
     print(f"restart at 800 MHz (band {band}, fine {code}): {restart_error:+.4f} % "
           f"{dco_restart.EARLY * 1e9:.0f} ns after the release, gates opened {gate_step:+.4f} %")
 
-    lock = {f"margin_{name}_pct": margin for name, (margin, _) in results.items()}
-    lock["drift_pct"] = max(drift for _, drift in results.values())
+    lock = {f"margin_{name}_pct": margin for name, (margin, _, _) in results.items()}
+    lock["drift_pct"] = max(drift for _, drift, _ in results.values())
     lock["drift_margin_pct"] = (figures["fine_range_pct"] - figures["band_step_pct"]
                                 - 2.0 * lock["drift_pct"])
     lock["restart_error_pct"] = abs(restart_error)
     lock["gate_step_pct"] = abs(gate_step)
+    # % per 100 mV at -40 C, at the 800 MHz lock code
+    lock["pushing_pct_100mv"] = results["800"][2]
     for name, value in lock.items():
         print(f"{name} = {value:.4f}")
 
