@@ -39,7 +39,7 @@ runs sit at the ends of this range.
 Parameter                 Min         Typ         Max
 ========================= =========== =========== =========
 Supply VDD                1.71 V      1.80 V      1.89 V
-Junction temperature      -40 C       25 C        125 C
+Junction temperature      -40 C       27 C        125 C
 Reference frequency                   100 MHz
 Division ratio N          5                       8
 Output frequency          500 MHz                 800 MHz
@@ -47,7 +47,7 @@ Load on each clk_out                  40 fF
 ========================= =========== =========== =========
 
 The 40 fF load is a 20 fF lane-sampler input and 20 fF of wire. The
-sign-off corners are tt (tt devices, 25 C, 1.80 V), ss_hot (ss, 125 C,
+sign-off corners are tt (tt devices, 27 C, 1.80 V), ss_hot (ss, 125 C,
 1.71 V) and ff_cold (ff, -40 C, 1.89 V).
 
 3 Pins
@@ -97,8 +97,9 @@ Band cover, high end (MHz)            at least 800   1138.0    905.2     1446.3 
 Band overlap (% of fine range)        at least 25    84.0      80.6      85.4      dco
 Fine range (% of frequency)                          50.7      41.9      64.2      dco
 Band step (%)                                        8.6       8.7       8.6       dco
-Drift at fixed codes (%)                             5.7       9.7       6.6       dco
-Drift allowance (%)                   at least 0     30.8      13.7      42.5      dco
+Drift at fixed codes (%)                             4.6       8.8       7.5       dco
+Supply pushing (% per 100 mV)                        2.55      4.87      1.20      dco
+Drift allowance (%)                   at least 0     32.9      15.7      40.6      dco
 Restart error after a long clamp (%)  at most 0.01   0.0013    0.0007    0.0026    dco
 Step when the gates open (%)          at most 0.05   0.0012    0.0018    0.0014    dco
 DAC carry step (ps)                   at most 25     14.4      10.8      20.9      dco_step
@@ -118,6 +119,11 @@ up and back (loop bench, lag run). The DAC DNL is the
 worst one-code step of the current into the main tails at the binary carries,
 in bands 0 and 31 with the ring clamped, against the end-point LSB.
 
+The drift runs sit at the 800 MHz and 500 MHz lock codes, which come from
+the curve through the band's ends and its middle code. The supply pushing is
+the change of the ring's frequency at the 800 MHz lock code from 1.71 to
+1.89 V at -40 C, per 100 mV.
+
 The DCO rows also hold at two crossings of the ranges, process ss at -40 C
 and 1.71 V and process ff at 125 C and 1.71 V, each with its own rows in the
 same run.
@@ -130,8 +136,37 @@ Band cover, high end (MHz)            at least 800   893.0        1300.4
 Band overlap (% of fine range)        at least 25    80.2         82.1
 Lock code margin at 500 MHz (%)       at least 12.5  42.0         20.8
 Lock code margin at 800 MHz (%)       at least 12.5  43.5         40.9
-Drift allowance (%)                   at least 0     12.4         11.2
+Drift allowance (%)                   at least 0     13.8         9.5
+Supply pushing (% per 100 mV)                        5.16         0.94
 ===================================== ============== ============ ============
+
+The passives can also stand against the transistors, which no sign-off
+corner holds. A second configuration, ``signoff/crossings.toml``, runs the
+dco and tdc benches at four such crossings with the band, overlap, lock
+margin, drift and TDC rows. Its figures below come from the same CI run.
+The drift allowance at ss with low resistance and capacitance at 125 C is
+missed and listed as an open item (section 9).
+
+===================================== ============== ============ ============ ============ ============
+Parameter                             Limit          ss, low RC,  ss, low RC,  ff, high RC, ff, high RC,
+                                                     -40 C 1.71 V 125 C 1.71 V 27 C 1.80 V  -40 C 1.89 V
+===================================== ============== ============ ============ ============ ============
+Band cover, low end (MHz)             at most 500    413.4        427.3        153.3        126.2
+Band cover, high end (MHz)            at least 800   1016.1       1012.1       1186.8       1221.8
+Band overlap (% of fine range)        at least 25    78.5         76.4         86.6         87.9
+Fine range (% of frequency)                          25.9         24.9         90.7         118.1
+Band step (%)                                        5.5          5.8          12.5         14.3
+Lock code margin at 500 MHz (%)       at least 12.5  39.7         42.7         41.9         43.8
+Lock code margin at 800 MHz (%)       at least 12.5  37.3         43.5         41.3         43.9
+Drift at fixed codes (%)                             10.1         10.6         10.9         9.5
+Supply pushing (% per 100 mV)                        5.61         5.88         0.48         0.53
+Drift allowance (%)                   at least 0     0.28         -2.10        56.5         84.7
+TDC step (ps)                         at most 45     33.75        35.67        23.61        21.21
+TDC threshold offset (ps)             -25 to 25      -16.4        3.9          -10.9        -10.6
+===================================== ============== ============ ============ ============ ============
+
+The TDC gives clean thermometer codes and the right sign beyond its range
+at every crossing.
 
 5 Band map
 ----------
@@ -148,12 +183,33 @@ schematic).
 
 The filter acts once a reference cycle on the TDC code taken about a
 threshold of 6 codes. Beyond the TDC range the arbiter's sign is worth 12
-codes. The gains are set from the loop gain G = N Kdco T_lsb, the DCO step in
-seconds of divider phase for one fine code against one TDC step, so that the
+codes. The gains are set from the loop gain G = N Kdco / (f0^2 t_lsb), the
+drift in TDC codes a reference cycle for one fine step, so that the
 normalised gains are alpha = 0.17 and beta = 0.005. These give a 4.3 MHz
 closed-loop bandwidth with 1.2 dB of peaking in the linear model. The
 sequencer will measure G on chip; until then the preset mode loads the gains
 from the register block.
+
+The loop gain moves over the corners and crossings with the DCO gain and
+the TDC step, and the sequencer's normalisation must measure and represent
+the whole span, 0.06 to 0.45. The table gives the DCO gain a code (the
+band's span over 1023 codes, in the band the search chooses) and the TDC
+step from the dco and tdc benches of the CI run, and G at N = 5 (500 MHz)
+and N = 8 (800 MHz).
+
+================================ ========== ========== ======== ========== ========
+Corner or crossing               TDC step   Kdco at    G at     Kdco at    G at
+                                 (ps)       500 MHz    N = 5    800 MHz    N = 8
+                                            (kHz)               (kHz)
+================================ ========== ========== ======== ========== ========
+tt                               27.55      244.2      0.177    345.8      0.157
+ss_hot                           35.67      206.4      0.116    261.5      0.092
+ff_cold                          21.21      299.4      0.282    444.4      0.262
+ss, low RC, -40 C, 1.71 V        33.75      124.0      0.073    187.0      0.069
+ss, low RC, 125 C, 1.71 V        35.67      117.8      0.066    178.2      0.062
+ff, high RC, 27 C, 1.80 V        23.61      407.1      0.345    526.6      0.279
+ff, high RC, -40 C, 1.89 V       21.21      480.0      0.453    617.0      0.364
+================================ ========== ========== ======== ========== ========
 
 The loop bench measures the corner's blocks first, side by side: the fine
 curve of the band that the search chooses for 800 MHz and the TDC step. A
@@ -231,5 +287,10 @@ kept in ``rtl/sequencer.sv`` and the open items in ``signoff/pending``.
 
 The figures above come from schematics. The DCO core is not drawn yet, so no
 figure is from an extracted layout. The jitter, bandwidth, relock,
-quadrature, standby, power, logic and flow rows have no bench yet. Every open
-item is listed with its reason in ``signoff/pending``.
+quadrature, standby, power, logic and flow rows have no bench yet. The
+drift allowance is missed at ss with low resistance and capacitance, 125 C
+and 1.71 V (-2.10 %), where the ring's tails run in triode and the ring
+follows the supply. A fix that meets it moves the ff_cold lock code next to
+the 512 carry of the fine DAC and waits for the fine-code sigma-delta
+modulator (doc/failures/dco_drift_ss_low_rc.rst). Every open item is listed
+with its reason in ``signoff/pending``.

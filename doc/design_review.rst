@@ -370,3 +370,107 @@ each name the test or run that covers them.
      - dco_step figure dac_dnl_lsb, row dac_dnl at every corner;
        dac_carry_step; loop bench, row model_agreement.
      - fixed
+
+5 Review at the crossings of passives against transistors
+---------------------------------------------------------
+
+The dco and tdc benches were run where the specification's ranges put the
+passives against the transistors, which no sign-off corner holds: ss
+devices with low resistance and capacitance at -40 C and at 125 C (1.71 V),
+and ff devices with high resistance and capacitance at 27 C (1.8 V) and at
+-40 C (1.89 V). The tests changed since the first loop were read again, with
+each slip they name tried on a copy of the code. The findings below each
+name the test or run that covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 22 12
+
+   * - Case
+     - Failing case
+     - Fix or reason
+     - Test or run
+     - State
+   * - X1
+     - At ff with high resistance and capacitance, 27 C and 1.8 V, the dco
+       bench stopped at band 7, fine 1023: the ring ran at 857.3 MHz, off
+       its 8 % window around f0 / (1 + s k), so no band row could be judged.
+     - A run off its window runs again, with its batch's other misses in one
+       more session, around the frequency it measured (15 %), or from a
+       fifth of its old low end where it measured none. A point still off
+       after two such runs fails the bench.
+     - tests/test_dco_sweep.py (guesses 20 % low and 20 % high, a stopped
+       and a latched ring); dco bench at every corner of
+       signoff/crossings.toml.
+     - fixed; two band ends ran again at ff_high_room
+   * - X2
+     - At ss with low resistance and capacitance, 125 C and 1.71 V, the
+       drift allowance was -3.9 % with the drift runs on the straight-line
+       code, and -2.1 % at the lock code. The ring's tails run in triode
+       there and it follows the supply by 5.9 % per 100 mV.
+     - The dco bench prints the supply pushing at the 800 MHz lock code at
+       every corner and crossing, and places its drift runs at the lock
+       code. Five attempts at the ring and bias are recorded in
+       doc/failures/dco_drift_ss_low_rc.rst. The one that meets the
+       crossings moves the ff_cold lock code next to the 512 carry (X7).
+     - dco figure pushing_pct_100mv; crossings row drift_allowance.
+     - open, listed in signoff/pending
+   * - X3
+     - The fine range runs from 24.9 % to 118 % and the DCO gain from 118
+       to 617 kHz a code over the corners and crossings, so the loop gain
+       G spans about 0.06 to 0.45.
+     - The datasheet gives the DCO gain and TDC step at every corner and
+       crossing as the span that the gain normalisation must measure and
+       represent.
+     - dco and tdc benches of both configurations; datasheet section 6.
+     - measured; the normalisation comes with the sequencer
+   * - X4
+     - The crossings were kept nowhere, so a fix at one corner could break
+       them unseen.
+     - signoff/crossings.toml, a configuration of kind models with those
+       four corners and the dco and tdc benches, with the band, overlap,
+       lock margin, drift and TDC rows. CI runs it beside the main
+       configuration, and ``make crossings`` runs it alone.
+     - signoff/crossings.toml.
+     - fixed
+   * - X5
+     - The datasheet put tt at 25 C while its corner runs at 27 C, and wrote
+       the loop gain as N Kdco T_lsb.
+     - Both corrected: 27 C, and G = N Kdco / (f0^2 t_lsb), the drift in TDC
+       codes a reference cycle for one fine step.
+     - doc/datasheet.rst sections 2 and 6.
+     - fixed
+   * - X6
+     - bench/loop.py and bench/loop_settle.py imported each other.
+     - The edges of saved nodes and the reference alignment moved to
+       bench/loop_edges.py, below both.
+     - importing loop_settle loads no loop module; tests/test_loop_bench.py
+       and tests/test_loop_settle.py call loop_edges.
+     - fixed
+   * - X7
+     - Without the bias current that rises with the supply, the ff_cold loop
+       locked at fine 509 and its limit cycle crossed the 512 carry:
+       deterministic jitter 35.4 ps and a behavioural fit of 31.8 %. The
+       three sign-off corners pass only because their lock codes happen to
+       sit away from the major carries.
+     - The fine-code sigma-delta modulator, or a limit cycle otherwise kept
+       off the carries, before the drift fix of X2 is taken in.
+     - loop bench rows deterministic_jitter and settle_fit at ff_cold on
+       that variant (doc/failures/dco_drift_ss_low_rc.rst).
+     - open
+   * - X8
+     - Ten tests passed with the slip they name applied: wander taken on
+       clk_out0, the sign judged over one cycle, a preset taking the last
+       band or the line between the band's ends, the four-of-eight-trains
+       rule at 1 or 8, the block check skipped in the settling run, a step
+       whose edges stop 4 ns early, a settling fit that is only finite, the
+       model's first error compared with its own start, a standard
+       deviation for the RMS, and a 50 ppm case named 5 ppm.
+     - Each test was strengthened so that its slip fails it; dco_step now
+       refuses a step whose edges stop more than 1.5 periods before the end
+       of its hold. Each slip was applied to a copy of the code, where its
+       test failed, and the tests pass on the product.
+     - tests/test_loop_bench.py, test_dco_sweep.py, test_loop_settle.py,
+       test_dco_step.py, test_behavioural_loop.py, test_measure.py,
+       test_dco_restart.py.
+     - fixed

@@ -55,8 +55,9 @@ limit is marked "missed" and is listed in `signoff/pending`.
 | Lock code margin at 500 MHz (%) | at least 12.5 | 44.7 | 43.6 | 37.3 | dco |
 | Lock code margin at 800 MHz (%) | at least 12.5 | 40.1 | 48.9 | 43.7 | dco |
 | Band step (%) | | 8.6 | 8.7 | 8.6 | dco |
-| Drift at fixed codes (%) | | 5.7 | 9.7 | 6.6 | dco |
-| Drift allowance (%) | at least 0 | 30.8 | 13.7 | 42.5 | dco |
+| Drift at fixed codes (%) | | 4.6 | 8.8 | 7.5 | dco |
+| Supply pushing at the 800 MHz lock code, -40 C (% per 100 mV) | | 2.55 | 4.87 | 1.20 | dco |
+| Drift allowance (%) | at least 0 | 32.9 | 15.7 | 40.6 | dco |
 | Restart error 50 ns after a long clamp (%) | at most 0.01 | 0.0013 | 0.0007 | 0.0026 | dco |
 | Frequency step when the gates open (%) | at most 0.05 | 0.0012 | 0.0018 | 0.0014 | dco |
 | DAC carry step (ps) | at most 25 | 14.4 | 10.8 | 20.9 | dco_step |
@@ -91,34 +92,69 @@ low resistance and capacitance at 125 C and 1.71 V.
 | Band overlap (% of fine range) | at least 25 | 80.2 | 82.1 |
 | Lock code margin at 500 MHz (%) | at least 12.5 | 42.0 | 20.8 |
 | Lock code margin at 800 MHz (%) | at least 12.5 | 43.5 | 40.9 |
-| Drift allowance (%) | at least 0 | 12.4 | 11.2 |
+| Drift allowance (%) | at least 0 | 13.8 | 9.5 |
+| Supply pushing (% per 100 mV) | | 5.16 | 0.94 |
+
+The crossings of passives against transistors have their own configuration,
+`signoff/crossings.toml` (run by `make crossings`), with the dco and tdc
+benches at ss devices with low resistance and capacitance and at ff devices
+with high resistance and capacitance. Its figures come from the same
+`.ci/run`. The drift allowance at ss with low resistance and capacitance,
+125 C, is missed (doc/failures/dco_drift_ss_low_rc.rst).
+
+| Figure | Limit | ss, low RC, -40 C, 1.71 V | ss, low RC, 125 C, 1.71 V | ff, high RC, 27 C, 1.80 V | ff, high RC, -40 C, 1.89 V |
+|---|---|---|---|---|---|
+| Band cover, low end (MHz) | at most 500 | 413.4 | 427.3 | 153.3 | 126.2 |
+| Band cover, high end (MHz) | at least 800 | 1016.1 | 1012.1 | 1186.8 | 1221.8 |
+| Band overlap (% of fine range) | at least 25 | 78.5 | 76.4 | 86.6 | 87.9 |
+| Fine range (% of frequency) | | 25.9 | 24.9 | 90.7 | 118.1 |
+| Band step (%) | | 5.5 | 5.8 | 12.5 | 14.3 |
+| Lock code margin at 500 MHz (%) | at least 12.5 | 39.7 | 42.7 | 41.9 | 43.8 |
+| Lock code margin at 800 MHz (%) | at least 12.5 | 37.3 | 43.5 | 41.3 | 43.9 |
+| Drift at fixed codes (%) | | 10.1 | 10.6 | 10.9 | 9.5 |
+| Supply pushing (% per 100 mV) | | 5.61 | 5.88 | 0.48 | 0.53 |
+| Drift allowance (%) | at least 0 | 0.28 | -2.10, missed | 56.5 | 84.7 |
+| TDC step (ps) | at most 45 | 33.75 | 35.67 | 23.61 | 21.21 |
+| TDC threshold offset (ps) | -25 to 25 | -16.4 | 3.9 | -10.9 | -10.6 |
 
 The bench CPU time of the same run is given below, bench and simulators
 together, as each bench prints it, and the CPU minutes of each loop run. The
-whole `.ci/run` took 35.9 minutes of wall time on 8 cores.
+configurations run side by side, and the whole `.ci/run` took 3.4 minutes of
+wall time and 22.5 CPU minutes on 8 cores of this machine. The previous
+clean-clone run of the main configuration alone took 35.9 minutes on a
+slower machine of the same kind, whose benches used about 16 times the CPU
+time given here. The crossings add about 27 % to the main configuration's
+CPU time (4.6 against 17.1 CPU minutes here), so on that machine the whole
+run is estimated at 38 to 45 minutes from the CPU time alone. That figure
+was not measured.
 
 | Bench | tt | ss_hot | ff_cold | ss crossing | ff crossing |
 |---|---|---|---|---|---|
-| dco (CPU minutes) | 14.2 | 10.7 | 19.6 | 11.7 | 11.0 |
-| dco_step (CPU minutes) | 7.9 | 6.3 | 10.6 | | |
-| tdc (CPU minutes) | 0.6 | 0.6 | 0.8 | | |
-| loop (CPU minutes) | 54.0 | 49.5 | 61.9 | | |
-| loop pre-run (CPU minutes) | 3.3 | 3.5 | 3.6 | | |
-| loop hold run (CPU minutes) | 18.4 | 16.9 | 21.4 | | |
-| loop step run (CPU minutes) | 18.7 | 16.9 | 21.0 | | |
-| loop settling run (CPU minutes) | 6.4 | 6.3 | 7.0 | | |
+| dco (CPU minutes) | 0.97 | 1.03 | 1.33 | 0.80 | 0.75 |
+| dco_step (CPU minutes) | 0.65 | 0.80 | 0.77 | | |
+| tdc (CPU minutes) | 0.08 | 0.08 | 0.12 | | |
+| loop (CPU minutes) | 3.2 | 2.9 | 3.6 | | |
+| loop pre-run (CPU minutes) | 0.2 | 0.2 | 0.2 | | |
+| loop hold run (CPU minutes) | 0.9 | 0.8 | 1.0 | | |
+| loop step run (CPU minutes) | 0.9 | 0.8 | 1.1 | | |
+| loop settling run (CPU minutes) | 0.5 | 0.5 | 0.6 | | |
+
+| Bench, crossings configuration | ss, low RC, -40 C | ss, low RC, 125 C | ff, high RC, 27 C | ff, high RC, -40 C |
+|---|---|---|---|---|
+| dco (CPU minutes) | 0.83 | 0.97 | 0.92 | 1.52 |
+| tdc (CPU minutes) | 0.08 | 0.08 | 0.10 | 0.12 |
 
 The loop bench's three runs run side by side, one ngspice thread each, after
 its block measurements and its pre-run. The transistor runs take 100 time
 steps a DCO cycle, which moved the ring by 52 ppm against 200, and used 17
-to 21 CPU minutes a run, under the 30 a run. The 64-code step up and back
+to 21 CPU minutes a run on the slower machine, under the 30 a run. The 64-code step up and back
 runs once a corner, as the loop bench's lag run, which gives the ring's time
 constant to the model and the DCO settling to the table. The DCO benches run
 at a lower priority than the loop bench, whose pre-run and transistor runs
 are the longest chain of the sign-off. The dco bench runs on
 `agrquad_ring`, the ring with every load it drives, without the TDC, and
-still takes more than the 5 CPU minutes a corner of the plan after three
-attempts (doc/failures/dco_bench_cpu.rst). That item is listed in
+took 11 to 20 CPU minutes a corner on the slower machine, more than the 5 of
+the plan, after three attempts (doc/failures/dco_bench_cpu.rst). That item is listed in
 `signoff/pending`. The closed-loop deck holds 898 MOSFETs (the loop bench's
 own count through the hierarchy of `agrquad_analog`).
 
@@ -147,6 +183,9 @@ Run the closed loop at the typical corner (netlists and logic are built first):
 Run the tests:
 
     make test
+
+`make crossings` runs the configuration of the crossings of passives
+against transistors alone.
 
 `.ci/run` installs what it needs, builds everything, runs `make test`, and runs
 signoff on every configuration in `signoff/`.
