@@ -474,3 +474,24 @@ name the test or run that covers them.
        test_dco_step.py, test_behavioural_loop.py, test_measure.py,
        test_dco_restart.py.
      - fixed
+   * - X9
+     - preset_for, which the loop and dco_step benches use, bisects the bands
+       on the frequency at the middle code, while the band search of
+       lock_codes takes the middle of the band's two ends. On a bowed fine
+       curve, as at ff with high resistance and capacitance (lock at fine
+       429 against a straight-line code of 498), the two can choose
+       different bands.
+     - Not changed in this build: a preset in another band moves the loop
+       bench's lock code, which X7 shows can move its rows.
+     - loop and dco_step benches; tests/test_dco_sweep.py uses a fake ring
+       on which both rules choose band 6.
+     - open, listed in signoff/pending
+   * - X10
+     - The lag run of dco_step takes the ring's old frequency from the 26 ns
+       before its first change at 14.5 ns, a window that reaches back past
+       the release of the ring at 0.5 ns, so the restart's own settling
+       enters the old frequency of the first step.
+     - Not changed in this build, since the lag sets the model's ring time
+       constant and with it the loop rows.
+     - loop bench, lag run (dco_tau_ns, dco_settle_ns).
+     - open, listed in signoff/pending
