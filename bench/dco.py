@@ -36,7 +36,7 @@ def lock_and_drift(header, netlists, folder, low, high, state):
     and supply.
     """
     middle = dco_sweep.CODES // 2
-    bands = {name: straight_code(low, high, target)[0] for name, target in TARGETS.items()}
+    bands = {name: dco_sweep.lock_codes(low, high, target) for name, target in TARGETS.items()}
     found = dco_sweep.ring_frequencies(
         header, netlists, folder / "middle",
         [(band, middle, (low[band] + high[band]) / 2, None, None) for band in bands.values()],
