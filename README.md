@@ -120,7 +120,9 @@ with high resistance and capacitance. Its figures come from the same
 The bench CPU time of the same run is given below, bench and simulators
 together, as each bench prints it, and the CPU minutes of each loop run. The
 configurations run side by side, and the whole `.ci/run` took 3.4 minutes of
-wall time and 22.5 CPU minutes on 8 cores of this machine. The previous
+wall time and 22.5 CPU minutes on 8 cores of this machine. A second
+clean-clone run of the final code gave every figure to the digit and took
+3.9 minutes. The previous
 clean-clone run of the main configuration alone took 35.9 minutes on a
 slower machine of the same kind, whose benches used about 16 times the CPU
 time given here. The crossings add about 27 % to the main configuration's
