@@ -158,10 +158,7 @@ def step_response(edges, change, hold, final=FINAL, share=SHARE, times=STEP_TIME
     the last FINAL of the HOLD after it. The divider's fixed pattern over
     PATTERN cycles is taken off the cycle frequencies first.
     """
-    edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1 or edges.size < 4 or not np.all(np.isfinite(edges)) \
-            or np.any(np.diff(edges) <= 0):
-        raise measure.MeasureError("need a rising train of at least 4 edges")
+    edges = measure._edges(edges, 4)
     # A run cut short still leaves enough edges in the final window to look
     # settled, so the edges must reach the end of the hold.
     period = (edges[-1] - edges[-4]) / 3
