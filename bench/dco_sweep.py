@@ -29,6 +29,7 @@ GUESS_SPREAD   = 0.08        # time step and stop cover a ring this much off its
 FIRST_SPREAD   = 0.60        # the same for runs with no neighbour to guess from
 DRIFT_SPREAD   = 0.15        # the same for runs at another temperature or supply
 RERUN_SPREAD   = 0.15        # the same around the frequency a run off its guess measured
+RATIO_SPREAD   = 0.20        # the same for runs guessed from one measured run
 RERUNS         = 2           # runs of a point off its guess, after the first
 DRIVE_OHM      = 1e3
 WORKERS        = int(os.environ.get("AGRQUAD_WORKERS", "3"))
@@ -137,7 +138,7 @@ def deck(header, netlist_files, runs, probes=(f"{INSTANCE}.ph0",), ic=None):
 # ------------------------------------------------------------------------------
 # Ring runs
 # ------------------------------------------------------------------------------
-def _plan(guess, spread, settle):
+def plan_window(guess, spread, settle):
     step = 1.0 / (guess * (1.0 + spread) * STEPS_CYCLE)
     stop = (settle + MEASURE_CYCLES) / (guess * (1.0 - spread))
     return step, stop
@@ -184,18 +185,55 @@ def settled_start(time, wave, vdd, cycles):
     return float(edges[cycles])
 
 
-def _session(task):
-    """One ngspice session over its jobs; frequency, state if CAPTURE, and error of each.
+def settling(ic):
+    """Cycles to settle and cycles planned before them, from a state IC or from the clamp.
+
+    The first rising edge comes up to half a cycle late from a state, a
+    cycle from the clamp.
+    """
+    settle = SETTLE_CYCLES if ic else STATE_CYCLES
+    return settle, settle + 0.5 if ic else settle + 1
+
+
+def judge_run(data, job, step, settle, nodes=RING, capture=False, prefix=INSTANCE, where="",
+              vdd=None):
+    """(frequency, state, error) of one run's columns: time, then NODES.
 
     A run off its guess returns the frequency it could measure, if any, with
     its error and no state.
     """
+    band, fine, guess, spread, temp, supply = job
+    time, supply = data[:, 0], supply or vdd
+    waves = data[:, 1:1 + len(RING)]
+    where = f"{where} (band {band}, fine {fine})"
+    try:
+        # the settling counts whole ring cycles, whatever the guess
+        start = settled_start(time, data[:, 1], supply, settle) - 1e-15
+        frequency = ring_frequency_of(time, waves, supply, start)
+    except (SweepError, measure.MeasureError) as error:
+        return last_cycle_frequency(time, waves, supply), None, f"{where}: {error}"
+    if step * frequency * STEPS_CYCLE > 1.0 + 1e-6:
+        return frequency, None, (f"{where}: ring at {frequency / 1e6:.1f} MHz outran its guess, "
+                                 f"fewer than {STEPS_CYCLE} steps a cycle")
+    state = None
+    if capture:
+        # ph0 at its minimum, just before a rising edge: with ph0 at a rail the
+        # divider and retimer it clocks find their operating point at once
+        edges = measure.crossings(time, data[:, 1], supply / 2, "rise")
+        edges = edges[edges >= start]
+        window = (time >= edges[-2]) & (time <= edges[-1])
+        instant = np.flatnonzero(window)[np.argmin(data[window, 1])]
+        state = {f"{prefix}.{node}": float(data[instant, 1 + column])
+                 for column, node in enumerate(nodes)}
+    return frequency, state, None
+
+
+def _session(task):
+    """One ngspice session over its jobs; frequency, state if CAPTURE, and error of each."""
     header, netlist_files, folder, jobs, ic, capture, prefix = task
     vdd_header = header_value(header, "vdd")
-    settle = SETTLE_CYCLES if ic else STATE_CYCLES
-    # the first rising edge comes up to half a cycle late from a state, a cycle from the clamp
-    planned = settle + 0.5 if ic else settle + 1
-    runs = [(band, fine) + _plan(guess, spread, planned) + (temp, vdd)
+    settle, planned = settling(ic)
+    runs = [(band, fine) + plan_window(guess, spread, planned) + (temp, vdd)
             for band, fine, guess, spread, temp, vdd in jobs]
     nodes = list(RING) + ([f"xdco.{node}" for node in CORE_NODES] if capture else [])
     folder = Path(folder)
@@ -203,33 +241,10 @@ def _session(task):
               folder, "runs")
 
     found = []
-    for index, (band, fine, guess, spread, temp, vdd) in enumerate(jobs):
+    for index, job in enumerate(jobs):
         data = spice.read_columns(folder / f"run{index}.dat")
-        time, supply = data[:, 0], vdd or vdd_header
-        waves = data[:, 1:1 + len(RING)]
-        where = f"{folder} run {index} (band {band}, fine {fine})"
-        try:
-            # the settling counts whole ring cycles, whatever the guess
-            start = settled_start(time, data[:, 1], supply, settle) - 1e-15
-            frequency = ring_frequency_of(time, waves, supply, start)
-        except (SweepError, measure.MeasureError) as error:
-            found.append((last_cycle_frequency(time, waves, supply), None, f"{where}: {error}"))
-            continue
-        if runs[index][2] * frequency * STEPS_CYCLE > 1.0 + 1e-6:
-            found.append((frequency, None, f"{where}: ring at {frequency / 1e6:.1f} MHz outran "
-                                           f"its guess, fewer than {STEPS_CYCLE} steps a cycle"))
-            continue
-        state = None
-        if capture:
-            # ph0 at its minimum, just before a rising edge: with ph0 at a rail the
-            # divider and retimer it clocks find their operating point at once
-            edges = measure.crossings(time, data[:, 1], supply / 2, "rise")
-            edges = edges[edges >= start]
-            window = (time >= edges[-2]) & (time <= edges[-1])
-            instant = np.flatnonzero(window)[np.argmin(data[window, 1])]
-            state = {f"{prefix}.{node}": float(data[instant, 1 + column])
-                     for column, node in enumerate(nodes)}
-        found.append((frequency, state, None))
+        found.append(judge_run(data, job, runs[index][2], settle, nodes, capture, prefix,
+                               f"{folder} run {index}", vdd_header))
     return found
 
 
@@ -253,20 +268,23 @@ def _sessions(header, netlist_files, folder, jobs, ic, capture, prefix):
     return [result for chunk in results for result in chunk]
 
 
-def _runs(header, netlist_files, folder, jobs, ic=None, capture=False, prefix=INSTANCE):
+def _runs(header, netlist_files, folder, jobs, ic=None, capture=False, prefix=INSTANCE,
+          runner=None):
     """(frequency, state) of JOBS (band, fine, guess, spread, temp, vdd).
 
     The runs off their guess run again as one more batch, each around the
     frequency it measured. A point still off after RERUNS such batches
-    fails the batch.
+    fails the batch. RUNNER, if given, runs a batch in place of new
+    sessions, as runner(folder, jobs, ic, capture) with _session's results.
     """
     jobs = list(jobs)
     found = [None] * len(jobs)
     pending = list(range(len(jobs)))
     for attempt in range(RERUNS + 1):
         where = Path(folder) / f"rerun{attempt}" if attempt else folder
-        results = _sessions(header, netlist_files, where, [jobs[index] for index in pending],
-                            ic, capture, prefix)
+        batch = [jobs[index] for index in pending]
+        results = runner(where, batch, ic, capture) if runner else \
+            _sessions(header, netlist_files, where, batch, ic, capture, prefix)
         failed = []
         for index, (frequency, state, error) in zip(pending, results):
             if error is None:
@@ -295,7 +313,7 @@ def _guess(band, fine):
     return 1.24e9 * (0.667 + 0.333 * fine / (CODES - 1)) / (1.0 + 0.0556 * band)
 
 
-def ring_frequencies(header, netlist_files, folder, jobs, ic=None):
+def ring_frequencies(header, netlist_files, folder, jobs, ic=None, runner=None):
     """Frequencies in Hz of (band, fine, guess, temp, vdd) jobs in one batch.
 
     A guess of None starts the run from the clamp state with a wide window.
@@ -305,15 +323,15 @@ def ring_frequencies(header, netlist_files, folder, jobs, ic=None):
               for band, fine, guess, temp, vdd in jobs]
     full = [(band, fine, first, width, temp, vdd)
             for (band, fine, _, temp, vdd), (width, first) in zip(jobs, spread)]
-    found = _runs(header, netlist_files, folder, full, ic)
+    found = _runs(header, netlist_files, folder, full, ic, runner=runner)
     return np.array([frequency for frequency, _ in found])
 
 
 def ring_frequency(header, netlist_files, folder, band, fine, temp=None, vdd=None, guess=None,
-                   ic=None):
+                   ic=None, runner=None):
     """Frequency in Hz at one code pair with the ring's loads in agrquad_analog."""
     return float(ring_frequencies(header, netlist_files, folder, [(band, fine, guess, temp, vdd)],
-                                  ic)[0])
+                                  ic, runner)[0])
 
 
 # ------------------------------------------------------------------------------
@@ -351,13 +369,14 @@ def band_map(header, netlist_files, folder, states=None):
     return low, high
 
 
-def fine_curve(header, netlist_files, folder, band, codes, low_hz=None, high_hz=None, ic=None):
+def fine_curve(header, netlist_files, folder, band, codes, low_hz=None, high_hz=None, ic=None,
+               runner=None):
     """Frequencies at CODES in one band; LOW_HZ and HIGH_HZ, if known, guide the runs."""
     jobs = []
     for code in (int(code) for code in codes):
         guess = low_hz + (high_hz - low_hz) * code / (CODES - 1) if low_hz and high_hz else None
         jobs.append((band, code, guess, None, None))
-    return ring_frequencies(header, netlist_files, folder, jobs, ic)
+    return ring_frequencies(header, netlist_files, folder, jobs, ic, runner)
 
 
 # ------------------------------------------------------------------------------
@@ -456,48 +475,81 @@ def code_margin_pct(code):
 # ------------------------------------------------------------------------------
 # Preset for the loop bench
 # ------------------------------------------------------------------------------
-def preset_for(header, netlist_files, folder, target, curve=True):
+def preset_for(header, netlist_files, folder, target, curve=True, runner=None):
     """Band, fine code, Kdco (Hz a code), band ends and fine curve near TARGET.
 
     The curve is a pair of lists, codes and frequencies in Hz. Without CURVE
     it holds the band's ends alone and the code lies on the line between them.
 
-    Bisects the bands at mid code instead of mapping all of them, and lands
-    on the band that lock_codes picks from a full map.
+    The search measures both DAC ends of bands 0 and 31, then of the bands
+    about the point where the middle of a band meets the target, found on
+    the inverse frequency, which the band bank makes nearly a straight line
+    in the band code. It stops once it holds the last band whose middle
+    reaches the target and the band after it, and lock_codes chooses
+    between them, so the preset lands on the band that lock_codes picks
+    from a full map. RUNNER, if given, runs every batch (see _runs).
     """
     folder = Path(folder)
-    middle = CODES // 2
+    ends = (0, CODES - 1)
 
-    def at(band):
-        return ring_frequency(header, netlist_files, folder / f"search{band}", band, middle)
+    # both ends of bands 0 and 31 from the clamp state, the last three guessed
+    # from the first on the ratios of the first guess
+    jobs = [(0, 0, _guess(0, 0), FIRST_SPREAD, None, None)]
+    first = _runs(header, netlist_files, folder / "range", jobs, capture=True, runner=runner)
+    state = first[0][1]
+    scale = first[0][0] / _guess(0, 0)
+    jobs = [(band, fine, scale * _guess(band, fine), RATIO_SPREAD, None, None)
+            for band, fine in ((0, ends[1]), (BANDS - 1, ends[0]), (BANDS - 1, ends[1]))]
+    rest = _runs(header, netlist_files, folder / "ratios", jobs, runner=runner)
+    found = {(0, 0): first[0][0]}
+    found.update({(band, fine): frequency for (band, fine, *_), (frequency, _) in zip(jobs, rest)})
 
-    # highest band code whose middle reaches the target
-    if at(BANDS - 1) >= target:
-        found = BANDS - 1
+    def middle(band):
+        return (found[band, ends[0]] + found[band, ends[1]]) / 2
+
+    def inverse(bands, value):
+        return np.interp(bands, measured, [1.0 / value(band) for band in measured])
+
+    for attempt in range(BANDS):
+        measured = sorted({band for band, _ in found})
+        above = [band for band in measured if middle(band) >= target]
+        if not above:
+            wanted = {1}
+        elif above[-1] == BANDS - 1:
+            break
+        else:
+            last = above[-1]
+            beyond = measured[measured.index(last) + 1]
+            if beyond == last + 1:
+                break
+            # where the middle meets the target between the two measured bands
+            share = (1.0 / target - 1.0 / middle(last)) / (1.0 / middle(beyond) - 1.0 / middle(last))
+            pick = min(max(int(np.floor(last + share * (beyond - last))), last), beyond - 1)
+            wanted = {pick, pick + 1}
+        new = sorted(band for band in wanted if band not in measured)
+        if not new:
+            break
+        guesses = [1.0 / inverse([band], lambda b, fine=fine: found[b, fine])[0]
+                   for band in new for fine in ends]
+        jobs = [(band, fine, guess, None, None)
+                for (band, fine), guess in zip([(b, f) for b in new for f in ends], guesses)]
+        values = ring_frequencies(header, netlist_files, folder / f"bands{attempt}", jobs, state,
+                                  runner)
+        found.update({(band, fine): float(value) for (band, fine, *_), value in zip(jobs, values)})
     else:
-        lower, upper = 0, BANDS - 1
-        while upper - lower > 1:
-            probe = (lower + upper) // 2
-            if at(probe) >= target:
-                lower = probe
-            else:
-                upper = probe
-        found = lower
+        raise SweepError("the band search did not close")
 
-    bands = sorted({found, min(found + 1, BANDS - 1)})
-    jobs = [(band, fine, None, None, None) for band in bands for fine in (0, CODES - 1)]
-    measured = ring_frequencies(header, netlist_files, folder / "ends", jobs)
-    measured = measured.reshape(len(bands), 2)
-    band = bands[0]
-    if len(bands) > 1:
-        band = bands[lock_codes(measured[:, 0], measured[:, 1], target)]
+    measured = sorted({band for band, _ in found})
+    low = np.array([found[band, ends[0]] for band in measured])
+    high = np.array([found[band, ends[1]] for band in measured])
+    band = measured[lock_codes(low, high, target)]
 
-    low_hz, high_hz = measured[bands.index(band)]
+    low_hz, high_hz = found[band, ends[0]], found[band, ends[1]]
     codes = [0, 256, 512, 768, CODES - 1] if curve else [0, CODES - 1]
     inner = list(fine_curve(header, netlist_files, folder / "curve", band, codes[1:-1],
-                            low_hz, high_hz)) if curve else []
-    found = np.array([low_hz] + inner + [high_hz])
-    code = lock_code(codes, found, target)
+                            low_hz, high_hz, state, runner)) if curve else []
+    curve_hz = np.array([low_hz] + inner + [high_hz])
+    code = lock_code(codes, curve_hz, target)
     fine = int(round(code))
-    kdco = float(np.interp(code, codes, np.gradient(found, codes)))
-    return band, fine, kdco, float(low_hz), float(high_hz), (codes, [float(f) for f in found])
+    kdco = float(np.interp(code, codes, np.gradient(curve_hz, codes)))
+    return band, fine, kdco, float(low_hz), float(high_hz), (codes, [float(f) for f in curve_hz])

@@ -59,6 +59,73 @@ def run(deck, folder, name):
     return log
 
 
+class Session:
+    """ngspice in pipe mode on one deck, for runs that each depend on the last.
+
+    Every run of a session simulates the same expanded circuit, so a
+    mismatch sample keeps one draw across them. The deck holds the circuit
+    alone, and each command is answered before the next is sent.
+    """
+
+    def __init__(self, deck, folder, name):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / f"{name}.sp").write_text(deck)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.count = 0
+        env = dict(os.environ, OMP_NUM_THREADS="1")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, env=env,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, text=True)
+        except OSError as error:
+            self.log.close()
+            raise SpiceError(f"ngspice did not start: {error}") from error
+        self.command(f"set num_threads=1\nset wr_singlescale\nsource {name}.sp")
+
+    def command(self, text):
+        """Send TEXT, one command a line, and return what ngspice printed for it."""
+        self.count += 1
+        mark = f"session_mark_{self.count}"
+        try:
+            self.process.stdin.write(f"{text}\necho {mark}\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, ValueError) as error:
+            raise SpiceError(f"ngspice in {self.folder} has stopped") from error
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            lines.append(line)
+        else:
+            self.log.flush()
+            raise SpiceError(f"ngspice in {self.folder} stopped during: {text.splitlines()[0]}")
+        self.log.flush()
+        for line in lines:
+            if _is_failure(line):
+                raise SpiceError(f"{self.folder}: {line.strip()}")
+        return "".join(lines)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except (BrokenPipeError, ValueError):
+                pass
+            for line in self.process.stdout:
+                self.log.write(line)
+            self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+
 def figures(log, names=()):
     """Every 'name = number' line of LOG; each of NAMES must be there and valid.
 

@@ -138,3 +138,47 @@ def test_read_columns_of_a_real_run(tmp_path):
     assert data.shape[1] == 4
     assert np.all(np.diff(data[:, 0]) > 0)
     assert data[-1, 1] == pytest.approx(0.0, abs=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Session
+# ------------------------------------------------------------------------------
+CIRCUIT = """rc circuit for a session
+vstep a 0 pulse(0 1 1n 0.1n 0.1n 2n 5n)
+rseries a b 1k
+cload b 0 1p
+.end
+"""
+
+
+def test_session_keeps_one_circuit_across_runs(tmp_path):
+    with spice.Session(CIRCUIT, tmp_path, "rc") as session:
+        session.command(f"tran 10p 3n\nwrdata {tmp_path / 'one.txt'} v(b)\ndestroy all")
+        printed = session.command("alter rseries 2k\nop\nprint @rseries[resistance]")
+        session.command(f"tran 10p 3n\nwrdata {tmp_path / 'two.txt'} v(b)")
+    assert "2.000000e+03" in printed
+    one = spice.read_columns(tmp_path / "one.txt")
+    two = spice.read_columns(tmp_path / "two.txt")
+    # a time constant twice as long leaves v(b) lower 1 ns into the pulse
+    assert np.interp(2e-9, two[:, 0], two[:, 1]) < np.interp(2e-9, one[:, 0], one[:, 1]) - 0.1
+    assert (tmp_path / "rc.log").read_text().count("session_mark") >= 3
+
+
+def test_session_refuses_a_failed_command(tmp_path):
+    with spice.Session(CIRCUIT, tmp_path, "rc") as session:
+        with pytest.raises(SpiceError):
+            session.command("tran 10p 3n\nmeas tran never when v(b)=2 rise=1\nprint never")
+
+
+def test_session_refuses_a_bad_circuit(tmp_path):
+    with pytest.raises(SpiceError):
+        spice.Session(BAD_DECK.replace(".control\nop\n.endc\n", ""), tmp_path, "bad")
+
+
+def test_session_refuses_a_stopped_simulator(tmp_path):
+    session = spice.Session(CIRCUIT, tmp_path, "rc")
+    try:
+        with pytest.raises(SpiceError):
+            session.command("quit")
+    finally:
+        session.close()

@@ -36,22 +36,22 @@ C {lab_pin.sym} 3340 160 0 0 {name=l212 lab=ckb2}
 C {lab_pin.sym} 3380 130 0 1 {name=l213 lab=VDD}
 C {lab_pin.sym} 3380 190 0 1 {name=l214 lab=ckd2}
 C {lab_pin.sym} 3380 160 0 1 {name=l215 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=MNck1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 100 0 0 {name=MNck1 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 80 100 0 0 {name=l1 lab=clk}
 C {lab_pin.sym} 120 70 0 1 {name=l2 lab=ckb}
 C {lab_pin.sym} 120 130 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 120 100 0 1 {name=l4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 420 100 0 0 {name=MPck1 W=0.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 100 0 0 {name=MPck1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 400 100 0 0 {name=l5 lab=clk}
 C {lab_pin.sym} 440 70 0 1 {name=l6 lab=VDD}
 C {lab_pin.sym} 440 130 0 1 {name=l7 lab=ckb}
 C {lab_pin.sym} 440 100 0 1 {name=l8 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 740 100 0 0 {name=MNck2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 100 0 0 {name=MNck2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 100 0 0 {name=l9 lab=ckb}
 C {lab_pin.sym} 760 70 0 1 {name=l10 lab=ckd}
 C {lab_pin.sym} 760 130 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 760 100 0 1 {name=l12 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 100 0 0 {name=MPck2 W=0.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 100 0 0 {name=MPck2 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1040 100 0 0 {name=l13 lab=ckb}
 C {lab_pin.sym} 1080 70 0 1 {name=l14 lab=VDD}
 C {lab_pin.sym} 1080 130 0 1 {name=l15 lab=ckd}
@@ -174,32 +174,32 @@ C {lab_pin.sym} 3000 580 0 1 {name=l104 lab=VDD}
 T {----------------------------------------} 0 710 0 0 0.3 0.3 {}
 T {Clock AND} 0 730 0 0 0.3 0.3 {}
 T {0.75 um PMOS matches rise and fall delay for 50 % duty.} 2060 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 820 0 0 {name=MNaa W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 820 0 0 {name=MNaa W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 80 820 0 0 {name=l105 lab=ckd}
 C {lab_pin.sym} 120 790 0 1 {name=l106 lab=gclkb}
 C {lab_pin.sym} 120 850 0 1 {name=l107 lab=xa}
 C {lab_pin.sym} 120 820 0 1 {name=l108 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 420 820 0 0 {name=MNab W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 820 0 0 {name=MNab W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 400 820 0 0 {name=l109 lab=enabled}
 C {lab_pin.sym} 440 790 0 1 {name=l110 lab=xa}
 C {lab_pin.sym} 440 850 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 440 820 0 1 {name=l112 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 740 820 0 0 {name=MPaa W=0.75 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 740 820 0 0 {name=MPaa W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 820 0 0 {name=l113 lab=ckd}
 C {lab_pin.sym} 760 790 0 1 {name=l114 lab=VDD}
 C {lab_pin.sym} 760 850 0 1 {name=l115 lab=gclkb}
 C {lab_pin.sym} 760 820 0 1 {name=l116 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 820 0 0 {name=MPab W=0.75 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 820 0 0 {name=MPab W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1040 820 0 0 {name=l117 lab=enabled}
 C {lab_pin.sym} 1080 790 0 1 {name=l118 lab=VDD}
 C {lab_pin.sym} 1080 850 0 1 {name=l119 lab=gclkb}
 C {lab_pin.sym} 1080 820 0 1 {name=l120 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 820 0 0 {name=MNa W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 820 0 0 {name=MNa W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1360 820 0 0 {name=l121 lab=gclkb}
 C {lab_pin.sym} 1400 790 0 1 {name=l122 lab=gclk}
 C {lab_pin.sym} 1400 850 0 1 {name=l123 lab=VSS}
 C {lab_pin.sym} 1400 820 0 1 {name=l124 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 820 0 0 {name=MPa W=1.1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 820 0 0 {name=MPa W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 820 0 0 {name=l125 lab=gclkb}
 C {lab_pin.sym} 1720 790 0 1 {name=l126 lab=VDD}
 C {lab_pin.sym} 1720 850 0 1 {name=l127 lab=gclk}

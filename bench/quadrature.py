@@ -1,0 +1,277 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# quadrature.py   Phase spacing and duty of the four outputs at 800 MHz
+# ==============================================================================
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dco_sweep  # noqa: E402
+import loop_deck  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Run plan
+# ------------------------------------------------------------------------------
+TARGET      = 800e6
+N_DIV       = 8
+T_REF       = 10e-9
+WINDOW      = 5e-9         # judged window opens here, every gate open
+CYCLES      = 16           # ring cycles judged, so that two divider edges fall among them
+STEPS_CYCLE = 100
+SPREAD      = 0.02         # time step covers a ring this much faster than its target
+REF_EDGE    = 0.5e-9       # reference edges through 50 ohm
+DUTY        = 50.0
+TOLERANCE   = 0.01         # judged run's frequency against the target
+SEARCH_RUNS = 6            # runs after the first before the search gives up
+
+OUTPUTS = [f"clk_out{phase}" for phase in range(4)]
+GATED   = [f"xana.xring.gclk{phase}" for phase in range(4)]
+RING    = [f"xana.xring.{node}" for node in dco_sweep.RING]
+
+# master and slave latches of each gate start closed, as gate_en low leaves them
+GATES_CLOSED = {f"xana.xring.xg{gate}.{node}": 0 for gate in range(4) for node in ("m", "s")}
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+def spacing_error(rises):
+    """Worst error in degrees of the four adjacent spacings, from each phase's rising edges."""
+    return measure.worst_of(measure.phase_spacing(rises))
+
+
+def duty_error(rises, falls):
+    """Worst departure of any phase from 50 % duty, in percent of the period."""
+    return measure.worst_of([measure.duty_cycle(up, down) for up, down in zip(rises, falls)],
+                            DUTY)
+
+
+def division(ph0, div_rt):
+    """Ring cycles in every divider cycle; all must equal N_DIV."""
+    ph0 = measure._edges(ph0, 2, "ph0 edges")
+    div_rt = measure._edges(div_rt, 2, "divider edges")
+    counts = np.diff(np.searchsorted(ph0, div_rt))
+    if np.any(counts != N_DIV):
+        raise measure.MeasureError(f"divider counts {counts.tolist()}, not {N_DIV} each")
+    return int(counts.size)
+
+
+def edges_in(time, waves, vdd, start, stop):
+    """Rising and falling mid-supply edges of each column within (START, STOP)."""
+    rises, falls = [], []
+    for column in range(waves.shape[1]):
+        for edge, found in (("rise", rises), ("fall", falls)):
+            train = measure.crossings(time, waves[:, column], vdd / 2, edge)
+            found.append(train[(train > start) & (train < stop)])
+    return rises, falls
+
+
+# ------------------------------------------------------------------------------
+# Session
+# ------------------------------------------------------------------------------
+def stop_time(frequency):
+    return WINDOW + (CYCLES + 1) / frequency
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.5e} {level:g}" for time, level in points) + ")"
+
+
+def circuit(header, netlist_files, stop):
+    """agrquad_analog with its reference, control pins at rest and the ring clamped at the start.
+
+    The codes and gate_en change by alter between runs, so every run of a
+    session simulates this one circuit.
+    """
+    vdd = dco_sweep.header_value(header, "vdd")
+    lines = dco_sweep.preamble("agrquad quadrature at 800 MHz", header, netlist_files)
+
+    # 100 MHz reference through 50 ohm, as the pad drives it
+    cycles = int(stop / T_REF) + 1
+    points = loop_deck.reference_pwl(2e-9, cycles, T_REF, REF_EDGE)
+    lines += [f"vref ref_src 0 {pwl([(time, level * vdd) for time, level in points])}",
+              "rref ref_src ref_in 50"]
+
+    # control pins through the logic's drive
+    levels = dict(dco_sweep.levels(0, 0), tdc_clr=0)
+    lines += dco_sweep.control_sources(levels, vdd)
+    ports = [("VSS" if port == "0" else port) for port in loop_deck.ANALOG_PORTS]
+    lines += ["", f"xana {' '.join(ports)} agrquad_analog"]
+
+    # every run starts from the clamp state with the gates closed
+    clamp = (0.0, 0.0, vdd, vdd)
+    lines.append(".ic " + " ".join(f"v({node})={level:g}" for node, level in zip(RING, clamp)))
+    lines.append(".ic " + " ".join(f"v({node})={level * vdd:g}"
+                                   for node, level in GATES_CLOSED.items()))
+    return "\n".join(lines + [".end", ""])
+
+
+def alter(session, band, fine, gates_open, vdd):
+    levels = dict(dco_sweep.levels(band, fine), tdc_clr=0, gate_en=int(gates_open))
+    return session.command("\n".join(f"alter vctl_{name} dc={vdd * level:g}"
+                                      for name, level in levels.items()))
+
+
+class SearchRuns:
+    """The band search's ring runs, made in one session on the bench's own circuit."""
+
+    def __init__(self, session, vdd):
+        self.session = session
+        self.vdd = vdd
+        self.runs = 0
+
+    def __call__(self, folder, jobs, ic, capture):
+        settle, planned = dco_sweep.settling(None)
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        found = []
+        for job in jobs:
+            band, fine, guess, spread, _, _ = job
+            step, stop = dco_sweep.plan_window(guess, spread, planned)
+            data = folder / f"run{self.runs}.dat"
+            alter(self.session, band, fine, False, self.vdd)
+            self.session.command(f"tran {step:.4e} {stop:.4e} 0 {step:.4e}\n"
+                                 f"wrdata {data} {' '.join(f'v({node})' for node in RING)}\n"
+                                 "destroy all")
+            found.append(dco_sweep.judge_run(spice.read_columns(data), job, step, settle,
+                                             where=f"{data}", vdd=self.vdd))
+            self.runs += 1
+        return found
+
+
+def quadrature_run(session, folder, band, fine, frequency, vdd):
+    """Columns of the run at BAND and FINE with the gates opened."""
+    step = 1.0 / (frequency * (1.0 + SPREAD) * STEPS_CYCLE)
+    data = Path(folder) / "quadrature.dat"
+    saved = " ".join(f"v({node})" for node in OUTPUTS + GATED + RING + ["div_rt", "gate_st"])
+    alter(session, band, fine, True, vdd)
+    session.command(f"tran {step:.4e} {stop_time(frequency):.4e} 0 {step:.4e}\n"
+                    f"wrdata {data} {saved}")
+    return spice.read_columns(data)
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+def judge(data, vdd, frequency):
+    """Figures of one run from its columns: time, outputs, gated phases, ring, div_rt, gate_st."""
+    time = data[:, 0]
+    start, stop = WINDOW, stop_time(frequency)
+    inside = (time > start) & (time < stop)
+    if not np.any(inside) or np.min(data[inside, -1]) < vdd / 2:
+        raise measure.MeasureError("the clock gates were not all open in the judged window")
+
+    groups = {"": data[:, 1:5], "gate_": data[:, 5:9], "ring_": data[:, 9:13]}
+    found = {}
+    for prefix, waves in groups.items():
+        rises, falls = edges_in(time, waves, vdd, start, stop)
+        found[f"{prefix}spacing_error_deg"] = spacing_error(rises)
+        found[f"{prefix}duty_error_pct"] = duty_error(rises, falls)
+        if prefix == "":
+            found["frequency_mhz"] = measure.frequency(rises[0]) / 1e6
+            for index, error in enumerate(measure.phase_spacing(rises)):
+                found[f"spacing{index}_deg"] = error
+            for index, (up, down) in enumerate(zip(rises, falls)):
+                found[f"duty{index}_pct"] = measure.duty_cycle(up, down)
+        if prefix == "ring_":
+            ph0 = rises[0]
+    div_rt = measure.crossings(time, data[:, 13], vdd / 2, "rise")
+    found["divider_cycles"] = division(ph0, div_rt[(div_rt > start) & (div_rt < stop)])
+    return found
+
+
+def law(band, fine, scale):
+    """Frequency of the typical tuning law, scaled to the runs at hand."""
+    return scale * dco_sweep._guess(band, fine)
+
+
+def law_code(target, scale):
+    """Band whose middle by the law lies nearest TARGET, and the law's fine code there."""
+    middle = (dco_sweep.CODES - 1) / 2
+    band = int(np.argmin([abs(law(band, middle, scale) - target)
+                          for band in range(dco_sweep.BANDS)]))
+    top = dco_sweep.CODES - 1
+    # the law is linear in the fine code
+    low, high = law(band, 0, scale), law(band, top, scale)
+    return band, int(round(min(max((target - low) / (high - low) * top, 0), top)))
+
+
+def find_code(run, target=TARGET):
+    """Band and fine code within TOLERANCE / 4 of TARGET, from runs of RUN(band, fine, guess, spread).
+
+    The first run, with a wide window, scales the typical law to this corner
+    and sample. The law then names the band whose middle lies nearest the
+    target, and the fine code follows from the last run in that band by the
+    law's slope, then on the secant through the last two runs in it.
+    """
+    band, fine = law_code(target, 1.0)
+    measured = run(band, fine, law(band, fine, 1.0), dco_sweep.FIRST_SPREAD)
+    runs = [(band, fine, measured)]
+    for _ in range(SEARCH_RUNS):
+        if abs(measured / target - 1.0) <= TOLERANCE / 4:
+            return band, fine, measured
+        scale = measured / law(band, fine, 1.0)
+        chosen, guess = law_code(target, scale)
+        same = [(code, hz) for runs_band, code, hz in runs if runs_band == chosen]
+        if len(same) >= 2 and same[-1][0] != same[-2][0] and same[-1][1] != same[-2][1]:
+            (first, first_hz), (last, last_hz) = same[-2], same[-1]
+            guess = last + (target - last_hz) * (last - first) / (last_hz - first_hz)
+        elif same:
+            last, last_hz = same[-1]
+            slope = (law(chosen, dco_sweep.CODES - 1, scale) - law(chosen, 0, scale)) / \
+                (dco_sweep.CODES - 1)
+            guess = last + (target - last_hz) / slope
+        band, fine = chosen, int(round(min(max(guess, 0), dco_sweep.CODES - 1)))
+        measured = run(band, fine, target, dco_sweep.RERUN_SPREAD)
+        runs.append((band, fine, measured))
+    raise dco_sweep.SweepError(f"no code within {TOLERANCE / 4:.2%} of {target / 1e6:.0f} MHz "
+                               f"after {SEARCH_RUNS + 1} runs; the last ran at "
+                               f"{measured / 1e6:.2f} MHz (band {band}, fine {fine})")
+
+
+def main():
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlists = [Path(path) for path in os.environ["SIGNOFF_NETLIST"].split(os.pathsep)]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = dco_sweep.header_value(header, "vdd")
+
+    # The 800 MHz code is found on this sample's own draw, so every run of
+    # the search shares one session with the judged run.
+    with spice.Session(circuit(header, netlists, stop_time(0.9 * TARGET)), folder,
+                       "quadrature") as session:
+        runs = SearchRuns(session, vdd)
+
+        def run(band, fine, guess, spread):
+            job = (band, fine, guess, spread, None, None)
+            return dco_sweep._runs(header, netlists, folder / "code", [job], runner=runs)[0][0]
+
+        band, fine, found = find_code(run)
+        data = quadrature_run(session, folder, band, fine, found, vdd)
+    print(f"band = {band}")
+    print(f"fine = {fine}")
+    print(f"search_runs = {runs.runs}")
+
+    if data.shape[1] != 1 + len(OUTPUTS + GATED + RING) + 2:
+        raise spice.SpiceError(f"{folder / 'quadrature.dat'}: unexpected columns")
+    found = judge(data, vdd, TARGET)
+    if abs(found["frequency_mhz"] * 1e6 / TARGET - 1.0) > TOLERANCE:
+        raise measure.MeasureError(f"the judged run ran at {found['frequency_mhz']:.2f} MHz, "
+                                   f"not within {TOLERANCE:.0%} of {TARGET / 1e6:.0f} MHz")
+    for name, value in found.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (dco_sweep.SweepError, measure.MeasureError, spice.SpiceError, KeyError,
+            FileNotFoundError) as error:
+        print(f"quadrature bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    finally:
+        spice.print_cpu()
