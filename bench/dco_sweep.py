@@ -29,7 +29,6 @@ GUESS_SPREAD   = 0.08        # time step and stop cover a ring this much off its
 FIRST_SPREAD   = 0.60        # the same for runs with no neighbour to guess from
 DRIFT_SPREAD   = 0.15        # the same for runs at another temperature or supply
 RERUN_SPREAD   = 0.15        # the same around the frequency a run off its guess measured
-RATIO_SPREAD   = 0.20        # the same for runs guessed from one measured run
 RERUNS         = 2           # runs of a point off its guess, after the first
 DRIVE_OHM      = 1e3
 WORKERS        = int(os.environ.get("AGRQUAD_WORKERS", "3"))
@@ -475,81 +474,48 @@ def code_margin_pct(code):
 # ------------------------------------------------------------------------------
 # Preset for the loop bench
 # ------------------------------------------------------------------------------
-def preset_for(header, netlist_files, folder, target, curve=True, runner=None):
+def preset_for(header, netlist_files, folder, target, curve=True):
     """Band, fine code, Kdco (Hz a code), band ends and fine curve near TARGET.
 
     The curve is a pair of lists, codes and frequencies in Hz. Without CURVE
     it holds the band's ends alone and the code lies on the line between them.
 
-    The search measures both DAC ends of bands 0 and 31, then of the bands
-    about the point where the middle of a band meets the target, found on
-    the inverse frequency, which the band bank makes nearly a straight line
-    in the band code. It stops once it holds the last band whose middle
-    reaches the target and the band after it, and lock_codes chooses
-    between them, so the preset lands on the band that lock_codes picks
-    from a full map. RUNNER, if given, runs every batch (see _runs).
+    Bisects the bands at mid code instead of mapping all of them, and lands
+    on the band that lock_codes picks from a full map.
     """
     folder = Path(folder)
-    ends = (0, CODES - 1)
+    middle = CODES // 2
 
-    # both ends of bands 0 and 31 from the clamp state, the last three guessed
-    # from the first on the ratios of the first guess
-    jobs = [(0, 0, _guess(0, 0), FIRST_SPREAD, None, None)]
-    first = _runs(header, netlist_files, folder / "range", jobs, capture=True, runner=runner)
-    state = first[0][1]
-    scale = first[0][0] / _guess(0, 0)
-    jobs = [(band, fine, scale * _guess(band, fine), RATIO_SPREAD, None, None)
-            for band, fine in ((0, ends[1]), (BANDS - 1, ends[0]), (BANDS - 1, ends[1]))]
-    rest = _runs(header, netlist_files, folder / "ratios", jobs, runner=runner)
-    found = {(0, 0): first[0][0]}
-    found.update({(band, fine): frequency for (band, fine, *_), (frequency, _) in zip(jobs, rest)})
+    def at(band):
+        return ring_frequency(header, netlist_files, folder / f"search{band}", band, middle)
 
-    def middle(band):
-        return (found[band, ends[0]] + found[band, ends[1]]) / 2
-
-    def inverse(bands, value):
-        return np.interp(bands, measured, [1.0 / value(band) for band in measured])
-
-    for attempt in range(BANDS):
-        measured = sorted({band for band, _ in found})
-        above = [band for band in measured if middle(band) >= target]
-        if not above:
-            wanted = {1}
-        elif above[-1] == BANDS - 1:
-            break
-        else:
-            last = above[-1]
-            beyond = measured[measured.index(last) + 1]
-            if beyond == last + 1:
-                break
-            # where the middle meets the target between the two measured bands
-            share = (1.0 / target - 1.0 / middle(last)) / (1.0 / middle(beyond) - 1.0 / middle(last))
-            pick = min(max(int(np.floor(last + share * (beyond - last))), last), beyond - 1)
-            wanted = {pick, pick + 1}
-        new = sorted(band for band in wanted if band not in measured)
-        if not new:
-            break
-        guesses = [1.0 / inverse([band], lambda b, fine=fine: found[b, fine])[0]
-                   for band in new for fine in ends]
-        jobs = [(band, fine, guess, None, None)
-                for (band, fine), guess in zip([(b, f) for b in new for f in ends], guesses)]
-        values = ring_frequencies(header, netlist_files, folder / f"bands{attempt}", jobs, state,
-                                  runner)
-        found.update({(band, fine): float(value) for (band, fine, *_), value in zip(jobs, values)})
+    # highest band code whose middle reaches the target
+    if at(BANDS - 1) >= target:
+        found = BANDS - 1
     else:
-        raise SweepError("the band search did not close")
+        lower, upper = 0, BANDS - 1
+        while upper - lower > 1:
+            probe = (lower + upper) // 2
+            if at(probe) >= target:
+                lower = probe
+            else:
+                upper = probe
+        found = lower
 
-    measured = sorted({band for band, _ in found})
-    low = np.array([found[band, ends[0]] for band in measured])
-    high = np.array([found[band, ends[1]] for band in measured])
-    band = measured[lock_codes(low, high, target)]
+    bands = sorted({found, min(found + 1, BANDS - 1)})
+    jobs = [(band, fine, None, None, None) for band in bands for fine in (0, CODES - 1)]
+    measured = ring_frequencies(header, netlist_files, folder / "ends", jobs)
+    measured = measured.reshape(len(bands), 2)
+    band = bands[0]
+    if len(bands) > 1:
+        band = bands[lock_codes(measured[:, 0], measured[:, 1], target)]
 
-    low_hz, high_hz = found[band, ends[0]], found[band, ends[1]]
+    low_hz, high_hz = measured[bands.index(band)]
     codes = [0, 256, 512, 768, CODES - 1] if curve else [0, CODES - 1]
     inner = list(fine_curve(header, netlist_files, folder / "curve", band, codes[1:-1],
-                            low_hz, high_hz, state, runner)) if curve else []
-    curve_hz = np.array([low_hz] + inner + [high_hz])
-    code = lock_code(codes, curve_hz, target)
+                            low_hz, high_hz)) if curve else []
+    found = np.array([low_hz] + inner + [high_hz])
+    code = lock_code(codes, found, target)
     fine = int(round(code))
-    kdco = float(np.interp(code, codes, np.gradient(curve_hz, codes)))
-    return band, fine, kdco, float(low_hz), float(high_hz), (codes, [float(f) for f in curve_hz])
+    kdco = float(np.interp(code, codes, np.gradient(found, codes)))
+    return band, fine, kdco, float(low_hz), float(high_hz), (codes, [float(f) for f in found])

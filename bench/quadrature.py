@@ -17,17 +17,18 @@ import spice  # noqa: E402
 # ------------------------------------------------------------------------------
 # Run plan
 # ------------------------------------------------------------------------------
-TARGET      = 800e6
-N_DIV       = 8
-T_REF       = 10e-9
-WINDOW      = 5e-9         # judged window opens here, every gate open
-CYCLES      = 16           # ring cycles judged, so that two divider edges fall among them
-STEPS_CYCLE = 100
-SPREAD      = 0.02         # time step covers a ring this much faster than its target
-REF_EDGE    = 0.5e-9       # reference edges through 50 ohm
-DUTY        = 50.0
-TOLERANCE   = 0.01         # judged run's frequency against the target
-SEARCH_RUNS = 6            # runs after the first before the search gives up
+TARGET       = 800e6
+N_DIV        = 8
+T_REF        = 10e-9
+WINDOW       = 5e-9         # judged window opens here, every gate open
+CYCLES       = 16           # ring cycles judged, so that two divider edges fall among them
+STEPS_CYCLE  = 100
+SPREAD       = 0.02         # time step covers a ring this much faster than its target
+REF_EDGE     = 0.5e-9       # reference edges through 50 ohm
+DUTY         = 50.0
+TOLERANCE    = 0.01         # judged run's frequency against the target
+SEARCH_RUNS  = 6            # runs after the first before the search gives up
+FIRST_SPREAD = 0.4          # first run's window about the law, 0.71 to 1.13 of it at the corners
 
 OUTPUTS = [f"clk_out{phase}" for phase in range(4)]
 GATED   = [f"xana.xring.gclk{phase}" for phase in range(4)]
@@ -118,7 +119,7 @@ def alter(session, band, fine, gates_open, vdd):
 
 
 class SearchRuns:
-    """The band search's ring runs, made in one session on the bench's own circuit."""
+    """Ring runs of the code search, made in one session on the bench's own circuit."""
 
     def __init__(self, session, vdd):
         self.session = session
@@ -210,7 +211,7 @@ def find_code(run, target=TARGET):
     law's slope, then on the secant through the last two runs in it.
     """
     band, fine = law_code(target, 1.0)
-    measured = run(band, fine, law(band, fine, 1.0), dco_sweep.FIRST_SPREAD)
+    measured = run(band, fine, law(band, fine, 1.0), FIRST_SPREAD)
     runs = [(band, fine, measured)]
     for _ in range(SEARCH_RUNS):
         if abs(measured / target - 1.0) <= TOLERANCE / 4:

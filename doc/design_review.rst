@@ -495,3 +495,74 @@ name the test or run that covers them.
        constant and with it the loop rows.
      - loop bench, lag run (dco_tau_ns, dco_settle_ns).
      - open, listed in signoff/pending
+
+6 Review of the quadrature under mismatch
+-----------------------------------------
+
+The free-running ring was run with its whole clock path under the
+specification's 30 fixed-seed mismatch samples, and the quadrature bench
+was built to judge it in sign-off. The findings below each name the test or
+run that covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 22 12
+
+   * - Case
+     - Failing case
+     - Fix or reason
+     - Test or run
+     - State
+   * - Q1
+     - With the clock path as first drawn, the worst spacing error of the
+       four outputs at 800 MHz was 0.62 to 12.99 degrees over 30 samples at
+       tt, 26 of them over 4 degrees, while the ring's own nodes stayed
+       within 0.41 to 2.93 degrees. The first inverter of each gate sees the
+       ring's 5 mV/ps edge, and its minimum nfet_01v8 carries 56 mV of
+       threshold sigma in the kit's model.
+     - Every NMOS of the gate's clock path and of the phase buffer is lvt
+       and wider, and the first inverter is 1.26/0.84 um, the most area
+       that keeps the ss_hot top band over 880 MHz. Four other sizings are
+       recorded in doc/failures/clk_quadrature_mismatch.rst.
+     - quadrature bench, rows quadrature (30 samples at tt) and
+       quadrature_corners.
+     - SPACING_STATE
+   * - Q2
+     - The outputs held 44.5 % high at tt, since the ring's waveform is high
+       for 50 % of its period at about 0.7 V, not at mid-rail, and the first
+       inverter switched at 0.86 V.
+     - The lvt NMOS of the first inverter brings its threshold near 0.75 V.
+     - quadrature bench, stretch row duty.
+     - DUTY_STATE
+   * - Q3
+     - A mismatch sample whose code search ran in its own ngspice sessions,
+       on agrquad_ring, drew other mismatch than its judged run on
+       agrquad_analog: the judged runs landed anywhere from 763 to 903 MHz.
+     - The bench runs its search and its judged run in one ngspice session
+       on one circuit (spice.Session, ngspice in pipe mode), and refuses a
+       judged run more than 1 % from 800 MHz.
+     - tests/test_spice.py (session), tests/test_quadrature_bench.py.
+     - fixed
+   * - Q4
+     - The loop bench's preset search on agrquad_analog took 117 to 145 CPU
+       seconds a run on this machine, and the bench makes 33 runs.
+     - The quadrature bench scales the typical tuning law by one wide run,
+       picks the band whose middle lies nearest 800 MHz and steps the fine
+       code on the law and then on the secant: two to six runs, 40 to 85
+       CPU seconds a run with the judged run.
+     - tests/test_quadrature_bench.py (find_code on bowed and scaled fake
+       rings).
+     - fixed
+   * - Q5
+     - A preset that measured the bands about the target and let lock_codes
+       choose (closing X9) moved the ff_cold loop to band 12, fine 451. There
+       the ring ran 100 ppm fast for 20 cycles, the loop's error drifted from
+       +5 to -28 ps in the hold run, and the 100 ps step from -10.7 ps landed
+       at the TDC's lowest threshold (-106 ps by the tdc bench): the
+       transistor TDC read code 1 and kicked the fine code by 3, the model
+       read the sign alone and kicked by 8. Model agreement 37 % and
+       behavioural fit 29.7 % at ff_cold (clean-clone CI run).
+     - Not taken: the preset keeps its bisection, as X9 records, until the
+       fine-code sigma-delta modulator narrows the limit cycle at high G.
+     - loop bench, rows model_agreement and settle_fit at ff_cold.
+     - open, with X7 and X9

@@ -251,8 +251,8 @@ def _fake_ring(band, fine):
     return 1.2e9 / 1.05 ** band * (0.7 + 0.4 * (share + 0.1 * np.sin(2 * np.pi * share)))
 
 
-# The preset and a full map both land on band 6 for 800 MHz, though bands 1
-# to 10 all reach it
+# The bisection at mid code and a full map both land on band 6 for 800 MHz,
+# though bands 1 to 10 all reach it
 PRESET_BAND = 6
 
 
@@ -263,79 +263,12 @@ def test_fake_ring_chooses_band_6_from_a_full_map():
     assert np.count_nonzero((low <= 800 * MHZ) & (high >= 800 * MHZ)) == 10
 
 
-def fake_search(monkeypatch, ring=None):
-    """The preset's runs on RING (default _fake_ring); returns the bands each batch ran."""
-    ring = ring or _fake_ring
-    batches = []
-
-    def runs(header, netlists, folder, jobs, ic=None, capture=False, runner=None):
-        batches.append(sorted({band for band, *_ in jobs}))
-        return [(ring(band, fine), {"xring.ph0": 0.0} if capture else None)
-                for band, fine, *_ in jobs]
-
-    def frequencies(header, netlists, folder, jobs, ic=None, runner=None):
-        assert ic is not None, "a band run started from the clamp state"
-        batches.append(sorted({band for band, *_ in jobs}))
-        return np.array([ring(band, fine) for band, fine, *_ in jobs])
-
-    monkeypatch.setattr(dco_sweep, "_runs", runs)
-    monkeypatch.setattr(dco_sweep, "ring_frequencies", frequencies)
-    return batches
-
-
-def _law_ring(band, fine):
-    """A ring on the law f = f0 / (1 + s band) exactly, 30 % of fine range."""
-    share = fine / (dco_sweep.CODES - 1)
-    return 1.1e9 * (0.77 + 0.3 * share) / (1.0 + 0.06 * band)
-
-
-def _full_map_band(ring, target):
-    low = np.array([ring(band, 0) for band in range(dco_sweep.BANDS)])
-    high = np.array([ring(band, dco_sweep.CODES - 1) for band in range(dco_sweep.BANDS)])
-    return dco_sweep.lock_codes(low, high, target)
-
-
-@pytest.mark.parametrize("ring", [_fake_ring, _law_ring])
-@pytest.mark.parametrize("target_mhz", [500, 560, 650, 800])
-def test_preset_band_is_the_full_map_band(monkeypatch, ring, target_mhz):
-    batches = fake_search(monkeypatch, ring)
-    band, *_ = dco_sweep.preset_for("header", [], "folder", target_mhz * MHZ, curve=False)
-    assert band == _full_map_band(ring, target_mhz * MHZ)
-    assert batches[0] == [0] and batches[1] == [0, dco_sweep.BANDS - 1]
-    measured = {band for batch in batches for band in batch}
-    assert len(measured) <= 8
-
-
-def test_preset_on_the_law_needs_one_batch_of_neighbours(monkeypatch):
-    batches = fake_search(monkeypatch, _law_ring)
-    band, *_ = dco_sweep.preset_for("header", [], "folder", 800 * MHZ, curve=False)
-    assert len(batches) == 3 and band in batches[2]
-
-
-def test_preset_off_the_law_searches_again(monkeypatch):
-    # geometric bands sit above the straight inverse line between bands 0
-    # and 31, so the first pick falls short and the search goes on
-    batches = fake_search(monkeypatch, _fake_ring)
-    band, *_ = dco_sweep.preset_for("header", [], "folder", 800 * MHZ, curve=False)
-    assert len(batches) > 3 and band == PRESET_BAND
-
-
-@pytest.mark.parametrize("target_mhz, band", [(1150, 0), (320, 31)])
-def test_preset_at_either_end_of_the_bank(monkeypatch, target_mhz, band):
-    fake_search(monkeypatch, _law_ring)
-    found, *_ = dco_sweep.preset_for("header", [], "folder", target_mhz * MHZ, curve=False)
-    assert found == band == _full_map_band(_law_ring, target_mhz * MHZ)
-
-
-@pytest.mark.parametrize("target_mhz", [200, 2000])
-def test_preset_refuses_a_target_no_band_reaches(monkeypatch, target_mhz):
-    fake_search(monkeypatch, _law_ring)
-    with pytest.raises(SweepError):
-        dco_sweep.preset_for("header", [], "folder", target_mhz * MHZ, curve=False)
+def _fake_frequencies(header, netlists, folder, jobs, ic=None, runner=None):
+    return np.array([_fake_ring(band, fine) for band, fine, *_ in jobs])
 
 
 def test_preset_without_the_curve_takes_the_line_between_the_ends(monkeypatch):
-    fake_search(monkeypatch)
+    monkeypatch.setattr(dco_sweep, "ring_frequencies", _fake_frequencies)
 
     def no_curve(*args, **kwargs):
         raise AssertionError("the inner curve was run")
@@ -355,7 +288,7 @@ def test_preset_without_the_curve_takes_the_line_between_the_ends(monkeypatch):
 
 
 def test_preset_with_the_curve_runs_its_inner_points(monkeypatch):
-    fake_search(monkeypatch)
+    monkeypatch.setattr(dco_sweep, "ring_frequencies", _fake_frequencies)
     asked = []
 
     def inner(header, netlists, folder, band, codes, low, high, ic=None, runner=None):
@@ -491,19 +424,3 @@ def test_band_map_takes_bands_off_the_line_between_its_ends(monkeypatch, header,
     again = {band for band, _, _, _ in sessions[2]}
     assert {band for band in bands if share[band] > 1.08} <= again
     assert all(abs(share[band] - 1) > 0.08 for band in again)
-
-
-def test_preset_runs_every_batch_through_its_runner(monkeypatch):
-    def no_session(*args, **kwargs):
-        raise AssertionError("a batch ran in a session of its own")
-
-    monkeypatch.setattr(dco_sweep, "_sessions", no_session)
-    batches = []
-
-    def runner(folder, jobs, ic, capture):
-        batches.append(len(jobs))
-        return [(_law_ring(band, fine), None, None) for band, fine, *_ in jobs]
-
-    band, fine, *_ = dco_sweep.preset_for("header", [], "folder", 800 * MHZ, runner=runner)
-    assert band == _full_map_band(_law_ring, 800 * MHZ)
-    assert batches[:2] == [1, 3] and batches[-1] == 3

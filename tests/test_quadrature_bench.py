@@ -169,8 +169,8 @@ def test_find_code_reaches_the_target_in_a_few_runs(scale, bow):
     assert abs(found / (800 * MHZ) - 1.0) <= quadrature.TOLERANCE / 4
     assert len(runs) <= 5
     # only the first run opens the wide window
-    assert runs[0][3] == dco_sweep.FIRST_SPREAD
-    assert all(spread < dco_sweep.FIRST_SPREAD for *_, spread in runs[1:])
+    assert runs[0][3] == quadrature.FIRST_SPREAD
+    assert all(spread < quadrature.FIRST_SPREAD for *_, spread in runs[1:])
     # the code keeps away from both DAC ends
     assert 100 <= fine <= dco_sweep.CODES - 100
 
