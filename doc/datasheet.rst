@@ -27,7 +27,11 @@ corner and the DAC's DNL at its carries stays under 1 LSB. Every off band
 capacitor has its plate held at its own ring node by a minimum p switch, so
 a clamp of any length leaves no charge across it and the ring restarts at its
 settled frequency. Each clock gate takes its phase through two inverters, so
-the ring sees the same load with the gate open or closed.
+the ring sees the same load with the gate open or closed. Every NMOS on the
+way from a ring node to its output is an lvt device, whose threshold in the
+kit's mismatch model spreads about 2.5 times less than the regular device's
+at the same small size, and the first inverter, which sees the ring's slow
+edge, is as large as the top band at ss_hot allows.
 
 2 Operating conditions
 ----------------------
@@ -86,29 +90,29 @@ The controller adds ``rst_n``, ``standby``, a register port (``reg_addr``,
 
 The table gives each figure at the three sign-off corners, from the
 schematic benches named in the last column, all in one ``signoff run
-signoff/agrquad.toml`` in ``.ci/run`` on a clean clone. Every figure meets
-its limit.
+signoff/agrquad.toml`` in ``.ci/run`` on a clean clone of 1b57dbf. Every
+figure meets its limit.
 
 ===================================== ============== ========= ========= ========= ==========
 Parameter                             Limit          tt        ss_hot    ff_cold   Bench
 ===================================== ============== ========= ========= ========= ==========
-Band cover, low end (MHz)             at most 500    277.2     207.7     372.2     dco
-Band cover, high end (MHz)            at least 800   1138.0    905.2     1446.3    dco
-Band overlap (% of fine range)        at least 25    84.0      80.6      85.4      dco
-Fine range (% of frequency)                          50.7      41.9      64.2      dco
-Band step (%)                                        8.6       8.7       8.6       dco
-Drift at fixed codes (%)                             4.6       8.8       7.5       dco
-Supply pushing (% per 100 mV)                        2.55      4.87      1.20      dco
-Drift allowance (%)                   at least 0     32.9      15.7      40.6      dco
-Restart error after a long clamp (%)  at most 0.01   0.0013    0.0007    0.0026    dco
-Step when the gates open (%)          at most 0.05   0.0012    0.0018    0.0014    dco
-DAC carry step (ps)                   at most 25     14.4      10.8      20.9      dco_step
+Band cover, low end (MHz)             at most 500    273.5     205.5     365.7     dco
+Band cover, high end (MHz)            at least 800   1110.0    884.3     1407.8    dco
+Band overlap (% of fine range)        at least 25    84.2      81.1      85.7      dco
+Fine range (% of frequency)                          51.7      42.6      65.8      dco
+Band step (%)                                        8.4       8.6       8.4       dco
+Drift at fixed codes (%)                             5.1       9.5       7.0       dco
+Supply pushing (% per 100 mV)                        2.83      5.28      1.19      dco
+Drift allowance (%)                   at least 0     33.0      15.0      43.2      dco
+Restart error after a long clamp (%)  at most 0.01   0.0011    0.0011    0.0021    dco
+Step when the gates open (%)          at most 0.05   0.0004    0.0013    0.0153    dco
+DAC carry step (ps)                   at most 25     14.1      14.0      20.2      dco_step
 DAC DNL at the carries (LSB)          at most 1      0.54      0.78      0.72      dco_step
-DCO settling to 5 % (ns)                             4.0       5.7       3.8       loop
+DCO settling to 5 % (ns)                             4.2       5.6       3.8       loop
 TDC step (ps)                         at most 45     27.6      35.7      21.2      tdc
-Lock wander (ps p-p)                  at most 50     19.2      12.6      26.3      loop
-Deterministic jitter (ps p-p)         at most 35     22.6      15.9      29.0      loop
-Model against transistors (%)         at most 20     5.0       7.9       15.5      loop
+Lock wander (ps p-p)                  at most 50     10.1      20.6      28.7      loop
+Deterministic jitter (ps p-p)         at most 35     12.2      22.4      30.1      loop
+Model against transistors (%)         at most 20     4.8       8.2       12.9      loop
 ===================================== ============== ========= ========= ========= ==========
 
 The restart error is the ring's frequency 50 ns after its release from the
@@ -131,13 +135,13 @@ same run.
 ===================================== ============== ============ ============
 Parameter                             Limit          ss crossing  ff crossing
 ===================================== ============== ============ ============
-Band cover, low end (MHz)             at most 500    205.0        448.2
-Band cover, high end (MHz)            at least 800   893.0        1300.4
-Band overlap (% of fine range)        at least 25    80.2         82.1
-Lock code margin at 500 MHz (%)       at least 12.5  42.0         20.8
-Lock code margin at 800 MHz (%)       at least 12.5  43.5         40.9
-Drift allowance (%)                   at least 0     13.8         9.5
-Supply pushing (% per 100 mV)                        5.16         0.94
+Band cover, low end (MHz)             at most 500    203.0        440.8
+Band cover, high end (MHz)            at least 800   872.5        1268.1
+Band overlap (% of fine range)        at least 25    80.6         82.5
+Lock code margin at 500 MHz (%)       at least 12.5  45.8         24.0
+Lock code margin at 800 MHz (%)       at least 12.5  34.4         42.8
+Drift allowance (%)                   at least 0     13.0         12.0
+Supply pushing (% per 100 mV)                        5.55         1.01
 ===================================== ============== ============ ============
 
 The passives can also stand against the transistors, which no sign-off
@@ -145,22 +149,22 @@ corner holds. A second configuration, ``signoff/crossings.toml``, runs the
 dco and tdc benches at four such crossings with the band, overlap, lock
 margin, drift and TDC rows. Its figures below come from the same CI run.
 The drift allowance at ss with low resistance and capacitance at 125 C is
-missed and listed as an open item (section 9).
+missed and listed as an open item (section 10).
 
 ===================================== ============== ============ ============ ============ ============
 Parameter                             Limit          ss, low RC,  ss, low RC,  ff, high RC, ff, high RC,
                                                      -40 C 1.71 V 125 C 1.71 V 27 C 1.80 V  -40 C 1.89 V
 ===================================== ============== ============ ============ ============ ============
-Band cover, low end (MHz)             at most 500    413.4        427.3        153.3        126.2
-Band cover, high end (MHz)            at least 800   1016.1       1012.1       1186.8       1221.8
-Band overlap (% of fine range)        at least 25    78.5         76.4         86.6         87.9
-Fine range (% of frequency)                          25.9         24.9         90.7         118.1
-Band step (%)                                        5.5          5.8          12.5         14.3
-Lock code margin at 500 MHz (%)       at least 12.5  39.7         42.7         41.9         43.8
-Lock code margin at 800 MHz (%)       at least 12.5  37.3         43.5         41.3         43.9
-Drift at fixed codes (%)                             10.1         10.6         10.9         9.5
-Supply pushing (% per 100 mV)                        5.61         5.88         0.48         0.53
-Drift allowance (%)                   at least 0     0.28         -2.10        56.5         84.7
+Band cover, low end (MHz)             at most 500    407.7        421.2        151.6        124.8
+Band cover, high end (MHz)            at least 800   992.9        988.9        1154.8       1187.5
+Band overlap (% of fine range)        at least 25    79.0         77.0         86.7         88.1
+Fine range (% of frequency)                          26.2         25.2         93.3         122.5
+Band step (%)                                        5.4          5.7          12.2         14.0
+Lock code margin at 500 MHz (%)       at least 12.5  40.7         44.5         44.1         41.4
+Lock code margin at 800 MHz (%)       at least 12.5  38.9         42.2         45.0         39.7
+Drift at fixed codes (%)                             10.1         10.5         10.3         9.9
+Supply pushing (% per 100 mV)                        5.61         5.83         0.77         0.13
+Drift allowance (%)                   at least 0     0.61         -1.55        60.6         88.7
 TDC step (ps)                         at most 45     33.75        35.67        23.61        21.21
 TDC threshold offset (ps)             -25 to 25      -16.4        3.9          -10.9        -10.6
 ===================================== ============== ============ ============ ============ ============
@@ -168,17 +172,48 @@ TDC threshold offset (ps)             -25 to 25      -16.4        3.9          -
 The TDC gives clean thermometer codes and the right sign beyond its range
 at every crossing.
 
-5 Band map
+5 Phase spacing
+---------------
+
+The quadrature bench runs agrquad_analog at its corner's 800 MHz code with
+the divider at N = 8, the gates open and each output into its 20 fF of wire
+and its lane sampler. The bench finds the code itself, with every run of its
+search and the judged run in one ngspice session, so that a mismatch sample
+keeps one draw throughout. It judges 16 ring cycles once every gate is open:
+the spacing error is the worst of the four spacings between rising edges at
+clk_out against 90 degrees, and the duty error the worst departure of a
+phase from 50 %. The table gives the figures of the CI run, with 30 fixed-seed
+mismatch samples at tt.
+
+===================================== ============== ========= ========= =========
+Parameter                             Limit          tt        ss_hot    ff_cold
+===================================== ============== ========= ========= =========
+Spacing error, no mismatch (deg)      at most 4      0.13      0.07      0.05
+Spacing error, 30 samples (deg)       at most 4      4.47
+Ring spacing, 30 samples (deg)                       2.98
+Duty cycle (%)                        50 +/- 2       52.2      53.1      52.4
+===================================== ============== ========= ========= =========
+
+The spacing row is missed on 2 of the 30 samples. Over the 120 spacings of
+the run the error spreads with a standard deviation of 1.49 degrees at clk_out
+and 0.97 degrees at the ring's own nodes, and most of the rest comes from the
+first inverter of each gate, whose size the ss_hot top band caps
+(doc/failures/clk_quadrature_mismatch.rst). The duty is set by that
+inverter's threshold, which lies near the level where the ring's own
+waveform is high half the time, about 0.7 V, and misses the stretch row by
+up to 1.1 %.
+
+6 Band map
 ----------
 
 Each band spans the whole fine code. Adjacent bands overlap, so a frequency
 can be reached with its lock code at least 12.5 % of the fine range from
 either DAC end. The plot shows the 32 bands at the three corners (dco bench,
-schematic).
+schematic, clean-clone CI run of 1b57dbf).
 
 .. image:: plots/tuning_curves.png
 
-6 Loop
+7 Loop
 ------
 
 The filter acts once a reference cycle on the TDC code taken about a
@@ -192,7 +227,7 @@ from the register block.
 
 The loop gain moves over the corners and crossings with the DCO gain and
 the TDC step, and the sequencer's normalisation must measure and represent
-the whole span, 0.06 to 0.45. The table gives the DCO gain a code (the
+the whole span, 0.06 to 0.46. The table gives the DCO gain a code (the
 band's span over 1023 codes, in the band the search chooses) and the TDC
 step from the dco and tdc benches of the CI run, and G at N = 5 (500 MHz)
 and N = 8 (800 MHz).
@@ -202,13 +237,13 @@ Corner or crossing               TDC step   Kdco at    G at     Kdco at    G at
                                  (ps)       500 MHz    N = 5    800 MHz    N = 8
                                             (kHz)               (kHz)
 ================================ ========== ========== ======== ========== ========
-tt                               27.55      244.2      0.177    345.8      0.157
-ss_hot                           35.67      206.4      0.116    261.5      0.092
-ff_cold                          21.21      299.4      0.282    444.4      0.262
-ss, low RC, -40 C, 1.71 V        33.75      124.0      0.073    187.0      0.069
-ss, low RC, 125 C, 1.71 V        35.67      117.8      0.066    178.2      0.062
-ff, high RC, 27 C, 1.80 V        23.61      407.1      0.345    526.6      0.279
-ff, high RC, -40 C, 1.89 V       21.21      480.0      0.453    617.0      0.364
+tt                               27.55      245.8      0.178    341.7      0.155
+ss_hot                           35.67      208.9      0.117    258.1      0.090
+ff_cold                          21.21      295.7      0.279    445.6      0.263
+ss, low RC, -40 C, 1.71 V        33.75      124.5      0.074    187.2      0.069
+ss, low RC, 125 C, 1.71 V        35.67      118.0      0.066    178.8      0.063
+ff, high RC, 27 C, 1.80 V        23.61      401.3      0.340    519.8      0.275
+ff, high RC, -40 C, 1.89 V       21.21      489.8      0.462    622.4      0.367
 ================================ ========== ========== ======== ========== ========
 
 The loop bench measures the corner's blocks first, side by side: the fine
@@ -234,18 +269,18 @@ clamped, which is the state a clamp of any length leaves.
 
 The transistor runs take 100 time steps a DCO cycle and the settling run
 the same. The plot shows the three responses to the step at tt, from the
-clean-clone CI run (settling run, transistor step run, model). Over the 20
-judged cycles of the hold run the wander is 19.2 ps at tt, 12.6 ps at ss_hot
-and 26.3 ps at ff_cold, and the worst TIE 22.6, 15.9 and 29.0 ps. Every
-divider cycle held N ring cycles and every judged correction had the right
-sign. After the step the model differs from the transistors by 5.0 % of the
-step at tt, 7.9 % at ss_hot and 15.5 % at ff_cold, and the settling run from
-the step run by 7.4, 13.4 and 5.9 %. The settling run settles within the
-model's count plus one cycle at every corner.
+same clean-clone CI run (settling run, transistor step run, model). Over
+the 20 judged cycles of the hold run the wander is 10.1 ps at tt, 20.6 ps at
+ss_hot and 28.7 ps at ff_cold, and the worst TIE 12.2, 22.4 and 30.1 ps.
+Every divider cycle held N ring cycles and every judged correction had the
+right sign. After the step the model differs from the transistors by 4.8 %
+of the step at tt, 8.2 % at ss_hot and 12.9 % at ff_cold, and the settling
+run from the step run by 5.8, 14.8 and 7.3 %. The settling run settles
+within the model's count plus one cycle at every corner.
 
 .. image:: plots/lock_transient.png
 
-7 Registers
+8 Registers
 -----------
 
 The register block sits on the reference clock. Reset values are the
@@ -268,7 +303,7 @@ Address Name         Bits  Content
 0xB     BAND_OUT     4:0   band in use
 ======= ============ ===== ===============================================
 
-8 Sequences
+9 Sequences
 -----------
 
 In the preset mode the controller leaves reset with the ring clamped, the
@@ -282,15 +317,18 @@ Cold start with band search and gain normalisation, holdover on a lost
 reference, standby and the lock monitor are not built yet. Their rules are
 kept in ``rtl/sequencer.sv`` and the open items in ``signoff/pending``.
 
-9 Open items
-------------
+10 Open items
+-------------
 
 The figures above come from schematics. The DCO core is not drawn yet, so no
-figure is from an extracted layout. The jitter, bandwidth, relock,
-quadrature, standby, power, logic and flow rows have no bench yet. The
-drift allowance is missed at ss with low resistance and capacitance, 125 C
-and 1.71 V (-2.10 %), where the ring's tails run in triode and the ring
-follows the supply. A fix that meets it moves the ff_cold lock code next to
-the 512 carry of the fine DAC and waits for the fine-code sigma-delta
-modulator (doc/failures/dco_drift_ss_low_rc.rst). Every open item is listed
-with its reason in ``signoff/pending``.
+figure is from an extracted layout. The jitter, bandwidth, relock, standby,
+power, logic and flow rows have no bench yet. The phase spacing over the
+30-sample mismatch run is missed on two samples (4.47 degrees), since the
+first inverter of each clock gate cannot grow further without taking the
+ss_hot top band under 880 MHz (doc/failures/clk_quadrature_mismatch.rst).
+The drift allowance is missed at ss with low resistance and capacitance,
+125 C and 1.71 V (-1.55 %), where the ring's tails run in triode and the
+ring follows the supply. A fix that meets it moves the ff_cold lock code
+next to the 512 carry of the fine DAC and waits for the fine-code
+sigma-delta modulator (doc/failures/dco_drift_ss_low_rc.rst). Every open
+item is listed with its reason in ``signoff/pending``.

@@ -526,14 +526,17 @@ run that covers them.
        recorded in doc/failures/clk_quadrature_mismatch.rst.
      - quadrature bench, rows quadrature (30 samples at tt) and
        quadrature_corners.
-     - SPACING_STATE
+     - open: 4.47 degrees, 2 of 30 samples over (clean-clone CI run of
+       1b57dbf), listed in signoff/pending; quadrature_corners met
    * - Q2
      - The outputs held 44.5 % high at tt, since the ring's waveform is high
        for 50 % of its period at about 0.7 V, not at mid-rail, and the first
        inverter switched at 0.86 V.
-     - The lvt NMOS of the first inverter brings its threshold near 0.75 V.
+     - The lvt NMOS of the first inverter (1.26 um against a 0.84 um PMOS)
+       lowers its threshold towards that level.
      - quadrature bench, stretch row duty.
-     - DUTY_STATE
+     - improved: 52.2, 53.1 and 52.4 % at tt, ss_hot and ff_cold, the
+       stretch row printed and missed by up to 1.1 %
    * - Q3
      - A mismatch sample whose code search ran in its own ngspice sessions,
        on agrquad_ring, drew other mismatch than its judged run on
@@ -544,12 +547,13 @@ run that covers them.
      - tests/test_spice.py (session), tests/test_quadrature_bench.py.
      - fixed
    * - Q4
-     - The loop bench's preset search on agrquad_analog took 117 to 145 CPU
-       seconds a run on this machine, and the bench makes 33 runs.
+     - The loop bench's preset search, run on agrquad_analog in the
+       quadrature bench's session, took 117 to 145 CPU seconds a run on this
+       machine, and the bench makes 33 runs.
      - The quadrature bench scales the typical tuning law by one wide run,
        picks the band whose middle lies nearest 800 MHz and steps the fine
-       code on the law and then on the secant: two to six runs, 40 to 85
-       CPU seconds a run with the judged run.
+       code on the law and then on the secant: one to six search runs, 52 to
+       159 CPU seconds a run with the judged run in the CI run of 1b57dbf.
      - tests/test_quadrature_bench.py (find_code on bowed and scaled fake
        rings).
      - fixed
@@ -561,7 +565,7 @@ run that covers them.
        at the TDC's lowest threshold (-106 ps by the tdc bench): the
        transistor TDC read code 1 and kicked the fine code by 3, the model
        read the sign alone and kicked by 8. Model agreement 37 % and
-       behavioural fit 29.7 % at ff_cold (clean-clone CI run).
+       behavioural fit 29.7 % at ff_cold (clean-clone CI run of 0ada093).
      - Not taken: the preset keeps its bisection, as X9 records, until the
        fine-code sigma-delta modulator narrows the limit cycle at high G.
      - loop bench, rows model_agreement and settle_fit at ff_cold.

@@ -42,23 +42,25 @@ D. The ckb nodes of ph0 and ph180, and of ph90 and ph270, joined by a pair
    of minimum cross-coupled inverters so that each pair switches at the
    crossing of its two ring phases. Worst 4.51 degrees, 3 of 30 over. Not
    kept.
-F. The first inverter's area moved into the NMOS, 1.68 um lvt NMOS and
+E. The first inverter's area moved into the NMOS, 1.68 um lvt NMOS and
    0.42 um PMOS, since the NMOS sets the rising edge that the spacing row
    judges. Worst 4.33 degrees, 1 of 30 over, but duty 58.4 %. Not kept.
 
 Over the 120 spacings of a run the error has a standard deviation of 0.97
-degrees at the ring's nodes and 1.50 degrees at clk_out with C (1.70 with
+degrees at the ring's nodes and 1.49 degrees at clk_out with C (1.70 with
 A, 4.91 as first drawn). The ring's share alone reaches 2.98 degrees in one
 sample, so the clock path would need about half of its present spread, four
 times the first inverter's area, to bring the worst of 30 samples under 4
 degrees with margin. By the ring runs above, that area would take the
 ss_hot top band below 830 MHz.
 
-Result. C is in the schematics. The quadrature row stays open with its
-figure from the CI run. Ways to reach it that change the plan: drive the
+Result. C is in the schematics. In the clean-clone CI run of 1b57dbf the
+quadrature row reads 4.47 degrees, with samples 10 and 17 over (4.12 and
+4.47 degrees), and stays open. Ways to reach it that change the plan: drive the
 divider and the three dummies from a buffered copy of the ring phase, which
-frees about 6 fF on every ring node for the first inverter, or sense each
-ring pair differentially in the first stage.
+frees about 6 fF on every ring node for the first inverter, or a
+differential first stage on each ring pair, which attempt D only
+approached.
 
 The clock_path bench, whose drivers give 50 % square edges, now reads
 54.4 % duty at its outputs at tt, outside its own 48 to 52 % target. The
