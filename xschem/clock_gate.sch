@@ -16,6 +16,8 @@ T {----------------------------------------} 0 -10 0 0 0.3 0.3 {}
 T {Clock and clear buffers} 0 10 0 0 0.3 0.3 {}
 T {The AND takes ckd, so the ring node drives only the ckb inverter, whose load is the same with the gate open or closed. Driven from the ring node, the AND's Miller charge slowed the ring by 0.7 % when the gate opened (doc/failures/clk_gate_load_step.rst).} 2060 40 0 0 0.2 0.2 {}
 T {The latches run on ckd2, two inverters after ckd, so enabled changes only after ckd is low at the AND.} 2060 70 0 0 0.2 0.2 {}
+T {ckb inverter 1.26/0.84 um: the ring node rises at about 5 mV/ps, so its threshold mismatch sets the phase spacing. Larger takes the ss_hot top band under 880 MHz. The lvt NMOS pulls its threshold to about 0.7 V, where the ring is high half the time.} 2060 100 0 0 0.2 0.2 {}
+T {Every clock-path NMOS is lvt: the regular device's threshold spreads 2.5 times wider at small sizes in the kit's mismatch model.} 2060 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 160 0 0 {name=MNck3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 160 0 0 {name=l200 lab=ckd}
 C {lab_pin.sym} 2420 130 0 1 {name=l201 lab=ckb2}
@@ -173,7 +175,7 @@ C {lab_pin.sym} 3000 610 0 1 {name=l103 lab=s}
 C {lab_pin.sym} 3000 580 0 1 {name=l104 lab=VDD}
 T {----------------------------------------} 0 710 0 0 0.3 0.3 {}
 T {Clock AND} 0 730 0 0 0.3 0.3 {}
-T {0.75 um PMOS matches rise and fall delay for 50 % duty.} 2060 780 0 0 0.2 0.2 {}
+T {NAND and inverter about twice the first drawn widths, for matching; the ckb inverter sets the duty.} 2060 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 820 0 0 {name=MNaa W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 80 820 0 0 {name=l105 lab=ckd}
 C {lab_pin.sym} 120 790 0 1 {name=l106 lab=gclkb}

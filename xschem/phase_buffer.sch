@@ -11,7 +11,7 @@ C {iopin.sym} 300 -220 0 0 {name=p3 lab=VDD}
 C {iopin.sym} 300 -180 0 0 {name=p4 lab=VSS}
 T {----------------------------------------} 0 -130 0 0 0.3 0.3 {}
 T {Two stages} 0 -110 0 0 0.3 0.3 {}
-T {Fanout near 3.5 a stage into 20 fF of route and 20 fF of sampler. 1.45 um PMOS sets equal rise and fall delay.} 1420 -60 0 0 0.2 0.2 {}
+T {Fanout near 3 a stage into 20 fF of route and 20 fF of sampler. lvt NMOS and twice the first drawn widths, for matching between the four phases.} 1420 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -20 0 0 {name=MN1 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 80 -20 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 120 -50 0 1 {name=l2 lab=mid}
