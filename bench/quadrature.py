@@ -203,19 +203,22 @@ def law_code(target, scale):
 
 
 def find_code(run, target=TARGET):
-    """Band and fine code within TOLERANCE / 4 of TARGET, from runs of RUN(band, fine, guess, spread).
+    """Band, fine code and frequency within TOLERANCE / 4 of TARGET.
 
-    The first run, with a wide window, scales the typical law to this corner
-    and sample. The law then names the band whose middle lies nearest the
-    target, and the fine code follows from the last run in that band by the
-    law's slope, then on the secant through the last two runs in it.
+    RUN(band, fine, guess, spread) gives the ring's frequency. The first run,
+    with a wide window, scales the typical law to this corner and sample.
+    The law then names the band whose middle lies nearest the target, and
+    the fine code follows from the last run in that band by the law's
+    slope, then on the secant through the last two runs in it.
     """
     band, fine = law_code(target, 1.0)
     measured = run(band, fine, law(band, fine, 1.0), FIRST_SPREAD)
     runs = [(band, fine, measured)]
-    for _ in range(SEARCH_RUNS):
+    for attempt in range(SEARCH_RUNS + 1):
         if abs(measured / target - 1.0) <= TOLERANCE / 4:
             return band, fine, measured
+        if attempt == SEARCH_RUNS:
+            break
         scale = measured / law(band, fine, 1.0)
         chosen, guess = law_code(target, scale)
         same = [(code, hz) for runs_band, code, hz in runs if runs_band == chosen]

@@ -179,3 +179,23 @@ def test_find_code_gives_up_on_an_unreachable_target():
     target = ring(0.6)
     with pytest.raises(dco_sweep.SweepError):
         quadrature.find_code(lambda band, fine, guess, spread: target(band, fine))
+
+
+
+@pytest.mark.parametrize("lands", [True, False])
+def test_find_code_judges_its_last_run(lands):
+    # a ring that stays 1 % off until the last run the search may make
+    calls = []
+
+    def run(band, fine, guess, spread):
+        calls.append(fine)
+        last = len(calls) == quadrature.SEARCH_RUNS + 1
+        return 800 * MHZ * (1.0 if last and lands else 1.01)
+
+    if lands:
+        *_, found = quadrature.find_code(run)
+        assert found == 800 * MHZ
+    else:
+        with pytest.raises(dco_sweep.SweepError):
+            quadrature.find_code(run)
+    assert len(calls) == quadrature.SEARCH_RUNS + 1
