@@ -66,10 +66,6 @@ def figures(edges, release=RELEASE):
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.5e} {level:g}" for time, level in points) + ")"
-
-
 def deck(header, netlist_files, band, fine, step, hold_ic):
     """Ring held clamped through the operating point, then released and its gates opened."""
     vdd = dco_sweep.header_value(header, "vdd")
@@ -83,9 +79,9 @@ def deck(header, netlist_files, band, fine, step, hold_ic):
         if name not in ("dco_en", "gate_en"):
             lines.append(f"vctl_{name} drv_{name} 0 {vdd * level:g}")
     lines.append(f"vctl_dco_en drv_dco_en 0 "
-                 f"{pwl([(0.0, 0.0), (RELEASE - EDGE / 2, 0.0), (RELEASE + EDGE / 2, vdd)])}")
-    lines.append(f"vctl_gate_en drv_gate_en 0 "
-                 f"{pwl([(0.0, 0.0), (gate_open - EDGE / 2, 0.0), (gate_open + EDGE / 2, vdd)])}")
+                 f"{spice.pwl([(0.0, 0.0), (RELEASE - EDGE / 2, 0.0), (RELEASE + EDGE / 2, vdd)])}")
+    opening = [(0.0, 0.0), (gate_open - EDGE / 2, 0.0), (gate_open + EDGE / 2, vdd)]
+    lines.append(f"vctl_gate_en drv_gate_en 0 {spice.pwl(opening)}")
     lines += [f"rctl_{name} drv_{name} {name} {dco_sweep.DRIVE_OHM:g}" for name in levels]
     lines += ["", dco_sweep.ring_instance()]
 

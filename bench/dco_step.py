@@ -146,10 +146,6 @@ def dac_currents(header, netlist_files, folder, band, codes=DNL_CODES):
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.5e} {level:g}" for time, level in points) + ")"
-
-
 def step_response(edges, change, hold, final=FINAL, share=SHARE, times=STEP_TIMES,
                   pattern=DIVIDE):
     """(settle time, shares of the change at TIMES, time constant) of one large step.
@@ -205,9 +201,9 @@ def deck(header, netlist_files, band, codes, step, holds=None):
             if (old >> bit) & 1 != (new >> bit) & 1:
                 points += [(time - EDGE / 2, vdd * ((old >> bit) & 1)),
                            (time + EDGE / 2, vdd * ((new >> bit) & 1))]
-        lines.append(f"vctl_fine{bit} drv_fine{bit} 0 {pwl(points)}")
+        lines.append(f"vctl_fine{bit} drv_fine{bit} 0 {spice.pwl(points)}")
     lines.append(f"vctl_dco_en drv_dco_en 0 "
-                 f"{pwl([(0.0, 0.0), (RELEASE - EDGE / 2, 0.0), (RELEASE + EDGE / 2, vdd)])}")
+                 f"{spice.pwl([(0.0, 0.0), (RELEASE - EDGE / 2, 0.0), (RELEASE + EDGE / 2, vdd)])}")
     lines += [f"rctl_{name} drv_{name} {name} {dco_sweep.DRIVE_OHM:g}" for name in levels]
     lines += ["", dco_sweep.ring_instance()]
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale",

@@ -312,7 +312,7 @@ def _guess(band, fine):
     return 1.24e9 * (0.667 + 0.333 * fine / (CODES - 1)) / (1.0 + 0.0556 * band)
 
 
-def ring_frequencies(header, netlist_files, folder, jobs, ic=None, runner=None):
+def ring_frequencies(header, netlist_files, folder, jobs, ic=None):
     """Frequencies in Hz of (band, fine, guess, temp, vdd) jobs in one batch.
 
     A guess of None starts the run from the clamp state with a wide window.
@@ -322,15 +322,15 @@ def ring_frequencies(header, netlist_files, folder, jobs, ic=None, runner=None):
               for band, fine, guess, temp, vdd in jobs]
     full = [(band, fine, first, width, temp, vdd)
             for (band, fine, _, temp, vdd), (width, first) in zip(jobs, spread)]
-    found = _runs(header, netlist_files, folder, full, ic, runner=runner)
+    found = _runs(header, netlist_files, folder, full, ic)
     return np.array([frequency for frequency, _ in found])
 
 
 def ring_frequency(header, netlist_files, folder, band, fine, temp=None, vdd=None, guess=None,
-                   ic=None, runner=None):
+                   ic=None):
     """Frequency in Hz at one code pair with the ring's loads in agrquad_analog."""
     return float(ring_frequencies(header, netlist_files, folder, [(band, fine, guess, temp, vdd)],
-                                  ic, runner)[0])
+                                  ic)[0])
 
 
 # ------------------------------------------------------------------------------
@@ -368,14 +368,13 @@ def band_map(header, netlist_files, folder, states=None):
     return low, high
 
 
-def fine_curve(header, netlist_files, folder, band, codes, low_hz=None, high_hz=None, ic=None,
-               runner=None):
+def fine_curve(header, netlist_files, folder, band, codes, low_hz=None, high_hz=None, ic=None):
     """Frequencies at CODES in one band; LOW_HZ and HIGH_HZ, if known, guide the runs."""
     jobs = []
     for code in (int(code) for code in codes):
         guess = low_hz + (high_hz - low_hz) * code / (CODES - 1) if low_hz and high_hz else None
         jobs.append((band, code, guess, None, None))
-    return ring_frequencies(header, netlist_files, folder, jobs, ic, runner)
+    return ring_frequencies(header, netlist_files, folder, jobs, ic)
 
 
 # ------------------------------------------------------------------------------

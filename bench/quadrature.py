@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import clock_path  # noqa: E402
 import dco_sweep  # noqa: E402
 import loop_deck  # noqa: E402
 import measure  # noqa: E402
@@ -54,9 +55,7 @@ def duty_error(rises, falls):
 
 def division(ph0, div_rt):
     """Ring cycles in every divider cycle; all must equal N_DIV."""
-    ph0 = measure._edges(ph0, 2, "ph0 edges")
-    div_rt = measure._edges(div_rt, 2, "divider edges")
-    counts = np.diff(np.searchsorted(ph0, div_rt))
+    counts = clock_path.edge_counts(ph0, div_rt)
     if np.any(counts != N_DIV):
         raise measure.MeasureError(f"divider counts {counts.tolist()}, not {N_DIV} each")
     return int(counts.size)
@@ -79,10 +78,6 @@ def stop_time(frequency):
     return WINDOW + (CYCLES + 1) / frequency
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.5e} {level:g}" for time, level in points) + ")"
-
-
 def circuit(header, netlist_files, stop):
     """agrquad_analog with its reference, control pins at rest and the ring clamped at the start.
 
@@ -95,7 +90,7 @@ def circuit(header, netlist_files, stop):
     # 100 MHz reference through 50 ohm, as the pad drives it
     cycles = int(stop / T_REF) + 1
     points = loop_deck.reference_pwl(2e-9, cycles, T_REF, REF_EDGE)
-    lines += [f"vref ref_src 0 {pwl([(time, level * vdd) for time, level in points])}",
+    lines += [f"vref ref_src 0 {spice.pwl([(time, level * vdd) for time, level in points])}",
               "rref ref_src ref_in 50"]
 
     # control pins through the logic's drive

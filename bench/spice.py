@@ -59,6 +59,11 @@ def run(deck, folder, name):
     return log
 
 
+def pwl(points):
+    """Piecewise-linear source text of (time, value) POINTS."""
+    return "pwl(" + " ".join(f"{time:.5e} {level:g}" for time, level in points) + ")"
+
+
 class Session:
     """ngspice in pipe mode on one deck, for runs that each depend on the last.
 
@@ -81,7 +86,11 @@ class Session:
         except OSError as error:
             self.log.close()
             raise SpiceError(f"ngspice did not start: {error}") from error
-        self.command(f"set num_threads=1\nset wr_singlescale\nsource {name}.sp")
+        try:
+            self.command(f"set num_threads=1\nset wr_singlescale\nsource {name}.sp")
+        except SpiceError:
+            self.close()
+            raise
 
     def command(self, text):
         """Send TEXT, one command a line, and return what ngspice printed for it."""

@@ -263,7 +263,7 @@ def test_fake_ring_chooses_band_6_from_a_full_map():
     assert np.count_nonzero((low <= 800 * MHZ) & (high >= 800 * MHZ)) == 10
 
 
-def _fake_frequencies(header, netlists, folder, jobs, ic=None, runner=None):
+def _fake_frequencies(header, netlists, folder, jobs, ic=None):
     return np.array([_fake_ring(band, fine) for band, fine, *_ in jobs])
 
 
@@ -291,7 +291,7 @@ def test_preset_with_the_curve_runs_its_inner_points(monkeypatch):
     monkeypatch.setattr(dco_sweep, "ring_frequencies", _fake_frequencies)
     asked = []
 
-    def inner(header, netlists, folder, band, codes, low, high, ic=None, runner=None):
+    def inner(header, netlists, folder, band, codes, low, high, ic=None):
         asked.extend(codes)
         return [_fake_ring(band, code) for code in codes]
 
