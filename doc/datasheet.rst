@@ -182,8 +182,8 @@ search and the judged run in one ngspice session, so that a mismatch sample
 keeps one draw throughout. It judges 16 ring cycles once every gate is open:
 the spacing error is the worst of the four spacings between rising edges at
 clk_out against 90 degrees, and the duty error the worst departure of a
-phase from 50 %. The table gives the figures of the CI run, with 30 fixed-seed
-mismatch samples at tt.
+phase from 50 %. The table gives the figures of the clean-clone CI run of
+1b57dbf (schematic), with 30 fixed-seed mismatch samples at tt.
 
 ===================================== ============== ========= ========= =========
 Parameter                             Limit          tt        ss_hot    ff_cold
@@ -229,7 +229,8 @@ The loop gain moves over the corners and crossings with the DCO gain and
 the TDC step, and the sequencer's normalisation must measure and represent
 the whole span, 0.06 to 0.46. The table gives the DCO gain a code (the
 band's span over 1023 codes, in the band the search chooses) and the TDC
-step from the dco and tdc benches of the CI run, and G at N = 5 (500 MHz)
+step from the dco and tdc benches of the clean-clone CI run of 1b57dbf
+(schematic), and G at N = 5 (500 MHz)
 and N = 8 (800 MHz).
 
 ================================ ========== ========== ======== ========== ========

@@ -568,5 +568,6 @@ run that covers them.
        behavioural fit 29.7 % at ff_cold (clean-clone CI run of 0ada093).
      - Not taken: the preset keeps its bisection, as X9 records, until the
        fine-code sigma-delta modulator narrows the limit cycle at high G.
-     - loop bench, rows model_agreement and settle_fit at ff_cold.
+     - loop bench, rows model_agreement and settle_fit at ff_cold;
+       doc/failures/loop_preset_tdc_edge.rst.
      - open, with X7 and X9

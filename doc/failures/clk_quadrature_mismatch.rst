@@ -6,7 +6,8 @@ the divider at N = 8, the gates open and each output into its 20 fF of wire
 and its lane sampler. At tt it runs 30 fixed-seed mismatch samples. With the
 clock path as first drawn, the worst spacing error of the four phases at
 clk_out was 0.62 to 12.99 degrees, 26 of the 30 samples over the 4 degrees
-of the specification (quadrature bench, schematic, 30 samples at tt). At the
+of the specification (quadrature bench, schematic, 30 samples at tt,
+development run of the first drawn path). At the
 ring's own nodes the same samples gave 0.41 to 2.93 degrees, and without
 mismatch every corner gave 0.16 to 0.18 degrees.
 
@@ -28,7 +29,8 @@ gave 905.2 MHz with the first drawn inverter, 900.2 MHz with 0.84/0.42 um,
 PMOS widths, L = 0.15 um), so the inverter's gate area is capped near
 0.32 um2.
 
-Attempts, each a 30-sample run at tt (quadrature bench, schematic):
+Attempts, each a 30-sample development run at tt (quadrature bench,
+schematic, the same seeds as CI):
 
 A. Every NMOS of the gate's clock path and of the phase buffer made lvt and
    wider, the later stages about doubled, and the first inverter 0.84 um lvt
