@@ -47,9 +47,9 @@ layout is drawn yet), except the two model figures. The corners are tt
 outside its limit is marked "missed" and is listed in `signoff/pending`.
 The verdicts were SIGNOFF OPEN for both configurations (42 of 56 items of
 agrquad, 10 of 11 of crossings), with every item that failed on the pending
-list. Clean-clone runs of fea97f1 and of 489d614, the final code with only
-documents after it, gave every figure to the digit in 29.7 and 30.5
-minutes.
+list. Clean-clone runs of fea97f1, 489d614 and 125999d, the last the final
+code with only this README change after it, gave every figure to the digit
+in 29.7, 30.5 and 28.8 minutes.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
