@@ -93,24 +93,31 @@ def half_codes(code, sign):
     return SIGN_ONLY if sign else -SIGN_ONLY
 
 
-def filter_step(integrator, error2, gains):
-    """One reference cycle of the PI filter: fine code out, next integrator.
+def filter_step(integrator, error2, gains, residue=0):
+    """One reference cycle of the PI filter: fine code, next integrator, next residue.
 
-    INTEGRATOR and the result carry FRACTION fractional bits. The fine code
-    uses the integrator from before this cycle's increment.
+    INTEGRATOR, RESIDUE and the results carry FRACTION fractional bits. The
+    fine code is floor(I + r + P), a first-order sigma-delta modulator on the
+    fraction, whose remainder r is carried to the next cycle; a clamped code
+    carries none. It uses the integrator from before this cycle's increment.
     """
     integrator = _whole(integrator, 0, INTEGRATOR_MAX, "integrator")
     error2 = _whole(error2, -SIGN_ONLY, SIGN_ONLY, "half-code error")
+    residue = _whole(residue, 0, (1 << FRACTION) - 1, "residue")
     kp_mant, kp_shift, ki_mant, ki_shift = _check_gains(gains)
 
     # Python's >> floors, as the arithmetic shifts in the controller do
     proportional = (kp_mant * error2 << FRACTION) >> (kp_shift + 1)
     increment = (ki_mant * error2 << FRACTION) >> (ki_shift + 1)
 
-    fine = (integrator + proportional + (1 << (FRACTION - 1))) >> FRACTION
-    fine = min(max(fine, 0), FINE_MAX)
+    total = integrator + residue + proportional
+    fine = total >> FRACTION
+    if 0 <= fine <= FINE_MAX:
+        residue = total & ((1 << FRACTION) - 1)
+    else:
+        fine, residue = min(max(fine, 0), FINE_MAX), 0
     integrator = min(max(integrator + increment, 0), INTEGRATOR_MAX)
-    return fine, integrator
+    return fine, integrator, residue
 
 
 # ------------------------------------------------------------------------------
@@ -217,6 +224,7 @@ def simulate(gains, n, t_lsb_s, dco_hz, cycles, t_ref_s=10e-9, start_error_s=0.0
         raise ModelError("the DCO lag must not be negative")
 
     integrator = fine_start << FRACTION
+    residue = 0
     frequency = table[fine_start]
     governing = [fine_start, fine_start]
     run = Run(np.empty(cycles), np.empty(cycles, int), np.empty(cycles, int),
@@ -226,7 +234,8 @@ def simulate(gains, n, t_lsb_s, dco_hz, cycles, t_ref_s=10e-9, start_error_s=0.0
             error -= step_s
 
         code, sign = tdc(error, t_lsb_s)
-        fine, integrator = filter_step(integrator, half_codes(code, sign), gains)
+        fine, integrator, residue = filter_step(integrator, half_codes(code, sign), gains,
+                                                 residue)
         run.error_s[k], run.code[k], run.sign[k], run.fine[k] = error, code, sign, fine
 
         governing.append(fine)

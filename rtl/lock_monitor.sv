@@ -3,7 +3,10 @@
 // ==============================================================================
 `timescale 1ps/1ps
 
-module lock_monitor (
+module lock_monitor #(
+    parameter int HOLD_CYCLES = 64,
+    parameter int LOSE_CYCLES = 8
+) (
     input  logic       clk,
     input  logic       rst_n,
 
@@ -16,8 +19,46 @@ module lock_monitor (
     output logic       in_range
 );
 
-    // Outputs held inactive until lock detection is built
-    assign locked   = 1'b0;
-    assign in_range = 1'b0;
+    // ==========================================================================
+    // Window of two codes either side of the threshold
+    // ==========================================================================
+    logic [4:0] low;
+    logic [4:0] high;
+    logic       in_window;
+
+    assign low      = {1'b0, lock_point} - 5'd2;
+    assign high     = {1'b0, lock_point} + 5'd1;
+    assign in_window   = !low[4] && ({1'b0, code} >= low) && ({1'b0, code} <= high);
+    assign in_range = (code != 4'd0) && (code != 4'd12);
+
+    // ==========================================================================
+    // Counters
+    // ==========================================================================
+    logic [6:0] held;
+    logic [3:0] outside;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            held    <= '0;
+            outside <= '0;
+            locked  <= 1'b0;
+        end else if (!enable || ref_lost) begin
+            held    <= '0;
+            outside <= '0;
+            locked  <= 1'b0;
+        end else if (in_window) begin
+            outside <= '0;
+            if (held != 7'(HOLD_CYCLES))
+                held <= held + 7'd1;
+            else
+                locked <= 1'b1;
+        end else begin
+            held <= '0;
+            if (outside != 4'(LOSE_CYCLES))
+                outside <= outside + 4'd1;
+            else
+                locked <= 1'b0;
+        end
+    end
 
 endmodule

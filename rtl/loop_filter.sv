@@ -4,7 +4,8 @@
 `timescale 1ps/1ps
 
 module loop_filter #(
-    parameter logic [9:0] RESET_CODE = 10'd512
+    parameter logic [9:0] RESET_CODE = 10'd512,
+    parameter int         IW         = 20
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -17,6 +18,8 @@ module loop_filter #(
     input  logic        freeze,
     input  logic        load,
     input  logic [9:0]  load_code,
+    input  logic        measure,
+    input  logic signed [15:0] offset,
 
     input  logic [5:0]  kp_mant,
     input  logic [3:0]  kp_shift,
@@ -26,16 +29,20 @@ module loop_filter #(
 
     output logic [9:0]  fine,
     output logic [9:0]  fine_hold,
+    output logic [IW-1:0] integ,
     output logic [3:0]  code,
-    output logic        code_sign
+    output logic        code_sign,
+    output logic        code_valid,
+    output logic [3:0]  reading
 );
 
-    localparam int IW = 20;
     localparam int XW = 28;
 
     localparam logic [IW-1:0] INTEG_MAX = {IW{1'b1}};
 
-    logic [IW-1:0] integ;
+    // Fraction of the fine code carried to the next cycle, first-order
+    // sigma-delta on the 10 fractional bits of I + P
+    logic [9:0] residue;
 
     // ==========================================================================
     // TDC decode and capture
@@ -88,11 +95,15 @@ module loop_filter #(
         end
     end
 
-    // Code for the monitors, 0 to 12
+    // Code for the monitors, 0 to 12, and the reading with the sign applied
+    // beyond range (0 early, 12 late), held from the falling edge
     always_comb begin
-        count = full_cap ? 4'd12 : 4'd0;
+        count   = full_cap ? 4'd12 : 4'd0;
+        reading = '0;
         for (int c = 1; c < 12; c++)
             count = count | ({4{pick_cap[c]}} & 4'(c));
+        for (int c = 1; c <= 12; c++)
+            reading = reading | ({4{pick_cap[c]}} & 4'(c));
     end
 
     // ==========================================================================
@@ -182,40 +193,65 @@ module loop_filter #(
     endfunction
 
     logic signed [XW-1:0] integ_ext;
-    logic signed [XW-1:0] integ_round;
+    logic signed [XW-1:0] integ_carry;
     logic [12:0][XW-1:0]  fine_sum;
     logic [12:0][XW-1:0]  integ_sum;
     logic [12:0][9:0]     fine_cand;
+    logic [12:0][9:0]     residue_cand;
     logic [12:0][IW-1:0]  integ_cand;
 
     assign integ_ext   = $signed({{(XW-IW-6){1'b0}}, integ, 6'd0});
-    assign integ_round = integ_ext + (XW'(1) << 15);
+    assign integ_carry = integ_ext + $signed({{(XW-16){1'b0}}, residue, 6'd0});
 
-    assign fine_sum  = sweep(integ_round, kp_terms);
+    assign fine_sum  = sweep(integ_carry, kp_terms);
     assign integ_sum = sweep(integ_ext,   ki_terms);
 
-    // Clamps: fine = clamp(round_half_up(I + P)), I floored to 10 bits
+    // Clamps: fine = clamp(floor(I + r + P)), the fraction left over carried
+    // in r; a clamped code carries nothing
     for (genvar c = 0; c <= 12; c++) begin : g_cand
-        assign fine_cand[c]  = fine_sum[c][XW-1]        ? 10'd0     :
-                               |fine_sum[c][XW-2:26]    ? 10'd1023  :
-                                                          fine_sum[c][25:16];
-        assign integ_cand[c] = integ_sum[c][XW-1]       ? '0        :
-                               |integ_sum[c][XW-2:26]   ? INTEG_MAX :
-                                                          integ_sum[c][25:6];
+        assign fine_cand[c]    = fine_sum[c][XW-1]        ? 10'd0     :
+                                 |fine_sum[c][XW-2:26]    ? 10'd1023  :
+                                                            fine_sum[c][25:16];
+        assign residue_cand[c] = (fine_sum[c][XW-1] || |fine_sum[c][XW-2:26]) ? 10'd0 :
+                                                            fine_sum[c][15:6];
+        assign integ_cand[c]   = integ_sum[c][XW-1]       ? '0        :
+                                 |integ_sum[c][XW-2:26]   ? INTEG_MAX :
+                                                            integ_sum[c][25:6];
     end
 
     // One-hot select, the only logic between pick_cap and the registers
     logic [9:0]    fine_pick;
+    logic [9:0]    residue_pick;
     logic [IW-1:0] integ_pick;
 
     always_comb begin
-        fine_pick  = '0;
-        integ_pick = '0;
+        fine_pick    = '0;
+        residue_pick = '0;
+        integ_pick   = '0;
         for (int c = 0; c <= 12; c++) begin
-            fine_pick  = fine_pick  | ({10{pick_cap[c]}} & fine_cand[c]);
-            integ_pick = integ_pick | ({IW{pick_cap[c]}} & integ_cand[c]);
+            fine_pick    = fine_pick    | ({10{pick_cap[c]}} & fine_cand[c]);
+            residue_pick = residue_pick | ({10{pick_cap[c]}} & residue_cand[c]);
+            integ_pick   = integ_pick   | ({IW{pick_cap[c]}} & integ_cand[c]);
         end
     end
+
+    // A capture taken while the TDC outputs move (the first readings after a
+    // reference return) can leave the pick empty or doubled. Such a reading
+    // is skipped and the codes are held.
+    assign code_valid = (pick_cap != '0) && ((pick_cap & (pick_cap - 13'd1)) == '0);
+
+    // ==========================================================================
+    // Measurement offset, I + r + offset with the integrator frozen
+    // ==========================================================================
+    logic signed [XW-1:0] offset_sum;
+    logic [9:0]           offset_fine;
+    logic [9:0]           offset_residue;
+
+    assign offset_sum     = integ_carry + (XW'(offset) <<< 6);
+    assign offset_fine    = offset_sum[XW-1]     ? 10'd0    :
+                            |offset_sum[XW-2:26] ? 10'd1023 : offset_sum[25:16];
+    assign offset_residue = (offset_sum[XW-1] || |offset_sum[XW-2:26]) ? 10'd0 :
+                            offset_sum[15:6];
 
     // ==========================================================================
     // Held code, round(I)
@@ -227,8 +263,9 @@ module loop_filter #(
     // ==========================================================================
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            integ     <= {RESET_CODE, 10'd0};
+            integ     <= IW'({RESET_CODE, 10'd0});
             fine      <= RESET_CODE;
+            residue   <= '0;
             code      <= '0;
             code_sign <= 1'b0;
         end else begin
@@ -236,13 +273,22 @@ module loop_filter #(
             code_sign <= sign_cap;
 
             if (load) begin
-                integ <= {load_code, 10'd0};
-                fine  <= load_code;
-            end else if (close && !hold && !freeze) begin
-                integ <= integ_pick;
-                fine  <= fine_pick;
-            end else begin
-                fine  <= fine_hold;
+                integ   <= IW'({load_code, 10'd0});
+                fine    <= load_code;
+                residue <= '0;
+            end else if (hold) begin
+                fine    <= fine_hold;
+                residue <= '0;
+            end else if (measure) begin
+                fine    <= offset_fine;
+                residue <= offset_residue;
+            end else if (close && !freeze && code_valid) begin
+                integ   <= integ_pick;
+                fine    <= fine_pick;
+                residue <= residue_pick;
+            end else if (!close || freeze) begin
+                fine    <= fine_hold;
+                residue <= '0;
             end
         end
     end

@@ -25,9 +25,18 @@ module regs #(
     input  logic       locked,
     input  logic       ref_lost,
     input  logic       cal_fail,
+    input  logic       cal_done,
     input  logic [9:0] fine_out,
     input  logic [4:0] band_out,
+    input  logic [5:0] live_kp_mant,
+    input  logic [3:0] live_kp_shift,
+    input  logic [5:0] live_ki_mant,
+    input  logic [3:0] live_ki_shift,
+    input  logic [4:0] state,
 
+    output logic       manual,
+    output logic       gain_override,
+    output logic       recal,
     output logic [1:0] n_sel,
     output logic [4:0] band,
     output logic [9:0] fine,
@@ -53,12 +62,23 @@ module regs #(
     localparam logic [3:0] A_CODE_LO  = 4'h9;
     localparam logic [3:0] A_CODE_HI  = 4'hA;
     localparam logic [3:0] A_BAND_OUT = 4'hB;
+    localparam logic [3:0] A_LIVE_KP  = 4'hC;
+    localparam logic [3:0] A_LIVE_KI  = 4'hD;
+    localparam logic [3:0] A_LIVE_SH  = 4'hE;
+    localparam logic [3:0] A_STATE    = 4'hF;
 
     // ==========================================================================
     // Settings
     // ==========================================================================
+    // Codes, N and manual mode are taken at the next cold start or restart,
+    // and gains on the next rising edge, so a write never lands inside a
+    // cycle of the fine code.
+    logic lost_seen;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            manual        <= PRESET != 0;
+            gain_override <= PRESET != 0;
             n_sel      <= 2'(N_SEL);
             band       <= 5'(BAND);
             fine       <= 10'(FINE);
@@ -69,7 +89,7 @@ module regs #(
             lock_point <= 4'(LOCK_POINT);
         end else if (we) begin
             case (addr)
-                A_CONFIG:  n_sel      <= wdata[1:0];
+                A_CONFIG:  {manual, gain_override, n_sel} <= {wdata[5:4], wdata[1:0]};
                 A_BAND:    band       <= wdata[4:0];
                 A_FINE_LO: fine[7:0]  <= wdata;
                 A_FINE_HI: fine[9:8]  <= wdata[1:0];
@@ -85,15 +105,24 @@ module regs #(
     // ==========================================================================
     // Status
     // ==========================================================================
-    // ref_lost comes from the divider domain
+    // ref_lost comes from the divider domain and the wake flag's delay
     logic [1:0] lost_sync;
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
             lost_sync <= '0;
-        else
+            lost_seen <= 1'b0;
+        end else begin
             lost_sync <= {lost_sync[0], ref_lost};
+            if (lost_sync[1])
+                lost_seen <= 1'b1;
+            else if (we && addr == A_STATUS && wdata[4])
+                lost_seen <= 1'b0;
+        end
     end
+
+    // A status write with bit 7 set reruns the cold start
+    assign recal = we && addr == A_STATUS && wdata[7];
 
     // ==========================================================================
     // Read port
@@ -103,7 +132,7 @@ module regs #(
             rdata <= '0;
         end else begin
             case (addr)
-                A_CONFIG:   rdata <= {PRESET != 0, 5'd0, n_sel};
+                A_CONFIG:   rdata <= {2'd0, manual, gain_override, 2'd0, n_sel};
                 A_BAND:     rdata <= {3'd0, band};
                 A_FINE_LO:  rdata <= fine[7:0];
                 A_FINE_HI:  rdata <= {6'd0, fine[9:8]};
@@ -111,10 +140,14 @@ module regs #(
                 A_KI:       rdata <= {2'd0, ki_mant};
                 A_SHIFT:    rdata <= {ki_shift, kp_shift};
                 A_LOCK:     rdata <= {4'd0, lock_point};
-                A_STATUS:   rdata <= {5'd0, cal_fail, lost_sync[1], locked};
+                A_STATUS:   rdata <= {3'd0, lost_seen, cal_done, cal_fail, lost_sync[1], locked};
                 A_CODE_LO:  rdata <= fine_out[7:0];
                 A_CODE_HI:  rdata <= {6'd0, fine_out[9:8]};
                 A_BAND_OUT: rdata <= {3'd0, band_out};
+                A_LIVE_KP:  rdata <= {2'd0, live_kp_mant};
+                A_LIVE_KI:  rdata <= {2'd0, live_ki_mant};
+                A_LIVE_SH:  rdata <= {live_ki_shift, live_kp_shift};
+                A_STATE:    rdata <= {3'd0, state};
                 default:    rdata <= '0;
             endcase
         end

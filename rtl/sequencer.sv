@@ -1,140 +1,601 @@
 // ==============================================================================
-// sequencer.sv   Start-up, calibration and loop control
+// sequencer.sv   Start-up, calibration, restarts and standby
 // ==============================================================================
 `timescale 1ps/1ps
 
 module sequencer #(
-    parameter bit PRESET = 1'b0
+    parameter int RESET_N_SEL   = 3,
+    parameter int RESET_BAND    = 0,
+    parameter int BIAS_CYCLES   = 32,
+    parameter int CLAMP_CYCLES  = 2,
+    parameter int SETTLE_CYCLES = 8,
+    parameter int BAND_WINDOW   = 128,
+    parameter int FINE_WINDOW   = 512,
+    parameter int GATE_DELAY    = 4,
+    parameter int RETURN_CYCLES = 16,
+    parameter int LOCK_TIMEOUT  = 8191,
+    parameter int LEG_TIMEOUT   = 1023
 ) (
     input  logic        clk,
     input  logic        rst_n,
 
     // Register settings
+    input  logic        manual,
+    input  logic        gain_override,
+    input  logic        recal,
+    input  logic [1:0]  cfg_n_sel,
     input  logic [4:0]  cfg_band,
     input  logic [9:0]  cfg_fine,
     input  logic [5:0]  cfg_kp_mant,
     input  logic [3:0]  cfg_kp_shift,
     input  logic [5:0]  cfg_ki_mant,
     input  logic [3:0]  cfg_ki_shift,
+    input  logic [3:0]  lock_point,
 
     // Loop and monitor status
-    input  logic [3:0]  code,
-    input  logic        code_sign,
-    input  logic        in_range,
+    input  logic [3:0]  reading,
+    input  logic        reading_valid,
     input  logic        locked,
-    input  logic        ref_lost,
+    input  logic        hold_ref,
+    input  logic        lost_sync,
     input  logic [11:0] edge_count,
     input  logic        gate_st,
-
-    // Standby requests
-    input  logic        stby_freeze,
-    input  logic        stby_gates_off,
-    input  logic        stby_clamp,
-    input  logic        stby_dac_off,
-    input  logic        stby_restart,
+    input  logic        stby_req,
 
     // Analog controls
     output logic [4:0]  band,
+    output logic [1:0]  n_sel,
     output logic        dco_en,
-    output logic        bias_en,
     output logic        dac_en,
-    output logic        div_rst,
-    output logic        tdc_clr,
+    output logic        clr_req,
     output logic        gate_en,
-    output logic        gate_clr,
 
     // Loop filter controls
     output logic        lf_close,
     output logic        lf_hold,
-    output logic        lf_freeze,
     output logic        lf_load,
     output logic [9:0]  lf_load_code,
+    output logic        lf_measure,
+    output logic signed [15:0] lf_offset,
     output logic [5:0]  kp_mant,
     output logic [3:0]  kp_shift,
     output logic [5:0]  ki_mant,
     output logic [3:0]  ki_shift,
 
-    output logic        cal_fail
+    // Status
+    output logic        cal_fail,
+    output logic        cal_done,
+    output logic        hold_release,
+    output logic        asleep,
+    output logic        clamped,
+    output logic [4:0]  state_code
 );
 
-    // Calibration is not built yet. Outside preset mode the ring stays clamped
-    // with the divider held and the gates closed and cleared.
-    //
-    // Rules the calibration sequence must keep. A calibration-done flag gates
-    // every restart: standby exit or reference return without it reruns cold
-    // start with the gates closed, and after cal_fail the gates stay closed.
-    // Before any clamp (standby, reset, recovery from holdover) gate_en falls
-    // and the clamp waits for gate_st low; after relock the gates reopen in
-    // phase order. The arbiter clear is held from the clamp through the
-    // starting reference edge.
+    // ==========================================================================
+    // Constants
+    // ==========================================================================
+    // Safe gains for G up to 0.6 while G is unknown: Kp = 0.17/0.6, Ki = 0.005/0.6
+    localparam logic [5:0] SAFE_KP_MANT  = 6'd36;
+    localparam logic [3:0] SAFE_KP_SHIFT = 4'd7;
+    localparam logic [5:0] SAFE_KI_MANT  = 6'd34;
+    localparam logic [3:0] SAFE_KI_SHIFT = 4'd12;
 
-    localparam int GATE_DELAY = 5;
+    // alpha = 0.17 and beta = 0.005 with 16 fractional bits
+    localparam int ALPHA = 11141;
+    localparam int BETA  = 328;
+
+    // Fine codes at 12.5 % and 87.5 % of the DAC
+    localparam logic [9:0] CODE_LOW  = 10'd128;
+    localparam logic [9:0] CODE_HIGH = 10'd896;
+
+    // Gain measurement: 8 legs between readings 4 codes either side of the
+    // threshold. Each leg lasts C + 8 / (G s) cycles, where C = 1 + 2 (2 +
+    // tau/T) covers the two cycles from the deciding reading to the period it
+    // governs, the DAC lag (tau/T near 0.15) on both turns, and the half cycle
+    // by which a crossing is seen late on average. The eight legs carry 8 C.
+    localparam int LEGS       = 8;
+    localparam int OVERSHOOT8 = 42;
+    localparam int COARSE_S2  = 211;  // two coarse legs above this: G below 0.08, step 2 codes
+
+    typedef enum logic [4:0] {
+        S_BIAS, S_BAND_HI, S_BAND_LO, S_FINE, S_GATES_OFF, S_CLAMP, S_START, S_OPEN,
+        S_TRACK, S_MEASURE, S_GAINS, S_RUN, S_LOST, S_ENTRY, S_SLEEP, S_WAKE, S_FAIL
+    } state_t;
+
+    typedef enum logic [1:0] {
+        AFTER_COLD, AFTER_MEASURE, AFTER_RUN, AFTER_MANUAL
+    } after_t;
+
+    state_t      state;
+    after_t      after;
+    logic [12:0] timer;
+    logic [11:0] snapshot;
+    logic [11:0] edges;
+    logic [9:0]  fine_found;
+    logic [3:0]  fine_bit;
+    logic [9:0]  park_code;
+    logic        restart_load;
+    logic [9:0]  restart_code;
+    logic        gains_measured;
+    logic [5:0]  meas_kp_mant;
+    logic [3:0]  meas_kp_shift;
+    logic [5:0]  meas_ki_mant;
+    logic [3:0]  meas_ki_shift;
+
+    // Gain measurement
+    logic [1:0]  leg_phase;       // coarse approach, coarse legs, approach, legs
+    logic [3:0]  legs;
+    logic        step_up;
+    logic        step_two;
+    logic [13:0] total;
+
+    assign state_code = state;
+    assign edges      = edge_count - snapshot;
 
     // ==========================================================================
-    // Static controls
+    // Frequency windows
     // ==========================================================================
-    assign band      = PRESET ? cfg_band : 5'd0;
-    assign dco_en    = PRESET;
-    assign bias_en   = 1'b1;
-    assign dac_en    = PRESET;
-    assign div_rst   = !PRESET;
-    assign gate_clr  = !PRESET;
+    logic [12:0] window;
+    logic        window_done;
 
-    assign lf_hold      = 1'b0;
-    assign lf_freeze    = 1'b0;
-    assign lf_load      = 1'b0;
-    assign lf_load_code = cfg_fine;
+    assign window      = (state == S_FINE) ? 13'(FINE_WINDOW) : 13'(BAND_WINDOW);
+    assign window_done = (timer == 13'(SETTLE_CYCLES) + window);
 
-    assign kp_mant  = cfg_kp_mant;
-    assign kp_shift = cfg_kp_shift;
-    assign ki_mant  = cfg_ki_mant;
-    assign ki_shift = cfg_ki_shift;
-
-    assign cal_fail = 1'b0;
+    logic [9:0] fine_trial;
+    assign fine_trial = fine_found | (10'd1 << fine_bit);
 
     // ==========================================================================
-    // Arbiter clear and loop closure
+    // Gain measurement crossings
     // ==========================================================================
-    // The sign arbiter stays cleared through the first reference edge after
-    // release and is let go on the falling edge that follows, midway between
-    // reference edges, so that no edge from before the start is paired. The
-    // reading taken on that same falling edge carries the cleared sign, so the
-    // loop acts from the next reading on.
-    logic clr_hold;
-    logic started;
+    // The fine code moves up by s while the phase runs early and down while it
+    // runs late. The turn is decided on the reading itself, held from the
+    // falling edge, and reaches the fine code on the next rising edge.
+    logic [4:0] low_mark;
+    logic [4:0] high_mark;
+    logic       crossed;
 
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n)
-            clr_hold <= 1'b1;
-        else
-            clr_hold <= 1'b0;
-    end
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            started <= 1'b0;
-        else
-            started <= PRESET;
-    end
-
-    assign tdc_clr  = PRESET ? clr_hold : 1'b1;
-    assign lf_close = started;
+    assign low_mark  = {1'b0, lock_point} - 5'd5;
+    assign high_mark = {1'b0, lock_point} + 5'd4;
+    assign crossed   = reading_valid &&
+                       (step_up ? (low_mark[4] ? (reading == 4'd0) : ({1'b0, reading} <= low_mark))
+                                : ({1'b0, reading} >= high_mark));
 
     // ==========================================================================
-    // Gate opening
+    // Gains from the measured leg time
     // ==========================================================================
-    // The gates open four rising edges after the first fine update.
-    logic [2:0] gate_wait;
+    // With X = T - 8 C over the eight legs, G = 64 / (s X), so Kp = alpha s X / 64
+    // and Ki = beta s X / 64. G outside 0.04 to 0.6 fails calibration.
+    logic signed [14:0] excess;
+    logic [15:0]        scaled_excess;
+    logic               gain_high;
+    logic               gain_low;
+    logic [31:0]        kp_value;
+    logic [31:0]        ki_value;
+
+    assign excess        = $signed({1'b0, total}) - 15'sd42;
+    assign scaled_excess = step_two ? {excess[14:0], 1'b0} : {1'b0, excess[14:0]};
+    assign gain_high     = excess <= 0 || (32'(scaled_excess) * 3) < 32'd320;
+    assign gain_low      = !gain_high && scaled_excess > 16'd1600;
+    assign kp_value      = (32'(scaled_excess) * ALPHA) >> 6;
+    assign ki_value      = (32'(scaled_excess) * BETA) >> 6;
+
+    // Mantissa below 64 with the largest shift, rounded half up; VALUE has 16
+    // fractional bits
+    function automatic logic [9:0] encode(input logic [31:0] value);
+        logic [31:0] mantissa;
+        encode = {6'd63, 4'd0};
+        for (int shift = 0; shift <= 15; shift++) begin
+            mantissa = (value + (32'd1 << (15 - shift))) >> (16 - shift);
+            if (mantissa <= 32'd63 && mantissa != 0)
+                encode = {mantissa[5:0], 4'(shift)};
+        end
+    endfunction
+
+    // ==========================================================================
+    // State machine
+    // ==========================================================================
+    logic leaving_for_standby;
+    logic leaving_for_loss;
+
+    assign leaving_for_standby = stby_req && state != S_ENTRY && state != S_SLEEP;
+    assign leaving_for_loss    = hold_ref && (state == S_TRACK || state == S_RUN ||
+                                              state == S_MEASURE || state == S_GAINS ||
+                                              state == S_BAND_HI || state == S_BAND_LO ||
+                                              state == S_FINE);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            gate_wait <= '0;
-            gate_en   <= 1'b0;
-        end else if (PRESET) begin
-            if (gate_wait == 3'(GATE_DELAY))
-                gate_en   <= 1'b1;
-            else
-                gate_wait <= gate_wait + 3'd1;
+            state          <= S_BIAS;
+            after          <= AFTER_COLD;
+            timer          <= '0;
+            snapshot       <= '0;
+            band           <= 5'(RESET_BAND);
+            n_sel          <= 2'(RESET_N_SEL);
+            fine_found     <= '0;
+            fine_bit       <= 4'd9;
+            park_code      <= 10'd512;
+            restart_load   <= 1'b1;
+            restart_code   <= 10'd512;
+            gains_measured <= 1'b0;
+            meas_kp_mant   <= SAFE_KP_MANT;
+            meas_kp_shift  <= SAFE_KP_SHIFT;
+            meas_ki_mant   <= SAFE_KI_MANT;
+            meas_ki_shift  <= SAFE_KI_SHIFT;
+            leg_phase      <= '0;
+            legs           <= '0;
+            step_up        <= 1'b1;
+            step_two       <= 1'b0;
+            total          <= '0;
+            cal_fail       <= 1'b0;
+            cal_done       <= 1'b0;
+        end else if (leaving_for_standby) begin
+            state <= S_ENTRY;
+            timer <= '0;
+        end else if (leaving_for_loss) begin
+            state <= S_LOST;
+            timer <= '0;
+        end else begin
+            timer <= timer + 13'd1;
+
+            case (state)
+                // Cold start: bias wait with the ring clamped
+                S_BIAS: begin
+                    cal_done       <= 1'b0;
+                    cal_fail       <= 1'b0;
+                    gains_measured <= 1'b0;
+                    n_sel          <= cfg_n_sel;
+                    if (timer >= 13'(BIAS_CYCLES)) begin
+                        timer <= '0;
+                        if (manual) begin
+                            band         <= cfg_band;
+                            restart_load <= 1'b1;
+                            restart_code <= cfg_fine;
+                            after        <= AFTER_MANUAL;
+                            state        <= S_CLAMP;
+                        end else begin
+                            band  <= '0;
+                            state <= S_BAND_HI;
+                        end
+                    end
+                end
+
+                // Band search upward at 87.5 % of the DAC, to the first band past the target
+                S_BAND_HI: begin
+                    if (timer == 13'(SETTLE_CYCLES))
+                        snapshot <= edge_count;
+                    if (window_done) begin
+                        timer <= '0;
+                        if (edges >= 12'(BAND_WINDOW)) begin
+                            state <= S_BAND_LO;
+                        end else if (band == 5'd31) begin
+                            park_code <= 10'd1023;
+                            state     <= S_FAIL;
+                        end else begin
+                            band <= band + 5'd1;
+                        end
+                    end
+                end
+
+                // The same band at 12.5 % must lie below the target
+                S_BAND_LO: begin
+                    if (timer == 13'(SETTLE_CYCLES))
+                        snapshot <= edge_count;
+                    if (window_done) begin
+                        timer <= '0;
+                        if (edges <= 12'(BAND_WINDOW)) begin
+                            fine_found <= '0;
+                            fine_bit   <= 4'd9;
+                            state      <= S_FINE;
+                        end else begin
+                            park_code <= 10'd0;
+                            state     <= S_FAIL;
+                        end
+                    end
+                end
+
+                // Fine search, one bit a window: keep each bit that stays at or below the target
+                S_FINE: begin
+                    if (timer == 13'(SETTLE_CYCLES))
+                        snapshot <= edge_count;
+                    if (window_done) begin
+                        timer <= '0;
+                        if (edges <= 12'(FINE_WINDOW))
+                            fine_found <= fine_trial;
+                        if (fine_bit == 4'd0) begin
+                            restart_load <= 1'b1;
+                            restart_code <= (edges <= 12'(FINE_WINDOW)) ? fine_trial : fine_found;
+                            after        <= AFTER_MEASURE;
+                            state        <= S_CLAMP;
+                        end else begin
+                            fine_bit <= fine_bit - 4'd1;
+                        end
+                    end
+                end
+
+                // Gates closed before any clamp
+                S_GATES_OFF: begin
+                    if (!gate_st) begin
+                        timer <= '0;
+                        if (after == AFTER_COLD)
+                            state <= S_BIAS;
+                        else
+                            state <= S_CLAMP;
+                    end
+                end
+
+                // Aligned restart: clamp, then release on a reference edge
+                S_CLAMP: begin
+                    if (timer + 13'd1 >= 13'(CLAMP_CYCLES)) begin
+                        timer <= '0;
+                        state <= S_START;
+                    end
+                end
+
+                // The ring register takes the release on the edge that leaves
+                // S_START, which is the starting reference edge
+                S_START: begin
+                    timer <= '0;
+                    state <= S_OPEN;
+                end
+
+                S_OPEN: begin
+                    timer <= '0;
+                    state <= S_TRACK;
+                end
+
+                // Loop closed
+                S_TRACK: begin
+                    case (after)
+                        AFTER_MANUAL: begin
+                            if (timer + 13'd1 >= 13'(GATE_DELAY)) begin
+                                cal_done <= 1'b1;
+                                state    <= S_RUN;
+                            end
+                        end
+                        AFTER_MEASURE: begin
+                            if (locked) begin
+                                timer     <= '0;
+                                leg_phase <= 2'd0;
+                                legs      <= '0;
+                                step_up   <= 1'b1;
+                                step_two  <= 1'b0;
+                                state     <= S_MEASURE;
+                            end else if (timer == 13'(LOCK_TIMEOUT)) begin
+                                park_code <= restart_code;
+                                state     <= S_FAIL;
+                            end
+                        end
+                        default: begin
+                            if (locked) begin
+                                cal_done <= 1'b1;
+                                state    <= S_RUN;
+                            end
+                        end
+                    endcase
+                end
+
+                // Loop gain, integrator frozen, fine code stepped by s each way
+                S_MEASURE: begin
+                    if (leg_phase[0])
+                        total <= total + 14'd1;
+                    if (crossed) begin
+                        timer   <= '0;
+                        step_up <= !step_up;
+                        case (leg_phase)
+                            2'd0: begin
+                                total     <= '0;
+                                leg_phase <= 2'd1;
+                            end
+                            2'd1: begin
+                                if (legs == 4'd1) begin
+                                    step_two  <= (total + 14'd1) > 14'(COARSE_S2);
+                                    leg_phase <= 2'd2;
+                                end
+                                legs <= legs + 4'd1;
+                            end
+                            2'd2: begin
+                                total     <= '0;
+                                legs      <= '0;
+                                leg_phase <= 2'd3;
+                            end
+                            default: begin
+                                if (legs == 4'(LEGS - 1))
+                                    state <= S_GAINS;
+                                legs <= legs + 4'd1;
+                            end
+                        endcase
+                    end else if (timer == 13'(LEG_TIMEOUT)) begin
+                        park_code <= restart_code;
+                        state     <= S_FAIL;
+                    end
+                end
+
+                S_GAINS: begin
+                    timer <= '0;
+                    if (gain_high || gain_low) begin
+                        park_code <= restart_code;
+                        state     <= S_FAIL;
+                    end else begin
+                        {meas_kp_mant, meas_kp_shift} <= encode(kp_value);
+                        {meas_ki_mant, meas_ki_shift} <= encode(ki_value);
+                        gains_measured <= 1'b1;
+                        after          <= AFTER_RUN;
+                        state          <= S_TRACK;
+                    end
+                end
+
+                // Locked, gates open
+                S_RUN: begin
+                    if (recal) begin
+                        after <= AFTER_COLD;
+                        state <= S_GATES_OFF;
+                    end
+                end
+
+                // Reference back: wait for it to stay, then restart aligned
+                S_LOST: begin
+                    if (lost_sync)
+                        timer <= '0;
+                    else if (timer + 13'd1 >= 13'(RETURN_CYCLES)) begin
+                        timer        <= '0;
+                        restart_load <= 1'b0;
+                        if (cal_done)
+                            after <= AFTER_RUN;
+                        else
+                            after <= AFTER_COLD;
+                        state        <= S_GATES_OFF;
+                    end
+                end
+
+                // Standby: gates closed on their own phases, then the clamp
+                S_ENTRY: begin
+                    if (gate_st)
+                        timer <= '0;
+                    else if (timer + 13'd1 >= 13'd2) begin
+                        timer <= '0;
+                        state <= S_SLEEP;
+                    end
+                end
+
+                S_SLEEP: begin
+                    timer <= '0;
+                    if (!stby_req)
+                        state <= S_WAKE;
+                end
+
+                // DAC leg on, then the retained codes restart, or a cold start
+                S_WAKE: begin
+                    timer        <= '0;
+                    restart_load <= 1'b0;
+                    if (cal_done) begin
+                        after <= AFTER_RUN;
+                        state <= S_START;
+                    end else begin
+                        state <= S_BIAS;
+                    end
+                end
+
+                S_FAIL: begin
+                    cal_fail <= 1'b1;
+                    if (recal) begin
+                        timer <= '0;
+                        state <= S_BIAS;
+                    end
+                end
+
+                default: state <= S_BIAS;
+            endcase
+        end
+    end
+
+    // ==========================================================================
+    // Outputs
+    // ==========================================================================
+    always_comb begin
+        dco_en       = 1'b1;
+        dac_en       = 1'b1;
+        clr_req      = 1'b1;
+        gate_en      = 1'b0;
+        lf_close     = 1'b0;
+        lf_hold      = 1'b0;
+        lf_load      = 1'b0;
+        lf_load_code = restart_code;
+        lf_measure   = 1'b0;
+        hold_release = 1'b0;
+        asleep       = 1'b0;
+
+        case (state)
+            S_BIAS: begin
+                dco_en       = 1'b0;
+                hold_release = 1'b1;
+            end
+            S_BAND_HI: begin
+                lf_load      = 1'b1;
+                lf_load_code = CODE_HIGH;
+            end
+            S_BAND_LO: begin
+                lf_load      = 1'b1;
+                lf_load_code = CODE_LOW;
+            end
+            S_FINE: begin
+                lf_load      = 1'b1;
+                lf_load_code = fine_trial;
+            end
+            S_GATES_OFF: begin
+                lf_hold = 1'b1;
+            end
+            S_CLAMP: begin
+                dco_en  = 1'b0;
+                lf_load = restart_load;
+                lf_hold = !restart_load;
+            end
+            S_START: begin
+                lf_hold      = 1'b1;
+            end
+            S_OPEN: begin
+                clr_req      = 1'b0;
+                lf_hold      = 1'b1;
+                hold_release = 1'b1;
+            end
+            S_TRACK: begin
+                clr_req  = 1'b0;
+                lf_close = 1'b1;
+            end
+            S_MEASURE: begin
+                clr_req    = 1'b0;
+                lf_measure = 1'b1;
+            end
+            S_GAINS: begin
+                clr_req  = 1'b0;
+                lf_close = 1'b1;
+            end
+            S_RUN: begin
+                clr_req  = 1'b0;
+                lf_close = 1'b1;
+                gate_en  = 1'b1;
+            end
+            S_LOST: begin
+                clr_req = 1'b0;
+                lf_hold = 1'b1;
+                gate_en = cal_done;
+            end
+            S_ENTRY: begin
+                lf_hold = 1'b1;
+            end
+            S_SLEEP: begin
+                dco_en  = 1'b0;
+                dac_en  = 1'b0;
+                lf_hold = 1'b1;
+                asleep  = 1'b1;
+            end
+            S_WAKE: begin
+                dco_en  = 1'b0;
+                lf_hold = 1'b1;
+            end
+            S_FAIL: begin
+                lf_load      = 1'b1;
+                lf_load_code = park_code;
+            end
+            default: ;
+        endcase
+    end
+
+    assign clamped = !dco_en;
+
+    // s = 1 or 2 fine codes with 10 fractional bits
+    assign lf_offset = step_up ? (step_two ? 16'sd2048 : 16'sd1024)
+                               : (step_two ? -16'sd2048 : -16'sd1024);
+
+    always_comb begin
+        if (gain_override) begin
+            {kp_mant, kp_shift, ki_mant, ki_shift} = {cfg_kp_mant, cfg_kp_shift,
+                                                      cfg_ki_mant, cfg_ki_shift};
+        end else if (gains_measured) begin
+            {kp_mant, kp_shift, ki_mant, ki_shift} = {meas_kp_mant, meas_kp_shift,
+                                                      meas_ki_mant, meas_ki_shift};
+        end else begin
+            {kp_mant, kp_shift, ki_mant, ki_shift} = {SAFE_KP_MANT, SAFE_KP_SHIFT,
+                                                      SAFE_KI_MANT, SAFE_KI_SHIFT};
         end
     end
 

@@ -47,34 +47,48 @@ def test_half_code_error(code, sign, error2):
     assert model.half_codes(code, sign) == error2
 
 
-def test_filter_rounds_half_up_and_floors_shifts():
+def test_filter_carries_the_fraction_and_floors_shifts():
     start = 512 << model.FRACTION
+    half = 1 << (model.FRACTION - 1)
 
-    assert model.filter_step(start, 1, (1, 0, 0, 0)) == (513, start)
-    assert model.filter_step(start, -1, (1, 0, 0, 0)) == (512, start)
-    assert model.filter_step(start, -3, (1, 0, 0, 0)) == (511, start)
+    # Half a code of P: floor now, the half carried, and a second half carries over
+    assert model.filter_step(start, 1, (1, 0, 0, 0)) == (512, start, half)
+    assert model.filter_step(start, 1, (1, 0, 0, 0), half) == (513, start, 0)
+    assert model.filter_step(start, -1, (1, 0, 0, 0)) == (511, start, half)
+    assert model.filter_step(start, -3, (1, 0, 0, 0)) == (510, start, half)
 
     # 2^-16 of an LSB: toward minus infinity, never toward zero
-    assert model.filter_step(start, -1, (0, 0, 1, 15)) == (512, start - 1)
-    assert model.filter_step(start, 1, (0, 0, 1, 15)) == (512, start)
+    assert model.filter_step(start, -1, (0, 0, 1, 15)) == (512, start - 1, 0)
+    assert model.filter_step(start, 1, (0, 0, 1, 15)) == (512, start, 0)
 
-    assert model.filter_step(start, 5, (0, 0, 3, 2)) == (512, start + 3 * 5 * 1024 // 8)
+    assert model.filter_step(start, 5, (0, 0, 3, 2)) == (512, start + 3 * 5 * 1024 // 8, 0)
+
+
+def test_filter_dither_averages_the_fraction():
+    # I at 512.3 codes and no error: the codes average 512.3 over 10 cycles
+    integrator = (512 << model.FRACTION) + 307
+    residue, codes = 0, []
+    for _ in range(1000):
+        fine, integrator, residue = model.filter_step(integrator, 0, (0, 0, 0, 0), residue)
+        codes.append(fine)
+    assert set(codes) == {512, 513}
+    assert sum(codes) / len(codes) == pytest.approx(512 + 307 / 1024, abs=1e-3)
 
 
 def test_filter_uses_the_integrator_before_its_increment():
     start = 512 << model.FRACTION
-    fine, integrator = model.filter_step(start, 24, (0, 0, 1, 0))
-    assert fine == 512
+    fine, integrator, residue = model.filter_step(start, 24, (0, 0, 1, 0))
+    assert (fine, residue) == (512, 0)
     assert integrator == start + (12 << model.FRACTION)
 
 
 def test_filter_clamps():
     top, bottom = model.INTEGRATOR_MAX, 0
 
-    assert model.filter_step(top, 24, (63, 0, 63, 0)) == (1023, top)
-    assert model.filter_step(bottom, -24, (63, 0, 63, 0)) == (0, bottom)
-    assert model.filter_step(top, -1, (0, 0, 0, 0)) == (1023, top)
-    assert model.filter_step(top - 511, 0, (0, 0, 0, 0))[0] == 1023
+    assert model.filter_step(top, 24, (63, 0, 63, 0)) == (1023, top, 0)
+    assert model.filter_step(bottom, -24, (63, 0, 63, 0)) == (0, bottom, 0)
+    assert model.filter_step(top, -1, (0, 0, 0, 0)) == (1023, top, 1023)
+    assert model.filter_step(top, 0, (0, 0, 0, 0), 1) == (1023, top, 0)
     assert model.filter_step(1023 << model.FRACTION, 0, (0, 0, 0, 0))[0] == 1023
 
 
@@ -86,6 +100,9 @@ def test_filter_clamps():
 def test_filter_refuses_garbled_input(integrator, error2, gains):
     with pytest.raises(ModelError):
         model.filter_step(integrator, error2, gains)
+    for residue in (-1, 1 << model.FRACTION, 0.5):
+        with pytest.raises(ModelError):
+            model.filter_step(0, 0, (1, 0, 0, 0), residue)
 
 
 # ------------------------------------------------------------------------------
@@ -131,10 +148,12 @@ def test_proportional_loop_known_answer():
     run = model.simulate((1, 0, 0, 0), N, 10 * PS, exact_table(2 * PS), 13,
                          start_error_s=37 * PS)
 
-    expect = [37, 37, 29, 21, 15, 9, 5, 3, 1, -1, -3, -3, -3]
+    # P is half the error in half codes; the half codes it leaves alternate
+    # the fine code once the error sits inside the lock code
+    expect = [37, 37, 31, 23, 17, 11, 9, 5, 5, 3, 3, 1, 1]
     assert run.error_s / PS == pytest.approx(expect, abs=1e-6)
-    assert list(run.code) == [9, 9, 8, 8, 7, 6, 6, 6, 6, 5, 5, 5, 5]
-    assert list(run.fine) == [516, 516, 515, 515, 514, 513, 513, 513, 513, 512, 512, 512, 512]
+    assert list(run.code) == [9, 9, 9, 8, 7, 7, 6, 6, 6, 6, 6, 6, 6]
+    assert list(run.fine) == [515, 516, 515, 515, 513, 514, 512, 513, 512, 513, 512, 513, 512]
 
 
 @pytest.mark.parametrize("start_ps, rises", [(40.0, True), (-40.0, False),

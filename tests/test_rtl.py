@@ -23,8 +23,8 @@ from reference import LoopFilter, clean_code, decode, scaled  # noqa: E402
 
 # Register reset values of agrquad_ctrl, and the preset run's overrides
 DEFAULTS = dict(PRESET=0, N_SEL=3, BAND=0, FINE=512, KP_MANT=48, KP_SHIFT=4,
-                KI_MANT=45, KI_SHIFT=9, LOCK_POINT=6)
-PRESET = dict(PRESET=1, N_SEL=1, BAND=9, FINE=700)
+                KI_MANT=45, KI_SHIFT=9, LOCK_POINT=6, BIAS_CYCLES=32)
+PRESET = dict(PRESET=1, N_SEL=1, BAND=9, FINE=700, BIAS_CYCLES=0)
 
 
 def run_bench(name, top, module, parameters=None, testcase=None):
@@ -64,10 +64,19 @@ def test_reference_known_answers():
     assert scaled(1, 0, -24) == -12288
 
     # Kp = 3 from code 700, threshold at 5.5: readings 7 and 4 lie 1.5 codes
-    # either side, so P is +4.5 and -4.5 steps, and halves round up
+    # either side, so P is +4.5 and -4.5 steps; the half is carried, so the
+    # second reading gives 700.5 - 4.5
     model = LoopFilter(700, (48, 4, 0, 0, 6))
-    assert model.step(clean_code(7), 0, (48, 4, 0, 0, 6)) == 705
+    assert model.step(clean_code(7), 0, (48, 4, 0, 0, 6)) == 704
+    assert model.residue == 512
     assert model.step(clean_code(4), 0, (48, 4, 0, 0, 6)) == 696
+    assert model.residue == 0
+
+    # Measurement offset of -1.25 codes on I = 700: the quarter is carried
+    model = LoopFilter(700, (48, 4, 0, 0, 6))
+    assert model.step(0, 0, (48, 4, 0, 0, 6), measure=1, offset=-1280) == 698
+    assert model.residue == 768
+    assert model.integ == 700 << 10
 
     # Clamps at both ends
     model = LoopFilter(1020, (63, 0, 63, 0, 6))

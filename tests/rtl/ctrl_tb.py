@@ -17,14 +17,17 @@ PERIOD_PS = 10_000
 DIV_DELAY_PS = 200
 
 OUTPUTS = ["band", "fine", "dco_en", "bias_en", "dac_en", "n_sel", "div_rst", "tdc_clr",
-           "gate_en", "gate_clr", "reg_rdata", "locked", "ref_lost", "cal_fail"]
+           "gate_en", "gate_clr", "reg_rdata", "locked", "ref_lost", "cal_fail", "wake_flag"]
 
-# Rising edges from the release of rst_n to the first fine update, and to gate_en.
-# The arbiter clear falls on the falling edge after the synchroniser lets go, and
-# the reading taken there is not used.
-CLEAR_FALL = 2
-FIRST_UPDATE = 4
-GATE_OPEN = FIRST_UPDATE + 4
+# Rising edges from the release of rst_n: two for the synchroniser, one to leave
+# the bias wait (none in preset runs), two of clamp and one that sets up the
+# release, which the ring register takes on RESTART. The arbiter clear falls on
+# the falling edge after it, the reading taken there is not used, and the first
+# fine update comes two edges after the restart. The gates open three edges
+# after that.
+RESTART = 6
+FIRST_UPDATE = RESTART + 2
+GATE_OPEN = FIRST_UPDATE + 3
 
 
 def known(signal) -> int:
@@ -92,6 +95,7 @@ class Bench:
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
         dut.reg_we.value = 0
+        dut.wake_late.value = 0
         cocotb.start_soon(self.reference_clock())
         cocotb.start_soon(self.divider_clock())
         for name in OUTPUTS:
@@ -117,13 +121,12 @@ class Bench:
         await Timer(1000, unit="ps")
 
 
-def check_preset_controls(dut):
-    assert known(dut.dco_en) == 1
+def check_preset_controls(dut, running=True):
+    assert known(dut.dco_en) == running
     assert known(dut.bias_en) == 1
     assert known(dut.dac_en) == 1
-    assert known(dut.div_rst) == 0
-    assert known(dut.gate_clr) == 0
-    assert known(dut.band) == PARAMS["BAND"]
+    assert known(dut.div_rst) == (not running)
+    assert known(dut.gate_clr) == (not running)
     assert known(dut.n_sel) == PARAMS["N_SEL"]
     assert known(dut.locked) == 0
     assert known(dut.ref_lost) == 0
@@ -144,8 +147,11 @@ async def preset_release(bench, rng, cycles=24):
             model.step(word, sign, gains())
         await Timer(1000, unit="ps")
 
-        check_preset_controls(dut)
-        assert known(dut.tdc_clr) == (rise <= CLEAR_FALL), f"rise {rise}: tdc_clr wrong"
+        check_preset_controls(dut, rise >= RESTART)
+        if rise > 2:
+            assert known(dut.band) == PARAMS["BAND"]
+            assert known(dut.n_sel) == PARAMS["N_SEL"]
+        assert known(dut.tdc_clr) == (rise <= RESTART), f"rise {rise}: tdc_clr wrong"
         assert known(dut.fine) == model.fine, f"rise {rise}: fine {known(dut.fine)} != {model.fine}"
         assert known(dut.gate_en) == (rise >= GATE_OPEN), f"rise {rise}: gate_en wrong"
 
@@ -166,10 +172,10 @@ async def preset_reset_sequence(dut):
     bench = Bench(dut)
     await bench.start()
 
-    # Held in reset for several cycles, ring running and gates shut
+    # Held in reset for several cycles, ring clamped and gates shut
     for _ in range(4):
         await bench.after_rise()
-        check_preset_controls(dut)
+        check_preset_controls(dut, False)
         assert known(dut.tdc_clr) == 1
         assert known(dut.gate_en) == 0
         assert known(dut.fine) == PARAMS["FINE"]
@@ -184,7 +190,7 @@ async def preset_reset_sequence(dut):
     assert known(dut.gate_en) == 0
     assert known(dut.fine) == PARAMS["FINE"]
     assert known(dut.tdc_clr) == 1
-    check_preset_controls(dut)
+    check_preset_controls(dut, False)
 
     for _ in range(3):
         await bench.after_rise()
@@ -201,7 +207,7 @@ async def preset_registers(dut):
     await bench.start()
     await bench.after_rise()
     dut.rst_n.value = 1
-    for _ in range(3):
+    for _ in range(GATE_OPEN + 1):
         await bench.after_rise()
 
     async def read(address):
@@ -218,7 +224,7 @@ async def preset_registers(dut):
 
     # Reset values
     reset = {
-        0x0: 0x80 | PARAMS["N_SEL"],
+        0x0: 0x30 | PARAMS["N_SEL"],
         0x1: PARAMS["BAND"],
         0x2: PARAMS["FINE"] & 0xFF,
         0x3: PARAMS["FINE"] >> 8,
@@ -226,48 +232,54 @@ async def preset_registers(dut):
         0x5: PARAMS["KI_MANT"],
         0x6: PARAMS["KI_SHIFT"] << 4 | PARAMS["KP_SHIFT"],
         0x7: PARAMS["LOCK_POINT"],
-        0x8: 0x00,
+        0x8: 0x08,
         0xB: PARAMS["BAND"],
-        0xC: 0x00,
-        0xF: 0x00,
+        0xC: PARAMS["KP_MANT"],
+        0xD: PARAMS["KI_MANT"],
+        0xE: PARAMS["KI_SHIFT"] << 4 | PARAMS["KP_SHIFT"],
     }
     for address, value in reset.items():
         assert await read(address) == value, f"register {address:#x} after reset"
 
     # Writable fields, with the bits outside them ignored
-    written = {0x0: (0xFE, 0x82), 0x1: (0xF3, 0x13), 0x2: (0x5A, 0x5A), 0x3: (0xFD, 0x01),
+    written = {0x0: (0xFE, 0x32), 0x1: (0xF3, 0x13), 0x2: (0x5A, 0x5A), 0x3: (0xFD, 0x01),
                0x4: (0xC5, 0x05), 0x5: (0x7F, 0x3F), 0x6: (0xA7, 0xA7), 0x7: (0x3B, 0x0B)}
     for address, (data, value) in written.items():
         await write(address, data)
         assert await read(address) == value, f"register {address:#x} after writing {data:#x}"
-    assert known(dut.n_sel) == 2
-    assert known(dut.band) == 0x13
+    # N and band wait for the next restart
+    assert known(dut.n_sel) == PARAMS["N_SEL"]
+    assert known(dut.band) == PARAMS["BAND"]
 
     # Read-only registers ignore writes
-    await write(0x8, 0xFF)
-    assert await read(0x8) == 0x00
     await write(0xB, 0x00)
-    assert await read(0xB) == 0x13
+    assert await read(0xB) == PARAMS["BAND"]
 
-    # Zero gains stop the loop at round(I), and the code reads back. Gains
-    # reach the filter one cycle after the register.
+    # Zero gains stop the integrator, the fine code dithers on its fraction,
+    # and the code reads back. Gains reach the filter one cycle after the register.
     await write(0x4, 0)
     await write(0x5, 0)
     await bench.after_rise()
     await bench.after_rise()
-    held = known(dut.fine)
+    integ = known(dut.u_filter.integ)
     for count in (0, 12, 3, 9):
         dut.tdc_q.value = clean_code(count)
         dut.tdc_sign.value = int(count > 6)
         await bench.after_rise()
-        assert known(dut.fine) == held
-    assert await read(0x9) == held & 0xFF
-    assert await read(0xA) == held >> 8
+        assert known(dut.u_filter.integ) == integ
+        assert known(dut.fine) in ((integ >> 10), (integ >> 10) + 1)
+    dut.reg_addr.value = 0x9
+    await bench.after_rise()
+    await bench.after_rise()
+    fine = known(dut.fine)
+    await bench.after_rise()
+    # the read port registers the code of the edge before
+    assert known(dut.reg_rdata) == fine & 0xFF
     bench.check_glitches()
 
 
 # ------------------------------------------------------------------------------
-# Calibration mode, not yet built: ring clamped and gates closed
+# Calibration mode: bias wait with the ring clamped and the gates closed
 # ------------------------------------------------------------------------------
 @cocotb.test()
 async def idle_reset(dut):
@@ -286,9 +298,7 @@ async def idle_reset(dut):
         assert known(dut.gate_clr) == 1
         assert known(dut.div_rst) == 1
         assert known(dut.tdc_clr) == 1
-        assert known(dut.dac_en) == 0
         assert known(dut.bias_en) == 1
-        assert known(dut.band) == 0
         assert known(dut.fine) == PARAMS["FINE"]
         assert known(dut.locked) == 0
         assert known(dut.ref_lost) == 0

@@ -20,7 +20,8 @@ def known(signal) -> int:
     return int(value)
 
 
-def apply(dut, word, sign, gains, close=1, hold=0, freeze=0, load=0, load_code=0):
+def apply(dut, word, sign, gains, close=1, hold=0, freeze=0, load=0, load_code=0, measure=0,
+          offset=0):
     kp_mant, kp_shift, ki_mant, ki_shift, lock_point = gains
     dut.tdc_q.value = word
     dut.tdc_sign.value = sign
@@ -34,12 +35,15 @@ def apply(dut, word, sign, gains, close=1, hold=0, freeze=0, load=0, load_code=0
     dut.freeze.value = freeze
     dut.load.value = load
     dut.load_code.value = load_code
+    dut.measure.value = measure
+    dut.offset.value = offset & 0xFFFF
 
 
 def check(dut, model, label):
-    got = (known(dut.fine), known(dut.integ), known(dut.fine_hold), known(dut.code), known(dut.code_sign))
-    want = (model.fine, model.integ, held(model.integ), model.code, model.sign)
-    assert got == want, f"{label}: (fine, integ, fine_hold, code, sign) {got} != {want}"
+    got = (known(dut.fine), known(dut.integ), known(dut.fine_hold), known(dut.code),
+           known(dut.code_sign), known(dut.residue))
+    want = (model.fine, model.integ, held(model.integ), model.code, model.sign, model.residue)
+    assert got == want, f"{label}: (fine, integ, fine_hold, code, sign, residue) {got} != {want}"
 
 
 async def start(dut, gains=NOMINAL):
@@ -170,6 +174,8 @@ async def bit_true_random(dut):
                 controls = {"freeze": 1}
             elif roll < 0.12:
                 controls = {"close": 0}
+            elif roll < 0.16:
+                controls = {"measure": 1, "offset": rng.randrange(-(8 << 10), 8 << 10)}
             await cycle(dut, model, word, sign, gains, f"segment {segment} cycle {n}", **controls)
 
             if model.fine in (0, 1023):

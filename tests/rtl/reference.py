@@ -45,6 +45,14 @@ def held(integ: int) -> int:
     return clamp((integ + 512) >> 10, 0, FINE_MAX)
 
 
+def carried(total: int):
+    """Fine code and carried fraction of I + r + P (10 fractional bits)."""
+    fine = total >> 10
+    if 0 <= fine <= FINE_MAX:
+        return fine, total & 1023
+    return clamp(fine, 0, FINE_MAX), 0
+
+
 class LoopFilter:
     """State after each rising edge, given the reading taken on the falling edge before it.
 
@@ -54,11 +62,13 @@ class LoopFilter:
     def __init__(self, reset_code: int, gains):
         self.integ = reset_code << 10
         self.fine = reset_code
+        self.residue = 0
         self.code = 0
         self.sign = 0
         self.gains = tuple(gains)
 
-    def step(self, word, sign, gains, close=1, hold=0, freeze=0, load=0, load_code=0):
+    def step(self, word, sign, gains, close=1, hold=0, freeze=0, load=0, load_code=0,
+             measure=0, offset=0):
         kp_mant, kp_shift, ki_mant, ki_shift, lock_point = self.gains
         self.gains = tuple(gains)
         count = decode(word)
@@ -66,11 +76,16 @@ class LoopFilter:
 
         if load:
             self.integ = load_code << 10
-            self.fine = load_code
-        elif close and not hold and not freeze:
+            self.fine, self.residue = load_code, 0
+        elif hold:
+            self.fine, self.residue = held(self.integ), 0
+        elif measure:
+            self.fine, self.residue = carried(self.integ + self.residue + offset)
+        elif close and not freeze:
             e2 = error2(count, sign, lock_point)
-            self.fine = clamp((self.integ + scaled(kp_mant, kp_shift, e2) + 512) >> 10, 0, FINE_MAX)
+            total = self.integ + self.residue + scaled(kp_mant, kp_shift, e2)
+            self.fine, self.residue = carried(total)
             self.integ = clamp(self.integ + scaled(ki_mant, ki_shift, e2), 0, INTEG_MAX)
         else:
-            self.fine = held(self.integ)
+            self.fine, self.residue = held(self.integ), 0
         return self.fine
