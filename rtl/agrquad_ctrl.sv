@@ -194,11 +194,13 @@ module agrquad_ctrl #(
             hold_ref <= 1'b1;
     end
 
+    // gate_st is taken as open through reset, so that the ring keeps running
+    // until the gates have closed on their own phases
     always_ff @(posedge clk_ref or negedge rst_ref_n) begin
         if (!rst_ref_n) begin
             release_pulse <= 1'b0;
             lost_meta     <= '0;
-            gate_meta     <= '0;
+            gate_meta     <= '1;
         end else begin
             release_pulse <= hold_release && hold_ref && !watchdog_lost;
             lost_meta     <= {lost_meta[0], watchdog_lost};

@@ -36,28 +36,32 @@ module lock_monitor #(
     // ==========================================================================
     logic [6:0] held;
     logic [3:0] outside;
+    logic       locked_q;
+
+    // A lost reference stops this clock, so it clears the output at once
+    assign locked = locked_q && !ref_lost;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             held    <= '0;
             outside <= '0;
-            locked  <= 1'b0;
+            locked_q <= 1'b0;
         end else if (!enable || ref_lost) begin
             held    <= '0;
             outside <= '0;
-            locked  <= 1'b0;
+            locked_q <= 1'b0;
         end else if (in_window) begin
             outside <= '0;
             if (held != 7'(HOLD_CYCLES))
                 held <= held + 7'd1;
             else
-                locked <= 1'b1;
+                locked_q <= 1'b1;
         end else begin
             held <= '0;
             if (outside != 4'(LOSE_CYCLES))
                 outside <= outside + 4'd1;
             else
-                locked <= 1'b0;
+                locked_q <= 1'b0;
         end
     end
 

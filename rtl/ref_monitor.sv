@@ -16,41 +16,50 @@ module ref_monitor (
     localparam int MISSED = 4;
 
     // ==========================================================================
-    // Reference toggle
+    // Reference edge count
     // ==========================================================================
-    logic toggle;
+    // A 3-bit Gray count of reference edges. The divider runs from a half to
+    // twice the reference rate during the band search, and a count modulo 8
+    // cannot alias at those rates where a toggle would.
+    logic [2:0] count;
+    logic [2:0] gray;
 
     always_ff @(posedge clk_ref or negedge rst_ref_n) begin
-        if (!rst_ref_n)
-            toggle <= 1'b0;
-        else
-            toggle <= !toggle;
+        if (!rst_ref_n) begin
+            count <= '0;
+            gray  <= '0;
+        end else begin
+            count <= count + 3'd1;
+            gray  <= (count + 3'd1) ^ ((count + 3'd1) >> 1);
+        end
     end
 
     // ==========================================================================
     // Watchdog on the divider clock
     // ==========================================================================
-    // The toggle runs at half the reference rate, so every reference edge
-    // shows as one change at the divider rate. Edges that land on a divider
-    // edge can be seen one period late or paired with the next one, which
-    // never adds up to four periods without a change.
-    logic [2:0] toggle_sync;
+    logic [2:0] gray_meta;
+    logic [2:0] gray_sync;
+    logic [2:0] gray_last;
     logic [2:0] missed;
     logic       seen;
 
-    assign seen = toggle_sync[2] ^ toggle_sync[1];
+    assign seen = gray_sync != gray_last;
 
     always_ff @(posedge clk_div or negedge rst_div_n) begin
         if (!rst_div_n) begin
-            toggle_sync <= '0;
-            missed      <= '0;
-            ref_lost    <= 1'b0;
+            gray_meta <= '0;
+            gray_sync <= '0;
+            gray_last <= '0;
+            missed    <= '0;
+            ref_lost  <= 1'b0;
         end else begin
-            toggle_sync <= {toggle_sync[1:0], toggle};
+            gray_meta <= gray;
+            gray_sync <= gray_meta;
+            gray_last <= gray_sync;
             if (seen) begin
                 missed   <= '0;
                 ref_lost <= 1'b0;
-            end else if (missed != 3'(MISSED)) begin
+            end else if (missed != 3'(MISSED - 1)) begin
                 missed   <= missed + 3'd1;
             end else begin
                 ref_lost <= 1'b1;

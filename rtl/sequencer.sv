@@ -84,9 +84,10 @@ module sequencer #(
     localparam int ALPHA = 11141;
     localparam int BETA  = 328;
 
-    // Fine codes at 12.5 % and 87.5 % of the DAC
-    localparam logic [9:0] CODE_LOW  = 10'd128;
-    localparam logic [9:0] CODE_HIGH = 10'd896;
+    // Fine codes at 12.5 % and 50 % of the DAC
+    localparam logic [9:0] CODE_LOW    = 10'd128;
+    localparam logic [9:0] CODE_MIDDLE = 10'd512;
+    localparam logic [9:0] CODE_HIGH   = 10'd896;
 
     // Gain measurement: 8 legs between readings 4 codes either side of the
     // threshold. Each leg lasts C + 8 / (G s) cycles, where C = 1 + 2 (2 +
@@ -114,6 +115,7 @@ module sequencer #(
     logic [9:0]  fine_found;
     logic [3:0]  fine_bit;
     logic [9:0]  park_code;
+    logic        check_top;
     logic        restart_load;
     logic [9:0]  restart_code;
     logic        gains_measured;
@@ -214,6 +216,7 @@ module sequencer #(
             fine_found     <= '0;
             fine_bit       <= 4'd9;
             park_code      <= 10'd512;
+            check_top      <= 1'b0;
             restart_load   <= 1'b1;
             restart_code   <= 10'd512;
             gains_measured <= 1'b0;
@@ -253,41 +256,46 @@ module sequencer #(
                             after        <= AFTER_MANUAL;
                             state        <= S_CLAMP;
                         end else begin
-                            band  <= '0;
+                            band  <= 5'd31;
                             state <= S_BAND_HI;
                         end
                     end
                 end
 
-                // Band search upward at 87.5 % of the DAC, to the first band past the target
+                // Band search from the slowest band (31) upward in frequency, at
+                // the middle code, to the first band past the target. The target
+                // then lies a band step or less below the middle.
                 S_BAND_HI: begin
                     if (timer == 13'(SETTLE_CYCLES))
                         snapshot <= edge_count;
                     if (window_done) begin
                         timer <= '0;
                         if (edges >= 12'(BAND_WINDOW)) begin
-                            state <= S_BAND_LO;
-                        end else if (band == 5'd31) begin
-                            park_code <= 10'd1023;
-                            state     <= S_FAIL;
+                            check_top <= 1'b0;
+                            state     <= S_BAND_LO;
+                        end else if (band == 5'd0) begin
+                            // the fastest band may still hold the target above its middle
+                            check_top <= 1'b1;
+                            state     <= S_BAND_LO;
                         end else begin
-                            band <= band + 5'd1;
+                            band <= band - 5'd1;
                         end
                     end
                 end
 
-                // The same band at 12.5 % must lie below the target
+                // The same band at 12.5 % must lie below the target, or the
+                // fastest band at 87.5 % above it
                 S_BAND_LO: begin
                     if (timer == 13'(SETTLE_CYCLES))
                         snapshot <= edge_count;
                     if (window_done) begin
                         timer <= '0;
-                        if (edges <= 12'(BAND_WINDOW)) begin
+                        if (check_top ? edges >= 12'(BAND_WINDOW) : edges <= 12'(BAND_WINDOW)) begin
                             fine_found <= '0;
                             fine_bit   <= 4'd9;
                             state      <= S_FINE;
                         end else begin
-                            park_code <= 10'd0;
+                            park_code <= check_top ? 10'd1023 : 10'd0;
                             state     <= S_FAIL;
                         end
                     end
@@ -427,8 +435,9 @@ module sequencer #(
                 // Locked, gates open
                 S_RUN: begin
                     if (recal) begin
-                        after <= AFTER_COLD;
-                        state <= S_GATES_OFF;
+                        cal_done <= 1'b0;
+                        after    <= AFTER_COLD;
+                        state    <= S_GATES_OFF;
                     end
                 end
 
@@ -511,11 +520,11 @@ module sequencer #(
             end
             S_BAND_HI: begin
                 lf_load      = 1'b1;
-                lf_load_code = CODE_HIGH;
+                lf_load_code = CODE_MIDDLE;
             end
             S_BAND_LO: begin
                 lf_load      = 1'b1;
-                lf_load_code = CODE_LOW;
+                lf_load_code = check_top ? CODE_HIGH : CODE_LOW;
             end
             S_FINE: begin
                 lf_load      = 1'b1;

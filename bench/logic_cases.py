@@ -1,0 +1,475 @@
+# ==============================================================================
+# logic_cases.py   Self-checking cases of agrquad_ctrl around the plant
+# ==============================================================================
+import json
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+from logic_env import T_REF_PS, Plant, load_corner, resolved
+
+OUT = Path(os.environ["LOGIC_OUT"])
+ONLY = [name for name in os.environ.get("LOGIC_ONLY", "").split(",") if name]
+
+ALPHA       = 0.17
+G_TOLERANCE = 0.12
+LOCK_BAND   = 2           # TDC steps either side of the threshold in lock
+COLD_LIMIT  = 40_000      # reference cycles for a whole cold start at the slowest corner
+RELOCK_LIMIT = 3_000
+
+# Sequencer states, as encoded in rtl/sequencer.sv
+STATES = ["BIAS", "BAND_HI", "BAND_LO", "FINE", "GATES_OFF", "CLAMP", "START", "OPEN", "TRACK",
+          "MEASURE", "GAINS", "RUN", "LOST", "ENTRY", "SLEEP", "WAKE", "FAIL"]
+
+
+class Case:
+    def __init__(self, name):
+        self.name = name
+        self.failures = []
+        self.figures = {}
+
+    def check(self, condition, text):
+        if not condition:
+            self.failures.append(text)
+        return condition
+
+
+# ------------------------------------------------------------------------------
+# Driving the controller
+# ------------------------------------------------------------------------------
+class Driver:
+    def __init__(self, dut, plant):
+        self.dut = dut
+        self.plant = plant
+
+    async def cycles(self, count):
+        await Timer(int(count * T_REF_PS), unit="ps")
+
+    def state(self):
+        return STATES[resolved(self.dut.u_seq.state, 0)]
+
+    def out(self, name):
+        return resolved(getattr(self.dut, name))
+
+    async def wait_for(self, condition, limit):
+        """Cycles until CONDITION holds, checked once a reference period, or None."""
+        for count in range(limit):
+            if condition():
+                return count
+            await self.cycles(1)
+        return None
+
+    async def reset(self, cycles=4):
+        self.dut.rst_n.value = 0
+        self.plant.poke()
+        await Timer(1, unit="ps")
+        await self.cycles(cycles)
+        self.dut.rst_n.value = 1
+        self.plant.poke()
+
+    def set_standby(self, value):
+        self.dut.standby.value = value
+        self.plant.poke()
+
+    async def write(self, address, data):
+        await FallingEdge(self.dut.clk_ref)
+        self.dut.reg_addr.value = address
+        self.dut.reg_wdata.value = data
+        self.dut.reg_we.value = 1
+        await RisingEdge(self.dut.clk_ref)
+        await Timer(1000, unit="ps")
+        self.dut.reg_we.value = 0
+
+    async def cold_start(self, case, n, limit=COLD_LIMIT):
+        """Reset, N set during the bias wait, and the whole calibration."""
+        await self.reset()
+        await self.cycles(3)
+        await self.write(0x0, n - 5)
+        taken = await self.wait_for(lambda: self.out("cal_done") or self.out("cal_fail"), limit)
+        case.check(taken is not None, f"N = {n}: calibration did not end in {limit} cycles "
+                                      f"(state {self.state()})")
+        return taken
+
+    def measured_gain(self):
+        seq = self.dut.u_seq
+        kp = resolved(seq.meas_kp_mant) / 2 ** resolved(seq.meas_kp_shift)
+        return ALPHA / kp
+
+    async def check_locked(self, case, label, n):
+        """Lock, gates open, frequency and phase over the last 64 cycles."""
+        start = self.plant.now
+        await self.cycles(64)
+        dut, plant = self.dut, self.plant
+        case.check(self.out("locked") == 1, f"{label}: not locked (state {self.state()})")
+        case.check(self.out("gate_en") == 1 and resolved(dut.gate_st) == 1,
+                   f"{label}: gates not open")
+        frequency = plant.frequency_over(start, plant.now)
+        target = n * 1e12 / T_REF_PS * (1 + plant.ref_ppm * 1e-6)
+        case.check(frequency is not None and abs(frequency / target - 1) < 2e-4,
+                   f"{label}: ring at {frequency} Hz against {target:.6g}")
+        errors = plant.errors_since(start)
+        band = LOCK_BAND * plant.corner.lsb_ps
+        case.check(errors and max(abs(e - plant.corner.offset_ps) for e in errors) <= band,
+                   f"{label}: phase error beyond {LOCK_BAND} TDC steps in lock")
+        return errors
+
+    def check_gain(self, case, label, n):
+        band, fine = self.out("band"), self.out("fine")
+        true = self.plant.corner.loop_gain(band, fine, n)
+        found = self.measured_gain()
+        error = found / true - 1
+        case.figures[f"{label}_g"] = round(true, 4)
+        case.figures[f"{label}_g_error_pct"] = round(100 * error, 1)
+        case.check(abs(error) <= G_TOLERANCE,
+                   f"{label}: measured G {found:.4f} against {true:.4f} ({100 * error:+.1f} %)")
+
+
+def gate_pulses(history, end_ps):
+    """Lengths of the gate_en high pulses in a history of (time, level)."""
+    pulses, rise = [], None
+    for time, level in history:
+        if level and rise is None:
+            rise = time
+        elif not level and rise is not None:
+            pulses.append(time - rise)
+            rise = None
+    return pulses
+
+
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+async def case_lock(drive, case, corner, n, noise_ps=0.0):
+    drive.plant.set_corner(load_corner(corner))
+    drive.plant.noise_ps = noise_ps
+    if await drive.cold_start(case, n) is None:
+        return
+    case.check(drive.out("cal_fail") == 0, f"{corner} N = {n}: cal_fail")
+    await drive.check_locked(case, f"{corner} N = {n}", n)
+    drive.check_gain(case, corner, n)
+
+
+async def case_cal_fail(drive, case, corner, n, loop_gain=None, scale=1.0, band_expected=None):
+    tdc_scale = 1.0
+    if loop_gain is not None:
+        # the TDC step sets G at the lock point the search will find
+        plain = load_corner(corner)
+        band, fine = plain.lock_point(n)
+        tdc_scale = plain.loop_gain(band, fine, n) / loop_gain
+        case.figures["g"] = loop_gain
+    drive.plant.set_corner(load_corner(corner, tdc_scale=tdc_scale, scale=scale))
+    if await drive.cold_start(case, n) is None:
+        return
+    case.check(drive.out("cal_fail") == 1, f"{corner}: calibration passed, cal_fail expected")
+    for _ in range(300):
+        await drive.cycles(1)
+        if drive.out("gate_en") or drive.out("cal_fail") != 1:
+            case.check(False, "gates opened or cal_fail fell after a failed calibration")
+            break
+    case.check(drive.out("dco_en") == 1, "the DCO is not parked running")
+    if band_expected is not None:
+        case.check(drive.out("band") == band_expected,
+                   f"parked in band {drive.out('band')}, nearest is {band_expected}")
+    case.figures["state"] = drive.state()
+
+
+async def case_holdover(drive, case, phases):
+    dut, plant = drive.dut, drive.plant
+    plant.set_corner(load_corner("tt"))
+    if await drive.cold_start(case, 8) is None:
+        return
+    await drive.check_locked(case, "before loss", 8)
+
+    for delay in phases:
+        # loss of reference in lock
+        await FallingEdge(dut.clk_ref)
+        integ = resolved(dut.u_filter.integ)
+        expected = min((integ + 512) >> 10, 1023)
+        plant.stop_reference()
+        lost_at = plant.now
+        taken = await drive.wait_for(lambda: drive.out("ref_lost") == 1, 20)
+        # four periods unseen, three flops of synchroniser and edge compare, one poll
+        case.check(taken is not None and plant.now - lost_at <= 8 * T_REF_PS,
+                   f"ref_lost {taken} periods after the loss")
+        await drive.cycles(2)
+        case.check(drive.out("locked") == 0, "locked stays high in holdover")
+        case.check(drive.out("fine") == expected,
+                   f"holdover code {drive.out('fine')}, the integrator gives {expected}")
+        case.check(drive.out("gate_en") == 1, "gates closed during holdover")
+        held = plant.frequency_over(plant.now, plant.now + 20 * T_REF_PS)
+        await drive.cycles(20)
+        held = plant.frequency_over(plant.now - 19 * T_REF_PS, plant.now)
+        want = plant.corner.frequency(plant.band, expected)
+        case.check(held is not None and abs(held / want - 1) < 1e-4,
+                   f"holdover ring {held} Hz, the held code gives {want:.6g}")
+
+        # return at a swept phase, first readings garbled
+        restarts = len([1 for _, level in plant.dco_history if level])
+        gates_before = len(plant.gate_history)
+        plant.garble = 2
+        plant.start_reference(delay)
+        lowest = 1023
+        highest = 0
+        for _ in range(RELOCK_LIMIT):
+            await drive.cycles(1)
+            fine = drive.out("fine")
+            lowest, highest = min(lowest, fine), max(highest, fine)
+            if drive.out("locked") and drive.out("gate_en") and drive.out("ref_lost") == 0:
+                break
+        case.check(drive.out("locked") == 1 and drive.out("gate_en") == 1,
+                   f"return at {delay} ps: no relock with the gates open (state {drive.state()})")
+        case.check(lowest > 0 and highest < 1023,
+                   f"return at {delay} ps: fine code reached {lowest} to {highest}")
+        case.check(len([1 for _, level in plant.dco_history if level]) == restarts + 1,
+                   f"return at {delay} ps: not exactly one restart")
+        pulses = gate_pulses(plant.gate_history[gates_before:], plant.now)
+        case.check(all(pulse >= 16 * T_REF_PS for pulse in pulses),
+                   f"return at {delay} ps: gate enable pulse of {pulses} ps")
+        await drive.check_locked(case, f"after return at {delay} ps", 8)
+
+
+async def case_standby_exit(drive, case, corner="tt", n=8, drift=0.0):
+    dut, plant = drive.dut, drive.plant
+    plant.set_corner(load_corner(corner))
+    if await drive.cold_start(case, n) is None:
+        return
+    await drive.check_locked(case, "before standby", n)
+
+    lost = []
+    restarts = len([1 for _, level in plant.dco_history if level])
+    drive.set_standby(1)
+    taken = await drive.wait_for(lambda: drive.out("dco_en") == 0, 40)
+    case.check(taken is not None, "ring not clamped after the standby request")
+    case.check(drive.out("gate_en") == 0 and drive.out("dac_en") == 0,
+               "gates or DAC leg on in standby")
+    if drift:
+        plant.set_corner(load_corner(corner, scale=1 + drift))
+    await drive.cycles(20)
+    drive.set_standby(0)
+    woke = plant.now
+    for cycle in range(RELOCK_LIMIT):
+        await drive.cycles(1)
+        lost.append(drive.out("ref_lost"))
+        if drive.out("locked") and drive.out("gate_en"):
+            break
+    case.figures["relock_cycles"] = round((plant.now - woke) / T_REF_PS)
+    case.check(not any(lost), "ref_lost shown on an ordinary standby exit")
+    case.check(drive.out("cal_done") == 1, "the exit reran the cold start")
+    case.check(len([1 for _, level in plant.dco_history if level]) == restarts + 1,
+               "not exactly one restart on the exit")
+    fine = drive.out("fine")
+    case.check(0 < fine < 1023, f"fine code {fine} at a DAC end after the exit")
+    await drive.check_locked(case, "after standby", n)
+
+
+async def case_standby_in_search(drive, case):
+    plant = drive.plant
+    plant.set_corner(load_corner("tt"))
+    await drive.reset()
+    await drive.cycles(3)
+    await drive.write(0x0, 3)
+    await drive.wait_for(lambda: drive.state() == "BAND_HI", 200)
+    await drive.cycles(300)
+    drive.set_standby(1)
+    taken = await drive.wait_for(lambda: drive.state() == "SLEEP", 40)
+    case.check(taken is not None, f"no standby from the band search (state {drive.state()})")
+    await drive.cycles(2)
+    case.check(drive.out("dco_en") == 0 and drive.out("gate_en") == 0, "ring or gates on in standby")
+    await drive.cycles(20)
+    drive.set_standby(0)
+    taken = await drive.wait_for(lambda: drive.state() == "BIAS", 10)
+    case.check(taken is not None, "the exit did not rerun the cold start")
+    done = await drive.wait_for(lambda: drive.out("cal_done"), COLD_LIMIT)
+    case.check(done is not None, "no calibration after the exit")
+    await drive.check_locked(case, "after the exit", 8)
+
+
+async def case_standby_from_power_up(drive, case):
+    dut, plant = drive.dut, drive.plant
+    plant.set_corner(load_corner("tt"))
+    drive.set_standby(1)
+    await drive.reset()
+    await drive.cycles(100)
+    case.check(drive.state() == "SLEEP", f"state {drive.state()} with standby held from power-up")
+    case.check(drive.out("dco_en") == 0 and drive.out("gate_en") == 0 and drive.out("dac_en") == 0,
+               "ring, gates or DAC on with standby held")
+    drive.set_standby(0)
+    done = await drive.wait_for(lambda: drive.out("cal_done"), COLD_LIMIT)
+    case.check(done is not None, "no calibration after standby from power-up")
+    await drive.check_locked(case, "after the release", 8)
+
+
+async def case_resets(drive, case):
+    dut, plant = drive.dut, drive.plant
+    plant.set_corner(load_corner("tt"))
+    points = ["BAND_HI", "FINE", "MEASURE", "RUN"]
+    for point in points:
+        await drive.reset()
+        await drive.cycles(3)
+        await drive.write(0x0, 3)
+        reached = await drive.wait_for(lambda: drive.state() == point, COLD_LIMIT)
+        if not case.check(reached is not None, f"{point} not reached"):
+            return
+        await drive.cycles(7)
+        await Timer(3333, unit="ps")
+        dut.rst_n.value = 0
+        plant.poke()
+        await Timer(2, unit="ps")
+        case.check(drive.out("gate_en") == 0, f"reset in {point}: gate_en did not fall at once")
+        taken = await drive.wait_for(lambda: drive.out("dco_en") == 0, 10)
+        case.check(taken is not None, f"reset in {point}: ring not clamped")
+        case.check(drive.out("gate_clr") == 1 and resolved(dut.gate_st) == 0,
+                   f"reset in {point}: gates not cleared with the ring clamped")
+        dut.rst_n.value = 1
+        plant.poke()
+    done = await drive.wait_for(lambda: drive.out("cal_done"), COLD_LIMIT)
+    case.check(done is not None, "no calibration after the last reset")
+    await drive.check_locked(case, "after the resets", 8)
+
+
+async def case_registers(drive, case):
+    dut, plant = drive.dut, drive.plant
+    plant.set_corner(load_corner("ss_hot"))
+    await drive.reset()
+    await drive.cycles(3)
+    await drive.write(0x0, 2)
+    await drive.wait_for(lambda: drive.state() == "BAND_HI", 200)
+
+    # mid calibration: N and gains are taken at defined points only
+    await drive.write(0x0, 3)
+    await drive.write(0x4, 7)
+    await drive.write(0x6, 0x11)
+    case.check(drive.out("n_sel") == 2, "N changed in the middle of the calibration")
+    done = await drive.wait_for(lambda: drive.out("cal_done") or drive.out("cal_fail"), COLD_LIMIT)
+    case.check(done is not None and drive.out("cal_done") == 1, "no calibration with the writes")
+    await drive.check_locked(case, "N = 7 after the writes", 7)
+    drive.check_gain(case, "ss_hot", 7)
+
+    # in lock: gains from the registers, on the next rising edge
+    kp = resolved(dut.u_seq.meas_kp_mant), resolved(dut.u_seq.meas_kp_shift)
+    await drive.write(0x4, kp[0])
+    await drive.write(0x6, (resolved(dut.u_seq.meas_ki_shift) << 4) | kp[1])
+    await drive.write(0x5, resolved(dut.u_seq.meas_ki_mant))
+    await drive.write(0x0, 0x10 | 2)
+    case.check(resolved(dut.u_filter.kp_mant) == kp[0], "override gains not applied on the edge")
+    await drive.check_locked(case, "gains from the registers", 7)
+
+    # a recalibration command reruns the cold start, now at N = 8
+    await drive.write(0x0, 3)
+    await drive.write(0x8, 0x80)
+    taken = await drive.wait_for(lambda: drive.state() == "BIAS", 40)
+    case.check(taken is not None, "the recalibration command did not restart")
+    case.check(drive.out("gate_en") == 0,
+               f"gate_en {drive.out('gate_en')} in the recalibration (state {drive.state()})")
+    done = await drive.wait_for(lambda: drive.out("cal_done"), COLD_LIMIT)
+    case.check(done is not None, "no calibration after the command: " + " ".join(
+        f"{t / 1e3:.0f}:{STATES[k] if 0 <= k < len(STATES) else k}" for t, k in plant.states[-12:]))
+    await drive.check_locked(case, "after the recalibration", 8)
+    status = None
+    dut.reg_addr.value = 0x8
+    await drive.cycles(2)
+    status = resolved(dut.reg_rdata)
+    case.check(status is not None and status & 0x0F == 0x09, f"status {status} in lock")
+
+
+async def case_lost_in_standby(drive, case):
+    dut, plant = drive.dut, drive.plant
+    plant.set_corner(load_corner("tt"))
+    if await drive.cold_start(case, 8) is None:
+        return
+    await drive.check_locked(case, "before standby", 8)
+    drive.set_standby(1)
+    await drive.wait_for(lambda: drive.state() == "SLEEP", 40)
+    plant.stop_reference()
+    await drive.cycles(5)
+    drive.set_standby(0)
+    await drive.cycles(30)
+    case.check(drive.out("ref_lost") == 1, "no ref_lost with the request released and no reference")
+    plant.start_reference(3700)
+    taken = await drive.wait_for(lambda: drive.out("locked") and drive.out("gate_en"), RELOCK_LIMIT)
+    case.check(taken is not None, f"no relock after the reference came back (state {drive.state()})")
+    case.check(drive.out("ref_lost") == 0, "ref_lost stays after the restart")
+    await drive.check_locked(case, "after the return", 8)
+
+
+async def case_standby_in_holdover(drive, case):
+    dut, plant = drive.dut, drive.plant
+    plant.set_corner(load_corner("tt"))
+    if await drive.cold_start(case, 8) is None:
+        return
+    await drive.check_locked(case, "before loss", 8)
+    plant.stop_reference()
+    await drive.wait_for(lambda: drive.out("ref_lost") == 1, 20)
+    drive.set_standby(1)
+    taken = await drive.wait_for(lambda: drive.out("dco_en") == 0, 20)
+    case.check(taken is not None, "standby in holdover did not clamp the ring")
+    case.check(drive.out("gate_en") == 0, "gates open in standby during holdover")
+    await drive.cycles(10)
+    plant.start_reference(6100)
+    await drive.cycles(40)
+    case.check(drive.state() == "SLEEP", f"state {drive.state()} with standby held on return")
+    case.check(drive.out("dco_en") == 0, "ring running in standby after the return")
+    drive.set_standby(0)
+    taken = await drive.wait_for(lambda: drive.out("locked") and drive.out("gate_en"), RELOCK_LIMIT)
+    case.check(taken is not None, f"no relock after standby in holdover (state {drive.state()})")
+    case.check(drive.out("cal_done") == 1, "the calibration was lost")
+    await drive.check_locked(case, "after the exit", 8)
+
+
+CASES = {
+    "lock_n5_high_g":        lambda d, c: case_lock(d, c, "ff_high_cold", 5),
+    "lock_n6_tt":            lambda d, c: case_lock(d, c, "tt", 6),
+    "lock_n7_ss_hot":        lambda d, c: case_lock(d, c, "ss_hot", 7),
+    "lock_n8_low_g":         lambda d, c: case_lock(d, c, "ss_low_hot", 8),
+    "lock_noise_ss_hot":     lambda d, c: case_lock(d, c, "ss_hot", 8, noise_ps=3.0),
+    "cal_fail_g_low":        lambda d, c: case_cal_fail(d, c, "ss_low_hot", 8, loop_gain=0.036),
+    "cal_fail_g_high":       lambda d, c: case_cal_fail(d, c, "ff_high_cold", 5, loop_gain=0.66),
+    "no_band":               lambda d, c: case_cal_fail(d, c, "tt", 8, scale=0.5, band_expected=0),
+    "holdover_return":       lambda d, c: case_holdover(d, c, [2500, 5000, 7500, 9900]),
+    "standby_exit":          lambda d, c: case_standby_exit(d, c),
+    "standby_drift_up":      lambda d, c: case_standby_exit(d, c, "ff_cold", 5, drift=0.002),
+    "standby_drift_down":    lambda d, c: case_standby_exit(d, c, "ff_cold", 5, drift=-0.002),
+    "standby_in_search":     case_standby_in_search,
+    "standby_from_power_up": case_standby_from_power_up,
+    "resets":                case_resets,
+    "registers":             case_registers,
+    "lost_in_standby":       case_lost_in_standby,
+    "standby_in_holdover":   case_standby_in_holdover,
+}
+
+
+@cocotb.test()
+async def logic_cases(dut):
+    dut.rst_n.value = 0
+    dut.standby.value = 0
+    dut.reg_addr.value = 0
+    dut.reg_wdata.value = 0
+    dut.reg_we.value = 0
+    dut.wake_late.value = 0
+    dut.gate_st.value = 0
+    dut.tdc_q.value = 0
+    dut.tdc_sign.value = 0
+    dut.clk_ref.value = 0
+    dut.div_rt.value = 0
+
+    results = []
+    for name, run in CASES.items():
+        if ONLY and name not in ONLY:
+            continue
+        plant = Plant(dut, load_corner("tt"), seed=len(results) + 1)
+        task = cocotb.start_soon(plant.run())
+        drive = Driver(dut, plant)
+        drive.set_standby(0)
+        case = Case(name)
+        started = plant.now
+        try:
+            await run(drive, case)
+        except Exception as error:  # a case that breaks is a failed case, the rest still run
+            case.failures.append(f"{type(error).__name__}: {error}")
+        case.failures += plant.violations
+        case.figures["cycles"] = round((plant.now - started) / T_REF_PS)
+        results.append(dict(name=name, failures=case.failures, figures=case.figures))
+        task.cancel()
+        OUT.write_text(json.dumps(results, indent=1))

@@ -1,0 +1,366 @@
+# ==============================================================================
+# logic_env.py   Phase-domain plant around agrquad_ctrl for cocotb
+# ==============================================================================
+import heapq
+import json
+import math
+import random
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ROOT / "tests" / "cases" / "logic_corners.json"
+
+T_REF_PS    = 10_000.0
+TDC_DELAY   = 1_000       # TDC outputs settle after the reference edge
+LOCK_POINT  = 6
+TOP_CODE    = 12
+GATE_OPEN   = 500         # first gate to last, within a DCO period
+GATE_CLOSE  = 1_500       # each gate closes on its own low phase
+WAKE_DELAY  = 150_000     # RC on the wake flag, longer than an ordinary wake
+FINE_CODES  = 1024
+SHAPE_CODES = [0, 256, 512, 768, 1023]
+
+
+class PlantError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Corner tables
+# ------------------------------------------------------------------------------
+class Corner:
+    """DCO table and TDC of one corner, from the typed-in bench results."""
+
+    def __init__(self, name, entry, scale=1.0, tdc_scale=1.0, restart_offset_ps=0.0):
+        bands = np.asarray(entry["bands_mhz"], dtype=float) * 1e6
+        if bands.shape != (32, 2) or not np.all(bands[:, 1] > bands[:, 0]):
+            raise PlantError(f"{name}: need 32 bands with a low and a high end")
+        shape = np.asarray(entry["shape"], dtype=float)
+        if shape.shape != (5,) or shape[0] != 0.0 or shape[-1] != 1.0 or np.any(np.diff(shape) <= 0):
+            raise PlantError(f"{name}: the fine-curve shape must rise from 0 to 1 at 5 codes")
+        self.name = name
+        self.bands = bands * scale
+        self.curve = PchipInterpolator(SHAPE_CODES, shape)(np.arange(FINE_CODES))
+        self.lsb_ps = float(entry["tdc_lsb_ps"]) * tdc_scale
+        self.offset_ps = float(entry["tdc_offset_ps"])
+        self.tau_ps = float(entry["dac_tau_ns"]) * 1e3
+        self.restart_offset_ps = float(restart_offset_ps)
+
+    def frequency(self, band, fine):
+        low, high = self.bands[band]
+        return low + (high - low) * self.curve[fine]
+
+    def gain(self, band, fine):
+        """Hz a fine code at FINE."""
+        low, high = max(fine - 8, 0), min(fine + 8, FINE_CODES - 1)
+        return (self.frequency(band, high) - self.frequency(band, low)) / (high - low)
+
+    def lock_point(self, n):
+        """Band and fine code the band search gives for N, by the same rule."""
+        target = n * 1e12 / T_REF_PS
+        codes = np.arange(FINE_CODES)
+        for band in range(31, -1, -1):
+            if self.frequency(band, 512) >= target or (band == 0 and self.frequency(0, 896) >= target):
+                fine = int(np.searchsorted(self.frequency(band, codes), target))
+                return band, min(fine, FINE_CODES - 1)
+        raise PlantError(f"{self.name}: no band reaches {target / 1e6:.0f} MHz")
+
+    def loop_gain(self, band, fine, n):
+        f0 = self.frequency(band, fine)
+        return n * self.gain(band, fine) / (f0 ** 2 * self.lsb_ps * 1e-12)
+
+
+def load_corner(name, **changes):
+    entry = json.loads(CORNERS.read_text())["corners"][name]
+    return Corner(name, entry, **changes)
+
+
+# ------------------------------------------------------------------------------
+# Plant
+# ------------------------------------------------------------------------------
+def resolved(signal, unknown=None):
+    value = signal.value
+    return int(value) if value.is_resolvable else unknown
+
+
+class Plant:
+    """Reference, ring, divider, TDC, gates and the wake RC around the controller.
+
+    Times are in ps. Every output of the controller is read 1 ps after each
+    edge the plant drives, which is the only time it can change.
+    """
+
+    def __init__(self, dut, corner, seed=1):
+        self.dut = dut
+        self.rng = random.Random(seed)
+        self.set_corner(corner)
+        self.noise_ps = 0.0
+        self.ref_ppm = 0.0
+        self.ref_on = True
+        self.garble = 0
+        self.events = []
+        self.now = 0.0
+
+        # ring and divider
+        self.running = False
+        self.n = 8
+        self.band = 0
+        self.fine = 512
+        self.dac = 1
+        self.f_now = 0.0
+        self.f_target = 0.0
+        self.t_anchor = 0.0
+        self.phase = 0.0
+        self.next_div = None
+        self.last_div = None
+        self.div_edges = []
+
+        # controller outputs as last read
+        self.tdc_clear = 1
+        self.gate_en = resolved(dut.gate_en, 0)
+        self.gate_open = resolved(dut.gate_st, 0)
+        self.gate_pending = None
+        self.wake_since = None
+        self.dco_history = []
+        self.gate_history = []
+        self.readings = []
+        self.violations = []
+        self.states = []
+
+        self.next_ref = 1_000.0
+        from cocotb.triggers import Event
+        self.wake = Event()
+
+    def set_corner(self, corner):
+        self.corner = corner
+
+    # --------------------------------------------------------------------------
+    # Ring phase with the DAC lag
+    # --------------------------------------------------------------------------
+    def _cycles(self, t):
+        span = (t - self.t_anchor) * 1e-12
+        tau = self.corner.tau_ps * 1e-12
+        return self.f_target * span + (self.f_now - self.f_target) * tau * (1 - math.exp(-span / tau))
+
+    def _frequency_at(self, t):
+        span = t - self.t_anchor
+        return self.f_target + (self.f_now - self.f_target) * math.exp(-span / self.corner.tau_ps)
+
+    def _time_for(self, cycles):
+        """ps from t_anchor until CYCLES more ring cycles have run."""
+        tau = self.corner.tau_ps * 1e-12
+        span = cycles / self.f_target
+        for _ in range(6):
+            done = self.f_target * span + (self.f_now - self.f_target) * tau * (1 - math.exp(-span / tau))
+            rate = self.f_target + (self.f_now - self.f_target) * math.exp(-span / tau)
+            span -= (done - cycles) / rate
+        return span * 1e12
+
+    def _reanchor(self, t):
+        self.phase += self._cycles(t)
+        self.f_now = self._frequency_at(t)
+        self.t_anchor = t
+
+    def _target(self):
+        fine = self.fine if self.dac else 0
+        return self.corner.frequency(self.band, fine)
+
+    def _schedule_div(self):
+        remaining = max(self.n - self.phase, 1e-6)
+        self.next_div = self.t_anchor + self._time_for(remaining)
+        self._push(self.next_div, "div_rise")
+
+    # --------------------------------------------------------------------------
+    # Events
+    # --------------------------------------------------------------------------
+    def _push(self, t, kind, data=None):
+        heapq.heappush(self.events, (round(t), kind, id(data) if data is not None else 0, data))
+
+    async def run(self):
+        from cocotb.triggers import First, Timer
+        from cocotb.utils import get_sim_time
+
+        self.now = float(get_sim_time("ps"))
+        self.next_ref = self.now + 1_000.0
+        self._push(self.next_ref, "ref_rise")
+        self._push(self.now + 1, "sample")
+        while True:
+            now = get_sim_time("ps")
+            # an idle tick keeps the wake RC and the gates moving with no clock at all
+            if not self.events:
+                self._push(now + T_REF_PS, "sample")
+            t = self.events[0][0]
+            if t > now:
+                self.wake.clear()
+                await First(Timer(t - now, unit="ps"), self.wake.wait())
+                continue
+            _, kind, _, data = heapq.heappop(self.events)
+            self.now = float(max(t, now))
+            self._handle(kind, data)
+
+    def poke(self):
+        """Reads the controller again after the case has driven an input."""
+        from cocotb.utils import get_sim_time
+
+        self._push(get_sim_time("ps") + 1, "sample")
+        self.wake.set()
+
+    def _handle(self, kind, data):
+        dut = self.dut
+        if kind == "ref_rise":
+            if not self.ref_on:
+                self.next_ref = None
+                return
+            dut.clk_ref.value = 1
+            self._read_tdc()
+            period = T_REF_PS / (1 + self.ref_ppm * 1e-6)
+            self.next_ref = self.now + period
+            self._push(self.now + period / 2, "ref_fall")
+            self._push(self.next_ref, "ref_rise")
+            self._push(self.now + 1, "sample")
+        elif kind == "ref_fall":
+            dut.clk_ref.value = 0
+            self._push(self.now + 1, "sample")
+        elif kind == "div_rise":
+            if not self.running or self.next_div is None or round(self.next_div) != round(self.now):
+                return
+            dut.div_rt.value = 1
+            self.last_div = self.now
+            self.div_edges.append(self.now)
+            self._reanchor(self.now)
+            self.phase = 0.0
+            self._schedule_div()
+            self._push(self.now + (self.next_div - self.now) / 2, "div_fall")
+            self._push(self.now + 1, "sample")
+        elif kind == "div_fall":
+            dut.div_rt.value = 0
+        elif kind == "tdc":
+            word, sign = data
+            dut.tdc_q.value = word
+            dut.tdc_sign.value = sign
+        elif kind == "gates":
+            if self.gate_pending is not None and round(self.gate_pending) == round(self.now):
+                self.gate_pending = None
+                self.gate_open = data[0]
+                dut.gate_st.value = self.gate_open
+                self._push(self.now + 1, "sample")
+        elif kind == "sample":
+            self.sample()
+
+    def _read_tdc(self):
+        """Reading of the TDC for the reference edge now, applied after its delay."""
+        if self.tdc_clear:
+            word, sign = 0, 0
+            error = None
+        elif not self.running:
+            word, sign, error = 0, 1, None
+        else:
+            candidates = [t for t in (self.last_div, self.next_div) if t is not None]
+            nearest = min(candidates, key=lambda t: abs(t - self.now))
+            error = nearest - self.now + self.rng.gauss(0.0, self.noise_ps) if self.noise_ps \
+                else nearest - self.now
+            code = math.floor((error - self.corner.offset_ps) / self.corner.lsb_ps) + LOCK_POINT
+            code = min(max(code, 0), TOP_CODE)
+            word, sign = (1 << code) - 1, int(error > self.corner.offset_ps)
+        if self.garble:
+            self.garble -= 1
+            word = self.rng.choice([0b000111000111, 0b011100001111, 0b111100111100])
+        self.readings.append((self.now, error))
+        data = (word, sign)
+        self._push(self.now + TDC_DELAY, "tdc", data)
+
+    # --------------------------------------------------------------------------
+    # Controller outputs
+    # --------------------------------------------------------------------------
+    def sample(self):
+        dut = self.dut
+        state = resolved(dut.u_seq.state, -1)
+        if not self.states or self.states[-1][1] != state:
+            self.states.append((self.now, state))
+        dco_en = resolved(dut.dco_en, 1)
+        band = resolved(dut.band, self.band)
+        fine = resolved(dut.fine, self.fine)
+        dac = resolved(dut.dac_en, 1)
+        n = 5 + resolved(dut.n_sel, self.n - 5)
+        self.tdc_clear = resolved(dut.tdc_clr, 1)
+        gate_en = resolved(dut.gate_en, 0)
+        gate_clr = resolved(dut.gate_clr, 0)
+
+        if dco_en and not self.running:
+            self._start()
+        elif not dco_en and self.running:
+            if resolved(dut.gate_st, 1):
+                self.violations.append(f"{self.now / 1e3:.1f} ns: ring clamped with a gate open")
+            self.running = False
+            self.next_div = None
+            self.dut.div_rt.value = 0
+            self.dco_history.append((self.now, 0))
+        if (band, fine, dac) != (self.band, self.fine, self.dac) or n != self.n:
+            if self.running:
+                self._reanchor(self.now)
+            self.band, self.fine, self.dac, self.n = band, fine, dac, n
+            if self.running:
+                self.f_target = self._target()
+                self._schedule_div()
+
+        # gates open in phase order and close on their own phases, only with the ring running
+        if gate_en != self.gate_en:
+            if gate_en and not self.running:
+                self.violations.append(f"{self.now / 1e3:.1f} ns: gates enabled with the ring clamped")
+            self.gate_history.append((self.now, gate_en))
+            self.gate_pending = None
+        self.gate_en = gate_en
+        if gate_clr and self.gate_open:
+            self.gate_pending = self.now + 1
+            self._push(self.gate_pending, "gates", (0,))
+        elif gate_en != self.gate_open and self.running and self.gate_pending is None:
+            self.gate_pending = self.now + (GATE_OPEN if gate_en else GATE_CLOSE)
+            self._push(self.gate_pending, "gates", (gate_en,))
+
+        # wake flag through the RC
+        flag = resolved(dut.wake_flag, 1)
+        if flag and self.wake_since is None:
+            self.wake_since = self.now
+        elif not flag:
+            self.wake_since = None
+        late = int(self.wake_since is not None and self.now - self.wake_since >= WAKE_DELAY)
+        if resolved(dut.wake_late, 0) != late:
+            dut.wake_late.value = late
+
+    def _start(self):
+        self.running = True
+        self.dco_history.append((self.now, 1))
+        self.f_target = self._target()
+        self.f_now = self.f_target
+        self.t_anchor = self.now + self.corner.restart_offset_ps
+        self.phase = 0.0
+        self.last_div = None
+        self._schedule_div()
+
+    # --------------------------------------------------------------------------
+    # Reference control
+    # --------------------------------------------------------------------------
+    def stop_reference(self):
+        self.ref_on = False
+
+    def start_reference(self, delay_ps):
+        """Reference edges again from DELAY_PS after now."""
+        self.ref_on = True
+        self.next_ref = self.now + delay_ps
+        self._push(self.next_ref, "ref_rise")
+
+    # --------------------------------------------------------------------------
+    # Figures
+    # --------------------------------------------------------------------------
+    def frequency_over(self, start_ps, stop_ps):
+        """Mean ring frequency from the divider edges between two times."""
+        edges = [t for t in self.div_edges if start_ps <= t <= stop_ps]
+        if len(edges) < 3:
+            return None
+        return self.n * (len(edges) - 1) / ((edges[-1] - edges[0]) * 1e-12)
+
+    def errors_since(self, start_ps):
+        return [error for t, error in self.readings if t >= start_ps and error is not None]
