@@ -13,6 +13,17 @@ from cocotb_tools.runner import get_runner
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "bench"
+sys.path.insert(0, str(BENCH))
+sys.path.insert(0, str(ROOT / "model"))
+
+import loop_model                       # noqa: E402
+from logic_env import load_corner       # noqa: E402
+
+# Corners and N of the limit-cycle figure: the CI corners and the crossings at
+# 800 MHz, and the 500 MHz ends where G is highest and lowest
+LIMIT_CYCLE_POINTS = [("tt", 8), ("ss_hot", 8), ("ff_cold", 8), ("ss_low_hot", 8),
+                      ("ss_low_cold", 8), ("ff_high_cold", 8), ("ff_high_room", 8),
+                      ("ff_cold", 5), ("ff_high_cold", 5), ("ff_high_room", 5), ("ss_low_hot", 5)]
 ORDERS = [("ref", False), ("div", False), ("both", False), ("none", False),
           ("ref", True), ("div", True), ("both", True), ("none", True)]
 
@@ -43,11 +54,26 @@ def run(runner, folder, module, out, **env):
     return json.loads(out.read_text())
 
 
+def limit_cycles():
+    """Model's worst limit cycle over one fine step of offset at each point's lock code."""
+    worst = 0.0
+    for name, n in LIMIT_CYCLE_POINTS:
+        corner = load_corner(name)
+        band, fine = corner.lock_point(n)
+        gain = corner.loop_gain(band, fine, n)
+        pp = loop_model.limit_cycle_pp(loop_model.gains(gain), n, corner.lsb_ps * 1e-12,
+                                       n * 100e6, corner.gain(band, fine))
+        print(f"limit cycle {name} N = {n}: band {band}, fine {fine}, G {gain:.4f}, "
+              f"{pp * 1e12:.2f} ps peak-to-peak (model)")
+        worst = max(worst, pp)
+    return worst
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    sys.path.insert(0, str(BENCH))
     started = time.time()
+    worst_cycle = limit_cycles()
     runner = build(folder / "sim")
 
     # reset test, one fresh simulation for each ordering
@@ -76,6 +102,7 @@ def main():
     print(f"logic_wall_s = {time.time() - started:.0f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"logic_cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+    print(f"limit_cycle_ps = {worst_cycle * 1e12:.2f}")
     print(f"failures = {failures}")
     print(f"cases = {len(results)}")
     print(f"reset_unknowns = {unknowns}")

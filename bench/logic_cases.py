@@ -231,7 +231,7 @@ async def case_holdover(drive, case, phases):
 
 
 async def case_standby_exit(drive, case, corner="tt", n=8, drift=0.0):
-    dut, plant = drive.dut, drive.plant
+    plant = drive.plant
     plant.set_corner(load_corner(corner))
     if await drive.cold_start(case, n) is None:
         return
@@ -287,7 +287,7 @@ async def case_standby_in_search(drive, case):
 
 
 async def case_standby_from_power_up(drive, case):
-    dut, plant = drive.dut, drive.plant
+    plant = drive.plant
     plant.set_corner(load_corner("tt"))
     drive.set_standby(1)
     await drive.reset()
@@ -375,7 +375,7 @@ async def case_registers(drive, case):
 
 
 async def case_lost_in_standby(drive, case):
-    dut, plant = drive.dut, drive.plant
+    plant = drive.plant
     plant.set_corner(load_corner("tt"))
     if await drive.cold_start(case, 8) is None:
         return
@@ -395,7 +395,7 @@ async def case_lost_in_standby(drive, case):
 
 
 async def case_standby_in_holdover(drive, case):
-    dut, plant = drive.dut, drive.plant
+    plant = drive.plant
     plant.set_corner(load_corner("tt"))
     if await drive.cold_start(case, 8) is None:
         return

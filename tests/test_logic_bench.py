@@ -1,0 +1,162 @@
+# ==============================================================================
+# test_logic_bench.py   Plant, measures and result handling of the logic bench
+# ==============================================================================
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+os.environ.setdefault("LOGIC_OUT", str(ROOT / "build" / "unused.json"))
+os.environ.setdefault("LOGIC_ORDER", "none")
+
+import logic                                          # noqa: E402
+import logic_cases                                    # noqa: E402
+import logic_reset                                    # noqa: E402
+from logic_env import Corner, Plant, PlantError, load_corner  # noqa: E402
+
+
+class Value:
+    def __init__(self, text):
+        self.text = text
+        self.is_resolvable = all(bit in "01" for bit in text)
+
+    def __int__(self):
+        return int(self.text, 2)
+
+    def __str__(self):
+        return self.text
+
+
+class Signal:
+    def __init__(self, text):
+        self.value = Value(text)
+
+
+class Dut:
+    def __init__(self, **pins):
+        for name, text in pins.items():
+            setattr(self, name, Signal(text))
+
+
+def entry(**changes):
+    base = json.loads((ROOT / "tests" / "cases" / "logic_corners.json").read_text())["corners"]["tt"]
+    return dict(base, **changes)
+
+
+# ------------------------------------------------------------------------------
+# Corner tables
+# ------------------------------------------------------------------------------
+def test_corner_ends_and_gain():
+    corner = Corner("tt", entry())
+    low, high = entry()["bands_mhz"][5]
+    assert corner.frequency(5, 0) == pytest.approx(low * 1e6)
+    assert corner.frequency(5, 1023) == pytest.approx(high * 1e6)
+
+    # the curve is concave: more Hz a code low in the DAC than high
+    assert corner.gain(5, 100) > (high - low) * 1e6 / 1023 > corner.gain(5, 900)
+
+
+def test_loop_gain_known_answer():
+    # a straight band of 1.024 MHz over the DAC: 1 kHz a code at 800 MHz, 25 ps step
+    line = entry(bands_mhz=[[799.488, 800.512]] * 32, shape=[0, 0.25, 0.5, 0.75, 1.0],
+                 tdc_lsb_ps=25.0)
+    corner = Corner("line", line)
+    assert corner.loop_gain(0, 512, 8) == pytest.approx(8 * 1e3 / (800e6 ** 2 * 25e-12), rel=1e-3)
+    assert corner.loop_gain(0, 512, 4) == pytest.approx(corner.loop_gain(0, 512, 8) / 2, rel=1e-3)
+
+
+def test_lock_point_climbs_from_the_slowest_band():
+    corner = load_corner("tt")
+    band, fine = corner.lock_point(8)
+    assert corner.frequency(band, 512) >= 800e6 > corner.frequency(band + 1, 512)
+    assert abs(corner.frequency(band, fine) - 800e6) < corner.gain(band, fine)
+
+    with pytest.raises(PlantError):
+        load_corner("tt", scale=0.5).lock_point(8)
+
+
+@pytest.mark.parametrize("changes", [
+    dict(bands_mhz=[[700.0, 900.0]] * 31),
+    dict(bands_mhz=[[900.0, 700.0]] * 32),
+    dict(shape=[0, 0.5, 0.4, 0.8, 1.0]),
+    dict(shape=[0.1, 0.3, 0.5, 0.8, 1.0]),
+])
+def test_corner_refuses_garbled_tables(changes):
+    with pytest.raises(PlantError):
+        Corner("bad", entry(**changes))
+
+
+# ------------------------------------------------------------------------------
+# Ring phase with the DAC lag
+# ------------------------------------------------------------------------------
+def plant():
+    dut = Dut(gate_en="0", gate_st="0")
+    ring = Plant(dut, load_corner("tt"))
+    ring.f_now, ring.f_target, ring.t_anchor, ring.phase = 800e6, 800e6, 0.0, 0.0
+    return ring
+
+
+def test_phase_without_a_step():
+    ring = plant()
+    assert ring._cycles(10_000.0) == pytest.approx(8.0)
+    assert ring._time_for(8.0) == pytest.approx(10_000.0)
+
+
+def test_phase_after_a_code_step_lags():
+    ring = plant()
+    ring.f_target = 800.8e6
+    tau = ring.corner.tau_ps
+    gained = ring._cycles(10_000.0) - 8.0
+    assert gained == pytest.approx(0.8e6 * (10e-9 - tau * 1e-12 * (1 - math.exp(-10_000 / tau))),
+                                   rel=1e-9)
+    assert 0 < gained < 0.8e6 * 10e-9
+    assert ring._cycles(ring._time_for(5.0)) == pytest.approx(5.0)
+
+    # a step down takes as long to show
+    ring.f_target = 799.2e6
+    assert ring._cycles(10_000.0) - 8.0 == pytest.approx(-gained, rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Measures
+# ------------------------------------------------------------------------------
+def test_gate_pulses_known_answer():
+    history = [(0, 1), (300, 0), (1000, 1), (1100, 0), (2000, 1)]
+    assert logic_cases.gate_pulses(history, 5000) == [300, 100]
+    assert logic_cases.gate_pulses([(0, 1)], 5000) == []
+    assert logic_cases.gate_pulses([], 5000) == []
+
+
+def test_unknown_bits_counts_x_and_z():
+    pins = {name: "0" for name in logic_reset.OUTPUTS}
+    assert logic_reset.unknown_bits(Dut(**pins)) == 0
+    pins["fine"] = "01x10z0000"
+    pins["gate_en"] = "x"
+    assert logic_reset.unknown_bits(Dut(**pins)) == 3
+
+
+def test_case_records_failures():
+    case = logic_cases.Case("example")
+    assert case.check(True, "never")
+    assert not case.check(False, "counted")
+    assert case.failures == ["counted"]
+
+
+def test_missing_simulation_output_fails(tmp_path):
+    class Runner:
+        def test(self, **options):
+            pass
+
+    with pytest.raises(logic.LogicError):
+        logic.run(Runner(), tmp_path, "logic_cases", tmp_path / "cases.json")
+
+
+def test_limit_cycle_points_cover_every_corner():
+    names = {name for name, _ in logic.LIMIT_CYCLE_POINTS}
+    corners = json.loads((ROOT / "tests" / "cases" / "logic_corners.json").read_text())["corners"]
+    assert names == set(corners)
