@@ -21,7 +21,8 @@ RELOCK_LIMIT = 3_000
 
 # Sequencer states, as encoded in rtl/sequencer.sv
 STATES = ["BIAS", "BAND_HI", "BAND_LO", "FINE", "GATES_OFF", "CLAMP", "START", "OPEN", "TRACK",
-          "MEASURE", "GAINS", "RUN", "LOST", "ENTRY", "SLEEP", "WAKE", "FAIL"]
+          "MEASURE", "GAINS", "RUN", "LOST", "ENTRY", "SLEEP", "WAKE", "FAIL", "DITHER", "NEAR"]
+K_TOLERANCE = 0.25
 
 
 class Case:
@@ -142,13 +143,34 @@ def gate_pulses(history, end_ps):
 # Cases
 # ------------------------------------------------------------------------------
 async def case_lock(drive, case, corner, n, noise_ps=0.0):
-    drive.plant.set_corner(load_corner(corner))
-    drive.plant.noise_ps = noise_ps
+    plant = drive.plant
+    plant.set_corner(load_corner(corner))
+    plant.noise_ps = noise_ps
     if await drive.cold_start(case, n) is None:
         return
     case.check(drive.out("cal_fail") == 0, f"{corner} N = {n}: cal_fail")
     await drive.check_locked(case, f"{corner} N = {n}", n)
     drive.check_gain(case, corner, n)
+    if noise_ps:
+        check_threshold_gain(drive, case)
+
+
+def check_threshold_gain(drive, case):
+    """Gain on the threshold the controller found, against the plant's own slope."""
+    seq, plant = drive.dut.u_seq, drive.plant
+    dither = STATES.index("DITHER")
+    spans = [t for t, state in plant.states if state == dither]
+    after = [t for t, state in plant.states if spans and t > spans[-1]]
+    if not case.check(spans and after, "no dither window in the calibration"):
+        return
+    true = plant.threshold_gain(spans[-1], after[0])
+    measured = resolved(seq.meas_kp_mant) / 2 ** resolved(seq.meas_kp_shift) \
+        / (resolved(seq.near_kp_mant) / 2 ** resolved(seq.near_kp_shift))
+    case.figures["threshold_gain"] = round(true, 2) if true else None
+    case.figures["threshold_gain_found"] = round(measured, 2)
+    case.check(resolved(seq.gains_near) == 1, "near-lock gains not loaded")
+    case.check(true is not None and abs(measured / min(true, 4.0) - 1) <= K_TOLERANCE,
+               f"threshold gain {measured:.2f} found, the plant's slope gives {true}")
 
 
 async def case_cal_fail(drive, case, corner, n, loop_gain=None, scale=1.0, band_expected=None):
@@ -423,7 +445,8 @@ CASES = {
     "lock_n6_tt":            lambda d, c: case_lock(d, c, "tt", 6),
     "lock_n7_ss_hot":        lambda d, c: case_lock(d, c, "ss_hot", 7),
     "lock_n8_low_g":         lambda d, c: case_lock(d, c, "ss_low_hot", 8),
-    "lock_noise_ss_hot":     lambda d, c: case_lock(d, c, "ss_hot", 8, noise_ps=3.0),
+    "lock_noise_ss_hot":     lambda d, c: case_lock(d, c, "ss_hot", 8, noise_ps=7.0),
+    "lock_noise_tt":         lambda d, c: case_lock(d, c, "tt", 8, noise_ps=4.0),
     "cal_fail_g_low":        lambda d, c: case_cal_fail(d, c, "ss_low_hot", 8, loop_gain=0.036),
     "cal_fail_g_high":       lambda d, c: case_cal_fail(d, c, "ff_high_cold", 5, loop_gain=0.66),
     "no_band":               lambda d, c: case_cal_fail(d, c, "tt", 8, scale=0.5, band_expected=0),

@@ -127,6 +127,7 @@ class Plant:
         self.dco_history = []
         self.gate_history = []
         self.readings = []
+        self.codes = []
         self.violations = []
         self.states = []
 
@@ -260,8 +261,9 @@ class Plant:
         else:
             candidates = [t for t in (self.last_div, self.next_div) if t is not None]
             nearest = min(candidates, key=lambda t: abs(t - self.now))
-            error = nearest - self.now + self.rng.gauss(0.0, self.noise_ps) if self.noise_ps \
-                else nearest - self.now
+            true_error = nearest - self.now
+            error = true_error + self.rng.gauss(0.0, self.noise_ps) if self.noise_ps \
+                else true_error
             code = math.floor((error - self.corner.offset_ps) / self.corner.lsb_ps) + LOCK_POINT
             code = min(max(code, 0), TOP_CODE)
             word, sign = (1 << code) - 1, int(error > self.corner.offset_ps)
@@ -269,6 +271,8 @@ class Plant:
             self.garble -= 1
             word = self.rng.choice([0b000111000111, 0b011100001111, 0b111100111100])
         self.readings.append((self.now, error))
+        if error is not None:
+            self.codes.append((self.now, true_error, code))
         data = (word, sign)
         self._push(self.now + TDC_DELAY, "tdc", data)
 
@@ -361,6 +365,18 @@ class Plant:
         if len(edges) < 3:
             return None
         return self.n * (len(edges) - 1) / ((edges[-1] - edges[0]) * 1e-12)
+
+    def threshold_gain(self, start_ps, stop_ps):
+        """Slope of the half-code error against the noiseless phase error, over the
+        in-range readings between two times, as a multiple of the step's own slope."""
+        points = [(error - self.corner.offset_ps, 2 * code - 2 * LOCK_POINT + 1)
+                  for t, error, code in self.codes
+                  if start_ps <= t <= stop_ps and 0 < code < TOP_CODE]
+        if len(points) < 16:
+            return None
+        errors, halves = np.array(points).T
+        slope = np.polyfit(errors, halves, 1)[0]
+        return float(slope * self.corner.lsb_ps / 2)
 
     def errors_since(self, start_ps):
         return [error for t, error in self.readings if t >= start_ps and error is not None]

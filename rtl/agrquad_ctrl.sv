@@ -245,6 +245,7 @@ module agrquad_ctrl #(
     logic [9:0]  lf_load_code;
     logic        lf_measure;
     logic signed [15:0] lf_offset;
+    logic signed [15:0] lf_dither;
 
     sequencer #(
         .RESET_N_SEL (N_SEL),
@@ -284,6 +285,7 @@ module agrquad_ctrl #(
         .lf_load_code   (lf_load_code),
         .lf_measure     (lf_measure),
         .lf_offset      (lf_offset),
+        .lf_dither      (lf_dither),
         .kp_mant        (kp_mant),
         .kp_shift       (kp_shift),
         .ki_mant        (ki_mant),
@@ -356,6 +358,7 @@ module agrquad_ctrl #(
         .load_code  (lf_load_code),
         .measure    (lf_measure),
         .offset     (lf_offset),
+        .dither     (lf_dither),
         .kp_mant    (kp_mant),
         .kp_shift   (kp_shift),
         .ki_mant    (ki_mant),

@@ -20,6 +20,7 @@ module loop_filter #(
     input  logic [9:0]  load_code,
     input  logic        measure,
     input  logic signed [15:0] offset,
+    input  logic signed [15:0] dither,
 
     input  logic [5:0]  kp_mant,
     input  logic [3:0]  kp_shift,
@@ -194,6 +195,7 @@ module loop_filter #(
 
     logic signed [XW-1:0] integ_ext;
     logic signed [XW-1:0] integ_carry;
+    logic signed [XW-1:0] dithered;
     logic [12:0][XW-1:0]  fine_sum;
     logic [12:0][XW-1:0]  integ_sum;
     logic [12:0][9:0]     fine_cand;
@@ -202,8 +204,9 @@ module loop_filter #(
 
     assign integ_ext   = $signed({{(XW-IW-6){1'b0}}, integ, 6'd0});
     assign integ_carry = integ_ext + $signed({{(XW-16){1'b0}}, residue, 6'd0});
+    assign dithered    = integ_carry + (XW'(dither) <<< 6);
 
-    assign fine_sum  = sweep(integ_carry, kp_terms);
+    assign fine_sum  = sweep(dithered, kp_terms);
     assign integ_sum = sweep(integ_ext,   ki_terms);
 
     // Clamps: fine = clamp(floor(I + r + P)), the fraction left over carried

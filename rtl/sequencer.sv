@@ -14,7 +14,8 @@ module sequencer #(
     parameter int GATE_DELAY    = 4,
     parameter int RETURN_CYCLES = 16,
     parameter int LOCK_TIMEOUT  = 8191,
-    parameter int LEG_TIMEOUT   = 1023
+    parameter int LEG_TIMEOUT   = 1023,
+    parameter int DITHER_CYCLES = 2048
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -57,6 +58,7 @@ module sequencer #(
     output logic [9:0]  lf_load_code,
     output logic        lf_measure,
     output logic signed [15:0] lf_offset,
+    output logic signed [15:0] lf_dither,
     output logic [5:0]  kp_mant,
     output logic [3:0]  kp_shift,
     output logic [5:0]  ki_mant,
@@ -95,16 +97,29 @@ module sequencer #(
     // governs, the DAC lag (tau/T near 0.15) on both turns, and the half cycle
     // by which a crossing is seen late on average. The eight legs carry 8 C.
     localparam int LEGS       = 8;
+
+    // Gain on the lock threshold: a dither of 0.5 / G codes alternating every
+    // cycle, correlated with the error over M = DITHER_CYCLES. The DAC lag
+    // passes 0.7 of an alternating code to the phase (tau/T near 0.15), so the
+    // dither moves the phase by G d = 0.35 codes a cycle. With S the sum of e2
+    // times the dither's sign, the threshold's gain is K = -2 S / (0.7 M + alpha S)
+    // times the step's, and 1/K = 0.35 M / (-S) - alpha / 2. K is held to 1 to 4.
+    localparam int DITHER_SETTLE = 16;
+    localparam int DIVIDEND      = DITHER_CYCLES * 22938;   // 0.35 M, 16 fractional bits
+    localparam int HALF_ALPHA    = 5571;                    // alpha / 2, 16 fractional bits
+    localparam int K_ONE         = 65536;
+    localparam int K_FOUR        = 16384;
     localparam int OVERSHOOT8 = 42;
     localparam int COARSE_S2  = 211;  // two coarse legs above this: G below 0.08, step 2 codes
 
     typedef enum logic [4:0] {
         S_BIAS, S_BAND_HI, S_BAND_LO, S_FINE, S_GATES_OFF, S_CLAMP, S_START, S_OPEN,
-        S_TRACK, S_MEASURE, S_GAINS, S_RUN, S_LOST, S_ENTRY, S_SLEEP, S_WAKE, S_FAIL
+        S_TRACK, S_MEASURE, S_GAINS, S_RUN, S_LOST, S_ENTRY, S_SLEEP, S_WAKE, S_FAIL,
+        S_DITHER, S_NEAR
     } state_t;
 
-    typedef enum logic [1:0] {
-        AFTER_COLD, AFTER_MEASURE, AFTER_RUN, AFTER_MANUAL
+    typedef enum logic [2:0] {
+        AFTER_COLD, AFTER_MEASURE, AFTER_DITHER, AFTER_RUN, AFTER_MANUAL
     } after_t;
 
     state_t      state;
@@ -119,6 +134,18 @@ module sequencer #(
     logic        restart_load;
     logic [9:0]  restart_code;
     logic        gains_measured;
+    logic        gains_near;
+    logic [5:0]  near_kp_mant;
+    logic [3:0]  near_kp_shift;
+    logic [5:0]  near_ki_mant;
+    logic [3:0]  near_ki_shift;
+
+    // Gain on the threshold
+    logic               dither_up;
+    logic signed [17:0] correlation;
+    logic [26:0]        quotient;
+    logic [17:0]        remainder;
+    logic [4:0]         divide_step;
     logic [5:0]  meas_kp_mant;
     logic [3:0]  meas_kp_shift;
     logic [5:0]  meas_ki_mant;
@@ -174,12 +201,14 @@ module sequencer #(
     logic [31:0]        kp_value;
     logic [31:0]        ki_value;
 
+    // Products on the 16-bit scaled excess and the 14-bit constants
+
     assign excess        = $signed({1'b0, total}) - 15'sd42;
     assign scaled_excess = step_two ? {excess[14:0], 1'b0} : {1'b0, excess[14:0]};
     assign gain_high     = excess <= 0 || (32'(scaled_excess) * 3) < 32'd320;
     assign gain_low      = !gain_high && scaled_excess > 16'd1600;
-    assign kp_value      = (32'(scaled_excess) * ALPHA) >> 6;
-    assign ki_value      = (32'(scaled_excess) * BETA) >> 6;
+    assign kp_value      = 32'((30'(scaled_excess) * 30'(ALPHA)) >> 6);
+    assign ki_value      = 32'((30'(scaled_excess) * 30'(BETA)) >> 6);
 
     // Mantissa below 64 with the largest shift, rounded half up; VALUE has 16
     // fractional bits
@@ -192,6 +221,38 @@ module sequencer #(
                 encode = {mantissa[5:0], 4'(shift)};
         end
     endfunction
+
+    // ==========================================================================
+    // Threshold gain arithmetic
+    // ==========================================================================
+    // Error in half codes of the reading, sign alone beyond range
+    logic signed [5:0] error2;
+
+    assign error2 = (reading == 4'd0)  ? -6'sd24 :
+                    (reading == 4'd12) ?  6'sd24 :
+                    6'($signed({1'b0, reading, 1'b0}) - $signed({1'b0, lock_point, 1'b0}) + 1);
+
+    // One step of restoring division of DIVIDEND by DIVISOR, quotient bit STEP
+    localparam logic [26:0] DIVIDEND_BITS = 27'(DIVIDEND);
+
+    function automatic logic [44:0] divide(input logic [17:0] rem, input logic [26:0] quo,
+                                           input logic [4:0] step, input logic [17:0] divisor);
+        logic [18:0] trial;
+        trial = {rem, DIVIDEND_BITS[step]};
+        if (trial >= {1'b0, divisor}) begin
+            divide = {18'(trial - {1'b0, divisor}), quo | (27'd1 << step)};
+        end else begin
+            divide = {trial[17:0], quo};
+        end
+    endfunction
+
+    // 1/K with 16 fractional bits, held to 1/4 to 1
+    logic signed [28:0] inverse_raw;
+    logic [16:0]        inverse_k;
+
+    assign inverse_raw = $signed({2'b0, quotient}) - 29'(HALF_ALPHA);
+    assign inverse_k   = (inverse_raw > 29'(K_ONE))  ? 17'(K_ONE)  :
+                         (inverse_raw < 29'(K_FOUR)) ? 17'(K_FOUR) : 17'(inverse_raw);
 
     // ==========================================================================
     // State machine
@@ -220,6 +281,16 @@ module sequencer #(
             restart_load   <= 1'b1;
             restart_code   <= 10'd512;
             gains_measured <= 1'b0;
+            gains_near     <= 1'b0;
+            near_kp_mant   <= SAFE_KP_MANT;
+            near_kp_shift  <= SAFE_KP_SHIFT;
+            near_ki_mant   <= SAFE_KI_MANT;
+            near_ki_shift  <= SAFE_KI_SHIFT;
+            dither_up      <= 1'b0;
+            correlation    <= '0;
+            quotient       <= '0;
+            remainder      <= '0;
+            divide_step    <= '0;
             meas_kp_mant   <= SAFE_KP_MANT;
             meas_kp_shift  <= SAFE_KP_SHIFT;
             meas_ki_mant   <= SAFE_KI_MANT;
@@ -246,6 +317,7 @@ module sequencer #(
                     cal_done       <= 1'b0;
                     cal_fail       <= 1'b0;
                     gains_measured <= 1'b0;
+                    gains_near     <= 1'b0;
                     n_sel          <= cfg_n_sel;
                     if (timer >= 13'(BIAS_CYCLES)) begin
                         timer <= '0;
@@ -373,6 +445,13 @@ module sequencer #(
                                 state     <= S_FAIL;
                             end
                         end
+                        AFTER_DITHER: begin
+                            if (locked) begin
+                                timer       <= '0;
+                                correlation <= '0;
+                                state       <= S_DITHER;
+                            end
+                        end
                         default: begin
                             if (locked) begin
                                 cal_done <= 1'b1;
@@ -427,8 +506,43 @@ module sequencer #(
                         {meas_kp_mant, meas_kp_shift} <= encode(kp_value);
                         {meas_ki_mant, meas_ki_shift} <= encode(ki_value);
                         gains_measured <= 1'b1;
-                        after          <= AFTER_RUN;
+                        after          <= AFTER_DITHER;
                         state          <= S_TRACK;
+                    end
+                end
+
+                // Loop closed with the dither, error correlated with its sign
+                S_DITHER: begin
+                    dither_up <= !dither_up;
+                    if (timer >= 13'(DITHER_SETTLE) && reading_valid)
+                        correlation <= dither_up ? correlation + error2 : correlation - error2;
+                    if (timer == 13'(DITHER_SETTLE + DITHER_CYCLES - 1)) begin
+                        timer       <= '0;
+                        quotient    <= '0;
+                        remainder   <= '0;
+                        divide_step <= 5'd26;
+                        state       <= S_NEAR;
+                    end
+                end
+
+                // 0.35 M / -S, one bit a cycle, then the near-lock gains
+                S_NEAR: begin
+                    dither_up <= 1'b0;
+                    if (correlation >= 0) begin
+                        // no response to the dither: the step's gain stands
+                        gains_near <= 1'b0;
+                        after      <= AFTER_RUN;
+                        state      <= S_TRACK;
+                    end else if (divide_step != 5'd31) begin
+                        {remainder, quotient} <= divide(remainder, quotient, divide_step,
+                                                        18'(-correlation));
+                        divide_step <= divide_step - 5'd1;
+                    end else begin
+                        {near_kp_mant, near_kp_shift} <= encode(32'((40'(kp_value) * 40'(inverse_k)) >> 16));
+                        {near_ki_mant, near_ki_shift} <= encode(32'((40'(ki_value) * 40'(inverse_k)) >> 16));
+                        gains_near <= 1'b1;
+                        after      <= AFTER_RUN;
+                        state      <= S_TRACK;
                     end
                 end
 
@@ -563,6 +677,14 @@ module sequencer #(
                 lf_close = 1'b1;
                 gate_en  = 1'b1;
             end
+            S_DITHER: begin
+                clr_req  = 1'b0;
+                lf_close = 1'b1;
+            end
+            S_NEAR: begin
+                clr_req  = 1'b0;
+                lf_close = 1'b1;
+            end
             S_LOST: begin
                 clr_req = 1'b0;
                 lf_hold = 1'b1;
@@ -595,10 +717,19 @@ module sequencer #(
     assign lf_offset = step_up ? (step_two ? 16'sd2048 : 16'sd1024)
                                : (step_two ? -16'sd2048 : -16'sd1024);
 
+    // Dither of 0.5 / G codes, s X / 128 with 10 fractional bits
+    logic signed [15:0] dither_size;
+
+    assign dither_size = 16'(scaled_excess) <<< 3;
+    assign lf_dither   = (state != S_DITHER) ? 16'sd0 : dither_up ? dither_size : -dither_size;
+
     always_comb begin
         if (gain_override) begin
             {kp_mant, kp_shift, ki_mant, ki_shift} = {cfg_kp_mant, cfg_kp_shift,
                                                       cfg_ki_mant, cfg_ki_shift};
+        end else if (gains_near) begin
+            {kp_mant, kp_shift, ki_mant, ki_shift} = {near_kp_mant, near_kp_shift,
+                                                      near_ki_mant, near_ki_shift};
         end else if (gains_measured) begin
             {kp_mant, kp_shift, ki_mant, ki_shift} = {meas_kp_mant, meas_kp_shift,
                                                       meas_ki_mant, meas_ki_shift};

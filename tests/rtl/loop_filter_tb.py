@@ -21,7 +21,7 @@ def known(signal) -> int:
 
 
 def apply(dut, word, sign, gains, close=1, hold=0, freeze=0, load=0, load_code=0, measure=0,
-          offset=0):
+          offset=0, dither=0):
     kp_mant, kp_shift, ki_mant, ki_shift, lock_point = gains
     dut.tdc_q.value = word
     dut.tdc_sign.value = sign
@@ -37,6 +37,7 @@ def apply(dut, word, sign, gains, close=1, hold=0, freeze=0, load=0, load_code=0
     dut.load_code.value = load_code
     dut.measure.value = measure
     dut.offset.value = offset & 0xFFFF
+    dut.dither.value = dither & 0xFFFF
 
 
 def check(dut, model, label):
@@ -176,6 +177,8 @@ async def bit_true_random(dut):
                 controls = {"close": 0}
             elif roll < 0.16:
                 controls = {"measure": 1, "offset": rng.randrange(-(8 << 10), 8 << 10)}
+            elif roll < 0.30:
+                controls = {"dither": rng.randrange(-(13 << 10), 13 << 10)}
             await cycle(dut, model, word, sign, gains, f"segment {segment} cycle {n}", **controls)
 
             if model.fine in (0, 1023):

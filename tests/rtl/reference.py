@@ -68,7 +68,7 @@ class LoopFilter:
         self.gains = tuple(gains)
 
     def step(self, word, sign, gains, close=1, hold=0, freeze=0, load=0, load_code=0,
-             measure=0, offset=0):
+             measure=0, offset=0, dither=0):
         kp_mant, kp_shift, ki_mant, ki_shift, lock_point = self.gains
         self.gains = tuple(gains)
         count = decode(word)
@@ -83,7 +83,7 @@ class LoopFilter:
             self.fine, self.residue = carried(self.integ + self.residue + offset)
         elif close and not freeze:
             e2 = error2(count, sign, lock_point)
-            total = self.integ + self.residue + scaled(kp_mant, kp_shift, e2)
+            total = self.integ + self.residue + dither + scaled(kp_mant, kp_shift, e2)
             self.fine, self.residue = carried(total)
             self.integ = clamp(self.integ + scaled(ki_mant, ki_shift, e2), 0, INTEG_MAX)
         else:
