@@ -285,38 +285,128 @@ within the model's count plus one cycle at every corner.
 -----------
 
 The register block sits on the reference clock. Reset values are the
-parameters of ``agrquad_ctrl``.
+parameters of ``agrquad_ctrl``. Band, fine code and N are taken at the next
+cold start or restart, and gains on the next rising edge, so a write never
+lands inside a cycle of the fine code.
 
-======= ============ ===== ===============================================
+======= ============ ===== ======================================================
 Address Name         Bits  Content
-======= ============ ===== ===============================================
-0x0     CONFIG       1:0   n_sel, N = 5 + n_sel; bit 7 reads the preset mode
-0x1     BAND         4:0   preset band
-0x2     FINE_LO      7:0   preset fine code, low byte
-0x3     FINE_HI      1:0   preset fine code, high bits
+======= ============ ===== ======================================================
+0x0     CONFIG       1:0   n_sel, N = 5 + n_sel
+                     4     gains from KP, KI and SHIFT in place of the measured
+                     5     manual codes: BAND and FINE, no calibration
+0x1     BAND         4:0   manual band
+0x2     FINE_LO      7:0   manual fine code, low byte
+0x3     FINE_HI      1:0   manual fine code, high bits
 0x4     KP           5:0   Kp mantissa
 0x5     KI           5:0   Ki mantissa
 0x6     SHIFT        7:0   Ki shift (7:4), Kp shift (3:0)
 0x7     LOCK         3:0   TDC threshold code
-0x8     STATUS       2:0   cal_fail, ref_lost, locked
+0x8     STATUS       4:0   reference lost since cleared (write 1), calibrated,
+                           cal_fail, ref_lost, locked; writing bit 7 reruns
+                           the cold start
 0x9     CODE_LO      7:0   fine code in use, low byte
 0xA     CODE_HI      1:0   fine code in use, high bits
 0xB     BAND_OUT     4:0   band in use
-======= ============ ===== ===============================================
+0xC     KP_OUT       5:0   Kp mantissa in use
+0xD     KI_OUT       5:0   Ki mantissa in use
+0xE     SHIFT_OUT    7:0   shifts in use
+0xF     STATE        4:0   sequencer state
+======= ============ ===== ======================================================
 
 9 Sequences
 -----------
 
-In the preset mode the controller leaves reset with the ring clamped, the
-divider held and the TDC arbiter cleared. The first reference edge after
-the reset synchroniser releases the ring and the divider, ``tdc_clr`` falls
-on the following falling reference edge, and the loop closes one cycle
-later with the preset band, fine code and gains. The clock gates open five
-reference cycles after the loop closes, in phase order.
+After reset the controller runs a cold start. The ring is clamped while the
+bias settles, and the band search then runs the ring at the final N with the
+gates closed, counting divider edges against reference cycles through a
+Gray counter. It climbs from the slowest band (31) and stops at the first
+band whose middle fine code reaches the target, and checks that the band's
+code at 12.5 % of the DAC lies below it, so the lock code keeps at least
+12.5 % of the fine range to either end. Where no band's middle reaches the
+target (band 0 at ss_hot), band 0 is taken if its 87.5 % code does. A
+successive-approximation search over 512-cycle windows then finds the fine
+code within 0.2 %. The ring is clamped and restarted on a reference edge,
+and the loop closes with gains safe for G up to 0.6.
 
-Cold start with band search and gain normalisation, holdover on a lost
-reference, standby and the lock monitor are not built yet. Their rules are
-kept in ``rtl/sequencer.sv`` and the open items in ``signoff/pending``.
+Once the lock monitor has held the error within two TDC codes for 64
+cycles, the integrator is frozen and the fine code is stepped by one or two
+codes each way, turning each time the error passes 4 codes from the
+threshold. The time of 8 such legs gives G = 64 / (s X), X being their
+cycles less 42, and Kp = 0.17 / G and Ki = 0.005 / G are loaded. After a
+second lock the fine code carries a dither of 0.5 / G codes that alternates
+every cycle for 2048 cycles. Its correlation with the error gives the TDC's
+gain on the lock threshold, where the jitter and not the step sets it, and
+the gains are divided by it (held to 1 to 4). After a third lock the gates
+open in phase order. A G outside 0.04 to 0.6, a band search that finds no
+band, or a lock that does not come within 8191 cycles sets cal_fail, parks
+the DCO in the nearest band and keeps the gates closed until a reset or a
+recalibration command.
+
+The table gives the cold start's steps in reference cycles. The totals are
+those of the logic bench, whose plant is built from the corners' dco, tdc
+and loop bench results.
+
+================================= =============================================
+Step                              Reference cycles
+================================= =============================================
+Reset synchroniser                2
+Bias wait                         32
+Band search                       136 a band, from band 31 to the chosen band
+Band check at 12.5 % or 87.5 %    136
+Fine search                       5200 (10 windows of 520)
+Aligned restart                   4 (2 clamped, release, arbiter release)
+First lock                        65 or more
+Loop gain measurement             2 coarse and 8 timed legs of 5.3 + 8 / (G s)
+Second lock                       65 or more
+Threshold gain                    2064 and 28 for the division
+Third lock, gates open            65 or more
+Whole cold start                  10,800 to 13,000 in the logic bench's lock cases
+================================= =============================================
+
+The standby request is synchronised to the reference clock. Entry freezes
+the integrator and clears gate_en, so each gate closes on its own low
+phase. Two cycles after gate_st reports every gate closed, the ring is
+clamped, the divider held and the DAC leg switched off. On release the DAC
+leg is switched on, and the ring restarts on the next reference edge with
+the retained codes. The loop closes two cycles later, and the gates open
+once the lock monitor has held for 64 cycles.
+
+================================= =============================================
+Standby step                      Reference cycles
+================================= =============================================
+Request synchroniser              2
+Gates closing, gate_st seen       3 to 4
+Clamp after gates closed          2, the ring register one more
+Release synchroniser              2
+DAC leg on                        1
+Restart and arbiter release       2
+Loop closed to gates open         65 or more (73 from the release at tt)
+================================= =============================================
+
+A lost reference is seen by the watchdog on the divider clock after four
+divider periods with no reference edge. The divider domain then selects the
+rounded integrator as the fine code (holdover), the reference domain's hold
+flop is set by the watchdog itself, and locked falls at once. The gates stay
+open in holdover. Once the reference has been back for 16 cycles, the gates
+close, the ring restarts aligned with the held codes, and the gates open
+again after lock. A standby request in holdover is taken by the divider
+domain, which closes the gates and clamps the ring. A standby exit or a
+reference return before the calibration has finished reruns the cold start.
+When the request is released with no reference, a wake flag reaches the
+ref_lost pin through an RC delay longer than an ordinary wake (150 ns in the
+logic bench).
+
+Reset clears gate_en at once. The ring is clamped only once gate_st reports
+every gate closed, and the gates are cleared while it is clamped, so no
+short pulse leaves the IP. The logic bench's reset test, from power-up with
+the gate latches open or closed and with either clock, both or neither
+running, leaves no output unknown.
+
+In the manual mode (CONFIG bit 5) the controller skips the calibration:
+after the bias wait it restarts the ring aligned with the BAND and FINE
+codes, closes the loop with the register gains and opens the gates three
+cycles after the first fine update. The loop bench runs this mode.
 
 10 Open items
 -------------

@@ -80,8 +80,10 @@ whether that test or run exists in the current build.
        restart leaves up to 2 ns of error against a 90 ps TDC range.
      - Fine search at the final N, aligned restart, gain measured only with
        the TDC in range.
-     - logic bench case at N = 5 on ff_cold parameters.
-     - not built
+     - logic bench cases lock_n5_high_g (ff with high resistance and
+       capacitance, -40 C, N = 5) to lock_n8_low_g, each with the measured
+       G against the plant's.
+     - met in the logic bench
    * - DR8
      - medium
      - A sign worth 6 codes slews slower than a 0.2 % drift after standby.
@@ -96,17 +98,20 @@ whether that test or run exists in the current build.
        the reference stops.
      - ref_lost raised from the released request and the stopped ring;
        standby during holdover taken in the clk_div domain.
-     - logic bench cases.
-     - not built
+     - logic bench cases lost_in_standby, standby_in_holdover and
+       holdover_return.
+     - met in the logic bench
    * - DR10
      - medium
      - An asynchronous reset clamps the ring mid-pulse and leaves the gates
        open through the next start-up.
      - Reset clears gate_en at once; the ring is clamped only after the last
        gate reports closed; the gates are cleared while the ring is clamped.
-     - standby bench with reset at eight points of a period and a power-up
-       with the gate latches open.
-     - not built
+     - logic bench case resets (reset in the band search, the fine search,
+       the gain measurement and lock) and the power-up reset test with the
+       gate latches open; standby bench with reset at eight points of a
+       period for the pulse widths.
+     - logic met; the standby bench is not built
    * - DR11
      - medium
      - A 1 us loop run at 6 ps steps with about 620 MOSFETs passes the
@@ -151,8 +156,9 @@ built, carried as a rule of that part and an open item in signoff/pending.
      - The sequencer keeps a calibration-done flag. Without it, standby exit
        or reference return reruns cold start with the gates closed, and
        after cal_fail the gates stay closed.
-     - logic bench cases, with the sequencer.
-     - not built
+     - logic bench cases standby_in_search, standby_from_power_up,
+       cal_fail_g_low, cal_fail_g_high and no_band.
+     - met in the logic bench
    * - R3
      - The sign arbiter keeps an unmatched edge from before a restart and
        pairs the next edges wrongly, so a divider edge 400 ps early reads
@@ -179,16 +185,19 @@ built, carried as a rule of that part and an open item in signoff/pending.
      - Bandwidth and peaking are to be measured by small phase modulation
        on the quantised model with noise, and the gains near lock set from
        the threshold's effective gain.
-     - model bench.
-     - not built
+     - logic bench cases lock_noise_ss_hot and lock_noise_tt (threshold
+       gain found against the plant's slope); model bench for the
+       bandwidth.
+     - controller built; the model bench is not built
    * - R6
      - Recovery from holdover clamps the ring with the gates open, so a
        runt pulse reaches the lanes.
      - The gates close, and gate_st reports them closed, before the clamp,
        and they reopen in phase order after relock.
-     - standby bench pulse measurement through holdover recovery, with the
-       sequencer.
-     - not built
+     - logic bench case holdover_return (one restart, no clamp with a gate
+       open, no gate-enable pulse under 16 cycles); standby bench pulse
+       measurement for the pulse widths.
+     - logic met; the standby bench is not built
 
 3 Review of the first closed loop
 ---------------------------------
@@ -571,3 +580,106 @@ run that covers them.
      - loop bench, rows model_agreement and settle_fit at ff_cold;
        doc/failures/loop_preset_tdc_edge.rst.
      - open, with X7 and X9
+
+7 Review of the controller's plan
+---------------------------------
+
+The controller's sequences were worked through the quantised model with the
+DCO gain spread measured at the passive crossings, and the plan was changed
+for each case below. The logic bench then ran the controller around a plant
+built from the corners' and crossings' own tables (tests/cases), and found
+four more faults in the first RTL, each with a note under doc/failures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 22 12
+
+   * - Case
+     - Failing case
+     - Fix or reason
+     - Test or run
+     - State
+   * - CR1
+     - Above G of about 0.17 the fine code's rounding loses the half-code
+       proportional kick, so the fine step sets the limit cycle: 26 ps
+       peak-to-peak at G 0.28 and 32 ps at G 0.35 in the quantised model,
+       over a pattern of 75 to 300 cycles.
+     - A first-order sigma-delta modulator on the 10 fractional bits of
+       I + P at the reference rate (loop_filter, model/loop_model.py bit
+       for bit). The lock codes of the band search lie 0 (tt, code 512) to
+       116 codes from the nearest 256-code carry, so the dither crosses the
+       512 carry at tt; the loop bench's tt code was 510.
+     - logic bench figure limit_cycle_ps (row limit_cycle): 13.7 to
+       16.5 ps at the G of every CI corner and crossing at 500 and 800 MHz;
+       loop bench deterministic_jitter with the modulator.
+     - met (model)
+   * - CR2
+     - G measured at the first in-range TDC reading meets a phase still
+       sweeping up to 3.3 codes a cycle, up to 11 times what a one-code step
+       adds.
+     - G is measured once the lock monitor has held its window for 64
+       cycles, with the integrator frozen: the fine code steps by s = 1 or 2
+       codes each way and the time between readings 4 codes either side of
+       the threshold is summed over 8 legs, less 42 cycles for the loop's
+       latency, the DAC lag and the late sighting of each crossing.
+     - logic bench cases lock_n5_high_g to lock_n8_low_g and
+       lock_noise_*: measured G within -6.9 to +0.8 % of the plant's at
+       G 0.063 to 0.415.
+     - met in the logic bench
+   * - CR3
+     - The first readings after a reference return come at any divider
+       phase, and an unaligned capture can leave the one-hot pick empty or
+       doubled and load fine 0 or 1023 into the integrator.
+     - The watchdog's own edge sets a hold flop in the reference domain,
+       released by a registered pulse after the aligned restart, and the
+       filter updates only on a one-hot pick.
+     - logic bench case holdover_return: returns 2.5, 5, 7.5 and 9.9 ns
+       into the period, the first two readings garbled.
+     - met in the logic bench
+   * - CR4
+     - The clockless wake flag, ORed into the ref_lost that the sequencer
+       takes, turned an ordinary standby exit into a loss and a second
+       restart.
+     - The flag drives only the status pin, through an RC longer than the
+       wake (input wake_late); the sequencer takes the watchdog's hold.
+     - logic bench cases standby_exit (no ref_lost, one restart) and
+       lost_in_standby (ref_lost shown with the reference absent).
+     - met in the logic bench; the RC is listed in signoff/pending
+   * - CR5
+     - A G of 0.7, which a 50 % DAC weight error gives, calibrates and then
+       limit-cycles near 53 ps, since the filter can represent G from
+       0.0027 to 5.1.
+     - cal_fail outside G of 0.04 to 0.6, with the DCO parked and the gates
+       closed.
+     - logic bench cases cal_fail_g_low (G 0.036) and cal_fail_g_high
+       (G 0.66).
+     - met in the logic bench
+   * - K1
+     - The watchdog's reference toggle, sampled by a divider clock slower
+       than half the reference in the band search, aliased and raised
+       ref_lost with the reference present.
+     - A 3-bit Gray count of reference edges in place of the toggle
+       (doc/failures/rtl_watchdog_alias.rst).
+     - logic bench cases no_band and registers.
+     - fixed
+   * - K2
+     - The band search counted up from band 0, the fastest band.
+     - It climbs from band 31 to the first band whose middle code reaches
+       the target, and takes band 0 on its 87.5 % code at ss_hot
+       (doc/failures/rtl_band_search_direction.rst).
+     - every cold start of the logic bench.
+     - fixed
+   * - K3
+     - The gate_st synchroniser reset to 0, so the ring stopped under
+       reset with a gate open.
+     - It resets to 1 (doc/failures/rtl_reset_gate_sync.rst).
+     - logic bench case resets.
+     - fixed
+   * - K4
+     - The DAC lag passes only 0.62 to 0.78 of a dither that alternates
+       every cycle, so the gain on the threshold read up to 34 % low.
+     - The controller counts 0.7 of the dither
+       (doc/failures/rtl_threshold_gain_lag.rst); the lag's spread leaves
+       about 11 % either way.
+     - logic bench cases lock_noise_ss_hot and lock_noise_tt.
+     - fixed within 25 %
