@@ -198,26 +198,31 @@ module sequencer #(
     logic [15:0]        scaled_excess;
     logic               gain_high;
     logic               gain_low;
-    logic [31:0]        kp_value;
-    logic [31:0]        ki_value;
-
-    // Products on the 16-bit scaled excess and the 14-bit constants
 
     assign excess        = $signed({1'b0, total}) - 15'sd42;
     assign scaled_excess = step_two ? {excess[14:0], 1'b0} : {1'b0, excess[14:0]};
-    assign gain_high     = excess <= 0 || (32'(scaled_excess) * 3) < 32'd320;
+    assign gain_high     = excess <= 0 || (18'(scaled_excess) * 18'd3) < 18'd320;
     assign gain_low      = !gain_high && scaled_excess > 16'd1600;
-    assign kp_value      = 32'((30'(scaled_excess) * 30'(ALPHA)) >> 6);
-    assign ki_value      = 32'((30'(scaled_excess) * 30'(BETA)) >> 6);
 
-    // Mantissa below 64 with the largest shift, rounded half up; VALUE has 16
-    // fractional bits
-    function automatic logic [9:0] encode(input logic [31:0] value);
-        logic [31:0] mantissa;
+    // One multiplier and one encoder serve every gain, a step a cycle. The
+    // gains carry 16 fractional bits; Kp stays under 4.3 in range.
+    logic [1:0]  calc;
+    logic [18:0] kp_base;
+    logic [18:0] ki_base;
+    logic [18:0] near_value;
+    logic [18:0] mult_a;
+    logic [16:0] mult_b;
+    logic [35:0] product;
+    logic [18:0] encode_in;
+    logic [9:0]  encoded;
+
+    // Mantissa below 64 with the largest shift, rounded half up
+    function automatic logic [9:0] encode(input logic [18:0] value);
+        logic [19:0] mantissa;
         encode = {6'd63, 4'd0};
         for (int shift = 0; shift <= 15; shift++) begin
-            mantissa = (value + (32'd1 << (15 - shift))) >> (16 - shift);
-            if (mantissa <= 32'd63 && mantissa != 0)
+            mantissa = ({1'b0, value} + (20'd1 << (15 - shift))) >> (16 - shift);
+            if (mantissa <= 20'd63 && mantissa != 0)
                 encode = {mantissa[5:0], 4'(shift)};
         end
     endfunction
@@ -253,6 +258,26 @@ module sequencer #(
     assign inverse_raw = $signed({2'b0, quotient}) - 29'(HALF_ALPHA);
     assign inverse_k   = (inverse_raw > 29'(K_ONE))  ? 17'(K_ONE)  :
                          (inverse_raw < 29'(K_FOUR)) ? 17'(K_FOUR) : 17'(inverse_raw);
+
+    // Shared multiplier and encoder; X is under 1601 whenever its product is used
+    logic [10:0] excess_low;
+
+    assign excess_low = scaled_excess[10:0];
+
+    always_comb begin
+        if (state == S_NEAR) begin
+            mult_a    = (calc == 2'd0) ? kp_base : ki_base;
+            mult_b    = inverse_k;
+            encode_in = near_value;
+        end else begin
+            mult_a    = 19'(excess_low);
+            mult_b    = (calc == 2'd0) ? 17'(ALPHA) : 17'(BETA);
+            encode_in = (calc == 2'd2) ? kp_base : ki_base;
+        end
+    end
+
+    assign product = mult_a * mult_b;
+    assign encoded = encode(encode_in);
 
     // ==========================================================================
     // State machine
@@ -291,6 +316,10 @@ module sequencer #(
             quotient       <= '0;
             remainder      <= '0;
             divide_step    <= '0;
+            calc           <= '0;
+            kp_base        <= '0;
+            ki_base        <= '0;
+            near_value     <= '0;
             meas_kp_mant   <= SAFE_KP_MANT;
             meas_kp_shift  <= SAFE_KP_SHIFT;
             meas_ki_mant   <= SAFE_KI_MANT;
@@ -497,18 +526,28 @@ module sequencer #(
                     end
                 end
 
+                // Kp and Ki from X, then their encoding
                 S_GAINS: begin
                     timer <= '0;
-                    if (gain_high || gain_low) begin
-                        park_code <= restart_code;
-                        state     <= S_FAIL;
-                    end else begin
-                        {meas_kp_mant, meas_kp_shift} <= encode(kp_value);
-                        {meas_ki_mant, meas_ki_shift} <= encode(ki_value);
-                        gains_measured <= 1'b1;
-                        after          <= AFTER_DITHER;
-                        state          <= S_TRACK;
-                    end
+                    calc  <= calc + 2'd1;
+                    case (calc)
+                        2'd0: begin
+                            kp_base <= 19'(product >> 6);
+                            if (gain_high || gain_low) begin
+                                calc      <= '0;
+                                park_code <= restart_code;
+                                state     <= S_FAIL;
+                            end
+                        end
+                        2'd1: ki_base <= 19'(product >> 6);
+                        2'd2: {meas_kp_mant, meas_kp_shift} <= encoded;
+                        default: begin
+                            {meas_ki_mant, meas_ki_shift} <= encoded;
+                            gains_measured <= 1'b1;
+                            after          <= AFTER_DITHER;
+                            state          <= S_TRACK;
+                        end
+                    endcase
                 end
 
                 // Loop closed with the dither, error correlated with its sign
@@ -538,11 +577,17 @@ module sequencer #(
                                                         18'(-correlation));
                         divide_step <= divide_step - 5'd1;
                     end else begin
-                        {near_kp_mant, near_kp_shift} <= encode(32'((40'(kp_value) * 40'(inverse_k)) >> 16));
-                        {near_ki_mant, near_ki_shift} <= encode(32'((40'(ki_value) * 40'(inverse_k)) >> 16));
-                        gains_near <= 1'b1;
-                        after      <= AFTER_RUN;
-                        state      <= S_TRACK;
+                        calc       <= calc + 2'd1;
+                        near_value <= 19'(product >> 16);
+                        if (calc == 2'd1)
+                            {near_kp_mant, near_kp_shift} <= encoded;
+                        if (calc == 2'd2) begin
+                            {near_ki_mant, near_ki_shift} <= encoded;
+                            calc       <= '0;
+                            gains_near <= 1'b1;
+                            after      <= AFTER_RUN;
+                            state      <= S_TRACK;
+                        end
                     end
                 end
 
