@@ -440,6 +440,19 @@ async def case_standby_in_holdover(drive, case):
     await drive.check_locked(case, "after the exit", 8)
 
 
+def save_trace(plant, started):
+    """Band, fine code, phase error and state of every reference edge of a case."""
+    errors = dict(plant.readings)
+    rows = [(round((t - started) / T_REF_PS), band, fine, errors.get(t) if running else None)
+            for t, band, fine, running in plant.trace]
+    states = [(round((t - started) / T_REF_PS), STATES[k] if 0 <= k < len(STATES) else str(k))
+              for t, k in plant.states]
+    (OUT.parent / f"trace_{TRACED}.json").write_text(json.dumps(dict(
+        corner=plant.corner.name, lsb_ps=plant.corner.lsb_ps, rows=rows, states=states)))
+
+
+TRACED = "lock_n6_tt"
+
 CASES = {
     "lock_n5_high_g":        lambda d, c: case_lock(d, c, "ff_high_cold", 5),
     "lock_n6_tt":            lambda d, c: case_lock(d, c, "tt", 6),
@@ -494,5 +507,7 @@ async def logic_cases(dut):
         case.failures += plant.violations
         case.figures["cycles"] = round((plant.now - started) / T_REF_PS)
         results.append(dict(name=name, failures=case.failures, figures=case.figures))
+        if name == TRACED:
+            save_trace(plant, started)
         task.cancel()
         OUT.write_text(json.dumps(results, indent=1))

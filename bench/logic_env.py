@@ -128,6 +128,7 @@ class Plant:
         self.gate_history = []
         self.readings = []
         self.codes = []
+        self.trace = []
         self.violations = []
         self.states = []
 
@@ -217,6 +218,7 @@ class Plant:
                 return
             dut.clk_ref.value = 1
             self._read_tdc()
+            self.trace.append((self.now, self.band, self.fine, self.running))
             period = T_REF_PS / (1 + self.ref_ppm * 1e-6)
             self.next_ref = self.now + period
             self._push(self.now + period / 2, "ref_fall")

@@ -343,6 +343,12 @@ band, or a lock that does not come within 8191 cycles sets cal_fail, parks
 the DCO in the nearest band and keeps the gates closed until a reset or a
 recalibration command.
 
+The plot shows a cold start at tt with N = 6 in the logic bench: the band
+search from band 31, the fine search, the restart, the loop-gain legs, the
+dither window and the gates opening.
+
+.. image:: plots/cold_start.png
+
 The table gives the cold start's steps in reference cycles. The totals are
 those of the logic bench, whose plant is built from the corners' dco, tdc
 and loop bench results.

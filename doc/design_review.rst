@@ -169,7 +169,10 @@ built, carried as a rule of that part and an open item in signoff/pending.
        releases it on the falling edge that follows.
      - tdc bench restart cases with lone edges and offsets of 400 ps and
        1 ns each way (row tdc_sign); the fault tdc_clear_misses_pfd;
-       controller benches.
+       tests/rtl/ctrl_tb.py (preset_reset_sequence); logic bench cases
+       holdover_return, standby_exit and lost_in_standby, whose restarts
+       hold the clear through the starting edge; the loop bench's
+       transistor runs, which start through the same restart.
      - fixed
    * - R4
      - With every row in one configuration of kind models, a drawn dco_core

@@ -2,9 +2,11 @@
 # ==============================================================================
 # plots.py   Datasheet plots from sign-off run folders
 # ==============================================================================
-# Writes doc/plots/tuning_curves.png and doc/plots/lock_transient.png, both
-# committed, from the folders of a signoff run (default build/signoff/agrquad).
+# Writes doc/plots/tuning_curves.png, doc/plots/lock_transient.png and
+# doc/plots/cold_start.png, all committed, from the folders of a signoff run
+# (default build/signoff/agrquad).
 import argparse
+import json
 import re
 import sys
 from pathlib import Path
@@ -66,6 +68,32 @@ def lock_transient(run, target):
     figure.savefig(target)
 
 
+def cold_start(run, target):
+    """Band, fine code and phase error of the logic bench's cold start at tt, N = 6."""
+    trace = json.loads((run / "spec" / "logic" / "tt" / "trace_lock_n6_tt.json").read_text())
+    rows = trace["rows"]
+    cycles = np.array([row[0] for row in rows])
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)
+    top.plot(cycles, [row[2] for row in rows], "k-", linewidth=0.6, label="fine code")
+    twin = top.twinx()
+    twin.plot(cycles, [row[1] for row in rows], "tab:red", linewidth=0.8, label="band")
+    twin.set_ylabel("band", color="tab:red")
+    top.set_ylabel("fine code")
+    locked = [(row[0], row[3] * 1e-3) for row in rows if row[3] is not None and abs(row[3]) < 2e3]
+    bottom.plot([c for c, _ in locked], [e for _, e in locked], "b.", markersize=1)
+    bottom.set_ylabel("phase error (ns)")
+    bottom.set_xlabel("reference cycle after reset")
+    for cycle, state in trace["states"]:
+        if state in ("BAND_HI", "FINE", "OPEN", "MEASURE", "DITHER", "RUN"):
+            for axes in (top, bottom):
+                axes.axvline(cycle, color="0.7", linewidth=0.5)
+            top.text(cycle, 0.95, state.lower(), fontsize=6, rotation=90, va="top",
+                     transform=top.get_xaxis_transform())
+    top.set_title("Cold start at tt, N = 6 (logic bench)")
+    figure.tight_layout()
+    figure.savefig(target)
+
+
 def main():
     parser = argparse.ArgumentParser(description="datasheet plots from a signoff run")
     parser.add_argument("run", nargs="?", default=ROOT / "build" / "signoff" / "agrquad",
@@ -75,6 +103,7 @@ def main():
     out.mkdir(exist_ok=True)
     tuning_curves(args.run, out / "tuning_curves.png")
     lock_transient(args.run, out / "lock_transient.png")
+    cold_start(args.run, out / "cold_start.png")
     return 0
 
 
