@@ -14,7 +14,7 @@ CELLS := ref_buffer dco_bias dco_core divider retimer tdc clock_gate \
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL      := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all netlist rtl test loop dco bench signoff crossings clean
+.PHONY: all netlist rtl test loop logic dco bench signoff crossings clean
 
 all: netlist rtl
 
@@ -47,6 +47,9 @@ test: all
 
 loop: all
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+logic: all
+	$(SIGNOFF) sim $(CONFIG) logic
 
 dco: all
 	$(SIGNOFF) sim $(CONFIG) dco --corner $(CORNER)

@@ -203,8 +203,9 @@ Run the tests:
 
     make test
 
-`make crossings` runs the configuration of the crossings of passives
-against transistors alone.
+`make logic` runs the logic bench, the controller closed around the
+phase-domain plant with its cases and the reset test. `make crossings` runs
+the configuration of the crossings of passives against transistors alone.
 
 `.ci/run` installs what it needs, builds everything, runs `make test`, and runs
 signoff on every configuration in `signoff/`.
