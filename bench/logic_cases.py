@@ -8,7 +8,7 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from logic_env import T_REF_PS, Plant, load_corner, resolved
+from logic_env import T_REF_PS, Plant, load_corner, quiet_inputs, resolved
 
 OUT = Path(os.environ["LOGIC_OUT"])
 ONLY = [name for name in os.environ.get("LOGIC_ONLY", "").split(",") if name]
@@ -83,11 +83,15 @@ class Driver:
         await Timer(1000, unit="ps")
         self.dut.reg_we.value = 0
 
-    async def cold_start(self, case, n, limit=COLD_LIMIT):
-        """Reset, N set during the bias wait, and the whole calibration."""
+    async def start(self, n):
+        """Reset, and N written during the bias wait."""
         await self.reset()
         await self.cycles(3)
         await self.write(0x0, n - 5)
+
+    async def cold_start(self, case, n, limit=COLD_LIMIT):
+        """Reset, N set during the bias wait, and the whole calibration."""
+        await self.start(n)
         taken = await self.wait_for(lambda: self.out("cal_done") or self.out("cal_fail"), limit)
         case.check(taken is not None, f"N = {n}: calibration did not end in {limit} cycles "
                                       f"(state {self.state()})")
@@ -289,9 +293,7 @@ async def case_standby_exit(drive, case, corner="tt", n=8, drift=0.0):
 async def case_standby_in_search(drive, case):
     plant = drive.plant
     plant.set_corner(load_corner("tt"))
-    await drive.reset()
-    await drive.cycles(3)
-    await drive.write(0x0, 3)
+    await drive.start(8)
     await drive.wait_for(lambda: drive.state() == "BAND_HI", 200)
     await drive.cycles(300)
     drive.set_standby(1)
@@ -328,9 +330,7 @@ async def case_resets(drive, case):
     plant.set_corner(load_corner("tt"))
     points = ["BAND_HI", "FINE", "MEASURE", "RUN"]
     for point in points:
-        await drive.reset()
-        await drive.cycles(3)
-        await drive.write(0x0, 3)
+        await drive.start(8)
         reached = await drive.wait_for(lambda: drive.state() == point, COLD_LIMIT)
         if not case.check(reached is not None, f"{point} not reached"):
             return
@@ -354,9 +354,7 @@ async def case_resets(drive, case):
 async def case_registers(drive, case):
     dut, plant = drive.dut, drive.plant
     plant.set_corner(load_corner("ss_hot"))
-    await drive.reset()
-    await drive.cycles(3)
-    await drive.write(0x0, 2)
+    await drive.start(7)
     await drive.wait_for(lambda: drive.state() == "BAND_HI", 200)
 
     # mid calibration: N and gains are taken at defined points only
@@ -478,17 +476,7 @@ CASES = {
 
 @cocotb.test()
 async def logic_cases(dut):
-    dut.rst_n.value = 0
-    dut.standby.value = 0
-    dut.reg_addr.value = 0
-    dut.reg_wdata.value = 0
-    dut.reg_we.value = 0
-    dut.wake_late.value = 0
-    dut.gate_st.value = 0
-    dut.tdc_q.value = 0
-    dut.tdc_sign.value = 0
-    dut.clk_ref.value = 0
-    dut.div_rt.value = 0
+    quiet_inputs(dut, gates_open=False)
 
     results = []
     for name, run in CASES.items():

@@ -81,6 +81,15 @@ def load_corner(name, **changes):
 # ------------------------------------------------------------------------------
 # Plant
 # ------------------------------------------------------------------------------
+def quiet_inputs(dut, gates_open):
+    """Every input of agrquad_ctrl at a known level, reset asserted."""
+    dut.rst_n.value = 0
+    for name in ("standby", "reg_addr", "reg_wdata", "reg_we", "wake_late", "tdc_q", "tdc_sign",
+                 "clk_ref", "div_rt"):
+        getattr(dut, name).value = 0
+    dut.gate_st.value = int(gates_open)
+
+
 def resolved(signal, unknown=None):
     value = signal.value
     return int(value) if value.is_resolvable else unknown

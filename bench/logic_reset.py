@@ -8,6 +8,8 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import Timer
 
+from logic_env import quiet_inputs
+
 OUT = Path(os.environ["LOGIC_OUT"])
 ORDER = os.environ["LOGIC_ORDER"]
 GATES_OPEN = os.environ.get("LOGIC_GATES_OPEN") == "1"
@@ -50,17 +52,7 @@ async def gates(dut):
 @cocotb.test()
 async def reset_from_power_up(dut):
     # Inputs known from time zero, reset asserted, gate latches as they power up
-    dut.rst_n.value = 0
-    dut.standby.value = 0
-    dut.reg_addr.value = 0
-    dut.reg_wdata.value = 0
-    dut.reg_we.value = 0
-    dut.wake_late.value = 0
-    dut.tdc_q.value = 0
-    dut.tdc_sign.value = 0
-    dut.gate_st.value = int(GATES_OPEN)
-    dut.clk_ref.value = 0
-    dut.div_rt.value = 0
+    quiet_inputs(dut, GATES_OPEN)
     cocotb.start_soon(gates(dut))
 
     # The orderings: reference first, divider first, both together, neither

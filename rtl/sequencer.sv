@@ -705,7 +705,7 @@ module sequencer #(
                 lf_hold      = 1'b1;
                 hold_release = 1'b1;
             end
-            S_TRACK: begin
+            S_TRACK, S_GAINS, S_DITHER, S_NEAR: begin
                 clr_req  = 1'b0;
                 lf_close = 1'b1;
             end
@@ -713,22 +713,10 @@ module sequencer #(
                 clr_req    = 1'b0;
                 lf_measure = 1'b1;
             end
-            S_GAINS: begin
-                clr_req  = 1'b0;
-                lf_close = 1'b1;
-            end
             S_RUN: begin
                 clr_req  = 1'b0;
                 lf_close = 1'b1;
                 gate_en  = 1'b1;
-            end
-            S_DITHER: begin
-                clr_req  = 1'b0;
-                lf_close = 1'b1;
-            end
-            S_NEAR: begin
-                clr_req  = 1'b0;
-                lf_close = 1'b1;
             end
             S_LOST: begin
                 clr_req = 1'b0;
