@@ -47,7 +47,7 @@ class Corner:
         self.lsb_ps = float(entry["tdc_lsb_ps"]) * tdc_scale
         self.offset_ps = float(entry["tdc_offset_ps"])
         self.tau_ps = float(entry["dac_tau_ns"]) * 1e3
-        self.restart_offset_ps = float(restart_offset_ps)
+        self.restart_offset_ps = float(entry.get("restart_offset_ps", 0.0)) + restart_offset_ps
 
     def frequency(self, band, fine):
         low, high = self.bands[band]

@@ -760,7 +760,9 @@ module sequencer #(
         if (gain_override) begin
             {kp_mant, kp_shift, ki_mant, ki_shift} = {cfg_kp_mant, cfg_kp_shift,
                                                       cfg_ki_mant, cfg_ki_shift};
-        end else if (gains_near) begin
+        end else if (gains_near && locked) begin
+            // Off the threshold the TDC's own step sets its gain, so a relock
+            // pulls in with the step's gains and holds with the threshold's
             {kp_mant, kp_shift, ki_mant, ki_shift} = {near_kp_mant, near_kp_shift,
                                                       near_ki_mant, near_ki_shift};
         end else if (gains_measured) begin
