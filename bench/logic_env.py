@@ -22,6 +22,7 @@ GATE_CLOSE  = 1_500       # each gate closes on its own low phase
 WAKE_DELAY  = 150_000     # RC on the wake flag, longer than an ordinary wake
 FINE_CODES  = 1024
 SHAPE_CODES = [0, 256, 512, 768, 1023]
+SEARCH_CODE = 480         # the band search's code in rtl/sequencer.sv
 
 
 class PlantError(RuntimeError):
@@ -63,7 +64,8 @@ class Corner:
         target = n * 1e12 / T_REF_PS
         codes = np.arange(FINE_CODES)
         for band in range(31, -1, -1):
-            if self.frequency(band, 512) >= target or (band == 0 and self.frequency(0, 896) >= target):
+            if self.frequency(band, SEARCH_CODE) >= target or \
+                    (band == 0 and self.frequency(0, 896) >= target):
                 fine = int(np.searchsorted(self.frequency(band, codes), target))
                 return band, min(fine, FINE_CODES - 1)
         raise PlantError(f"{self.name}: no band reaches {target / 1e6:.0f} MHz")

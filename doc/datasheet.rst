@@ -321,10 +321,13 @@ After reset the controller runs a cold start. The ring is clamped while the
 bias settles, and the band search then runs the ring at the final N with the
 gates closed, counting divider edges against reference cycles through a
 Gray counter. It climbs from the slowest band (31) and stops at the first
-band whose middle fine code reaches the target, and checks that the band's
+band whose fine code 480 reaches the target, and checks that the band's
 code at 12.5 % of the DAC lies below it, so the lock code keeps at least
-12.5 % of the fine range to either end. Where no band's middle reaches the
-target (band 0 at ss_hot), band 0 is taken if its 87.5 % code does. A
+12.5 % of the fine range to either end. The lock code then lies a band step
+or less below code 480, and 33 codes or more from the 512 carry of the DAC at
+every corner and crossing, so the fine code's dither does not cross the
+DAC's largest carry. Where no band's code 480 reaches the target (band 0 at
+ss_hot), band 0 is taken if its 87.5 % code does (lock code 605). A
 successive-approximation search over 512-cycle windows then finds the fine
 code within 0.2 %. The ring is clamped and restarted on a reference edge,
 and the loop closes with gains safe for G up to 0.6.

@@ -609,11 +609,13 @@ four more faults in the first RTL, each with a note under doc/failures.
        over a pattern of 75 to 300 cycles.
      - A first-order sigma-delta modulator on the 10 fractional bits of
        I + P at the reference rate (loop_filter, model/loop_model.py bit
-       for bit). The lock codes of the band search lie 0 (tt, code 512) to
-       116 codes from the nearest 256-code carry, so the dither crosses the
-       512 carry at tt; the loop bench's tt code was 510.
+       for bit). The band search tests fine code 480, so the lock codes lie
+       33 codes or more from every 256-code carry at every corner and
+       crossing; with the middle code the tt lock code was 512, and the
+       dither's carry crossings gave 38.3 ps in the tt hold run
+       (doc/failures/rtl_band_search_direction.rst).
      - logic bench figure limit_cycle_ps (row limit_cycle): 13.7 to
-       16.5 ps at the G of every CI corner and crossing at 500 and 800 MHz;
+       17.2 ps at the G of every CI corner and crossing at 500 and 800 MHz;
        loop bench deterministic_jitter with the modulator.
      - met (model)
    * - CR2
@@ -667,7 +669,7 @@ four more faults in the first RTL, each with a note under doc/failures.
      - fixed
    * - K2
      - The band search counted up from band 0, the fastest band.
-     - It climbs from band 31 to the first band whose middle code reaches
+     - It climbs from band 31 to the first band whose code 480 reaches
        the target, and takes band 0 on its 87.5 % code at ss_hot
        (doc/failures/rtl_band_search_direction.rst).
      - every cold start of the logic bench.

@@ -86,9 +86,12 @@ module sequencer #(
     localparam int ALPHA = 11141;
     localparam int BETA  = 328;
 
-    // Fine codes at 12.5 % and 50 % of the DAC
+    // Fine codes at 12.5 % and 87.5 % of the DAC, and the band search's code
+    // 32 below the middle: the lock code then lies a band step or less below
+    // it, 33 codes or more from the 512 carry, so the sigma-delta dither
+    // never crosses the DAC's largest carry
     localparam logic [9:0] CODE_LOW    = 10'd128;
-    localparam logic [9:0] CODE_MIDDLE = 10'd512;
+    localparam logic [9:0] CODE_SEARCH = 10'd480;
     localparam logic [9:0] CODE_HIGH   = 10'd896;
 
     // Gain measurement: 8 legs between readings 4 codes either side of the
@@ -364,8 +367,7 @@ module sequencer #(
                 end
 
                 // Band search from the slowest band (31) upward in frequency, at
-                // the middle code, to the first band past the target. The target
-                // then lies a band step or less below the middle.
+                // CODE_SEARCH, to the first band past the target
                 S_BAND_HI: begin
                     if (timer == 13'(SETTLE_CYCLES))
                         snapshot <= edge_count;
@@ -375,7 +377,7 @@ module sequencer #(
                             check_top <= 1'b0;
                             state     <= S_BAND_LO;
                         end else if (band == 5'd0) begin
-                            // the fastest band may still hold the target above its middle
+                            // the fastest band may still hold the target above CODE_SEARCH
                             check_top <= 1'b1;
                             state     <= S_BAND_LO;
                         end else begin
@@ -679,7 +681,7 @@ module sequencer #(
             end
             S_BAND_HI: begin
                 lf_load      = 1'b1;
-                lf_load_code = CODE_MIDDLE;
+                lf_load_code = CODE_SEARCH;
             end
             S_BAND_LO: begin
                 lf_load      = 1'b1;

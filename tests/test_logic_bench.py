@@ -73,7 +73,8 @@ def test_loop_gain_known_answer():
 def test_lock_point_climbs_from_the_slowest_band():
     corner = load_corner("tt")
     band, fine = corner.lock_point(8)
-    assert corner.frequency(band, 512) >= 800e6 > corner.frequency(band + 1, 512)
+    assert corner.frequency(band, 480) >= 800e6 > corner.frequency(band + 1, 480)
+    assert fine <= 480
     assert abs(corner.frequency(band, fine) - 800e6) < corner.gain(band, fine)
 
     with pytest.raises(PlantError):
