@@ -473,37 +473,35 @@ def code_margin_pct(code):
 # ------------------------------------------------------------------------------
 # Preset for the loop bench
 # ------------------------------------------------------------------------------
-def preset_for(header, netlist_files, folder, target, curve=True, probe=None):
+def preset_for(header, netlist_files, folder, target, curve=True):
     """Band, fine code, Kdco (Hz a code), band ends and fine curve near TARGET.
 
     The curve is a pair of lists, codes and frequencies in Hz. Without CURVE
     it holds the band's ends alone and the code lies on the line between them.
 
     Bisects the bands at mid code instead of mapping all of them, and lands
-    on the band that lock_codes picks from a full map. With PROBE, the band
-    is the controller's: the highest band code whose fine code PROBE reaches
-    the target.
+    on the band that lock_codes picks from a full map.
     """
     folder = Path(folder)
-    middle = CODES // 2 if probe is None else probe
+    middle = CODES // 2
 
     def at(band):
         return ring_frequency(header, netlist_files, folder / f"search{band}", band, middle)
 
-    # highest band code whose probe code reaches the target
+    # highest band code whose middle reaches the target
     if at(BANDS - 1) >= target:
         found = BANDS - 1
     else:
         lower, upper = 0, BANDS - 1
         while upper - lower > 1:
-            probe_band = (lower + upper) // 2
-            if at(probe_band) >= target:
-                lower = probe_band
+            probe = (lower + upper) // 2
+            if at(probe) >= target:
+                lower = probe
             else:
-                upper = probe_band
+                upper = probe
         found = lower
 
-    bands = sorted({found, min(found + 1, BANDS - 1)}) if probe is None else [found]
+    bands = sorted({found, min(found + 1, BANDS - 1)})
     jobs = [(band, fine, None, None, None) for band in bands for fine in (0, CODES - 1)]
     measured = ring_frequencies(header, netlist_files, folder / "ends", jobs)
     measured = measured.reshape(len(bands), 2)

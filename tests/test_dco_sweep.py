@@ -287,27 +287,6 @@ def test_preset_without_the_curve_takes_the_line_between_the_ends(monkeypatch):
     assert fine == round(np.interp(800 * MHZ, ends, codes))
 
 
-def test_preset_at_the_controllers_probe_code(monkeypatch):
-    ends = []
-
-    def frequencies(header, netlists, folder, jobs, ic=None):
-        if Path(folder).name == "ends":
-            ends.extend(band for band, *_ in jobs)
-        return _fake_frequencies(header, netlists, folder, jobs)
-
-    monkeypatch.setattr(dco_sweep, "ring_frequencies", frequencies)
-    for probe in (480, 900):
-        ends.clear()
-        reach = [band for band in range(dco_sweep.BANDS)
-                 if _fake_ring(band, probe) >= 800 * MHZ]
-        band, *_ = dco_sweep.preset_for("header", [], "folder", 800 * MHZ, curve=False,
-                                        probe=probe)
-        # the controller's band, with no choice of the next one
-        assert band == max(reach)
-        assert set(ends) == {band}
-    assert max(reach) > PRESET_BAND
-
-
 def test_preset_with_the_curve_runs_its_inner_points(monkeypatch):
     monkeypatch.setattr(dco_sweep, "ring_frequencies", _fake_frequencies)
     asked = []
