@@ -29,42 +29,50 @@ BEHAVIOURAL = ROOT / "bench" / "behavioural" / "cells.spice"
 # ------------------------------------------------------------------------------
 # Run plan
 # ------------------------------------------------------------------------------
+# Reference edges are counted from 0, the first after rst_n rises.
 T_REF       = 10e-9
 N_DIV       = 8
 RELEASE     = 2e-9        # rst_n rises before the first reference edge
 FIRST_EDGE  = 5e-9
-CLOSE_CYCLE = 2           # first cycle the filter acts on, after the reset synchroniser
-JUDGE_CYCLE = 8           # first judged cycle: the gates are open and the restart over
+START_CYCLE = 5           # the controller's aligned restart starts the ring on this edge
+CLOSE_CYCLE = 6           # first reading the filter acts on, against the first divider edge
+JUDGE_CYCLE = 11          # first judged cycle: the gates opened on the edge before
 KEPT        = 20          # judged cycles of each transistor run
 STEP        = 100e-12
 STEP_CYCLE  = JUDGE_CYCLE # the step run's reference moves late from this edge on
 CYCLES      = JUDGE_CYCLE + KEPT + 1
 SIGN_BAND   = 2           # TDC steps off the threshold where every correction is judged
 STEPS_CYCLE = 100         # time steps a DCO cycle, 52 ppm slow against 200 at 0.64 of its CPU
-BEHAVIOURAL_STEPS = 200   # the behavioural TDC sees its inputs only at time points
-PRE_RUN     = 62e-9       # the ring's start transient is over by its last divider edges
+BEHAVIOURAL_STEPS = 800   # the behavioural TDC and ring see their inputs only at time points
+# three divider edges after the restart
+PRE_RUN     = FIRST_EDGE + START_CYCLE * T_REF + 38e-9
+SETTLED     = 40e-9       # the ring's start transient is over this long after the restart
+SWEEP       = 8           # readings of the threshold run, from the closing edge on
+SWEEP_SPAN  = 1.0         # TDC steps either side of the tdc bench's threshold
+LOCK_CODE   = 6           # the TDC code from which the divider counts as late
 
 RING_PH0 = "xana.xring.ph0"
 SAVED = (["ref_in", "clk_ref", "div_rt"] + [f"clk_out{phase}" for phase in range(4)]
          + [RING_PH0])
 FINE_PINS = [f"fine{bit}" for bit in range(10)]
+TDC_PINS = [f"tdc_q{bit}" for bit in range(12)] + ["tdc_sign"]
 
 
 def corrected_fine(div_edges, n, target, kdco, fine, codes=1024):
-    """Preset fine code moved by the frequency error the open-loop pre-run shows.
+    """Preset fine code moved by the frequency error of the free-running ring.
 
     The block runs judge frequency a few cycles after the clamp and at
     coarser steps than the loop, so the code they give can sit several
-    codes off. The last three divider edges of the pre-run give the ring's
-    own frequency under the loop's load and step. Returns (code, frequency
-    at that code in Hz).
+    codes off. A straight line through the divider edges given, free
+    running at code FINE, gives the ring's own frequency under the loop's
+    load and step. Returns (code, frequency at that code in Hz).
     """
     if not (kdco > 0 and target > 0 and n > 0 and 0 <= fine < codes):
         raise measure.MeasureError("preset correction needs a positive gain and a code in range")
     div_edges = np.asarray(div_edges, dtype=float)
     if div_edges.ndim != 1 or div_edges.size < 3:
-        raise measure.MeasureError("need three divider edges in the pre-run")
-    found = n * measure.frequency(div_edges[-3:])
+        raise measure.MeasureError("need three divider edges of the free-running ring")
+    found = n * measure.frequency(div_edges)
     code = int(np.clip(np.round(fine + (target - found) / kdco), 0, codes - 1))
     return code, float(found + (code - fine) * kdco)
 
@@ -155,6 +163,51 @@ def fine_codes(time, pins, vdd, instants):
     return codes
 
 
+def tdc_readings(time, pins, vdd, instants):
+    """TDC code at each of INSTANTS from its pins (columns tdc_q0 first, then tdc_sign).
+
+    A code within the range counts the ones of the thermometer, and beyond
+    it the sign reads 0 (divider early) or 12 (late), as the controller does.
+    """
+    time = np.asarray(time, dtype=float)
+    pins = np.asarray(pins, dtype=float)
+    if pins.ndim != 2 or pins.shape != (time.size, len(TDC_PINS)):
+        raise measure.MeasureError("need the twelve TDC bits and the sign against time")
+    instants = np.asarray(instants, dtype=float)
+    if instants.size == 0 or instants.min() < time[0] or instants.max() > time[-1]:
+        raise measure.MeasureError("an instant lies outside the run")
+    levels = np.column_stack([np.interp(instants, time, pins[:, column])
+                              for column in range(pins.shape[1])])
+    if np.any(np.abs(levels - vdd / 2) < 0.3 * vdd):
+        raise measure.MeasureError("a TDC output is between levels at a sampling instant")
+    high = levels > vdd / 2
+    readings = []
+    for bits in high:
+        ones = int(np.count_nonzero(bits[:12]))
+        if not np.all(bits[:ones]):
+            raise measure.MeasureError("the TDC gave a code that is not a thermometer code")
+        readings.append(ones if 0 < ones < 12 else 12 * int(bits[12]))
+    return np.array(readings)
+
+
+def loop_threshold(errors, readings, lock=LOCK_CODE):
+    """Phase error at which the TDC turns from LOCK - 1 to LOCK, from readings either side.
+
+    The midpoint between the latest error read below LOCK and the earliest
+    read at or above it is taken.
+    """
+    errors = np.asarray(errors, dtype=float)
+    readings = np.asarray(readings)
+    if errors.ndim != 1 or errors.shape != readings.shape or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("need one finite phase error for each TDC reading")
+    early, late = errors[readings < lock], errors[readings >= lock]
+    if early.size == 0 or late.size == 0:
+        raise measure.MeasureError("the TDC readings lie on one side of the threshold")
+    if early.max() >= late.min():
+        raise measure.MeasureError("the TDC read late at an error below one it read early")
+    return float((early.max() + late.min()) / 2)
+
+
 def spice_lines(text):
     """Logical lines of a SPICE file, continuations joined, comments dropped."""
     lines = []
@@ -218,13 +271,42 @@ def dco_table(blocks):
     return np.interp(np.arange(loop_model.FINE_CODES), blocks["curve_codes"], moved_curve(blocks))
 
 
-def model_error(errors, fine_start, blocks, parameters):
+def filter_state(readings, codes, parameters):
+    """The controller's integrator and residue before the last of READINGS, replayed.
+
+    READINGS are the TDC codes (0 to 12, the sign beyond the range) from the
+    closing edge on, and CODES the fine codes on the pins in the periods
+    that follow each but the last. The filter leaves the preset code with no
+    fraction at closure, and every replayed code must match the pins.
+    """
+    import loop_model
+
+    readings = np.asarray(readings)
+    codes = np.asarray(codes)
+    if readings.ndim != 1 or readings.size < 1 or codes.shape != (readings.size - 1,):
+        raise measure.MeasureError("need one fine code for each TDC reading but the last")
+    gains = (parameters["KP_MANT"], parameters["KP_SHIFT"], parameters["KI_MANT"],
+             parameters["KI_SHIFT"])
+    integrator, residue = parameters["FINE"] << loop_model.FRACTION, 0
+    for index, (reading, code) in enumerate(zip(readings[:-1], codes)):
+        if not 0 <= reading <= loop_model.TOP_CODE:
+            raise measure.MeasureError(f"TDC reading {reading} out of range")
+        error2 = loop_model.half_codes(int(reading), int(reading == loop_model.TOP_CODE))
+        fine, integrator, residue = loop_model.filter_step(integrator, error2, gains, residue)
+        if fine != code:
+            raise measure.MeasureError(f"reading {index} gives fine code {fine}, the pins "
+                                       f"show {code}")
+    return integrator, residue
+
+
+def model_error(errors, fine_start, blocks, parameters, state=None):
     """RMS difference of model and transistor phase error after the step, as a share of it.
 
     ERRORS holds the phase error less the TDC threshold from the cycle
     before the step on. The model starts from that error with FINE_START,
-    the code on the pins in the period that follows, and carries the ring's
-    measured lag.
+    the code on the pins in the period that follows, and STATE, the
+    filter's integrator and residue (by default FINE_START with no fraction),
+    and carries the ring's measured lag.
     """
     import loop_model
 
@@ -233,9 +315,11 @@ def model_error(errors, fine_start, blocks, parameters):
         raise measure.MeasureError("phase error sequence too short for the step window")
     gains = (parameters["KP_MANT"], parameters["KP_SHIFT"], parameters["KI_MANT"],
              parameters["KI_SHIFT"])
+    integrator, residue = state if state is not None else (None, 0)
     run = loop_model.simulate(gains, N_DIV, blocks["lsb"], dco_table(blocks), errors.size,
                               t_ref_s=T_REF, start_error_s=errors[0], fine_start=int(fine_start),
-                              step_s=STEP, step_cycle=1, dco_tau_s=blocks["tau_s"])
+                              step_s=STEP, step_cycle=1, dco_tau_s=blocks["tau_s"],
+                              integrator_start=integrator, residue_start=residue)
     return measure.rms_share_pct(run.error_s[1:], errors[1:], STEP), run.error_s
 
 
@@ -319,43 +403,39 @@ def controller_parameters(blocks):
 
     gain = loop_model.loop_gain(N_DIV, blocks["kdco"], blocks["target"], blocks["lsb"])
     kp_mant, kp_shift, ki_mant, ki_shift = loop_model.gains(gain)
+    # The decks start from the operating point, where the bias has already
+    # settled, so the cold start skips its bias wait.
     return dict(PRESET=1, N_SEL=N_DIV - 5, BAND=blocks["band"], FINE=blocks["fine"],
                 KP_MANT=kp_mant, KP_SHIFT=kp_shift, KI_MANT=ki_mant, KI_SHIFT=ki_shift,
-                LOCK_POINT=6), gain
+                LOCK_POINT=6, BIAS_CYCLES=0), gain
 
 
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 def run_loop(task):
-    """One closed-loop deck; TASK as a pool passes it. Returns the data file and CPU seconds."""
-    (folder, includes, vvp, shift, cycles, step_cycle, name, ic, parameters, vdd, target,
-     steps) = task
-    pre_run = cycles == 0
-    stop = PRE_RUN if pre_run else FIRST_EDGE + shift + (cycles - 1) * T_REF + 2e-9
-    ref = loop_deck.reference_pwl(FIRST_EDGE + shift, int(round(stop / T_REF)) + 1,
-                                  step_cycle=step_cycle, step=STEP)
+    """One closed-loop deck; TASK as a pool passes it. Returns the data file and CPU seconds.
+
+    MOVES holds the (cycle, delay) steps of the reference, and PINS the
+    pins saved after the nodes of SAVED.
+    """
+    folder, includes, vvp, moves, stop, name, ic, parameters, vdd, target, steps, pins = task
+    ref = loop_deck.reference_pwl(FIRST_EDGE, int(round(stop / T_REF)) + 1, steps=moves)
     step_max = 1.0 / (target * steps)
-    # The operating point with the ring running and its nodes set by .ic does
-    # not converge in the whole deck, so the ring is held clamped through it and
-    # restarts from its clamp when the controller takes over dco_en at the
-    # hand-over.
-    levels = loop_deck.reset_levels(parameters)
-    levels["dco_en"] = 0
-    text = loop_deck.deck(f"agrquad closed loop, {name}", includes, vvp, ref,
-                          stop if pre_run else RELEASE, stop, step_max, ic=ic,
-                          save=SAVED + FINE_PINS, data=f"{name}.dat", levels=levels, vdd=vdd)
+    text = loop_deck.deck(f"agrquad closed loop, {name}", includes, vvp, ref, RELEASE, stop,
+                          step_max, ic=ic, save=SAVED + list(pins), data=f"{name}.dat",
+                          levels=loop_deck.reset_levels(parameters), vdd=vdd)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run(text, folder, name)
     used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     return str(Path(folder) / f"{name}.dat"), used
 
 
-def read_run(path, vdd):
-    """Edges of every saved node and the fine pins against time of one run."""
+def read_run(path, vdd, pins=FINE_PINS):
+    """Edges of every saved node and the PINS against time of one run."""
     data = spice.read_columns(path)
-    if data.shape[1] != 1 + len(SAVED) + len(FINE_PINS):
-        raise spice.SpiceError(f"{path}: expected {1 + len(SAVED) + len(FINE_PINS)} columns")
+    if data.shape[1] != 1 + len(SAVED) + len(pins):
+        raise spice.SpiceError(f"{path}: expected {1 + len(SAVED) + len(pins)} columns")
     found = edges(data[:, :1 + len(SAVED)], SAVED, vdd / 2)
     return found, data[:, 0], data[:, 1 + len(SAVED):]
 
@@ -363,15 +443,15 @@ def read_run(path, vdd):
 def judged(found, time, pins, blocks, vdd, first):
     """Phase errors, codes and divider counts of a run.
 
-    The errors are those of every reference edge, the codes those of the
-    periods from the one that ends at edge FIRST, and the counts those of
-    the divider cycles from edge FIRST on.
+    The errors are those of every reference edge less the TDC's threshold
+    in the loop, the codes those of the periods from the one that ends at
+    edge FIRST, and the counts those of the divider cycles from edge FIRST on.
     """
     reference = found["clk_ref"]
     if reference.size < first + 3:
         raise measure.MeasureError(f"only {reference.size} reference edges, "
                                    f"{first + 3} needed")
-    errors = measure.edge_offsets(reference, found["div_rt"]) - blocks["offset"]
+    errors = measure.edge_offsets(reference, found["div_rt"]) - blocks["loop_offset"]
     # each code is read midway through the period it governs, from the period
     # that ends at FIRST on
     middles = reference[first - 1:] + T_REF / 2
@@ -397,7 +477,7 @@ def main():
 
     blocks = measure_blocks(header, [netlist], folder / "blocks")
     parameters, gain = controller_parameters(blocks)
-    vvp = loop_deck.compile_controller(folder / "preset", parameters)
+    free = loop_deck.compile_controller(folder / "preset", loop_deck.zero_gains(parameters))
     print(f"preset_band = {blocks['band']}")
     print(f"preset_fine = {blocks['fine']}")
     print(f"kdco_khz = {blocks['kdco'] / 1e3:.3f}")
@@ -416,66 +496,113 @@ def main():
     target = blocks["target"]
     steps = BEHAVIOURAL_STEPS if args.behavioural else STEPS_CYCLE
 
-    # one open-loop pre-run at the preset code, beside the ring's lag at that code
-    with ProcessPoolExecutor(2) as pool:
-        lag = None if args.behavioural else pool.submit(
-            _lag, (header, [netlist], folder / "lag", blocks["band"], blocks["fine"]))
-        prerun = pool.submit(run_loop, (str(folder), analog, str(vvp), 0.0, 0, None, "prerun",
-                                        ic, parameters, vdd, target, steps))
-        path, used = prerun.result()
-        found, _, _ = read_run(path, vdd)
-        print(f"prerun_cpu_min = {used / 60:.1f}")
-        blocks["tau_s"], blocks["dco_settle_s"] = lag.result() if lag else (
-            blocks.get("tau_s", 0.0), 0.0)
-
-    # The pre-run's frequency corrects the preset code, and the divider edges,
-    # carried on at the corrected code, place the reference so that the loop
-    # closes on the TDC's threshold.
-    ring = N_DIV * measure.frequency(found["div_rt"][-3:])
-    fine, blocks["f_preset"] = corrected_fine(found["div_rt"], N_DIV, target, blocks["kdco"],
-                                              blocks["fine"])
-    blocks["div_latency_s"] = divider_latency(found[RING_PH0], found["div_rt"])
-    shift = alignment_shift(found["clk_ref"], found["div_rt"], CLOSE_CYCLE, blocks["offset"],
-                            RELEASE, ring / blocks["f_preset"])
-    blocks["fine"] = parameters["FINE"] = fine
-    vvp = loop_deck.compile_controller(folder, parameters)
-    (folder / "blocks.json").write_text(json.dumps(blocks, indent=1))
-    print(f"prerun_mhz = {ring / 1e6:.3f}")
-    print(f"loop_fine = {fine}")
-    print(f"dco_tau_ns = {blocks['tau_s'] * 1e9:.3f}")
-    print(f"dco_settle_ns = {blocks['dco_settle_s'] * 1e9:.3f}")
-    print(f"divider_latency_ps = {blocks['div_latency_s'] * 1e12:.1f}")
-
-    # hold and step runs side by side, both from the same restart, beside the
-    # settling run on the behavioural ring
+    # The pre-run goes through the aligned restart with zero gains, so the ring
+    # runs free at the preset code, beside the ring's lag at that code. Its
+    # first divider edges place the reference in the later runs, and its
+    # frequency gives a first correction of the preset code.
     import loop_settle
 
-    runs = {}
-    settle_cells = analog[1:] if args.behavioural else None
     with ProcessPoolExecutor(3) as pool:
+        lag = None if args.behavioural else pool.submit(
+            _lag, (header, [netlist], folder / "lag", blocks["band"], blocks["fine"]))
+        path, used = pool.submit(run_loop, (str(folder), analog, str(free), (), PRE_RUN,
+                                            "prerun", ic, dict(parameters), vdd, target, steps,
+                                            FINE_PINS)).result()
+        print(f"prerun_cpu_min = {used / 60:.1f}")
+        found, _, _ = read_run(path, vdd)
+        restart = found["clk_ref"][START_CYCLE]
+        divider = found["div_rt"][found["div_rt"] > restart]
+        blocks["restart_offset_s"] = alignment_shift(found["clk_ref"], divider, START_CYCLE,
+                                                     CLOSE_CYCLE, blocks["offset"])
+        print(f"restart_offset_ps = {blocks['restart_offset_s'] * 1e12:.1f}")
+        print(f"prerun_mhz = {N_DIV * measure.frequency(divider) / 1e6:.3f}")
+        first, expected = corrected_fine(divider, N_DIV, target, blocks["kdco"], blocks["fine"])
+        freed = dict(parameters, FINE=first)
+        if first != blocks["fine"]:
+            free = loop_deck.compile_controller(folder / "free", loop_deck.zero_gains(freed))
+
+        # In the loop, where the retimer drives div_rt, the TDC can turn from
+        # code 5 to 6 at another phase error than on the tdc bench. The
+        # threshold run repeats the pre-run, longer and at the first corrected
+        # code, with every reference edge from the closing one placed at its
+        # own error about the tdc bench's threshold, and reads the TDC at each
+        # (doc/failures/loop_tdc_threshold.rst).
+        references = restart + T_REF * (np.arange(CLOSE_CYCLE + SWEEP) - START_CYCLE)
+        wanted = blocks["offset"] + blocks["lsb"] * np.linspace(-SWEEP_SPAN, SWEEP_SPAN, SWEEP)
+        scale = N_DIV * measure.frequency(divider) / expected
+        placed = [alignment_shift(references, divider, START_CYCLE, CLOSE_CYCLE + index, error,
+                                  scale) for index, error in enumerate(wanted)]
+        sweep = [(CLOSE_CYCLE + index, delay - (placed[index - 1] if index else 0.0))
+                 for index, delay in enumerate(placed)]
+        stop = FIRST_EDGE + (CLOSE_CYCLE + SWEEP - 0.5) * T_REF + placed[-1] + 1e-9
+        path, used = pool.submit(run_loop, (str(folder), analog, str(free), sweep, stop,
+                                            "threshold", ic, freed, vdd, target, steps,
+                                            TDC_PINS)).result()
+        print(f"threshold_cpu_min = {used / 60:.1f}")
+        swept, moments, pins = read_run(path, vdd, TDC_PINS)
+        edges_read = swept["clk_ref"][CLOSE_CYCLE:CLOSE_CYCLE + SWEEP]
+        if edges_read.size != SWEEP:
+            raise measure.MeasureError(f"the threshold run holds {edges_read.size} of its "
+                                       f"{SWEEP} reference edges")
+        readings = tdc_readings(moments, pins, vdd, edges_read + T_REF / 2)
+        swept_errors = measure.edge_offsets(edges_read, swept["div_rt"]) - blocks["offset"]
+        blocks["loop_offset"] = blocks["offset"] + loop_threshold(swept_errors, readings)
+        print(f"loop_threshold_ps = {(blocks['loop_offset'] - blocks['offset']) * 1e12:.1f}")
+
+        # The ring's frequency in the threshold run, once its start is over,
+        # corrects the code again. The first correction can cross a carry of
+        # the fine DAC, whose step differs from the mean gain.
+        restarted = swept["div_rt"][swept["div_rt"] > restart]
+        running = restarted[restarted > restart + SETTLED]
+        ring = N_DIV * measure.frequency(running)
+        fine, blocks["f_preset"] = corrected_fine(running, N_DIV, target, blocks["kdco"], first)
+        blocks["div_latency_s"] = divider_latency(swept[RING_PH0], running)
+        blocks["fine"] = parameters["FINE"] = fine
+        vvp = loop_deck.compile_controller(folder, parameters)
+        blocks["tau_s"], blocks["dco_settle_s"] = lag.result() if lag else (
+            blocks.get("tau_s", 0.0), 0.0)
+        print(f"free_fine = {first}")
+        print(f"free_mhz = {ring / 1e6:.3f}")
+        print(f"loop_fine = {fine}")
+        print(f"dco_tau_ns = {blocks['tau_s'] * 1e9:.3f}")
+        print(f"dco_settle_ns = {blocks['dco_settle_s'] * 1e9:.3f}")
+        print(f"divider_latency_ps = {blocks['div_latency_s'] * 1e12:.1f}")
+
+        # Hold and step runs from the same restart, beside the settling run on
+        # the behavioural ring. The first divider edge of the threshold run,
+        # stretched to the corrected code, gives the reference move after the
+        # starting edge that closes the loop on the TDC's threshold.
+        shift = alignment_shift(references, restarted, START_CYCLE, CLOSE_CYCLE,
+                                blocks["loop_offset"], ring / blocks["f_preset"])
+        (folder / "blocks.json").write_text(json.dumps(blocks, indent=1))
+        print(f"reference_move_ps = {shift * 1e12:.1f}")
+        settle_cells = analog[1:] if args.behavioural else None
         # the behavioural ring runs where the transistor ring ran in the pre-run
         fitted_blocks = dict(blocks, curve_hz=[float(value) for value in moved_curve(blocks)])
         # the behavioural TDC needs the finer steps in the settling run too
         settle_steps = BEHAVIOURAL_STEPS if args.behavioural else loop_settle.STEPS_CYCLE
         settling = pool.submit(_settle, (folder / "settle", header, netlist, fitted_blocks,
                                          dict(parameters), vvp, vdd, settle_cells, settle_steps))
-        for name, step_cycle in (("hold", None), ("step", STEP_CYCLE)):
-            runs[name] = pool.submit(run_loop, (str(folder), analog, str(vvp), shift, CYCLES,
-                                                step_cycle, name, ic, parameters, vdd, target,
-                                                steps))
+        runs = {}
+        stop = FIRST_EDGE + shift + (CYCLES - 1) * T_REF + 2e-9
+        aligned = [(CLOSE_CYCLE, shift)]
+        for name, moves in (("hold", aligned), ("step", aligned + [(STEP_CYCLE, STEP)])):
+            runs[name] = pool.submit(run_loop, (str(folder), analog, str(vvp), moves, stop, name,
+                                                ic, parameters, vdd, target, steps,
+                                                FINE_PINS + TDC_PINS))
         runs = {name: future.result() for name, future in runs.items()}
-        _, printed, used = settling.result()
+        _, printed, settle_used = settling.result()
     print(printed, end="")
-    print(f"settle_cpu_min = {used / 60:.1f}")
+    print(f"settle_cpu_min = {settle_used / 60:.1f}")
     for name, (_, spent) in runs.items():
         print(f"{name}_cpu_min = {spent / 60:.1f}")
-    runs = {name: read_run(path, vdd) for name, (path, _) in runs.items()}
+    runs = {name: read_run(path, vdd, FINE_PINS + TDC_PINS) for name, (path, _) in runs.items()}
 
     counts, wrong, signs, lengths = 0, 0, 0, []
     figures = {}
     for name, (found, moments, pins) in runs.items():
-        errors, codes, (miscounts, cycles) = judged(found, moments, pins, blocks, vdd,
-                                                    JUDGE_CYCLE)
+        errors, codes, (miscounts, cycles) = judged(found, moments, pins[:, :len(FINE_PINS)],
+                                                    blocks, vdd, JUDGE_CYCLE)
         closure = errors[CLOSE_CYCLE]
         window = errors[JUDGE_CYCLE:JUDGE_CYCLE + KEPT]
         bad, judged_signs = sign_errors(errors[JUDGE_CYCLE:], blocks["lsb"])
@@ -493,11 +620,20 @@ def main():
     kept["ref_in"] = found["ref_in"][JUDGE_CYCLE:JUDGE_CYCLE + KEPT]
     wander, tie = loop_figures(kept, T_REF / N_DIV)
 
-    # step run against the model from the cycle before the step
+    # Step run against the model from the cycle before the step. The fine code
+    # on the pins leaves out the fraction that the filter carries, so its state
+    # there is replayed from the TDC readings since closure.
     errors, codes, _ = figures["step"]
     before = STEP_CYCLE - 1
+    found, moments, pins = runs["step"]
+    reference = found["clk_ref"]
+    readings = tdc_readings(moments, pins[:, len(FINE_PINS):], vdd,
+                            reference[CLOSE_CYCLE:STEP_CYCLE] + T_REF / 2)
+    replayed = fine_codes(moments, pins[:, :len(FINE_PINS)], vdd,
+                          reference[CLOSE_CYCLE + 1:STEP_CYCLE] + T_REF / 2)
+    state = filter_state(readings, replayed, parameters)
     agreement, predicted = model_error(errors[before:JUDGE_CYCLE + KEPT], codes[0], blocks,
-                                       parameters)
+                                       parameters, state)
     np.savetxt(folder / "phase_error.txt",
                np.column_stack([errors[before:JUDGE_CYCLE + KEPT], predicted]),
                header="divider minus reference less the TDC threshold from the cycle before "

@@ -4,6 +4,8 @@
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 
 CONTROL_IN = (["clk_ref", "div_rt", "rst_n", "standby"]
@@ -11,17 +13,17 @@ CONTROL_IN = (["clk_ref", "div_rt", "rst_n", "standby"]
               + ["tdc_sign", "gate_st"]
               + [f"reg_addr{bit}" for bit in range(3, -1, -1)]
               + [f"reg_wdata{bit}" for bit in range(7, -1, -1)]
-              + ["reg_we"])
+              + ["reg_we", "wake_late"])
 CONTROL_OUT = ([f"band{bit}" for bit in range(4, -1, -1)]
                + [f"fine{bit}" for bit in range(9, -1, -1)]
                + ["dco_en", "bias_en", "dac_en", "n_sel1", "n_sel0", "div_rst", "tdc_clr",
                   "gate_en", "gate_clr"]
                + [f"reg_rdata{bit}" for bit in range(7, -1, -1)]
-               + ["locked", "ref_lost", "cal_fail"])
+               + ["locked", "ref_lost", "cal_fail", "wake_flag"])
 # Outputs that drive agrquad_analog; the rest stay digital
 ANALOG_OUT = CONTROL_OUT[:CONTROL_OUT.index("gate_clr") + 1]
 TIED_LOW = (["standby"] + [f"reg_addr{bit}" for bit in range(3, -1, -1)]
-            + [f"reg_wdata{bit}" for bit in range(7, -1, -1)] + ["reg_we"])
+            + [f"reg_wdata{bit}" for bit in range(7, -1, -1)] + ["reg_we", "wake_late"])
 
 ANALOG_PORTS = (["ref_in"] + [f"band{bit}" for bit in range(4, -1, -1)]
                 + [f"fine{bit}" for bit in range(9, -1, -1)]
@@ -62,12 +64,35 @@ def compile_controller(folder, parameters):
     return target
 
 
-def reference_pwl(first_edge, cycles, period=10e-9, edge=0.5e-9, step_cycle=None, step=0.0):
-    """Reference edges of a 100 MHz clock, with a phase step from STEP_CYCLE on."""
+def zero_gains(parameters):
+    """PARAMETERS with both gains zero, so that the fine code holds its preset."""
+    return dict(parameters, KP_MANT=0, KI_MANT=0)
+
+
+def reference_pwl(first_edge, cycles, period=10e-9, edge=0.5e-9, steps=()):
+    """Reference edges of a 100 MHz clock, (time, share of vdd).
+
+    STEPS holds (cycle, delay) pairs. Each delays the edges of its cycle and
+    of every later one, so a delay that follows another adds to it.
+    """
+    moved = np.zeros(cycles)
+    for cycle, delay in steps:
+        if isinstance(cycle, bool) or not isinstance(cycle, (int, np.integer)) \
+                or not 0 <= cycle < cycles:
+            raise ValueError(f"step at cycle {cycle!r} lies outside {cycles} cycles")
+        if not np.isfinite(float(delay)):
+            raise ValueError(f"step of {delay!r} at cycle {cycle}")
+        moved[cycle:] += float(delay)
+
+    rises = first_edge + period * np.arange(cycles) + moved
+    if cycles and rises[0] < 0:
+        raise ValueError("the first reference edge comes before time zero")
+    # every rise must follow the last fall's ramp
+    if np.any(np.diff(rises) <= period / 2 + edge):
+        raise ValueError("a step moves a reference edge into the cycle before it")
+
     points = [(0.0, 0.0)]
-    for cycle in range(cycles):
-        shift = step if step_cycle is not None and cycle >= step_cycle else 0.0
-        rise = first_edge + cycle * period + shift
+    for rise in rises:
         fall = rise + period / 2
         points += [(rise, 0.0), (rise + edge, 1.0), (fall, 1.0), (fall + edge, 0.0)]
     return points
@@ -78,7 +103,7 @@ def reset_levels(parameters):
     levels = {f"band{bit}": (parameters["BAND"] >> bit) & 1 for bit in range(5)}
     levels.update({f"fine{bit}": (parameters["FINE"] >> bit) & 1 for bit in range(10)})
     levels.update({f"n_sel{bit}": (parameters["N_SEL"] >> bit) & 1 for bit in range(2)})
-    levels.update(dco_en=1, bias_en=1, dac_en=1, div_rst=0, tdc_clr=1, gate_en=0, gate_clr=0)
+    levels.update(dco_en=0, bias_en=1, dac_en=1, div_rst=1, tdc_clr=1, gate_en=0, gate_clr=1)
     return levels
 
 

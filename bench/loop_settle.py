@@ -28,12 +28,13 @@ TOP    = "agrquad_analog_settle"
 T_REF       = 10e-9
 RELEASE     = 2e-9        # rst_n rises before the first reference edge
 FIRST_EDGE  = 5e-9
-PRE_RUN     = 40e-9       # reference edges up to the closing cycle and four divider edges
+START_CYCLE = 5           # the aligned restart starts the ring on this edge
+CLOSE_CYCLE = 6
+PRE_RUN     = 100e-9      # reference edges up to the closing cycle and four divider edges
 START_ERROR = 150e-12     # divider edge late at loop closure
-CLOSE_CYCLE = 2
-STEP_CYCLE  = 20
+STEP_CYCLE  = 24
 STEP        = 100e-12
-CYCLES      = 60
+CYCLES      = 64
 STEP_WINDOW = 20          # cycles after the step compared with the model
 KEPT        = 20          # last cycles, for wander
 STEPS_CYCLE = 100         # 200 moved the figures by 0.3 % at 1.5 times the CPU
@@ -124,11 +125,14 @@ def checked_blocks(blocks):
 def checked_parameters(parameters, fitted):
     """Divide ratio of the controller PARAMETERS, checked against the block figures."""
     names = ("PRESET", "N_SEL", "BAND", "FINE", "KP_MANT", "KP_SHIFT", "KI_MANT", "KI_SHIFT",
-             "LOCK_POINT")
+             "LOCK_POINT", "BIAS_CYCLES")
     values = {name: _whole(_lookup(parameters, name), name, loop_model.FINE_MAX)
               for name in names}
     if values["PRESET"] != 1:
         raise SettleError("the settling run starts from the preset codes, PRESET must be 1")
+    # the deck starts from the operating point with the bias settled
+    if values["BIAS_CYCLES"] != 0:
+        raise SettleError("the settling run starts with the bias settled, BIAS_CYCLES must be 0")
     if values["BAND"] != fitted["band"] or values["FINE"] != fitted["fine"]:
         raise SettleError("controller preset codes differ from the block figures")
     if values["LOCK_POINT"] != loop_model.LOCK_POINT:
@@ -226,12 +230,10 @@ def step_error_pct(run, model, start, count, step):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-def _run(folder, includes, vvp, parameters, target, vdd, name, shift, cycles, stop, release,
-         steps, step_cycle=None):
-    ref = loop_deck.reference_pwl(FIRST_EDGE + shift, cycles, period=T_REF,
-                                  step_cycle=step_cycle, step=STEP)
+def _run(folder, includes, vvp, parameters, target, vdd, name, moves, cycles, stop, steps):
+    ref = loop_deck.reference_pwl(FIRST_EDGE, cycles, period=T_REF, steps=moves)
     step_max = 1.0 / (target * steps)
-    text = loop_deck.deck(f"agrquad settling run, {name}", includes, vvp, ref, release, stop,
+    text = loop_deck.deck(f"agrquad settling run, {name}", includes, vvp, ref, RELEASE, stop,
                           step_max, save=SAVED, data=f"{name}.dat",
                           levels=loop_deck.reset_levels(parameters), vdd=vdd, top=TOP)
     spice.run(text, folder, name)
@@ -264,25 +266,32 @@ def settling_run(folder, header, netlist, blocks, parameters, vvp, vdd, analog=N
                    + settle_top(ANALOG.read_text()))
     includes = [Path(header).resolve(), *cells, fit, RING, top]
 
-    # pre-run with the controller in reset gives the divider's phase
-    found = _run(folder, includes, str(vvp), parameters, fitted["target"], vdd, "settle_prerun",
-                 0.0, round(PRE_RUN / T_REF) + 1, PRE_RUN, PRE_RUN, steps)
-    running = n * measure.frequency(found["div_rt"])
+    # The pre-run goes through the aligned restart with zero gains, so the ring
+    # runs free at the preset code and gives the divider's phase after the
+    # starting edge.
+    free = loop_deck.compile_controller(folder / "prerun", loop_deck.zero_gains(parameters))
+    found = _run(folder, includes, str(free), parameters, fitted["target"], vdd,
+                 "settle_prerun", (), round(PRE_RUN / T_REF) + 1, PRE_RUN, steps)
+    if found["clk_ref"].size <= CLOSE_CYCLE:
+        raise SettleError("the pre-run ends before the closing reference edge")
+    divider = found["div_rt"][found["div_rt"] > found["clk_ref"][START_CYCLE]]
+    running = n * measure.frequency(divider)
     wanted = float(np.interp(fitted["fine"], fitted["curve_codes"], fitted["curve_hz"]))
     if abs(running / wanted - 1.0) > RUN_SHARE:
         raise SettleError(f"behavioural ring runs at {running / 1e6:.4f} MHz in the pre-run, "
                           f"its curve gives {wanted / 1e6:.4f} MHz")
-    shift = alignment_shift(found["clk_ref"], found["div_rt"], CLOSE_CYCLE, START_ERROR)
+    shift = alignment_shift(found["clk_ref"], divider, START_CYCLE, CLOSE_CYCLE, START_ERROR)
 
     # one divider edge past the last reference edge, which wander_pp needs
     stop = FIRST_EDGE + shift + (CYCLES + 0.5) * T_REF
     found = _run(folder, includes, str(vvp), parameters, fitted["target"], vdd, "settle",
-                 shift, CYCLES, stop, RELEASE, steps, step_cycle=STEP_CYCLE)
-    errors = phase_errors(found["clk_ref"], found["div_rt"], CYCLES, fitted["offset"])
-    if abs(errors[CLOSE_CYCLE] + fitted["offset"] - START_ERROR) > fitted["lsb"]:
-        raise SettleError(f"divider {errors[CLOSE_CYCLE] * 1e12:.1f} ps off at closure, "
+                 [(CLOSE_CYCLE, shift), (STEP_CYCLE, STEP)], CYCLES, stop, steps)
+    # errors from the closing edge on, since the divider is held until the restart
+    measured = phase_errors(found["clk_ref"][CLOSE_CYCLE:], found["div_rt"],
+                            CYCLES - CLOSE_CYCLE, fitted["offset"])
+    if abs(measured[0] + fitted["offset"] - START_ERROR) > fitted["lsb"]:
+        raise SettleError(f"divider {measured[0] * 1e12:.1f} ps off at closure, "
                           f"{START_ERROR * 1e12:.0f} ps wanted")
-    measured = errors[CLOSE_CYCLE:]
 
     # model from the same closing error and preset code
     gains = tuple(parameters[name] for name in ("KP_MANT", "KP_SHIFT", "KI_MANT", "KI_SHIFT"))

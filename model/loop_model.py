@@ -196,7 +196,8 @@ def dco_period(n, f_start_hz, f_target_hz, tau_s):
 
 
 def simulate(gains, n, t_lsb_s, dco_hz, cycles, t_ref_s=10e-9, start_error_s=0.0,
-             fine_start=512, step_s=0.0, step_cycle=None, ref_offset=0.0, dco_tau_s=0.0):
+             fine_start=512, step_s=0.0, step_cycle=None, ref_offset=0.0, dco_tau_s=0.0,
+             integrator_start=None, residue_start=0):
     """Per-cycle phase error, TDC code, sign and fine code of the locked loop.
 
     Cycle k samples the phase error at reference edge k. Its fine code governs
@@ -204,6 +205,8 @@ def simulate(gains, n, t_lsb_s, dco_hz, cycles, t_ref_s=10e-9, start_error_s=0.0
     governs the periods up to edge 1. STEP_S delays every reference edge from
     STEP_CYCLE on. REF_OFFSET raises the reference frequency by that share.
     DCO_TAU_S is the lag with which the ring follows a new fine code.
+    INTEGRATOR_START and RESIDUE_START are the filter's state before cycle 0,
+    by default FINE_START with no fraction.
     """
     gains = _check_gains(gains)
     n = _whole(n, 1, 1 << 16, "N")
@@ -223,8 +226,9 @@ def simulate(gains, n, t_lsb_s, dco_hz, cycles, t_ref_s=10e-9, start_error_s=0.0
     if dco_tau_s < 0.0:
         raise ModelError("the DCO lag must not be negative")
 
-    integrator = fine_start << FRACTION
-    residue = 0
+    integrator = fine_start << FRACTION if integrator_start is None else \
+        _whole(integrator_start, 0, INTEGRATOR_MAX, "start integrator")
+    residue = _whole(residue_start, 0, (1 << FRACTION) - 1, "start residue")
     frequency = table[fine_start]
     governing = [fine_start, fine_start]
     run = Run(np.empty(cycles), np.empty(cycles, int), np.empty(cycles, int),

@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_loop_bench.py   Alignment, device count and lock figures of the loop bench
 # ==============================================================================
+import re
 import sys
 from pathlib import Path
 
@@ -11,47 +12,155 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
 import loop
+import loop_deck
 import loop_edges
 import measure
 
 CASES = ROOT / "tests" / "cases"
+PS = 1e-12
 
 
 # ------------------------------------------------------------------------------
-# Alignment of the reference to the free-running divider
+# Alignment of the reference to the restarted divider
 # ------------------------------------------------------------------------------
-def test_shift_puts_divider_late_by_the_error():
-    reference = 5e-9 + 10e-9 * np.arange(4)
-    divider = 8.2e-9 + 10e-9 * np.arange(3)
-    shift = loop_edges.alignment_shift(reference, divider, 2, 150e-12)
-    assert shift == pytest.approx(3.05e-9, abs=1e-15)
+REFERENCE = 5e-9 + 10e-9 * np.arange(12)
 
 
-def test_shift_for_an_early_divider_stays_within_a_period():
-    reference = 5e-9 + 10e-9 * np.arange(4)
-    divider = 4.0e-9 + 10e-9 * np.arange(3)
-    shift = loop_edges.alignment_shift(reference, divider, 2, 150e-12)
-    assert shift == pytest.approx(10e-9 - 1.15e-9, abs=1e-15)
+def restarted(first, period=10e-9, count=3):
+    """Divider edges from FIRST on, the ring started on reference edge 5 (55 ns)."""
+    return first + period * np.arange(count)
+
+
+def test_shift_puts_the_first_divider_edge_late_by_the_error():
+    shift = loop_edges.alignment_shift(REFERENCE, restarted(65.2e-9), 5, 6, 150e-12)
+    assert shift == pytest.approx(50e-12, abs=1e-16)
+    # an early divider moves the reference early, within the cycle
+    shift = loop_edges.alignment_shift(REFERENCE, restarted(64.0e-9), 5, 6, 150e-12)
+    assert shift == pytest.approx(-1.15e-9, abs=1e-16)
+
+
+def test_shift_ignores_divider_edges_before_the_restart():
+    divider = np.concatenate([[20e-9, 30e-9], restarted(65.2e-9)])
+    assert loop_edges.alignment_shift(REFERENCE, divider, 5, 6, 0.0) == \
+        pytest.approx(0.2e-9, abs=1e-16)
 
 
 def test_shift_carries_on_a_slow_divider_at_its_own_period():
-    # a 10.08 ns divider: its third edge is at 30.36 ns, not 30.2 ns
-    reference = 5e-9 + 10e-9 * np.arange(3)
-    divider = 10.2e-9 + 10.08e-9 * np.arange(3)
-    shift = loop_edges.alignment_shift(reference, divider, 2, 150e-12)
-    assert shift == pytest.approx(10.2e-9 + 2 * 10.08e-9 - 25.15e-9, abs=1e-15)
-    assert loop_edges.alignment_shift(reference, divider, 1, 150e-12) == \
-        pytest.approx(10.2e-9 + 10.08e-9 - 15.15e-9, abs=1e-15)
+    # a 10.08 ns divider: its fourth edge is at 95.44 ns, not 95.2 ns
+    divider = restarted(65.2e-9, period=10.08e-9)
+    shift = loop_edges.alignment_shift(REFERENCE, divider, 5, 9, 150e-12)
+    assert shift == pytest.approx(65.2e-9 + 3 * 10.08e-9 - 95.15e-9, abs=1e-16)
+    assert loop_edges.alignment_shift(REFERENCE, divider, 5, 7, 150e-12) == \
+        pytest.approx(65.2e-9 + 10.08e-9 - 75.15e-9, abs=1e-16)
 
 
-def test_shift_refuses_a_short_pre_run():
-    reference = 5e-9 + 10e-9 * np.arange(2)
+def test_shift_stretches_the_divider_from_the_starting_edge():
+    # a ring 1 % slower at the new code: 10.2 ns after the start becomes 10.302 ns
+    shift = loop_edges.alignment_shift(REFERENCE, restarted(65.2e-9), 5, 6, 150e-12, 1.01)
+    assert shift == pytest.approx(55e-9 + 10.302e-9 - 65.15e-9, abs=1e-16)
+    faster = loop_edges.alignment_shift(REFERENCE, restarted(65.2e-9), 5, 6, 150e-12, 0.99)
+    assert faster == pytest.approx(55e-9 + 10.098e-9 - 65.15e-9, abs=1e-16)
+
+
+@pytest.mark.parametrize("reference, divider, start, cycle, scale", [
+    (REFERENCE, restarted(65.2e-9), 6, 6, 1.0),
+    (REFERENCE, restarted(65.2e-9), 5, 4, 1.0),
+    (REFERENCE[:6], restarted(65.2e-9), 5, 6, 1.0),
+    (REFERENCE, restarted(65.2e-9, count=2), 5, 6, 1.0),
+    (REFERENCE, np.concatenate([[20e-9, 30e-9], restarted(65.2e-9, count=2)]), 5, 6, 1.0),
+    (REFERENCE, [65.2e-9, np.nan, 85.2e-9], 5, 6, 1.0),
+    (REFERENCE, restarted(65.2e-9)[::-1], 5, 6, 1.0),
+    (REFERENCE[::-1], restarted(65.2e-9), 5, 6, 1.0),
+    (REFERENCE, restarted(65.2e-9), 5, 6, 3.0),
+    (REFERENCE, restarted(65.2e-9), 5, 6, np.nan),
+])
+def test_shift_refuses_a_short_or_garbled_pre_run(reference, divider, start, cycle, scale):
     with pytest.raises(measure.MeasureError):
-        loop_edges.alignment_shift(reference, 1e-9 + 10e-9 * np.arange(3), 2, 150e-12)
-    with pytest.raises(measure.MeasureError):
-        loop_edges.alignment_shift(reference, reference + 1e-9, 0, 150e-12)
-    with pytest.raises(measure.MeasureError):
-        loop_edges.alignment_shift(reference, [1e-9, np.nan, 2e-9], 0, 150e-12)
+        loop_edges.alignment_shift(reference, divider, start, cycle, 150e-12, scale)
+
+
+# ------------------------------------------------------------------------------
+# Reference steps and controller pins of the deck
+# ------------------------------------------------------------------------------
+def rises(points):
+    return np.array([time for (time, level), (_, after) in zip(points, points[1:])
+                     if level == 0.0 and after == 1.0])
+
+
+def test_reference_moves_only_after_the_given_edge():
+    plain = rises(loop_deck.reference_pwl(5e-9, 12))
+    assert plain == pytest.approx(REFERENCE, abs=1e-18)
+    moved = rises(loop_deck.reference_pwl(5e-9, 12, steps=[(6, 0.3e-9)]))
+    assert moved[:6] == pytest.approx(REFERENCE[:6], abs=1e-18)
+    assert moved[6:] == pytest.approx(REFERENCE[6:] + 0.3e-9, abs=1e-18)
+    # a later step adds to the earlier one, in either order
+    for steps in ([(6, -0.3e-9), (9, 100e-12)], [(9, 100e-12), (6, -0.3e-9)]):
+        both = rises(loop_deck.reference_pwl(5e-9, 12, steps=steps))
+        assert both - REFERENCE == pytest.approx([0] * 6 + [-0.3e-9] * 3 + [-0.2e-9] * 3,
+                                                 abs=1e-18)
+    # every edge rises and falls in 0.5 ns
+    points = loop_deck.reference_pwl(5e-9, 12, steps=[(6, 0.3e-9)])
+    times, levels = zip(*points[25:29])
+    assert times == pytest.approx([65.3e-9, 65.8e-9, 70.3e-9, 70.8e-9], abs=1e-18)
+    assert levels == (0.0, 1.0, 1.0, 0.0)
+
+
+@pytest.mark.parametrize("steps", [
+    [(12, 1e-9)], [(-1, 1e-9)], [(True, 1e-9)], [(6.0, 1e-9)], [(6, np.nan)], [(6, "1n")],
+    [(6, -5e-9)], [(6, -4.6e-9)], [(6,)],
+])
+def test_reference_refuses_a_garbled_step(steps):
+    with pytest.raises((ValueError, TypeError)):
+        loop_deck.reference_pwl(5e-9, 12, steps=steps)
+
+
+def rtl_ports(direction):
+    """Single-bit pins of agrquad_ctrl in the order of its port list, buses MSB first."""
+    text = (ROOT / "rtl" / "agrquad_ctrl.sv").read_text()
+    header = text[text.index("module agrquad_ctrl"):text.index(");")]
+    pins = []
+    for found in re.finditer(rf"^\s*{direction}\s+logic\s*(\[(\d+):0\])?\s*(\w+)", header,
+                             re.M):
+        if found.group(1):
+            pins += [f"{found.group(3)}{bit}" for bit in range(int(found.group(2)), -1, -1)]
+        else:
+            pins.append(found.group(3))
+    return pins
+
+
+def test_deck_pins_follow_the_controller_ports_in_order():
+    assert list(loop_deck.CONTROL_IN) == rtl_ports("input")
+    assert list(loop_deck.CONTROL_OUT) == rtl_ports("output")
+    assert loop_deck.CONTROL_IN[-1] == "wake_late" and loop_deck.CONTROL_OUT[-1] == "wake_flag"
+    assert "wake_flag" not in loop_deck.ANALOG_OUT
+    line = next(line for line in loop_deck.deck("t", [], "/tmp/run/a.vvp", [(0.0, 0.0)], 1e-9,
+                                                  2e-9, 1e-12).splitlines()
+                if line.startswith("abin"))
+    tied = line.split("]")[0].split("[")[1].split()
+    assert tied[loop_deck.CONTROL_IN.index("wake_late")] == "tie_low"
+    assert tied[loop_deck.CONTROL_IN.index("rst_n")] == "rst_n"
+
+
+def test_reset_levels_hold_the_ring_clamped_at_the_preset_codes():
+    levels = loop_deck.reset_levels(dict(BAND=0b10110, FINE=0b1000000011, N_SEL=2))
+    assert levels == dict(
+        band4=1, band3=0, band2=1, band1=1, band0=0,
+        fine9=1, fine8=0, fine7=0, fine6=0, fine5=0, fine4=0, fine3=0, fine2=0, fine1=1, fine0=1,
+        n_sel1=1, n_sel0=0,
+        dco_en=0, bias_en=1, dac_en=1, div_rst=1, tdc_clr=1, gate_en=0, gate_clr=1)
+    assert sorted(levels) == sorted(loop_deck.ANALOG_OUT)
+
+
+def test_zero_gains_keep_every_other_parameter():
+    parameters, _ = loop.controller_parameters(dict(band=3, fine=500, kdco=340e3, target=800e6,
+                                                    lsb=27e-12))
+    assert parameters["BIAS_CYCLES"] == 0
+    held = loop_deck.zero_gains(parameters)
+    assert held["KP_MANT"] == 0 and held["KI_MANT"] == 0
+    assert {name: value for name, value in held.items() if name not in ("KP_MANT", "KI_MANT")} \
+        == {name: value for name, value in parameters.items()
+            if name not in ("KP_MANT", "KI_MANT")}
+    assert parameters["KP_MANT"] > 0 and parameters["KI_MANT"] > 0
 
 
 # ------------------------------------------------------------------------------
@@ -234,6 +343,84 @@ def test_fine_codes_read_the_pins_midway():
         loop.fine_codes(time, pins[:, :9], 1.8, [2e-9])
 
 
+def tdc_pins(codes, time):
+    """TDC pins (tdc_q0 first, then tdc_sign) holding each (ones, sign) for 10 ns."""
+    pins = np.zeros((time.size, 13))
+    for index, (ones, sign) in enumerate(codes):
+        during = (time >= index * 10e-9) & (time < (index + 1) * 10e-9)
+        pins[during, :ones] = 1.8
+        pins[during, 12] = 1.8 * sign
+    return pins
+
+
+def test_tdc_readings_follow_the_controller_beyond_the_range():
+    time = np.linspace(0, 60e-9, 601)
+    pins = tdc_pins([(6, 0), (5, 1), (12, 1), (0, 0), (12, 0), (0, 1)], time)
+    instants = 5e-9 + 10e-9 * np.arange(6)
+    assert list(loop.tdc_readings(time, pins, 1.8, instants)) == [6, 5, 12, 0, 0, 12]
+    assert list(loop.tdc_readings(time, pins, 1.8, instants[::-1])) == [12, 0, 0, 12, 5, 6]
+
+
+def test_tdc_readings_refuse_a_bubble_a_mid_level_or_a_missing_pin():
+    time = np.linspace(0, 20e-9, 201)
+    pins = tdc_pins([(6, 0), (6, 0)], time)
+    pins[time >= 10e-9, 2] = 0.0
+    assert loop.tdc_readings(time, pins, 1.8, [5e-9])[0] == 6
+    with pytest.raises(measure.MeasureError):
+        loop.tdc_readings(time, pins, 1.8, [15e-9])
+    pins = tdc_pins([(6, 0), (6, 0)], time)
+    pins[:, 7] = 0.9
+    with pytest.raises(measure.MeasureError):
+        loop.tdc_readings(time, pins, 1.8, [5e-9])
+    with pytest.raises(measure.MeasureError):
+        loop.tdc_readings(time, pins[:, :12], 1.8, [5e-9])
+    with pytest.raises(measure.MeasureError):
+        loop.tdc_readings(time, tdc_pins([(6, 0)], time), 1.8, [25e-9])
+
+
+def test_threshold_lies_between_the_readings_either_side():
+    errors = np.array([-30, -20, -10, 0, 10]) * PS
+    assert loop.loop_threshold(errors, [5, 5, 6, 6, 7]) == pytest.approx(-15 * PS)
+    order = [3, 0, 4, 2, 1]
+    assert loop.loop_threshold(errors[order], np.array([5, 5, 6, 6, 7])[order]) == \
+        pytest.approx(-15 * PS)
+    assert loop.loop_threshold(errors, [4, 5, 5, 5, 6]) == pytest.approx(5 * PS)
+    assert loop.loop_threshold(errors, [0, 1, 6, 11, 12]) == pytest.approx(-15 * PS)
+
+
+@pytest.mark.parametrize("errors, readings", [
+    (np.array([-30, -20, -10]) * PS, [6, 6, 7]),
+    (np.array([-30, -20, -10]) * PS, [4, 5, 5]),
+    (np.array([-30, -20, -10]) * PS, [5, 6, 5]),
+    (np.array([-30, np.nan, -10]) * PS, [5, 5, 6]),
+    (np.array([-30, -20, -10]) * PS, [5, 6]),
+])
+def test_threshold_refuses_readings_that_do_not_straddle_it_in_order(errors, readings):
+    with pytest.raises(measure.MeasureError):
+        loop.loop_threshold(errors, readings)
+
+
+# Kp = 0.5 code and Ki = 1/32 code a half TDC step, from fine 500
+REPLAY = dict(KP_MANT=32, KP_SHIFT=5, KI_MANT=32, KI_SHIFT=9, FINE=500)
+
+
+def test_filter_state_is_replayed_from_the_readings():
+    # code 7 (+3 half steps): 500 + 1.5, so 501 with half a code left over;
+    # code 6 (+1): 500 + 3/32 + 1/2 + 1/2, so 501 again with 3/32 left over
+    assert loop.filter_state([7, 6, 5], [501, 501], REPLAY) == ((500 << 10) + 128, 96)
+    assert loop.filter_state([7], [], REPLAY) == (500 << 10, 0)
+    # beyond the range the sign alone counts, 24 half steps
+    assert loop.filter_state([12, 0], [512], REPLAY) == ((500 << 10) + 768, 0)
+
+
+@pytest.mark.parametrize("readings, codes", [
+    ([7, 6, 5], [501, 502]), ([7, 6, 5], [501]), ([13, 6], [501]), ([-1, 6], [490]),
+])
+def test_filter_state_refuses_codes_the_readings_do_not_give(readings, codes):
+    with pytest.raises(measure.MeasureError):
+        loop.filter_state(readings, codes, REPLAY)
+
+
 # ------------------------------------------------------------------------------
 # MOSFET count of the loop deck
 # ------------------------------------------------------------------------------
@@ -274,8 +461,6 @@ def test_fit_compares_responses_from_their_own_levels():
 
 
 def test_deck_refuses_a_controller_path_that_ngspice_would_change():
-    import loop_deck
-
     with pytest.raises(ValueError):
         loop_deck.deck("t", [], "/tmp/Run/agrquad_ctrl.vvp", [(0.0, 0.0)], 1e-9, 2e-9, 1e-12)
     assert "d_cosim" in loop_deck.deck("t", [], "/tmp/run/agrquad_ctrl.vvp", [(0.0, 0.0)],

@@ -282,6 +282,37 @@ def test_simulate_refuses_garbled_input(change):
         model.simulate(**dict(GOOD, **change))
 
 
+def test_simulate_starts_from_a_given_filter_state():
+    # no gain: the fine code is the integrator's, its half code dithered
+    run = model.simulate((0, 0, 0, 0), N, 25 * PS, model.dco_line(F0, KDCO), 6,
+                         integrator_start=(500 << 10) + 512)
+    assert list(run.fine) == [500, 501, 500, 501, 500, 501]
+    run = model.simulate((0, 0, 0, 0), N, 25 * PS, model.dco_line(F0, KDCO), 6,
+                         integrator_start=(500 << 10) + 512, residue_start=512)
+    assert list(run.fine) == [501, 500, 501, 500, 501, 500]
+    # a run taken up in its own state carries on as the whole run
+    gains = (45, 4, 43, 9)
+    whole = model.simulate(gains, N, 25 * PS, model.dco_line(F0, KDCO), 12,
+                           start_error_s=80 * PS)
+    integrator, residue = 512 << 10, 0
+    for code, sign in zip(whole.code[:5], whole.sign[:5]):
+        _, integrator, residue = model.filter_step(integrator, model.half_codes(code, sign),
+                                                   gains, residue)
+    later = model.simulate(gains, N, 25 * PS, model.dco_line(F0, KDCO), 7,
+                           start_error_s=whole.error_s[5], fine_start=int(whole.fine[4]),
+                           integrator_start=integrator, residue_start=residue)
+    assert list(later.fine) == list(whole.fine[5:])
+
+
+@pytest.mark.parametrize("change", [
+    dict(integrator_start=-1), dict(integrator_start=model.INTEGRATOR_MAX + 1),
+    dict(integrator_start=512.0), dict(residue_start=1024), dict(residue_start=-1),
+])
+def test_simulate_refuses_a_garbled_start_state(change):
+    with pytest.raises(ModelError):
+        model.simulate(**dict(GOOD, **change))
+
+
 @pytest.mark.parametrize("f0, kdco", [(F0, 0.0), (F0, -KDCO), (1e6, KDCO), (np.nan, KDCO)])
 def test_dco_line_refuses_a_bad_line(f0, kdco):
     with pytest.raises(ModelError):

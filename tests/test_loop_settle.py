@@ -186,7 +186,7 @@ def test_blocks_refuse_a_garbled_value(key, value):
 
 @pytest.mark.parametrize("change", [
     dict(FINE=511), dict(BAND=9), dict(LOCK_POINT=5), dict(PRESET=0), dict(N_SEL=4),
-    dict(KP_MANT=-1), dict(KI_SHIFT="10"),
+    dict(KP_MANT=-1), dict(KI_SHIFT="10"), dict(BIAS_CYCLES=32), dict(BIAS_CYCLES=None),
 ])
 def test_parameters_refuse_a_mismatch(change):
     with pytest.raises(SettleError):
@@ -268,9 +268,10 @@ def ring(tmp_path_factory):
     for bit in range(5):
         lines.append(pin(f"band{bit}", [(0, (4 >> bit) & 1)]))
     for name, level in (("bias_en", 1), ("dac_en", 1), ("n_sel1", 1), ("n_sel0", 1),
-                        ("div_rst", 0), ("gate_clr", 0)):
+                        ("gate_clr", 0)):
         lines.append(pin(name, [(0, level)]))
     lines.append(pin("dco_en", [(0, 0), (RELEASE, 0), (RELEASE + 20 * PS, 1)]))
+    lines.append(pin("div_rst", [(0, 1), (RELEASE, 1), (RELEASE + 20 * PS, 0)]))
     lines.append(pin("gate_en", [(0, 0), (GATE_ON, 0), (GATE_ON + 20 * PS, 1)]))
     lines += [f"xring {RING_PORTS} agrquad_ring_beh",
               ".control", "set num_threads=1", "set wr_singlescale", "set numdgt=15",
@@ -309,8 +310,11 @@ def test_ring_code_lags_by_tau(ring):
 def test_ring_divides_by_eight_with_the_fitted_latency(ring):
     fitted, found, _ = ring
     clock, divider = found["clk_out0"], found["div_rt"]
-    # held by the clamp until dco_en rises
-    assert divider[0] > RELEASE + fitted["div_latency_s"]
+    # released with the clamp, the first edge comes on the ninth ph0 edge, which
+    # is eight periods after the first one, itself within a quarter period
+    period = 1 / 800e6
+    first = divider[0] - RELEASE - fitted["div_latency_s"]
+    assert 8 * period < first < 8.25 * period + 5 * PS
     late = divider[divider > GATE_ON + 2 * NS]
     counts = np.diff(np.searchsorted(clock, late))
     assert np.all(counts == 8)

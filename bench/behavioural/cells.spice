@@ -40,10 +40,14 @@ rp vbp VDD 100k
 * Oscillator
 * ------------------------------------------------------------------------------
 * A four-times oscillator into a two-flop Johnson counter gives exact quadrature.
+* d_osc runs through the clamp, so its control is held at code 512 while en is
+* low. The first edge after a release then comes at the same time at any code,
+* as it does on a ring that starts from its clamp.
 .subckt dco_core en band4 band3 band2 band1 band0
 + fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + vbn vbp ph0 ph90 ph180 ph270 VDD VSS
-bcode code VSS V = (v(fine9) > vdd/2 ? 512 : 0) + (v(fine8) > vdd/2 ? 256 : 0)
+bcode code VSS V = v(en) < vdd/2 ? 512 :
++ (v(fine9) > vdd/2 ? 512 : 0) + (v(fine8) > vdd/2 ? 256 : 0)
 + + (v(fine7) > vdd/2 ? 128 : 0) + (v(fine6) > vdd/2 ? 64 : 0) + (v(fine5) > vdd/2 ? 32 : 0)
 + + (v(fine4) > vdd/2 ? 16 : 0) + (v(fine3) > vdd/2 ? 8 : 0) + (v(fine2) > vdd/2 ? 4 : 0)
 + + (v(fine1) > vdd/2 ? 2 : 0) + (v(fine0) > vdd/2 ? 1 : 0)
@@ -60,11 +64,22 @@ aout [q0 q1 q0n q1n] [ph0 ph90 ph180 ph270] beh_out
 * ------------------------------------------------------------------------------
 * Divider and retimer
 * ------------------------------------------------------------------------------
+* rst is taken while clk is low. As in the divider cell, the divided clock
+* first rises on the Nth clk edge after the release, so the retimer passes it
+* on the (N+1)th. d_fdiv has no reset, so its count starts from the operating
+* point one edge into the high part of a cycle, and ddiv passes on only from
+* its first fall after the release.
 .subckt divider clk n_sel1 n_sel0 rst div VDD VSS
-aa [clk] [dclk] beh_in
-ad dclk ddiv fdiv
-.model fdiv d_fdiv div_factor={beh_n} high_cycles=2 i_count=0 rise_delay=100p fall_delay=100p
-ab [ddiv] [div] beh_out
+aa [clk rst] [dclk drst] beh_in
+aclkn dclk dclkn beh_inv
+ahold drst dclkn null null held released beh_latch
+agate [dclk released] cclk beh_and
+ad cclk ddiv fdiv
+.model fdiv d_fdiv div_factor={beh_n} high_cycles=2 i_count=1 rise_delay=100p fall_delay=100p
+adivn ddiv ddivn beh_inv
+aarm released ddivn null drst armed armedn beh_dff
+apass [ddiv armed] dout beh_and
+ab [dout] [div] beh_out
 .ends divider
 
 .subckt retimer d clk q VDD VSS

@@ -63,16 +63,23 @@ aq1 ph0 clk4 null clamp ph90 ph270 settle_dff
 * Divider and retimer on ph0
 * ------------------------------------------------------------------------------
 * div_rst is taken while ph0 is low, so holding the divider cuts no clock pulse.
+* As in the divider cell, div_rt first rises on the (N+1)th ph0 edge after the
+* release. d_fdiv has no reset, so its count starts from the operating point
+* one edge into the high part of a cycle, and div passes on only from its
+* first fall after the release.
 arst [div_rst] [drst] settle_in
 ahold drst ph180 null null held released settle_latch
 adclk [ph0 released] divclk settle_and
 adiv divclk div divide
-.model divide d_fdiv div_factor={settle_n} high_cycles={settle_high} i_count=0
+.model divide d_fdiv div_factor={settle_n} high_cycles={settle_high} i_count=1
 + rise_delay=10e-12 fall_delay=10e-12
+adivn div divn settle_inv
+aarm released divn null drst armed armedn settle_dff
+apass [div armed] counted settle_and
 
 * d_dff adds its rise delay to clk_delay, and div_rt crosses vdd/2 half a
 * ramp after the bridge starts, so both come off the latency.
-art div ph0 null null rt rtn retime
+art counted ph0 null null rt rtn retime
 .model retime d_dff clk_delay={settle_latency - settle_edge/2 - 1e-12} set_delay=1e-12
 + reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12
 aord [rt] [div_rt] settle_out
