@@ -8,6 +8,10 @@ CONFIG  := signoff/agrquad.toml
 CROSS   := signoff/crossings.toml
 CORNER  ?= tt
 
+# The kit, where the environment does not name it
+export PDK      ?= sky130A
+export PDK_ROOT ?= /opt/pdk
+
 CELLS := ref_buffer dco_bias dco_core divider retimer tdc clock_gate \
          phase_buffer phase_dummy sampler_load
 

@@ -236,9 +236,6 @@ def lag(header, netlists, folder, band, fine):
 
 
 def main():
-    # The loop bench's pre-run and transistor runs are the longest chain of a
-    # sign-off run, so the DCO benches yield the cores to it.
-    os.nice(5)
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlists = [Path(path) for path in os.environ["SIGNOFF_NETLIST"].split(os.pathsep)]
     folder = Path(os.environ["SIGNOFF_DIR"])

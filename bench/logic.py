@@ -17,6 +17,7 @@ sys.path.insert(0, str(BENCH))
 sys.path.insert(0, str(ROOT / "model"))
 
 import loop_model                       # noqa: E402
+import spice                            # noqa: E402
 from logic_env import load_corner       # noqa: E402
 
 # Corners and N of the limit-cycle figure: the CI corners and the crossings at
@@ -46,9 +47,10 @@ def run(runner, folder, module, out, **env):
     """One simulation; its JSON output is the only result taken from it."""
     if out.exists():
         out.unlink()
-    runner.test(test_module=module, hdl_toplevel="agrquad_ctrl", build_dir=folder,
-                test_dir=folder, log_file=out.with_suffix(".log"),
-                extra_env=dict(env, LOGIC_OUT=str(out), PYTHONPATH=str(BENCH)))
+    with spice.held_slot():
+        runner.test(test_module=module, hdl_toplevel="agrquad_ctrl", build_dir=folder,
+                    test_dir=folder, log_file=out.with_suffix(".log"),
+                    extra_env=dict(env, LOGIC_OUT=str(out), PYTHONPATH=str(BENCH)))
     if not out.exists():
         raise LogicError(f"{module}: the simulation left no {out.name}")
     return json.loads(out.read_text())

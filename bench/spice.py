@@ -1,10 +1,13 @@
 # ==============================================================================
 # spice.py   Run ngspice decks and read their printed figures
 # ==============================================================================
+import fcntl
 import math
 import os
 import re
 import subprocess
+import time
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +19,83 @@ FAILURE = re.compile(r"error|failed|aborted|singular|timestep too small", re.I)
 
 class SpiceError(RuntimeError):
     pass
+
+
+# ------------------------------------------------------------------------------
+# Simulator slots
+# ------------------------------------------------------------------------------
+# Every simulator on the machine holds one of nproc slot locks while it runs,
+# whichever bench or configuration started it, so sign-off runs side by side
+# never run more simulator threads than there are cores. The loop bench's
+# runs are the longest chain of a sign-off, so a quarter of the slots are
+# kept for them.
+SLOT_FOLDER = Path(os.environ.get("AGRQUAD_SLOTS", f"/tmp/agrquad-slots-{os.getuid()}"))
+POLL        = (0.05, 1.0)       # first and longest wait between tries, seconds
+CHAIN       = "AGRQUAD_SIM_CHAIN"
+
+_held = None
+
+
+def slot_count():
+    return int(os.environ.get("AGRQUAD_SLOT_COUNT", len(os.sched_getaffinity(0))))
+
+
+def reserved_slots(count):
+    """Slots that only the loop bench's runs may take."""
+    return count // 4
+
+
+def set_chain():
+    """Let the simulators of this process and its workers take the reserved slots too."""
+    os.environ[CHAIN] = "1"
+
+
+def _try_slot(count):
+    chain = os.environ.get(CHAIN) == "1"
+    usable = count if chain else count - reserved_slots(count)
+    for index in range(usable):
+        handle = open(SLOT_FOLDER / f"slot{index}", "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return handle
+    return None
+
+
+def take_slot():
+    """Block until a simulator slot is free and hold it for this process."""
+    global _held
+    if _held is not None:
+        # a process holding a slot that waits for a second one can deadlock the pool
+        raise SpiceError("this process already holds a simulator slot")
+    SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
+    count = max(1, slot_count())
+    wait = POLL[0]
+    while True:
+        handle = _try_slot(count)
+        if handle is not None:
+            _held = handle
+            return
+        time.sleep(wait)
+        wait = min(2 * wait, POLL[1])
+
+
+def free_slot():
+    global _held
+    if _held is not None:
+        _held.close()
+        _held = None
+
+
+@contextmanager
+def held_slot():
+    take_slot()
+    try:
+        yield
+    finally:
+        free_slot()
 
 
 def _number(text):
@@ -44,8 +124,9 @@ def run(deck, folder, name):
     path.write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
-                                capture_output=True, text=True)
+        with held_slot():
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
+                                    capture_output=True, text=True)
     except OSError as error:
         raise SpiceError(f"ngspice did not start: {error}") from error
     log = result.stdout + result.stderr
@@ -79,12 +160,14 @@ class Session:
         self.log = open(self.folder / f"{name}.log", "w")
         self.count = 0
         env = dict(os.environ, OMP_NUM_THREADS="1")
+        take_slot()
         try:
             self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, env=env,
                                             stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                             stderr=subprocess.STDOUT, text=True)
         except OSError as error:
             self.log.close()
+            free_slot()
             raise SpiceError(f"ngspice did not start: {error}") from error
         try:
             self.command(f"set num_threads=1\nset wr_singlescale\nsource {name}.sp")
@@ -127,6 +210,7 @@ class Session:
                 self.log.write(line)
             self.process.wait()
         self.log.close()
+        free_slot()
 
     def __enter__(self):
         return self

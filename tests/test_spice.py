@@ -182,3 +182,72 @@ def test_session_refuses_a_stopped_simulator(tmp_path):
             session.command("quit")
     finally:
         session.close()
+
+
+# ------------------------------------------------------------------------------
+# Simulator slots
+# ------------------------------------------------------------------------------
+@pytest.fixture
+def slots(tmp_path, monkeypatch):
+    """A slot pool of four in its own folder, with this process outside the loop chain."""
+    monkeypatch.setattr(spice, "SLOT_FOLDER", tmp_path / "slots")
+    monkeypatch.setenv("AGRQUAD_SLOT_COUNT", "4")
+    monkeypatch.delenv(spice.CHAIN, raising=False)
+    (tmp_path / "slots").mkdir()
+    yield tmp_path / "slots"
+    spice.free_slot()
+
+
+def _occupy(folder, index):
+    handle = open(folder / f"slot{index}", "a")
+    spice.fcntl.flock(handle, spice.fcntl.LOCK_EX | spice.fcntl.LOCK_NB)
+    return handle
+
+
+def test_slots_keep_a_quarter_for_the_loop_chain(slots):
+    assert spice.reserved_slots(8) == 2
+    assert spice.reserved_slots(2) == 0
+    held = [_occupy(slots, index) for index in range(2)]
+    held.append(spice._try_slot(4))
+    assert held[-1].name.endswith("slot2")         # the last ordinary slot
+    assert spice._try_slot(4) is None              # slot 3 is reserved
+    spice.set_chain()
+    held.append(spice._try_slot(4))
+    assert held[-1].name.endswith("slot3")
+    assert spice._try_slot(4) is None
+    for handle in held:
+        handle.close()
+
+
+def test_slot_is_taken_in_order_and_freed(slots):
+    held = _occupy(slots, 0)
+    spice.take_slot()
+    assert spice._held.name.endswith("slot1")
+    spice.free_slot()
+    held.close()
+    spice.take_slot()
+    assert spice._held.name.endswith("slot0")
+
+
+def test_a_second_slot_in_one_process_is_refused(slots):
+    with spice.held_slot():
+        with pytest.raises(SpiceError, match="already holds"):
+            spice.take_slot()
+    assert spice._held is None
+
+
+def test_run_holds_a_slot_and_frees_it(slots, tmp_path):
+    held = [_occupy(slots, index) for index in range(2)]
+    spice.run(DIVIDER, tmp_path / "run", "divider")
+    assert spice._held is None
+    held.append(spice._try_slot(4))
+    assert held[-1].name.endswith("slot2")
+    for handle in held:
+        handle.close()
+
+
+def test_session_frees_its_slot_on_close(slots, tmp_path):
+    with spice.Session(CIRCUIT, tmp_path, "rc"):
+        assert spice._held is not None
+        assert spice._held.name.endswith("slot0")
+    assert spice._held is None
