@@ -31,12 +31,24 @@ TOLERANCE    = 0.01         # judged run's frequency against the target
 SEARCH_RUNS  = 6            # runs after the first before the search gives up
 FIRST_SPREAD = 0.4          # first run's window about the law, 0.71 to 1.13 of it at the corners
 
+# dco_sweep's typical law scaled to each corner's 800 MHz code (corner: temp,
+# vdd, scale). Each scale is the judged frequency over the law's at the code
+# that the search found, without mismatch (development run, schematic). A
+# corner or condition without a law searches for its code.
+LAWS = {
+    "tt":      (27,  1.80, 0.9898),
+    "ss_hot":  (125, 1.71, 0.7475),
+    "ff_cold": (-40, 1.89, 1.3664),
+}
+
 OUTPUTS = [f"clk_out{phase}" for phase in range(4)]
-GATED   = [f"xana.xring.gclk{phase}" for phase in range(4)]
-RING    = [f"xana.xring.{node}" for node in dco_sweep.RING]
+GATED   = [f"{dco_sweep.INSTANCE}.gclk{phase}" for phase in range(4)]
+RING    = [f"{dco_sweep.INSTANCE}.{node}" for node in dco_sweep.RING]
+SAVED   = OUTPUTS + GATED + RING + ["div_rt", "gate_st"]
 
 # master and slave latches of each gate start closed, as gate_en low leaves them
-GATES_CLOSED = {f"xana.xring.xg{gate}.{node}": 0 for gate in range(4) for node in ("m", "s")}
+GATES_CLOSED = {f"{dco_sweep.INSTANCE}.xg{gate}.{node}": 0 for gate in range(4)
+                for node in ("m", "s")}
 
 
 # ------------------------------------------------------------------------------
@@ -79,10 +91,11 @@ def stop_time(frequency):
 
 
 def circuit(header, netlist_files, stop):
-    """agrquad_analog with its reference, control pins at rest and the ring clamped at the start.
+    """agrquad_analog less its TDC, control pins at rest and the ring clamped at the start.
 
-    The codes and gate_en change by alter between runs, so every run of a
-    session simulates this one circuit.
+    The TDC loads neither the ring nor its clock path. The codes and gate_en
+    change by alter between runs, so every run of a session simulates this
+    one circuit.
     """
     vdd = dco_sweep.header_value(header, "vdd")
     lines = dco_sweep.preamble("agrquad quadrature at 800 MHz", header, netlist_files)
@@ -93,22 +106,28 @@ def circuit(header, netlist_files, stop):
     lines += [f"vref ref_src 0 {spice.pwl([(time, level * vdd) for time, level in points])}",
               "rref ref_src ref_in 50"]
 
+    # The reference buffer stays ahead of the ring, as in agrquad_analog. The
+    # kit draws mismatch device by device in netlist order, so a seed then
+    # gives every device of the ring the draw it has in agrquad_analog.
+    lines += ["xref ref_in clk_ref VDD VSS ref_buffer",
+              "cw_ref clk_ref VSS 9f",
+              "cl_ref clk_ref VSS 4f"]
+
     # control pins through the logic's drive
-    levels = dict(dco_sweep.levels(0, 0), tdc_clr=0)
-    lines += dco_sweep.control_sources(levels, vdd)
-    ports = [("VSS" if port == "0" else port) for port in loop_deck.ANALOG_PORTS]
-    lines += ["", f"xana {' '.join(ports)} agrquad_analog"]
+    lines += dco_sweep.control_sources(dco_sweep.levels(0, 0), vdd)
+    lines += ["", dco_sweep.ring_instance()]
 
     # every run starts from the clamp state with the gates closed
     clamp = (0.0, 0.0, vdd, vdd)
     lines.append(".ic " + " ".join(f"v({node})={level:g}" for node, level in zip(RING, clamp)))
     lines.append(".ic " + " ".join(f"v({node})={level * vdd:g}"
                                    for node, level in GATES_CLOSED.items()))
+    lines.append(".save " + " ".join(f"v({node})" for node in SAVED))
     return "\n".join(lines + [".end", ""])
 
 
 def alter(session, band, fine, gates_open, vdd):
-    levels = dict(dco_sweep.levels(band, fine), tdc_clr=0, gate_en=int(gates_open))
+    levels = dict(dco_sweep.levels(band, fine), gate_en=int(gates_open))
     return session.command("\n".join(f"alter vctl_{name} dc={vdd * level:g}"
                                       for name, level in levels.items()))
 
@@ -140,15 +159,22 @@ class SearchRuns:
         return found
 
 
-def quadrature_run(session, folder, band, fine, frequency, vdd):
-    """Columns of the run at BAND and FINE with the gates opened."""
-    step = 1.0 / (frequency * (1.0 + SPREAD) * STEPS_CYCLE)
-    data = Path(folder) / "quadrature.dat"
-    saved = " ".join(f"v({node})" for node in OUTPUTS + GATED + RING + ["div_rt", "gate_st"])
+def quadrature_run(session, data, band, fine, vdd):
+    """Columns of the run at BAND and FINE with the gates opened, written to DATA.
+
+    The time step and the stop hold the judged window of any ring within
+    TOLERANCE of the target.
+    """
+    step = 1.0 / (TARGET * (1.0 + SPREAD) * STEPS_CYCLE)
+    stop = stop_time(TARGET * (1.0 - TOLERANCE))
     alter(session, band, fine, True, vdd)
-    session.command(f"tran {step:.4e} {stop_time(frequency):.4e} 0 {step:.4e}\n"
-                    f"wrdata {data} {saved}")
-    return spice.read_columns(data)
+    session.command(f"tran {step:.4e} {stop:.4e} 0 {step:.4e}\n"
+                    f"wrdata {data} {' '.join(f'v({node})' for node in SAVED)}\n"
+                    "destroy all")
+    columns = spice.read_columns(data)
+    if columns.shape[1] != 1 + len(SAVED):
+        raise spice.SpiceError(f"{data}: unexpected columns")
+    return columns
 
 
 # ------------------------------------------------------------------------------
@@ -188,6 +214,8 @@ def law(band, fine, scale):
 
 def law_code(target, scale):
     """Band whose middle by the law lies nearest TARGET, and the law's fine code there."""
+    if not (np.isfinite(scale) and scale > 0):
+        raise dco_sweep.SweepError(f"the law's scale must be a positive number, not {scale!r}")
     middle = (dco_sweep.CODES - 1) / 2
     band = int(np.argmin([abs(law(band, middle, scale) - target)
                           for band in range(dco_sweep.BANDS)]))
@@ -195,6 +223,16 @@ def law_code(target, scale):
     # the law is linear in the fine code
     low, high = law(band, 0, scale), law(band, top, scale)
     return band, int(round(min(max((target - low) / (high - low) * top, 0), top)))
+
+
+def law_scale(corner, temp, vdd):
+    """The typed-in scale of the law at CORNER, TEMP and VDD, or None where it has none."""
+    if corner not in LAWS:
+        return None
+    law_temp, law_vdd, scale = LAWS[corner]
+    if abs(temp - law_temp) > 0.5 or abs(vdd - law_vdd) > 1e-3:
+        return None
+    return scale
 
 
 def find_code(run, target=TARGET):
@@ -233,34 +271,69 @@ def find_code(run, target=TARGET):
                                f"{measured / 1e6:.2f} MHz (band {band}, fine {fine})")
 
 
+def ran_at(found):
+    """Frequency in Hz of a judged run's figures."""
+    frequency = found.get("frequency_mhz")
+    if isinstance(frequency, bool) or not isinstance(frequency, (int, float)) \
+            or not np.isfinite(frequency) or frequency <= 0:
+        raise measure.MeasureError(f"the judged run gave no frequency: {frequency!r}")
+    return frequency * 1e6
+
+
+def judged_code(run, band, fine, target=TARGET):
+    """Band, fine code, figures and runs made, for a judged run within TOLERANCE of TARGET.
+
+    RUN(band, fine) makes a judged run and returns its figures. A first run
+    at BAND and FINE more than TOLERANCE off is followed by one run at the
+    code that the typical law gives, scaled to the frequency measured.
+    """
+    found = run(band, fine)
+    measured = ran_at(found)
+    if abs(measured / target - 1.0) <= TOLERANCE:
+        return band, fine, found, 1
+
+    first = (band, fine, measured)
+    band, fine = law_code(target, measured / law(band, fine, 1.0))
+    found = run(band, fine)
+    measured = ran_at(found)
+    if abs(measured / target - 1.0) <= TOLERANCE:
+        return band, fine, found, 2
+    raise measure.MeasureError(
+        f"the judged run ran at {measured / 1e6:.2f} MHz (band {band}, fine {fine}), not within "
+        f"{TOLERANCE:.0%} of {target / 1e6:.0f} MHz, after a first run at {first[2] / 1e6:.2f} "
+        f"MHz (band {first[0]}, fine {first[1]})")
+
+
 def main():
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlists = [Path(path) for path in os.environ["SIGNOFF_NETLIST"].split(os.pathsep)]
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = dco_sweep.header_value(header, "vdd")
+    temp = dco_sweep.header_value(header, "temp")
+    scale = law_scale(os.environ.get("SIGNOFF_CORNER"), temp, vdd)
 
-    # The 800 MHz code is found on this sample's own draw, so every run of
-    # the search shares one session with the judged run.
+    # A mismatch sample keeps its draw only within one session, so the search,
+    # if any, and both judged runs share it.
     with spice.Session(circuit(header, netlists, stop_time(0.9 * TARGET)), folder,
                        "quadrature") as session:
-        runs = SearchRuns(session, vdd)
+        searched = SearchRuns(session, vdd)
+        judged = []
 
-        def run(band, fine, guess, spread):
+        def search(band, fine, guess, spread):
             job = (band, fine, guess, spread, None, None)
-            return dco_sweep._runs(header, netlists, folder / "code", [job], runner=runs)[0][0]
+            return dco_sweep._runs(header, netlists, folder / "code", [job],
+                                   runner=searched)[0][0]
 
-        band, fine, found = find_code(run)
-        data = quadrature_run(session, folder, band, fine, found, vdd)
+        def run(band, fine):
+            data = folder / f"quadrature{len(judged)}.dat"
+            judged.append(data)
+            return judge(quadrature_run(session, data, band, fine, vdd), vdd, TARGET)
+
+        band, fine = law_code(TARGET, scale) if scale is not None else find_code(search)[:2]
+        band, fine, found, runs = judged_code(run, band, fine)
     print(f"band = {band}")
     print(f"fine = {fine}")
-    print(f"search_runs = {runs.runs}")
-
-    if data.shape[1] != 1 + len(OUTPUTS + GATED + RING) + 2:
-        raise spice.SpiceError(f"{folder / 'quadrature.dat'}: unexpected columns")
-    found = judge(data, vdd, TARGET)
-    if abs(found["frequency_mhz"] * 1e6 / TARGET - 1.0) > TOLERANCE:
-        raise measure.MeasureError(f"the judged run ran at {found['frequency_mhz']:.2f} MHz, "
-                                   f"not within {TOLERANCE:.0%} of {TARGET / 1e6:.0f} MHz")
+    print(f"search_runs = {searched.runs + runs - 1}")
     for name, value in found.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 

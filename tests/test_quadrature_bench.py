@@ -199,3 +199,113 @@ def test_find_code_judges_its_last_run(lands):
         with pytest.raises(dco_sweep.SweepError):
             quadrature.find_code(run)
     assert len(calls) == quadrature.SEARCH_RUNS + 1
+
+
+# ------------------------------------------------------------------------------
+# Judged run on the typed-in law
+# ------------------------------------------------------------------------------
+def judged_ring(factor, bow=0.0, scale=0.99):
+    """Judged runs of a ring at FACTOR times the law scaled by SCALE, its fine curve bowed."""
+    runs = []
+
+    def run(band, fine):
+        share = fine / (dco_sweep.CODES - 1)
+        code = fine + bow * (dco_sweep.CODES - 1) * np.sin(np.pi * share)
+        runs.append((band, fine))
+        return {"frequency_mhz": factor * quadrature.law(band, code, scale) / MHZ,
+                "spacing_error_deg": float(len(runs))}
+    return run, runs
+
+
+@pytest.mark.parametrize("factor", [0.996, 1.0, 1.007])
+def test_judged_code_takes_one_run_within_tolerance(factor):
+    run, runs = judged_ring(factor)
+    band, fine = quadrature.law_code(800 * MHZ, 0.99)
+    *code, found, count = quadrature.judged_code(run, band, fine)
+    assert code == [band, fine]
+    assert count == 1 and len(runs) == 1
+    assert found["frequency_mhz"] == pytest.approx(800 * factor, rel=2e-3)
+
+
+@pytest.mark.parametrize("factor", [0.97, 1.03])
+@pytest.mark.parametrize("bow", [-0.04, 0.0, 0.04])
+def test_judged_code_corrects_a_ring_three_percent_off_in_one_run(factor, bow):
+    run, runs = judged_ring(factor, bow)
+    band, fine = quadrature.law_code(800 * MHZ, 0.99)
+    first = run(band, fine)["frequency_mhz"]
+    assert abs(first / 800 - 1.0) > quadrature.TOLERANCE
+    runs.clear()
+
+    *code, found, count = quadrature.judged_code(run, band, fine)
+    assert count == 2 and len(runs) == 2
+    assert code == list(runs[-1])
+    # the code moves the law's frequency against the error, and the second run is the one judged
+    moved = quadrature.law(*code, 1.0) / quadrature.law(band, fine, 1.0) - 1.0
+    assert moved * (factor - 1.0) < 0
+    assert found["spacing_error_deg"] == 2.0
+    assert abs(found["frequency_mhz"] / 800 - 1.0) <= quadrature.TOLERANCE
+
+
+@pytest.mark.parametrize("factor", [0.95, 1.05])
+def test_judged_code_fails_a_ring_that_stays_off(factor):
+    runs = []
+
+    def run(band, fine):
+        runs.append((band, fine))
+        return {"frequency_mhz": 800 * factor}
+
+    with pytest.raises(MeasureError):
+        quadrature.judged_code(run, 5, 510)
+    assert len(runs) == 2
+
+
+@pytest.mark.parametrize("figures", [{}, {"frequency_mhz": float("nan")},
+                                     {"frequency_mhz": "800"}, {"frequency_mhz": -800.0},
+                                     {"frequency_mhz": None}])
+def test_judged_code_refuses_a_run_without_a_frequency(figures):
+    runs = []
+
+    def run(band, fine):
+        runs.append((band, fine))
+        return figures
+
+    with pytest.raises(MeasureError):
+        quadrature.judged_code(run, 5, 510)
+    assert len(runs) == 1
+
+
+@pytest.mark.parametrize("scale", [0.0, -0.99, float("nan"), float("inf")])
+def test_law_code_refuses_a_garbled_scale(scale):
+    with pytest.raises(dco_sweep.SweepError):
+        quadrature.law_code(800 * MHZ, scale)
+
+
+def test_law_scale_holds_only_its_own_conditions():
+    corner, (temp, vdd, scale) = next(iter(quadrature.LAWS.items()))
+    assert quadrature.law_scale(corner, temp, vdd) == scale
+    assert quadrature.law_scale(corner, temp + 10, vdd) is None
+    assert quadrature.law_scale(corner, temp, vdd - 0.09) is None
+    assert quadrature.law_scale("fs", temp, vdd) is None
+    assert quadrature.law_scale(None, temp, vdd) is None
+
+
+def test_laws_name_codes_near_the_target():
+    for temp, vdd, scale in quadrature.LAWS.values():
+        band, fine = quadrature.law_code(800 * MHZ, scale)
+        assert quadrature.law(band, fine, scale) == pytest.approx(800 * MHZ, rel=1e-3)
+        assert 100 <= fine <= dco_sweep.CODES - 100
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+def test_circuit_keeps_the_reference_buffer_ahead_of_the_ring(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.8\n")
+    deck = quadrature.circuit(header, [], quadrature.stop_time(720 * MHZ)).splitlines()
+    instances = [line.split()[-1] for line in deck if line.lower().startswith("x")]
+    assert instances == ["ref_buffer", "agrquad_ring"]
+    assert not any("tdc" in line.lower() for line in deck if not line.startswith("."))
+    # ring and gate latches start clamped
+    assert any(line.startswith(".ic v(xring.ph0)=0") for line in deck)
+    assert any("v(xring.xg3.s)=0" in line for line in deck)
