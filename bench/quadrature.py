@@ -31,14 +31,16 @@ TOLERANCE    = 0.01         # judged run's frequency against the target
 SEARCH_RUNS  = 6            # runs after the first before the search gives up
 FIRST_SPREAD = 0.4          # first run's window about the law, 0.71 to 1.13 of it at the corners
 
-# dco_sweep's typical law scaled to each corner's 800 MHz code (corner: temp,
-# vdd, scale). Each scale is the judged frequency over the law's at the code
-# that the search found, without mismatch (development run, schematic). A
-# corner or condition without a law searches for its code.
-LAWS = {
-    "tt":      (27,  1.80, 0.9898),
-    "ss_hot":  (125, 1.71, 0.7475),
-    "ff_cold": (-40, 1.89, 1.3664),
+PROBE_SPREAD = 0.15         # probe run's window about the target, mismatch spreads 7 % at tt
+
+# 800 MHz code of each corner without mismatch, and the ring's gain there, the
+# mean over 100 codes either side (development run, schematic). A corner or
+# condition without a code searches for it.
+TARGET_CODES = {
+    #           temp  vdd   band  fine  gain (Hz a code)
+    "tt":      (27,   1.80, 5,    510,  323e3),
+    "ss_hot":  (125,  1.71, 0,    604,  230e3),
+    "ff_cold": (-40,  1.89, 14,   531,  409e3),
 }
 
 OUTPUTS = [f"clk_out{phase}" for phase in range(4)]
@@ -225,14 +227,14 @@ def law_code(target, scale):
     return band, int(round(min(max((target - low) / (high - low) * top, 0), top)))
 
 
-def law_scale(corner, temp, vdd):
-    """The typed-in scale of the law at CORNER, TEMP and VDD, or None where it has none."""
-    if corner not in LAWS:
+def target_code(corner, temp, vdd):
+    """Band, fine code and gain typed in for CORNER at TEMP and VDD, or None."""
+    if corner not in TARGET_CODES:
         return None
-    law_temp, law_vdd, scale = LAWS[corner]
-    if abs(temp - law_temp) > 0.5 or abs(vdd - law_vdd) > 1e-3:
+    code_temp, code_vdd, band, fine, gain = TARGET_CODES[corner]
+    if abs(temp - code_temp) > 0.5 or abs(vdd - code_vdd) > 1e-3:
         return None
-    return scale
+    return band, fine, gain
 
 
 def find_code(run, target=TARGET):
@@ -271,37 +273,46 @@ def find_code(run, target=TARGET):
                                f"{measured / 1e6:.2f} MHz (band {band}, fine {fine})")
 
 
-def ran_at(found):
-    """Frequency in Hz of a judged run's figures."""
-    frequency = found.get("frequency_mhz")
-    if isinstance(frequency, bool) or not isinstance(frequency, (int, float)) \
-            or not np.isfinite(frequency) or frequency <= 0:
-        raise measure.MeasureError(f"the judged run gave no frequency: {frequency!r}")
-    return frequency * 1e6
+def positive(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) \
+            or not np.isfinite(value) or value <= 0:
+        raise measure.MeasureError(f"{what} is not a positive number: {value!r}")
+    return float(value)
 
 
-def judged_code(run, band, fine, target=TARGET):
-    """Band, fine code, figures and runs made, for a judged run within TOLERANCE of TARGET.
+def corrected_fine(measured, fine, gain, target=TARGET):
+    """Fine code that moves a ring MEASURED at FINE onto TARGET at the nominal GAIN."""
+    measured = positive(measured, "the probe run's frequency")
+    gain = positive(gain, "the ring's gain")
+    code = fine + (target - measured) / gain
+    if not 0 <= code <= dco_sweep.CODES - 1:
+        raise dco_sweep.SweepError(f"a ring at {measured / 1e6:.2f} MHz on fine {fine} needs "
+                                   f"fine {code:.0f} for {target / 1e6:.0f} MHz, outside the DAC")
+    return int(round(code))
 
-    RUN(band, fine) makes a judged run and returns its figures. A first run
-    at BAND and FINE more than TOLERANCE off is followed by one run at the
-    code that the typical law gives, scaled to the frequency measured.
+
+def judged(run, band, fine, target=TARGET):
+    """Figures of RUN(band, fine), refused more than TOLERANCE from TARGET."""
+    found = run(band, fine)
+    frequency = positive(found.get("frequency_mhz"), "the judged run's frequency") * 1e6
+    if abs(frequency / target - 1.0) > TOLERANCE:
+        raise measure.MeasureError(f"the judged run ran at {frequency / 1e6:.2f} MHz (band "
+                                   f"{band}, fine {fine}), not within {TOLERANCE:.0%} of "
+                                   f"{target / 1e6:.0f} MHz")
+    return found
+
+
+def corrected_run(probe, run, start, target=TARGET):
+    """Band, fine code and figures of the judged run, from the typed-in code START corrected once.
+
+    PROBE(band, fine) gives the ring's frequency from a short run, and
+    RUN(band, fine) the figures of a judged run. START holds the band, the
+    fine code and the nominal gain. The probe at the typed-in code moves the
+    fine code on that gain, and the judged run follows there.
     """
-    found = run(band, fine)
-    measured = ran_at(found)
-    if abs(measured / target - 1.0) <= TOLERANCE:
-        return band, fine, found, 1
-
-    first = (band, fine, measured)
-    band, fine = law_code(target, measured / law(band, fine, 1.0))
-    found = run(band, fine)
-    measured = ran_at(found)
-    if abs(measured / target - 1.0) <= TOLERANCE:
-        return band, fine, found, 2
-    raise measure.MeasureError(
-        f"the judged run ran at {measured / 1e6:.2f} MHz (band {band}, fine {fine}), not within "
-        f"{TOLERANCE:.0%} of {target / 1e6:.0f} MHz, after a first run at {first[2] / 1e6:.2f} "
-        f"MHz (band {first[0]}, fine {first[1]})")
+    band, fine, gain = start
+    fine = corrected_fine(probe(band, fine), fine, gain, target)
+    return band, fine, judged(run, band, fine, target)
 
 
 def main():
@@ -310,30 +321,34 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = dco_sweep.header_value(header, "vdd")
     temp = dco_sweep.header_value(header, "temp")
-    scale = law_scale(os.environ.get("SIGNOFF_CORNER"), temp, vdd)
+    start = target_code(os.environ.get("SIGNOFF_CORNER"), temp, vdd)
 
-    # A mismatch sample keeps its draw only within one session, so the search,
-    # if any, and both judged runs share it.
+    # A mismatch sample keeps its draw only within one session, so the ring
+    # runs that find the code and the judged run share it.
     with spice.Session(circuit(header, netlists, stop_time(0.9 * TARGET)), folder,
                        "quadrature") as session:
         searched = SearchRuns(session, vdd)
-        judged = []
 
         def search(band, fine, guess, spread):
             job = (band, fine, guess, spread, None, None)
             return dco_sweep._runs(header, netlists, folder / "code", [job],
                                    runner=searched)[0][0]
 
+        def probe(band, fine):
+            return search(band, fine, TARGET, PROBE_SPREAD)
+
         def run(band, fine):
-            data = folder / f"quadrature{len(judged)}.dat"
-            judged.append(data)
+            data = folder / "quadrature.dat"
             return judge(quadrature_run(session, data, band, fine, vdd), vdd, TARGET)
 
-        band, fine = law_code(TARGET, scale) if scale is not None else find_code(search)[:2]
-        band, fine, found, runs = judged_code(run, band, fine)
+        if start is None:
+            band, fine, _ = find_code(search)
+            found = judged(run, band, fine)
+        else:
+            band, fine, found = corrected_run(probe, run, start)
     print(f"band = {band}")
     print(f"fine = {fine}")
-    print(f"search_runs = {searched.runs + runs - 1}")
+    print(f"search_runs = {searched.runs}")
     for name, value in found.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -202,76 +202,115 @@ def test_find_code_judges_its_last_run(lands):
 
 
 # ------------------------------------------------------------------------------
-# Judged run on the typed-in law
+# Judged run from the typed-in code
 # ------------------------------------------------------------------------------
-def judged_ring(factor, bow=0.0, scale=0.99):
-    """Judged runs of a ring at FACTOR times the law scaled by SCALE, its fine curve bowed."""
-    runs = []
+START = (5, 510, 323e3)
+
+
+def fake_ring(factor, bow=0.0):
+    """Probe and judged runs of a ring FACTOR times a bowed tt fine curve in band 5.
+
+    The curve reaches 800 MHz at fine 510 with 323 kHz a code there, and
+    BOW bends it by that share of its gain over 100 codes.
+    """
+    calls = []
+
+    def frequency(band, fine):
+        assert band == START[0]
+        offset = fine - START[1]
+        return factor * (800 * MHZ + START[2] * offset * (1.0 - bow * offset / 200.0))
+
+    def probe(band, fine):
+        calls.append(("probe", band, fine))
+        return frequency(band, fine)
 
     def run(band, fine):
-        share = fine / (dco_sweep.CODES - 1)
-        code = fine + bow * (dco_sweep.CODES - 1) * np.sin(np.pi * share)
-        runs.append((band, fine))
-        return {"frequency_mhz": factor * quadrature.law(band, code, scale) / MHZ,
-                "spacing_error_deg": float(len(runs))}
-    return run, runs
+        calls.append(("run", band, fine))
+        return {"frequency_mhz": frequency(band, fine) / MHZ, "spacing_error_deg": 1.5}
+    return probe, run, calls
 
 
 @pytest.mark.parametrize("factor", [0.996, 1.0, 1.007])
-def test_judged_code_takes_one_run_within_tolerance(factor):
-    run, runs = judged_ring(factor)
-    band, fine = quadrature.law_code(800 * MHZ, 0.99)
-    *code, found, count = quadrature.judged_code(run, band, fine)
-    assert code == [band, fine]
-    assert count == 1 and len(runs) == 1
-    assert found["frequency_mhz"] == pytest.approx(800 * factor, rel=2e-3)
+def test_a_ring_within_tolerance_keeps_close_to_its_code(factor):
+    probe, run, calls = fake_ring(factor)
+    band, fine, found = quadrature.corrected_run(probe, run, START)
+    assert [kind for kind, *_ in calls] == ["probe", "run"]
+    assert band == 5 and abs(fine - 510) <= 18
+    assert found["frequency_mhz"] == pytest.approx(800, rel=1e-3)
 
 
 @pytest.mark.parametrize("factor", [0.97, 1.03])
-@pytest.mark.parametrize("bow", [-0.04, 0.0, 0.04])
-def test_judged_code_corrects_a_ring_three_percent_off_in_one_run(factor, bow):
-    run, runs = judged_ring(factor, bow)
-    band, fine = quadrature.law_code(800 * MHZ, 0.99)
-    first = run(band, fine)["frequency_mhz"]
-    assert abs(first / 800 - 1.0) > quadrature.TOLERANCE
-    runs.clear()
-
-    *code, found, count = quadrature.judged_code(run, band, fine)
-    assert count == 2 and len(runs) == 2
-    assert code == list(runs[-1])
-    # the code moves the law's frequency against the error, and the second run is the one judged
-    moved = quadrature.law(*code, 1.0) / quadrature.law(band, fine, 1.0) - 1.0
-    assert moved * (factor - 1.0) < 0
-    assert found["spacing_error_deg"] == 2.0
+@pytest.mark.parametrize("bow", [-0.1, 0.0, 0.1])
+def test_a_ring_three_percent_off_takes_one_corrected_run(factor, bow):
+    probe, run, calls = fake_ring(factor, bow)
+    band, fine, found = quadrature.corrected_run(probe, run, START)
+    assert [kind for kind, *_ in calls] == ["probe", "run"]
+    assert calls[0][1:] == (5, 510)
+    assert calls[1][1:] == (band, fine)
+    # a slow ring takes a higher fine code, a fast one a lower
+    assert (fine - 510) * (1.0 - factor) > 0
+    assert abs(fine - 510) == pytest.approx(800 * MHZ * abs(1.0 - factor) / 323e3, abs=1)
     assert abs(found["frequency_mhz"] / 800 - 1.0) <= quadrature.TOLERANCE
 
 
-@pytest.mark.parametrize("factor", [0.95, 1.05])
-def test_judged_code_fails_a_ring_that_stays_off(factor):
-    runs = []
+@pytest.mark.parametrize("stuck", [0.95, 1.05])
+def test_a_ring_that_stays_off_fails(stuck):
+    calls = []
+
+    def probe(band, fine):
+        calls.append("probe")
+        return 800 * MHZ * stuck
 
     def run(band, fine):
-        runs.append((band, fine))
-        return {"frequency_mhz": 800 * factor}
+        calls.append("run")
+        return {"frequency_mhz": 800 * stuck}
 
     with pytest.raises(MeasureError):
-        quadrature.judged_code(run, 5, 510)
-    assert len(runs) == 2
+        quadrature.corrected_run(probe, run, START)
+    assert calls == ["probe", "run"]
+
+
+@pytest.mark.parametrize("measured", [float("nan"), None, -800 * MHZ, 0.0, "800e6"])
+def test_a_garbled_probe_fails_before_the_judged_run(measured):
+    calls = []
+
+    def run(band, fine):
+        calls.append("run")
+        return {"frequency_mhz": 800.0}
+
+    with pytest.raises(MeasureError):
+        quadrature.corrected_run(lambda band, fine: measured, run, START)
+    assert calls == []
 
 
 @pytest.mark.parametrize("figures", [{}, {"frequency_mhz": float("nan")},
-                                     {"frequency_mhz": "800"}, {"frequency_mhz": -800.0},
-                                     {"frequency_mhz": None}])
-def test_judged_code_refuses_a_run_without_a_frequency(figures):
-    runs = []
-
-    def run(band, fine):
-        runs.append((band, fine))
-        return figures
-
+                                     {"frequency_mhz": "800"}, {"frequency_mhz": None}])
+def test_a_judged_run_without_a_frequency_fails(figures):
     with pytest.raises(MeasureError):
-        quadrature.judged_code(run, 5, 510)
-    assert len(runs) == 1
+        quadrature.corrected_run(lambda band, fine: 800 * MHZ, lambda band, fine: figures, START)
+
+
+@pytest.mark.parametrize("gain", [0.0, -323e3, float("nan"), None])
+def test_a_garbled_gain_fails(gain):
+    with pytest.raises(MeasureError):
+        quadrature.corrected_fine(790 * MHZ, 510, gain)
+
+
+@pytest.mark.parametrize("measured", [600 * MHZ, 1000 * MHZ])
+def test_a_correction_outside_the_dac_fails(measured):
+    with pytest.raises(dco_sweep.SweepError):
+        quadrature.corrected_fine(measured, 510, 323e3)
+
+
+def test_judged_refuses_a_run_just_outside_tolerance():
+    def run(frequency):
+        return lambda band, fine: {"frequency_mhz": frequency}
+
+    assert quadrature.judged(run(807.9), 5, 510)["frequency_mhz"] == 807.9
+    assert quadrature.judged(run(792.1), 5, 510)["frequency_mhz"] == 792.1
+    for frequency in (808.1, 791.9):
+        with pytest.raises(MeasureError):
+            quadrature.judged(run(frequency), 5, 510)
 
 
 @pytest.mark.parametrize("scale", [0.0, -0.99, float("nan"), float("inf")])
@@ -280,20 +319,20 @@ def test_law_code_refuses_a_garbled_scale(scale):
         quadrature.law_code(800 * MHZ, scale)
 
 
-def test_law_scale_holds_only_its_own_conditions():
-    corner, (temp, vdd, scale) = next(iter(quadrature.LAWS.items()))
-    assert quadrature.law_scale(corner, temp, vdd) == scale
-    assert quadrature.law_scale(corner, temp + 10, vdd) is None
-    assert quadrature.law_scale(corner, temp, vdd - 0.09) is None
-    assert quadrature.law_scale("fs", temp, vdd) is None
-    assert quadrature.law_scale(None, temp, vdd) is None
+def test_target_code_holds_only_its_own_conditions():
+    corner, (temp, vdd, band, fine, gain) = next(iter(quadrature.TARGET_CODES.items()))
+    assert quadrature.target_code(corner, temp, vdd) == (band, fine, gain)
+    assert quadrature.target_code(corner, temp + 10, vdd) is None
+    assert quadrature.target_code(corner, temp, vdd - 0.09) is None
+    assert quadrature.target_code("fs", temp, vdd) is None
+    assert quadrature.target_code(None, temp, vdd) is None
 
 
-def test_laws_name_codes_near_the_target():
-    for temp, vdd, scale in quadrature.LAWS.values():
-        band, fine = quadrature.law_code(800 * MHZ, scale)
-        assert quadrature.law(band, fine, scale) == pytest.approx(800 * MHZ, rel=1e-3)
-        assert 100 <= fine <= dco_sweep.CODES - 100
+def test_target_codes_keep_away_from_the_dac_ends():
+    for temp, vdd, band, fine, gain in quadrature.TARGET_CODES.values():
+        assert 0 <= band < dco_sweep.BANDS
+        assert 200 <= fine <= dco_sweep.CODES - 200
+        assert 100e3 < gain < 1e6
 
 
 # ------------------------------------------------------------------------------
