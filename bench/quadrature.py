@@ -30,12 +30,11 @@ DUTY         = 50.0
 TOLERANCE    = 0.01         # judged run's frequency against the target
 SEARCH_RUNS  = 6            # runs after the first before the search gives up
 FIRST_SPREAD = 0.4          # first run's window about the law, 0.71 to 1.13 of it at the corners
+PROBE_SPREAD = 0.15         # probe run's window, over the 7 % that mismatch moves the ring at tt
 
-PROBE_SPREAD = 0.15         # probe run's window about the target, mismatch spreads 7 % at tt
-
-# 800 MHz code of each corner without mismatch, and the ring's gain there, the
-# mean over 100 codes either side (development run, schematic). A corner or
-# condition without a code searches for it.
+# 800 MHz code of each corner without mismatch, and the ring's gain there over
+# 100 codes either side (development run, schematic). A corner or condition
+# without a code searches for it.
 TARGET_CODES = {
     #           temp  vdd   band  fine  gain (Hz a code)
     "tt":      (27,   1.80, 5,    510,  323e3),

@@ -175,11 +175,12 @@ at every crossing.
 5 Phase spacing
 ---------------
 
-The quadrature bench runs agrquad_analog at its corner's 800 MHz code with
-the divider at N = 8, the gates open and each output into its 20 fF of wire
-and its lane sampler. The bench finds the code itself, with every run of its
-search and the judged run in one ngspice session, so that a mismatch sample
-keeps one draw throughout. It judges 16 ring cycles once every gate is open:
+The quadrature bench runs agrquad_analog without its TDC at its corner's
+800 MHz code with the divider at N = 8, the gates open and each output into
+its 20 fF of wire and its lane sampler. A short ring run at the corner's
+typed-in code moves the fine code once on the nominal gain, and the judged
+run follows in the same ngspice session, so that a mismatch sample keeps one
+draw throughout. It judges 16 ring cycles once every gate is open:
 the spacing error is the worst of the four spacings between rising edges at
 clk_out against 90 degrees, and the duty error the worst departure of a
 phase from 50 %. The table gives the figures of the clean-clone CI run of

@@ -88,12 +88,13 @@ in 29.7, 30.5 and 28.8 minutes.
 The model figures are the linear response of `model/loop_model.py`, not the
 quantised model with noise that the bandwidth and peaking rows call for.
 
-The quadrature bench runs `agrquad_analog` at the corner's own 800 MHz code
-with the divider at N = 8, the gates open and each output into its 20 fF of
-wire and its lane sampler, and judges 16 ring cycles. At tt it runs 30
-fixed-seed mismatch samples, each finding its code again in one ngspice
-session with its judged run, since a search in sessions of its own drew
-other mismatch. Two samples miss the spacing row, at 4.12 and 4.47 degrees.
+The quadrature bench runs `agrquad_analog` without its TDC at the corner's
+own 800 MHz code with the divider at N = 8, the gates open and each output
+into its 20 fF of wire and its lane sampler, and judges 16 ring cycles. At tt
+it runs 30 fixed-seed mismatch samples. Each sample probes its ring at the
+corner's typed-in code and moves the fine code once on the nominal gain, in
+one ngspice session with its judged run, since runs in sessions of their own
+drew other mismatch (doc/failures/clk_quadrature_bench_code.rst). Two samples miss the spacing row, at 4.12 and 4.47 degrees.
 The first inverter of each clock gate, which sees the ring's slow edge, is
 as large as the 880 MHz top band at ss_hot allows, and the ring's own nodes
 reach 2.98 degrees over the same samples
