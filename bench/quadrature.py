@@ -30,13 +30,26 @@ DUTY         = 50.0
 TOLERANCE    = 0.01         # judged run's frequency against the target
 SEARCH_RUNS  = 6            # runs after the first before the search gives up
 FIRST_SPREAD = 0.4          # first run's window about the law, 0.71 to 1.13 of it at the corners
+PROBE_SPREAD = 0.15         # probe run's window, over the 7 % that mismatch moves the ring at tt
+
+# 800 MHz code of each corner without mismatch, and the ring's gain there over
+# 100 codes either side (development run, schematic). A corner or condition
+# without a code searches for it.
+TARGET_CODES = {
+    #           temp  vdd   band  fine  gain (Hz a code)
+    "tt":      (27,   1.80, 5,    510,  323e3),
+    "ss_hot":  (125,  1.71, 0,    604,  230e3),
+    "ff_cold": (-40,  1.89, 14,   531,  409e3),
+}
 
 OUTPUTS = [f"clk_out{phase}" for phase in range(4)]
-GATED   = [f"xana.xring.gclk{phase}" for phase in range(4)]
-RING    = [f"xana.xring.{node}" for node in dco_sweep.RING]
+GATED   = [f"{dco_sweep.INSTANCE}.gclk{phase}" for phase in range(4)]
+RING    = [f"{dco_sweep.INSTANCE}.{node}" for node in dco_sweep.RING]
+SAVED   = OUTPUTS + GATED + RING + ["div_rt", "gate_st"]
 
 # master and slave latches of each gate start closed, as gate_en low leaves them
-GATES_CLOSED = {f"xana.xring.xg{gate}.{node}": 0 for gate in range(4) for node in ("m", "s")}
+GATES_CLOSED = {f"{dco_sweep.INSTANCE}.xg{gate}.{node}": 0 for gate in range(4)
+                for node in ("m", "s")}
 
 
 # ------------------------------------------------------------------------------
@@ -79,10 +92,11 @@ def stop_time(frequency):
 
 
 def circuit(header, netlist_files, stop):
-    """agrquad_analog with its reference, control pins at rest and the ring clamped at the start.
+    """agrquad_analog less its TDC, control pins at rest and the ring clamped at the start.
 
-    The codes and gate_en change by alter between runs, so every run of a
-    session simulates this one circuit.
+    The TDC loads neither the ring nor its clock path. The codes and gate_en
+    change by alter between runs, so every run of a session simulates this
+    one circuit.
     """
     vdd = dco_sweep.header_value(header, "vdd")
     lines = dco_sweep.preamble("agrquad quadrature at 800 MHz", header, netlist_files)
@@ -93,22 +107,28 @@ def circuit(header, netlist_files, stop):
     lines += [f"vref ref_src 0 {spice.pwl([(time, level * vdd) for time, level in points])}",
               "rref ref_src ref_in 50"]
 
+    # The reference buffer stays ahead of the ring, as in agrquad_analog. The
+    # kit draws mismatch device by device in netlist order, so a seed then
+    # gives every device of the ring the draw it has in agrquad_analog.
+    lines += ["xref ref_in clk_ref VDD VSS ref_buffer",
+              "cw_ref clk_ref VSS 9f",
+              "cl_ref clk_ref VSS 4f"]
+
     # control pins through the logic's drive
-    levels = dict(dco_sweep.levels(0, 0), tdc_clr=0)
-    lines += dco_sweep.control_sources(levels, vdd)
-    ports = [("VSS" if port == "0" else port) for port in loop_deck.ANALOG_PORTS]
-    lines += ["", f"xana {' '.join(ports)} agrquad_analog"]
+    lines += dco_sweep.control_sources(dco_sweep.levels(0, 0), vdd)
+    lines += ["", dco_sweep.ring_instance()]
 
     # every run starts from the clamp state with the gates closed
     clamp = (0.0, 0.0, vdd, vdd)
     lines.append(".ic " + " ".join(f"v({node})={level:g}" for node, level in zip(RING, clamp)))
     lines.append(".ic " + " ".join(f"v({node})={level * vdd:g}"
                                    for node, level in GATES_CLOSED.items()))
+    lines.append(".save " + " ".join(f"v({node})" for node in SAVED))
     return "\n".join(lines + [".end", ""])
 
 
 def alter(session, band, fine, gates_open, vdd):
-    levels = dict(dco_sweep.levels(band, fine), tdc_clr=0, gate_en=int(gates_open))
+    levels = dict(dco_sweep.levels(band, fine), gate_en=int(gates_open))
     return session.command("\n".join(f"alter vctl_{name} dc={vdd * level:g}"
                                       for name, level in levels.items()))
 
@@ -140,15 +160,22 @@ class SearchRuns:
         return found
 
 
-def quadrature_run(session, folder, band, fine, frequency, vdd):
-    """Columns of the run at BAND and FINE with the gates opened."""
-    step = 1.0 / (frequency * (1.0 + SPREAD) * STEPS_CYCLE)
-    data = Path(folder) / "quadrature.dat"
-    saved = " ".join(f"v({node})" for node in OUTPUTS + GATED + RING + ["div_rt", "gate_st"])
+def quadrature_run(session, data, band, fine, vdd):
+    """Columns of the run at BAND and FINE with the gates opened, written to DATA.
+
+    The time step and the stop hold the judged window of any ring within
+    TOLERANCE of the target.
+    """
+    step = 1.0 / (TARGET * (1.0 + SPREAD) * STEPS_CYCLE)
+    stop = stop_time(TARGET * (1.0 - TOLERANCE))
     alter(session, band, fine, True, vdd)
-    session.command(f"tran {step:.4e} {stop_time(frequency):.4e} 0 {step:.4e}\n"
-                    f"wrdata {data} {saved}")
-    return spice.read_columns(data)
+    session.command(f"tran {step:.4e} {stop:.4e} 0 {step:.4e}\n"
+                    f"wrdata {data} {' '.join(f'v({node})' for node in SAVED)}\n"
+                    "destroy all")
+    columns = spice.read_columns(data)
+    if columns.shape[1] != 1 + len(SAVED):
+        raise spice.SpiceError(f"{data}: unexpected columns")
+    return columns
 
 
 # ------------------------------------------------------------------------------
@@ -188,6 +215,8 @@ def law(band, fine, scale):
 
 def law_code(target, scale):
     """Band whose middle by the law lies nearest TARGET, and the law's fine code there."""
+    if not (np.isfinite(scale) and scale > 0):
+        raise dco_sweep.SweepError(f"the law's scale must be a positive number, not {scale!r}")
     middle = (dco_sweep.CODES - 1) / 2
     band = int(np.argmin([abs(law(band, middle, scale) - target)
                           for band in range(dco_sweep.BANDS)]))
@@ -195,6 +224,16 @@ def law_code(target, scale):
     # the law is linear in the fine code
     low, high = law(band, 0, scale), law(band, top, scale)
     return band, int(round(min(max((target - low) / (high - low) * top, 0), top)))
+
+
+def target_code(corner, temp, vdd):
+    """Band, fine code and gain typed in for CORNER at TEMP and VDD, or None."""
+    if corner not in TARGET_CODES:
+        return None
+    code_temp, code_vdd, band, fine, gain = TARGET_CODES[corner]
+    if abs(temp - code_temp) > 0.5 or abs(vdd - code_vdd) > 1e-3:
+        return None
+    return band, fine, gain
 
 
 def find_code(run, target=TARGET):
@@ -233,34 +272,82 @@ def find_code(run, target=TARGET):
                                f"{measured / 1e6:.2f} MHz (band {band}, fine {fine})")
 
 
+def positive(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) \
+            or not np.isfinite(value) or value <= 0:
+        raise measure.MeasureError(f"{what} is not a positive number: {value!r}")
+    return float(value)
+
+
+def corrected_fine(measured, fine, gain, target=TARGET):
+    """Fine code that moves a ring MEASURED at FINE onto TARGET at the nominal GAIN."""
+    measured = positive(measured, "the probe run's frequency")
+    gain = positive(gain, "the ring's gain")
+    code = fine + (target - measured) / gain
+    if not 0 <= code <= dco_sweep.CODES - 1:
+        raise dco_sweep.SweepError(f"a ring at {measured / 1e6:.2f} MHz on fine {fine} needs "
+                                   f"fine {code:.0f} for {target / 1e6:.0f} MHz, outside the DAC")
+    return int(round(code))
+
+
+def judged(run, band, fine, target=TARGET):
+    """Figures of RUN(band, fine), refused more than TOLERANCE from TARGET."""
+    found = run(band, fine)
+    frequency = positive(found.get("frequency_mhz"), "the judged run's frequency") * 1e6
+    if abs(frequency / target - 1.0) > TOLERANCE:
+        raise measure.MeasureError(f"the judged run ran at {frequency / 1e6:.2f} MHz (band "
+                                   f"{band}, fine {fine}), not within {TOLERANCE:.0%} of "
+                                   f"{target / 1e6:.0f} MHz")
+    return found
+
+
+def corrected_run(probe, run, start, target=TARGET):
+    """Band, fine code and figures of the judged run, from the typed-in code START corrected once.
+
+    PROBE(band, fine) gives the ring's frequency from a short run, and
+    RUN(band, fine) the figures of a judged run. START holds the band, the
+    fine code and the nominal gain. The probe at the typed-in code moves the
+    fine code on that gain, and the judged run follows there.
+    """
+    band, fine, gain = start
+    fine = corrected_fine(probe(band, fine), fine, gain, target)
+    return band, fine, judged(run, band, fine, target)
+
+
 def main():
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlists = [Path(path) for path in os.environ["SIGNOFF_NETLIST"].split(os.pathsep)]
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = dco_sweep.header_value(header, "vdd")
+    temp = dco_sweep.header_value(header, "temp")
+    start = target_code(os.environ.get("SIGNOFF_CORNER"), temp, vdd)
 
-    # The 800 MHz code is found on this sample's own draw, so every run of
-    # the search shares one session with the judged run.
+    # A mismatch sample keeps its draw only within one session, so the ring
+    # runs that find the code and the judged run share it.
     with spice.Session(circuit(header, netlists, stop_time(0.9 * TARGET)), folder,
                        "quadrature") as session:
-        runs = SearchRuns(session, vdd)
+        searched = SearchRuns(session, vdd)
 
-        def run(band, fine, guess, spread):
+        def search(band, fine, guess, spread):
             job = (band, fine, guess, spread, None, None)
-            return dco_sweep._runs(header, netlists, folder / "code", [job], runner=runs)[0][0]
+            return dco_sweep._runs(header, netlists, folder / "code", [job],
+                                   runner=searched)[0][0]
 
-        band, fine, found = find_code(run)
-        data = quadrature_run(session, folder, band, fine, found, vdd)
+        def probe(band, fine):
+            return search(band, fine, TARGET, PROBE_SPREAD)
+
+        def run(band, fine):
+            data = folder / "quadrature.dat"
+            return judge(quadrature_run(session, data, band, fine, vdd), vdd, TARGET)
+
+        if start is None:
+            band, fine, _ = find_code(search)
+            found = judged(run, band, fine)
+        else:
+            band, fine, found = corrected_run(probe, run, start)
     print(f"band = {band}")
     print(f"fine = {fine}")
-    print(f"search_runs = {runs.runs}")
-
-    if data.shape[1] != 1 + len(OUTPUTS + GATED + RING) + 2:
-        raise spice.SpiceError(f"{folder / 'quadrature.dat'}: unexpected columns")
-    found = judge(data, vdd, TARGET)
-    if abs(found["frequency_mhz"] * 1e6 / TARGET - 1.0) > TOLERANCE:
-        raise measure.MeasureError(f"the judged run ran at {found['frequency_mhz']:.2f} MHz, "
-                                   f"not within {TOLERANCE:.0%} of {TARGET / 1e6:.0f} MHz")
+    print(f"search_runs = {searched.runs}")
     for name, value in found.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
