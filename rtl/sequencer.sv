@@ -294,6 +294,410 @@ module sequencer #(
                                               state == S_BAND_HI || state == S_BAND_LO ||
                                               state == S_FINE);
 
+    // Next values of the registers below
+    state_t             state_d;
+    after_t             after_d;
+    logic [12:0]        timer_d;
+    logic [11:0]        snapshot_d;
+    logic [4:0]         band_d;
+    logic [1:0]         n_sel_d;
+    logic [9:0]         fine_found_d;
+    logic [3:0]         fine_bit_d;
+    logic [9:0]         park_code_d;
+    logic               check_top_d;
+    logic               restart_load_d;
+    logic [9:0]         restart_code_d;
+    logic               gains_measured_d;
+    logic               gains_near_d;
+    logic [5:0]         near_kp_mant_d;
+    logic [3:0]         near_kp_shift_d;
+    logic [5:0]         near_ki_mant_d;
+    logic [3:0]         near_ki_shift_d;
+    logic               dither_up_d;
+    logic signed [17:0] correlation_d;
+    logic [26:0]        quotient_d;
+    logic [17:0]        remainder_d;
+    logic [4:0]         divide_step_d;
+    logic [1:0]         calc_d;
+    logic [18:0]        kp_base_d;
+    logic [18:0]        ki_base_d;
+    logic [18:0]        near_value_d;
+    logic [5:0]         meas_kp_mant_d;
+    logic [3:0]         meas_kp_shift_d;
+    logic [5:0]         meas_ki_mant_d;
+    logic [3:0]         meas_ki_shift_d;
+    logic [1:0]         leg_phase_d;
+    logic [3:0]         legs_d;
+    logic               step_up_d;
+    logic               step_two_d;
+    logic [13:0]        total_d;
+    logic               cal_fail_d;
+    logic               cal_done_d;
+
+    always_comb begin
+        state_d          = state;
+        after_d          = after;
+        timer_d          = timer;
+        snapshot_d       = snapshot;
+        band_d           = band;
+        n_sel_d          = n_sel;
+        fine_found_d     = fine_found;
+        fine_bit_d       = fine_bit;
+        park_code_d      = park_code;
+        check_top_d      = check_top;
+        restart_load_d   = restart_load;
+        restart_code_d   = restart_code;
+        gains_measured_d = gains_measured;
+        gains_near_d     = gains_near;
+        near_kp_mant_d   = near_kp_mant;
+        near_kp_shift_d  = near_kp_shift;
+        near_ki_mant_d   = near_ki_mant;
+        near_ki_shift_d  = near_ki_shift;
+        dither_up_d      = dither_up;
+        correlation_d    = correlation;
+        quotient_d       = quotient;
+        remainder_d      = remainder;
+        divide_step_d    = divide_step;
+        calc_d           = calc;
+        kp_base_d        = kp_base;
+        ki_base_d        = ki_base;
+        near_value_d     = near_value;
+        meas_kp_mant_d   = meas_kp_mant;
+        meas_kp_shift_d  = meas_kp_shift;
+        meas_ki_mant_d   = meas_ki_mant;
+        meas_ki_shift_d  = meas_ki_shift;
+        leg_phase_d      = leg_phase;
+        legs_d           = legs;
+        step_up_d        = step_up;
+        step_two_d       = step_two;
+        total_d          = total;
+        cal_fail_d       = cal_fail;
+        cal_done_d       = cal_done;
+
+        if (leaving_for_standby) begin
+            state_d = S_ENTRY;
+            timer_d = '0;
+        end else if (leaving_for_loss) begin
+            state_d = S_LOST;
+            timer_d = '0;
+        end else begin
+            timer_d = timer + 13'd1;
+
+            case (state)
+                // Cold start: bias wait with the ring clamped
+                S_BIAS: begin
+                    cal_done_d       = 1'b0;
+                    cal_fail_d       = 1'b0;
+                    gains_measured_d = 1'b0;
+                    gains_near_d     = 1'b0;
+                    n_sel_d          = cfg_n_sel;
+                    if (timer >= 13'(BIAS_CYCLES)) begin
+                        timer_d = '0;
+                        if (manual) begin
+                            band_d         = cfg_band;
+                            restart_load_d = 1'b1;
+                            restart_code_d = cfg_fine;
+                            after_d        = AFTER_MANUAL;
+                            state_d        = S_CLAMP;
+                        end else begin
+                            band_d  = 5'd31;
+                            state_d = S_BAND_HI;
+                        end
+                    end
+                end
+
+                // Band search from the slowest band (31) upward in frequency, at
+                // CODE_SEARCH, to the first band past the target
+                S_BAND_HI: begin
+                    if (timer == 13'(SETTLE_CYCLES))
+                        snapshot_d = edge_count;
+                    if (window_done) begin
+                        timer_d = '0;
+                        if (edges >= 12'(BAND_WINDOW)) begin
+                            check_top_d = 1'b0;
+                            state_d     = S_BAND_LO;
+                        end else if (band == 5'd0) begin
+                            // the fastest band may still hold the target above CODE_SEARCH
+                            check_top_d = 1'b1;
+                            state_d     = S_BAND_LO;
+                        end else begin
+                            band_d = band - 5'd1;
+                        end
+                    end
+                end
+
+                // The same band at 12.5 % must lie below the target, or the
+                // fastest band at 87.5 % above it
+                S_BAND_LO: begin
+                    if (timer == 13'(SETTLE_CYCLES))
+                        snapshot_d = edge_count;
+                    if (window_done) begin
+                        timer_d = '0;
+                        if (check_top ? edges >= 12'(BAND_WINDOW) : edges <= 12'(BAND_WINDOW)) begin
+                            fine_found_d = '0;
+                            fine_bit_d   = 4'd9;
+                            state_d      = S_FINE;
+                        end else begin
+                            park_code_d = check_top ? 10'd1023 : 10'd0;
+                            state_d     = S_FAIL;
+                        end
+                    end
+                end
+
+                // Fine search, one bit a window: keep each bit that stays at or below the target
+                S_FINE: begin
+                    if (timer == 13'(SETTLE_CYCLES))
+                        snapshot_d = edge_count;
+                    if (window_done) begin
+                        timer_d = '0;
+                        if (edges <= 12'(FINE_WINDOW))
+                            fine_found_d = fine_trial;
+                        if (fine_bit == 4'd0) begin
+                            restart_load_d = 1'b1;
+                            restart_code_d = (edges <= 12'(FINE_WINDOW)) ? fine_trial : fine_found;
+                            after_d        = AFTER_MEASURE;
+                            state_d        = S_CLAMP;
+                        end else begin
+                            fine_bit_d = fine_bit - 4'd1;
+                        end
+                    end
+                end
+
+                // Gates closed before any clamp
+                S_GATES_OFF: begin
+                    if (!gate_st) begin
+                        timer_d = '0;
+                        if (after == AFTER_COLD)
+                            state_d = S_BIAS;
+                        else
+                            state_d = S_CLAMP;
+                    end
+                end
+
+                // Aligned restart: clamp, then release on a reference edge
+                S_CLAMP: begin
+                    if (timer + 13'd1 >= 13'(CLAMP_CYCLES)) begin
+                        timer_d = '0;
+                        state_d = S_START;
+                    end
+                end
+
+                // The ring register takes the release on the edge that leaves
+                // S_START, which is the starting reference edge
+                S_START: begin
+                    timer_d = '0;
+                    state_d = S_OPEN;
+                end
+
+                S_OPEN: begin
+                    timer_d = '0;
+                    state_d = S_TRACK;
+                end
+
+                // Loop closed
+                S_TRACK: begin
+                    case (after)
+                        AFTER_MANUAL: begin
+                            if (timer + 13'd1 >= 13'(GATE_DELAY)) begin
+                                cal_done_d = 1'b1;
+                                state_d    = S_RUN;
+                            end
+                        end
+                        AFTER_MEASURE: begin
+                            if (locked) begin
+                                timer_d     = '0;
+                                leg_phase_d = 2'd0;
+                                legs_d      = '0;
+                                step_up_d   = 1'b1;
+                                step_two_d  = 1'b0;
+                                state_d     = S_MEASURE;
+                            end else if (timer == 13'(LOCK_TIMEOUT)) begin
+                                park_code_d = restart_code;
+                                state_d     = S_FAIL;
+                            end
+                        end
+                        AFTER_DITHER: begin
+                            if (locked) begin
+                                timer_d       = '0;
+                                correlation_d = '0;
+                                state_d       = S_DITHER;
+                            end
+                        end
+                        default: begin
+                            if (locked) begin
+                                cal_done_d = 1'b1;
+                                state_d    = S_RUN;
+                            end
+                        end
+                    endcase
+                end
+
+                // Loop gain, integrator frozen, fine code stepped by s each way
+                S_MEASURE: begin
+                    if (leg_phase[0])
+                        total_d = total + 14'd1;
+                    if (crossed) begin
+                        timer_d   = '0;
+                        step_up_d = !step_up;
+                        case (leg_phase)
+                            2'd0: begin
+                                total_d     = '0;
+                                leg_phase_d = 2'd1;
+                            end
+                            2'd1: begin
+                                if (legs == 4'd1) begin
+                                    step_two_d  = (total + 14'd1) > 14'(COARSE_S2);
+                                    leg_phase_d = 2'd2;
+                                end
+                                legs_d = legs + 4'd1;
+                            end
+                            2'd2: begin
+                                total_d     = '0;
+                                legs_d      = '0;
+                                leg_phase_d = 2'd3;
+                            end
+                            default: begin
+                                if (legs == 4'(LEGS - 1))
+                                    state_d = S_GAINS;
+                                legs_d = legs + 4'd1;
+                            end
+                        endcase
+                    end else if (timer == 13'(LEG_TIMEOUT)) begin
+                        park_code_d = restart_code;
+                        state_d     = S_FAIL;
+                    end
+                end
+
+                // Kp and Ki from X, then their encoding
+                S_GAINS: begin
+                    timer_d = '0;
+                    calc_d  = calc + 2'd1;
+                    case (calc)
+                        2'd0: begin
+                            kp_base_d = 19'(product >> 6);
+                            if (gain_high || gain_low) begin
+                                calc_d      = '0;
+                                park_code_d = restart_code;
+                                state_d     = S_FAIL;
+                            end
+                        end
+                        2'd1: ki_base_d = 19'(product >> 6);
+                        2'd2: {meas_kp_mant_d, meas_kp_shift_d} = encoded;
+                        default: begin
+                            {meas_ki_mant_d, meas_ki_shift_d} = encoded;
+                            gains_measured_d = 1'b1;
+                            after_d          = AFTER_DITHER;
+                            state_d          = S_TRACK;
+                        end
+                    endcase
+                end
+
+                // Loop closed with the dither, error correlated with its sign
+                S_DITHER: begin
+                    dither_up_d = !dither_up;
+                    if (timer >= 13'(DITHER_SETTLE) && reading_valid)
+                        correlation_d = dither_up ? correlation + error2 : correlation - error2;
+                    if (timer == 13'(DITHER_SETTLE + DITHER_CYCLES - 1)) begin
+                        timer_d       = '0;
+                        quotient_d    = '0;
+                        remainder_d   = '0;
+                        divide_step_d = 5'd26;
+                        state_d       = S_NEAR;
+                    end
+                end
+
+                // 0.35 M / -S, one bit a cycle, then the near-lock gains
+                S_NEAR: begin
+                    dither_up_d = 1'b0;
+                    if (correlation >= 0) begin
+                        // no response to the dither: the step's gain stands
+                        gains_near_d = 1'b0;
+                        after_d      = AFTER_RUN;
+                        state_d      = S_TRACK;
+                    end else if (divide_step != 5'd31) begin
+                        {remainder_d, quotient_d} = divide(remainder, quotient, divide_step,
+                                                        18'(-correlation));
+                        divide_step_d = divide_step - 5'd1;
+                    end else begin
+                        calc_d       = calc + 2'd1;
+                        near_value_d = 19'(product >> 16);
+                        if (calc == 2'd1)
+                            {near_kp_mant_d, near_kp_shift_d} = encoded;
+                        if (calc == 2'd2) begin
+                            {near_ki_mant_d, near_ki_shift_d} = encoded;
+                            calc_d       = '0;
+                            gains_near_d = 1'b1;
+                            after_d      = AFTER_RUN;
+                            state_d      = S_TRACK;
+                        end
+                    end
+                end
+
+                // Locked, gates open
+                S_RUN: begin
+                    if (recal) begin
+                        cal_done_d = 1'b0;
+                        after_d    = AFTER_COLD;
+                        state_d    = S_GATES_OFF;
+                    end
+                end
+
+                // Reference back: wait for it to stay, then restart aligned
+                S_LOST: begin
+                    if (lost_sync)
+                        timer_d = '0;
+                    else if (timer + 13'd1 >= 13'(RETURN_CYCLES)) begin
+                        timer_d        = '0;
+                        restart_load_d = 1'b0;
+                        if (cal_done)
+                            after_d = AFTER_RUN;
+                        else
+                            after_d = AFTER_COLD;
+                        state_d        = S_GATES_OFF;
+                    end
+                end
+
+                // Standby: gates closed on their own phases, then the clamp
+                S_ENTRY: begin
+                    if (gate_st)
+                        timer_d = '0;
+                    else if (timer + 13'd1 >= 13'd2) begin
+                        timer_d = '0;
+                        state_d = S_SLEEP;
+                    end
+                end
+
+                S_SLEEP: begin
+                    timer_d = '0;
+                    if (!stby_req)
+                        state_d = S_WAKE;
+                end
+
+                // DAC leg on, then the retained codes restart, or a cold start
+                S_WAKE: begin
+                    timer_d        = '0;
+                    restart_load_d = 1'b0;
+                    if (cal_done) begin
+                        after_d = AFTER_RUN;
+                        state_d = S_START;
+                    end else begin
+                        state_d = S_BIAS;
+                    end
+                end
+
+                S_FAIL: begin
+                    cal_fail_d = 1'b1;
+                    if (recal) begin
+                        timer_d = '0;
+                        state_d = S_BIAS;
+                    end
+                end
+
+                default: state_d = S_BIAS;
+            endcase
+        end
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state          <= S_BIAS;
@@ -334,327 +738,45 @@ module sequencer #(
             total          <= '0;
             cal_fail       <= 1'b0;
             cal_done       <= 1'b0;
-        end else if (leaving_for_standby) begin
-            state <= S_ENTRY;
-            timer <= '0;
-        end else if (leaving_for_loss) begin
-            state <= S_LOST;
-            timer <= '0;
         end else begin
-            timer <= timer + 13'd1;
-
-            case (state)
-                // Cold start: bias wait with the ring clamped
-                S_BIAS: begin
-                    cal_done       <= 1'b0;
-                    cal_fail       <= 1'b0;
-                    gains_measured <= 1'b0;
-                    gains_near     <= 1'b0;
-                    n_sel          <= cfg_n_sel;
-                    if (timer >= 13'(BIAS_CYCLES)) begin
-                        timer <= '0;
-                        if (manual) begin
-                            band         <= cfg_band;
-                            restart_load <= 1'b1;
-                            restart_code <= cfg_fine;
-                            after        <= AFTER_MANUAL;
-                            state        <= S_CLAMP;
-                        end else begin
-                            band  <= 5'd31;
-                            state <= S_BAND_HI;
-                        end
-                    end
-                end
-
-                // Band search from the slowest band (31) upward in frequency, at
-                // CODE_SEARCH, to the first band past the target
-                S_BAND_HI: begin
-                    if (timer == 13'(SETTLE_CYCLES))
-                        snapshot <= edge_count;
-                    if (window_done) begin
-                        timer <= '0;
-                        if (edges >= 12'(BAND_WINDOW)) begin
-                            check_top <= 1'b0;
-                            state     <= S_BAND_LO;
-                        end else if (band == 5'd0) begin
-                            // the fastest band may still hold the target above CODE_SEARCH
-                            check_top <= 1'b1;
-                            state     <= S_BAND_LO;
-                        end else begin
-                            band <= band - 5'd1;
-                        end
-                    end
-                end
-
-                // The same band at 12.5 % must lie below the target, or the
-                // fastest band at 87.5 % above it
-                S_BAND_LO: begin
-                    if (timer == 13'(SETTLE_CYCLES))
-                        snapshot <= edge_count;
-                    if (window_done) begin
-                        timer <= '0;
-                        if (check_top ? edges >= 12'(BAND_WINDOW) : edges <= 12'(BAND_WINDOW)) begin
-                            fine_found <= '0;
-                            fine_bit   <= 4'd9;
-                            state      <= S_FINE;
-                        end else begin
-                            park_code <= check_top ? 10'd1023 : 10'd0;
-                            state     <= S_FAIL;
-                        end
-                    end
-                end
-
-                // Fine search, one bit a window: keep each bit that stays at or below the target
-                S_FINE: begin
-                    if (timer == 13'(SETTLE_CYCLES))
-                        snapshot <= edge_count;
-                    if (window_done) begin
-                        timer <= '0;
-                        if (edges <= 12'(FINE_WINDOW))
-                            fine_found <= fine_trial;
-                        if (fine_bit == 4'd0) begin
-                            restart_load <= 1'b1;
-                            restart_code <= (edges <= 12'(FINE_WINDOW)) ? fine_trial : fine_found;
-                            after        <= AFTER_MEASURE;
-                            state        <= S_CLAMP;
-                        end else begin
-                            fine_bit <= fine_bit - 4'd1;
-                        end
-                    end
-                end
-
-                // Gates closed before any clamp
-                S_GATES_OFF: begin
-                    if (!gate_st) begin
-                        timer <= '0;
-                        if (after == AFTER_COLD)
-                            state <= S_BIAS;
-                        else
-                            state <= S_CLAMP;
-                    end
-                end
-
-                // Aligned restart: clamp, then release on a reference edge
-                S_CLAMP: begin
-                    if (timer + 13'd1 >= 13'(CLAMP_CYCLES)) begin
-                        timer <= '0;
-                        state <= S_START;
-                    end
-                end
-
-                // The ring register takes the release on the edge that leaves
-                // S_START, which is the starting reference edge
-                S_START: begin
-                    timer <= '0;
-                    state <= S_OPEN;
-                end
-
-                S_OPEN: begin
-                    timer <= '0;
-                    state <= S_TRACK;
-                end
-
-                // Loop closed
-                S_TRACK: begin
-                    case (after)
-                        AFTER_MANUAL: begin
-                            if (timer + 13'd1 >= 13'(GATE_DELAY)) begin
-                                cal_done <= 1'b1;
-                                state    <= S_RUN;
-                            end
-                        end
-                        AFTER_MEASURE: begin
-                            if (locked) begin
-                                timer     <= '0;
-                                leg_phase <= 2'd0;
-                                legs      <= '0;
-                                step_up   <= 1'b1;
-                                step_two  <= 1'b0;
-                                state     <= S_MEASURE;
-                            end else if (timer == 13'(LOCK_TIMEOUT)) begin
-                                park_code <= restart_code;
-                                state     <= S_FAIL;
-                            end
-                        end
-                        AFTER_DITHER: begin
-                            if (locked) begin
-                                timer       <= '0;
-                                correlation <= '0;
-                                state       <= S_DITHER;
-                            end
-                        end
-                        default: begin
-                            if (locked) begin
-                                cal_done <= 1'b1;
-                                state    <= S_RUN;
-                            end
-                        end
-                    endcase
-                end
-
-                // Loop gain, integrator frozen, fine code stepped by s each way
-                S_MEASURE: begin
-                    if (leg_phase[0])
-                        total <= total + 14'd1;
-                    if (crossed) begin
-                        timer   <= '0;
-                        step_up <= !step_up;
-                        case (leg_phase)
-                            2'd0: begin
-                                total     <= '0;
-                                leg_phase <= 2'd1;
-                            end
-                            2'd1: begin
-                                if (legs == 4'd1) begin
-                                    step_two  <= (total + 14'd1) > 14'(COARSE_S2);
-                                    leg_phase <= 2'd2;
-                                end
-                                legs <= legs + 4'd1;
-                            end
-                            2'd2: begin
-                                total     <= '0;
-                                legs      <= '0;
-                                leg_phase <= 2'd3;
-                            end
-                            default: begin
-                                if (legs == 4'(LEGS - 1))
-                                    state <= S_GAINS;
-                                legs <= legs + 4'd1;
-                            end
-                        endcase
-                    end else if (timer == 13'(LEG_TIMEOUT)) begin
-                        park_code <= restart_code;
-                        state     <= S_FAIL;
-                    end
-                end
-
-                // Kp and Ki from X, then their encoding
-                S_GAINS: begin
-                    timer <= '0;
-                    calc  <= calc + 2'd1;
-                    case (calc)
-                        2'd0: begin
-                            kp_base <= 19'(product >> 6);
-                            if (gain_high || gain_low) begin
-                                calc      <= '0;
-                                park_code <= restart_code;
-                                state     <= S_FAIL;
-                            end
-                        end
-                        2'd1: ki_base <= 19'(product >> 6);
-                        2'd2: {meas_kp_mant, meas_kp_shift} <= encoded;
-                        default: begin
-                            {meas_ki_mant, meas_ki_shift} <= encoded;
-                            gains_measured <= 1'b1;
-                            after          <= AFTER_DITHER;
-                            state          <= S_TRACK;
-                        end
-                    endcase
-                end
-
-                // Loop closed with the dither, error correlated with its sign
-                S_DITHER: begin
-                    dither_up <= !dither_up;
-                    if (timer >= 13'(DITHER_SETTLE) && reading_valid)
-                        correlation <= dither_up ? correlation + error2 : correlation - error2;
-                    if (timer == 13'(DITHER_SETTLE + DITHER_CYCLES - 1)) begin
-                        timer       <= '0;
-                        quotient    <= '0;
-                        remainder   <= '0;
-                        divide_step <= 5'd26;
-                        state       <= S_NEAR;
-                    end
-                end
-
-                // 0.35 M / -S, one bit a cycle, then the near-lock gains
-                S_NEAR: begin
-                    dither_up <= 1'b0;
-                    if (correlation >= 0) begin
-                        // no response to the dither: the step's gain stands
-                        gains_near <= 1'b0;
-                        after      <= AFTER_RUN;
-                        state      <= S_TRACK;
-                    end else if (divide_step != 5'd31) begin
-                        {remainder, quotient} <= divide(remainder, quotient, divide_step,
-                                                        18'(-correlation));
-                        divide_step <= divide_step - 5'd1;
-                    end else begin
-                        calc       <= calc + 2'd1;
-                        near_value <= 19'(product >> 16);
-                        if (calc == 2'd1)
-                            {near_kp_mant, near_kp_shift} <= encoded;
-                        if (calc == 2'd2) begin
-                            {near_ki_mant, near_ki_shift} <= encoded;
-                            calc       <= '0;
-                            gains_near <= 1'b1;
-                            after      <= AFTER_RUN;
-                            state      <= S_TRACK;
-                        end
-                    end
-                end
-
-                // Locked, gates open
-                S_RUN: begin
-                    if (recal) begin
-                        cal_done <= 1'b0;
-                        after    <= AFTER_COLD;
-                        state    <= S_GATES_OFF;
-                    end
-                end
-
-                // Reference back: wait for it to stay, then restart aligned
-                S_LOST: begin
-                    if (lost_sync)
-                        timer <= '0;
-                    else if (timer + 13'd1 >= 13'(RETURN_CYCLES)) begin
-                        timer        <= '0;
-                        restart_load <= 1'b0;
-                        if (cal_done)
-                            after <= AFTER_RUN;
-                        else
-                            after <= AFTER_COLD;
-                        state        <= S_GATES_OFF;
-                    end
-                end
-
-                // Standby: gates closed on their own phases, then the clamp
-                S_ENTRY: begin
-                    if (gate_st)
-                        timer <= '0;
-                    else if (timer + 13'd1 >= 13'd2) begin
-                        timer <= '0;
-                        state <= S_SLEEP;
-                    end
-                end
-
-                S_SLEEP: begin
-                    timer <= '0;
-                    if (!stby_req)
-                        state <= S_WAKE;
-                end
-
-                // DAC leg on, then the retained codes restart, or a cold start
-                S_WAKE: begin
-                    timer        <= '0;
-                    restart_load <= 1'b0;
-                    if (cal_done) begin
-                        after <= AFTER_RUN;
-                        state <= S_START;
-                    end else begin
-                        state <= S_BIAS;
-                    end
-                end
-
-                S_FAIL: begin
-                    cal_fail <= 1'b1;
-                    if (recal) begin
-                        timer <= '0;
-                        state <= S_BIAS;
-                    end
-                end
-
-                default: state <= S_BIAS;
-            endcase
+            state          <= state_d;
+            after          <= after_d;
+            timer          <= timer_d;
+            snapshot       <= snapshot_d;
+            band           <= band_d;
+            n_sel          <= n_sel_d;
+            fine_found     <= fine_found_d;
+            fine_bit       <= fine_bit_d;
+            park_code      <= park_code_d;
+            check_top      <= check_top_d;
+            restart_load   <= restart_load_d;
+            restart_code   <= restart_code_d;
+            gains_measured <= gains_measured_d;
+            gains_near     <= gains_near_d;
+            near_kp_mant   <= near_kp_mant_d;
+            near_kp_shift  <= near_kp_shift_d;
+            near_ki_mant   <= near_ki_mant_d;
+            near_ki_shift  <= near_ki_shift_d;
+            dither_up      <= dither_up_d;
+            correlation    <= correlation_d;
+            quotient       <= quotient_d;
+            remainder      <= remainder_d;
+            divide_step    <= divide_step_d;
+            calc           <= calc_d;
+            kp_base        <= kp_base_d;
+            ki_base        <= ki_base_d;
+            near_value     <= near_value_d;
+            meas_kp_mant   <= meas_kp_mant_d;
+            meas_kp_shift  <= meas_kp_shift_d;
+            meas_ki_mant   <= meas_ki_mant_d;
+            meas_ki_shift  <= meas_ki_shift_d;
+            leg_phase      <= leg_phase_d;
+            legs           <= legs_d;
+            step_up        <= step_up_d;
+            step_two       <= step_two_d;
+            total          <= total_d;
+            cal_fail       <= cal_fail_d;
+            cal_done       <= cal_done_d;
         end
     end
 
