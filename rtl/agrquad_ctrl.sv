@@ -141,9 +141,12 @@ module agrquad_ctrl #(
     logic        in_range;
     logic        lf_close;
     logic        watchdog_lost;
-    logic        holdover;
     logic [11:0] edge_count;
     logic        hold_ref;
+    logic        hold_sync;
+    logic        lock_sync;
+    logic        stopped;
+    logic        rst_watch_n;
 
     lock_monitor u_lock (
         .clk        (clk_ref),
@@ -151,18 +154,24 @@ module agrquad_ctrl #(
         .enable     (lf_close),
         .code       (code),
         .lock_point (lock_point),
-        .ref_lost   (hold_ref),
-        .locked     (locked),
+        .ref_lost   (hold_sync),
+        .locked     (lock_sync),
         .in_range   (in_range)
     );
 
+    // The pin falls at once on a loss, with the reference clock stopped
+    assign locked = lock_sync && !hold_ref;
+
+    // The watchdog is held cleared while the sequencer keeps the ring stopped,
+    // since its own clock is then stopped too and would freeze it at a loss
+    assign rst_watch_n = rst_div_n && !stopped;
+
     ref_monitor u_refmon (
         .clk_div    (div_rt),
-        .rst_div_n  (rst_div_n),
+        .rst_div_n  (rst_watch_n),
         .clk_ref    (clk_ref),
         .rst_ref_n  (rst_ref_n),
-        .ref_lost   (watchdog_lost),
-        .holdover   (holdover)
+        .ref_lost   (watchdog_lost)
     );
 
     freq_counter u_count (
@@ -177,9 +186,10 @@ module agrquad_ctrl #(
     // Reference hold and synchronisers
     // ==========================================================================
     // With no reference there is no clk_ref edge to act on, so the watchdog's
-    // own edge sets the hold. It is let go, without a clock, by a registered
-    // pulse after the aligned restart.
-    logic       hold_release;
+    // own edge sets the hold. That flop drives only the status pin and the
+    // holdover code select. Every other consumer takes it through hold_sync,
+    // since the watchdog can fire after the reference has returned. The hold
+    // is let go once the sequencer has stopped the ring for its restart.
     logic       release_pulse;
     logic       hold_clear_n;
     logic [1:0] lost_meta;
@@ -198,11 +208,13 @@ module agrquad_ctrl #(
     // until the gates have closed on their own phases
     always_ff @(posedge clk_ref or negedge rst_ref_n) begin
         if (!rst_ref_n) begin
+            hold_sync     <= 1'b0;
             release_pulse <= 1'b0;
             lost_meta     <= '0;
             gate_meta     <= '1;
         end else begin
-            release_pulse <= hold_release && hold_ref && !watchdog_lost;
+            hold_sync     <= hold_ref;
+            release_pulse <= stopped && hold_sync;
             lost_meta     <= {lost_meta[0], watchdog_lost};
             gate_meta     <= {gate_meta[0], gate_st};
         end
@@ -214,8 +226,7 @@ module agrquad_ctrl #(
     logic stby_req;
     logic div_gates_off;
     logic div_clamp;
-    logic seq_asleep;
-    logic seq_clamped;
+    logic asleep;
 
     standby_ctrl u_standby (
         .clk_ref       (clk_ref),
@@ -223,10 +234,10 @@ module agrquad_ctrl #(
         .clk_div       (div_rt),
         .rst_div_n     (rst_div_n),
         .standby       (standby),
-        .holdover      (holdover),
+        .holdover      (watchdog_lost),
         .gate_st       (gate_st),
-        .seq_clamped   (seq_clamped),
-        .seq_asleep    (seq_asleep),
+        .stopped       (stopped),
+        .asleep        (asleep),
         .request       (stby_req),
         .div_gates_off (div_gates_off),
         .div_clamp     (div_clamp),
@@ -237,8 +248,10 @@ module agrquad_ctrl #(
     // Sequencer
     // ==========================================================================
     logic        seq_dco_en;
-    logic        seq_dac_en;
-    logic        seq_gate_en;
+    logic        dac_next;
+    logic        gate_next;
+    logic        clamp_next;
+    logic        asleep_next;
     logic        clr_req;
     logic        lf_hold;
     logic        lf_load;
@@ -267,18 +280,21 @@ module agrquad_ctrl #(
         .lock_point     (lock_point),
         .reading        (reading),
         .reading_valid  (code_valid),
-        .locked         (locked),
-        .hold_ref       (hold_ref),
+        .locked         (lock_sync),
+        .hold_ref       (hold_sync),
         .lost_sync      (lost_meta[1]),
         .edge_count     (edge_count),
         .gate_st        (gate_meta[1]),
+        .gate_open      (gate_en),
         .stby_req       (stby_req),
         .band           (band),
         .n_sel          (n_sel),
         .dco_en         (seq_dco_en),
-        .dac_en         (seq_dac_en),
         .clr_req        (clr_req),
-        .gate_en        (seq_gate_en),
+        .dac_next       (dac_next),
+        .gate_next      (gate_next),
+        .clamp_next     (clamp_next),
+        .asleep_next    (asleep_next),
         .lf_close       (lf_close),
         .lf_hold        (lf_hold),
         .lf_load        (lf_load),
@@ -292,35 +308,69 @@ module agrquad_ctrl #(
         .ki_shift       (ki_shift),
         .cal_fail       (cal_fail),
         .cal_done       (cal_done),
-        .hold_release   (hold_release),
-        .asleep         (seq_asleep),
-        .clamped        (seq_clamped),
         .state_code     (seq_state)
     );
 
     // ==========================================================================
     // Ring, divider, gates and arbiter
     // ==========================================================================
-    // The ring stops only once every gate reports closed. Under reset the
-    // clamp needs no clock, so a reset with the reference absent still stops
-    // the ring after the gates have closed on its own phases.
+    // Every control that reaches an analog pin is a flop. The ring stops only
+    // once every gate reports closed. Under reset the clamp needs no clock, so
+    // a reset with the reference absent still stops the ring after the gates
+    // have closed on their own phases. The divider-domain standby path acts
+    // on the same flops through their asynchronous inputs.
     logic ring_run;
-    logic reset_clamp;
+    logic ring_next;
+    logic ring_kill;
+    logic gate_kill;
+    logic dac_kill;
 
-    assign reset_clamp = !rst_n && !gate_st;
+    assign ring_kill = (!rst_n && !gate_st) || div_clamp;
+    assign gate_kill = !rst_ref_n || div_gates_off;
+    assign dac_kill  = !rst_ref_n || div_clamp;
+    assign ring_next = (rst_ref_n && seq_dco_en) || (ring_run && gate_meta[1]);
 
-    always_ff @(posedge clk_ref or posedge reset_clamp) begin
-        if (reset_clamp)
+    always_ff @(posedge clk_ref or posedge ring_kill) begin
+        if (ring_kill) begin
             ring_run <= 1'b0;
-        else
-            ring_run <= (rst_ref_n && seq_dco_en) || (ring_run && gate_meta[1]);
+            div_rst  <= 1'b1;
+        end else begin
+            ring_run <= ring_next;
+            div_rst  <= !ring_next;
+        end
     end
 
-    assign dco_en   = ring_run && !div_clamp;
-    assign dac_en   = seq_dac_en && !div_clamp;
-    assign div_rst  = !dco_en;
-    assign gate_en  = seq_gate_en && !div_gates_off;
-    assign gate_clr = !dco_en;
+    always_ff @(posedge clk_ref or posedge gate_kill) begin
+        if (gate_kill)
+            gate_en <= 1'b0;
+        else
+            gate_en <= gate_next;
+    end
+
+    // One asynchronous load serves reset (leg on) and the divider-domain
+    // clamp (leg off)
+    always_ff @(posedge clk_ref or posedge dac_kill) begin
+        if (dac_kill)
+            dac_en <= !rst_ref_n;
+        else
+            dac_en <= dac_next;
+    end
+
+    // The sequencer holds the ring stopped. This is a flop and not a gate on
+    // ring_run, which the divider-domain clamp clears without a clock, so that
+    // the clamp's own clear cannot feed back on it within the same instant.
+    always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
+            stopped <= 1'b1;
+            asleep  <= 1'b0;
+        end else begin
+            stopped <= clamp_next && !ring_next;
+            asleep  <= asleep_next;
+        end
+    end
+
+    assign dco_en   = ring_run;
+    assign gate_clr = div_rst;
     assign bias_en  = 1'b1;
 
     // The arbiter stays cleared through the starting reference edge and is
@@ -340,8 +390,6 @@ module agrquad_ctrl #(
     // ==========================================================================
     // Loop filter and holdover select
     // ==========================================================================
-    logic [9:0]  fine_loop;
-    logic [9:0]  fine_hold;
     logic [19:0] integ;
 
     loop_filter #(
@@ -352,7 +400,8 @@ module agrquad_ctrl #(
         .tdc_q      (tdc_q),
         .tdc_sign   (tdc_sign),
         .close      (lf_close),
-        .hold       (lf_hold || hold_ref),
+        .hold       (lf_hold || hold_sync),
+        .hold_now   (hold_ref),
         .freeze     (1'b0),
         .load       (lf_load),
         .load_code  (lf_load_code),
@@ -364,17 +413,12 @@ module agrquad_ctrl #(
         .ki_mant    (ki_mant),
         .ki_shift   (ki_shift),
         .lock_point (lock_point),
-        .fine       (fine_loop),
-        .fine_hold  (fine_hold),
+        .fine       (fine),
         .integ      (integ),
         .code       (code),
         .code_sign  (code_sign),
         .code_valid (code_valid),
         .reading    (reading)
     );
-
-    // The reference clock is stopped in holdover, so the integrator code is
-    // selected after the fine register and not through it.
-    assign fine = holdover ? fine_hold : fine_loop;
 
 endmodule

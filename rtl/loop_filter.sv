@@ -15,6 +15,7 @@ module loop_filter #(
 
     input  logic        close,
     input  logic        hold,
+    input  logic        hold_now,
     input  logic        freeze,
     input  logic        load,
     input  logic [9:0]  load_code,
@@ -29,7 +30,6 @@ module loop_filter #(
     input  logic [3:0]  lock_point,
 
     output logic [9:0]  fine,
-    output logic [9:0]  fine_hold,
     output logic [IW-1:0] integ,
     output logic [3:0]  code,
     output logic        code_sign,
@@ -259,15 +259,48 @@ module loop_filter #(
     // ==========================================================================
     // Held code, round(I)
     // ==========================================================================
+    logic [9:0] fine_hold;
+
     assign fine_hold = (&integ[IW-1:9]) ? 10'd1023 : integ[IW-1:10] + {9'd0, integ[9]};
 
     // ==========================================================================
     // Fine code and integrator
     // ==========================================================================
+    logic [9:0] fine_next;
+
+    always_comb begin
+        fine_next = fine;
+        if (load)
+            fine_next = load_code;
+        else if (hold)
+            fine_next = fine_hold;
+        else if (measure)
+            fine_next = offset_fine;
+        else if (close && !freeze && code_valid)
+            fine_next = fine_pick;
+        else if (!close || freeze)
+            fine_next = fine_hold;
+    end
+
+    // With the reference stopped, hold_now loads the held code without a
+    // clock. The integrator then stands still, so the code is steady while it
+    // is loaded, and the filter's own hold gives the same code once the
+    // reference is back. Reset takes the same asynchronous load, since the
+    // flop has only one.
+    logic fine_load;
+
+    assign fine_load = !rst_n || hold_now;
+
+    always_ff @(posedge clk or posedge fine_load) begin
+        if (fine_load)
+            fine <= rst_n ? fine_hold : RESET_CODE;
+        else
+            fine <= fine_next;
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             integ     <= IW'({RESET_CODE, 10'd0});
-            fine      <= RESET_CODE;
             residue   <= '0;
             code      <= '0;
             code_sign <= 1'b0;
@@ -277,20 +310,15 @@ module loop_filter #(
 
             if (load) begin
                 integ   <= IW'({load_code, 10'd0});
-                fine    <= load_code;
                 residue <= '0;
             end else if (hold) begin
-                fine    <= fine_hold;
                 residue <= '0;
             end else if (measure) begin
-                fine    <= offset_fine;
                 residue <= offset_residue;
             end else if (close && !freeze && code_valid) begin
                 integ   <= integ_pick;
-                fine    <= fine_pick;
                 residue <= residue_pick;
             end else if (!close || freeze) begin
-                fine    <= fine_hold;
                 residue <= '0;
             end
         end

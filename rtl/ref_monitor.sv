@@ -9,8 +9,7 @@ module ref_monitor (
     input  logic clk_ref,
     input  logic rst_ref_n,
 
-    output logic ref_lost,
-    output logic holdover
+    output logic ref_lost
 );
 
     localparam int MISSED = 4;
@@ -58,9 +57,5 @@ module ref_monitor (
             end
         end
     end
-
-    // The reference clock is stopped, so the integrator code is selected after
-    // the fine register, in this domain
-    assign holdover = ref_lost;
 
 endmodule

@@ -41,15 +41,18 @@ module sequencer #(
     input  logic        lost_sync,
     input  logic [11:0] edge_count,
     input  logic        gate_st,
+    input  logic        gate_open,
     input  logic        stby_req,
 
     // Analog controls
     output logic [4:0]  band,
     output logic [1:0]  n_sel,
     output logic        dco_en,
-    output logic        dac_en,
     output logic        clr_req,
-    output logic        gate_en,
+    output logic        dac_next,
+    output logic        gate_next,
+    output logic        clamp_next,
+    output logic        asleep_next,
 
     // Loop filter controls
     output logic        lf_close,
@@ -67,9 +70,6 @@ module sequencer #(
     // Status
     output logic        cal_fail,
     output logic        cal_done,
-    output logic        hold_release,
-    output logic        asleep,
-    output logic        clamped,
     output logic [4:0]  state_code
 );
 
@@ -138,6 +138,7 @@ module sequencer #(
     logic [9:0]  restart_code;
     logic        gains_measured;
     logic        gains_near;
+    logic        recal_held;
     logic [5:0]  near_kp_mant;
     logic [3:0]  near_kp_shift;
     logic [5:0]  near_ki_mant;
@@ -333,6 +334,7 @@ module sequencer #(
     logic [13:0]        total_d;
     logic               cal_fail_d;
     logic               cal_done_d;
+    logic               recal_held_d;
 
     always_comb begin
         state_d          = state;
@@ -373,6 +375,7 @@ module sequencer #(
         total_d          = total;
         cal_fail_d       = cal_fail;
         cal_done_d       = cal_done;
+        recal_held_d     = recal_held || recal;
 
         if (leaving_for_standby) begin
             state_d = S_ENTRY;
@@ -521,12 +524,20 @@ module sequencer #(
                                 timer_d       = '0;
                                 correlation_d = '0;
                                 state_d       = S_DITHER;
+                            end else if (timer == 13'(LOCK_TIMEOUT)) begin
+                                park_code_d = restart_code;
+                                state_d     = S_FAIL;
                             end
                         end
                         default: begin
                             if (locked) begin
                                 cal_done_d = 1'b1;
                                 state_d    = S_RUN;
+                            end else if (timer == 13'(LOCK_TIMEOUT)) begin
+                                // the retained codes no longer reach the target
+                                cal_done_d = 1'b0;
+                                after_d    = AFTER_COLD;
+                                state_d    = S_GATES_OFF;
                             end
                         end
                     endcase
@@ -635,8 +646,9 @@ module sequencer #(
 
                 // Locked, gates open
                 S_RUN: begin
-                    if (recal) begin
-                        cal_done_d = 1'b0;
+                    if (recal_held) begin
+                        recal_held_d = 1'b0;
+                        cal_done_d   = 1'b0;
                         after_d    = AFTER_COLD;
                         state_d    = S_GATES_OFF;
                     end
@@ -687,8 +699,9 @@ module sequencer #(
 
                 S_FAIL: begin
                     cal_fail_d = 1'b1;
-                    if (recal) begin
-                        timer_d = '0;
+                    if (recal_held) begin
+                        recal_held_d = 1'b0;
+                        timer_d      = '0;
                         state_d = S_BIAS;
                     end
                 end
@@ -738,6 +751,7 @@ module sequencer #(
             total          <= '0;
             cal_fail       <= 1'b0;
             cal_done       <= 1'b0;
+            recal_held     <= 1'b0;
         end else begin
             state          <= state_d;
             after          <= after_d;
@@ -777,6 +791,7 @@ module sequencer #(
             total          <= total_d;
             cal_fail       <= cal_fail_d;
             cal_done       <= cal_done_d;
+            recal_held     <= recal_held_d;
         end
     end
 
@@ -785,21 +800,16 @@ module sequencer #(
     // ==========================================================================
     always_comb begin
         dco_en       = 1'b1;
-        dac_en       = 1'b1;
         clr_req      = 1'b1;
-        gate_en      = 1'b0;
         lf_close     = 1'b0;
         lf_hold      = 1'b0;
         lf_load      = 1'b0;
         lf_load_code = restart_code;
         lf_measure   = 1'b0;
-        hold_release = 1'b0;
-        asleep       = 1'b0;
 
         case (state)
             S_BIAS: begin
-                dco_en       = 1'b0;
-                hold_release = 1'b1;
+                dco_en = 1'b0;
             end
             S_BAND_HI: begin
                 lf_load      = 1'b1;
@@ -822,12 +832,11 @@ module sequencer #(
                 lf_hold = !restart_load;
             end
             S_START: begin
-                lf_hold      = 1'b1;
+                lf_hold = 1'b1;
             end
             S_OPEN: begin
-                clr_req      = 1'b0;
-                lf_hold      = 1'b1;
-                hold_release = 1'b1;
+                clr_req = 1'b0;
+                lf_hold = 1'b1;
             end
             S_TRACK, S_GAINS, S_DITHER, S_NEAR: begin
                 clr_req  = 1'b0;
@@ -840,21 +849,17 @@ module sequencer #(
             S_RUN: begin
                 clr_req  = 1'b0;
                 lf_close = 1'b1;
-                gate_en  = 1'b1;
             end
             S_LOST: begin
                 clr_req = 1'b0;
                 lf_hold = 1'b1;
-                gate_en = cal_done;
             end
             S_ENTRY: begin
                 lf_hold = 1'b1;
             end
             S_SLEEP: begin
                 dco_en  = 1'b0;
-                dac_en  = 1'b0;
                 lf_hold = 1'b1;
-                asleep  = 1'b1;
             end
             S_WAKE: begin
                 dco_en  = 1'b0;
@@ -868,7 +873,21 @@ module sequencer #(
         endcase
     end
 
-    assign clamped = !dco_en;
+
+    // ==========================================================================
+    // Analog controls of the next state
+    // ==========================================================================
+    // These feed flops, so that no pin follows a decode of the state register
+    // through a change of several bits. In the lost state the gates stay open
+    // only where they already are: a recovery never opens them.
+    always_comb begin
+        dac_next    = state_d != S_SLEEP;
+        clamp_next  = state_d == S_BIAS || state_d == S_CLAMP || state_d == S_SLEEP ||
+                      state_d == S_WAKE;
+        asleep_next = state_d == S_SLEEP;
+        gate_next   = state_d == S_RUN ||
+                      (state_d == S_LOST && cal_done && gate_open && gate_st);
+    end
 
     // s = 1 or 2 fine codes with 10 fractional bits
     assign lf_offset = step_up ? (step_two ? 16'sd2048 : 16'sd1024)

@@ -12,8 +12,8 @@ module standby_ctrl (
     input  logic standby,
     input  logic holdover,
     input  logic gate_st,
-    input  logic seq_clamped,
-    input  logic seq_asleep,
+    input  logic stopped,
+    input  logic asleep,
 
     output logic request,
     output logic div_gates_off,
@@ -40,13 +40,14 @@ module standby_ctrl (
     // ==========================================================================
     // With the reference stopped only the ring's own clock can take the
     // request. The gates close first and the ring is clamped once they report
-    // closed, which stops this domain in its final state. The sequencer clears
-    // it without a clock once it holds the ring clamped itself.
+    // closed, which stops this domain in its final state. It is cleared without
+    // a clock once the sequencer holds the ring stopped itself, and not before,
+    // or the ring would run again until the sequencer's own clamp had acted.
     logic       div_clear_n;
     logic [1:0] div_request;
     logic [1:0] div_gate;
 
-    assign div_clear_n = rst_div_n && !seq_clamped;
+    assign div_clear_n = rst_div_n && !stopped;
 
     always_ff @(posedge clk_div or negedge div_clear_n) begin
         if (!div_clear_n) begin
@@ -70,6 +71,6 @@ module standby_ctrl (
     // Released request with the ring still asleep. It reaches the ref_lost pin
     // only through an RC delay longer than an ordinary wake, so that a missing
     // reference at exit shows and a normal exit does not.
-    assign wake_flag = seq_asleep && !standby;
+    assign wake_flag = asleep && !standby;
 
 endmodule

@@ -19,7 +19,12 @@ BUILD = ROOT / "build" / "rtl_tests"
 # and their reference must be on it.
 sys.path.insert(0, str(BENCHES))
 
+from flop_outputs import NetlistError, drivers, synthesise, unregistered  # noqa: E402
 from reference import LoopFilter, clean_code, decode, scaled  # noqa: E402
+
+# Outputs of agrquad_ctrl that reach an analog pin
+ANALOG_PORTS = ["band", "fine", "n_sel", "dco_en", "dac_en", "div_rst", "tdc_clr", "gate_en",
+                "gate_clr"]
 
 # Register reset values of agrquad_ctrl, and the preset run's overrides
 DEFAULTS = dict(PRESET=0, N_SEL=3, BAND=0, FINE=512, KP_MANT=48, KP_SHIFT=4,
@@ -119,3 +124,41 @@ def test_yosys_synth(preset):
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
     assert "Build succeeded: 0 errors" in result.stdout
     assert "=== agrquad_ctrl ===" in result.stdout
+
+
+# ------------------------------------------------------------------------------
+# Analog pins straight from flops
+# ------------------------------------------------------------------------------
+def test_analog_outputs_come_from_flops():
+    netlist = synthesise(RTL, "agrquad_ctrl", BUILD / "flop_outputs")
+    assert unregistered(netlist, "agrquad_ctrl", ANALOG_PORTS, constant=["bias_en"]) == []
+    assert drivers(netlist, "agrquad_ctrl")["bias_en"] == [("const", "1")]
+
+
+def test_flop_check_finds_a_decoded_output():
+    source = ROOT / "tests" / "cases" / "decoded_outputs.sv"
+    netlist = synthesise([source], "decoded_outputs", BUILD / "flop_outputs")
+    problems = unregistered(netlist, "decoded_outputs", ["gate_en", "dco_en", "state_out"])
+    assert len(problems) == 1 and problems[0].startswith("gate_en[0] driven by gate"), problems
+    assert unregistered(netlist, "decoded_outputs", ["dco_en"]) == []
+    assert unregistered(netlist, "decoded_outputs", [], constant=["dco_en"]) == \
+        ["dco_en[0] is not tied, driven by flop $_DFF_PN0_"]
+
+
+def test_flop_check_refuses_missing_and_garbled_netlists(tmp_path):
+    with pytest.raises(NetlistError):
+        unregistered(tmp_path / "absent.json", "agrquad_ctrl", ["gate_en"])
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"modules": {"agrquad_ctrl": ')
+    with pytest.raises(NetlistError):
+        unregistered(garbled, "agrquad_ctrl", ["gate_en"])
+    empty = tmp_path / "empty.json"
+    empty.write_text('{"modules": {}}')
+    with pytest.raises(NetlistError):
+        unregistered(empty, "agrquad_ctrl", ["gate_en"])
+    source = ROOT / "tests" / "cases" / "decoded_outputs.sv"
+    netlist = synthesise([source], "decoded_outputs", tmp_path)
+    with pytest.raises(NetlistError):
+        unregistered(netlist, "decoded_outputs", ["gate_en", "no_such_port"])
+    with pytest.raises(NetlistError):
+        synthesise([tmp_path / "absent.sv"], "decoded_outputs", tmp_path)

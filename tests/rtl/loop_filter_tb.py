@@ -38,6 +38,7 @@ def apply(dut, word, sign, gains, close=1, hold=0, freeze=0, load=0, load_code=0
     dut.measure.value = measure
     dut.offset.value = offset & 0xFFFF
     dut.dither.value = dither & 0xFFFF
+    dut.hold_now.value = 0
 
 
 def check(dut, model, label):
@@ -187,3 +188,38 @@ async def bit_true_random(dut):
                 seen.add(f"integ {model.integ}")
 
     assert seen == {"fine 0", "fine 1023", "integ 0", f"integ {INTEG_MAX}"}, f"clamps reached: {seen}"
+
+
+# ------------------------------------------------------------------------------
+# Holdover load without a clock
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def hold_now_loads_the_held_code(dut):
+    gains = (32, 3, 32, 7, 6)
+    model = await start(dut, gains)
+
+    # a late reading leaves the proportional kick in the fine code
+    for n in range(3):
+        await cycle(dut, model, clean_code(9), 0, gains, f"late {n}")
+    kicked = known(dut.fine)
+    assert kicked != held(model.integ)
+
+    # between edges the code drops to round(I) at once
+    await Timer(2, unit="ns")
+    dut.hold_now.value = 1
+    await Timer(1, unit="ns")
+    assert known(dut.fine) == held(model.integ)
+    await Timer(5, unit="ns")
+    assert known(dut.fine) == held(model.integ)
+
+    # edges with the filter's own hold keep it, and so does the release
+    for n in range(2):
+        apply(dut, clean_code(9), 0, gains, hold=1)
+        dut.hold_now.value = 1
+        model.step(clean_code(9), 0, gains, hold=1)
+        await RisingEdge(dut.clk)
+        await Timer(1, unit="ns")
+        check(dut, model, f"held {n}")
+    dut.hold_now.value = 0
+    await Timer(1, unit="ns")
+    check(dut, model, "released")
