@@ -18,6 +18,7 @@ G_TOLERANCE = 0.12
 LOCK_BAND   = 2           # TDC steps either side of the threshold in lock
 COLD_LIMIT  = 40_000      # reference cycles for a whole cold start at the slowest corner
 RELOCK_LIMIT = 3_000
+RETRY_LIMIT = 8_192 + COLD_LIMIT   # a relock's timeout, then a whole cold start
 
 # Sequencer states, as encoded in rtl/sequencer.sv
 STATES = ["BIAS", "BAND_HI", "BAND_LO", "FINE", "GATES_OFF", "CLAMP", "START", "OPEN", "TRACK",
@@ -146,9 +147,17 @@ def gate_pulses(history, end_ps):
 # ------------------------------------------------------------------------------
 # Cases
 # ------------------------------------------------------------------------------
-async def case_lock(drive, case, corner, n, noise_ps=0.0):
+def scaled_tdc(corner, n, loop_gain):
+    """TDC scale that sets G at the lock point the search will find."""
+    plain = load_corner(corner)
+    band, fine = plain.lock_point(n)
+    return plain.loop_gain(band, fine, n) / loop_gain
+
+
+async def case_lock(drive, case, corner, n, noise_ps=0.0, loop_gain=None):
     plant = drive.plant
-    plant.set_corner(load_corner(corner))
+    tdc_scale = 1.0 if loop_gain is None else scaled_tdc(corner, n, loop_gain)
+    plant.set_corner(load_corner(corner, tdc_scale=tdc_scale))
     plant.noise_ps = noise_ps
     if await drive.cold_start(case, n) is None:
         return
@@ -414,15 +423,44 @@ async def case_lost_in_standby(drive, case):
     await drive.check_locked(case, "after the return", 8)
 
 
+def restarts(plant, since=0.0):
+    return len([1 for t, level in plant.dco_history if level and t >= since])
+
+
+async def relock_after(drive, limit=RELOCK_LIMIT):
+    """Cycles until lock with the gates open, and the cycles on the way that had
+    the gates enabled while unlocked."""
+    open_unlocked = 0
+    for cycle in range(limit):
+        if drive.out("locked") and drive.out("gate_en"):
+            return cycle, open_unlocked
+        open_unlocked += bool(drive.out("gate_en") and not drive.out("locked"))
+        await drive.cycles(1)
+    return None, open_unlocked
+
+
 async def case_standby_in_holdover(drive, case):
     plant = drive.plant
     plant.set_corner(load_corner("tt"))
     if await drive.cold_start(case, 8) is None:
         return
     await drive.check_locked(case, "before loss", 8)
+
+    # a plain standby exit first, for its relock time
+    drive.set_standby(1)
+    await drive.wait_for(lambda: drive.state() == "SLEEP", 40)
+    await drive.cycles(20)
+    drive.set_standby(0)
+    plain, _ = await relock_after(drive)
+    case.figures["plain_relock_cycles"] = plain
+    case.check(plain is not None, "no relock after a plain standby exit")
+    await drive.cycles(64)
+
     plant.stop_reference()
     await drive.wait_for(lambda: drive.out("ref_lost") == 1, 20)
     drive.set_standby(1)
+    requested = plant.now
+    gates_before = len(plant.gate_history)
     taken = await drive.wait_for(lambda: drive.out("dco_en") == 0, 20)
     case.check(taken is not None, "standby in holdover did not clamp the ring")
     case.check(drive.out("gate_en") == 0, "gates open in standby during holdover")
@@ -431,11 +469,150 @@ async def case_standby_in_holdover(drive, case):
     await drive.cycles(40)
     case.check(drive.state() == "SLEEP", f"state {drive.state()} with standby held on return")
     case.check(drive.out("dco_en") == 0, "ring running in standby after the return")
+    case.check(restarts(plant, requested) == 0, "the ring ran again in standby")
     drive.set_standby(0)
-    taken = await drive.wait_for(lambda: drive.out("locked") and drive.out("gate_en"), RELOCK_LIMIT)
+    released = plant.now
+    taken, open_unlocked = await relock_after(drive)
+    case.figures["relock_cycles"] = taken
     case.check(taken is not None, f"no relock after standby in holdover (state {drive.state()})")
     case.check(drive.out("cal_done") == 1, "the calibration was lost")
+
+    # one aligned restart, and the gates enabled once, in lock
+    count = restarts(plant, released)
+    case.check(count == 1, f"{count} restarts after the release, one expected")
+    rises = [t for t, level in plant.gate_history[gates_before:] if level]
+    case.check(len(rises) == 1, f"gate enable rose {len(rises)} times after the request, once expected")
+    case.check(open_unlocked == 0, f"gates enabled for {open_unlocked} cycles without lock")
+    case.check(taken is None or plain is None or taken <= plain + 8,
+               f"relock {taken} cycles after the release, a plain exit takes {plain}")
     await drive.check_locked(case, "after the exit", 8)
+
+
+class EdgeWatch:
+    """Times at which signals change, to be held against the reference edges."""
+
+    def __init__(self, signals):
+        self.changes = []
+        self.tasks = [cocotb.start_soon(self._watch(name, signal)) for name, signal in signals]
+
+    async def _watch(self, name, signal):
+        from cocotb.utils import get_sim_time
+
+        while True:
+            await signal.value_change
+            self.changes.append((get_sim_time("ps"), name))
+
+    def off_edges(self, rises):
+        edges = set(round(t) for t in rises)
+        return [(t, name) for t, name in self.changes if round(t) not in edges]
+
+    def stop(self):
+        for task in self.tasks:
+            task.cancel()
+
+
+async def case_short_gaps(drive, case, gaps, phases):
+    """The reference drops for a few periods and returns at swept phases, so the
+    watchdog can fire after it is back. The sequencer, the filter and the lock
+    monitor must take the loss only on reference edges."""
+    dut, plant = drive.dut, drive.plant
+    plant.set_corner(load_corner("tt"))
+    if await drive.cold_start(case, 8) is None:
+        return
+    await drive.check_locked(case, "before the gaps", 8)
+    watch = EdgeWatch([("sequencer", dut.u_seq.hold_ref), ("filter", dut.u_filter.hold),
+                       ("lock monitor", dut.u_lock.ref_lost), ("sequencer lock", dut.u_seq.locked)])
+    worst = 0
+    for gap in gaps:
+        for phase in phases:
+            label = f"gap of {gap} periods at {phase} ps"
+            await RisingEdge(dut.clk_ref)
+            await FallingEdge(dut.clk_ref)
+            last_edge = plant.now - T_REF_PS / 2
+            plant.stop_reference()
+            since = plant.now
+            plant.start_reference(last_edge + gap * T_REF_PS + phase - plant.now)
+            taken, open_unlocked = await relock_after(drive)
+            if taken is not None:
+                worst = max(worst, round((plant.now - since) / T_REF_PS))
+            case.check(taken is not None,
+                       f"{label}: no relock with the gates open (state {drive.state()})")
+            case.check(open_unlocked == 0, f"{label}: gates enabled for {open_unlocked} cycles "
+                                           "without lock")
+            case.check(drive.out("cal_done") == 1 and drive.out("cal_fail") == 0,
+                       f"{label}: calibration lost or failed")
+            count = restarts(plant, since)
+            case.check(count <= 1, f"{label}: {count} restarts")
+            await drive.wait_for(lambda: drive.out("ref_lost") == 0, 40)
+            await drive.cycles(20)
+    watch.stop()
+    case.figures["worst_relock_cycles"] = worst
+    stray = watch.off_edges(t for t, *_ in plant.trace)
+    case.figures["loss_changes_off_edges"] = len(stray)
+    case.check(not stray, "loss or lock taken between reference edges: " + ", ".join(
+        f"{name} at {t / 1e3:.2f} ns" for t, name in stray[:4]))
+    await drive.check_locked(case, "after the gaps", 8)
+
+
+async def case_band_moved(drive, case, scale):
+    """The band table moves in standby beyond the retained codes' reach: the
+    relock times out and the cold start runs again."""
+    plant = drive.plant
+    plant.set_corner(load_corner("tt"))
+    if await drive.cold_start(case, 8) is None:
+        return
+    await drive.check_locked(case, "before standby", 8)
+    drive.set_standby(1)
+    await drive.wait_for(lambda: drive.state() == "SLEEP", 40)
+    plant.set_corner(load_corner("tt", scale=scale))
+    await drive.cycles(20)
+    drive.set_standby(0)
+    released = plant.now
+    gates_before = len(plant.gate_history)
+
+    cold = None
+    open_unlocked = 0
+    for cycle in range(RETRY_LIMIT):
+        if cold is None and drive.state() == "BIAS":
+            cold = cycle
+        if drive.out("cal_fail") or (cold is not None and drive.out("locked")
+                                     and drive.out("gate_en")):
+            break
+        open_unlocked += bool(drive.out("gate_en") and not drive.out("locked"))
+        await drive.cycles(1)
+    case.figures["cold_start_after"] = cold
+    case.figures["relock_cycles"] = round((plant.now - released) / T_REF_PS)
+    case.check(cold is not None, f"no cold start after the relock failed (state {drive.state()}, "
+                                 f"gate_en {drive.out('gate_en')}, cal_fail {drive.out('cal_fail')})")
+    case.check(drive.out("cal_fail") == 0 and drive.out("cal_done") == 1,
+               "the cold start after the move did not calibrate")
+    case.check(open_unlocked == 0, f"gates enabled for {open_unlocked} cycles without lock")
+    rises = [t for t, level in plant.gate_history[gates_before:] if level]
+    case.check(len(rises) <= 1, f"gate enable rose {len(rises)} times after the exit")
+    await drive.check_locked(case, "after the cold start", 8)
+
+
+async def case_recal_in_calibration(drive, case):
+    """A recalibration request in the fine search is held and taken after it."""
+    plant = drive.plant
+    plant.set_corner(load_corner("tt"))
+    await drive.start(8)
+    reached = await drive.wait_for(lambda: drive.state() == "FINE", COLD_LIMIT)
+    if not case.check(reached is not None, "no fine search"):
+        return
+    await drive.write(0x8, 0x80)
+    written = plant.now
+    again = await drive.wait_for(lambda: drive.state() == "BIAS" or drive.out("cal_fail"),
+                                 COLD_LIMIT)
+    case.check(again is not None and drive.state() == "BIAS",
+               f"the held request was not taken (state {drive.state()})")
+    finished = [t for t, state in plant.states if t > written and state == STATES.index("NEAR")]
+    case.check(finished, "the calibration in progress was cut short")
+    case.check(not any(level for _, level in plant.gate_history),
+               "gates enabled before the held request was taken")
+    done = await drive.wait_for(lambda: drive.out("cal_done") or drive.out("cal_fail"), COLD_LIMIT)
+    case.check(done is not None and drive.out("cal_done") == 1, "no calibration after the request")
+    await drive.check_locked(case, "after the recalibration", 8)
 
 
 def save_trace(plant, started):
@@ -471,6 +648,13 @@ CASES = {
     "registers":             case_registers,
     "lost_in_standby":       case_lost_in_standby,
     "standby_in_holdover":   case_standby_in_holdover,
+    "holdover_short_gaps":   lambda d, c: case_short_gaps(d, c, [3, 4, 5, 6, 7],
+                                                          [1300, 3700, 6100, 8500]),
+    "standby_band_down":     lambda d, c: case_band_moved(d, c, 0.8),
+    "standby_band_up":       lambda d, c: case_band_moved(d, c, 1.2),
+    "recal_in_calibration":  case_recal_in_calibration,
+    "lock_g_0045":           lambda d, c: case_lock(d, c, "ss_low_hot", 8, loop_gain=0.045),
+    "lock_g_055":            lambda d, c: case_lock(d, c, "ff_high_cold", 5, loop_gain=0.55),
 }
 
 

@@ -143,6 +143,11 @@ class Plant:
         self.violations = []
         self.states = []
 
+        # sign arbiter: +1 after a reference edge with no divider edge, -1 after
+        # a divider edge with no reference edge, and the divider edges it has seen
+        self.arbiter = 0
+        self.arbiter_seen = 0
+
         self.next_ref = 1_000.0
         from cocotb.triggers import Event
         self.wake = Event()
@@ -264,22 +269,41 @@ class Plant:
         elif kind == "sample":
             self.sample()
 
+    def _arbiter_late(self):
+        """The arbiter's sign at the reference edge now: divider late (1) or early (0).
+
+        It keeps the order of the edges, so a divider that runs slow stays late
+        however far its edges fall behind, where the nearest edge would alias
+        every half period.
+        """
+        for _ in self.div_edges[self.arbiter_seen:]:
+            self.arbiter = max(self.arbiter - 1, -1)
+        self.arbiter_seen = len(self.div_edges)
+        self.arbiter = min(self.arbiter + 1, 1)
+        return int(self.arbiter == 1)
+
     def _read_tdc(self):
         """Reading of the TDC for the reference edge now, applied after its delay."""
         if self.tdc_clear:
             word, sign = 0, 0
             error = None
+            self.arbiter = 0
+            self.arbiter_seen = len(self.div_edges)
         elif not self.running:
-            word, sign, error = 0, 1, None
+            word, sign, error = 0, self._arbiter_late(), None
         else:
+            late = self._arbiter_late()
             candidates = [t for t in (self.last_div, self.next_div) if t is not None]
             nearest = min(candidates, key=lambda t: abs(t - self.now))
             true_error = nearest - self.now
             error = true_error + self.rng.gauss(0.0, self.noise_ps) if self.noise_ps \
                 else true_error
             code = math.floor((error - self.corner.offset_ps) / self.corner.lsb_ps) + LOCK_POINT
-            code = min(max(code, 0), TOP_CODE)
-            word, sign = (1 << code) - 1, int(error > self.corner.offset_ps)
+            if 0 < code < TOP_CODE:
+                word, sign = (1 << code) - 1, int(error > self.corner.offset_ps)
+            else:
+                code = TOP_CODE if late else 0
+                word, sign = (1 << code) - 1, late
         if self.garble:
             self.garble -= 1
             word = self.rng.choice([0b000111000111, 0b011100001111, 0b111100111100])

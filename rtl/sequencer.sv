@@ -14,6 +14,7 @@ module sequencer #(
     parameter int GATE_DELAY    = 4,
     parameter int RETURN_CYCLES = 16,
     parameter int LOCK_TIMEOUT  = 8191,
+    parameter int LOCK_SETTLE   = 511,
     parameter int LEG_TIMEOUT   = 1023,
     parameter int DITHER_CYCLES = 2048
 ) (
@@ -139,6 +140,7 @@ module sequencer #(
     logic        gains_measured;
     logic        gains_near;
     logic        recal_held;
+    logic [8:0]  settle;
     logic [5:0]  near_kp_mant;
     logic [3:0]  near_kp_shift;
     logic [5:0]  near_ki_mant;
@@ -335,6 +337,7 @@ module sequencer #(
     logic               cal_fail_d;
     logic               cal_done_d;
     logic               recal_held_d;
+    logic [8:0]         settle_d;
 
     always_comb begin
         state_d          = state;
@@ -376,6 +379,7 @@ module sequencer #(
         cal_fail_d       = cal_fail;
         cal_done_d       = cal_done;
         recal_held_d     = recal_held || recal;
+        settle_d         = settle;
 
         if (leaving_for_standby) begin
             state_d = S_ENTRY;
@@ -493,8 +497,9 @@ module sequencer #(
                 end
 
                 S_OPEN: begin
-                    timer_d = '0;
-                    state_d = S_TRACK;
+                    timer_d  = '0;
+                    settle_d = '0;
+                    state_d  = S_TRACK;
                 end
 
                 // Loop closed
@@ -506,15 +511,22 @@ module sequencer #(
                                 state_d    = S_RUN;
                             end
                         end
+                        // The lock window holds at low G while the integrator
+                        // is still a code or more off, since that code moves
+                        // the phase by less than a TDC step in the 64 cycles.
+                        // The loop settles for LOCK_SETTLE more cycles in lock,
+                        // near three time constants of the safe gains at G
+                        // 0.04, before the integrator is frozen.
                         AFTER_MEASURE: begin
-                            if (locked) begin
+                            settle_d = locked ? settle + 9'd1 : '0;
+                            if (locked && settle == 9'(LOCK_SETTLE)) begin
                                 timer_d     = '0;
                                 leg_phase_d = 2'd0;
                                 legs_d      = '0;
                                 step_up_d   = 1'b1;
                                 step_two_d  = 1'b0;
                                 state_d     = S_MEASURE;
-                            end else if (timer == 13'(LOCK_TIMEOUT)) begin
+                            end else if (!locked && timer == 13'(LOCK_TIMEOUT)) begin
                                 park_code_d = restart_code;
                                 state_d     = S_FAIL;
                             end
@@ -530,7 +542,12 @@ module sequencer #(
                             end
                         end
                         default: begin
-                            if (locked) begin
+                            if (locked && recal_held) begin
+                                recal_held_d = 1'b0;
+                                cal_done_d   = 1'b0;
+                                after_d      = AFTER_COLD;
+                                state_d      = S_GATES_OFF;
+                            end else if (locked) begin
                                 cal_done_d = 1'b1;
                                 state_d    = S_RUN;
                             end else if (timer == 13'(LOCK_TIMEOUT)) begin
@@ -752,6 +769,7 @@ module sequencer #(
             cal_fail       <= 1'b0;
             cal_done       <= 1'b0;
             recal_held     <= 1'b0;
+            settle         <= '0;
         end else begin
             state          <= state_d;
             after          <= after_d;
@@ -792,6 +810,7 @@ module sequencer #(
             cal_fail       <= cal_fail_d;
             cal_done       <= cal_done_d;
             recal_held     <= recal_held_d;
+            settle         <= settle_d;
         end
     end
 

@@ -161,3 +161,53 @@ def test_limit_cycle_points_cover_every_corner():
     names = {name for name, _ in logic.LIMIT_CYCLE_POINTS}
     corners = json.loads((ROOT / "tests" / "cases" / "logic_corners.json").read_text())["corners"]
     assert names == set(corners)
+
+
+# ------------------------------------------------------------------------------
+# TDC sign beyond range
+# ------------------------------------------------------------------------------
+def reading_at(ring, now, last_div, next_div):
+    """TDC word and sign for a reference edge at NOW."""
+    ring.now, ring.last_div, ring.next_div = now, last_div, next_div
+    ring._read_tdc()
+    return max((event for event in ring.events if event[1] == "tdc"), key=lambda event: event[0])[3]
+
+
+def test_arbiter_keeps_the_edge_order_of_a_slow_divider():
+    ring = plant()
+    ring.running, ring.tdc_clear = True, 0
+
+    # divider edges every 16 ns against a 10 ns reference
+    ring.div_edges = [6_000.0]
+    assert reading_at(ring, 10_000.0, 6_000.0, 22_000.0) == (0, 0)
+    assert reading_at(ring, 20_000.0, 6_000.0, 22_000.0) == (0xFFF, 1)
+
+    # the nearest divider edge lies 8 ns before this reference edge, yet it
+    # answered the last reference edge: still late, as at every edge after
+    ring.div_edges.append(22_000.0)
+    assert reading_at(ring, 30_000.0, 22_000.0, 38_000.0) == (0xFFF, 1)
+    ring.div_edges.append(38_000.0)
+    assert reading_at(ring, 40_000.0, 38_000.0, 54_000.0) == (0xFFF, 1)
+    assert reading_at(ring, 50_000.0, 38_000.0, 54_000.0) == (0xFFF, 1)
+
+
+def test_arbiter_of_a_fast_divider_and_in_range_codes():
+    ring = plant()
+    ring.running, ring.tdc_clear = True, 0
+    lsb, offset = ring.corner.lsb_ps, ring.corner.offset_ps
+
+    # two divider edges a reference period: early, though the next edge is nearer
+    ring.div_edges = [2_000.0, 7_000.0]
+    assert reading_at(ring, 10_000.0, 7_000.0, 12_000.0) == (0, 0)
+
+    # in range the flash code stands, on either side of the threshold
+    ring.div_edges.append(20_000.0 + offset + 2.5 * lsb)
+    word, sign = reading_at(ring, 20_000.0, 20_000.0 + offset + 2.5 * lsb, 30_000.0)
+    assert (word, sign) == ((1 << 8) - 1, 1)
+    word, sign = reading_at(ring, 30_000.0, 20_000.0, 30_000.0 + offset - 1.5 * lsb)
+    assert (word, sign) == ((1 << 4) - 1, 0)
+
+    # a clear forgets every edge before it
+    ring.tdc_clear = 1
+    assert reading_at(ring, 40_000.0, 20_000.0, 41_000.0) == (0, 0)
+    assert ring.arbiter == 0 and ring.arbiter_seen == len(ring.div_edges)
