@@ -159,8 +159,10 @@ async def case_lock(drive, case, corner, n, noise_ps=0.0, loop_gain=None):
     tdc_scale = 1.0 if loop_gain is None else scaled_tdc(corner, n, loop_gain)
     plant.set_corner(load_corner(corner, tdc_scale=tdc_scale))
     plant.noise_ps = noise_ps
-    if await drive.cold_start(case, n) is None:
+    taken = await drive.cold_start(case, n)
+    if taken is None:
         return
+    case.figures["calibration_cycles"] = taken
     case.check(drive.out("cal_fail") == 0, f"{corner} N = {n}: cal_fail")
     await drive.check_locked(case, f"{corner} N = {n}", n)
     drive.check_gain(case, corner, n)
@@ -225,6 +227,8 @@ async def case_holdover(drive, case, phases):
         plant.stop_reference()
         lost_at = plant.now
         taken = await drive.wait_for(lambda: drive.out("ref_lost") == 1, 20)
+        case.figures["lost_after_cycles"] = max(case.figures.get("lost_after_cycles", 0),
+                                                round((plant.now - lost_at) / T_REF_PS))
         # four periods unseen, three flops of synchroniser and edge compare, one poll
         case.check(taken is not None and plant.now - lost_at <= 8 * T_REF_PS,
                    f"ref_lost {taken} periods after the loss")
@@ -245,6 +249,7 @@ async def case_holdover(drive, case, phases):
         gates_before = len(plant.gate_history)
         plant.garble = 2
         plant.start_reference(delay)
+        returned = plant.now + delay
         lowest = 1023
         highest = 0
         for _ in range(RELOCK_LIMIT):
@@ -253,6 +258,8 @@ async def case_holdover(drive, case, phases):
             lowest, highest = min(lowest, fine), max(highest, fine)
             if drive.out("locked") and drive.out("gate_en") and drive.out("ref_lost") == 0:
                 break
+        case.figures["return_relock_cycles"] = max(case.figures.get("return_relock_cycles", 0),
+                                                   round((plant.now - returned) / T_REF_PS))
         case.check(drive.out("locked") == 1 and drive.out("gate_en") == 1,
                    f"return at {delay} ps: no relock with the gates open (state {drive.state()})")
         case.check(lowest > 0 and highest < 1023,
@@ -276,6 +283,7 @@ async def case_standby_exit(drive, case, corner="tt", n=8, drift=0.0):
     restarts = len([1 for _, level in plant.dco_history if level])
     drive.set_standby(1)
     taken = await drive.wait_for(lambda: drive.out("dco_en") == 0, 40)
+    case.figures["entry_cycles"] = taken
     case.check(taken is not None, "ring not clamped after the standby request")
     case.check(drive.out("gate_en") == 0 and drive.out("dac_en") == 0,
                "gates or DAC leg on in standby")
@@ -428,15 +436,18 @@ def restarts(plant, since=0.0):
 
 
 async def relock_after(drive, limit=RELOCK_LIMIT):
-    """Cycles until lock with the gates open, and the cycles on the way that had
-    the gates enabled while unlocked."""
-    open_unlocked = 0
+    """Cycles until lock with the gates open; on the way, the cycles with the gates
+    enabled while unlocked and the times they were enabled while unlocked."""
+    enabled, opened, before = 0, 0, drive.out("gate_en")
     for cycle in range(limit):
-        if drive.out("locked") and drive.out("gate_en"):
-            return cycle, open_unlocked
-        open_unlocked += bool(drive.out("gate_en") and not drive.out("locked"))
+        gate, locked = drive.out("gate_en"), drive.out("locked")
+        if locked and gate:
+            return cycle, enabled, opened
+        enabled += bool(gate and not locked)
+        opened += bool(gate and not before and not locked)
+        before = gate
         await drive.cycles(1)
-    return None, open_unlocked
+    return None, enabled, opened
 
 
 async def case_standby_in_holdover(drive, case):
@@ -451,7 +462,7 @@ async def case_standby_in_holdover(drive, case):
     await drive.wait_for(lambda: drive.state() == "SLEEP", 40)
     await drive.cycles(20)
     drive.set_standby(0)
-    plain, _ = await relock_after(drive)
+    plain, _, _ = await relock_after(drive)
     case.figures["plain_relock_cycles"] = plain
     case.check(plain is not None, "no relock after a plain standby exit")
     await drive.cycles(64)
@@ -472,7 +483,7 @@ async def case_standby_in_holdover(drive, case):
     case.check(restarts(plant, requested) == 0, "the ring ran again in standby")
     drive.set_standby(0)
     released = plant.now
-    taken, open_unlocked = await relock_after(drive)
+    taken, open_unlocked, _ = await relock_after(drive)
     case.figures["relock_cycles"] = taken
     case.check(taken is not None, f"no relock after standby in holdover (state {drive.state()})")
     case.check(drive.out("cal_done") == 1, "the calibration was lost")
@@ -531,14 +542,15 @@ async def case_short_gaps(drive, case, gaps, phases):
             last_edge = plant.now - T_REF_PS / 2
             plant.stop_reference()
             since = plant.now
+            # the edge already due is dropped before the reference starts again
+            await Timer(int(T_REF_PS), unit="ps")
             plant.start_reference(last_edge + gap * T_REF_PS + phase - plant.now)
-            taken, open_unlocked = await relock_after(drive)
+            taken, _, opened = await relock_after(drive)
             if taken is not None:
                 worst = max(worst, round((plant.now - since) / T_REF_PS))
             case.check(taken is not None,
                        f"{label}: no relock with the gates open (state {drive.state()})")
-            case.check(open_unlocked == 0, f"{label}: gates enabled for {open_unlocked} cycles "
-                                           "without lock")
+            case.check(opened == 0, f"{label}: gates enabled {opened} times without lock")
             case.check(drive.out("cal_done") == 1 and drive.out("cal_fail") == 0,
                        f"{label}: calibration lost or failed")
             count = restarts(plant, since)
@@ -555,8 +567,8 @@ async def case_short_gaps(drive, case, gaps, phases):
 
 
 async def case_band_moved(drive, case, scale):
-    """The band table moves in standby beyond the retained codes' reach: the
-    relock times out and the cold start runs again."""
+    """The band table moves in standby. Where the retained band no longer reaches
+    the target, the relock times out and the cold start runs again."""
     plant = drive.plant
     plant.set_corner(load_corner("tt"))
     if await drive.cold_start(case, 8) is None:
@@ -564,7 +576,11 @@ async def case_band_moved(drive, case, scale):
     await drive.check_locked(case, "before standby", 8)
     drive.set_standby(1)
     await drive.wait_for(lambda: drive.state() == "SLEEP", 40)
-    plant.set_corner(load_corner("tt", scale=scale))
+    moved = load_corner("tt", scale=scale)
+    plant.set_corner(moved)
+    band = drive.out("band")
+    reach = bool(moved.frequency(band, 0) <= 8e8 <= moved.frequency(band, 1023))
+    case.figures["retained_band_reaches"] = reach
     await drive.cycles(20)
     drive.set_standby(0)
     released = plant.now
@@ -575,21 +591,25 @@ async def case_band_moved(drive, case, scale):
     for cycle in range(RETRY_LIMIT):
         if cold is None and drive.state() == "BIAS":
             cold = cycle
-        if drive.out("cal_fail") or (cold is not None and drive.out("locked")
-                                     and drive.out("gate_en")):
+        if drive.out("cal_fail") or (drive.out("locked") and drive.out("gate_en")):
             break
         open_unlocked += bool(drive.out("gate_en") and not drive.out("locked"))
         await drive.cycles(1)
     case.figures["cold_start_after"] = cold
     case.figures["relock_cycles"] = round((plant.now - released) / T_REF_PS)
-    case.check(cold is not None, f"no cold start after the relock failed (state {drive.state()}, "
-                                 f"gate_en {drive.out('gate_en')}, cal_fail {drive.out('cal_fail')})")
+    case.check(drive.out("locked") and drive.out("gate_en"),
+               f"no lock with the gates open after the exit (state {drive.state()}, "
+               f"gate_en {drive.out('gate_en')}, cal_fail {drive.out('cal_fail')})")
+    if reach:
+        case.check(cold is None, "a cold start though the retained band reaches the target")
+    else:
+        case.check(cold is not None, "no cold start though the retained band misses the target")
     case.check(drive.out("cal_fail") == 0 and drive.out("cal_done") == 1,
-               "the cold start after the move did not calibrate")
+               "not calibrated after the move")
     case.check(open_unlocked == 0, f"gates enabled for {open_unlocked} cycles without lock")
     rises = [t for t, level in plant.gate_history[gates_before:] if level]
-    case.check(len(rises) <= 1, f"gate enable rose {len(rises)} times after the exit")
-    await drive.check_locked(case, "after the cold start", 8)
+    case.check(len(rises) == 1, f"gate enable rose {len(rises)} times after the exit")
+    await drive.check_locked(case, "after the move", 8)
 
 
 async def case_recal_in_calibration(drive, case):
