@@ -149,7 +149,7 @@ corner holds. A second configuration, ``signoff/crossings.toml``, runs the
 dco and tdc benches at four such crossings with the band, overlap, lock
 margin, drift and TDC rows. Its figures below come from the same CI run.
 The drift allowance at ss with low resistance and capacitance at 125 C is
-missed and listed as an open item (section 10).
+missed and listed as an open item (section 11).
 
 ===================================== ============== ============ ============ ============ ============
 Parameter                             Limit          ss, low RC,  ss, low RC,  ff, high RC, ff, high RC,
@@ -333,7 +333,9 @@ code within 0.2 %. The ring is clamped and restarted on a reference edge,
 and the loop closes with gains safe for G up to 0.6.
 
 Once the lock monitor has held the error within two TDC codes for 64
-cycles, the integrator is frozen and the fine code is stepped by one or two
+cycles and the loop has run 512 more cycles in lock, so that at a low G the
+integrator has settled to within a tenth of a code, the integrator is frozen
+and the fine code is stepped by one or two
 codes each way, turning each time the error passes 4 codes from the
 threshold. The time of 8 such legs gives G = 64 / (s X), X being their
 cycles less 42, and Kp = 0.17 / G and Ki = 0.005 / G are loaded. After a
@@ -344,7 +346,9 @@ the gains are divided by it (held to 1 to 4). After a third lock the gates
 open in phase order. A G outside 0.04 to 0.6, a band search that finds no
 band, or a lock that does not come within 8191 cycles sets cal_fail, parks
 the DCO in the nearest band and keeps the gates closed until a reset or a
-recalibration command.
+recalibration command. Every later relock has the same timeout: a relock on
+the retained codes that runs out reruns the cold start. A recalibration
+command is held until the sequencer reaches lock or cal_fail.
 
 The plot shows a cold start at tt with N = 6 in the logic bench: the band
 search from band 31, the fine search, the restart, the loop-gain legs, the
@@ -365,12 +369,12 @@ Band search                       136 a band, from band 31 to the chosen band
 Band check at 12.5 % or 87.5 %    136
 Fine search                       5200 (10 windows of 520)
 Aligned restart                   4 (2 clamped, release, arbiter release)
-First lock                        65 or more
+First lock                        65 or more, then 512 of settling
 Loop gain measurement             2 coarse and 8 timed legs of 5.3 + 8 / (G s)
 Second lock                       65 or more
 Threshold gain                    2064 and 28 for the division
 Third lock, gates open            65 or more
-Whole cold start                  10,800 to 13,000 in the logic bench's lock cases
+Whole cold start                  11,400 to 13,700 in the logic bench's lock cases
 ================================= =============================================
 
 The standby request is synchronised to the reference clock. Entry freezes
@@ -390,23 +394,30 @@ Clamp after gates closed          2, the ring register one more
 Release synchroniser              2
 DAC leg on                        1
 Restart and arbiter release       2
-Loop closed to gates open         65 or more (73 from the release at tt)
+Loop closed to gates open         65 or more (113 from the release, section 10)
 ================================= =============================================
 
 A lost reference is seen by the watchdog on the divider clock after four
-divider periods with no reference edge. The divider domain then selects the
-rounded integrator as the fine code (holdover), the reference domain's hold
-flop is set by the watchdog itself, and locked falls at once. The gates stay
-open in holdover. Once the reference has been back for 16 cycles, the gates
+divider periods with no reference edge. The watchdog itself sets a hold
+flop, which loads the rounded integrator into the fine register without a
+clock (holdover) and clears the locked pin at once. The sequencer, filter
+and lock monitor take the hold through a second flop on the reference clock,
+since the watchdog can fire after a short gap has ended. The gates stay
+open in holdover, and the lost state never opens them. Once the reference has been back for 16 cycles, the gates
 close, the ring restarts aligned with the held codes, and the gates open
 again after lock. A standby request in holdover is taken by the divider
-domain, which closes the gates and clamps the ring. A standby exit or a
+domain, which closes the gates and clamps the ring. The watchdog and that
+path are cleared once the sequencer holds the ring stopped, and the hold is
+let go then, before the aligned restart. A standby exit or a
 reference return before the calibration has finished reruns the cold start.
 When the request is released with no reference, a wake flag reaches the
 ref_lost pin through an RC delay longer than an ordinary wake (150 ns in the
 logic bench).
 
-Reset clears gate_en at once. The ring is clamped only once gate_st reports
+Every control that reaches an analog pin (band, fine, n_sel, dco_en, dac_en,
+div_rst, tdc_clr, gate_en and gate_clr) is a flop, loaded from the
+sequencer's next state, and bias_en is tied high. Reset clears gate_en at
+once. The ring is clamped only once gate_st reports
 every gate closed, and the gates are cleared while it is clamped, so no
 short pulse leaves the IP. The logic bench's reset test, from power-up with
 the gate latches open or closed and with either clock, both or neither
@@ -417,7 +428,34 @@ after the bias wait it restarts the ring aligned with the BAND and FINE
 codes, closes the loop with the register gains and opens the gates three
 cycles after the first fine update. The loop bench runs this mode.
 
-10 Open items
+10 Sequence timing
+------------------
+
+The table gives the sequences' times in reference cycles from one run of the
+logic bench on commit 5ca6cfe: the RTL around the phase-domain plant built
+from the corners' schematic bench results, at tt and N = 8 unless the row
+says otherwise. Each figure names its case. Cycles are counted by a poll
+once a reference period.
+
+============================= ===================================== ========= ======================
+Sequence                      From and to                           Cycles    Case
+============================= ===================================== ========= ======================
+Cold start, N = 6             N written to calibrated, gates open   11,438    lock_n6_tt
+Cold start, all lock cases    the same, N = 5 to 8, G 0.045 to 0.55 11,369 to lock cases
+                                                                    13,696
+Standby entry                 request to ring clamped               8         standby_exit
+Standby exit                  release to lock, gates open           113       standby_exit
+Standby exit in holdover      release to lock, gates open           114       standby_in_holdover
+Loss of reference             last edge to ref_lost                 7         holdover_return
+Reference return              first edge to lock, gates open,       136       holdover_return
+                              worst of four phases
+Gap of 3 to 7 periods         gap to lock, gates open, worst of 20  176       holdover_short_gaps
+Band table -20 % in standby   release to the cold start             8,199     standby_band_down
+                              release to lock, gates open           21,649    standby_band_down
+Band table +20 % in standby   release to lock on the retained band  1,007     standby_band_up
+============================= ===================================== ========= ======================
+
+11 Open items
 -------------
 
 The figures above come from schematics. The DCO core is not drawn yet, so no
