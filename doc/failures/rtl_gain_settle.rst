@@ -11,7 +11,7 @@ scaled for G = 0.045) the integrator stood 0.98 codes below its settled value
 when it was frozen, the first leg never reached its mark, and the leg
 timeout set cal_fail.
 
-The loop now stays closed for 511 more cycles in lock before the integrator
+The loop now stays closed for 512 more cycles in lock before the integrator
 is frozen, about three time constants of the safe gains at G = 0.04. In the
 same case the integrator is 0.08 codes off when frozen, and the calibration
 finds G 1.0 % low (G is 0.0451). At G = 0.55 (lock_g_055) it is 1.3 % low,
