@@ -47,6 +47,7 @@ LAG_STEPS   = 50           # 80 moved tau and the settling time by 0.3 % at most
 DNL_BANDS   = (0, 31)      # least and most unit current
 DNL_CODES   = sorted({0, 1, 1023} | {code for bit in range(1, 10)
                                      for code in ((1 << bit) - 1, 1 << bit)})
+CARRY_CODES = [0, 383, 384, 511, 512, 1023]   # DNL at the stepped carries, end points
 MAIN_DIODE  = f"@m.{dco_sweep.INSTANCE}.xdco.xmmain_diode.msky130_fd_pr__pfet_01v8_lvt[id]"
 
 
@@ -269,6 +270,12 @@ def main():
         print(f"band {dnl_band} DNL at the carries (LSB): {listed}")
         worst.append(band_worst)
     print(f"dac_dnl_lsb = {max(abs(value) for value in worst):.3f}")
+
+    # DNL of the stepped carries at the band of the steps, for the loop model
+    currents = dac_currents(header, netlists, folder / "dnl_steps", band, CARRY_CODES)
+    steps, _ = carry_dnl(CARRY_CODES, currents)
+    listed = ", ".join(f"{code}: {steps[code]:+.2f}" for code in (383, 511))
+    print(f"band {band} DNL at the stepped carries (LSB): {listed}")
 
 
 if __name__ == "__main__":
