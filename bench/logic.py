@@ -55,8 +55,13 @@ def run(runner, folder, module, out, **env):
 
 
 def limit_cycles():
-    """Model's worst limit cycle over one fine step of offset at each point's lock code."""
-    worst = 0.0
+    """Model's worst limit cycle over one fine step of offset at each point.
+
+    Each point is taken at its lock code on a smooth DAC, and again with the
+    lock on each carry that dco_step measures, with the corner's carry DNL
+    and phase steps. Returns the worst of each kind.
+    """
+    smooth, carried = 0.0, 0.0
     for name, n in LIMIT_CYCLE_POINTS:
         corner = load_corner(name)
         band, fine = corner.lock_point(n)
@@ -65,15 +70,24 @@ def limit_cycles():
                                        n * 100e6, corner.gain(band, fine))
         print(f"limit cycle {name} N = {n}: band {band}, fine {fine}, G {gain:.4f}, "
               f"{pp * 1e12:.2f} ps peak-to-peak (model)")
-        worst = max(worst, pp)
-    return worst
+        smooth = max(smooth, pp)
+
+        for carry in sorted(corner.carry_steps):
+            carry_gain = corner.loop_gain(band, carry, n)
+            on_carry = loop_model.carry_limit_cycle_pp(
+                loop_model.gains(carry_gain), n, corner.lsb_ps * 1e-12, corner.table(band),
+                carry, corner.carry_steps)
+            print(f"limit cycle {name} N = {n} on carry {carry}: band {band}, "
+                  f"G {carry_gain:.4f}, {on_carry * 1e12:.2f} ps peak-to-peak (model)")
+            carried = max(carried, on_carry)
+    return smooth, carried
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
-    worst_cycle = limit_cycles()
+    smooth_cycle, carry_cycle = limit_cycles()
     runner = build(folder / "sim")
 
     # reset test, one fresh simulation for each ordering
@@ -102,7 +116,9 @@ def main():
     print(f"logic_wall_s = {time.time() - started:.0f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"logic_cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
-    print(f"limit_cycle_ps = {worst_cycle * 1e12:.2f}")
+    print(f"limit_cycle_smooth_ps = {smooth_cycle * 1e12:.2f}")
+    print(f"limit_cycle_carry_ps = {carry_cycle * 1e12:.2f}")
+    print(f"limit_cycle_ps = {max(smooth_cycle, carry_cycle) * 1e12:.2f}")
     print(f"failures = {failures}")
     print(f"cases = {len(results)}")
     print(f"reset_unknowns = {unknowns}")

@@ -7,11 +7,16 @@ import math
 import random
 from pathlib import Path
 
+import sys
+
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ROOT / "tests" / "cases" / "logic_corners.json"
+sys.path.insert(0, str(ROOT / "model"))
+
+import loop_model                       # noqa: E402
 
 T_REF_PS    = 10_000.0
 TDC_DELAY   = 1_000       # TDC outputs settle after the reference edge
@@ -23,6 +28,8 @@ WAKE_DELAY  = 150_000     # RC on the wake flag, longer than an ordinary wake
 FINE_CODES  = 1024
 SHAPE_CODES = [0, 256, 512, 768, 1023]
 SEARCH_CODE = 480         # the band search's code in rtl/sequencer.sv
+DNL_BANDS   = (0, 31)     # bands of the dco_step bench's DNL
+CARRIES     = ("384", "512")
 
 
 class PlantError(RuntimeError):
@@ -44,20 +51,39 @@ class Corner:
             raise PlantError(f"{name}: the fine-curve shape must rise from 0 to 1 at 5 codes")
         self.name = name
         self.bands = bands * scale
-        self.curve = PchipInterpolator(SHAPE_CODES, shape)(np.arange(FINE_CODES))
+        smooth = PchipInterpolator(SHAPE_CODES, shape)
+        self.curve = smooth(np.arange(FINE_CODES))
+        self.dnl = _carry_dnl(name, entry)
+        self.carry_steps = _carry_steps(name, entry)
+        self.carry_band = entry["carry_band"]
+        # DNL read at bands 0 and 31, straight in the band between them
+        self.curves = np.empty((32, FINE_CODES))
+        for band in range(32):
+            share = (band - DNL_BANDS[0]) / (DNL_BANDS[1] - DNL_BANDS[0])
+            dnl = self.dnl[0] + (self.dnl[1] - self.dnl[0]) * share
+            self.curves[band] = smooth(loop_model.dac_codes(dnl, SHAPE_CODES))
+        if np.any(np.diff(self.curves, axis=1) <= 0):
+            raise PlantError(f"{name}: a carry makes the DAC fall")
         self.lsb_ps = float(entry["tdc_lsb_ps"]) * tdc_scale
         self.offset_ps = float(entry["tdc_offset_ps"])
         self.tau_ps = float(entry["dac_tau_ns"]) * 1e3
         self.restart_offset_ps = float(entry.get("restart_offset_ps", 0.0)) + restart_offset_ps
 
     def frequency(self, band, fine):
+        """Ring frequency at BAND and FINE, with the DAC's carry steps."""
         low, high = self.bands[band]
-        return low + (high - low) * self.curve[fine]
+        return low + (high - low) * self.curves[band][fine]
+
+    def table(self, band):
+        """Ring frequency at every fine code of BAND."""
+        low, high = self.bands[band]
+        return low + (high - low) * self.curves[band]
 
     def gain(self, band, fine):
-        """Hz a fine code at FINE."""
+        """Hz a fine code at FINE, on the smooth curve without the carries."""
         low, high = max(fine - 8, 0), min(fine + 8, FINE_CODES - 1)
-        return (self.frequency(band, high) - self.frequency(band, low)) / (high - low)
+        width = self.bands[band][1] - self.bands[band][0]
+        return width * (self.curve[high] - self.curve[low]) / (high - low)
 
     def lock_point(self, n):
         """Band and fine code the band search gives for N, by the same rule."""
@@ -73,6 +99,40 @@ class Corner:
     def loop_gain(self, band, fine, n):
         f0 = self.frequency(band, fine)
         return n * self.gain(band, fine) / (f0 ** 2 * self.lsb_ps * 1e-12)
+
+
+def _carry_dnl(name, entry):
+    try:
+        dnl = np.asarray(entry["carry_dnl_lsb"], dtype=float)
+    except (KeyError, TypeError, ValueError):
+        raise PlantError(f"{name}: no DNL of the DAC's carries") from None
+    if dnl.shape != (len(DNL_BANDS), loop_model.BITS) or not np.all(np.isfinite(dnl)):
+        raise PlantError(f"{name}: the carry DNL needs {loop_model.BITS} figures at each of "
+                         f"bands {DNL_BANDS}")
+    if not isinstance(entry.get("carry_band"), int) or not 0 <= entry["carry_band"] < 32:
+        raise PlantError(f"{name}: no band for the carry steps")
+    return dnl
+
+
+def _carry_steps(name, entry):
+    """{carry code: (up, down)} in seconds, each the mean of its measured changes."""
+    steps = entry.get("carry_steps_ps")
+    if not isinstance(steps, dict) or sorted(steps) != sorted(CARRIES):
+        raise PlantError(f"{name}: carry steps needed at {', '.join(CARRIES)}")
+    found = {}
+    for code in CARRIES:
+        pair = []
+        for direction in ("up", "down"):
+            values = steps[code].get(direction) if isinstance(steps[code], dict) else None
+            try:
+                values = np.asarray(values, dtype=float)
+            except (TypeError, ValueError):
+                values = np.array([])
+            if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+                raise PlantError(f"{name}: carry {code} has no step {direction}")
+            pair.append(float(values.mean()) * 1e-12)
+        found[int(code)] = tuple(pair)
+    return found
 
 
 def load_corner(name, **changes):

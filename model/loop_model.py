@@ -19,6 +19,7 @@ FINE_MAX       = FINE_CODES - 1
 INTEGRATOR_MAX = (FINE_CODES << FRACTION) - 1
 MANTISSA_MAX   = 63
 SHIFT_MAX      = 15
+BITS           = 10
 
 
 class ModelError(ValueError):
@@ -158,6 +159,76 @@ def gains(g, alpha=0.17, beta=0.005):
 
 
 # ------------------------------------------------------------------------------
+# DAC carries
+# ------------------------------------------------------------------------------
+def carry_bit(code):
+    """Lowest set bit of CODE, the bit that the step from CODE - 1 turns on."""
+    code = _whole(code, 1, FINE_MAX, "carry code")
+    return (code & -code).bit_length() - 1
+
+
+def dac_codes(dnl_lsb, anchors=(0, FINE_MAX)):
+    """Effective code of each fine code of a binary DAC with carry errors.
+
+    DNL_LSB[k] is the DNL of every step onto a code whose lowest set bit is
+    k, as the binary carry at code 2^k shows it. The INL that the steps add
+    up to is taken off along straight lines between ANCHORS, the codes at
+    which the smooth curve was measured, so that the effective code equals
+    the code there.
+    """
+    dnl = np.asarray(dnl_lsb, dtype=float)
+    if dnl.shape != (BITS,) or not np.all(np.isfinite(dnl)):
+        raise ModelError(f"the DAC needs one finite DNL for each of its {BITS} bits")
+    anchors = np.asarray(anchors)
+    if anchors.ndim != 1 or anchors.size < 2 or anchors[0] != 0 or anchors[-1] != FINE_MAX \
+            or np.any(np.diff(anchors) <= 0):
+        raise ModelError(f"anchor codes must rise from 0 to {FINE_MAX}")
+    codes = np.arange(FINE_CODES)
+    lowest = np.zeros(FINE_CODES, dtype=int)
+    lowest[1:] = [carry_bit(code) for code in codes[1:]]
+    steps = np.where(codes > 0, dnl[lowest], 0.0)
+    inl = np.cumsum(steps)
+    return codes + inl - np.interp(codes, anchors, inl[anchors])
+
+
+def carry_table(dco_hz, dnl_lsb, anchors=(0, FINE_MAX)):
+    """DCO table DCO_HZ with the carry errors of the DAC put in (see dac_codes)."""
+    table = _dco_table(dco_hz)
+    effective = dac_codes(dnl_lsb, anchors)
+    return np.interp(effective, np.arange(FINE_CODES), table)
+
+
+def _carry_steps(carry_steps):
+    """Checked {carry code: (up, down)} phase steps in seconds."""
+    if carry_steps is None:
+        return {}
+    checked = {}
+    for code, pair in dict(carry_steps).items():
+        code = _whole(code, 1, FINE_MAX, "carry code")
+        if len(pair) != 2:
+            raise ModelError(f"carry {code} needs a phase step up and one down")
+        checked[code] = (_finite(pair[0], f"carry {code} step up"),
+                         _finite(pair[1], f"carry {code} step down"))
+    return checked
+
+
+def carry_phase(old, new, carry_steps):
+    """Phase step of the ring when its code moves from OLD to NEW, later edges positive.
+
+    CARRY_STEPS maps a carry code c to the settled phase steps (up, down)
+    of a change from c - 1 to c and back. A move across several carries
+    takes each of them.
+    """
+    total = 0.0
+    for code, (up, down) in carry_steps.items():
+        if old < code <= new:
+            total += up
+        elif new < code <= old:
+            total += down
+    return total
+
+
+# ------------------------------------------------------------------------------
 # Recurrence
 # ------------------------------------------------------------------------------
 def dco_line(f0_hz, kdco_hz, fine0=512):
@@ -197,7 +268,7 @@ def dco_period(n, f_start_hz, f_target_hz, tau_s):
 
 def simulate(gains, n, t_lsb_s, dco_hz, cycles, t_ref_s=10e-9, start_error_s=0.0,
              fine_start=512, step_s=0.0, step_cycle=None, ref_offset=0.0, dco_tau_s=0.0,
-             integrator_start=None, residue_start=0):
+             integrator_start=None, residue_start=0, carry_steps=None):
     """Per-cycle phase error, TDC code, sign and fine code of the locked loop.
 
     Cycle k samples the phase error at reference edge k. Its fine code governs
@@ -206,7 +277,8 @@ def simulate(gains, n, t_lsb_s, dco_hz, cycles, t_ref_s=10e-9, start_error_s=0.0
     STEP_CYCLE on. REF_OFFSET raises the reference frequency by that share.
     DCO_TAU_S is the lag with which the ring follows a new fine code.
     INTEGRATOR_START and RESIDUE_START are the filter's state before cycle 0,
-    by default FINE_START with no fraction.
+    by default FINE_START with no fraction. CARRY_STEPS adds the phase step
+    of each carry that a code change crosses (see carry_phase).
     """
     gains = _check_gains(gains)
     n = _whole(n, 1, 1 << 16, "N")
@@ -225,6 +297,7 @@ def simulate(gains, n, t_lsb_s, dco_hz, cycles, t_ref_s=10e-9, start_error_s=0.0
     dco_tau_s = _finite(dco_tau_s, "DCO lag")
     if dco_tau_s < 0.0:
         raise ModelError("the DCO lag must not be negative")
+    carry_steps = _carry_steps(carry_steps)
 
     integrator = fine_start << FRACTION if integrator_start is None else \
         _whole(integrator_start, 0, INTEGRATOR_MAX, "start integrator")
@@ -245,6 +318,8 @@ def simulate(gains, n, t_lsb_s, dco_hz, cycles, t_ref_s=10e-9, start_error_s=0.0
         governing.append(fine)
         length, frequency = dco_period(n, frequency, table[governing[k + 1]], dco_tau_s)
         error += length - period
+        if carry_steps:
+            error += carry_phase(governing[k], governing[k + 1], carry_steps)
     return run
 
 
@@ -275,6 +350,32 @@ def limit_cycle_pp(gains, n, t_lsb_s, f0_hz, kdco_hz, points=16, cycles=800, tai
         offset = index / points
         table = dco_line(f0_hz, kdco_hz, fine0=512 + offset)
         run = simulate(gains, n, t_lsb_s, table, cycles, t_ref_s=n / f0_hz)
+        settled = run.error_s[-tail:]
+        worst = max(worst, float(settled.max() - settled.min()))
+    return worst
+
+
+def carry_limit_cycle_pp(gains, n, t_lsb_s, dco_hz, carry, carry_steps=None, points=16,
+                         cycles=800, tail=256):
+    """Worst peak-to-peak phase error of the settled loop with its lock on a carry.
+
+    DCO_HZ is the table with the DAC's carry errors, and the lock frequency
+    is placed at POINTS even fractions of the step from CARRY - 1 to CARRY,
+    the reference period following it. The loop starts at CARRY - 1, and
+    CARRY_STEPS are the phase steps of the carries (see carry_phase).
+    """
+    points = _whole(points, 1, 4096, "points")
+    tail = _whole(tail, 2, cycles, "tail")
+    carry = _whole(carry, 1, FINE_MAX, "carry code")
+    table = _dco_table(dco_hz)
+    below, above = table[carry - 1], table[carry]
+    if not above > below:
+        raise ModelError(f"the DCO does not rise across the carry at {carry}")
+    worst = 0.0
+    for index in range(points):
+        lock_hz = below + (above - below) * index / points
+        run = simulate(gains, n, t_lsb_s, table, cycles, t_ref_s=n / lock_hz,
+                       fine_start=carry - 1, carry_steps=carry_steps)
         settled = run.error_s[-tail:]
         worst = max(worst, float(settled.max() - settled.min()))
     return worst

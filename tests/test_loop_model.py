@@ -344,3 +344,181 @@ def test_lag_shifts_the_period_after_each_code_change():
     gained = step * KDCO * 2e-9 / F0 * (1.0 - np.exp(-5.0))
     assert difference[first + 2] - difference[first + 1] == pytest.approx(gained, rel=1e-3)
     assert abs(gained) > 3 * PS
+
+
+# ------------------------------------------------------------------------------
+# DAC carries
+# ------------------------------------------------------------------------------
+def one_carry(bit, dnl):
+    steps = np.zeros(model.BITS)
+    steps[bit] = dnl
+    return steps
+
+
+@pytest.mark.parametrize("code, bit", [(1, 0), (2, 1), (383, 0), (384, 7), (512, 9), (768, 8)])
+def test_carry_bit_is_the_lowest_set_bit(code, bit):
+    assert model.carry_bit(code) == bit
+
+
+def test_one_dnl_step_gives_its_period_step():
+    # DNL +0.5 at the 512 carry: that step is 1.5 codes less the end-point share
+    table = model.carry_table(model.dco_line(F0, KDCO), one_carry(9, 0.5))
+    share = 0.5 / model.FINE_MAX
+    assert table[512] - table[511] == pytest.approx(KDCO * (1.5 - share), rel=1e-9)
+    assert table[511] - table[510] == pytest.approx(KDCO * (1.0 - share), rel=1e-9)
+    assert table[0] == pytest.approx(F0 - 512 * KDCO) and \
+        table[-1] == pytest.approx(F0 + 511 * KDCO)
+    period = N / table[511] - N / table[512]
+    assert period == pytest.approx(N * KDCO * (1.5 - share) / F0 ** 2, rel=2e-3)
+
+    # and -0.5 at 384: the carry steps half a code, every code at or above it sits lower
+    lower = model.carry_table(model.dco_line(F0, KDCO), one_carry(7, -0.5))
+    assert lower[384] - lower[383] == pytest.approx(KDCO * (0.5 + 0.5 * 4 / model.FINE_MAX),
+                                                    rel=1e-9)
+    assert lower[640] - lower[639] == pytest.approx(lower[384] - lower[383], rel=1e-9)
+    assert lower[383] - lower[382] > KDCO
+
+
+def test_anchors_keep_the_measured_codes():
+    steps = np.array([0.02, -0.03, 0.05, 0.2, 0.2, 0.15, 0.5, 0.45, 0.3, -0.7])
+    anchors = (0, 256, 512, 768, 1023)
+    effective = model.dac_codes(steps, anchors)
+    assert effective[list(anchors)] == pytest.approx(anchors, abs=1e-12)
+    # codes 257 to 512 hold 128 steps onto bit 0, 64 onto bit 1 and so on, one onto bit 7
+    # and the carry onto bit 9, whose sum the line from 256 to 512 spreads out
+    counts = [128, 64, 32, 16, 8, 4, 2, 1, 0, 1]
+    rise = float(np.dot(counts, steps))
+    assert rise == pytest.approx(8.39)
+    assert effective[512] - effective[511] == pytest.approx(1 - 0.7 - rise / 256, rel=1e-9)
+
+
+def test_smooth_dac_gives_the_old_table_and_limit_cycle():
+    line = model.dco_line(F0, KDCO)
+    assert np.array_equal(model.carry_table(line, np.zeros(model.BITS)), line)
+    gains = model.gains(model.loop_gain(N, KDCO, F0, 25 * PS))
+    old = model.limit_cycle_pp(gains, N, 25 * PS, F0, KDCO)
+    on_carry = model.carry_limit_cycle_pp(gains, N, 25 * PS, line, 512)
+    assert on_carry == pytest.approx(old, rel=0.05)
+
+
+@pytest.mark.parametrize("steps, anchors", [
+    (np.zeros(9), (0, 1023)), (np.full(10, np.nan), (0, 1023)), ([0.1] * 11, (0, 1023)),
+    (np.zeros(10), (1, 1023)), (np.zeros(10), (0, 512)), (np.zeros(10), (0, 600, 512, 1023)),
+])
+def test_dac_codes_refuse_garbled_carries(steps, anchors):
+    with pytest.raises(ModelError):
+        model.dac_codes(steps, anchors)
+
+
+def test_carry_phase_takes_each_carry_crossed_in_its_direction():
+    steps = {384: (-10e-12, -4e-12), 512: (-14e-12, 2e-12)}
+    assert model.carry_phase(383, 384, steps) == -10e-12
+    assert model.carry_phase(384, 383, steps) == -4e-12
+    assert model.carry_phase(510, 511, steps) == 0.0
+    assert model.carry_phase(512, 511, steps) == 2e-12
+    assert model.carry_phase(380, 520, steps) == pytest.approx(-24e-12)
+    assert model.carry_phase(520, 380, steps) == pytest.approx(-2e-12)
+
+
+def test_carry_step_moves_the_phase_after_the_crossing():
+    # no gain: the code dithers 511, 512 from a half-code integrator
+    line = model.dco_line(F0, KDCO)
+    plain = model.simulate((0, 0, 0, 0), N, 25 * PS, line, 8, t_ref_s=N / F0,
+                           fine_start=511, integrator_start=(511 << 10) + 512)
+    stepped = model.simulate((0, 0, 0, 0), N, 25 * PS, line, 8, t_ref_s=N / F0,
+                             fine_start=511, integrator_start=(511 << 10) + 512,
+                             carry_steps={512: (-10e-12, 3e-12)})
+    assert list(plain.fine) == [511, 512, 511, 512, 511, 512, 511, 512]
+    # cycle 1's code 512 governs the period that ends at edge 3, the first crossing
+    expect = np.cumsum([0, 0, 0, -10, 3, -10, 3, -10]) * PS
+    assert stepped.error_s - plain.error_s == pytest.approx(expect, abs=1e-18)
+
+
+@pytest.mark.parametrize("steps", [{512: (-10e-12,)}, {512: (np.nan, 0.0)}, {1024: (0.0, 0.0)},
+                                   {0: (0.0, 0.0)}, {512.0: (0.0, 0.0)}])
+def test_simulate_refuses_garbled_carry_steps(steps):
+    with pytest.raises(ModelError):
+        model.simulate(**dict(GOOD, carry_steps=steps))
+
+
+def test_carry_limit_cycle_grows_with_its_steps_and_refuses_a_falling_carry():
+    line = model.dco_line(F0, KDCO)
+    gains = model.gains(model.loop_gain(N, KDCO, F0, 25 * PS))
+    smooth = model.carry_limit_cycle_pp(gains, N, 25 * PS, line, 384)
+    wide = model.carry_limit_cycle_pp(gains, N, 25 * PS,
+                                      model.carry_table(line, one_carry(7, 0.8)), 384)
+    glitch = model.carry_limit_cycle_pp(gains, N, 25 * PS, line, 384, {384: (-15e-12, -15e-12)})
+    assert smooth < wide and 2 * smooth < glitch
+    falling = model.carry_table(line, one_carry(7, -1.5))
+    with pytest.raises(ModelError):
+        model.carry_limit_cycle_pp(gains, N, 25 * PS, falling, 384)
+
+
+# ------------------------------------------------------------------------------
+# Carries in the logic bench's plant
+# ------------------------------------------------------------------------------
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import logic_env  # noqa: E402
+
+CORNERS = Path(__file__).resolve().parents[1] / "tests" / "cases" / "logic_corners.json"
+
+
+def plant_entry(**changes):
+    import json
+
+    return dict(json.loads(CORNERS.read_text())["corners"]["tt"], **changes)
+
+
+def test_plant_carries_its_dnl_step():
+    corner = logic_env.Corner("tt", plant_entry())
+    low, high = plant_entry()["bands_mhz"][0]
+    # bit 9 at band 0 is -0.20 LSB, bit 7 (384) +0.48
+    step = corner.frequency(0, 512) - corner.frequency(0, 511)
+    assert step == pytest.approx(corner.gain(0, 512) * 0.8, rel=0.05)
+    step = corner.frequency(0, 384) - corner.frequency(0, 383)
+    assert step == pytest.approx(corner.gain(0, 384) * 1.48, rel=0.05)
+    assert corner.frequency(0, 0) == pytest.approx(low * 1e6)
+    assert corner.frequency(0, 1023) == pytest.approx(high * 1e6)
+    # band 31 takes its own row
+    top = corner.frequency(31, 512) - corner.frequency(31, 511)
+    assert top == pytest.approx(corner.gain(31, 512) * 0.75, rel=0.05)
+    assert corner.carry_steps == {384: pytest.approx((-9.7e-12, -5.9e-12)),
+                                  512: pytest.approx((-14.1e-12, -4.55e-12))}
+
+
+def test_plant_with_a_smooth_dac_keeps_its_curve():
+    corner = logic_env.Corner("tt", plant_entry(carry_dnl_lsb=[[0.0] * 10] * 2))
+    low, high = corner.bands[7]
+    assert [corner.frequency(7, code) for code in range(1024)] == \
+        pytest.approx(low + (high - low) * corner.curve, rel=1e-12)
+    assert np.array_equal(corner.table(7), [corner.frequency(7, code) for code in range(1024)])
+
+
+def test_crossings_take_the_carries_of_their_process():
+    import json
+
+    corners = json.loads(CORNERS.read_text())["corners"]
+    for name, entry in corners.items():
+        source = corners[entry.get("shape_from", name)]
+        for key in ("carry_dnl_lsb", "carry_steps_ps", "carry_band"):
+            assert entry[key] == source[key], (name, key)
+
+
+@pytest.mark.parametrize("changes", [
+    dict(carry_dnl_lsb=None), dict(carry_dnl_lsb=[[0.0] * 10]), dict(carry_dnl_lsb=[[0.0] * 9] * 2),
+    dict(carry_dnl_lsb=[[0.0] * 9 + [float("nan")]] * 2),
+    dict(carry_dnl_lsb=[[0.0] * 9 + [-1.2]] * 2), dict(carry_band=None), dict(carry_band=40),
+    dict(carry_steps_ps=None), dict(carry_steps_ps={"384": {"up": [-9.7], "down": [-3.7]}}),
+    dict(carry_steps_ps={"384": {"up": [-9.7], "down": []}, "512": {"up": [1.0], "down": [1.0]}}),
+    dict(carry_steps_ps={"384": {"up": ["x"], "down": [1.0]}, "512": {"up": [1.0], "down": [1.0]}}),
+    dict(carry_steps_ps={"384": {"up": [1.0]}, "512": {"up": [1.0], "down": [1.0]}}),
+])
+def test_plant_refuses_missing_or_garbled_carries(changes):
+    entry = plant_entry()
+    for key, value in changes.items():
+        if value is None:
+            del entry[key]
+        else:
+            entry[key] = value
+    with pytest.raises(logic_env.PlantError):
+        logic_env.Corner("bad", entry)
