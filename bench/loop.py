@@ -51,6 +51,15 @@ SWEEP       = 8           # readings of the threshold run, from the closing edge
 SWEEP_SPAN  = 1.0         # TDC steps either side of the tdc bench's threshold
 LOCK_CODE   = 6           # the TDC code from which the divider counts as late
 
+# Hold run with the lock on a carry of the fine DAC
+CARRIES      = (384, 512)  # the carries the plan names, 383 to 384 and 511 to 512
+CARRY_NS     = (5, 6, 7, 8)
+CARRY_SHARE  = 0.5         # lock this far up the carry's step
+CARRY_RETRY  = 0.01        # a nearest lock further off measures the next band of each N too
+CARRY_LIMIT  = 0.03        # largest reference offset that may put the lock on the carry
+BAND_UNIT    = 0.0556      # a band unit's share of the ring's capacitance, the dco sweep's guess
+CARRY_PRE_RUN = FIRST_EDGE + START_CYCLE * T_REF + SETTLED + 35e-9
+
 RING_PH0 = "xana.xring.ph0"
 SAVED = (["ref_in", "clk_ref", "div_rt"] + [f"clk_out{phase}" for phase in range(4)]
          + [RING_PH0])
@@ -411,16 +420,169 @@ def controller_parameters(blocks):
 
 
 # ------------------------------------------------------------------------------
+# Carry run plan
+# ------------------------------------------------------------------------------
+def worst_carry(dnl):
+    """The carry of {code: DNL in LSB} with the largest step, 1 + DNL, the lower code on a tie."""
+    if not dnl:
+        raise measure.MeasureError("no carry to choose from")
+    for code, value in dnl.items():
+        if not np.isfinite(value):
+            raise measure.MeasureError(f"carry {code} has no finite DNL")
+    return max(sorted(dnl), key=lambda code: dnl[code])
+
+
+def band_guesses(frequency_hz, band, bands=32):
+    """Ring frequency at one code in every band, from FREQUENCY_HZ measured in BAND.
+
+    Each band unit adds BAND_UNIT of the ring's capacitance, as the dco
+    sweep's first guess has it.
+    """
+    if not (np.isfinite(frequency_hz) and frequency_hz > 0 and 0 <= band < bands):
+        raise measure.MeasureError("band guesses need a positive frequency and a band in range")
+    units = np.arange(bands)
+    return frequency_hz * (1.0 + BAND_UNIT * band) / (1.0 + BAND_UNIT * units)
+
+
+def lock_offset(frequency_hz, n, period=T_REF):
+    """Share by which FREQUENCY_HZ runs above N times the reference."""
+    return frequency_hz * period / n - 1.0
+
+
+def nearest_bands(guesses_hz, ns=CARRY_NS):
+    """(N, band) pairs, for each N the band whose guess lies nearest N times the reference."""
+    guesses_hz = np.asarray(guesses_hz, dtype=float)
+    return [(n, int(np.argmin(np.abs(np.log1p(lock_offset(guesses_hz, n)))))) for n in ns]
+
+
+def next_bands(measured, bands=32):
+    """For each measured (N, band, Hz), the neighbouring band on the side of the target."""
+    pairs = []
+    for n, band, frequency in measured:
+        # a higher band holds more capacitance and runs slower
+        other = band + 1 if lock_offset(frequency, n) > 0 else band - 1
+        if 0 <= other < bands and (n, other) not in [(m, b) for m, b, _ in measured]:
+            pairs.append((n, other))
+    return pairs
+
+
+def nearest_lock(measured):
+    """The (N, band, Hz) of MEASURED whose frequency needs the smallest reference offset."""
+    if not measured:
+        raise measure.MeasureError("no band measured for the carry run")
+    return min(measured, key=lambda item: (abs(lock_offset(item[2], item[0])), item[0], item[1]))
+
+
+def carry_reference(below_hz, step_hz, n, share=CARRY_SHARE, limit=CARRY_LIMIT):
+    """Reference period that locks N ring cycles SHARE up the step from BELOW_HZ, and its offset.
+
+    The offset is the reference frequency's share above 1 / T_REF, and it
+    must stay within LIMIT.
+    """
+    if not (np.isfinite(below_hz) and below_hz > 0 and np.isfinite(step_hz) and step_hz > 0):
+        raise measure.MeasureError("the carry needs a positive frequency and step")
+    if not 0 < share < 1:
+        raise measure.MeasureError("the lock must lie inside the carry's step")
+    period = n / (below_hz + share * step_hz)
+    offset = T_REF / period - 1.0
+    if abs(offset) > limit:
+        raise measure.MeasureError(f"the carry needs the reference {offset * 100:+.2f} % off, "
+                                   f"beyond {limit * 100:g} %")
+    return period, offset
+
+
+def carry_crossings(codes, carry):
+    """Changes of the fine code in CODES that cross from below CARRY to it or above, or back."""
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or codes.size < 2:
+        raise measure.MeasureError("need two or more fine codes")
+    above = codes >= carry
+    return int(np.count_nonzero(above[1:] != above[:-1]))
+
+
+def measure_carry(header, netlists, folder, blocks):
+    """Carry, N, band and step of the carry run, measured at the corner.
+
+    The carry with the larger step at the preset band is taken. Its lower
+    code is run in the band of each N that the capacitance guess puts
+    nearest, and in the next band of each if none lies within CARRY_RETRY.
+    """
+    import dco_step
+    import dco_sweep
+
+    folder = Path(folder)
+    codes = sorted({0, dco_sweep.CODES - 1} | {code + shift for code in CARRIES
+                                                 for shift in (-1, 0)})
+
+    def dnl_at(band):
+        currents = dco_step.dac_currents(header, netlists, folder / "dnl", band, codes)
+        steps, _ = dco_step.carry_dnl(codes, currents)
+        return {code: steps[code - 1] for code in CARRIES}
+
+    dnl = dnl_at(blocks["band"])
+    carry = worst_carry(dnl)
+    curve_codes, curve_hz = blocks["curve_codes"], blocks["curve_hz"]
+    below = float(np.interp(carry - 1, curve_codes, curve_hz))
+    slope = float(np.interp(carry - 1, curve_codes, np.gradient(curve_hz, curve_codes)))
+    guesses = band_guesses(below, blocks["band"])
+
+    measured = []
+    pairs = nearest_bands(guesses)
+    for attempt in range(2):
+        bands = sorted({band for _, band in pairs})
+        jobs = [(band, carry - 1, float(guesses[band]), None, None) for band in bands]
+        found = dict(zip(bands, dco_sweep.ring_frequencies(header, netlists,
+                                                            folder / f"search{attempt}", jobs)))
+        measured += [(n, band, float(found[band])) for n, band in pairs]
+        if abs(lock_offset(nearest_lock(measured)[2], nearest_lock(measured)[0])) <= CARRY_RETRY:
+            break
+        pairs = next_bands(measured)
+        if not pairs:
+            break
+    n, band, frequency = nearest_lock(measured)
+
+    at_band = dnl if band == blocks["band"] else dnl_at(band)
+    # the fine range is a share of the band's frequency, so the gain scales with it
+    kdco = slope * frequency / below
+    return dict(carry=carry, n=n, band=band, below_hz=frequency, kdco=kdco,
+                dnl=at_band[carry], preset_dnl=dnl, step_hz=kdco * (1.0 + at_band[carry]),
+                searched=measured)
+
+
+def behavioural_carry(blocks):
+    """Carry plan on the behavioural ring: no DAC errors, N_DIV, the carry nearest the preset."""
+    carry = min(CARRIES, key=lambda code: abs(code - blocks["fine"]))
+    curve_codes, curve_hz = blocks["curve_codes"], blocks["curve_hz"]
+    below = float(np.interp(carry - 1, curve_codes, moved_curve(blocks)))
+    kdco = float(np.interp(carry - 1, curve_codes, np.gradient(curve_hz, curve_codes)))
+    return dict(carry=carry, n=N_DIV, band=blocks["band"], below_hz=below, kdco=kdco, dnl=0.0,
+                preset_dnl={}, step_hz=kdco, searched=[])
+
+
+def carry_parameters(parameters, plan, lsb):
+    """Controller settings of the carry run: its N, band, the carry's lower code and its gains."""
+    import loop_model
+
+    lock = plan["below_hz"] + CARRY_SHARE * plan["step_hz"]
+    gain = loop_model.loop_gain(plan["n"], plan["kdco"], lock, lsb)
+    kp_mant, kp_shift, ki_mant, ki_shift = loop_model.gains(gain)
+    return dict(parameters, N_SEL=plan["n"] - 5, BAND=plan["band"], FINE=plan["carry"] - 1,
+                KP_MANT=kp_mant, KP_SHIFT=kp_shift, KI_MANT=ki_mant, KI_SHIFT=ki_shift), gain
+
+
+# ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 def run_loop(task):
     """One closed-loop deck; TASK as a pool passes it. Returns the data file and CPU seconds.
 
     MOVES holds the (cycle, delay) steps of the reference, and PINS the
-    pins saved after the nodes of SAVED.
+    pins saved after the nodes of SAVED. A thirteenth item gives the
+    reference period, T_REF by default.
     """
-    folder, includes, vvp, moves, stop, name, ic, parameters, vdd, target, steps, pins = task
-    ref = loop_deck.reference_pwl(FIRST_EDGE, int(round(stop / T_REF)) + 1, steps=moves)
+    folder, includes, vvp, moves, stop, name, ic, parameters, vdd, target, steps, pins = task[:12]
+    period = task[12] if len(task) > 12 else T_REF
+    ref = loop_deck.reference_pwl(FIRST_EDGE, int(stop / period) + 2, period=period, steps=moves)
     step_max = 1.0 / (target * steps)
     text = loop_deck.deck(f"agrquad closed loop, {name}", includes, vvp, ref, RELEASE, stop,
                           step_max, ic=ic, save=SAVED + list(pins), data=f"{name}.dat",
@@ -440,12 +602,13 @@ def read_run(path, vdd, pins=FINE_PINS):
     return found, data[:, 0], data[:, 1 + len(SAVED):]
 
 
-def judged(found, time, pins, blocks, vdd, first):
+def judged(found, time, pins, blocks, vdd, first, n=N_DIV, period=T_REF):
     """Phase errors, codes and divider counts of a run.
 
     The errors are those of every reference edge less the TDC's threshold
     in the loop, the codes those of the periods from the one that ends at
-    edge FIRST, and the counts those of the divider cycles from edge FIRST on.
+    edge FIRST, and the counts those of the divider cycles from edge FIRST
+    on, each of N ring cycles. PERIOD is the run's reference period.
     """
     reference = found["clk_ref"]
     if reference.size < first + 3:
@@ -454,12 +617,12 @@ def judged(found, time, pins, blocks, vdd, first):
     errors = measure.edge_offsets(reference, found["div_rt"]) - blocks["loop_offset"]
     # each code is read midway through the period it governs, from the period
     # that ends at FIRST on
-    middles = reference[first - 1:] + T_REF / 2
+    middles = reference[first - 1:] + period / 2
     middles = middles[middles < time[-1]]
     codes = fine_codes(time, pins, vdd, middles)
     divider = found["div_rt"]
-    divider = divider[(divider >= reference[first] - T_REF / 2)]
-    return errors, codes, count_errors(found[RING_PH0], divider, N_DIV)
+    divider = divider[(divider >= reference[first] - period / 2)]
+    return errors, codes, count_errors(found[RING_PH0], divider, n)
 
 
 def main():
@@ -484,6 +647,26 @@ def main():
     print(f"tdc_lsb_ps = {blocks['lsb'] * 1e12:.2f}")
     print(f"loop_gain = {gain:.4f}")
 
+    # The hold run sits on the carry of the fine DAC with the larger step, at
+    # the N and band that bring its lock code nearest, and its reference moves
+    # by the small offset that puts the lock a half step up the carry.
+    plan = behavioural_carry(blocks) if args.behavioural else \
+        measure_carry(header, [netlist], folder / "carry", blocks)
+    for code, value in sorted(plan["preset_dnl"].items()):
+        print(f"carry {code} at the preset band: DNL {value:+.3f} LSB")
+    for n, band, found_hz in plan["searched"]:
+        print(f"carry search: N = {n}, band {band}, fine {plan['carry'] - 1} runs at "
+              f"{found_hz / 1e6:.3f} MHz, {lock_offset(found_hz, n) * 100:+.2f} % off")
+    carried, carry_gain = carry_parameters(parameters, plan, blocks["lsb"])
+    carry_period, carry_offset = carry_reference(plan["below_hz"], plan["step_hz"], plan["n"])
+    carry_free = loop_deck.compile_controller(folder / "carry_free",
+                                              loop_deck.zero_gains(carried))
+    print(f"carry_code = {plan['carry']}")
+    print(f"carry_n = {plan['n']}")
+    print(f"carry_band = {plan['band']}")
+    print(f"carry_dnl_lsb = {plan['dnl']:.3f}")
+    print(f"carry_loop_gain = {carry_gain:.4f}")
+
     analog = [str(header), str(netlist)]
     if args.behavioural:
         fitted = folder / "behavioural.spice"
@@ -505,6 +688,12 @@ def main():
     with ProcessPoolExecutor(3) as pool:
         lag = None if args.behavioural else pool.submit(
             _lag, (header, [netlist], folder / "lag", blocks["band"], blocks["fine"]))
+        # the carry's pre-run runs free long enough to give the ring's own
+        # frequency at the carry's lower code after its start
+        carry_target = plan["n"] / carry_period
+        carry_pre = pool.submit(run_loop, (str(folder), analog, str(carry_free), (), CARRY_PRE_RUN,
+                                           "carry_prerun", ic, dict(carried), vdd, carry_target,
+                                           steps, FINE_PINS, carry_period))
         path, used = pool.submit(run_loop, (str(folder), analog, str(free), (), PRE_RUN,
                                             "prerun", ic, dict(parameters), vdd, target, steps,
                                             FINE_PINS)).result()
@@ -585,11 +774,39 @@ def main():
                                          dict(parameters), vvp, vdd, settle_cells, settle_steps))
         runs = {}
         stop = FIRST_EDGE + shift + (CYCLES - 1) * T_REF + 2e-9
-        aligned = [(CLOSE_CYCLE, shift)]
-        for name, moves in (("hold", aligned), ("step", aligned + [(STEP_CYCLE, STEP)])):
-            runs[name] = pool.submit(run_loop, (str(folder), analog, str(vvp), moves, stop, name,
-                                                ic, parameters, vdd, target, steps,
-                                                FINE_PINS + TDC_PINS))
+        runs["step"] = pool.submit(run_loop, (str(folder), analog, str(vvp),
+                                              [(CLOSE_CYCLE, shift), (STEP_CYCLE, STEP)], stop,
+                                              "step", ic, parameters, vdd, target, steps,
+                                              FINE_PINS + TDC_PINS))
+
+        # The carry's reference comes from its pre-run's frequency once the
+        # start is over. Its divider edges, taken from that run's starting edge
+        # to the hold run's, place the closing edge on the loop's threshold,
+        # which the threshold run above measured at N_DIV: the TDC sees only
+        # the retimer's edge, whatever the ring's speed.
+        path, used = carry_pre.result()
+        print(f"carry_prerun_cpu_min = {used / 60:.1f}")
+        found, _, _ = read_run(path, vdd)
+        restart = found["clk_ref"][START_CYCLE]
+        running = found["div_rt"][found["div_rt"] > restart]
+        free_hz = plan["n"] * measure.frequency(running[running > restart + SETTLED])
+        carry_period, carry_offset = carry_reference(free_hz, plan["step_hz"], plan["n"])
+        carry_vvp = loop_deck.compile_controller(folder / "carry", carried)
+        start = FIRST_EDGE + START_CYCLE * carry_period
+        placed = start + carry_period * (np.arange(CLOSE_CYCLE + 1) - START_CYCLE)
+        carry_shift = alignment_shift(placed, running - restart + start, START_CYCLE,
+                                      CLOSE_CYCLE, blocks["loop_offset"])
+        carry_stop = FIRST_EDGE + carry_shift + (CYCLES - 1) * carry_period + 2e-9
+        runs["carry"] = pool.submit(run_loop, (str(folder), analog, str(carry_vvp),
+                                               [(CLOSE_CYCLE, carry_shift)], carry_stop, "carry",
+                                               ic, carried, vdd, plan["n"] / carry_period, steps,
+                                               FINE_PINS + TDC_PINS, carry_period))
+        print(f"carry_free_mhz = {free_hz / 1e6:.3f}")
+        print(f"carry_step_khz = {plan['step_hz'] / 1e3:.1f}")
+        # the reference of the carry run, 100 MHz moved by this share
+        print(f"carry_ref_offset_pct = {carry_offset * 100:.3f}")
+        print(f"carry_ref_mhz = {1e-6 / carry_period:.4f}")
+        print(f"carry_reference_move_ps = {carry_shift * 1e12:.1f}")
         runs = {name: future.result() for name, future in runs.items()}
         _, printed, settle_used = settling.result()
     print(printed, end="")
@@ -600,9 +817,11 @@ def main():
 
     counts, wrong, signs, lengths = 0, 0, 0, []
     figures = {}
+    timing = {"step": (N_DIV, T_REF), "carry": (plan["n"], carry_period)}
     for name, (found, moments, pins) in runs.items():
+        n, period = timing[name]
         errors, codes, (miscounts, cycles) = judged(found, moments, pins[:, :len(FINE_PINS)],
-                                                    blocks, vdd, JUDGE_CYCLE)
+                                                    blocks, vdd, JUDGE_CYCLE, n, period)
         closure = errors[CLOSE_CYCLE]
         window = errors[JUDGE_CYCLE:JUDGE_CYCLE + KEPT]
         bad, judged_signs = sign_errors(errors[JUDGE_CYCLE:], blocks["lsb"])
@@ -614,11 +833,13 @@ def main():
               f"counted, {miscounts} miscounted, {judged_signs} corrections judged, "
               f"{bad} of the wrong sign")
 
-    # hold run: wander and TIE over the judged cycles
-    found = runs["hold"][0]
+    # hold run on the carry: wander and TIE over the judged cycles
+    found = runs["carry"][0]
     kept = dict(found)
     kept["ref_in"] = found["ref_in"][JUDGE_CYCLE:JUDGE_CYCLE + KEPT]
-    wander, tie = loop_figures(kept, T_REF / N_DIV)
+    wander, tie = loop_figures(kept, carry_period / plan["n"])
+    carry_codes = figures["carry"][1][:KEPT + 1]
+    crossings = carry_crossings(carry_codes, plan["carry"])
 
     # Step run against the model from the cycle before the step. The fine code
     # on the pins leaves out the fraction that the filter carries, so its state
@@ -638,8 +859,9 @@ def main():
                np.column_stack([errors[before:JUDGE_CYCLE + KEPT], predicted]),
                header="divider minus reference less the TDC threshold from the cycle before "
                       "the step: step run, model (s)")
-    np.savetxt(folder / "hold_error.txt", figures["hold"][0],
-               header="divider minus reference less the TDC threshold: hold run (s)")
+    np.savetxt(folder / "hold_error.txt", figures["carry"][0],
+               header="divider minus reference less the TDC threshold: hold run on the "
+                      "carry (s)")
 
     # the behavioural fit against the transistor step run, each from its level before the step
     response = np.loadtxt(folder / "settle" / "settle_error.txt")[:, 1]
@@ -655,6 +877,10 @@ def main():
     print(f"count_errors = {counts}")
     print(f"sign_errors = {wrong}")
     print(f"sign_cases = {signs}")
+    print(f"carry_codes = {int(carry_codes.min())} to {int(carry_codes.max())}")
+    print(f"carry_crossings = {crossings}")
+    print(f"carry_wander_ps = {wander * 1e12:.2f}")
+    print(f"carry_dj_pp_ps = {tie * 1e12:.2f}")
     print(f"lock_wander_ps = {wander * 1e12:.2f}")
     print(f"dj_pp_ps = {tie * 1e12:.2f}")
     print(f"model_error_pct = {agreement:.1f}")

@@ -465,3 +465,117 @@ def test_deck_refuses_a_controller_path_that_ngspice_would_change():
         loop_deck.deck("t", [], "/tmp/Run/agrquad_ctrl.vvp", [(0.0, 0.0)], 1e-9, 2e-9, 1e-12)
     assert "d_cosim" in loop_deck.deck("t", [], "/tmp/run/agrquad_ctrl.vvp", [(0.0, 0.0)],
                                        1e-9, 2e-9, 1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Carry run plan
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("dnl, worst", [
+    ({384: 0.46, 512: -0.22}, 384), ({384: -0.22, 512: 0.46}, 512),
+    ({384: 0.39, 512: -0.78}, 384), ({512: 0.3, 384: 0.3}, 384),
+])
+def test_worst_carry_has_the_largest_step(dnl, worst):
+    # a carry of DNL -0.78 steps only 0.22 codes, so the larger DNL wins, not the larger size
+    assert loop.worst_carry(dnl) == worst
+
+
+@pytest.mark.parametrize("dnl", [{}, {384: np.nan, 512: 0.1}])
+def test_worst_carry_refuses_missing_dnl(dnl):
+    with pytest.raises(measure.MeasureError):
+        loop.worst_carry(dnl)
+
+
+def test_band_guesses_slow_by_the_band_units():
+    guesses = loop.band_guesses(800e6, 5)
+    assert guesses[5] == pytest.approx(800e6)
+    assert guesses[0] == pytest.approx(800e6 * (1 + 5 * loop.BAND_UNIT))
+    assert guesses[31] == pytest.approx(800e6 * (1 + 5 * loop.BAND_UNIT) / (1 + 31 * loop.BAND_UNIT))
+    assert np.all(np.diff(guesses) < 0)
+    for frequency, band in ((0.0, 5), (np.nan, 5), (800e6, 32), (800e6, -1)):
+        with pytest.raises(measure.MeasureError):
+            loop.band_guesses(frequency, band)
+
+
+def test_nearest_bands_take_each_n_to_its_band():
+    guesses = 1e9 / (1 + 0.1 * np.arange(32))
+    pairs = dict(loop.nearest_bands(guesses))
+    # 1 GHz / (1 + 0.1 b) nearest 500, 600, 700 and 800 MHz: b = 10, 7, 4 and 2 or 3
+    assert pairs[5] == 10 and pairs[6] == 7 and pairs[7] == 4
+    assert pairs[8] == 2 or pairs[8] == 3
+    assert abs(loop.lock_offset(guesses[pairs[8]], 8)) <= 0.04
+
+
+def test_lock_offset_and_nearest_lock():
+    assert loop.lock_offset(808e6, 8) == pytest.approx(0.01)
+    assert loop.lock_offset(495e6, 5) == pytest.approx(-0.01)
+    measured = [(8, 3, 808e6), (5, 17, 498e6), (6, 11, 612e6)]
+    assert loop.nearest_lock(measured) == (5, 17, 498e6)
+    assert loop.nearest_lock(measured[::-1]) == (5, 17, 498e6)
+    with pytest.raises(measure.MeasureError):
+        loop.nearest_lock([])
+
+
+def test_next_bands_step_toward_the_target():
+    # fast at band 3 for N = 8: the next band up is slower; slow at band 17 for N = 5: down
+    measured = [(8, 3, 808e6), (5, 17, 498e6), (6, 0, 590e6)]
+    assert loop.next_bands(measured) == [(8, 4), (5, 16)]
+    # a band already measured is not asked for again
+    assert loop.next_bands(measured + [(8, 4, 790e6)]) == [(5, 16)]
+
+
+def test_carry_reference_locks_half_a_step_up():
+    period, offset = loop.carry_reference(499.0e6, 0.2e6, 5)
+    assert period == pytest.approx(5 / 499.1e6)
+    assert offset == pytest.approx(499.1e6 / 500e6 - 1)
+    period, offset = loop.carry_reference(808.0e6, 0.4e6, 8, share=0.25)
+    assert period == pytest.approx(8 / 808.1e6)
+    assert offset == pytest.approx(0.010125)
+
+
+@pytest.mark.parametrize("below, step, share", [
+    (840e6, 0.4e6, 0.5), (760e6, 0.4e6, 0.5), (800e6, 0.0, 0.5), (800e6, -0.4e6, 0.5),
+    (np.nan, 0.4e6, 0.5), (800e6, 0.4e6, 1.0), (800e6, 0.4e6, 0.0),
+])
+def test_carry_reference_refuses_a_far_or_garbled_lock(below, step, share):
+    with pytest.raises(measure.MeasureError):
+        loop.carry_reference(below, step, 8, share=share)
+
+
+def test_carry_crossings_count_each_change_across_the_carry():
+    assert loop.carry_crossings([383, 384, 383, 383, 385, 384], 384) == 3
+    assert loop.carry_crossings([382, 383, 382, 383], 384) == 0
+    assert loop.carry_crossings([384, 385, 386], 384) == 0
+    assert loop.carry_crossings([380, 390], 384) == 1
+    with pytest.raises(measure.MeasureError):
+        loop.carry_crossings([384], 384)
+
+
+def test_carry_parameters_set_n_band_code_and_gains():
+    import loop_model
+
+    parameters = dict(PRESET=1, N_SEL=3, BAND=5, FINE=510, KP_MANT=1, KP_SHIFT=1, KI_MANT=1,
+                      KI_SHIFT=1, LOCK_POINT=6, BIAS_CYCLES=0)
+    plan = dict(carry=384, n=5, band=17, below_hz=499.9e6, step_hz=0.2e6, kdco=0.15e6)
+    carried, gain = loop.carry_parameters(parameters, plan, 25e-12)
+    assert gain == pytest.approx(5 * 0.15e6 / (500e6 ** 2 * 25e-12))
+    assert (carried["N_SEL"], carried["BAND"], carried["FINE"]) == (0, 17, 383)
+    assert tuple(carried[key] for key in ("KP_MANT", "KP_SHIFT", "KI_MANT", "KI_SHIFT")) == \
+        tuple(loop_model.gains(gain))
+    assert carried["LOCK_POINT"] == 6 and parameters["FINE"] == 510
+
+
+def test_behavioural_carry_is_the_carry_nearest_the_preset():
+    blocks = dict(band=10, fine=500, f_preset=800e6, curve_codes=[0, 256, 512, 768, 1023],
+                  curve_hz=[740e6 + 120e6 * code / 1023 for code in (0, 256, 512, 768, 1023)])
+    plan = loop.behavioural_carry(blocks)
+    assert (plan["carry"], plan["n"], plan["dnl"]) == (512, loop.N_DIV, 0.0)
+    # the curve moved to run at f_preset at the preset code
+    assert plan["below_hz"] == pytest.approx(800e6 + 11 * 120e6 / 1023)
+    assert plan["step_hz"] == pytest.approx(120e6 / 1023)
+    assert loop.behavioural_carry(dict(blocks, fine=400))["carry"] == 384
+
+
+def test_reference_of_another_period():
+    points = loop_deck.reference_pwl(5e-9, 3, period=9.9e-9)
+    rises = [time for time, level in points[1::4]]
+    assert rises == pytest.approx([5e-9, 14.9e-9, 24.8e-9])
