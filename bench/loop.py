@@ -796,7 +796,9 @@ def main():
         placed = start + carry_period * (np.arange(CLOSE_CYCLE + 1) - START_CYCLE)
         carry_shift = alignment_shift(placed, running - restart + start, START_CYCLE,
                                       CLOSE_CYCLE, blocks["loop_offset"])
-        carry_stop = FIRST_EDGE + carry_shift + (CYCLES - 1) * carry_period + 2e-9
+        # two ring periods past the last divider edge, so that the count holds it at N = 5
+        carry_stop = FIRST_EDGE + carry_shift + (CYCLES - 1) * carry_period + 2e-9 \
+            + 2 * carry_period / plan["n"]
         runs["carry"] = pool.submit(run_loop, (str(folder), analog, str(carry_vvp),
                                                [(CLOSE_CYCLE, carry_shift)], carry_stop, "carry",
                                                ic, carried, vdd, plan["n"] / carry_period, steps,
