@@ -52,13 +52,14 @@ SWEEP_SPAN  = 1.0         # TDC steps either side of the tdc bench's threshold
 LOCK_CODE   = 6           # the TDC code from which the divider counts as late
 
 # Hold run with the lock on a carry of the fine DAC
-CARRIES      = (384, 512)  # the carries the plan names, 383 to 384 and 511 to 512
-CARRY_NS     = (5, 6, 7, 8)
-CARRY_SHARE  = 0.5         # lock this far up the carry's step
-CARRY_RETRY  = 0.01        # a nearest lock further off measures the next band of each N too
-CARRY_LIMIT  = 0.03        # largest reference offset that may put the lock on the carry
-BAND_UNIT    = 0.0556      # a band unit's share of the ring's capacitance, the dco sweep's guess
-CARRY_PRE_RUN = FIRST_EDGE + START_CYCLE * T_REF + SETTLED + 35e-9
+CARRIES     = (384, 512)  # the carries the plan names, 383 to 384 and 511 to 512
+CARRY_NS    = (5, 6, 7, 8)
+CARRY_SHARE = 0.5         # lock this far up the carry's step
+CARRY_RETRY = 0.01        # a nearest lock further off measures the next band of each N too
+CARRY_LIMIT = 0.03        # largest reference offset that may put the lock on the carry
+BAND_UNIT   = 0.0556      # a band unit's share of the ring's capacitance, the dco sweep's guess
+# the carry's pre-run: its start transient, then four divider edges
+CARRY_FREE  = FIRST_EDGE + START_CYCLE * T_REF + SETTLED + 35e-9
 
 RING_PH0 = "xana.xring.ph0"
 SAVED = (["ref_in", "clk_ref", "div_rt"] + [f"clk_out{phase}" for phase in range(4)]
@@ -534,7 +535,8 @@ def measure_carry(header, netlists, folder, blocks):
         found = dict(zip(bands, dco_sweep.ring_frequencies(header, netlists,
                                                             folder / f"search{attempt}", jobs)))
         measured += [(n, band, float(found[band])) for n, band in pairs]
-        if abs(lock_offset(nearest_lock(measured)[2], nearest_lock(measured)[0])) <= CARRY_RETRY:
+        n, _, frequency = nearest_lock(measured)
+        if abs(lock_offset(frequency, n)) <= CARRY_RETRY:
             break
         pairs = next_bands(measured)
         if not pairs:
@@ -691,7 +693,7 @@ def main():
         # the carry's pre-run runs free long enough to give the ring's own
         # frequency at the carry's lower code after its start
         carry_target = plan["n"] / carry_period
-        carry_pre = pool.submit(run_loop, (str(folder), analog, str(carry_free), (), CARRY_PRE_RUN,
+        carry_pre = pool.submit(run_loop, (str(folder), analog, str(carry_free), (), CARRY_FREE,
                                            "carry_prerun", ic, dict(carried), vdd, carry_target,
                                            steps, FINE_PINS, carry_period))
         path, used = pool.submit(run_loop, (str(folder), analog, str(free), (), PRE_RUN,
@@ -879,7 +881,8 @@ def main():
     print(f"count_errors = {counts}")
     print(f"sign_errors = {wrong}")
     print(f"sign_cases = {signs}")
-    print(f"carry_codes = {int(carry_codes.min())} to {int(carry_codes.max())}")
+    print(f"carry run: fine codes {int(carry_codes.min())} to {int(carry_codes.max())} over "
+          "the judged cycles")
     print(f"carry_crossings = {crossings}")
     print(f"carry_wander_ps = {wander * 1e12:.2f}")
     print(f"carry_dj_pp_ps = {tie * 1e12:.2f}")
