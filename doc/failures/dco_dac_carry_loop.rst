@@ -93,13 +93,33 @@ falls back, where the ring at 383 alone would move it up by about 3 ps. It
 then climbs at 4 to 6 ps a cycle until the next crossing.
 
 The ff_cold run shows the same sawtooth, with falls of 20 to 23 ps in
-single periods. The model at each run's G, step and DNL, with the dco_step phase
-steps of its corner, takes the worst over 16 offsets and 256 settled
-cycles. It gives 34.5 ps at tt against the run's 30.9 ps of wander over
-20 cycles at one offset, 28.6 ps at ss_hot against 45.3 ps, and 62.9 ps at
+single periods. The model at each run's G, step and DNL, with the dco_step
+phase steps of its corner, takes the worst over 16 offsets and 256 settled
+cycles. It gives 34.5 ps at tt against the run's 30.9 ps of wander over 20
+cycles at one offset, 28.6 ps at ss_hot against 45.3 ps, and 62.9 ps at
 ff_cold against 33.7 ps. The phase steps it takes were measured at 800 MHz
-in the dco_step band, while the ss_hot and tt runs sit at 500 MHz in
-bands 9 and 17.
+in the dco_step band, while the ss_hot and tt runs sit at 500 MHz in bands
+9 and 17.
+
+The dco_step deck run at each carry run's band and speed (development runs
+on the same schematic, with 16 ns holds at 500 MHz, not kept) gave larger
+phase steps than at the dco_step band. The table lists the settled error
+of each change in the order the deck makes them.
+
+============== ================ ================ ================
+change         tt, band 17      ss_hot, band 9   ff_cold, band 11
+============== ================ ================ ================
+383 to 384     -16.5 ps         -15.9 ps         -24.8 ps
+384 to 383     -10.1 ps         -12.1 ps         -18.5 ps
+383 to 384     -16.5 ps         -14.7 ps         -18.2 ps
+384 to 383     -9.8 ps          -11.4 ps         -10.6 ps
+============== ================ ================ ================
+
+With these steps the model gives 52.0, 52.1 and 74.8 ps at the three runs'
+settings, more than the transistor runs show over their 20 cycles. The
+model therefore does not understate the carries, and the figure of the
+logic bench, which takes the steps of the dco_step band for every N, may
+understate them at 500 MHz.
 
 Cause
 -----
