@@ -5,9 +5,8 @@ import heapq
 import json
 import math
 import random
-from pathlib import Path
-
 import sys
+from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
@@ -55,7 +54,6 @@ class Corner:
         self.curve = smooth(np.arange(FINE_CODES))
         self.dnl = _carry_dnl(name, entry)
         self.carry_steps = _carry_steps(name, entry)
-        self.carry_band = entry["carry_band"]
         # DNL read at bands 0 and 31, straight in the band between them
         self.curves = np.empty((32, FINE_CODES))
         for band in range(32):
