@@ -36,7 +36,7 @@ edges early at each crossing.
 
 With these carries the model's worst limit cycle over one fine step of
 offset rose from 17.21 ps to 77.34 ps (``signoff sim signoff/agrquad.toml
-logic`` on e3b7b84, model, run folder ``build/sim_logic``). Each point is
+logic`` on 331b356, model, run folder ``build/sim_logic_final``). Each point is
 taken at its lock code as before, and again with the lock on each carry in
 the same band, the gains set from G there. The table gives G and the
 peak-to-peak limit cycle in ps.
