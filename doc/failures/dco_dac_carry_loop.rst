@@ -36,10 +36,10 @@ edges early at each crossing.
 
 With these carries the model's worst limit cycle over one fine step of
 offset rose from 17.21 ps to 77.34 ps (``signoff sim signoff/agrquad.toml
-logic`` on 331b356, model, run folder ``build/sim_logic_final``). Each point is
-taken at its lock code as before, and again with the lock on each carry in
-the same band, the gains set from G there. The table gives G and the
-peak-to-peak limit cycle in ps.
+logic`` on 331b356, model, run folder ``build/sim_logic_final``). Each
+point is taken at its lock code as before, and again with the lock on each
+carry in the same band, the gains set from G there. The table gives G and
+the peak-to-peak limit cycle in ps.
 
 ============== === ==== ==== ============== ============== ==============
 point          N   band fine at lock code   on 384         on 512
