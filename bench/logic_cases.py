@@ -178,9 +178,15 @@ def check_threshold_gain(drive, case):
     after = [t for t, state in plant.states if spans and t > spans[-1]]
     if not case.check(spans and after, "no dither window in the calibration"):
         return
-    true = plant.threshold_gain(spans[-1], after[0])
+    tdc = plant.threshold_gain(spans[-1], after[0])
+    dac = plant.dac_slope(spans[-1], after[0])
+    # The dither reads the DAC's slope over the codes it holds, a carry's step
+    # included, times the TDC's slope on the threshold.
+    true = tdc * dac if tdc and dac else None
     measured = resolved(seq.meas_kp_mant) / 2 ** resolved(seq.meas_kp_shift) \
         / (resolved(seq.near_kp_mant) / 2 ** resolved(seq.near_kp_shift))
+    case.figures["tdc_slope"] = round(tdc, 2) if tdc else None
+    case.figures["dac_slope"] = round(dac, 2) if dac else None
     case.figures["threshold_gain"] = round(true, 2) if true else None
     case.figures["threshold_gain_found"] = round(measured, 2)
     case.check(resolved(seq.gains_near) == 1, "near-lock gains not loaded")

@@ -473,5 +473,19 @@ class Plant:
         slope = np.polyfit(errors, halves, 1)[0]
         return float(slope * self.corner.lsb_ps / 2)
 
+    def dac_slope(self, start_ps, stop_ps):
+        """Slope of the ring frequency over the fine codes held at the reference edges
+        between two times, as a multiple of the smooth curve's gain there."""
+        held = [(band, fine) for t, band, fine, running in self.trace
+                if start_ps <= t <= stop_ps and running]
+        if len(held) < 16 or len({band for band, _ in held}) != 1:
+            return None
+        band = held[0][0]
+        codes = np.array([fine for _, fine in held])
+        if np.ptp(codes) == 0:
+            return None
+        slope = np.polyfit(codes, self.corner.frequency(band, codes), 1)[0]
+        return float(slope / self.corner.gain(band, int(round(np.mean(codes)))))
+
     def errors_since(self, start_ps):
         return [error for t, error in self.readings if t >= start_ps and error is not None]

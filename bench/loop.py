@@ -632,6 +632,7 @@ def main():
     parser.add_argument("--behavioural", action="store_true",
                         help="behavioural analog cells fitted to this corner's blocks")
     args = parser.parse_args()
+    spice.set_chain()
 
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()

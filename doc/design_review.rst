@@ -761,7 +761,24 @@ doc/failures. Every case that the bench had stays in.
        tests in tests/test_logic_bench.py.
      - met in the logic bench
    * - CC5
-     - CC5_PLACEHOLDER
+     - The lock codes of the band search span 353 to 479 over the corners,
+       crossings and N = 5 to 8, which always holds the 384 carry, and
+       drift moves the code across carries anyway. The plant and the model
+       had smooth DACs and the loop bench ran N = 8 only.
+     - The carries that dco_step measures (DNL and the phase step of each
+       change) are in the model and the plant, and the loop bench's hold
+       run sits on the carry with the larger step, at the N and band that
+       bring the lock nearest and a reference moved by at most 0.43 % to put
+       it half a step up the carry. With the carries the deterministic
+       jitter is 34.2, 48.7 and 36.5 ps at tt, ss_hot and ff_cold, and the
+       model's limit cycle 77.3 ps (doc/failures/dco_dac_carry_loop.rst).
+       The DAC's carry glitch and DNL must come down, which reopens every
+       DCO row.
+     - loop bench hold run on the carry (carry_* figures, dj_pp_ps); logic
+       bench limit_cycle_ps with the lock on the 384 and 512 carries;
+       tests/test_loop_model.py and tests/test_logic_bench.py for the
+       carries.
+     - open, listed in signoff/pending
    * - CC6
      - At G = 0.045 (ss with low R and C, 125 C, N = 8, TDC step scaled)
        calibration ended in cal_fail from the leg timeout: the integrator

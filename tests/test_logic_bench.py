@@ -211,3 +211,39 @@ def test_arbiter_of_a_fast_divider_and_in_range_codes():
     ring.tdc_clear = 1
     assert reading_at(ring, 40_000.0, 20_000.0, 41_000.0) == (0, 0)
     assert ring.arbiter == 0 and ring.arbiter_seen == len(ring.div_edges)
+
+
+# ------------------------------------------------------------------------------
+# DAC slope over the held codes
+# ------------------------------------------------------------------------------
+def held_codes(codes, band=5):
+    ring = plant()
+    ring.trace = [(1000.0 * index, band, code, True) for index, code in enumerate(codes)]
+    return ring
+
+
+def test_dac_slope_away_from_the_carries_is_near_one():
+    ring = held_codes([300, 301] * 20)
+    step = ring.corner.frequency(5, 301) - ring.corner.frequency(5, 300)
+    assert ring.dac_slope(0, 1e9) == pytest.approx(step / ring.corner.gain(5, 300), rel=1e-6)
+    # the carries' DNL takes a few percent from the other codes' steps
+    assert ring.dac_slope(0, 1e9) == pytest.approx(1.0, abs=0.05)
+
+
+def test_dac_slope_across_a_carry_carries_its_dnl():
+    ring = held_codes([383, 384] * 20)
+    step = ring.corner.frequency(5, 384) - ring.corner.frequency(5, 383)
+    expected = step / ring.corner.gain(5, 384)
+    assert ring.dac_slope(0, 1e9) == pytest.approx(expected, rel=1e-6)
+    # tt's 384 carry is a wide step, not a smooth one
+    assert expected > 1.2
+    # the same codes in the other order give the same slope
+    assert held_codes([384, 383] * 20).dac_slope(0, 1e9) == pytest.approx(expected, rel=1e-6)
+
+
+def test_dac_slope_needs_codes_in_one_band():
+    assert held_codes([300] * 40).dac_slope(0, 1e9) is None
+    assert held_codes([300, 301] * 4).dac_slope(0, 1e9) is None
+    ring = held_codes([300, 301] * 20)
+    ring.trace[5] = (5000.0, 6, 301, True)
+    assert ring.dac_slope(0, 1e9) is None
