@@ -18,6 +18,7 @@ G_TOLERANCE = 0.12
 LOCK_BAND   = 2           # TDC steps either side of the threshold in lock
 COLD_LIMIT  = 40_000      # reference cycles for a whole cold start at the slowest corner
 RELOCK_LIMIT = 3_000
+OFF_CODE_LIMIT = 64        # reference cycles to find a loop code off the integrator's
 RETRY_LIMIT = 8_192 + COLD_LIMIT   # a relock's timeout, then a whole cold start
 
 # Sequencer states, as encoded in rtl/sequencer.sv
@@ -226,10 +227,16 @@ async def case_holdover(drive, case, phases):
     await drive.check_locked(case, "before loss", 8)
 
     for delay in phases:
-        # loss of reference in lock
-        await FallingEdge(dut.clk_ref)
-        integ = resolved(dut.u_filter.integ)
-        expected = min((integ + 512) >> 10, 1023)
+        # Loss of reference in lock, at a cycle whose loop code differs from the
+        # integrator's rounding, so that a held live code would show.
+        for _ in range(OFF_CODE_LIMIT):
+            await FallingEdge(dut.clk_ref)
+            integ = resolved(dut.u_filter.integ)
+            expected = min((integ + 512) >> 10, 1023)
+            if drive.out("fine") != expected:
+                break
+        case.check(drive.out("fine") != expected,
+                   f"the loop code stayed at the integrator's {expected} for {OFF_CODE_LIMIT} cycles")
         plant.stop_reference()
         lost_at = plant.now
         taken = await drive.wait_for(lambda: drive.out("ref_lost") == 1, 20)

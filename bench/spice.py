@@ -30,7 +30,7 @@ class SpiceError(RuntimeError):
 # runs are the longest chain of a sign-off, so a quarter of the slots are
 # kept for them.
 SLOT_FOLDER = Path(os.environ.get("AGRQUAD_SLOTS", f"/tmp/agrquad-slots-{os.getuid()}"))
-POLL        = (0.05, 1.0)       # first and longest wait between tries, seconds
+POLL        = (0.05, 0.2)       # first and longest wait between tries, seconds
 CHAIN       = "AGRQUAD_SIM_CHAIN"
 
 _held = None
@@ -78,6 +78,8 @@ def take_slot():
         if handle is not None:
             _held = handle
             return
+        # A short longest wait keeps a long waiter from losing every free slot
+        # to newcomers that still poll fast.
         time.sleep(wait)
         wait = min(2 * wait, POLL[1])
 
