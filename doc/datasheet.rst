@@ -90,8 +90,9 @@ The controller adds ``rst_n``, ``standby``, a register port (``reg_addr``,
 
 The table gives each figure at the three sign-off corners, from the
 schematic benches named in the last column, all in one ``signoff run
-signoff/agrquad.toml`` in ``.ci/run`` on a clean clone of 1b57dbf. Every
-figure meets its limit.
+signoff/agrquad.toml`` in ``.ci/run`` on a clean clone of 220604f. Every
+figure meets its limit except the deterministic jitter at ss_hot and
+ff_cold, judged with the lock code on the fine DAC's 384 carry.
 
 ===================================== ============== ========= ========= ========= ==========
 Parameter                             Limit          tt        ss_hot    ff_cold   Bench
@@ -110,9 +111,9 @@ DAC carry step (ps)                   at most 25     14.1      14.0      20.2   
 DAC DNL at the carries (LSB)          at most 1      0.54      0.78      0.72      dco_step
 DCO settling to 5 % (ns)                             4.2       5.6       3.8       loop
 TDC step (ps)                         at most 45     27.6      35.7      21.2      tdc
-Lock wander (ps p-p)                  at most 50     10.1      20.6      28.7      loop
-Deterministic jitter (ps p-p)         at most 35     12.2      22.4      30.1      loop
-Model against transistors (%)         at most 20     4.8       8.2       12.9      loop
+Lock wander (ps p-p)                  at most 50     30.9      45.3      33.7      loop
+Deterministic jitter (ps p-p)         at most 35     34.2      48.7      36.5      loop
+Model against transistors (%)         at most 20     4.7       5.3       10.6      loop
 ===================================== ============== ========= ========= ========= ==========
 
 The restart error is the ring's frequency 50 ns after its release from the
@@ -184,19 +185,22 @@ draw throughout. It judges 16 ring cycles once every gate is open:
 the spacing error is the worst of the four spacings between rising edges at
 clk_out against 90 degrees, and the duty error the worst departure of a
 phase from 50 %. The table gives the figures of the clean-clone CI run of
-1b57dbf (schematic), with 30 fixed-seed mismatch samples at tt.
+220604f (schematic), with 30 fixed-seed mismatch samples at tt.
 
 ===================================== ============== ========= ========= =========
 Parameter                             Limit          tt        ss_hot    ff_cold
 ===================================== ============== ========= ========= =========
-Spacing error, no mismatch (deg)      at most 4      0.13      0.07      0.05
-Spacing error, 30 samples (deg)       at most 4      4.47
-Ring spacing, 30 samples (deg)                       2.98
+Spacing error, no mismatch (deg)      at most 4      0.13      0.07      0.13
+Spacing error, 30 samples (deg)       at most 4      4.44
+Ring spacing, 30 samples (deg)                       2.91
 Duty cycle (%)                        50 +/- 2       52.2      53.1      52.4
 ===================================== ============== ========= ========= =========
 
-The spacing row is missed on 2 of the 30 samples. Over the 120 spacings of
-the run the error spreads with a standard deviation of 1.49 degrees at clk_out
+The spacing row is missed on 2 of the 30 samples. At ff_cold the nominal
+figure moves by about 0.08 degrees with where the time points fall, 0.05
+degrees on the whole agrquad_analog and 0.13 on the bench's deck at the same
+code and step. Over the 120 spacings of the earlier CI run of 1b57dbf the
+error spread with a standard deviation of 1.49 degrees at clk_out
 and 0.97 degrees at the ring's own nodes, and most of the rest comes from the
 first inverter of each gate, whose size the ss_hot top band caps
 (doc/failures/clk_quadrature_mismatch.rst). The duty is set by that
@@ -223,8 +227,8 @@ codes. The gains are set from the loop gain G = N Kdco / (f0^2 t_lsb), the
 drift in TDC codes a reference cycle for one fine step, so that the
 normalised gains are alpha = 0.17 and beta = 0.005. These give a 4.3 MHz
 closed-loop bandwidth with 1.2 dB of peaking in the linear model. The
-sequencer will measure G on chip; until then the preset mode loads the gains
-from the register block.
+sequencer measures G in calibration and again on the lock threshold; the
+loop bench's preset mode loads the gains from the register block.
 
 The loop gain moves over the corners and crossings with the DCO gain and
 the TDC step, and the sequencer's normalisation must measure and represent
@@ -257,11 +261,16 @@ the ring's lag after a 64-code fine step is fitted at the preset code. Three
 runs follow side by side, each from the operating point with the ring
 clamped, which is the state a clamp of any length leaves.
 
-- The hold run (transistors) closes the loop on the TDC threshold and judges
-  20 reference cycles from the eighth, once the gates are open: the wander
-  of div_rt against the reference, the TIE of every phase, the count of N
-  ring cycles in every divider cycle and the sign of every correction more
-  than two TDC steps off the threshold.
+- The carry run (transistors) holds the lock on the fine DAC's carry with
+  the larger step, 384 at every corner. The bench reads the DNL of the 384
+  and 512 carries at the preset band, chooses the N and band that bring the
+  lock code nearest the carry, and moves the reference by at most 0.43 % so
+  that the lock lies half a step up it, with a pre-run of its own. It
+  closes the loop on the TDC threshold and judges 20 reference cycles from
+  the eighth, once the gates are open: the wander of div_rt against the
+  reference, the TIE of every phase, the count of N ring cycles in every
+  divider cycle and the sign of every correction more than two TDC steps
+  off the threshold.
 - The step run (transistors) is the same run with the reference 100 ps late
   from the eighth cycle. The quantised model, started from its state in the
   cycle before the step and carrying the measured lag, is compared with it.
@@ -271,14 +280,20 @@ clamped, which is the state a clamp of any length leaves.
 
 The transistor runs take 100 time steps a DCO cycle and the settling run
 the same. The plot shows the three responses to the step at tt, from the
-same clean-clone CI run (settling run, transistor step run, model). Over
-the 20 judged cycles of the hold run the wander is 10.1 ps at tt, 20.6 ps at
-ss_hot and 28.7 ps at ff_cold, and the worst TIE 12.2, 22.4 and 30.1 ps.
-Every divider cycle held N ring cycles and every judged correction had the
-right sign. After the step the model differs from the transistors by 4.8 %
-of the step at tt, 8.2 % at ss_hot and 12.9 % at ff_cold, and the settling
-run from the step run by 5.8, 14.8 and 7.3 %. The settling run settles
-within the model's count plus one cycle at every corner.
+earlier clean-clone CI run of 1b57dbf (settling run, transistor step run,
+model). In the clean-clone CI run of 220604f the carry run locked at N = 5
+in band 17 at tt, N = 5 in band 9 at ss_hot and N = 8 in band 11 at
+ff_cold, with the reference moved by -0.319, +0.038 and +0.429 %. Over its
+20 judged cycles the wander is 30.9 ps at tt, 45.3 ps at ss_hot and
+33.7 ps at ff_cold, and the worst TIE 34.2, 48.7 and 36.5 ps, over the
+35 ps row at ss_hot and ff_cold. Every change across the carry moves the
+ring's phase by 8 to 20 ps the same way, so the dither across it pushes the
+edges at each crossing (doc/failures/dco_dac_carry_loop.rst). Every divider
+cycle held N ring cycles and every judged correction had the right sign.
+After the step the model differs from the transistors by 4.7 % of the step
+at tt, 5.3 % at ss_hot and 10.6 % at ff_cold, and the settling run from the
+step run by 10.4, 5.8 and 14.2 %. The settling run settles within the
+model's count plus one cycle at every corner.
 
 .. image:: plots/lock_transient.png
 
@@ -461,8 +476,12 @@ Band table +20 % in standby   release to lock on the retained band  1,007     st
 
 The figures above come from schematics. The DCO core is not drawn yet, so no
 figure is from an extracted layout. The jitter, bandwidth, relock, standby,
-power, logic and flow rows have no bench yet. The phase spacing over the
-30-sample mismatch run is missed on two samples (4.47 degrees), since the
+power and flow rows have no bench yet. The deterministic jitter with the
+lock code on the fine DAC's 384 carry is missed at ss_hot (48.7 ps) and
+ff_cold (36.5 ps), and the model's limit cycle with the measured carries is
+77.3 ps against 20, so the DAC's carry glitch and DNL must come down before
+it is drawn (doc/failures/dco_dac_carry_loop.rst). The phase spacing over the
+30-sample mismatch run is missed on two samples (4.44 degrees), since the
 first inverter of each clock gate cannot grow further without taking the
 ss_hot top band under 880 MHz (doc/failures/clk_quadrature_mismatch.rst).
 The drift allowance is missed at ss with low resistance and capacitance,

@@ -41,15 +41,13 @@ closes the loop.
 ---------
 
 The figures below come from `signoff run signoff/agrquad.toml` in `.ci/run`
-on a clean clone of 1b57dbf with an empty HOME, on the schematics (no
-layout is drawn yet), except the two model figures. The corners are tt
+on a clean clone of 220604f with an empty HOME, on the schematics (no
+layout is drawn yet), except the model figures. The corners are tt
 (27 C, 1.80 V), ss_hot (125 C, 1.71 V) and ff_cold (-40 C, 1.89 V). A figure
 outside its limit is marked "missed" and is listed in `signoff/pending`.
-The verdicts were SIGNOFF OPEN for both configurations (42 of 56 items of
-agrquad, 10 of 11 of crossings), with every item that failed on the pending
-list. Clean-clone runs of fea97f1, 489d614 and 125999d, the last the final
-code with only this README change after it, gave every figure to the digit
-in 29.7, 30.5 and 28.8 minutes.
+The verdicts were SIGNOFF OPEN for both configurations (44 of 57 items of
+agrquad with both faults caught, 10 of 11 of crossings), with every item
+that failed on the pending list.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -70,23 +68,41 @@ in 29.7, 30.5 and 28.8 minutes.
 | DCO settling after a 64-code step (ns, to 5 %) | | 4.2 | 5.6 | 3.8 | loop, lag run |
 | TDC step (ps) | at most 45, 20 to 30 at tt | 27.6 | 35.7 | 21.2 | tdc |
 | TDC threshold offset (ps) | -25 to 25 | -4.5 | 3.9 | -10.6 | tdc |
-| Phase spacing error without mismatch (deg) | at most 4 | 0.13 | 0.07 | 0.05 | quadrature |
-| Phase spacing error over 30 mismatch samples (deg) | at most 4 | 4.47, missed | | | quadrature |
+| Phase spacing error without mismatch (deg) | at most 4 | 0.13 | 0.07 | 0.13 | quadrature |
+| Phase spacing error over 30 mismatch samples (deg) | at most 4 | 4.44, missed | | | quadrature |
 | Duty cycle, worst phase (%) | 50 +/- 2, stretch | 52.2 | 53.1 | 52.4 | quadrature |
-| Lock wander, 20 judged cycles (ps p-p) | at most 50 | 10.1 | 20.6 | 28.7 | loop, hold run |
-| Deterministic jitter, worst phase (ps p-p) | at most 35 | 12.2 | 22.4 | 30.1 | loop, hold run |
-| Model against transistors (%) | at most 20 | 4.8 | 8.2 | 12.9 | loop, step run |
-| Loop closure off the threshold (TDC steps) | at most 1 | 0.03 | 0.09 | 0.23 | loop, hold and step runs |
-| Miscounted divider cycles, wrong-sign corrections | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, hold and step runs |
-| Corrections judged for sign | at least 1 | 5 | 4 | 6 | loop, hold and step runs |
-| Settling cycles over the model's | at most 2 | 0 | 1 | 0 | loop, settling run |
-| Settling run wander, last 20 cycles (ps p-p) | at most 50 | 18.5 | 12.3 | 21.2 | loop, settling run |
-| Behavioural ring against the step run (%) | at most 20 | 5.8 | 14.8 | 7.3 | loop, settling and step runs |
+| Lock wander, 20 judged cycles (ps p-p) | at most 50 | 30.9 | 45.3 | 33.7 | loop, carry run |
+| Deterministic jitter, worst phase (ps p-p) | at most 35 | 34.2 | 48.7, missed | 36.5, missed | loop, carry run |
+| Model against transistors (%) | at most 20 | 4.7 | 5.3 | 10.6 | loop, step run |
+| Loop closure off the threshold (TDC steps) | at most 1 | 0.25 | 0.02 | 0.02 | loop, carry and step runs |
+| Miscounted divider cycles, wrong-sign corrections | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, carry and step runs |
+| Corrections judged for sign | at least 1 | 4 | 4 | 3 | loop, carry and step runs |
+| Settling cycles over the model's | at most 2 | 1 | 1 | 0 | loop, settling run |
+| Settling run wander, last 20 cycles (ps p-p) | at most 50 | 10.1 | 14.0 | 9.6 | loop, settling run |
+| Behavioural ring against the step run (%) | at most 20 | 10.4 | 5.8 | 14.2 | loop, settling and step runs |
+| Carry run: carry, N, band | | 384, 5, 17 | 384, 5, 9 | 384, 8, 11 | loop, carry run |
+| Carry run: reference offset (%) | | -0.319 | +0.038 | +0.429 | loop, carry run |
+| Limit cycle with the DAC's carries (ps p-p) | at most 20 | 77.3, missed | | | logic, model at every corner and crossing |
+| Logic bench failures, cases, reset unknowns | 0, at least 8, 0 | 0, 25, 0 | | | logic |
 | Closed-loop bandwidth (MHz) | 3 to 6 | 4.3 | | | linear model, alpha 0.17, beta 0.005 |
 | Closed-loop peaking (dB) | at most 2 | 1.2 | | | linear model, alpha 0.17, beta 0.005 |
 
 The model figures are the linear response of `model/loop_model.py`, not the
 quantised model with noise that the bandwidth and peaking rows call for.
+The limit cycle is the quantised model's worst peak-to-peak over one fine
+step of offset at the G of every CI corner and passive crossing, at the lock
+code and with the lock on the 384 and 512 carries, with the DNL and phase
+steps of the carries that the dco_step bench measures. Without the carries
+it is 17.2 ps.
+
+The loop bench's hold run sits on the carry of the fine DAC with the larger
+step (384 at every corner), at the N and band that bring the lock code
+nearest to it, with the reference moved by the offset in the table so that
+the lock lies half a step up the carry. Every change across that carry
+moves the ring's phase by 8 to 20 ps the same way, and the DNL there is
++0.35 to +0.65 LSB, so the sigma-delta dither across it misses the
+deterministic jitter row at ss_hot and ff_cold. The DAC is to be mended
+before it is drawn (doc/failures/dco_dac_carry_loop.rst).
 
 The quadrature bench runs `agrquad_analog` without its TDC at the corner's
 own 800 MHz code with the divider at N = 8, the gates open and each output
@@ -94,12 +110,15 @@ into its 20 fF of wire and its lane sampler, and judges 16 ring cycles. At tt
 it runs 30 fixed-seed mismatch samples. Each sample probes its ring at the
 corner's typed-in code and moves the fine code once on the nominal gain, in
 one ngspice session with its judged run, since runs in sessions of their own
-drew other mismatch (doc/failures/clk_quadrature_bench_code.rst). Two samples miss the spacing row, at 4.12 and 4.47 degrees.
-The first inverter of each clock gate, which sees the ring's slow edge, is
-as large as the 880 MHz top band at ss_hot allows, and the ring's own nodes
-reach 2.98 degrees over the same samples
-(doc/failures/clk_quadrature_mismatch.rst). The duty stretch row is printed
-and missed by up to 1.1 %.
+drew other mismatch (doc/failures/clk_quadrature_bench_code.rst). Two
+samples miss the spacing row, at 4.15 and 4.44 degrees. The first inverter
+of each clock gate, which sees the ring's slow edge, is as large as the
+880 MHz top band at ss_hot allows, and the ring's own nodes reach 2.91
+degrees over the same samples (doc/failures/clk_quadrature_mismatch.rst).
+The duty stretch row is printed and missed by up to 1.1 %. The ff_cold
+nominal spacing reads 0.13 degrees on this deck against 0.05 on the whole
+`agrquad_analog`, at the same code; a 0.4 % smaller time step gives 0.05,
+so the difference is where the time points fall.
 
 The same run holds the DCO rows at two crossings of the ranges that no
 sign-off corner holds. The ss crossing is process ss with high resistance
@@ -139,42 +158,48 @@ with high resistance and capacitance. Its figures come from the same
 | TDC threshold offset (ps) | -25 to 25 | -16.4 | 3.9 | -10.9 | -10.6 |
 
 The bench CPU time of the same run is given below, bench and simulators
-together, as each bench prints it. Both configurations run side by side, and
-the whole `.ci/run` took 29.5 minutes of wall time and 216 CPU minutes on 8
-cores of this machine. Outside CI, with cores to spare, this machine took
-3.9 CPU minutes for the dco bench at ss_hot, against 1.03 on the machine of
-the previous clean-clone run, and an earlier machine of the same kind was
-about 16 times slower than that one. The loop bench sets the wall time. The
-quadrature bench used 45 CPU minutes over its 33 runs (52 to 159 seconds a
-run), against the plan's one minute a run.
+together, as each bench prints it, with the wall time of each bench run as
+a share of its time-out. The machine has 8 cores. Both configurations run
+side by side, signoff with `-j 6` for agrquad and `-j 2` for the crossings,
+and every simulator holds one of 8 machine-wide slots while it runs, a
+quarter of them kept for the loop bench (`bench/spice.py`), so no more than
+8 simulator threads ran at once. The whole `.ci/run` took 27.5 minutes of
+wall time (26 for the sign-off) and 147 CPU minutes. The largest share of a
+time-out was the logic bench's, 6.3 of its 30 minutes (21 %); the longest
+bench run was the loop bench at ff_cold, 19.7 of its 150 minutes. The
+earlier clean-clone run of the same kind on this machine took 29.5 minutes
+and 216 CPU minutes, 45 of them in the quadrature bench. Machines of one kind
+differ by more than ten times.
 
-| Bench | tt | ss_hot | ff_cold | ss crossing | ff crossing |
+| Bench (CPU minutes) | tt | ss_hot | ff_cold | ss crossing | ff crossing |
 |---|---|---|---|---|---|
-| dco (CPU minutes) | 7.9 | 6.8 | 10.9 | 7.1 | 5.1 |
-| dco_step (CPU minutes) | 3.6 | 3.0 | 4.5 | | |
-| tdc (CPU minutes) | 0.35 | 0.30 | 0.30 | | |
-| quadrature, nominal run (CPU minutes) | 1.3 | 1.3 | 2.7 | | |
-| loop (CPU minutes) | 27.0 | 22.6 | 31.1 | | |
-| loop pre-run (CPU minutes) | 1.7 | 1.4 | 1.9 | | |
-| loop hold run (CPU minutes) | 10.4 | 8.4 | 11.7 | | |
-| loop step run (CPU minutes) | 9.4 | 7.9 | 11.5 | | |
-| loop settling run (CPU minutes) | 2.8 | 2.7 | 2.8 | | |
+| dco | 4.4 | 3.6 | 6.4 | 5.3 | 3.3 |
+| dco_step | 2.4 | 1.9 | 3.2 | | |
+| tdc | 0.25 | 0.23 | 0.28 | | |
+| quadrature, nominal run | 0.30 | 0.28 | 0.38 | | |
+| quadrature, 30 samples at tt | 9.8 in all, 0.3 to 0.5 a run | | | | |
+| loop | 23.0 | 20.5 | 27.5 | | |
+| loop pre-run and threshold run | 1.6, 2.4 | 1.4, 2.4 | 1.6, 2.8 | | |
+| loop carry pre-run and carry run | 1.9, 5.9 | 1.6, 4.7 | 2.6, 7.3 | | |
+| loop step run | 5.8 | 5.6 | 7.2 | | |
+| loop settling run | 2.6 | 2.5 | 2.6 | | |
+| logic (once, no corner) | 6.0 | | | | |
+| faults: logic rerun, tdc reruns | 6.2, 0.75 in all | | | | |
 
-| Bench, crossings configuration | ss, low RC, -40 C | ss, low RC, 125 C | ff, high RC, 27 C | ff, high RC, -40 C |
+| Bench, crossings configuration (CPU minutes) | ss, low RC, -40 C | ss, low RC, 125 C | ff, high RC, 27 C | ff, high RC, -40 C |
 |---|---|---|---|---|
-| dco (CPU minutes) | 9.2 | 6.6 | 7.1 | 12.3 |
-| tdc (CPU minutes) | 0.30 | 0.33 | 0.32 | 0.40 |
+| dco | 5.4 | 3.4 | 3.7 | 8.1 |
+| tdc | 0.23 | 0.23 | 0.25 | 0.30 |
 
-The loop bench's three runs run side by side, one ngspice thread each, after
-its block measurements and its pre-run. The transistor runs take 100 time
-steps a DCO cycle, which moved the ring by 52 ppm against 200. The 64-code
-step up and back runs once a corner, as the loop bench's lag run, which gives
-the ring's time constant to the model and the DCO settling to the table. The
-DCO benches run at a lower priority than the loop bench, whose pre-run and
-transistor runs are the longest chain of the sign-off. The dco bench runs on
-`agrquad_ring`, the ring with every load it drives, without the TDC, and
-takes more than the 5 CPU minutes a corner of the plan, after three attempts
-(doc/failures/dco_bench_cpu.rst). The CPU items are listed in
+The loop bench's runs run side by side, one ngspice thread each, after its
+block measurements and its pre-run. The transistor runs take 100 time steps
+a DCO cycle, which moved the ring by 52 ppm against 200. The 64-code step up
+and back runs once a corner, as the loop bench's lag run, which gives the
+ring's time constant to the model and the DCO settling to the table. The
+dco bench runs on `agrquad_ring`, the ring with every load it drives,
+without the TDC, and takes more than the 5 CPU minutes a corner of the plan
+at ff_cold and at the ss crossings of the crossings configuration, after
+three attempts (doc/failures/dco_bench_cpu.rst). The CPU items are listed in
 `signoff/pending`. The closed-loop deck holds 898 MOSFETs (the loop bench's
 own count through the hierarchy of `agrquad_analog`).
 
@@ -209,7 +234,9 @@ phase-domain plant with its cases and the reset test. `make crossings` runs
 the configuration of the crossings of passives against transistors alone.
 
 `.ci/run` installs what it needs, builds everything, runs `make test`, and runs
-signoff on every configuration in `signoff/`.
+signoff on every configuration in `signoff/`. The Makefile and `.ci/run` take
+`PDK=sky130A` and `PDK_ROOT=/opt/pdk` where the environment does not set
+them.
 
 4 Repository
 ------------
