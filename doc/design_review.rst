@@ -697,7 +697,11 @@ the review's own were run on the bench's plant, at gains and corners that
 the bench did not use. Six faults came back. Each now has a case or test
 that fails on the controller as it landed (run on a copy of that RTL) and
 passes on the mended one, and each fault in the RTL has its note under
-doc/failures. Every case that the bench had stays in.
+doc/failures. Every case that the bench had stays in. The cycle counts
+below are from development runs of the logic bench on the mended RTL; the
+clean-clone CI run of 220604f gave the same counts or counts within two
+cycles of them (174 for the short gaps). The CC5 figures are from that CI
+run.
 
 .. list-table::
    :header-rows: 1
