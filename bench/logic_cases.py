@@ -198,10 +198,7 @@ def check_threshold_gain(drive, case):
 async def case_cal_fail(drive, case, corner, n, loop_gain=None, scale=1.0, band_expected=None):
     tdc_scale = 1.0
     if loop_gain is not None:
-        # the TDC step sets G at the lock point the search will find
-        plain = load_corner(corner)
-        band, fine = plain.lock_point(n)
-        tdc_scale = plain.loop_gain(band, fine, n) / loop_gain
+        tdc_scale = scaled_tdc(corner, n, loop_gain)
         case.figures["g"] = loop_gain
     drive.plant.set_corner(load_corner(corner, tdc_scale=tdc_scale, scale=scale))
     if await drive.cold_start(case, n) is None:
@@ -258,7 +255,7 @@ async def case_holdover(drive, case, phases):
                    f"holdover ring {held} Hz, the held code gives {want:.6g}")
 
         # return at a swept phase, first readings garbled
-        restarts = len([1 for _, level in plant.dco_history if level])
+        started = restarts(plant)
         gates_before = len(plant.gate_history)
         plant.garble = 2
         plant.start_reference(delay)
@@ -277,7 +274,7 @@ async def case_holdover(drive, case, phases):
                    f"return at {delay} ps: no relock with the gates open (state {drive.state()})")
         case.check(lowest > 0 and highest < 1023,
                    f"return at {delay} ps: fine code reached {lowest} to {highest}")
-        case.check(len([1 for _, level in plant.dco_history if level]) == restarts + 1,
+        case.check(restarts(plant) == started + 1,
                    f"return at {delay} ps: not exactly one restart")
         pulses = gate_pulses(plant.gate_history[gates_before:], plant.now)
         case.check(all(pulse >= 16 * T_REF_PS for pulse in pulses),
@@ -293,7 +290,7 @@ async def case_standby_exit(drive, case, corner="tt", n=8, drift=0.0):
     await drive.check_locked(case, "before standby", n)
 
     lost = []
-    restarts = len([1 for _, level in plant.dco_history if level])
+    started = restarts(plant)
     drive.set_standby(1)
     taken = await drive.wait_for(lambda: drive.out("dco_en") == 0, 40)
     case.figures["entry_cycles"] = taken
@@ -313,8 +310,7 @@ async def case_standby_exit(drive, case, corner="tt", n=8, drift=0.0):
     case.figures["relock_cycles"] = round((plant.now - woke) / T_REF_PS)
     case.check(not any(lost), "ref_lost shown on an ordinary standby exit")
     case.check(drive.out("cal_done") == 1, "the exit reran the cold start")
-    case.check(len([1 for _, level in plant.dco_history if level]) == restarts + 1,
-               "not exactly one restart on the exit")
+    case.check(restarts(plant) == started + 1, "not exactly one restart on the exit")
     fine = drive.out("fine")
     case.check(0 < fine < 1023, f"fine code {fine} at a DAC end after the exit")
     await drive.check_locked(case, "after standby", n)
@@ -424,14 +420,21 @@ async def case_registers(drive, case):
     case.check(status is not None and status & 0x0F == 0x09, f"status {status} in lock")
 
 
-async def case_lost_in_standby(drive, case):
-    plant = drive.plant
-    plant.set_corner(load_corner("tt"))
+async def asleep_in_lock(drive, case):
+    """Cold start at tt, N = 8, then standby entered in lock; False if no lock."""
+    drive.plant.set_corner(load_corner("tt"))
     if await drive.cold_start(case, 8) is None:
-        return
+        return False
     await drive.check_locked(case, "before standby", 8)
     drive.set_standby(1)
     await drive.wait_for(lambda: drive.state() == "SLEEP", 40)
+    return True
+
+
+async def case_lost_in_standby(drive, case):
+    plant = drive.plant
+    if not await asleep_in_lock(drive, case):
+        return
     plant.stop_reference()
     await drive.cycles(5)
     drive.set_standby(0)
@@ -583,12 +586,8 @@ async def case_band_moved(drive, case, scale):
     """The band table moves in standby. Where the retained band no longer reaches
     the target, the relock times out and the cold start runs again."""
     plant = drive.plant
-    plant.set_corner(load_corner("tt"))
-    if await drive.cold_start(case, 8) is None:
+    if not await asleep_in_lock(drive, case):
         return
-    await drive.check_locked(case, "before standby", 8)
-    drive.set_standby(1)
-    await drive.wait_for(lambda: drive.state() == "SLEEP", 40)
     moved = load_corner("tt", scale=scale)
     plant.set_corner(moved)
     band = drive.out("band")
