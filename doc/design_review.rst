@@ -774,15 +774,20 @@ run.
        run sits on the carry with the larger step, at the N and band that
        bring the lock nearest and a reference moved by at most 0.43 % to put
        it half a step up the carry. With the carries the deterministic
-       jitter is 34.2, 48.7 and 36.5 ps at tt, ss_hot and ff_cold, and the
-       model's limit cycle 77.3 ps (doc/failures/dco_dac_carry_loop.rst).
-       The DAC's carry glitch and DNL must come down, which reopens every
-       DCO row.
+       jitter was 34.2, 48.7 and 36.5 ps at tt, ss_hot and ff_cold, and the
+       model's limit cycle 77.3 ps. Both sides of every switching leg now
+       take their gates from matched final inverters, which brought the
+       carry steps of dco_step from 14 to 20 ps down to 5 to 7 ps
+       (doc/failures/dco_dac_carry_glitch.rst), and the deterministic
+       jitter on the carry within 35 ps at every corner. The model's limit
+       cycle is 34.3 ps, set by the DNL at 384 and the high G of the ff
+       crossings (doc/failures/dco_dac_carry_loop.rst).
      - loop bench hold run on the carry (carry_* figures, dj_pp_ps); logic
        bench limit_cycle_ps with the lock on the 384 and 512 carries;
-       tests/test_loop_model.py and tests/test_logic_bench.py for the
-       carries.
-     - open, listed in signoff/pending
+       dco_step dac_carry_step; tests/test_loop_model.py and
+       tests/test_logic_bench.py for the carries.
+     - deterministic jitter met; limit cycle open, listed in
+       signoff/pending
    * - CC6
      - At G = 0.045 (ss with low R and C, 125 C, N = 8, TDC step scaled)
        calibration ended in cal_fail from the leg timeout: the integrator

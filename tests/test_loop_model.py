@@ -482,8 +482,8 @@ def test_plant_carries_its_dnl_step():
     # band 31 takes its own row
     top = corner.frequency(31, 512) - corner.frequency(31, 511)
     assert top == pytest.approx(corner.gain(31, 512) * 0.75, rel=0.05)
-    assert corner.carry_steps == {384: pytest.approx((-9.7e-12, -5.9e-12)),
-                                  512: pytest.approx((-14.1e-12, -4.55e-12))}
+    assert corner.carry_steps == {384: pytest.approx((2.3e-12, 0.7e-12)),
+                                  512: pytest.approx((-3.0e-12, 2.8e-12))}
 
 
 def test_plant_with_a_smooth_dac_keeps_its_curve():

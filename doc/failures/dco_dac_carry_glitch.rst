@@ -203,3 +203,86 @@ zero. The last column is the schematic as committed: p dummies of 0.5 um
 and the inverter's n device at 0.42/0.15. The p dummies of 0.5 um alone gave
 22.4 ps at worst. The same deck on the committed schematic gave 13.9 ps
 at worst at tt (band 5) and 13.2 ps at ss_hot (band 0).
+
+Matched final drivers
+---------------------
+
+The carries that remained after the split gate still threw the phase early
+by 10 to 33 ps at every corner, and in the locked loop each crossing of the
+384 carry pushed the edges the same way (dco_dac_carry_loop.rst). A
+development deck (the dco_step deck at ff_cold in band 13, started at the
+carry code itself, with the currents of the two diodes and of the switches
+of legs 7 and 8 saved, not kept) traced the cause.
+
+* Each change between 255 and 256 drew 2.1 to 2.2 fC more than its share
+  from the main diode and 2.3 to 3.7 fC less from the latch diode, whichever
+  way the legs switched. Every main p switch passed 0.3 to 0.6 fC of that,
+  turning on or off.
+* The transfer did not follow the voltage between the diode nodes. At 512
+  main_p and latch_p sat within 0.1 mV of each other and the main diode
+  still gave 1.8 to 2.7 fC extra. At 768, where main_p sits 28 mV under
+  latch_p, it gave 0.4 to 2.0 fC.
+* Bits 0 to 2 toggled alone at 448 gave settled errors within the deck's
+  scatter of about 4 ps (a constant code read between -4.0 and +4.2 ps),
+  while every carry of 7 to 10 legs moved the phase by 7 to 25 ps on
+  average. The error follows the number of legs that switch.
+* Finer time steps (160 and 320 a cycle) and a tighter tolerance moved the
+  256 carry by about 3 ps, so the step is not the integration's.
+* Without the dummies the carries read -44, +12, -40, -42, +11 and -40 ps,
+  so the dummies trade the carries up against the carries down but do not
+  set their common part. Without the n switches they read -7 to -16 ps
+  against -10 to -20 ps.
+
+The two sides of a leg are the same devices, so they can only move charge
+one way in both directions if their gates do not move as mirror images. The
+main p switch and the latch n switch took fine_b from an inverter, whose
+edge is sharp, and the other two took fine_t from the pass gate, whose edge
+is an RC slope. Every handover therefore left the main side conducting a
+little longer than the latch side in both directions.
+
+Fix. The inverter and the pass gate now drive drive_b and drive_t, and each
+feeds a final inverter of the same size with the same load (p 0.84/0.15,
+n 0.42/0.15), one giving fine_t and one fine_b. A weak cross-coupled pair
+(0.42/0.5) between fine_t and fine_b holds their edges together. The table
+gives the settled errors of the development deck at ff_cold in band 13, in
+the bench's order of changes, for the drivers as they were, matched
+inverters of p 0.84 um alone, and the same with the cross-coupled pair.
+
+============== ========= ========= =========
+change         as was    matched   + pair
+============== ========= ========= =========
+384 to 383     -17.1 ps  +1.3 ps   -2.6 ps
+383 to 384     -15.6 ps  +2.8 ps   +2.9 ps
+384 to 383     -11.8 ps  +6.6 ps   +2.7 ps
+512 to 511     -10.0 ps  +7.9 ps   +5.3 ps
+511 to 512     -20.6 ps  -0.8 ps   -2.4 ps
+512 to 511     -9.9 ps   +8.1 ps   +5.6 ps
+============== ========= ========= =========
+
+The same deck at the 800 MHz bands of the corners and crossings, and at the
+500 MHz bands of the loop bench's carry runs (16 ns holds), gave the worst
+settled carry below. Every figure has the cross-coupled pair. An empty cell
+was not run. The p width of the final inverters trades the 384 carries
+against the 512 carries at ff, and wider p devices (1.68 to 2.52 um) moved
+the ff corners back up to 12 to 20 ps. The widths of 0.84 and 1.26 um lie
+within the deck's scatter of each other. The loop bench ran both, and
+0.84 um was taken (dco_dac_carry_loop.rst).
+
+================ ====== ========= ======== ======== ========
+corner           band   as was    p 0.84   p 1.26   p 1.68
+================ ====== ========= ======== ======== ========
+tt               5      17.9 ps   7.5 ps   5.6 ps   4.5 ps
+tt               17     19.0 ps   6.8 ps   4.5 ps   3.5 ps
+ss_hot           0      14.9 ps   8.1 ps            5.9 ps
+ss_hot           9      16.1 ps   14.4 ps  12.4 ps  11.3 ps
+ff_cold          11     22.0 ps   9.0 ps   8.0 ps   11.9 ps
+ff, high RC, -40 1      32.9 ps   13.3 ps  11.7 ps  15.4 ps
+ff, high RC, 27  2      32.0 ps   8.8 ps
+ss, low RC, -40  5      5.2 ps    4.7 ps
+ss, low RC, 125  5      5.6 ps    3.5 ps
+================ ====== ========= ======== ======== ========
+
+``signoff sim signoff/agrquad.toml dco_step`` on the schematic with the new
+drivers then read 4.72 ps at tt, 6.72 ps at ss_hot and 5.26 ps at ff_cold
+(development runs of the command on this machine), against 14.1, 14.0 and
+20.2 ps before. The DNL, which is static, is unchanged.
