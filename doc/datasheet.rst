@@ -20,7 +20,10 @@ buffered reference.
 Each ring stage pairs a main inverter with a cross-coupled latch, and the
 fine DAC steers its legs between the main and the latch tails, which are
 three times their diodes. Each side of a leg is a complementary switch pair,
-so the legs keep their headroom at -40 C and 1.71 V. The six low bits share
+so the legs keep their headroom at -40 C and 1.71 V. Both gate lines of a
+leg come from final inverters of one size with one load, held together by a
+weak cross-coupled pair, so the two sides hand over as mirror images and a
+carry moves the ring's phase by a few picoseconds either way. The six low bits share
 one unit through two stages of equal splitters, whose gate is set by a stack
 of five units in series, so the shared unit stays in saturation at every
 corner and the DAC's DNL at its carries stays under 1 LSB. Every off band
@@ -90,9 +93,9 @@ The controller adds ``rst_n``, ``standby``, a register port (``reg_addr``,
 
 The table gives each figure at the three sign-off corners, from the
 schematic benches named in the last column, all in one ``signoff run
-signoff/agrquad.toml`` in ``.ci/run`` on a clean clone of 220604f. Every
-figure meets its limit except the deterministic jitter at ss_hot and
-ff_cold, judged with the lock code on the fine DAC's 384 carry.
+signoff/agrquad.toml`` in ``.ci/run`` on a clean clone of f1f2b46. Every
+figure meets its limit. The deterministic jitter is judged with the lock
+code on the fine DAC's 384 carry, and meets its row at ss_hot by 0.2 ps.
 
 ===================================== ============== ========= ========= ========= ==========
 Parameter                             Limit          tt        ss_hot    ff_cold   Bench
@@ -106,14 +109,14 @@ Drift at fixed codes (%)                             5.1       9.5       7.0    
 Supply pushing (% per 100 mV)                        2.83      5.28      1.19      dco
 Drift allowance (%)                   at least 0     33.0      15.0      43.2      dco
 Restart error after a long clamp (%)  at most 0.01   0.0011    0.0011    0.0021    dco
-Step when the gates open (%)          at most 0.05   0.0004    0.0013    0.0153    dco
-DAC carry step (ps)                   at most 25     14.1      14.0      20.2      dco_step
+Step when the gates open (%)          at most 0.05   0.0004    0.0013    0.0138    dco
+DAC carry step (ps)                   at most 25     4.7       6.7       5.3       dco_step
 DAC DNL at the carries (LSB)          at most 1      0.54      0.78      0.72      dco_step
 DCO settling to 5 % (ns)                             4.2       5.6       3.8       loop
 TDC step (ps)                         at most 45     27.6      35.7      21.2      tdc
-Lock wander (ps p-p)                  at most 50     30.9      45.3      33.7      loop
-Deterministic jitter (ps p-p)         at most 35     34.2      48.7      36.5      loop
-Model against transistors (%)         at most 20     4.7       5.3       10.6      loop
+Lock wander (ps p-p)                  at most 50     21.9      29.8      13.5      loop
+Deterministic jitter (ps p-p)         at most 35     24.9      34.8      16.1      loop
+Model against transistors (%)         at most 20     3.3       4.8       14.6      loop
 ===================================== ============== ========= ========= ========= ==========
 
 The restart error is the ring's frequency 50 ns after its release from the
@@ -185,18 +188,22 @@ draw throughout. It judges 16 ring cycles once every gate is open:
 the spacing error is the worst of the four spacings between rising edges at
 clk_out against 90 degrees, and the duty error the worst departure of a
 phase from 50 %. The table gives the figures of the clean-clone CI run of
-220604f (schematic), with 30 fixed-seed mismatch samples at tt.
+f1f2b46 (schematic), with 30 fixed-seed mismatch samples at tt.
 
 ===================================== ============== ========= ========= =========
 Parameter                             Limit          tt        ss_hot    ff_cold
 ===================================== ============== ========= ========= =========
 Spacing error, no mismatch (deg)      at most 4      0.13      0.07      0.13
-Spacing error, 30 samples (deg)       at most 4      4.44
-Ring spacing, 30 samples (deg)                       2.91
+Spacing error, 30 samples (deg)       at most 4      3.76
+Ring spacing, 30 samples (deg)                       2.80
 Duty cycle (%)                        50 +/- 2       52.2      53.1      52.4
 ===================================== ============== ========= ========= =========
 
-The spacing row is missed on 2 of the 30 samples. At ff_cold the nominal
+The spacing row is met over the 30 samples, at 3.76 degrees on sample 17.
+The DAC's final drivers added devices ahead of the clock path in the
+netlist, so the same seeds draw other mismatch than in the run of 220604f,
+where the same clock path missed the row on 2 samples (4.15 and
+4.44 degrees). The margin is that of the draw. At ff_cold the nominal
 figure moves by about 0.08 degrees with where the time points fall, 0.05
 degrees on the whole agrquad_analog and 0.13 on the bench's deck at the same
 code and step. Over the 120 spacings of the earlier CI run of 1b57dbf the
@@ -281,18 +288,19 @@ clamped, which is the state a clamp of any length leaves.
 The transistor runs take 100 time steps a DCO cycle and the settling run
 the same. The plot shows the three responses to the step at tt, from the
 earlier clean-clone CI run of 1b57dbf (settling run, transistor step run,
-model). In the clean-clone CI run of 220604f the carry run locked at N = 5
+model). In the clean-clone CI run of f1f2b46 the carry run locked at N = 5
 in band 17 at tt, N = 5 in band 9 at ss_hot and N = 8 in band 11 at
-ff_cold, with the reference moved by -0.319, +0.038 and +0.429 %. Over its
-20 judged cycles the wander is 30.9 ps at tt, 45.3 ps at ss_hot and
-33.7 ps at ff_cold, and the worst TIE 34.2, 48.7 and 36.5 ps, over the
-35 ps row at ss_hot and ff_cold. Every change across the carry moves the
-ring's phase by 8 to 20 ps the same way, so the dither across it pushes the
-edges at each crossing (doc/failures/dco_dac_carry_loop.rst). Every divider
-cycle held N ring cycles and every judged correction had the right sign.
-After the step the model differs from the transistors by 4.7 % of the step
-at tt, 5.3 % at ss_hot and 10.6 % at ff_cold, and the settling run from the
-step run by 10.4, 5.8 and 14.2 %. The settling run settles within the
+ff_cold, with the reference moved by -0.320, +0.039 and +0.429 %, and the
+code crossed the carry 12, 8 and 15 times. Over its 20 judged cycles the
+wander is 21.9 ps at tt, 29.8 ps at ss_hot and 13.5 ps at ff_cold, and the
+worst TIE 24.9, 34.8 and 16.1 ps. A change across the carry moves the
+ring's phase by 7 ps at most, either way (doc/failures/dco_dac_carry_glitch.rst).
+Every divider cycle held N ring cycles and every judged correction had the
+right sign. After the step the model differs from the transistors by 3.3 %
+of the step at tt, 4.8 % at ss_hot and 14.6 % at ff_cold, and the settling
+run from the step run by 5.3, 4.5 and 16.4 %. At ff_cold the step puts the
+error within a few picoseconds of the TDC's lowest threshold, so those two
+figures depend on the limit cycle before the step (doc/failures/dco_dac_carry_loop.rst). The settling run settles within the
 model's count plus one cycle at every corner.
 
 .. image:: plots/lock_transient.png
@@ -476,14 +484,15 @@ Band table +20 % in standby   release to lock on the retained band  1,007     st
 
 The figures above come from schematics. The DCO core is not drawn yet, so no
 figure is from an extracted layout. The jitter, bandwidth, relock, standby,
-power and flow rows have no bench yet. The deterministic jitter with the
-lock code on the fine DAC's 384 carry is missed at ss_hot (48.7 ps) and
-ff_cold (36.5 ps), and the model's limit cycle with the measured carries is
-77.3 ps against 20, so the DAC's carry glitch and DNL must come down before
-it is drawn (doc/failures/dco_dac_carry_loop.rst). The phase spacing over the
-30-sample mismatch run is missed on two samples (4.44 degrees), since the
-first inverter of each clock gate cannot grow further without taking the
-ss_hot top band under 880 MHz (doc/failures/clk_quadrature_mismatch.rst).
+power and flow rows have no bench yet. The model's limit cycle with the
+measured carries is 34.3 ps against 20, set by the fine DAC's DNL of
++0.6 LSB at its 384 carry and the high G of the ff crossings, so the DNL at
+the binary carries must come down before the DAC is drawn
+(doc/failures/dco_dac_carry_loop.rst). The phase spacing over the 30-sample
+mismatch run meets its row on the present draws (3.76 degrees) and missed it
+on the earlier ones (4.44 degrees), and the first inverter of each clock
+gate cannot grow further without taking the ss_hot top band under 880 MHz
+(doc/failures/clk_quadrature_mismatch.rst).
 The drift allowance is missed at ss with low resistance and capacitance,
 125 C and 1.71 V (-1.55 %), where the ring's tails run in triode and the
 ring follows the supply. A fix that meets it moves the ff_cold lock code

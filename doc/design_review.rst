@@ -701,7 +701,8 @@ doc/failures. Every case that the bench had stays in. The cycle counts
 below are from development runs of the logic bench on the mended RTL; the
 clean-clone CI run of 220604f gave the same counts or counts within two
 cycles of them (174 for the short gaps). The CC5 figures are from that CI
-run.
+run and, for the DAC's final drivers, from the clean-clone CI run of
+f1f2b46.
 
 .. list-table::
    :header-rows: 1

@@ -69,3 +69,15 @@ The clock_path bench, whose drivers give 50 % square edges, now reads
 first inverter's threshold now sits where the ring's waveform, not a square
 edge, holds 50 %, so that target no longer describes the path, and the
 quadrature bench judges the duty on the ring itself.
+
+Draws after the DAC's final drivers
+-----------------------------------
+
+The fine DAC's matched final drivers (dco_dac_carry_glitch.rst) added 80
+devices to dco_core, ahead of the clock path in the netlist. The quadrature
+bench's 30 fixed seeds therefore draw other mismatch on the clock gates than
+before, with the clock path unchanged. In the clean-clone CI run of f1f2b46
+the worst spacing over the 30 samples is 3.76 degrees (sample 17), and the
+row is met. The same clock path missed it on two samples, at 4.15 and
+4.44 degrees, in the run of 220604f, so the margin comes from the draw and
+the row stays as close to its limit as the records above describe.

@@ -41,11 +41,11 @@ closes the loop.
 ---------
 
 The figures below come from `signoff run signoff/agrquad.toml` in `.ci/run`
-on a clean clone of 220604f with an empty HOME, on the schematics (no
+on a clean clone of f1f2b46 with an empty HOME, on the schematics (no
 layout is drawn yet), except the model figures. The corners are tt
 (27 C, 1.80 V), ss_hot (125 C, 1.71 V) and ff_cold (-40 C, 1.89 V). A figure
 outside its limit is marked "missed" and is listed in `signoff/pending`.
-The verdicts were SIGNOFF OPEN for both configurations (44 of 57 items of
+The verdicts were SIGNOFF OPEN for both configurations (46 of 57 items of
 agrquad with both faults caught, 10 of 11 of crossings), with every item
 that failed on the pending list.
 
@@ -62,27 +62,27 @@ that failed on the pending list.
 | Supply pushing at the 800 MHz lock code, -40 C (% per 100 mV) | | 2.83 | 5.28 | 1.19 | dco |
 | Drift allowance (%) | at least 0 | 33.0 | 15.0 | 43.2 | dco |
 | Restart error 50 ns after a long clamp (%) | at most 0.01 | 0.0011 | 0.0011 | 0.0021 | dco |
-| Frequency step when the gates open (%) | at most 0.05 | 0.0004 | 0.0013 | 0.0153 | dco |
-| DAC carry step (ps) | at most 25 | 14.1 | 14.0 | 20.2 | dco_step |
+| Frequency step when the gates open (%) | at most 0.05 | 0.0004 | 0.0013 | 0.0138 | dco |
+| DAC carry step (ps) | at most 25 | 4.7 | 6.7 | 5.3 | dco_step |
 | DAC DNL at the binary carries (LSB) | at most 1 | 0.54 | 0.78 | 0.72 | dco_step |
 | DCO settling after a 64-code step (ns, to 5 %) | | 4.2 | 5.6 | 3.8 | loop, lag run |
 | TDC step (ps) | at most 45, 20 to 30 at tt | 27.6 | 35.7 | 21.2 | tdc |
 | TDC threshold offset (ps) | -25 to 25 | -4.5 | 3.9 | -10.6 | tdc |
 | Phase spacing error without mismatch (deg) | at most 4 | 0.13 | 0.07 | 0.13 | quadrature |
-| Phase spacing error over 30 mismatch samples (deg) | at most 4 | 4.44, missed | | | quadrature |
+| Phase spacing error over 30 mismatch samples (deg) | at most 4 | 3.76 | | | quadrature |
 | Duty cycle, worst phase (%) | 50 +/- 2, stretch | 52.2 | 53.1 | 52.4 | quadrature |
-| Lock wander, 20 judged cycles (ps p-p) | at most 50 | 30.9 | 45.3 | 33.7 | loop, carry run |
-| Deterministic jitter, worst phase (ps p-p) | at most 35 | 34.2 | 48.7, missed | 36.5, missed | loop, carry run |
-| Model against transistors (%) | at most 20 | 4.7 | 5.3 | 10.6 | loop, step run |
+| Lock wander, 20 judged cycles (ps p-p) | at most 50 | 21.9 | 29.8 | 13.5 | loop, carry run |
+| Deterministic jitter, worst phase (ps p-p) | at most 35 | 24.9 | 34.8 | 16.1 | loop, carry run |
+| Model against transistors (%) | at most 20 | 3.3 | 4.8 | 14.6 | loop, step run |
 | Loop closure off the threshold (TDC steps) | at most 1 | 0.25 | 0.02 | 0.02 | loop, carry and step runs |
 | Miscounted divider cycles, wrong-sign corrections | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, carry and step runs |
-| Corrections judged for sign | at least 1 | 4 | 4 | 3 | loop, carry and step runs |
+| Corrections judged for sign | at least 1 | 4 | 4 | 4 | loop, carry and step runs |
 | Settling cycles over the model's | at most 2 | 1 | 1 | 0 | loop, settling run |
-| Settling run wander, last 20 cycles (ps p-p) | at most 50 | 10.1 | 14.0 | 9.6 | loop, settling run |
-| Behavioural ring against the step run (%) | at most 20 | 10.4 | 5.8 | 14.2 | loop, settling and step runs |
+| Settling run wander, last 20 cycles (ps p-p) | at most 50 | 10.0 | 12.8 | 9.6 | loop, settling run |
+| Behavioural ring against the step run (%) | at most 20 | 5.3 | 4.5 | 16.4 | loop, settling and step runs |
 | Carry run: carry, N, band | | 384, 5, 17 | 384, 5, 9 | 384, 8, 11 | loop, carry run |
-| Carry run: reference offset (%) | | -0.319 | +0.038 | +0.429 | loop, carry run |
-| Limit cycle with the DAC's carries (ps p-p) | at most 20 | 77.3, missed | | | logic, model at every corner and crossing |
+| Carry run: reference offset (%) | | -0.320 | +0.039 | +0.429 | loop, carry run |
+| Limit cycle with the DAC's carries (ps p-p) | at most 20 | 34.3, missed | | | logic, model at every corner and crossing |
 | Logic bench failures, cases, reset unknowns | 0, at least 8, 0 | 0, 25, 0 | | | logic |
 | Closed-loop bandwidth (MHz) | 3 to 6 | 4.3 | | | linear model, alpha 0.17, beta 0.005 |
 | Closed-loop peaking (dB) | at most 2 | 1.2 | | | linear model, alpha 0.17, beta 0.005 |
@@ -98,11 +98,17 @@ it is 17.2 ps.
 The loop bench's hold run sits on the carry of the fine DAC with the larger
 step (384 at every corner), at the N and band that bring the lock code
 nearest to it, with the reference moved by the offset in the table so that
-the lock lies half a step up the carry. Every change across that carry
-moves the ring's phase by 8 to 20 ps the same way, and the DNL there is
-+0.35 to +0.65 LSB, so the sigma-delta dither across it misses the
-deterministic jitter row at ss_hot and ff_cold. The DAC is to be mended
-before it is drawn (doc/failures/dco_dac_carry_loop.rst).
+the lock lies half a step up the carry. Both gate lines of every DAC leg
+come from matched final inverters, so a change across the carry moves the
+ring's phase by 7 ps at most, either way (doc/failures/dco_dac_carry_glitch.rst),
+against 8 to 20 ps the same way with the drivers before. The dither across
+the carry meets the deterministic jitter row at every corner, by 0.2 ps at
+ss_hot. The DNL of +0.35 to +0.65 LSB there is unchanged, and with it the
+model's limit cycle misses its 20 ps at the high G of the ff crossings
+(doc/failures/dco_dac_carry_loop.rst). At ff_cold the 100 ps step of the
+step run lands within a few picoseconds of the TDC's lowest threshold, so
+its comparison with the model depends on the limit cycle before the step.
+That fragility is listed in `signoff/pending`.
 
 The quadrature bench runs `agrquad_analog` without its TDC at the corner's
 own 800 MHz code with the divider at N = 8, the gates open and each output
@@ -110,11 +116,13 @@ into its 20 fF of wire and its lane sampler, and judges 16 ring cycles. At tt
 it runs 30 fixed-seed mismatch samples. Each sample probes its ring at the
 corner's typed-in code and moves the fine code once on the nominal gain, in
 one ngspice session with its judged run, since runs in sessions of their own
-drew other mismatch (doc/failures/clk_quadrature_bench_code.rst). Two
-samples miss the spacing row, at 4.15 and 4.44 degrees. The first inverter
-of each clock gate, which sees the ring's slow edge, is as large as the
-880 MHz top band at ss_hot allows, and the ring's own nodes reach 2.91
-degrees over the same samples (doc/failures/clk_quadrature_mismatch.rst).
+drew other mismatch (doc/failures/clk_quadrature_bench_code.rst). The
+worst spacing over the 30 samples is 3.76 degrees (sample 17). The DAC's
+final drivers added 80 devices ahead of the clock path in the netlist, so
+the same seeds now draw other mismatch on the clock gates, and the earlier
+draws missed the row on two samples, at 4.15 and 4.44 degrees, with the
+clock path as it is now. The margin is therefore that of the draw, not of a
+change to the clock path (doc/failures/clk_quadrature_mismatch.rst).
 The duty stretch row is printed and missed by up to 1.1 %. The ff_cold
 nominal spacing reads 0.13 degrees on this deck against 0.05 on the whole
 `agrquad_analog`, at the same code; a 0.4 % smaller time step gives 0.05,
@@ -163,33 +171,31 @@ a share of its time-out. The machine has 8 cores. Both configurations run
 side by side, signoff with `-j 6` for agrquad and `-j 2` for the crossings,
 and every simulator holds one of 8 machine-wide slots while it runs, a
 quarter of them kept for the loop bench (`bench/spice.py`), so no more than
-8 simulator threads ran at once. The whole `.ci/run` took 27.5 minutes of
-wall time (26 for the sign-off) and 147 CPU minutes. The largest share of a
-time-out was the logic bench's, 6.3 of its 30 minutes (21 %); the longest
-bench run was the loop bench at ff_cold, 19.7 of its 150 minutes. The
-earlier clean-clone run of the same kind on this machine took 29.5 minutes
-and 216 CPU minutes, 45 of them in the quadrature bench. Machines of one kind
-differ by more than ten times.
+8 simulator threads ran at once. The whole `.ci/run` took 29.3 minutes of
+wall time (27 for the sign-off) and 154 CPU minutes. The largest share of a
+time-out was the logic bench's, 6.5 of its 30 minutes (22 %); the longest
+bench run was the loop bench at ff_cold, 20.2 of its 150 minutes. Machines
+of one kind differ by more than ten times.
 
 | Bench (CPU minutes) | tt | ss_hot | ff_cold | ss crossing | ff crossing |
 |---|---|---|---|---|---|
-| dco | 4.4 | 3.6 | 6.4 | 5.3 | 3.3 |
-| dco_step | 2.4 | 1.9 | 3.2 | | |
-| tdc | 0.25 | 0.23 | 0.28 | | |
-| quadrature, nominal run | 0.30 | 0.28 | 0.38 | | |
-| quadrature, 30 samples at tt | 9.8 in all, 0.3 to 0.5 a run | | | | |
-| loop | 23.0 | 20.5 | 27.5 | | |
-| loop pre-run and threshold run | 1.6, 2.4 | 1.4, 2.4 | 1.6, 2.8 | | |
-| loop carry pre-run and carry run | 1.9, 5.9 | 1.6, 4.7 | 2.6, 7.3 | | |
-| loop step run | 5.8 | 5.6 | 7.2 | | |
-| loop settling run | 2.6 | 2.5 | 2.6 | | |
-| logic (once, no corner) | 6.0 | | | | |
-| faults: logic rerun, tdc reruns | 6.2, 0.75 in all | | | | |
+| dco | 4.8 | 4.1 | 7.9 | 5.9 | 3.6 |
+| dco_step | 2.7 | 2.2 | 3.6 | | |
+| tdc | 0.30 | 0.27 | 0.30 | | |
+| quadrature, nominal run | 0.43 | 0.35 | 0.50 | | |
+| quadrature, 30 samples at tt | 11.5 in all, 0.3 to 0.7 a run | | | | |
+| loop | 24.9 | 21.1 | 29.7 | | |
+| loop pre-run and threshold run | 1.5, 2.5 | 1.5, 2.1 | 1.7, 2.9 | | |
+| loop carry pre-run and carry run | 2.0, 6.1 | 1.9, 4.8 | 2.2, 8.2 | | |
+| loop step run | 7.2 | 5.6 | 8.2 | | |
+| loop settling run | 2.5 | 2.4 | 2.5 | | |
+| logic (once, no corner) | 6.1 | | | | |
+| faults: logic rerun, tdc reruns | 6.0, 0.80 in all | | | | |
 
 | Bench, crossings configuration (CPU minutes) | ss, low RC, -40 C | ss, low RC, 125 C | ff, high RC, 27 C | ff, high RC, -40 C |
 |---|---|---|---|---|
-| dco | 5.4 | 3.4 | 3.7 | 8.1 |
-| tdc | 0.23 | 0.23 | 0.25 | 0.30 |
+| dco | 5.9 | 3.6 | 3.9 | 9.3 |
+| tdc | 0.25 | 0.25 | 0.30 | 0.32 |
 
 The loop bench's runs run side by side, one ngspice thread each, after its
 block measurements and its pre-run. The transistor runs take 100 time steps
@@ -200,7 +206,7 @@ dco bench runs on `agrquad_ring`, the ring with every load it drives,
 without the TDC, and takes more than the 5 CPU minutes a corner of the plan
 at ff_cold and at the ss crossings of the crossings configuration, after
 three attempts (doc/failures/dco_bench_cpu.rst). The CPU items are listed in
-`signoff/pending`. The closed-loop deck holds 898 MOSFETs (the loop bench's
+`signoff/pending`. The closed-loop deck holds 978 MOSFETs (the loop bench's
 own count through the hierarchy of `agrquad_analog`).
 
 2 Sign-off
