@@ -213,5 +213,9 @@ listed in signoff/pending.
 With the carries of the new drivers (dco_step at tt, ss_hot and ff_cold as
 above) the logic bench's model gives a worst limit cycle of 34.31 ps, at ff
 with high resistance and capacitance, 27 C, N = 5, on the 384 carry at G
-0.38 (``signoff sim signoff/agrquad.toml logic``, development run). Its DNL
-of +0.6 LSB there, which the drivers do not touch, and the high G set it.
+0.38 (``signoff sim signoff/agrquad.toml logic``, development run), and the
+clean-clone CI run of f1f2b46 gave the same. The carry steps of the 1.26 um
+drivers gave 39.22 ps at the same point. Its DNL of +0.6 LSB there, which
+the drivers do not touch, and the high G set it, so the row stays missed
+after three attempts (the DAC as it was, 77.34 ps, and the two driver
+widths). A further attempt must bring the DNL at the binary carries down.
