@@ -41,7 +41,7 @@ closes the loop.
 ---------
 
 The figures below come from `signoff run signoff/agrquad.toml` in `.ci/run`
-on a clean clone of f1f2b46 with an empty HOME, on the schematics (no
+on a clean clone of 745050e with an empty HOME, on the schematics (no
 layout is drawn yet), except the model figures. The corners are tt
 (27 C, 1.80 V), ss_hot (125 C, 1.71 V) and ff_cold (-40 C, 1.89 V). A figure
 outside its limit is marked "missed" and is listed in `signoff/pending`.
@@ -171,31 +171,33 @@ a share of its time-out. The machine has 8 cores. Both configurations run
 side by side, signoff with `-j 6` for agrquad and `-j 2` for the crossings,
 and every simulator holds one of 8 machine-wide slots while it runs, a
 quarter of them kept for the loop bench (`bench/spice.py`), so no more than
-8 simulator threads ran at once. The whole `.ci/run` took 29.3 minutes of
-wall time (27 for the sign-off) and 154 CPU minutes. The largest share of a
-time-out was the logic bench's, 6.5 of its 30 minutes (22 %); the longest
-bench run was the loop bench at ff_cold, 20.2 of its 150 minutes. Machines
-of one kind differ by more than ten times.
+8 simulator threads ran at once. The whole `.ci/run` took 32.4 minutes of
+wall time (30 for the sign-off) and 169 CPU minutes. The largest share of a
+time-out was the crossings' dco bench at ff with high resistance and
+capacitance, -40 C, 14.4 of its 45 minutes (32 %); the longest bench run was
+the loop bench at tt, 21.0 of its 150 minutes. The clean-clone run of
+f1f2b46, with the same design, gave the same figures in 29.3 minutes and
+154 CPU minutes. Machines of one kind differ by more than ten times.
 
 | Bench (CPU minutes) | tt | ss_hot | ff_cold | ss crossing | ff crossing |
 |---|---|---|---|---|---|
-| dco | 4.8 | 4.1 | 7.9 | 5.9 | 3.6 |
-| dco_step | 2.7 | 2.2 | 3.6 | | |
-| tdc | 0.30 | 0.27 | 0.30 | | |
-| quadrature, nominal run | 0.43 | 0.35 | 0.50 | | |
-| quadrature, 30 samples at tt | 11.5 in all, 0.3 to 0.7 a run | | | | |
-| loop | 24.9 | 21.1 | 29.7 | | |
-| loop pre-run and threshold run | 1.5, 2.5 | 1.5, 2.1 | 1.7, 2.9 | | |
-| loop carry pre-run and carry run | 2.0, 6.1 | 1.9, 4.8 | 2.2, 8.2 | | |
-| loop step run | 7.2 | 5.6 | 8.2 | | |
-| loop settling run | 2.5 | 2.4 | 2.5 | | |
+| dco | 5.1 | 4.0 | 8.3 | 6.1 | 3.8 |
+| dco_step | 2.9 | 2.3 | 3.8 | | |
+| tdc | 0.27 | 0.25 | 0.30 | | |
+| quadrature, nominal run | 0.47 | 0.38 | 0.43 | | |
+| quadrature, 30 samples at tt | 12.8 in all, 0.35 to 0.72 a run | | | | |
+| loop | 28.4 | 24.3 | 33.9 | | |
+| loop pre-run and threshold run | 1.8, 3.2 | 1.7, 2.7 | 1.7, 3.2 | | |
+| loop carry pre-run and carry run | 1.9, 6.9 | 1.9, 5.9 | 3.1, 9.6 | | |
+| loop step run | 8.4 | 6.8 | 9.4 | | |
+| loop settling run | 2.9 | 2.8 | 2.8 | | |
 | logic (once, no corner) | 6.1 | | | | |
-| faults: logic rerun, tdc reruns | 6.0, 0.80 in all | | | | |
+| faults: logic rerun, tdc reruns | 6.0, 0.77 in all | | | | |
 
 | Bench, crossings configuration (CPU minutes) | ss, low RC, -40 C | ss, low RC, 125 C | ff, high RC, 27 C | ff, high RC, -40 C |
 |---|---|---|---|---|
-| dco | 5.9 | 3.6 | 3.9 | 9.3 |
-| tdc | 0.25 | 0.25 | 0.30 | 0.32 |
+| dco | 6.2 | 3.9 | 4.3 | 10.0 |
+| tdc | 0.25 | 0.27 | 0.28 | 0.30 |
 
 The loop bench's runs run side by side, one ngspice thread each, after its
 block measurements and its pre-run. The transistor runs take 100 time steps
