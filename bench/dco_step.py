@@ -95,6 +95,37 @@ def step_errors(edges, changes, stop, window=WINDOW, settled=SETTLED):
     return results
 
 
+def cycle_step_errors(edges, changes, stop, cycles=DIVIDE):
+    """Settled phase error in seconds after each change, on whole divider cycles.
+
+    Like step_errors(), but each period is the span of the last CYCLES ring
+    cycles before the change or before the end of the hold, the old phase is
+    the mean over the CYCLES edges before the change, and the settled error
+    the mean over the last CYCLES edges, so that the divider's load pattern,
+    which repeats every CYCLES ring cycles, falls out of each.
+    """
+    edges = np.asarray(edges, dtype=float)
+    changes = np.asarray(changes, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 * cycles + 2 or np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError(f"need a rising train of at least {2 * cycles + 2} edges")
+    ends = np.append(changes[1:], stop)
+    results = []
+    for change, end in zip(changes, ends):
+        before = np.flatnonzero(edges < change)[-(cycles + 1):]
+        last = np.flatnonzero(edges < end)[-(cycles + 1):]
+        if before.size < cycles + 1 or last[0] <= before[-1]:
+            raise measure.MeasureError(f"the hold at {change * 1e9:.2f} ns holds fewer than "
+                                       f"{cycles + 1} edges on each side")
+        period_old = (edges[before[-1]] - edges[before[0]]) / cycles
+        period_new = (edges[last[-1]] - edges[last[0]]) / cycles
+        phase_old = np.mean(edges[before[1:]] - before[1:] * period_old)
+        count_at_change = (change - phase_old) / period_old
+        after = last[1:]
+        results.append(float(np.mean(edges[after] - change
+                                     - (after - count_at_change) * period_new)))
+    return results
+
+
 def carry_dnl(codes, currents, full=1023):
     """DNL in LSB of each one-code step among CODES, and the worst by size.
 
@@ -178,10 +209,13 @@ def worst_settle(edges, changes, hold):
     return max(settle for settle, _, _ in responses), responses
 
 
-def deck(header, netlist_files, band, codes, step, holds=None):
+def deck(header, netlist_files, band, codes, step, holds=None, saved=None, restarted=False):
     """Ring at BAND stepping through CODES; returns (deck, change times, stop).
 
     HOLDS gives the hold of each code after the first, HOLD by default.
+    SAVED lists the vectors written, ph0 alone by default. RESTARTED holds
+    the divider and the gates cleared until the release, as the
+    controller's restart flop does, and opens the gates after it, as in lock.
     """
     vdd = dco_sweep.header_value(header, "vdd")
     holds = np.full(len(codes) - 1, HOLD) if holds is None else np.asarray(holds, dtype=float)
@@ -193,9 +227,15 @@ def deck(header, netlist_files, band, codes, step, holds=None):
 
     # static controls, then the fine bits and dco_en with the logic's edges
     levels = dco_sweep.levels(band, codes[0])
+    released = ("div_rst", "gate_clr") if restarted else ()
+    if restarted:
+        levels["gate_en"] = 1
     for name, level in levels.items():
-        if not (name.startswith("fine") or name == "dco_en"):
+        if not (name.startswith("fine") or name == "dco_en" or name in released):
             lines.append(f"vctl_{name} drv_{name} 0 {vdd * level:g}")
+    for name in released:
+        falling = [(0.0, vdd), (RELEASE - EDGE / 2, vdd), (RELEASE + EDGE / 2, 0.0)]
+        lines.append(f"vctl_{name} drv_{name} 0 {spice.pwl(falling)}")
     for bit in range(10):
         points = [(0.0, vdd * ((codes[0] >> bit) & 1))]
         for time, old, new in zip(changes, codes[:-1], codes[1:]):
@@ -209,7 +249,8 @@ def deck(header, netlist_files, band, codes, step, holds=None):
     lines += ["", dco_sweep.ring_instance()]
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale",
               f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-              f"wrdata steps.dat v({dco_sweep.INSTANCE}.ph0)", ".endc", ".end", ""]
+              f"wrdata steps.dat {' '.join(saved or [f'v({dco_sweep.INSTANCE}.ph0)'])}",
+              ".endc", ".end", ""]
     return "\n".join(lines), changes, stop
 
 

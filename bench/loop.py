@@ -333,6 +333,30 @@ def model_error(errors, fine_start, blocks, parameters, state=None):
     return measure.rms_share_pct(run.error_s[1:], errors[1:], STEP), run.error_s
 
 
+def bandwidth_model_error(errors, fine_start, blocks, parameters, state=None):
+    """model_error() for the noise model's recurrence, with its noise off.
+
+    The loop bench measures no device noise, so this checks the recurrence
+    that the model bench modulates, step for step, against the same
+    transistor step.
+    """
+    import loop_model
+    import noise_model
+
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 4 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("phase error sequence too short for the step window")
+    gains = (parameters["KP_MANT"], parameters["KP_SHIFT"], parameters["KI_MANT"],
+             parameters["KI_SHIFT"])
+    integrator, residue = state if state is not None else (None, 0)
+    moves = np.where(np.arange(errors.size) >= 1, STEP, 0.0)
+    run = noise_model.run(gains, N_DIV, blocks["lsb"], dco_table(blocks), errors.size,
+                          t_ref_s=T_REF, start_error_s=errors[0], fine_start=int(fine_start),
+                          reference_s=moves, dco_tau_s=blocks["tau_s"],
+                          integrator_start=integrator, residue_start=residue)
+    return measure.rms_share_pct(run.reading_s[1:], errors[1:], STEP)
+
+
 def behavioural_fit(settling, settling_step, transistor, transistor_step, count=KEPT, before=3):
     """RMS difference of two step responses, in % of STEP.
 
@@ -860,6 +884,9 @@ def main():
     state = filter_state(readings, replayed, parameters)
     agreement, predicted = model_error(errors[before:JUDGE_CYCLE + KEPT], codes[0], blocks,
                                        parameters, state)
+    noise_agreement = bandwidth_model_error(errors[before:JUDGE_CYCLE + KEPT], codes[0], blocks,
+                                            parameters, state)
+    print(f"noise_model_error_pct = {noise_agreement:.1f}")
     np.savetxt(folder / "phase_error.txt",
                np.column_stack([errors[before:JUDGE_CYCLE + KEPT], predicted]),
                header="divider minus reference less the TDC threshold from the cycle before "

@@ -2,9 +2,9 @@
 # ==============================================================================
 # plots.py   Datasheet plots from sign-off run folders
 # ==============================================================================
-# Writes doc/plots/tuning_curves.png, doc/plots/lock_transient.png and
-# doc/plots/cold_start.png, all committed, from the folders of a signoff run
-# (default build/signoff/agrquad).
+# Writes doc/plots/tuning_curves.png, doc/plots/lock_transient.png,
+# doc/plots/cold_start.png and doc/plots/phase_noise.png, all committed, from
+# the folders of a signoff run (default build/signoff/agrquad).
 import argparse
 import json
 import re
@@ -94,6 +94,44 @@ def cold_start(run, target):
     figure.savefig(target)
 
 
+def worst_jitter_corner(run):
+    """The corner whose model bench printed the largest jitter_rms_ps."""
+    found = {}
+    for corner in CORNERS:
+        log = (run / "spec" / "model" / corner / "command.log").read_text()
+        values = re.findall(r"^jitter_rms_ps = ([0-9.]+)$", log, re.M)
+        if len(values) != 1:
+            raise ValueError(f"{corner}: the model bench printed no single jitter_rms_ps")
+        found[corner] = float(values[0])
+    return max(found, key=found.get), found
+
+
+def phase_noise(run, target):
+    """Closed-loop phase noise by source at the corner with the most jitter (model)."""
+    corner, _ = worst_jitter_corner(run)
+    data = json.loads((run / "spec" / "model" / corner / "spectra.json").read_text())
+    f_hz = np.asarray(data["f_hz"])
+    carrier = data["carrier_hz"]
+
+    def dbc(psd):
+        return 10 * np.log10((2 * np.pi * carrier) ** 2 * np.maximum(psd, 1e-300) / 2)
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    axes.semilogx(f_hz, dbc(np.asarray(data["total"])), "k-", linewidth=0.8,
+                  label="quantised loop, all in-loop sources")
+    names = {"ring": "ring devices", "dac": "fine DAC", "bias": "bias",
+             "ref_tdc": "reference buffer and TDC"}
+    for key, label in names.items():
+        axes.semilogx(f_hz, dbc(np.asarray(data[key])), linewidth=0.8, label=label)
+    axes.axvspan(10e3, 50e6, color="0.93", zorder=0)
+    axes.set_xlabel("offset from 800 MHz (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(f"Phase noise by source at {corner} (model, estimate from device noise)")
+    axes.legend(loc="lower left", fontsize=7)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
 def main():
     parser = argparse.ArgumentParser(description="datasheet plots from a signoff run")
     parser.add_argument("run", nargs="?", default=ROOT / "build" / "signoff" / "agrquad",
@@ -104,6 +142,7 @@ def main():
     tuning_curves(args.run, out / "tuning_curves.png")
     lock_transient(args.run, out / "lock_transient.png")
     cold_start(args.run, out / "cold_start.png")
+    phase_noise(args.run, out / "phase_noise.png")
     return 0
 
 

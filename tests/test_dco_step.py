@@ -216,3 +216,43 @@ def test_falling_dac_is_refused():
 def test_bad_inputs_fail(codes, currents):
     with pytest.raises(MeasureError):
         dco_step.carry_dnl(codes, currents)
+
+
+# ------------------------------------------------------------------------------
+# Step errors on whole divider cycles
+# ------------------------------------------------------------------------------
+def patterned(edges, size=1.5 * PS, cycles=8):
+    """EDGES with the divider's load pattern: a fixed error that repeats every CYCLES edges."""
+    pattern = size * np.sin(2 * np.pi * np.arange(cycles) / cycles + 0.7)
+    return edges + pattern[np.arange(edges.size) % cycles]
+
+
+@pytest.mark.parametrize("jump", [12 * PS, -12 * PS])
+def test_cycle_errors_keep_the_step_and_drop_the_pattern(jump):
+    edges = patterned(train(25 * NS, 1250 * PS, 1240 * PS, jump=jump, stop=50 * NS))
+    found, = dco_step.cycle_step_errors(edges, [25 * NS], 50 * NS)
+    assert found == pytest.approx(jump, abs=0.1 * PS)
+
+
+def test_short_windows_keep_the_pattern_that_whole_cycles_drop():
+    edges = patterned(train(25 * NS, 1250 * PS, 1250 * PS, stop=50 * NS), size=3 * PS)
+    (_, short), = dco_step.step_errors(edges, [25 * NS], 50 * NS)
+    whole, = dco_step.cycle_step_errors(edges, [25 * NS], 50 * NS)
+    assert abs(whole) < 0.1 * PS
+    assert abs(short) > 1 * PS
+
+
+def test_cycle_errors_judge_two_changes_apart():
+    edges = patterned(train(25 * NS, 1250 * PS, 1250 * PS, stop=75 * NS))
+    edges[edges >= 50 * NS] -= 15 * PS
+    first, second = dco_step.cycle_step_errors(edges, [25 * NS, 50 * NS], 75 * NS)
+    assert first == pytest.approx(0.0, abs=0.1 * PS)
+    assert second == pytest.approx(-15 * PS, abs=0.1 * PS)
+
+
+def test_cycle_errors_need_whole_cycles_each_side():
+    edges = train(25 * NS, 1250 * PS, 1250 * PS, stop=35 * NS)
+    with pytest.raises(MeasureError):
+        dco_step.cycle_step_errors(edges, [25 * NS], 35 * NS)
+    with pytest.raises(MeasureError):
+        dco_step.cycle_step_errors(edges[:10], [5 * NS], 12 * NS)

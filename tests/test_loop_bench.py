@@ -579,3 +579,16 @@ def test_reference_of_another_period():
     points = loop_deck.reference_pwl(5e-9, 3, period=9.9e-9)
     rises = [time for time, level in points[1::4]]
     assert rises == pytest.approx([5e-9, 14.9e-9, 24.8e-9])
+
+
+def test_noise_model_follows_the_quantised_model_on_the_step():
+    blocks = dict(lsb=27.5e-12, tau_s=1.3e-9, curve_codes=[0, 256, 512, 768, 1023],
+                  curve_hz=[601e6, 720e6, 812e6, 890e6, 964e6], f_preset=800e6,
+                  target=800e6, loop_offset=0.0, fine=469)
+    parameters = dict(KP_MANT=34, KP_SHIFT=5, KI_MANT=32, KI_SHIFT=10, FINE=469)
+    errors = np.array([2e-12, -95e-12, -80e-12, -40e-12, -10e-12, 5e-12, 3e-12, 1e-12])
+    plain, predicted = loop.model_error(errors, 469, blocks, parameters)
+    noisy = loop.bandwidth_model_error(errors, 469, blocks, parameters)
+    assert noisy == pytest.approx(plain, abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.bandwidth_model_error(errors[:3], 469, blocks, parameters)

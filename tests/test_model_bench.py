@@ -1,0 +1,86 @@
+# ==============================================================================
+# test_model_bench.py   Tests of the model bench's own measurements
+# ==============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import measure  # noqa: E402
+import model  # noqa: E402
+
+NS = 1e-9
+PS = 1e-12
+
+
+def ring(start, period, count=60):
+    return start + period * np.arange(count)
+
+
+def test_restart_offset_of_known_edges():
+    release = 0.5 * NS
+    ph0 = ring(release + 0.3 * NS, 1.25 * NS)
+    div = release + 0.3 * NS + 8 * 1.25 * NS + 0.15 * NS + 8 * 1.25 * NS * np.arange(5)
+    offset = model.restart_offset(ph0, div, release, settled=(20 * NS, 60 * NS))
+    assert offset == pytest.approx(0.45 * NS, abs=0.1 * PS)
+    # a ring that settles 1 % fast after a slow first cycle moves the offset with it
+    assert model.restart_offset(ph0, div + 10 * PS, release, settled=(20 * NS, 60 * NS)) \
+        == pytest.approx(0.46 * NS, abs=0.1 * PS)
+
+
+def test_restart_offset_needs_a_divider_edge_and_ring_edges():
+    release = 0.5 * NS
+    ph0 = ring(release, 1.25 * NS)
+    with pytest.raises(measure.MeasureError):
+        model.restart_offset(ph0, np.array([0.1 * NS]), release, settled=(20 * NS, 60 * NS))
+    with pytest.raises(measure.MeasureError):
+        model.restart_offset(ph0[:3], np.array([11 * NS]), release, settled=(20 * NS, 60 * NS))
+
+
+def test_carry_steps_take_each_change_by_its_carry_and_direction():
+    codes = [469, 384, 383, 384, 383, 512, 511, 512, 511]
+    results = [0.0, 3.2 * PS, 2.3 * PS, -1.8 * PS, 9.9 * PS, 4.7 * PS, -3.0 * PS, 0.9 * PS]
+    steps = model.carry_steps(codes, results)
+    assert steps == {"384": {"up": [2.3], "down": [3.2, -1.8]},
+                     "512": {"up": [-3.0], "down": [4.7, 0.9]}}
+
+
+def test_carry_steps_need_both_directions():
+    with pytest.raises(measure.MeasureError):
+        model.carry_steps([469, 384, 383, 512, 511], [0.0] * 4)
+
+
+def test_ring_plan_leaves_room_for_the_step():
+    codes, holds = model.ring_plan(469)
+    assert codes[:4] == [469, 469, 533, 469] and len(holds) == len(codes) - 1
+    with pytest.raises(model.ModelBenchError):
+        model.ring_plan(1000)
+
+
+def test_band_table_keeps_the_measured_band_and_slows_with_units():
+    table = np.array(model.band_table(4, 600e6, 960e6))
+    assert table.shape == (32, 2)
+    assert table[4] == pytest.approx([600.0, 960.0])
+    assert np.all(np.diff(table[:, 0]) < 0) and np.all(np.diff(table[:, 1]) < 0)
+    assert table[0, 0] == pytest.approx(600.0 * (1 + 4 * model.BAND_UNIT), rel=1e-4)
+    with pytest.raises(model.ModelBenchError):
+        model.band_table(4, 960e6, 600e6)
+
+
+def test_band_table_takes_the_measured_ends():
+    table = np.array(model.band_table(4, 600e6, 960e6, {5: (560e6, 930e6)}))
+    assert table[5] == pytest.approx([560.0, 930.0])
+    assert table[6, 1] == pytest.approx(960.0 * (1 + 4 * model.BAND_UNIT) / (1 + 6 * model.BAND_UNIT),
+                                        rel=1e-4)
+    with pytest.raises(model.ModelBenchError):
+        model.band_table(4, 600e6, 960e6, {40: (560e6, 930e6)})
+
+
+def test_guesses_slow_with_the_band():
+    found = model.guesses(800e6, 4)
+    assert found[4] == pytest.approx(800e6)
+    assert found[0] > found[4] > found[31]
+    with pytest.raises(model.ModelBenchError):
+        model.guesses(-1.0, 4)
