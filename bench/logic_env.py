@@ -167,6 +167,8 @@ class Plant:
         self.rng = random.Random(seed)
         self.set_corner(corner)
         self.noise_ps = 0.0
+        self.walk_ps = 0.0
+        self.walk = 0.0
         self.ref_ppm = 0.0
         self.ref_on = True
         self.garble = 0
@@ -341,7 +343,13 @@ class Plant:
         return int(self.arbiter == 1)
 
     def _read_tdc(self):
-        """Reading of the TDC for the reference edge now, applied after its delay."""
+        """Reading of the TDC for the reference edge now, applied after its delay.
+
+        The ring's random walk adds one step a reference period while it runs and
+        moves the phase the TDC reads; the white noise moves one reading only.
+        """
+        if self.running and self.walk_ps:
+            self.walk += self.rng.gauss(0.0, self.walk_ps)
         if self.tdc_clear:
             word, sign = 0, 0
             error = None
@@ -353,7 +361,7 @@ class Plant:
             late = self._arbiter_late()
             candidates = [t for t in (self.last_div, self.next_div) if t is not None]
             nearest = min(candidates, key=lambda t: abs(t - self.now))
-            true_error = nearest - self.now
+            true_error = nearest - self.now + self.walk
             error = true_error + self.rng.gauss(0.0, self.noise_ps) if self.noise_ps \
                 else true_error
             code = math.floor((error - self.corner.offset_ps) / self.corner.lsb_ps) + LOCK_POINT
@@ -436,6 +444,7 @@ class Plant:
         self.f_now = self.f_target
         self.t_anchor = self.now + self.corner.restart_offset_ps
         self.phase = 0.0
+        self.walk = 0.0
         self.last_div = None
         self._schedule_div()
 

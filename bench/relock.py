@@ -1,0 +1,172 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# relock.py   Standby relock time of the controller at a corner
+# ==============================================================================
+import json
+import math
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import logic                            # noqa: E402
+from logic_env import CORNERS, T_REF_PS, Corner  # noqa: E402
+
+BAND_PS       = 100.0
+WINDOW_CYCLES = 300       # 3 us after the exit request
+TRACE_CYCLES  = 200
+GAIN_NAMES    = ["meas_kp_mant", "meas_kp_shift", "meas_ki_mant", "meas_ki_shift",
+                 "near_kp_mant", "near_kp_shift", "near_ki_mant", "near_ki_shift", "gains_near"]
+
+
+class RelockError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Relock time
+# ------------------------------------------------------------------------------
+def relock_time(readings, window_ps=WINDOW_CYCLES * T_REF_PS, band_ps=BAND_PS):
+    """ps from the exit request until the phase error stays within BAND_PS for
+    the rest of the window, or None where the last reading of the window is out.
+
+    READINGS holds (ps since the exit request, phase error in ps about the TDC
+    offset), one a reference edge, the error None where the TDC gave no reading.
+    The time is that of the first reading of the last run inside the band.
+    """
+    if window_ps < 2e6:
+        raise RelockError(f"a window of {window_ps / 1e6:.2f} us, at least 2 us needed")
+    inside = []
+    last = 0.0
+    for point in readings:
+        try:
+            t, error = point
+            t = float(t)
+            error = None if error is None else float(error)
+        except (TypeError, ValueError):
+            raise RelockError(f"reading {point!r} is not a time and an error") from None
+        if not math.isfinite(t) or (error is not None and not math.isfinite(error)):
+            raise RelockError(f"reading {point!r} is not finite")
+        # a missing edge could hide an excursion
+        if t <= last or t - last > 1.5 * T_REF_PS:
+            raise RelockError(f"reading at {t:.0f} ps follows {last:.0f} ps, not one period on")
+        last = t
+        if t > window_ps:
+            break
+        inside.append((t, error is not None and abs(error) <= band_ps))
+    if not inside or window_ps - inside[-1][0] >= T_REF_PS:
+        raise RelockError(f"the readings end before the window of {window_ps / 1e6:.2f} us")
+
+    settled = None
+    for t, within in reversed(inside):
+        if not within:
+            break
+        settled = t
+    return settled
+
+
+def worst_time(times):
+    """Longest of the relock times, None if any relock never settled."""
+    times = list(times)
+    if not times:
+        raise RelockError("no relock times")
+    if any(t is None for t in times):
+        return None
+    return max(times)
+
+
+# ------------------------------------------------------------------------------
+# One simulation
+# ------------------------------------------------------------------------------
+def _cpu_s():
+    thread = resource.getrusage(resource.RUSAGE_THREAD)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return thread.ru_utime + thread.ru_stime + children.ru_utime + children.ru_stime
+
+
+def run(entry, folder, n=8, walk_ps=0.0, white_ps=0.0, drift=0.002, seed=1, name="corner"):
+    """Cold start at N around the plant at ENTRY, then two standby relocks with the
+    ring moved by +DRIFT and -DRIFT while asleep. Returns the figures and failures.
+
+    The CPU counts this thread and every child that ended during the call.
+    """
+    started = _cpu_s()
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    Corner(name, entry)
+    if not 5 <= n <= 8 or walk_ps < 0 or white_ps < 0 or not 0 < drift < 0.05:
+        raise RelockError(f"N {n}, walk {walk_ps} ps, white {white_ps} ps, drift {drift}")
+    setup = folder / "relock_setup.json"
+    setup.write_text(json.dumps(dict(name=name, entry=entry, n=n, walk_ps=walk_ps,
+                                     white_ps=white_ps, drift=drift, seed=seed,
+                                     window_cycles=WINDOW_CYCLES), indent=1))
+
+    runner = logic.build(folder / "sim")
+    found = logic.run(runner, folder / "sim", "relock_cases", folder / "relock.json",
+                      RELOCK_SETUP=str(setup))
+    figures = found["figures"]
+    failures = list(found["failures"])
+
+    result = dict(name=name, n=n, walk_ps=walk_ps, white_ps=white_ps, drift=drift, seed=seed)
+    gains = figures.get("gains", {})
+    for key in GAIN_NAMES:
+        result[key] = gains.get(key)
+    result["filter_gains"] = gains.get("filter")
+    result["measured_g"] = figures.get("measured_g")
+    result["true_g"] = figures.get("plant_g")
+    result["g_error_pct"] = figures.get("plant_g_error_pct")
+    result["threshold_gain"] = figures.get("threshold_gain")
+    result["threshold_gain_found"] = figures.get("threshold_gain_found")
+    result["calibration_cycles"] = figures.get("calibration_cycles")
+
+    # relock times
+    times, trace = [], {}
+    for label, sign in (("up", 1), ("down", -1)):
+        rows = found["relocks"].get(label)
+        if rows is None:
+            failures.append(f"relock with the drift {label}: not run")
+            times.append(None)
+            continue
+        settled = relock_time([(t, error) for t, _, error in rows])
+        if settled is None:
+            failures.append(f"relock with {sign * 100 * drift:+.2f} % drift: the phase error "
+                            f"did not stay within {BAND_PS:.0f} ps by "
+                            f"{WINDOW_CYCLES * T_REF_PS / 1e6:.1f} us")
+        times.append(None if settled is None else settled / 1e6)
+        trace[label] = [(index + 1, fine, None if error is None else round(error, 1))
+                        for index, (_, fine, error) in enumerate(rows[:TRACE_CYCLES])]
+    result["relock_up_us"] = None if times[0] is None else round(times[0], 3)
+    result["relock_down_us"] = None if times[1] is None else round(times[1], 3)
+    result["relock_us"] = None if worst_time(times) is None else round(worst_time(times), 3)
+    result["failures"] = failures
+    result["cpu_s"] = round(_cpu_s() - started, 1)
+    result["trace"] = trace
+    report(result)
+    return result
+
+
+def report(result):
+    for key, value in result.items():
+        if key in ("trace", "failures"):
+            continue
+        print(f"{key} = {value}")
+    print(f"failures = {len(result['failures'])}")
+    for text in result["failures"]:
+        print(f"    {text}")
+
+
+def main():
+    corners = sys.argv[1:] or ["tt"]
+    table = json.loads(CORNERS.read_text())["corners"]
+    folder = ROOT / "build" / "relock"
+    failed = 0
+    for name in corners:
+        result = run(table[name], folder / name, walk_ps=2.0, white_ps=2.0, name=name)
+        failed += len(result["failures"])
+    return int(bool(failed))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

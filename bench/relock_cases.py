@@ -1,0 +1,122 @@
+# ==============================================================================
+# relock_cases.py   Standby relock of agrquad_ctrl at a measured corner
+# ==============================================================================
+import json
+import os
+from pathlib import Path
+
+import cocotb
+
+from logic_cases import Case, Driver, check_threshold_gain, restarts
+from logic_env import T_REF_PS, Corner, Plant, quiet_inputs, resolved
+
+OUT = Path(os.environ["LOGIC_OUT"])
+SETUP = Path(os.environ["RELOCK_SETUP"])
+
+STANDBY_CYCLES = 20
+ENTRY_LIMIT    = 40
+GAINS = ["meas_kp_mant", "meas_kp_shift", "meas_ki_mant", "meas_ki_shift",
+         "near_kp_mant", "near_kp_shift", "near_ki_mant", "near_ki_shift", "gains_near"]
+FILTER_GAINS = ["kp_mant", "kp_shift", "ki_mant", "ki_shift"]
+
+
+def loaded_gains(dut):
+    """Gains of the sequencer and of the filter, bit for bit."""
+    gains = {name: resolved(getattr(dut.u_seq, name)) for name in GAINS}
+    gains["filter"] = [resolved(getattr(dut.u_filter, name)) for name in FILTER_GAINS]
+    return gains
+
+
+async def lock_from_cold(drive, case, n):
+    """Cold start, lock and the near-lock gains; False where the calibration never ends."""
+    dut, plant = drive.dut, drive.plant
+    taken = await drive.cold_start(case, n)
+    if taken is None:
+        return False
+    case.figures["calibration_cycles"] = taken
+    case.check(drive.out("cal_fail") == 0, f"N = {n}: cal_fail")
+    await drive.check_locked(case, f"N = {n} from cold", n)
+
+    drive.check_gain(case, "plant", n)
+    case.figures["measured_g"] = round(drive.measured_gain(), 4)
+    check_threshold_gain(drive, case)
+
+    gains = loaded_gains(dut)
+    case.figures["gains"] = gains
+    near = [gains[name] for name in GAINS[4:8]]
+    case.check(gains["filter"] == near,
+               f"the filter runs on {gains['filter']} in lock, the near-lock gains are {near}")
+    return True
+
+
+async def relock(drive, case, label, corner, window):
+    """Standby from lock, the ring moved to CORNER while asleep, and the exit.
+
+    Returns (ps since the exit request, fine code, phase error about the TDC
+    offset or None) at each reference edge of the window.
+    """
+    plant = drive.plant
+    requested = plant.now
+    drive.set_standby(1)
+    taken = await drive.wait_for(lambda: drive.out("dco_en") == 0, ENTRY_LIMIT)
+    case.check(taken is not None, f"{label}: ring not clamped after the standby request")
+    case.check(drive.out("gate_en") == 0 and drive.out("dac_en") == 0,
+               f"{label}: gates or DAC leg on in standby")
+    plant.set_corner(corner)
+    await drive.cycles(STANDBY_CYCLES)
+
+    drive.set_standby(0)
+    woke = plant.now
+    lost, calibrated = 0, 1
+    for _ in range(window):
+        await drive.cycles(1)
+        lost += drive.out("ref_lost") != 0
+        calibrated &= drive.out("cal_done") == 1
+
+    case.check(not lost, f"{label}: ref_lost shown for {lost} cycles on the exit")
+    case.check(calibrated, f"{label}: cal_done fell after the exit")
+    count = restarts(plant, requested)
+    case.check(count == 1, f"{label}: {count} restarts on the exit, one expected")
+    case.check(drive.out("locked") == 1, f"{label}: not locked at the end (state {drive.state()})")
+    case.check(drive.out("gate_en") == 1 and resolved(drive.dut.gate_st) == 1,
+               f"{label}: gates not open at the end")
+    fine = drive.out("fine")
+    case.check(fine is not None and 0 < fine < 1023, f"{label}: fine code {fine} at a DAC end")
+
+    errors = dict(plant.readings)
+    offset = plant.corner.offset_ps
+    rows = []
+    for t, _, code, running in plant.trace:
+        if woke < t <= woke + window * T_REF_PS:
+            error = errors.get(t) if running else None
+            rows.append((t - woke, code, None if error is None else error - offset))
+    return rows
+
+
+@cocotb.test()
+async def relock_cases(dut):
+    setup = json.loads(SETUP.read_text())
+    quiet_inputs(dut, gates_open=False)
+
+    name, entry, n = setup["name"], setup["entry"], setup["n"]
+    plant = Plant(dut, Corner(name, entry), seed=setup["seed"])
+    plant.noise_ps = setup["white_ps"]
+    plant.walk_ps = setup["walk_ps"]
+    task = cocotb.start_soon(plant.run())
+    drive = Driver(dut, plant)
+    drive.set_standby(0)
+    case = Case(name)
+    relocks = {}
+    try:
+        if await lock_from_cold(drive, case, n):
+            for label, drift in (("up", setup["drift"]), ("down", -setup["drift"])):
+                moved = Corner(name, entry, scale=1 + drift)
+                relocks[label] = await relock(drive, case, f"drift {100 * drift:+.2f} %", moved,
+                                              setup["window_cycles"])
+    except Exception as error:  # a broken run is a failed run, with what it gave so far
+        case.failures.append(f"{type(error).__name__}: {error}")
+    case.failures += plant.violations
+    case.figures["cycles"] = round(plant.now / T_REF_PS)
+    task.cancel()
+    OUT.write_text(json.dumps(dict(figures=case.figures, failures=case.failures,
+                                   relocks=relocks)))
