@@ -47,10 +47,18 @@ def run(runner, folder, module, out, **env):
     """One simulation; its JSON output is the only result taken from it."""
     if out.exists():
         out.unlink()
-    with spice.held_slot():
-        runner.test(test_module=module, hdl_toplevel="agrquad_ctrl", build_dir=folder,
-                    test_dir=folder, log_file=out.with_suffix(".log"),
-                    extra_env=dict(env, LOGIC_OUT=str(out), PYTHONPATH=str(BENCH)))
+    env = dict(env, LOGIC_OUT=str(out), PYTHONPATH=str(BENCH))
+
+    # The runner lays this process's environment over extra_env, so a variable
+    # of the same name here would take the run's place. Such names leave the
+    # environment for the run.
+    shadowing = {name: os.environ.pop(name) for name in env if name in os.environ}
+    try:
+        with spice.held_slot():
+            runner.test(test_module=module, hdl_toplevel="agrquad_ctrl", build_dir=folder,
+                        test_dir=folder, log_file=out.with_suffix(".log"), extra_env=env)
+    finally:
+        os.environ.update(shadowing)
     if not out.exists():
         raise LogicError(f"{module}: the simulation left no {out.name}")
     return json.loads(out.read_text())

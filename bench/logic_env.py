@@ -172,6 +172,7 @@ class Plant:
         self.ref_ppm = 0.0
         self.ref_on = True
         self.garble = 0
+        self.stopped = False
         self.events = []
         self.now = 0.0
 
@@ -265,7 +266,7 @@ class Plant:
         self.next_ref = self.now + 1_000.0
         self._push(self.next_ref, "ref_rise")
         self._push(self.now + 1, "sample")
-        while True:
+        while not self.stopped:
             now = get_sim_time("ps")
             # an idle tick keeps the wake RC and the gates moving with no clock at all
             if not self.events:
@@ -278,6 +279,12 @@ class Plant:
             _, kind, _, data = heapq.heappop(self.events)
             self.now = float(max(t, now))
             self._handle(kind, data)
+
+    def stop(self):
+        """Ends run() at its next wake. A cancelled run() keeps running inside its
+        First and fails the simulation's test, so a run that must pass stops here."""
+        self.stopped = True
+        self.wake.set()
 
     def poke(self):
         """Reads the controller again after the case has driven an input."""

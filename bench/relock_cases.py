@@ -117,6 +117,7 @@ async def relock_cases(dut):
         case.failures.append(f"{type(error).__name__}: {error}")
     case.failures += plant.violations
     case.figures["cycles"] = round(plant.now / T_REF_PS)
-    task.cancel()
+    plant.stop()
+    await task
     OUT.write_text(json.dumps(dict(figures=case.figures, failures=case.failures,
                                    relocks=relocks)))
