@@ -238,8 +238,12 @@ Run the tests:
     make test
 
 `make logic` runs the logic bench, the controller closed around the
-phase-domain plant with its cases and the reset test. `make crossings` runs
-the configuration of the crossings of passives against transistors alone.
+phase-domain plant with its cases and the reset test. `python3 bench/relock.py
+tt ss_hot ff_cold` runs the controller's standby relock around the same plant at
+those entries of `tests/cases/logic_corners.json`, with 2 ps of phase walk and
+2 ps of white noise, and the model bench calls its `run()` at its own corner.
+`make crossings` runs the configuration of the crossings of passives against
+transistors alone.
 
 `.ci/run` installs what it needs, builds everything, runs `make test`, and runs
 signoff on every configuration in `signoff/`. The Makefile and `.ci/run` take
