@@ -19,6 +19,7 @@ WINDOW_CYCLES = 300       # 3 us after the exit request
 TRACE_CYCLES  = 200
 GAIN_NAMES    = ["meas_kp_mant", "meas_kp_shift", "meas_ki_mant", "meas_ki_shift",
                  "near_kp_mant", "near_kp_shift", "near_ki_mant", "near_ki_shift", "gains_near"]
+FILTER_NAMES  = ["filter_kp_mant", "filter_kp_shift", "filter_ki_mant", "filter_ki_shift"]
 
 
 class RelockError(ValueError):
@@ -96,7 +97,7 @@ def run(entry, folder, n=8, walk_ps=0.0, white_ps=0.0, drift=0.002, seed=1, name
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     Corner(name, entry)
-    if not 5 <= n <= 8 or walk_ps < 0 or white_ps < 0 or not 0 < drift < 0.05:
+    if not 5 <= n <= 8 or walk_ps < 0 or white_ps < 0 or not 0 <= drift < 0.05:
         raise RelockError(f"N {n}, walk {walk_ps} ps, white {white_ps} ps, drift {drift}")
     setup = folder / "relock_setup.json"
     setup.write_text(json.dumps(dict(name=name, entry=entry, n=n, walk_ps=walk_ps,
@@ -148,9 +149,13 @@ def run(entry, folder, n=8, walk_ps=0.0, white_ps=0.0, drift=0.002, seed=1, name
 
 
 def report(result):
-    for key, value in result.items():
-        if key in ("trace", "failures"):
-            continue
+    print(f"relock at {result['name']}, N = {result['n']}, walk {result['walk_ps']} ps, "
+          f"white {result['white_ps']} ps, drift {100 * result['drift']:.2f} %, seed {result['seed']}")
+    for key in GAIN_NAMES + ["measured_g", "true_g", "g_error_pct", "threshold_gain",
+                             "threshold_gain_found", "calibration_cycles", "relock_up_us",
+                             "relock_down_us", "relock_us", "cpu_s"]:
+        print(f"{key} = {result[key]}")
+    for key, value in zip(FILTER_NAMES, result["filter_gains"] or [None] * 4):
         print(f"{key} = {value}")
     print(f"failures = {len(result['failures'])}")
     for text in result["failures"]:

@@ -6,6 +6,7 @@ import os
 from pathlib import Path
 
 import cocotb
+from cocotb.utils import get_sim_time
 
 from logic_cases import Case, Driver, check_threshold_gain, restarts
 from logic_env import T_REF_PS, Corner, Plant, quiet_inputs, resolved
@@ -56,7 +57,7 @@ async def relock(drive, case, label, corner, window):
     offset or None) at each reference edge of the window.
     """
     plant = drive.plant
-    requested = plant.now
+    requested = float(get_sim_time("ps"))
     drive.set_standby(1)
     taken = await drive.wait_for(lambda: drive.out("dco_en") == 0, ENTRY_LIMIT)
     case.check(taken is not None, f"{label}: ring not clamped after the standby request")
@@ -65,8 +66,9 @@ async def relock(drive, case, label, corner, window):
     plant.set_corner(corner)
     await drive.cycles(STANDBY_CYCLES)
 
+    # The plant's clock stands at its last event, so the request takes the simulator's.
     drive.set_standby(0)
-    woke = plant.now
+    woke = float(get_sim_time("ps"))
     lost, calibrated = 0, 1
     for _ in range(window):
         await drive.cycles(1)
