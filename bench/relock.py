@@ -141,6 +141,9 @@ def run(entry, folder, n=8, walk_ps=0.0, white_ps=0.0, drift=0.002, seed=1, name
     result["relock_up_us"] = None if times[0] is None else round(times[0], 3)
     result["relock_down_us"] = None if times[1] is None else round(times[1], 3)
     result["relock_us"] = None if worst_time(times) is None else round(worst_time(times), 3)
+    for label in ("up", "down"):
+        opened = figures.get(f"gates_{label}_ps")
+        result[f"gates_{label}_us"] = None if opened is None else round(opened / 1e6, 3)
     result["failures"] = failures
     result["cpu_s"] = round(_cpu_s() - started, 1)
     result["trace"] = trace
@@ -153,7 +156,8 @@ def report(result):
           f"white {result['white_ps']} ps, drift {100 * result['drift']:.2f} %, seed {result['seed']}")
     for key in GAIN_NAMES + ["measured_g", "true_g", "g_error_pct", "threshold_gain",
                              "threshold_gain_found", "calibration_cycles", "relock_up_us",
-                             "relock_down_us", "relock_us", "cpu_s"]:
+                             "relock_down_us", "relock_us", "gates_up_us", "gates_down_us",
+                             "cpu_s"]:
         print(f"{key} = {result[key]}")
     for key, value in zip(FILTER_NAMES, result["filter_gains"] or [None] * 4):
         print(f"{key} = {value}")

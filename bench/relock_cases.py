@@ -50,11 +50,12 @@ async def lock_from_cold(drive, case, n):
     return True
 
 
-async def relock(drive, case, label, corner, window):
+async def relock(drive, case, key, label, corner, window):
     """Standby from lock, the ring moved to CORNER while asleep, and the exit.
 
     Returns (ps since the exit request, fine code, phase error about the TDC
-    offset or None) at each reference edge of the window.
+    offset or None) at each reference edge of the window. The time until lock
+    with the gates open goes in the figures under KEY.
     """
     plant = drive.plant
     requested = float(get_sim_time("ps"))
@@ -69,11 +70,14 @@ async def relock(drive, case, label, corner, window):
     # The plant's clock stands at its last event, so the request takes the simulator's.
     drive.set_standby(0)
     woke = float(get_sim_time("ps"))
-    lost, calibrated = 0, 1
+    lost, calibrated, opened = 0, 1, None
     for _ in range(window):
         await drive.cycles(1)
         lost += drive.out("ref_lost") != 0
         calibrated &= drive.out("cal_done") == 1
+        if opened is None and drive.out("locked") and resolved(drive.dut.gate_st):
+            opened = float(get_sim_time("ps")) - woke
+    case.figures[f"gates_{key}_ps"] = opened
 
     case.check(not lost, f"{label}: ref_lost shown for {lost} cycles on the exit")
     case.check(calibrated, f"{label}: cal_done fell after the exit")
@@ -113,8 +117,8 @@ async def relock_cases(dut):
         if await lock_from_cold(drive, case, n):
             for label, drift in (("up", setup["drift"]), ("down", -setup["drift"])):
                 moved = Corner(name, entry, scale=1 + drift)
-                relocks[label] = await relock(drive, case, f"drift {100 * drift:+.2f} %", moved,
-                                              setup["window_cycles"])
+                relocks[label] = await relock(drive, case, label, f"drift {100 * drift:+.2f} %",
+                                              moved, setup["window_cycles"])
     except Exception as error:  # a broken run is a failed run, with what it gave so far
         case.failures.append(f"{type(error).__name__}: {error}")
     case.failures += plant.violations

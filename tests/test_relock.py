@@ -260,6 +260,7 @@ def test_relock_at_tt_with_noise(tmp_path):
     up, down = result["relock_up_us"], result["relock_down_us"]
     assert 0.05 < up < 1.0 and 0.05 < down < 1.0
     assert result["relock_us"] == max(up, down)
+    assert 0.05 < result["gates_up_us"] < 3.0 and 0.05 < result["gates_down_us"] < 3.0
     for label in ("up", "down"):
         trace = result["trace"][label]
         assert len(trace) == relock.TRACE_CYCLES
