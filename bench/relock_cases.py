@@ -92,10 +92,10 @@ async def relock(drive, case, key, label, corner, window):
     errors = dict(plant.readings)
     offset = plant.corner.offset_ps
     rows = []
-    for t, _, code, running in plant.trace:
+    for t, _, fine, running in plant.trace:
         if woke < t <= woke + window * T_REF_PS:
             error = errors.get(t) if running else None
-            rows.append((t - woke, code, None if error is None else error - offset))
+            rows.append((t - woke, fine, None if error is None else error - offset))
     return rows
 
 
