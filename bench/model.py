@@ -206,7 +206,12 @@ def _noise(task):
     import ring_noise
 
     header, netlists, folder, band, fine = task
-    return ring_noise.measure(header, netlists, folder, band, fine, TARGET)
+    folder.mkdir(parents=True, exist_ok=True)
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        found = ring_noise.measure(header, netlists, folder, band, fine, TARGET)
+    (folder / "ring_noise.txt").write_text(printed.getvalue())
+    return found
 
 
 def measure_blocks(header, netlists, folder):
@@ -307,11 +312,11 @@ def jitter(loop, noise, effective):
                                                  T_REF, loop["dco_tau_s"])
     budget, spectra = {}, {}
     for group in ("ring", "dac", "bias"):
-        values = noise["groups"][group]
+        values = noise[group]
         spectra[group] = np.abs(h_ring) ** 2 * noise_model.dco_psd(
             f_hz, values["walk_s2_per_s"], values["flicker_s2"])
         budget[group] = noise_model.band_rms(f_hz, spectra[group])
-    reading = noise["ref_tdc"]["rss_s"]
+    reading = noise["ref_tdc"]["rss"]
     spectra["ref_tdc"] = np.abs(h_ref) ** 2 * noise_model.reading_psd(reading, f_ref)
     budget["ref_tdc"] = noise_model.band_rms(f_hz, spectra["ref_tdc"])
     linear = math.sqrt(sum(value ** 2 for value in budget.values()))
@@ -319,7 +324,7 @@ def jitter(loop, noise, effective):
     # quantisation: what the quantised run holds beyond the device noise
     budget["tdc_quantisation"] = math.sqrt(max(tdc_only ** 2 - linear ** 2, 0.0))
     budget["fine_quantisation"] = math.sqrt(max(total ** 2 - tdc_only ** 2, 0.0))
-    budget["gate_buffer"] = noise_model.edge_band_rms(noise["buffer"]["rss_s"], TARGET)
+    budget["gate_buffer"] = noise_model.edge_band_rms(noise["buffer"]["rss"], TARGET)
     return dict(loop_s=total, tdc_only_s=tdc_only, linear_s=linear,
                 total_s=math.sqrt(total ** 2 + budget["gate_buffer"] ** 2), budget=budget,
                 f_hz=f_hz, psd=psd, spectra=spectra,
@@ -354,8 +359,8 @@ def main():
     print(f"loop_gain = {gain:.4f}")
 
     # controller through the RTL: gains, threshold gain and relock
-    walk_ps = math.sqrt(noise["total"]["walk_s2_per_s"] * T_REF) * 1e12
-    white_ps = noise["ref_tdc"]["rss_s"] * 1e12
+    walk_ps = math.sqrt(noise["walk_s2_per_s"] * T_REF) * 1e12
+    white_ps = noise["ref_tdc"]["rss"] * 1e12
     printed = io.StringIO()
     with contextlib.redirect_stdout(printed):
         rtl = relock.run(entry, folder / "relock", n=N_DIV, walk_ps=walk_ps, white_ps=white_ps,
@@ -374,8 +379,8 @@ def main():
 
     corner = logic_env.Corner("measured", entry)
     band = blocks["band"]
-    sources = noise_model.Sources(noise["total"]["walk_s2_per_s"], noise["total"]["flicker_s2"],
-                                  noise["ref_tdc"]["rss_s"])
+    sources = noise_model.Sources(noise["walk_s2_per_s"], noise["flicker_s2"],
+                                  noise["ref_tdc"]["rss"])
     # in lock the controller holds the near-lock gains, and the step's off the threshold
     near = near_gains if rtl["gains_near"] else step_gains
     loop = loop_setup(corner, band, loop_model.Gains(*near), blocks["lsb"], blocks["tau_s"],
@@ -403,8 +408,7 @@ def main():
     print(f"bandwidth_step_gains_mhz = {measured['bandwidth_hz'] / 1e6:.2f}")
     print(f"peaking_step_gains_db = {measured['peaking_db']:.2f}")
     for offset in OFFSETS:
-        free = noise_model.dco_psd(offset, noise["total"]["walk_s2_per_s"],
-                                   noise["total"]["flicker_s2"])
+        free = noise_model.dco_psd(offset, noise["walk_s2_per_s"], noise["flicker_s2"])
         print(f"ring_phase_noise_{offset:.0e}_dbc = "
               f"{float(noise_model.phase_noise_dbc(free, TARGET)):.1f}".replace("+0", ""))
     for sign in ("up", "down"):

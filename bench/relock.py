@@ -120,6 +120,7 @@ def run(entry, folder, n=8, walk_ps=0.0, white_ps=0.0, drift=0.002, seed=1, name
     result["g_error_pct"] = figures.get("plant_g_error_pct")
     result["threshold_gain"] = figures.get("threshold_gain")
     result["threshold_gain_found"] = figures.get("threshold_gain_found")
+    result["threshold_gain_note"] = figures.get("threshold_gain_note")
     result["calibration_cycles"] = figures.get("calibration_cycles")
 
     # relock times
@@ -164,6 +165,8 @@ def report(result):
     print(f"failures = {len(result['failures'])}")
     for text in result["failures"]:
         print(f"    {text}")
+    if result.get("threshold_gain_note"):
+        print(f"note: {result['threshold_gain_note']}")
 
 
 def main():
