@@ -58,22 +58,30 @@ LINES          = ("main_p", "main_n", "latch_p", "latch_n")
 KICKS_PER_NODE = 8
 KICK_SPACING   = 49 / 32     # cycles; each node's kicks fall at eight phases an eighth apart
 SETTLE_CYCLES  = 4
+# At tt (band 4, fine 469) kicks of 8 fC gave an ISF within 1.4 % of these in
+# rms and within 220 s/C (7 % of the peak) at every point. The dc moved by 4 %
+# on ph0 but by 27 % on ph90, where it is a small difference of large lobes.
 KICK_CHARGE    = 4e-15       # coulombs, about 3 % of a ring node's swing charge
 KICK_RAMP      = 10e-12      # rise and fall of the trapezoid current pulse
 KICK_FLAT      = 10e-12
 SETTLED_AFTER  = 1.0         # cycles after a kick before its edges count
-STEPS_CYCLE    = 50
-INJECT_CURRENT = 2e-6        # amperes into one bias line at a time
+# 50 steps a cycle moved the ISF's rms by 1 % and its dc by up to 10 % at tt
+STEPS_CYCLE    = 40
+INJECT_CURRENT = 4e-6        # amperes into one bias line at a time, 1 to 2 % of its own
 INJECT_RAMP    = 50e-12
-INJECT_SETTLE  = 3e-9
-INJECT_HOLD    = 6e-9
+INJECT_SETTLE  = 1.5e-9
+INJECT_HOLD    = 4e-9
 LEAST_SHIFT    = 1e-4        # least relative frequency change of an injection
 BIAS_POINTS    = 8
 HOLD_OHM       = 10.0
 NOISE_FREQS    = (1e4, 1e7)  # flicker and white points of the fit
 BAND_SHARE     = 0.01        # each .noise integrates over this share of its frequency
+CONTRIBUTORS   = 10          # devices listed by their share of the walk and flicker
 
-# Line-path devices of dco_core, by the name after "xm"
+# Line-path devices of dco_core, by the name after "xm". The feet's mirror
+# (main_ndiode, main_copy) reaches the ring nodes with one sign, so either path
+# can take it: at tt the ring-node path gave 3 times the walk (it lets the
+# noise near the ring's harmonics through the line) and 2 times the flicker.
 DAC_PATTERN  = re.compile(r"^xm(dac_feed|dac_diode|gate_src|gate_stack|split|trim|leg|to_main|"
                           r"to_latch|dum_main|dum_latch|inv_|pass_)")
 LINE_PATTERN = re.compile(r"^xm(main|latch)_(diode|copy|ndiode|base)$")
@@ -96,11 +104,11 @@ INPUT_OHM      = 0.01        # holds a stage's input at its rail against its dri
 REF_OHM        = 50.0        # reference source
 EDGE_OHM       = 500.0       # ring phase and retimer output, about their drive
 EDGE_RAMP      = 100e-12
-EDGE_STEP      = 2e-12
+EDGE_STEP      = 3e-12
 EDGE_START     = 1.0e-9      # reference and divider edges rise here
 PHASE_DELAY    = 0.5e-9      # ph0 rises here and a period later
 PHASE_PERIOD   = 2.0e-9
-EDGE_STOP      = 4.0e-9
+EDGE_STOP      = 3.4e-9
 WHITE_FREQ     = 1e8         # the edge stages' noise is white here
 
 
@@ -111,14 +119,15 @@ class NoiseError(RuntimeError):
 # ------------------------------------------------------------------------------
 # Impulse sensitivity function
 # ------------------------------------------------------------------------------
-def kick_shifts(kicked, reference, kicks, period, after=SETTLED_AFTER):
+def kick_shifts(kicked, reference, kicks, period, after=SETTLED_AFTER,
+                lead=KICK_RAMP + KICK_FLAT / 2):
     """Lasting excess delay in seconds caused by each kick, later edges positive.
 
     KICKED and REFERENCE are lists of like edge trains of the two runs, in
-    the same order; KICKS the kick times. After each kick the edges from
-    AFTER cycles on up to the next kick give the mean offset of the kicked
-    run; each kick's shift is the change of that offset, the first against
-    the edges before any kick.
+    the same order; KICKS the kick centres, each pulse starting LEAD before
+    its centre. After each kick the edges from AFTER cycles on up to the
+    next pulse give the mean offset of the kicked run; each kick's shift is
+    the change of that offset, the first against the edges before any kick.
     """
     kicks = measurements._edges(kicks, 1, "kick times")
     period = measurements._positive(period, "period")
@@ -137,13 +146,11 @@ def kick_shifts(kicked, reference, kicks, period, after=SETTLED_AFTER):
     times = np.concatenate(times)
     offsets = np.concatenate(offsets)
 
-    bounds = np.concatenate(([-np.inf], kicks, [np.inf]))
+    starts = np.concatenate(([-np.inf], kicks + after * period))
+    stops = np.concatenate((kicks - lead, [np.inf]))
     levels = []
     for index in range(kicks.size + 1):
-        start = bounds[index] + (after * period if index else 0.0)
-        inside = (times >= start) & (times < bounds[index + 1])
-        if index == 0:
-            inside &= times < kicks[0]
+        inside = (times >= starts[index]) & (times < stops[index])
         if not np.any(inside):
             raise NoiseError(f"no settled edge after kick {index - 1}" if index else
                              "no edge before the first kick")
@@ -395,8 +402,9 @@ def kick_plan(target_hz, per_node=KICKS_PER_NODE):
     nodes = [NODES[index % len(NODES)] for index in range(count)]
     reference_stop = kicks[-1] + KICK_SPACING * period
     base = reference_stop + (SETTLED_AFTER + 1.0) * period
-    injections = base + INJECT_HOLD + np.arange(len(LINES)) * (INJECT_SETTLE + INJECT_HOLD)
-    stop = injections[-1] + INJECT_SETTLE + INJECT_HOLD
+    injections = base + INJECT_HOLD + INJECT_SETTLE + \
+        np.arange(len(LINES)) * (INJECT_SETTLE + INJECT_HOLD)
+    stop = injections[-1] + INJECT_HOLD
     return dict(period=period, kicks=kicks, nodes=nodes, reference_stop=reference_stop,
                 base=base, injections=injections, stop=stop)
 
@@ -513,10 +521,20 @@ def noise_deck(header, netlists, band, fine):
     return "\n".join(quiet(lines))
 
 
-def _noise_command(output, frequency):
+def noise_summary(session, output, frequency):
+    """PSD of each device's noise at v(OUTPUT) near FREQUENCY, from a narrow-band .noise.
+
+    The summary goes to a file rather than the session's log, which would
+    otherwise hold every device's line for every run.
+    """
+    summary = session.folder / "summary.txt"
+    summary.unlink(missing_ok=True)
     upper = frequency * (1.0 + BAND_SHARE)
-    return (f"noise v({output}) vnoise_in lin 2 {frequency:.6e} {upper:.6e} 1\n"
-            "print all\ndestroy all")
+    session.command(f"noise v({output}) vnoise_in lin 2 {frequency:.6e} {upper:.6e} 1\n"
+                    "print all > summary.txt\ndestroy all")
+    if not summary.is_file():
+        raise NoiseError(f"no noise summary for v({output}) at {frequency:g} Hz")
+    return device_noise(summary.read_text(), frequency * BAND_SHARE)
 
 
 def edge_deck(header, netlists):
@@ -610,8 +628,7 @@ def _edge_stage_noise(task):
                 levels = spice.figures(session.command("\n".join(commands)),
                                        [f"v({output})", f"v(hold_{tag})"])
                 current = abs(levels[f"v({output})"] - levels[f"v(hold_{tag})"]) / HOLD_OHM
-                band = WHITE_FREQ * BAND_SHARE
-                devices = device_noise(session.command(_noise_command(output, WHITE_FREQ)), band)
+                devices = noise_summary(session, output, WHITE_FREQ)
                 current_psd = sum(devices.values()) / HOLD_OHM ** 2
                 slope = slopes[output]
                 window = (vdd / 2) / abs(slope)
@@ -655,9 +672,8 @@ def _held_noise(session, levels):
     session.command("\n".join(commands))
     table = {}
     for frequency_index, frequency in enumerate(NOISE_FREQS):
-        band = frequency * BAND_SHARE
         for node_index, node in enumerate(NODES):
-            devices = device_noise(session.command(_noise_command(node, frequency)), band)
+            devices = noise_summary(session, node, frequency)
             for name, value in devices.items():
                 table.setdefault(name, np.zeros((len(NOISE_FREQS), len(NODES))))
                 table[name][frequency_index, node_index] = value / HOLD_OHM ** 2
@@ -671,8 +687,7 @@ def _probe_noise(session, gains, levels):
     session.command("\n".join(commands))
     table = {}
     for index, frequency in enumerate(NOISE_FREQS):
-        devices = device_noise(session.command(_noise_command("probe", frequency)),
-                               frequency * BAND_SHARE)
+        devices = noise_summary(session, "probe", frequency)
         for name, value in devices.items():
             table.setdefault(name, np.zeros(len(NOISE_FREQS)))[index] = value
     return table
@@ -770,17 +785,20 @@ def _line_gains(kicked, plan, vdd):
 
 
 def _combine(isf, phases, held, probe, f0):
-    """Walk and flicker coefficients by group, and the largest contributor of each."""
+    """Walk and flicker coefficients by group and path, and the largest contributors."""
     table = np.array([isf_at(*isf[node], phases) for node in NODES])
     devices = sorted(set().union(*[point.keys() for point in held]) | set(probe))
-    groups = {name: dict(walk_s2_per_s=0.0, flicker_s2=0.0) for name in ("ring", "dac", "bias")}
-    largest = {name: ("", 0.0) for name in groups}
+    groups = {name: dict(walk_s2_per_s=0.0, flicker_s2=0.0, line_walk_s2_per_s=0.0,
+                         line_flicker_s2=0.0) for name in ("ring", "dac", "bias")}
+    contributors = []
     for device in devices:
         group, behind_lines = device_group(device)
         if behind_lines:
             if device not in probe:
                 raise NoiseError(f"the probe run lost {device}")
             walk, flicker = quasi_static(*fit_white_flicker(NOISE_FREQS, probe[device]), f0)
+            groups[group]["line_walk_s2_per_s"] += walk
+            groups[group]["line_flicker_s2"] += flicker
         else:
             white = np.zeros((len(NODES), len(phases)))
             slow = np.zeros((len(NODES), len(phases)))
@@ -794,14 +812,20 @@ def _combine(isf, phases, held, probe, f0):
             flicker = flicker_coefficient(node_sensitivity(table, slow))
         groups[group]["walk_s2_per_s"] += walk
         groups[group]["flicker_s2"] += flicker
-        if walk + flicker * 1e6 > largest[group][1]:
-            largest[group] = (device, walk + flicker * 1e6)
-    for name, figures in groups.items():
-        figures["largest"] = largest[name][0]
+        contributors.append(dict(device=device, group=group,
+                                 path="lines" if behind_lines else "ring nodes",
+                                 walk_s2_per_s=walk, flicker_s2=flicker))
     total_walk = sum(figures["walk_s2_per_s"] for figures in groups.values())
     total_flicker = sum(figures["flicker_s2"] for figures in groups.values())
+    for name, figures in groups.items():
+        mine = [entry for entry in contributors if entry["group"] == name]
+        figures["largest_walk"] = max(mine, key=lambda entry: entry["walk_s2_per_s"])["device"]
+        figures["largest_flicker"] = max(mine, key=lambda entry: entry["flicker_s2"])["device"]
+    contributors.sort(key=lambda entry: -(entry["walk_s2_per_s"] / total_walk
+                                          + entry["flicker_s2"] / max(total_flicker, 1e-300)))
     return dict(groups, walk_s2_per_s=total_walk, flicker_s2=total_flicker,
-                flicker_corner_hz=flicker_corner(total_walk, total_flicker))
+                flicker_corner_hz=flicker_corner(total_walk, total_flicker),
+                contributors=contributors[:CONTRIBUTORS])
 
 
 def _edge_figures(edges):
@@ -828,7 +852,13 @@ def _print(result):
         figures = result[group]
         print(f"{group}_walk_s2_per_s = {figures['walk_s2_per_s']:.4e}")
         print(f"{group}_flicker_s2 = {figures['flicker_s2']:.4e}")
-        print(f"{group} largest contributor: {figures['largest']}")
+        print(f"{group}: through the bias lines walk {figures['line_walk_s2_per_s']:.3e} s2/s, "
+              f"flicker {figures['line_flicker_s2']:.3e} s2; largest {figures['largest_walk']} "
+              f"(walk), {figures['largest_flicker']} (flicker)")
+    print("largest contributors (device, group, path, walk s2/s, flicker s2):")
+    for entry in result["contributors"]:
+        print(f"  {entry['device']:28s} {entry['group']:5s} {entry['path']:10s} "
+              f"{entry['walk_s2_per_s']:.3e} {entry['flicker_s2']:.3e}")
     print(f"ring_noise_walk_s2_per_s = {result['walk_s2_per_s']:.4e}")
     print(f"ring_noise_flicker_s2 = {result['flicker_s2']:.4e}")
     print(f"ring_noise_flicker_corner_hz = {result['flicker_corner_hz']:.4e}")

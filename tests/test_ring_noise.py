@@ -1,0 +1,364 @@
+# ==============================================================================
+# test_ring_noise.py   Known-answer tests of the ring-noise estimates
+# ==============================================================================
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import ring_noise  # noqa: E402
+from ring_noise import NoiseError  # noqa: E402
+
+PERIOD = 1.25e-9
+CHARGE = 4e-15
+DC     = 150.0       # s/C
+SWING  = 2000.0      # s/C, amplitude of the ISF's sine
+
+
+def isf_of(node, phase):
+    """A sinusoidal ISF, a quarter cycle later on each next node."""
+    lag = ring_noise.NODES.index(node) / 4
+    return DC + SWING * np.sin(2 * np.pi * (phase - lag) + 0.3)
+
+
+def synthetic_runs(transient=0.5):
+    """Edge trains of a reference and a kicked ring, the kick centres and the plan.
+
+    Each kick shifts the edges from half a cycle after it by isf * CHARGE;
+    the edges from a tenth to half a cycle after it carry an extra
+    TRANSIENT share of it, which the measurement must leave out. The edges
+    just after a kick keep their place, so that no edge the kick moved
+    comes before it.
+    """
+    plan = ring_noise.kick_plan(1 / PERIOD)
+    centers = ring_noise._kick_center(plan["kicks"])
+    phases = (centers / PERIOD) % 1.0
+    shifts = np.array([isf_of(node, phase) * CHARGE
+                       for node, phase in zip(plan["nodes"], phases)])
+    count = np.arange(int(plan["reference_stop"] / PERIOD) + 1)
+    reference, kicked = [], []
+    for index in range(len(ring_noise.NODES)):
+        for half in (0.0, 0.5):
+            edges = (count + index / 4 + half) * PERIOD
+            reference.append(edges)
+            moved = edges.copy()
+            for center, shift in zip(centers, shifts):
+                settled = edges >= center + 0.5 * PERIOD
+                fresh = (edges > center + 0.1 * PERIOD) & ~settled
+                moved[settled] += shift
+                moved[fresh] += shift * (1 + transient)
+            kicked.append(moved)
+    return reference, kicked, centers, shifts, plan
+
+
+# ------------------------------------------------------------------------------
+# ISF from kicks
+# ------------------------------------------------------------------------------
+def test_kick_shifts_recover_each_kick_and_skip_the_transient():
+    reference, kicked, centers, shifts, _ = synthetic_runs()
+    found = ring_noise.kick_shifts(kicked, reference, centers, PERIOD)
+    assert found == pytest.approx(shifts, abs=1e-18)
+
+
+def test_sinusoidal_isf_gives_its_rms_and_dc():
+    reference, kicked, centers, _, plan = synthetic_runs()
+    shifts = ring_noise.kick_shifts(kicked, reference, centers, PERIOD)
+    phases = ring_noise.kick_phases(centers, reference[0])
+    for node in ring_noise.NODES:
+        chosen = np.array([kicked_node == node for kicked_node in plan["nodes"]])
+        assert chosen.sum() == ring_noise.KICKS_PER_NODE
+        rms, dc = ring_noise.isf_figures(phases[chosen], shifts[chosen] / CHARGE)
+        assert dc == pytest.approx(DC, rel=1e-6)
+        assert rms == pytest.approx(math.sqrt(DC ** 2 + SWING ** 2 / 2), rel=1e-6)
+
+
+def test_a_delaying_kick_gives_a_positive_isf():
+    reference, kicked, centers, shifts, _ = synthetic_runs(transient=0.0)
+    # the kicked run's edges all come later: every shift must read positive
+    later = [train + 1e-13 * (train > centers[0] + PERIOD) for train in reference]
+    found = ring_noise.kick_shifts(later, reference, centers, PERIOD)
+    assert found[0] == pytest.approx(1e-13, rel=1e-9)
+    assert np.all(np.abs(found[1:]) < 1e-20)
+
+
+def test_kick_phases_are_measured_from_ph0_rises():
+    rises = np.arange(10) * PERIOD + 0.2e-9
+    kicks = np.array([0.2e-9 + 2.25 * PERIOD, 0.2e-9 + 5.9 * PERIOD])
+    assert ring_noise.kick_phases(kicks, rises) == pytest.approx([0.25, 0.9])
+
+
+def test_isf_between_phases_wraps_round_the_cycle():
+    phases = np.array([0.1, 0.4, 0.7])
+    values = np.array([1.0, 4.0, 7.0])
+    # 0.95 lies five eighths of the way from 0.7 (7) to 1.1 (1)
+    assert ring_noise.isf_at(phases, values, [0.95, 0.25]) == pytest.approx([3.25, 2.5])
+
+
+@pytest.mark.parametrize("phase, values", [
+    ([0.1, 0.2], [1.0, 2.0]),                       # too few
+    ([0.1, 0.2, 0.3], [1.0, 2.0]),                  # wrong length
+    ([0.1, 0.2, 0.3], [1.0, np.nan, 2.0]),          # not a number
+    ([0.1, 0.1, 0.3], [1.0, 2.0, 3.0]),             # a phase twice
+    ([0.1, 0.5, 1.2], [1.0, 2.0, 3.0]),             # off the cycle
+])
+def test_garbled_isf_samples_fail(phase, values):
+    with pytest.raises(NoiseError):
+        ring_noise.isf_figures(phase, values)
+
+
+def test_garbled_kick_data_fail():
+    reference, kicked, centers, _, _ = synthetic_runs()
+    with pytest.raises(NoiseError):
+        ring_noise.kick_shifts(kicked[:-1], reference, centers, PERIOD)
+    with pytest.raises(NoiseError):
+        ring_noise.kick_shifts([], [], centers, PERIOD)
+    with pytest.raises(NoiseError):
+        # a kicked train half a cycle off its reference
+        ring_noise.kick_shifts([train + PERIOD / 2 for train in kicked], reference, centers,
+                               PERIOD)
+    with pytest.raises(ValueError):
+        ring_noise.kick_shifts(kicked, reference, [], PERIOD)
+    with pytest.raises(ValueError):
+        ring_noise.kick_shifts([np.append(kicked[0], np.nan)] + kicked[1:], reference,
+                               centers, PERIOD)
+    with pytest.raises(NoiseError):
+        ring_noise.kick_phases([100e-9], np.arange(5) * PERIOD)
+
+
+def test_kicks_spread_over_the_cycle_on_every_node():
+    plan = ring_noise.kick_plan(1 / PERIOD)
+    phases = (ring_noise._kick_center(plan["kicks"]) / PERIOD) % 1.0
+    for node in ring_noise.NODES:
+        chosen = np.array([kicked == node for kicked in plan["nodes"]])
+        gaps = np.diff(np.sort(phases[chosen]))
+        assert gaps == pytest.approx(np.full(ring_noise.KICKS_PER_NODE - 1, 1 / 8))
+    assert 20 <= len(plan["kicks"]) <= 50
+
+
+# ------------------------------------------------------------------------------
+# Noise arithmetic
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("freqs", [(1e4, 1e7), (1e3, 1e5, 1e6, 1e8), (1e8, 1e3, 1e6)])
+def test_fit_recovers_white_and_flicker(freqs):
+    freqs = np.array(freqs)
+    white, flicker = 3e-23, 4e-17
+    fitted = ring_noise.fit_white_flicker(freqs, white + flicker / freqs)
+    assert fitted == pytest.approx((white, flicker), rel=1e-9)
+
+
+def test_fit_of_pure_white_has_no_flicker():
+    white, flicker = ring_noise.fit_white_flicker([1e3, 1e6], [5e-20, 5e-20])
+    assert white == pytest.approx(5e-20) and flicker == pytest.approx(0.0, abs=1e-30)
+
+
+@pytest.mark.parametrize("freqs, psd", [
+    ([1e4], [1e-20]),                    # one point
+    ([1e4, 1e7], [1e-20]),               # wrong length
+    ([1e4, 1e7], [1e-20, np.nan]),       # not a number
+    ([1e4, -1e7], [1e-20, 1e-21]),       # negative frequency
+    ([1e4, 1e4], [1e-20, 1e-21]),        # one frequency twice
+    ([1e4, 1e7], [1e-20, -1e-21]),       # negative PSD
+    ([], []),                            # empty
+])
+def test_garbled_spectrum_fails(freqs, psd):
+    with pytest.raises(NoiseError):
+        ring_noise.fit_white_flicker(freqs, psd)
+
+
+def test_walk_of_known_isf_and_white_current():
+    points = np.arange(8) / 8
+    isf = DC + SWING * np.sin(2 * np.pi * points)
+    white = 2e-23                                   # A^2/Hz, one-sided
+    walk = ring_noise.walk_coefficient(ring_noise.node_sensitivity(
+        isf[np.newaxis, :], np.full((1, 8), white)))
+    assert walk == pytest.approx((DC ** 2 + SWING ** 2 / 2) * white / 2, rel=1e-12)
+
+
+def test_walk_matches_a_simulated_random_walk():
+    rng = np.random.default_rng(7)
+    steps, runs, cycle_steps = 800, 3000, 40
+    step = PERIOD / cycle_steps
+    white = 1e-22
+    phase = (np.arange(steps) % cycle_steps) / cycle_steps
+    isf = DC + SWING * np.sin(2 * np.pi * phase)
+    # a white current of one-sided PSD S has variance S / (2 dt) per sample
+    current = rng.normal(0.0, math.sqrt(white / (2 * step)), size=(runs, steps))
+    excess = (current * isf).sum(axis=1) * step
+    points = np.arange(cycle_steps) / cycle_steps
+    sensitivity = (DC + SWING * np.sin(2 * np.pi * points)) * math.sqrt(white)
+    expected = ring_noise.walk_coefficient(sensitivity) * steps * step
+    assert np.var(excess) == pytest.approx(expected, rel=0.1)
+
+
+def test_flicker_takes_the_isf_mean_alone():
+    points = np.arange(8) / 8
+    isf = DC + SWING * np.sin(2 * np.pi * points)
+    level = 3e-16                                   # A^2, PSD level / f
+    flicker = ring_noise.flicker_coefficient(ring_noise.node_sensitivity(
+        isf[np.newaxis, :], np.full((1, 8), level)))
+    assert flicker == pytest.approx(DC ** 2 * level / (4 * math.pi ** 2), rel=1e-12)
+
+
+def test_a_device_on_two_nodes_adds_them_with_one_sign():
+    isf = np.array([[100.0, -50.0], [300.0, 20.0]])
+    psd = np.array([[4.0, 1.0], [1.0, 9.0]])
+    assert ring_noise.node_sensitivity(isf, psd) == pytest.approx([500.0, 10.0])
+
+
+def test_quasi_static_matches_a_flat_isf():
+    f0, gain, white, flicker = 8e8, 2e12, 3e-23, 5e-17     # gain in Hz/A
+    walk, slow = ring_noise.quasi_static(gain ** 2 * white, gain ** 2 * flicker, f0)
+    flat = np.full(8, gain / f0)
+    assert walk == pytest.approx(ring_noise.walk_coefficient(flat * math.sqrt(white)))
+    assert slow == pytest.approx(ring_noise.flicker_coefficient(flat * math.sqrt(flicker)))
+    assert walk == pytest.approx(gain ** 2 * white / (2 * f0 ** 2))
+
+
+def test_flicker_corner_is_where_the_two_psds_meet():
+    walk, flicker = 2e-15, 4e-10
+    corner = ring_noise.flicker_corner(walk, flicker)
+    assert walk / (2 * math.pi ** 2 * corner ** 2) == pytest.approx(flicker / corner ** 3)
+    assert corner == pytest.approx(2 * math.pi ** 2 * 4e-10 / 2e-15)
+
+
+def test_garbled_sensitivities_fail():
+    with pytest.raises(NoiseError):
+        ring_noise.node_sensitivity(np.ones((2, 3)), np.ones((3, 2)))
+    with pytest.raises(NoiseError):
+        ring_noise.node_sensitivity(np.ones((2, 3)), -np.ones((2, 3)))
+    with pytest.raises(NoiseError):
+        ring_noise.walk_coefficient([1.0, np.nan])
+    with pytest.raises(NoiseError):
+        ring_noise.flicker_coefficient([])
+    with pytest.raises(NoiseError):
+        ring_noise.quasi_static(-1.0, 1.0, 8e8)
+    with pytest.raises(ValueError):
+        ring_noise.flicker_corner(0.0, 1e-10)
+
+
+def test_line_gains_solve_the_injections():
+    gains = np.array([-2.6e9, 4.3e9, 5e8, -4e8])
+    moves = np.array([[2.0, -0.9, 0.0, 0.0], [0.1, 1.0, 0.0, 0.0],
+                      [0.0, 0.0, 1.8, -0.8], [0.0, 0.0, 0.3, 0.7]]) * 1e-3
+    assert ring_noise.line_gains(moves @ gains, moves) == pytest.approx(gains)
+    with pytest.raises(NoiseError):
+        ring_noise.line_gains(moves @ gains, np.ones((4, 4)))
+    with pytest.raises(NoiseError):
+        ring_noise.line_gains((moves @ gains)[:3], moves)
+
+
+# ------------------------------------------------------------------------------
+# Edge jitter
+# ------------------------------------------------------------------------------
+def test_jitter_of_a_known_noise_voltage_and_slope():
+    assert ring_noise.timing_jitter(2e-3, 4e10) == pytest.approx(5e-14)
+    assert ring_noise.timing_jitter(2e-3, -4e10) == pytest.approx(5e-14)
+
+
+def test_ramp_noise_voltage_of_a_known_current():
+    # 2e-24 A^2/Hz over 20 ps on 5 fF: sqrt(2e-24 * 2e-11 / 2) / 5e-15
+    assert ring_noise.ramp_noise_voltage(2e-24, 2e-11, 5e-15) == pytest.approx(8.94427e-4,
+                                                                             rel=1e-5)
+
+
+def test_garbled_jitter_inputs_fail():
+    with pytest.raises(NoiseError):
+        ring_noise.timing_jitter(1e-3, 0.0)
+    with pytest.raises(NoiseError):
+        ring_noise.timing_jitter(np.nan, 1e10)
+    with pytest.raises(NoiseError):
+        ring_noise.ramp_noise_voltage(-1e-24, 1e-11, 1e-15)
+    with pytest.raises(ValueError):
+        ring_noise.ramp_noise_voltage(1e-24, 0.0, 1e-15)
+    with pytest.raises(NoiseError):
+        ring_noise.rss([])
+
+
+def test_rss():
+    assert ring_noise.rss([3e-15, 4e-15]) == pytest.approx(5e-15)
+
+
+# ------------------------------------------------------------------------------
+# Device names and the noise summary
+# ------------------------------------------------------------------------------
+SUMMARY = """\
+inoise_total = 1.0e+00
+onoise_total = 5.0e-08
+onoise_total.m.xdco.xmhead1.msky130_fd_pr__pfet_01v8_lvt = 3.0e-09
+onoise_total.m.xdco.xmhead1.msky130_fd_pr__pfet_01v8_lvt.1overf = 2.0e-09
+onoise_total.m.xdco.xmhead1.msky130_fd_pr__pfet_01v8_lvt.id = 2.2e-09
+onoise_total.m.xbias.xmdac_n.msky130_fd_pr__nfet_01v8 = 4.0e-09
+onoise_total.m.xbias.xmdac_n.msky130_fd_pr__nfet_01v8.id = 4.0e-09
+onoise_total_r.xbias.xr1.rbody = 1.0e-09
+onoise_total_r.xbias.xr1.rbody_thermal = 1.0e-09
+onoise_total_r.xbias.xr1.rhead = 2.0e-09
+onoise_total_r.xbias.xr1.rhead_1overf = 0.0e+00
+"""
+
+
+def test_summary_gives_each_device_once_over_its_band():
+    devices = ring_noise.device_noise(SUMMARY, 100.0)
+    assert devices == pytest.approx({"xdco.xmhead1": 9e-18 / 100,
+                                     "xbias.xmdac_n": 16e-18 / 100,
+                                     "xbias.xr1": 5e-18 / 100})
+
+
+def test_garbled_summary_fails():
+    with pytest.raises(NoiseError):
+        ring_noise.device_noise(SUMMARY.replace("= 4.0e-09\n", "= nan\n", 1), 100.0)
+    with pytest.raises(NoiseError):
+        ring_noise.device_noise("onoise_total = 5.0e-08\n", 100.0)
+    with pytest.raises(NoiseError):
+        ring_noise.device_noise("", 100.0)
+    with pytest.raises(ValueError):
+        ring_noise.device_noise(SUMMARY, 0.0)
+
+
+@pytest.mark.parametrize("name, group", [
+    ("xdco.xmmain_p1a", ("ring", False)),
+    ("xring.xdco.xmhead2", ("ring", False)),
+    ("xdco.xmmain_ndiode", ("ring", True)),
+    ("xdco.xmlatch_base", ("ring", True)),
+    ("xdco.xmleg9_[7]", ("dac", True)),
+    ("xdco.xmdac_feed", ("dac", True)),
+    ("xdco.xmto_latch_n3", ("dac", True)),
+    ("xbias.xr1", ("bias", True)),
+])
+def test_device_groups(name, group):
+    assert ring_noise.device_group(name) == group
+
+
+def test_unknown_device_fails():
+    with pytest.raises(NoiseError):
+        ring_noise.device_group("xdiv.xmnck1")
+    with pytest.raises(NoiseError):
+        ring_noise.device_group("vsup")
+
+
+# ------------------------------------------------------------------------------
+# Deck text
+# ------------------------------------------------------------------------------
+def test_decks_carry_the_kicks_and_hold_only_the_oscillator(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n.temp 27\n")
+    plan = ring_noise.kick_plan(1 / PERIOD)
+
+    # each node's source carries its kicks' charge
+    for line in ring_noise.kick_sources(plan, CHARGE):
+        values = [float(word) for word in
+                  line.split("pwl(")[1].rstrip(")").replace("(", " ").split()]
+        time, current = np.array(values[0::2]), np.array(values[1::2])
+        assert np.sum(np.diff(time) * (current[1:] + current[:-1]) / 2) == \
+            pytest.approx(CHARGE * ring_noise.KICKS_PER_NODE)
+
+    deck = ring_noise.noise_deck(header, [], 4, 469)
+    assert "xdiv" not in deck and "xg0" not in deck
+    assert deck.count("\nxdco ") == 1 and deck.count("\nxbias ") == 1
+    for node in ring_noise.NODES:
+        assert f"rhold_{node} hold_{node} {node} {ring_noise.HOLD_OHM:g} noisy=0" in deck
+    assert all(line.endswith("noisy=0") for line in deck.splitlines()
+               if line.startswith("rctl_"))
+    assert "eprobe_latch_n probe" in deck
