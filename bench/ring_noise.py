@@ -61,7 +61,7 @@ SETTLE_CYCLES  = 4
 # At tt (band 4, fine 469) kicks of 8 fC gave an ISF within 1.4 % of these in
 # rms and within 220 s/C (7 % of the peak) at every point. The dc moved by 4 %
 # on ph0 but by 27 % on ph90, where it is a small difference of large lobes.
-KICK_CHARGE    = 4e-15       # coulombs, about 3 % of a ring node's swing charge
+KICK_CHARGE    = 4e-15       # coulombs
 KICK_RAMP      = 10e-12      # rise and fall of the trapezoid current pulse
 KICK_FLAT      = 10e-12
 SETTLED_AFTER  = 1.0         # cycles after a kick before its edges count
@@ -71,7 +71,7 @@ INJECT_CURRENT = 4e-6        # amperes into one bias line at a time, 1 to 2 % of
 INJECT_RAMP    = 50e-12
 INJECT_SETTLE  = 1.5e-9
 INJECT_HOLD    = 4e-9
-LEAST_SHIFT    = 1e-4        # least relative frequency change of an injection
+LEAST_MOVE     = 1e-4        # volts an injection must move its own line
 BIAS_POINTS    = 8
 HOLD_OHM       = 10.0
 NOISE_FREQS    = (1e4, 1e7)  # flicker and white points of the fit
@@ -697,7 +697,26 @@ def _probe_noise(session, gains, levels):
 # Measurement
 # ------------------------------------------------------------------------------
 def measure(header, netlists, folder, band, fine, target_hz, workers=3):
-    """Noise figures of the ring at BAND and FINE, all estimates (see the module notes)."""
+    """Noise figures of the ring at BAND and FINE, all estimates (see the module notes).
+
+    TARGET_HZ, near the ring's frequency, spaces the kicks. The result holds
+
+    | Key                          | Meaning                                          |
+    |------------------------------|--------------------------------------------------|
+    | `ring`, `dac`, `bias`        | `walk_s2_per_s`, `flicker_s2`, their share       |
+    |                              | through the bias lines, largest devices          |
+    | `walk_s2_per_s`              | c of all three groups                            |
+    | `flicker_s2`                 | k of all three groups                            |
+    | `flicker_corner_hz`          | 2 pi^2 k / c of the totals                       |
+    | `f0_hz`                      | frequency of the reference run                   |
+    | `isf`                        | per node: `phase`, `h_s_per_c`, `rms`, `dc`      |
+    | `q_max_c`                    | charge of each kick                              |
+    | `line_gains_hz_per_v`        | frequency gain of each bias line                 |
+    | `contributors`               | the largest devices with their path              |
+    | `ref_tdc`, `buffer`          | white jitter in s rms an edge, by block and rss  |
+    | `edge_stages`                | jitter, current and slope of every edge stage    |
+    | `cpu_s`                      | CPU seconds of the simulators and workers        |
+    """
     if workers < 2:
         raise NoiseError("the noise runs need two or more workers")
     folder = Path(folder)
@@ -779,8 +798,9 @@ def _line_gains(kicked, plan, vdd):
         frequency, levels = window(start)
         shifts.append(frequency - base_frequency)
         moves.append(levels - base_lines)
-    if np.min(np.abs(shifts)) < LEAST_SHIFT * base_frequency:
-        raise NoiseError("an injection moved the frequency less than the run resolves")
+    moves = np.array(moves)
+    if np.min(np.abs(np.diag(moves))) < LEAST_MOVE:
+        raise NoiseError("an injection did not move its own bias line")
     return line_gains(shifts, moves)
 
 

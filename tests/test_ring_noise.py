@@ -362,3 +362,34 @@ def test_decks_carry_the_kicks_and_hold_only_the_oscillator(tmp_path):
     assert all(line.endswith("noisy=0") for line in deck.splitlines()
                if line.startswith("rctl_"))
     assert "eprobe_latch_n probe" in deck
+
+
+# ------------------------------------------------------------------------------
+# Run data
+# ------------------------------------------------------------------------------
+def ring_waves(stop=20e-9, step=5e-12, vdd=1.8):
+    """Time and four sine phases a quarter cycle apart, ph0 rising at zero phase."""
+    time = np.arange(0.0, stop, step)
+    waves = [vdd / 2 * (1 + np.sin(2 * np.pi * (time / PERIOD - index / 4)))
+             for index in range(4)]
+    return np.column_stack([time] + waves)
+
+
+def test_bias_points_sample_the_last_cycle_before_the_kicks():
+    data = ring_waves()
+    phases, levels = ring_noise._bias_points(data, 1.8, count=4, before=10e-9)
+    assert phases == pytest.approx([0.0, 0.25, 0.5, 0.75])
+    # ph0 at its rising crossing, its top, its falling crossing, its bottom
+    assert levels[:, 0] == pytest.approx([0.9, 1.8, 0.9, 0.0], abs=2e-3)
+    assert levels[1, 1] == pytest.approx(0.9, abs=2e-3)
+
+
+def test_run_without_line_voltages_fails():
+    plan = ring_noise.kick_plan(1 / PERIOD)
+    with pytest.raises(NoiseError):
+        ring_noise._line_gains(ring_waves(stop=plan["stop"] + 1e-9), plan, 1.8)
+
+
+def test_run_without_a_whole_cycle_fails():
+    with pytest.raises(NoiseError):
+        ring_noise._bias_points(ring_waves(stop=1.0e-9), 1.8)
