@@ -85,6 +85,10 @@ CONTRIBUTORS   = 10          # devices listed by their share of the walk and fli
 DAC_PATTERN  = re.compile(r"^xm(dac_feed|dac_diode|gate_src|gate_stack|split|trim|leg|to_main|"
                           r"to_latch|dum_main|dum_latch|inv_|pass_)")
 LINE_PATTERN = re.compile(r"^xm(main|latch)_(diode|copy|ndiode|base)$")
+# ngspice's BSIM4 gives NaN for the channel noise of a band switch that is on
+# at zero drain voltage. Such a switch reaches the ring only through its
+# capacitor, so its noise is read as none and the run names it.
+VOID_PATTERN = re.compile(r"^xm(band|hold)\d")
 
 # Edge paths: (input, output, output edge), each in the order an edge passes
 EDGE_PATHS = {
@@ -350,7 +354,7 @@ def device_group(name):
     raise NoiseError(f"no group for device {name!r}")
 
 
-def device_noise(text, band):
+def device_noise(text, band, voided=None):
     """One-sided PSD of each device's noise at the output, from ngspice's noise summary.
 
     TEXT holds ngspice's 'onoise_total' lines over a band BAND wide, one
@@ -358,6 +362,8 @@ def device_noise(text, band):
     'onoise_total.m.<path>.<model>', a resistor 'onoise_total_r.<path>.<body>',
     and a generator adds '.id' or '_thermal' and the like to its device,
     so a line whose name less its last field is another line's is left out.
+    A NaN is refused, except for a device matching VOID_PATTERN, which is
+    read as no noise and added to the set VOIDED.
     """
     band = measurements._positive(band, "band")
     found = {}
@@ -377,9 +383,12 @@ def device_noise(text, band):
             rms_value = float(value)
         except ValueError as error:
             raise NoiseError(f"garbled noise line {key} = {value}") from error
+        name = ".".join(parts[1:-1])
+        if math.isnan(rms_value) and voided is not None and VOID_PATTERN.match(parts[-2]):
+            voided.add(name)
+            rms_value = 0.0
         if not (math.isfinite(rms_value) and rms_value >= 0):
             raise NoiseError(f"garbled noise line {key} = {value}")
-        name = ".".join(parts[1:-1])
         devices[name] = devices.get(name, 0.0) + rms_value ** 2 / band
     if not devices:
         raise NoiseError("the noise summary names no device")
@@ -395,18 +404,21 @@ def quiet(lines):
 # Decks
 # ------------------------------------------------------------------------------
 def kick_plan(target_hz, per_node=KICKS_PER_NODE):
-    """Kick times, kicked nodes, injection starts and run stops for a ring near TARGET_HZ."""
+    """Kick times, kicked nodes, injection windows and run ends for a ring near TARGET_HZ.
+
+    The kicks end at kick_stop; the injections follow, one line at a time,
+    each measured over INJECT_HOLD from its start in injections.
+    """
     period = 1.0 / measurements._positive(target_hz, "target frequency")
     count = per_node * len(NODES)
     kicks = (SETTLE_CYCLES + KICK_SPACING * np.arange(count)) * period
     nodes = [NODES[index % len(NODES)] for index in range(count)]
-    reference_stop = kicks[-1] + KICK_SPACING * period
-    base = reference_stop + (SETTLED_AFTER + 1.0) * period
-    injections = base + INJECT_HOLD + INJECT_SETTLE + \
-        np.arange(len(LINES)) * (INJECT_SETTLE + INJECT_HOLD)
+    kick_stop = kicks[-1] + KICK_SPACING * period
+    first = kick_stop + (SETTLED_AFTER + 1.0) * period + INJECT_SETTLE
+    injections = first + np.arange(len(LINES)) * (INJECT_SETTLE + INJECT_HOLD)
     stop = injections[-1] + INJECT_HOLD
-    return dict(period=period, kicks=kicks, nodes=nodes, reference_stop=reference_stop,
-                base=base, injections=injections, stop=stop)
+    return dict(period=period, kicks=kicks, nodes=nodes, kick_stop=kick_stop,
+                injections=injections, stop=stop)
 
 
 def _kick_center(start):
@@ -443,8 +455,9 @@ def inject_sources(plan, current):
 def isf_deck(header, netlists, band, fine, plan, charge, stop):
     """The ring with every load, kicked on its nodes and injected on its lines.
 
-    The reference run is this deck with no charge, so both runs take the
-    same time steps up to the first kick.
+    The reference run is this deck with no charge and no injection, so both
+    runs take the same time steps up to the first kick, and the bias lines
+    drift alike in both while they settle.
     """
     vdd = dco_sweep.header_value(header, "vdd")
     lines = dco_sweep.preamble("agrquad ring kicks", header, netlists)
@@ -521,7 +534,7 @@ def noise_deck(header, netlists, band, fine):
     return "\n".join(quiet(lines))
 
 
-def noise_summary(session, output, frequency):
+def noise_summary(session, output, frequency, voided=None):
     """PSD of each device's noise at v(OUTPUT) near FREQUENCY, from a narrow-band .noise.
 
     The summary goes to a file rather than the session's log, which would
@@ -534,7 +547,7 @@ def noise_summary(session, output, frequency):
                     "print all > summary.txt\ndestroy all")
     if not summary.is_file():
         raise NoiseError(f"no noise summary for v({output}) at {frequency:g} Hz")
-    return device_noise(summary.read_text(), frequency * BAND_SHARE)
+    return device_noise(summary.read_text(), frequency * BAND_SHARE, voided)
 
 
 def edge_deck(header, netlists):
@@ -666,28 +679,28 @@ def _bias_points(data, vdd, count=BIAS_POINTS, before=None):
                               for column in range(len(NODES))] for instant in instants])
 
 
-def _held_noise(session, levels):
+def _held_noise(session, levels, voided):
     """PSD tables {device: array (freqs, nodes)} of the current into each held node."""
     commands = [f"alter vhold_{node} dc={level:.6f}" for node, level in zip(NODES, levels)]
     session.command("\n".join(commands))
     table = {}
     for frequency_index, frequency in enumerate(NOISE_FREQS):
         for node_index, node in enumerate(NODES):
-            devices = noise_summary(session, node, frequency)
+            devices = noise_summary(session, node, frequency, voided)
             for name, value in devices.items():
                 table.setdefault(name, np.zeros((len(NOISE_FREQS), len(NODES))))
                 table[name][frequency_index, node_index] = value / HOLD_OHM ** 2
     return table
 
 
-def _probe_noise(session, gains, levels):
+def _probe_noise(session, gains, levels, voided):
     """Slow frequency-noise PSD in Hz^2/Hz of each device, through the line gains."""
     commands = [f"alter vhold_{node} dc={level:.6f}" for node, level in zip(NODES, levels)]
     commands += [f"alter eprobe_{line} gain={gain:.6e}" for line, gain in zip(LINES, gains)]
     session.command("\n".join(commands))
     table = {}
     for index, frequency in enumerate(NOISE_FREQS):
-        devices = noise_summary(session, "probe", frequency)
+        devices = noise_summary(session, "probe", frequency, voided)
         for name, value in devices.items():
             table.setdefault(name, np.zeros(len(NOISE_FREQS)))[index] = value
     return table
@@ -730,19 +743,20 @@ def measure(header, netlists, folder, band, fine, target_hz, workers=3):
         kicked_job = pool.submit(_isf_run, (header, netlists, folder / "kicked", band, fine, plan,
                                             KICK_CHARGE, plan["stop"]))
         reference_job = pool.submit(_isf_run, (header, netlists, folder / "reference", band, fine,
-                                               plan, 0.0, plan["reference_stop"]))
+                                               plan, 0.0, plan["stop"]))
         edges_job = pool.submit(_edge_stage_noise, (header, netlists, folder / "edges"))
 
         with spice.Session(noise_deck(header, netlists, band, fine), folder / "noise",
                            "noise") as session:
             reference = reference_job.result()
             phases, levels = _bias_points(reference, vdd, before=plan["kicks"][0])
-            held = [_held_noise(session, point) for point in levels]
+            voided = set()
+            held = [_held_noise(session, point, voided) for point in levels]
 
             kicked = kicked_job.result()
             isf, f0 = _isf(kicked, reference, plan, vdd)
-            gains = _line_gains(kicked, plan, vdd)
-            probe = _probe_noise(session, gains, levels[0])
+            gains = _line_gains(kicked, reference, plan, vdd)
+            probe = _probe_noise(session, gains, levels[0], voided)
         edges = edges_job.result()
 
     result = _combine(isf, phases, held, probe, f0)
@@ -752,6 +766,7 @@ def measure(header, netlists, folder, band, fine, target_hz, workers=3):
                      for node, (phase, h) in isf.items()}
     result["q_max_c"] = KICK_CHARGE
     result["line_gains_hz_per_v"] = dict(zip(LINES, map(float, gains)))
+    result["voided"] = sorted(voided)
     result.update(_edge_figures(edges))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     result["cpu_s"] = (after.ru_utime + after.ru_stime) - (used.ru_utime + used.ru_stime)
@@ -762,7 +777,7 @@ def measure(header, netlists, folder, band, fine, target_hz, workers=3):
 def _isf(kicked, reference, plan, vdd):
     """ISF of each ring node as (phases, s/C), and the reference run's frequency."""
     period = plan["period"]
-    stop = plan["reference_stop"]
+    stop = plan["kick_stop"]
     # a kicked edge at the very end may have lost its reference partner
     mine = [train[train < stop - period / 4] for train in _trains(kicked, vdd)]
     theirs = _trains(reference, vdd)
@@ -777,27 +792,30 @@ def _isf(kicked, reference, plan, vdd):
     return isf, f0
 
 
-def _line_gains(kicked, plan, vdd):
-    """Gains in Hz/V of the ring's frequency to the four line voltages."""
-    time = kicked[:, 0]
-    trains = _trains(kicked, vdd)
-    lines = kicked[:, 1 + len(NODES):1 + len(NODES) + len(LINES)]
-    if lines.shape[1] != len(LINES):
-        raise NoiseError("the kicked run holds no line voltages")
+def _line_gains(kicked, reference, plan, vdd):
+    """Gains in Hz/V of the ring's frequency to the four line voltages.
 
-    def window(start):
+    Each injection's frequency and line changes are taken against the
+    reference run over the same window, which carries the same slow drift
+    of the bias lines.
+    """
+    def window(data, start):
+        time = data[:, 0]
+        lines = data[:, 1 + len(NODES):1 + len(NODES) + len(LINES)]
+        if lines.shape[1] != len(LINES):
+            raise NoiseError("a run holds no line voltages")
         stop = start + INJECT_HOLD
         inside = (time >= start) & (time < stop)
-        frequency = _window_frequency(trains, start, stop)
+        frequency = _window_frequency(_trains(data, vdd), start, stop)
         return frequency, np.array([np.trapezoid(lines[inside, column], time[inside])
                                     for column in range(len(LINES))]) / INJECT_HOLD
 
-    base_frequency, base_lines = window(plan["base"])
     shifts, moves = [], []
     for start in plan["injections"]:
-        frequency, levels = window(start)
-        shifts.append(frequency - base_frequency)
-        moves.append(levels - base_lines)
+        frequency, levels = window(kicked, start)
+        frequency_reference, levels_reference = window(reference, start)
+        shifts.append(frequency - frequency_reference)
+        moves.append(levels - levels_reference)
     moves = np.array(moves)
     if np.min(np.abs(np.diag(moves))) < LEAST_MOVE:
         raise NoiseError("an injection did not move its own bias line")
@@ -879,6 +897,9 @@ def _print(result):
     for entry in result["contributors"]:
         print(f"  {entry['device']:28s} {entry['group']:5s} {entry['path']:10s} "
               f"{entry['walk_s2_per_s']:.3e} {entry['flicker_s2']:.3e}")
+    if result["voided"]:
+        print("noise read as none (NaN from ngspice, switch on at zero drain voltage): "
+              + ", ".join(result["voided"]))
     print(f"ring_noise_walk_s2_per_s = {result['walk_s2_per_s']:.4e}")
     print(f"ring_noise_flicker_s2 = {result['flicker_s2']:.4e}")
     print(f"ring_noise_flicker_corner_hz = {result['flicker_corner_hz']:.4e}")

@@ -38,7 +38,7 @@ def synthetic_runs(transient=0.5):
     phases = (centers / PERIOD) % 1.0
     shifts = np.array([isf_of(node, phase) * CHARGE
                        for node, phase in zip(plan["nodes"], phases)])
-    count = np.arange(int(plan["reference_stop"] / PERIOD) + 1)
+    count = np.arange(int(plan["kick_stop"] / PERIOD) + 1)
     reference, kicked = [], []
     for index in range(len(ring_noise.NODES)):
         for half in (0.0, 0.5):
@@ -306,6 +306,18 @@ def test_summary_gives_each_device_once_over_its_band():
                                      "xbias.xr1": 5e-18 / 100})
 
 
+def test_nan_reads_as_none_only_for_a_band_switch():
+    nan_switch = ("onoise_total.m.xdco.xmband3_ph0.msky130_fd_pr__nfet_01v8 = -nan\n"
+                  "onoise_total.m.xdco.xmband3_ph0.msky130_fd_pr__nfet_01v8.id = -nan\n")
+    voided = set()
+    devices = ring_noise.device_noise(SUMMARY + nan_switch, 100.0, voided)
+    assert devices["xdco.xmband3_ph0"] == 0.0 and voided == {"xdco.xmband3_ph0"}
+    with pytest.raises(NoiseError):
+        ring_noise.device_noise(SUMMARY + nan_switch, 100.0)
+    with pytest.raises(NoiseError):
+        ring_noise.device_noise(SUMMARY.replace("= 3.0e-09\n", "= -nan\n", 1), 100.0, set())
+
+
 def test_garbled_summary_fails():
     with pytest.raises(NoiseError):
         ring_noise.device_noise(SUMMARY.replace("= 4.0e-09\n", "= nan\n", 1), 100.0)
@@ -386,8 +398,9 @@ def test_bias_points_sample_the_last_cycle_before_the_kicks():
 
 def test_run_without_line_voltages_fails():
     plan = ring_noise.kick_plan(1 / PERIOD)
+    waves = ring_waves(stop=plan["stop"] + 1e-9)
     with pytest.raises(NoiseError):
-        ring_noise._line_gains(ring_waves(stop=plan["stop"] + 1e-9), plan, 1.8)
+        ring_noise._line_gains(waves, waves, plan, 1.8)
 
 
 def test_run_without_a_whole_cycle_fails():
