@@ -77,6 +77,7 @@ HOLD_OHM       = 10.0
 NOISE_FREQS    = (1e4, 1e7)  # flicker and white points of the fit
 BAND_SHARE     = 0.01        # each .noise integrates over this share of its frequency
 CONTRIBUTORS   = 10          # devices listed by their share of the walk and flicker
+OFFSETS        = (1e5, 1e6)  # offsets of the free ring's phase noise in the log
 
 # Line-path devices of dco_core, by the name after "xm". The feet's mirror
 # (main_ndiode, main_copy) reaches the ring nodes with one sign, so either path
@@ -107,7 +108,7 @@ EDGE_HOLD_HIGH = {"xg0.gclkb": ("xg0.enabled",)}
 INPUT_OHM      = 0.01        # holds a stage's input at its rail against its driver
 REF_OHM        = 50.0        # reference source
 EDGE_OHM       = 500.0       # ring phase and retimer output, about their drive
-EDGE_RAMP      = 100e-12
+EDGE_RAMP      = 100e-12     # reference and retimer edges, rail to rail
 EDGE_STEP      = 3e-12
 EDGE_START     = 1.0e-9      # reference and divider edges rise here
 PHASE_DELAY    = 0.5e-9      # ph0 rises here and a period later
@@ -291,6 +292,16 @@ def flicker_corner(walk, flicker):
     if not (np.isfinite(flicker) and flicker >= 0):
         raise NoiseError("flicker coefficient must be finite and not negative")
     return float(2.0 * math.pi ** 2 * flicker / walk)
+
+
+def phase_noise_dbc(f0, walk, flicker, offset):
+    """Single-sideband phase noise in dBc/Hz at OFFSET of a free ring with these coefficients."""
+    for value, name in ((f0, "frequency"), (offset, "offset"), (walk, "walk coefficient")):
+        measurements._positive(value, name)
+    if not (np.isfinite(flicker) and flicker >= 0):
+        raise NoiseError("flicker coefficient must be finite and not negative")
+    excess = walk / (2.0 * math.pi ** 2 * offset ** 2) + flicker / offset ** 3
+    return float(10.0 * math.log10((2.0 * math.pi * f0) ** 2 * excess / 2.0))
 
 
 def line_gains(frequency_shifts, line_shifts):
@@ -550,11 +561,12 @@ def noise_summary(session, output, frequency, voided=None):
     return device_noise(summary.read_text(), frequency * BAND_SHARE, voided)
 
 
-def edge_deck(header, netlists):
+def edge_deck(header, netlists, phase_ramp=EDGE_RAMP):
     """Reference buffer, TDC inputs, clock gate and phase buffer, each driving its load.
 
-    The reference and the phases rise through real source resistances;
-    the wire loads are agrquad_analog's.
+    The reference, the retimer output and ph0 rise through real source
+    resistances, ph0 over PHASE_RAMP, rail to rail. The wire loads are
+    agrquad_analog's.
     """
     vdd = dco_sweep.header_value(header, "vdd")
     rise = [(0.0, 0.0), (EDGE_START, 0.0), (EDGE_START + EDGE_RAMP, vdd)]
@@ -565,8 +577,8 @@ def edge_deck(header, netlists):
               f"vdrive_div drive_div 0 {spice.pwl(rise)}",
               f"rdrive_div drive_div div_rt {EDGE_OHM:g}",
               # the gate opens on the first phase cycle, so the second one is measured
-              f"vdrive_ph0 drive_ph0 0 pulse(0 {vdd:g} {PHASE_DELAY:.4e} {EDGE_RAMP:.4e} "
-              f"{EDGE_RAMP:.4e} {PHASE_PERIOD / 2 - EDGE_RAMP:.4e} {PHASE_PERIOD:.4e})",
+              f"vdrive_ph0 drive_ph0 0 pulse(0 {vdd:g} {PHASE_DELAY:.4e} {phase_ramp:.4e} "
+              f"{phase_ramp:.4e} {PHASE_PERIOD / 2 - phase_ramp:.4e} {PHASE_PERIOD:.4e})",
               f"rdrive_ph0 drive_ph0 ph0 {EDGE_OHM:g}",
               "xref ref_in clk_ref VDD VSS ref_buffer", "cw_ref clk_ref VSS 9f",
               "cl_ref clk_ref VSS 4f", "cw_divrt div_rt VSS 12f",
@@ -609,9 +621,9 @@ def _window_frequency(trains, start, stop):
 
 def _edge_stage_noise(task):
     """White jitter in seconds of each stage of the edge paths."""
-    header, netlists, folder = task
+    header, netlists, folder, phase_ramp = task
     vdd = dco_sweep.header_value(header, "vdd")
-    text, holds = edge_deck(header, netlists)
+    text, holds = edge_deck(header, netlists, phase_ramp)
     nodes = sorted({stage[1] for path in EDGE_PATHS.values() for stage in path})
     found = {}
     with spice.Session(text, folder, "edges") as session:
@@ -662,6 +674,18 @@ def _edge_slope(time, wave, vdd, edge, after):
         raise NoiseError(f"a stage of the edge run makes no {edge} edge")
     index = int(np.searchsorted(time, crossings[0])) - 1
     return float((wave[index + 1] - wave[index]) / (time[index + 1] - time[index]))
+
+
+def rise_time(data, vdd, before):
+    """10 to 90 % rise time of ph0's last rising edge before BEFORE."""
+    time, wave = data[:, 0], data[:, 1]
+    low = measurements.crossings(time, wave, 0.1 * vdd, "rise")
+    high = measurements.crossings(time, wave, 0.9 * vdd, "rise")
+    high = high[(high < before) & (high > low[0])] if low.size else high[:0]
+    if high.size == 0:
+        raise NoiseError("ph0 makes no whole rising edge before the kicks")
+    start = low[low < high[-1]][-1]
+    return float(high[-1] - start)
 
 
 def _bias_points(data, vdd, count=BIAS_POINTS, before=None):
@@ -744,11 +768,11 @@ def measure(header, netlists, folder, band, fine, target_hz, workers=3):
                                             KICK_CHARGE, plan["stop"]))
         reference_job = pool.submit(_isf_run, (header, netlists, folder / "reference", band, fine,
                                                plan, 0.0, plan["stop"]))
-        edges_job = pool.submit(_edge_stage_noise, (header, netlists, folder / "edges"))
-
         with spice.Session(noise_deck(header, netlists, band, fine), folder / "noise",
                            "noise") as session:
             reference = reference_job.result()
+            ramp = rise_time(reference, vdd, plan["kicks"][0]) / 0.8
+            edges_job = pool.submit(_edge_stage_noise, (header, netlists, folder / "edges", ramp))
             phases, levels = _bias_points(reference, vdd, before=plan["kicks"][0])
             voided = set()
             held = [_held_noise(session, point, voided) for point in levels]
@@ -903,6 +927,10 @@ def _print(result):
     print(f"ring_noise_walk_s2_per_s = {result['walk_s2_per_s']:.4e}")
     print(f"ring_noise_flicker_s2 = {result['flicker_s2']:.4e}")
     print(f"ring_noise_flicker_corner_hz = {result['flicker_corner_hz']:.4e}")
+    for offset in OFFSETS:
+        level = phase_noise_dbc(result["f0_hz"], result["walk_s2_per_s"], result["flicker_s2"],
+                                offset)
+        print(f"free ring at {offset / 1e6:g} MHz offset: {level:.1f} dBc/Hz")
     for key in ("ref_tdc", "buffer"):
         for name, value in result[key].items():
             print(f"{key}_{name}_jitter_fs = {value * 1e15:.2f}")

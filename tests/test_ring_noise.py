@@ -224,6 +224,16 @@ def test_flicker_corner_is_where_the_two_psds_meet():
     assert corner == pytest.approx(2 * math.pi ** 2 * 4e-10 / 2e-15)
 
 
+def test_phase_noise_of_known_coefficients():
+    f0, walk = 8e8, 2e-15
+    # white alone: S_phi = (2 pi f0)^2 c / (2 pi^2 f^2) = 2 f0^2 c / f^2, L = S_phi / 2
+    expected = 10 * math.log10(f0 ** 2 * walk / 1e12)
+    assert ring_noise.phase_noise_dbc(f0, walk, 0.0, 1e6) == pytest.approx(expected, abs=1e-9)
+    corner = ring_noise.flicker_corner(walk, 4e-10)
+    assert ring_noise.phase_noise_dbc(f0, walk, 4e-10, corner) == pytest.approx(
+        ring_noise.phase_noise_dbc(f0, walk, 0.0, corner) + 10 * math.log10(2), abs=1e-9)
+
+
 def test_garbled_sensitivities_fail():
     with pytest.raises(NoiseError):
         ring_noise.node_sensitivity(np.ones((2, 3)), np.ones((3, 2)))
@@ -394,6 +404,17 @@ def test_bias_points_sample_the_last_cycle_before_the_kicks():
     # ph0 at its rising crossing, its top, its falling crossing, its bottom
     assert levels[:, 0] == pytest.approx([0.9, 1.8, 0.9, 0.0], abs=2e-3)
     assert levels[1, 1] == pytest.approx(0.9, abs=2e-3)
+
+
+def test_rise_time_of_a_ramp():
+    time = np.arange(0.0, 10e-9, 1e-12)
+    # 0 to 1.8 V over 200 ps every 2 ns, back down over 200 ps at mid-cycle
+    phase = time % 2e-9
+    wave = np.clip(np.minimum(phase, 1.2e-9 - phase) / 200e-12, 0.0, 1.0) * 1.8
+    data = np.column_stack([time, wave])
+    assert ring_noise.rise_time(data, 1.8, 7e-9) == pytest.approx(160e-12, rel=1e-3)
+    with pytest.raises(NoiseError):
+        ring_noise.rise_time(data, 1.8, 0.1e-9)
 
 
 def test_run_without_line_voltages_fails():
