@@ -427,3 +427,28 @@ def test_run_without_line_voltages_fails():
 def test_run_without_a_whole_cycle_fails():
     with pytest.raises(NoiseError):
         ring_noise._bias_points(ring_waves(stop=1.0e-9), 1.8)
+
+
+def test_line_gains_from_injected_runs_despite_drift():
+    plan = ring_noise.kick_plan(1 / PERIOD)
+    gains = np.array([-2.6e9, 4.5e9, 4.7e8, -3.2e8])
+    moves = np.array([[2.0, -0.9, 0.0, 0.0], [0.1, 0.9, 0.0, 0.0],
+                      [0.0, 0.0, 1.8, -0.7], [0.0, 0.0, 0.3, 0.7]]) * 1e-3
+    time = np.arange(0.0, plan["stop"] + 1e-9, 2e-12)
+    drift = np.column_stack([0.8 + 1e5 * time * (index + 1) for index in range(4)])
+
+    # each line steps INJECT_SETTLE before its window and the ring follows at once
+    offsets = np.zeros((time.size, 4))
+    for start, move in zip(plan["injections"], moves):
+        offsets[(time >= start - ring_noise.INJECT_SETTLE)
+                & (time < start + ring_noise.INJECT_HOLD)] = move
+    frequency = 1 / PERIOD + offsets @ gains
+    phase = np.concatenate(([0.0], np.cumsum(frequency[1:] * np.diff(time))))
+
+    def run(cycles, lines):
+        waves = [0.9 * (1 + np.sin(2 * np.pi * (cycles - index / 4))) for index in range(4)]
+        return np.column_stack([time] + waves + [lines[:, index] for index in range(4)])
+
+    kicked = run(phase, drift + offsets)
+    reference = run(time / PERIOD, drift)
+    assert ring_noise._line_gains(kicked, reference, plan, 1.8) == pytest.approx(gains, rel=1e-3)
