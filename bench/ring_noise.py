@@ -53,6 +53,9 @@ import spice
 # ------------------------------------------------------------------------------
 # Run plan
 # ------------------------------------------------------------------------------
+# The ring with its loads holds 593 MOSFETs. At tt each of the two ring runs
+# takes about 3500 time points, some 6 ms each here, and the noise decks hold
+# the 286 of the bias and the core.
 NODES          = dco_sweep.RING
 LINES          = ("main_p", "main_n", "latch_p", "latch_n")
 KICKS_PER_NODE = 8
