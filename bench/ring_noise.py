@@ -534,6 +534,8 @@ def noise_deck(header, netlists, band, fine):
     """
     vdd = dco_sweep.header_value(header, "vdd")
     lines = dco_sweep.preamble("agrquad ring noise", header, netlists)
+    # KLU refuses .noise, whatever an init file chose
+    lines.append(".option sparse")
     lines += dco_sweep.control_sources(dco_sweep.levels(band, fine), vdd)
     lines += [""] + oscillator_lines() + [""]
     for node in NODES:
@@ -574,6 +576,7 @@ def edge_deck(header, netlists, phase_ramp=EDGE_RAMP):
     vdd = dco_sweep.header_value(header, "vdd")
     rise = [(0.0, 0.0), (EDGE_START, 0.0), (EDGE_START + EDGE_RAMP, vdd)]
     lines = dco_sweep.preamble("agrquad edge noise", header, netlists)
+    lines.append(".option sparse")
     lines += dco_sweep.control_sources({"tdc_clr": 0, "gate_en": 1, "gate_clr": 0}, vdd)
     lines += [f"vdrive_ref drive_ref 0 {spice.pwl(rise)}",
               f"rdrive_ref drive_ref ref_in {REF_OHM:g}",
@@ -805,8 +808,9 @@ def _isf(kicked, reference, plan, vdd):
     """ISF of each ring node as (phases, s/C), and the reference run's frequency."""
     period = plan["period"]
     stop = plan["kick_stop"]
-    # a kicked edge at the very end may have lost its reference partner
-    mine = [train[train < stop - period / 4] for train in _trains(kicked, vdd)]
+    # the last kick's edges run on until the first injection starts
+    quiet = plan["injections"][0] - INJECT_SETTLE - period / 4
+    mine = [train[train < quiet] for train in _trains(kicked, vdd)]
     theirs = _trains(reference, vdd)
     f0 = _window_frequency(theirs, SETTLE_CYCLES * period / 2, stop)
     centers = _kick_center(plan["kicks"])

@@ -384,6 +384,7 @@ def test_decks_carry_the_kicks_and_hold_only_the_oscillator(tmp_path):
     assert all(line.endswith("noisy=0") for line in deck.splitlines()
                if line.startswith("rctl_"))
     assert "eprobe_latch_n probe" in deck
+    assert ".option sparse" in deck.splitlines()
 
 
 # ------------------------------------------------------------------------------
