@@ -823,30 +823,54 @@ def _isf(kicked, reference, plan, vdd):
     return isf, f0
 
 
+def cycle_means(time, values, rises):
+    """Centre and mean of VALUES over each cycle between successive RISES."""
+    time, values = measurements._waveform(time, values)
+    rises = measurements._edges(rises, 2, "cycle edges")
+    centres, means = [], []
+    for begin, end in zip(rises[:-1], rises[1:]):
+        grid = np.linspace(begin, end, 65)
+        samples = np.interp(grid, time, values)
+        centres.append((begin + end) / 2)
+        means.append(float(np.sum(samples[1:] + samples[:-1]) / (2 * (grid.size - 1))))
+    return np.array(centres), np.array(means)
+
+
 def _line_gains(kicked, reference, plan, vdd):
     """Gains in Hz/V of the ring's frequency to the four line voltages.
 
     Each injection's frequency and line changes are taken against the
-    reference run over the same window, which carries the same slow drift
-    of the bias lines.
+    reference run, which carries the same slow drift of the bias lines.
+    The lines ripple with the ring, and the kicks have moved the kicked
+    ring's phase, so each run's lines are first averaged over its own ph0
+    cycles, and the reference's cycle means are read at the kicked run's
+    cycle centres.
     """
-    def window(data, start):
-        time = data[:, 0]
+    runs = []
+    for data in (kicked, reference):
         lines = data[:, 1 + len(NODES):1 + len(NODES) + len(LINES)]
         if lines.shape[1] != len(LINES):
             raise NoiseError("a run holds no line voltages")
-        stop = start + INJECT_HOLD
-        inside = (time >= start) & (time < stop)
-        frequency = _window_frequency(_trains(data, vdd), start, stop)
-        return frequency, np.array([np.trapezoid(lines[inside, column], time[inside])
-                                    for column in range(len(LINES))]) / INJECT_HOLD
+        runs.append((data[:, 0], lines, _trains(data, vdd)))
 
     shifts, moves = [], []
     for start in plan["injections"]:
-        frequency, levels = window(kicked, start)
-        frequency_reference, levels_reference = window(reference, start)
-        shifts.append(frequency - frequency_reference)
-        moves.append(levels - levels_reference)
+        stop = start + INJECT_HOLD
+        (time, lines, trains), (time_reference, lines_reference, trains_reference) = runs
+        shifts.append(_window_frequency(trains, start, stop)
+                      - _window_frequency(trains_reference, start, stop))
+        rises = trains[0][(trains[0] >= start) & (trains[0] < stop)]
+        margin = 2 * plan["period"]
+        rises_reference = trains_reference[0][(trains_reference[0] >= start - margin)
+                                              & (trains_reference[0] < stop + margin)]
+        move = []
+        for column in range(len(LINES)):
+            centres, means = cycle_means(time, lines[:, column], rises)
+            centres_reference, means_reference = cycle_means(
+                time_reference, lines_reference[:, column], rises_reference)
+            move.append(float(np.mean(means - np.interp(centres, centres_reference,
+                                                        means_reference))))
+        moves.append(move)
     moves = np.array(moves)
     if np.min(np.abs(np.diag(moves))) < LEAST_MOVE:
         raise NoiseError("an injection did not move its own bias line")

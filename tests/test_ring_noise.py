@@ -447,9 +447,24 @@ def test_line_gains_from_injected_runs_despite_drift():
     phase = np.concatenate(([0.0], np.cumsum(frequency[1:] * np.diff(time))))
 
     def run(cycles, lines):
+        # the lines ripple at twice the ring's frequency, 30 mV, in each run's own phase
         waves = [0.9 * (1 + np.sin(2 * np.pi * (cycles - index / 4))) for index in range(4)]
-        return np.column_stack([time] + waves + [lines[:, index] for index in range(4)])
+        ripple = 0.03 * np.sin(4 * np.pi * cycles)
+        return np.column_stack([time] + waves + [lines[:, index] + ripple for index in range(4)])
 
-    kicked = run(phase, drift + offsets)
+    kicked = run(phase + 0.3, drift + offsets)
     reference = run(time / PERIOD, drift)
     assert ring_noise._line_gains(kicked, reference, plan, 1.8) == pytest.approx(gains, rel=1e-3)
+
+
+def test_cycle_means_take_out_the_ripple():
+    time = np.arange(0.0, 10e-9, 1e-12)
+    values = 0.8 + 2e6 * time + 0.05 * np.sin(2 * np.pi * time / PERIOD + 1.0)
+    rises = np.arange(1, 7) * PERIOD + 0.1e-9
+    centres, means = ring_noise.cycle_means(time, values, rises)
+    assert centres == pytest.approx(rises[:-1] + PERIOD / 2)
+    assert means == pytest.approx(0.8 + 2e6 * centres, abs=1e-5)
+    with pytest.raises(ValueError):
+        ring_noise.cycle_means(time, values, rises[:1])
+    with pytest.raises(ValueError):
+        ring_noise.cycle_means(time, values[:-1], rises)
