@@ -769,7 +769,9 @@ def measure(header, netlists, folder, band, fine, target_hz, workers=3):
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     plan = kick_plan(target_hz)
 
-    with ProcessPoolExecutor(workers - 1) as pool:
+    # Both ring runs start before the session takes its simulator slot, so no
+    # worker is forked while this process holds one; the edge run reuses a worker.
+    with ProcessPoolExecutor(min(2, workers - 1)) as pool:
         kicked_job = pool.submit(_isf_run, (header, netlists, folder / "kicked", band, fine, plan,
                                             KICK_CHARGE, plan["stop"]))
         reference_job = pool.submit(_isf_run, (header, netlists, folder / "reference", band, fine,
