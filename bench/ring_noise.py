@@ -940,9 +940,12 @@ def _print(result):
     print("ring noise: estimates from the ISF, line gains and .noise at held bias points, "
           "not from a noisy simulation")
     print(f"ring_noise_f0_mhz = {result['f0_hz'] / 1e6:.3f}")
+    print(f"ring_noise_kick_charge_fc = {result['q_max_c'] * 1e15:.2f}")
     for node in NODES:
         figures = result["isf"][node]
         print(f"isf_{node}: rms {figures['rms']:.4g} s/C, dc {figures['dc']:+.4g} s/C")
+    print("bias-line gains (Hz/V): " + ", ".join(
+        f"{line} {gain:.3e}" for line, gain in result["line_gains_hz_per_v"].items()))
     for group in ("ring", "dac", "bias"):
         figures = result[group]
         print(f"{group}_walk_s2_per_s = {figures['walk_s2_per_s']:.4e}")
