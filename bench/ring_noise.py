@@ -61,9 +61,9 @@ LINES          = ("main_p", "main_n", "latch_p", "latch_n")
 KICKS_PER_NODE = 8
 KICK_SPACING   = 49 / 32     # cycles; each node's kicks fall at eight phases an eighth apart
 SETTLE_CYCLES  = 4
-# At tt (band 4, fine 469) kicks of 8 fC gave an ISF within 1.4 % of these in
-# rms and within 220 s/C (7 % of the peak) at every point. The dc moved by 4 %
-# on ph0 but by 27 % on ph90, where it is a small difference of large lobes.
+# At tt (band 4, fine 469) kicks of 8 fC gave an ISF within 1.8 % of these in
+# rms and within 160 s/C (6 % of the peak) at every point. The dc, a small
+# difference of large lobes, moved by 4 to 22 s/C, from 7 to 27 s/C on ph270.
 KICK_CHARGE    = 4e-15       # coulombs
 KICK_RAMP      = 10e-12      # rise and fall of the trapezoid current pulse
 KICK_FLAT      = 10e-12
