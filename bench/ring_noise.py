@@ -128,11 +128,11 @@ class NoiseError(RuntimeError):
 # Impulse sensitivity function
 # ------------------------------------------------------------------------------
 def kick_shifts(kicked, reference, kicks, period, after=SETTLED_AFTER,
-                lead=KICK_RAMP + KICK_FLAT / 2):
+                ahead=KICK_RAMP + KICK_FLAT / 2):
     """Lasting excess delay in seconds caused by each kick, later edges positive.
 
     KICKED and REFERENCE are lists of like edge trains of the two runs, in
-    the same order; KICKS the kick centres, each pulse starting LEAD before
+    the same order; KICKS the kick centres, each pulse starting AHEAD of
     its centre. After each kick the edges from AFTER cycles on up to the
     next pulse give the mean offset of the kicked run; each kick's shift is
     the change of that offset, the first against the edges before any kick.
@@ -155,7 +155,7 @@ def kick_shifts(kicked, reference, kicks, period, after=SETTLED_AFTER,
     offsets = np.concatenate(offsets)
 
     starts = np.concatenate(([-np.inf], kicks + after * period))
-    stops = np.concatenate((kicks - lead, [np.inf]))
+    stops = np.concatenate((kicks - ahead, [np.inf]))
     levels = []
     for index in range(kicks.size + 1):
         inside = (times >= starts[index]) & (times < stops[index])
@@ -695,7 +695,7 @@ def rise_time(data, vdd, before):
 
 
 def _bias_points(data, vdd, count=BIAS_POINTS, before=None):
-    """Ring node voltages at COUNT evenly spread phases of the last whole ph0 cycle before BEFORE."""
+    """Ring node voltages at COUNT even phases of the last whole ph0 cycle before BEFORE."""
     time = data[:, 0]
     rises = measurements.crossings(time, data[:, 1], vdd / 2, "rise")
     if before is not None:
