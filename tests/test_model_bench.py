@@ -84,3 +84,19 @@ def test_guesses_slow_with_the_band():
     assert found[0] > found[4] > found[31]
     with pytest.raises(model.ModelBenchError):
         model.guesses(-1.0, 4)
+
+
+@pytest.mark.parametrize("measured, band, expected", [
+    ({4: 805e6, 5: 785e6}, 4, 4),          # 4 reaches, 5 falls short: the search ends at 4
+    ({4: 795e6, 5: 785e6}, 4, 3),          # 4 falls short: a faster band
+    ({4: 815e6, 5: 801e6}, 4, 5),          # 5 reaches too: a slower band
+    ({0: 790e6, 1: 770e6}, 0, 0),          # band 0 falls short: the search ends there
+    ({31: 900e6}, 31, 31),                 # the slowest band reaches
+])
+def test_search_step_follows_the_controller(measured, band, expected):
+    assert model.search_step(measured, band, 800e6) == expected
+
+
+def test_search_step_needs_both_bands():
+    with pytest.raises(model.ModelBenchError):
+        model.search_step({4: 805e6}, 4, 800e6)
