@@ -18,7 +18,7 @@ CELLS := ref_buffer dco_bias dco_core divider retimer tdc clock_gate \
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL      := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all netlist rtl test loop logic dco bench signoff crossings clean
+.PHONY: all netlist rtl test loop logic dco model bench signoff crossings clean
 
 all: netlist rtl
 
@@ -57,6 +57,9 @@ logic: all
 
 dco: all
 	$(SIGNOFF) sim $(CONFIG) dco --corner $(CORNER)
+
+model: all
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 bench: all
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)

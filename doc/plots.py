@@ -116,8 +116,16 @@ def phase_noise(run, target):
     def dbc(psd):
         return 10 * np.log10((2 * np.pi * carrier) ** 2 * np.maximum(psd, 1e-300) / 2)
 
+    # the quantised run's spectrum averaged over 20 bins a decade, for reading
+    edges = np.geomspace(f_hz[0], f_hz[-1], int(20 * np.log10(f_hz[-1] / f_hz[0])) + 1)
+    index = np.digitize(f_hz, edges)
+    total = np.asarray(data["total"])
+    kept = [i for i in np.unique(index) if np.any(index == i)]
+    centres = [np.exp(np.mean(np.log(f_hz[index == i]))) for i in kept]
+    means = [np.mean(total[index == i]) for i in kept]
+
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    axes.semilogx(f_hz, dbc(np.asarray(data["total"])), "k-", linewidth=0.8,
+    axes.semilogx(centres, dbc(np.asarray(means)), "k-", linewidth=0.8,
                   label="quantised loop, all in-loop sources")
     names = {"ring": "ring devices", "dac": "fine DAC", "bias": "bias",
              "ref_tdc": "reference buffer and TDC"}
@@ -126,7 +134,8 @@ def phase_noise(run, target):
     axes.axvspan(10e3, 50e6, color="0.93", zorder=0)
     axes.set_xlabel("offset from 800 MHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(f"Phase noise by source at {corner} (model, estimate from device noise)")
+    axes.set_title(f"Phase noise by source at {corner} (model, estimate from device noise)",
+                   fontsize=9)
     axes.legend(loc="lower left", fontsize=7)
     figure.tight_layout()
     figure.savefig(target)

@@ -7,9 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import loop_model as model  # noqa: E402
-from model.loop_model import ModelError  # noqa: E402
+# the model folder by path: bench/model.py is the model bench, also named model
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import loop_model as model  # noqa: E402
+from loop_model import ModelError  # noqa: E402
 
 PS   = 1e-12
 F0   = 800e6

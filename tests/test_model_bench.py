@@ -1,15 +1,21 @@
 # ==============================================================================
 # test_model_bench.py   Tests of the model bench's own measurements
 # ==============================================================================
+import importlib.util
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+BENCH = Path(__file__).resolve().parents[1] / "bench"
+sys.path.insert(0, str(BENCH))
 import measure  # noqa: E402
-import model  # noqa: E402
+
+# bench/model.py under its own name, since the tests also import the model/ folder as model
+_spec = importlib.util.spec_from_file_location("model_bench", BENCH / "model.py")
+model = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(model)
 
 NS = 1e-9
 PS = 1e-12
