@@ -36,6 +36,8 @@ LAG_HOLD     = 40e-9
 CARRY_HOLD   = 20e-9       # two divider cycles: one settles, one is judged
 STEPS_CYCLE  = 50          # carries within 1.3 ps of 80 steps a cycle at tt
 DRIFT        = 0.002       # the ring's drift in standby, each sign
+RELEASE      = 12e-9       # the ring leaves its clamp, as a standby exit releases it
+DAC_LEAD     = T_REF       # the DAC leg comes on one reference period before
 MOD_SHARE    = 0.25        # modulation amplitude as a share of the reading's rms
 MOD_FLOOR    = 0.25e-12
 BAND_UNIT    = 0.0556      # a band unit's share of the ring's capacitance, the dco sweep's guess
@@ -94,13 +96,18 @@ def carry_steps(codes, results):
 
 
 def ring_run(header, netlists, folder, band, fine):
-    """Restart offset, DAC lag, carry steps and supply power at BAND and FINE."""
+    """Restart offset, DAC lag, carry steps and supply power at BAND and FINE.
+
+    The operating point holds the ring clamped with the DAC leg off, the
+    state of standby, and the run leaves it as a standby exit does: the DAC
+    leg on, and a reference period later the ring released with the divider.
+    """
     vdd = dco_sweep.header_value(header, "vdd")
     codes, holds = ring_plan(fine)
     saved = [f"v({dco_sweep.INSTANCE}.ph0)", "v(div_rt)", "i(vsup)"]
     text, changes, stop = dco_step.deck(header, netlists, band, codes,
                                         1.0 / (TARGET * STEPS_CYCLE), holds, saved=saved,
-                                        restarted=True)
+                                        restarted=True, release=RELEASE, dac_lead=DAC_LEAD)
     spice.run(text, folder, "ring")
     data = spice.read_columns(Path(folder) / "steps.dat")
     if data.shape[1] != 1 + len(saved):
@@ -109,7 +116,7 @@ def ring_run(header, netlists, folder, band, fine):
     ph0 = measure.crossings(time, data[:, 1], vdd / 2, "rise")
     div = measure.crossings(time, data[:, 2], vdd / 2, "rise")
 
-    offset = restart_offset(ph0, div, dco_step.RELEASE, settled=(changes[0], changes[1]))
+    offset = restart_offset(ph0, div, RELEASE, settled=(changes[0], changes[1]))
     taus = [dco_step.step_response(ph0, change, LAG_HOLD)[2] for change in changes[1:3]]
     results = dco_step.cycle_step_errors(ph0, changes[3:], stop)
     steps = carry_steps(codes[3:], results)

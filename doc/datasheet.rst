@@ -153,7 +153,7 @@ corner holds. A second configuration, ``signoff/crossings.toml``, runs the
 dco and tdc benches at four such crossings with the band, overlap, lock
 margin, drift and TDC rows. Its figures below come from the same CI run.
 The drift allowance at ss with low resistance and capacitance at 125 C is
-missed and listed as an open item (section 11).
+missed and listed as an open item (section 12).
 
 ===================================== ============== ============ ============ ============ ============
 Parameter                             Limit          ss, low RC,  ss, low RC,  ff, high RC, ff, high RC,
@@ -305,7 +305,8 @@ model's count plus one cycle at every corner.
 
 .. image:: plots/lock_transient.png
 
-8 Registers
+NOISE_SECTION
+9 Registers
 -----------
 
 The register block sits on the reference clock. Reset values are the
@@ -338,8 +339,8 @@ Address Name         Bits  Content
 0xF     STATE        4:0   sequencer state
 ======= ============ ===== ======================================================
 
-9 Sequences
------------
+10 Sequences
+------------
 
 After reset the controller runs a cold start. The ring is clamped while the
 bias settles, and the band search then runs the ring at the final N with the
@@ -418,7 +419,7 @@ Clamp after gates closed          2, the ring register one more
 Release synchroniser              2
 DAC leg on                        1
 Restart and arbiter release       2
-Loop closed to gates open         65 or more (113 from the release, section 10)
+Loop closed to gates open         65 or more (113 from the release, section 11)
 ================================= =============================================
 
 A lost reference is seen by the watchdog on the divider clock after four
@@ -452,7 +453,7 @@ after the bias wait it restarts the ring aligned with the BAND and FINE
 codes, closes the loop with the register gains and opens the gates three
 cycles after the first fine update. The loop bench runs this mode.
 
-10 Sequence timing
+11 Sequence timing
 ------------------
 
 The table gives the sequences' times in reference cycles from one run of the
@@ -479,7 +480,7 @@ Band table -20 % in standby   release to the cold start             8,199     st
 Band table +20 % in standby   release to lock on the retained band  1,007     standby_band_up
 ============================= ===================================== ========= ======================
 
-11 Open items
+12 Open items
 -------------
 
 The figures above come from schematics. The DCO core is not drawn yet, so no

@@ -256,3 +256,19 @@ def test_cycle_errors_need_whole_cycles_each_side():
         dco_step.cycle_step_errors(edges, [25 * NS], 35 * NS)
     with pytest.raises(MeasureError):
         dco_step.cycle_step_errors(edges[:10], [5 * NS], 12 * NS)
+
+
+def test_standby_exit_deck_brings_the_dac_leg_on_before_the_release(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n.temp 27\n")
+    text, changes, stop = dco_step.deck(header, [], 4, [454, 454, 518], 25 * PS,
+                                        [20 * NS, 20 * NS], restarted=True, release=12 * NS,
+                                        dac_lead=10 * NS)
+    dac = next(line for line in text.splitlines() if line.startswith("vctl_dac_en "))
+    dco = next(line for line in text.splitlines() if line.startswith("vctl_dco_en "))
+    assert "pwl(0.00000e+00 0 1.97000e-09 0 2.03000e-09 1.8)" in dac
+    assert "1.19700e-08 0 1.20300e-08 1.8" in dco
+    assert changes[0] == pytest.approx(12 * NS + dco_step.FIRST_HOLD)
+    with pytest.raises(dco_step.dco_sweep.SweepError):
+        dco_step.deck(header, [], 4, [454, 454], 25 * PS, [20 * NS], restarted=True,
+                      release=5 * NS, dac_lead=10 * NS)
