@@ -36,8 +36,9 @@ LAG_HOLD     = 40e-9
 CARRY_HOLD   = 20e-9       # two divider cycles: one settles, one is judged
 STEPS_CYCLE  = 50          # carries within 1.3 ps of 80 steps a cycle at tt
 DRIFT        = 0.002       # the ring's drift in standby, each sign
-RELEASE      = 12e-9       # the ring leaves its clamp, as a standby exit releases it
-DAC_LEAD     = T_REF       # the DAC leg comes on one reference period before
+WAKE_CYCLES  = 20          # the sequencer's wait from the DAC leg on to the restart
+DAC_LEAD     = WAKE_CYCLES * T_REF
+RELEASE      = DAC_LEAD + 2e-9   # the ring leaves its clamp, as a standby exit releases it
 MOD_SHARE    = 0.25        # modulation amplitude as a share of the reading's rms
 MOD_FLOOR    = 0.25e-12
 BAND_UNIT    = 0.0556      # a band unit's share of the ring's capacitance, the dco sweep's guess
@@ -100,7 +101,8 @@ def ring_run(header, netlists, folder, band, fine):
 
     The operating point holds the ring clamped with the DAC leg off, the
     state of standby, and the run leaves it as a standby exit does: the DAC
-    leg on, and a reference period later the ring released with the divider.
+    leg on, and WAKE_CYCLES reference periods later the ring released with
+    the divider.
     """
     vdd = dco_sweep.header_value(header, "vdd")
     codes, holds = ring_plan(fine)
@@ -118,13 +120,19 @@ def ring_run(header, netlists, folder, band, fine):
 
     offset = restart_offset(ph0, div, RELEASE, settled=(changes[0], changes[1]))
     taus = [dco_step.step_response(ph0, change, LAG_HOLD)[2] for change in changes[1:3]]
+
+    # the same code early after the restart and again after the lag's step and
+    # back, which shows a bias line still creeping back from standby
+    early = (changes[0], changes[1])
+    late = (changes[3] - dco_step.FINAL, changes[3])
+    drift = measure.frequency_change_pct(ph0, late, early)
     results = dco_step.cycle_step_errors(ph0, changes[3:], stop)
     steps = carry_steps(codes[3:], results)
     window = (time >= changes[0]) & (time <= changes[1])
     power = float(-np.trapezoid(data[window, 3], time[window])
                   / (time[window][-1] - time[window][0]) * vdd)
     return dict(restart_offset_s=offset, tau_s=float(np.mean(taus)), carry_steps_ps=steps,
-                ring_power_w=power)
+                ring_power_w=power, restart_drift_pct=drift)
 
 
 # ------------------------------------------------------------------------------
@@ -376,6 +384,7 @@ def main():
     print(f"tdc_lsb_ps = {blocks['lsb'] * 1e12:.2f}")
     print(f"dac_tau_ns = {blocks['tau_s'] * 1e9:.3f}")
     print(f"restart_offset_ps = {blocks['restart_offset_s'] * 1e12:.1f}")
+    print(f"restart_drift_pct = {blocks['restart_drift_pct']:.4f}")
     print(f"carry_steps_ps = {json.dumps(blocks['carry_steps_ps'])}")
     print(f"loop_gain = {gain:.4f}")
 

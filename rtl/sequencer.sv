@@ -6,7 +6,7 @@
 module sequencer #(
     parameter int RESET_N_SEL   = 3,
     parameter int RESET_BAND    = 0,
-    parameter int BIAS_CYCLES   = 32,
+    parameter int BIAS_CYCLES   = 2048,   // the filtered vbn line settles to 0.01 % in 19 us
     parameter int CLAMP_CYCLES  = 2,
     parameter int SETTLE_CYCLES = 8,
     parameter int BAND_WINDOW   = 128,
@@ -16,7 +16,8 @@ module sequencer #(
     parameter int LOCK_TIMEOUT  = 8191,
     parameter int LOCK_SETTLE   = 511,
     parameter int LEG_TIMEOUT   = 1023,
-    parameter int DITHER_CYCLES = 2048
+    parameter int DITHER_CYCLES = 2048,
+    parameter int WAKE_CYCLES   = 20
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -702,15 +703,20 @@ module sequencer #(
                         state_d = S_WAKE;
                 end
 
-                // DAC leg on, then the retained codes restart, or a cold start
+                // DAC leg on, then the retained codes restart, or a cold start.
+                // The DAC's vbp line comes back from the rail in some 60 ns
+                // and the ring would start several percent slow, so the
+                // restart waits WAKE_CYCLES for it.
                 S_WAKE: begin
-                    timer_d        = '0;
                     restart_load_d = 1'b0;
-                    if (cal_done) begin
-                        after_d = AFTER_RUN;
-                        state_d = S_START;
-                    end else begin
-                        state_d = S_BIAS;
+                    if (timer + 13'd1 >= 13'(WAKE_CYCLES)) begin
+                        timer_d = '0;
+                        if (cal_done) begin
+                            after_d = AFTER_RUN;
+                            state_d = S_START;
+                        end else begin
+                            state_d = S_BIAS;
+                        end
                     end
                 end
 

@@ -106,3 +106,12 @@ def test_search_step_follows_the_controller(measured, band, expected):
 def test_search_step_needs_both_bands():
     with pytest.raises(model.ModelBenchError):
         model.search_step({4: 805e6}, 4, 800e6)
+
+
+def test_the_ring_run_waits_as_the_sequencer_does():
+    import re
+
+    text = (BENCH.parent / "rtl" / "sequencer.sv").read_text()
+    found = re.search(r"parameter int WAKE_CYCLES\s*=\s*(\d+)", text)
+    assert found and int(found.group(1)) == model.WAKE_CYCLES
+    assert model.RELEASE > model.DAC_LEAD
