@@ -75,7 +75,7 @@ xbias bias_en dac_en vbn vbp VDD VSS dco_bias
 cw_vbn vbn VSS 5f
 cw_vbp vbp VSS 5f
 
-xdco dco_en band4 band3 band2 band1 band0
+xdco dco_en dac_en band4 band3 band2 band1 band0
 + fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + vbn vbp ph0 ph90 ph180 ph270 VDD VSS dco_core
 

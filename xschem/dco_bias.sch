@@ -99,7 +99,8 @@ C {lab_pin.sym} 1800 570 0 1 {name=l60 lab=VSS}
 T {----------------------------------------} 0 1000 0 0 0.3 0.3 {}
 T {DAC leg, 20 uA} 0 1020 0 0 0.35 0.35 {}
 T {vbn and vbp diodes share finger geometry with the base legs and the DAC feed in dco_core.} 0 1050 0 0 0.25 0.25 {}
-T {en_dac = 0 opens the leg and pulls vbn to VSS and vbp to VDD, which stops the ring and the DAC.} 0 1075 0 0 0.25 0.25 {}
+T {en_dac = 0 opens the leg, pulls the vbn diode to VSS and vbp to VDD, and dco_core opens its base legs, which stops the ring and the DAC.} 0 1075 0 0 0.25 0.25 {}
+T {vbn itself floats on its filter in standby and keeps its charge, so the ring restarts at its own frequency.} 0 1100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1250 0 0 {name=Mout W=24 L=2 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1220 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} -20 1250 0 0 {name=l62 lab=z}
@@ -108,17 +109,17 @@ C {lab_pin.sym} 20 1250 0 1 {name=l64 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1470 0 0 {name=Mout_switch W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1440 0 1 {name=l65 lab=out}
 C {lab_pin.sym} -20 1470 0 0 {name=l66 lab=en_dac_b}
-C {lab_pin.sym} 20 1500 0 1 {name=l67 lab=vbn}
+C {lab_pin.sym} 20 1500 0 1 {name=l67 lab=vbn_diode}
 C {lab_pin.sym} 20 1470 0 1 {name=l68 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1690 0 0 {name=Mvbn_diode W=15.6 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1660 0 1 {name=l69 lab=vbn}
-C {lab_pin.sym} -20 1690 0 0 {name=l70 lab=vbn}
-C {lab_pin.sym} 20 1720 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 20 1660 0 1 {name=l69 lab=vbn_diode}
+C {lab_pin.sym} -20 1690 0 0 {name=l70 lab=vbn_diode}
+C {lab_pin.sym} 20 1720 0 1 {name=l71 lab=diode_src}
 C {lab_pin.sym} 20 1690 0 1 {name=l72 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 260 1690 0 0 {name=Mvbp_sink W=15.6 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 1660 0 1 {name=l73 lab=vbp}
 C {lab_pin.sym} 240 1690 0 0 {name=l74 lab=vbn}
-C {lab_pin.sym} 280 1720 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 280 1720 0 1 {name=l75 lab=sink_src}
 C {lab_pin.sym} 280 1690 0 1 {name=l76 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 260 1470 0 0 {name=Mvbp_diode W=16 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 1440 0 1 {name=l77 lab=VDD}
@@ -142,7 +143,7 @@ C {lab_pin.sym} 760 1250 0 0 {name=l90 lab=en_dac}
 C {lab_pin.sym} 800 1280 0 1 {name=l91 lab=vbp}
 C {lab_pin.sym} 800 1250 0 1 {name=l92 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 780 1470 0 0 {name=Mhold_vbn W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 1440 0 1 {name=l93 lab=vbn}
+C {lab_pin.sym} 800 1440 0 1 {name=l93 lab=vbn_diode}
 C {lab_pin.sym} 760 1470 0 0 {name=l94 lab=en_dac_b}
 C {lab_pin.sym} 800 1500 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 800 1470 0 1 {name=l96 lab=VSS}
@@ -182,3 +183,80 @@ C {capa.sym} 2120 1360 0 0 {name=cw_vbp value=3f}
 C {lab_pin.sym} 2120 1330 0 1 {name=l115 lab=vbp}
 C {lab_pin.sym} 2120 1390 0 1 {name=l116 lab=VSS}
 T {wire estimate} 2140 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1910 0 0 {name=Mdiode_src W=15.6 L=0.15 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1880 0 1 {name=l117 lab=diode_src}
+C {lab_pin.sym} -20 1910 0 0 {name=l118 lab=VDD}
+C {lab_pin.sym} 20 1940 0 1 {name=l119 lab=VSS}
+C {lab_pin.sym} 20 1910 0 1 {name=l120 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1910 0 0 {name=Msink_src W=15.6 L=0.15 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 1880 0 1 {name=l155 lab=sink_src}
+C {lab_pin.sym} 240 1910 0 0 {name=l156 lab=en_dac}
+C {lab_pin.sym} 280 1940 0 1 {name=l157 lab=VSS}
+C {lab_pin.sym} 280 1910 0 1 {name=l158 lab=VSS}
+T {Mdiode_src is always on. It matches the base legs' source switches in dco_core, same width per ampere and finger, so the mirror ratio holds.} 0 1990 0 0 0.25 0.25 {}
+T {Msink_src is the same switch on the vbp sink, which stays biased from the held vbn in standby and must open there.} 0 2015 0 0 0.25 0.25 {}
+T {----------------------------------------} 0 2100 0 0 0.3 0.3 {}
+T {vbn filter} 0 2120 0 0 0.35 0.35 {}
+T {Rfilter and the line's capacitance (Cfilter, the two base legs' gates in dco_core and the wire) put a pole near 120 kHz,} 0 2150 0 0 0.25 0.25 {}
+T {well below the loop's 4.5 MHz, so the diode's and the leg's noise reach the ring tails 30 dB down there.} 0 2175 0 0 0.25 0.25 {}
+T {Rfilter carries no DC, so vbn keeps the diode's voltage. The time constant is 1.3 us, so a cold start waits about 16 us for vbn.} 0 2200 0 0 0.25 0.25 {}
+T {Mfilter_en and Mfilter_late open the path as en_dac falls and close it only when en_late has risen, some 25 ns after en_dac,} 0 2225 0 0 0.25 0.25 {}
+T {by which time the diode has settled; a path closed while the diode still charged would take charge off the line.} 0 2250 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=Mfilter_en W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l121 lab=vbn_diode}
+C {lab_pin.sym} -20 2400 0 0 {name=l122 lab=en_dac}
+C {lab_pin.sym} 20 2430 0 1 {name=l123 lab=filter_mid}
+C {lab_pin.sym} 20 2400 0 1 {name=l124 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2400 0 0 {name=Mfilter_late W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 2370 0 1 {name=l125 lab=filter_mid}
+C {lab_pin.sym} 240 2400 0 0 {name=l126 lab=en_late}
+C {lab_pin.sym} 280 2430 0 1 {name=l127 lab=filter_in}
+C {lab_pin.sym} 280 2400 0 1 {name=l128 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 520 2400 0 0 {name=Rfilter W=0.35 L=107 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 520 2370 0 1 {name=l129 lab=filter_in}
+C {lab_pin.sym} 520 2430 0 1 {name=l130 lab=vbn}
+C {lab_pin.sym} 500 2400 0 0 {name=l131 lab=VSS}
+T {100 kOhm} 540 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 2400 0 0 {name=Cfilter[7:0] model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 780 2370 0 1 {name=l132 lab=vbn}
+C {lab_pin.sym} 780 2430 0 1 {name=l133 lab=VSS}
+T {8 x 1.25 pF} 800 2390 0 0 0.2 0.2 {}
+T {Delay} 0 2520 0 0 0.3 0.3 {}
+T {Rdelay and Cdelay give about 25 ns into a plain inverter; its slow input edge costs only a short crowbar current.} 0 2550 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2700 0 0 {name=Rdelay W=0.35 L=107 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2670 0 1 {name=l134 lab=en_dac_b}
+C {lab_pin.sym} 0 2730 0 1 {name=l135 lab=delay}
+C {lab_pin.sym} -20 2700 0 0 {name=l136 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 2700 0 0 {name=Cdelay model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {lab_pin.sym} 260 2670 0 1 {name=l137 lab=delay}
+C {lab_pin.sym} 260 2730 0 1 {name=l138 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 520 2650 0 0 {name=Mlate_p W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 2620 0 1 {name=l139 lab=VDD}
+C {lab_pin.sym} 500 2650 0 0 {name=l140 lab=delay}
+C {lab_pin.sym} 540 2680 0 1 {name=l141 lab=en_late}
+C {lab_pin.sym} 540 2650 0 1 {name=l142 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 520 2800 0 0 {name=Mlate_n W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 2770 0 1 {name=l143 lab=en_late}
+C {lab_pin.sym} 500 2800 0 0 {name=l144 lab=delay}
+C {lab_pin.sym} 540 2830 0 1 {name=l145 lab=VSS}
+C {lab_pin.sym} 540 2800 0 1 {name=l146 lab=VSS}
+C {capa.sym} 2120 1520 0 0 {name=cw_vbn_diode value=2f}
+C {lab_pin.sym} 2120 1490 0 1 {name=l147 lab=vbn_diode}
+C {lab_pin.sym} 2120 1550 0 1 {name=l148 lab=VSS}
+T {wire estimate} 2140 1510 0 0 0.2 0.2 {}
+C {capa.sym} 1600 1520 0 0 {name=cw_filter_in value=3f}
+C {lab_pin.sym} 1600 1490 0 1 {name=l149 lab=filter_in}
+C {lab_pin.sym} 1600 1550 0 1 {name=l150 lab=VSS}
+T {wire estimate} 1620 1510 0 0 0.2 0.2 {}
+C {capa.sym} 1860 1520 0 0 {name=cw_en_late value=1f}
+C {lab_pin.sym} 1860 1490 0 1 {name=l151 lab=en_late}
+C {lab_pin.sym} 1860 1550 0 1 {name=l152 lab=VSS}
+T {wire estimate} 1880 1510 0 0 0.2 0.2 {}
+C {capa.sym} 1600 1680 0 0 {name=cw_sink_src value=1f}
+C {lab_pin.sym} 1600 1650 0 1 {name=l153 lab=sink_src}
+C {lab_pin.sym} 1600 1710 0 1 {name=l154 lab=VSS}
+T {wire estimate} 1620 1670 0 0 0.2 0.2 {}
+C {capa.sym} 1860 1680 0 0 {name=cw_diode_src value=1f}
+C {lab_pin.sym} 1860 1650 0 1 {name=l159 lab=diode_src}
+C {lab_pin.sym} 1860 1710 0 1 {name=l160 lab=VSS}
+T {wire estimate} 1880 1670 0 0 0.2 0.2 {}

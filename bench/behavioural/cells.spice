@@ -43,7 +43,7 @@ rp vbp VDD 100k
 * d_osc runs through the clamp, so its control is held at code 512 while en is
 * low. The first edge after a release then comes at the same time at any code,
 * as it does on a ring that starts from its clamp.
-.subckt dco_core en band4 band3 band2 band1 band0
+.subckt dco_core en en_dac band4 band3 band2 band1 band0
 + fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + vbn vbp ph0 ph90 ph180 ph270 VDD VSS
 bcode code VSS V = v(en) < vdd/2 ? 512 :
