@@ -114,12 +114,12 @@ C {lab_pin.sym} 20 1470 0 1 {name=l68 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1690 0 0 {name=Mvbn_diode W=15.6 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1660 0 1 {name=l69 lab=vbn_diode}
 C {lab_pin.sym} -20 1690 0 0 {name=l70 lab=vbn_diode}
-C {lab_pin.sym} 20 1720 0 1 {name=l71 lab=diode_src}
+C {lab_pin.sym} 20 1720 0 1 {name=l71 lab=diode_deg}
 C {lab_pin.sym} 20 1690 0 1 {name=l72 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 260 1690 0 0 {name=Mvbp_sink W=15.6 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 1660 0 1 {name=l73 lab=vbp}
 C {lab_pin.sym} 240 1690 0 0 {name=l74 lab=vbn}
-C {lab_pin.sym} 280 1720 0 1 {name=l75 lab=sink_src}
+C {lab_pin.sym} 280 1720 0 1 {name=l75 lab=sink_deg}
 C {lab_pin.sym} 280 1690 0 1 {name=l76 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 260 1470 0 0 {name=Mvbp_diode W=16 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 1440 0 1 {name=l77 lab=VDD}
@@ -260,3 +260,20 @@ C {capa.sym} 1860 1680 0 0 {name=cw_diode_src value=1f}
 C {lab_pin.sym} 1860 1650 0 1 {name=l159 lab=diode_src}
 C {lab_pin.sym} 1860 1710 0 1 {name=l160 lab=VSS}
 T {wire estimate} 1880 1670 0 0 0.2 0.2 {}
+T {Rdiode_deg and Rsink_deg match the base legs' degeneration in dco_core, same width, inverse current ratio (11.1 at tt, set on the operating point).} 0 3000 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 0 3100 0 0 {name=Rdiode_deg W=1 L=57.3 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 3070 0 1 {name=l161 lab=diode_deg}
+C {lab_pin.sym} 0 3130 0 1 {name=l162 lab=diode_src}
+C {lab_pin.sym} -20 3100 0 0 {name=l163 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 260 3100 0 0 {name=Rsink_deg W=1 L=56.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 260 3070 0 1 {name=l164 lab=sink_deg}
+C {lab_pin.sym} 260 3130 0 1 {name=l165 lab=sink_src}
+C {lab_pin.sym} 240 3100 0 0 {name=l166 lab=VSS}
+C {capa.sym} 2120 1680 0 0 {name=cw_diode_deg value=1f}
+C {lab_pin.sym} 2120 1650 0 1 {name=l167 lab=diode_deg}
+C {lab_pin.sym} 2120 1710 0 1 {name=l168 lab=VSS}
+T {wire estimate} 2140 1670 0 0 0.2 0.2 {}
+C {capa.sym} 2380 1680 0 0 {name=cw_sink_deg value=1f}
+C {lab_pin.sym} 2380 1650 0 1 {name=l169 lab=sink_deg}
+C {lab_pin.sym} 2380 1710 0 1 {name=l170 lab=VSS}
+T {wire estimate} 2400 1670 0 0 0.2 0.2 {}
