@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import loop_model as model  # noqa: E402
-from model.loop_model import ModelError  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import loop_model as model  # noqa: E402
+from loop_model import ModelError  # noqa: E402
 
 PS   = 1e-12
 F0   = 800e6
