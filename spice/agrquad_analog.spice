@@ -72,6 +72,8 @@ cl_sign tdc_sign VSS 6f
 * Oscillator
 * ------------------------------------------------------------------------------
 xbias bias_en dac_en vbn vbp VDD VSS dco_bias
+* dac_en runs 30 um on to dco_core's base switches
+cw_dac_en dac_en VSS 5f
 cw_vbn vbn VSS 5f
 cw_vbp vbp VSS 5f
 

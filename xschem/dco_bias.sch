@@ -277,3 +277,11 @@ C {capa.sym} 2380 1680 0 0 {name=cw_sink_deg value=1f}
 C {lab_pin.sym} 2380 1650 0 1 {name=l169 lab=sink_deg}
 C {lab_pin.sym} 2380 1710 0 1 {name=l170 lab=VSS}
 T {wire estimate} 2400 1670 0 0 0.2 0.2 {}
+C {capa.sym} 2380 1520 0 0 {name=cw_filter_mid value=1f}
+C {lab_pin.sym} 2380 1490 0 1 {name=l171 lab=filter_mid}
+C {lab_pin.sym} 2380 1550 0 1 {name=l172 lab=VSS}
+T {wire estimate} 2400 1510 0 0 0.2 0.2 {}
+C {capa.sym} 2380 1360 0 0 {name=cw_delay value=1f}
+C {lab_pin.sym} 2380 1330 0 1 {name=l173 lab=delay}
+C {lab_pin.sym} 2380 1390 0 1 {name=l174 lab=VSS}
+T {wire estimate} 2400 1350 0 0 0.2 0.2 {}

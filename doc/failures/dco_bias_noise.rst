@@ -8,9 +8,11 @@ loop's jitter at 56 ps rms against the 14 ps row. The controller's gain
 measurement read G 0.60 against 0.15 and set cal_fail. By group, the bias
 gave 1.33e-14, the ring 2.54e-15 and the DAC 1.4e-16 (bench/ring_noise.py at
 band 4, fine 454). The largest devices were the vbn diode (6.8e-15), the
-bias core's p mirror diode (3.5e-15) and the 20 uA leg's source Mout
+bias core's p mirror diode (3.5e-15) and the DAC leg's source Mout
 (1.5e-15), all reached through the tail lines, and then the base legs of
-dco_core (main_base 1.16e-15). At ff_cold the total was 2.1e-14.
+dco_core (main_base 1.16e-15). At ff_cold the total was 2.24e-14. These
+group figures are the hand runs of the first table below, which repeat the
+model bench's own to the digit at tt.
 
 Cause. The ring's tail currents were an 11.1 times copy of the 8.5 uA vbn
 diode, whose gate line carried 3 fF of wire and the bases' 2.8 pF of gate,
@@ -22,16 +24,18 @@ base legs' own channel noise led: they run in moderate inversion (gm/I of
 Fix. Two changes, each an attempt below, together.
 
 The vbn line now has a low-pass of 100 kOhm (res_high_po) and 10 pF
-(cap_mim_m3_1) with the bases' gates, a pole near 120 kHz, between the
-diode and the line. The resistor carries no DC. A filter capacitor must keep
+(cap_mim_m3_1) between the diode and the line. With the bases' gates and
+the diode's own resistance it has a time constant of 1.9 us, a pole near
+85 kHz. The resistor carries no DC. A filter capacitor must keep
 its charge through standby, so en_dac no longer pulls vbn to VSS. dco_core
 has an en_dac input, and the base legs open at their sources; the diode
 side opens the filter path and its own leg. Each source switch has a twin
 under the vbn diode (always on) and under the vbp sink, of the same width
 per ampere, so the mirror ratio holds. The filter path closes again when a
-25 ns RC delay (kit resistor and capacitor into an inverter) has run after
-en_dac rises, by which time the diode has recovered; a path closed at once
-took charge off the line while the diode charged.
+60 ns RC delay (kit resistor and capacitor into an inverter) has run after
+en_dac rises, by which time the diode has recovered from the charge that
+the leg's drain dumps on it; a path closed at once takes charge off the
+line while the diode charges.
 
 The base legs, the vbn diode and the vbp sink are degenerated in the same
 ratio (1.72 kOhm under each base, gm R near 3 at tt, 0.16 V), which cuts the
@@ -48,7 +52,8 @@ variant (tt at band 4, fine 454; ff_cold at the model bench's 800 MHz lock
 point of each variant), estimates from the ISF, line gains and .noise. The
 DCO rows come from ``signoff sim signoff/agrquad.toml dco --corner tt`` and
 ``dco_step --corner tt`` on each variant (schematic). CPU is simulator and
-bench seconds.
+bench seconds. The delay went from 25 to 60 ns after these runs; en_dac
+is static in all of them.
 
 Walk coefficient c by group in 1e-15 s^2/s, total flicker k in 1e-10 s^2:
 
@@ -98,11 +103,56 @@ codes, schematic). The drift at fixed codes falls from 5.09 to 3.85 % and
 the supply pushing from 2.83 to 2.14 % per 100 mV, since the degenerated
 bases follow their drain less.
 
-STANDBY_TEXT
+Standby exit. A development transient of agrquad_ring at tt (band 4,
+fine 454, schematic, ``build/dev/standby_run.py``, not kept) runs the ring,
+clamps it, takes en_dac low for 1 us, raises en_dac through the logic's
+1 kOhm with 60 ps edges, and releases the ring 10 ns later. The frequency
+is read over 16 ns windows against the settled ring 370 ns after the
+restart.
 
-COLD_TEXT
+=========================== ========= ========= ========= ======== ========
+Variant                     50 ns     100 ns    200 ns    vbn at   standby
+                            after     after     after     50 ns    current
+=========================== ========= ========= ========= ======== ========
+design before               no edges  -20.8 %   -0.22 %   -106 mV  9.01 uA
+1: vbn filter, held         -3.34 %   -0.22 %   -0.005 %  +88 uV   9.35 uA
+2: filter path at 25 ns     -4.25 %   -0.24 %   -0.004 %  +163 uV  9.34 uA
+2: filter path at 60 ns     -4.25 %   -0.24 %   -0.004 %  +89 uV   9.36 uA
+=========================== ========= ========= ========= ======== ========
+
+Before, vbn started from VSS and the 8.5 uA diode charged the bases' 2.8 pF,
+so the ring's first edge came 58 ns after the release. The held line now
+comes back within 0.1 mV by 60 ns and within 40 uV after 370 ns, which is
+0.005 % of the frequency. What is left at 50 ns is the DAC: vbp still
+starts from VDD (the DAC's feeds are switched by their gates, as before),
+the sink's 8.6 uA brings it back in some 60 ns, and the DAC's own diode node
+dac0 follows. The base legs' off-state leakage adds 0.35 uA in standby.
+
+Cold start. A development transient at tt from vbn at 0 V with the leg on
+(ring clamped, ``build/dev/cold_run.py``, not kept) brings vbn within 1 mV
+of its final 0.8206 V after 12.4 us, within 0.1 mV after 16.7 us and within
+30 uV (about 0.01 % of the frequency) after 19.0 us. The sequencer's bias
+wait of 32 reference cycles needs to become about 2,000 (20 us); about
+1,300 cycles would leave the band search within 0.4 %.
 
 Open points
 -----------
 
-OPEN_TEXT
+- At ff_cold c is 2.68e-15 s^2/s against the 2e-15 that the loop needs.
+  The rest lies on dco_core's own tail mirrors (main_ndiode, the feet and
+  main_diode), which carry the DAC's steps and take no filter.
+- The standby exit misses 0.01 % at 50 ns by 4.25 %, set by vbp and the
+  DAC's internal nodes coming back from off; holding them as vbn is held
+  would take a switched supply rail for the DAC's feeds and a held dac0.
+- The held vbn loses charge to the junction of Mfilter_late in a long
+  standby, which no run here covers. A leakage of 1 pA moves the line's
+  12.9 pF by 78 uV a millisecond (about 0.03 % of the frequency, an
+  estimate); the filter brings it back with its 1.9 us time constant after
+  the exit, which the relock takes as drift.
+- The ff_cold 800 MHz lock point moved from band 13 to band 12, and the
+  loop and model benches have not run on this design.
+- bench/ring_noise.py fits each line device's noise with two points, 10 kHz
+  and 10 MHz. A pole between them leaves the 10 kHz point whole, so the
+  filter resistor's white noise there is read as flicker and carried to
+  every offset. The degeneration resistors in dco_core fall outside the
+  estimate's line-path device names and are read on the ring-node path.
