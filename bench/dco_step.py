@@ -210,22 +210,23 @@ def worst_settle(edges, changes, hold):
 
 
 def deck(header, netlist_files, band, codes, step, holds=None, saved=None, restarted=False,
-         release=RELEASE, dac_lead=None):
+         release=RELEASE, standby=None):
     """Ring at BAND stepping through CODES; returns (deck, change times, stop).
 
     HOLDS gives the hold of each code after the first, HOLD by default.
     SAVED lists the vectors written, ph0 alone by default. RESTARTED holds
     the divider and the gates cleared until RELEASE, as the controller's
-    restart flop does, and opens the gates after it, as in lock. DAC_LEAD,
-    if given, holds the DAC leg off until that long before the release, as
-    a standby exit does.
+    restart flop does, and opens the gates after it, as in lock. STANDBY,
+    if given, is the (start, end) of a standby: the DAC leg, on at the
+    operating point, goes off at the start and comes back on at the end,
+    before the release, as a standby exit does.
     """
     vdd = dco_sweep.header_value(header, "vdd")
     holds = np.full(len(codes) - 1, HOLD) if holds is None else np.asarray(holds, dtype=float)
     if holds.size != len(codes) - 1:
         raise dco_sweep.SweepError("one hold for each code after the first")
-    if dac_lead is not None and not 0 < dac_lead < release - EDGE:
-        raise dco_sweep.SweepError("the DAC leg must come on after the start and before the release")
+    if standby is not None and not EDGE < standby[0] < standby[1] < release - EDGE:
+        raise dco_sweep.SweepError("a standby must start and end before the release")
     changes = release + FIRST_HOLD + np.concatenate(([0.0], np.cumsum(holds[:-1])))
     stop = changes[-1] + holds[-1]
     lines = dco_sweep.preamble("agrquad fine-code steps", header, netlist_files)
@@ -235,17 +236,18 @@ def deck(header, netlist_files, band, codes, step, holds=None, saved=None, resta
     released = ("div_rst", "gate_clr") if restarted else ()
     if restarted:
         levels["gate_en"] = 1
-    timed = set(released) | ({"dac_en"} if dac_lead is not None else set())
+    timed = set(released) | ({"dac_en"} if standby is not None else set())
     for name, level in levels.items():
         if not (name.startswith("fine") or name == "dco_en" or name in timed):
             lines.append(f"vctl_{name} drv_{name} 0 {vdd * level:g}")
     for name in released:
         falling = [(0.0, vdd), (release - EDGE / 2, vdd), (release + EDGE / 2, 0.0)]
         lines.append(f"vctl_{name} drv_{name} 0 {spice.pwl(falling)}")
-    if dac_lead is not None:
-        rising = [(0.0, 0.0), (release - dac_lead - EDGE / 2, 0.0),
-                  (release - dac_lead + EDGE / 2, vdd)]
-        lines.append(f"vctl_dac_en drv_dac_en 0 {spice.pwl(rising)}")
+    if standby is not None:
+        start, end = standby
+        leg = [(0.0, vdd), (start - EDGE / 2, vdd), (start + EDGE / 2, 0.0),
+               (end - EDGE / 2, 0.0), (end + EDGE / 2, vdd)]
+        lines.append(f"vctl_dac_en drv_dac_en 0 {spice.pwl(leg)}")
     for bit in range(10):
         points = [(0.0, vdd * ((codes[0] >> bit) & 1))]
         for time, old, new in zip(changes, codes[:-1], codes[1:]):

@@ -37,8 +37,8 @@ CARRY_HOLD   = 20e-9       # two divider cycles: one settles, one is judged
 STEPS_CYCLE  = 50          # carries within 1.3 ps of 80 steps a cycle at tt
 DRIFT        = 0.002       # the ring's drift in standby, each sign
 WAKE_CYCLES  = 20          # the sequencer's wait from the DAC leg on to the restart
-DAC_LEAD     = WAKE_CYCLES * T_REF
-RELEASE      = DAC_LEAD + 2e-9   # the ring leaves its clamp, as a standby exit releases it
+STANDBY      = (2e-9, 22e-9)   # the DAC leg off; vbp reaches its rail within some 5 ns
+RELEASE      = STANDBY[1] + WAKE_CYCLES * T_REF
 MOD_SHARE    = 0.25        # modulation amplitude as a share of the reading's rms
 MOD_FLOOR    = 0.25e-12
 BAND_UNIT    = 0.0556      # a band unit's share of the ring's capacitance, the dco sweep's guess
@@ -99,17 +99,18 @@ def carry_steps(codes, results):
 def ring_run(header, netlists, folder, band, fine):
     """Restart offset, DAC lag, carry steps and supply power at BAND and FINE.
 
-    The operating point holds the ring clamped with the DAC leg off, the
-    state of standby, and the run leaves it as a standby exit does: the DAC
-    leg on, and WAKE_CYCLES reference periods later the ring released with
-    the divider.
+    The ring starts clamped, goes through a short standby with the DAC leg
+    off, and leaves it as a standby exit does: the DAC leg on, and
+    WAKE_CYCLES reference periods later the ring released with the divider.
+    The vbn line's filter holds its charge through standby, which an
+    operating point taken in standby would not know.
     """
     vdd = dco_sweep.header_value(header, "vdd")
     codes, holds = ring_plan(fine)
     saved = [f"v({dco_sweep.INSTANCE}.ph0)", "v(div_rt)", "i(vsup)"]
     text, changes, stop = dco_step.deck(header, netlists, band, codes,
                                         1.0 / (TARGET * STEPS_CYCLE), holds, saved=saved,
-                                        restarted=True, release=RELEASE, dac_lead=DAC_LEAD)
+                                        restarted=True, release=RELEASE, standby=STANDBY)
     spice.run(text, folder, "ring")
     data = spice.read_columns(Path(folder) / "steps.dat")
     if data.shape[1] != 1 + len(saved):

@@ -263,12 +263,13 @@ def test_standby_exit_deck_brings_the_dac_leg_on_before_the_release(tmp_path):
     header.write_text(".param vdd=1.8\n.temp 27\n")
     text, changes, stop = dco_step.deck(header, [], 4, [454, 454, 518], 25 * PS,
                                         [20 * NS, 20 * NS], restarted=True, release=12 * NS,
-                                        dac_lead=10 * NS)
+                                        standby=(1 * NS, 2 * NS))
     dac = next(line for line in text.splitlines() if line.startswith("vctl_dac_en "))
     dco = next(line for line in text.splitlines() if line.startswith("vctl_dco_en "))
-    assert "pwl(0.00000e+00 0 1.97000e-09 0 2.03000e-09 1.8)" in dac
+    assert ("pwl(0.00000e+00 1.8 9.70000e-10 1.8 1.03000e-09 0 1.97000e-09 0 "
+            "2.03000e-09 1.8)") in dac
     assert "1.19700e-08 0 1.20300e-08 1.8" in dco
     assert changes[0] == pytest.approx(12 * NS + dco_step.FIRST_HOLD)
     with pytest.raises(dco_step.dco_sweep.SweepError):
         dco_step.deck(header, [], 4, [454, 454], 25 * PS, [20 * NS], restarted=True,
-                      release=5 * NS, dac_lead=10 * NS)
+                      release=5 * NS, standby=(1 * NS, 6 * NS))

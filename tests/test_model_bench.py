@@ -114,4 +114,4 @@ def test_the_ring_run_waits_as_the_sequencer_does():
     text = (BENCH.parent / "rtl" / "sequencer.sv").read_text()
     found = re.search(r"parameter int WAKE_CYCLES\s*=\s*(\d+)", text)
     assert found and int(found.group(1)) == model.WAKE_CYCLES
-    assert model.RELEASE > model.DAC_LEAD
+    assert model.RELEASE == pytest.approx(model.STANDBY[1] + model.WAKE_CYCLES * model.T_REF)
