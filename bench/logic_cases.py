@@ -25,6 +25,8 @@ RETRY_LIMIT = 8_192 + COLD_LIMIT   # a relock's timeout, then a whole cold start
 STATES = ["BIAS", "BAND_HI", "BAND_LO", "FINE", "GATES_OFF", "CLAMP", "START", "OPEN", "TRACK",
           "MEASURE", "GAINS", "RUN", "LOST", "ENTRY", "SLEEP", "WAKE", "FAIL", "DITHER", "NEAR"]
 K_TOLERANCE = 0.25
+BIAS_CYCLES = 2048        # the sequencer's bias wait and standby wake, as rtl/sequencer.sv
+WAKE_CYCLES = 20
 
 
 class Case:
@@ -320,7 +322,7 @@ async def case_standby_in_search(drive, case):
     plant = drive.plant
     plant.set_corner(load_corner("tt"))
     await drive.start(8)
-    await drive.wait_for(lambda: drive.state() == "BAND_HI", 200)
+    await drive.wait_for(lambda: drive.state() == "BAND_HI", BIAS_CYCLES + 200)
     await drive.cycles(300)
     drive.set_standby(1)
     taken = await drive.wait_for(lambda: drive.state() == "SLEEP", 40)
@@ -329,7 +331,7 @@ async def case_standby_in_search(drive, case):
     case.check(drive.out("dco_en") == 0 and drive.out("gate_en") == 0, "ring or gates on in standby")
     await drive.cycles(20)
     drive.set_standby(0)
-    taken = await drive.wait_for(lambda: drive.state() == "BIAS", 10)
+    taken = await drive.wait_for(lambda: drive.state() == "BIAS", WAKE_CYCLES + 10)
     case.check(taken is not None, "the exit did not rerun the cold start")
     done = await drive.wait_for(lambda: drive.out("cal_done"), COLD_LIMIT)
     case.check(done is not None, "no calibration after the exit")
@@ -381,7 +383,7 @@ async def case_registers(drive, case):
     dut, plant = drive.dut, drive.plant
     plant.set_corner(load_corner("ss_hot"))
     await drive.start(7)
-    await drive.wait_for(lambda: drive.state() == "BAND_HI", 200)
+    await drive.wait_for(lambda: drive.state() == "BAND_HI", BIAS_CYCLES + 200)
 
     # mid calibration: N and gains are taken at defined points only
     await drive.write(0x0, 3)

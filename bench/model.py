@@ -404,6 +404,11 @@ def main():
     if None in step_gains or not live_gains or None in live_gains:
         raise ModelBenchError("the relock run left the controller's gains unread")
     print(f"measured_g = {rtl['measured_g']:.4f}")
+    if rtl["g_error_pct"] is not None:
+        print(f"measured_g_error_pct = {rtl['g_error_pct']:.1f}")
+    for key in ("g_note", "threshold_gain_note"):
+        if rtl.get(key):
+            print(f"relock run, note: {rtl[key]}")
     if rtl["threshold_gain_found"] is not None:
         print(f"threshold_gain_rtl = {rtl['threshold_gain_found']:.2f}")
     print(f"gains_step = {' '.join(map(str, step_gains))}")

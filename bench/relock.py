@@ -121,6 +121,7 @@ def run(entry, folder, n=8, walk_ps=0.0, white_ps=0.0, drift=0.002, seed=1, name
     result["threshold_gain"] = figures.get("threshold_gain")
     result["threshold_gain_found"] = figures.get("threshold_gain_found")
     result["threshold_gain_note"] = figures.get("threshold_gain_note")
+    result["g_note"] = figures.get("g_note")
     result["calibration_cycles"] = figures.get("calibration_cycles")
 
     # relock times
@@ -165,8 +166,9 @@ def report(result):
     print(f"failures = {len(result['failures'])}")
     for text in result["failures"]:
         print(f"    {text}")
-    if result.get("threshold_gain_note"):
-        print(f"note: {result['threshold_gain_note']}")
+    for key in ("g_note", "threshold_gain_note"):
+        if result.get(key):
+            print(f"note: {result[key]}")
 
 
 def main():

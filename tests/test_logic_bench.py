@@ -247,3 +247,14 @@ def test_dac_slope_needs_codes_in_one_band():
     ring = held_codes([300, 301] * 20)
     ring.trace[5] = (5000.0, 6, 301, True)
     assert ring.dac_slope(0, 1e9) is None
+
+
+def test_case_waits_follow_the_sequencer_parameters():
+    import re
+
+    text = (Path(__file__).resolve().parents[1] / "rtl" / "sequencer.sv").read_text()
+    source = (Path(__file__).resolve().parents[1] / "bench" / "logic_cases.py").read_text()
+    for name in ("BIAS_CYCLES", "WAKE_CYCLES"):
+        rtl = re.search(rf"parameter int {name}\s*=\s*(\d+)", text)
+        bench = re.search(rf"^{name} = (\d+)", source, re.M)
+        assert rtl and bench and rtl.group(1) == bench.group(1), name
