@@ -101,7 +101,10 @@ ff_cold (band 13, fine 481: 801.3 to 797.6 MHz), where the 800 MHz lock
 point moves from band 13 to band 12 (development runs of the ring at those
 codes, schematic). The drift at fixed codes falls from 5.09 to 3.85 % and
 the supply pushing from 2.83 to 2.14 % per 100 mV, since the degenerated
-bases follow their drain less.
+bases follow their drain less. The dco bench at ss_hot on the second variant
+(``signoff sim signoff/agrquad.toml dco --corner ss_hot``, with its
+crossings, 863 CPU seconds) met its 21 rows, the top band at 886.9 MHz
+against 880 and 884.2 MHz at -40 C against 800.
 
 Standby exit. A development transient of agrquad_ring at tt (band 4,
 fine 454, schematic, ``build/dev/standby_run.py``, not kept) runs the ring,
@@ -122,18 +125,31 @@ design before               no edges  -20.8 %   -0.22 %   -106 mV  9.01 uA
 
 Before, vbn started from VSS and the 8.5 uA diode charged the bases' 2.8 pF,
 so the ring's first edge came 58 ns after the release. The held line now
-comes back within 0.1 mV by 60 ns and within 40 uV after 370 ns, which is
-0.005 % of the frequency. What is left at 50 ns is the DAC: vbp still
+comes back within 0.1 mV by 60 ns and within 40 uV after 370 ns, where the
+ring runs 0.005 % below its frequency before standby. What is left at 50 ns is the DAC: vbp still
 starts from VDD (the DAC's feeds are switched by their gates, as before),
 the sink's 8.6 uA brings it back in some 60 ns, and the DAC's own diode node
-dac0 follows. The base legs' off-state leakage adds 0.35 uA in standby.
+dac0 follows. The standby current rises by 0.35 uA, most likely the off-state leakage
+of the bases' 333 um of source switch.
 
 Cold start. A development transient at tt from vbn at 0 V with the leg on
 (ring clamped, ``build/dev/cold_run.py``, not kept) brings vbn within 1 mV
 of its final 0.8206 V after 12.4 us, within 0.1 mV after 16.7 us and within
-30 uV (about 0.01 % of the frequency) after 19.0 us. The sequencer's bias
+30 uV after 19.0 us, which is about 0.01 % of the frequency by the line's
+gain at the operating point. The sequencer's bias
 wait of 32 reference cycles needs to become about 2,000 (20 us); about
 1,300 cycles would leave the band search within 0.4 %.
+
+Loop. The model bench at tt on the second variant (``signoff sim
+signoff/agrquad.toml model --corner tt``, schematic, 270 CPU seconds) gave
+jitter_rms_ps 13.75 against the 14 ps row: ring 11.23, bias 6.31, DAC 3.03
+and TDC quantisation 4.68 ps. The controller's gain measurement now
+calibrates (G 0.136 against 0.156, -13.0 %), the relock takes 0.349 us up
+and 0.219 us down, and the free ring reads -85.7 dBc/Hz at 1 MHz. The bench
+still fails on the relock run's 12 % bound for that gain error, and the
+bandwidth with the near-lock gains is 2.69 MHz against 3 to 6, since the
+controller found a threshold gain of 1.67 where the plant's slope gives
+1.20; both belong to the controller's gain measurement.
 
 Open points
 -----------
@@ -150,7 +166,7 @@ Open points
   estimate); the filter brings it back with its 1.9 us time constant after
   the exit, which the relock takes as drift.
 - The ff_cold 800 MHz lock point moved from band 13 to band 12, and the
-  loop and model benches have not run on this design.
+  loop bench has not run on this design.
 - bench/ring_noise.py fits each line device's noise with two points, 10 kHz
   and 10 MHz. A pole between them leaves the 10 kHz point whole, so the
   filter resistor's white noise there is read as flicker and carried to
