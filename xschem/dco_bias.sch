@@ -200,7 +200,7 @@ T {vbn filter} 0 2120 0 0 0.35 0.35 {}
 T {Rfilter, with the diode behind it, and the line's capacitance (Cfilter, the two base legs' gates in dco_core and the wire) put a pole near 85 kHz,} 0 2150 0 0 0.25 0.25 {}
 T {well below the loop's 4.5 MHz, so the diode's and the leg's noise reach the ring tails 30 dB down there.} 0 2175 0 0 0.25 0.25 {}
 T {Rfilter carries no DC, so vbn keeps the diode's voltage. The time constant is 1.9 us, so a cold start waits about 20 us for vbn.} 0 2200 0 0 0.25 0.25 {}
-T {Mfilter_en and Mfilter_late open the path as en_dac falls and close it only when en_late has risen, some 60 ns after en_dac,} 0 2225 0 0 0.25 0.25 {}
+T {Mfilter_en and Mfilter_late open the path as en_dac falls and close it only when en_late has risen, some 70 ns after en_dac,} 0 2225 0 0 0.25 0.25 {}
 T {by which time the diode has settled within 1 mV; the leg's drain dumps its charge on the diode at the exit, and a path closed at 25 ns moved vbn by 0.15 mV.} 0 2250 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=Mfilter_en W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 1 {name=l121 lab=vbn_diode}
@@ -222,7 +222,7 @@ C {lab_pin.sym} 780 2370 0 1 {name=l132 lab=vbn}
 C {lab_pin.sym} 780 2430 0 1 {name=l133 lab=VSS}
 T {8 x 1.25 pF} 800 2390 0 0 0.2 0.2 {}
 T {Delay} 0 2520 0 0 0.3 0.3 {}
-T {Rdelay and Cdelay give about 60 ns into a plain inverter; its slow input edge costs only a short crowbar current.} 0 2550 0 0 0.25 0.25 {}
+T {Rdelay and Cdelay give about 70 ns into a plain inverter; its slow input edge costs only a short crowbar current.} 0 2550 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 2700 0 0 {name=Rdelay W=0.35 L=107 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 2670 0 1 {name=l134 lab=en_dac_b}
 C {lab_pin.sym} 0 2730 0 1 {name=l135 lab=delay}

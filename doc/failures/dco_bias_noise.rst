@@ -32,7 +32,7 @@ has an en_dac input, and the base legs open at their sources; the diode
 side opens the filter path and its own leg. Each source switch has a twin
 under the vbn diode (always on) and under the vbp sink, of the same width
 per ampere, so the mirror ratio holds. The filter path closes again when a
-60 ns RC delay (kit resistor and capacitor into an inverter) has run after
+70 ns RC delay (kit resistor and capacitor into an inverter) has run after
 en_dac rises, by which time the diode has recovered from the charge that
 the leg's drain dumps on it; a path closed at once takes charge off the
 line while the diode charges.
@@ -52,7 +52,7 @@ variant (tt at band 4, fine 454; ff_cold at the model bench's 800 MHz lock
 point of each variant), estimates from the ISF, line gains and .noise. The
 DCO rows come from ``signoff sim signoff/agrquad.toml dco --corner tt`` and
 ``dco_step --corner tt`` on each variant (schematic). CPU is simulator and
-bench seconds. The delay went from 25 to 60 ns after these runs; en_dac
+bench seconds. The delay went from 25 to 70 ns after these runs; en_dac
 is static in all of them.
 
 Walk coefficient c by group in 1e-15 s^2/s, total flicker k in 1e-10 s^2:
@@ -120,7 +120,7 @@ Variant                     50 ns     100 ns    200 ns    vbn at   standby
 design before               no edges  -20.8 %   -0.22 %   -106 mV  9.01 uA
 1: vbn filter, held         -3.34 %   -0.22 %   -0.005 %  +88 uV   9.35 uA
 2: filter path at 25 ns     -4.25 %   -0.24 %   -0.004 %  +163 uV  9.34 uA
-2: filter path at 60 ns     -4.25 %   -0.24 %   -0.004 %  +89 uV   9.36 uA
+2: filter path at 70 ns     -4.25 %   -0.24 %   -0.004 %  +89 uV   9.36 uA
 =========================== ========= ========= ========= ======== ========
 
 Before, vbn started from VSS and the 8.5 uA diode charged the bases' 2.8 pF,
