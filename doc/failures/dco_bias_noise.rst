@@ -151,11 +151,16 @@ bandwidth with the near-lock gains is 2.69 MHz against 3 to 6, since the
 controller found a threshold gain of 1.67 where the plant's slope gives
 1.20; both belong to the controller's gain measurement.
 
+At ff_cold (``--corner ff_cold``, 449 CPU seconds, band 12, fine 463) the
+bench met bandwidth (4.08 MHz), peaking (1.14 dB) and relock (0.379 us) and
+missed jitter at 14.93 ps against 14: ring 12.86, bias 6.01, DAC 3.22 and
+TDC quantisation 4.18 ps.
+
 Open points
 -----------
 
-- At ff_cold c is 2.68e-15 s^2/s against the 2e-15 that the loop needs.
-  The rest lies on dco_core's own tail mirrors (main_ndiode, the feet and
+- At ff_cold c is 2.68e-15 s^2/s against the 2e-15 that the loop needs,
+  and the model's jitter is 14.93 ps against 14. The rest lies on dco_core's own tail mirrors (main_ndiode, the feet and
   main_diode), which carry the DAC's steps and take no filter.
 - The standby exit misses 0.01 % at 50 ns by 4.25 %, set by vbp and the
   DAC's internal nodes coming back from off; holding them as vbn is held
