@@ -32,7 +32,7 @@ has an en_dac input, and the base legs open at their sources; the diode
 side opens the filter path and its own leg. Each source switch has a twin
 under the vbn diode (always on) and under the vbp sink, of the same width
 per ampere, so the mirror ratio holds. The filter path closes again when a
-60 ns RC delay (kit resistor and capacitor into an inverter) has run after
+70 ns RC delay (kit resistor and capacitor into an inverter) has run after
 en_dac rises, by which time the diode has recovered from the charge that
 the leg's drain dumps on it; a path closed at once takes charge off the
 line while the diode charges.
@@ -52,7 +52,7 @@ variant (tt at band 4, fine 454; ff_cold at the model bench's 800 MHz lock
 point of each variant), estimates from the ISF, line gains and .noise. The
 DCO rows come from ``signoff sim signoff/agrquad.toml dco --corner tt`` and
 ``dco_step --corner tt`` on each variant (schematic). CPU is simulator and
-bench seconds. The delay went from 25 to 60 ns after these runs; en_dac
+bench seconds. The delay went from 25 to 70 ns after these runs; en_dac
 is static in all of them.
 
 Walk coefficient c by group in 1e-15 s^2/s, total flicker k in 1e-10 s^2:
@@ -101,7 +101,10 @@ ff_cold (band 13, fine 481: 801.3 to 797.6 MHz), where the 800 MHz lock
 point moves from band 13 to band 12 (development runs of the ring at those
 codes, schematic). The drift at fixed codes falls from 5.09 to 3.85 % and
 the supply pushing from 2.83 to 2.14 % per 100 mV, since the degenerated
-bases follow their drain less.
+bases follow their drain less. The dco bench at ss_hot on the second variant
+(``signoff sim signoff/agrquad.toml dco --corner ss_hot``, with its
+crossings, 863 CPU seconds) met its 21 rows, the top band at 886.9 MHz
+against 880 and 884.2 MHz at -40 C against 800.
 
 Standby exit. A development transient of agrquad_ring at tt (band 4,
 fine 454, schematic, ``build/dev/standby_run.py``, not kept) runs the ring,
@@ -117,29 +120,47 @@ Variant                     50 ns     100 ns    200 ns    vbn at   standby
 design before               no edges  -20.8 %   -0.22 %   -106 mV  9.01 uA
 1: vbn filter, held         -3.34 %   -0.22 %   -0.005 %  +88 uV   9.35 uA
 2: filter path at 25 ns     -4.25 %   -0.24 %   -0.004 %  +163 uV  9.34 uA
-2: filter path at 60 ns     -4.25 %   -0.24 %   -0.004 %  +89 uV   9.36 uA
+2: filter path at 70 ns     -4.25 %   -0.24 %   -0.004 %  +89 uV   9.36 uA
 =========================== ========= ========= ========= ======== ========
 
 Before, vbn started from VSS and the 8.5 uA diode charged the bases' 2.8 pF,
 so the ring's first edge came 58 ns after the release. The held line now
-comes back within 0.1 mV by 60 ns and within 40 uV after 370 ns, which is
-0.005 % of the frequency. What is left at 50 ns is the DAC: vbp still
+comes back within 0.1 mV by 60 ns and within 40 uV after 370 ns, where the
+ring runs 0.005 % below its frequency before standby. What is left at 50 ns is the DAC: vbp still
 starts from VDD (the DAC's feeds are switched by their gates, as before),
 the sink's 8.6 uA brings it back in some 60 ns, and the DAC's own diode node
-dac0 follows. The base legs' off-state leakage adds 0.35 uA in standby.
+dac0 follows. The standby current rises by 0.35 uA, most likely the off-state leakage
+of the bases' 333 um of source switch.
 
 Cold start. A development transient at tt from vbn at 0 V with the leg on
 (ring clamped, ``build/dev/cold_run.py``, not kept) brings vbn within 1 mV
 of its final 0.8206 V after 12.4 us, within 0.1 mV after 16.7 us and within
-30 uV (about 0.01 % of the frequency) after 19.0 us. The sequencer's bias
+30 uV after 19.0 us, which is about 0.01 % of the frequency by the line's
+gain at the operating point. The sequencer's bias
 wait of 32 reference cycles needs to become about 2,000 (20 us); about
 1,300 cycles would leave the band search within 0.4 %.
+
+Loop. The model bench at tt on the second variant (``signoff sim
+signoff/agrquad.toml model --corner tt``, schematic, 270 CPU seconds) gave
+jitter_rms_ps 13.75 against the 14 ps row: ring 11.23, bias 6.31, DAC 3.03
+and TDC quantisation 4.68 ps. The controller's gain measurement now
+calibrates (G 0.136 against 0.156, -13.0 %), the relock takes 0.349 us up
+and 0.219 us down, and the free ring reads -85.7 dBc/Hz at 1 MHz. The bench
+still fails on the relock run's 12 % bound for that gain error, and the
+bandwidth with the near-lock gains is 2.69 MHz against 3 to 6, since the
+controller found a threshold gain of 1.67 where the plant's slope gives
+1.20; both belong to the controller's gain measurement.
+
+At ff_cold (``--corner ff_cold``, 449 CPU seconds, band 12, fine 463) the
+bench met bandwidth (4.08 MHz), peaking (1.14 dB) and relock (0.379 us) and
+missed jitter at 14.93 ps against 14: ring 12.86, bias 6.01, DAC 3.22 and
+TDC quantisation 4.18 ps.
 
 Open points
 -----------
 
-- At ff_cold c is 2.68e-15 s^2/s against the 2e-15 that the loop needs.
-  The rest lies on dco_core's own tail mirrors (main_ndiode, the feet and
+- At ff_cold c is 2.68e-15 s^2/s against the 2e-15 that the loop needs,
+  and the model's jitter is 14.93 ps against 14. The rest lies on dco_core's own tail mirrors (main_ndiode, the feet and
   main_diode), which carry the DAC's steps and take no filter.
 - The standby exit misses 0.01 % at 50 ns by 4.25 %, set by vbp and the
   DAC's internal nodes coming back from off; holding them as vbn is held
@@ -150,7 +171,7 @@ Open points
   estimate); the filter brings it back with its 1.9 us time constant after
   the exit, which the relock takes as drift.
 - The ff_cold 800 MHz lock point moved from band 13 to band 12, and the
-  loop and model benches have not run on this design.
+  loop bench has not run on this design.
 - bench/ring_noise.py fits each line device's noise with two points, 10 kHz
   and 10 MHz. A pole between them leaves the 10 kHz point whole, so the
   filter resistor's white noise there is read as flicker and carried to
