@@ -39,6 +39,7 @@ DRIFT        = 0.002       # the ring's drift in standby, each sign
 WAKE_CYCLES  = 20          # the sequencer's wait from the DAC leg on to the restart
 STANDBY      = (2e-9, 22e-9)   # the DAC leg off; vbp reaches its rail within some 5 ns
 RELEASE      = STANDBY[1] + WAKE_CYCLES * T_REF
+RELOCK_BAND  = 100e-12     # the relock row's band
 MOD_SHARE    = 0.25        # modulation amplitude as a share of the reading's rms
 MOD_FLOOR    = 0.25e-12
 BAND_UNIT    = 0.0556      # a band unit's share of the ring's capacitance, the dco sweep's guess
@@ -127,13 +128,14 @@ def ring_run(header, netlists, folder, band, fine):
     early = (changes[0], changes[1])
     late = (changes[3] - dco_step.FINAL, changes[3])
     drift = measure.frequency_change_pct(ph0, late, early)
+    span = (late[0] + late[1] - early[0] - early[1]) / 2
     results = dco_step.cycle_step_errors(ph0, changes[3:], stop)
     steps = carry_steps(codes[3:], results)
     window = (time >= changes[0]) & (time <= changes[1])
     power = float(-np.trapezoid(data[window, 3], time[window])
                   / (time[window][-1] - time[window][0]) * vdd)
     return dict(restart_offset_s=offset, tau_s=float(np.mean(taus)), carry_steps_ps=steps,
-                ring_power_w=power, restart_drift_pct=drift)
+                ring_power_w=power, restart_drift_pct=drift, restart_drift_s=drift / 100 * span)
 
 
 # ------------------------------------------------------------------------------
@@ -386,6 +388,7 @@ def main():
     print(f"dac_tau_ns = {blocks['tau_s'] * 1e9:.3f}")
     print(f"restart_offset_ps = {blocks['restart_offset_s'] * 1e12:.1f}")
     print(f"restart_drift_pct = {blocks['restart_drift_pct']:.4f}")
+    print(f"restart_walk_ps = {blocks['restart_drift_s'] * 1e12:.1f}")
     print(f"carry_steps_ps = {json.dumps(blocks['carry_steps_ps'])}")
     print(f"loop_gain = {gain:.4f}")
 
@@ -468,8 +471,15 @@ def main():
     print(f"jitter_rms_ps = {budget['total_s'] * 1e12:.2f}")
     print(f"bandwidth_mhz = {locked['bandwidth_hz'] / 1e6:.2f}")
     print(f"peaking_db = {locked['peaking_db']:.2f}")
-    # a relock run that fails leaves the relock row without its figure
-    if not rtl["failures"] and rtl["relock_us"] is not None:
+    # The plant restarts the ring at its settled frequency. A ring still
+    # coming back from standby walks away from that, so the relock is judged
+    # only while the walk between the run's two windows stays within half the
+    # relock band; a relock run that fails leaves the row without its figure too.
+    settled = abs(blocks["restart_drift_s"]) <= RELOCK_BAND / 2
+    if not settled:
+        print(f"relock not judged: the ring walked {blocks['restart_drift_s'] * 1e12:.0f} ps "
+              "between its windows after the standby exit")
+    if settled and not rtl["failures"] and rtl["relock_us"] is not None:
         print(f"relock_us = {rtl['relock_us']:.3f}")
     return 0
 
