@@ -233,7 +233,9 @@ threshold of 6 codes. Beyond the TDC range the arbiter's sign is worth 12
 codes. The gains are set from the loop gain G = N Kdco / (f0^2 t_lsb), the
 drift in TDC codes a reference cycle for one fine step, so that the
 normalised gains are alpha = 0.17 and beta = 0.005. These give a 4.3 MHz
-closed-loop bandwidth with 1.2 dB of peaking in the linear model. The
+closed-loop bandwidth with 1.2 dB of peaking in the linear model; section 8
+gives the bandwidth of the quantised loop with noise at the gains the
+controller loads. The
 sequencer measures G in calibration and again on the lock threshold; the
 loop bench's preset mode loads the gains from the register block.
 
@@ -305,7 +307,91 @@ model's count plus one cycle at every corner.
 
 .. image:: plots/lock_transient.png
 
-NOISE_SECTION
+8 Noise, bandwidth and relock
+-----------------------------
+
+These figures are the model's, from the model bench (``bench/model.py``)
+in the clean-clone CI run of CIRUN. ngspice has no periodic noise analysis
+and its devices are silent in transient, so every noise and jitter figure
+here is an estimate from simulated sensitivities and device noise, not a
+simulated jitter.
+
+At its own corner the bench measures the blocks on the schematics: the
+800 MHz lock code that the controller's band search takes, the TDC step,
+the fine DAC's DNL, and one run of the ring with every load it drives
+through a standby exit, which gives the restart offset, the DAC's lag, the
+384 and 512 carry steps on whole divider cycles and the analog power. The
+ring's impulse sensitivity comes from 32 charge kicks of 4 fC on its four
+nodes in one transient, and its device noise from ``.noise`` at 8 bias
+points of the cycle; the bias, the DAC and dco_core's own mirrors are taken
+as slow frequency modulation through the measured gains of the bias lines
+(``bench/ring_noise.py``). The reference buffer, the TDC's inputs, the clock
+gates and the phase buffers are held at their switching points.
+
+The RTL then runs a cold start and two standby exits with the ring moved by
++0.2 and -0.2 % (cocotb on Icarus, ``bench/relock.py``), around a plant
+built from those measurements, with the ring's white phase walk and the
+reading noise, and its gains are read bit for bit. The quantised loop
+(``model/noise_model.py``) runs 131,072 reference cycles at those gains,
+with the ring's white and flicker FM, the reading noise, the TDC and fine
+quantisation, the sigma-delta, the lag and the carries. The jitter is its
+output phase's spectrum from 10 kHz to 50 MHz, with the gates and phase
+buffers added. The bandwidth and peaking come from modulating the
+reference's phase at 21 frequencies from 0.25 to 20 MHz, each run with both
+signs on the same noise.
+
+===================================== ============= =========== =========== ===========
+Free-running ring at 800 MHz          Unit          tt          ss_hot      ff_cold
+===================================== ============= =========== =========== ===========
+Ring devices, at 1 MHz                dBc/Hz        -87.3       -90.7       -84.4
+Fine DAC, at 1 MHz                    dBc/Hz        -99.4       -100.6      -97.7
+Bias, at 1 MHz                        dBc/Hz        -91.6       -93.3       -90.3
+All sources, at 100 kHz               dBc/Hz        -57.8       -61.2       -54.9
+All sources, at 1 MHz                 dBc/Hz        -85.7       -88.5       -83.2
+All sources, at 10 MHz                dBc/Hz        -108.8      -111.0      -107.0
+Flicker corner                        kHz           1326        939         1784
+===================================== ============= =========== =========== ===========
+
+===================================== ============= ============= ============= =============
+Locked loop                           Limit         tt            ss_hot        ff_cold
+===================================== ============= ============= ============= =============
+Phase noise at 100 kHz (dBc/Hz)                     -94.9         -97.6         -94.5
+Phase noise at 1 MHz (dBc/Hz)                       -91.2         -94.8         -91.1
+Phase noise at 10 MHz (dBc/Hz)                      -105.9        -107.7        -104.1
+Jitter, ring devices (ps rms)                       11.11         6.56          13.04
+Jitter, fine DAC (ps rms)                           3.00          2.27          3.25
+Jitter, bias (ps rms)                               6.23          4.14          6.11
+Jitter, reference buffer, TDC (ps)                  0.05          0.08          0.05
+Jitter, TDC quantisation                            4.55          4.94          4.20
+Jitter, fine quantisation                           0.00          0.00          0.00
+Jitter, clock gate and phase buffer                 0.04          0.05          0.05
+Integrated jitter (ps rms)            at most 14    13.58         9.10          15.13, missed
+Analog power (mW)                                   4.04          3.40          4.90
+Figure of merit (dB)                                -211.3        -215.5        -209.5
+Bandwidth, near-lock gains (MHz)      3 to 6        2.71, missed  3.79          3.86
+Peaking, near-lock gains (dB)         at most 2     1.56          1.21          1.25
+Bandwidth, the step's gains (MHz)                   6.51          12.93         4.66
+Threshold gain, RTL and fitted                      1.71, 1.02    1.79, 1.84    1.13, 0.97
+Measured G against the plant (%)                    -17.1         +0.6          -8.1
+Relock, +0.2 % and -0.2 % drift (us)  at most 1     0.51, 0.40    0.64, 0.44    0.57, 0.52
+Restart offset (ps)                                 605           617           586
+DAC lag (ns)                                        1.40          1.91          1.16
+===================================== ============= ============= ============= =============
+
+The budget's device terms are the linear loop's, at the gain fitted to the
+modulation, and the quantisation terms what the quantised runs hold beyond
+them (the fine term from a run with a DAC of no steps), so the rows add in
+squares to about the total. The jitter meets its row at tt by 0.4 ps and
+misses it at ff_cold, where dco_core's own tail mirrors lead
+(doc/failures/dco_bias_noise.rst). At tt the controller's dither
+measurement read the threshold's gain high, so the near-lock gains came out
+low and the bandwidth misses its row (doc/failures/model_threshold_gain_noise.rst).
+The figure of merit is 10 log10((jitter / 1 s)^2 (power / 1 mW)) on the
+ring with its loads, the TDC and the reference buffer. The plot gives the
+locked loop's phase noise by source at the corner with the most jitter.
+
+.. image:: plots/phase_noise.png
+
 9 Registers
 -----------
 
@@ -389,7 +475,7 @@ and loop bench results.
 Step                              Reference cycles
 ================================= =============================================
 Reset synchroniser                2
-Bias wait                         32
+Bias wait                         2048 (the vbn filter settles in 19 us)
 Band search                       136 a band, from band 31 to the chosen band
 Band check at 12.5 % or 87.5 %    136
 Fine search                       5200 (10 windows of 520)
@@ -417,7 +503,7 @@ Request synchroniser              2
 Gates closing, gate_st seen       3 to 4
 Clamp after gates closed          2, the ring register one more
 Release synchroniser              2
-DAC leg on                        1
+DAC leg on to the restart         20
 Restart and arbiter release       2
 Loop closed to gates open         65 or more (113 from the release, section 11)
 ================================= =============================================
@@ -484,8 +570,12 @@ Band table +20 % in standby   release to lock on the retained band  1,007     st
 -------------
 
 The figures above come from schematics. The DCO core is not drawn yet, so no
-figure is from an extracted layout. The jitter, bandwidth, relock, standby,
-power and flow rows have no bench yet. The model's limit cycle with the
+figure is from an extracted layout. The standby, power and flow rows have no
+bench yet. The model's jitter misses its row at ff_cold (15.1 ps against 14),
+where dco_core's own tail mirrors lead once the bias lines are filtered
+(doc/failures/dco_bias_noise.rst), and its bandwidth at tt (2.7 MHz against
+3), where the controller's dither read the threshold's gain high under the
+ring's noise (doc/failures/model_threshold_gain_noise.rst). The model's limit cycle with the
 measured carries is 34.3 ps against 20, set by the fine DAC's DNL of
 +0.6 LSB at its 384 carry and the high G of the ff crossings, so the DNL at
 the binary carries must come down before the DAC is drawn

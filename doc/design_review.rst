@@ -189,9 +189,15 @@ built, carried as a rule of that part and an open item in signoff/pending.
        on the quantised model with noise, and the gains near lock set from
        the threshold's effective gain.
      - logic bench cases lock_noise_ss_hot and lock_noise_tt (threshold
-       gain found against the plant's slope); model bench for the
-       bandwidth.
-     - controller built; the model bench is not built
+       gain found against the plant's slope); the model bench's bandwidth
+       and peaking by phase modulation of the quantised model with the
+       DCO's estimated noise, at the gains the RTL loaded in its own cold
+       start with that noise (RV3 of the plan's review), in the clean-clone
+       CI run of CIRUN.
+     - built; the bandwidth misses its row at tt (2.71 MHz), where the
+       dither read the threshold gain at 1.71 against a fitted 1.02
+       (doc/failures/model_threshold_gain_noise.rst), and meets it at
+       ss_hot and ff_cold
    * - R6
      - Recovery from holdover clamps the ring with the gates open, so a
        runt pulse reaches the lanes.

@@ -162,9 +162,13 @@ Open points
 - At ff_cold c is 2.68e-15 s^2/s against the 2e-15 that the loop needs,
   and the model's jitter is 14.93 ps against 14. The rest lies on dco_core's own tail mirrors (main_ndiode, the feet and
   main_diode), which carry the DAC's steps and take no filter.
-- The standby exit misses 0.01 % at 50 ns by 4.25 %, set by vbp and the
-  DAC's internal nodes coming back from off; holding them as vbn is held
-  would take a switched supply rail for the DAC's feeds and a held dac0.
+- The standby exit missed 0.01 % at 50 ns by 4.25 %, set by vbp and the
+  DAC's internal nodes coming back from off. The sequencer now waits 20
+  reference cycles (WAKE_CYCLES) from the DAC leg on to the restart, by
+  which time the ring is within 0.004 % (the development transient above
+  at 200 ns), and the model bench's ring run leaves a standby the same way.
+  The bias wait of a cold start is now 2048 cycles (BIAS_CYCLES), for the
+  filter's 19 us.
 - The held vbn loses charge to the junction of Mfilter_late in a long
   standby, which no run here covers. A leakage of 1 pA moves the line's
   12.9 pF by 78 uV a millisecond (about 0.03 % of the frequency, an
