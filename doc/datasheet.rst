@@ -93,30 +93,30 @@ The controller adds ``rst_n``, ``standby``, a register port (``reg_addr``,
 
 The table gives each figure at the three sign-off corners, from the
 schematic benches named in the last column, all in one ``signoff run
-signoff/agrquad.toml`` in ``.ci/run`` on a clean clone of f1f2b46. Every
+signoff/agrquad.toml`` in ``.ci/run`` on a clean clone of 535b3f0. Every
 figure meets its limit. The deterministic jitter is judged with the lock
-code on the fine DAC's 384 carry, and meets its row at ss_hot by 0.2 ps.
+code on the fine DAC's 384 carry, and meets its row at ss_hot by 0.8 ps.
 
 ===================================== ============== ========= ========= ========= ==========
 Parameter                             Limit          tt        ss_hot    ff_cold   Bench
 ===================================== ============== ========= ========= ========= ==========
-Band cover, low end (MHz)             at most 500    273.5     205.5     365.7     dco
-Band cover, high end (MHz)            at least 800   1110.0    884.3     1407.8    dco
-Band overlap (% of fine range)        at least 25    84.2      81.1      85.7      dco
-Fine range (% of frequency)                          51.7      42.6      65.8      dco
-Band step (%)                                        8.4       8.6       8.4       dco
-Drift at fixed codes (%)                             5.1       9.5       7.0       dco
-Supply pushing (% per 100 mV)                        2.83      5.28      1.19      dco
-Drift allowance (%)                   at least 0     33.0      15.0      43.2      dco
-Restart error after a long clamp (%)  at most 0.01   0.0011    0.0011    0.0021    dco
-Step when the gates open (%)          at most 0.05   0.0004    0.0013    0.0138    dco
-DAC carry step (ps)                   at most 25     4.7       6.7       5.3       dco_step
-DAC DNL at the carries (LSB)          at most 1      0.54      0.78      0.72      dco_step
-DCO settling to 5 % (ns)                             4.2       5.6       3.8       loop
+Band cover, low end (MHz)             at most 500    271.9     210.3     358.4     dco
+Band cover, high end (MHz)            at least 800   1111.0    886.9     1408.4    dco
+Band overlap (% of fine range)        at least 25    84.3      80.5      85.9      dco
+Fine range (% of frequency)                          52.4      41.0      68.3      dco
+Band step (%)                                        8.5       8.5       8.6       dco
+Drift at fixed codes (%)                             3.9       8.4       8.2       dco
+Supply pushing (% per 100 mV)                        2.14      4.67      0.36      dco
+Drift allowance (%)                   at least 0     36.3      15.6      43.4      dco
+Restart error after a long clamp (%)  at most 0.01   0.0003    0.0024    0.0021    dco
+Step when the gates open (%)          at most 0.05   0.0002    0.0014    0.0155    dco
+DAC carry step (ps)                   at most 25     4.9       6.9       5.5       dco_step
+DAC DNL at the carries (LSB)          at most 1      0.54      0.78      0.73      dco_step
+DCO settling to 5 % (ns)                             4.2       5.6       2.6       loop
 TDC step (ps)                         at most 45     27.6      35.7      21.2      tdc
-Lock wander (ps p-p)                  at most 50     21.9      29.8      13.5      loop
-Deterministic jitter (ps p-p)         at most 35     24.9      34.8      16.1      loop
-Model against transistors (%)         at most 20     3.3       4.8       14.6      loop
+Lock wander (ps p-p)                  at most 50     22.2      31.1      14.7      loop
+Deterministic jitter (ps p-p)         at most 35     25.7      34.2      17.1      loop
+Model against transistors (%)         at most 20     5.4       7.8       15.8      loop
 ===================================== ============== ========= ========= ========= ==========
 
 The restart error is the ring's frequency 50 ns after its release from the
@@ -188,18 +188,19 @@ draw throughout. It judges 16 ring cycles once every gate is open:
 the spacing error is the worst of the four spacings between rising edges at
 clk_out against 90 degrees, and the duty error the worst departure of a
 phase from 50 %. The table gives the figures of the clean-clone CI run of
-f1f2b46 (schematic), with 30 fixed-seed mismatch samples at tt.
+535b3f0 (schematic), with 30 fixed-seed mismatch samples at tt.
 
 ===================================== ============== ========= ========= =========
 Parameter                             Limit          tt        ss_hot    ff_cold
 ===================================== ============== ========= ========= =========
-Spacing error, no mismatch (deg)      at most 4      0.13      0.07      0.13
-Spacing error, 30 samples (deg)       at most 4      3.76
-Ring spacing, 30 samples (deg)                       2.80
-Duty cycle (%)                        50 +/- 2       52.2      53.1      52.4
+Spacing error, no mismatch (deg)      at most 4      0.10      0.06      0.06
+Spacing error, 30 samples (deg)       at most 4      3.46
+Ring spacing, 30 samples (deg)                       2.83
+Duty cycle (%)                        50 +/- 2       52.3      53.1      52.4
 ===================================== ============== ========= ========= =========
 
-The spacing row is met over the 30 samples, at 3.76 degrees on sample 17.
+The spacing row is met over the 30 samples, at 3.46 degrees on sample 15
+(3.76 on sample 17 in the run of f1f2b46, before the bias-line change).
 The DAC's final drivers added devices ahead of the clock path in the
 netlist, so the same seeds draw other mismatch than in the run of 220604f,
 where the same clock path missed the row on 2 samples (4.15 and
@@ -289,18 +290,18 @@ clamped, which is the state a clamp of any length leaves.
 
 The transistor runs take 100 time steps a DCO cycle and the settling run
 the same. The plot shows the three responses to the step at tt, from the
-earlier clean-clone CI run of 1b57dbf (settling run, transistor step run,
-model). In the clean-clone CI run of f1f2b46 the carry run locked at N = 5
-in band 17 at tt, N = 5 in band 9 at ss_hot and N = 8 in band 11 at
-ff_cold, with the reference moved by -0.320, +0.039 and +0.429 %, and the
-code crossed the carry 12, 8 and 15 times. Over its 20 judged cycles the
-wander is 21.9 ps at tt, 29.8 ps at ss_hot and 13.5 ps at ff_cold, and the
-worst TIE 24.9, 34.8 and 16.1 ps. A change across the carry moves the
-ring's phase by 7 ps at most, either way (doc/failures/dco_dac_carry_glitch.rst).
+clean-clone CI run of 535b3f0 (settling run, transistor step run, model).
+In that run the carry run locked at N = 5 in band 17 at tt, N = 5 in band 9
+at ss_hot and N = 8 in band 11 at ff_cold, with the reference moved by
+-0.429, +1.033 and -0.136 %, and the code crossed the carry 13, 6 and 15
+times. Over its 20 judged cycles the wander is 22.2 ps at tt, 31.1 ps at
+ss_hot and 14.7 ps at ff_cold, and the worst TIE 25.7, 34.2 and 17.1 ps.
 Every divider cycle held N ring cycles and every judged correction had the
-right sign. After the step the model differs from the transistors by 3.3 %
-of the step at tt, 4.8 % at ss_hot and 14.6 % at ff_cold, and the settling
-run from the step run by 5.3, 4.5 and 16.4 %. At ff_cold the step puts the
+right sign. After the step the model differs from the transistors by 5.4 %
+of the step at tt, 7.8 % at ss_hot and 15.8 % at ff_cold, and the settling
+run from the step run by 10.2, 7.0 and 20.9 %, the last over its 20 %
+row, which it met (16.4 %) before the bias lines were filtered and
+degenerated. At ff_cold the step puts the
 error within a few picoseconds of the TDC's lowest threshold, so those two
 figures depend on the limit cycle before the step (doc/failures/dco_dac_carry_loop.rst). The settling run settles within the
 model's count plus one cycle at every corner.
@@ -311,7 +312,7 @@ model's count plus one cycle at every corner.
 -----------------------------
 
 These figures are the model's, from the model bench (``bench/model.py``)
-in the clean-clone CI run of CIRUN. ngspice has no periodic noise analysis
+in the clean-clone CI run of 535b3f0. ngspice has no periodic noise analysis
 and its devices are silent in transient, so every noise and jitter figure
 here is an estimate from simulated sensitivities and device noise, not a
 simulated jitter.
@@ -580,7 +581,7 @@ measured carries is 34.3 ps against 20, set by the fine DAC's DNL of
 +0.6 LSB at its 384 carry and the high G of the ff crossings, so the DNL at
 the binary carries must come down before the DAC is drawn
 (doc/failures/dco_dac_carry_loop.rst). The phase spacing over the 30-sample
-mismatch run meets its row on the present draws (3.76 degrees) and missed it
+mismatch run meets its row on the present draws (3.46 degrees) and missed it
 on the earlier ones (4.44 degrees), and the first inverter of each clock
 gate cannot grow further without taking the ss_hot top band under 880 MHz
 (doc/failures/clk_quadrature_mismatch.rst).

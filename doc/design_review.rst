@@ -193,7 +193,7 @@ built, carried as a rule of that part and an open item in signoff/pending.
        and peaking by phase modulation of the quantised model with the
        DCO's estimated noise, at the gains the RTL loaded in its own cold
        start with that noise (RV3 of the plan's review), in the clean-clone
-       CI run of CIRUN.
+       CI run of 535b3f0.
      - built; the bandwidth misses its row at tt (2.71 MHz), where the
        dither read the threshold gain at 1.71 against a fitted 1.02
        (doc/failures/model_threshold_gain_noise.rst), and meets it at
