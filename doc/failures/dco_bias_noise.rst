@@ -181,3 +181,18 @@ Open points
   filter resistor's white noise there is read as flicker and carried to
   every offset. The degeneration resistors in dco_core fall outside the
   estimate's line-path device names and are read on the ring-node path.
+
+Faults for the model row
+------------------------
+
+Three slips on the new bias parts were tried as the model-row fault, each
+by ``signoff sim signoff/agrquad.toml model --corner tt`` on a patched copy
+(schematic). Rfilter drawn a hundred times short (L=1.07 um) left the
+jitter at 13.17 ps, since the degenerated vbn diode alone puts the line's
+pole near 180 kHz. Cfilter drawn as one cell of eight left it at 13.49 ps,
+since the bias noise that is left comes through vbp and the DAC, not vbn.
+The standby pull-down moved onto the filtered line stopped the ring run's
+restart, so the bench exited and signoff counted no value instead of a
+failed row (clean-clone CI run of 535b3f0). The fault kept is the ring's
+feet at half their length (tests/faults/ring_feet_half_length.patch), which
+takes the jitter at tt from 13.58 to 16.38 ps.
