@@ -56,8 +56,12 @@ pull-down on the filtered vbn line, made the model bench exit, which
 signoff counts as no value rather than a failed row. The fault was replaced
 in 1f52d76 by the ring's feet at half their length, which takes the model's
 jitter at tt from 13.58 to 16.38 ps (`signoff sim` on a patched copy), and
-`signoff run --only faults` on a clean clone of 1f52d76 judged it
-(FAULTSRESULT).
+`signoff run --only faults` on a clean clone of 1f52d76 reran the model
+bench with it: 16.38, 10.80 and 25.16 ps of jitter at tt, ss_hot and
+ff_cold, and a relock of 1.259 us at ff_cold. That run ended in SIGNOFF FAIL
+without a verdict on any fault, since its clean baseline, which reruns every
+bench, had not finished within its 60 minutes, so the kept fault has not
+been judged by signoff yet.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
