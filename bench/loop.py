@@ -309,6 +309,17 @@ def filter_state(readings, codes, parameters):
     return integrator, residue
 
 
+def _step_inputs(errors, parameters, state):
+    """Checked error sequence, the controller's gains and its filter state."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 4 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("phase error sequence too short for the step window")
+    gains = (parameters["KP_MANT"], parameters["KP_SHIFT"], parameters["KI_MANT"],
+             parameters["KI_SHIFT"])
+    integrator, residue = state if state is not None else (None, 0)
+    return errors, gains, integrator, residue
+
+
 def model_error(errors, fine_start, blocks, parameters, state=None):
     """RMS difference of model and transistor phase error after the step, as a share of it.
 
@@ -320,12 +331,7 @@ def model_error(errors, fine_start, blocks, parameters, state=None):
     """
     import loop_model
 
-    errors = np.asarray(errors, dtype=float)
-    if errors.ndim != 1 or errors.size < 4 or not np.all(np.isfinite(errors)):
-        raise measure.MeasureError("phase error sequence too short for the step window")
-    gains = (parameters["KP_MANT"], parameters["KP_SHIFT"], parameters["KI_MANT"],
-             parameters["KI_SHIFT"])
-    integrator, residue = state if state is not None else (None, 0)
+    errors, gains, integrator, residue = _step_inputs(errors, parameters, state)
     run = loop_model.simulate(gains, N_DIV, blocks["lsb"], dco_table(blocks), errors.size,
                               t_ref_s=T_REF, start_error_s=errors[0], fine_start=int(fine_start),
                               step_s=STEP, step_cycle=1, dco_tau_s=blocks["tau_s"],
@@ -343,12 +349,7 @@ def bandwidth_model_error(errors, fine_start, blocks, parameters, state=None):
     import loop_model
     import noise_model
 
-    errors = np.asarray(errors, dtype=float)
-    if errors.ndim != 1 or errors.size < 4 or not np.all(np.isfinite(errors)):
-        raise measure.MeasureError("phase error sequence too short for the step window")
-    gains = (parameters["KP_MANT"], parameters["KP_SHIFT"], parameters["KI_MANT"],
-             parameters["KI_SHIFT"])
-    integrator, residue = state if state is not None else (None, 0)
+    errors, gains, integrator, residue = _step_inputs(errors, parameters, state)
     moves = np.where(np.arange(errors.size) >= 1, STEP, 0.0)
     run = noise_model.run(gains, N_DIV, blocks["lsb"], dco_table(blocks), errors.size,
                           t_ref_s=T_REF, start_error_s=errors[0], fine_start=int(fine_start),
