@@ -169,6 +169,9 @@ class Plant:
         self.noise_ps = 0.0
         self.walk_ps = 0.0
         self.walk = 0.0
+        # flicker FM of the ring: its timing added each reference period it runs
+        self.flicker_ps = None
+        self.flicker_at = 0
         self.ref_ppm = 0.0
         self.ref_on = True
         self.garble = 0
@@ -212,6 +215,22 @@ class Plant:
         self.next_ref = 1_000.0
         from cocotb.triggers import Event
         self.wake = Event()
+
+    def set_flicker(self, flicker_s2, periods, seed, t_ref_ps=T_REF_PS):
+        """The ring's flicker FM, S_t(f) = FLICKER_S2 / f^3, as the noise model's,
+        drawn for PERIODS reference periods with SEED."""
+        import noise_model
+
+        if not (math.isfinite(flicker_s2) and flicker_s2 >= 0):
+            raise PlantError(f"flicker level {flicker_s2!r}")
+        if flicker_s2 == 0:
+            self.flicker_ps, self.flicker_at = None, 0
+            return
+        t_ref_s = t_ref_ps * 1e-12
+        rng = np.random.default_rng(seed)
+        level = 4 * math.pi ** 2 * t_ref_s ** 2 * flicker_s2
+        self.flicker_ps = noise_model.pink(int(periods), level, 1 / t_ref_s, rng) * 1e12
+        self.flicker_at = 0
 
     def set_corner(self, corner):
         self.corner = corner
@@ -352,11 +371,18 @@ class Plant:
     def _read_tdc(self):
         """Reading of the TDC for the reference edge now, applied after its delay.
 
-        The ring's random walk adds one step a reference period while it runs and
-        moves the phase the TDC reads; the white noise moves one reading only.
+        The ring's random walk and its flicker FM (set_flicker) add one step a
+        reference period while it runs and move the phase the TDC reads; the
+        white noise moves one reading only.
         """
         if self.running and self.walk_ps:
             self.walk += self.rng.gauss(0.0, self.walk_ps)
+        if self.running and self.flicker_ps is not None:
+            if self.flicker_at >= self.flicker_ps.size:
+                raise PlantError(f"the ring's flicker sequence of {self.flicker_ps.size} "
+                                 "periods has run out")
+            self.walk += float(self.flicker_ps[self.flicker_at])
+            self.flicker_at += 1
         if self.tdc_clear:
             word, sign = 0, 0
             error = None

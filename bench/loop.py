@@ -282,7 +282,10 @@ def dco_table(blocks):
 
 
 def filter_state(readings, codes, parameters):
-    """The controller's integrator and residue before the last of READINGS, replayed.
+    """The controller's state before the last of READINGS, replayed.
+
+    The state is its integrator, residue and count of readings beyond range
+    (loop_model.half_codes).
 
     READINGS are the TDC codes (0 to 12, the sign beyond the range) from the
     closing edge on, and CODES the fine codes on the pins in the periods
@@ -297,16 +300,18 @@ def filter_state(readings, codes, parameters):
         raise measure.MeasureError("need one fine code for each TDC reading but the last")
     gains = (parameters["KP_MANT"], parameters["KP_SHIFT"], parameters["KI_MANT"],
              parameters["KI_SHIFT"])
-    integrator, residue = parameters["FINE"] << loop_model.FRACTION, 0
+    integrator, residue, beyond = parameters["FINE"] << loop_model.FRACTION, 0, 0
     for index, (reading, code) in enumerate(zip(readings[:-1], codes)):
         if not 0 <= reading <= loop_model.TOP_CODE:
             raise measure.MeasureError(f"TDC reading {reading} out of range")
-        error2 = loop_model.half_codes(int(reading), int(reading == loop_model.TOP_CODE))
+        sign = int(reading == loop_model.TOP_CODE)
+        error2 = loop_model.half_codes(int(reading), sign, beyond)
+        beyond = loop_model.beyond_run(beyond, int(reading), sign)
         fine, integrator, residue = loop_model.filter_step(integrator, error2, gains, residue)
         if fine != code:
             raise measure.MeasureError(f"reading {index} gives fine code {fine}, the pins "
                                        f"show {code}")
-    return integrator, residue
+    return integrator, residue, beyond
 
 
 def _step_inputs(errors, parameters, state):
@@ -316,8 +321,8 @@ def _step_inputs(errors, parameters, state):
         raise measure.MeasureError("phase error sequence too short for the step window")
     gains = (parameters["KP_MANT"], parameters["KP_SHIFT"], parameters["KI_MANT"],
              parameters["KI_SHIFT"])
-    integrator, residue = state if state is not None else (None, 0)
-    return errors, gains, integrator, residue
+    integrator, residue, beyond = state if state is not None else (None, 0, 0)
+    return errors, gains, integrator, residue, beyond
 
 
 def model_error(errors, fine_start, blocks, parameters, state=None):
@@ -331,11 +336,12 @@ def model_error(errors, fine_start, blocks, parameters, state=None):
     """
     import loop_model
 
-    errors, gains, integrator, residue = _step_inputs(errors, parameters, state)
+    errors, gains, integrator, residue, beyond = _step_inputs(errors, parameters, state)
     run = loop_model.simulate(gains, N_DIV, blocks["lsb"], dco_table(blocks), errors.size,
                               t_ref_s=T_REF, start_error_s=errors[0], fine_start=int(fine_start),
                               step_s=STEP, step_cycle=1, dco_tau_s=blocks["tau_s"],
-                              integrator_start=integrator, residue_start=residue)
+                              integrator_start=integrator, residue_start=residue,
+                          beyond_start=beyond)
     return measure.rms_share_pct(run.error_s[1:], errors[1:], STEP), run.error_s
 
 
@@ -349,12 +355,13 @@ def bandwidth_model_error(errors, fine_start, blocks, parameters, state=None):
     import loop_model
     import noise_model
 
-    errors, gains, integrator, residue = _step_inputs(errors, parameters, state)
+    errors, gains, integrator, residue, beyond = _step_inputs(errors, parameters, state)
     moves = np.where(np.arange(errors.size) >= 1, STEP, 0.0)
     run = noise_model.run(gains, N_DIV, blocks["lsb"], dco_table(blocks), errors.size,
                           t_ref_s=T_REF, start_error_s=errors[0], fine_start=int(fine_start),
                           reference_s=moves, dco_tau_s=blocks["tau_s"],
-                          integrator_start=integrator, residue_start=residue)
+                          integrator_start=integrator, residue_start=residue,
+                          beyond_start=beyond)
     return measure.rms_share_pct(run.reading_s[1:], errors[1:], STEP)
 
 

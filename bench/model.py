@@ -392,14 +392,28 @@ def main():
     print(f"carry_steps_ps = {json.dumps(blocks['carry_steps_ps'])}")
     print(f"loop_gain = {gain:.4f}")
 
-    # controller through the RTL: gains, threshold gain and relock
+    # controller through the RTL around a plant with the ring's white FM and
+    # the reading noise: gains, threshold gain and relock. The same run with
+    # the ring's flicker FM added, as the noise model has it, is printed beside
+    # it; its calibration is not yet robust to that flicker, so the rows take
+    # the first run's gains (calibration_flicker in signoff/pending).
     walk_ps = math.sqrt(noise["walk_s2_per_s"] * T_REF) * 1e12
     white_ps = noise["ref_tdc"]["rss"] * 1e12
+    name = os.environ.get("SIGNOFF_CORNER", folder.name)
     printed = io.StringIO()
     with contextlib.redirect_stdout(printed):
         rtl = relock.run(entry, folder / "relock", n=N_DIV, walk_ps=walk_ps, white_ps=white_ps,
-                         drift=DRIFT, seed=SEED, name=os.environ.get("SIGNOFF_CORNER", folder.name))
+                         drift=DRIFT, seed=SEED, name=name)
+        flickered = relock.run(entry, folder / "relock_flicker", n=N_DIV, walk_ps=walk_ps,
+                               white_ps=white_ps, drift=DRIFT, seed=SEED, name=name,
+                               flicker_s2=noise["flicker_s2"])
     (folder / "relock" / "relock.txt").write_text(printed.getvalue())
+    print(f"flicker_run_failures = {len(flickered['failures'])}")
+    for text in flickered["failures"]:
+        print(f"relock run with flicker, not judged: {text}")
+    for key in ("g_error_pct", "threshold_gain_found", "relock_us"):
+        if flickered[key] is not None:
+            print(f"flicker_run_{key} = {flickered[key]}")
     for text in rtl["failures"]:
         print(f"relock run: {text}")
     step_gains = tuple(rtl[f"meas_{name}"] for name in GAIN_FIELDS)

@@ -87,9 +87,14 @@ def _cpu_s():
     return thread.ru_utime + thread.ru_stime + children.ru_utime + children.ru_stime
 
 
-def run(entry, folder, n=8, walk_ps=0.0, white_ps=0.0, drift=0.002, seed=1, name="corner"):
+def run(entry, folder, n=8, walk_ps=0.0, white_ps=0.0, drift=0.002, seed=1, name="corner",
+        flicker_s2=0.0):
     """Cold start at N around the plant at ENTRY, then two standby relocks with the
     ring moved by +DRIFT and -DRIFT while asleep. Returns the figures and failures.
+
+    The ring walks WALK_PS a reference period and carries the flicker FM
+    FLICKER_S2 (S_t(f) = FLICKER_S2 / f^3, in s^2 Hz^2), as in the noise model;
+    WHITE_PS moves each reading alone.
 
     The CPU counts this thread and every child that ended during the call.
     """
@@ -97,11 +102,14 @@ def run(entry, folder, n=8, walk_ps=0.0, white_ps=0.0, drift=0.002, seed=1, name
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     Corner(name, entry)
-    if not 5 <= n <= 8 or walk_ps < 0 or white_ps < 0 or not 0 <= drift < 0.05:
-        raise RelockError(f"N {n}, walk {walk_ps} ps, white {white_ps} ps, drift {drift}")
+    if not 5 <= n <= 8 or walk_ps < 0 or white_ps < 0 or not 0 <= drift < 0.05 \
+            or not (math.isfinite(flicker_s2) and flicker_s2 >= 0):
+        raise RelockError(f"N {n}, walk {walk_ps} ps, white {white_ps} ps, flicker "
+                          f"{flicker_s2}, drift {drift}")
     setup = folder / "relock_setup.json"
     setup.write_text(json.dumps(dict(name=name, entry=entry, n=n, walk_ps=walk_ps,
-                                     white_ps=white_ps, drift=drift, seed=seed,
+                                     white_ps=white_ps, flicker_s2=flicker_s2,
+                                     drift=drift, seed=seed,
                                      window_cycles=WINDOW_CYCLES), indent=1))
 
     runner = logic.build(folder / "sim")
@@ -110,7 +118,8 @@ def run(entry, folder, n=8, walk_ps=0.0, white_ps=0.0, drift=0.002, seed=1, name
     figures = found["figures"]
     failures = list(found["failures"])
 
-    result = dict(name=name, n=n, walk_ps=walk_ps, white_ps=white_ps, drift=drift, seed=seed)
+    result = dict(name=name, n=n, walk_ps=walk_ps, white_ps=white_ps, flicker_s2=flicker_s2,
+                  drift=drift, seed=seed)
     gains = figures.get("gains", {})
     for key in GAIN_NAMES:
         result[key] = gains.get(key)
@@ -155,7 +164,8 @@ def run(entry, folder, n=8, walk_ps=0.0, white_ps=0.0, drift=0.002, seed=1, name
 
 def report(result):
     print(f"relock at {result['name']}, N = {result['n']}, walk {result['walk_ps']} ps, "
-          f"white {result['white_ps']} ps, drift {100 * result['drift']:.2f} %, seed {result['seed']}")
+          f"white {result['white_ps']} ps, flicker {result.get('flicker_s2', 0.0):.3g} s^2 Hz^2, "
+          f"drift {100 * result['drift']:.2f} %, seed {result['seed']}")
     for key in GAIN_NAMES + ["measured_g", "true_g", "g_error_pct", "threshold_gain",
                              "threshold_gain_found", "calibration_cycles", "relock_up_us",
                              "relock_down_us", "relock_us", "gates_up_us", "gates_down_us",

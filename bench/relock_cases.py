@@ -15,6 +15,7 @@ OUT = Path(os.environ["LOGIC_OUT"])
 SETUP = Path(os.environ["RELOCK_SETUP"])
 
 STANDBY_CYCLES = 20
+FLICKER_PERIODS = 1 << 17  # reference periods of flicker drawn, past the longest run
 ENTRY_LIMIT    = 40
 GAINS = ["meas_kp_mant", "meas_kp_shift", "meas_ki_mant", "meas_ki_shift",
          "near_kp_mant", "near_kp_shift", "near_ki_mant", "near_ki_shift", "gains_near"]
@@ -122,6 +123,7 @@ async def relock_cases(dut):
     plant = Plant(dut, Corner(name, entry), seed=setup["seed"])
     plant.noise_ps = setup["white_ps"]
     plant.walk_ps = setup["walk_ps"]
+    plant.set_flicker(setup["flicker_s2"], FLICKER_PERIODS, setup["seed"])
     task = cocotb.start_soon(plant.run())
     drive = Driver(dut, plant)
     drive.set_standby(0)

@@ -230,15 +230,24 @@ schematic, clean-clone CI run of 1b57dbf).
 ------
 
 The filter acts once a reference cycle on the TDC code taken about a
-threshold of 6 codes. Beyond the TDC range the arbiter's sign is worth 12
-codes. The gains are set from the loop gain G = N Kdco / (f0^2 t_lsb), the
-drift in TDC codes a reference cycle for one fine step, so that the
-normalised gains are alpha = 0.17 and beta = 0.005. These give a 4.3 MHz
-closed-loop bandwidth with 1.2 dB of peaking in the linear model; section 8
-gives the bandwidth of the quantised loop with noise at the gains the
-controller loads. The
-sequencer measures G in calibration and again on the lock threshold; the
-loop bench's preset mode loads the gains from the register block.
+threshold of 6 codes. Beyond the TDC range the arbiter's sign is worth the
+code past the range, 0 or 12, for its first three readings on one side, and
+12 codes from the fourth on, so that a step just past the range gets nearly
+the kick of the last code and an error that stays beyond it slews
+(doc/failures/loop_sign_weight_at_range_edge.rst). The gains are set from
+the loop gain G = N Kdco / (f0^2 t_lsb), the drift in TDC codes a reference
+cycle for one fine step, so that the normalised gains are alpha = 0.17 and
+beta = 0.005. These give a 4.3 MHz closed-loop bandwidth with 1.2 dB of
+peaking in the linear model; section 8 gives the bandwidth of the quantised
+loop with noise at the gains the controller loads. The sequencer measures G
+in calibration from timed excursions, closes the loop on the gains for that
+G, and then measures the loop's gain on the lock threshold twice with a
+dither of 0.5 / G codes, first on those gains and then on the near-lock
+gains of the first measurement. Each dither window correlates the TDC's
+error and the fine code on the DAC with the dither's sign, and the near-lock
+gains 0.7 alpha F / (-S) and 0.7 beta F / (-S) follow from the two sums
+alone (doc/failures/threshold_gain_sigma_delta.rst). The loop bench's
+preset mode loads the gains from the register block.
 
 The loop gain moves over the corners and crossings with the DCO gain and
 the TDC step, and the sequencer's normalisation must measure and represent

@@ -806,3 +806,59 @@ f1f2b46.
        (1.3 % low), beside cal_fail_g_low (0.036) and cal_fail_g_high
        (0.66), which still fail calibration.
      - met in the logic bench
+
+9 Review at the model bench
+---------------------------
+
+Building the model bench and taking the loop bench's ff_cold miss to its
+cause gave three findings in the controller. The figures are from signoff
+sim of the loop, logic and model benches on the schematics and the RTL as
+mended, before the clean-clone CI run that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 22 12
+
+   * - Case
+     - Failing case
+     - Fix or reason
+     - Test or run
+     - State
+   * - MB1
+     - The 100 ps step of the loop bench lands beside the TDC's lowest
+       threshold at ff_cold, and the sign alone counted as 24 half codes
+       against 9 for code 1, so a run's response split on which it read:
+       settling fit 20.9 % against 20 in the clean-clone CI run of
+       535b3f0, model agreement 15.8 %.
+     - The sign counts as the code past the range for its first three
+       readings on a side and as 12 codes from the fourth, after the first
+       correction has reached the phase: settling fit 10.4 %, model
+       agreement 5.4 % at ff_cold
+       (doc/failures/loop_sign_weight_at_range_edge.rst).
+     - cocotb sign_slews_from_the_fourth_reading; tests/test_loop_model.py;
+       loop bench rows settle_fit and model_agreement.
+     - met in the loop bench
+   * - MB2
+     - The threshold-gain dither was taken to reach the DAC whole, though
+       the sigma-delta's noise peaks at the dither's rate, and it was
+       measured on the step's gains, where the threshold's gain is higher
+       than on the gains it sets: the bandwidth at tt read 2.71 MHz
+       against 3, and the logic case lock_noise_tt read 2.24 against 1.78
+       once MB1 moved its lock.
+     - The dither window correlates the fine code on the DAC with the
+       dither too, the near-lock gains are 0.7 alpha F / (-S), and the
+       window runs three times, each on the gains of the one before:
+       bandwidth 3.40, 5.32 and 3.86 MHz at tt, ss_hot and ff_cold,
+       lock_noise_tt 2.24 against 1.99
+       (doc/failures/threshold_gain_sigma_delta.rst).
+     - logic bench lock_noise_tt and lock_noise_ss_hot; model bench rows
+       bandwidth and peaking.
+     - met in the model bench
+   * - MB3
+     - With the ring's estimated flicker FM in the relock plant, the cold
+       start at tt ended in cal_fail in 6 of 8 seeds.
+     - Not fixed; the rows take the gains from the plant with the white
+       FM alone and the bench prints the flicker run beside them
+       (doc/failures/calibration_ring_flicker.rst).
+     - model bench flicker_run_* figures; bench/relock.py seeds 1 to 8.
+     - open, calibration_flicker in signoff/pending

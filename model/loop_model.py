@@ -12,7 +12,8 @@ from scipy import optimize
 # ------------------------------------------------------------------------------
 LOCK_POINT     = 6
 TOP_CODE       = 12
-SIGN_ONLY      = 24
+SIGN_ONLY      = 24           # half codes of the sign alone once it has held
+SLEW_AFTER     = 3            # used readings beyond range on one side before that
 FRACTION       = 10
 FINE_CODES     = 1024
 FINE_MAX       = FINE_CODES - 1
@@ -85,13 +86,34 @@ def tdc(error_s, t_lsb_s):
     return min(max(code, 0), TOP_CODE), int(error_s > 0)
 
 
-def half_codes(code, sign):
-    """Phase error in half TDC codes, taken about the threshold below the lock point."""
+def half_codes(code, sign, run):
+    """Phase error in half TDC codes, taken about the threshold below the lock point.
+
+    RUN counts the used readings beyond range in a row before this one,
+    negative early and positive late, up to SLEW_AFTER (see beyond_run).
+    Beyond range the sign counts as SIGN_ONLY once it has held SLEW_AFTER
+    readings on its side, and before that as code 0 or TOP_CODE would in range.
+    """
     code = _whole(code, 0, TOP_CODE, "TDC code")
     sign = _whole(sign, 0, 1, "TDC sign")
+    run = _whole(run, -SLEW_AFTER, SLEW_AFTER, "readings beyond range")
     if 0 < code < TOP_CODE:
         return 2 * code - 2 * LOCK_POINT + 1
-    return SIGN_ONLY if sign else -SIGN_ONLY
+    side = 1 if sign else -1
+    if run * side >= SLEW_AFTER:
+        return side * SIGN_ONLY
+    return 2 * (TOP_CODE if sign else 0) - 2 * LOCK_POINT + 1
+
+
+def beyond_run(run, code, sign):
+    """RUN (see half_codes) after a used reading of CODE and SIGN."""
+    code = _whole(code, 0, TOP_CODE, "TDC code")
+    sign = _whole(sign, 0, 1, "TDC sign")
+    run = _whole(run, -SLEW_AFTER, SLEW_AFTER, "readings beyond range")
+    if 0 < code < TOP_CODE:
+        return 0
+    side = 1 if sign else -1
+    return side * min(run * side + 1, SLEW_AFTER) if run * side > 0 else side
 
 
 def filter_step(integrator, error2, gains, residue=0):
@@ -268,7 +290,7 @@ def dco_period(n, f_start_hz, f_target_hz, tau_s):
 
 def simulate(gains, n, t_lsb_s, dco_hz, cycles, t_ref_s=10e-9, start_error_s=0.0,
              fine_start=512, step_s=0.0, step_cycle=None, ref_offset=0.0, dco_tau_s=0.0,
-             integrator_start=None, residue_start=0, carry_steps=None):
+             integrator_start=None, residue_start=0, carry_steps=None, beyond_start=0):
     """Per-cycle phase error, TDC code, sign and fine code of the locked loop.
 
     Cycle k samples the phase error at reference edge k. Its fine code governs
@@ -276,8 +298,9 @@ def simulate(gains, n, t_lsb_s, dco_hz, cycles, t_ref_s=10e-9, start_error_s=0.0
     governs the periods up to edge 1. STEP_S delays every reference edge from
     STEP_CYCLE on. REF_OFFSET raises the reference frequency by that share.
     DCO_TAU_S is the lag with which the ring follows a new fine code.
-    INTEGRATOR_START and RESIDUE_START are the filter's state before cycle 0,
-    by default FINE_START with no fraction. CARRY_STEPS adds the phase step
+    INTEGRATOR_START, RESIDUE_START and BEYOND_START are the filter's state
+    before cycle 0, by default FINE_START with no fraction and no reading
+    beyond range (see half_codes). CARRY_STEPS adds the phase step
     of each carry that a code change crosses (see carry_phase).
     """
     gains = _check_gains(gains)
@@ -302,6 +325,7 @@ def simulate(gains, n, t_lsb_s, dco_hz, cycles, t_ref_s=10e-9, start_error_s=0.0
     integrator = fine_start << FRACTION if integrator_start is None else \
         _whole(integrator_start, 0, INTEGRATOR_MAX, "start integrator")
     residue = _whole(residue_start, 0, (1 << FRACTION) - 1, "start residue")
+    beyond = _whole(beyond_start, -SLEW_AFTER, SLEW_AFTER, "start readings beyond range")
     frequency = table[fine_start]
     governing = [fine_start, fine_start]
     run = Run(np.empty(cycles), np.empty(cycles, int), np.empty(cycles, int),
@@ -311,8 +335,9 @@ def simulate(gains, n, t_lsb_s, dco_hz, cycles, t_ref_s=10e-9, start_error_s=0.0
             error -= step_s
 
         code, sign = tdc(error, t_lsb_s)
-        fine, integrator, residue = filter_step(integrator, half_codes(code, sign), gains,
-                                                 residue)
+        fine, integrator, residue = filter_step(integrator, half_codes(code, sign, beyond),
+                                                 gains, residue)
+        beyond = beyond_run(beyond, code, sign)
         run.error_s[k], run.code[k], run.sign[k], run.fine[k] = error, code, sign, fine
 
         governing.append(fine)

@@ -8,7 +8,7 @@ import numpy as np
 from scipy import signal
 
 import loop_model
-from loop_model import FRACTION, LOCK_POINT, SIGN_ONLY, TOP_CODE, ModelError
+from loop_model import FRACTION, LOCK_POINT, SIGN_ONLY, SLEW_AFTER, TOP_CODE, ModelError
 
 F_LOW      = 10e3         # integration band of the jitter row
 F_HIGH     = 50e6
@@ -149,15 +149,17 @@ def dco_increments(count, sources, t_ref_s, rng):
 # ------------------------------------------------------------------------------
 def run(gains, n, t_lsb_s, dco_hz, cycles, t_ref_s=10e-9, sources=None, seed=1, reference_s=None,
         fine_start=512, integrator_start=None, residue_start=0, dco_tau_s=0.0, carry_steps=None,
-        exact_fine=False, start_error_s=0.0):
+        exact_fine=False, start_error_s=0.0, beyond_start=0):
     """Phase error, divider phase and fine code of the locked loop with noise.
 
     The recurrence is loop_model.simulate's, bit for bit with the noise off:
     the code from reading k governs the period that ends at edge k+2, with
     the DAC lag and carry steps. REFERENCE_S moves reference edge k by that
-    much, and the divider starts START_ERROR_S late. The ring's white and flicker FM add to the divider's phase each
-    period, and the reading noise to each reading alone. With EXACT_FINE the
-    DCO follows the filter's sum with its fraction, a DAC with no steps.
+    much, and the divider starts START_ERROR_S late. The ring's white and
+    flicker FM add to the divider's phase each period, and the reading noise
+    to each reading alone. With EXACT_FINE the DCO follows the filter's sum
+    with its fraction, a DAC with no steps. BEYOND_START is the count of
+    readings beyond range before the first (loop_model.half_codes).
     """
     kp_mant, kp_shift, ki_mant, ki_shift = loop_model._check_gains(gains)
     n = loop_model._whole(n, 1, 1 << 16, "N")
@@ -183,6 +185,8 @@ def run(gains, n, t_lsb_s, dco_hz, cycles, t_ref_s=10e-9, sources=None, seed=1, 
     integrator = fine_start << FRACTION if integrator_start is None else \
         loop_model._whole(integrator_start, 0, loop_model.INTEGRATOR_MAX, "start integrator")
     residue = loop_model._whole(residue_start, 0, (1 << FRACTION) - 1, "start residue")
+    beyond = loop_model._whole(beyond_start, -SLEW_AFTER, SLEW_AFTER,
+                               "start readings beyond range")
     one = 1 << FRACTION
     low_mask = one - 1
     codes = np.arange(table.size)
@@ -197,8 +201,15 @@ def run(gains, n, t_lsb_s, dco_hz, cycles, t_ref_s=10e-9, sources=None, seed=1, 
         code = math.floor(reading / t_lsb_s) + LOCK_POINT
         if 0 < code < TOP_CODE:
             error2 = 2 * code - 2 * LOCK_POINT + 1
+            beyond = 0
         else:
-            error2 = SIGN_ONLY if reading > 0 else -SIGN_ONLY
+            # the sign alone, as loop_model.half_codes and beyond_run
+            side = 1 if reading > 0 else -1
+            if beyond * side >= SLEW_AFTER:
+                error2 = side * SIGN_ONLY
+            else:
+                error2 = (TOP_CODE if side > 0 else 0) * 2 - 2 * LOCK_POINT + 1
+            beyond = side * min(beyond * side + 1, SLEW_AFTER) if beyond * side > 0 else side
 
         # PI filter with the fraction's sigma-delta, as loop_model.filter_step
         proportional = (kp_mant * error2 << FRACTION) >> (kp_shift + 1)

@@ -280,6 +280,7 @@ module agrquad_ctrl #(
         .lock_point     (lock_point),
         .reading        (reading),
         .reading_valid  (code_valid),
+        .fine_code      (fine),
         .locked         (lock_sync),
         .hold_ref       (hold_sync),
         .lost_sync      (lost_meta[1]),

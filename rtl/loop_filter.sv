@@ -163,10 +163,20 @@ module loop_filter #(
     // ==========================================================================
     // Candidates for every reading
     // ==========================================================================
-    // start + h e2 with e2 = 2c + 1 - 2L in range, -24 and +24 beyond
+    // start + h e2 with e2 = 2c + 1 - 2L in range. Beyond range the sign
+    // counts as -24 and +24 once it has held for three used readings on that
+    // side, and before that as the codes 0 and 12 would in range, one step
+    // past the range (1 - 2L and 25 - 2L). The code from a reading governs
+    // the period that ends two readings later, so after a phase step the
+    // first two readings see no correction and the third sees one: a step
+    // that lands just past the range edge gets nearly the kick of code 1 or
+    // 11, while an error that stays beyond range past the first correction
+    // slews at 12 codes from the fourth reading on.
     function automatic logic [12:0][XW-1:0] sweep(
         input logic signed [XW-1:0] start,
-        input terms_t               terms
+        input terms_t               terms,
+        input logic                 slew_early,
+        input logic                 slew_late
     );
         logic signed [XW-1:0] h;
         logic signed [XW-1:0] t;
@@ -178,7 +188,7 @@ module loop_filter #(
         base   = XW'(terms.base);
         base16 = XW'(terms.base16);
 
-        sweep[0]  = start - (t <<< 3);
+        sweep[0]  = slew_early ? start - (t <<< 3) : start + base;
         sweep[1]  = start + base   + (h <<< 1);
         sweep[2]  = start + base   + (h <<< 2);
         sweep[3]  = start + base   + (t <<< 1);
@@ -190,7 +200,7 @@ module loop_filter #(
         sweep[9]  = start + base16 + (h <<< 1);
         sweep[10] = start + base16 + (h <<< 2);
         sweep[11] = start + base16 + (t <<< 1);
-        sweep[12] = start + (t <<< 3);
+        sweep[12] = slew_late  ? start + (t <<< 3) : start + base16 + (h <<< 3);
     endfunction
 
     logic signed [XW-1:0] integ_ext;
@@ -206,8 +216,18 @@ module loop_filter #(
     assign integ_carry = integ_ext + $signed({{(XW-16){1'b0}}, residue, 6'd0});
     assign dithered    = integ_carry + (XW'(dither) <<< 6);
 
-    assign fine_sum  = sweep(dithered, kp_terms);
-    assign integ_sum = sweep(integ_ext,   ki_terms);
+    // Used readings beyond range in a row on each side, counted to 3. They
+    // are registered, so the candidates are ready a full cycle ahead.
+    logic [1:0] beyond_early;
+    logic [1:0] beyond_late;
+    logic       slew_early;
+    logic       slew_late;
+
+    assign slew_early = &beyond_early;
+    assign slew_late  = &beyond_late;
+
+    assign fine_sum  = sweep(dithered,  kp_terms, slew_early, slew_late);
+    assign integ_sum = sweep(integ_ext, ki_terms, slew_early, slew_late);
 
     // Clamps: fine = clamp(floor(I + r + P)), the fraction left over carried
     // in r; a clamped code carries nothing
@@ -300,26 +320,38 @@ module loop_filter #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            integ     <= IW'({RESET_CODE, 10'd0});
-            residue   <= '0;
-            code      <= '0;
-            code_sign <= 1'b0;
+            integ        <= IW'({RESET_CODE, 10'd0});
+            residue      <= '0;
+            code         <= '0;
+            code_sign    <= 1'b0;
+            beyond_early <= '0;
+            beyond_late  <= '0;
         end else begin
             code      <= count;
             code_sign <= sign_cap;
 
             if (load) begin
-                integ   <= IW'({load_code, 10'd0});
-                residue <= '0;
+                integ        <= IW'({load_code, 10'd0});
+                residue      <= '0;
+                beyond_early <= '0;
+                beyond_late  <= '0;
             end else if (hold) begin
-                residue <= '0;
+                residue      <= '0;
+                beyond_early <= '0;
+                beyond_late  <= '0;
             end else if (measure) begin
-                residue <= offset_residue;
+                residue      <= offset_residue;
+                beyond_early <= '0;
+                beyond_late  <= '0;
             end else if (close && !freeze && code_valid) begin
-                integ   <= integ_pick;
-                residue <= residue_pick;
+                integ        <= integ_pick;
+                residue      <= residue_pick;
+                beyond_early <= !pick_cap[0]  ? 2'd0 : slew_early ? 2'd3 : beyond_early + 2'd1;
+                beyond_late  <= !pick_cap[12] ? 2'd0 : slew_late  ? 2'd3 : beyond_late  + 2'd1;
             end else if (!close || freeze) begin
-                residue <= '0;
+                residue      <= '0;
+                beyond_early <= '0;
+                beyond_late  <= '0;
             end
         end
     end

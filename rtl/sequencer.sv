@@ -38,6 +38,7 @@ module sequencer #(
     // Loop and monitor status
     input  logic [3:0]  reading,
     input  logic        reading_valid,
+    input  logic [9:0]  fine_code,
     input  logic        locked,
     input  logic        hold_ref,
     input  logic        lost_sync,
@@ -104,16 +105,28 @@ module sequencer #(
     localparam int LEGS       = 8;
 
     // Gain on the lock threshold: a dither of 0.5 / G codes alternating every
-    // cycle, correlated with the error over M = DITHER_CYCLES. The DAC lag
-    // passes 0.7 of an alternating code to the phase (tau/T near 0.15), so the
-    // dither moves the phase by G d = 0.35 codes a cycle. With S the sum of e2
-    // times the dither's sign, the threshold's gain is K = -2 S / (0.7 M + alpha S)
-    // times the step's, and 1/K = 0.35 M / (-S) - alpha / 2. K is held to 1 to 4.
+    // cycle, with the loop closed, over M = DITHER_CYCLES. S is the sum of the
+    // error e2 times the dither's sign, F the sum of the fine code the DAC
+    // took times the same sign: F / M is the alternating code that reached the
+    // DAC, the dither less what the proportional path and the sigma-delta's
+    // rounding, which peaks at this rate, took off it. The DAC lag passes 0.7
+    // of an alternating code to the phase (tau/T near 0.15), so the phase
+    // alternates by 0.35 G F / M codes about its mean and -S = 0.7 G K F, with
+    // K the threshold's gain over the step's. The near-lock gains alpha / (G K)
+    // are then 0.7 alpha F / (-S), with no G in them, held to between a
+    // quarter of the step's gains and the step's (K from 1 to 4). The phase
+    // spreads wider on lower gains, which lowers the threshold's gain, so the
+    // gains the loop settles on are those g with g K(g) = alpha. The dither
+    // runs NEAR_PASSES times, each window on the near-lock gains of the one
+    // before and the first on the step's; with K(g) near g^p, p about 0.5,
+    // each pass leaves -p of the error in the gains before it, so the third
+    // leaves about an eighth of the first's.
     localparam int DITHER_SETTLE = 16;
-    localparam int DIVIDEND      = DITHER_CYCLES * 22938;   // 0.35 M, 16 fractional bits
-    localparam int HALF_ALPHA    = 5571;                    // alpha / 2, 16 fractional bits
-    localparam int K_ONE         = 65536;
-    localparam int K_FOUR        = 16384;
+    localparam int NEAR_KP       = 7799;   // 0.7 alpha, 16 fractional bits
+    localparam int NEAR_KI       = 230;    // 0.7 beta
+    localparam int F_BITS        = 16;     // F stays under 2^15 for G of 0.04 and more
+    localparam int Q_FRACTION    = 13;     // fractional bits of F / (-S)
+    localparam int NEAR_PASSES   = 3;
     localparam int OVERSHOOT8 = 42;
     localparam int COARSE_S2  = 211;  // two coarse legs above this: G below 0.08, step 2 codes
 
@@ -150,9 +163,12 @@ module sequencer #(
     // Gain on the threshold
     logic               dither_up;
     logic signed [17:0] correlation;
-    logic [26:0]        quotient;
+    logic signed [22:0] fine_corr;
+    logic [28:0]        quotient;
     logic [17:0]        remainder;
     logic [4:0]         divide_step;
+    logic [1:0]         near_clamp;
+    logic [1:0]         near_pass;
     logic [5:0]  meas_kp_mant;
     logic [3:0]  meas_kp_shift;
     logic [5:0]  meas_ki_mant;
@@ -244,27 +260,34 @@ module sequencer #(
                     (reading == 4'd12) ?  6'sd24 :
                     6'($signed({1'b0, reading, 1'b0}) - $signed({1'b0, lock_point, 1'b0}) + 1);
 
-    // One step of restoring division of DIVIDEND by DIVISOR, quotient bit STEP
-    localparam logic [26:0] DIVIDEND_BITS = 27'(DIVIDEND);
+    // One step of restoring division of F << Q_FRACTION by DIVISOR, quotient bit STEP
+    logic [28:0] dividend;
 
-    function automatic logic [44:0] divide(input logic [17:0] rem, input logic [26:0] quo,
-                                           input logic [4:0] step, input logic [17:0] divisor);
+    assign dividend = {fine_corr[F_BITS-1:0], {Q_FRACTION{1'b0}}};
+
+    function automatic logic [46:0] divide(input logic [17:0] rem, input logic [28:0] quo,
+                                           input logic [4:0] step, input logic [17:0] divisor,
+                                           input logic [28:0] bits);
         logic [18:0] trial;
-        trial = {rem, DIVIDEND_BITS[step]};
+        trial = {rem, bits[step]};
         if (trial >= {1'b0, divisor}) begin
-            divide = {18'(trial - {1'b0, divisor}), quo | (27'd1 << step)};
+            divide = {18'(trial - {1'b0, divisor}), quo | (29'd1 << step)};
         end else begin
             divide = {trial[17:0], quo};
         end
     endfunction
 
-    // 1/K with 16 fractional bits, held to 1/4 to 1
-    logic signed [28:0] inverse_raw;
-    logic [16:0]        inverse_k;
+    // F / (-S) with Q_FRACTION fractional bits, held to the multiplier's 19 bits,
+    // and the near-lock gain it gives, with 16 fractional bits
+    logic [18:0] ratio;
+    logic [22:0] near_raw;
+    logic        near_above;
+    logic        near_below;
 
-    assign inverse_raw = $signed({2'b0, quotient}) - 29'(HALF_ALPHA);
-    assign inverse_k   = (inverse_raw > 29'(K_ONE))  ? 17'(K_ONE)  :
-                         (inverse_raw < 29'(K_FOUR)) ? 17'(K_FOUR) : 17'(inverse_raw);
+    assign ratio      = |quotient[28:19] ? 19'h7FFFF : quotient[18:0];
+    assign near_raw   = 23'(product >> Q_FRACTION);
+    assign near_above = near_raw > 23'(kp_base);
+    assign near_below = near_raw < 23'(kp_base >> 2);
 
     // Shared multiplier and encoder; X is under 1601 whenever its product is used
     logic [10:0] excess_low;
@@ -273,8 +296,8 @@ module sequencer #(
 
     always_comb begin
         if (state == S_NEAR) begin
-            mult_a    = (calc == 2'd0) ? kp_base : ki_base;
-            mult_b    = inverse_k;
+            mult_a    = ratio;
+            mult_b    = (calc == 2'd0) ? 17'(NEAR_KP) : 17'(NEAR_KI);
             encode_in = near_value;
         end else begin
             mult_a    = 19'(excess_low);
@@ -319,9 +342,12 @@ module sequencer #(
     logic [3:0]         near_ki_shift_d;
     logic               dither_up_d;
     logic signed [17:0] correlation_d;
-    logic [26:0]        quotient_d;
+    logic signed [22:0] fine_corr_d;
+    logic [28:0]        quotient_d;
     logic [17:0]        remainder_d;
     logic [4:0]         divide_step_d;
+    logic [1:0]         near_clamp_d;
+    logic [1:0]         near_pass_d;
     logic [1:0]         calc_d;
     logic [18:0]        kp_base_d;
     logic [18:0]        ki_base_d;
@@ -361,6 +387,9 @@ module sequencer #(
         near_ki_shift_d  = near_ki_shift;
         dither_up_d      = dither_up;
         correlation_d    = correlation;
+        fine_corr_d      = fine_corr;
+        near_clamp_d     = near_clamp;
+        near_pass_d      = near_pass;
         quotient_d       = quotient;
         remainder_d      = remainder;
         divide_step_d    = divide_step;
@@ -398,6 +427,7 @@ module sequencer #(
                     cal_fail_d       = 1'b0;
                     gains_measured_d = 1'b0;
                     gains_near_d     = 1'b0;
+                    near_pass_d      = '0;
                     n_sel_d          = cfg_n_sel;
                     if (timer >= 13'(BIAS_CYCLES)) begin
                         timer_d = '0;
@@ -536,6 +566,7 @@ module sequencer #(
                             if (locked) begin
                                 timer_d       = '0;
                                 correlation_d = '0;
+                                fine_corr_d   = '0;
                                 state_d       = S_DITHER;
                             end else if (timer == 13'(LOCK_TIMEOUT)) begin
                                 park_code_d = restart_code;
@@ -621,43 +652,67 @@ module sequencer #(
                     endcase
                 end
 
-                // Loop closed with the dither, error correlated with its sign
+                // Loop closed with the dither, error and fine code correlated
+                // with its sign. The fine code on the DAC in this cycle took
+                // the dither of the cycle before, of the other sign.
                 S_DITHER: begin
                     dither_up_d = !dither_up;
-                    if (timer >= 13'(DITHER_SETTLE) && reading_valid)
-                        correlation_d = dither_up ? correlation + error2 : correlation - error2;
+                    if (timer >= 13'(DITHER_SETTLE)) begin
+                        if (reading_valid)
+                            correlation_d = dither_up ? correlation + error2
+                                                      : correlation - error2;
+                        fine_corr_d = dither_up ? fine_corr - $signed({13'd0, fine_code})
+                                                : fine_corr + $signed({13'd0, fine_code});
+                    end
                     if (timer == 13'(DITHER_SETTLE + DITHER_CYCLES - 1)) begin
                         timer_d       = '0;
                         quotient_d    = '0;
                         remainder_d   = '0;
-                        divide_step_d = 5'd26;
+                        divide_step_d = 5'd28;
                         state_d       = S_NEAR;
                     end
                 end
 
-                // 0.35 M / -S, one bit a cycle, then the near-lock gains
+                // F / -S, one bit a cycle, then the near-lock gains
                 S_NEAR: begin
                     dither_up_d = 1'b0;
-                    if (correlation >= 0) begin
-                        // no response to the dither: the step's gain stands
-                        gains_near_d = 1'b0;
-                        after_d      = AFTER_RUN;
-                        state_d      = S_TRACK;
+                    if (correlation >= 0 || fine_corr <= 0 ||
+                        fine_corr >= 23'sd1 <<< (F_BITS - 1)) begin
+                        // no response to the dither, or none reached the DAC:
+                        // the gains of the window before stand
+                        near_pass_d   = '0;
+                        after_d       = AFTER_RUN;
+                        state_d       = S_TRACK;
                     end else if (divide_step != 5'd31) begin
                         {remainder_d, quotient_d} = divide(remainder, quotient, divide_step,
-                                                        18'(-correlation));
+                                                        18'(-correlation), dividend);
                         divide_step_d = divide_step - 5'd1;
                     end else begin
-                        calc_d       = calc + 2'd1;
-                        near_value_d = 19'(product >> 16);
+                        calc_d = calc + 2'd1;
+                        // Kp first, held between a quarter of the step's and the
+                        // step's, then Ki with the same choice
+                        if (calc == 2'd0) begin
+                            near_clamp_d = near_above ? 2'd1 : near_below ? 2'd2 : 2'd0;
+                            near_value_d = near_above ? kp_base :
+                                           near_below ? kp_base >> 2 : near_raw[18:0];
+                        end else begin
+                            near_value_d = near_clamp == 2'd1 ? ki_base :
+                                           near_clamp == 2'd2 ? ki_base >> 2 : near_raw[18:0];
+                        end
                         if (calc == 2'd1)
                             {near_kp_mant_d, near_kp_shift_d} = encoded;
                         if (calc == 2'd2) begin
                             {near_ki_mant_d, near_ki_shift_d} = encoded;
-                            calc_d       = '0;
-                            gains_near_d = 1'b1;
-                            after_d      = AFTER_RUN;
-                            state_d      = S_TRACK;
+                            calc_d        = '0;
+                            gains_near_d  = 1'b1;
+                            state_d       = S_TRACK;
+                            if (near_pass == 2'(NEAR_PASSES - 1)) begin
+                                near_pass_d = '0;
+                                after_d     = AFTER_RUN;
+                            end else begin
+                                near_pass_d = near_pass + 2'd1;
+                                after_d     = AFTER_DITHER;
+                            end
                         end
                     end
                 end
@@ -756,6 +811,9 @@ module sequencer #(
             near_ki_shift  <= SAFE_KI_SHIFT;
             dither_up      <= 1'b0;
             correlation    <= '0;
+            fine_corr      <= '0;
+            near_clamp     <= '0;
+            near_pass      <= '0;
             quotient       <= '0;
             remainder      <= '0;
             divide_step    <= '0;
@@ -797,6 +855,9 @@ module sequencer #(
             near_ki_shift  <= near_ki_shift_d;
             dither_up      <= dither_up_d;
             correlation    <= correlation_d;
+            fine_corr      <= fine_corr_d;
+            near_clamp     <= near_clamp_d;
+            near_pass      <= near_pass_d;
             quotient       <= quotient_d;
             remainder      <= remainder_d;
             divide_step    <= divide_step_d;

@@ -407,10 +407,13 @@ REPLAY = dict(KP_MANT=32, KP_SHIFT=5, KI_MANT=32, KI_SHIFT=9, FINE=500)
 def test_filter_state_is_replayed_from_the_readings():
     # code 7 (+3 half steps): 500 + 1.5, so 501 with half a code left over;
     # code 6 (+1): 500 + 3/32 + 1/2 + 1/2, so 501 again with 3/32 left over
-    assert loop.filter_state([7, 6, 5], [501, 501], REPLAY) == ((500 << 10) + 128, 96)
-    assert loop.filter_state([7], [], REPLAY) == (500 << 10, 0)
-    # beyond the range the sign alone counts, 24 half steps
-    assert loop.filter_state([12, 0], [512], REPLAY) == ((500 << 10) + 768, 0)
+    assert loop.filter_state([7, 6, 5], [501, 501], REPLAY) == ((500 << 10) + 128, 96, 0)
+    assert loop.filter_state([7], [], REPLAY) == (500 << 10, 0, 0)
+    # beyond the range the sign counts as 13 half steps for three readings, then as 24
+    assert loop.filter_state([12, 0], [506], REPLAY) == ((500 << 10) + 416, 512, 1)
+    assert loop.filter_state([12, 12, 12, 12, 6], [506, 507, 507, 513], REPLAY) == \
+        ((500 << 10) + 2016, 960, 3)
+    assert loop.filter_state([0, 0, 7], [494, 494], REPLAY) == ((500 << 10) - 704, 672, -2)
 
 
 @pytest.mark.parametrize("readings, codes", [

@@ -40,12 +40,42 @@ def test_tdc_code_and_sign(error_ps, code, sign):
     assert model.tdc(error_ps * PS, 25 * PS) == (code, sign)
 
 
-@pytest.mark.parametrize("code, sign, error2", [
-    (6, 0, 1), (5, 1, -1), (7, 1, 3), (1, 0, -9), (11, 1, 11), (12, 1, 24), (0, 0, -24),
-    (12, 0, -24), (0, 1, 24),
+@pytest.mark.parametrize("code, sign, run, error2", [
+    (6, 0, 0, 1), (5, 1, 0, -1), (7, 1, 0, 3), (1, 0, 0, -9), (11, 1, 0, 11),
+    (6, 0, 3, 1), (1, 0, -3, -9), (11, 1, 3, 11),
+    # beyond range, before the sign has held three readings: one code past the range
+    (12, 1, 0, 13), (0, 0, 0, -11), (12, 0, 0, -11), (0, 1, 0, 13),
+    (12, 1, 2, 13), (0, 0, -2, -11), (12, 1, -3, 13), (0, 0, 3, -11),
+    # once it has held three on its own side, the sign alone counts as 12 codes
+    (12, 1, 3, 24), (0, 0, -3, -24), (12, 0, -3, -24), (0, 1, 3, 24),
 ])
-def test_half_code_error(code, sign, error2):
-    assert model.half_codes(code, sign) == error2
+def test_half_code_error(code, sign, run, error2):
+    assert model.half_codes(code, sign, run) == error2
+
+
+@pytest.mark.parametrize("run, code, sign, after", [
+    (0, 6, 0, 0), (3, 6, 1, 0), (-3, 1, 0, 0),
+    (0, 12, 1, 1), (1, 12, 1, 2), (2, 12, 1, 3), (3, 12, 1, 3), (-3, 12, 1, 1),
+    (0, 0, 0, -1), (-1, 0, 0, -2), (-2, 0, 0, -3), (-3, 0, 0, -3), (3, 0, 0, -1),
+])
+def test_readings_beyond_range_are_counted_by_side(run, code, sign, after):
+    assert model.beyond_run(run, code, sign) == after
+
+
+@pytest.mark.parametrize("run", [4, -4, 0.5, None])
+def test_half_codes_refuse_a_garbled_count(run):
+    with pytest.raises(model.ModelError):
+        model.half_codes(0, 0, run)
+    with pytest.raises(model.ModelError):
+        model.beyond_run(run, 0, 0)
+
+
+def test_step_past_the_range_slews_from_the_fourth_reading():
+    gains = (32, 3, 0, 0)
+    run = model.simulate(gains, N, 25 * PS, np.full(model.FINE_CODES, F0), 5,
+                         start_error_s=-400 * PS)
+    assert list(run.code) == [0] * 5
+    assert list(run.fine) == [512 - 22] * 3 + [512 - 48] * 2
 
 
 def test_filter_carries_the_fraction_and_floors_shifts():
@@ -207,9 +237,10 @@ def test_step_settles_within_the_plan(offset):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: when the lock frequency lies less than half "
-                   "a fine step above a code, the integrator charge from the two sign-only cycles "
-                   "drains at an error of half a code, and the error stays beyond one TDC step "
-                   "until cycle 31")
+                   "a fine step above a code, the integrator charge from the two cycles that read "
+                   "the sign alone, each one code past the range, drains at an error of half a "
+                   "code, and the error stays beyond one TDC step until cycle 37 (31 while the "
+                   "sign counted as 12 codes from the first reading)")
 def test_offset_settles_within_the_plan():
     worst = 0
     for offset in OFFSETS:
@@ -295,19 +326,23 @@ def test_simulate_starts_from_a_given_filter_state():
     gains = (45, 4, 43, 9)
     whole = model.simulate(gains, N, 25 * PS, model.dco_line(F0, KDCO), 12,
                            start_error_s=80 * PS)
-    integrator, residue = 512 << 10, 0
+    integrator, residue, beyond = 512 << 10, 0, 0
     for code, sign in zip(whole.code[:5], whole.sign[:5]):
-        _, integrator, residue = model.filter_step(integrator, model.half_codes(code, sign),
+        _, integrator, residue = model.filter_step(integrator,
+                                                   model.half_codes(code, sign, beyond),
                                                    gains, residue)
+        beyond = model.beyond_run(beyond, code, sign)
     later = model.simulate(gains, N, 25 * PS, model.dco_line(F0, KDCO), 7,
                            start_error_s=whole.error_s[5], fine_start=int(whole.fine[4]),
-                           integrator_start=integrator, residue_start=residue)
+                           integrator_start=integrator, residue_start=residue,
+                           beyond_start=beyond)
     assert list(later.fine) == list(whole.fine[5:])
 
 
 @pytest.mark.parametrize("change", [
     dict(integrator_start=-1), dict(integrator_start=model.INTEGRATOR_MAX + 1),
     dict(integrator_start=512.0), dict(residue_start=1024), dict(residue_start=-1),
+    dict(beyond_start=4), dict(beyond_start=-4), dict(beyond_start=0.5),
 ])
 def test_simulate_refuses_a_garbled_start_state(change):
     with pytest.raises(ModelError):

@@ -125,6 +125,22 @@ def test_run_is_simulate_with_the_noise_off():
     assert np.array_equal(before.fine, after.fine.astype(int))
 
 
+@pytest.mark.parametrize("start_ps, beyond", [(400, 0), (-400, 0), (-400, -3), (300, 2)])
+def test_run_follows_simulate_beyond_the_range(start_ps, beyond):
+    # a start past the range, where the sign counts as one code past it for
+    # three readings and as 12 codes from the fourth
+    kdco = 354e3
+    table = loop_model.dco_line(F0, kdco, fine0=469.37)
+    gains = loop_model.gains(loop_model.loop_gain(N, kdco, F0, 27.5 * PS))
+    options = dict(fine_start=469, dco_tau_s=1.3e-9, start_error_s=start_ps * PS,
+                   beyond_start=beyond)
+    before = loop_model.simulate(gains, N, 27.5 * PS, table, 200, **options)
+    after = model.run(gains, N, 27.5 * PS, table, 200, **options)
+    assert np.sum((before.code == 0) | (before.code == loop_model.TOP_CODE)) >= 3
+    assert np.array_equal(before.error_s, after.reading_s)
+    assert np.array_equal(before.fine, after.fine.astype(int))
+
+
 def test_reading_noise_reaches_the_reading_alone_in_its_first_cycle():
     table = loop_model.dco_line(F0, 354e3, fine0=469.0)
     gains = loop_model.gains(0.16)

@@ -2,11 +2,13 @@
 # test_relock.py   Relock time, phase walk and the relock simulation
 # ==============================================================================
 import json
+import math
 import os
 import random
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,6 +18,9 @@ import logic                                          # noqa: E402
 import relock                                         # noqa: E402
 from logic_env import T_REF_PS, Plant, PlantError, load_corner  # noqa: E402
 from relock import RelockError, relock_time, worst_time  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "model"))
+import noise_model                                    # noqa: E402
 
 
 def edges(errors, first=1):
@@ -207,6 +212,50 @@ def test_walk_stops_with_the_ring_and_restarts_from_zero():
     assert ring.walk == 0.0
 
 
+def flicker_read(flicker_s2, count=6, seed=5, periods=64):
+    ring = Plant(Dut(), load_corner("tt"), seed=seed)
+    ring.set_flicker(flicker_s2, periods, seed=9)
+    ring.running, ring.tdc_clear = True, 0
+    for k in range(count):
+        ring.now = ring.last_div = ring.next_div = k * T_REF_PS
+        ring.div_edges.append(ring.now)
+        ring._read_tdc()
+    return ring, [error for _, error in ring.readings]
+
+
+def test_flicker_adds_the_noise_models_sequence():
+    level = 1.2e-10
+    ring, read = flicker_read(level)
+    drawn = noise_model.pink(64, 4 * math.pi ** 2 * 1e-16 * level, 1e8,
+                             np.random.default_rng(9)) * 1e12
+    assert ring.flicker_ps == pytest.approx(drawn, abs=1e-12)
+    assert read == pytest.approx(np.cumsum(drawn[:6]), abs=1e-9)
+    assert ring.flicker_at == 6
+    # its steps hold the level they were drawn at: 1/f, about 2 ps a period here
+    assert 0.5 < float(np.std(drawn)) < 5
+
+
+def test_flicker_off_and_garbled():
+    ring, read = flicker_read(0.0)
+    assert ring.flicker_ps is None and read == [0.0] * 6
+    for bad in (-1e-10, float("nan")):
+        with pytest.raises(PlantError):
+            Plant(Dut(), load_corner("tt")).set_flicker(bad, 64, seed=1)
+
+
+def test_flicker_that_runs_out_fails():
+    with pytest.raises(PlantError):
+        flicker_read(1e-10, count=6, periods=4)
+
+
+def test_flicker_stops_with_the_ring():
+    ring, _ = flicker_read(1e-10)
+    walked, at = ring.walk, ring.flicker_at
+    ring.running = False
+    ring._read_tdc()
+    assert (ring.walk, ring.flicker_at) == (walked, at)
+
+
 # ------------------------------------------------------------------------------
 # The simulation
 # ------------------------------------------------------------------------------
@@ -243,6 +292,9 @@ def test_garbled_entry_fails_before_the_simulation(tmp_path):
         relock.run(entry, tmp_path)
     with pytest.raises(RelockError):
         relock.run(tt_entry(), tmp_path, n=9)
+    for flicker in (-1e-10, float("nan")):
+        with pytest.raises(RelockError):
+            relock.run(tt_entry(), tmp_path, flicker_s2=flicker)
     assert not (tmp_path / "sim").exists()
 
 

@@ -28,8 +28,9 @@ cycle at tt against a 27.6 ps TDC step, adds to both a random part that the
 was already low, which makes the dither smaller than meant. Which part
 dominates is not settled; no run isolated them.
 
-Fix. None yet. The bandwidth row stays in ``signoff/pending`` with these
-figures, and the calibration's accuracy under noise is listed there as
-gain_calibration_noise. The model bench prints the RTL's threshold gain, the
-fitted one and the measured G's error at each corner, so a change to the
-sequencer's measurements can be judged on them.
+Fix. The threshold gain is now measured against the fine code that reached
+the DAC and three times, each on the gains of the measurement before; the
+bandwidth at tt reads 3.40 MHz (doc/failures/threshold_gain_sigma_delta.rst,
+which records the attempts). The loop-gain measurement's error under noise
+stays listed as gain_calibration_noise in signoff/pending; the near-lock
+gains no longer depend on it.

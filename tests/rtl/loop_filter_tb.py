@@ -131,6 +131,38 @@ async def error_sign(dut):
         assert (known(dut.integ) - (600 << 10)) * direction > 0, f"{label}: integrator moved the wrong way"
 
 
+@cocotb.test()
+async def sign_slews_from_the_fourth_reading(dut):
+    # Kp = 4 and Ki = 1/4 fine steps per code, lock point 6: code 0 counts as
+    # -11 half codes (P = -22), the sign held four readings as -24 (P = -48)
+    gains = (32, 3, 32, 7, 6)
+    model = await start(dut, gains)
+    early, late, inside = (clean_code(0), 0), (clean_code(12), 1), (clean_code(2), 0)
+    runs = [
+        ("early", [early] * 5, [578, 576, 575, 548, 545]),
+        ("late", [late] * 5, [626, 627, 629, 653, 656]),
+        # an in-range reading starts the count again
+        ("early, in range, early", [early] * 3 + [inside] + [early] * 4,
+         [578, 576, 575, 582, 573, 572, 570, 543]),
+        # a change of side starts it again too
+        ("early, then late", [early] * 3 + [late] * 4, [578, 576, 575, 622, 624, 625, 649]),
+    ]
+    for label, readings, fines in runs:
+        await cycle(dut, model, clean_code(6), 0, gains, label, load=1, load_code=600)
+        seen = []
+        for n, (word, sign) in enumerate(readings):
+            await cycle(dut, model, word, sign, gains, f"{label} {n}")
+            seen.append(known(dut.fine))
+        assert seen == fines, f"{label}: fine codes {seen}, expected {fines}"
+    # a hold clears the count: an early reading after it kicks as code 0
+    await cycle(dut, model, clean_code(6), 0, gains, "load", load=1, load_code=600)
+    for n in range(3):
+        await cycle(dut, model, early[0], early[1], gains, f"before hold {n}")
+    await cycle(dut, model, early[0], early[1], gains, "hold", hold=1)
+    await cycle(dut, model, early[0], early[1], gains, "after hold")
+    assert known(dut.fine) == 573, f"after the hold: fine {known(dut.fine)}, expected 573"
+
+
 # ------------------------------------------------------------------------------
 # Bit-true run with random readings, gains and controls
 # ------------------------------------------------------------------------------

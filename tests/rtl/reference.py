@@ -25,10 +25,17 @@ def decode(word: int) -> int:
     return count
 
 
-def error2(count: int, sign: int, lock_point: int) -> int:
-    """Phase error in half codes about the threshold below the lock point."""
+def error2(count: int, sign: int, lock_point: int, slew: bool = True) -> int:
+    """Phase error in half codes about the threshold below the lock point.
+
+    Beyond range the sign gives -BEYOND or +BEYOND when SLEW (the sign held
+    for the three used readings before), else the code it picks, 0 or 12, as
+    it would count in range.
+    """
     if count == 0 or count == TDC_BITS:
-        return BEYOND if sign else -BEYOND
+        if slew:
+            return BEYOND if sign else -BEYOND
+        count = TDC_BITS if sign else 0
     return 2 * count - 2 * lock_point + 1
 
 
@@ -66,6 +73,9 @@ class LoopFilter:
         self.code = 0
         self.sign = 0
         self.gains = tuple(gains)
+        # used readings beyond range in a row, early and late, counted to 3
+        self.early = 0
+        self.late = 0
 
     def step(self, word, sign, gains, close=1, hold=0, freeze=0, load=0, load_code=0,
              measure=0, offset=0, dither=0):
@@ -74,6 +84,8 @@ class LoopFilter:
         count = decode(word)
         self.code, self.sign = count, sign
 
+        beyond = count == 0 or count == TDC_BITS
+        early, late = beyond and not sign, beyond and bool(sign)
         if load:
             self.integ = load_code << 10
             self.fine, self.residue = load_code, 0
@@ -82,10 +94,15 @@ class LoopFilter:
         elif measure:
             self.fine, self.residue = carried(self.integ + self.residue + offset)
         elif close and not freeze:
-            e2 = error2(count, sign, lock_point)
+            slew = (early and self.early == 3) or (late and self.late == 3)
+            e2 = error2(count, sign, lock_point, slew)
             total = self.integ + self.residue + dither + scaled(kp_mant, kp_shift, e2)
             self.fine, self.residue = carried(total)
             self.integ = clamp(self.integ + scaled(ki_mant, ki_shift, e2), 0, INTEG_MAX)
+            self.early = min(self.early + 1, 3) if early else 0
+            self.late = min(self.late + 1, 3) if late else 0
+            return self.fine
         else:
             self.fine, self.residue = held(self.integ), 0
+        self.early = self.late = 0
         return self.fine
