@@ -160,8 +160,11 @@ Open points
 -----------
 
 - At ff_cold c is 2.68e-15 s^2/s against the 2e-15 that the loop needs,
-  and the model's jitter is 14.93 ps against 14. The rest lies on dco_core's own tail mirrors (main_ndiode, the feet and
-  main_diode), which carry the DAC's steps and take no filter.
+  and the model's jitter read 15.13 ps against 14 (clean-clone CI run of
+  5279f97). The rest lies on dco_core's own tail mirrors (main_ndiode, the
+  feet and main_diode), which carry the DAC's steps and take no filter;
+  main_ndiode alone gave 1.28e-10 of the ring's 2.42e-10 s^2 of flicker.
+  See the third attempt below.
 - The standby exit missed 0.01 % at 50 ns by 4.25 %, set by vbp and the
   DAC's internal nodes coming back from off. The sequencer now waits 20
   reference cycles (WAKE_CYCLES) from the DAC leg on to the restart, by
@@ -181,6 +184,26 @@ Open points
   filter resistor's white noise there is read as flicker and carried to
   every offset. The degeneration resistors in dco_core fall outside the
   estimate's line-path device names and are read on the ring-node path.
+
+Third attempt: the main tail's NMOS diode
+-----------------------------------------
+
+The model bench at ff_cold (signoff sim, schematic, on copies of the
+design) named xdco.xmmain_ndiode as the largest source of the ring's noise,
+walk and flicker. Its gate-referred flicker falls with its area, and the
+feet it drives carry three times main_diode's current.
+
+- main_ndiode at L = 1 um, W = 64 um (four times the area, same W/L): the
+  mirror's ratio moved with the length, and the ring at band 0, fine 0
+  gave no rising edge at ff_cold, so the band search stopped. Not kept.
+- main_ndiode at W = 64 um and main_copy at W = 64 um, both at their old
+  length and finger widths: the ndiode carries twice the current at the
+  same density, the feet still carry three times main_diode's current at
+  1.5 times the ndiode's, and the ndiode's gate-referred flicker is halved.
+  At ff_cold the ring group's jitter fell from 12.89 to 11.18 ps and the
+  model's jitter from 15.13 to 13.52 ps, with the lock at the same band 12,
+  fine 463, Kdco 458.2 against 457.2 kHz a code, and the analog power from
+  4.90 to 5.21 mW. Kept.
 
 Faults for the model row
 ------------------------

@@ -107,7 +107,12 @@ The jitter, bandwidth, peaking and relock figures are the model bench's
 (datasheet section 8): device noise estimated from the ring's impulse
 sensitivity and `.noise`, the RTL's own gains from a cold start in cocotb,
 and the quantised loop with that noise. ngspice has no periodic noise
-analysis, so they are estimates, not simulated jitter.
+analysis, so they are estimates, not simulated jitter. The cold start runs
+around a plant with the ring's white FM and the reading noise; with the
+ring's estimated flicker FM added to the plant as well, the calibration at
+tt ended in cal_fail in 6 of 8 seeds. The bench prints that run beside the
+rows, and the item is listed in `signoff/pending` as calibration_flicker
+(doc/failures/calibration_ring_flicker.rst).
 The limit cycle is the quantised model's worst peak-to-peak over one fine
 step of offset at the G of every CI corner and passive crossing, at the lock
 code and with the lock on the 384 and 512 carries, with the DNL and phase
@@ -125,9 +130,10 @@ the carry meets the deterministic jitter row at every corner, by 0.8 ps at
 ss_hot. The DNL of +0.35 to +0.65 LSB there is unchanged, and with it the
 model's limit cycle misses its 20 ps at the high G of the ff crossings
 (doc/failures/dco_dac_carry_loop.rst). At ff_cold the 100 ps step of the
-step run lands within a few picoseconds of the TDC's lowest threshold, so
-its comparison with the model depends on the limit cycle before the step.
-That fragility is listed in `signoff/pending`.
+step run lands beside the TDC's lowest threshold. The sign beyond the range
+counts as the code past it for three readings and as 12 codes only from the
+fourth, so a run's response no longer splits on whether it reads code 1 or
+the sign alone there (doc/failures/loop_sign_weight_at_range_edge.rst).
 
 The quadrature bench runs `agrquad_analog` without its TDC at the corner's
 own 800 MHz code with the divider at N = 8, the gates open and each output
