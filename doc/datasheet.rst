@@ -93,30 +93,30 @@ The controller adds ``rst_n``, ``standby``, a register port (``reg_addr``,
 
 The table gives each figure at the three sign-off corners, from the
 schematic benches named in the last column, all in one ``signoff run
-signoff/agrquad.toml`` in ``.ci/run`` on a clean clone of 535b3f0. Every
+signoff/agrquad.toml`` in ``.ci/run`` on a clean clone of ac0dd4f. Every
 figure meets its limit. The deterministic jitter is judged with the lock
-code on the fine DAC's 384 carry, and meets its row at ss_hot by 0.8 ps.
+code on the fine DAC's 384 carry, and meets its row at ss_hot by 0.6 ps.
 
 ===================================== ============== ========= ========= ========= ==========
 Parameter                             Limit          tt        ss_hot    ff_cold   Bench
 ===================================== ============== ========= ========= ========= ==========
-Band cover, low end (MHz)             at most 500    271.9     210.3     358.4     dco
-Band cover, high end (MHz)            at least 800   1111.0    886.9     1408.4    dco
-Band overlap (% of fine range)        at least 25    84.3      80.5      85.9      dco
-Fine range (% of frequency)                          52.4      41.0      68.3      dco
+Band cover, low end (MHz)             at most 500    272.2     210.4     359.0     dco
+Band cover, high end (MHz)            at least 800   1111.1    887.0     1408.7    dco
+Band overlap (% of fine range)        at least 25    84.4      80.6      86.0      dco
+Fine range (% of frequency)                          52.6      41.1      68.7      dco
 Band step (%)                                        8.5       8.5       8.6       dco
-Drift at fixed codes (%)                             3.9       8.4       8.2       dco
-Supply pushing (% per 100 mV)                        2.14      4.67      0.36      dco
-Drift allowance (%)                   at least 0     36.3      15.6      43.4      dco
-Restart error after a long clamp (%)  at most 0.01   0.0003    0.0024    0.0021    dco
-Step when the gates open (%)          at most 0.05   0.0002    0.0014    0.0155    dco
-DAC carry step (ps)                   at most 25     4.9       6.9       5.5       dco_step
+Drift at fixed codes (%)                             3.8       8.4       8.1       dco
+Supply pushing (% per 100 mV)                        2.14      4.64      0.37      dco
+Drift allowance (%)                   at least 0     36.4      15.8      43.9      dco
+Restart error after a long clamp (%)  at most 0.01   0.0003    0.0023    0.0019    dco
+Step when the gates open (%)          at most 0.05   0.0003    0.0014    0.0151    dco
+DAC carry step (ps)                   at most 25     4.8       6.9       5.7       dco_step
 DAC DNL at the carries (LSB)          at most 1      0.54      0.78      0.73      dco_step
-DCO settling to 5 % (ns)                             4.2       5.6       2.6       loop
+DCO settling to 5 % (ns)                             4.2       5.6       3.8       loop
 TDC step (ps)                         at most 45     27.6      35.7      21.2      tdc
-Lock wander (ps p-p)                  at most 50     22.2      31.1      14.7      loop
-Deterministic jitter (ps p-p)         at most 35     25.7      34.2      17.1      loop
-Model against transistors (%)         at most 20     5.4       7.8       15.8      loop
+Lock wander (ps p-p)                  at most 50     22.3      31.2      14.2      loop
+Deterministic jitter (ps p-p)         at most 35     25.4      34.4      17.0      loop
+Model against transistors (%)         at most 20     3.2       5.2       3.5       loop
 ===================================== ============== ========= ========= ========= ==========
 
 The restart error is the ring's frequency 50 ns after its release from the
@@ -139,13 +139,13 @@ same run.
 ===================================== ============== ============ ============
 Parameter                             Limit          ss crossing  ff crossing
 ===================================== ============== ============ ============
-Band cover, low end (MHz)             at most 500    203.0        440.8
-Band cover, high end (MHz)            at least 800   872.5        1268.1
-Band overlap (% of fine range)        at least 25    80.6         82.5
-Lock code margin at 500 MHz (%)       at least 12.5  45.8         24.0
-Lock code margin at 800 MHz (%)       at least 12.5  34.4         42.8
-Drift allowance (%)                   at least 0     13.0         12.0
-Supply pushing (% per 100 mV)                        5.55         1.01
+Band cover, low end (MHz)             at most 500    210.8        442.7
+Band cover, high end (MHz)            at least 800   884.3        1268.2
+Band overlap (% of fine range)        at least 25    80.3         82.4
+Lock code margin at 500 MHz (%)       at least 12.5  40.8         23.3
+Lock code margin at 800 MHz (%)       at least 12.5  40.9         42.4
+Drift allowance (%)                   at least 0     14.9         8.4
+Supply pushing (% per 100 mV)                        4.70         0.23
 ===================================== ============== ============ ============
 
 The passives can also stand against the transistors, which no sign-off
@@ -159,16 +159,16 @@ missed and listed as an open item (section 12).
 Parameter                             Limit          ss, low RC,  ss, low RC,  ff, high RC, ff, high RC,
                                                      -40 C 1.71 V 125 C 1.71 V 27 C 1.80 V  -40 C 1.89 V
 ===================================== ============== ============ ============ ============ ============
-Band cover, low end (MHz)             at most 500    407.7        421.2        151.6        124.8
-Band cover, high end (MHz)            at least 800   992.9        988.9        1154.8       1187.5
-Band overlap (% of fine range)        at least 25    79.0         77.0         86.7         88.1
-Fine range (% of frequency)                          26.2         25.2         93.3         122.5
-Band step (%)                                        5.4          5.7          12.2         14.0
-Lock code margin at 500 MHz (%)       at least 12.5  40.7         44.5         44.1         41.4
-Lock code margin at 800 MHz (%)       at least 12.5  38.9         42.2         45.0         39.7
-Drift at fixed codes (%)                             10.1         10.5         10.3         9.9
-Supply pushing (% per 100 mV)                        5.61         5.83         0.77         0.13
-Drift allowance (%)                   at least 0     0.61         -1.55        60.6         88.7
+Band cover, low end (MHz)             at most 500    418.0        427.2        145.3        118.0
+Band cover, high end (MHz)            at least 800   1001.8       991.4        1150.8       1185.6
+Band overlap (% of fine range)        at least 25    78.3         76.3         87.0         88.4
+Fine range (% of frequency)                          25.0         24.3         99.3         131.7
+Band step (%)                                        5.3          5.7          12.4         14.3
+Lock code margin at 500 MHz (%)       at least 12.5  38.0         41.6         42.3         42.6
+Lock code margin at 800 MHz (%)       at least 12.5  39.6         39.9         38.4         40.9
+Drift at fixed codes (%)                             9.7          9.8          12.1         11.5
+Supply pushing (% per 100 mV)                        5.36         5.41         -0.69        -0.87
+Drift allowance (%)                   at least 0     0.40         -1.04        62.8         94.6
 TDC step (ps)                         at most 45     33.75        35.67        23.61        21.21
 TDC threshold offset (ps)             -25 to 25      -16.4        3.9          -10.9        -10.6
 ===================================== ============== ============ ============ ============ ============
@@ -188,19 +188,20 @@ draw throughout. It judges 16 ring cycles once every gate is open:
 the spacing error is the worst of the four spacings between rising edges at
 clk_out against 90 degrees, and the duty error the worst departure of a
 phase from 50 %. The table gives the figures of the clean-clone CI run of
-535b3f0 (schematic), with 30 fixed-seed mismatch samples at tt.
+ac0dd4f (schematic), with 30 fixed-seed mismatch samples at tt.
 
 ===================================== ============== ========= ========= =========
 Parameter                             Limit          tt        ss_hot    ff_cold
 ===================================== ============== ========= ========= =========
-Spacing error, no mismatch (deg)      at most 4      0.10      0.06      0.06
-Spacing error, 30 samples (deg)       at most 4      3.46
-Ring spacing, 30 samples (deg)                       2.83
-Duty cycle (%)                        50 +/- 2       52.3      53.1      52.4
+Spacing error, no mismatch (deg)      at most 4      0.09      0.06      0.15
+Spacing error, 30 samples (deg)       at most 4      3.56
+Ring spacing, 30 samples (deg)                       2.79
+Duty cycle (%)                        50 +/- 2       52.2      53.1      52.4
 ===================================== ============== ========= ========= =========
 
-The spacing row is met over the 30 samples, at 3.46 degrees on sample 15
-(3.76 on sample 17 in the run of f1f2b46, before the bias-line change).
+The spacing row is met over the 30 samples, at 3.56 degrees on sample 15
+(3.46 in the run of 535b3f0, before the tail mirror's diode was widened,
+and 3.76 on sample 17 in the run of f1f2b46, before the bias-line change).
 The DAC's final drivers added devices ahead of the clock path in the
 netlist, so the same seeds draw other mismatch than in the run of 220604f,
 where the same clock path missed the row on 2 samples (4.15 and
@@ -222,7 +223,7 @@ up to 1.1 %.
 Each band spans the whole fine code. Adjacent bands overlap, so a frequency
 can be reached with its lock code at least 12.5 % of the fine range from
 either DAC end. The plot shows the 32 bands at the three corners (dco bench,
-schematic, clean-clone CI run of 1b57dbf).
+schematic, clean-clone CI run of ac0dd4f).
 
 .. image:: plots/tuning_curves.png
 
@@ -299,21 +300,20 @@ clamped, which is the state a clamp of any length leaves.
 
 The transistor runs take 100 time steps a DCO cycle and the settling run
 the same. The plot shows the three responses to the step at tt, from the
-clean-clone CI run of 535b3f0 (settling run, transistor step run, model).
+clean-clone CI run of ac0dd4f (settling run, transistor step run, model).
 In that run the carry run locked at N = 5 in band 17 at tt, N = 5 in band 9
 at ss_hot and N = 8 in band 11 at ff_cold, with the reference moved by
--0.429, +1.033 and -0.136 %, and the code crossed the carry 13, 6 and 15
-times. Over its 20 judged cycles the wander is 22.2 ps at tt, 31.1 ps at
-ss_hot and 14.7 ps at ff_cold, and the worst TIE 25.7, 34.2 and 17.1 ps.
-Every divider cycle held N ring cycles and every judged correction had the
-right sign. After the step the model differs from the transistors by 5.4 %
-of the step at tt, 7.8 % at ss_hot and 15.8 % at ff_cold, and the settling
-run from the step run by 10.2, 7.0 and 20.9 %, the last over its 20 %
-row, which it met (16.4 %) before the bias lines were filtered and
-degenerated. At ff_cold the step puts the
-error within a few picoseconds of the TDC's lowest threshold, so those two
-figures depend on the limit cycle before the step (doc/failures/dco_dac_carry_loop.rst). The settling run settles within the
-model's count plus one cycle at every corner.
+-0.413, +1.032 and -0.142 %. Over its 20 judged cycles the wander is
+22.3 ps at tt, 31.2 ps at ss_hot and 14.2 ps at ff_cold, and the worst TIE
+25.4, 34.4 and 17.0 ps. Every divider cycle held N ring cycles and every
+judged correction had the right sign. After the step the model differs
+from the transistors by 3.2 % of the step at tt, 5.2 % at ss_hot and 3.5 %
+at ff_cold, and the settling run from the step run by 9.4, 7.6 and 6.7 %.
+At ff_cold the step lands beside the TDC's lowest threshold; since the
+sign beyond the range counts as the code past it for three readings, the
+runs no longer split on which of the two they read there
+(doc/failures/loop_sign_weight_at_range_edge.rst). The settling run
+settles within the model's count plus one cycle at every corner.
 
 .. image:: plots/lock_transient.png
 
@@ -321,7 +321,7 @@ model's count plus one cycle at every corner.
 -----------------------------
 
 These figures are the model's, from the model bench (``bench/model.py``)
-in the clean-clone CI run of 535b3f0. ngspice has no periodic noise analysis
+in the clean-clone CI run of ac0dd4f. ngspice has no periodic noise analysis
 and its devices are silent in transient, so every noise and jitter figure
 here is an estimate from simulated sensitivities and device noise, not a
 simulated jitter.
@@ -353,49 +353,57 @@ signs on the same noise.
 ===================================== ============= =========== =========== ===========
 Free-running ring at 800 MHz          Unit          tt          ss_hot      ff_cold
 ===================================== ============= =========== =========== ===========
-Ring devices, at 1 MHz                dBc/Hz        -87.3       -90.7       -84.4
+Ring devices, at 1 MHz                dBc/Hz        -88.5       -91.4       -85.8
 Fine DAC, at 1 MHz                    dBc/Hz        -99.4       -100.6      -97.7
 Bias, at 1 MHz                        dBc/Hz        -91.6       -93.3       -90.3
-All sources, at 100 kHz               dBc/Hz        -57.8       -61.2       -54.9
-All sources, at 1 MHz                 dBc/Hz        -85.7       -88.5       -83.2
-All sources, at 10 MHz                dBc/Hz        -108.8      -111.0      -107.0
-Flicker corner                        kHz           1326        939         1784
+All sources, at 100 kHz               dBc/Hz        -58.7       -61.7       -56.2
+All sources, at 1 MHz                 dBc/Hz        -86.5       -88.9       -84.3
+All sources, at 10 MHz                dBc/Hz        -109.5      -111.4      -107.8
+Flicker corner                        kHz           1236        911         1584
 ===================================== ============= =========== =========== ===========
 
 ===================================== ============= ============= ============= =============
 Locked loop                           Limit         tt            ss_hot        ff_cold
 ===================================== ============= ============= ============= =============
-Phase noise at 100 kHz (dBc/Hz)                     -94.9         -97.6         -94.5
-Phase noise at 1 MHz (dBc/Hz)                       -91.2         -94.8         -91.1
-Phase noise at 10 MHz (dBc/Hz)                      -105.9        -107.7        -104.1
-Jitter, ring devices (ps rms)                       11.11         6.56          13.04
-Jitter, fine DAC (ps rms)                           3.00          2.27          3.25
-Jitter, bias (ps rms)                               6.23          4.14          6.11
-Jitter, reference buffer, TDC (ps)                  0.05          0.08          0.05
-Jitter, TDC quantisation                            4.55          4.94          4.20
+Phase noise at 100 kHz (dBc/Hz)                     -96.4         -99.2         -95.3
+Phase noise at 1 MHz (dBc/Hz)                       -92.8         -97.8         -91.7
+Phase noise at 10 MHz (dBc/Hz)                      -107.0        -107.0        -104.6
+Jitter, ring devices (ps rms)                       9.04          5.62          11.18
+Jitter, fine DAC (ps rms)                           2.81          2.12          3.24
+Jitter, bias (ps rms)                               5.60          3.68          6.11
+Jitter, reference buffer, TDC (ps)                  0.05          0.09          0.05
+Jitter, TDC quantisation                            4.49          4.29          4.28
 Jitter, fine quantisation                           0.00          0.00          0.00
 Jitter, clock gate and phase buffer                 0.04          0.05          0.05
-Integrated jitter (ps rms)            at most 14    13.58         9.10          15.13, missed
-Analog power (mW)                                   4.04          3.40          4.90
-Figure of merit (dB)                                -211.3        -215.5        -209.5
-Bandwidth, near-lock gains (MHz)      3 to 6        2.71, missed  3.79          3.86
-Peaking, near-lock gains (dB)         at most 2     1.56          1.21          1.25
-Bandwidth, the step's gains (MHz)                   6.51          12.93         4.66
-Threshold gain, RTL and fitted                      1.71, 1.02    1.79, 1.84    1.13, 0.97
-Measured G against the plant (%)                    -17.1         +0.6          -8.1
-Relock, +0.2 % and -0.2 % drift (us)  at most 1     0.51, 0.40    0.64, 0.44    0.57, 0.52
-Restart offset (ps)                                 605           617           586
-DAC lag (ns)                                        1.40          1.91          1.16
+Integrated jitter (ps rms)            at most 14    11.61         7.96          13.52
+Analog power (mW)                                   4.29          3.60          5.21
+Figure of merit (dB)                                -212.4        -216.4        -210.2
+Bandwidth, near-lock gains (MHz)      3 to 6        3.01          5.58          3.97
+Peaking, near-lock gains (dB)         at most 2     1.14          1.20          1.19
+Bandwidth, the step's gains (MHz)                   7.07          13.60         4.49
+Threshold gain, RTL and fitted                      1.56, 1.08    1.62, 2.04    1.13, 0.97
+Measured G against the plant (%)                    -17.5         +0.5          -6.7
+Relock, +0.2 % and -0.2 % drift (us)  at most 1     0.53, 0.42    0.66, 0.44    0.48, 0.53
+Restart offset (ps)                                 601           615           577
+DAC lag (ns)                                        1.37          1.90          1.11
 ===================================== ============= ============= ============= =============
 
 The budget's device terms are the linear loop's, at the gain fitted to the
 modulation, and the quantisation terms what the quantised runs hold beyond
 them (the fine term from a run with a DAC of no steps), so the rows add in
-squares to about the total. The jitter meets its row at tt by 0.4 ps and
-misses it at ff_cold, where dco_core's own tail mirrors lead
-(doc/failures/dco_bias_noise.rst). At tt the controller's dither
-measurement read the threshold's gain high, so the near-lock gains came out
-low and the bandwidth misses its row (doc/failures/model_threshold_gain_noise.rst).
+squares to about the total. The jitter meets its row at every corner, by
+0.48 ps at ff_cold, where dco_core's own tail mirrors lead; the main tail's
+diode and its copy were widened for it (doc/failures/dco_bias_noise.rst).
+The controller's three dither windows set the near-lock gains
+(doc/failures/threshold_gain_sigma_delta.rst). The bandwidth meets its row
+at tt by 0.01 MHz in this run: the gains follow the calibration's own
+noise, and the same corner read 3.40 MHz on the design of 5279f97, whose
+DCO differed only in that diode. The gains come from a cold start around a
+plant with the ring's white FM; with its estimated flicker FM added as
+well, the calibration fails at tt in 6 of 8 seeds
+(doc/failures/calibration_ring_flicker.rst), and the bench prints that run
+beside the rows (at seed 1 it calibrated at tt and ss_hot and ended in
+cal_fail at ff_cold).
 The figure of merit is 10 log10((jitter / 1 s)^2 (power / 1 mW)) on the
 ring with its loads, the TDC and the reference buffer. The plot gives the
 locked loop's phase noise by source at the corner with the most jitter.
@@ -461,19 +469,22 @@ codes each way, turning each time the error passes 4 codes from the
 threshold. The time of 8 such legs gives G = 64 / (s X), X being their
 cycles less 42, and Kp = 0.17 / G and Ki = 0.005 / G are loaded. After a
 second lock the fine code carries a dither of 0.5 / G codes that alternates
-every cycle for 2048 cycles. Its correlation with the error gives the TDC's
-gain on the lock threshold, where the jitter and not the step sets it, and
-the gains are divided by it (held to 1 to 4). After a third lock the gates
-open in phase order. A G outside 0.04 to 0.6, a band search that finds no
+every cycle for 2048 cycles. Its correlations with the error and with the
+fine code on the DAC give the loop's gain on the lock threshold, where the
+jitter and not the step sets it, and the near-lock gains follow from it
+(held to between a quarter of the step's gains and the step's). The window
+runs three times, each on the gains of the one before. After the last the
+gates open in phase order. A G outside 0.04 to 0.6, a band search that finds no
 band, or a lock that does not come within 8191 cycles sets cal_fail, parks
 the DCO in the nearest band and keeps the gates closed until a reset or a
 recalibration command. Every later relock has the same timeout: a relock on
 the retained codes that runs out reruns the cold start. A recalibration
 command is held until the sequencer reaches lock or cal_fail.
 
-The plot shows a cold start at tt with N = 6 in the logic bench: the band
+The plot shows a cold start at tt with N = 6 in the logic bench of the
+clean-clone CI run of ac0dd4f (RTL around the bench's plant): the band
 search from band 31, the fine search, the restart, the loop-gain legs, the
-dither window and the gates opening.
+three dither windows and the gates opening.
 
 .. image:: plots/cold_start.png
 
@@ -581,21 +592,20 @@ Band table +20 % in standby   release to lock on the retained band  1,007     st
 
 The figures above come from schematics. The DCO core is not drawn yet, so no
 figure is from an extracted layout. The standby, power and flow rows have no
-bench yet. The model's jitter misses its row at ff_cold (15.1 ps against 14),
-where dco_core's own tail mirrors lead once the bias lines are filtered
-(doc/failures/dco_bias_noise.rst), and its bandwidth at tt (2.7 MHz against
-3), where the controller's dither read the threshold's gain high under the
-ring's noise (doc/failures/model_threshold_gain_noise.rst). The model's limit cycle with the
+bench yet. The model's rows are met at every corner; the bandwidth at tt
+by 0.01 MHz in the CI run of ac0dd4f, and the gains behind it come from a
+calibration around a plant without the ring's flicker FM, with which the
+calibration fails (doc/failures/calibration_ring_flicker.rst). The model's limit cycle with the
 measured carries is 34.3 ps against 20, set by the fine DAC's DNL of
 +0.6 LSB at its 384 carry and the high G of the ff crossings, so the DNL at
 the binary carries must come down before the DAC is drawn
 (doc/failures/dco_dac_carry_loop.rst). The phase spacing over the 30-sample
-mismatch run meets its row on the present draws (3.46 degrees) and missed it
+mismatch run meets its row on the present draws (3.56 degrees) and missed it
 on the earlier ones (4.44 degrees), and the first inverter of each clock
 gate cannot grow further without taking the ss_hot top band under 880 MHz
 (doc/failures/clk_quadrature_mismatch.rst).
 The drift allowance is missed at ss with low resistance and capacitance,
-125 C and 1.71 V (-1.55 %), where the ring's tails run in triode and the
+125 C and 1.71 V (-1.04 %), where the ring's tails run in triode and the
 ring follows the supply. A fix that meets it moves the ff_cold lock code
 next to the 512 carry of the fine DAC and waits for the fine-code
 sigma-delta modulator (doc/failures/dco_drift_ss_low_rc.rst). Every open

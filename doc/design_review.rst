@@ -811,9 +811,8 @@ f1f2b46.
 ---------------------------
 
 Building the model bench and taking the loop bench's ff_cold miss to its
-cause gave three findings in the controller. The figures are from signoff
-sim of the loop, logic and model benches on the schematics and the RTL as
-mended, before the clean-clone CI run that the README names.
+cause gave three findings in the controller. The figures after each fix
+are from the clean-clone CI run of ac0dd4f (schematics, RTL as mended).
 
 .. list-table::
    :header-rows: 1
@@ -832,8 +831,8 @@ mended, before the clean-clone CI run that the README names.
        535b3f0, model agreement 15.8 %.
      - The sign counts as the code past the range for its first three
        readings on a side and as 12 codes from the fourth, after the first
-       correction has reached the phase: settling fit 10.4 %, model
-       agreement 5.4 % at ff_cold
+       correction has reached the phase: settling fit 6.7 %, model
+       agreement 3.5 % at ff_cold
        (doc/failures/loop_sign_weight_at_range_edge.rst).
      - cocotb sign_slews_from_the_fourth_reading; tests/test_loop_model.py;
        loop bench rows settle_fit and model_agreement.
@@ -848,8 +847,8 @@ mended, before the clean-clone CI run that the README names.
      - The dither window correlates the fine code on the DAC with the
        dither too, the near-lock gains are 0.7 alpha F / (-S), and the
        window runs three times, each on the gains of the one before:
-       bandwidth 3.40, 5.32 and 3.86 MHz at tt, ss_hot and ff_cold,
-       lock_noise_tt 2.24 against 1.99
+       bandwidth 3.01, 5.58 and 3.97 MHz at tt, ss_hot and ff_cold (3.40 at
+       tt on the design of 5279f97), lock_noise_tt 2.24 against 1.99
        (doc/failures/threshold_gain_sigma_delta.rst).
      - logic bench lock_noise_tt and lock_noise_ss_hot; model bench rows
        bandwidth and peaking.

@@ -44,10 +44,16 @@ logic bench at tt and the model bench at the three corners (schematic):
    ff_cold: with K near g^p, p about 0.5 from the two windows, each window
    leaves -p of the error of the one before, and the second overshot.
 3. Three windows, each on the gains of the one before (NEAR_PASSES): the
-   bandwidth reads 3.40, 5.32 and 3.86 MHz and the peaking 1.52, 1.14 and
-   1.25 dB at tt, ss_hot and ff_cold; lock_noise_tt reads 2.24 against the
+   bandwidth read 3.40, 5.32 and 3.86 MHz and the peaking 1.52, 1.14 and
+   1.25 dB at tt, ss_hot and ff_cold; lock_noise_tt read 2.24 against the
    plant's slope of 1.99 and lock_noise_ss_hot 1.37 against 1.55, and every
-   logic case passes. Calibration takes about 4,100 cycles more, 41 us.
+   logic case passed. Calibration takes about 4,100 cycles more, 41 us. In
+   the clean-clone CI run of ac0dd4f, after the DCO's tail diode was
+   widened (doc/failures/dco_bias_noise.rst), the bandwidth reads 3.01,
+   5.58 and 3.97 MHz and the peaking 1.14, 1.20 and 1.19 dB: there the
+   cold start at tt read G 17.5 % low against 13.0 % before, and the
+   near-lock gains follow the dither windows' own noise, about 6 % in the
+   threshold's gain a window at tt (bench/relock.py, seeds 1 to 8).
 
 What the fix does not do. The model bench's relock plant carries the
 ring's white FM but not its flicker FM, with which the calibration fails

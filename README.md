@@ -41,67 +41,60 @@ closes the loop.
 ---------
 
 The figures below come from `signoff run signoff/agrquad.toml` in `.ci/run`
-on a clean clone of 535b3f0 with an empty HOME, on the schematics (no
+on a clean clone of ac0dd4f with an empty HOME, on the schematics (no
 layout is drawn yet), except the model figures. The corners are tt
 (27 C, 1.80 V), ss_hot (125 C, 1.71 V) and ff_cold (-40 C, 1.89 V). A figure
 outside its limit is marked "missed" and is listed in `signoff/pending`.
-The verdicts were SIGNOFF FAIL for agrquad and SIGNOFF OPEN for the
-crossings (10 of 11 items). Of agrquad's 57 items 47 passed. Two failures
-are not on the pending list. The behavioural ring's fit to the step run at
-ff_cold reads 20.9 % against 20, a row met before the DCO's bias lines were
-filtered and degenerated, which moved the ff_cold lock point; the step there
-lands beside the TDC's lowest threshold (step_tdc_edge in
-`signoff/pending`). And the model-row fault of that commit, a standby
-pull-down on the filtered vbn line, made the model bench exit, which
-signoff counts as no value rather than a failed row. The fault was replaced
-in 1f52d76 by the ring's feet at half their length, which takes the model's
-jitter at tt from 13.58 to 16.38 ps (`signoff sim` on a patched copy), and
-`signoff run --only faults` on a clean clone of 1f52d76 reran the model
-bench with it: 16.38, 10.80 and 25.16 ps of jitter at tt, ss_hot and
-ff_cold, and a relock of 1.259 us at ff_cold. That run ended in SIGNOFF FAIL
-without a verdict on any fault, since its clean baseline, which reruns every
-bench, had not finished within its 60 minutes, so the kept fault has not
-been judged by signoff yet.
+The verdicts were SIGNOFF OPEN for agrquad and for the crossings (10 of 11
+items). Of agrquad's 57 items 50 passed; the seven left open are all on the
+pending list (the standby and power rows, whose benches are not built, the
+four flow rows, and the limit cycle). The three faults were each caught,
+the model-row fault among them: the ring's feet at half their length take
+the model's jitter at tt from 11.61 ps over its 14 ps (14.96 ps in
+`signoff sim` on a patched copy). The bandwidth at tt meets its 3 MHz by
+0.01 MHz in this run; it follows the calibration's own noise, and read 3.40
+MHz on the design of 5279f97, whose DCO differed only in the tail mirror's
+diode.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| Band cover, low end (MHz) | at most 500 | 271.9 | 210.3 | 358.4 | dco |
-| Band cover, high end (MHz) | at least 800, 880 at ss_hot | 1111.0 | 886.9 | 1408.4 | dco |
-| Band overlap (% of fine range) | at least 25 | 84.3 | 80.5 | 85.9 | dco |
-| Fine range (% of frequency) | | 52.4 | 41.0 | 68.3 | dco |
-| Lock code margin at 500 MHz (%) | at least 12.5 | 44.6 | 45.2 | 40.8 | dco |
-| Lock code margin at 800 MHz (%) | at least 12.5 | 44.9 | 42.0 | 45.6 | dco |
+| Band cover, low end (MHz) | at most 500 | 272.2 | 210.4 | 359.0 | dco |
+| Band cover, high end (MHz) | at least 800, 880 at ss_hot | 1111.1 | 887.0 | 1408.7 | dco |
+| Band overlap (% of fine range) | at least 25 | 84.4 | 80.6 | 86.0 | dco |
+| Fine range (% of frequency) | | 52.6 | 41.1 | 68.7 | dco |
+| Lock code margin at 500 MHz (%) | at least 12.5 | 44.6 | 45.2 | 40.7 | dco |
+| Lock code margin at 800 MHz (%) | at least 12.5 | 44.9 | 42.2 | 45.6 | dco |
 | Band step (%) | | 8.5 | 8.5 | 8.6 | dco |
-| Drift at fixed codes (%) | | 3.9 | 8.4 | 8.2 | dco |
-| Supply pushing at the 800 MHz lock code, -40 C (% per 100 mV) | | 2.14 | 4.67 | 0.36 | dco |
-| Drift allowance (%) | at least 0 | 36.3 | 15.6 | 43.4 | dco |
-| Restart error 50 ns after a long clamp (%) | at most 0.01 | 0.0003 | 0.0024 | 0.0021 | dco |
-| Frequency step when the gates open (%) | at most 0.05 | 0.0002 | 0.0014 | 0.0155 | dco |
-| DAC carry step (ps) | at most 25 | 4.9 | 6.9 | 5.5 | dco_step |
+| Drift at fixed codes (%) | | 3.8 | 8.4 | 8.1 | dco |
+| Supply pushing at the 800 MHz lock code, -40 C (% per 100 mV) | | 2.14 | 4.64 | 0.37 | dco |
+| Drift allowance (%) | at least 0 | 36.4 | 15.8 | 43.9 | dco |
+| Restart error 50 ns after a long clamp (%) | at most 0.01 | 0.0003 | 0.0023 | 0.0019 | dco |
+| Frequency step when the gates open (%) | at most 0.05 | 0.0003 | 0.0014 | 0.0151 | dco |
+| DAC carry step (ps) | at most 25 | 4.8 | 6.9 | 5.7 | dco_step |
 | DAC DNL at the binary carries (LSB) | at most 1 | 0.54 | 0.78 | 0.73 | dco_step |
-| DCO settling after a 64-code step (ns, to 5 %) | | 4.2 | 5.6 | 2.6 | loop, lag run |
+| DCO settling after a 64-code step (ns, to 5 %) | | 4.2 | 5.6 | 3.8 | loop, lag run |
 | TDC step (ps) | at most 45, 20 to 30 at tt | 27.6 | 35.7 | 21.2 | tdc |
 | TDC threshold offset (ps) | -25 to 25 | -4.5 | 3.9 | -10.6 | tdc |
-| Phase spacing error without mismatch (deg) | at most 4 | 0.10 | 0.06 | 0.06 | quadrature |
-| Phase spacing error over 30 mismatch samples (deg) | at most 4 | 3.46 | | | quadrature |
-| Duty cycle, worst phase (%) | 50 +/- 2, stretch | 52.3 | 53.1 | 52.4 | quadrature |
-| Lock wander, 20 judged cycles (ps p-p) | at most 50 | 22.2 | 31.1 | 14.7 | loop, carry run |
-| Deterministic jitter, worst phase (ps p-p) | at most 35 | 25.7 | 34.2 | 17.1 | loop, carry run |
-| Model against transistors (%) | at most 20 | 5.4 | 7.8 | 15.8 | loop, step run |
+| Phase spacing error without mismatch (deg) | at most 4 | 0.09 | 0.06 | 0.15 | quadrature |
+| Phase spacing error over 30 mismatch samples (deg) | at most 4 | 3.56 |  |  | quadrature |
+| Duty cycle, worst phase (%) | 50 +/- 2, stretch | 52.2 | 53.1 | 52.4 | quadrature |
+| Lock wander, 20 judged cycles (ps p-p) | at most 50 | 22.3 | 31.2 | 14.2 | loop, carry run |
+| Deterministic jitter, worst phase (ps p-p) | at most 35 | 25.4 | 34.4 | 17.0 | loop, carry run |
+| Model against transistors (%) | at most 20 | 3.2 | 5.2 | 3.5 | loop, step run |
 | Loop closure off the threshold (TDC steps) | at most 1 | 0.01 | 0.01 | 0.02 | loop, carry and step runs |
 | Miscounted divider cycles, wrong-sign corrections | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, carry and step runs |
-| Corrections judged for sign | at least 1 | 4 | 4 | 4 | loop, carry and step runs |
+| Corrections judged for sign | at least 1 | 4 | 4 | 5 | loop, carry and step runs |
 | Settling cycles over the model's | at most 2 | 0 | 1 | 0 | loop, settling run |
-| Settling run wander, last 20 cycles (ps p-p) | at most 50 | 14.7 | 11.3 | 10.4 | loop, settling run |
-| Behavioural ring against the step run (%) | at most 20 | 10.2 | 7.0 | 20.9, missed | loop, settling and step runs |
+| Settling run wander, last 20 cycles (ps p-p) | at most 50 | 12.1 | 15.1 | 11.5 | loop, settling run |
+| Behavioural ring against the step run (%) | at most 20 | 9.4 | 7.6 | 6.7 | loop, settling and step runs |
 | Carry run: carry, N, band | | 384, 5, 17 | 384, 5, 9 | 384, 8, 11 | loop, carry run |
-| Carry run: reference offset (%) | | -0.429 | +1.033 | -0.136 | loop, carry run |
+| Carry run: reference offset (%) | | -0.413 | +1.032 | -0.142 | loop, carry run |
 | Limit cycle with the DAC's carries (ps p-p) | at most 20 | 34.3, missed | | | logic, model at every corner and crossing |
 | Logic bench failures, cases, reset unknowns | 0, at least 8, 0 | 0, 25, 0 | | | logic |
-| Integrated jitter, 10 kHz to 50 MHz (ps rms) | at most 14 | 13.58 | 9.10 | 15.13, missed | model (estimate from device noise) |
-| Closed-loop bandwidth at the near-lock gains (MHz) | 3 to 6 | 2.71, missed | 3.79 | 3.86 | model, phase modulation with noise |
-| Closed-loop peaking at the near-lock gains (dB) | at most 2 | 1.56 | 1.21 | 1.25 | model, phase modulation with noise |
-| Relock after a 0.2 % drift, worse sign (us) | at most 1 | 0.509 | 0.639 | 0.569 | model, RTL in cocotb |
+| Integrated jitter, 10 kHz to 50 MHz (ps rms) | at most 14 | 11.61 | 7.96 | 13.52 | model (estimate from device noise) |
+| Closed-loop bandwidth at the near-lock gains (MHz) | 3 to 6 | 3.01 | 5.58 | 3.97 | model, phase modulation with noise |
+| Closed-loop peaking at the near-lock gains (dB) | at most 2 | 1.14 | 1.20 | 1.19 | model, phase modulation with noise |
+| Relock after a 0.2 % drift, worse sign (us) | at most 1 | 0.529 | 0.659 | 0.529 | model, RTL in cocotb |
 
 The jitter, bandwidth, peaking and relock figures are the model bench's
 (datasheet section 8): device noise estimated from the ring's impulse
@@ -142,7 +135,7 @@ it runs 30 fixed-seed mismatch samples. Each sample probes its ring at the
 corner's typed-in code and moves the fine code once on the nominal gain, in
 one ngspice session with its judged run, since runs in sessions of their own
 drew other mismatch (doc/failures/clk_quadrature_bench_code.rst). The
-worst spacing over the 30 samples is 3.46 degrees (sample 15). The DAC's
+worst spacing over the 30 samples is 3.56 degrees (sample 15). The DAC's
 final drivers added 80 devices ahead of the clock path in the netlist, so
 the same seeds now draw other mismatch on the clock gates, and the earlier
 draws missed the row on two samples, at 4.15 and 4.44 degrees, with the
@@ -160,13 +153,13 @@ low resistance and capacitance at 125 C and 1.71 V.
 
 | Figure | Limit | ss crossing | ff crossing |
 |---|---|---|---|
-| Band cover, low end (MHz) | at most 500 | 210.2 | 442.9 |
-| Band cover, high end (MHz) | at least 800 | 884.2 | 1268.1 |
-| Band overlap (% of fine range) | at least 25 | 80.3 | 82.3 |
-| Lock code margin at 500 MHz (%) | at least 12.5 | 40.9 | 23.3 |
-| Lock code margin at 800 MHz (%) | at least 12.5 | 40.7 | 42.5 |
-| Drift allowance (%) | at least 0 | 14.8 | 8.0 |
-| Supply pushing (% per 100 mV) | | 4.72 | 0.27 |
+| Band cover, low end (MHz) | at most 500 | 210.8 | 442.7 |
+| Band cover, high end (MHz) | at least 800 | 884.3 | 1268.2 |
+| Band overlap (% of fine range) | at least 25 | 80.3 | 82.4 |
+| Lock code margin at 500 MHz (%) | at least 12.5 | 40.8 | 23.3 |
+| Lock code margin at 800 MHz (%) | at least 12.5 | 40.9 | 42.4 |
+| Drift allowance (%) | at least 0 | 14.9 | 8.4 |
+| Supply pushing (% per 100 mV) | | 4.70 | 0.23 |
 
 The crossings of passives against transistors have their own configuration,
 `signoff/crossings.toml` (run by `make crossings`), with the dco and tdc
@@ -177,16 +170,16 @@ with high resistance and capacitance. Its figures come from the same
 
 | Figure | Limit | ss, low RC, -40 C, 1.71 V | ss, low RC, 125 C, 1.71 V | ff, high RC, 27 C, 1.80 V | ff, high RC, -40 C, 1.89 V |
 |---|---|---|---|---|---|
-| Band cover, low end (MHz) | at most 500 | 417.4 | 427.0 | 145.0 | 118.5 |
-| Band cover, high end (MHz) | at least 800 | 1001.8 | 991.5 | 1150.8 | 1185.6 |
-| Band overlap (% of fine range) | at least 25 | 78.4 | 76.3 | 87.0 | 88.4 |
-| Fine range (% of frequency) | | 25.0 | 24.3 | 98.6 | 130.7 |
-| Band step (%) | | 5.3 | 5.7 | 12.5 | 14.4 |
-| Lock code margin at 500 MHz (%) | at least 12.5 | 38.2 | 41.7 | 42.2 | 42.5 |
-| Lock code margin at 800 MHz (%) | at least 12.5 | 39.6 | 40.0 | 38.3 | 40.8 |
-| Drift at fixed codes (%) | | 9.7 | 9.8 | 12.1 | 11.6 |
-| Supply pushing (% per 100 mV) | | 5.37 | 5.41 | -0.65 | -0.90 |
-| Drift allowance (%) | at least 0 | 0.39 | -1.03, missed | 61.8 | 93.1 |
+| Band cover, low end (MHz) | at most 500 | 418.0 | 427.2 | 145.3 | 118.0 |
+| Band cover, high end (MHz) | at least 800 | 1001.8 | 991.4 | 1150.8 | 1185.6 |
+| Band overlap (% of fine range) | at least 25 | 78.3 | 76.3 | 87.0 | 88.4 |
+| Fine range (% of frequency) | | 25.0 | 24.3 | 99.3 | 131.7 |
+| Band step (%) | | 5.3 | 5.7 | 12.4 | 14.3 |
+| Lock code margin at 500 MHz (%) | at least 12.5 | 38.0 | 41.6 | 42.3 | 42.6 |
+| Lock code margin at 800 MHz (%) | at least 12.5 | 39.6 | 39.9 | 38.4 | 40.9 |
+| Drift at fixed codes (%) | | 9.7 | 9.8 | 12.1 | 11.5 |
+| Supply pushing (% per 100 mV) | | 5.36 | 5.41 | -0.69 | -0.87 |
+| Drift allowance (%) | at least 0 | 0.40 | -1.04, missed | 62.8 | 94.6 |
 | TDC step (ps) | at most 45 | 33.75 | 35.67 | 23.61 | 21.21 |
 | TDC threshold offset (ps) | -25 to 25 | -16.4 | 3.9 | -10.9 | -10.6 |
 
@@ -196,31 +189,34 @@ a share of its time-out. The machine has 8 cores. Both configurations run
 side by side, signoff with `-j 6` for agrquad and `-j 2` for the crossings,
 and every simulator holds one of 8 machine-wide slots while it runs, a
 quarter of them kept for the loop bench (`bench/spice.py`), so no more than
-8 simulator threads ran at once. The sign-off took 33 minutes of wall time
-and about 198 CPU minutes, faults included. The largest share of a
-time-out was the logic bench's, 8.3 of its 30 minutes (28 %); the longest
-bench run was the loop bench at ff_cold, 20.6 of its 150 minutes. The model
-bench takes 5.07, 4.70 and 7.88 CPU minutes, against the dco bench's 5.07,
-4.05 and 8.73 at the same corners, which it is to stay under; that item is
-listed in `signoff/pending`. Machines of one kind differ by more than ten
-times.
+8 simulator threads ran at once. The sign-off took 36 minutes of wall time
+and about 176 CPU minutes before the faults, which took 9.4 minutes more;
+the whole `.ci/run` took 39 minutes. The largest share of a time-out was
+the logic bench's, 8.7 of its 30 minutes (29 %); the longest bench run was
+the loop bench at ff_cold, 17.6 of its 150 minutes. The model bench takes
+5.68, 4.92 and 8.02 CPU minutes, against the dco bench's 4.23, 3.93 and
+8.30 at the same corners, which it is to stay under; that item is listed in
+`signoff/pending`. The CI run of 5279f97 on the same machine took 45
+minutes of sign-off for the same benches, its CPU minutes a third higher
+throughout, the dco and crossings benches included, which had not changed.
+Machines of one kind differ by more than ten times.
 
 | Bench (CPU minutes) | tt | ss_hot | ff_cold | ss crossing | ff crossing |
 |---|---|---|---|---|---|
-| dco | 5.1 | 4.1 | 8.7 | 7.0 | 4.3 |
-| dco_step | 2.8 | 2.5 | 4.1 | | |
-| tdc | 0.25 | 0.23 | 0.28 | | |
-| quadrature, nominal run | 0.37 | 0.32 | 0.47 | | |
-| quadrature, 30 samples at tt | 11.2 in all | | | | |
-| loop | 24.6 | 21.6 | 31.0 | | |
-| model | 5.1 | 4.7 | 7.9 | | |
-| logic (once, no corner) | 6.7 | | | | |
-| faults: logic rerun, tdc reruns, model reruns | 6.8, 0.82 in all, 16.0 in all | | | | |
+| dco | 4.2 | 3.9 | 8.3 | 6.6 | 4.3 |
+| dco_step | 2.9 | 2.4 | 4.0 | | |
+| tdc | 0.23 | 0.23 | 0.28 | | |
+| quadrature, nominal run | 0.38 | 0.32 | 0.45 | | |
+| quadrature, 30 samples at tt | 10.4 in all | | | | |
+| loop | 23.8 | 21.0 | 29.5 | | |
+| model | 5.7 | 4.9 | 8.0 | | |
+| logic (once, no corner) | 8.7 | | | | |
+| faults: logic rerun, tdc reruns, model reruns | 8.6, 0.77 in all, 20.9 in all | | | | |
 
 | Bench, crossings configuration (CPU minutes) | ss, low RC, -40 C | ss, low RC, 125 C | ff, high RC, 27 C | ff, high RC, -40 C |
 |---|---|---|---|---|
-| dco | 6.0 | 3.7 | 4.7 | 10.8 |
-| tdc | 0.23 | 0.25 | 0.25 | 0.28 |
+| dco | 6.4 | 4.1 | 4.1 | 10.2 |
+| tdc | 0.23 | 0.22 | 0.25 | 0.30 |
 
 The loop bench's runs run side by side, one ngspice thread each, after its
 block measurements and its pre-run. The transistor runs take 100 time steps
@@ -231,7 +227,7 @@ dco bench runs on `agrquad_ring`, the ring with every load it drives,
 without the TDC, and takes more than the 5 CPU minutes a corner of the plan
 at ff_cold and at the ss crossings of the crossings configuration, after
 three attempts (doc/failures/dco_bench_cpu.rst). The CPU items are listed in
-`signoff/pending`. The closed-loop deck holds 978 MOSFETs (the loop bench's
+`signoff/pending`. The closed-loop deck holds 990 MOSFETs (the loop bench's
 own count through the hierarchy of `agrquad_analog`).
 
 2 Sign-off
