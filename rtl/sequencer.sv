@@ -119,8 +119,8 @@ module sequencer #(
     // gains the loop settles on are those g with g K(g) = alpha. The dither
     // runs NEAR_PASSES times, each window on the near-lock gains of the one
     // before and the first on the step's; with K(g) near g^p, p about 0.5,
-    // each pass leaves -p of the error in the gains before it, so the third
-    // leaves about an eighth of the first's.
+    // each pass leaves -p of the error in the gains before it, so after the
+    // third about an eighth of the step's gains' error is left.
     localparam int DITHER_SETTLE = 16;
     localparam int NEAR_KP       = 7799;   // 0.7 alpha, 16 fractional bits
     localparam int NEAR_KI       = 230;    // 0.7 beta

@@ -160,9 +160,10 @@ class Dut:
     gate_st = Signal(0)
 
 
-def errors_read(walk_ps, noise_ps, count=6, seed=5):
+def errors_read(walk_ps, noise_ps, count=6, seed=5, flicker_s2=0.0, periods=64):
     """Errors the plant reads at COUNT edges with the divider on each edge."""
     ring = Plant(Dut(), load_corner("tt"), seed=seed)
+    ring.set_flicker(flicker_s2, periods, seed=9)
     ring.running, ring.tdc_clear = True, 0
     ring.walk_ps, ring.noise_ps = walk_ps, noise_ps
     for k in range(count):
@@ -212,15 +213,8 @@ def test_walk_stops_with_the_ring_and_restarts_from_zero():
     assert ring.walk == 0.0
 
 
-def flicker_read(flicker_s2, count=6, seed=5, periods=64):
-    ring = Plant(Dut(), load_corner("tt"), seed=seed)
-    ring.set_flicker(flicker_s2, periods, seed=9)
-    ring.running, ring.tdc_clear = True, 0
-    for k in range(count):
-        ring.now = ring.last_div = ring.next_div = k * T_REF_PS
-        ring.div_edges.append(ring.now)
-        ring._read_tdc()
-    return ring, [error for _, error in ring.readings]
+def flicker_read(flicker_s2, count=6, periods=64):
+    return errors_read(0.0, 0.0, count=count, flicker_s2=flicker_s2, periods=periods)
 
 
 def test_flicker_adds_the_noise_models_sequence():
