@@ -198,7 +198,11 @@ the loop bench at ff_cold, 17.6 of its 150 minutes. The model bench takes
 8.30 at the same corners, which it is to stay under; that item is listed in
 `signoff/pending`. The CI run of 5279f97 on the same machine took 45
 minutes of sign-off for the same benches, its CPU minutes a third higher
-throughout, the dco and crossings benches included, which had not changed.
+throughout, the dco and crossings benches included, which had not changed,
+and a clean clone of a3c1911, which changed only docs, a test helper and an
+RTL comment, took 46 minutes in all with its CPU minutes 29 % higher, the
+same verdicts, and the same jitter, bandwidth and ff_cold settling fit,
+the figures compared (ci_wall_time in `signoff/pending`).
 Machines of one kind differ by more than ten times.
 
 | Bench (CPU minutes) | tt | ss_hot | ff_cold | ss crossing | ff crossing |
