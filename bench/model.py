@@ -399,13 +399,13 @@ def main():
     # the first run's gains (calibration_flicker in signoff/pending).
     walk_ps = math.sqrt(noise["walk_s2_per_s"] * T_REF) * 1e12
     white_ps = noise["ref_tdc"]["rss"] * 1e12
-    name = os.environ.get("SIGNOFF_CORNER", folder.name)
+    corner_name = os.environ.get("SIGNOFF_CORNER", folder.name)
     printed = io.StringIO()
     with contextlib.redirect_stdout(printed):
         rtl = relock.run(entry, folder / "relock", n=N_DIV, walk_ps=walk_ps, white_ps=white_ps,
-                         drift=DRIFT, seed=SEED, name=name)
+                         drift=DRIFT, seed=SEED, name=corner_name)
         flickered = relock.run(entry, folder / "relock_flicker", n=N_DIV, walk_ps=walk_ps,
-                               white_ps=white_ps, drift=DRIFT, seed=SEED, name=name,
+                               white_ps=white_ps, drift=DRIFT, seed=SEED, name=corner_name,
                                flicker_s2=noise["flicker_s2"])
     (folder / "relock" / "relock.txt").write_text(printed.getvalue())
     print(f"flicker_run_failures = {len(flickered['failures'])}")

@@ -8,7 +8,7 @@ import numpy as np
 from scipy import signal
 
 import loop_model
-from loop_model import FRACTION, LOCK_POINT, SIGN_ONLY, SLEW_AFTER, TOP_CODE, ModelError
+from loop_model import FRACTION, LOCK_POINT, SLEW_AFTER, TOP_CODE, ModelError
 
 F_LOW      = 10e3         # integration band of the jitter row
 F_HIGH     = 50e6
@@ -203,13 +203,10 @@ def run(gains, n, t_lsb_s, dco_hz, cycles, t_ref_s=10e-9, sources=None, seed=1, 
             error2 = 2 * code - 2 * LOCK_POINT + 1
             beyond = 0
         else:
-            # the sign alone, as loop_model.half_codes and beyond_run
-            side = 1 if reading > 0 else -1
-            if beyond * side >= SLEW_AFTER:
-                error2 = side * SIGN_ONLY
-            else:
-                error2 = (TOP_CODE if side > 0 else 0) * 2 - 2 * LOCK_POINT + 1
-            beyond = side * min(beyond * side + 1, SLEW_AFTER) if beyond * side > 0 else side
+            # the sign alone, rare in lock, so the model's own rule serves here
+            edge, sign = (TOP_CODE, 1) if reading > 0 else (0, 0)
+            error2 = loop_model.half_codes(edge, sign, beyond)
+            beyond = loop_model.beyond_run(beyond, edge, sign)
 
         # PI filter with the fraction's sigma-delta, as loop_model.filter_step
         proportional = (kp_mant * error2 << FRACTION) >> (kp_shift + 1)
