@@ -329,6 +329,19 @@ def bandwidth(loop, reading_rms_s, gain_g):
                 effective=k, alpha=alpha * k, beta=beta * k)
 
 
+def slow_table(noise, group=None):
+    """The ring's slow table (frequencies, PSDs) of one group, or of all three."""
+    figures = noise if group is None else noise[group]
+    return (noise["sweep_hz"], figures["slow_psd_s2"])
+
+
+def free_psd(noise, f_hz, group=None):
+    """Excess-time PSD of the free ring at F_HZ, of one group or of all three."""
+    figures = noise if group is None else noise[group]
+    return (noise_model.dco_psd(f_hz, figures["walk_s2_per_s"], figures["flicker_s2"])
+            + noise_model.slow_psd(f_hz, slow_table(noise, group)))
+
+
 def jitter(loop, noise, effective):
     """Integrated jitter of the quantised loop with noise, and its budget by block."""
     f_ref = 1 / T_REF
@@ -344,9 +357,7 @@ def jitter(loop, noise, effective):
                                                  T_REF, loop["dco_tau_s"])
     budget, spectra = {}, {}
     for group in ("ring", "dac", "bias"):
-        values = noise[group]
-        spectra[group] = np.abs(h_ring) ** 2 * noise_model.dco_psd(
-            f_hz, values["walk_s2_per_s"], values["flicker_s2"])
+        spectra[group] = np.abs(h_ring) ** 2 * free_psd(noise, f_hz, group)
         budget[group] = noise_model.band_rms(f_hz, spectra[group])
     reading = noise["ref_tdc"]["rss"]
     spectra["ref_tdc"] = np.abs(h_ref) ** 2 * noise_model.reading_psd(reading, f_ref)
@@ -406,7 +417,7 @@ def main():
                          drift=DRIFT, seed=SEED, name=corner_name)
         flickered = relock.run(entry, folder / "relock_flicker", n=N_DIV, walk_ps=walk_ps,
                                white_ps=white_ps, drift=DRIFT, seed=SEED, name=corner_name,
-                               flicker_s2=noise["flicker_s2"])
+                               flicker_s2=noise["fit_flicker_s2"])
     (folder / "relock" / "relock.txt").write_text(printed.getvalue())
     print(f"flicker_run_failures = {len(flickered['failures'])}")
     for text in flickered["failures"]:
@@ -434,7 +445,7 @@ def main():
     corner = logic_env.Corner("measured", entry)
     band = blocks["band"]
     sources = noise_model.Sources(noise["walk_s2_per_s"], noise["flicker_s2"],
-                                  noise["ref_tdc"]["rss"])
+                                  noise["ref_tdc"]["rss"], slow_table(noise))
     # the gains the filter runs on at the end of the cold start, the near-lock
     # ones where the controller loaded them, and the step's for comparison
     loop = loop_setup(corner, band, loop_model.Gains(*live_gains), blocks["lsb"],
@@ -463,13 +474,12 @@ def main():
     print(f"peaking_step_gains_db = {measured['peaking_db']:.2f}")
     # free-running ring by source, and the locked loop, at a few offsets
     for group in ("ring", "dac", "bias"):
-        free = noise_model.dco_psd(1e6, noise[group]["walk_s2_per_s"], noise[group]["flicker_s2"])
-        level = float(noise_model.phase_noise_dbc(free, TARGET))
+        level = float(noise_model.phase_noise_dbc(free_psd(noise, 1e6, group), TARGET))
         print(f"free_{group}_group_1mhz_dbc = {level:.1f}")
     print(f"flicker_corner_khz = {noise['flicker_corner_hz'] / 1e3:.0f}")
     for offset in OFFSETS:
         label = f"{offset / 1e6:g}".replace(".", "p")
-        free = noise_model.dco_psd(offset, noise["walk_s2_per_s"], noise["flicker_s2"])
+        free = free_psd(noise, offset)
         locked_psd = np.interp(offset, budget["f_hz"], budget["psd"])
         print(f"free_total_{label}mhz_dbc = {float(noise_model.phase_noise_dbc(free, TARGET)):.1f}")
         print(f"locked_{label}mhz_dbc = "

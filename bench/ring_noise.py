@@ -1,7 +1,7 @@
 # ==============================================================================
 # ring_noise.py   Device-noise estimates of the ring, DAC, bias and edges
 # ==============================================================================
-"""Timing noise of agrquad's ring and edge paths, estimated from sensitivities.
+"""Timing noise of agrquad's ring, DAC, bias and edges, estimated from sensitivities.
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so every figure here is an estimate: simulated sensitivities
@@ -24,19 +24,29 @@ The devices fall in three groups by instance name.
 
 Noise reaches the ring by one of two paths.
 
-| Path        | Devices                                       | Estimate                     |
-|-------------|-----------------------------------------------|------------------------------|
-| ring nodes  | inverters, latches, heads, feet, band switches | ISF times held-node noise    |
-| bias lines  | mirrors, base sinks, DAC, bias                 | quasi-static FM through gains |
+| Path        | Devices                                          | Estimate                         |
+|-------------|--------------------------------------------------|----------------------------------|
+| ring nodes  | ring-group devices whose channel ends on a ring  | ISF times signed held-node noise |
+|             | node or on a node one channel away from one      |                                  |
+| bias lines  | mirrors, bases and their resistors, DAC, bias    | quasi-static FM through gains    |
 
-A device on the ring-node path reaches every ring node it drives with one
-sign (an inverter its output, a head or foot the outputs of its stage), so
-its node currents add with the ISF of each node. A device behind the bias
-lines moves heads and feet the opposite ways, so it enters through the
-measured gain of the ring's frequency to the four line voltages instead.
-That path holds the noise below the lines' bandwidth alone, which is what
-sets the walk there, since the lines filter the noise near the ring's
-harmonics.
+The main switches of a stage share its head and its foot, so a switch's
+channel noise enters one ring node and leaves its complement, whose ISF
+has the other sign. Each ring-node device's current therefore reaches the
+four held nodes through signed transfers, read with an AC source across
+its channel, and its channel PSD comes from the held nodes' .noise. A
+device behind the bias lines moves heads and feet the opposite ways, so it
+enters through the measured gain of the ring's frequency to the four line
+voltages instead; the probe sums the lines with their signs.
+
+Every .noise is a sweep of SWEEP_POINTS a decade over SWEEP. A ring-node
+device's channel noise is a MOSFET's white and 1/f noise, fitted over the
+whole sweep. The line path is shaped by the lines' own filters (the vbn
+line's pole lies near 85 kHz), so its frequency noise is kept as the
+sweep: its level at the top of the sweep is white FM, and what lies above
+that level below the top is the slow table (slow_psd_s2) that the noise
+model draws as it is. The white and flicker fits of the line path over the
+same sweep are printed for the free ring's summary and the relock plant.
 """
 import math
 import re
@@ -77,18 +87,19 @@ INJECT_HOLD    = 4e-9
 LEAST_MOVE     = 1e-4        # volts an injection must move its own line
 BIAS_POINTS    = 8
 HOLD_OHM       = 10.0
-NOISE_FREQS    = (1e4, 1e7)  # flicker and white points of the fit
-BAND_SHARE     = 0.01        # each .noise integrates over this share of its frequency
-CONTRIBUTORS   = 10          # devices listed by their share of the walk and flicker
+SWEEP          = (1e3, 1e8)  # every .noise runs over this band
+SWEEP_POINTS   = 5           # points a decade
+TRANSFER_FREQ  = 1e6         # signed transfers of the ring-node devices
+LEAST_TRANSFER = 1e-3        # smaller transfers need not be real
+BAND_SHARE     = 0.01        # the edge stages' .noise integrates over this share of its frequency
+CONTRIBUTORS   = 10          # devices listed by their share of the free ring's noise
 OFFSETS        = (1e5, 1e6)  # offsets of the free ring's phase noise in the log
+RANK_OFFSET    = 1e6         # devices are ranked by their excess-time PSD here
 
-# Line-path devices of dco_core, by the name after "xm". The feet's mirror
-# (main_ndiode, main_copy) reaches the ring nodes with one sign, so either path
-# can take it: at tt the ring-node path gave 3 times the walk (it lets the
-# noise near the ring's harmonics through the line) and 2 times the flicker.
+# DAC devices of dco_core, by the name after "xm"
 DAC_PATTERN  = re.compile(r"^xm(dac_feed|dac_diode|gate_src|gate_stack|split|trim|leg|to_main|"
-                          r"to_latch|dum_main|dum_latch|inv_|pass_)")
-LINE_PATTERN = re.compile(r"^xm(main|latch)_(diode|copy|ndiode|base)$")
+                          r"to_latch|dum_main|dum_latch|inv_|pass_|drv_|keep_|therm|delay)")
+SUPPLIES     = ("vdd", "vss", "0")
 # ngspice's BSIM4 gives NaN for the channel noise of a band switch that is on
 # at zero drain voltage. Such a switch reaches the ring only through its
 # capacitor, so its noise is read as none and the run names it.
@@ -240,20 +251,51 @@ def fit_white_flicker(freqs, psd):
     return max(float(white), 0.0), max(float(flicker), 0.0)
 
 
-def node_sensitivity(isf, psd):
+def node_sensitivity(isf, amplitude):
     """Sensitivity of excess time to one device at each bias point.
 
-    ISF (nodes x points) in s/C and PSD (nodes x points) the one-sided PSD
-    in A^2/Hz of the device's current into each node. Currents of one device
-    add with one sign, so the result is sum(h sqrt(S)) over the nodes.
+    ISF (nodes x points) in s/C and AMPLITUDE (nodes x points) the signed
+    amplitude t sqrt(S) in A/sqrt(Hz) of the device's current into each
+    node, t being the share of its channel current that reaches the node.
+    The result is sum(h t sqrt(S)) over the nodes, so a current that enters
+    one node and leaves its complement, whose ISF has the other sign, adds.
     """
     isf = np.asarray(isf, dtype=float)
-    psd = np.asarray(psd, dtype=float)
-    if isf.ndim != 2 or isf.shape != psd.shape or isf.size == 0:
-        raise NoiseError("ISF and PSD must be equal tables of nodes by bias points")
-    if not (np.all(np.isfinite(isf)) and np.all(np.isfinite(psd))) or np.any(psd < 0):
-        raise NoiseError("ISF and PSD must be finite, the PSD not negative")
-    return np.sum(isf * np.sqrt(psd), axis=0)
+    amplitude = np.asarray(amplitude, dtype=float)
+    if isf.ndim != 2 or isf.shape != amplitude.shape or isf.size == 0:
+        raise NoiseError("ISF and amplitudes must be equal tables of nodes by bias points")
+    if not (np.all(np.isfinite(isf)) and np.all(np.isfinite(amplitude))):
+        raise NoiseError("ISF and amplitudes must be finite")
+    return np.sum(isf * amplitude, axis=0)
+
+
+def channel_psd(node_psd, transfers):
+    """One-sided PSD of a device's channel current from the PSDs it gives the held nodes.
+
+    NODE_PSD (frequencies x nodes) in A^2/Hz holds what .noise reads at each
+    node, TRANSFERS (nodes) the signed share of the channel current that
+    reaches each. Each node reads t^2 S, so S is fitted over the nodes.
+    """
+    node_psd = np.asarray(node_psd, dtype=float)
+    transfers = np.asarray(transfers, dtype=float)
+    if node_psd.ndim != 2 or transfers.shape != (node_psd.shape[1],):
+        raise NoiseError("need one transfer for each node of the PSD table")
+    if not (np.all(np.isfinite(node_psd)) and np.all(np.isfinite(transfers))) \
+            or np.any(node_psd < 0):
+        raise NoiseError("PSDs and transfers must be finite, the PSDs not negative")
+    weight = float(np.sum(transfers ** 2))
+    if weight == 0.0:
+        if np.any(node_psd > 0):
+            raise NoiseError("a device with noise at the nodes has no transfer to them")
+        return np.zeros(node_psd.shape[0])
+    return np.sum(node_psd, axis=1) / weight
+
+
+def signed_amplitudes(transfers, level):
+    """Amplitude t sqrt(LEVEL) of a device's current into each node, with its sign."""
+    if not (np.isfinite(level) and level >= 0):
+        raise NoiseError("a noise level must be finite and not negative")
+    return np.asarray(transfers, dtype=float) * math.sqrt(level)
 
 
 def walk_coefficient(sensitivity):
@@ -289,6 +331,61 @@ def quasi_static(white_hz2, flicker_hz2, f0):
     return float(white_hz2 / (2.0 * f0 ** 2)), float(flicker_hz2 / (4.0 * math.pi ** 2 * f0 ** 2))
 
 
+def line_split(freqs, psd_hz2, f0):
+    """White FM walk c and slow excess-time PSD (s^2/Hz) of a line-path frequency noise.
+
+    PSD_HZ2 (Hz^2/Hz) is swept over FREQS, rising. Its level at the top of
+    the sweep is white FM, taken as c; what lies above that level below the
+    top is returned as the excess-time PSD S / ((2 pi f)^2 f0^2), point by
+    point, and what lies below it is read as that level, which errs on the
+    safe side.
+    """
+    freqs = np.asarray(freqs, dtype=float)
+    psd_hz2 = np.asarray(psd_hz2, dtype=float)
+    f0 = measurements._positive(f0, "frequency")
+    if freqs.ndim != 1 or freqs.shape != psd_hz2.shape or freqs.size < 2:
+        raise NoiseError("need two or more frequencies, each with one PSD")
+    if not (np.all(np.isfinite(freqs)) and np.all(np.isfinite(psd_hz2))) \
+            or np.any(psd_hz2 < 0):
+        raise NoiseError("frequencies and PSD must be finite, the PSD not negative")
+    if freqs[0] <= 0 or np.any(np.diff(freqs) <= 0):
+        raise NoiseError("frequencies must be positive and rising")
+    top = float(psd_hz2[-1])
+    walk, _ = quasi_static(top, 0.0, f0)
+    slow = np.maximum(psd_hz2 - top, 0.0) / ((2.0 * math.pi * freqs) ** 2 * f0 ** 2)
+    return walk, slow
+
+
+def free_psd(offsets, walk, flicker, freqs=None, slow=None):
+    """One-sided excess-time PSD (s^2/Hz) of the free ring at OFFSETS.
+
+    The walk and flicker give c / (2 pi^2 f^2) + k / f^3, and the slow
+    table SLOW over FREQS adds on a log-log interpolation, with nothing
+    outside it.
+    """
+    scalar = np.ndim(offsets) == 0
+    offsets = np.atleast_1d(np.asarray(offsets, dtype=float))
+    if np.any(~np.isfinite(offsets)) or np.any(offsets <= 0):
+        raise NoiseError("offsets must be positive")
+    for value in (walk, flicker):
+        if not (np.isfinite(value) and value >= 0):
+            raise NoiseError("walk and flicker must be finite and not negative")
+    psd = walk / (2.0 * math.pi ** 2 * offsets ** 2) + flicker / offsets ** 3
+    if slow is not None:
+        freqs = np.asarray(freqs, dtype=float)
+        slow = np.asarray(slow, dtype=float)
+        if freqs.ndim != 1 or freqs.shape != slow.shape or freqs.size < 2 \
+                or np.any(np.diff(freqs) <= 0) or freqs[0] <= 0 \
+                or not np.all(np.isfinite(slow)) or np.any(slow < 0):
+            raise NoiseError("the slow table needs rising frequencies and finite PSDs")
+        inside = (offsets >= freqs[0]) & (offsets <= freqs[-1])
+        floor = np.maximum(slow, 1e-300)
+        values = np.exp(np.interp(np.log(offsets[inside]), np.log(freqs), np.log(floor)))
+        values[np.interp(offsets[inside], freqs, slow) == 0] = 0.0
+        psd[inside] += values
+    return float(psd[0]) if scalar else psd
+
+
 def flicker_corner(walk, flicker):
     """Offset in Hz where the flicker PSD k / f^3 meets the white c / (2 pi^2 f^2)."""
     walk = measurements._positive(walk, "walk coefficient")
@@ -297,14 +394,11 @@ def flicker_corner(walk, flicker):
     return float(2.0 * math.pi ** 2 * flicker / walk)
 
 
-def phase_noise_dbc(f0, walk, flicker, offset):
-    """Single-sideband phase noise in dBc/Hz at OFFSET of a free ring with these coefficients."""
-    for value, name in ((f0, "frequency"), (offset, "offset"), (walk, "walk coefficient")):
-        measurements._positive(value, name)
-    if not (np.isfinite(flicker) and flicker >= 0):
-        raise NoiseError("flicker coefficient must be finite and not negative")
-    excess = walk / (2.0 * math.pi ** 2 * offset ** 2) + flicker / offset ** 3
-    return float(10.0 * math.log10((2.0 * math.pi * f0) ** 2 * excess / 2.0))
+def phase_noise_dbc(f0, psd):
+    """Single-sideband phase noise in dBc/Hz of an excess-time PSD (s^2/Hz) at carrier F0."""
+    measurements._positive(f0, "frequency")
+    measurements._positive(psd, "excess-time PSD")
+    return float(10.0 * math.log10((2.0 * math.pi * f0) ** 2 * psd / 2.0))
 
 
 def line_gains(frequency_shifts, line_shifts):
@@ -353,19 +447,34 @@ def rss(values):
 # Device names and .noise output
 # ------------------------------------------------------------------------------
 def device_group(name):
-    """'ring', 'dac' or 'bias' of an instance path, and whether it sits behind the bias lines."""
+    """'ring', 'dac' or 'bias' of an instance path."""
     parts = name.lower().split(".")
     if parts and parts[0] == "xring":
         parts = parts[1:]
     if len(parts) < 2:
         raise NoiseError(f"no group for device {name!r}")
     if parts[0] == "xbias":
-        return "bias", True
+        return "bias"
     if parts[0] == "xdco":
-        if DAC_PATTERN.match(parts[1]):
-            return "dac", True
-        return "ring", bool(LINE_PATTERN.match(parts[1]))
+        return "dac" if DAC_PATTERN.match(parts[1]) else "ring"
     raise NoiseError(f"no group for device {name!r}")
+
+
+def _own_devices(found):
+    """Keys of FOUND that name a device, not one of its generators.
+
+    A generator adds '.id' or '_thermal' and the like to its device's key,
+    so a key whose name less its last field is another key's is left out.
+    """
+    own = []
+    for key in found:
+        cuts = [key.rfind("."), key.rfind("_")]
+        if any(cut > 0 and key[:cut] in found for cut in cuts):
+            continue
+        if len(key.split(".")) < 3:
+            raise NoiseError(f"noise output of no device: {key}")
+        own.append(key)
+    return own
 
 
 def device_noise(text, band, voided=None):
@@ -373,9 +482,7 @@ def device_noise(text, band, voided=None):
 
     TEXT holds ngspice's 'onoise_total' lines over a band BAND wide, one
     for each device and one for each of its generators. A MOSFET reads
-    'onoise_total.m.<path>.<model>', a resistor 'onoise_total_r.<path>.<body>',
-    and a generator adds '.id' or '_thermal' and the like to its device,
-    so a line whose name less its last field is another line's is left out.
+    'onoise_total.m.<path>.<model>', a resistor 'onoise_total_r.<path>.<body>'.
     A NaN is refused, except for a device matching VOID_PATTERN, which is
     read as no noise and added to the set VOIDED.
     """
@@ -386,17 +493,13 @@ def device_noise(text, band, voided=None):
         if match:
             found[match.group(1).lower()] = match.group(2)
     devices = {}
-    for key, value in found.items():
-        cuts = [key.rfind("."), key.rfind("_")]
-        if any(cut > 0 and key[:cut] in found for cut in cuts):
-            continue
-        parts = key.split(".")
-        if len(parts) < 3:
-            raise NoiseError(f"noise line of no device: {key}")
+    for key in _own_devices(found):
+        value = found[key]
         try:
             rms_value = float(value)
         except ValueError as error:
             raise NoiseError(f"garbled noise line {key} = {value}") from error
+        parts = key.split(".")
         name = ".".join(parts[1:-1])
         if math.isnan(rms_value) and voided is not None and VOID_PATTERN.match(parts[-2]):
             voided.add(name)
@@ -407,6 +510,152 @@ def device_noise(text, band, voided=None):
     if not devices:
         raise NoiseError("the noise summary names no device")
     return devices
+
+
+def read_raw(text):
+    """(names, values) of an ngspice ASCII raw file of one real plot.
+
+    VALUES holds one row a point and one column a vector, in the order of
+    NAMES.
+    """
+    lines = text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise NoiseError("not an ngspice ASCII raw file") from error
+    names = []
+    for line in lines[start:start + count]:
+        fields = line.split()
+        if len(fields) < 2 or fields[0] != str(len(names)):
+            raise NoiseError(f"garbled variable line in a raw file: {line!r}")
+        names.append(fields[1].lower())
+    numbers = " ".join(lines[values_at:]).split()
+    if len(numbers) != points * (count + 1):
+        raise NoiseError(f"a raw file of {count} vectors and {points} points holds "
+                         f"{len(numbers)} numbers")
+    try:
+        table = np.array(numbers, dtype=float).reshape(points, count + 1)
+    except ValueError as error:
+        raise NoiseError("garbled value in a raw file") from error
+    if np.any(table[:, 0] != np.arange(points)):
+        raise NoiseError("the points of a raw file are out of order")
+    return names, table[:, 1:]
+
+
+def device_spectra(text, voided=None):
+    """(frequencies, {device: one-sided PSD}) of a noise sweep's density curves.
+
+    TEXT is the ASCII raw file of ngspice's noise1 plot, whose vectors are
+    'frequency', the totals and 'onoise.m.<path>.<model>' or
+    'onoise_r.<path>.<body>' for each device and generator, in V/sqrt(Hz).
+    A NaN is refused, except for a device matching VOID_PATTERN, read as no
+    noise and added to the set VOIDED.
+    """
+    names, table = read_raw(text)
+    if not names or names[0] != "frequency":
+        raise NoiseError("a noise sweep must start with its frequencies")
+    freqs = table[:, 0]
+    if freqs.size < 2 or np.any(~np.isfinite(freqs)) or freqs[0] <= 0 \
+            or np.any(np.diff(freqs) <= 0):
+        raise NoiseError("a noise sweep needs two or more rising frequencies")
+    found = {}
+    for index, name in enumerate(names):
+        match = re.match(r"^onoise[._](\S+\.\S+)$", name)
+        if match:
+            found[match.group(1)] = table[:, index]
+    devices = {}
+    for key in _own_devices(found):
+        values = found[key]
+        parts = key.split(".")
+        device = ".".join(parts[1:-1])
+        if np.any(np.isnan(values)) and voided is not None and VOID_PATTERN.match(parts[-2]):
+            voided.add(device)
+            values = np.zeros_like(values)
+        if not np.all(np.isfinite(values)) or np.any(values < 0):
+            raise NoiseError(f"garbled noise density of {device}")
+        devices[device] = devices.get(device, 0.0) + values ** 2
+    if not devices:
+        raise NoiseError("the noise sweep names no device")
+    return freqs, devices
+
+
+# ------------------------------------------------------------------------------
+# Channels
+# ------------------------------------------------------------------------------
+def _element_lines(text, cell):
+    """Element lines of subcircuit CELL in TEXT, continuations joined, and its ports."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line.strip())
+    body, ports, inside = [], None, False
+    for line in joined:
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell:
+            ports = [word.lower() for word in words[2:] if "=" not in word]
+            inside = True
+        elif inside and words[0].lower() == ".ends":
+            return body, ports
+        elif inside:
+            body.append(words)
+    raise NoiseError(f"no whole subcircuit {cell}")
+
+
+def subckt_channels(text, cell):
+    """({device: (end, end)} of CELL's MOSFETs and resistors, CELL's ports), names lowercase.
+
+    A kit MOSFET (an X line of a *fet* model) has its channel from drain to
+    source, a kit resistor (res_*) or an R line between its first two nodes.
+    """
+    body, ports = _element_lines(text, cell)
+    channels = {}
+    for words in body:
+        name = words[0].lower()
+        # parameters follow the nodes and may hold spaces inside quotes
+        ends = [index for index, word in enumerate(words) if "=" in word]
+        nodes = [word.lower() for word in words[1:ends[0] if ends else len(words)]]
+        if name.startswith("x") and len(nodes) >= 2:
+            model = nodes[-1]
+            if re.search(r"fet", model) and len(nodes) == 5:
+                channels[name] = (nodes[0], nodes[2])
+            elif re.search(r"__res_", model) and len(nodes) >= 3:
+                channels[name] = (nodes[0], nodes[1])
+        elif name.startswith("m") and len(nodes) >= 5:
+            channels[name] = (nodes[0], nodes[2])
+        elif name.startswith("r") and len(nodes) >= 2:
+            channels[name] = (nodes[0], nodes[1])
+    return channels, ports
+
+
+def ring_side(channels, ring_nodes):
+    """Devices whose channel ends on a ring node or one channel away from one.
+
+    Heads, feet, latch tails and band plates are one channel from a ring
+    node, so their devices drive the ring nodes straight; the supplies
+    count as neither.
+    """
+    ring_nodes = {node.lower() for node in ring_nodes}
+    near = set(ring_nodes)
+    for ends in channels.values():
+        if set(ends) & ring_nodes:
+            near |= set(ends)
+    near -= set(SUPPLIES)
+    return {name for name, ends in channels.items() if set(ends) & near}
+
+
+def top_node(node, ports, connections, instance):
+    """Name at the top of the deck of NODE inside INSTANCE, whose PORTS meet CONNECTIONS."""
+    node = node.lower()
+    if node in SUPPLIES:
+        return "VSS" if node in ("vss", "0") else "VDD"
+    if node in ports:
+        return connections[ports.index(node)]
+    return f"{instance}.{node}"
 
 
 def quiet(lines):
@@ -525,12 +774,48 @@ def oscillator_lines():
     return kept
 
 
-def noise_deck(header, netlists, band, fine):
+def core_channels(netlists, connections, instance="xdco"):
+    """{device: (end, end)} at the top of the noise deck of every ring-node device of dco_core.
+
+    CONNECTIONS are the nodes the core's instance line gives its ports.
+    """
+    for path in netlists:
+        text = Path(path).read_text()
+        if re.search(r"^\.subckt\s+dco_core\b", text, re.M | re.I):
+            break
+    else:
+        raise NoiseError("no netlist holds dco_core")
+    channels, ports = subckt_channels(text, "dco_core")
+    if len(ports) != len(connections):
+        raise NoiseError(f"dco_core has {len(ports)} ports and its instance {len(connections)}")
+    ring_ports = [node for node in NODES if node in ports]
+    if len(ring_ports) != len(NODES):
+        raise NoiseError("dco_core lost a ring port")
+    return {f"{instance}.{name}": tuple(top_node(node, ports, connections, instance)
+                                        for node in channels[name])
+            for name in sorted(ring_side(channels, ring_ports))}
+
+
+def core_connections(lines):
+    """Nodes of the xdco line among LINES, less its cell name."""
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == "xdco":
+            return [word.lower() for word in words[1:-1]]
+    raise NoiseError("the oscillator holds no xdco")
+
+
+def probe_name(device):
+    return "iprobe_" + re.sub(r"[^a-z0-9]", "_", device.lower())
+
+
+def noise_deck(header, netlists, band, fine, channels=None):
     """The oscillator with its ring nodes held through small noiseless resistors.
 
     The held voltages and the probe's line gains are set with alter. The
     probe sums the line voltages times their gains, so its noise is the
-    ring's slow frequency noise in Hz.
+    ring's slow frequency noise in Hz. Each device of CHANNELS gets a
+    current source across its channel, off until its transfer is read.
     """
     vdd = dco_sweep.header_value(header, "vdd")
     lines = dco_sweep.preamble("agrquad ring noise", header, netlists)
@@ -546,8 +831,30 @@ def noise_deck(header, netlists, band, fine):
         out = "probe" if index == len(LINES) - 1 else f"probe{index}"
         lines.append(f"eprobe_{line} {out} {previous} xdco.{line} 0 0")
         previous = out
+    for device, (first, second) in sorted((channels or {}).items()):
+        lines.append(f"{probe_name(device)} {first} {second} dc 0 ac 0")
     lines += ["vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k noisy=0", ".end", ""]
     return "\n".join(quiet(lines))
+
+
+def noise_sweep(session, output, voided=None):
+    """(frequencies, {device: PSD}) of each device's noise at v(OUTPUT) over SWEEP.
+
+    The density curves go to an ASCII raw file rather than the session's
+    log, which would otherwise hold every device's curve for every run.
+    """
+    sweep = session.folder / "sweep.raw"
+    sweep.unlink(missing_ok=True)
+    decades = math.log10(SWEEP[1] / SWEEP[0])
+    session.command(f"noise v({output}) vnoise_in dec {SWEEP_POINTS} {SWEEP[0]:.4e} "
+                    f"{SWEEP[1]:.4e} 1\nsetplot noise1\nset filetype=ascii\n"
+                    "write sweep.raw\ndestroy all")
+    if not sweep.is_file():
+        raise NoiseError(f"no noise sweep for v({output})")
+    freqs, devices = device_spectra(sweep.read_text(), voided)
+    if freqs.size < decades * SWEEP_POINTS:
+        raise NoiseError(f"the noise sweep of v({output}) holds {freqs.size} points")
+    return freqs, devices
 
 
 def noise_summary(session, output, frequency, voided=None):
@@ -709,31 +1016,64 @@ def _bias_points(data, vdd, count=BIAS_POINTS, before=None):
                               for column in range(len(NODES))] for instant in instants])
 
 
-def _held_noise(session, levels, voided):
-    """PSD tables {device: array (freqs, nodes)} of the current into each held node."""
+def _hold(session, levels, gains=None):
     commands = [f"alter vhold_{node} dc={level:.6f}" for node, level in zip(NODES, levels)]
+    if gains is not None:
+        commands += [f"alter eprobe_{line} gain={gain:.6e}" for line, gain in zip(LINES, gains)]
     session.command("\n".join(commands))
-    table = {}
-    for frequency_index, frequency in enumerate(NOISE_FREQS):
-        for node_index, node in enumerate(NODES):
-            devices = noise_summary(session, node, frequency, voided)
-            for name, value in devices.items():
-                table.setdefault(name, np.zeros((len(NOISE_FREQS), len(NODES))))
-                table[name][frequency_index, node_index] = value / HOLD_OHM ** 2
-    return table
+
+
+def _held_noise(session, levels, voided):
+    """(frequencies, {device: array (frequencies, nodes)}) of the current into each held node."""
+    _hold(session, levels)
+    table, freqs = {}, None
+    for node_index, node in enumerate(NODES):
+        found, devices = noise_sweep(session, node, voided)
+        if freqs is not None and not np.array_equal(found, freqs):
+            raise NoiseError("the held nodes' sweeps differ in frequency")
+        freqs = found
+        for name, value in devices.items():
+            table.setdefault(name, np.zeros((freqs.size, len(NODES))))
+            table[name][:, node_index] = value / HOLD_OHM ** 2
+    return freqs, table
+
+
+def _transfers(session, levels, devices, phased=None):
+    """{device: signed share of its channel current reaching each held node}.
+
+    Each device's source is switched on alone, and the held nodes' AC
+    voltages over the hold resistors give the currents, at TRANSFER_FREQ,
+    far below the ring's poles. A transfer through a plate whose hold
+    switch is weakly on keeps a phase there, so each share is its magnitude
+    with the sign of its real part, and a device whose largest share keeps
+    more than a twentieth in its imaginary part is added to the set PHASED.
+    """
+    _hold(session, levels)
+    found = {}
+    reals = " ".join(f"real(v({node}))" for node in NODES)
+    imags = " ".join(f"imag(v({node}))" for node in NODES)
+    for device in devices:
+        source = probe_name(device)
+        printed = session.command(f"alter {source} acmag=1\n"
+                                  f"ac lin 1 {TRANSFER_FREQ:.4e} {TRANSFER_FREQ:.4e}\n"
+                                  f"print {reals} {imags}\ndestroy all\nalter {source} acmag=0")
+        values = spice.figures(printed, [f"real(v({node}))" for node in NODES]
+                               + [f"imag(v({node}))" for node in NODES])
+        real = np.array([values[f"real(v({node}))"] for node in NODES]) / HOLD_OHM
+        imag = np.array([values[f"imag(v({node}))"] for node in NODES]) / HOLD_OHM
+        size = np.hypot(real, imag)
+        largest = int(np.argmax(size))
+        if phased is not None and size[largest] > LEAST_TRANSFER \
+                and abs(imag[largest]) > 0.05 * size[largest]:
+            phased.add(device)
+        found[device] = np.where(real < 0, -size, size)
+    return found
 
 
 def _probe_noise(session, gains, levels, voided):
-    """Slow frequency-noise PSD in Hz^2/Hz of each device, through the line gains."""
-    commands = [f"alter vhold_{node} dc={level:.6f}" for node, level in zip(NODES, levels)]
-    commands += [f"alter eprobe_{line} gain={gain:.6e}" for line, gain in zip(LINES, gains)]
-    session.command("\n".join(commands))
-    table = {}
-    for index, frequency in enumerate(NOISE_FREQS):
-        devices = noise_summary(session, "probe", frequency, voided)
-        for name, value in devices.items():
-            table.setdefault(name, np.zeros(len(NOISE_FREQS)))[index] = value
-    return table
+    """(frequencies, {device: slow frequency-noise PSD in Hz^2/Hz}) through the line gains."""
+    _hold(session, levels, gains)
+    return noise_sweep(session, "probe", voided)
 
 
 # ------------------------------------------------------------------------------
@@ -746,11 +1086,15 @@ def measure(header, netlists, folder, band, fine, target_hz, workers=3):
 
     | Key                          | Meaning                                          |
     |------------------------------|--------------------------------------------------|
-    | `ring`, `dac`, `bias`        | `walk_s2_per_s`, `flicker_s2`, their share       |
-    |                              | through the bias lines, largest devices          |
-    | `walk_s2_per_s`              | c of all three groups                            |
-    | `flicker_s2`                 | k of all three groups                            |
-    | `flicker_corner_hz`          | 2 pi^2 k / c of the totals                       |
+    | `ring`, `dac`, `bias`        | the figures below for each group, its line-path  |
+    |                              | fits and its largest devices                     |
+    | `walk_s2_per_s`              | white FM c that the model draws                  |
+    | `flicker_s2`                 | flicker FM k of the ring-node path               |
+    | `slow_psd_s2`                | line path's slow excess-time PSD over `sweep_hz` |
+    | `fit_walk_s2_per_s`          | c and k of both paths, each fitted over the      |
+    | `fit_flicker_s2`             | whole sweep (summary and relock plant)           |
+    | `flicker_corner_hz`          | 2 pi^2 k / c of the fitted totals                |
+    | `sweep_hz`                   | frequencies of every .noise sweep                |
     | `f0_hz`                      | frequency of the reference run                   |
     | `isf`                        | per node: `phase`, `h_s_per_c`, `rms`, `dc`      |
     | `q_max_c`                    | charge of each kick                              |
@@ -776,22 +1120,31 @@ def measure(header, netlists, folder, band, fine, target_hz, workers=3):
                                             KICK_CHARGE, plan["stop"]))
         reference_job = pool.submit(_isf_run, (header, netlists, folder / "reference", band, fine,
                                                plan, 0.0, plan["stop"]))
-        with spice.Session(noise_deck(header, netlists, band, fine), folder / "noise",
+        channels = core_channels(netlists, core_connections(oscillator_lines()))
+        with spice.Session(noise_deck(header, netlists, band, fine, channels), folder / "noise",
                            "noise") as session:
             reference = reference_job.result()
             ramp = rise_time(reference, vdd, plan["kicks"][0]) / 0.8
             edges_job = pool.submit(_edge_stage_noise, (header, netlists, folder / "edges", ramp))
             phases, levels = _bias_points(reference, vdd, before=plan["kicks"][0])
-            voided = set()
-            held = [_held_noise(session, point, voided) for point in levels]
+            voided, phased = set(), set()
+            held, transfers = [], []
+            for point in levels:
+                freqs, table = _held_noise(session, point, voided)
+                noisy = [device for device in channels
+                         if device in table and np.any(table[device] > 0)]
+                held.append(table)
+                transfers.append(_transfers(session, point, noisy, phased))
 
             kicked = kicked_job.result()
             isf, f0 = _isf(kicked, reference, plan, vdd)
             gains = _line_gains(kicked, reference, plan, vdd)
-            probe = _probe_noise(session, gains, levels[0], voided)
+            probe_freqs, probe = _probe_noise(session, gains, levels[0], voided)
         edges = edges_job.result()
 
-    result = _combine(isf, phases, held, probe, f0)
+    if not np.array_equal(probe_freqs, freqs):
+        raise NoiseError("the probe's sweep and the held nodes' differ in frequency")
+    result = _combine(isf, phases, freqs, held, transfers, probe, f0, set(channels))
     result["f0_hz"] = f0
     result["isf"] = {node: dict(phase=list(map(float, phase)), h_s_per_c=list(map(float, h)),
                                 rms=isf_figures(phase, h)[0], dc=isf_figures(phase, h)[1])
@@ -799,6 +1152,7 @@ def measure(header, netlists, folder, band, fine, target_hz, workers=3):
     result["q_max_c"] = KICK_CHARGE
     result["line_gains_hz_per_v"] = dict(zip(LINES, map(float, gains)))
     result["voided"] = sorted(voided)
+    result["phased"] = sorted(phased)
     result.update(_edge_figures(edges))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     result["cpu_s"] = (after.ru_utime + after.ru_stime) - (used.ru_utime + used.ru_stime)
@@ -879,47 +1233,81 @@ def _line_gains(kicked, reference, plan, vdd):
     return line_gains(shifts, moves)
 
 
-def _combine(isf, phases, held, probe, f0):
-    """Walk and flicker coefficients by group and path, and the largest contributors."""
+def _ring_node_figures(device, table, freqs, held, transfers):
+    """(walk, flicker) of a ring-node device from its signed currents at every bias point."""
+    white = np.zeros_like(table)
+    slow = np.zeros_like(table)
+    for index, (point, shares) in enumerate(zip(held, transfers)):
+        if device not in point:
+            raise NoiseError(f"a held run lost {device}")
+        node_psd = point[device]
+        if device not in shares:
+            if np.any(node_psd > 0):
+                raise NoiseError(f"no transfer of {device} at bias point {index}")
+            continue
+        level_white, level_flicker = fit_white_flicker(freqs, channel_psd(node_psd,
+                                                                          shares[device]))
+        white[:, index] = signed_amplitudes(shares[device], level_white)
+        slow[:, index] = signed_amplitudes(shares[device], level_flicker)
+    return (walk_coefficient(node_sensitivity(table, white)),
+            flicker_coefficient(node_sensitivity(table, slow)))
+
+
+def _combine(isf, phases, freqs, held, transfers, probe, f0, ring_nodes):
+    """Walk, flicker and slow tables by group and path, and the largest contributors.
+
+    RING_NODES names the devices on the ring-node path; every other device
+    reaches the ring through the probe.
+    """
     table = np.array([isf_at(*isf[node], phases) for node in NODES])
     devices = sorted(set().union(*[point.keys() for point in held]) | set(probe))
-    groups = {name: dict(walk_s2_per_s=0.0, flicker_s2=0.0, line_walk_s2_per_s=0.0,
-                         line_flicker_s2=0.0) for name in ("ring", "dac", "bias")}
+    keys = ("walk_s2_per_s", "flicker_s2", "fit_walk_s2_per_s", "fit_flicker_s2",
+            "line_walk_s2_per_s", "line_flicker_s2")
+    groups = {name: dict({key: 0.0 for key in keys}, slow_psd_s2=np.zeros(freqs.size))
+              for name in ("ring", "dac", "bias")}
     contributors = []
     for device in devices:
-        group, behind_lines = device_group(device)
-        if behind_lines:
+        group = device_group(device)
+        figures = groups[group]
+        if device in ring_nodes:
+            walk, flicker = _ring_node_figures(device, table, freqs, held, transfers)
+            slow = np.zeros(freqs.size)
+            fit_walk, fit_flicker = walk, flicker
+        else:
             if device not in probe:
                 raise NoiseError(f"the probe run lost {device}")
-            walk, flicker = quasi_static(*fit_white_flicker(NOISE_FREQS, probe[device]), f0)
-            groups[group]["line_walk_s2_per_s"] += walk
-            groups[group]["line_flicker_s2"] += flicker
-        else:
-            white = np.zeros((len(NODES), len(phases)))
-            slow = np.zeros((len(NODES), len(phases)))
-            for index, point in enumerate(held):
-                if device not in point:
-                    raise NoiseError(f"a held run lost {device}")
-                for node in range(len(NODES)):
-                    white[node, index], slow[node, index] = fit_white_flicker(
-                        NOISE_FREQS, point[device][:, node])
-            walk = walk_coefficient(node_sensitivity(table, white))
-            flicker = flicker_coefficient(node_sensitivity(table, slow))
-        groups[group]["walk_s2_per_s"] += walk
-        groups[group]["flicker_s2"] += flicker
+            walk, slow = line_split(freqs, probe[device], f0)
+            flicker = 0.0
+            fit_walk, fit_flicker = quasi_static(*fit_white_flicker(freqs, probe[device]), f0)
+            figures["line_walk_s2_per_s"] += fit_walk
+            figures["line_flicker_s2"] += fit_flicker
+        figures["walk_s2_per_s"] += walk
+        figures["flicker_s2"] += flicker
+        figures["slow_psd_s2"] = figures["slow_psd_s2"] + slow
+        figures["fit_walk_s2_per_s"] += fit_walk
+        figures["fit_flicker_s2"] += fit_flicker
+        at_rank = float(free_psd(RANK_OFFSET, walk, flicker, freqs, slow))
         contributors.append(dict(device=device, group=group,
-                                 path="lines" if behind_lines else "ring nodes",
-                                 walk_s2_per_s=walk, flicker_s2=flicker))
-    total_walk = sum(figures["walk_s2_per_s"] for figures in groups.values())
-    total_flicker = sum(figures["flicker_s2"] for figures in groups.values())
+                                 path="ring nodes" if device in ring_nodes else "lines",
+                                 walk_s2_per_s=walk, flicker_s2=fit_flicker, psd_at_rank=at_rank))
+
+    totals = {key: sum(figures[key] for figures in groups.values()) for key in keys}
+    totals["slow_psd_s2"] = sum(figures["slow_psd_s2"] for figures in groups.values())
     for name, figures in groups.items():
         mine = [entry for entry in contributors if entry["group"] == name]
-        figures["largest_walk"] = max(mine, key=lambda entry: entry["walk_s2_per_s"])["device"]
-        figures["largest_flicker"] = max(mine, key=lambda entry: entry["flicker_s2"])["device"]
-    contributors.sort(key=lambda entry: -(entry["walk_s2_per_s"] / total_walk
-                                          + entry["flicker_s2"] / max(total_flicker, 1e-300)))
-    return dict(groups, walk_s2_per_s=total_walk, flicker_s2=total_flicker,
-                flicker_corner_hz=flicker_corner(total_walk, total_flicker),
+        figures["largest"] = max(mine, key=lambda entry: entry["psd_at_rank"])["device"]
+        figures["psd_at_rank"] = float(free_psd(RANK_OFFSET, figures["walk_s2_per_s"],
+                                                figures["flicker_s2"], freqs,
+                                                figures["slow_psd_s2"]))
+        figures["slow_psd_s2"] = figures["slow_psd_s2"].tolist()
+    contributors.sort(key=lambda entry: -entry["psd_at_rank"])
+    total = sum(entry["psd_at_rank"] for entry in contributors)
+    for entry in contributors:
+        entry["share_at_rank"] = entry["psd_at_rank"] / total if total > 0 else 0.0
+    totals["slow_psd_s2"] = totals["slow_psd_s2"].tolist()
+    return dict(groups, **totals, sweep_hz=freqs.tolist(),
+                flicker_corner_hz=flicker_corner(totals["fit_walk_s2_per_s"],
+                                                 totals["fit_flicker_s2"]),
                 contributors=contributors[:CONTRIBUTORS])
 
 
@@ -936,9 +1324,14 @@ def _edge_figures(edges):
     return figures
 
 
+def _free(result, offset):
+    return float(free_psd(offset, result["walk_s2_per_s"], result["flicker_s2"],
+                          result["sweep_hz"], result["slow_psd_s2"]))
+
+
 def _print(result):
-    print("ring noise: estimates from the ISF, line gains and .noise at held bias points, "
-          "not from a noisy simulation")
+    print("ring noise: estimates from the ISF, signed transfers, line gains and .noise sweeps "
+          "at held bias points, not from a noisy simulation")
     print(f"ring_noise_f0_mhz = {result['f0_hz'] / 1e6:.3f}")
     print(f"ring_noise_kick_charge_fc = {result['q_max_c'] * 1e15:.2f}")
     for node in NODES:
@@ -946,26 +1339,35 @@ def _print(result):
         print(f"isf_{node}: rms {figures['rms']:.4g} s/C, dc {figures['dc']:+.4g} s/C")
     print("bias-line gains (Hz/V): " + ", ".join(
         f"{line} {gain:.3e}" for line, gain in result["line_gains_hz_per_v"].items()))
+    rank = f"{RANK_OFFSET / 1e6:g} MHz"
     for group in ("ring", "dac", "bias"):
         figures = result[group]
         print(f"{group}_walk_s2_per_s = {figures['walk_s2_per_s']:.4e}")
         print(f"{group}_flicker_s2 = {figures['flicker_s2']:.4e}")
-        print(f"{group}: through the bias lines walk {figures['line_walk_s2_per_s']:.3e} s2/s, "
-              f"flicker {figures['line_flicker_s2']:.3e} s2; largest {figures['largest_walk']} "
-              f"(walk), {figures['largest_flicker']} (flicker)")
-    print("largest contributors (device, group, path, walk s2/s, flicker s2):")
+        print(f"{group}_free_{RANK_OFFSET / 1e6:g}mhz_dbc = "
+              f"{phase_noise_dbc(result['f0_hz'], figures['psd_at_rank']):.1f}")
+        print(f"{group}: line path fitted over the sweep walk {figures['line_walk_s2_per_s']:.3e} "
+              f"s2/s, flicker {figures['line_flicker_s2']:.3e} s2; largest at {rank} "
+              f"{figures['largest']}")
+    print(f"largest contributors at {rank} (device, group, path, share, walk s2/s, "
+          "fitted flicker s2):")
     for entry in result["contributors"]:
         print(f"  {entry['device']:28s} {entry['group']:5s} {entry['path']:10s} "
-              f"{entry['walk_s2_per_s']:.3e} {entry['flicker_s2']:.3e}")
+              f"{entry['share_at_rank'] * 100:5.1f} % {entry['walk_s2_per_s']:.3e} "
+              f"{entry['flicker_s2']:.3e}")
     if result["voided"]:
         print("noise read as none (NaN from ngspice, switch on at zero drain voltage): "
               + ", ".join(result["voided"]))
+    if result["phased"]:
+        print(f"transfers with a phase at {TRANSFER_FREQ / 1e6:g} MHz, taken at their magnitude: "
+              + ", ".join(result["phased"]))
     print(f"ring_noise_walk_s2_per_s = {result['walk_s2_per_s']:.4e}")
     print(f"ring_noise_flicker_s2 = {result['flicker_s2']:.4e}")
+    print(f"ring_noise_fit_walk_s2_per_s = {result['fit_walk_s2_per_s']:.4e}")
+    print(f"ring_noise_fit_flicker_s2 = {result['fit_flicker_s2']:.4e}")
     print(f"ring_noise_flicker_corner_hz = {result['flicker_corner_hz']:.4e}")
     for offset in OFFSETS:
-        level = phase_noise_dbc(result["f0_hz"], result["walk_s2_per_s"], result["flicker_s2"],
-                                offset)
+        level = phase_noise_dbc(result["f0_hz"], _free(result, offset))
         print(f"free ring at {offset / 1e6:g} MHz offset: {level:.1f} dBc/Hz")
     for key in ("ref_tdc", "buffer"):
         for name, value in result[key].items():

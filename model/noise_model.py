@@ -24,6 +24,7 @@ class Sources(NamedTuple):
     walk_s2_per_s: float = 0.0     # white FM of the ring: variance of its timing a second
     flicker_s2: float = 0.0        # flicker FM of the ring: S_t(f) = k / f^3
     reading_s: float = 0.0         # white per reading: reference buffer and TDC
+    slow: tuple = None             # (f_hz, S_t(f)) of the ring's slow FM beyond the two above
 
 
 class Trace(NamedTuple):
@@ -43,13 +44,31 @@ def _not_negative(value, what):
     return value
 
 
+def _slow_table(slow):
+    """Checked (frequencies, PSDs) of a slow table, or None."""
+    if slow is None:
+        return None
+    if len(slow) != 2:
+        raise ModelError("a slow table is its frequencies and its PSDs")
+    f_hz = np.asarray(slow[0], dtype=float)
+    psd = np.asarray(slow[1], dtype=float)
+    if f_hz.ndim != 1 or f_hz.shape != psd.shape or f_hz.size < 2:
+        raise ModelError("a slow table needs one PSD for each of two or more frequencies")
+    if np.any(~np.isfinite(f_hz)) or f_hz[0] <= 0 or np.any(np.diff(f_hz) <= 0):
+        raise ModelError("a slow table's frequencies must be positive and rising")
+    if np.any(~np.isfinite(psd)) or np.any(psd < 0):
+        raise ModelError("a slow table's PSDs must be finite and not negative")
+    return f_hz, psd
+
+
 def _sources(sources):
     if sources is None:
         return Sources()
-    if len(sources) != 3:
-        raise ModelError("noise sources are walk, flicker and reading noise")
-    return Sources(*(_not_negative(value, name) for value, name in
-                     zip(sources, ("walk", "flicker", "reading noise"))))
+    if len(sources) not in (3, 4):
+        raise ModelError("noise sources are walk, flicker, reading noise and a slow table")
+    walk, flicker, reading = (_not_negative(value, name) for value, name in
+                              zip(sources[:3], ("walk", "flicker", "reading noise")))
+    return Sources(walk, flicker, reading, _slow_table(sources[3] if len(sources) == 4 else None))
 
 
 # ------------------------------------------------------------------------------
@@ -62,6 +81,29 @@ def dco_psd(f_hz, walk_s2_per_s, flicker_s2):
         raise ModelError("offset frequencies must be positive")
     return (_not_negative(walk_s2_per_s, "walk") / (2 * math.pi ** 2 * f_hz ** 2)
             + _not_negative(flicker_s2, "flicker") / f_hz ** 3)
+
+
+def slow_psd(f_hz, slow):
+    """One-sided PSD (s^2/Hz) of a slow table at F_HZ.
+
+    Inside the table the PSD follows a log-log interpolation; outside it,
+    the line through the two points at that end, so a 1/f^2 or 1/f^3 part
+    keeps its slope. A zero is taken as a tiny level.
+    """
+    f_hz = np.asarray(f_hz, dtype=float)
+    if np.any(~np.isfinite(f_hz)) or np.any(f_hz <= 0):
+        raise ModelError("offset frequencies must be positive")
+    table = _slow_table(slow)
+    if table is None:
+        return np.zeros_like(f_hz)
+    log_f = np.log(table[0])
+    log_psd = np.log(np.maximum(table[1], 1e-300))
+    x = np.log(f_hz)
+    inside = np.interp(x, log_f, log_psd)
+    low = log_psd[0] + (x - log_f[0]) * (log_psd[1] - log_psd[0]) / (log_f[1] - log_f[0])
+    high = log_psd[-1] + (x - log_f[-1]) * (log_psd[-1] - log_psd[-2]) / (log_f[-1] - log_f[-2])
+    values = np.where(x < log_f[0], low, np.where(x > log_f[-1], high, inside))
+    return np.exp(values)
 
 
 def phase_noise_dbc(psd_s2, f0_hz):
@@ -122,26 +164,40 @@ def spectrum(sequence_s, f_ref_hz, segment=SEGMENT):
 # ------------------------------------------------------------------------------
 # Noise sequences
 # ------------------------------------------------------------------------------
-def pink(count, level, f_ref_hz, rng):
-    """COUNT samples at F_REF_HZ whose one-sided PSD is LEVEL / f, with no DC."""
+def coloured(count, psd_of, f_ref_hz, rng):
+    """COUNT samples at F_REF_HZ whose one-sided PSD is PSD_OF(f) at each bin, with no DC."""
     count = loop_model._whole(count, 4, 1 << 26, "count")
-    level = _not_negative(level, "level")
-    f_hz = np.fft.rfftfreq(count, 1 / _positive(f_ref_hz, "sample rate"))
+    f_ref_hz = _positive(f_ref_hz, "sample rate")
+    f_hz = np.fft.rfftfreq(count, 1 / f_ref_hz)
     scale = np.zeros(f_hz.size)
-    scale[1:] = np.sqrt(count * f_ref_hz * level / f_hz[1:] / 2)
+    level = np.asarray(psd_of(f_hz[1:]), dtype=float)
+    if level.shape != f_hz[1:].shape or np.any(~np.isfinite(level)) or np.any(level < 0):
+        raise ModelError("a PSD must be finite and not negative at every bin")
+    scale[1:] = np.sqrt(count * f_ref_hz * level / 2)
     spectrum_ = scale * (rng.standard_normal(f_hz.size) + 1j * rng.standard_normal(f_hz.size))
     spectrum_ /= math.sqrt(2)
     spectrum_[-1] = spectrum_[-1].real * math.sqrt(2) if count % 2 == 0 else spectrum_[-1]
     return np.fft.irfft(spectrum_, n=count)
 
 
+def pink(count, level, f_ref_hz, rng):
+    """COUNT samples at F_REF_HZ whose one-sided PSD is LEVEL / f, with no DC."""
+    level = _not_negative(level, "level")
+    return coloured(count, lambda f_hz: level / f_hz, f_ref_hz, rng)
+
+
 def dco_increments(count, sources, t_ref_s, rng):
-    """Ring timing added in each reference period by its white and flicker FM."""
+    """Ring timing added in each reference period by its white, flicker and slow FM."""
     sources = _sources(sources)
     walk = rng.standard_normal(count) * math.sqrt(sources.walk_s2_per_s * t_ref_s)
     # Flicker time k / f^3 gives increments of 4 pi^2 T^2 k / f at the reference rate
     flicker = pink(count, 4 * math.pi ** 2 * t_ref_s ** 2 * sources.flicker_s2, 1 / t_ref_s, rng)
-    return walk + flicker
+    if sources.slow is None:
+        return walk + flicker
+    # a time PSD S(f) gives increments of 4 sin^2(pi f T) S(f) a period
+    slow = coloured(count, lambda f_hz: 4 * np.sin(math.pi * f_hz * t_ref_s) ** 2
+                    * slow_psd(f_hz, sources.slow), 1 / t_ref_s, rng)
+    return walk + flicker + slow
 
 
 # ------------------------------------------------------------------------------

@@ -98,6 +98,56 @@ def test_pink_sequence_has_its_level():
     assert abs(np.mean(sequence)) < 3 * np.std(sequence) / math.sqrt(1 << 12)
 
 
+SWEEP = np.geomspace(1e3, 1e8, 26)
+
+
+def test_slow_psd_interpolates_and_keeps_its_end_slopes():
+    # white FM behind a pole: 1/f^2 below the pole, 1/f^4 above it
+    level, pole = 1e-24, 85e3
+    table = (SWEEP, level / (SWEEP ** 2 * (1 + (SWEEP / pole) ** 2)))
+    points = np.array([5e3, 85e3, 3e6])
+    assert model.slow_psd(points, table) == pytest.approx(
+        level / (points ** 2 * (1 + (points / pole) ** 2)), rel=0.02)
+    # below the table the 1/f^2 slope goes on, above it the 1/f^4
+    assert model.slow_psd([250.0], table)[0] == pytest.approx(
+        model.slow_psd([1e3], table)[0] * 16, rel=1e-3)
+    assert model.slow_psd([1e9], table)[0] == pytest.approx(
+        model.slow_psd([1e8], table)[0] * 1e-4, rel=1e-2)
+    assert model.slow_psd([1e6], None) == pytest.approx([0.0])
+
+
+@pytest.mark.parametrize("table", [
+    (SWEEP, np.ones(3)),                      # lengths differ
+    (SWEEP[::-1], np.ones(SWEEP.size)),       # falling
+    (SWEEP, -np.ones(SWEEP.size)),            # negative
+    (SWEEP,),                                 # no PSDs
+])
+def test_garbled_slow_table_fails(table):
+    with pytest.raises(ModelError):
+        model.slow_psd([1e6], table)
+    with pytest.raises(ModelError):
+        model.dco_increments(16, model.Sources(0.0, 0.0, 0.0, table), REF,
+                             np.random.default_rng(1))
+
+
+def test_slow_increments_follow_their_table():
+    # a pole-shaped slow FM drawn at the reference rate, read back by Welch
+    rng = np.random.default_rng(9)
+    level, pole = 1e-24, 200e3
+    table = (SWEEP, level / (SWEEP ** 2 * (1 + (SWEEP / pole) ** 2)))
+    steps = model.dco_increments(1 << 18, model.Sources(0.0, 0.0, 0.0, table), REF, rng)
+    f, psd = model.spectrum(steps, 1 / REF, segment=1 << 14)
+    band = (f > 3e4) & (f < 3e6)
+    expected = 4 * np.sin(math.pi * f[band] * REF) ** 2 * model.slow_psd(f[band], table)
+    assert np.median(psd[band] / expected) == pytest.approx(1.0, rel=0.1)
+    # without a table the draws are those of the walk and flicker alone
+    plain = model.dco_increments(64, model.Sources(1e-16, 1e-10, 0.0),
+                                 REF, np.random.default_rng(4))
+    again = model.dco_increments(64, model.Sources(1e-16, 1e-10, 0.0, None),
+                                 REF, np.random.default_rng(4))
+    assert plain == pytest.approx(again)
+
+
 def test_spectrum_of_white_samples():
     rng = np.random.default_rng(7)
     sigma = 2 * PS

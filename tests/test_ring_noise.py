@@ -10,6 +10,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 import ring_noise  # noqa: E402
+import spice  # noqa: E402
 from ring_noise import NoiseError  # noqa: E402
 
 PERIOD = 1.25e-9
@@ -141,12 +142,25 @@ def test_kicks_spread_over_the_cycle_on_every_node():
 # ------------------------------------------------------------------------------
 # Noise arithmetic
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("freqs", [(1e4, 1e7), (1e3, 1e5, 1e6, 1e8), (1e8, 1e3, 1e6)])
+SWEEP = np.geomspace(1e3, 1e8, 26)
+
+
+@pytest.mark.parametrize("freqs", [(1e4, 1e7), (1e3, 1e5, 1e6, 1e8), (1e8, 1e3, 1e6),
+                                   tuple(SWEEP)])
 def test_fit_recovers_white_and_flicker(freqs):
     freqs = np.array(freqs)
     white, flicker = 3e-23, 4e-17
     fitted = ring_noise.fit_white_flicker(freqs, white + flicker / freqs)
     assert fitted == pytest.approx((white, flicker), rel=1e-9)
+
+
+def test_fit_over_the_sweep_weighs_each_point_alike():
+    # a 10 % bump on one point moves a fit over 26 points far less than 10 %
+    white, flicker = 3e-23, 4e-17
+    psd = white + flicker / SWEEP
+    psd[20] *= 1.1
+    fitted = ring_noise.fit_white_flicker(SWEEP, psd)
+    assert fitted == pytest.approx((white, flicker), rel=0.02)
 
 
 def test_fit_of_pure_white_has_no_flicker():
@@ -173,7 +187,7 @@ def test_walk_of_known_isf_and_white_current():
     isf = DC + SWING * np.sin(2 * np.pi * points)
     white = 2e-23                                   # A^2/Hz, one-sided
     walk = ring_noise.walk_coefficient(ring_noise.node_sensitivity(
-        isf[np.newaxis, :], np.full((1, 8), white)))
+        isf[np.newaxis, :], np.full((1, 8), math.sqrt(white))))
     assert walk == pytest.approx((DC ** 2 + SWING ** 2 / 2) * white / 2, rel=1e-12)
 
 
@@ -198,14 +212,48 @@ def test_flicker_takes_the_isf_mean_alone():
     isf = DC + SWING * np.sin(2 * np.pi * points)
     level = 3e-16                                   # A^2, PSD level / f
     flicker = ring_noise.flicker_coefficient(ring_noise.node_sensitivity(
-        isf[np.newaxis, :], np.full((1, 8), level)))
+        isf[np.newaxis, :], np.full((1, 8), math.sqrt(level))))
     assert flicker == pytest.approx(DC ** 2 * level / (4 * math.pi ** 2), rel=1e-12)
 
 
-def test_a_device_on_two_nodes_adds_them_with_one_sign():
+def test_opposite_currents_into_complementary_nodes_add():
+    # a switch's current leaves ph0 and enters ph180, whose ISF is the opposite
+    h, current = 2000.0, 3e-12
+    isf = np.array([[h], [-h]])
+    amplitude = np.array([[-current], [current]])
+    assert ring_noise.node_sensitivity(isf, amplitude) == pytest.approx([-2 * h * current])
+    # a head's current enters both with one sign, and cancels
+    same = np.array([[current], [current]])
+    assert ring_noise.node_sensitivity(isf, same) == pytest.approx([0.0])
+
+
+def test_signed_sensitivity_at_each_bias_point():
     isf = np.array([[100.0, -50.0], [300.0, 20.0]])
-    psd = np.array([[4.0, 1.0], [1.0, 9.0]])
-    assert ring_noise.node_sensitivity(isf, psd) == pytest.approx([500.0, 10.0])
+    amplitude = np.array([[2.0, -1.0], [-1.0, 3.0]])
+    assert ring_noise.node_sensitivity(isf, amplitude) == pytest.approx([-100.0, 110.0])
+
+
+def test_channel_psd_from_the_held_nodes():
+    # each node reads t^2 S; S and the signs come back whatever t is
+    channel = 2e-23 + 5e-17 / SWEEP
+    transfers = np.array([-0.8, 0.0, 0.3, 0.05])
+    node_psd = np.outer(channel, transfers ** 2)
+    assert ring_noise.channel_psd(node_psd, transfers) == pytest.approx(channel, rel=1e-12)
+    amplitudes = ring_noise.signed_amplitudes(transfers, 4e-24)
+    assert amplitudes == pytest.approx(transfers * 2e-12)
+    assert np.sign(amplitudes[0]) == -1 and np.sign(amplitudes[2]) == 1
+
+
+def test_channel_psd_of_a_silent_device_and_garbled_input():
+    assert ring_noise.channel_psd(np.zeros((3, 4)), np.zeros(4)) == pytest.approx(np.zeros(3))
+    with pytest.raises(NoiseError):
+        ring_noise.channel_psd(np.ones((3, 4)), np.zeros(4))        # noise but no transfer
+    with pytest.raises(NoiseError):
+        ring_noise.channel_psd(np.ones((3, 4)), np.ones(3))         # one transfer short
+    with pytest.raises(NoiseError):
+        ring_noise.channel_psd(-np.ones((3, 4)), np.ones(4))        # negative PSD
+    with pytest.raises(NoiseError):
+        ring_noise.signed_amplitudes(np.ones(4), np.nan)
 
 
 def test_quasi_static_matches_a_flat_isf():
@@ -228,17 +276,73 @@ def test_phase_noise_of_known_coefficients():
     f0, walk = 8e8, 2e-15
     # white alone: S_phi = (2 pi f0)^2 c / (2 pi^2 f^2) = 2 f0^2 c / f^2, L = S_phi / 2
     expected = 10 * math.log10(f0 ** 2 * walk / 1e12)
-    assert ring_noise.phase_noise_dbc(f0, walk, 0.0, 1e6) == pytest.approx(expected, abs=1e-9)
+    white = ring_noise.free_psd(1e6, walk, 0.0)
+    assert ring_noise.phase_noise_dbc(f0, white) == pytest.approx(expected, abs=1e-9)
     corner = ring_noise.flicker_corner(walk, 4e-10)
-    assert ring_noise.phase_noise_dbc(f0, walk, 4e-10, corner) == pytest.approx(
-        ring_noise.phase_noise_dbc(f0, walk, 0.0, corner) + 10 * math.log10(2), abs=1e-9)
+    assert ring_noise.phase_noise_dbc(f0, ring_noise.free_psd(corner, walk, 4e-10)) == \
+        pytest.approx(ring_noise.phase_noise_dbc(f0, ring_noise.free_psd(corner, walk, 0.0))
+                      + 10 * math.log10(2), abs=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Line path: white at the top of the sweep, the rest as a table
+# ------------------------------------------------------------------------------
+F0 = 8e8
+
+
+def test_line_split_of_white_and_flicker_fm():
+    white, flicker = 4e8, 2e13                      # Hz^2/Hz and Hz^2
+    psd = white + flicker / SWEEP
+    walk, slow = ring_noise.line_split(SWEEP, psd, F0)
+    top = white + flicker / SWEEP[-1]
+    assert walk == pytest.approx(top / (2 * F0 ** 2))
+    expected = (psd - top) / ((2 * math.pi * SWEEP) ** 2 * F0 ** 2)
+    assert slow == pytest.approx(expected, rel=1e-12)
+    # below the top the table is the flicker FM's k / f^3, to within the top's share
+    assert slow[0] == pytest.approx(flicker / (4 * math.pi ** 2 * F0 ** 2) / SWEEP[0] ** 3,
+                                    rel=1e-4)
+
+
+def test_line_split_of_a_source_behind_a_pole():
+    # white FM behind a pole at 85 kHz: the table is that FM, and no walk is left
+    level, pole = 5e9, 85e3
+    psd = level / (1 + (SWEEP / pole) ** 2)
+    walk, slow = ring_noise.line_split(SWEEP, psd, F0)
+    assert walk == pytest.approx(psd[-1] / (2 * F0 ** 2))
+    assert walk < 1e-5 * level / (2 * F0 ** 2)
+    total = ring_noise.free_psd(SWEEP, walk, 0.0, SWEEP, slow)
+    exact = psd / ((2 * math.pi * SWEEP) ** 2 * F0 ** 2)
+    assert total == pytest.approx(exact, rel=1e-9)
+    # a two-point fit at 10 kHz and 10 MHz would read that source as flicker
+    _, flicker = ring_noise.fit_white_flicker([1e4, 1e7], np.interp([1e4, 1e7], SWEEP, psd))
+    assert flicker > 0
+
+
+def test_free_psd_interpolates_the_table_and_adds_nothing_outside():
+    slow = 1e-30 / SWEEP ** 2
+    inside = ring_noise.free_psd([3e4, 2e6], 0.0, 0.0, SWEEP, slow)
+    assert inside == pytest.approx(1e-30 / np.array([3e4, 2e6]) ** 2, rel=1e-9)
+    assert ring_noise.free_psd([1e2, 1e9], 0.0, 0.0, SWEEP, slow) == pytest.approx([0.0, 0.0])
+    assert ring_noise.free_psd(2e6, 1e-15, 0.0) == pytest.approx(1e-15 / (2 * math.pi ** 2 * 4e12))
+
+
+@pytest.mark.parametrize("freqs, psd", [
+    (SWEEP[:1], np.ones(1)),                        # one point
+    (SWEEP, np.ones(SWEEP.size - 1)),               # wrong length
+    (SWEEP[::-1], np.ones(SWEEP.size)),             # falling
+    (SWEEP, -np.ones(SWEEP.size)),                  # negative
+    (SWEEP, np.full(SWEEP.size, np.nan)),           # not a number
+])
+def test_garbled_line_sweep_fails(freqs, psd):
+    with pytest.raises(NoiseError):
+        ring_noise.line_split(freqs, psd, F0)
 
 
 def test_garbled_sensitivities_fail():
     with pytest.raises(NoiseError):
         ring_noise.node_sensitivity(np.ones((2, 3)), np.ones((3, 2)))
     with pytest.raises(NoiseError):
-        ring_noise.node_sensitivity(np.ones((2, 3)), -np.ones((2, 3)))
+        ring_noise.node_sensitivity(np.ones((2, 3)), np.full((2, 3), np.inf))
     with pytest.raises(NoiseError):
         ring_noise.walk_coefficient([1.0, np.nan])
     with pytest.raises(NoiseError):
@@ -340,17 +444,134 @@ def test_garbled_summary_fails():
 
 
 @pytest.mark.parametrize("name, group", [
-    ("xdco.xmmain_p1a", ("ring", False)),
-    ("xring.xdco.xmhead2", ("ring", False)),
-    ("xdco.xmmain_ndiode", ("ring", True)),
-    ("xdco.xmlatch_base", ("ring", True)),
-    ("xdco.xmleg9_[7]", ("dac", True)),
-    ("xdco.xmdac_feed", ("dac", True)),
-    ("xdco.xmto_latch_n3", ("dac", True)),
-    ("xbias.xr1", ("bias", True)),
+    ("xdco.xmmain_p1a", "ring"),
+    ("xring.xdco.xmhead2", "ring"),
+    ("xdco.xmmain_ndiode", "ring"),
+    ("xdco.xrmain_deg", "ring"),
+    ("xdco.xmleg9_[7]", "dac"),
+    ("xdco.xmdac_feed", "dac"),
+    ("xdco.xmto_latch_n3", "dac"),
+    ("xdco.xmdrv_tp4", "dac"),
+    ("xbias.xr1", "bias"),
 ])
 def test_device_groups(name, group):
     assert ring_noise.device_group(name) == group
+
+
+RAW = """\
+Title: agrquad ring noise
+Date: today
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 7
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tinoise_spectrum\tvoltage-density
+\t2\tonoise.m.xdco.xmhead1.msky130_fd_pr__pfet_01v8_lvt\tvoltage-density
+\t3\tonoise.m.xdco.xmhead1.msky130_fd_pr__pfet_01v8_lvt.id\tvoltage-density
+\t4\tonoise_r.xbias.xrfilter.rbody\tvoltage-density
+\t5\tonoise_r.xbias.xrfilter.rbody_thermal\tvoltage-density
+\t6\tonoise_spectrum\tvoltage-density
+Values:
+ 0\t1.0e+03
+\t1.0e+00
+\t3.0e-09
+\t2.0e-09
+\t4.0e-09
+\t4.0e-09
+\t5.0e-09
+
+ 1\t1.0e+06
+\t1.0e+00
+\t1.0e-09
+\t1.0e-09
+\t2.0e-09
+\t2.0e-09
+\t2.2e-09
+"""
+
+
+def test_sweep_gives_each_device_once_at_each_frequency():
+    freqs, devices = ring_noise.device_spectra(RAW)
+    assert freqs == pytest.approx([1e3, 1e6])
+    assert set(devices) == {"xdco.xmhead1", "xbias.xrfilter"}
+    assert devices["xdco.xmhead1"] == pytest.approx([9e-18, 1e-18])
+    assert devices["xbias.xrfilter"] == pytest.approx([16e-18, 4e-18])
+
+
+def test_nan_in_a_sweep_reads_as_none_only_for_a_band_switch():
+    switch = RAW.replace("xdco.xmhead1.msky130_fd_pr__pfet_01v8_lvt",
+                         "xdco.xmband3_ph0.msky130_fd_pr__nfet_01v8").replace(
+                         "\t3.0e-09\n", "\t-nan\n", 1)
+    voided = set()
+    _, devices = ring_noise.device_spectra(switch, voided)
+    assert devices["xdco.xmband3_ph0"] == pytest.approx([0.0, 0.0])
+    assert voided == {"xdco.xmband3_ph0"}
+    with pytest.raises(NoiseError):
+        ring_noise.device_spectra(switch)
+    with pytest.raises(NoiseError):
+        ring_noise.device_spectra(RAW.replace("\t3.0e-09\n", "\tnan\n", 1), set())
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("No. Points: 2", "No. Points: 3"),        # short of values
+    lambda text: text.replace("\t1.0e-09\n\t1.0e-09", "\t1.0e-09\n\tabc", 1),
+    lambda text: text.replace("\t0\tfrequency", "\t0\ttime"),          # not a sweep
+    lambda text: text.replace(" 1\t1.0e+06", " 1\t1.0e+02"),             # falling frequency
+    lambda text: text.split("Values:")[0],                              # no values
+    lambda text: "",
+])
+def test_garbled_sweep_fails(garble):
+    with pytest.raises(NoiseError):
+        ring_noise.device_spectra(garble(RAW))
+
+
+CORE = """\
+* core
+.subckt core a b ph0 ph180 VDD VSS
+XMswitch ph0 a head VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad='int((nf+1)/2) * W/nf * 0.29' m=1
+XMother ph180 b head VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 m=1
+XMhead head bias VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.5
++ w=96 nf=24 m=1
+XMdiode bias bias VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.5 w=32 m=1
+XRdeg bias deg VSS sky130_fd_pr__res_high_po w=1 l=4
+XCplate ph0 plate sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1
+cw_head head VSS 2f
+.ends
+"""
+
+
+def test_channels_and_the_ring_side():
+    channels, ports = ring_noise.subckt_channels(CORE, "core")
+    assert ports == ["a", "b", "ph0", "ph180", "vdd", "vss"]
+    assert channels == {"xmswitch": ("ph0", "head"), "xmother": ("ph180", "head"),
+                        "xmhead": ("head", "vdd"), "xmdiode": ("bias", "vdd"),
+                        "xrdeg": ("bias", "deg")}
+    # the head is one channel from a ring node; the diode and its resistor are not
+    assert ring_noise.ring_side(channels, ["ph0", "ph180"]) == {"xmswitch", "xmother", "xmhead"}
+    assert ring_noise.top_node("head", ports, ["x", "y", "ph0", "ph180", "VDD", "VSS"],
+                               "xdco") == "xdco.head"
+    assert ring_noise.top_node("b", ports, ["x", "y", "ph0", "ph180", "VDD", "VSS"],
+                               "xdco") == "y"
+    assert ring_noise.top_node("VSS", ports, [], "xdco") == "VSS"
+    with pytest.raises(NoiseError):
+        ring_noise.subckt_channels(CORE, "other")
+    with pytest.raises(NoiseError):
+        ring_noise.subckt_channels(CORE.replace(".ends", ""), "core")
+
+
+def test_core_channels_reach_the_top_of_the_deck(tmp_path):
+    netlist = tmp_path / "dco_core.spice"
+    netlist.write_text(CORE.replace("core", "dco_core").replace(
+        "ph0 ph180", "ph0 ph90 ph180 ph270"))
+    found = ring_noise.core_channels([netlist], ["n_a", "n_b", "ph0", "ph90", "ph180", "ph270",
+                                                 "VDD", "VSS"])
+    assert found == {"xdco.xmswitch": ("ph0", "xdco.head"),
+                     "xdco.xmother": ("ph180", "xdco.head"),
+                     "xdco.xmhead": ("xdco.head", "VDD")}
+    with pytest.raises(NoiseError):
+        ring_noise.core_channels([netlist], ["n_a", "ph0"])
 
 
 def test_unknown_device_fails():
@@ -385,6 +606,8 @@ def test_decks_carry_the_kicks_and_hold_only_the_oscillator(tmp_path):
                if line.startswith("rctl_"))
     assert "eprobe_latch_n probe" in deck
     assert ".option sparse" in deck.splitlines()
+    probed = ring_noise.noise_deck(header, [], 4, 469, {"xdco.xmmain_p1a": ("ph0", "xdco.head1")})
+    assert "iprobe_xdco_xmmain_p1a ph0 xdco.head1 dc 0 ac 0" in probed.splitlines()
 
 
 # ------------------------------------------------------------------------------
@@ -468,3 +691,32 @@ def test_cycle_means_take_out_the_ripple():
         ring_noise.cycle_means(time, values, rises[:1])
     with pytest.raises(ValueError):
         ring_noise.cycle_means(time, values[:-1], rises)
+
+
+# ------------------------------------------------------------------------------
+# A sweep of a real simulator run
+# ------------------------------------------------------------------------------
+RC_DECK = """\
+* resistor behind a pole
+.subckt resistor a b
+r1 a b 10k
+.ends
+x1 out 0 resistor
+c1 out 0 1.59155n
+vnoise_in noise_in 0 dc 0 ac 1
+rnoise_in noise_in 0 1k noisy=0
+.options temp=27
+.end
+"""
+
+
+def test_sweep_of_a_resistor_behind_a_pole(tmp_path):
+    # 4 k T R over the pole of 10 kOhm and 1.59 nF, 10 kHz
+    with spice.Session(RC_DECK, tmp_path, "rc") as session:
+        freqs, devices = ring_noise.noise_sweep(session, "out")
+    assert freqs[0] == pytest.approx(ring_noise.SWEEP[0])
+    assert freqs[-1] == pytest.approx(ring_noise.SWEEP[1])
+    assert set(devices) == {"x1"}
+    white = 4 * 1.380649e-23 * 300.15 * 1e4
+    expected = white / (1 + (freqs / 1e4) ** 2)
+    assert devices["x1"] == pytest.approx(expected, rel=1e-3)
