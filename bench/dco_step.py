@@ -11,8 +11,12 @@
 # up and back at its preset code (lag) for the ring's time constant.
 #
 #   step_error_ps    worst settled phase error over every carry change
-#   dac_dnl_lsb      worst DNL of the fine DAC's current at its binary
-#                    carries, bands 0 and 31, ring clamped
+#   dac_dnl_lsb      worst DNL of the fine DAC's current at its carries
+#                    (the seven unit carries and the binary carries of the
+#                    seven low bits), bands 0 and 31, ring clamped
+#
+# With --dnl the bench measures the DNL alone, without the steps, as the
+# crossings configuration runs it.
 import os
 import sys
 from pathlib import Path
@@ -20,10 +24,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
-import dco_sweep
-import measure
-import spice
+import dco_sweep                        # noqa: E402
+import loop_model                       # noqa: E402
+import measure                          # noqa: E402
+import spice                            # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Run plan
@@ -45,8 +51,8 @@ EDGE        = 60e-12
 STEPS_CYCLE = 80
 LAG_STEPS   = 50           # 80 moved tau and the settling time by 0.3 % at most
 DNL_BANDS   = (0, 31)      # least and most unit current
-DNL_CODES   = sorted({0, 1, 1023} | {code for bit in range(1, 10)
-                                     for code in ((1 << bit) - 1, 1 << bit)})
+DNL_CODES   = sorted({0, 1023} | {code for carry in loop_model.DNL_CARRIES
+                                  for code in (carry - 1, carry)})
 CARRY_CODES = [0, 383, 384, 511, 512, 1023]   # DNL at the stepped carries, end points
 MAIN_DIODE  = f"@m.{dco_sweep.INSTANCE}.xdco.xmmain_diode.msky130_fd_pr__pfet_01v8_lvt[id]"
 
@@ -289,11 +295,30 @@ def lag(header, netlists, folder, band, fine):
     return float(np.mean([tau for _, _, tau in responses])), float(slowest)
 
 
-def main():
+def print_dnl(header, netlists, folder):
+    """The DNL at every carry of bands DNL_BANDS, and the worst as dac_dnl_lsb."""
+    worst = []
+    for dnl_band in DNL_BANDS:
+        steps, band_worst = carry_dnl(DNL_CODES, dac_currents(header, netlists, folder / "dnl",
+                                                              dnl_band))
+        for carry in loop_model.DNL_CARRIES:
+            kind = "unit" if carry % loop_model.UNIT_CODES == 0 else "binary"
+            print(f"band {dnl_band} DNL at the {kind} carry {carry - 1}/{carry}: "
+                  f"{steps[carry - 1]:+.3f} LSB")
+        worst.append(band_worst)
+    print(f"dac_dnl_lsb = {max(abs(value) for value in worst):.3f}")
+
+
+def main(argv):
+    if argv not in ([], ["--dnl"]):
+        raise ValueError(f"usage: dco_step.py [--dnl], not {' '.join(argv)}")
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlists = [Path(path) for path in os.environ["SIGNOFF_NETLIST"].split(os.pathsep)]
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = dco_sweep.header_value(header, "vdd")
+    if argv:
+        print_dnl(header, netlists, folder)
+        return
 
     band, fine, *_ = dco_sweep.preset_for(header, netlists, folder / "preset", TARGET,
                                           curve=False)
@@ -312,14 +337,7 @@ def main():
     print(f"band = {band}")
     print(f"step_error_ps = {max(abs(value) for value in carries) * 1e12:.2f}")
 
-    worst = []
-    for dnl_band in DNL_BANDS:
-        steps, band_worst = carry_dnl(DNL_CODES, dac_currents(header, netlists, folder / "dnl",
-                                                              dnl_band))
-        listed = ", ".join(f"{code}: {value:+.2f}" for code, value in steps.items())
-        print(f"band {dnl_band} DNL at the carries (LSB): {listed}")
-        worst.append(band_worst)
-    print(f"dac_dnl_lsb = {max(abs(value) for value in worst):.3f}")
+    print_dnl(header, netlists, folder)
 
     # DNL of the stepped carries at the band of the steps, for the loop model
     currents = dac_currents(header, netlists, folder / "dnl_steps", band, CARRY_CODES)
@@ -330,9 +348,9 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (dco_sweep.SweepError, measure.MeasureError, spice.SpiceError,
-            KeyError, FileNotFoundError) as error:
+            KeyError, FileNotFoundError, ValueError) as error:
         print(f"dco step bench failed: {error}", file=sys.stderr)
         sys.exit(1)
     finally:

@@ -14,6 +14,8 @@ OUT = Path(os.environ["LOGIC_OUT"])
 ONLY = [name for name in os.environ.get("LOGIC_ONLY", "").split(",") if name]
 
 ALPHA       = 0.17
+NEAR_GAIN   = 0.77        # rtl/sequencer.sv: near-lock gains 0.77 alpha F / (-S)
+PASS        = 0.63        # and -S = 0.63 G K F, the DAC lag's pass-through of the dither
 G_TOLERANCE = 0.12
 LOCK_BAND   = 2           # TDC steps either side of the threshold in lock
 COLD_LIMIT  = 40_000      # reference cycles for a whole cold start at the slowest corner
@@ -186,7 +188,7 @@ def check_threshold_gain(drive, case):
     # The dither reads the DAC's slope over the codes it holds, a carry's step
     # included, times the TDC's slope on the threshold.
     true = tdc * dac if tdc and dac else None
-    measured = resolved(seq.meas_kp_mant) / 2 ** resolved(seq.meas_kp_shift) \
+    measured = NEAR_GAIN / PASS * resolved(seq.meas_kp_mant) / 2 ** resolved(seq.meas_kp_shift) \
         / (resolved(seq.near_kp_mant) / 2 ** resolved(seq.near_kp_shift))
     case.figures["tdc_slope"] = round(tdc, 2) if tdc else None
     case.figures["dac_slope"] = round(dac, 2) if dac else None

@@ -104,8 +104,9 @@ def _carry_dnl(name, entry):
         dnl = np.asarray(entry["carry_dnl_lsb"], dtype=float)
     except (KeyError, TypeError, ValueError):
         raise PlantError(f"{name}: no DNL of the DAC's carries") from None
-    if dnl.shape != (len(DNL_BANDS), loop_model.BITS) or not np.all(np.isfinite(dnl)):
-        raise PlantError(f"{name}: the carry DNL needs {loop_model.BITS} figures at each of "
+    carries = len(loop_model.DNL_CARRIES)
+    if dnl.shape != (len(DNL_BANDS), carries) or not np.all(np.isfinite(dnl)):
+        raise PlantError(f"{name}: the carry DNL needs {carries} figures at each of "
                          f"bands {DNL_BANDS}")
     if not isinstance(entry.get("carry_band"), int) or not 0 <= entry["carry_band"] < 32:
         raise PlantError(f"{name}: no band for the carry steps")

@@ -51,8 +51,10 @@ SWEEP       = 8           # readings of the threshold run, from the closing edge
 SWEEP_SPAN  = 1.0         # TDC steps either side of the tdc bench's threshold
 LOCK_CODE   = 6           # the TDC code from which the divider counts as late
 
-# Hold run with the lock on a carry of the fine DAC
-CARRIES     = (384, 512)  # the carries the plan names, 383 to 384 and 511 to 512
+# Hold run with the lock on a carry of the fine DAC. The candidates are the
+# seven unit carries and 448, the carry onto the one-unit leg that lies inside
+# the lock codes' span. Each of them switches seven or eight legs.
+CARRIES     = (128, 256, 384, 448, 512, 640, 768, 896)
 CARRY_NS    = (5, 6, 7, 8)
 CARRY_SHARE = 0.5         # lock this far up the carry's step
 CARRY_RETRY = 0.01        # a nearest lock further off measures the next band of each N too

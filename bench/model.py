@@ -225,8 +225,9 @@ def _dnl(task):
     header, netlists, folder, band = task
     currents = dco_step.dac_currents(header, netlists, folder, band)
     steps, _ = dco_step.carry_dnl(dco_step.DNL_CODES, currents)
-    # the step onto 2^k, whose lowest set bit is k, stands for every such step
-    return [round(steps[(1 << bit) - 1], 3) for bit in range(loop_model.BITS)]
+    # the step onto 2^k stands for every step whose lowest set bit is k < 7,
+    # and each unit's carry for itself
+    return [round(steps[carry - 1], 3) for carry in loop_model.DNL_CARRIES]
 
 
 def _ring(task):

@@ -19,7 +19,7 @@ The devices fall in three groups by instance name.
 | Group  | Devices                                                      |
 |--------|--------------------------------------------------------------|
 | `ring` | every dco_core device outside the fine DAC                   |
-| `dac`  | dac_feed, dac_diode, legs, splitter, trims, switches, drivers |
+| `dac`  | feed, diodes, units, cascodes, splitters, trims, switches, drivers, decoder |
 | `bias` | every dco_bias device                                        |
 
 Noise reaches the ring by one of two paths.
@@ -34,7 +34,10 @@ The main switches of a stage share its head and its foot, so a switch's
 channel noise enters one ring node and leaves its complement, whose ISF
 has the other sign. Each ring-node device's current therefore reaches the
 four held nodes through signed transfers, read with an AC source across
-its channel, and its channel PSD comes from the held nodes' .noise. A
+its channel, and its channel PSD comes from the held nodes' .noise. The
+sizes of those currents bound each device's figures from above; the
+devices whose bounds add up to under SIGNED_REST of the walk and of the
+flicker are taken at their bounds, without transfers. A
 device behind the bias lines moves heads and feet the opposite ways, so it
 enters through the measured gain of the ring's frequency to the four line
 voltages instead; the probe sums the lines with their signs.
@@ -43,8 +46,8 @@ Every .noise is a sweep of SWEEP_POINTS a decade over SWEEP. A ring-node
 device's channel noise is a MOSFET's white and 1/f noise, fitted over the
 whole sweep. The line path is shaped by the lines' own filters (the vbn
 line's pole lies near 85 kHz), so its frequency noise is kept as the
-sweep: its level at the top of the sweep is white FM, and what lies above
-that level below the top is the slow table (slow_psd_s2) that the noise
+sweep: its least level over the sweep is white FM, and what lies above
+that level is the slow table (slow_psd_s2) that the noise
 model draws as it is. The white and flicker fits of the line path over the
 same sweep are printed for the free ring's summary and the relock plant.
 """
@@ -90,6 +93,7 @@ HOLD_OHM       = 10.0
 SWEEP          = (1e3, 1e8)  # every .noise runs over this band
 SWEEP_POINTS   = 5           # points a decade
 TRANSFER_FREQ  = 1e6         # signed transfers of the ring-node devices
+SIGNED_REST    = 0.01        # devices whose bounds add to under this share go unsigned
 LEAST_TRANSFER = 1e-3        # smaller transfers need not be real
 BAND_SHARE     = 0.01        # the edge stages' .noise integrates over this share of its frequency
 CONTRIBUTORS   = 10          # devices listed by their share of the free ring's noise
@@ -98,7 +102,7 @@ RANK_OFFSET    = 1e6         # devices are ranked by their excess-time PSD here
 
 # DAC devices of dco_core, by the name after "xm"
 DAC_PATTERN  = re.compile(r"^xm(dac_feed|dac_diode|gate_src|gate_stack|split|trim|leg|to_main|"
-                          r"to_latch|dum_main|dum_latch|inv_|pass_|drv_|keep_|therm|delay)")
+                          r"to_latch|dum_main|dum_latch|inv_|pass_|drv_|keep_|therm|delay|unit|casc)")
 SUPPLIES     = ("vdd", "vss", "0")
 # ngspice's BSIM4 gives NaN for the channel noise of a band switch that is on
 # at zero drain voltage. Such a switch reaches the ring only through its
@@ -298,6 +302,57 @@ def signed_amplitudes(transfers, level):
     return np.asarray(transfers, dtype=float) * math.sqrt(level)
 
 
+def node_levels(freqs, node_psd):
+    """White and flicker levels (t^2 W, t^2 K) of each node's column of NODE_PSD."""
+    node_psd = np.asarray(node_psd, dtype=float)
+    if node_psd.ndim != 2:
+        raise NoiseError("need a PSD table of frequencies by nodes")
+    levels = [fit_white_flicker(freqs, node_psd[:, node]) for node in range(node_psd.shape[1])]
+    return np.array([white for white, _ in levels]), np.array([flicker for _, flicker in levels])
+
+
+def magnitude_bound(isf, white, flicker):
+    """(walk, flicker) of a ring-node device taken at the size of its currents.
+
+    ISF (nodes x points) in s/C, WHITE and FLICKER (nodes x points) the
+    levels t^2 W and t^2 K that .noise reads at each held node. The sum of
+    |h| |t| sqrt(level) over the nodes is never less than the size of the
+    signed sum, so both figures bound the signed ones from above.
+    """
+    isf = np.abs(np.asarray(isf, dtype=float))
+    tables = [np.asarray(table, dtype=float) for table in (white, flicker)]
+    if any(table.shape != isf.shape for table in tables):
+        raise NoiseError("ISF and levels must be equal tables of nodes by bias points")
+    if any(np.any(~np.isfinite(table)) or np.any(table < 0) for table in tables):
+        raise NoiseError("levels must be finite and not negative")
+    return (walk_coefficient(node_sensitivity(isf, np.sqrt(tables[0]))),
+            flicker_coefficient(node_sensitivity(isf, np.sqrt(tables[1]))))
+
+
+def signed_devices(bounds, rest=SIGNED_REST):
+    """Devices that take signed transfers, from BOUNDS {device: (walk, flicker)}.
+
+    Ranked by walk and by flicker apart, the largest are taken until the
+    bounds left add up to no more than REST of that figure's total; every
+    device left is taken at its bound, which errs high.
+    """
+    if not 0 <= rest < 1:
+        raise NoiseError("the unsigned share must lie in [0, 1)")
+    chosen = set()
+    for column in (0, 1):
+        values = {device: figures[column] for device, figures in bounds.items()}
+        if any(not (np.isfinite(value) and value >= 0) for value in values.values()):
+            raise NoiseError("bounds must be finite and not negative")
+        left = sum(values.values())
+        allowed = rest * left
+        for device in sorted(values, key=lambda name: (-values[name], name)):
+            if left <= allowed:
+                break
+            chosen.add(device)
+            left -= values[device]
+    return chosen
+
+
 def walk_coefficient(sensitivity):
     """c in s^2/s from a white source's sensitivity h sqrt(S) at evenly spread bias points.
 
@@ -334,11 +389,14 @@ def quasi_static(white_hz2, flicker_hz2, f0):
 def line_split(freqs, psd_hz2, f0):
     """White FM walk c and slow excess-time PSD (s^2/Hz) of a line-path frequency noise.
 
-    PSD_HZ2 (Hz^2/Hz) is swept over FREQS, rising. Its level at the top of
-    the sweep is white FM, taken as c; what lies above that level below the
-    top is returned as the excess-time PSD S / ((2 pi f)^2 f0^2), point by
-    point, and what lies below it is read as that level, which errs on the
-    safe side.
+    PSD_HZ2 (Hz^2/Hz) is swept over FREQS, rising. Its least level over the
+    sweep is white FM, taken as c, and what lies above that level is
+    returned as the excess-time PSD S / ((2 pi f)^2 f0^2), point by point,
+    so that the two add up to the sweep at every point. For a line behind a
+    filter the least level is the one at the top; a device whose noise
+    rises with frequency, as a cascode's does once its source node's
+    capacitance takes over from the device under it, is white at its low
+    level and keeps its rise in the slow table.
     """
     freqs = np.asarray(freqs, dtype=float)
     psd_hz2 = np.asarray(psd_hz2, dtype=float)
@@ -350,9 +408,9 @@ def line_split(freqs, psd_hz2, f0):
         raise NoiseError("frequencies and PSD must be finite, the PSD not negative")
     if freqs[0] <= 0 or np.any(np.diff(freqs) <= 0):
         raise NoiseError("frequencies must be positive and rising")
-    top = float(psd_hz2[-1])
-    walk, _ = quasi_static(top, 0.0, f0)
-    slow = np.maximum(psd_hz2 - top, 0.0) / ((2.0 * math.pi * freqs) ** 2 * f0 ** 2)
+    least = float(np.min(psd_hz2))
+    walk, _ = quasi_static(least, 0.0, f0)
+    slow = (psd_hz2 - least) / ((2.0 * math.pi * freqs) ** 2 * f0 ** 2)
     return walk, slow
 
 
@@ -1131,20 +1189,26 @@ def measure(header, netlists, folder, band, fine, target_hz, workers=3):
             held, transfers = [], []
             for point in levels:
                 freqs, table = _held_noise(session, point, voided)
-                noisy = [device for device in channels
-                         if device in table and np.any(table[device] > 0)]
                 held.append(table)
-                transfers.append(_transfers(session, point, noisy, phased))
 
             kicked = kicked_job.result()
             isf, f0 = _isf(kicked, reference, plan, vdd)
+            bounds = _bounds(isf, phases, freqs, held, channels)
+            signed = signed_devices(bounds)
+            for point, table in zip(levels, held):
+                noisy = [device for device in channels if device in signed
+                         and device in table and np.any(table[device] > 0)]
+                transfers.append(_transfers(session, point, noisy, phased))
             gains = _line_gains(kicked, reference, plan, vdd)
             probe_freqs, probe = _probe_noise(session, gains, levels[0], voided)
         edges = edges_job.result()
 
     if not np.array_equal(probe_freqs, freqs):
         raise NoiseError("the probe's sweep and the held nodes' differ in frequency")
-    result = _combine(isf, phases, freqs, held, transfers, probe, f0, set(channels))
+    result = _combine(isf, phases, freqs, held, transfers, probe, f0, set(channels),
+                      {device: bounds[device] for device in bounds if device not in signed})
+    result["signed"] = sorted(signed)
+    result["unsigned"] = sorted(set(bounds) - signed)
     result["f0_hz"] = f0
     result["isf"] = {node: dict(phase=list(map(float, phase)), h_s_per_c=list(map(float, h)),
                                 rms=isf_figures(phase, h)[0], dc=isf_figures(phase, h)[1])
@@ -1233,6 +1297,21 @@ def _line_gains(kicked, reference, plan, vdd):
     return line_gains(shifts, moves)
 
 
+def _bounds(isf, phases, freqs, held, channels):
+    """{device: (walk, flicker)} of each ring-node device at the size of its currents."""
+    table = np.array([isf_at(*isf[node], phases) for node in NODES])
+    bounds = {}
+    for device in channels:
+        if not any(device in point for point in held):
+            continue
+        if not all(device in point for point in held):
+            raise NoiseError(f"a held run lost {device}")
+        levels = [node_levels(freqs, point[device]) for point in held]
+        bounds[device] = magnitude_bound(table, np.column_stack([white for white, _ in levels]),
+                                         np.column_stack([slow for _, slow in levels]))
+    return bounds
+
+
 def _ring_node_figures(device, table, freqs, held, transfers):
     """(walk, flicker) of a ring-node device from its signed currents at every bias point."""
     white = np.zeros_like(table)
@@ -1253,12 +1332,14 @@ def _ring_node_figures(device, table, freqs, held, transfers):
             flicker_coefficient(node_sensitivity(table, slow)))
 
 
-def _combine(isf, phases, freqs, held, transfers, probe, f0, ring_nodes):
+def _combine(isf, phases, freqs, held, transfers, probe, f0, ring_nodes, unsigned=None):
     """Walk, flicker and slow tables by group and path, and the largest contributors.
 
     RING_NODES names the devices on the ring-node path; every other device
-    reaches the ring through the probe.
+    reaches the ring through the probe. UNSIGNED {device: (walk, flicker)}
+    holds the ring-node devices taken at their bounds, without transfers.
     """
+    unsigned = unsigned or {}
     table = np.array([isf_at(*isf[node], phases) for node in NODES])
     devices = sorted(set().union(*[point.keys() for point in held]) | set(probe))
     keys = ("walk_s2_per_s", "flicker_s2", "fit_walk_s2_per_s", "fit_flicker_s2",
@@ -1269,7 +1350,11 @@ def _combine(isf, phases, freqs, held, transfers, probe, f0, ring_nodes):
     for device in devices:
         group = device_group(device)
         figures = groups[group]
-        if device in ring_nodes:
+        if device in unsigned:
+            walk, flicker = unsigned[device]
+            slow = np.zeros(freqs.size)
+            fit_walk, fit_flicker = walk, flicker
+        elif device in ring_nodes:
             walk, flicker = _ring_node_figures(device, table, freqs, held, transfers)
             slow = np.zeros(freqs.size)
             fit_walk, fit_flicker = walk, flicker
@@ -1358,6 +1443,10 @@ def _print(result):
     if result["voided"]:
         print("noise read as none (NaN from ngspice, switch on at zero drain voltage): "
               + ", ".join(result["voided"]))
+    print(f"signed transfers for {len(result['signed'])} of "
+          f"{len(result['signed']) + len(result['unsigned'])} ring-node devices; the rest, whose "
+          f"bounds add up to under {SIGNED_REST * 100:g} % of the walk and of the flicker, are "
+          "taken at their bounds")
     if result["phased"]:
         print(f"transfers with a phase at {TRANSFER_FREQ / 1e6:g} MHz, taken at their magnitude: "
               + ", ".join(result["phased"]))

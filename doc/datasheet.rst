@@ -242,12 +242,14 @@ beta = 0.005. These give a 4.3 MHz closed-loop bandwidth with 1.2 dB of
 peaking in the linear model; section 8 gives the bandwidth of the quantised
 loop with noise at the gains the controller loads. The sequencer measures G
 in calibration from timed excursions, closes the loop on the gains for that
-G, and then measures the loop's gain on the lock threshold twice with a
-dither of 0.5 / G codes, first on those gains and then on the near-lock
-gains of the first measurement. Each dither window correlates the TDC's
-error and the fine code on the DAC with the dither's sign, and the near-lock
-gains 0.7 alpha F / (-S) and 0.7 beta F / (-S) follow from the two sums
-alone (doc/failures/threshold_gain_sigma_delta.rst). The loop bench's
+G, and then measures the loop's gain on the lock threshold three times with
+a dither of 0.5 / G codes, first on those gains and then each time on the
+near-lock gains of the measurement before. Each dither window correlates
+the TDC's error and the fine code on the DAC with the dither's sign, and the
+near-lock gains 0.77 alpha F / (-S) and 0.77 beta F / (-S) follow from the
+two sums alone (doc/failures/threshold_gain_sigma_delta.rst): the DAC lag
+passes about 0.63 of the alternating dither, and the gains sit 1.22 times
+over alpha / (G K), which centres the bandwidth between tt and ss_hot. The loop bench's
 preset mode loads the gains from the register block.
 
 The loop gain moves over the corners and crossings with the DCO gain and

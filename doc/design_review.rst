@@ -861,3 +861,94 @@ are from the clean-clone CI run of ac0dd4f (schematics, RTL as mended).
        (doc/failures/calibration_ring_flicker.rst).
      - model bench flicker_run_* figures; bench/relock.py seeds 1 to 8.
      - open, calibration_flicker in signoff/pending
+
+10 Review of the model rows
+---------------------------
+
+A review of the landed model rows ran the model bench and the loop bench at
+crossings of passives against transistors that CI does not run, and read
+the noise estimate, the calibration, the DAC and the bias by hand. The
+DCO core's findings are mended here, before the core is drawn; MR5, MR6,
+MR9 and MR10 belong to the calibration and the standby work that follow.
+The figures after each fix are from development runs of ``signoff sim`` on
+the schematics of this work (runs named in the failure notes), until the
+clean-clone CI run gives its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 22 12
+
+   * - Case
+     - Failing case
+     - Fix or reason
+     - Test or run
+     - State
+   * - MR1
+     - At ss with low R and C, 125 C, 1.71 V the DNL at the 512 carry of
+       band 0 read -1.74 LSB (-0.84 at band 31): the frequency fell as the
+       code rose, and the model bench stopped there.
+     - fine[9:7] drive seven equal unary units of two mirror units each,
+       decoded in dco_core with the lower bits delay-matched; each unit is
+       two copies of the one-unit leg with its own switches, dummies and
+       final drivers, every sink under a cascode at the feed's drain
+       voltage (doc/failures/dco_dac_unary_split.rst). Worst DNL 0.024 to
+       0.110 LSB over the CI corners and the four crossings.
+     - dco_step bench's dac_dnl row at the CI corners; the crossings'
+       dac_dnl bench (the dco_step bench's DNL alone) and its rows of 0.5
+       LSB at each crossing; the model bench at every crossing.
+     - met
+   * - MR2
+     - At ff with high R and C, -40 C, 1.89 V the jitter read 16.86 ps
+       against 14 (17.77 on the mended estimate), the ring's tail lines
+       carrying most of the flicker.
+     - The n tail family (n diodes, feet, latch feet) as lvt devices at the
+       same sizes (-4.8 dB of ring noise at 1 MHz); with the unary DAC and
+       the mended estimate 12.36 ps there (ring 10.33, bias 4.47, DAC
+       3.97), 9.24, 7.09 and 10.28 ps at tt, ss_hot and ff_cold. The plan's
+       11.2 ps budget is not met at the crossing after four attempts
+       (doc/failures/dco_ring_noise_crossing.rst).
+     - model bench's jitter row at the CI corners and jitter_ff_high_cold
+       in the crossings configuration.
+     - row met; the 11.2 ps budget open, jitter_budget_crossing in
+       signoff/pending
+   * - MR3
+     - The fine range is 25 % of the frequency at ss with low R and C and
+       131.7 % at ff with high R and C, -40 C, so G spans 0.06 to 0.54.
+     - Not attempted in this work: 23.8 to 123.0 % with the unary DAC.
+     - dco bench's fine_range_pct at every corner and crossing.
+     - open, fine_range_spread in signoff/pending
+   * - MR4
+     - The white and flicker split of each device was fitted at 10 kHz and
+       10 MHz only, so the vbn filter's resistor read as flicker.
+     - Every .noise is swept from 1 kHz to 100 MHz; a ring-node device's
+       levels are fitted over the whole sweep, and the line path is kept
+       as its swept spectrum: white FM at its least level, the rest as a
+       slow table that the noise model draws
+       (doc/failures/ring_noise_estimate_signs.rst).
+     - tests/test_ring_noise.py: white and flicker levels of a known
+       source, a source behind a pole, a source that rises with frequency,
+       a real ngspice RC sweep.
+     - met
+   * - MR8
+     - The held-node .noise gave each device's currents as magnitudes, so a
+       main switch's current, which leaves one node and enters its
+       complement, cancelled.
+     - Signed transfers from each ring-node device's channel to the four
+       held nodes (an AC source across the channel, read at the nodes);
+       the devices whose magnitude bounds add up to under 1 % of the walk
+       and of the flicker take their bounds.
+     - tests/test_ring_noise.py: opposite currents into complementary
+       nodes give 2 h i, the bound never under the signed sum; the model
+       bench at every corner and crossing.
+     - met
+   * - MR6 (part)
+     - With the mended estimate the bandwidth at tt read 2.81 MHz against
+       3 on the near-lock gains of 0.7 alpha F / (-S), and 3.70 on a
+       slightly different noise.
+     - The near-lock gains are 1.1 times those, which centres the
+       bandwidth between tt and ss_hot: 3.61, 5.35 and 4.11 MHz at tt,
+       ss_hot and ff_cold (6.14 at ss_hot on 1.2). The lag's pass-through
+       is still fixed and one seed runs.
+     - model bench's bandwidth and peaking rows; logic bench's threshold
+       gain checks, which take the 1.1 into the gain found.
+     - met on one seed; the rest of MR6 follows with the calibration work

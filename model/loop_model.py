@@ -20,7 +20,6 @@ FINE_MAX       = FINE_CODES - 1
 INTEGRATOR_MAX = (FINE_CODES << FRACTION) - 1
 MANTISSA_MAX   = 63
 SHIFT_MAX      = 15
-BITS           = 10
 
 
 class ModelError(ValueError):
@@ -183,32 +182,50 @@ def gains(g, alpha=0.17, beta=0.005):
 # ------------------------------------------------------------------------------
 # DAC carries
 # ------------------------------------------------------------------------------
+# fine[9:7] drive seven equal unary units, fine[6:0] binary legs
+LOW_BITS    = 7
+UNIT_CODES  = 1 << LOW_BITS
+UNITS       = FINE_CODES // UNIT_CODES - 1
+DNL_CARRIES = tuple([1 << bit for bit in range(LOW_BITS)]
+                    + [UNIT_CODES * unit for unit in range(1, UNITS + 1)])
+
+
 def carry_bit(code):
     """Lowest set bit of CODE, the bit that the step from CODE - 1 turns on."""
     code = _whole(code, 1, FINE_MAX, "carry code")
     return (code & -code).bit_length() - 1
 
 
-def dac_codes(dnl_lsb, anchors=(0, FINE_MAX)):
-    """Effective code of each fine code of a binary DAC with carry errors.
+def carry_index(code):
+    """Place in DNL_CARRIES of the carry whose DNL the step from CODE - 1 to CODE takes."""
+    bit = carry_bit(code)
+    if bit < LOW_BITS:
+        return bit
+    return LOW_BITS + code // UNIT_CODES - 1
 
-    DNL_LSB[k] is the DNL of every step onto a code whose lowest set bit is
-    k, as the binary carry at code 2^k shows it. The INL that the steps add
-    up to is taken off along straight lines between ANCHORS, the codes at
-    which the smooth curve was measured, so that the effective code equals
-    the code there.
+
+def dac_codes(dnl_lsb, anchors=(0, FINE_MAX)):
+    """Effective code of each fine code of the segmented DAC with carry errors.
+
+    DNL_LSB holds one DNL for each carry of DNL_CARRIES. A step onto a code
+    whose lowest set bit k lies under the units takes the DNL measured at
+    2^k, and the step onto unit j's code takes that unit's own. The INL
+    that the steps add up to is taken off along straight lines between
+    ANCHORS, the codes at which the smooth curve was measured, so that the
+    effective code equals the code there.
     """
     dnl = np.asarray(dnl_lsb, dtype=float)
-    if dnl.shape != (BITS,) or not np.all(np.isfinite(dnl)):
-        raise ModelError(f"the DAC needs one finite DNL for each of its {BITS} bits")
+    if dnl.shape != (len(DNL_CARRIES),) or not np.all(np.isfinite(dnl)):
+        raise ModelError(f"the DAC needs one finite DNL for each of its {len(DNL_CARRIES)} "
+                         "carries")
     anchors = np.asarray(anchors)
     if anchors.ndim != 1 or anchors.size < 2 or anchors[0] != 0 or anchors[-1] != FINE_MAX \
             or np.any(np.diff(anchors) <= 0):
         raise ModelError(f"anchor codes must rise from 0 to {FINE_MAX}")
     codes = np.arange(FINE_CODES)
-    lowest = np.zeros(FINE_CODES, dtype=int)
-    lowest[1:] = [carry_bit(code) for code in codes[1:]]
-    steps = np.where(codes > 0, dnl[lowest], 0.0)
+    carries = np.zeros(FINE_CODES, dtype=int)
+    carries[1:] = [carry_index(code) for code in codes[1:]]
+    steps = np.where(codes > 0, dnl[carries], 0.0)
     inl = np.cumsum(steps)
     return codes + inl - np.interp(codes, anchors, inl[anchors])
 

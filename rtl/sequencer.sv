@@ -109,21 +109,26 @@ module sequencer #(
     // error e2 times the dither's sign, F the sum of the fine code the DAC
     // took times the same sign: F / M is the alternating code that reached the
     // DAC, the dither less what the proportional path and the sigma-delta's
-    // rounding, which peaks at this rate, took off it. The DAC lag passes 0.7
-    // of an alternating code to the phase (tau/T near 0.15), so the phase
-    // alternates by 0.35 G F / M codes about its mean and -S = 0.7 G K F, with
-    // K the threshold's gain over the step's. The near-lock gains alpha / (G K)
-    // are then 0.7 alpha F / (-S), with no G in them, held to between a
-    // quarter of the step's gains and the step's (K from 1 to 4). The phase
-    // spreads wider on lower gains, which lowers the threshold's gain, so the
-    // gains the loop settles on are those g with g K(g) = alpha. The dither
+    // rounding, which peaks at this rate, took off it. The DAC lag passes
+    // p = 1 - (2 tau/T) tanh(T / 2 tau) of an alternating code to the phase,
+    // 0.72 to 0.54 over the unary DAC's tau/T of 0.14 to 0.235 at the CI
+    // corners, 0.63 in the middle, so the phase alternates by p G F / 2M
+    // codes about its mean and -S = 0.63 G K F, with K the threshold's gain
+    // over the step's. The near-lock gains 1.22 alpha / (G K) are then 0.77
+    // alpha F / (-S), with no G in them, held to between a quarter of the
+    // step's gains and the step's (K from 1.22 to 4.9). The 1.22 centres the
+    // bandwidth in its window of 3 to 6 MHz: on 0.7 alpha F / (-S) it read
+    // 2.81 to 3.70 MHz at tt and 4.39 at ss_hot, whose longer lag passes
+    // less, and on 0.84 it read 4.17 and 6.14. The phase spreads wider on
+    // lower gains, which lowers the threshold's gain, so the gains the loop
+    // settles on are those g with g K(g) = 1.22 alpha. The dither
     // runs NEAR_PASSES times, each window on the near-lock gains of the one
     // before and the first on the step's; with K(g) near g^p, p about 0.5,
     // each pass leaves -p of the error in the gains before it, so after the
     // third about an eighth of the step's gains' error is left.
     localparam int DITHER_SETTLE = 16;
-    localparam int NEAR_KP       = 7799;   // 0.7 alpha, 16 fractional bits
-    localparam int NEAR_KI       = 230;    // 0.7 beta
+    localparam int NEAR_KP       = 8579;   // 0.77 alpha, 16 fractional bits
+    localparam int NEAR_KI       = 252;    // 0.77 beta
     localparam int F_BITS        = 16;     // F stays under 2^15 for G of 0.04 and more
     localparam int Q_FRACTION    = 13;     // fractional bits of F / (-S)
     localparam int NEAR_PASSES   = 3;

@@ -168,42 +168,68 @@ def test_pattern_needs_two_whole_patterns_in_the_settled_window():
 # ------------------------------------------------------------------------------
 # Fine DAC DNL at the carries
 # ------------------------------------------------------------------------------
-def binary_dac(codes, low_weight=1.0):
-    """Output of a 10-bit binary DAC whose six low bits carry LOW_WEIGHT of their share."""
+def segmented_dac(codes, low_weight=1.0, unit_errors=(0.0,) * 7):
+    """Seven unary units of 128 over binary bits 6:0, bits 5:0 at LOW_WEIGHT of their share.
+
+    UNIT_ERRORS[j - 1] is added to unit j's 128, in LSB.
+    """
     codes = np.asarray(codes)
-    return (codes & 63) * low_weight + (codes & ~63) + 5.0
+    units = codes >> 7
+    added = np.concatenate(([0.0], np.cumsum(unit_errors)))[units]
+    return (codes & 63) * low_weight + (codes & 64) + 128 * units + added + 5.0
+
+
+def test_dnl_codes_hold_every_carry_of_the_dac():
+    carries = {1, 2, 4, 8, 16, 32, 64, 128, 256, 384, 512, 640, 768, 896}
+    assert set(dco_step.loop_model.DNL_CARRIES) == carries
+    assert all({carry - 1, carry} <= set(dco_step.DNL_CODES) for carry in carries)
+    assert {0, 1023} <= set(dco_step.DNL_CODES)
 
 
 def test_ideal_dac_has_no_dnl():
-    steps, worst = dco_step.carry_dnl(dco_step.DNL_CODES, binary_dac(dco_step.DNL_CODES))
+    steps, worst = dco_step.carry_dnl(dco_step.DNL_CODES, segmented_dac(dco_step.DNL_CODES))
     assert abs(worst) < 1e-9
-    assert set(steps) == {0, 1, 2, 3, 7, 15, 31, 63, 127, 255, 511}
+    assert set(steps) == {0, 1, 2, 3, 7, 15, 31, 63, 127, 255, 383, 511, 639, 767, 895}
 
 
-def test_weak_low_segment_shows_at_the_64_carries():
-    # low six bits at 0.73: the 63 to 64 step is 64 - 0.73 * 63 units, end-point LSB
-    steps, worst = dco_step.carry_dnl(dco_step.DNL_CODES, binary_dac(dco_step.DNL_CODES, 0.73))
+def test_weak_low_segment_shows_at_the_64_and_unit_carries():
+    # bits 5:0 at 0.73: the 63 to 64 and 127 to 128 steps are 64 - 0.73 * 63 units
+    steps, worst = dco_step.carry_dnl(dco_step.DNL_CODES,
+                                      segmented_dac(dco_step.DNL_CODES, 0.73))
     lsb = (0.73 * 63 + 960) / 1023
     assert worst == pytest.approx((64 - 0.73 * 63) / lsb - 1, rel=1e-9)
+    for lower in (63, 127, 511, 895):
+        assert steps[lower] == pytest.approx(worst, rel=1e-9)
     assert steps[0] == pytest.approx(0.73 / lsb - 1, rel=1e-9)
+
+
+def test_one_unit_shows_at_its_own_carry_alone():
+    errors = [0.0] * 7
+    errors[2] = 0.8
+    steps, worst = dco_step.carry_dnl(dco_step.DNL_CODES,
+                                      segmented_dac(dco_step.DNL_CODES, unit_errors=errors))
+    lsb = (1023 + 0.8) / 1023
+    assert steps[383] == pytest.approx((1 + 0.8) / lsb - 1, rel=1e-9)
+    assert steps[255] == pytest.approx(1 / lsb - 1, rel=1e-9)
+    assert worst == steps[383]
 
 
 @pytest.mark.parametrize("small, large", [(0.4, -1.5), (-0.4, 1.5)])
 def test_worst_is_the_larger_in_size_whatever_its_sign(small, large):
     codes = np.array(dco_step.DNL_CODES)
-    currents = binary_dac(codes)
-    # errors at 7 to 8 and 255 to 256, taken back at 511 to 512 so the LSB stays 1
-    currents[codes >= 8] += small
+    currents = segmented_dac(codes)
+    # errors at 15 to 16 and at unit 2, taken back by unit 3 so that the LSB stays 1
+    currents[codes >= 16] += small
     currents[codes >= 256] += large
-    currents[codes >= 512] -= small + large
+    currents[codes >= 384] -= small + large
     steps, worst = dco_step.carry_dnl(codes, currents)
-    assert steps[7] == pytest.approx(small) and steps[511] == pytest.approx(-small - large)
+    assert steps[15] == pytest.approx(small) and steps[383] == pytest.approx(-small - large)
     assert worst == pytest.approx(large)
 
 
 def test_falling_dac_is_refused():
     with pytest.raises(MeasureError):
-        dco_step.carry_dnl(dco_step.DNL_CODES, -binary_dac(dco_step.DNL_CODES))
+        dco_step.carry_dnl(dco_step.DNL_CODES, -segmented_dac(dco_step.DNL_CODES))
 
 
 @pytest.mark.parametrize("codes, currents", [
@@ -273,3 +299,10 @@ def test_standby_exit_deck_brings_the_dac_leg_on_before_the_release(tmp_path):
     with pytest.raises(dco_step.dco_sweep.SweepError):
         dco_step.deck(header, [], 4, [454, 454], 25 * PS, [20 * NS], restarted=True,
                       release=5 * NS, standby=(1 * NS, 6 * NS))
+
+
+def test_bench_takes_no_argument_but_dnl():
+    with pytest.raises(ValueError):
+        dco_step.main(["--steps"])
+    with pytest.raises(ValueError):
+        dco_step.main(["--dnl", "--dnl"])

@@ -17,7 +17,7 @@ os.environ.setdefault("LOGIC_ORDER", "none")
 import logic                                          # noqa: E402
 import logic_cases                                    # noqa: E402
 import logic_reset                                    # noqa: E402
-from logic_env import Corner, Plant, PlantError, load_corner  # noqa: E402
+from logic_env import Corner, Plant, PlantError, load_corner, loop_model  # noqa: E402
 
 
 class Value:
@@ -95,9 +95,9 @@ def test_corner_refuses_garbled_tables(changes):
 # ------------------------------------------------------------------------------
 # Ring phase with the DAC lag
 # ------------------------------------------------------------------------------
-def plant():
+def plant(corner=None):
     dut = Dut(gate_en="0", gate_st="0")
-    ring = Plant(dut, load_corner("tt"))
+    ring = Plant(dut, corner or load_corner("tt"))
     ring.f_now, ring.f_target, ring.t_anchor, ring.phase = 800e6, 800e6, 0.0, 0.0
     return ring
 
@@ -216,8 +216,8 @@ def test_arbiter_of_a_fast_divider_and_in_range_codes():
 # ------------------------------------------------------------------------------
 # DAC slope over the held codes
 # ------------------------------------------------------------------------------
-def held_codes(codes, band=5):
-    ring = plant()
+def held_codes(codes, band=5, corner=None):
+    ring = plant(corner)
     ring.trace = [(1000.0 * index, band, code, True) for index, code in enumerate(codes)]
     return ring
 
@@ -231,14 +231,19 @@ def test_dac_slope_away_from_the_carries_is_near_one():
 
 
 def test_dac_slope_across_a_carry_carries_its_dnl():
-    ring = held_codes([383, 384] * 20)
+    # a DNL of +0.5 LSB planted at unit 3's carry (384) in both bands
+    dnl = [0.0] * len(loop_model.DNL_CARRIES)
+    dnl[loop_model.DNL_CARRIES.index(384)] = 0.5
+    corner = Corner("tt", entry(carry_dnl_lsb=[dnl, dnl]))
+    ring = held_codes([383, 384] * 20, corner=corner)
     step = ring.corner.frequency(5, 384) - ring.corner.frequency(5, 383)
     expected = step / ring.corner.gain(5, 384)
     assert ring.dac_slope(0, 1e9) == pytest.approx(expected, rel=1e-6)
-    # tt's 384 carry is a wide step, not a smooth one
-    assert expected > 1.2
+    # the carry is a wide step, not a smooth one
+    assert expected == pytest.approx(1.5, abs=0.05)
     # the same codes in the other order give the same slope
-    assert held_codes([384, 383] * 20).dac_slope(0, 1e9) == pytest.approx(expected, rel=1e-6)
+    assert held_codes([384, 383] * 20, corner=corner).dac_slope(0, 1e9) == \
+        pytest.approx(expected, rel=1e-6)
 
 
 def test_dac_slope_needs_codes_in_one_band():

@@ -385,9 +385,10 @@ def test_lag_shifts_the_period_after_each_code_change():
 # ------------------------------------------------------------------------------
 # DAC carries
 # ------------------------------------------------------------------------------
-def one_carry(bit, dnl):
-    steps = np.zeros(model.BITS)
-    steps[bit] = dnl
+def one_carry(code, dnl):
+    """DNL of the segmented DAC with DNL at the carry onto CODE alone."""
+    steps = np.zeros(len(model.DNL_CARRIES))
+    steps[model.DNL_CARRIES.index(code)] = dnl
     return steps
 
 
@@ -396,9 +397,15 @@ def test_carry_bit_is_the_lowest_set_bit(code, bit):
     assert model.carry_bit(code) == bit
 
 
+@pytest.mark.parametrize("code, index", [(1, 0), (2, 1), (383, 0), (64, 6), (448, 6), (960, 6),
+                                         (128, 7), (384, 9), (512, 10), (896, 13)])
+def test_carry_index_takes_low_bits_and_units_apart(code, index):
+    assert model.carry_index(code) == index
+
+
 def test_one_dnl_step_gives_its_period_step():
-    # DNL +0.5 at the 512 carry: that step is 1.5 codes less the end-point share
-    table = model.carry_table(model.dco_line(F0, KDCO), one_carry(9, 0.5))
+    # DNL +0.5 at unit 4 (512): that step is 1.5 codes less the end-point share
+    table = model.carry_table(model.dco_line(F0, KDCO), one_carry(512, 0.5))
     share = 0.5 / model.FINE_MAX
     assert table[512] - table[511] == pytest.approx(KDCO * (1.5 - share), rel=1e-9)
     assert table[511] - table[510] == pytest.approx(KDCO * (1.0 - share), rel=1e-9)
@@ -407,30 +414,37 @@ def test_one_dnl_step_gives_its_period_step():
     period = N / table[511] - N / table[512]
     assert period == pytest.approx(N * KDCO * (1.5 - share) / F0 ** 2, rel=2e-3)
 
-    # and -0.5 at 384: the carry steps half a code, every code at or above it sits lower
-    lower = model.carry_table(model.dco_line(F0, KDCO), one_carry(7, -0.5))
-    assert lower[384] - lower[383] == pytest.approx(KDCO * (0.5 + 0.5 * 4 / model.FINE_MAX),
-                                                    rel=1e-9)
-    assert lower[640] - lower[639] == pytest.approx(lower[384] - lower[383], rel=1e-9)
+    # -0.5 at unit 3 (384) moves that carry alone, and every code above it sits lower
+    lower = model.carry_table(model.dco_line(F0, KDCO), one_carry(384, -0.5))
+    assert lower[384] - lower[383] == pytest.approx(KDCO * (0.5 + share), rel=1e-9)
+    assert lower[640] - lower[639] == pytest.approx(KDCO * (1.0 + share), rel=1e-9)
     assert lower[383] - lower[382] > KDCO
+
+    # +0.3 at the 64 carry takes every step onto a code whose lowest set bit is 6
+    upper = model.carry_table(model.dco_line(F0, KDCO), one_carry(64, 0.3))
+    eight = 8 * 0.3 / model.FINE_MAX
+    for code in (64, 448, 960):
+        assert upper[code] - upper[code - 1] == pytest.approx(KDCO * (1.3 - eight), rel=1e-9)
+    assert upper[512] - upper[511] == pytest.approx(KDCO * (1.0 - eight), rel=1e-9)
 
 
 def test_anchors_keep_the_measured_codes():
-    steps = np.array([0.02, -0.03, 0.05, 0.2, 0.2, 0.15, 0.5, 0.45, 0.3, -0.7])
+    bits = [0.02, -0.03, 0.05, 0.2, 0.2, 0.15, 0.5]
+    units = [0.45, 0.4, 0.3, -0.7, 0.35, 0.3, 0.25]
     anchors = (0, 256, 512, 768, 1023)
-    effective = model.dac_codes(steps, anchors)
+    effective = model.dac_codes(bits + units, anchors)
     assert effective[list(anchors)] == pytest.approx(anchors, abs=1e-12)
-    # codes 257 to 512 hold 128 steps onto bit 0, 64 onto bit 1 and so on, one onto bit 7
-    # and the carry onto bit 9, whose sum the line from 256 to 512 spreads out
-    counts = [128, 64, 32, 16, 8, 4, 2, 1, 0, 1]
-    rise = float(np.dot(counts, steps))
-    assert rise == pytest.approx(8.39)
+    # codes 257 to 512 hold 128 steps onto bit 0, 64 onto bit 1 and so on, 2 onto
+    # bit 6, and the carries of units 3 and 4, whose sum the line from 256 to 512
+    # spreads out
+    rise = float(np.dot([128, 64, 32, 16, 8, 4, 2], bits)) + units[2] + units[3]
+    assert rise == pytest.approx(8.24)
     assert effective[512] - effective[511] == pytest.approx(1 - 0.7 - rise / 256, rel=1e-9)
 
 
 def test_smooth_dac_gives_the_old_table_and_limit_cycle():
     line = model.dco_line(F0, KDCO)
-    assert np.array_equal(model.carry_table(line, np.zeros(model.BITS)), line)
+    assert np.array_equal(model.carry_table(line, np.zeros(len(model.DNL_CARRIES))), line)
     gains = model.gains(model.loop_gain(N, KDCO, F0, 25 * PS))
     old = model.limit_cycle_pp(gains, N, 25 * PS, F0, KDCO)
     on_carry = model.carry_limit_cycle_pp(gains, N, 25 * PS, line, 512)
@@ -438,8 +452,9 @@ def test_smooth_dac_gives_the_old_table_and_limit_cycle():
 
 
 @pytest.mark.parametrize("steps, anchors", [
-    (np.zeros(9), (0, 1023)), (np.full(10, np.nan), (0, 1023)), ([0.1] * 11, (0, 1023)),
-    (np.zeros(10), (1, 1023)), (np.zeros(10), (0, 512)), (np.zeros(10), (0, 600, 512, 1023)),
+    (np.zeros(13), (0, 1023)), (np.full(14, np.nan), (0, 1023)), ([0.1] * 15, (0, 1023)),
+    (np.zeros(10), (0, 1023)), (np.zeros(14), (1, 1023)), (np.zeros(14), (0, 512)),
+    (np.zeros(14), (0, 600, 512, 1023)),
 ])
 def test_dac_codes_refuse_garbled_carries(steps, anchors):
     with pytest.raises(ModelError):
@@ -482,10 +497,10 @@ def test_carry_limit_cycle_grows_with_its_steps_and_refuses_a_falling_carry():
     gains = model.gains(model.loop_gain(N, KDCO, F0, 25 * PS))
     smooth = model.carry_limit_cycle_pp(gains, N, 25 * PS, line, 384)
     wide = model.carry_limit_cycle_pp(gains, N, 25 * PS,
-                                      model.carry_table(line, one_carry(7, 0.8)), 384)
+                                      model.carry_table(line, one_carry(384, 0.8)), 384)
     glitch = model.carry_limit_cycle_pp(gains, N, 25 * PS, line, 384, {384: (-15e-12, -15e-12)})
     assert smooth < wide and 2 * smooth < glitch
-    falling = model.carry_table(line, one_carry(7, -1.5))
+    falling = model.carry_table(line, one_carry(384, -1.5))
     with pytest.raises(ModelError):
         model.carry_limit_cycle_pp(gains, N, 25 * PS, falling, 384)
 
@@ -506,13 +521,18 @@ def plant_entry(**changes):
 
 
 def test_plant_carries_its_dnl_step():
-    corner = logic_env.Corner("tt", plant_entry())
-    low, high = plant_entry()["bands_mhz"][0]
-    # bit 9 at band 0 is -0.20 LSB, bit 7 (384) +0.48
+    band0 = one_carry(512, -0.2) + one_carry(384, 0.48)
+    band31 = one_carry(512, -0.25)
+    steps = {"384": {"up": [2.3], "down": [3.2, -1.8]}, "512": {"up": [-3.0], "down": [4.7, 0.9]}}
+    entry = plant_entry(carry_dnl_lsb=[band0.tolist(), band31.tolist()], carry_steps_ps=steps)
+    corner = logic_env.Corner("tt", entry)
+    low, high = entry["bands_mhz"][0]
     step = corner.frequency(0, 512) - corner.frequency(0, 511)
     assert step == pytest.approx(corner.gain(0, 512) * 0.8, rel=0.05)
     step = corner.frequency(0, 384) - corner.frequency(0, 383)
     assert step == pytest.approx(corner.gain(0, 384) * 1.48, rel=0.05)
+    step = corner.frequency(0, 640) - corner.frequency(0, 639)
+    assert step == pytest.approx(corner.gain(0, 640), rel=0.05)
     assert corner.frequency(0, 0) == pytest.approx(low * 1e6)
     assert corner.frequency(0, 1023) == pytest.approx(high * 1e6)
     # band 31 takes its own row
@@ -523,27 +543,29 @@ def test_plant_carries_its_dnl_step():
 
 
 def test_plant_with_a_smooth_dac_keeps_its_curve():
-    corner = logic_env.Corner("tt", plant_entry(carry_dnl_lsb=[[0.0] * 10] * 2))
+    corner = logic_env.Corner("tt", plant_entry(carry_dnl_lsb=[[0.0] * 14] * 2))
     low, high = corner.bands[7]
     assert [corner.frequency(7, code) for code in range(1024)] == \
         pytest.approx(low + (high - low) * corner.curve, rel=1e-12)
     assert np.array_equal(corner.table(7), [corner.frequency(7, code) for code in range(1024)])
 
 
-def test_crossings_take_the_carries_of_their_process():
+def test_crossings_take_the_carry_steps_of_their_process():
     import json
 
     corners = json.loads(CORNERS.read_text())["corners"]
     for name, entry in corners.items():
         source = corners[entry.get("shape_from", name)]
-        for key in ("carry_dnl_lsb", "carry_steps_ps", "carry_band"):
+        for key in ("carry_steps_ps", "carry_band", "dac_tau_ns", "shape"):
             assert entry[key] == source[key], (name, key)
+        # the DNL is each corner's own, measured at every carry of both bands
+        assert np.shape(entry["carry_dnl_lsb"]) == (2, len(model.DNL_CARRIES)), name
 
 
 @pytest.mark.parametrize("changes", [
-    dict(carry_dnl_lsb=None), dict(carry_dnl_lsb=[[0.0] * 10]), dict(carry_dnl_lsb=[[0.0] * 9] * 2),
-    dict(carry_dnl_lsb=[[0.0] * 9 + [float("nan")]] * 2),
-    dict(carry_dnl_lsb=[[0.0] * 9 + [-1.2]] * 2), dict(carry_band=None), dict(carry_band=40),
+    dict(carry_dnl_lsb=None), dict(carry_dnl_lsb=[[0.0] * 14]), dict(carry_dnl_lsb=[[0.0] * 10] * 2),
+    dict(carry_dnl_lsb=[[0.0] * 13 + [float("nan")]] * 2),
+    dict(carry_dnl_lsb=[[0.0] * 13 + [-1.2]] * 2), dict(carry_band=None), dict(carry_band=40),
     dict(carry_steps_ps=None), dict(carry_steps_ps={"384": {"up": [-9.7], "down": [-3.7]}}),
     dict(carry_steps_ps={"384": {"up": [-9.7], "down": []}, "512": {"up": [1.0], "down": [1.0]}}),
     dict(carry_steps_ps={"384": {"up": ["x"], "down": [1.0]}, "512": {"up": [1.0], "down": [1.0]}}),

@@ -244,6 +244,53 @@ def test_channel_psd_from_the_held_nodes():
     assert np.sign(amplitudes[0]) == -1 and np.sign(amplitudes[2]) == 1
 
 
+def test_node_levels_fit_each_node():
+    transfers = np.array([-0.8, 0.0, 0.3, 0.05])
+    node_psd = np.outer(2e-23 + 5e-17 / SWEEP, transfers ** 2)
+    white, flicker = ring_noise.node_levels(SWEEP, node_psd)
+    assert white == pytest.approx(2e-23 * transfers ** 2, rel=1e-9, abs=1e-40)
+    assert flicker == pytest.approx(5e-17 * transfers ** 2, rel=1e-9, abs=1e-34)
+    with pytest.raises(NoiseError):
+        ring_noise.node_levels(SWEEP, node_psd[:, 0])
+
+
+def test_bound_equals_the_signed_sum_where_the_signs_agree_and_exceeds_it_elsewhere():
+    h, current = 2000.0, 3e-12
+    isf = np.array([[h, h], [-h, -h]])
+    # the switch's current leaves ph0 and enters ph180: signed and bound agree
+    levels = np.full((2, 2), current ** 2)
+    signed = np.array([[-current, -current], [current, current]])
+    walk, flicker = ring_noise.magnitude_bound(isf, levels, levels)
+    assert walk == pytest.approx(ring_noise.walk_coefficient(
+        ring_noise.node_sensitivity(isf, signed)), rel=1e-12)
+    assert walk == pytest.approx((2 * h * current) ** 2 / 2, rel=1e-12)
+    assert flicker == pytest.approx((2 * h * current) ** 2 / (4 * math.pi ** 2), rel=1e-12)
+    # a head's current enters both with one sign: the signed sum is nought, the bound is not
+    same = np.full((2, 2), current)
+    assert ring_noise.walk_coefficient(ring_noise.node_sensitivity(isf, same)) == 0.0
+    assert ring_noise.magnitude_bound(isf, levels, levels)[0] > 0
+    with pytest.raises(NoiseError):
+        ring_noise.magnitude_bound(isf, levels[:1], levels)
+    with pytest.raises(NoiseError):
+        ring_noise.magnitude_bound(isf, -levels, levels)
+
+
+def test_signed_devices_take_the_largest_until_the_rest_is_small():
+    bounds = {"a": (50.0, 0.0), "b": (30.0, 0.1), "c": (15.0, 0.0), "d": (4.0, 0.0),
+              "e": (0.5, 0.0), "f": (0.5, 9.9)}
+    # walk: 100 in all, a to d leave 1.0, which is 1 %; flicker: f alone leaves 0.1
+    assert ring_noise.signed_devices(bounds, 0.01) == {"a", "b", "c", "d", "f"}
+    assert ring_noise.signed_devices(bounds, 0.0) == set(bounds)
+    assert ring_noise.signed_devices(bounds, 0.2) == {"a", "b", "f"}
+    # the order of the entries does not change the choice
+    assert ring_noise.signed_devices(dict(reversed(list(bounds.items()))), 0.01) == \
+        {"a", "b", "c", "d", "f"}
+    with pytest.raises(NoiseError):
+        ring_noise.signed_devices({"a": (float("nan"), 0.0)})
+    with pytest.raises(NoiseError):
+        ring_noise.signed_devices(bounds, 1.0)
+
+
 def test_channel_psd_of_a_silent_device_and_garbled_input():
     assert ring_noise.channel_psd(np.zeros((3, 4)), np.zeros(4)) == pytest.approx(np.zeros(3))
     with pytest.raises(NoiseError):
@@ -285,7 +332,7 @@ def test_phase_noise_of_known_coefficients():
 
 
 # ------------------------------------------------------------------------------
-# Line path: white at the top of the sweep, the rest as a table
+# Line path: white at the least level of the sweep, the rest as a table
 # ------------------------------------------------------------------------------
 F0 = 8e8
 
@@ -316,6 +363,21 @@ def test_line_split_of_a_source_behind_a_pole():
     # a two-point fit at 10 kHz and 10 MHz would read that source as flicker
     _, flicker = ring_noise.fit_white_flicker([1e4, 1e7], np.interp([1e4, 1e7], SWEEP, psd))
     assert flicker > 0
+
+
+def test_line_split_of_a_source_that_rises_with_frequency():
+    # a cascode whose source node's capacitance takes over above 10 MHz: the
+    # walk is its low level, not the top's, and the table carries the rise
+    low, zero = 2e6, 1e7
+    psd = low * (1 + (SWEEP / zero) ** 2)
+    walk, slow = ring_noise.line_split(SWEEP, psd, F0)
+    assert walk == pytest.approx(psd[0] / (2 * F0 ** 2), rel=1e-12)
+    assert walk < 1.01 * low / (2 * F0 ** 2)
+    total = ring_noise.free_psd(SWEEP, walk, 0.0, SWEEP, slow)
+    exact = psd / ((2 * math.pi * SWEEP) ** 2 * F0 ** 2)
+    assert total == pytest.approx(exact, rel=1e-9)
+    assert slow[-1] == pytest.approx((psd[-1] - psd[0]) / ((2 * math.pi * SWEEP[-1]) ** 2
+                                                           * F0 ** 2), rel=1e-12)
 
 
 def test_free_psd_interpolates_the_table_and_adds_nothing_outside():
@@ -452,6 +514,10 @@ def test_garbled_summary_fails():
     ("xdco.xmdac_feed", "dac"),
     ("xdco.xmto_latch_n3", "dac"),
     ("xdco.xmdrv_tp4", "dac"),
+    ("xdco.xmunit3_[1]", "dac"),
+    ("xdco.xmcasc_u2_[0]", "dac"),
+    ("xdco.xmcasc4", "dac"),
+    ("xdco.xmlatch_foot2a", "ring"),
     ("xbias.xr1", "bias"),
 ])
 def test_device_groups(name, group):
