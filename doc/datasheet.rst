@@ -19,8 +19,9 @@ buffered reference.
 
 Each ring stage pairs a main inverter with a cross-coupled latch, and the
 fine DAC steers its legs between the main and the latch tails, which are
-three times their diodes. Each side of a leg is a complementary switch pair,
-so the legs keep their headroom at -40 C and 1.71 V. Both gate lines of a
+three times their diodes. Each side of a leg is one lvt n switch with its
+source on the leg node, so the leg sits at the same voltage whichever side
+it steers to, and it keeps its headroom at -40 C and 1.71 V. Both gate lines of a
 leg come from final inverters of one size with one load, held together by a
 weak cross-coupled pair, so the two sides hand over as mirror images and a
 carry moves the ring's phase by a few picoseconds either way. The six low bits share

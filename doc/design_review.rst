@@ -892,7 +892,14 @@ clean-clone CI run gives its own.
        two copies of the one-unit leg with its own switches, dummies and
        final drivers, every sink under a cascode at the feed's drain
        voltage (doc/failures/dco_dac_unary_split.rst). Worst DNL 0.024 to
-       0.110 LSB over the CI corners and the four crossings.
+       0.110 LSB over the CI corners and the four crossings. The loop
+       bench's hold run on the worst unit carry then missed its
+       deterministic jitter at tt (61.82 ps on the 256 carry), since the
+       p switch beside each n switch tied the leg node to its side's
+       diode voltage and a carry moved the legs' charge between the lines;
+       each side is now one n switch, and the run reads 15.01 ps on the
+       640 carry (doc/failures/dco_dac_carry_charge.rst), with the
+       crossings' DNL at 0.025 to 0.201 LSB.
      - dco_step bench's dac_dnl row at the CI corners; the crossings'
        dac_dnl bench (the dco_step bench's DNL alone) and its rows of 0.5
        LSB at each crossing; the model bench at every crossing.

@@ -219,3 +219,17 @@ restart, so the bench exited and signoff counted no value instead of a
 failed row (clean-clone CI run of 535b3f0). The fault kept is the ring's
 feet at half their length (tests/faults/ring_feet_half_length.patch), which
 takes the jitter at tt from 13.58 to 16.38 ps.
+
+With the ring's tail devices lvt (doc/failures/dco_ring_noise_crossing.rst)
+the same patch, moved onto the lvt feet, left the model's jitter at tt at
+11.94 ps, under its row, so it no longer showed that the row can fail.
+Four more slips were run the same way on the design of 6ac8c3a (schematic):
+Rfilter at a tenth of its length gave 10.79 ps and at 1 um 11.19 ps; dco_bias's
+p mirror at a quarter of its length and width, W/L kept, gave 8.32 ps; the
+main tail's n diode at 0.15 um with its width scaled gave 4.03 ps, with
+the fine gain down from 347.5 to 161.4 kHz a code and the loop's bandwidth
+up to 5.71 MHz. No single device of the ring or its bias carries enough of
+the jitter at tt to take it over 14 ps. The fault kept now is the
+sequencer's near-lock gain constants at a quarter of their values
+(tests/faults/near_gains_quarter.patch): the bandwidth falls to 1.26 MHz and
+the model's jitter at tt rises to 16.72 ps.

@@ -48,10 +48,7 @@ outside its limit is marked "missed" and is listed in `signoff/pending`.
 The verdicts were SIGNOFF OPEN for agrquad and for the crossings (10 of 11
 items). Of agrquad's 57 items 50 passed; the seven left open are all on the
 pending list (the standby and power rows, whose benches are not built, the
-four flow rows, and the limit cycle). The three faults were each caught,
-the model-row fault among them: the ring's feet at half their length take
-the model's jitter at tt from 11.61 ps over its 14 ps (14.96 ps in
-`signoff sim` on a patched copy). The bandwidth at tt meets its 3 MHz by
+four flow rows, and the limit cycle). The three faults were each caught. The bandwidth at tt meets its 3 MHz by
 0.01 MHz in this run; it follows the calibration's own noise, and read 3.40
 MHz on the design of 5279f97, whose DCO differed only in the tail mirror's
 diode.
