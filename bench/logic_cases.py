@@ -14,7 +14,7 @@ OUT = Path(os.environ["LOGIC_OUT"])
 ONLY = [name for name in os.environ.get("LOGIC_ONLY", "").split(",") if name]
 
 ALPHA       = 0.17
-NEAR_GAIN   = 0.77        # rtl/sequencer.sv: near-lock gains 0.77 alpha F / (-S)
+NEAR_GAIN   = 0.82        # rtl/sequencer.sv: near-lock gains 0.82 alpha F / (-S)
 PASS        = 0.63        # and -S = 0.63 G K F, the DAC lag's pass-through of the dither
 G_TOLERANCE = 0.12
 LOCK_BAND   = 2           # TDC steps either side of the threshold in lock

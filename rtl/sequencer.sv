@@ -114,21 +114,21 @@ module sequencer #(
     // 0.72 to 0.54 over the unary DAC's tau/T of 0.14 to 0.235 at the CI
     // corners, 0.63 in the middle, so the phase alternates by p G F / 2M
     // codes about its mean and -S = 0.63 G K F, with K the threshold's gain
-    // over the step's. The near-lock gains 1.22 alpha / (G K) are then 0.77
+    // over the step's. The near-lock gains 1.3 alpha / (G K) are then 0.82
     // alpha F / (-S), with no G in them, held to between a quarter of the
-    // step's gains and the step's (K from 1.22 to 4.9). The 1.22 centres the
-    // bandwidth in its window of 3 to 6 MHz: on 0.7 alpha F / (-S) it read
-    // 2.81 to 3.70 MHz at tt and 4.39 at ss_hot, whose longer lag passes
-    // less, and on 0.84 it read 4.17 and 6.14. The phase spreads wider on
-    // lower gains, which lowers the threshold's gain, so the gains the loop
-    // settles on are those g with g K(g) = 1.22 alpha. The dither
+    // step's gains and the step's (K from 1.3 to 5.2). The 1.3 centres the
+    // bandwidth in its window of 3 to 6 MHz: on 0.77 alpha F / (-S) it read
+    // 2.98 to 3.61 MHz at tt and 4.28 to 5.35 at ss_hot, whose longer lag
+    // passes less, over two designs of the unary DAC. The phase spreads
+    // wider on lower gains, which lowers the threshold's gain, so the gains
+    // the loop settles on are those g with g K(g) = 1.3 alpha. The dither
     // runs NEAR_PASSES times, each window on the near-lock gains of the one
     // before and the first on the step's; with K(g) near g^p, p about 0.5,
     // each pass leaves -p of the error in the gains before it, so after the
     // third about an eighth of the step's gains' error is left.
     localparam int DITHER_SETTLE = 16;
-    localparam int NEAR_KP       = 8579;   // 0.77 alpha, 16 fractional bits
-    localparam int NEAR_KI       = 252;    // 0.77 beta
+    localparam int NEAR_KP       = 9136;   // 0.82 alpha, 16 fractional bits
+    localparam int NEAR_KI       = 269;    // 0.82 beta
     localparam int F_BITS        = 16;     // F stays under 2^15 for G of 0.04 and more
     localparam int Q_FRACTION    = 13;     // fractional bits of F / (-S)
     localparam int NEAR_PASSES   = 3;

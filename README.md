@@ -8,7 +8,7 @@ each lane sample at quarter rate, 2.0 to 3.2 Gb/s. The supply is 1.8 V within
 5 %, over -40 to 125 C.
 
 Each ring stage carries a cross-coupled pair whose strength is set by a 10-bit
-binary current DAC (fine tuning), and switched cap_mim_m3_1 capacitors on the
+current DAC (fine tuning) whose upper three bits drive seven equal units, and switched cap_mim_m3_1 capacitors on the
 four ring nodes select one of 32 coarse bands. A 12-stage flash TDC with a
 phase-frequency arbiter measures the reference against the retimed divider
 edge, and a PI filter at the reference rate in the SystemVerilog controller
