@@ -94,30 +94,31 @@ The controller adds ``rst_n``, ``standby``, a register port (``reg_addr``,
 
 The table gives each figure at the three sign-off corners, from the
 schematic benches named in the last column, all in one ``signoff run
-signoff/agrquad.toml`` in ``.ci/run`` on a clean clone of ac0dd4f. Every
+signoff/agrquad.toml`` in ``.ci/run`` on a clean clone of 76eebbc. Every
 figure meets its limit. The deterministic jitter is judged with the lock
-code on the fine DAC's 384 carry, and meets its row at ss_hot by 0.6 ps.
+code on the fine DAC's carry with the largest step, the 640 carry at tt and
+ff_cold and the 512 carry at ss_hot.
 
 ===================================== ============== ========= ========= ========= ==========
 Parameter                             Limit          tt        ss_hot    ff_cold   Bench
 ===================================== ============== ========= ========= ========= ==========
-Band cover, low end (MHz)             at most 500    272.2     210.4     359.0     dco
-Band cover, high end (MHz)            at least 800   1111.1    887.0     1408.7    dco
-Band overlap (% of fine range)        at least 25    84.4      80.6      86.0      dco
-Fine range (% of frequency)                          52.6      41.1      68.7      dco
-Band step (%)                                        8.5       8.5       8.6       dco
-Drift at fixed codes (%)                             3.8       8.4       8.1       dco
-Supply pushing (% per 100 mV)                        2.14      4.64      0.37      dco
-Drift allowance (%)                   at least 0     36.4      15.8      43.9      dco
-Restart error after a long clamp (%)  at most 0.01   0.0003    0.0023    0.0019    dco
-Step when the gates open (%)          at most 0.05   0.0003    0.0014    0.0151    dco
-DAC carry step (ps)                   at most 25     4.8       6.9       5.7       dco_step
-DAC DNL at the carries (LSB)          at most 1      0.54      0.78      0.73      dco_step
-DCO settling to 5 % (ns)                             4.2       5.6       3.8       loop
+Band cover, low end (MHz)             at most 500    279.7     214.5     374.8     dco
+Band cover, high end (MHz)            at least 800   1107.2    884.1     1401.4    dco
+Band overlap (% of fine range)        at least 25    84.4      80.4      85.8      dco
+Fine range (% of frequency)                          52.1      40.2      67.3      dco
+Band step (%)                                        8.2       8.4       8.1       dco
+Drift at fixed codes (%)                             3.3       7.8       8.4       dco
+Supply pushing (% per 100 mV)                        1.86      4.35      0.28      dco
+Drift allowance (%)                   at least 0     37.1      16.1      42.3      dco
+Restart error after a long clamp (%)  at most 0.01   0.0006    0.0024    0.0021    dco
+Step when the gates open (%)          at most 0.05   0.0002    0.0012    0.0125    dco
+DAC carry step (ps)                   at most 25     4.5       4.0       9.7       dco_step
+DAC DNL at the carries (LSB)          at most 1      0.068     0.107     0.022     dco_step
+DCO settling to 5 % (ns)                             4.0       5.6       3.8       loop
 TDC step (ps)                         at most 45     27.6      35.7      21.2      tdc
-Lock wander (ps p-p)                  at most 50     22.3      31.2      14.2      loop
-Deterministic jitter (ps p-p)         at most 35     25.4      34.4      17.0      loop
-Model against transistors (%)         at most 20     3.2       5.2       3.5       loop
+Lock wander (ps p-p)                  at most 50     12.1      16.1      5.7       loop
+Deterministic jitter (ps p-p)         at most 35     15.0      20.0      8.5       loop
+Model against transistors (%)         at most 20     5.6       4.2       2.5       loop
 ===================================== ============== ========= ========= ========= ==========
 
 The restart error is the ring's frequency 50 ns after its release from the
@@ -125,8 +126,9 @@ operating point with dco_en low, against its settled frequency. The DCO
 settling is the time from a 64-code step at the 800 MHz preset code until the
 ring's frequency stays within 5 % of its final change, the slower of the step
 up and back (loop bench, lag run). The DAC DNL is the
-worst one-code step of the current into the main tails at the binary carries,
-in bands 0 and 31 with the ring clamped, against the end-point LSB.
+worst one-code step of the current into the main tails at the carries of
+the binary bits and of the seven units, in bands 0 and 31 with the ring
+clamped, against the end-point LSB.
 
 The drift runs sit at the 800 MHz and 500 MHz lock codes, which come from
 the curve through the band's ends and its middle code. The supply pushing is
@@ -151,8 +153,9 @@ Supply pushing (% per 100 mV)                        4.70         0.23
 
 The passives can also stand against the transistors, which no sign-off
 corner holds. A second configuration, ``signoff/crossings.toml``, runs the
-dco and tdc benches at four such crossings with the band, overlap, lock
-margin, drift and TDC rows. Its figures below come from the same CI run.
+dco, tdc and DAC DNL benches at four such crossings with the band, overlap,
+lock margin, drift, TDC and DNL rows, and the model bench at the two ff
+crossings (section 8). Its figures below come from the same CI run.
 The drift allowance at ss with low resistance and capacitance at 125 C is
 missed and listed as an open item (section 12).
 
@@ -160,18 +163,19 @@ missed and listed as an open item (section 12).
 Parameter                             Limit          ss, low RC,  ss, low RC,  ff, high RC, ff, high RC,
                                                      -40 C 1.71 V 125 C 1.71 V 27 C 1.80 V  -40 C 1.89 V
 ===================================== ============== ============ ============ ============ ============
-Band cover, low end (MHz)             at most 500    418.0        427.2        145.3        118.0
-Band cover, high end (MHz)            at least 800   1001.8       991.4        1150.8       1185.6
-Band overlap (% of fine range)        at least 25    78.3         76.3         87.0         88.4
-Fine range (% of frequency)                          25.0         24.3         99.3         131.7
-Band step (%)                                        5.3          5.7          12.4         14.3
-Lock code margin at 500 MHz (%)       at least 12.5  38.0         41.6         42.3         42.6
-Lock code margin at 800 MHz (%)       at least 12.5  39.6         39.9         38.4         40.9
-Drift at fixed codes (%)                             9.7          9.8          12.1         11.5
-Supply pushing (% per 100 mV)                        5.36         5.41         -0.69        -0.87
-Drift allowance (%)                   at least 0     0.40         -1.04        62.8         94.6
+Band cover, low end (MHz)             at most 500    420.3        430.5        162.3        143.2
+Band cover, high end (MHz)            at least 800   1000.1       989.7        1145.9       1174.4
+Band overlap (% of fine range)        at least 25    78.3         75.9         86.6         87.6
+Fine range (% of frequency)                          25.0         23.8         94.3         123.0
+Band step (%)                                        5.3          5.7          11.2         11.5
+Lock code margin at 500 MHz (%)       at least 12.5  45.2         40.0         44.3         45.5
+Lock code margin at 800 MHz (%)       at least 12.5  39.8         39.8         46.2         41.2
+Drift at fixed codes (%)                             9.3          9.4          11.6         10.9
+Supply pushing (% per 100 mV)                        5.18         5.20         -0.20        -0.91
+Drift allowance (%)                   at least 0     1.04         -0.64        60.0         89.7
 TDC step (ps)                         at most 45     33.75        35.67        23.61        21.21
 TDC threshold offset (ps)             -25 to 25      -16.4        3.9          -10.9        -10.6
+DAC DNL, worst carry (LSB)            at most 0.5    0.097        0.201        0.024        0.025
 ===================================== ============== ============ ============ ============ ============
 
 The TDC gives clean thermometer codes and the right sign beyond its range
@@ -189,19 +193,21 @@ draw throughout. It judges 16 ring cycles once every gate is open:
 the spacing error is the worst of the four spacings between rising edges at
 clk_out against 90 degrees, and the duty error the worst departure of a
 phase from 50 %. The table gives the figures of the clean-clone CI run of
-ac0dd4f (schematic), with 30 fixed-seed mismatch samples at tt.
+76eebbc (schematic), with 30 fixed-seed mismatch samples at tt.
 
 ===================================== ============== ========= ========= =========
 Parameter                             Limit          tt        ss_hot    ff_cold
 ===================================== ============== ========= ========= =========
-Spacing error, no mismatch (deg)      at most 4      0.09      0.06      0.15
-Spacing error, 30 samples (deg)       at most 4      3.56
-Ring spacing, 30 samples (deg)                       2.79
-Duty cycle (%)                        50 +/- 2       52.2      53.1      52.4
+Spacing error, no mismatch (deg)      at most 4      0.14      0.07      0.15
+Spacing error, 30 samples (deg)       at most 4      3.46
+Ring spacing, 30 samples (deg)                       2.21
+Duty cycle (%)                        50 +/- 2       52.2      53.0      52.2
 ===================================== ============== ========= ========= =========
 
-The spacing row is met over the 30 samples, at 3.56 degrees on sample 15
-(3.46 in the run of 535b3f0, before the tail mirror's diode was widened,
+The spacing row is met over the 30 samples, at 3.46 degrees on sample 10
+(3.56 on sample 15 in the run of ac0dd4f, before the DAC's copies became
+multiplied instances and its p switches were taken out, 3.46 in the run of
+535b3f0, before the tail mirror's diode was widened,
 and 3.76 on sample 17 in the run of f1f2b46, before the bias-line change).
 The DAC's final drivers added devices ahead of the clock path in the
 netlist, so the same seeds draw other mismatch than in the run of 220604f,
@@ -224,7 +230,7 @@ up to 1.1 %.
 Each band spans the whole fine code. Adjacent bands overlap, so a frequency
 can be reached with its lock code at least 12.5 % of the fine range from
 either DAC end. The plot shows the 32 bands at the three corners (dco bench,
-schematic, clean-clone CI run of ac0dd4f).
+schematic, clean-clone CI run of 76eebbc).
 
 .. image:: plots/tuning_curves.png
 
@@ -247,9 +253,9 @@ G, and then measures the loop's gain on the lock threshold three times with
 a dither of 0.5 / G codes, first on those gains and then each time on the
 near-lock gains of the measurement before. Each dither window correlates
 the TDC's error and the fine code on the DAC with the dither's sign, and the
-near-lock gains 0.77 alpha F / (-S) and 0.77 beta F / (-S) follow from the
+near-lock gains 0.82 alpha F / (-S) and 0.82 beta F / (-S) follow from the
 two sums alone (doc/failures/threshold_gain_sigma_delta.rst): the DAC lag
-passes about 0.63 of the alternating dither, and the gains sit 1.22 times
+passes about 0.63 of the alternating dither, and the gains sit 1.3 times
 over alpha / (G K), which centres the bandwidth between tt and ss_hot. The loop bench's
 preset mode loads the gains from the register block.
 
@@ -303,15 +309,16 @@ clamped, which is the state a clamp of any length leaves.
 
 The transistor runs take 100 time steps a DCO cycle and the settling run
 the same. The plot shows the three responses to the step at tt, from the
-clean-clone CI run of ac0dd4f (settling run, transistor step run, model).
-In that run the carry run locked at N = 5 in band 17 at tt, N = 5 in band 9
-at ss_hot and N = 8 in band 11 at ff_cold, with the reference moved by
--0.413, +1.032 and -0.142 %. Over its 20 judged cycles the wander is
-22.3 ps at tt, 31.2 ps at ss_hot and 14.2 ps at ff_cold, and the worst TIE
-25.4, 34.4 and 17.0 ps. Every divider cycle held N ring cycles and every
-judged correction had the right sign. After the step the model differs
-from the transistors by 3.2 % of the step at tt, 5.2 % at ss_hot and 3.5 %
-at ff_cold, and the settling run from the step run by 9.4, 7.6 and 6.7 %.
+clean-clone CI run of 76eebbc (settling run, transistor step run, model).
+In that run the carry run locked on the 640 carry at N = 8 in band 6 at tt,
+on the 512 carry at N = 5 in band 11 at ss_hot and on the 640 carry at
+N = 7 in band 21 at ff_cold, with the reference moved by +1.046, -0.163 and
++0.141 %. Over its 20 judged cycles the wander is 12.1 ps at tt, 16.1 ps at
+ss_hot and 5.7 ps at ff_cold, and the worst TIE 15.0, 20.0 and 8.5 ps.
+Every divider cycle held N ring cycles and every judged correction had the
+right sign. After the step the model differs from the transistors by 5.6 %
+of the step at tt, 4.2 % at ss_hot and 2.5 % at ff_cold, and the settling
+run from the step run by 2.6, 5.5 and 10.1 %.
 At ff_cold the step lands beside the TDC's lowest threshold; since the
 sign beyond the range counts as the code past it for three readings, the
 runs no longer split on which of the two they read there
@@ -324,7 +331,7 @@ settles within the model's count plus one cycle at every corner.
 -----------------------------
 
 These figures are the model's, from the model bench (``bench/model.py``)
-in the clean-clone CI run of ac0dd4f. ngspice has no periodic noise analysis
+in the clean-clone CI run of 76eebbc. ngspice has no periodic noise analysis
 and its devices are silent in transient, so every noise and jitter figure
 here is an estimate from simulated sensitivities and device noise, not a
 simulated jitter.
@@ -356,57 +363,82 @@ signs on the same noise.
 ===================================== ============= =========== =========== ===========
 Free-running ring at 800 MHz          Unit          tt          ss_hot      ff_cold
 ===================================== ============= =========== =========== ===========
-Ring devices, at 1 MHz                dBc/Hz        -88.5       -91.4       -85.8
-Fine DAC, at 1 MHz                    dBc/Hz        -99.4       -100.6      -97.7
-Bias, at 1 MHz                        dBc/Hz        -91.6       -93.3       -90.3
-All sources, at 100 kHz               dBc/Hz        -58.7       -61.7       -56.2
-All sources, at 1 MHz                 dBc/Hz        -86.5       -88.9       -84.3
-All sources, at 10 MHz                dBc/Hz        -109.5      -111.4      -107.8
-Flicker corner                        kHz           1236        911         1584
+Ring devices, at 1 MHz                dBc/Hz        -90.9       -92.8       -89.6
+Fine DAC, at 1 MHz                    dBc/Hz        -99.0       -99.7       -97.7
+Bias, at 1 MHz                        dBc/Hz        -94.7       -96.1       -92.6
+All sources, at 100 kHz               dBc/Hz        -58.6       -62.1       -56.6
+All sources, at 1 MHz                 dBc/Hz        -88.9       -90.6       -87.4
+All sources, at 10 MHz                dBc/Hz        -110.8      -112.3      -109.9
+Flicker corner                        kHz           277         216         420
 ===================================== ============= =========== =========== ===========
 
 ===================================== ============= ============= ============= =============
 Locked loop                           Limit         tt            ss_hot        ff_cold
 ===================================== ============= ============= ============= =============
-Phase noise at 100 kHz (dBc/Hz)                     -96.4         -99.2         -95.3
-Phase noise at 1 MHz (dBc/Hz)                       -92.8         -97.8         -91.7
-Phase noise at 10 MHz (dBc/Hz)                      -107.0        -107.0        -104.6
-Jitter, ring devices (ps rms)                       9.04          5.62          11.18
-Jitter, fine DAC (ps rms)                           2.81          2.12          3.24
-Jitter, bias (ps rms)                               5.60          3.68          6.11
+Phase noise at 100 kHz (dBc/Hz)                     -101.3        -104.1        -100.1
+Phase noise at 1 MHz (dBc/Hz)                       -94.6         -98.5         -95.7
+Phase noise at 10 MHz (dBc/Hz)                      -106.3        -108.3        -107.4
+Jitter, ring devices (ps rms)                       6.96          5.19          7.69
+Jitter, fine DAC (ps rms)                           2.85          2.40          3.22
+Jitter, bias (ps rms)                               4.04          2.99          4.94
 Jitter, reference buffer, TDC (ps)                  0.05          0.09          0.05
-Jitter, TDC quantisation                            4.49          4.29          4.28
+Jitter, TDC quantisation                            4.51          3.64          4.36
 Jitter, fine quantisation                           0.00          0.00          0.00
 Jitter, clock gate and phase buffer                 0.04          0.05          0.05
-Integrated jitter (ps rms)            at most 14    11.61         7.96          13.52
-Analog power (mW)                                   4.29          3.60          5.21
-Figure of merit (dB)                                -212.4        -216.4        -210.2
-Bandwidth, near-lock gains (MHz)      3 to 6        3.01          5.58          3.97
-Peaking, near-lock gains (dB)         at most 2     1.14          1.20          1.19
-Bandwidth, the step's gains (MHz)                   7.07          13.60         4.49
-Threshold gain, RTL and fitted                      1.56, 1.08    1.62, 2.04    1.13, 0.97
-Measured G against the plant (%)                    -17.5         +0.5          -6.7
-Relock, +0.2 % and -0.2 % drift (us)  at most 1     0.53, 0.42    0.66, 0.44    0.48, 0.53
-Restart offset (ps)                                 601           615           577
-DAC lag (ns)                                        1.37          1.90          1.11
+Integrated jitter (ps rms)            at most 14    9.25          7.17          10.17
+Analog power (mW)                                   4.29          3.60          5.22
+Figure of merit (dB)                                -214.4        -217.3        -212.7
+Bandwidth, near-lock gains (MHz)      3 to 6        3.39          5.01          3.99
+Peaking, near-lock gains (dB)         at most 2     1.22          1.16          1.19
+Bandwidth, the step's gains (MHz)                   6.24          13.92         4.75
+Threshold gain, RTL and fitted                      1.74, 1.26    2.22, 2.00    1.47, 1.04
+Measured G against the plant (%)                    +3.1          -0.3          -2.4
+Relock, +0.2 % and -0.2 % drift (us)  at most 1     0.61, 0.49    0.66, 0.42    0.58, 0.56
+Restart offset (ps)                                 586           608           557
+DAC lag (ns)                                        1.57          2.09          1.29
 ===================================== ============= ============= ============= =============
 
 The budget's device terms are the linear loop's, at the gain fitted to the
 modulation, and the quantisation terms what the quantised runs hold beyond
 them (the fine term from a run with a DAC of no steps), so the rows add in
-squares to about the total. The jitter meets its row at every corner, by
-0.48 ps at ff_cold, where dco_core's own tail mirrors lead; the main tail's
-diode and its copy were widened for it (doc/failures/dco_bias_noise.rst).
-The controller's three dither windows set the near-lock gains
-(doc/failures/threshold_gain_sigma_delta.rst). The bandwidth meets its row
-at tt by 0.01 MHz in this run: the gains follow the calibration's own
-noise, and the same corner read 3.40 MHz on the design of 5279f97, whose
-DCO differed only in that diode. The gains come from a cold start around a
-plant with the ring's white FM; with its estimated flicker FM added as
-well, the calibration fails at tt in 6 of 8 seeds
-(doc/failures/calibration_ring_flicker.rst), and the bench prints that run
-beside the rows (at seed 1 it calibrated at tt and ss_hot and ended in
-cal_fail at ff_cold).
+squares to about the total. The plan's section 4 budgets the DCO's device
+noise at 11.2 ps in all (ring 8, bias 4, DAC 2.5). Every CI corner meets it
+in all (ring, bias and DAC add in squares to 9.69 ps at ff_cold), and the
+bias term is over its 4 ps at tt and ff_cold and the DAC's over its 2.5 ps
+at all three. The noisiest crossing, ff with high R and C at -40 C, is in
+the crossings table below. The ring's tail devices are lvt
+(doc/failures/dco_ring_noise_crossing.rst), and the noise estimate takes
+signed transfers from each ring device to the held nodes
+(doc/failures/ring_noise_estimate_signs.rst). The flicker corner reads 216
+to 420 kHz, against 911 to 1584 kHz in the run of ac0dd4f, before the
+signed transfers and the lvt tails. The controller's three dither
+windows set the near-lock gains (doc/failures/threshold_gain_sigma_delta.rst).
+The gains come from a cold start around a plant with the ring's white FM;
+the bench also runs the cold start with the ring's estimated flicker FM in
+the plant and prints it beside the rows. In this run it calibrated at every
+corner, with G 16.6 % low at tt, but with flicker the calibration failed at
+tt in 6 of 8 seeds on an earlier estimate
+(doc/failures/calibration_ring_flicker.rst).
+The crossings configuration runs the same bench at the two crossings
+where the ring is noisiest, ff with high R and C at -40 C, 1.89 V and at
+27 C, 1.80 V.
+
+===================================== ============= ============= =============
+Crossing                              Limit         ff, -40 C     ff, 27 C
+===================================== ============= ============= =============
+Jitter, ring devices (ps rms)                       10.25         9.19
+Jitter, fine DAC (ps rms)                           3.98          4.07
+Jitter, bias (ps rms)                               4.48          4.59
+Jitter, TDC quantisation                            5.14          4.75
+Integrated jitter (ps rms)            at most 14    12.38         11.63
+Bandwidth, near-lock gains (MHz)                    4.55          5.32
+Peaking, near-lock gains (dB)                       1.17          1.11
+Loop gain G                                         0.375         0.271
+===================================== ============= ============= =============
+
+The device terms add in squares to 11.87 ps at -40 C, over the plan's 11.2
+ps, and the ring's share leads (jitter_budget_crossing in
+``signoff/pending``).
 The figure of merit is 10 log10((jitter / 1 s)^2 (power / 1 mW)) on the
 ring with its loads, the TDC and the reference buffer. The plot gives the
 locked loop's phase noise by source at the corner with the most jitter.
@@ -485,7 +517,7 @@ the retained codes that runs out reruns the cold start. A recalibration
 command is held until the sequencer reaches lock or cal_fail.
 
 The plot shows a cold start at tt with N = 6 in the logic bench of the
-clean-clone CI run of ac0dd4f (RTL around the bench's plant): the band
+clean-clone CI run of 76eebbc (RTL around the bench's plant): the band
 search from band 31, the fine search, the restart, the loop-gain legs, the
 three dither windows and the gates opening.
 
@@ -595,21 +627,22 @@ Band table +20 % in standby   release to lock on the retained band  1,007     st
 
 The figures above come from schematics. The DCO core is not drawn yet, so no
 figure is from an extracted layout. The standby, power and flow rows have no
-bench yet. The model's rows are met at every corner; the bandwidth at tt
-by 0.01 MHz in the CI run of ac0dd4f, and the gains behind it come from a
+bench yet. The model's rows are met at every corner, with the bandwidth
+at 3.39 MHz at tt in the CI run of 76eebbc. The gains behind it come from a
 calibration around a plant without the ring's flicker FM, with which the
-calibration fails (doc/failures/calibration_ring_flicker.rst). The model's limit cycle with the
-measured carries is 34.3 ps against 20, set by the fine DAC's DNL of
-+0.6 LSB at its 384 carry and the high G of the ff crossings, so the DNL at
-the binary carries must come down before the DAC is drawn
-(doc/failures/dco_dac_carry_loop.rst). The phase spacing over the 30-sample
-mismatch run meets its row on the present draws (3.56 degrees) and missed it
-on the earlier ones (4.44 degrees), and the first inverter of each clock
-gate cannot grow further without taking the ss_hot top band under 880 MHz
-(doc/failures/clk_quadrature_mismatch.rst).
+calibration failed on most seeds in an earlier study
+(doc/failures/calibration_ring_flicker.rst), and the near-lock gains'
+centring does not hold at the ss crossings, whose bandwidth read 7.7 to
+8.5 MHz in development runs. The model's limit cycle with the measured
+carries is 27.4 ps against 20, set by the high G of the ff crossings and
+the carry's phase step (doc/failures/dco_dac_carry_loop.rst). The DCO's
+device noise at ff with high R and C, -40 C, is 11.87 ps in squares against
+the plan's 11.2, with the 14 ps jitter row met. The phase spacing over the
+30-sample mismatch run meets its row on the present draws (3.46 degrees)
+and missed it on earlier ones (4.44 degrees), and the first inverter of
+each clock gate cannot grow further without taking the ss_hot top band
+under 880 MHz (doc/failures/clk_quadrature_mismatch.rst).
 The drift allowance is missed at ss with low resistance and capacitance,
-125 C and 1.71 V (-1.04 %), where the ring's tails run in triode and the
-ring follows the supply. A fix that meets it moves the ff_cold lock code
-next to the 512 carry of the fine DAC and waits for the fine-code
-sigma-delta modulator (doc/failures/dco_drift_ss_low_rc.rst). Every open
+125 C and 1.71 V (-0.64 %), where the ring's tails run in triode and the
+ring follows the supply (doc/failures/dco_drift_ss_low_rc.rst). Every open
 item is listed with its reason in ``signoff/pending``.

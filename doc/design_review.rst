@@ -952,10 +952,14 @@ clean-clone CI run gives its own.
      - With the mended estimate the bandwidth at tt read 2.81 MHz against
        3 on the near-lock gains of 0.7 alpha F / (-S), and 3.70 on a
        slightly different noise.
-     - The near-lock gains are 1.1 times those, which centres the
-       bandwidth between tt and ss_hot: 3.61, 5.35 and 4.11 MHz at tt,
-       ss_hot and ff_cold (6.14 at ss_hot on 1.2). The lag's pass-through
-       is still fixed and one seed runs.
+     - The near-lock gains were raised to 0.77 alpha F / (-S), which read
+       3.61, 5.35 and 4.11 MHz at tt, ss_hot and ff_cold, and then 2.98,
+       4.28 and 3.94 MHz once the DAC's legs had one n switch a side (a
+       clean-clone CI run of 6485f2c, stopped once the model bench had
+       run). They are
+       now 0.82 alpha F / (-S), which read 3.39 and 5.01 MHz at tt and
+       ss_hot in development runs (6.14 at ss_hot on 0.84 with the earlier
+       DAC). The lag's pass-through is still fixed and one seed runs.
      - model bench's bandwidth and peaking rows; logic bench's threshold
-       gain checks, which take the 1.1 into the gain found.
+       gain checks, which take the 0.82 into the gain found.
      - met on one seed; the rest of MR6 follows with the calibration work

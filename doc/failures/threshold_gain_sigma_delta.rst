@@ -59,3 +59,15 @@ What the fix does not do. The model bench's relock plant carries the
 ring's white FM but not its flicker FM, with which the calibration fails
 (calibration_flicker in signoff/pending,
 doc/failures/calibration_ring_flicker.rst).
+
+Near-lock gains at 0.82
+-----------------------
+
+On 0.77 alpha F / (-S) the model bench read 3.61 MHz at tt and 5.35 MHz at
+ss_hot on the design of 6ac8c3a (development runs of ``signoff sim``), and
+2.98 and 4.28 MHz once the DAC's legs had one n switch a side (clean-clone
+CI run of 6485f2c, stopped after the model bench had run), so tt missed its
+3 MHz. The gains are now 0.82 alpha F / (-S) and 0.82 beta F / (-S), which
+read 3.39 MHz at tt and 5.01 MHz at ss_hot in development runs on the same
+design, inside the window at both ends of the spread seen so far. The spread
+follows the calibration's own noise and stays open with MR6.
