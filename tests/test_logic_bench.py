@@ -254,6 +254,18 @@ def test_dac_slope_needs_codes_in_one_band():
     assert ring.dac_slope(0, 1e9) is None
 
 
+def test_near_gain_follows_the_sequencer_constants():
+    import re
+
+    text = (Path(__file__).resolve().parents[1] / "rtl" / "sequencer.sv").read_text()
+    kp = re.search(r"localparam int NEAR_KP\s*=\s*(\d+)", text)
+    ki = re.search(r"localparam int NEAR_KI\s*=\s*(\d+)", text)
+    assert kp and ki
+    # 16 fractional bits on alpha = 0.17 and beta = 0.005
+    assert int(kp.group(1)) == round(logic_cases.NEAR_GAIN * 0.17 * 2 ** 16)
+    assert int(ki.group(1)) == round(logic_cases.NEAR_GAIN * 0.005 * 2 ** 16)
+
+
 def test_case_waits_follow_the_sequencer_parameters():
     import re
 
