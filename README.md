@@ -196,7 +196,10 @@ CPU minutes of the run of ac0dd4f (11.6 against 4.2 at tt) on the DCO core
 with the unary DAC, and the tdc bench, whose cells did not change, 1.6
 times (0.37 against 0.23), so part of the rise is the machine's. The loop
 bench takes 36 % of the CPU. The longest bench run was the loop
-bench at ff_cold, 35 of its 150 minutes. Machines of one kind differ by more
+bench at ff_cold, 35 of its 150 minutes. Three bench runs took about half
+of their time-out or more: the dco bench at ff_cold 23 of 45 minutes, the
+logic bench 15 of 30 and the crossings' model bench at ff with high R and
+C, -40 C, 16 of 30 (by the times of their run folders' files). Machines of one kind differ by more
 than ten times.
 
 | Bench (CPU minutes) | tt | ss_hot | ff_cold | ss crossing | ff crossing |
