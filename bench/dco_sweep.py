@@ -32,7 +32,7 @@ RERUN_SPREAD   = 0.15        # the same around the frequency a run off its guess
 RERUNS         = 2           # runs of a point off its guess, after the first
 DRIVE_OHM      = 1e3
 WORKERS        = int(os.environ.get("AGRQUAD_WORKERS", "3"))
-SESSION_RUNS   = 64          # runs that pay for one more session's netlist expansion
+SESSION_RUNS   = 20          # a session expands the netlist in about 3 runs, so a batch splits at 20
 
 RING = ("ph0", "ph90", "ph180", "ph270")
 CORE_NODES = ("head1", "foot1", "head2", "foot2",
@@ -247,14 +247,21 @@ def _session(task):
     return found
 
 
+def session_chunks(count, workers=None):
+    """Indices of COUNT jobs split into sessions: one per SESSION_RUNS, at most WORKERS."""
+    workers = WORKERS if workers is None else workers
+    sessions = max(1, min(workers, -(-count // SESSION_RUNS)))
+    return np.array_split(np.arange(count), sessions)
+
+
 def _sessions(header, netlist_files, folder, jobs, ic, capture, prefix):
     """Results of _session for JOBS, a session a worker.
 
     Each session expands the netlist once, which costs as much as a few
     short runs, so a batch takes one more session only for SESSION_RUNS runs.
     """
-    count = max(1, min(WORKERS, -(-len(jobs) // SESSION_RUNS)))
-    chunks = np.array_split(np.arange(len(jobs)), count)
+    chunks = session_chunks(len(jobs))
+    count = len(chunks)
     tasks = [(str(header), [str(path) for path in netlist_files],
               str(Path(folder) / f"worker{index}"), [jobs[item] for item in chunk], ic, capture,
               prefix)

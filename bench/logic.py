@@ -3,10 +3,12 @@
 # logic.py   Logic bench: controller around the plant, and the reset test
 # ==============================================================================
 import json
+import multiprocessing
 import os
 import resource
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from cocotb_tools.runner import get_runner
@@ -27,6 +29,10 @@ LIMIT_CYCLE_POINTS = [("tt", 8), ("ss_hot", 8), ("ff_cold", 8), ("ss_low_hot", 8
                       ("ff_cold", 5), ("ff_high_cold", 5), ("ff_high_room", 5), ("ss_low_hot", 5)]
 ORDERS = [("ref", False), ("div", False), ("both", False), ("none", False),
           ("ref", True), ("div", True), ("both", True), ("none", True)]
+# Simulations side by side, each a case or a reset ordering with its own
+# simulator slot; the cases take their seeds from their places in CASES, so
+# the split leaves every case as the whole run has it.
+WORKERS = int(os.environ.get("AGRQUAD_WORKERS", "4"))
 
 
 class LogicError(RuntimeError):
@@ -44,9 +50,14 @@ def build(folder):
 
 
 def run(runner, folder, module, out, **env):
-    """One simulation; its JSON output is the only result taken from it."""
+    """One simulation; its JSON output is the only result taken from it.
+
+    FOLDER holds the build; the simulation runs in OUT's folder, which keeps
+    its own results file, so that simulations of one build run side by side.
+    """
     if out.exists():
         out.unlink()
+    out.parent.mkdir(parents=True, exist_ok=True)
     env = dict(env, LOGIC_OUT=str(out), PYTHONPATH=str(BENCH))
 
     # The runner lays this process's environment over extra_env, so a variable
@@ -56,7 +67,8 @@ def run(runner, folder, module, out, **env):
     try:
         with spice.held_slot():
             runner.test(test_module=module, hdl_toplevel="agrquad_ctrl", build_dir=folder,
-                        test_dir=folder, log_file=out.with_suffix(".log"), extra_env=env)
+                        test_dir=out.parent, results_xml=str(out.with_suffix(".xml")),
+                        log_file=out.with_suffix(".log"), extra_env=env)
     finally:
         os.environ.update(shadowing)
     if not out.exists():
@@ -93,18 +105,49 @@ def limit_cycles():
     return smooth, carried
 
 
+_runner = None
+
+
+def _simulate(task):
+    """One simulation of the pool: (module, out, env) on the build the parent made."""
+    module, folder, out, env = task
+    return run(_runner, Path(folder), module, Path(out), **env)
+
+
+def case_names(only=""):
+    """Cases to run, in their order in logic_cases, LOGIC_ONLY's names alone if given."""
+    import logic_cases
+    names = list(logic_cases.CASES)
+    wanted = [name for name in only.split(",") if name]
+    unknown = [name for name in wanted if name not in names]
+    if unknown:
+        raise LogicError(f"LOGIC_ONLY names no case {', '.join(unknown)}")
+    return [name for name in names if not wanted or name in wanted]
+
+
 def main():
+    global _runner
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
-    smooth_cycle, carry_cycle = limit_cycles()
-    runner = build(folder / "sim")
+    _runner = build(folder / "sim")
+    names = case_names(os.environ.get("LOGIC_ONLY", ""))
 
-    # reset test, one fresh simulation for each ordering
+    # reset test, one fresh simulation for each ordering, and each case in its
+    # own simulation, all side by side; the model's limit cycles meanwhile
+    tasks = [("logic_reset", str(folder / "sim"), str(folder / "reset" / f"{order}_{int(gates)}.json"),
+              dict(LOGIC_ORDER=order, LOGIC_GATES_OPEN=str(int(gates))))
+             for order, gates in ORDERS]
+    tasks += [("logic_cases", str(folder / "sim"), str(folder / "cases" / f"{name}.json"),
+               dict(LOGIC_ONLY=name)) for name in names]
+    with ProcessPoolExecutor(max(1, WORKERS), mp_context=multiprocessing.get_context("fork")) \
+            as pool:
+        futures = [pool.submit(_simulate, task) for task in tasks]
+        smooth_cycle, carry_cycle = limit_cycles()
+        outputs = [future.result() for future in futures]
+
     unknowns = 0
-    for order, gates_open in ORDERS:
-        result = run(runner, folder / "sim", "logic_reset", folder / "reset.json",
-                     LOGIC_ORDER=order, LOGIC_GATES_OPEN=str(int(gates_open)))
+    for (order, gates_open), result in zip(ORDERS, outputs[:len(ORDERS)]):
         bits = result["in_reset"] + result["after_release"]
         print(f"reset, {order} clocks, gates {'open' if gates_open else 'closed'} at power-up: "
               f"{result['in_reset']} unknown output bits in reset, {result['after_release']} "
@@ -112,8 +155,12 @@ def main():
         unknowns += bits
 
     # cases around the plant
-    only = os.environ.get("LOGIC_ONLY", "")
-    results = run(runner, folder / "sim", "logic_cases", folder / "cases.json", LOGIC_ONLY=only)
+    results = []
+    for name, found in zip(names, outputs[len(ORDERS):]):
+        if len(found) != 1 or found[0]["name"] != name:
+            raise LogicError(f"the simulation of case {name} returned "
+                             f"{[entry.get('name') for entry in found]}")
+        results += found
     failures = 0
     for result in results:
         figures = " ".join(f"{key} {value}" for key, value in result["figures"].items())

@@ -10,7 +10,6 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from logic_env import T_REF_PS, Plant, load_corner, quiet_inputs, resolved
 
-OUT = Path(os.environ["LOGIC_OUT"])
 ONLY = [name for name in os.environ.get("LOGIC_ONLY", "").split(",") if name]
 
 ALPHA       = 0.17
@@ -29,6 +28,11 @@ STATES = ["BIAS", "BAND_HI", "BAND_LO", "FINE", "GATES_OFF", "CLAMP", "START", "
 K_TOLERANCE = 0.25
 BIAS_CYCLES = 2048        # the sequencer's bias wait and standby wake, as rtl/sequencer.sv
 WAKE_CYCLES = 20
+
+
+def out_path():
+    """The simulation's JSON output, named by the logic bench."""
+    return Path(os.environ["LOGIC_OUT"])
 
 
 class Case:
@@ -658,7 +662,7 @@ def save_trace(plant, started):
             for t, band, fine, running in plant.trace]
     states = [(round((t - started) / T_REF_PS), STATES[k] if 0 <= k < len(STATES) else str(k))
               for t, k in plant.states]
-    (OUT.parent / f"trace_{TRACED}.json").write_text(json.dumps(dict(
+    (out_path().parent / f"trace_{TRACED}.json").write_text(json.dumps(dict(
         corner=plant.corner.name, lsb_ps=plant.corner.lsb_ps, rows=rows, states=states)))
 
 
@@ -702,7 +706,8 @@ async def logic_cases(dut):
     for name, run in CASES.items():
         if ONLY and name not in ONLY:
             continue
-        plant = Plant(dut, load_corner("tt"), seed=len(results) + 1)
+        # the seed is the case's place in CASES, whichever cases this simulation runs
+        plant = Plant(dut, load_corner("tt"), seed=list(CASES).index(name) + 1)
         task = cocotb.start_soon(plant.run())
         drive = Driver(dut, plant)
         drive.set_standby(0)
@@ -718,4 +723,4 @@ async def logic_cases(dut):
         if name == TRACED:
             save_trace(plant, started)
         task.cancel()
-        OUT.write_text(json.dumps(results, indent=1))
+        out_path().write_text(json.dumps(results, indent=1))

@@ -20,6 +20,7 @@ import dco_step                         # noqa: E402
 import dco_sweep                        # noqa: E402
 import loop_model                       # noqa: E402
 import measure                          # noqa: E402
+import memo                             # noqa: E402
 import noise_model                      # noqa: E402
 import spice                            # noqa: E402
 import tdc_char                         # noqa: E402
@@ -247,6 +248,17 @@ def _noise(task):
     return found
 
 
+def _relock(task):
+    """relock.run in a worker; its figures and what it printed."""
+    import relock
+
+    entry, folder, options = task
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        found = relock.run(entry, folder, **options)
+    return found, printed.getvalue()
+
+
 def measure_blocks(header, netlists, folder):
     folder = Path(folder)
     with ProcessPoolExecutor(3) as pool:
@@ -380,7 +392,6 @@ def jitter(loop, noise, effective):
 # ------------------------------------------------------------------------------
 def main():
     import logic_env
-    import relock
 
     spice.set_chain()
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
@@ -388,7 +399,11 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    blocks = measure_blocks(header, netlists, folder / "blocks")
+    # the transistor runs depend on the header, the netlists and the bench
+    # code alone, so a rerun on the same files (a fault in the RTL) reads them back
+    blocks, kept_as, read = memo.kept("model.measure_blocks", [header] + netlists,
+                                      lambda: measure_blocks(header, netlists, folder / "blocks"))
+    print(f"blocks {'read back from' if read else 'measured and kept as'} {kept_as}")
     noise = blocks["noise"]
     entry = plant_entry(blocks)
     (folder / "entry.json").write_text(json.dumps(entry, indent=1))
@@ -412,14 +427,14 @@ def main():
     walk_ps = math.sqrt(noise["walk_s2_per_s"] * T_REF) * 1e12
     white_ps = noise["ref_tdc"]["rss"] * 1e12
     corner_name = os.environ.get("SIGNOFF_CORNER", folder.name)
-    printed = io.StringIO()
-    with contextlib.redirect_stdout(printed):
-        rtl = relock.run(entry, folder / "relock", n=N_DIV, walk_ps=walk_ps, white_ps=white_ps,
-                         drift=DRIFT, seed=SEED, name=corner_name)
-        flickered = relock.run(entry, folder / "relock_flicker", n=N_DIV, walk_ps=walk_ps,
-                               white_ps=white_ps, drift=DRIFT, seed=SEED, name=corner_name,
-                               flicker_s2=noise["fit_flicker_s2"])
-    (folder / "relock" / "relock.txt").write_text(printed.getvalue())
+    plain = dict(n=N_DIV, walk_ps=walk_ps, white_ps=white_ps, drift=DRIFT, seed=SEED,
+                 name=corner_name)
+    with ProcessPoolExecutor(2) as pool:
+        rtl = pool.submit(_relock, (entry, folder / "relock", plain))
+        flickered = pool.submit(_relock, (entry, folder / "relock_flicker",
+                                          dict(plain, flicker_s2=noise["fit_flicker_s2"])))
+        (rtl, printed), (flickered, printed_flicker) = rtl.result(), flickered.result()
+    (folder / "relock" / "relock.txt").write_text(printed + printed_flicker)
     print(f"flicker_run_failures = {len(flickered['failures'])}")
     for text in flickered["failures"]:
         print(f"relock run with flicker, not judged: {text}")

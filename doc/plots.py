@@ -70,7 +70,7 @@ def lock_transient(run, target):
 
 def cold_start(run, target):
     """Band, fine code and phase error of the logic bench's cold start at tt, N = 6."""
-    trace = json.loads((run / "spec" / "logic" / "tt" / "trace_lock_n6_tt.json").read_text())
+    trace = json.loads((run / "spec" / "logic" / "tt" / "cases" / "trace_lock_n6_tt.json").read_text())
     rows = trace["rows"]
     cycles = np.array([row[0] for row in rows])
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)

@@ -413,6 +413,8 @@ def test_band_map_takes_bands_off_the_line_between_its_ends(monkeypatch, header,
         return line * (1 + 0.25 * np.sin(2 * np.pi * band / (dco_sweep.BANDS - 1)))
 
     sessions = fake_spice(monkeypatch, ring)
+    # one worker, so that every session runs in this process and is recorded
+    monkeypatch.setattr(dco_sweep, "WORKERS", 1)
     low, high = dco_sweep.band_map(header, [], tmp_path / "map")
     bands = np.arange(dco_sweep.BANDS)
     assert low == pytest.approx(ring(bands, 0), rel=1e-4)
@@ -424,3 +426,11 @@ def test_band_map_takes_bands_off_the_line_between_its_ends(monkeypatch, header,
     again = {band for band, _, _, _ in sessions[2]}
     assert {band for band in bands if share[band] > 1.08} <= again
     assert all(abs(share[band] - 1) > 0.08 for band in again)
+
+
+@pytest.mark.parametrize("count, sizes", [(4, [4]), (10, [10]), (20, [20]), (21, [11, 10]),
+                                          (60, [20, 20, 20]), (200, [67, 67, 66])])
+def test_batches_split_into_sessions_of_at_most_twenty_runs_on_three_workers(count, sizes):
+    chunks = dco_sweep.session_chunks(count, workers=3)
+    assert [chunk.size for chunk in chunks] == sizes
+    assert np.concatenate(chunks).tolist() == list(range(count))
