@@ -200,7 +200,7 @@ class Bench:
         return f"""* {name}.sp   {name} bench of the clock path
 .include {self.corner.header}
 {includes}
-.option method=trap
+.option method=trap klu
 {DRIVER}
 {body}
 .control

@@ -80,8 +80,9 @@ def levels(band, fine):
 def preamble(title, header, netlist_files):
     """Title, options, the corner and the netlists, with the supply at the header's vdd."""
     # rshunt (1 Tohm on every node, 2 pA at most) lets the operating point
-    # converge without true gmin stepping
-    lines = [f"* {title}", ".option method=trap rshunt=1e12",
+    # converge without true gmin stepping. KLU runs these decks in about 0.7
+    # of Sparse's time; a .noise deck sets sparse again, since KLU refuses it.
+    lines = [f"* {title}", ".option method=trap rshunt=1e12 klu",
              f".include {Path(header).resolve()}"]
     lines += [f".include {Path(path).resolve()}" for path in netlist_files]
     lines += [f".include {ANALOG}", "", "vsup VDD 0 {vdd}", "vgnd VSS 0 0"]
@@ -480,33 +481,63 @@ def code_margin_pct(code):
 # ------------------------------------------------------------------------------
 # Preset for the loop bench
 # ------------------------------------------------------------------------------
+def search_band(run, target, first=BANDS // 2):
+    """Highest band whose mid code reaches TARGET, band 0 where none does.
+
+    RUN(bands) gives the mid-code frequencies of a list of bands in one
+    batch. The period grows about linearly with the band, so the edge is
+    guessed on that line, between the measured bands either side of the
+    target once there are such, and the guessed edge and the band above it
+    run next. The search takes a few batches where a bisection takes six
+    runs one after another.
+    """
+    middle = CODES // 2
+    measured = {first: float(run([first])[0])}
+    for _ in range(BANDS):
+        reaching = [band for band, hz in measured.items() if hz >= target]
+        low = max(reaching) if reaching else None
+        missing = [band for band, hz in measured.items()
+                   if hz < target and (low is None or band > low)]
+        high = min(missing) if missing else None
+        if low is not None and high == low + 1:
+            return low
+        if low == BANDS - 1:
+            return low
+        if low is None and high == 0:
+            return 0
+
+        if low is not None and high is not None:
+            # the period's line between the two bands either side
+            share = (1 / target - 1 / measured[low]) / (1 / measured[high] - 1 / measured[low])
+            band = min(max(int(low + share * (high - low)), low), high - 1)
+        else:
+            known = low if low is not None else high
+            scale = measured[known] / _guess(known, middle)
+            guessed = [band for band in range(BANDS) if scale * _guess(band, middle) >= target]
+            band = max(guessed) if guessed else 0
+            band = max(band, low + 1) if low is not None else min(band, high - 1)
+        wanted = [each for each in (band, band + 1) if each < BANDS and each not in measured]
+        if not wanted:
+            raise SweepError(f"the ring's mid-code frequency does not fall with the band "
+                             f"about band {band}")
+        measured.update(zip(wanted, (float(value) for value in run(wanted))))
+    raise SweepError("the band search did not settle")
+
+
 def preset_for(header, netlist_files, folder, target, curve=True):
     """Band, fine code, Kdco (Hz a code), band ends and fine curve near TARGET.
 
     The curve is a pair of lists, codes and frequencies in Hz. Without CURVE
     it holds the band's ends alone and the code lies on the line between them.
 
-    Bisects the bands at mid code instead of mapping all of them, and lands
-    on the band that lock_codes picks from a full map.
+    Finds the highest band whose mid code reaches the target instead of
+    mapping every band, and lands on the band that lock_codes picks from a
+    full map.
     """
     folder = Path(folder)
-    middle = CODES // 2
-
-    def at(band):
-        return ring_frequency(header, netlist_files, folder / f"search{band}", band, middle)
-
-    # highest band code whose middle reaches the target
-    if at(BANDS - 1) >= target:
-        found = BANDS - 1
-    else:
-        lower, upper = 0, BANDS - 1
-        while upper - lower > 1:
-            probe = (lower + upper) // 2
-            if at(probe) >= target:
-                lower = probe
-            else:
-                upper = probe
-        found = lower
+    found = search_band(lambda bands: ring_frequencies(
+        header, netlist_files, folder / f"search{min(bands)}",
+        [(band, CODES // 2, None, None, None) for band in bands]), target)
 
     bands = sorted({found, min(found + 1, BANDS - 1)})
     jobs = [(band, fine, None, None, None) for band in bands for fine in (0, CODES - 1)]

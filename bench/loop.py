@@ -684,26 +684,6 @@ def main():
     print(f"tdc_lsb_ps = {blocks['lsb'] * 1e12:.2f}")
     print(f"loop_gain = {gain:.4f}")
 
-    # The hold run sits on the carry of the fine DAC with the larger step, at
-    # the N and band that bring its lock code nearest, and its reference moves
-    # by the small offset that puts the lock a half step up the carry.
-    plan = behavioural_carry(blocks) if args.behavioural else \
-        measure_carry(header, [netlist], folder / "carry", blocks)
-    for code, value in sorted(plan["preset_dnl"].items()):
-        print(f"carry {code} at the preset band: DNL {value:+.3f} LSB")
-    for n, band, found_hz in plan["searched"]:
-        print(f"carry search: N = {n}, band {band}, fine {plan['carry'] - 1} runs at "
-              f"{found_hz / 1e6:.3f} MHz, {lock_offset(found_hz, n) * 100:+.2f} % off")
-    carried, carry_gain = carry_parameters(parameters, plan, blocks["lsb"])
-    carry_period, carry_offset = carry_reference(plan["below_hz"], plan["step_hz"], plan["n"])
-    carry_free = loop_deck.compile_controller(folder / "carry_free",
-                                              loop_deck.zero_gains(carried))
-    print(f"carry_code = {plan['carry']}")
-    print(f"carry_n = {plan['n']}")
-    print(f"carry_band = {plan['band']}")
-    print(f"carry_dnl_lsb = {plan['dnl']:.3f}")
-    print(f"carry_loop_gain = {carry_gain:.4f}")
-
     analog = [str(header), str(netlist)]
     if args.behavioural:
         fitted = folder / "behavioural.spice"
@@ -719,21 +699,44 @@ def main():
     # The pre-run goes through the aligned restart with zero gains, so the ring
     # runs free at the preset code, beside the ring's lag at that code. Its
     # first divider edges place the reference in the later runs, and its
-    # frequency gives a first correction of the preset code.
+    # frequency gives a first correction of the preset code. Both start
+    # before the carry search, which needs neither.
     import loop_settle
 
     with ProcessPoolExecutor(3) as pool:
         lag = None if args.behavioural else pool.submit(
             _lag, (header, [netlist], folder / "lag", blocks["band"], blocks["fine"]))
+        prerun = pool.submit(run_loop, (str(folder), analog, str(free), (), PRE_RUN, "prerun", ic,
+                                        dict(parameters), vdd, target, steps, FINE_PINS))
+
+        # The hold run sits on the carry of the fine DAC with the larger step,
+        # at the N and band that bring its lock code nearest, and its reference
+        # moves by the small offset that puts the lock a half step up the carry.
+        plan = behavioural_carry(blocks) if args.behavioural else \
+            measure_carry(header, [netlist], folder / "carry", blocks)
+        for code, value in sorted(plan["preset_dnl"].items()):
+            print(f"carry {code} at the preset band: DNL {value:+.3f} LSB")
+        for n, band, found_hz in plan["searched"]:
+            print(f"carry search: N = {n}, band {band}, fine {plan['carry'] - 1} runs at "
+                  f"{found_hz / 1e6:.3f} MHz, {lock_offset(found_hz, n) * 100:+.2f} % off")
+        carried, carry_gain = carry_parameters(parameters, plan, blocks["lsb"])
+        carry_period, carry_offset = carry_reference(plan["below_hz"], plan["step_hz"],
+                                                     plan["n"])
+        carry_free = loop_deck.compile_controller(folder / "carry_free",
+                                                  loop_deck.zero_gains(carried))
+        print(f"carry_code = {plan['carry']}")
+        print(f"carry_n = {plan['n']}")
+        print(f"carry_band = {plan['band']}")
+        print(f"carry_dnl_lsb = {plan['dnl']:.3f}")
+        print(f"carry_loop_gain = {carry_gain:.4f}")
+
         # the carry's pre-run runs free long enough to give the ring's own
         # frequency at the carry's lower code after its start
         carry_target = plan["n"] / carry_period
         carry_pre = pool.submit(run_loop, (str(folder), analog, str(carry_free), (), CARRY_FREE,
                                            "carry_prerun", ic, dict(carried), vdd, carry_target,
                                            steps, FINE_PINS, carry_period))
-        path, used = pool.submit(run_loop, (str(folder), analog, str(free), (), PRE_RUN,
-                                            "prerun", ic, dict(parameters), vdd, target, steps,
-                                            FINE_PINS)).result()
+        path, used = prerun.result()
         print(f"prerun_cpu_min = {used / 60:.1f}")
         found, _, _ = read_run(path, vdd)
         restart = found["clk_ref"][START_CYCLE]

@@ -119,7 +119,7 @@ def deck(title, includes, vvp, ref_points, release, stop, step_max, ic=None, sav
     # ngspice lowers the case of the netlist, the d_cosim path with it
     if str(vvp) != str(vvp).lower():
         raise ValueError(f"{vvp}: ngspice would lower the case of this path")
-    lines = [f"* {title}", ".option method=trap"]
+    lines = [f"* {title}", ".option method=trap klu"]
     if vdd_line:
         lines.append(vdd_line)
     lines += [f".include {path}" for path in includes]

@@ -38,7 +38,7 @@ QUARTER     = 0.25           # a decision may disagree with its threshold by thi
 LOADS = {"clk_ref": ("9f", "4f"), "div_rt": ("12f", "4f")}
 OUTPUT_LOAD = "6f"
 
-OPTIONS = ".options method=trap reltol=1e-3 trtol=3 vntol=1e-3 abstol=1e-9 bypass=1"
+OPTIONS = ".options method=trap reltol=1e-3 trtol=3 vntol=1e-3 abstol=1e-9 bypass=1 klu"
 
 
 class TdcError(RuntimeError):

@@ -434,3 +434,38 @@ def test_batches_split_into_sessions_of_at_most_twenty_runs_on_three_workers(cou
     chunks = dco_sweep.session_chunks(count, workers=3)
     assert [chunk.size for chunk in chunks] == sizes
     assert np.concatenate(chunks).tolist() == list(range(count))
+
+
+@pytest.mark.parametrize("skew", [0.0, 0.25, -0.25])
+@pytest.mark.parametrize("target_mhz", [300, 500, 640, 800, 1000, 1300, 2000])
+def test_band_search_finds_the_highest_band_whose_mid_code_reaches(skew, target_mhz):
+    # bands off the capacitance guess by up to SKEW, still falling with the band
+    def ring(band):
+        return _fake_ring(band, dco_sweep.CODES // 2) * (1 + skew * band / dco_sweep.BANDS)
+
+    batches = []
+
+    def run(bands):
+        batches.append(list(bands))
+        return [ring(band) for band in bands]
+
+    target = target_mhz * MHZ
+    reaching = [band for band in range(dco_sweep.BANDS) if ring(band) >= target]
+    assert dco_sweep.search_band(run, target) == (max(reaching) if reaching else 0)
+    assert all(len(set(batch)) == len(batch) for batch in batches)
+    assert len(batches) <= 4
+
+
+@pytest.mark.parametrize("target_mhz", [400, 640, 800, 900])
+def test_band_search_on_the_capacitance_law_takes_two_batches(target_mhz):
+    batches = []
+
+    def run(bands):
+        batches.append(list(bands))
+        return [0.93 * dco_sweep._guess(band, dco_sweep.CODES // 2) for band in bands]
+
+    target = target_mhz * MHZ
+    found = dco_sweep.search_band(run, target)
+    assert 0.93 * dco_sweep._guess(found, dco_sweep.CODES // 2) >= target
+    assert 0.93 * dco_sweep._guess(found + 1, dco_sweep.CODES // 2) < target
+    assert len(batches) == 2
