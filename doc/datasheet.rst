@@ -94,7 +94,7 @@ The controller adds ``rst_n``, ``standby``, a register port (``reg_addr``,
 
 The table gives each figure at the three sign-off corners, from the
 schematic benches named in the last column, all in one ``signoff run
-signoff/agrquad.toml`` in ``.ci/run`` on a clean clone of 76eebbc. Every
+signoff/agrquad.toml`` in ``.ci/run`` on a clean clone of 2da7b74. Every
 figure meets its limit. The deterministic jitter is judged with the lock
 code on the fine DAC's carry with the largest step, the 640 carry at tt and
 ff_cold and the 512 carry at ss_hot.
@@ -116,9 +116,9 @@ DAC carry step (ps)                   at most 25     4.5       4.0       9.7    
 DAC DNL at the carries (LSB)          at most 1      0.068     0.107     0.022     dco_step
 DCO settling to 5 % (ns)                             4.0       5.6       3.8       loop
 TDC step (ps)                         at most 45     27.6      35.7      21.2      tdc
-Lock wander (ps p-p)                  at most 50     12.1      16.1      5.7       loop
-Deterministic jitter (ps p-p)         at most 35     15.0      20.0      8.5       loop
-Model against transistors (%)         at most 20     5.6       4.2       2.5       loop
+Lock wander (ps p-p)                  at most 50     12.2      16.1      5.7       loop
+Deterministic jitter (ps p-p)         at most 35     15.0      20.1      8.5       loop
+Model against transistors (%)         at most 20     1.4       4.2       2.2       loop
 ===================================== ============== ========= ========= ========= ==========
 
 The restart error is the ring's frequency 50 ns after its release from the
@@ -173,8 +173,8 @@ Lock code margin at 800 MHz (%)       at least 12.5  39.8         39.8         4
 Drift at fixed codes (%)                             9.3          9.4          11.6         10.9
 Supply pushing (% per 100 mV)                        5.18         5.20         -0.20        -0.91
 Drift allowance (%)                   at least 0     1.04         -0.64        60.0         89.7
-TDC step (ps)                         at most 45     33.75        35.67        23.61        21.21
-TDC threshold offset (ps)             -25 to 25      -16.4        3.9          -10.9        -10.6
+TDC step (ps)                         at most 45     33.78        35.67        23.61        21.23
+TDC threshold offset (ps)             -25 to 25      -16.5        3.9          -10.9        -10.8
 DAC DNL, worst carry (LSB)            at most 0.5    0.097        0.201        0.024        0.025
 ===================================== ============== ============ ============ ============ ============
 
@@ -193,7 +193,7 @@ draw throughout. It judges 16 ring cycles once every gate is open:
 the spacing error is the worst of the four spacings between rising edges at
 clk_out against 90 degrees, and the duty error the worst departure of a
 phase from 50 %. The table gives the figures of the clean-clone CI run of
-76eebbc (schematic), with 30 fixed-seed mismatch samples at tt.
+2da7b74 (schematic), with 30 fixed-seed mismatch samples at tt.
 
 ===================================== ============== ========= ========= =========
 Parameter                             Limit          tt        ss_hot    ff_cold
@@ -230,7 +230,7 @@ up to 1.1 %.
 Each band spans the whole fine code. Adjacent bands overlap, so a frequency
 can be reached with its lock code at least 12.5 % of the fine range from
 either DAC end. The plot shows the 32 bands at the three corners (dco bench,
-schematic, clean-clone CI run of 76eebbc).
+schematic, clean-clone CI run of 2da7b74).
 
 .. image:: plots/tuning_curves.png
 
@@ -309,16 +309,16 @@ clamped, which is the state a clamp of any length leaves.
 
 The transistor runs take 100 time steps a DCO cycle and the settling run
 the same. The plot shows the three responses to the step at tt, from the
-clean-clone CI run of 76eebbc (settling run, transistor step run, model).
+clean-clone CI run of 2da7b74 (settling run, transistor step run, model).
 In that run the carry run locked on the 640 carry at N = 8 in band 6 at tt,
 on the 512 carry at N = 5 in band 11 at ss_hot and on the 640 carry at
 N = 7 in band 21 at ff_cold, with the reference moved by +1.046, -0.163 and
-+0.141 %. Over its 20 judged cycles the wander is 12.1 ps at tt, 16.1 ps at
-ss_hot and 5.7 ps at ff_cold, and the worst TIE 15.0, 20.0 and 8.5 ps.
++0.141 %. Over its 20 judged cycles the wander is 12.2 ps at tt, 16.1 ps at
+ss_hot and 5.7 ps at ff_cold, and the worst TIE 15.0, 20.1 and 8.5 ps.
 Every divider cycle held N ring cycles and every judged correction had the
-right sign. After the step the model differs from the transistors by 5.6 %
-of the step at tt, 4.2 % at ss_hot and 2.5 % at ff_cold, and the settling
-run from the step run by 2.6, 5.5 and 10.1 %.
+right sign. After the step the model differs from the transistors by 1.4 %
+of the step at tt, 4.2 % at ss_hot and 2.2 % at ff_cold, and the settling
+run from the step run by 4.8, 5.5 and 9.3 %.
 At ff_cold the step lands beside the TDC's lowest threshold; since the
 sign beyond the range counts as the code past it for three readings, the
 runs no longer split on which of the two they read there
@@ -331,7 +331,7 @@ settles within the model's count plus one cycle at every corner.
 -----------------------------
 
 These figures are the model's, from the model bench (``bench/model.py``)
-in the clean-clone CI run of 76eebbc. ngspice has no periodic noise analysis
+in the clean-clone CI run of 2da7b74. ngspice has no periodic noise analysis
 and its devices are silent in transient, so every noise and jitter figure
 here is an estimate from simulated sensitivities and device noise, not a
 simulated jitter.
@@ -375,25 +375,25 @@ Flicker corner                        kHz           277         216         420
 ===================================== ============= ============= ============= =============
 Locked loop                           Limit         tt            ss_hot        ff_cold
 ===================================== ============= ============= ============= =============
-Phase noise at 100 kHz (dBc/Hz)                     -101.3        -104.1        -100.1
-Phase noise at 1 MHz (dBc/Hz)                       -94.6         -98.5         -95.7
-Phase noise at 10 MHz (dBc/Hz)                      -106.3        -108.3        -107.4
-Jitter, ring devices (ps rms)                       6.96          5.19          7.69
-Jitter, fine DAC (ps rms)                           2.85          2.40          3.22
-Jitter, bias (ps rms)                               4.04          2.99          4.94
+Phase noise at 100 kHz (dBc/Hz)                     -103.4        -104.1        -100.2
+Phase noise at 1 MHz (dBc/Hz)                       -94.6         -98.5         -95.5
+Phase noise at 10 MHz (dBc/Hz)                      -106.5        -108.3        -106.4
+Jitter, ring devices (ps rms)                       6.87          5.18          7.64
+Jitter, fine DAC (ps rms)                           2.81          2.39          3.20
+Jitter, bias (ps rms)                               3.95          2.98          4.89
 Jitter, reference buffer, TDC (ps)                  0.05          0.09          0.05
-Jitter, TDC quantisation                            4.51          3.64          4.36
+Jitter, TDC quantisation                            4.58          3.64          4.52
 Jitter, fine quantisation                           0.00          0.00          0.00
 Jitter, clock gate and phase buffer                 0.04          0.05          0.05
-Integrated jitter (ps rms)            at most 14    9.25          7.17          10.17
+Integrated jitter (ps rms)            at most 14    9.11          7.17          10.18
 Analog power (mW)                                   4.29          3.60          5.22
-Figure of merit (dB)                                -214.4        -217.3        -212.7
-Bandwidth, near-lock gains (MHz)      3 to 6        3.39          5.01          3.99
-Peaking, near-lock gains (dB)         at most 2     1.22          1.16          1.19
-Bandwidth, the step's gains (MHz)                   6.24          13.92         4.75
-Threshold gain, RTL and fitted                      1.74, 1.26    2.22, 2.00    1.47, 1.04
-Measured G against the plant (%)                    +3.1          -0.3          -2.4
-Relock, +0.2 % and -0.2 % drift (us)  at most 1     0.61, 0.49    0.66, 0.42    0.58, 0.56
+Figure of merit (dB)                                -214.5        -217.3        -212.7
+Bandwidth, near-lock gains (MHz)      3 to 6        3.73          4.91          4.09
+Peaking, near-lock gains (dB)         at most 2     1.20          0.89          1.28
+Bandwidth, the step's gains (MHz)                   6.31          13.88         4.63
+Threshold gain, RTL and fitted                      1.70, 1.28    2.22, 2.00    1.44, 1.06
+Measured G against the plant (%)                    +3.1          -0.3          +0.1
+Relock, +0.2 % and -0.2 % drift (us)  at most 1     0.66, 0.49    0.66, 0.42    0.66, 0.56
 Restart offset (ps)                                 586           608           557
 DAC lag (ns)                                        1.57          2.09          1.29
 ===================================== ============= ============= ============= =============
@@ -403,9 +403,9 @@ modulation, and the quantisation terms what the quantised runs hold beyond
 them (the fine term from a run with a DAC of no steps), so the rows add in
 squares to about the total. The plan's section 4 budgets the DCO's device
 noise at 11.2 ps in all (ring 8, bias 4, DAC 2.5). Every CI corner meets it
-in all (ring, bias and DAC add in squares to 9.69 ps at ff_cold), and the
-bias term is over its 4 ps at tt and ff_cold and the DAC's over its 2.5 ps
-at all three. The noisiest crossing, ff with high R and C at -40 C, is in
+in all (ring, bias and DAC add in squares to 9.62 ps at ff_cold), and the
+bias term is over its 4 ps at ff_cold and the DAC's over its 2.5 ps at tt
+and ff_cold. The noisiest crossing, ff with high R and C at -40 C, is in
 the crossings table below. The ring's tail devices are lvt
 (doc/failures/dco_ring_noise_crossing.rst), and the noise estimate takes
 signed transfers from each ring device to the held nodes
@@ -415,10 +415,12 @@ signed transfers and the lvt tails. The controller's three dither
 windows set the near-lock gains (doc/failures/threshold_gain_sigma_delta.rst).
 The gains come from a cold start around a plant with the ring's white FM;
 the bench also runs the cold start with the ring's estimated flicker FM in
-the plant and prints it beside the rows. In this run it calibrated at every
-corner, with G 16.6 % low at tt, but with flicker the calibration failed at
-tt in 6 of 8 seeds on an earlier estimate
-(doc/failures/calibration_ring_flicker.rst).
+the plant and prints it beside the rows. In this run it calibrated at the
+three CI corners with no failed check, with G 18.5 % low at tt, 0.3 % low
+at ss_hot and 12.4 % low at ff_cold, and 28.4 % high at ff with high R and
+C, 27 C. At the same passives and -40 C it failed 16 checks with G 69.4 %
+high, and on an earlier estimate the calibration failed at tt in 6 of 8
+seeds (doc/failures/calibration_ring_flicker.rst).
 The crossings configuration runs the same bench at the two crossings
 where the ring is noisiest, ff with high R and C at -40 C, 1.89 V and at
 27 C, 1.80 V.
@@ -426,17 +428,17 @@ where the ring is noisiest, ff with high R and C at -40 C, 1.89 V and at
 ===================================== ============= ============= =============
 Crossing                              Limit         ff, -40 C     ff, 27 C
 ===================================== ============= ============= =============
-Jitter, ring devices (ps rms)                       10.25         9.19
-Jitter, fine DAC (ps rms)                           3.98          4.07
-Jitter, bias (ps rms)                               4.48          4.59
-Jitter, TDC quantisation                            5.14          4.75
-Integrated jitter (ps rms)            at most 14    12.38         11.63
-Bandwidth, near-lock gains (MHz)                    4.55          5.32
-Peaking, near-lock gains (dB)                       1.17          1.11
+Jitter, ring devices (ps rms)                       10.29         9.29
+Jitter, fine DAC (ps rms)                           4.00          4.11
+Jitter, bias (ps rms)                               4.51          4.69
+Jitter, TDC quantisation                            5.22          4.67
+Integrated jitter (ps rms)            at most 14    12.45         11.74
+Bandwidth, near-lock gains (MHz)                    4.45          5.21
+Peaking, near-lock gains (dB)                       1.42          1.21
 Loop gain G                                         0.375         0.271
 ===================================== ============= ============= =============
 
-The device terms add in squares to 11.87 ps at -40 C, over the plan's 11.2
+The device terms add in squares to 11.93 ps at -40 C, over the plan's 11.2
 ps, and the ring's share leads (jitter_budget_crossing in
 ``signoff/pending``).
 The figure of merit is 10 log10((jitter / 1 s)^2 (power / 1 mW)) on the
@@ -517,7 +519,7 @@ the retained codes that runs out reruns the cold start. A recalibration
 command is held until the sequencer reaches lock or cal_fail.
 
 The plot shows a cold start at tt with N = 6 in the logic bench of the
-clean-clone CI run of 76eebbc (RTL around the bench's plant): the band
+clean-clone CI run of 2da7b74 (RTL around the bench's plant): the band
 search from band 31, the fine search, the restart, the loop-gain legs, the
 three dither windows and the gates opening.
 
@@ -628,7 +630,7 @@ Band table +20 % in standby   release to lock on the retained band  1,007     st
 The figures above come from schematics. The DCO core is not drawn yet, so no
 figure is from an extracted layout. The standby, power and flow rows have no
 bench yet. The model's rows are met at every corner, with the bandwidth
-at 3.39 MHz at tt in the CI run of 76eebbc. The gains behind it come from a
+at 3.73 MHz at tt in the CI run of 2da7b74. The gains behind it come from a
 calibration around a plant without the ring's flicker FM, with which the
 calibration failed on most seeds in an earlier study
 (doc/failures/calibration_ring_flicker.rst), and the near-lock gains'
@@ -636,7 +638,7 @@ centring does not hold at the ss crossings, whose bandwidth read 7.7 to
 8.5 MHz in development runs. The model's limit cycle with the measured
 carries is 27.4 ps against 20, set by the high G of the ff crossings and
 the carry's phase step (doc/failures/dco_dac_carry_loop.rst). The DCO's
-device noise at ff with high R and C, -40 C, is 11.87 ps in squares against
+device noise at ff with high R and C, -40 C, is 11.93 ps in squares against
 the plan's 11.2, with the 14 ps jitter row met. The phase spacing over the
 30-sample mismatch run meets its row on the present draws (3.46 degrees)
 and missed it on earlier ones (4.44 degrees), and the first inverter of

@@ -295,9 +295,12 @@ the loop findings follow with the loop bench's split into its two runs.
        which the DCO benches simulate alone, and the frequency is fitted on
        the edges of all four phases. Chaining band steps in one run, to
        spare the operating points, moved the map by up to 6.5 % and was
-       not kept (doc/failures/dco_bench_cpu.rst, three attempts).
+       not kept (doc/failures/dco_bench_cpu.rst, three attempts). Every
+       transient and operating-point deck now runs on KLU, at 0.6 to 0.7 of
+       Sparse's CPU.
      - CPU time of the dco bench in the clean-clone CI run (README).
-     - open, 10 to 20 CPU minutes a corner, listed after three attempts
+     - open, 3.4 to 8.4 CPU minutes a corner in the CI run of 2da7b74,
+       over 5 at ff_cold and three crossings
    * - C8
      - The complementary DAC pairs and 3:1 tails of C2 and C4 made every
        carry move the phase the same way, up or down, and took the carry
@@ -921,7 +924,14 @@ clean-clone CI run gives its own.
    * - MR3
      - The fine range is 25 % of the frequency at ss with low R and C and
        131.7 % at ff with high R and C, -40 C, so G spans 0.06 to 0.54.
-     - Not attempted in this work: 23.8 to 123.0 % with the unary DAC.
+     - 23.8 to 123.0 % with the unary DAC. The DAC's share of the tail
+       current is the same at every corner, and the spread comes from how
+       much of it the ring can use, so the whole tail reference, not the
+       DAC alone, has to follow the switches. One attempt, an nfet in
+       triode in place of half the reference's poly, brought the fine range
+       to 27.5 to 38.0 % but the drift allowance to -35 to -66 % and the
+       lowest band at ff_cold to 661.6 MHz, and was not kept
+       (doc/failures/dco_fine_range_tracking.rst).
      - dco bench's fine_range_pct at every corner and crossing.
      - open, fine_range_spread in signoff/pending
    * - MR4
@@ -959,7 +969,9 @@ clean-clone CI run gives its own.
        run). They are
        now 0.82 alpha F / (-S), which read 3.39 and 5.01 MHz at tt and
        ss_hot in development runs (6.14 at ss_hot on 0.84 with the earlier
-       DAC). The lag's pass-through is still fixed and one seed runs.
+       DAC), and 3.73, 4.91 and 4.09 MHz at tt, ss_hot and ff_cold in the
+       clean-clone CI run of 2da7b74. The lag's pass-through is still fixed
+       and one seed runs.
      - model bench's bandwidth and peaking rows; logic bench's threshold
        gain checks, which take the 0.82 into the gain found.
      - met on one seed; the rest of MR6 follows with the calibration work

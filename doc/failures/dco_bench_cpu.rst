@@ -3,8 +3,9 @@ The dco bench stays over 5 CPU minutes a corner
 
 The dco bench used 12.0, 10.4 and 19.8 CPU minutes at tt, ss_hot and
 ff_cold, and 14.0 and 13.2 at the two crossings (clean-clone CI run,
-schematic), against 5 a corner. Three attempts are recorded here; the item
-stays in ``signoff/pending`` as ``dco_bench_cpu``.
+schematic), against 5 a corner. Four attempts are recorded here; after the
+fourth it uses 3.4 to 8.4, and the item stays in ``signoff/pending`` as
+``dco_bench_cpu`` for ff_cold and three crossings.
 
 Where the time goes. Ten band-map runs of the CI deck, run again alone with
 ``rusage`` (schematic):
@@ -64,3 +65,18 @@ What is left. The runs are as few as the rows allow: both ends of every band,
 a lock code and four drift points for each target, and the restart run. The
 bench is not the longest part of CI, since its corners run beside the loop
 bench.
+
+Attempt 4, kept: KLU. The ring runs of the model bench's fine curve at tt
+(seven runs in one session) took 31.3 CPU seconds on Sparse and 21.9 on KLU
+(``.option klu``), with the frequencies within 66 ppm of each other, which
+is where the time points fall. The loop bench's transistor runs took 0.61
+to 0.63 of their CPU on KLU, and its figures moved by no more than the
+runs' own spread (development runs of signoff sim at tt, schematic). Every
+transient and operating-point deck now runs on KLU; the ``.noise`` decks
+set Sparse again, since KLU refuses ``.noise``. The band runs are also
+split over three ngspice sessions of up to 20 runs, which costs two more
+netlist expansions and cuts the bench's wall time. In the clean-clone CI
+run of 2da7b74 the bench used 3.6, 3.4 and 6.9 CPU minutes at tt, ss_hot
+and ff_cold, 5.1 and 3.5 at the two crossings of the main configuration,
+and 4.9, 3.5, 3.9 and 8.4 at the crossings configuration's four, and took
+at most 11.4 minutes of wall time.

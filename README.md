@@ -41,7 +41,7 @@ closes the loop.
 ---------
 
 The figures below come from `signoff run signoff/agrquad.toml` in `.ci/run`
-on a clean clone of 76eebbc with an empty HOME, on the schematics (no
+on a clean clone of 2da7b74 with an empty HOME, on the schematics (no
 layout is drawn yet), except the model figures. The corners are tt
 (27 C, 1.80 V), ss_hot (125 C, 1.71 V) and ff_cold (-40 C, 1.89 V). A figure
 outside its limit is marked "missed" and is listed in `signoff/pending`.
@@ -50,7 +50,7 @@ items). Of agrquad's 57 items 50 passed; the seven left open are all on the
 pending list (the standby and power rows, whose benches are not built, the
 four flow rows, and the limit cycle). The three faults were each caught;
 the model-row fault, the near-lock gains at a quarter, takes the jitter to
-16.47, 13.62 and 20.37 ps at tt, ss_hot and ff_cold.
+16.46, 13.62 and 21.67 ps at tt, ss_hot and ff_cold.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -70,27 +70,27 @@ the model-row fault, the near-lock gains at a quarter, takes the jitter to
 | DAC DNL, worst carry of bands 0 and 31 (LSB) | at most 1 | 0.068 | 0.107 | 0.022 | dco_step |
 | DCO settling after a 64-code step (ns, to 5 %) | | 4.0 | 5.6 | 3.8 | loop, lag run |
 | TDC step (ps) | at most 45, 20 to 30 at tt | 27.6 | 35.7 | 21.2 | tdc |
-| TDC threshold offset (ps) | -25 to 25 | -4.5 | 3.9 | -10.6 | tdc |
+| TDC threshold offset (ps) | -25 to 25 | -4.5 | 3.9 | -10.8 | tdc |
 | Phase spacing error without mismatch (deg) | at most 4 | 0.14 | 0.07 | 0.15 | quadrature |
 | Phase spacing error over 30 mismatch samples (deg) | at most 4 | 3.46 |  |  | quadrature |
 | Duty cycle, worst phase (%) | 50 +/- 2, stretch | 52.2 | 53.0 | 52.2 | quadrature |
-| Lock wander, 20 judged cycles (ps p-p) | at most 50 | 12.1 | 16.1 | 5.7 | loop, carry run |
-| Deterministic jitter, worst phase (ps p-p) | at most 35 | 15.0 | 20.0 | 8.5 | loop, carry run |
-| Model against transistors (%) | at most 20 | 5.6 | 4.2 | 2.5 | loop, step run |
+| Lock wander, 20 judged cycles (ps p-p) | at most 50 | 12.2 | 16.1 | 5.7 | loop, carry run |
+| Deterministic jitter, worst phase (ps p-p) | at most 35 | 15.0 | 20.1 | 8.5 | loop, carry run |
+| Model against transistors (%) | at most 20 | 1.4 | 4.2 | 2.2 | loop, step run |
 | Loop closure off the threshold (TDC steps) | at most 1 | 0.00 | 0.01 | 0.01 | loop, carry and step runs |
 | Miscounted divider cycles, wrong-sign corrections | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, carry and step runs |
 | Corrections judged for sign | at least 1 | 4 | 4 | 5 | loop, carry and step runs |
 | Settling cycles over the model's | at most 2 | 1 | 1 | 1 | loop, settling run |
-| Settling run wander, last 20 cycles (ps p-p) | at most 50 | 13.5 | 9.2 | 11.2 | loop, settling run |
-| Behavioural ring against the step run (%) | at most 20 | 2.6 | 5.5 | 10.1 | loop, settling and step runs |
+| Settling run wander, last 20 cycles (ps p-p) | at most 50 | 13.5 | 9.2 | 7.8 | loop, settling run |
+| Behavioural ring against the step run (%) | at most 20 | 4.8 | 5.5 | 9.3 | loop, settling and step runs |
 | Carry run: carry, N, band | | 640, 8, 6 | 512, 5, 11 | 640, 7, 21 | loop, carry run |
 | Carry run: reference offset (%) | | +1.046 | -0.163 | +0.141 | loop, carry run |
 | Limit cycle with the DAC's carries (ps p-p) | at most 20 | 27.4, missed | | | logic, model at every corner and crossing |
 | Logic bench failures, cases, reset unknowns | 0, at least 8, 0 | 0, 25, 0 | | | logic |
-| Integrated jitter, 10 kHz to 50 MHz (ps rms) | at most 14 | 9.25 | 7.17 | 10.17 | model (estimate from device noise) |
-| Closed-loop bandwidth at the near-lock gains (MHz) | 3 to 6 | 3.39 | 5.01 | 3.99 | model, phase modulation with noise |
-| Closed-loop peaking at the near-lock gains (dB) | at most 2 | 1.22 | 1.16 | 1.19 | model, phase modulation with noise |
-| Relock after a 0.2 % drift, worse sign (us) | at most 1 | 0.609 | 0.659 | 0.579 | model, RTL in cocotb |
+| Integrated jitter, 10 kHz to 50 MHz (ps rms) | at most 14 | 9.11 | 7.17 | 10.18 | model (estimate from device noise) |
+| Closed-loop bandwidth at the near-lock gains (MHz) | 3 to 6 | 3.73 | 4.91 | 4.09 | model, phase modulation with noise |
+| Closed-loop peaking at the near-lock gains (dB) | at most 2 | 1.20 | 0.89 | 1.28 | model, phase modulation with noise |
+| Relock after a 0.2 % drift, worse sign (us) | at most 1 | 0.659 | 0.659 | 0.659 | model, RTL in cocotb |
 
 The jitter, bandwidth, peaking and relock figures are the model bench's
 (datasheet section 8): device noise estimated from the ring's impulse
@@ -178,60 +178,67 @@ same `.ci/run`. The drift allowance at ss with low resistance and capacitance,
 | Drift at fixed codes (%) | | 9.3 | 9.4 | 11.6 | 10.9 |
 | Supply pushing (% per 100 mV) | | 5.18 | 5.20 | -0.20 | -0.91 |
 | Drift allowance (%) | at least 0 | 1.04 | -0.64, missed | 60.0 | 89.7 |
-| TDC step (ps) | at most 45 | 33.75 | 35.67 | 23.61 | 21.21 |
-| TDC threshold offset (ps) | -25 to 25 | -16.4 | 3.9 | -10.9 | -10.6 |
+| TDC step (ps) | at most 45 | 33.78 | 35.67 | 23.61 | 21.23 |
+| TDC threshold offset (ps) | -25 to 25 | -16.5 | 3.9 | -10.9 | -10.8 |
 | DAC DNL, worst carry of bands 0 and 31 (LSB) | at most 0.5 | 0.097 | 0.201 | 0.024 | 0.025 |
-| Integrated jitter, model (ps rms) | at most 14 | | | 11.63 | 12.38 |
-| Bandwidth at the near-lock gains, model (MHz) | | | | 5.32 | 4.55 |
+| Integrated jitter, model (ps rms) | at most 14 | | | 11.74 | 12.45 |
+| Bandwidth at the near-lock gains, model (MHz) | | | | 5.21 | 4.45 |
 
 The bench CPU time of the same run is given below, bench and simulators
 together, as each bench prints it. The machine has 8 cores. Both
 configurations run side by side, signoff with `-j 6` for agrquad and `-j 2`
 for the crossings, and every simulator holds one of 8 machine-wide slots
 while it runs (`bench/spice.py`), so no more than 8 simulator threads ran at
-once. The sign-off took 65 minutes of wall time and the whole `.ci/run` 68
-minutes, with 433 CPU minutes in all, against 45 minutes of wall time
-(ci_wall_time in `signoff/pending`). The dco bench took 2 to 3 times the
-CPU minutes of the run of ac0dd4f (11.6 against 4.2 at tt) on the DCO core
-with the unary DAC, and the tdc bench, whose cells did not change, 1.6
-times (0.37 against 0.23), so part of the rise is the machine's. The loop
-bench takes 36 % of the CPU. The longest bench run was the loop
-bench at ff_cold, 35 of its 150 minutes. Three bench runs took about half
-of their time-out or more: the dco bench at ff_cold 23 of 45 minutes, the
-logic bench 15 of 30 and the crossings' model bench at ff with high R and
-C, -40 C, 16 of 30 (by the times of their run folders' files). Machines of one kind differ by more
-than ten times.
+once. The sign-off took 31 minutes of wall time and the whole `.ci/run` 33
+minutes, with 187 CPU minutes in all, against 45 minutes. Development
+runs of the dco bench held some of the same 8 slots during most of the run.
+The sign-off of cc90831, before KLU, the guessed band search and the loop
+bench's early pre-run, with a development loop bench run beside it,
+took 41 minutes. The longest bench run was the loop bench at ff_cold, 19
+of its 150 minutes, and every bench run took less than half of its
+time-out (the dco bench at ff_cold 11 of 45 minutes, the crossings' model
+bench at ff with high R and C, -40 C, 9 of 30, the logic bench 7 of 30, by
+the times of their run folders' files). Machines of one kind differ by
+more than ten times.
 
 | Bench (CPU minutes) | tt | ss_hot | ff_cold | ss crossing | ff crossing |
 |---|---|---|---|---|---|
-| dco | 11.6 | 9.1 | 17.1 | 10.2 | 6.5 |
-| dco_step | 5.4 | 3.6 | 6.6 | | |
-| tdc | 0.37 | 0.30 | 0.42 | | |
-| quadrature, nominal run | 0.68 | 0.77 | 0.88 | | |
-| quadrature, 30 samples at tt | 24.6 in all | | | | |
-| loop | 51.7 | 43.4 | 55.9 | | |
-| model | 13.6 | 10.8 | 21.1 | | |
-| logic (once, no corner) | 9.7 | | | | |
-| faults: logic rerun, tdc reruns, model reruns | 9.0, 0.88 in all, 29.4 in all | | | | |
+| dco | 3.6 | 3.4 | 6.9 | 5.1 | 3.5 |
+| dco_step | 2.0 | 1.8 | 3.0 | | |
+| tdc | 0.23 | 0.22 | 0.23 | | |
+| quadrature, nominal run | 0.38 | 0.38 | 0.45 | | |
+| quadrature, 30 samples at tt | 10.6 in all | | | | |
+| loop | 22.2 | 18.8 | 25.2 | | |
+| model | 5.6 | 5.7 | 8.3 | | |
+| logic (once, no corner) | 8.7 | | | | |
+| faults: logic rerun, tdc reruns, model reruns | 8.6, 0.65 in all, 2.1 in all | | | | |
 
 | Bench, crossings configuration (CPU minutes) | ss, low RC, -40 C | ss, low RC, 125 C | ff, high RC, 27 C | ff, high RC, -40 C |
 |---|---|---|---|---|
-| dco | 13.6 | 8.6 | 8.8 | 19.1 |
-| dac_dnl | 1.1 | 0.5 | 0.4 | 2.2 |
-| tdc | 0.32 | 0.35 | 0.32 | 0.37 |
-| model | | | 11.3 | 18.4 |
+| dco | 4.9 | 3.5 | 3.9 | 8.4 |
+| dac_dnl | 0.65 | 0.22 | 0.27 | 0.92 |
+| tdc | 0.22 | 0.22 | 0.23 | 0.27 |
+| model | | | 6.5 | 9.0 |
 
-The loop bench's runs run side by side, one ngspice thread each, after its
-block measurements and its pre-run. The transistor runs take 100 time steps
-a DCO cycle, which moved the ring by 52 ppm against 200. The 64-code step up
-and back runs once a corner, as the loop bench's lag run, which gives the
+Every transient and operating-point deck runs on ngspice's KLU solver,
+which took 0.6 to 0.7 of Sparse's CPU on the same decks; the `.noise`
+decks keep Sparse, which KLU refuses. The loop bench's runs run side by
+side, one ngspice thread each, and its pre-run and lag run start while it
+searches for its carry. The transistor runs take 100 time steps a DCO
+cycle, which moved the ring by 52 ppm against 200. The 64-code step up and
+back runs once a corner, as the loop bench's lag run, which gives the
 ring's time constant to the model and the DCO settling to the table. The
 dco bench runs on `agrquad_ring`, the ring with every load it drives,
-without the TDC, and takes more than the 5 CPU minutes a corner of the plan
-at every corner and crossing in this run, after
-three attempts (doc/failures/dco_bench_cpu.rst). The CPU items are listed in
-`signoff/pending`. The closed-loop deck holds 1081 MOSFETs (the loop bench's
-own count through the hierarchy of `agrquad_analog`).
+without the TDC, and splits its band runs over three ngspice sessions; it
+stays over the 5 CPU minutes a corner of the plan at ff_cold and at three
+crossings (doc/failures/dco_bench_cpu.rst). The logic bench runs each case
+and each reset ordering as a simulation of its own, four side by side, and
+the model bench keeps its block runs under the hash of the header, the
+netlists and the bench and SPICE sources (`bench/memo.py`), so that the
+model fault, which changes only the RTL, reruns its controller and its
+model and reads the block runs back. The CPU items are listed in
+`signoff/pending`. The closed-loop deck holds 1081 MOSFETs (the loop
+bench's own count through the hierarchy of `agrquad_analog`).
 
 2 Sign-off
 ----------
