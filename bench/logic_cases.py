@@ -703,11 +703,11 @@ async def logic_cases(dut):
     quiet_inputs(dut, gates_open=False)
 
     results = []
-    for name, run in CASES.items():
+    for seed, (name, run) in enumerate(CASES.items(), 1):
         if ONLY and name not in ONLY:
             continue
         # the seed is the case's place in CASES, whichever cases this simulation runs
-        plant = Plant(dut, load_corner("tt"), seed=list(CASES).index(name) + 1)
+        plant = Plant(dut, load_corner("tt"), seed=seed)
         task = cocotb.start_soon(plant.run())
         drive = Driver(dut, plant)
         drive.set_standby(0)
