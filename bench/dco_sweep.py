@@ -102,11 +102,12 @@ def ring_instance():
     return f"{INSTANCE} " + " ".join(PORTS) + f" {RING_CELL}"
 
 
-def deck(header, netlist_files, runs, probes=(f"{INSTANCE}.ph0",), ic=None):
+def deck(header, netlist_files, runs, probes=(f"{INSTANCE}.ph0",), ic=None, forced=None):
     """One ngspice session that runs every (band, fine, step, stop, temp, vdd) of RUNS.
 
     Codes, supply and temperature change between runs with alter and option,
-    so the kit's subcircuits are expanded once.
+    so the kit's subcircuits are expanded once. FORCED, if given, is a node
+    and a level for each run, held by a source.
     """
     vdd_header = header_value(header, "vdd")
     temp_header = header_value(header, "temp")
@@ -115,6 +116,8 @@ def deck(header, netlist_files, runs, probes=(f"{INSTANCE}.ph0",), ic=None):
     band, fine = runs[0][:2]
     lines += control_sources(levels(band, fine), vdd_header)
     lines += ["", ring_instance()]
+    if forced:
+        lines.append(f"vforce {forced[0]} 0 dc {forced[1][0]:.6f}")
 
     # start from a settled state if given, else from the clamp state with ph0 about to rise
     clamp = (0.0, 0.0, vdd_header, vdd_header)
@@ -129,6 +132,8 @@ def deck(header, netlist_files, runs, probes=(f"{INSTANCE}.ph0",), ic=None):
         lines.append(f"alter vsup dc={vdd:g}")
         lines += [f"alter vctl_{name} dc={vdd * level:g}"
                   for name, level in levels(band, fine).items()]
+        if forced:
+            lines.append(f"alter vforce dc={forced[1][index]:.6f}")
         lines += [f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata run{index}.dat {saved}",
                   "destroy all"]
     lines += [".endc", ".end", ""]

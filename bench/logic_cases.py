@@ -13,8 +13,7 @@ from logic_env import T_REF_PS, Plant, load_corner, quiet_inputs, resolved
 ONLY = [name for name in os.environ.get("LOGIC_ONLY", "").split(",") if name]
 
 ALPHA       = 0.17
-NEAR_GAIN   = 0.82        # rtl/sequencer.sv: near-lock gains 0.82 alpha F / (-S)
-PASS        = 0.63        # and -S = 0.63 G K F, the DAC lag's pass-through of the dither
+NEAR_GAIN   = 1.0         # rtl/sequencer.sv: near-lock gains alpha / (G K)
 G_TOLERANCE = 0.12
 LOCK_BAND   = 2           # TDC steps either side of the threshold in lock
 COLD_LIMIT  = 40_000      # reference cycles for a whole cold start at the slowest corner
@@ -26,8 +25,16 @@ RETRY_LIMIT = 8_192 + COLD_LIMIT   # a relock's timeout, then a whole cold start
 STATES = ["BIAS", "BAND_HI", "BAND_LO", "FINE", "GATES_OFF", "CLAMP", "START", "OPEN", "TRACK",
           "MEASURE", "GAINS", "RUN", "LOST", "ENTRY", "SLEEP", "WAKE", "FAIL", "DITHER", "NEAR"]
 K_TOLERANCE = 0.25
+FLICKER_PERIODS = 1 << 16  # reference periods of the ring's flicker drawn, past a cold start
+
+# The ring's white FM walk and flicker FM that the model bench estimated at ff
+# with high resistance and capacitance, -40 C, and twice the flicker it
+# estimated at ss_hot (clean-clone CI run of 2da7b74, schematic)
+RING_HIGH_G = (4.36, 3.68e-11)
+RING_LOW_G  = (2.40, 1.49e-11)
 BIAS_CYCLES = 2048        # the sequencer's bias wait and standby wake, as rtl/sequencer.sv
 WAKE_CYCLES = 20
+SETTLED_CYCLES = 8        # rtl/lock_monitor.sv: readings in the lock window before the gates open
 
 
 def out_path():
@@ -107,6 +114,15 @@ class Driver:
                                       f"(state {self.state()})")
         return taken
 
+    def settled(self):
+        """Whether the plant's last SETTLED_CYCLES readings all lie in the lock
+        monitor's window, two TDC steps either side of the threshold."""
+        corner = self.plant.corner
+        last = self.plant.readings[-SETTLED_CYCLES:]
+        return len(last) == SETTLED_CYCLES and all(
+            error is not None and -LOCK_BAND <= (error - corner.offset_ps) / corner.lsb_ps < LOCK_BAND
+            for _, error in last)
+
     def measured_gain(self):
         seq = self.dut.u_seq
         kp = resolved(seq.meas_kp_mant) / 2 ** resolved(seq.meas_kp_shift)
@@ -163,11 +179,16 @@ def scaled_tdc(corner, n, loop_gain):
     return plain.loop_gain(band, fine, n) / loop_gain
 
 
-async def case_lock(drive, case, corner, n, noise_ps=0.0, loop_gain=None):
+async def case_lock(drive, case, corner, n, noise_ps=0.0, loop_gain=None, ring=None):
+    """Cold start and lock; RING is (white FM walk in ps a period, flicker FM in
+    s^2 Hz^2), the ring's own noise as the model bench draws it."""
     plant = drive.plant
     tdc_scale = 1.0 if loop_gain is None else scaled_tdc(corner, n, loop_gain)
     plant.set_corner(load_corner(corner, tdc_scale=tdc_scale))
     plant.noise_ps = noise_ps
+    if ring is not None:
+        plant.walk_ps = ring[0]
+        plant.set_flicker(ring[1], FLICKER_PERIODS, plant.rng.randrange(1 << 30))
     taken = await drive.cold_start(case, n)
     if taken is None:
         return
@@ -175,7 +196,7 @@ async def case_lock(drive, case, corner, n, noise_ps=0.0, loop_gain=None):
     case.check(drive.out("cal_fail") == 0, f"{corner} N = {n}: cal_fail")
     await drive.check_locked(case, f"{corner} N = {n}", n)
     drive.check_gain(case, corner, n)
-    if noise_ps:
+    if noise_ps or ring is not None:
         check_threshold_gain(drive, case)
 
 
@@ -192,7 +213,7 @@ def check_threshold_gain(drive, case):
     # The dither reads the DAC's slope over the codes it holds, a carry's step
     # included, times the TDC's slope on the threshold.
     true = tdc * dac if tdc and dac else None
-    measured = NEAR_GAIN / PASS * resolved(seq.meas_kp_mant) / 2 ** resolved(seq.meas_kp_shift) \
+    measured = NEAR_GAIN * resolved(seq.meas_kp_mant) / 2 ** resolved(seq.meas_kp_shift) \
         / (resolved(seq.near_kp_mant) / 2 ** resolved(seq.near_kp_shift))
     case.figures["tdc_slope"] = round(tdc, 2) if tdc else None
     case.figures["dac_slope"] = round(dac, 2) if dac else None
@@ -461,14 +482,16 @@ def restarts(plant, since=0.0):
 
 async def relock_after(drive, limit=RELOCK_LIMIT):
     """Cycles until lock with the gates open; on the way, the cycles with the gates
-    enabled while unlocked and the times they were enabled while unlocked."""
+    enabled while neither locked nor settled in the lock window, and the times
+    they were enabled so."""
     enabled, opened, before = 0, 0, drive.out("gate_en")
     for cycle in range(limit):
         gate, locked = drive.out("gate_en"), drive.out("locked")
         if locked and gate:
             return cycle, enabled, opened
-        enabled += bool(gate and not locked)
-        opened += bool(gate and not before and not locked)
+        held = locked or drive.settled()
+        enabled += bool(gate and not held)
+        opened += bool(gate and not before and not held)
         before = gate
         await drive.cycles(1)
     return None, enabled, opened
@@ -512,12 +535,12 @@ async def case_standby_in_holdover(drive, case):
     case.check(taken is not None, f"no relock after standby in holdover (state {drive.state()})")
     case.check(drive.out("cal_done") == 1, "the calibration was lost")
 
-    # one aligned restart, and the gates enabled once, in lock
+    # one aligned restart, and the gates enabled once, in the lock window
     count = restarts(plant, released)
     case.check(count == 1, f"{count} restarts after the release, one expected")
     rises = [t for t, level in plant.gate_history[gates_before:] if level]
     case.check(len(rises) == 1, f"gate enable rose {len(rises)} times after the request, once expected")
-    case.check(open_unlocked == 0, f"gates enabled for {open_unlocked} cycles without lock")
+    case.check(open_unlocked == 0, f"gates enabled for {open_unlocked} cycles out of the lock window")
     case.check(taken is None or plain is None or taken <= plain + 8,
                f"relock {taken} cycles after the release, a plain exit takes {plain}")
     await drive.check_locked(case, "after the exit", 8)
@@ -574,7 +597,7 @@ async def case_short_gaps(drive, case, gaps, phases):
                 worst = max(worst, round((plant.now - since) / T_REF_PS))
             case.check(taken is not None,
                        f"{label}: no relock with the gates open (state {drive.state()})")
-            case.check(opened == 0, f"{label}: gates enabled {opened} times without lock")
+            case.check(opened == 0, f"{label}: gates enabled {opened} times out of the lock window")
             case.check(drive.out("cal_done") == 1 and drive.out("cal_fail") == 0,
                        f"{label}: calibration lost or failed")
             count = restarts(plant, since)
@@ -613,7 +636,8 @@ async def case_band_moved(drive, case, scale):
             cold = cycle
         if drive.out("cal_fail") or (drive.out("locked") and drive.out("gate_en")):
             break
-        open_unlocked += bool(drive.out("gate_en") and not drive.out("locked"))
+        open_unlocked += bool(drive.out("gate_en") and not drive.out("locked")
+                              and not drive.settled())
         await drive.cycles(1)
     case.figures["cold_start_after"] = cold
     case.figures["relock_cycles"] = round((plant.now - released) / T_REF_PS)
@@ -626,7 +650,7 @@ async def case_band_moved(drive, case, scale):
         case.check(cold is not None, "no cold start though the retained band misses the target")
     case.check(drive.out("cal_fail") == 0 and drive.out("cal_done") == 1,
                "not calibrated after the move")
-    case.check(open_unlocked == 0, f"gates enabled for {open_unlocked} cycles without lock")
+    case.check(open_unlocked == 0, f"gates enabled for {open_unlocked} cycles out of the lock window")
     rises = [t for t, level in plant.gate_history[gates_before:] if level]
     case.check(len(rises) == 1, f"gate enable rose {len(rises)} times after the exit")
     await drive.check_locked(case, "after the move", 8)
@@ -695,6 +719,10 @@ CASES = {
     "recal_in_calibration":  case_recal_in_calibration,
     "lock_g_0045":           lambda d, c: case_lock(d, c, "ss_low_hot", 8, loop_gain=0.045),
     "lock_g_055":            lambda d, c: case_lock(d, c, "ff_high_cold", 5, loop_gain=0.55),
+    "flicker_g_0045":        lambda d, c: case_lock(d, c, "ss_low_hot", 8, noise_ps=0.2,
+                                                    loop_gain=0.045, ring=RING_LOW_G),
+    "flicker_g_055":         lambda d, c: case_lock(d, c, "ff_high_cold", 5, noise_ps=0.15,
+                                                    loop_gain=0.55, ring=RING_HIGH_G),
 }
 
 

@@ -230,8 +230,14 @@ class Plant:
         t_ref_s = t_ref_ps * 1e-12
         rng = np.random.default_rng(seed)
         level = 4 * math.pi ** 2 * t_ref_s ** 2 * flicker_s2
-        self.flicker_ps = noise_model.pink(int(periods), level, 1 / t_ref_s, rng) * 1e12
-        self.flicker_at = 0
+        self.set_increments(noise_model.pink(int(periods), level, 1 / t_ref_s, rng) * 1e12)
+
+    def set_increments(self, sequence_ps):
+        """Ring timing in ps added in each reference period it runs, beside walk_ps."""
+        sequence = np.asarray(sequence_ps, dtype=float)
+        if sequence.ndim != 1 or sequence.size == 0 or not np.all(np.isfinite(sequence)):
+            raise PlantError("the ring's increments must be a finite sequence")
+        self.flicker_ps, self.flicker_at = sequence, 0
 
     def set_corner(self, corner):
         self.corner = corner
@@ -338,6 +344,10 @@ class Plant:
             self.div_edges.append(self.now)
             self._reanchor(self.now)
             self.phase = 0.0
+            # the walk drawn since the last edge moves the edges from here on,
+            # a whole divider period away from any edge the TDC still pairs
+            self.t_anchor += self.walk
+            self.walk = 0.0
             self._schedule_div()
             self._push(self.now + (self.next_div - self.now) / 2, "div_fall")
             self._push(self.now + 1, "sample")
@@ -373,8 +383,11 @@ class Plant:
         """Reading of the TDC for the reference edge now, applied after its delay.
 
         The ring's random walk and its flicker FM (set_flicker) add one step a
-        reference period while it runs and move the phase the TDC reads; the
-        white noise moves one reading only.
+        reference period while it runs. The steps move the phase the TDC reads
+        at once and the divider's edges from its next edge on, so the sign
+        arbiter, which keeps the order of the edges, sees them too and never
+        holds a sign against a walk beyond the TDC's range. The white noise
+        moves one reading only.
         """
         if self.running and self.walk_ps:
             self.walk += self.rng.gauss(0.0, self.walk_ps)

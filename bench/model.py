@@ -48,8 +48,13 @@ FIRST_BAND   = 16
 SEARCH_CODE  = 480         # the band search's code in rtl/sequencer.sv
 SHAPE_CODES  = (0, 256, 512, 768, 1023)
 OFFSETS      = (1e4, 1e5, 1e6, 1e7, 5e7)
-SEED         = 1
+SEEDS        = (1, 2)     # the plant's noise draws CI runs; MODEL_SEEDS=8 runs eight
+BANDWIDTH    = (3e6, 6e6)
 GAIN_FIELDS  = ("kp_mant", "kp_shift", "ki_mant", "ki_shift")
+PASS_CORRECTION = 1 / (1 - 0.32 / 15)   # rtl/sequencer.sv: P = p corr / 2, 13 fractional bits
+LINE         = f"{dco_sweep.INSTANCE}.vbn"
+LINE_STEP    = 2e-3        # vbn forced this far each side of its level for the ring's gain
+LINE_AC_HZ   = 1e3         # the line's reactance here dwarfs every leak, and Rfilter's pole is far above
 
 
 class ModelBenchError(RuntimeError):
@@ -137,6 +142,89 @@ def ring_run(header, netlists, folder, band, fine):
                   / (time[window][-1] - time[window][0]) * vdd)
     return dict(restart_offset_s=offset, tau_s=float(np.mean(taus)), carry_steps_ps=steps,
                 ring_power_w=power, restart_drift_pct=drift, restart_drift_s=drift / 100 * span)
+
+
+# ------------------------------------------------------------------------------
+# Standby droop of the vbn line
+# ------------------------------------------------------------------------------
+def line_droop(leak_a, capacitance_f):
+    """Fall rate of the line in V/s from the current LEAK_A leaving it."""
+    if not (math.isfinite(leak_a) and math.isfinite(capacitance_f) and capacitance_f > 0):
+        raise measure.MeasureError("the droop needs a finite leak and a positive capacitance")
+    return leak_a / capacitance_f
+
+
+def line_gain(levels_v, frequencies_hz):
+    """Fractional change of the ring's frequency per volt of the line, from two runs."""
+    low, high = (float(value) for value in levels_v)
+    f_low, f_high = (float(value) for value in frequencies_hz)
+    if not (math.isfinite(high - low) and high != low):
+        raise measure.MeasureError("the line's two levels must differ")
+    if not (f_low > 0 and f_high > 0 and math.isfinite(f_low + f_high)):
+        raise measure.MeasureError("the ring's frequencies must be positive")
+    return (f_high - f_low) / (high - low) / ((f_high + f_low) / 2)
+
+
+def droop_deck(header, netlists, band, fine):
+    """Operating points in lock and in standby with the line held at its lock level,
+    then the line's capacitance in standby from its current at LINE_AC_HZ."""
+    vdd = dco_sweep.header_value(header, "vdd")
+    lines = dco_sweep.preamble("agrquad standby droop", header, netlists)
+
+    # No rshunt, and a low gmin: 1 Tohm or 1 pS on the line would draw as much
+    # as the leakage measured.
+    lines[1] = ".option klu gmin=1e-15"
+    held = dco_sweep.levels(band, fine)
+    held["dco_en"] = 0
+    lines += dco_sweep.control_sources(held, vdd)
+    lines += ["", dco_sweep.ring_instance(),
+              "vforce force 0 dc 0 ac 1", "rforce force " + LINE + " 1e15"]
+
+    # in lock the source is cut off by rforce, in standby it holds the line
+    lines += ["", ".control", "set num_threads=1",
+              "op", f"let line_level = v({LINE})", "print line_level",
+              "alter vforce dc = $&line_level", "alter rforce = 1", "alter vctl_dac_en dc=0",
+              "op", "let standby_leak = -i(vforce)", "print standby_leak",
+              f"ac lin 1 {LINE_AC_HZ:g} {LINE_AC_HZ:g}",
+              f"let line_cap = -imag(i(vforce)) / (2 * pi * {LINE_AC_HZ:g})", "print line_cap",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def standby_droop(header, netlists, folder, band, fine, guess=TARGET):
+    """Leak from the vbn line in standby, its capacitance, the ring's gain to it and the droop.
+
+    The ring's gain comes from two runs at BAND and FINE with the line forced
+    LINE_STEP each side of its lock level.
+    """
+    folder = Path(folder)
+    found = spice.figures(spice.run(droop_deck(header, netlists, band, fine), folder, "droop"),
+                          ("line_level", "standby_leak", "line_cap"))
+    level = found["line_level"]
+    forced = (level - LINE_STEP, level + LINE_STEP)
+
+    settle, planned = dco_sweep.settling(None)
+    runs = [(band, fine) + dco_sweep.plan_window(guess, dco_sweep.GUESS_SPREAD, planned)
+            + (None, None)] * 2
+    vdd = dco_sweep.header_value(header, "vdd")
+    probes = [f"{dco_sweep.INSTANCE}.{node}" for node in dco_sweep.RING]
+    spice.run(dco_sweep.deck(header, netlists, runs, probes, forced=(LINE, forced)),
+              folder / "gain", "runs")
+    frequencies = []
+    for index, (_, _, step, _, _, _) in enumerate(runs):
+        data = spice.read_columns(folder / "gain" / f"run{index}.dat")
+        job = (band, fine, guess, dco_sweep.GUESS_SPREAD, None, None)
+        frequency, _, error = dco_sweep.judge_run(data, job, step, settle, vdd=vdd,
+                                                  where=f"{folder} gain run {index}")
+        if error:
+            raise ModelBenchError(error)
+        frequencies.append(frequency)
+
+    gain = line_gain(forced, frequencies)
+    droop = line_droop(found["standby_leak"], found["line_cap"])
+    return dict(line_level_v=level, standby_leak_a=found["standby_leak"],
+                line_cap_f=found["line_cap"], line_gain_per_v=gain,
+                droop_v_per_s=droop, droop_share_per_s=droop * gain)
 
 
 # ------------------------------------------------------------------------------
@@ -236,6 +324,11 @@ def _ring(task):
     return ring_run(header, netlists, folder, band, fine)
 
 
+def _droop(task):
+    header, netlists, folder, band, fine = task
+    return standby_droop(header, netlists, folder, band, fine)
+
+
 def _noise(task):
     import ring_noise
 
@@ -246,17 +339,6 @@ def _noise(task):
         found = ring_noise.measure(header, netlists, folder, band, fine, TARGET)
     (folder / "ring_noise.txt").write_text(printed.getvalue())
     return found
-
-
-def _relock(task):
-    """relock.run in a worker; its figures and what it printed."""
-    import relock
-
-    entry, folder, options = task
-    printed = io.StringIO()
-    with contextlib.redirect_stdout(printed):
-        found = relock.run(entry, folder, **options)
-    return found, printed.getvalue()
 
 
 def measure_blocks(header, netlists, folder):
@@ -271,10 +353,13 @@ def measure_blocks(header, netlists, folder):
                                    blocks["fine"]))
         noise = pool.submit(_noise, (header, netlists, folder / "noise", blocks["band"],
                                      blocks["fine"]))
+        droop = pool.submit(_droop, (header, netlists, folder / "standby", blocks["band"],
+                                     blocks["fine"]))
         blocks.update(tdc.result())
         blocks["carry_dnl_lsb"] = [future.result() for future in dnl]
         blocks.update(ring.result())
         blocks["noise"] = noise.result()
+        blocks["standby"] = droop.result()
     return blocks
 
 
@@ -328,10 +413,10 @@ def loop_setup(corner, band, gains, lsb_s, tau_s, sources):
                 carry_steps=corner.carry_steps)
 
 
-def bandwidth(loop, reading_rms_s, gain_g):
+def bandwidth(loop, reading_rms_s, gain_g, seed):
     """Bandwidth and peaking by phase modulation, with the fitted threshold gain."""
     amplitude = max(MOD_SHARE * reading_rms_s, MOD_FLOOR)
-    f_hz, response = noise_model.modulation_response(loop, amplitude, seed=SEED)
+    f_hz, response = noise_model.modulation_response(loop, amplitude, seed=seed)
     found, peaking = noise_model.bandwidth_of(f_hz, response)
     kp_mant, kp_shift, ki_mant, ki_shift = loop["gains"]
     alpha = gain_g * decoded(kp_mant, kp_shift)
@@ -355,11 +440,11 @@ def free_psd(noise, f_hz, group=None):
             + noise_model.slow_psd(f_hz, slow_table(noise, group)))
 
 
-def jitter(loop, noise, effective):
+def jitter(loop, noise, effective, seed):
     """Integrated jitter of the quantised loop with noise, and its budget by block."""
     f_ref = 1 / T_REF
-    run = noise_model.run(cycles=noise_model.RECORD, seed=SEED, **loop)
-    exact = noise_model.run(cycles=noise_model.RECORD, seed=SEED, exact_fine=True, **loop)
+    run = noise_model.run(cycles=noise_model.RECORD, seed=seed, **loop)
+    exact = noise_model.run(cycles=noise_model.RECORD, seed=seed, exact_fine=True, **loop)
     f_hz, psd = noise_model.spectrum(run.divider_s, f_ref)
     total = noise_model.band_rms(f_hz, psd)
     _, psd_exact = noise_model.spectrum(exact.divider_s, f_ref)
@@ -388,10 +473,80 @@ def jitter(loop, noise, effective):
 
 
 # ------------------------------------------------------------------------------
+# One noise draw
+# ------------------------------------------------------------------------------
+def seeds():
+    """The noise draws to run: SEEDS, or 1 to MODEL_SEEDS where that is set."""
+    text = os.environ.get("MODEL_SEEDS")
+    if text is None:
+        return SEEDS
+    if not text.isdigit() or not 1 <= int(text) <= 32:
+        raise ModelBenchError(f"MODEL_SEEDS={text!r}: a count from 1 to 32")
+    return tuple(range(1, int(text) + 1))
+
+
+def band_margin(bandwidth_hz, limits=BANDWIDTH):
+    """Share of the bandwidth window's nearer limit by which BANDWIDTH_HZ lies inside
+    it, negative outside."""
+    low, high = limits
+    if not (math.isfinite(bandwidth_hz) and 0 < low < high):
+        raise ModelBenchError(f"bandwidth {bandwidth_hz!r} against {limits!r}")
+    return min(bandwidth_hz / low - 1, 1 - bandwidth_hz / high)
+
+
+def worst_bandwidth(found, limits=BANDWIDTH):
+    """The bandwidth of FOUND {seed: Hz} nearest a limit of the window, and its seed."""
+    if not found:
+        raise ModelBenchError("no bandwidths")
+    seed = min(found, key=lambda key: (band_margin(found[key], limits), key))
+    return found[seed], seed
+
+
+def judge_seed(task):
+    """The controller's cold start and relocks around the plant with the ring's
+    white and flicker FM drawn with SEED, then the loop on the gains it loaded:
+    bandwidth, peaking and jitter with the same seed's noise."""
+    import logic_env
+    import relock
+
+    entry, blocks, folder, options, seed = task
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        rtl = relock.run(entry, folder / f"relock_seed{seed}", seed=seed, **options)
+    found = dict(seed=seed, rtl=rtl, printed=printed.getvalue())
+    step_gains = tuple(rtl[f"meas_{name}"] for name in GAIN_FIELDS)
+    live_gains = rtl["filter_gains"]
+    # the cold start's own checks are worded from N; a relock's failure leaves
+    # its row without a figure but the gains stand
+    cold = [text for text in rtl["failures"] if text.startswith("N = ")]
+    if cold or None in step_gains or not live_gains or None in live_gains:
+        return found
+
+    noise = blocks["noise"]
+    corner = logic_env.Corner("measured", entry)
+    sources = noise_model.Sources(noise["walk_s2_per_s"], noise["flicker_s2"],
+                                  noise["ref_tdc"]["rss"], slow_table(noise))
+    loop = loop_setup(corner, blocks["band"], loop_model.Gains(*live_gains), blocks["lsb"],
+                      blocks["tau_s"], sources)
+    plain = loop_setup(corner, blocks["band"], loop_model.Gains(*step_gains), blocks["lsb"],
+                       blocks["tau_s"], sources)
+    true_g = corner.loop_gain(blocks["band"], loop["fine_start"], N_DIV)
+    first = noise_model.run(cycles=4 * noise_model.WINDOW, seed=seed, **loop)
+    reading_rms = float(np.std(first.reading_s[noise_model.SETTLE:]))
+    found["reading_rms_s"] = reading_rms
+    found["locked"] = bandwidth(loop, reading_rms, true_g, seed)
+    # the step's gains' loop is a figure for comparison, from the first seed alone
+    if seed == 1:
+        found["step"] = bandwidth(plain, reading_rms, true_g, seed)
+    found["budget"] = jitter(loop, noise, found["locked"], seed)
+    return found
+
+
+# ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 def main():
-    import logic_env
+    import relock
 
     spice.set_chain()
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
@@ -417,64 +572,76 @@ def main():
     print(f"restart_drift_pct = {blocks['restart_drift_pct']:.4f}")
     print(f"restart_walk_ps = {blocks['restart_drift_s'] * 1e12:.1f}")
     print(f"carry_steps_ps = {json.dumps(blocks['carry_steps_ps'])}")
+    standby = blocks["standby"]
+    print(f"standby_line_v = {standby['line_level_v']:.4f}")
+    print(f"standby_leak_pa = {standby['standby_leak_a'] * 1e12:.3f}")
+    print(f"standby_line_pf = {standby['line_cap_f'] * 1e12:.2f}")
+    print(f"line_gain_pct_per_mv = {standby['line_gain_per_v'] * 100 / 1e3:.3f}")
+    print(f"standby_droop_uv_per_ms = {standby['droop_v_per_s'] * 1e6 / 1e3:.2f}")
+    print(f"standby_droop_pct_per_ms = {standby['droop_share_per_s'] * 100 / 1e3:.5f}")
     print(f"loop_gain = {gain:.4f}")
 
-    # controller through the RTL around a plant with the ring's white FM and
-    # the reading noise: gains, threshold gain and relock. The same run with
-    # the ring's flicker FM added, as the noise model has it, is printed beside
-    # it; its calibration is not yet robust to that flicker, so the rows take
-    # the first run's gains (calibration_flicker in signoff/pending).
+    # Controller through the RTL around a plant with the ring's white and
+    # flicker FM and the reading noise, one run a seed: calibration, relocks
+    # and the loop on the gains it loaded. Every row takes its worst seed.
     walk_ps = math.sqrt(noise["walk_s2_per_s"] * T_REF) * 1e12
     white_ps = noise["ref_tdc"]["rss"] * 1e12
     corner_name = os.environ.get("SIGNOFF_CORNER", folder.name)
-    plain = dict(n=N_DIV, walk_ps=walk_ps, white_ps=white_ps, drift=DRIFT, seed=SEED,
-                 name=corner_name)
-    with ProcessPoolExecutor(2) as pool:
-        rtl = pool.submit(_relock, (entry, folder / "relock", plain))
-        flickered = pool.submit(_relock, (entry, folder / "relock_flicker",
-                                          dict(plain, flicker_s2=noise["fit_flicker_s2"])))
-        (rtl, printed), (flickered, printed_flicker) = rtl.result(), flickered.result()
-    (folder / "relock" / "relock.txt").write_text(printed + printed_flicker)
-    print(f"flicker_run_failures = {len(flickered['failures'])}")
-    for text in flickered["failures"]:
-        print(f"relock run with flicker, not judged: {text}")
-    for key in ("g_error_pct", "threshold_gain_found", "relock_us"):
-        if flickered[key] is not None:
-            print(f"flicker_run_{key} = {flickered[key]}")
-    for text in rtl["failures"]:
-        print(f"relock run: {text}")
-    step_gains = tuple(rtl[f"meas_{name}"] for name in GAIN_FIELDS)
-    live_gains = rtl["filter_gains"]
-    if None in step_gains or not live_gains or None in live_gains:
-        raise ModelBenchError("the relock run left the controller's gains unread")
-    print(f"measured_g = {rtl['measured_g']:.4f}")
-    if rtl["g_error_pct"] is not None:
-        print(f"measured_g_error_pct = {rtl['g_error_pct']:.1f}")
-    for key in ("g_note", "threshold_gain_note"):
-        if rtl.get(key):
-            print(f"relock run, note: {rtl[key]}")
-    if rtl["threshold_gain_found"] is not None:
-        print(f"threshold_gain_rtl = {rtl['threshold_gain_found']:.2f}")
-    print(f"gains_step = {' '.join(map(str, step_gains))}")
-    print(f"gains_in_lock = {' '.join(map(str, live_gains))}")
+    options = dict(n=N_DIV, walk_ps=walk_ps, white_ps=white_ps, drift=DRIFT, name=corner_name,
+                   flicker_s2=noise["flicker_s2"], slow=slow_table(noise),
+                   droop_per_s=blocks["standby"]["droop_share_per_s"])
+    drawn = seeds()
+    with ProcessPoolExecutor(min(len(drawn), 4)) as pool:
+        runs = list(pool.map(judge_seed, [(entry, blocks, folder / "relock", options, seed)
+                                           for seed in drawn]))
+    (folder / "relock" / "relock.txt").write_text("".join(run["printed"] for run in runs))
 
-    corner = logic_env.Corner("measured", entry)
-    band = blocks["band"]
-    sources = noise_model.Sources(noise["walk_s2_per_s"], noise["flicker_s2"],
-                                  noise["ref_tdc"]["rss"], slow_table(noise))
-    # the gains the filter runs on at the end of the cold start, the near-lock
-    # ones where the controller loaded them, and the step's for comparison
-    loop = loop_setup(corner, band, loop_model.Gains(*live_gains), blocks["lsb"],
-                      blocks["tau_s"], sources)
-    plain = loop_setup(corner, band, loop_model.Gains(*step_gains), blocks["lsb"],
-                       blocks["tau_s"], sources)
-    true_g = corner.loop_gain(band, loop["fine_start"], N_DIV)
+    failed = [run for run in runs if "locked" not in run]
+    relock_labels = [label for label, _ in relock.relock_drifts(DRIFT, options["droop_per_s"])]
+    for run in runs:
+        rtl, seed = run["rtl"], run["seed"]
+        for text in rtl["failures"]:
+            print(f"seed {seed}: relock run: {text}")
+        if rtl["g_error_pct"] is not None:
+            print(f"seed{seed}_g_error_pct = {rtl['g_error_pct']:.1f}")
+        for key in ("g_note", "threshold_gain_note"):
+            if rtl.get(key):
+                print(f"seed {seed}: relock run, note: {rtl[key]}")
+        if rtl["threshold_gain_found"] is not None:
+            print(f"seed{seed}_threshold_gain_rtl = {rtl['threshold_gain_found']:.2f}")
+        if rtl["pass_share"] is not None:
+            print(f"seed{seed}_pass_through = {2 * rtl['pass_share'] / 8192 / PASS_CORRECTION:.3f}")
+        print(f"seed{seed}_gains_step = {' '.join(map(str, (rtl[f'meas_{name}'] for name in GAIN_FIELDS)))}")
+        print(f"seed{seed}_gains_in_lock = {' '.join(map(str, rtl['filter_gains'] or []))}")
+        for key in ("relock_up_us", "relock_down_us", "relock_1ms_us", "relock_100ms_us"):
+            if rtl[key] is not None:
+                print(f"seed{seed}_{key} = {rtl[key]}")
+        for label in relock_labels:
+            if rtl[f"gates_{label}_us"] is not None:
+                print(f"seed{seed}_gates_{label}_us = {rtl[f'gates_{label}_us']} "
+                      f"(error {rtl[f'gates_{label}_error_ps']} ps)")
+        if "locked" in run:
+            print(f"seed{seed}_bandwidth_mhz = {run['locked']['bandwidth_hz'] / 1e6:.2f}")
+            print(f"seed{seed}_peaking_db = {run['locked']['peaking_db']:.2f}")
+            print(f"seed{seed}_jitter_rms_ps = {run['budget']['total_s'] * 1e12:.2f}")
+    print(f"seeds = {len(runs)}")
+    print(f"calibration_failures = {len(failed)}")
+    errors = [run["rtl"]["g_error_pct"] for run in runs]
+    if None not in errors:
+        print(f"g_error_pct = {max(errors, key=abs):.1f}")
+    if failed:
+        raise ModelBenchError(f"the controller did not calibrate around the plant on seeds "
+                              f"{', '.join(str(run['seed']) for run in failed)}")
 
-    first = noise_model.run(cycles=4 * noise_model.WINDOW, seed=SEED, **loop)
-    reading_rms = float(np.std(first.reading_s[noise_model.SETTLE:]))
-    locked = bandwidth(loop, reading_rms, true_g)
-    measured = bandwidth(plain, reading_rms, true_g)
-    budget = jitter(loop, noise, locked)
+    # the worst seed of each row; the budget and spectra are the worst jitter's
+    by_seed = {run["seed"]: run for run in runs}
+    least, least_seed = worst_bandwidth({seed: run["locked"]["bandwidth_hz"]
+                                         for seed, run in by_seed.items()})
+    worst = max(runs, key=lambda run: (run["budget"]["total_s"], -run["seed"]))
+    budget, locked, measured = worst["budget"], worst["locked"], by_seed[1].get("step")
+    reading_rms = worst["reading_rms_s"]
+    print(f"worst_jitter_seed = {worst['seed']}")
+    print(f"worst_bandwidth_seed = {least_seed}")
 
     # figures
     power = blocks["ring_power_w"] + blocks["tdc_power_w"]
@@ -486,8 +653,9 @@ def main():
     print(f"fom_db = {noise_model.figure_of_merit(budget['total_s'], power):.1f}")
     print(f"reading_rms_ps = {reading_rms * 1e12:.2f}")
     print(f"threshold_gain = {locked['effective']:.3f}")
-    print(f"bandwidth_step_gains_mhz = {measured['bandwidth_hz'] / 1e6:.2f}")
-    print(f"peaking_step_gains_db = {measured['peaking_db']:.2f}")
+    if measured is not None:
+        print(f"bandwidth_step_gains_mhz = {measured['bandwidth_hz'] / 1e6:.2f}")
+        print(f"peaking_step_gains_db = {measured['peaking_db']:.2f}")
     # free-running ring by source, and the locked loop, at a few offsets
     for group in ("ring", "dac", "bias"):
         level = float(noise_model.phase_noise_dbc(free_psd(noise, 1e6, group), TARGET))
@@ -501,16 +669,23 @@ def main():
         print(f"locked_{label}mhz_dbc = "
               f"{float(noise_model.phase_noise_dbc(locked_psd, TARGET)):.1f}")
     for sign in ("up", "down"):
-        if rtl[f"relock_{sign}_us"] is not None:
-            print(f"relock_{sign}_us = {rtl[f'relock_{sign}_us']:.3f}")
+        times = [run["rtl"][f"relock_{sign}_us"] for run in runs]
+        if None not in times:
+            print(f"relock_{sign}_us = {max(times):.3f}")
     (folder / "spectra.json").write_text(json.dumps(dict(
         f_hz=budget["f_hz"].tolist(), total=budget["psd"].tolist(),
         **{name: values.tolist() for name, values in budget["spectra"].items()},
         carrier_hz=TARGET, modulation=dict(f_hz=locked["f_hz"], gain_db=locked["gain_db"]))))
 
     print(f"jitter_rms_ps = {budget['total_s'] * 1e12:.2f}")
-    print(f"bandwidth_mhz = {locked['bandwidth_hz'] / 1e6:.2f}")
-    print(f"peaking_db = {locked['peaking_db']:.2f}")
+    print(f"bandwidth_mhz = {least / 1e6:.2f}")
+    print(f"bandwidth_margin_pct = {100 * band_margin(least):.1f}")
+    print(f"peaking_db = {max(run['locked']['peaking_db'] for run in runs):.2f}")
+    gates = [run["rtl"][f"gates_{label}_us"] for run in runs for label in relock_labels]
+    opened = [run["rtl"][f"gates_{label}_error_ps"] for run in runs for label in relock_labels]
+    if None not in gates and None not in opened:
+        print(f"gates_us = {max(gates):.3f}")
+        print(f"gates_error_ps = {max(abs(value) for value in opened):.1f}")
     # The plant restarts the ring at its settled frequency. A ring still
     # coming back from standby walks away from that, so the relock is judged
     # only while the walk between the run's two windows stays within half the
@@ -519,8 +694,13 @@ def main():
     if not settled:
         print(f"relock not judged: the ring walked {blocks['restart_drift_s'] * 1e12:.0f} ps "
               "between its windows after the standby exit")
-    if settled and not rtl["failures"] and rtl["relock_us"] is not None:
-        print(f"relock_us = {rtl['relock_us']:.3f}")
+    times = [run["rtl"]["relock_us"] for run in runs]
+    if settled and None not in times:
+        print(f"relock_us = {max(times):.3f}")
+    for name in relock.STANDBYS:
+        times = [run["rtl"][f"relock_{name}_us"] for run in runs]
+        if settled and None not in times:
+            print(f"relock_{name}_us = {max(times):.3f}")
     return 0
 
 

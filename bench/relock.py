@@ -16,9 +16,11 @@ from logic_env import CORNERS, T_REF_PS, Corner  # noqa: E402
 
 BAND_PS       = 100.0
 WINDOW_CYCLES = 300       # 3 us after the exit request
+STANDBYS      = {"1ms": 1e-3, "100ms": 0.1}   # long standbys whose droop adds to the drift
 TRACE_CYCLES  = 200
 GAIN_NAMES    = ["meas_kp_mant", "meas_kp_shift", "meas_ki_mant", "meas_ki_shift",
-                 "near_kp_mant", "near_kp_shift", "near_ki_mant", "near_ki_shift", "gains_near"]
+                 "near_kp_mant", "near_kp_shift", "near_ki_mant", "near_ki_shift", "gains_near",
+                 "q_gain", "q_fast", "pass_share", "near_kp_scale", "near_ki_scale"]
 FILTER_NAMES  = ["filter_kp_mant", "filter_kp_shift", "filter_ki_mant", "filter_ki_shift"]
 
 
@@ -87,14 +89,32 @@ def _cpu_s():
     return thread.ru_utime + thread.ru_stime + children.ru_utime + children.ru_stime
 
 
+def relock_drifts(drift, droop_per_s=0.0, standbys=STANDBYS):
+    """(label, fractional frequency change) of every relock: +DRIFT and -DRIFT,
+    then each again with what DROOP_PER_S (the ring's fractional fall a second
+    in standby, from the vbn line's droop) adds over each long standby."""
+    if not (math.isfinite(drift) and 0 <= drift < 0.05 and math.isfinite(droop_per_s)):
+        raise RelockError(f"drift {drift!r}, droop {droop_per_s!r}")
+    found = [("up", drift), ("down", -drift)]
+    for name, seconds in standbys.items():
+        moved = -droop_per_s * seconds
+        if abs(moved) + drift >= 0.05:
+            raise RelockError(f"the droop moves the ring {100 * moved:+.2f} % over {name}")
+        found += [(f"up_{name}", drift + moved), (f"down_{name}", -drift + moved)]
+    return found
+
+
 def run(entry, folder, n=8, walk_ps=0.0, white_ps=0.0, drift=0.002, seed=1, name="corner",
-        flicker_s2=0.0):
-    """Cold start at N around the plant at ENTRY, then two standby relocks with the
-    ring moved by +DRIFT and -DRIFT while asleep. Returns the figures and failures.
+        flicker_s2=0.0, droop_per_s=0.0, slow=None):
+    """Cold start at N around the plant at ENTRY, then standby relocks with the
+    ring moved by +DRIFT and -DRIFT while asleep, and by each of those with the
+    droop of every long standby added (relock_drifts). Returns the figures and
+    failures.
 
     The ring walks WALK_PS a reference period and carries the flicker FM
-    FLICKER_S2 (S_t(f) = FLICKER_S2 / f^3, in s^2 Hz^2), as in the noise model;
-    WHITE_PS moves each reading alone.
+    FLICKER_S2 (S_t(f) = FLICKER_S2 / f^3, in s^2 Hz^2) and the slow excess
+    time SLOW (frequencies in Hz, PSDs in s^2/Hz), drawn as the noise model
+    draws them; WHITE_PS moves each reading alone.
 
     The CPU counts this thread and every child that ended during the call.
     """
@@ -106,10 +126,13 @@ def run(entry, folder, n=8, walk_ps=0.0, white_ps=0.0, drift=0.002, seed=1, name
             or not (math.isfinite(flicker_s2) and flicker_s2 >= 0):
         raise RelockError(f"N {n}, walk {walk_ps} ps, white {white_ps} ps, flicker "
                           f"{flicker_s2}, drift {drift}")
+    drifts = relock_drifts(drift, droop_per_s)
     setup = folder / "relock_setup.json"
     setup.write_text(json.dumps(dict(name=name, entry=entry, n=n, walk_ps=walk_ps,
                                      white_ps=white_ps, flicker_s2=flicker_s2,
-                                     drift=drift, seed=seed,
+                                     drift=drift, drifts=drifts, seed=seed,
+                                     slow=None if slow is None else [list(map(float, part))
+                                                                     for part in slow],
                                      window_cycles=WINDOW_CYCLES), indent=1))
 
     runner = logic.build(folder / "sim")
@@ -119,7 +142,7 @@ def run(entry, folder, n=8, walk_ps=0.0, white_ps=0.0, drift=0.002, seed=1, name
     failures = list(found["failures"])
 
     result = dict(name=name, n=n, walk_ps=walk_ps, white_ps=white_ps, flicker_s2=flicker_s2,
-                  drift=drift, seed=seed)
+                  drift=drift, seed=seed, droop_per_s=droop_per_s)
     gains = figures.get("gains", {})
     for key in GAIN_NAMES:
         result[key] = gains.get(key)
@@ -132,29 +155,33 @@ def run(entry, folder, n=8, walk_ps=0.0, white_ps=0.0, drift=0.002, seed=1, name
     result["threshold_gain_note"] = figures.get("threshold_gain_note")
     result["g_note"] = figures.get("g_note")
     result["calibration_cycles"] = figures.get("calibration_cycles")
+    result["states"] = figures.get("states")
 
-    # relock times
-    times, trace = [], {}
-    for label, sign in (("up", 1), ("down", -1)):
+    # relock times, the row's over the plain drifts and the long standbys' apart
+    times, trace = {}, {}
+    for label, moved in drifts:
         rows = found["relocks"].get(label)
         if rows is None:
             failures.append(f"relock with the drift {label}: not run")
-            times.append(None)
+            times[label] = None
             continue
         settled = relock_time([(t, error) for t, _, error in rows])
         if settled is None:
-            failures.append(f"relock with {sign * 100 * drift:+.2f} % drift: the phase error "
+            failures.append(f"relock with {100 * moved:+.3f} % drift: the phase error "
                             f"did not stay within {BAND_PS:.0f} ps by "
                             f"{WINDOW_CYCLES * T_REF_PS / 1e6:.1f} us")
-        times.append(None if settled is None else settled / 1e6)
+        times[label] = None if settled is None else round(settled / 1e6, 3)
         trace[label] = [(index + 1, fine, None if error is None else round(error, 1))
                         for index, (_, fine, error) in enumerate(rows[:TRACE_CYCLES])]
-    result["relock_up_us"] = None if times[0] is None else round(times[0], 3)
-    result["relock_down_us"] = None if times[1] is None else round(times[1], 3)
-    result["relock_us"] = None if worst_time(times) is None else round(worst_time(times), 3)
-    for label in ("up", "down"):
+    result["relock_up_us"] = times["up"]
+    result["relock_down_us"] = times["down"]
+    result["relock_us"] = worst_time([times["up"], times["down"]])
+    for name in STANDBYS:
+        result[f"relock_{name}_us"] = worst_time([times[f"up_{name}"], times[f"down_{name}"]])
+    for label, _ in drifts:
         opened = figures.get(f"gates_{label}_ps")
         result[f"gates_{label}_us"] = None if opened is None else round(opened / 1e6, 3)
+        result[f"gates_{label}_error_ps"] = figures.get(f"gates_{label}_error_ps")
     result["failures"] = failures
     result["cpu_s"] = round(_cpu_s() - started, 1)
     result["trace"] = trace
@@ -165,11 +192,13 @@ def run(entry, folder, n=8, walk_ps=0.0, white_ps=0.0, drift=0.002, seed=1, name
 def report(result):
     print(f"relock at {result['name']}, N = {result['n']}, walk {result['walk_ps']} ps, "
           f"white {result['white_ps']} ps, flicker {result.get('flicker_s2', 0.0):.3g} s^2 Hz^2, "
-          f"drift {100 * result['drift']:.2f} %, seed {result['seed']}")
+          f"drift {100 * result['drift']:.2f} %, droop {result.get('droop_per_s', 0.0):.3g} "
+          f"a second, seed {result['seed']}")
     for key in GAIN_NAMES + ["measured_g", "true_g", "g_error_pct", "threshold_gain",
                              "threshold_gain_found", "calibration_cycles", "relock_up_us",
-                             "relock_down_us", "relock_us", "gates_up_us", "gates_down_us",
-                             "cpu_s"]:
+                             "relock_down_us", "relock_us", "relock_1ms_us", "relock_100ms_us",
+                             "gates_up_us", "gates_down_us", "gates_up_error_ps",
+                             "gates_down_error_ps", "cpu_s"]:
         print(f"{key} = {result[key]}")
     for key, value in zip(FILTER_NAMES, result["filter_gains"] or [None] * 4):
         print(f"{key} = {value}")

@@ -6,19 +6,23 @@ import os
 from pathlib import Path
 
 import cocotb
+import numpy as np
 from cocotb.utils import get_sim_time
 
 from logic_cases import Case, Driver, check_threshold_gain, restarts
 from logic_env import T_REF_PS, Corner, Plant, quiet_inputs, resolved
 
+import noise_model                     # noqa: E402
+
 OUT = Path(os.environ["LOGIC_OUT"])
 SETUP = Path(os.environ["RELOCK_SETUP"])
 
 STANDBY_CYCLES = 20
-FLICKER_PERIODS = 1 << 17  # reference periods of flicker drawn, past the longest run
+FLICKER_PERIODS = 1 << 17  # reference periods of the ring's noise drawn, past the longest run
 ENTRY_LIMIT    = 40
 GAINS = ["meas_kp_mant", "meas_kp_shift", "meas_ki_mant", "meas_ki_shift",
-         "near_kp_mant", "near_kp_shift", "near_ki_mant", "near_ki_shift", "gains_near"]
+         "near_kp_mant", "near_kp_shift", "near_ki_mant", "near_ki_shift", "gains_near",
+                 "q_gain", "q_fast", "pass_share", "near_kp_scale", "near_ki_scale"]
 FILTER_GAINS = ["kp_mant", "kp_shift", "ki_mant", "ki_shift"]
 
 
@@ -90,9 +94,17 @@ async def relock(drive, case, key, label, corner, window):
         await drive.cycles(1)
         lost += drive.out("ref_lost") != 0
         calibrated &= drive.out("cal_done") == 1
-        if opened is None and drive.out("locked") and resolved(drive.dut.gate_st):
+        if opened is None and resolved(drive.dut.gate_st):
             opened = float(get_sim_time("ps")) - woke
     case.figures[f"gates_{key}_ps"] = opened
+
+    # the phase error at the first reference edge on which the gates stand open
+    errors = dict(plant.readings)
+    offset = plant.corner.offset_ps
+    if opened is not None:
+        after = [t for t in errors if t >= woke + opened and errors[t] is not None]
+        case.figures[f"gates_{key}_error_ps"] = \
+            round(errors[min(after)] - offset, 1) if after else None
 
     case.check(not lost, f"{label}: ref_lost shown for {lost} cycles on the exit")
     case.check(calibrated, f"{label}: cal_done fell after the exit")
@@ -104,8 +116,6 @@ async def relock(drive, case, key, label, corner, window):
     fine = drive.out("fine")
     case.check(fine is not None and 0 < fine < 1023, f"{label}: fine code {fine} at a DAC end")
 
-    errors = dict(plant.readings)
-    offset = plant.corner.offset_ps
     rows = []
     for t, _, fine, running in plant.trace:
         if woke < t <= woke + window * T_REF_PS:
@@ -122,8 +132,14 @@ async def relock_cases(dut):
     name, entry, n = setup["name"], setup["entry"], setup["n"]
     plant = Plant(dut, Corner(name, entry), seed=setup["seed"])
     plant.noise_ps = setup["white_ps"]
-    plant.walk_ps = setup["walk_ps"]
-    plant.set_flicker(setup["flicker_s2"], FLICKER_PERIODS, setup["seed"])
+    # the ring's white, flicker and slow FM drawn as the noise model draws them
+    slow = setup.get("slow")
+    sources = noise_model.Sources((setup["walk_ps"] * 1e-12) ** 2 / (T_REF_PS * 1e-12),
+                                  setup["flicker_s2"], 0.0,
+                                  None if slow is None else (slow[0], slow[1]))
+    rng = np.random.default_rng(setup["seed"])
+    plant.set_increments(noise_model.dco_increments(FLICKER_PERIODS, sources,
+                                                    T_REF_PS * 1e-12, rng) * 1e12)
     task = cocotb.start_soon(plant.run())
     drive = Driver(dut, plant)
     drive.set_standby(0)
@@ -131,14 +147,16 @@ async def relock_cases(dut):
     relocks = {}
     try:
         if await lock_from_cold(drive, case, n):
-            for label, drift in (("up", setup["drift"]), ("down", -setup["drift"])):
+            for label, drift in setup["drifts"]:
                 moved = Corner(name, entry, scale=1 + drift)
-                relocks[label] = await relock(drive, case, label, f"drift {100 * drift:+.2f} %",
+                relocks[label] = await relock(drive, case, label, f"drift {100 * drift:+.3f} %",
                                               moved, setup["window_cycles"])
     except Exception as error:  # a broken run is a failed run, with what it gave so far
         case.failures.append(f"{type(error).__name__}: {error}")
     case.failures += plant.violations
     case.figures["cycles"] = round(plant.now / T_REF_PS)
+    # the sequencer's path, for tracing a failed calibration
+    case.figures["states"] = [(round(t / T_REF_PS), state) for t, state in plant.states]
     plant.stop()
     await task
     OUT.write_text(json.dumps(dict(figures=case.figures, failures=case.failures,

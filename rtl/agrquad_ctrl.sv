@@ -145,6 +145,7 @@ module agrquad_ctrl #(
     logic        hold_ref;
     logic        hold_sync;
     logic        lock_sync;
+    logic        settled;
     logic        stopped;
     logic        rst_watch_n;
 
@@ -156,6 +157,7 @@ module agrquad_ctrl #(
         .lock_point (lock_point),
         .ref_lost   (hold_sync),
         .locked     (lock_sync),
+        .settled    (settled),
         .in_range   (in_range)
     );
 
@@ -256,8 +258,6 @@ module agrquad_ctrl #(
     logic        lf_hold;
     logic        lf_load;
     logic [9:0]  lf_load_code;
-    logic        lf_measure;
-    logic signed [15:0] lf_offset;
     logic signed [15:0] lf_dither;
 
     sequencer #(
@@ -282,6 +282,7 @@ module agrquad_ctrl #(
         .reading_valid  (code_valid),
         .fine_code      (fine),
         .locked         (lock_sync),
+        .settled        (settled),
         .hold_ref       (hold_sync),
         .lost_sync      (lost_meta[1]),
         .edge_count     (edge_count),
@@ -300,8 +301,6 @@ module agrquad_ctrl #(
         .lf_hold        (lf_hold),
         .lf_load        (lf_load),
         .lf_load_code   (lf_load_code),
-        .lf_measure     (lf_measure),
-        .lf_offset      (lf_offset),
         .lf_dither      (lf_dither),
         .kp_mant        (kp_mant),
         .kp_shift       (kp_shift),
@@ -406,8 +405,6 @@ module agrquad_ctrl #(
         .freeze     (1'b0),
         .load       (lf_load),
         .load_code  (lf_load_code),
-        .measure    (lf_measure),
-        .offset     (lf_offset),
         .dither     (lf_dither),
         .kp_mant    (kp_mant),
         .kp_shift   (kp_shift),

@@ -4,8 +4,9 @@
 `timescale 1ps/1ps
 
 module lock_monitor #(
-    parameter int HOLD_CYCLES = 64,
-    parameter int LOSE_CYCLES = 8
+    parameter int HOLD_CYCLES    = 64,
+    parameter int SETTLED_CYCLES = 8,
+    parameter int LOSE_CYCLES    = 8
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -16,6 +17,7 @@ module lock_monitor #(
     input  logic       ref_lost,
 
     output logic       locked,
+    output logic       settled,
     output logic       in_range
 );
 
@@ -39,7 +41,8 @@ module lock_monitor #(
     logic       locked_q;
 
     // A lost reference stops this clock, so it clears the output at once
-    assign locked = locked_q && !ref_lost;
+    assign locked  = locked_q && !ref_lost;
+    assign settled = held >= 7'(SETTLED_CYCLES) && !ref_lost;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -19,8 +19,6 @@ module loop_filter #(
     input  logic        freeze,
     input  logic        load,
     input  logic [9:0]  load_code,
-    input  logic        measure,
-    input  logic signed [15:0] offset,
     input  logic signed [15:0] dither,
 
     input  logic [5:0]  kp_mant,
@@ -264,19 +262,6 @@ module loop_filter #(
     assign code_valid = (pick_cap != '0) && ((pick_cap & (pick_cap - 13'd1)) == '0);
 
     // ==========================================================================
-    // Measurement offset, I + r + offset with the integrator frozen
-    // ==========================================================================
-    logic signed [XW-1:0] offset_sum;
-    logic [9:0]           offset_fine;
-    logic [9:0]           offset_residue;
-
-    assign offset_sum     = integ_carry + (XW'(offset) <<< 6);
-    assign offset_fine    = offset_sum[XW-1]     ? 10'd0    :
-                            |offset_sum[XW-2:26] ? 10'd1023 : offset_sum[25:16];
-    assign offset_residue = (offset_sum[XW-1] || |offset_sum[XW-2:26]) ? 10'd0 :
-                            offset_sum[15:6];
-
-    // ==========================================================================
     // Held code, round(I)
     // ==========================================================================
     logic [9:0] fine_hold;
@@ -294,8 +279,6 @@ module loop_filter #(
             fine_next = load_code;
         else if (hold)
             fine_next = fine_hold;
-        else if (measure)
-            fine_next = offset_fine;
         else if (close && !freeze && code_valid)
             fine_next = fine_pick;
         else if (!close || freeze)
@@ -337,10 +320,6 @@ module loop_filter #(
                 beyond_late  <= '0;
             end else if (hold) begin
                 residue      <= '0;
-                beyond_early <= '0;
-                beyond_late  <= '0;
-            end else if (measure) begin
-                residue      <= offset_residue;
                 beyond_early <= '0;
                 beyond_late  <= '0;
             end else if (close && !freeze && code_valid) begin

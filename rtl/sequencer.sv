@@ -15,7 +15,6 @@ module sequencer #(
     parameter int RETURN_CYCLES = 16,
     parameter int LOCK_TIMEOUT  = 8191,
     parameter int LOCK_SETTLE   = 511,
-    parameter int LEG_TIMEOUT   = 1023,
     parameter int DITHER_CYCLES = 2048,
     parameter int WAKE_CYCLES   = 20
 ) (
@@ -40,6 +39,7 @@ module sequencer #(
     input  logic        reading_valid,
     input  logic [9:0]  fine_code,
     input  logic        locked,
+    input  logic        settled,
     input  logic        hold_ref,
     input  logic        lost_sync,
     input  logic [11:0] edge_count,
@@ -62,8 +62,6 @@ module sequencer #(
     output logic        lf_hold,
     output logic        lf_load,
     output logic [9:0]  lf_load_code,
-    output logic        lf_measure,
-    output logic signed [15:0] lf_offset,
     output logic signed [15:0] lf_dither,
     output logic [5:0]  kp_mant,
     output logic [3:0]  kp_shift,
@@ -97,43 +95,70 @@ module sequencer #(
     localparam logic [9:0] CODE_SEARCH = 10'd480;
     localparam logic [9:0] CODE_HIGH   = 10'd896;
 
-    // Gain measurement: 8 legs between readings 4 codes either side of the
-    // threshold. Each leg lasts C + 8 / (G s) cycles, where C = 1 + 2 (2 +
-    // tau/T) covers the two cycles from the deciding reading to the period it
-    // governs, the DAC lag (tau/T near 0.15) on both turns, and the half cycle
-    // by which a crossing is seen late on average. The eight legs carry 8 C.
-    localparam int LEGS       = 8;
+    // Loop gain with the loop closed on the safe gains. Two dithers run at
+    // once: a slow square wave whose halves last 12, 14, 16 and 18 cycles in
+    // pairs, and a fast one that alternates every cycle. Over each slow half
+    // the phase moves by G times the sum of the fine codes that reached the
+    // DAC in it, whatever the loop added, so S = sum of s (v1 - v0) over the
+    // halves, v0 and v1 the readings at its ends in half codes, and F = sum of
+    // s times the fine code give F / (-S) = Q = 1 / (2 G'). The DAC lag takes
+    // 2 tau/T codes' worth off each half, G' = G (1 - 2 lambda / 15), and the
+    // gains take lambda = 0.16, the middle of the corners' 0.13 to 0.21. The
+    // halves' varied lengths keep the readings at their ends from repeating on
+    // the TDC's grid. Three passes of 64 halves each run, the slow dither of
+    // each sized from the Q before it for a swing near five TDC steps, which
+    // leaves the fast dither and the noise room in the TDC's range, and the
+    // first sized for G = 0.6.
+    localparam int GAIN_PASSES   = 3;
+    localparam int GAIN_HALVES   = 64;
+    localparam int WARM_HALVES   = 2;
+    localparam int Q_FRACTION    = 13;     // fractional bits of every quotient
 
-    // Gain on the lock threshold: a dither of 0.5 / G codes alternating every
-    // cycle, with the loop closed, over M = DITHER_CYCLES. S is the sum of the
-    // error e2 times the dither's sign, F the sum of the fine code the DAC
-    // took times the same sign: F / M is the alternating code that reached the
-    // DAC, the dither less what the proportional path and the sigma-delta's
-    // rounding, which peaks at this rate, took off it. The DAC lag passes
-    // p = 1 - (2 tau/T) tanh(T / 2 tau) of an alternating code to the phase,
-    // 0.72 to 0.54 over the unary DAC's tau/T of 0.14 to 0.235 at the CI
-    // corners, 0.63 in the middle, so the phase alternates by p G F / 2M
-    // codes about its mean and -S = 0.63 G K F, with K the threshold's gain
-    // over the step's. The near-lock gains 1.3 alpha / (G K) are then 0.82
-    // alpha F / (-S), with no G in them, held to between a quarter of the
-    // step's gains and the step's (K from 1.3 to 5.2). The 1.3 centres the
-    // bandwidth in its window of 3 to 6 MHz: on 0.77 alpha F / (-S) it read
-    // 2.98 to 3.61 MHz at tt and 4.28 to 5.35 at ss_hot, whose longer lag
-    // passes less, over two designs of the unary DAC. The phase spreads
-    // wider on lower gains, which lowers the threshold's gain, so the gains
-    // the loop settles on are those g with g K(g) = 1.3 alpha. The dither
-    // runs NEAR_PASSES times, each window on the near-lock gains of the one
-    // before and the first on the step's; with K(g) near g^p, p about 0.5,
-    // each pass leaves -p of the error in the gains before it, so after the
-    // third about an eighth of the step's gains' error is left.
+    // Kp = alpha / G = 2 alpha Q / corr with corr = 1 / (1 - 0.32 / 15), and
+    // Ki likewise, 16 fractional bits. The step's gains serve only to pull
+    // in, before the near-lock gains take over in lock, and they take beta =
+    // 0.01: at 0.005 the PI zero left an error of two to three TDC steps to
+    // decay over some 34 cycles after a standby restart, and the gates opened
+    // up to 1.2 us after the exit.
+    localparam int KP_FROM_Q     = 21807;
+    localparam int KI_FROM_Q     = 1283;
+
+    // G from 0.04 to 0.6: Q from 0.8515 to 12.77 with 13 fractional bits
+    localparam int Q_HIGH_G      = 6975;
+    localparam int Q_LOW_G       = 104632;
+
+    // Dithers in codes with 10 fractional bits: slow 0.6875 Q for a swing of
+    // five TDC steps a half, fast 2 Q (1 / G), each held to its sizes at G
+    // of 0.6 and 0.04, the fast one to 21 codes so that the sum stays within
+    // the dither's 16 bits
+    localparam int SLOW_MIN      = 569;
+    localparam int SLOW_MAX      = 8533;
+    localparam int FAST_MIN      = 1743;
+    localparam int FAST_MAX      = 21504;
+
+    // The fast dither's response gives p G, with p = 1 - (2 tau/T) tanh(T / 2
+    // tau) the part of a code alternating every cycle that the DAC lag passes
+    // to the phase: Q_A = F_A / (-S_A) = 1 / (p G). Its halves are single
+    // cycles, so the slow wave's triangle spreads the readings over the TDC's
+    // grid and the fast one is judged at the step's gain. P = Q / Q_A =
+    // p corr / 2 with 13 fractional bits.
+    //
+    // Gain on the lock threshold: the fast dither alone, of 0.5 / G codes,
+    // over DITHER_CYCLES with the loop closed. S and F are taken as for Q_A,
+    // so Q_N = F / (-S) = 1 / (p G K), with K the threshold's gain over the
+    // step's. The near-lock gains NEAR alpha / (G K) are then NEAR alpha p
+    // Q_N = (2 NEAR alpha / corr) P Q_N, held to between a quarter of the
+    // step's gains and the step's (K from 1 to 4). NEAR = 1.0 centres the
+    // bandwidth near 4.5 MHz. The phase spreads wider on lower gains, which
+    // lowers the threshold's gain, so the dither runs NEAR_PASSES times, each
+    // window on the near-lock gains of the one before and the first on the
+    // step's; with K(g) near g^p, p about 0.5, each pass leaves -p of the
+    // error in the gains before it.
     localparam int DITHER_SETTLE = 16;
-    localparam int NEAR_KP       = 9136;   // 0.82 alpha, 16 fractional bits
-    localparam int NEAR_KI       = 269;    // 0.82 beta
-    localparam int F_BITS        = 16;     // F stays under 2^15 for G of 0.04 and more
-    localparam int Q_FRACTION    = 13;     // fractional bits of F / (-S)
-    localparam int NEAR_PASSES   = 3;
-    localparam int OVERSHOOT8 = 42;
-    localparam int COARSE_S2  = 211;  // two coarse legs above this: G below 0.08, step 2 codes
+    localparam int NEAR_FROM_P_KP = 21807;  // 2 NEAR alpha / corr, 16 fractional bits
+    localparam int NEAR_FROM_P_KI = 641;    // 2 NEAR beta / corr
+    localparam int P_DEFAULT      = 2720;   // P for p = 0.65, where the fast dither gave none
+    localparam int NEAR_PASSES    = 3;
 
     typedef enum logic [4:0] {
         S_BIAS, S_BAND_HI, S_BAND_LO, S_FINE, S_GATES_OFF, S_CLAMP, S_START, S_OPEN,
@@ -165,26 +190,44 @@ module sequencer #(
     logic [5:0]  near_ki_mant;
     logic [3:0]  near_ki_shift;
 
-    // Gain on the threshold
+    // Dithers and their correlations
     logic               dither_up;
+    logic               slow_up;
+    logic               slow_seen;
+    logic               slow_before;
+    logic [1:0]         half_index;
+    logic [4:0]         half_left;
+    logic [6:0]         vertex;
+    logic signed [5:0]  vertex_error;
+    logic signed [13:0] slow_corr;
+    logic signed [17:0] slow_fine;
     logic signed [17:0] correlation;
     logic signed [22:0] fine_corr;
-    logic [28:0]        quotient;
-    logic [17:0]        remainder;
-    logic [4:0]         divide_step;
+    logic [15:0]        slow_size;
+    logic [15:0]        fast_size;
+    logic [1:0]         gain_pass;
     logic [1:0]         near_clamp;
     logic [1:0]         near_pass;
+
+    // Quotients, 13 fractional bits
+    logic [18:0] q_gain;
+    logic [18:0] q_fast;
+    logic [15:0] pass_share;
+    logic [16:0] near_kp_scale;
+    logic [16:0] near_ki_scale;
+
+    // Restoring divider
+    logic [31:0] dividend;
+    logic [18:0] divisor;
+    logic [31:0] quotient;
+    logic [18:0] remainder;
+    logic [4:0]  divide_step;
+    logic        dividing;
+
     logic [5:0]  meas_kp_mant;
     logic [3:0]  meas_kp_shift;
     logic [5:0]  meas_ki_mant;
     logic [3:0]  meas_ki_shift;
-
-    // Gain measurement
-    logic [1:0]  leg_phase;       // coarse approach, coarse legs, approach, legs
-    logic [3:0]  legs;
-    logic        step_up;
-    logic        step_two;
-    logic [13:0] total;
 
     assign state_code = state;
     assign edges      = edge_count - snapshot;
@@ -202,39 +245,43 @@ module sequencer #(
     assign fine_trial = fine_found | (10'd1 << fine_bit);
 
     // ==========================================================================
-    // Gain measurement crossings
+    // Gain passes
     // ==========================================================================
-    // The fine code moves up by s while the phase runs early and down while it
-    // runs late. The turn is decided on the reading itself, held from the
-    // falling edge, and reaches the fine code on the next rising edge.
-    logic [4:0] low_mark;
-    logic [4:0] high_mark;
-    logic       crossed;
+    // The fine code on the DAC when a reading is seen took the dither of two
+    // cycles before, whose sign slow_seen holds; a change of that sign marks
+    // the reading as the end of one half and the start of the next.
+    logic [4:0] half_length;
+    logic       at_vertex;
+    logic [6:0] vertex_seen;
+    logic       gain_window;
 
-    assign low_mark  = {1'b0, lock_point} - 5'd5;
-    assign high_mark = {1'b0, lock_point} + 5'd4;
-    assign crossed   = reading_valid &&
-                       (step_up ? (low_mark[4] ? (reading == 4'd0) : ({1'b0, reading} <= low_mark))
-                                : ({1'b0, reading} >= high_mark));
+    always_comb begin
+        case (half_index)
+            2'd0:    half_length = 5'd12;
+            2'd1:    half_length = 5'd14;
+            2'd2:    half_length = 5'd16;
+            default: half_length = 5'd18;
+        endcase
+    end
 
-    // ==========================================================================
-    // Gains from the measured leg time
-    // ==========================================================================
-    // With X = T - 8 C over the eight legs, G = 64 / (s X), so Kp = alpha s X / 64
-    // and Ki = beta s X / 64. G outside 0.04 to 0.6 fails calibration.
-    logic signed [14:0] excess;
-    logic [15:0]        scaled_excess;
-    logic               gain_high;
-    logic               gain_low;
+    assign at_vertex   = slow_seen != slow_before;
+    assign vertex_seen = vertex + {6'd0, at_vertex};
+    assign gain_window = vertex_seen > 7'(WARM_HALVES) &&
+                         vertex_seen <= 7'(WARM_HALVES + GAIN_HALVES);
 
-    assign excess        = $signed({1'b0, total}) - 15'sd42;
-    assign scaled_excess = step_two ? {excess[14:0], 1'b0} : {1'b0, excess[14:0]};
-    assign gain_high     = excess <= 0 || (18'(scaled_excess) * 18'd3) < 18'd320;
-    assign gain_low      = !gain_high && scaled_excess > 16'd1600;
+    // A pass is judged only with a response of the right sign and F under
+    // 2^15, which it stays for G of 0.04 and more
+    logic slow_valid;
+    logic fast_valid;
+    logic near_valid;
+
+    assign slow_valid = slow_corr < 0 && slow_fine > 0 && slow_fine < 18'sd32768;
+    assign fast_valid = correlation < 0 && fine_corr > 0 && fine_corr < 23'sd32768;
+    assign near_valid = fast_valid;
 
     // One multiplier and one encoder serve every gain, a step a cycle. The
     // gains carry 16 fractional bits; Kp stays under 4.3 in range.
-    logic [1:0]  calc;
+    logic [3:0]  calc;
     logic [18:0] kp_base;
     logic [18:0] ki_base;
     logic [18:0] near_value;
@@ -256,7 +303,7 @@ module sequencer #(
     endfunction
 
     // ==========================================================================
-    // Threshold gain arithmetic
+    // Correlation arithmetic
     // ==========================================================================
     // Error in half codes of the reading, sign alone beyond range
     logic signed [5:0] error2;
@@ -265,49 +312,65 @@ module sequencer #(
                     (reading == 4'd12) ?  6'sd24 :
                     6'($signed({1'b0, reading, 1'b0}) - $signed({1'b0, lock_point, 1'b0}) + 1);
 
-    // One step of restoring division of F << Q_FRACTION by DIVISOR, quotient bit STEP
-    logic [28:0] dividend;
-
-    assign dividend = {fine_corr[F_BITS-1:0], {Q_FRACTION{1'b0}}};
-
-    function automatic logic [46:0] divide(input logic [17:0] rem, input logic [28:0] quo,
-                                           input logic [4:0] step, input logic [17:0] divisor,
-                                           input logic [28:0] bits);
-        logic [18:0] trial;
+    // One step of restoring division, quotient bit STEP
+    function automatic logic [50:0] divide(input logic [18:0] rem, input logic [31:0] quo,
+                                           input logic [4:0] step, input logic [18:0] den,
+                                           input logic [31:0] bits);
+        logic [19:0] trial;
         trial = {rem, bits[step]};
-        if (trial >= {1'b0, divisor}) begin
-            divide = {18'(trial - {1'b0, divisor}), quo | (29'd1 << step)};
-        end else begin
-            divide = {trial[17:0], quo};
-        end
+        if (trial >= {1'b0, den})
+            divide = {19'(trial - {1'b0, den}), quo | (32'd1 << step)};
+        else
+            divide = {trial[18:0], quo};
     endfunction
 
-    // F / (-S) with Q_FRACTION fractional bits, held to the multiplier's 19 bits,
-    // and the near-lock gain it gives, with 16 fractional bits
+    // The quotient held to the multiplier's 19 bits, and the near-lock gain
+    // it gives, with 16 fractional bits
     logic [18:0] ratio;
     logic [22:0] near_raw;
     logic        near_above;
     logic        near_below;
 
-    assign ratio      = |quotient[28:19] ? 19'h7FFFF : quotient[18:0];
+    assign ratio      = |quotient[31:19] ? 19'h7FFFF : quotient[18:0];
     assign near_raw   = 23'(product >> Q_FRACTION);
     assign near_above = near_raw > 23'(kp_base);
     assign near_below = near_raw < 23'(kp_base >> 2);
 
-    // Shared multiplier and encoder; X is under 1601 whenever its product is used
-    logic [10:0] excess_low;
+    // Dither sizes from Q, held to their sizes at G of 0.6 and 0.04 and to
+    // four times those of the pass before. A first pass at G = 0.6 sizes
+    // swings a tenth of the TDC's step at G = 0.04 and reads Q with much
+    // noise, and a swing sized from such a Q alone can run far past the
+    // TDC's range, so the size climbs to G = 0.04 over the three passes.
+    logic [18:0] slow_from_q;
+    logic [18:0] fast_from_q;
+    logic [18:0] slow_top;
+    logic [18:0] fast_top;
+    logic [15:0] slow_next;
+    logic [15:0] fast_next;
+    logic [15:0] slow_grown;
+    logic [15:0] fast_grown;
 
-    assign excess_low = scaled_excess[10:0];
+    assign slow_top    = ({3'd0, slow_size} << 2) > 19'(SLOW_MAX) ? 19'(SLOW_MAX) : {3'd0, slow_size} << 2;
+    assign fast_top    = ({3'd0, fast_size} << 2) > 19'(FAST_MAX) ? 19'(FAST_MAX) : {3'd0, fast_size} << 2;
+    assign slow_grown  = slow_top[15:0];
+    assign fast_grown  = fast_top[15:0];
+    assign slow_from_q = (ratio - (ratio >> 2) - (ratio >> 4)) >> 3;
+    assign fast_from_q = ratio >> 2;
+    assign slow_next   = slow_from_q < 19'(SLOW_MIN) ? 16'(SLOW_MIN) :
+                         slow_from_q > slow_top ? slow_grown : slow_from_q[15:0];
+    assign fast_next   = fast_from_q < 19'(FAST_MIN) ? 16'(FAST_MIN) :
+                         fast_from_q > fast_top ? fast_grown : fast_from_q[15:0];
 
     always_comb begin
-        if (state == S_NEAR) begin
-            mult_a    = ratio;
-            mult_b    = (calc == 2'd0) ? 17'(NEAR_KP) : 17'(NEAR_KI);
-            encode_in = near_value;
-        end else begin
-            mult_a    = 19'(excess_low);
-            mult_b    = (calc == 2'd0) ? 17'(ALPHA) : 17'(BETA);
-            encode_in = (calc == 2'd2) ? kp_base : ki_base;
+        mult_a    = ratio;
+        mult_b    = (calc == 4'd1) ? near_kp_scale : near_ki_scale;
+        encode_in = near_value;
+        if (state == S_GAINS) begin
+            mult_a    = (calc >= 4'd8) ? 19'(pass_share) : q_gain;
+            mult_b    = (calc == 4'd2) ? 17'(KP_FROM_Q) :
+                        (calc == 4'd3) ? 17'(KI_FROM_Q) :
+                        (calc == 4'd8) ? 17'(NEAR_FROM_P_KP) : 17'(NEAR_FROM_P_KI);
+            encode_in = (calc == 4'd4) ? kp_base : ki_base;
         end
     end
 
@@ -346,14 +409,34 @@ module sequencer #(
     logic [5:0]         near_ki_mant_d;
     logic [3:0]         near_ki_shift_d;
     logic               dither_up_d;
+    logic               slow_up_d;
+    logic               slow_seen_d;
+    logic               slow_before_d;
+    logic [1:0]         half_index_d;
+    logic [4:0]         half_left_d;
+    logic [6:0]         vertex_d;
+    logic signed [5:0]  vertex_error_d;
+    logic signed [13:0] slow_corr_d;
+    logic signed [17:0] slow_fine_d;
     logic signed [17:0] correlation_d;
     logic signed [22:0] fine_corr_d;
-    logic [28:0]        quotient_d;
-    logic [17:0]        remainder_d;
-    logic [4:0]         divide_step_d;
+    logic [15:0]        slow_size_d;
+    logic [15:0]        fast_size_d;
+    logic [1:0]         gain_pass_d;
     logic [1:0]         near_clamp_d;
     logic [1:0]         near_pass_d;
-    logic [1:0]         calc_d;
+    logic [18:0]        q_gain_d;
+    logic [18:0]        q_fast_d;
+    logic [15:0]        pass_share_d;
+    logic [16:0]        near_kp_scale_d;
+    logic [16:0]        near_ki_scale_d;
+    logic [31:0]        dividend_d;
+    logic [18:0]        divisor_d;
+    logic [31:0]        quotient_d;
+    logic [18:0]        remainder_d;
+    logic [4:0]         divide_step_d;
+    logic               dividing_d;
+    logic [3:0]         calc_d;
     logic [18:0]        kp_base_d;
     logic [18:0]        ki_base_d;
     logic [18:0]        near_value_d;
@@ -361,11 +444,6 @@ module sequencer #(
     logic [3:0]         meas_kp_shift_d;
     logic [5:0]         meas_ki_mant_d;
     logic [3:0]         meas_ki_shift_d;
-    logic [1:0]         leg_phase_d;
-    logic [3:0]         legs_d;
-    logic               step_up_d;
-    logic               step_two_d;
-    logic [13:0]        total_d;
     logic               cal_fail_d;
     logic               cal_done_d;
     logic               recal_held_d;
@@ -391,13 +469,33 @@ module sequencer #(
         near_ki_mant_d   = near_ki_mant;
         near_ki_shift_d  = near_ki_shift;
         dither_up_d      = dither_up;
+        slow_up_d        = slow_up;
+        slow_seen_d      = slow_seen;
+        slow_before_d    = slow_before;
+        half_index_d     = half_index;
+        half_left_d      = half_left;
+        vertex_d         = vertex;
+        vertex_error_d   = vertex_error;
+        slow_corr_d      = slow_corr;
+        slow_fine_d      = slow_fine;
         correlation_d    = correlation;
         fine_corr_d      = fine_corr;
+        slow_size_d      = slow_size;
+        fast_size_d      = fast_size;
+        gain_pass_d      = gain_pass;
         near_clamp_d     = near_clamp;
         near_pass_d      = near_pass;
+        q_gain_d         = q_gain;
+        q_fast_d         = q_fast;
+        pass_share_d     = pass_share;
+        near_kp_scale_d  = near_kp_scale;
+        near_ki_scale_d  = near_ki_scale;
+        dividend_d       = dividend;
+        divisor_d        = divisor;
         quotient_d       = quotient;
         remainder_d      = remainder;
         divide_step_d    = divide_step;
+        dividing_d       = dividing;
         calc_d           = calc;
         kp_base_d        = kp_base;
         ki_base_d        = ki_base;
@@ -406,15 +504,16 @@ module sequencer #(
         meas_kp_shift_d  = meas_kp_shift;
         meas_ki_mant_d   = meas_ki_mant;
         meas_ki_shift_d  = meas_ki_shift;
-        leg_phase_d      = leg_phase;
-        legs_d           = legs;
-        step_up_d        = step_up;
-        step_two_d       = step_two;
-        total_d          = total;
         cal_fail_d       = cal_fail;
         cal_done_d       = cal_done;
         recal_held_d     = recal_held || recal;
         settle_d         = settle;
+
+        if (dividing) begin
+            {remainder_d, quotient_d} = divide(remainder, quotient, divide_step, divisor, dividend);
+            divide_step_d = divide_step - 5'd1;
+            dividing_d    = divide_step != 5'd0;
+        end
 
         if (leaving_for_standby) begin
             state_d = S_ENTRY;
@@ -552,15 +651,13 @@ module sequencer #(
                         // the phase by less than a TDC step in the 64 cycles.
                         // The loop settles for LOCK_SETTLE more cycles in lock,
                         // near three time constants of the safe gains at G
-                        // 0.04, before the integrator is frozen.
+                        // 0.04, before the gain passes.
                         AFTER_MEASURE: begin
                             settle_d = locked ? settle + 9'd1 : '0;
                             if (locked && settle == 9'(LOCK_SETTLE)) begin
-                                timer_d     = '0;
-                                leg_phase_d = 2'd0;
-                                legs_d      = '0;
-                                step_up_d   = 1'b1;
-                                step_two_d  = 1'b0;
+                                gain_pass_d = '0;
+                                slow_size_d = 16'(SLOW_MIN);
+                                fast_size_d = 16'(FAST_MIN);
                                 state_d     = S_MEASURE;
                             end else if (!locked && timer == 13'(LOCK_TIMEOUT)) begin
                                 park_code_d = restart_code;
@@ -584,7 +681,9 @@ module sequencer #(
                                 cal_done_d   = 1'b0;
                                 after_d      = AFTER_COLD;
                                 state_d      = S_GATES_OFF;
-                            end else if (locked) begin
+                            end else if (settled) begin
+                                // a short hold in the lock window, so the gates
+                                // open well within 1 us of a standby exit
                                 cal_done_d = 1'b1;
                                 state_d    = S_RUN;
                             end else if (timer == 13'(LOCK_TIMEOUT)) begin
@@ -597,64 +696,130 @@ module sequencer #(
                     endcase
                 end
 
-                // Loop gain, integrator frozen, fine code stepped by s each way
+                // Gain pass, both dithers on the safe gains. The first
+                // WARM_HALVES halves fill the pipeline and are not judged.
                 S_MEASURE: begin
-                    if (leg_phase[0])
-                        total_d = total + 14'd1;
-                    if (crossed) begin
-                        timer_d   = '0;
-                        step_up_d = !step_up;
-                        case (leg_phase)
-                            2'd0: begin
-                                total_d     = '0;
-                                leg_phase_d = 2'd1;
-                            end
-                            2'd1: begin
-                                if (legs == 4'd1) begin
-                                    step_two_d  = (total + 14'd1) > 14'(COARSE_S2);
-                                    leg_phase_d = 2'd2;
-                                end
-                                legs_d = legs + 4'd1;
-                            end
-                            2'd2: begin
-                                total_d     = '0;
-                                legs_d      = '0;
-                                leg_phase_d = 2'd3;
-                            end
-                            default: begin
-                                if (legs == 4'(LEGS - 1))
-                                    state_d = S_GAINS;
-                                legs_d = legs + 4'd1;
-                            end
-                        endcase
-                    end else if (timer == 13'(LEG_TIMEOUT)) begin
-                        park_code_d = restart_code;
-                        state_d     = S_FAIL;
+                    dither_up_d   = !dither_up;
+                    slow_seen_d   = slow_up;
+                    slow_before_d = slow_seen;
+                    half_left_d   = (half_left == 5'd0) ? half_length - 5'd1 : half_left - 5'd1;
+                    if (half_left == 5'd1) begin
+                        // a new pair takes its length once the index has moved
+                        slow_up_d = !slow_up;
+                        if (slow_up) begin
+                            half_left_d = half_length;
+                        end else begin
+                            half_index_d = half_index + 2'd1;
+                            half_left_d  = '0;
+                        end
+                    end
+
+                    if (at_vertex) begin
+                        vertex_d       = vertex_seen;
+                        vertex_error_d = error2;
+                        if (vertex_seen > 7'(WARM_HALVES + 1))
+                            slow_corr_d = slow_before ? slow_corr + 14'(error2 - vertex_error)
+                                                      : slow_corr - 14'(error2 - vertex_error);
+                    end
+                    if (gain_window) begin
+                        slow_fine_d   = slow_seen ? slow_fine + $signed({8'd0, fine_code})
+                                                  : slow_fine - $signed({8'd0, fine_code});
+                        if (reading_valid)
+                            correlation_d = dither_up ? correlation + error2
+                                                      : correlation - error2;
+                        fine_corr_d   = dither_up ? fine_corr - $signed({13'd0, fine_code})
+                                                  : fine_corr + $signed({13'd0, fine_code});
+                    end
+                    if (at_vertex && vertex_seen == 7'(WARM_HALVES + GAIN_HALVES + 1)) begin
+                        calc_d  = '0;
+                        state_d = S_GAINS;
                     end
                 end
 
-                // Kp and Ki from X, then their encoding
+                // Q, and after the last pass the gains, P and the near-lock
+                // scales, a step a cycle and a division at a time
                 S_GAINS: begin
                     timer_d = '0;
-                    calc_d  = calc + 2'd1;
-                    case (calc)
-                        2'd0: begin
-                            kp_base_d = 19'(product >> 6);
-                            if (gain_high || gain_low) begin
-                                calc_d      = '0;
-                                park_code_d = restart_code;
-                                state_d     = S_FAIL;
+                    if (!dividing) begin
+                        calc_d = calc + 4'd1;
+                        case (calc)
+                            4'd0: begin
+                                if (slow_valid) begin
+                                    dividend_d    = {14'd0, slow_fine[15:0], 2'd0} << (Q_FRACTION - 2);
+                                    divisor_d     = 19'(-slow_corr);
+                                    quotient_d    = '0;
+                                    remainder_d   = '0;
+                                    divide_step_d = 5'd31;
+                                    dividing_d    = 1'b1;
+                                end else if (gain_pass != 2'(GAIN_PASSES - 1)) begin
+                                    // no response: the next pass four times larger
+                                    calc_d      = '0;
+                                    gain_pass_d = gain_pass + 2'd1;
+                                    slow_size_d = slow_grown;
+                                    fast_size_d = fast_grown;
+                                    state_d     = S_MEASURE;
+                                end else begin
+                                    calc_d      = '0;
+                                    park_code_d = restart_code;
+                                    state_d     = S_FAIL;
+                                end
                             end
-                        end
-                        2'd1: ki_base_d = 19'(product >> 6);
-                        2'd2: {meas_kp_mant_d, meas_kp_shift_d} = encoded;
-                        default: begin
-                            {meas_ki_mant_d, meas_ki_shift_d} = encoded;
-                            gains_measured_d = 1'b1;
-                            after_d          = AFTER_DITHER;
-                            state_d          = S_TRACK;
-                        end
-                    endcase
+                            4'd1: begin
+                                q_gain_d = ratio;
+                                if (gain_pass != 2'(GAIN_PASSES - 1)) begin
+                                    calc_d      = '0;
+                                    gain_pass_d = gain_pass + 2'd1;
+                                    slow_size_d = slow_next;
+                                    fast_size_d = fast_next;
+                                    state_d     = S_MEASURE;
+                                end else if (ratio < 19'(Q_HIGH_G) || ratio > 19'(Q_LOW_G)) begin
+                                    calc_d      = '0;
+                                    park_code_d = restart_code;
+                                    state_d     = S_FAIL;
+                                end
+                            end
+                            4'd2: kp_base_d = 19'(product >> Q_FRACTION);
+                            4'd3: ki_base_d = 19'(product >> Q_FRACTION);
+                            4'd4: {meas_kp_mant_d, meas_kp_shift_d} = encoded;
+                            4'd5: begin
+                                {meas_ki_mant_d, meas_ki_shift_d} = encoded;
+                                if (fast_valid) begin
+                                    dividend_d    = {16'd0, fine_corr[15:0]} << Q_FRACTION;
+                                    divisor_d     = 19'(-correlation);
+                                    quotient_d    = '0;
+                                    remainder_d   = '0;
+                                    divide_step_d = 5'd31;
+                                    dividing_d    = 1'b1;
+                                end else begin
+                                    pass_share_d = 16'(P_DEFAULT);
+                                    calc_d       = 4'd8;
+                                end
+                            end
+                            4'd6: begin
+                                q_fast_d = ratio;
+                                if (ratio == '0) begin
+                                    pass_share_d = 16'(P_DEFAULT);
+                                    calc_d       = 4'd8;
+                                end else begin
+                                    dividend_d    = {13'd0, q_gain} << Q_FRACTION;
+                                    divisor_d     = ratio;
+                                    quotient_d    = '0;
+                                    remainder_d   = '0;
+                                    divide_step_d = 5'd31;
+                                    dividing_d    = 1'b1;
+                                end
+                            end
+                            4'd7: pass_share_d = |quotient[31:16] ? 16'hFFFF : quotient[15:0];
+                            4'd8: near_kp_scale_d = 17'(product >> Q_FRACTION);
+                            default: begin
+                                near_ki_scale_d  = 17'(product >> Q_FRACTION);
+                                calc_d           = '0;
+                                gains_measured_d = 1'b1;
+                                after_d          = AFTER_DITHER;
+                                state_d          = S_TRACK;
+                            end
+                        endcase
+                    end
                 end
 
                 // Loop closed with the dither, error and fine code correlated
@@ -670,55 +835,62 @@ module sequencer #(
                                                 : fine_corr + $signed({13'd0, fine_code});
                     end
                     if (timer == 13'(DITHER_SETTLE + DITHER_CYCLES - 1)) begin
-                        timer_d       = '0;
-                        quotient_d    = '0;
-                        remainder_d   = '0;
-                        divide_step_d = 5'd28;
-                        state_d       = S_NEAR;
+                        timer_d = '0;
+                        calc_d  = '0;
+                        state_d = S_NEAR;
                     end
                 end
 
-                // F / -S, one bit a cycle, then the near-lock gains
+                // F / -S, then the near-lock gains
                 S_NEAR: begin
                     dither_up_d = 1'b0;
-                    if (correlation >= 0 || fine_corr <= 0 ||
-                        fine_corr >= 23'sd1 <<< (F_BITS - 1)) begin
-                        // no response to the dither, or none reached the DAC:
-                        // the gains of the window before stand
-                        near_pass_d   = '0;
-                        after_d       = AFTER_RUN;
-                        state_d       = S_TRACK;
-                    end else if (divide_step != 5'd31) begin
-                        {remainder_d, quotient_d} = divide(remainder, quotient, divide_step,
-                                                        18'(-correlation), dividend);
-                        divide_step_d = divide_step - 5'd1;
-                    end else begin
-                        calc_d = calc + 2'd1;
-                        // Kp first, held between a quarter of the step's and the
-                        // step's, then Ki with the same choice
-                        if (calc == 2'd0) begin
-                            near_clamp_d = near_above ? 2'd1 : near_below ? 2'd2 : 2'd0;
-                            near_value_d = near_above ? kp_base :
-                                           near_below ? kp_base >> 2 : near_raw[18:0];
-                        end else begin
-                            near_value_d = near_clamp == 2'd1 ? ki_base :
-                                           near_clamp == 2'd2 ? ki_base >> 2 : near_raw[18:0];
-                        end
-                        if (calc == 2'd1)
-                            {near_kp_mant_d, near_kp_shift_d} = encoded;
-                        if (calc == 2'd2) begin
-                            {near_ki_mant_d, near_ki_shift_d} = encoded;
-                            calc_d        = '0;
-                            gains_near_d  = 1'b1;
-                            state_d       = S_TRACK;
-                            if (near_pass == 2'(NEAR_PASSES - 1)) begin
-                                near_pass_d = '0;
-                                after_d     = AFTER_RUN;
-                            end else begin
-                                near_pass_d = near_pass + 2'd1;
-                                after_d     = AFTER_DITHER;
+                    if (!dividing) begin
+                        calc_d = calc + 4'd1;
+                        case (calc)
+                            4'd0: begin
+                                if (near_valid) begin
+                                    dividend_d    = {16'd0, fine_corr[15:0]} << Q_FRACTION;
+                                    divisor_d     = 19'(-correlation);
+                                    quotient_d    = '0;
+                                    remainder_d   = '0;
+                                    divide_step_d = 5'd31;
+                                    dividing_d    = 1'b1;
+                                end else begin
+                                    // no response to the dither, or none reached the
+                                    // DAC: the gains of the window before stand
+                                    calc_d      = '0;
+                                    near_pass_d = '0;
+                                    after_d     = AFTER_RUN;
+                                    state_d     = S_TRACK;
+                                end
                             end
-                        end
+                            // Kp held between a quarter of the step's and the
+                            // step's, then Ki with the same choice
+                            4'd1: begin
+                                near_clamp_d = near_above ? 2'd1 : near_below ? 2'd2 : 2'd0;
+                                near_value_d = near_above ? kp_base :
+                                               near_below ? kp_base >> 2 : near_raw[18:0];
+                            end
+                            4'd2: begin
+                                {near_kp_mant_d, near_kp_shift_d} = encoded;
+                                // the step's Ki is twice the nominal beta's
+                                near_value_d = near_clamp == 2'd1 ? ki_base >> 1 :
+                                               near_clamp == 2'd2 ? ki_base >> 3 : near_raw[18:0];
+                            end
+                            default: begin
+                                {near_ki_mant_d, near_ki_shift_d} = encoded;
+                                calc_d       = '0;
+                                gains_near_d = 1'b1;
+                                state_d      = S_TRACK;
+                                if (near_pass == 2'(NEAR_PASSES - 1)) begin
+                                    near_pass_d = '0;
+                                    after_d     = AFTER_RUN;
+                                end else begin
+                                    near_pass_d = near_pass + 2'd1;
+                                    after_d     = AFTER_DITHER;
+                                end
+                            end
+                        endcase
                     end
                 end
 
@@ -791,6 +963,25 @@ module sequencer #(
 
                 default: state_d = S_BIAS;
             endcase
+
+            // Every gain pass starts from its first half with its sums cleared,
+            // but the last keeps the fast sums of the pass before: Q_A is a
+            // ratio of sums, and its noise sets the near-lock gains' spread.
+            if (state_d == S_MEASURE && state != S_MEASURE) begin
+                dither_up_d   = 1'b0;
+                slow_up_d     = 1'b1;
+                slow_seen_d   = 1'b1;
+                slow_before_d = 1'b1;
+                half_index_d  = '0;
+                half_left_d   = 5'd12;
+                vertex_d      = '0;
+                slow_corr_d   = '0;
+                slow_fine_d   = '0;
+                if (gain_pass_d != 2'(GAIN_PASSES - 1)) begin
+                    correlation_d = '0;
+                    fine_corr_d   = '0;
+                end
+            end
         end
     end
 
@@ -815,13 +1006,33 @@ module sequencer #(
             near_ki_mant   <= SAFE_KI_MANT;
             near_ki_shift  <= SAFE_KI_SHIFT;
             dither_up      <= 1'b0;
+            slow_up        <= 1'b1;
+            slow_seen      <= 1'b1;
+            slow_before    <= 1'b1;
+            half_index     <= '0;
+            half_left      <= 5'd12;
+            vertex         <= '0;
+            vertex_error   <= '0;
+            slow_corr      <= '0;
+            slow_fine      <= '0;
             correlation    <= '0;
             fine_corr      <= '0;
+            slow_size      <= 16'(SLOW_MIN);
+            fast_size      <= 16'(FAST_MIN);
+            gain_pass      <= '0;
             near_clamp     <= '0;
             near_pass      <= '0;
+            q_gain         <= '0;
+            q_fast         <= '0;
+            pass_share     <= 16'(P_DEFAULT);
+            near_kp_scale  <= '0;
+            near_ki_scale  <= '0;
+            dividend       <= '0;
+            divisor        <= '0;
             quotient       <= '0;
             remainder      <= '0;
             divide_step    <= '0;
+            dividing       <= 1'b0;
             calc           <= '0;
             kp_base        <= '0;
             ki_base        <= '0;
@@ -830,11 +1041,6 @@ module sequencer #(
             meas_kp_shift  <= SAFE_KP_SHIFT;
             meas_ki_mant   <= SAFE_KI_MANT;
             meas_ki_shift  <= SAFE_KI_SHIFT;
-            leg_phase      <= '0;
-            legs           <= '0;
-            step_up        <= 1'b1;
-            step_two       <= 1'b0;
-            total          <= '0;
             cal_fail       <= 1'b0;
             cal_done       <= 1'b0;
             recal_held     <= 1'b0;
@@ -859,13 +1065,33 @@ module sequencer #(
             near_ki_mant   <= near_ki_mant_d;
             near_ki_shift  <= near_ki_shift_d;
             dither_up      <= dither_up_d;
+            slow_up        <= slow_up_d;
+            slow_seen      <= slow_seen_d;
+            slow_before    <= slow_before_d;
+            half_index     <= half_index_d;
+            half_left      <= half_left_d;
+            vertex         <= vertex_d;
+            vertex_error   <= vertex_error_d;
+            slow_corr      <= slow_corr_d;
+            slow_fine      <= slow_fine_d;
             correlation    <= correlation_d;
             fine_corr      <= fine_corr_d;
+            slow_size      <= slow_size_d;
+            fast_size      <= fast_size_d;
+            gain_pass      <= gain_pass_d;
             near_clamp     <= near_clamp_d;
             near_pass      <= near_pass_d;
+            q_gain         <= q_gain_d;
+            q_fast         <= q_fast_d;
+            pass_share     <= pass_share_d;
+            near_kp_scale  <= near_kp_scale_d;
+            near_ki_scale  <= near_ki_scale_d;
+            dividend       <= dividend_d;
+            divisor        <= divisor_d;
             quotient       <= quotient_d;
             remainder      <= remainder_d;
             divide_step    <= divide_step_d;
+            dividing       <= dividing_d;
             calc           <= calc_d;
             kp_base        <= kp_base_d;
             ki_base        <= ki_base_d;
@@ -874,11 +1100,6 @@ module sequencer #(
             meas_kp_shift  <= meas_kp_shift_d;
             meas_ki_mant   <= meas_ki_mant_d;
             meas_ki_shift  <= meas_ki_shift_d;
-            leg_phase      <= leg_phase_d;
-            legs           <= legs_d;
-            step_up        <= step_up_d;
-            step_two       <= step_two_d;
-            total          <= total_d;
             cal_fail       <= cal_fail_d;
             cal_done       <= cal_done_d;
             recal_held     <= recal_held_d;
@@ -896,7 +1117,6 @@ module sequencer #(
         lf_hold      = 1'b0;
         lf_load      = 1'b0;
         lf_load_code = restart_code;
-        lf_measure   = 1'b0;
 
         case (state)
             S_BIAS: begin
@@ -934,8 +1154,8 @@ module sequencer #(
                 lf_close = 1'b1;
             end
             S_MEASURE: begin
-                clr_req    = 1'b0;
-                lf_measure = 1'b1;
+                clr_req  = 1'b0;
+                lf_close = 1'b1;
             end
             S_RUN: begin
                 clr_req  = 1'b0;
@@ -980,15 +1200,17 @@ module sequencer #(
                       (state_d == S_LOST && cal_done && gate_open && gate_st);
     end
 
-    // s = 1 or 2 fine codes with 10 fractional bits
-    assign lf_offset = step_up ? (step_two ? 16'sd2048 : 16'sd1024)
-                               : (step_two ? -16'sd2048 : -16'sd1024);
+    // Dithers in codes with 10 fractional bits: the slow and fast waves in
+    // the gain passes, 0.5 / G alternating on the threshold
+    logic signed [15:0] slow_dither;
+    logic signed [15:0] fast_dither;
+    logic signed [15:0] near_dither;
 
-    // Dither of 0.5 / G codes, s X / 128 with 10 fractional bits
-    logic signed [15:0] dither_size;
-
-    assign dither_size = 16'(scaled_excess) <<< 3;
-    assign lf_dither   = (state != S_DITHER) ? 16'sd0 : dither_up ? dither_size : -dither_size;
+    assign slow_dither = slow_up   ? $signed(slow_size) : -$signed(slow_size);
+    assign fast_dither = dither_up ? $signed(fast_size) : -$signed(fast_size);
+    assign near_dither = dither_up ? $signed(16'(q_gain >> 3)) : -$signed(16'(q_gain >> 3));
+    assign lf_dither   = (state == S_MEASURE) ? slow_dither + fast_dither :
+                         (state == S_DITHER)  ? near_dither : 16'sd0;
 
     always_comb begin
         if (gain_override) begin

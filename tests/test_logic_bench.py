@@ -258,12 +258,38 @@ def test_near_gain_follows_the_sequencer_constants():
     import re
 
     text = (Path(__file__).resolve().parents[1] / "rtl" / "sequencer.sv").read_text()
-    kp = re.search(r"localparam int NEAR_KP\s*=\s*(\d+)", text)
-    ki = re.search(r"localparam int NEAR_KI\s*=\s*(\d+)", text)
+    kp = re.search(r"localparam int NEAR_FROM_P_KP\s*=\s*(\d+)", text)
+    ki = re.search(r"localparam int NEAR_FROM_P_KI\s*=\s*(\d+)", text)
     assert kp and ki
-    # 16 fractional bits on alpha = 0.17 and beta = 0.005
-    assert int(kp.group(1)) == round(logic_cases.NEAR_GAIN * 0.17 * 2 ** 16)
-    assert int(ki.group(1)) == round(logic_cases.NEAR_GAIN * 0.005 * 2 ** 16)
+    # 2 NEAR alpha / corr and 2 NEAR beta / corr, 16 fractional bits, with the
+    # lag's correction of the gain passes for lambda = 0.16 over halves of 15
+    corr = 1 / (1 - 0.32 / 15)
+    assert int(kp.group(1)) == round(2 * logic_cases.NEAR_GAIN * 0.17 / corr * 2 ** 16)
+    assert int(ki.group(1)) == round(2 * logic_cases.NEAR_GAIN * 0.005 / corr * 2 ** 16)
+
+
+def test_gain_constants_follow_their_formulas():
+    import re
+
+    text = (Path(__file__).resolve().parents[1] / "rtl" / "sequencer.sv").read_text()
+
+    def value(name):
+        found = re.search(rf"localparam int {name}\s*=\s*(\d+)", text)
+        assert found, name
+        return int(found.group(1))
+
+    corr = 1 / (1 - 0.32 / 15)
+    q = 2 ** 13
+    assert value("KP_FROM_Q") == round(2 * 0.17 / corr * 2 ** 16)
+    assert value("KI_FROM_Q") == round(2 * 0.01 / corr * 2 ** 16)
+    # G = corr / (2 Q) at the window's ends, and the dithers' sizes there
+    assert value("Q_HIGH_G") == round(corr / (2 * 0.6) * q)
+    assert value("Q_LOW_G") == round(corr / (2 * 0.04) * q)
+    assert value("FAST_MIN") == value("Q_HIGH_G") >> 2
+    assert value("FAST_MAX") + value("SLOW_MAX") < 32 << 10
+    assert value("SLOW_MIN") == round(2 * 2.5 / (0.6 * 15) * 2 ** 10)
+    assert value("SLOW_MAX") == round(2 * 2.5 / (0.04 * 15) * 2 ** 10)
+    assert value("P_DEFAULT") == round(0.65 * corr / 2 * q)
 
 
 def test_case_waits_follow_the_sequencer_parameters():
@@ -271,7 +297,28 @@ def test_case_waits_follow_the_sequencer_parameters():
 
     text = (Path(__file__).resolve().parents[1] / "rtl" / "sequencer.sv").read_text()
     source = (Path(__file__).resolve().parents[1] / "bench" / "logic_cases.py").read_text()
-    for name in ("BIAS_CYCLES", "WAKE_CYCLES"):
+    text += (Path(__file__).resolve().parents[1] / "rtl" / "lock_monitor.sv").read_text()
+    for name in ("BIAS_CYCLES", "WAKE_CYCLES", "SETTLED_CYCLES"):
         rtl = re.search(rf"parameter int {name}\s*=\s*(\d+)", text)
         bench = re.search(rf"^{name} = (\d+)", source, re.M)
         assert rtl and bench and rtl.group(1) == bench.group(1), name
+
+
+def settled_after(errors_lsb):
+    """Whether the gates may open after readings at ERRORS_LSB TDC steps off the threshold."""
+    ring = plant()
+    corner = ring.corner
+    ring.readings = [(1000.0 * index, None if error is None else
+                      corner.offset_ps + error * corner.lsb_ps)
+                     for index, error in enumerate(errors_lsb)]
+    return logic_cases.Driver(None, ring).settled()
+
+
+def test_settled_needs_the_whole_count_inside_the_window():
+    count = logic_cases.SETTLED_CYCLES
+    assert settled_after([5.0] + [0.3] * count)
+    assert settled_after([-1.99] * count) and settled_after([1.99] * count)
+    assert not settled_after([0.3] * (count - 1))
+    assert not settled_after([0.3] * (count - 1) + [2.0])
+    assert not settled_after([-2.01] + [0.3] * (count - 1))
+    assert not settled_after([0.3] * (count - 1) + [None])

@@ -115,3 +115,61 @@ def test_the_ring_run_waits_as_the_sequencer_does():
     found = re.search(r"parameter int WAKE_CYCLES\s*=\s*(\d+)", text)
     assert found and int(found.group(1)) == model.WAKE_CYCLES
     assert model.RELEASE == pytest.approx(model.STANDBY[1] + model.WAKE_CYCLES * model.T_REF)
+
+
+def test_line_droop_of_a_known_leak():
+    # 10 pA out of 10 pF falls 1 V/s, 1000 uV/ms; a current into the line rises
+    assert model.line_droop(10e-12, 10e-12) == pytest.approx(1.0, rel=1e-9)
+    assert model.line_droop(-5e-12, 10e-12) == pytest.approx(-0.5, rel=1e-9)
+
+
+def test_line_droop_refuses_a_missing_or_negative_capacitance():
+    for leak, capacitance in ((1e-12, 0.0), (1e-12, -1e-11), (float("nan"), 1e-11),
+                              (1e-12, float("inf"))):
+        with pytest.raises(measure.MeasureError):
+            model.line_droop(leak, capacitance)
+
+
+def test_line_gain_of_a_known_ring():
+    # 796 and 804 MHz over 4 mV: 1 % of 800 MHz over 4 mV, 2.5 a volt
+    assert model.line_gain((0.818, 0.822), (796e6, 804e6)) == pytest.approx(2.5, rel=1e-9)
+    assert model.line_gain((0.822, 0.818), (796e6, 804e6)) == pytest.approx(-2.5, rel=1e-9)
+
+
+def test_line_gain_refuses_equal_levels_or_a_stopped_ring():
+    with pytest.raises(measure.MeasureError):
+        model.line_gain((0.82, 0.82), (796e6, 804e6))
+    with pytest.raises(measure.MeasureError):
+        model.line_gain((0.818, 0.822), (0.0, 804e6))
+    with pytest.raises(measure.MeasureError):
+        model.line_gain((0.818, float("nan")), (796e6, 804e6))
+
+
+def test_band_margin_is_the_share_inside_the_nearer_limit():
+    assert model.band_margin(4.5e6) == pytest.approx(0.25)
+    assert model.band_margin(3.3e6) == pytest.approx(0.1)
+    assert model.band_margin(5.4e6) == pytest.approx(0.1)
+    assert model.band_margin(2.7e6) == pytest.approx(-0.1)
+    assert model.band_margin(6.6e6) == pytest.approx(-0.1)
+    with pytest.raises(model.ModelBenchError):
+        model.band_margin(float("nan"))
+
+
+def test_worst_bandwidth_takes_the_nearest_limit_in_any_order():
+    assert model.worst_bandwidth({1: 4.5e6, 2: 3.2e6}) == (3.2e6, 2)
+    assert model.worst_bandwidth({1: 3.2e6, 2: 4.5e6}) == (3.2e6, 1)
+    assert model.worst_bandwidth({1: 5.9e6, 2: 3.4e6}) == (5.9e6, 1)
+    assert model.worst_bandwidth({1: 3.4e6, 2: 5.9e6}) == (5.9e6, 2)
+    with pytest.raises(model.ModelBenchError):
+        model.worst_bandwidth({})
+
+
+def test_seeds_from_the_environment(monkeypatch):
+    monkeypatch.delenv("MODEL_SEEDS", raising=False)
+    assert model.seeds() == model.SEEDS
+    monkeypatch.setenv("MODEL_SEEDS", "8")
+    assert model.seeds() == tuple(range(1, 9))
+    for bad in ("0", "eight", "-2", "99"):
+        monkeypatch.setenv("MODEL_SEEDS", bad)
+        with pytest.raises(model.ModelBenchError):
+            model.seeds()

@@ -313,3 +313,54 @@ def test_relock_at_tt_with_noise(tmp_path):
         assert [row[0] for row in trace] == list(range(1, relock.TRACE_CYCLES + 1))
         assert trace[0][2] is None and abs(trace[-1][2]) <= relock.BAND_PS
     assert result["cpu_s"] <= 40
+
+
+# ------------------------------------------------------------------------------
+# Long standbys and the walk on the divider's edges
+# ------------------------------------------------------------------------------
+def test_relock_drifts_add_the_droop_of_each_standby():
+    found = dict(relock.relock_drifts(0.002, droop_per_s=0.02))
+    assert found["up"] == 0.002 and found["down"] == -0.002
+    # a line that falls slows the ring: 0.02 a second is -0.002 % over 1 ms
+    assert found["up_1ms"] == pytest.approx(0.002 - 2e-5)
+    assert found["down_1ms"] == pytest.approx(-0.002 - 2e-5)
+    assert found["up_100ms"] == pytest.approx(0.0)
+    assert found["down_100ms"] == pytest.approx(-0.004)
+    rising = dict(relock.relock_drifts(0.002, droop_per_s=-0.02))
+    assert rising["up_100ms"] == pytest.approx(0.004)
+
+
+@pytest.mark.parametrize("drift, droop", [(-0.001, 0.0), (0.002, float("nan")), (0.002, 1.0)])
+def test_relock_drifts_refuse_garbled_or_runaway_drifts(drift, droop):
+    with pytest.raises(RelockError):
+        relock.relock_drifts(drift, droop_per_s=droop)
+
+
+class Pin:
+    def __init__(self):
+        self.value = 0
+
+
+def test_walk_moves_the_divider_from_its_next_edge():
+    periods = []
+    for walked in (0.0, 300.0):
+        ring = Plant(Dut(), load_corner("tt"))
+        ring.dut.div_rt = Pin()
+        ring.band, ring.fine = 4, 450
+        ring._start()
+        ring.now = ring.next_div
+        ring.walk = walked
+        ring._handle("div_rise", None)
+        periods.append(ring.next_div - ring.now)
+        assert ring.walk == 0.0
+    # the whole pending walk lands on the edge after this one, later for a positive walk
+    assert periods[1] - periods[0] == pytest.approx(300.0, abs=1.0)
+
+
+def test_increments_must_be_a_finite_sequence():
+    ring = Plant(Dut(), load_corner("tt"))
+    ring.set_increments([1.0, -2.0])
+    assert list(ring.flicker_ps) == [1.0, -2.0]
+    for bad in ([], [1.0, float("nan")], [[1.0]]):
+        with pytest.raises(PlantError):
+            ring.set_increments(bad)

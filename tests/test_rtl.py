@@ -77,9 +77,9 @@ def test_reference_known_answers():
     assert model.step(clean_code(4), 0, (48, 4, 0, 0, 6)) == 696
     assert model.residue == 0
 
-    # Measurement offset of -1.25 codes on I = 700: the quarter is carried
-    model = LoopFilter(700, (48, 4, 0, 0, 6))
-    assert model.step(0, 0, (48, 4, 0, 0, 6), measure=1, offset=-1280) == 698
+    # Dither of -1.25 codes on I = 700 with no gains: the quarter is carried
+    model = LoopFilter(700, (0, 0, 0, 0, 6))
+    assert model.step(clean_code(6), 0, (0, 0, 0, 0, 6), dither=-1280) == 698
     assert model.residue == 768
     assert model.integ == 700 << 10
 

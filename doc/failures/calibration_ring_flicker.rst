@@ -24,21 +24,50 @@ Seed   G error (%)  Outcome
 8      -22.4        cal_fail
 ====== ============ ============================================
 
-With the white FM alone the same eight seeds all calibrate, with G 5.9 to
-15.1 % low and relock in 0.449 to 0.609 us.
+With the white FM alone the same eight seeds all calibrated, with G 5.9 to
+15.1 % low.
 
-Cause, as far as the runs show. The gain legs time excursions of four TDC
-steps with the loop open, about 50 reference cycles each at tt. Flicker FM
-at this level moves the ring's frequency over such a leg by a share of the
-leg's own one-code step that white FM of the same power does not, since it
-does not average out over the leg, and the up and down legs cancel only
-the part that stays constant over the eight legs. In the seeds whose G came
-out close the calibration still failed on a lock wait (state FAIL from a
-lock timeout), which no run has yet traced to its step.
+Cause
+-----
 
-Not fixed. The model bench's rows take the controller's gains from the
-plant with the white FM alone, and the bench prints the run with the
-flicker FM beside them (flicker_run_* figures; in signoff sim of the model
-bench at tt its seed-1 run calibrated with G 72.4 % low). The estimate of the flicker FM is itself high
-(ring_noise_two_point_fit in signoff/pending). The item stays in
-signoff/pending as calibration_flicker.
+Two faults, one in the controller and one in the plant.
+
+The gain legs timed excursions of four TDC steps with the loop open, about
+50 reference cycles each at tt. Flicker FM does not average out over such a
+leg: its Allan deviation at tt (7.8e-5) is 18 % of a one-code step between
+adjacent legs, and more legs do not lower it. That sets G's error.
+
+The lock waits that failed were traced in development runs that saved the
+plant's readings and the sequencer's states. Once the phase left the TDC's
+range (a gain leg, or a dither sized from a wrong G), it stayed some 65 TDC
+steps off for the whole 8191-cycle timeout while the fine code cycled. The
+plant added the ring's walk to the phase the TDC read but not to the
+divider's edges, and the sign arbiter keeps the order of the edges, so
+beyond the range it held a sign against the walked phase and the loop
+pushed the wrong way. The plant now moves the divider's edges by the walk
+drawn since the last edge, at each divider edge, so the arbiter sees the
+walk too (tests/test_relock.py, test_walk_moves_the_divider_from_its_next_edge).
+
+Fix
+---
+
+G is measured with the loop closed on the safe gains (rtl/sequencer.sv,
+S_MEASURE). A slow square dither with halves of 12, 14, 16 and 18 cycles and
+a fast one that alternates every cycle run together. Over each slow half the
+phase moves by G times the sum of the fine codes that reached the DAC in it,
+whatever the loop added, so the readings at the ends of the halves and the
+fine codes give G with no open leg. Three passes of 64 halves run, each
+sized from the one before and grown at most fourfold, since a dither sized
+from the first pass's noisy G at G = 0.08 swung past the TDC's range. The
+fast dither gives the DAC lag's pass-through for the near-lock gains
+(doc/failures/near_gains_pass_through.rst).
+
+Result
+------
+
+The model bench now draws the ring's white, flicker and slow FM into the
+plant exactly as the noise model draws them, over two seeds at each
+corner. In development runs of bench/relock.py on the model bench's blocks
+(schematic, seeds 1 to 4 at tt and ss_hot) every cold start calibrated,
+with G 0.1 % low to 6.3 % high. The CI figures and the eight-seed runs are
+in the datasheet.

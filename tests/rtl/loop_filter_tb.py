@@ -20,8 +20,7 @@ def known(signal) -> int:
     return int(value)
 
 
-def apply(dut, word, sign, gains, close=1, hold=0, freeze=0, load=0, load_code=0, measure=0,
-          offset=0, dither=0):
+def apply(dut, word, sign, gains, close=1, hold=0, freeze=0, load=0, load_code=0, dither=0):
     kp_mant, kp_shift, ki_mant, ki_shift, lock_point = gains
     dut.tdc_q.value = word
     dut.tdc_sign.value = sign
@@ -35,8 +34,6 @@ def apply(dut, word, sign, gains, close=1, hold=0, freeze=0, load=0, load_code=0
     dut.freeze.value = freeze
     dut.load.value = load
     dut.load_code.value = load_code
-    dut.measure.value = measure
-    dut.offset.value = offset & 0xFFFF
     dut.dither.value = dither & 0xFFFF
     dut.hold_now.value = 0
 
@@ -208,8 +205,6 @@ async def bit_true_random(dut):
                 controls = {"freeze": 1}
             elif roll < 0.12:
                 controls = {"close": 0}
-            elif roll < 0.16:
-                controls = {"measure": 1, "offset": rng.randrange(-(8 << 10), 8 << 10)}
             elif roll < 0.30:
                 controls = {"dither": rng.randrange(-(13 << 10), 13 << 10)}
             await cycle(dut, model, word, sign, gains, f"segment {segment} cycle {n}", **controls)

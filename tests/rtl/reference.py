@@ -78,7 +78,7 @@ class LoopFilter:
         self.late = 0
 
     def step(self, word, sign, gains, close=1, hold=0, freeze=0, load=0, load_code=0,
-             measure=0, offset=0, dither=0):
+             dither=0):
         kp_mant, kp_shift, ki_mant, ki_shift, lock_point = self.gains
         self.gains = tuple(gains)
         count = decode(word)
@@ -91,8 +91,6 @@ class LoopFilter:
             self.fine, self.residue = load_code, 0
         elif hold:
             self.fine, self.residue = held(self.integ), 0
-        elif measure:
-            self.fine, self.residue = carried(self.integ + self.residue + offset)
         elif close and not freeze:
             slew = (early and self.early == 3) or (late and self.late == 3)
             e2 = error2(count, sign, lock_point, slew)
