@@ -28,11 +28,28 @@ def read_log(text):
         if int(seed) not in found:
             raise SeedsError(f"seed {seed} beyond the {count.group(1)} run")
         if name in FIGURES:
-            try:
-                found[int(seed)][name] = float(value)
-            except ValueError:
-                raise SeedsError(f"seed {seed}: {name} = {value!r}") from None
+            found[int(seed)][name] = number(value, f"seed {seed}: {name}")
+    # the gates' opening after each relock, the latest and the largest error
+    for seed, label, opened, error in re.findall(
+            r"^seed(\d+)_gates_(\w+)_us = (\S+) \(error (\S+) ps\)$", text, re.M):
+        if int(seed) not in found:
+            raise SeedsError(f"seed {seed} beyond the {count.group(1)} run")
+        figures = found[int(seed)]
+        opened = number(opened, f"seed {seed}: gates {label}")
+        error = abs(number(error, f"seed {seed}: gates {label} error"))
+        figures["gates_us"] = max(figures.get("gates_us", opened), opened)
+        figures["gates_error_ps"] = max(figures.get("gates_error_ps", error), error)
     return found, int(failed.group(1))
+
+
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SeedsError(f"{what} = {text!r}") from None
+    if value != value:
+        raise SeedsError(f"{what} is not a number")
+    return value + 0.0
 
 
 def spread(found, name):
@@ -47,7 +64,8 @@ def table(rows):
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - Corner", "     - Seeds", "     - Failed", "     - G error (%)",
              "     - Bandwidth (MHz)", "     - Peaking (dB)", "     - Jitter (ps)",
-             "     - Relock (us)", "     - Relock, 100 ms (us)"]
+             "     - Relock (us)", "     - Relock, 100 ms (us)", "     - Gates open (us)",
+             "     - Error at opening (ps)"]
     for corner, found, failed in rows:
         relock = [figures[name] for figures in found.values()
                   for name in ("relock_up_us", "relock_down_us") if name in figures]
@@ -57,7 +75,9 @@ def table(rows):
                   f"     - {spread(found, 'peaking_db')}",
                   f"     - {spread(found, 'jitter_rms_ps')}",
                   f"     - {f'{min(relock):g} to {max(relock):g}' if relock else 'none'}",
-                  f"     - {spread(found, 'relock_100ms_us')}"]
+                  f"     - {spread(found, 'relock_100ms_us')}",
+                  f"     - {spread(found, 'gates_us')}",
+                  f"     - {spread(found, 'gates_error_ps')}"]
     return "\n".join(lines) + "\n"
 
 

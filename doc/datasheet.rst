@@ -248,16 +248,19 @@ cycle for one fine step, so that the normalised gains are alpha = 0.17 and
 beta = 0.005. These give a 4.3 MHz closed-loop bandwidth with 1.2 dB of
 peaking in the linear model; section 8 gives the bandwidth of the quantised
 loop with noise at the gains the controller loads. The sequencer measures G
-in calibration from timed excursions, closes the loop on the gains for that
-G, and then measures the loop's gain on the lock threshold three times with
-a dither of 0.5 / G codes, first on those gains and then each time on the
-near-lock gains of the measurement before. Each dither window correlates
-the TDC's error and the fine code on the DAC with the dither's sign, and the
-near-lock gains 0.82 alpha F / (-S) and 0.82 beta F / (-S) follow from the
-two sums alone (doc/failures/threshold_gain_sigma_delta.rst): the DAC lag
-passes about 0.63 of the alternating dither, and the gains sit 1.3 times
-over alpha / (G K), which centres the bandwidth between tt and ss_hot. The loop bench's
-preset mode loads the gains from the register block.
+in calibration with the loop closed on gains that are safe for G up to 0.6,
+from two fine-code dithers and the fine codes that reached the DAC
+(section 10). The step's gains it then loads pull the loop in and take
+beta = 0.01, twice the nominal, so that the PI zero's tail after a standby
+restart is short (doc/failures/standby_gates_tail.rst). It then measures
+the loop's gain on the lock threshold three times with a dither of 0.5 / G
+codes that alternates every cycle, first on the step's gains and then each
+time on the near-lock gains of the measurement before. The near-lock gains
+are alpha / (G K) and beta / (G K), with K the threshold's gain over the
+step's, and the DAC lag's pass-through of the alternating dither comes
+from the calibration's own fast dither, not from a fixed figure
+(doc/failures/near_gains_pass_through.rst). The loop bench's preset mode
+loads the gains from the register block.
 
 The loop gain moves over the corners and crossings with the DCO gain and
 the TDC step, and the sequencer's normalisation must measure and represent
@@ -348,11 +351,19 @@ as slow frequency modulation through the measured gains of the bias lines
 (``bench/ring_noise.py``). The reference buffer, the TDC's inputs, the clock
 gates and the phase buffers are held at their switching points.
 
-The RTL then runs a cold start and two standby exits with the ring moved by
-+0.2 and -0.2 % (cocotb on Icarus, ``bench/relock.py``), around a plant
-built from those measurements, with the ring's white phase walk and the
-reading noise, and its gains are read bit for bit. The quantised loop
-(``model/noise_model.py``) runs 131,072 reference cycles at those gains,
+The RTL then runs a cold start and six standby exits (cocotb on Icarus,
+``bench/relock.py``) around a plant built from those measurements, with the
+ring's white, flicker and slow FM drawn exactly as the noise model draws
+them and the reading noise, and its gains are read bit for bit. The exits
+move the ring by +0.2 and -0.2 %, and by each of those with the drift that
+the vbn line's droop adds over 1 ms and 100 ms of standby. The droop comes
+from an operating point of the standby state with the line held at its lock
+level (the leak out of the line), the line's capacitance from a small AC
+run, and the ring's gain to the line from two runs with it forced 2 mV
+either side. Each noise draw (seed) runs its own cold start and relocks,
+and the loop on its own gains. CI runs seeds 1 and 2, and every row takes
+the worst. The quantised loop (``model/noise_model.py``) runs 131,072
+reference cycles at those gains,
 with the ring's white and flicker FM, the reading noise, the TDC and fine
 quantisation, the sigma-delta, the lag and the carries. The jitter is its
 output phase's spectrum from 10 kHz to 50 MHz, with the gates and phase
@@ -447,6 +458,15 @@ locked loop's phase noise by source at the corner with the most jitter.
 
 .. image:: plots/phase_noise.png
 
+The same bench over eight seeds at every corner and crossing (``make
+seeds`` on 05e1e5c, schematic) gave the figures below, failures included.
+The bandwidth spreads over the seeds with the noise of the loop gain's and
+the lag pass-through's measurements, and at ss with low R and C the
+threshold's gain that the dither reads is low, so the bandwidth there is
+over its row on every seed (``signoff/pending``).
+
+.. include:: model_seeds.rst
+
 9 Registers
 -----------
 
@@ -500,18 +520,27 @@ and the loop closes with gains safe for G up to 0.6.
 
 Once the lock monitor has held the error within two TDC codes for 64
 cycles and the loop has run 512 more cycles in lock, so that at a low G the
-integrator has settled to within a tenth of a code, the integrator is frozen
-and the fine code is stepped by one or two
-codes each way, turning each time the error passes 4 codes from the
-threshold. The time of 8 such legs gives G = 64 / (s X), X being their
-cycles less 42, and Kp = 0.17 / G and Ki = 0.005 / G are loaded. After a
-second lock the fine code carries a dither of 0.5 / G codes that alternates
-every cycle for 2048 cycles. Its correlations with the error and with the
-fine code on the DAC give the loop's gain on the lock threshold, where the
-jitter and not the step sets it, and the near-lock gains follow from it
+integrator has settled to within a tenth of a code, the gain passes run
+with the loop still closed on the safe gains. Two dithers add to the fine
+code: a slow square wave whose halves last 12, 14, 16 and 18 cycles in
+pairs, and a fast one that alternates every cycle. Over each slow half the
+phase moves by G times the sum of the fine codes that reached the DAC in
+it, whatever the loop added, so the readings at the ends of the halves and
+the fine codes give Q = 1 / (2 G') over 64 halves, with G' less than G by
+the DAC lag's 2 lambda / 15 (lambda taken as 0.16, the middle of the
+corners' 0.13 to 0.21). Because no leg runs open, the ring's flicker FM
+enters only as noise that the loop holds down. Three passes run, the first
+sized for G = 0.6 and each later one from the Q before it, for a swing near
+five TDC steps, growing at most fourfold a pass. The fast dither's
+response over the last two passes gives p G, p being the part of an
+alternating code that the lag passes to the phase. Kp = 0.17 / G and Ki =
+0.01 / G are loaded. The fine code then carries a dither of 0.5 / G codes
+that alternates every cycle for 2048 cycles. Its correlations with the
+error and with the fine code on the DAC give p G K, and with p G from the
+gain passes the near-lock gains alpha / (G K) and beta / (G K) follow
 (held to between a quarter of the step's gains and the step's). The window
-runs three times, each on the gains of the one before. After the last the
-gates open in phase order. A G outside 0.04 to 0.6, a band search that finds no
+runs three times, each on the gains of the one before. The gates then open
+in phase order once the error has held the lock window for 8 cycles. A G outside 0.04 to 0.6, a band search that finds no
 band, or a lock that does not come within 8191 cycles sets cal_fail, parks
 the DCO in the nearest band and keeps the gates closed until a reset or a
 recalibration command. Every later relock has the same timeout: a relock on
@@ -519,9 +548,11 @@ the retained codes that runs out reruns the cold start. A recalibration
 command is held until the sequencer reaches lock or cal_fail.
 
 The plot shows a cold start at tt with N = 6 in the logic bench of the
-clean-clone CI run of 2da7b74 (RTL around the bench's plant): the band
+clean-clone CI run of 2da7b74 (RTL around the bench's plant), with the
+controller of that run, whose loop gain was timed over open legs: the band
 search from band 31, the fine search, the restart, the loop-gain legs, the
-three dither windows and the gates opening.
+three dither windows and the gates opening. The plot has not been redrawn
+for the closed-loop gain passes.
 
 .. image:: plots/cold_start.png
 
@@ -539,11 +570,10 @@ Band check at 12.5 % or 87.5 %    136
 Fine search                       5200 (10 windows of 520)
 Aligned restart                   4 (2 clamped, release, arbiter release)
 First lock                        65 or more, then 512 of settling
-Loop gain measurement             2 coarse and 8 timed legs of 5.3 + 8 / (G s)
-Second lock                       65 or more
-Threshold gain                    2064 and 28 for the division
-Third lock, gates open            65 or more
-Whole cold start                  11,400 to 13,700 in the logic bench's lock cases
+Loop gain passes                  3 of about 1000, and some 34 for the divisions
+Threshold gain                    3 windows of 2064, and some 36 for each division
+Gates open                        8 or more in the lock window
+Whole cold start                  20,100 to 22,000 in the logic bench's lock cases
 ================================= =============================================
 
 The standby request is synchronised to the reference clock. Entry freezes
@@ -552,7 +582,12 @@ phase. Two cycles after gate_st reports every gate closed, the ring is
 clamped, the divider held and the DAC leg switched off. On release the DAC
 leg is switched on, and the ring restarts on the next reference edge with
 the retained codes. The loop closes two cycles later, and the gates open
-once the lock monitor has held for 64 cycles.
+once the error has held the lock window, two TDC steps either side of the
+threshold, for 8 cycles. The lock monitor's 64-cycle hold then selects the
+near-lock gains. In standby the vbn line's isolation switches see no
+drain-source voltage, since a follower holds their far side at the line's
+level, so the line droops by well under a microvolt to some tens of
+microvolts a millisecond at 125 C (section 8).
 
 ================================= =============================================
 Standby step                      Reference cycles
@@ -563,7 +598,7 @@ Clamp after gates closed          2, the ring register one more
 Release synchroniser              2
 DAC leg on to the restart         20
 Restart and arbiter release       2
-Loop closed to gates open         65 or more (113 from the release, section 11)
+Loop closed to gates open         8 or more in the lock window (section 11)
 ================================= =============================================
 
 A lost reference is seen by the watchdog on the divider clock after four

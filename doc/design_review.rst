@@ -859,11 +859,11 @@ are from the clean-clone CI run of ac0dd4f (schematics, RTL as mended).
    * - MB3
      - With the ring's estimated flicker FM in the relock plant, the cold
        start at tt ended in cal_fail in 6 of 8 seeds.
-     - Not fixed; the rows take the gains from the plant with the white
-       FM alone and the bench prints the flicker run beside them
+     - G is measured with the loop closed (MR5 below); the plant draws
+       the ring's white, flicker and slow FM as the noise model does
        (doc/failures/calibration_ring_flicker.rst).
-     - model bench flicker_run_* figures; bench/relock.py seeds 1 to 8.
-     - open, calibration_flicker in signoff/pending
+     - model bench over seeds; make seeds.
+     - met, see MR5
 
 10 Review of the model rows
 ---------------------------
@@ -974,4 +974,69 @@ clean-clone CI run gives its own.
        and one seed runs.
      - model bench's bandwidth and peaking rows; logic bench's threshold
        gain checks, which take the 0.82 into the gain found.
-     - met on one seed; the rest of MR6 follows with the calibration work
+     - superseded by MR6 below
+   * - MR5
+     - With the ring's flicker FM in the relock plant the cold start at tt
+       ended in cal_fail in 6 of 8 seeds; the open gain legs integrate the
+       flicker FM, and the lock waits that failed were not traced.
+     - G from two dithers with the loop closed on the safe gains: a slow
+       square wave whose halves' reading differences and fine-code sums
+       give G, and a fast alternating one that gives the lag's
+       pass-through. The lock-wait failures were traced to the plant,
+       whose sign arbiter did not see the ring's walk beyond the TDC's
+       range; the walk now moves the divider's edges
+       (doc/failures/calibration_ring_flicker.rst). Over eight seeds at
+       every CI corner and crossing (make seeds on 05e1e5c) every cold
+       start calibrated, with G -5.7 to +8.2 % off.
+     - model bench rows model_seeds and calibration_gain at the CI corners
+       and calibration_gain_crossings at the crossings; logic bench cases
+       flicker_g_0045 and flicker_g_055 beside lock_g_0045 and lock_g_055;
+       make seeds.
+     - met
+   * - MR6
+     - The bandwidth at tt was 3.01 MHz on one seed, and the near-lock
+       gains took a fixed 0.7 for the DAC lag's pass-through, right only at
+       tau/T = 0.15.
+     - The pass-through comes from the calibration's fast dither, p 0.55
+       to 0.69 against 0.59 to 0.69 from the lags; the near-lock gains are
+       alpha / (G K), and every row takes the worst of two seeds in CI
+       (doc/failures/near_gains_pass_through.rst). Over eight seeds the
+       bandwidth read 3.13 to 4.09 MHz at tt, 3.87 to 5.70 at ss_hot, 3.82
+       to 4.50 at ff_cold and 3.68 to 4.69 at the ff crossings, with
+       peaking at most 1.54 dB. The 10 % margin inside 3 to 6 MHz is not
+       held on every seed at tt and ss_hot, and at ss with low R and C the
+       bandwidth reads 7.5 to 11.5 MHz, since the dither's own swing lowers
+       the threshold's gain it reads there.
+     - model bench rows bandwidth, peaking and bandwidth_margin; crossings
+       rows bandwidth_crossings and peaking_crossings; make seeds.
+     - 3 to 6 MHz met at the CI corners and the ff crossings; the margin
+       and the ss crossings open in signoff/pending
+   * - MR9
+     - In standby the filtered vbn line is held only by two off switches
+       to a node pulled to VSS; no run held standby for long, and the
+       leak at 125 C was unknown.
+     - The standby state's leak out of the line read 7.2 to 9.9 pA at
+       125 C, 605 to 920 uV a millisecond, most of it the junction of
+       Mfilter_late's far diffusion. A follower of vbn holds the switches'
+       far side at the line's level in standby, and Mfilter_late sits in
+       its own p-well tied to that node: -0.09 to 0.004 pA at the hot
+       corners, -0.25 pA at tt, 125 C
+       (doc/failures/dco_bias_standby_droop.rst).
+     - model bench's standby_droop figures at every corner and crossing;
+       relock_standby_1ms and relock_standby_100ms rows with that droop's
+       drift added to the 0.2 %.
+     - met on the schematic; the well is to be drawn with the core
+   * - MR10
+     - The gates opened only after a 64-cycle lock hold, 0.96 to 1.38 us
+       after a standby exit.
+     - The gates open once the error has held the lock window for 8
+       cycles, and the step's gains take beta = 0.01 so that the PI zero's
+       tail after the restart is short
+       (doc/failures/standby_gates_tail.rst). Over eight seeds at every
+       corner and crossing the first edge left 0.49 to 0.99 us after the
+       exit, with the phase error at most 87 ps when the gates opened.
+     - model bench rows standby_gates and standby_gates_error, crossings
+       row standby_gates_crossings; logic bench's standby cases, which
+       allow the gates open only in lock or after 8 readings in the lock
+       window.
+     - met

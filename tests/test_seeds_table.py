@@ -21,6 +21,9 @@ seed2_g_error_pct = -6.3
 seed2_bandwidth_mhz = 3.51
 seed2_relock_up_us = 0.5
 seed2_gains_step = 33 5 62 10
+seed1_gates_up_us = 0.73 (error -19.4 ps)
+seed1_gates_down_us = 0.81 (error 5.0 ps)
+seed2_gates_up_us = 0.7 (error -0.0 ps)
 seeds = 2
 calibration_failures = 0
 bandwidth_mhz = 3.51
@@ -31,8 +34,10 @@ def test_known_log_by_seed():
     found, failed = read_log(LOG)
     assert failed == 0
     assert found == {1: dict(g_error_pct=2.9, bandwidth_mhz=4.0, relock_up_us=0.559,
-                             relock_down_us=0.449),
-                     2: dict(g_error_pct=-6.3, bandwidth_mhz=3.51, relock_up_us=0.5)}
+                             relock_down_us=0.449, gates_us=0.81, gates_error_ps=19.4),
+                     2: dict(g_error_pct=-6.3, bandwidth_mhz=3.51, relock_up_us=0.5,
+                             gates_us=0.7, gates_error_ps=0.0)}
+    assert str(found[2]["gates_error_ps"]) == "0.0"
 
 
 def test_spread_in_either_order():
@@ -55,6 +60,8 @@ def test_table_rows_hold_the_failures_and_the_relock_of_both_signs():
     "seeds = 1\nseed1_bandwidth_mhz = 4.0\n",
     "seeds = 1\ncalibration_failures = 0\nseed2_bandwidth_mhz = 4.0\n",
     "seeds = 1\ncalibration_failures = 0\nseed1_bandwidth_mhz = four\n",
+    "seeds = 1\ncalibration_failures = 0\nseed1_bandwidth_mhz = nan\n",
+    "seeds = 1\ncalibration_failures = 0\nseed3_gates_up_us = 0.7 (error 1 ps)\n",
 ])
 def test_missing_or_garbled_logs_fail(log):
     with pytest.raises(SeedsError):
