@@ -92,15 +92,16 @@ def _cpu_s():
 def relock_drifts(drift, droop_per_s=0.0, standbys=STANDBYS):
     """(label, fractional frequency change) of every relock: +DRIFT and -DRIFT,
     then each again with what DROOP_PER_S (the ring's fractional fall a second
-    in standby, from the vbn line's droop) adds over each long standby."""
+    in standby, from the vbn line's droop) adds over each long standby. A
+    standby whose droop takes the ring 5 % or more away is left out, since no
+    retained code reaches back; its relock has no time."""
     if not (math.isfinite(drift) and 0 <= drift < 0.05 and math.isfinite(droop_per_s)):
         raise RelockError(f"drift {drift!r}, droop {droop_per_s!r}")
     found = [("up", drift), ("down", -drift)]
     for name, seconds in standbys.items():
         moved = -droop_per_s * seconds
-        if abs(moved) + drift >= 0.05:
-            raise RelockError(f"the droop moves the ring {100 * moved:+.2f} % over {name}")
-        found += [(f"up_{name}", drift + moved), (f"down_{name}", -drift + moved)]
+        if abs(moved) + drift < 0.05:
+            found += [(f"up_{name}", drift + moved), (f"down_{name}", -drift + moved)]
     return found
 
 
@@ -176,8 +177,12 @@ def run(entry, folder, n=8, walk_ps=0.0, white_ps=0.0, drift=0.002, seed=1, name
     result["relock_up_us"] = times["up"]
     result["relock_down_us"] = times["down"]
     result["relock_us"] = worst_time([times["up"], times["down"]])
-    for name in STANDBYS:
-        result[f"relock_{name}_us"] = worst_time([times[f"up_{name}"], times[f"down_{name}"]])
+    for name, seconds in STANDBYS.items():
+        result[f"relock_{name}_us"] = worst_time([times.get(f"up_{name}"),
+                                                  times.get(f"down_{name}")])
+        if f"up_{name}" not in times:
+            failures.append(f"no relock after {name} of standby: the vbn line's droop moves "
+                            f"the ring {-100 * droop_per_s * seconds:+.1f} %")
     for label, _ in drifts:
         opened = figures.get(f"gates_{label}_ps")
         result[f"gates_{label}_us"] = None if opened is None else round(opened / 1e6, 3)

@@ -459,7 +459,7 @@ locked loop's phase noise by source at the corner with the most jitter.
 .. image:: plots/phase_noise.png
 
 The same bench over eight seeds at every corner and crossing (``make
-seeds`` on 05e1e5c, schematic) gave the figures below, failures included.
+seeds``, schematic) gave the figures below, failures included.
 The bandwidth spreads over the seeds with the noise of the loop gain's and
 the lag pass-through's measurements, and at ss with low R and C the
 threshold's gain that the dither reads is low, so the bandwidth there is
@@ -584,10 +584,12 @@ leg is switched on, and the ring restarts on the next reference edge with
 the retained codes. The loop closes two cycles later, and the gates open
 once the error has held the lock window, two TDC steps either side of the
 threshold, for 8 cycles. The lock monitor's 64-cycle hold then selects the
-near-lock gains. In standby the vbn line's isolation switches see no
-drain-source voltage, since a follower holds their far side at the line's
-level, so the line droops by well under a microvolt to some tens of
-microvolts a millisecond at 125 C (section 8).
+near-lock gains. In standby the filtered vbn line keeps its charge behind
+two off switches. At 125 C it droops by some 0.6 mV a millisecond, 0.11 %
+of frequency at ss_hot, so a standby of more than about 2 ms there ends
+beyond the 0.2 % drift of the relock row (section 8,
+doc/failures/dco_bias_standby_droop.rst). At 27 C and -40 C the droop is
+under 0.01 uV a millisecond.
 
 ================================= =============================================
 Standby step                      Reference cycles

@@ -1015,17 +1015,18 @@ clean-clone CI run gives its own.
      - In standby the filtered vbn line is held only by two off switches
        to a node pulled to VSS; no run held standby for long, and the
        leak at 125 C was unknown.
-     - The standby state's leak out of the line read 7.2 to 9.9 pA at
+     - The standby state's leak out of the line reads 7.2 to 9.9 pA at
        125 C, 605 to 920 uV a millisecond, most of it the junction of
-       Mfilter_late's far diffusion. A follower of vbn holds the switches'
-       far side at the line's level in standby, and Mfilter_late sits in
-       its own p-well tied to that node: -0.09 to 0.004 pA at the hot
-       corners, -0.25 pA at tt, 125 C
+       Mfilter_late's far diffusion. A follower holding the switches' far
+       side at the line's level, with Mfilter_late in its own p-well,
+       brought it under 0.3 pA, but its devices drew other mismatch in
+       the quadrature bench, whose row then missed on one sample at 4.24
+       degrees, so it was not kept
        (doc/failures/dco_bias_standby_droop.rst).
      - model bench's standby_droop figures at every corner and crossing;
        relock_standby_1ms and relock_standby_100ms rows with that droop's
        drift added to the 0.2 %.
-     - met on the schematic; the well is to be drawn with the core
+     - open, vbn_line_droop and relock_standby_100ms in signoff/pending
    * - MR10
      - The gates opened only after a 64-cycle lock hold, 0.96 to 1.38 us
        after a standby exit.

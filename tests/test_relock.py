@@ -330,10 +330,17 @@ def test_relock_drifts_add_the_droop_of_each_standby():
     assert rising["up_100ms"] == pytest.approx(0.004)
 
 
-@pytest.mark.parametrize("drift, droop", [(-0.001, 0.0), (0.002, float("nan")), (0.002, 1.0)])
-def test_relock_drifts_refuse_garbled_or_runaway_drifts(drift, droop):
+@pytest.mark.parametrize("drift, droop", [(-0.001, 0.0), (0.002, float("nan")), (0.05, 0.0)])
+def test_relock_drifts_refuse_garbled_drifts(drift, droop):
     with pytest.raises(RelockError):
         relock.relock_drifts(drift, droop_per_s=droop)
+
+
+def test_relock_drifts_leave_out_a_standby_the_droop_takes_out_of_reach():
+    # 1.34 a second: 0.134 % over 1 ms, 13.4 % over 100 ms
+    found = dict(relock.relock_drifts(0.002, droop_per_s=1.34))
+    assert sorted(found) == ["down", "down_1ms", "up", "up_1ms"]
+    assert found["up_1ms"] == pytest.approx(0.002 - 0.00134)
 
 
 class Pin:

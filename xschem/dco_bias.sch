@@ -211,7 +211,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 260 2400 0 0 {name=Mfilter_late W=0.42 L=0.15 nf=
 C {lab_pin.sym} 280 2370 0 1 {name=l125 lab=filter_mid}
 C {lab_pin.sym} 240 2400 0 0 {name=l126 lab=en_late}
 C {lab_pin.sym} 280 2430 0 1 {name=l127 lab=filter_in}
-C {lab_pin.sym} 280 2400 0 1 {name=l128 lab=filter_mid}
+C {lab_pin.sym} 280 2400 0 1 {name=l128 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 520 2400 0 0 {name=Rfilter W=0.35 L=107 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 520 2370 0 1 {name=l129 lab=filter_in}
 C {lab_pin.sym} 520 2430 0 1 {name=l130 lab=vbn}
@@ -285,72 +285,3 @@ C {capa.sym} 2380 1360 0 0 {name=cw_delay value=1f}
 C {lab_pin.sym} 2380 1330 0 1 {name=l173 lab=delay}
 C {lab_pin.sym} 2380 1390 0 1 {name=l174 lab=VSS}
 T {wire estimate} 2400 1350 0 0 0.2 0.2 {}
-T {----------------------------------------} 0 3250 0 0 0.3 0.3 {}
-T {Standby hold} 0 3270 0 0 0.35 0.35 {}
-T {In standby a unity-gain follower of vbn drives filter_mid, so the open Mfilter_late sees no drain-source voltage and only its junction leaks from the line.} 0 3300 0 0 0.25 0.25 {}
-T {The model bench prints the line's leak and droop in standby (standby_droop_uv_per_ms). The follower runs only while en_dac is low, from the reference's x,} 0 3325 0 0 0.25 0.25 {}
-T {and reaches filter_mid through Mhold_switch once en_late has fallen, so its start-up never reaches the line through the late switch.} 0 3350 0 0 0.25 0.25 {}
-T {Mfilter_late sits in its own p-well over deep n-well, tied to filter_mid, since at 125 C its filter_in junction to a grounded well leaks more than its channel.} 0 3375 0 0 0.25 0.25 {}
-T {Dfilter_well is that p-well's junction to the deep n-well, which the follower feeds in standby.} 0 3400 0 0 0.25 0.25 {}
-C {sky130_fd_pr/diode.sym} 780 3500 0 0 {name=Dfilter_well model=model__parasitic__diode_pw2dn area=9e-12 perim=12e-6 spiceprefix=X}
-C {lab_pin.sym} 780 3470 0 1 {name=l211 lab=VDD}
-C {lab_pin.sym} 780 3530 0 1 {name=l212 lab=filter_mid}
-T {3 x 3 um well} 800 3490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3500 0 0 {name=Mhold_load_in W=2 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 3470 0 1 {name=l175 lab=VDD}
-C {lab_pin.sym} -20 3500 0 0 {name=l176 lab=hold_mirror}
-C {lab_pin.sym} 20 3530 0 1 {name=l177 lab=hold_mirror}
-C {lab_pin.sym} 20 3500 0 1 {name=l178 lab=VDD}
-T {long mirror, low offset} 60 3540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 3500 0 0 {name=Mhold_load W=2 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 3470 0 1 {name=l179 lab=VDD}
-C {lab_pin.sym} 240 3500 0 0 {name=l180 lab=hold_mirror}
-C {lab_pin.sym} 280 3530 0 1 {name=l181 lab=hold}
-C {lab_pin.sym} 280 3500 0 1 {name=l182 lab=VDD}
-T {as Mhold_load_in} 320 3540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 3500 0 0 {name=Mhold_switch W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 3470 0 1 {name=l183 lab=hold}
-C {lab_pin.sym} 500 3500 0 0 {name=l184 lab=en_late}
-C {lab_pin.sym} 540 3530 0 1 {name=l185 lab=filter_mid}
-C {lab_pin.sym} 540 3500 0 1 {name=l186 lab=VDD}
-T {minimum, carries pA} 580 3540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3720 0 0 {name=Mhold_in W=2 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 3690 0 1 {name=l187 lab=hold_mirror}
-C {lab_pin.sym} -20 3720 0 0 {name=l188 lab=vbn}
-C {lab_pin.sym} 20 3750 0 1 {name=l189 lab=hold_tail}
-C {lab_pin.sym} 20 3720 0 1 {name=l190 lab=VSS}
-T {4 um2 pair, about 2 mV offset} 60 3760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 3720 0 0 {name=Mhold_feedback W=2 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 280 3690 0 1 {name=l191 lab=hold}
-C {lab_pin.sym} 240 3720 0 0 {name=l192 lab=hold}
-C {lab_pin.sym} 280 3750 0 1 {name=l193 lab=hold_tail}
-C {lab_pin.sym} 280 3720 0 1 {name=l194 lab=VSS}
-T {as Mhold_in} 320 3760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3940 0 0 {name=Mhold_tail W=0.42 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 3910 0 1 {name=l195 lab=hold_tail}
-C {lab_pin.sym} -20 3940 0 0 {name=l196 lab=x}
-C {lab_pin.sym} 20 3970 0 1 {name=l197 lab=hold_sink}
-C {lab_pin.sym} 20 3940 0 1 {name=l198 lab=VSS}
-T {0.3 of Mref, under 1 uA} 60 3980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 3940 0 0 {name=Mhold_on W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 3910 0 1 {name=l199 lab=hold_sink}
-C {lab_pin.sym} 240 3940 0 0 {name=l200 lab=en_dac_b}
-C {lab_pin.sym} 280 3970 0 1 {name=l201 lab=VSS}
-C {lab_pin.sym} 280 3940 0 1 {name=l202 lab=VSS}
-T {minimum switch} 320 3980 0 0 0.2 0.2 {}
-C {capa.sym} 1600 3500 0 0 {name=cw_hold value=2f}
-C {lab_pin.sym} 1600 3470 0 1 {name=l203 lab=hold}
-C {lab_pin.sym} 1600 3530 0 1 {name=l204 lab=VSS}
-T {wire estimate} 1620 3490 0 0 0.2 0.2 {}
-C {capa.sym} 1860 3500 0 0 {name=cw_hold_mirror value=1f}
-C {lab_pin.sym} 1860 3470 0 1 {name=l205 lab=hold_mirror}
-C {lab_pin.sym} 1860 3530 0 1 {name=l206 lab=VSS}
-T {wire estimate} 1880 3490 0 0 0.2 0.2 {}
-C {capa.sym} 1600 3720 0 0 {name=cw_hold_tail value=1f}
-C {lab_pin.sym} 1600 3690 0 1 {name=l207 lab=hold_tail}
-C {lab_pin.sym} 1600 3750 0 1 {name=l208 lab=VSS}
-T {wire estimate} 1620 3710 0 0 0.2 0.2 {}
-C {capa.sym} 1860 3720 0 0 {name=cw_hold_sink value=1f}
-C {lab_pin.sym} 1860 3690 0 1 {name=l209 lab=hold_sink}
-C {lab_pin.sym} 1860 3750 0 1 {name=l210 lab=VSS}
-T {wire estimate} 1880 3710 0 0 0.2 0.2 {}
