@@ -94,7 +94,7 @@ The controller adds ``rst_n``, ``standby``, a register port (``reg_addr``,
 
 The table gives each figure at the three sign-off corners, from the
 schematic benches named in the last column, all in one ``signoff run
-signoff/agrquad.toml`` in ``.ci/run`` on a clean clone of 2da7b74. Every
+signoff/agrquad.toml`` in ``.ci/run`` on a clean clone of fd4d07d. Every
 figure meets its limit. The deterministic jitter is judged with the lock
 code on the fine DAC's carry with the largest step, the 640 carry at tt and
 ff_cold and the 512 carry at ss_hot.
@@ -193,7 +193,7 @@ draw throughout. It judges 16 ring cycles once every gate is open:
 the spacing error is the worst of the four spacings between rising edges at
 clk_out against 90 degrees, and the duty error the worst departure of a
 phase from 50 %. The table gives the figures of the clean-clone CI run of
-2da7b74 (schematic), with 30 fixed-seed mismatch samples at tt.
+fd4d07d (schematic), with 30 fixed-seed mismatch samples at tt.
 
 ===================================== ============== ========= ========= =========
 Parameter                             Limit          tt        ss_hot    ff_cold
@@ -230,7 +230,7 @@ up to 1.1 %.
 Each band spans the whole fine code. Adjacent bands overlap, so a frequency
 can be reached with its lock code at least 12.5 % of the fine range from
 either DAC end. The plot shows the 32 bands at the three corners (dco bench,
-schematic, clean-clone CI run of 2da7b74).
+schematic, clean-clone CI run of fd4d07d).
 
 .. image:: plots/tuning_curves.png
 
@@ -312,7 +312,7 @@ clamped, which is the state a clamp of any length leaves.
 
 The transistor runs take 100 time steps a DCO cycle and the settling run
 the same. The plot shows the three responses to the step at tt, from the
-clean-clone CI run of 2da7b74 (settling run, transistor step run, model).
+clean-clone CI run of fd4d07d (settling run, transistor step run, model).
 In that run the carry run locked on the 640 carry at N = 8 in band 6 at tt,
 on the 512 carry at N = 5 in band 11 at ss_hot and on the 640 carry at
 N = 7 in band 21 at ff_cold, with the reference moved by +1.046, -0.163 and
@@ -334,7 +334,7 @@ settles within the model's count plus one cycle at every corner.
 -----------------------------
 
 These figures are the model's, from the model bench (``bench/model.py``)
-in the clean-clone CI run of 2da7b74. ngspice has no periodic noise analysis
+in the clean-clone CI run of fd4d07d. ngspice has no periodic noise analysis
 and its devices are silent in transient, so every noise and jitter figure
 here is an estimate from simulated sensitivities and device noise, not a
 simulated jitter.
@@ -386,25 +386,31 @@ Flicker corner                        kHz           277         216         420
 ===================================== ============= ============= ============= =============
 Locked loop                           Limit         tt            ss_hot        ff_cold
 ===================================== ============= ============= ============= =============
-Phase noise at 100 kHz (dBc/Hz)                     -103.4        -104.1        -100.2
-Phase noise at 1 MHz (dBc/Hz)                       -94.6         -98.5         -95.5
-Phase noise at 10 MHz (dBc/Hz)                      -106.5        -108.3        -106.4
-Jitter, ring devices (ps rms)                       6.87          5.18          7.64
-Jitter, fine DAC (ps rms)                           2.81          2.39          3.20
-Jitter, bias (ps rms)                               3.95          2.98          4.89
-Jitter, reference buffer, TDC (ps)                  0.05          0.09          0.05
-Jitter, TDC quantisation                            4.58          3.64          4.52
+Phase noise at 10 MHz (dBc/Hz)                      -107.3        -107.5        -106.0
+Jitter, ring devices (ps rms)                       7.28          5.44          7.56
+Jitter, fine DAC (ps rms)                           2.96          2.51          3.17
+Jitter, bias (ps rms)                               4.34          3.23          4.83
+Jitter, reference buffer, TDC (ps)                  0.05          0.08          0.05
+Jitter, TDC quantisation                            4.95          3.96          4.38
 Jitter, fine quantisation                           0.00          0.00          0.00
 Jitter, clock gate and phase buffer                 0.04          0.05          0.05
-Integrated jitter (ps rms)            at most 14    9.11          7.17          10.18
+Integrated jitter (ps rms)            at most 14    9.78          7.55          10.07
 Analog power (mW)                                   4.29          3.60          5.22
-Figure of merit (dB)                                -214.5        -217.3        -212.7
-Bandwidth, near-lock gains (MHz)      3 to 6        3.73          4.91          4.09
-Peaking, near-lock gains (dB)         at most 2     1.20          0.89          1.28
-Bandwidth, the step's gains (MHz)                   6.31          13.88         4.63
-Threshold gain, RTL and fitted                      1.70, 1.28    2.22, 2.00    1.44, 1.06
-Measured G against the plant (%)                    +3.1          -0.3          +0.1
-Relock, +0.2 % and -0.2 % drift (us)  at most 1     0.66, 0.49    0.66, 0.42    0.66, 0.56
+Figure of merit (dB)                                -213.9        -216.9        -212.8
+Bandwidth, seeds 1 and 2 (MHz)        3 to 6        3.46, 3.18    3.91, 4.65    4.19, 5.07
+Bandwidth's margin (%)                at least 10   6.1           22.4          15.5
+Peaking, worst seed (dB)              at most 2     1.35          1.19          1.21
+Bandwidth, the step's gains (MHz)                   7.16          12.51         4.75
+Threshold gain, RTL and fitted                      1.40, 1.24    1.78, 1.95    1.05, 1.05
+Lag pass-through, seeds 1 and 2                     0.693, 0.622  0.557, 0.590  0.723, 0.793
+Measured G against the plant (%)      -12 to 12     +6.3          +5.8          +5.8
+Relock, +0.2 % and -0.2 % drift (us)  at most 1     0.47, 0.45    0.53, 0.41    0.49, 0.60
+Relock with 1 ms of droop (us)        at most 1     0.509         0.569         0.549
+Relock with 100 ms of droop (us)      at most 1     0.499         not run       0.549
+First edge after the exit (us)        at most 1     0.780         0.700         0.870
+Phase error at that edge (ps)         at most 100   34.1          83.7          29.7
+vbn line's standby leak (pA)                        0.004         7.23          0.001
+vbn line's droop (uV/ms)                            0.40          604.6         0.09
 Restart offset (ps)                                 586           608           557
 DAC lag (ns)                                        1.57          2.09          1.29
 ===================================== ============= ============= ============= =============
@@ -414,44 +420,46 @@ modulation, and the quantisation terms what the quantised runs hold beyond
 them (the fine term from a run with a DAC of no steps), so the rows add in
 squares to about the total. The plan's section 4 budgets the DCO's device
 noise at 11.2 ps in all (ring 8, bias 4, DAC 2.5). Every CI corner meets it
-in all (ring, bias and DAC add in squares to 9.62 ps at ff_cold), and the
-bias term is over its 4 ps at ff_cold and the DAC's over its 2.5 ps at tt
-and ff_cold. The noisiest crossing, ff with high R and C at -40 C, is in
+in all (ring, bias and DAC add in squares to 9.51 ps at ff_cold), and the
+bias term is over its 4 ps at tt and ff_cold and the DAC's over its 2.5 ps
+at every corner. The budget and the spectra are those of the seed with the
+most jitter (seed 2 at tt, seed 1 at ss_hot and ff_cold). The noisiest crossing, ff with high R and C at -40 C, is in
 the crossings table below. The ring's tail devices are lvt
 (doc/failures/dco_ring_noise_crossing.rst), and the noise estimate takes
 signed transfers from each ring device to the held nodes
 (doc/failures/ring_noise_estimate_signs.rst). The flicker corner reads 216
 to 420 kHz, against 911 to 1584 kHz in the run of ac0dd4f, before the
-signed transfers and the lvt tails. The controller's three dither
-windows set the near-lock gains (doc/failures/threshold_gain_sigma_delta.rst).
-The gains come from a cold start around a plant with the ring's white FM;
-the bench also runs the cold start with the ring's estimated flicker FM in
-the plant and prints it beside the rows. In this run it calibrated at the
-three CI corners with no failed check, with G 18.5 % low at tt, 0.3 % low
-at ss_hot and 12.4 % low at ff_cold, and 28.4 % high at ff with high R and
-C, 27 C. At the same passives and -40 C it failed 16 checks with G 69.4 %
-high, and on an earlier estimate the calibration failed at tt in 6 of 8
-seeds (doc/failures/calibration_ring_flicker.rst).
-The crossings configuration runs the same bench at the two crossings
-where the ring is noisiest, ff with high R and C at -40 C, 1.89 V and at
-27 C, 1.80 V.
+signed transfers and the lvt tails. The gains come from the controller's
+own cold start around the plant with the ring's white, flicker and slow FM,
+which calibrated on both seeds at every corner and crossing
+(doc/failures/calibration_ring_flicker.rst). The bandwidth's 10 % margin
+is missed at tt, on seed 2 (``signoff/pending``). The crossings
+configuration runs the same bench at every crossing, with the jitter rows
+at the two where the ring is noisiest, ff with high R and C at -40 C,
+1.89 V and at 27 C, 1.80 V.
 
-===================================== ============= ============= =============
-Crossing                              Limit         ff, -40 C     ff, 27 C
-===================================== ============= ============= =============
-Jitter, ring devices (ps rms)                       10.29         9.29
-Jitter, fine DAC (ps rms)                           4.00          4.11
-Jitter, bias (ps rms)                               4.51          4.69
-Jitter, TDC quantisation                            5.22          4.67
-Integrated jitter (ps rms)            at most 14    12.45         11.74
-Bandwidth, near-lock gains (MHz)                    4.45          5.21
-Peaking, near-lock gains (dB)                       1.42          1.21
-Loop gain G                                         0.375         0.271
-===================================== ============= ============= =============
+===================================== ============= ============= ============= ============= =============
+Crossing                              Limit         ss, -40 C     ss, 125 C     ff, 27 C      ff, -40 C
+===================================== ============= ============= ============= ============= =============
+Jitter, ring devices (ps rms)                       3.00          3.22          10.37         10.60
+Jitter, fine DAC (ps rms)                           1.04          0.97          4.51          4.09
+Jitter, bias (ps rms)                               1.14          1.18          5.57          4.73
+Jitter, TDC quantisation                            2.21          2.48          5.00          5.16
+Integrated jitter (ps rms)            at most 14    3.87          4.13          13.10         12.83
+Bandwidth, worst seed (MHz)           3 to 6        9.02          10.67         3.59          4.17
+Peaking, worst seed (dB)              at most 2     1.16          1.13          1.39          1.36
+Relock, worse sign and seed (us)      at most 1     0.579         0.519         0.609         0.669
+First edge after the exit (us)        at most 1     0.740         0.710         0.900         0.950
+Measured G against the plant (%)      -12 to 12     +4.7          +3.6          +8.2          +6.3
+Loop gain G                                         0.073         0.065         0.271         0.375
+===================================== ============= ============= ============= ============= =============
 
-The device terms add in squares to 11.93 ps at -40 C, over the plan's 11.2
-ps, and the ring's share leads (jitter_budget_crossing in
-``signoff/pending``).
+The ss crossings' columns are low resistance and capacitance at 1.71 V, the
+ff crossings' high resistance and capacitance, at 1.80 V and 27 C and at
+1.89 V and -40 C. At the ff crossings the device terms add in squares to
+12.60 ps at 27 C and 12.31 ps at -40 C, over the plan's 11.2 ps, and the
+ring's share leads (jitter_budget_crossing in ``signoff/pending``). At the
+ss crossings the bandwidth is over its row (``signoff/pending``).
 The figure of merit is 10 log10((jitter / 1 s)^2 (power / 1 mW)) on the
 ring with its loads, the TDC and the reference buffer. The plot gives the
 locked loop's phase noise by source at the corner with the most jitter.
@@ -459,7 +467,10 @@ locked loop's phase noise by source at the corner with the most jitter.
 .. image:: plots/phase_noise.png
 
 The same bench over eight seeds at every corner and crossing (``make
-seeds``, schematic) gave the figures below, failures included.
+seeds`` on fd4d07d, schematic) gave the figures below, failures included.
+Every cold start calibrated. The 100 ms column is empty at the two 125 C
+corners with low or typical passives, where the vbn line's droop takes the
+ring out of the retained codes' reach.
 The bandwidth spreads over the seeds with the noise of the loop gain's and
 the lag pass-through's measurements, and at ss with low R and C the
 threshold's gain that the dither reads is low, so the bandwidth there is
@@ -548,11 +559,10 @@ the retained codes that runs out reruns the cold start. A recalibration
 command is held until the sequencer reaches lock or cal_fail.
 
 The plot shows a cold start at tt with N = 6 in the logic bench of the
-clean-clone CI run of 2da7b74 (RTL around the bench's plant), with the
-controller of that run, whose loop gain was timed over open legs: the band
-search from band 31, the fine search, the restart, the loop-gain legs, the
-three dither windows and the gates opening. The plot has not been redrawn
-for the closed-loop gain passes.
+clean-clone CI run of fd4d07d (RTL around the bench's plant): the band
+search from band 31, the fine search, the restart, the three gain passes
+with the loop closed, the three dither windows on the threshold and the
+gates opening.
 
 .. image:: plots/cold_start.png
 
@@ -637,28 +647,30 @@ cycles after the first fine update. The loop bench runs this mode.
 11 Sequence timing
 ------------------
 
-The table gives the sequences' times in reference cycles from one run of the
-logic bench on commit 5ca6cfe: the RTL around the phase-domain plant built
+The table gives the sequences' times in reference cycles from the logic
+bench in the clean-clone CI run of fd4d07d: the RTL around the phase-domain plant built
 from the corners' schematic bench results, at tt and N = 8 unless the row
 says otherwise. Each figure names its case. Cycles are counted by a poll
-once a reference period.
+once a reference period. Lock here is the lock monitor's 64-cycle hold;
+the gates open earlier, once the error has held the lock window for 8
+cycles (section 8 gives that time after a standby exit).
 
 ============================= ===================================== ========= ======================
 Sequence                      From and to                           Cycles    Case
 ============================= ===================================== ========= ======================
-Cold start, N = 6             N written to calibrated, gates open   11,438    lock_n6_tt
-Cold start, all lock cases    the same, N = 5 to 8, G 0.045 to 0.55 11,369 to lock cases
-                                                                    13,696
+Cold start, N = 6             N written to calibrated, gates open   20,159    lock_n6_tt
+Cold start, all lock cases    the same, N = 5 to 8, G 0.045 to 0.55 20,159 to lock cases
+                              with and without the ring's flicker   21,935
 Standby entry                 request to ring clamped               8         standby_exit
-Standby exit                  release to lock, gates open           113       standby_exit
-Standby exit in holdover      release to lock, gates open           114       standby_in_holdover
+Standby exit                  release to lock, gates open           122       standby_exit
+Standby exit in holdover      release to lock, gates open           124       standby_in_holdover
 Loss of reference             last edge to ref_lost                 7         holdover_return
-Reference return              first edge to lock, gates open,       136       holdover_return
+Reference return              first edge to lock, gates open,       125       holdover_return
                               worst of four phases
-Gap of 3 to 7 periods         gap to lock, gates open, worst of 20  176       holdover_short_gaps
-Band table -20 % in standby   release to the cold start             8,199     standby_band_down
-                              release to lock, gates open           21,649    standby_band_down
-Band table +20 % in standby   release to lock on the retained band  1,007     standby_band_up
+Gap of 3 to 7 periods         gap to lock, gates open, worst of 20  189       holdover_short_gaps
+Band table -20 % in standby   release to the cold start             8,218     standby_band_down
+                              release to lock, gates open           30,180    standby_band_down
+Band table +20 % in standby   release to lock on the retained band  637       standby_band_up
 ============================= ===================================== ========= ======================
 
 12 Open items
@@ -666,16 +678,20 @@ Band table +20 % in standby   release to lock on the retained band  1,007     st
 
 The figures above come from schematics. The DCO core is not drawn yet, so no
 figure is from an extracted layout. The standby, power and flow rows have no
-bench yet. The model's rows are met at every corner, with the bandwidth
-at 3.73 MHz at tt in the CI run of 2da7b74. The gains behind it come from a
-calibration around a plant without the ring's flicker FM, with which the
-calibration failed on most seeds in an earlier study
-(doc/failures/calibration_ring_flicker.rst), and the near-lock gains'
-centring does not hold at the ss crossings, whose bandwidth read 7.7 to
-8.5 MHz in development runs. The model's limit cycle with the measured
+bench yet. The model's binding rows are met at every CI corner on both
+seeds that CI runs and on all eight of ``make seeds``, with the controller
+calibrating around the plant with the ring's flicker FM. The bandwidth
+spreads over the seeds by more than its 10 % margins allow (3.18 MHz at tt
+on seed 2 in the CI run of fd4d07d), and at the ss crossings it reads 9.0
+to 10.7 MHz, since the dither reads the threshold's gain low where the
+phase noise is small against the TDC step
+(doc/failures/near_gains_pass_through.rst). The vbn line droops by some
+0.6 mV a millisecond in standby at 125 C, so the relock after 100 ms of
+standby at ss_hot is out of reach; the follower that held the line drew
+other mismatch in the quadrature run (doc/failures/dco_bias_standby_droop.rst). The model's limit cycle with the measured
 carries is 27.4 ps against 20, set by the high G of the ff crossings and
 the carry's phase step (doc/failures/dco_dac_carry_loop.rst). The DCO's
-device noise at ff with high R and C, -40 C, is 11.93 ps in squares against
+device noise at the ff crossings is 12.31 and 12.60 ps in squares against
 the plan's 11.2, with the 14 ps jitter row met. The phase spacing over the
 30-sample mismatch run meets its row on the present draws (3.46 degrees)
 and missed it on earlier ones (4.44 degrees), and the first inverter of

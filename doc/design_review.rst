@@ -986,8 +986,8 @@ clean-clone CI run gives its own.
        whose sign arbiter did not see the ring's walk beyond the TDC's
        range; the walk now moves the divider's edges
        (doc/failures/calibration_ring_flicker.rst). Over eight seeds at
-       every CI corner and crossing (make seeds on 05e1e5c) every cold
-       start calibrated, with G -5.7 to +8.2 % off.
+       every CI corner and crossing (make seeds on fd4d07d) every cold
+       start calibrated, with G -5.7 to +10.1 % off.
      - model bench rows model_seeds and calibration_gain at the CI corners
        and calibration_gain_crossings at the crossings; logic bench cases
        flicker_g_0045 and flicker_g_055 beside lock_g_0045 and lock_g_055;
@@ -997,16 +997,17 @@ clean-clone CI run gives its own.
      - The bandwidth at tt was 3.01 MHz on one seed, and the near-lock
        gains took a fixed 0.7 for the DAC lag's pass-through, right only at
        tau/T = 0.15.
-     - The pass-through comes from the calibration's fast dither, p 0.55
-       to 0.69 against 0.59 to 0.69 from the lags; the near-lock gains are
-       alpha / (G K), and every row takes the worst of two seeds in CI
-       (doc/failures/near_gains_pass_through.rst). Over eight seeds the
-       bandwidth read 3.13 to 4.09 MHz at tt, 3.87 to 5.70 at ss_hot, 3.82
-       to 4.50 at ff_cold and 3.68 to 4.69 at the ff crossings, with
-       peaking at most 1.54 dB. The 10 % margin inside 3 to 6 MHz is not
-       held on every seed at tt and ss_hot, and at ss with low R and C the
-       bandwidth reads 7.5 to 11.5 MHz, since the dither's own swing lowers
-       the threshold's gain it reads there.
+     - The pass-through comes from the calibration's fast dither, 0.62 to
+       0.69 at tt, 0.56 to 0.61 at ss_hot and 0.69 to 0.79 at ff_cold over
+       eight seeds, against 0.69, 0.59 and 0.74 from the lags; the
+       near-lock gains are alpha / (G K), and every row takes the worst of
+       two seeds in CI (doc/failures/near_gains_pass_through.rst). Over
+       eight seeds (make seeds on fd4d07d) the bandwidth read 3.18 to 4.05
+       MHz at tt, 3.67 to 5.35 at ss_hot, 3.69 to 5.07 at ff_cold and 3.08
+       to 4.59 at the ff crossings, with peaking at most 1.43 dB. The 10 %
+       margin inside 3 to 6 MHz is not held on every seed, and at ss with
+       low R and C the bandwidth reads 7.0 to 11.6 MHz, since the dither's
+       own swing lowers the threshold's gain it reads there.
      - model bench rows bandwidth, peaking and bandwidth_margin; crossings
        rows bandwidth_crossings and peaking_crossings; make seeds.
      - 3 to 6 MHz met at the CI corners and the ff crossings; the margin
@@ -1034,8 +1035,10 @@ clean-clone CI run gives its own.
        cycles, and the step's gains take beta = 0.01 so that the PI zero's
        tail after the restart is short
        (doc/failures/standby_gates_tail.rst). Over eight seeds at every
-       corner and crossing the first edge left 0.49 to 0.99 us after the
-       exit, with the phase error at most 87 ps when the gates opened.
+       corner and crossing (make seeds on fd4d07d) the first edge left
+       0.49 to 1.00 us after the exit, with the phase error at most 84 ps
+       when the gates opened; the latest, at ff with high R and C, -40 C,
+       meets the 1 us with no margin.
      - model bench rows standby_gates and standby_gates_error, crossings
        row standby_gates_crossings; logic bench's standby cases, which
        allow the gates open only in lock or after 8 readings in the lock

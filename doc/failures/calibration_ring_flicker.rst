@@ -66,8 +66,8 @@ Result
 ------
 
 The model bench now draws the ring's white, flicker and slow FM into the
-plant exactly as the noise model draws them, over two seeds at each
-corner. In development runs of bench/relock.py on the model bench's blocks
-(schematic, seeds 1 to 4 at tt and ss_hot) every cold start calibrated,
-with G 0.1 % low to 6.3 % high. The CI figures and the eight-seed runs are
-in the datasheet.
+plant exactly as the noise model draws them, over two seeds at each corner
+and crossing in CI. Every cold start calibrated there, with G at most 8.2 %
+off (clean-clone CI run of fd4d07d), and over eight seeds at every corner
+and crossing every cold start calibrated, with G -5.7 to +10.1 % off (make
+seeds on fd4d07d, schematic; the datasheet's section 8 gives the table).

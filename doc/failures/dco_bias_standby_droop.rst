@@ -23,7 +23,7 @@ The leak fell to -0.09 pA at ss_hot, 0.004 pA at ss with low R and C,
 125 C, and -0.25 pA at tt, 125 C (-7.8, 0.45 and -23 uV a millisecond), for
 0.44 to 0.64 uA more in standby, and the relocks with the droop of 1 ms and
 100 ms of standby added held at every corner and crossing (make seeds on
-05e1e5c, 0.479 to 0.669 us over eight seeds).
+05e1e5c, 0.479 to 0.669 us over eight seeds, schematic).
 
 Its nine devices sit in dco_bias, ahead of the ring and the clock path in
 agrquad_analog, so the quadrature bench's fixed seeds drew other mismatch

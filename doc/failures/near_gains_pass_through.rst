@@ -33,5 +33,18 @@ Attempts
 
 The third is kept. With NEAR = 1.1 the model bench read 3.66 to 4.28 MHz at
 tt, 4.77 to 5.29 at ss_hot and 4.62 to 5.37 at ff_cold over two seeds
-(development runs of signoff sim, schematic), high of the window's centre,
-so NEAR is now 1.05. The CI figures are in the datasheet.
+(development runs of signoff sim, schematic), high of the window's centre.
+At 1.05 it read 5.00 and 5.42 MHz at ss_hot, and at 1.0, kept, eight seeds
+read 3.18 to 4.05 MHz at tt and 3.67 to 5.35 at ss_hot (make seeds on
+fd4d07d): the spread over seeds is wider than the 10 % margins at both
+ends allow, whatever the scale.
+
+At ss with low resistance and capacitance the bandwidth reads 7.0 to 11.6
+MHz. The phase noise there is about 0.11 TDC steps rms, less than the
+dither's own swing of about 0.15 steps, so the dither spreads the phase and
+reads the threshold's gain at 2.2 to 2.4 against the 3.5 to 3.6 that the
+model's response fits. A dither of 0.375 / G read 6.1 to 7.1 MHz there and
+2.83 to 3.15 at tt, and one of 0.25 / G 5.07 to 5.64 there and 2.47 to
+3.14 at tt (development runs of bench/relock.py on the model bench's
+blocks, two seeds each), so no single size serves both, and 0.5 / G is
+kept.

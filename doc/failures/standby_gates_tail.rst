@@ -16,8 +16,10 @@ alpha = 0.005 / 0.17, some 34 cycles, before it entered the window.
 
 The step's gains serve only to pull in, and the near-lock gains take over
 once the monitor reports lock, so the step's gains now take beta = 0.01,
-which halves that tail, and the count is 8 cycles. Over seeds 1 to 4 at the
-CI corners and the ff crossings the gates then opened 0.50 to 0.96 us after
-the exit, with the phase error 2 to 81 ps at the first edge on which they
-stood open, and the relock took 0.45 to 0.67 us. The bandwidth and peaking
+which halves that tail, and the count is 8 cycles. Over eight seeds at
+every corner and crossing (make seeds on fd4d07d, schematic) the gates then
+opened 0.49 to 1.00 us after the exit, with the phase error at most 84 ps
+at the first edge on which they stood open, and the relock took 0.39 to
+0.71 us. The latest opening, at ff with high R and C, -40 C, meets the
+1 us with no margin. The bandwidth and peaking
 rows judge the near-lock gains and are not moved by the step's.

@@ -41,16 +41,17 @@ closes the loop.
 ---------
 
 The figures below come from `signoff run signoff/agrquad.toml` in `.ci/run`
-on a clean clone of 2da7b74 with an empty HOME, on the schematics (no
+on a clean clone of fd4d07d with an empty HOME, on the schematics (no
 layout is drawn yet), except the model figures. The corners are tt
 (27 C, 1.80 V), ss_hot (125 C, 1.71 V) and ff_cold (-40 C, 1.89 V). A figure
 outside its limit is marked "missed" and is listed in `signoff/pending`.
-The verdicts were SIGNOFF OPEN for agrquad and for the crossings (16 of 17
-items). Of agrquad's 57 items 50 passed; the seven left open are all on the
+The verdicts were SIGNOFF OPEN for agrquad and for the crossings (20 of 22
+items). Of agrquad's 64 items 55 passed; the nine left open are all on the
 pending list (the standby and power rows, whose benches are not built, the
-four flow rows, and the limit cycle). The three faults were each caught;
+four flow rows, the limit cycle, the bandwidth's 10 % margin and the relock
+after 100 ms of standby at ss_hot). The three faults were each caught;
 the model-row fault, the near-lock gains at a quarter, takes the jitter to
-16.46, 13.62 and 21.67 ps at tt, ss_hot and ff_cold.
+19.21, 14.31 and 21.96 ps at tt, ss_hot and ff_cold.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -86,22 +87,41 @@ the model-row fault, the near-lock gains at a quarter, takes the jitter to
 | Carry run: carry, N, band | | 640, 8, 6 | 512, 5, 11 | 640, 7, 21 | loop, carry run |
 | Carry run: reference offset (%) | | +1.046 | -0.163 | +0.141 | loop, carry run |
 | Limit cycle with the DAC's carries (ps p-p) | at most 20 | 27.4, missed | | | logic, model at every corner and crossing |
-| Logic bench failures, cases, reset unknowns | 0, at least 8, 0 | 0, 25, 0 | | | logic |
-| Integrated jitter, 10 kHz to 50 MHz (ps rms) | at most 14 | 9.11 | 7.17 | 10.18 | model (estimate from device noise) |
-| Closed-loop bandwidth at the near-lock gains (MHz) | 3 to 6 | 3.73 | 4.91 | 4.09 | model, phase modulation with noise |
-| Closed-loop peaking at the near-lock gains (dB) | at most 2 | 1.20 | 0.89 | 1.28 | model, phase modulation with noise |
-| Relock after a 0.2 % drift, worse sign (us) | at most 1 | 0.659 | 0.659 | 0.659 | model, RTL in cocotb |
+| Logic bench failures, cases, reset unknowns | 0, at least 8, 0 | 0, 27, 0 | | | logic |
+| Noise draws of the plant (seeds) | at least 2 | 2 | 2 | 2 | model |
+| Loop gain G measured in the cold start, worst seed (%) | -12 to 12 | +6.3 | +5.8 | +5.8 | model, RTL in cocotb |
+| Integrated jitter, 10 kHz to 50 MHz (ps rms) | at most 14 | 9.78 | 7.55 | 10.07 | model (estimate from device noise), worst seed |
+| Closed-loop bandwidth at the near-lock gains (MHz) | 3 to 6 | 3.18 | 4.65 | 5.07 | model, phase modulation with noise, worst seed |
+| Bandwidth's margin inside 3 to 6 MHz (%) | at least 10 | 6.1, missed | 22.4 | 15.5 | model, worst seed |
+| Closed-loop peaking at the near-lock gains (dB) | at most 2 | 1.35 | 1.19 | 1.21 | model, phase modulation with noise, worst seed |
+| Relock after a 0.2 % drift, worse sign (us) | at most 1 | 0.469 | 0.529 | 0.599 | model, RTL in cocotb, worst seed |
+| The same with 1 ms of standby droop added (us) | at most 1 | 0.509 | 0.569 | 0.549 | model, RTL in cocotb, worst seed |
+| The same with 100 ms of standby droop added (us) | at most 1 | 0.499 | not run, missed | 0.549 | model, RTL in cocotb, worst seed |
+| First clock edge after a standby exit (us) | at most 1 | 0.780 | 0.700 | 0.870 | model, RTL in cocotb, worst seed and drift |
+| Phase error when the gates open (ps) | at most 100 | 34.1 | 83.7 | 29.7 | model, RTL in cocotb, worst seed and drift |
+| vbn line's droop in standby (uV a millisecond) | | 0.40 | 604.6 | 0.09 | model bench, standby operating point |
 
 The jitter, bandwidth, peaking and relock figures are the model bench's
 (datasheet section 8): device noise estimated from the ring's impulse
 sensitivity and `.noise`, the RTL's own gains from a cold start in cocotb,
 and the quantised loop with that noise. ngspice has no periodic noise
 analysis, so they are estimates, not simulated jitter. The cold start runs
-around a plant with the ring's white FM and the reading noise; with the
-ring's estimated flicker FM added to the plant as well, the calibration at
-tt ended in cal_fail in 6 of 8 seeds. The bench prints that run beside the
-rows, and the item is listed in `signoff/pending` as calibration_flicker
-(doc/failures/calibration_ring_flicker.rst).
+around a plant with the ring's white, flicker and slow FM drawn as the noise
+model draws them, and the reading noise, once for each of two seeds, and
+each row takes the worse. The controller measures the loop gain with the
+loop closed, from two fine-code dithers and the fine codes that reached the
+DAC, so the ring's flicker FM no longer throws the calibration
+(doc/failures/calibration_ring_flicker.rst), and it takes the DAC lag's
+pass-through from its own fast dither
+(doc/failures/near_gains_pass_through.rst). `make seeds` runs eight seeds
+at every corner and crossing; its table is in the datasheet's section 8.
+The bandwidth spreads over the seeds by more than its 10 % margins allow,
+and at ss with low resistance and capacitance it is over 6 MHz. The gates
+open after a standby exit once the error has held the lock window for 8
+cycles (doc/failures/standby_gates_tail.rst). The vbn line's droop in a long
+standby at 125 C is measured and not yet mended: a follower that held it
+moved the quadrature run's mismatch draws, and the quadrature row then
+missed on one sample (doc/failures/dco_bias_standby_droop.rst).
 The limit cycle is the quantised model's worst peak-to-peak over one fine
 step of offset at the G of every CI corner and passive crossing, at the lock
 code and with the lock on the 384 and 512 carries, with the DNL and phase
@@ -137,7 +157,11 @@ draws missed the row on two samples, at 4.15 and 4.44 degrees, with the
 clock path as it is now. The DAC's netlist has changed since (its copies
 as multiplied instances, its p switches taken out), so the seeds draw
 other mismatch again. The margin is therefore that of the draw, not of a
-change to the clock path (doc/failures/clk_quadrature_mismatch.rst).
+change to the clock path (doc/failures/clk_quadrature_mismatch.rst). Nine
+devices added to dco_bias for the vbn line's standby hold moved the draws
+once more, and sample 12 then read 4.24 degrees (clean-clone CI run of
+f495e64); the hold was taken out again, and its netlist is as in the run
+above (doc/failures/dco_bias_standby_droop.rst).
 The duty stretch row is printed and missed by up to 1.0 %. The ff_cold
 nominal spacing read 0.13 degrees on this deck against 0.05 on the whole
 `agrquad_analog`, at the same code; a 0.4 % smaller time step gives 0.05,
@@ -161,9 +185,9 @@ low resistance and capacitance at 125 C and 1.71 V.
 The crossings of passives against transistors have their own configuration,
 `signoff/crossings.toml` (run by `make crossings`), with the dco, tdc and
 DAC DNL benches at ss devices with low resistance and capacitance and at ff
-devices with high resistance and capacitance, and the model bench at the
-two ff crossings, where the ring is noisiest. Its figures come from the
-same `.ci/run`. The drift allowance at ss with low resistance and capacitance,
+devices with high resistance and capacitance, and the model bench at every
+crossing, with the jitter rows at the two ff crossings, where the ring is
+noisiest. Its figures come from the same `.ci/run`. The drift allowance at ss with low resistance and capacitance,
 125 C, is missed (doc/failures/dco_drift_ss_low_rc.rst).
 
 | Figure | Limit | ss, low RC, -40 C, 1.71 V | ss, low RC, 125 C, 1.71 V | ff, high RC, 27 C, 1.80 V | ff, high RC, -40 C, 1.89 V |
@@ -181,44 +205,45 @@ same `.ci/run`. The drift allowance at ss with low resistance and capacitance,
 | TDC step (ps) | at most 45 | 33.78 | 35.67 | 23.61 | 21.23 |
 | TDC threshold offset (ps) | -25 to 25 | -16.5 | 3.9 | -10.9 | -10.8 |
 | DAC DNL, worst carry of bands 0 and 31 (LSB) | at most 0.5 | 0.097 | 0.201 | 0.024 | 0.025 |
-| Integrated jitter, model (ps rms) | at most 14 | | | 11.74 | 12.45 |
-| Bandwidth at the near-lock gains, model (MHz) | | | | 5.21 | 4.45 |
+| Integrated jitter, model (ps rms) | at most 14 | 3.87 | 4.13 | 13.10 | 12.83 |
+| Bandwidth at the near-lock gains, model (MHz) | 3 to 6 | 9.02, missed | 10.67, missed | 3.59 | 4.17 |
+| Peaking at the near-lock gains, model (dB) | at most 2 | 1.16 | 1.13 | 1.39 | 1.36 |
+| Relock after a 0.2 % drift, model (us) | at most 1 | 0.579 | 0.519 | 0.609 | 0.669 |
+| Loop gain G measured, worst seed, model (%) | -12 to 12 | +4.7 | +3.6 | +8.2 | +6.3 |
+| First clock edge after a standby exit, model (us) | at most 1 | 0.740 | 0.710 | 0.900 | 0.950 |
 
 The bench CPU time of the same run is given below, bench and simulators
 together, as each bench prints it. The machine has 8 cores. Both
 configurations run side by side, signoff with `-j 6` for agrquad and `-j 2`
 for the crossings, and every simulator holds one of 8 machine-wide slots
 while it runs (`bench/spice.py`), so no more than 8 simulator threads ran at
-once. The sign-off took 31 minutes of wall time and the whole `.ci/run` 33
-minutes, with 187 CPU minutes in all, against 45 minutes. Development
-runs of the dco bench held some of the same 8 slots during most of the run.
-The sign-off of cc90831, before KLU, the guessed band search and the loop
-bench's early pre-run, with a development loop bench run beside it,
-took 41 minutes. The longest bench run was the loop bench at ff_cold, 19
-of its 150 minutes, and every bench run took less than half of its
-time-out (the dco bench at ff_cold 11 of 45 minutes, the crossings' model
-bench at ff with high R and C, -40 C, 9 of 30, the logic bench 7 of 30, by
-the times of their run folders' files). Machines of one kind differ by
-more than ten times.
+once. The sign-off took 32 minutes of wall time and the whole `.ci/run` 34
+minutes, with about 237 CPU minutes in all, against 45 minutes; nothing
+else ran on the machine. The longest bench run was the loop bench at
+ff_cold, 18 of its 150 minutes, and every bench run took less than half of
+its time-out (the crossings' dco bench at ff with high R and C, -40 C, 10
+of 45 minutes, the crossings' model bench there 8 of 30, by the times of
+their run folders' files). Machines of one kind differ by more than ten
+times.
 
 | Bench (CPU minutes) | tt | ss_hot | ff_cold | ss crossing | ff crossing |
 |---|---|---|---|---|---|
-| dco | 3.6 | 3.4 | 6.9 | 5.1 | 3.5 |
-| dco_step | 2.0 | 1.8 | 3.0 | | |
-| tdc | 0.23 | 0.22 | 0.23 | | |
-| quadrature, nominal run | 0.38 | 0.38 | 0.45 | | |
-| quadrature, 30 samples at tt | 10.6 in all | | | | |
-| loop | 22.2 | 18.8 | 25.2 | | |
-| model | 5.6 | 5.7 | 8.3 | | |
-| logic (once, no corner) | 8.7 | | | | |
-| faults: logic rerun, tdc reruns, model reruns | 8.6, 0.65 in all, 2.1 in all | | | | |
+| dco | 4.7 | 3.8 | 8.6 | 5.2 | 3.4 |
+| dco_step | 2.1 | 2.1 | 3.1 | | |
+| tdc | 0.20 | 0.22 | 0.33 | | |
+| quadrature, nominal run | 0.28 | 0.30 | 0.37 | | |
+| quadrature, 30 samples at tt | 11.9 in all | | | | |
+| loop | 27.0 | 24.1 | 30.3 | | |
+| model | 6.8 | 7.0 | 10.8 | | |
+| logic (once, no corner) | 11.3 | | | | |
+| faults: logic rerun, tdc reruns, model reruns | 11.2, 0.67 in all, 2.9 in all | | | | |
 
 | Bench, crossings configuration (CPU minutes) | ss, low RC, -40 C | ss, low RC, 125 C | ff, high RC, 27 C | ff, high RC, -40 C |
 |---|---|---|---|---|
-| dco | 4.9 | 3.5 | 3.9 | 8.4 |
-| dac_dnl | 0.65 | 0.22 | 0.27 | 0.92 |
-| tdc | 0.22 | 0.22 | 0.23 | 0.27 |
-| model | | | 6.5 | 9.0 |
+| dco | 6.5 | 4.1 | 4.4 | 10.7 |
+| dac_dnl | 1.0 | 0.28 | 0.30 | 0.93 |
+| tdc | 0.23 | 0.20 | 0.22 | 0.25 |
+| model | 7.1 | 5.9 | 6.8 | 9.8 |
 
 Every transient and operating-point deck runs on ngspice's KLU solver,
 which took 0.6 to 0.7 of Sparse's CPU on the same decks; the `.noise`
@@ -237,7 +262,9 @@ the model bench keeps its block runs under the hash of the header, the
 netlists and the bench and SPICE sources (`bench/memo.py`), so that the
 model fault, which changes only the RTL, reruns its controller and its
 model and reads the block runs back. The CPU items are listed in
-`signoff/pending`. The closed-loop deck holds 1081 MOSFETs (the loop
+`signoff/pending`. The model bench's two seeds each run a cold start and six
+relocks in cocotb and the loop on their own gains, side by side. The
+closed-loop deck holds 1081 MOSFETs (the loop
 bench's own count through the hierarchy of `agrquad_analog`).
 
 2 Sign-off
