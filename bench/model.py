@@ -669,9 +669,9 @@ def main():
         print(f"locked_{label}mhz_dbc = "
               f"{float(noise_model.phase_noise_dbc(locked_psd, TARGET)):.1f}")
     for sign in ("up", "down"):
-        times = [run["rtl"][f"relock_{sign}_us"] for run in runs]
-        if None not in times:
-            print(f"relock_{sign}_us = {max(times):.3f}")
+        longest = relock.worst_time(run["rtl"][f"relock_{sign}_us"] for run in runs)
+        if longest is not None:
+            print(f"relock_{sign}_us = {longest:.3f}")
     (folder / "spectra.json").write_text(json.dumps(dict(
         f_hz=budget["f_hz"].tolist(), total=budget["psd"].tolist(),
         **{name: values.tolist() for name, values in budget["spectra"].items()},
@@ -694,13 +694,10 @@ def main():
     if not settled:
         print(f"relock not judged: the ring walked {blocks['restart_drift_s'] * 1e12:.0f} ps "
               "between its windows after the standby exit")
-    times = [run["rtl"]["relock_us"] for run in runs]
-    if settled and None not in times:
-        print(f"relock_us = {max(times):.3f}")
-    for name in relock.STANDBYS:
-        times = [run["rtl"][f"relock_{name}_us"] for run in runs]
-        if settled and None not in times:
-            print(f"relock_{name}_us = {max(times):.3f}")
+    for key in ["relock_us"] + [f"relock_{name}_us" for name in relock.STANDBYS]:
+        longest = relock.worst_time(run["rtl"][key] for run in runs)
+        if settled and longest is not None:
+            print(f"{key} = {longest:.3f}")
     return 0
 
 

@@ -20,7 +20,7 @@ STANDBYS      = {"1ms": 1e-3, "100ms": 0.1}   # long standbys whose droop adds t
 TRACE_CYCLES  = 200
 GAIN_NAMES    = ["meas_kp_mant", "meas_kp_shift", "meas_ki_mant", "meas_ki_shift",
                  "near_kp_mant", "near_kp_shift", "near_ki_mant", "near_ki_shift", "gains_near",
-                 "q_gain", "q_fast", "pass_share", "near_kp_scale", "near_ki_scale"]
+                 "q_gain", "pass_share", "near_kp_scale", "near_ki_scale"]
 FILTER_NAMES  = ["filter_kp_mant", "filter_kp_shift", "filter_ki_mant", "filter_ki_shift"]
 
 

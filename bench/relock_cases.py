@@ -22,7 +22,7 @@ FLICKER_PERIODS = 1 << 17  # reference periods of the ring's noise drawn, past t
 ENTRY_LIMIT    = 40
 GAINS = ["meas_kp_mant", "meas_kp_shift", "meas_ki_mant", "meas_ki_shift",
          "near_kp_mant", "near_kp_shift", "near_ki_mant", "near_ki_shift", "gains_near",
-                 "q_gain", "q_fast", "pass_share", "near_kp_scale", "near_ki_scale"]
+         "q_gain", "pass_share", "near_kp_scale", "near_ki_scale"]
 FILTER_GAINS = ["kp_mant", "kp_shift", "ki_mant", "ki_shift"]
 
 

@@ -211,7 +211,6 @@ module sequencer #(
 
     // Quotients, 13 fractional bits
     logic [18:0] q_gain;
-    logic [18:0] q_fast;
     logic [15:0] pass_share;
     logic [16:0] near_kp_scale;
     logic [16:0] near_ki_scale;
@@ -223,6 +222,9 @@ module sequencer #(
     logic [18:0] remainder;
     logic [4:0]  divide_step;
     logic        dividing;
+    logic        launch;
+    logic [18:0] launch_num;
+    logic [18:0] launch_den;
 
     logic [5:0]  meas_kp_mant;
     logic [3:0]  meas_kp_shift;
@@ -273,11 +275,9 @@ module sequencer #(
     // 2^15, which it stays for G of 0.04 and more
     logic slow_valid;
     logic fast_valid;
-    logic near_valid;
 
     assign slow_valid = slow_corr < 0 && slow_fine > 0 && slow_fine < 18'sd32768;
     assign fast_valid = correlation < 0 && fine_corr > 0 && fine_corr < 23'sd32768;
-    assign near_valid = fast_valid;
 
     // One multiplier and one encoder serve every gain, a step a cycle. The
     // gains carry 16 fractional bits; Kp stays under 4.3 in range.
@@ -426,7 +426,6 @@ module sequencer #(
     logic [1:0]         near_clamp_d;
     logic [1:0]         near_pass_d;
     logic [18:0]        q_gain_d;
-    logic [18:0]        q_fast_d;
     logic [15:0]        pass_share_d;
     logic [16:0]        near_kp_scale_d;
     logic [16:0]        near_ki_scale_d;
@@ -486,7 +485,6 @@ module sequencer #(
         near_clamp_d     = near_clamp;
         near_pass_d      = near_pass;
         q_gain_d         = q_gain;
-        q_fast_d         = q_fast;
         pass_share_d     = pass_share;
         near_kp_scale_d  = near_kp_scale;
         near_ki_scale_d  = near_ki_scale;
@@ -508,6 +506,10 @@ module sequencer #(
         cal_done_d       = cal_done;
         recal_held_d     = recal_held || recal;
         settle_d         = settle;
+
+        launch     = 1'b0;
+        launch_num = '0;
+        launch_den = '0;
 
         if (dividing) begin
             {remainder_d, quotient_d} = divide(remainder, quotient, divide_step, divisor, dividend);
@@ -745,12 +747,9 @@ module sequencer #(
                         case (calc)
                             4'd0: begin
                                 if (slow_valid) begin
-                                    dividend_d    = {14'd0, slow_fine[15:0], 2'd0} << (Q_FRACTION - 2);
-                                    divisor_d     = 19'(-slow_corr);
-                                    quotient_d    = '0;
-                                    remainder_d   = '0;
-                                    divide_step_d = 5'd31;
-                                    dividing_d    = 1'b1;
+                                    launch     = 1'b1;
+                                    launch_num = {3'd0, slow_fine[15:0]};
+                                    launch_den = 19'(-slow_corr);
                                 end else if (gain_pass != 2'(GAIN_PASSES - 1)) begin
                                     // no response: the next pass four times larger
                                     calc_d      = '0;
@@ -784,29 +783,22 @@ module sequencer #(
                             4'd5: begin
                                 {meas_ki_mant_d, meas_ki_shift_d} = encoded;
                                 if (fast_valid) begin
-                                    dividend_d    = {16'd0, fine_corr[15:0]} << Q_FRACTION;
-                                    divisor_d     = 19'(-correlation);
-                                    quotient_d    = '0;
-                                    remainder_d   = '0;
-                                    divide_step_d = 5'd31;
-                                    dividing_d    = 1'b1;
+                                    launch     = 1'b1;
+                                    launch_num = {3'd0, fine_corr[15:0]};
+                                    launch_den = 19'(-correlation);
                                 end else begin
                                     pass_share_d = 16'(P_DEFAULT);
                                     calc_d       = 4'd8;
                                 end
                             end
                             4'd6: begin
-                                q_fast_d = ratio;
                                 if (ratio == '0) begin
                                     pass_share_d = 16'(P_DEFAULT);
                                     calc_d       = 4'd8;
                                 end else begin
-                                    dividend_d    = {13'd0, q_gain} << Q_FRACTION;
-                                    divisor_d     = ratio;
-                                    quotient_d    = '0;
-                                    remainder_d   = '0;
-                                    divide_step_d = 5'd31;
-                                    dividing_d    = 1'b1;
+                                    launch     = 1'b1;
+                                    launch_num = q_gain;
+                                    launch_den = ratio;
                                 end
                             end
                             4'd7: pass_share_d = |quotient[31:16] ? 16'hFFFF : quotient[15:0];
@@ -848,13 +840,11 @@ module sequencer #(
                         calc_d = calc + 4'd1;
                         case (calc)
                             4'd0: begin
-                                if (near_valid) begin
-                                    dividend_d    = {16'd0, fine_corr[15:0]} << Q_FRACTION;
-                                    divisor_d     = 19'(-correlation);
-                                    quotient_d    = '0;
-                                    remainder_d   = '0;
-                                    divide_step_d = 5'd31;
-                                    dividing_d    = 1'b1;
+                                // the threshold's window fills the same sums
+                                if (fast_valid) begin
+                                    launch     = 1'b1;
+                                    launch_num = {3'd0, fine_corr[15:0]};
+                                    launch_den = 19'(-correlation);
                                 end else begin
                                     // no response to the dither, or none reached the
                                     // DAC: the gains of the window before stand
@@ -964,6 +954,16 @@ module sequencer #(
                 default: state_d = S_BIAS;
             endcase
 
+            // A division of LAUNCH_NUM << Q_FRACTION by LAUNCH_DEN, 32 steps
+            if (launch) begin
+                dividend_d    = {13'd0, launch_num} << Q_FRACTION;
+                divisor_d     = launch_den;
+                quotient_d    = '0;
+                remainder_d   = '0;
+                divide_step_d = 5'd31;
+                dividing_d    = 1'b1;
+            end
+
             // Every gain pass starts from its first half with its sums cleared,
             // but the last keeps the fast sums of the pass before: Q_A is a
             // ratio of sums, and its noise sets the near-lock gains' spread.
@@ -1023,7 +1023,6 @@ module sequencer #(
             near_clamp     <= '0;
             near_pass      <= '0;
             q_gain         <= '0;
-            q_fast         <= '0;
             pass_share     <= 16'(P_DEFAULT);
             near_kp_scale  <= '0;
             near_ki_scale  <= '0;
@@ -1082,7 +1081,6 @@ module sequencer #(
             near_clamp     <= near_clamp_d;
             near_pass      <= near_pass_d;
             q_gain         <= q_gain_d;
-            q_fast         <= q_fast_d;
             pass_share     <= pass_share_d;
             near_kp_scale  <= near_kp_scale_d;
             near_ki_scale  <= near_ki_scale_d;
