@@ -375,6 +375,41 @@ def worst_of(values, target=0.0):
 
 
 # ------------------------------------------------------------------------------
+# Slow waveforms
+# ------------------------------------------------------------------------------
+def window_mean(time, value, start, stop):
+    """Time average of a waveform over [START, STOP], which it must span."""
+    time, value = _waveform(time, value)
+    if not (np.isfinite(start) and np.isfinite(stop) and stop > start):
+        raise MeasureError("window must run forward between finite times")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("the waveform does not span the window")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    levels = np.interp(points, time, value)
+    return float(np.trapezoid(levels, points) / (stop - start))
+
+
+def settled_after(time, error, bound):
+    """First time from which ERROR stays within +-BOUND to the waveform's end.
+
+    The waveform must end inside the bound, and the time is interpolated
+    on the last crossing of the bound.
+    """
+    time, error = _waveform(time, error)
+    bound = _positive(bound, "bound")
+    outside = np.flatnonzero(np.abs(error) > bound)
+    if outside.size == 0:
+        return float(time[0])
+    last = outside[-1]
+    if last == time.size - 1:
+        raise MeasureError("the waveform ends outside its bound")
+    level = np.sign(error[last]) * bound
+    share = (error[last] - level) / (error[last] - error[last + 1])
+    return float(time[last] + share * (time[last + 1] - time[last]))
+
+
+# ------------------------------------------------------------------------------
 # Band map
 # ------------------------------------------------------------------------------
 def band_cover(low, high):
