@@ -21,7 +21,7 @@ import spice                            # noqa: E402
 T_REF         = 10e-9
 N_DIV         = 8
 RESET_SYNC    = 2
-BIAS_CYCLES   = 2048
+BIAS_CYCLES   = 6144
 SETTLE_CYCLES = 8
 BAND_WINDOW   = 128
 CODE_HIGH     = 896        # the fastest band's check code

@@ -32,7 +32,7 @@ FLICKER_PERIODS = 1 << 16  # reference periods of the ring's flicker drawn, past
 # estimated at ss_hot (clean-clone CI run of 2da7b74, schematic)
 RING_HIGH_G = (4.36, 3.68e-11)
 RING_LOW_G  = (2.40, 1.49e-11)
-BIAS_CYCLES = 2048        # the sequencer's bias wait and standby wake, as rtl/sequencer.sv
+BIAS_CYCLES = 6144        # the sequencer's bias wait and standby wake, as rtl/sequencer.sv
 WAKE_CYCLES = 20
 SETTLED_CYCLES = 8        # rtl/lock_monitor.sv: readings in the lock window before the gates open
 

@@ -13,7 +13,7 @@ module agrquad_ctrl #(
     parameter int KI_MANT    = 45,
     parameter int KI_SHIFT   = 9,
     parameter int LOCK_POINT = 6,
-    parameter int BIAS_CYCLES = 2048
+    parameter int BIAS_CYCLES = 6144
 ) (
     input  logic        clk_ref,
     input  logic        div_rt,

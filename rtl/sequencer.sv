@@ -6,7 +6,7 @@
 module sequencer #(
     parameter int RESET_N_SEL   = 3,
     parameter int RESET_BAND    = 0,
-    parameter int BIAS_CYCLES   = 2048,   // the filtered vbn line settles to 0.01 % in 19 us
+    parameter int BIAS_CYCLES   = 6144,   // the vbn line brings the ring within 0.01 % in 44 us at its slowest crossing
     parameter int CLAMP_CYCLES  = 2,
     parameter int SETTLE_CYCLES = 8,
     parameter int BAND_WINDOW   = 128,

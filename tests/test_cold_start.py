@@ -82,6 +82,9 @@ def test_sequence_constants_follow_the_rtl():
     control = (ROOT / "rtl" / "agrquad_ctrl.sv").read_text()
     found = re.search(r"parameter int FINE\s*=\s*(\d+)", control)
     assert found and int(found.group(1)) == cold_start.RESET_FINE
+    # the controller's own default overrides the sequencer's
+    found = re.search(r"parameter int BIAS_CYCLES\s*=\s*(\d+)", control)
+    assert found and int(found.group(1)) == cold_start.BIAS_CYCLES
 
 
 def test_band_zero_check_comes_after_the_wait_and_every_band():

@@ -56,12 +56,13 @@ C {lab_pin.sym} 280 350 0 1 {name=l28 lab=VDD}
 T {----------------------------------------} 1000 80 0 0 0.3 0.3 {}
 T {Start-up and power-down} 1000 100 0 0 0.35 0.35 {}
 T {Mkick pulls z low until x rises. It is long and weak so that it cannot hold z low against the loop.} 1000 130 0 0 0.25 0.25 {}
+T {Mstart_sense is a regular device at 0.5 um, 8 um wide, so that it holds start low where x is lowest, ff with high R at -40 C.} 1000 155 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 350 0 0 {name=Mstart_load W=0.42 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 320 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 980 350 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 1020 380 0 1 {name=l31 lab=start}
 C {lab_pin.sym} 1020 350 0 1 {name=l32 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 570 0 0 {name=Mstart_sense W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 570 0 0 {name=Mstart_sense W=8 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 540 0 1 {name=l33 lab=start}
 C {lab_pin.sym} 980 570 0 0 {name=l34 lab=x}
 C {lab_pin.sym} 1020 600 0 1 {name=l35 lab=VSS}
@@ -197,34 +198,37 @@ T {Mdiode_src is always on. It matches the base legs' source switches in dco_cor
 T {Msink_src is the same switch on the vbp sink, which stays biased from the held vbn in standby and must open there.} 0 2015 0 0 0.25 0.25 {}
 T {----------------------------------------} 0 2100 0 0 0.3 0.3 {}
 T {vbn filter} 0 2120 0 0 0.35 0.35 {}
-T {Rfilter, with the diode behind it, and the line's capacitance (Cfilter, the two base legs' gates in dco_core and the wire) put a pole near 85 kHz,} 0 2150 0 0 0.25 0.25 {}
-T {well below the loop's 4.5 MHz, so the diode's and the leg's noise reach the ring tails 30 dB down there.} 0 2175 0 0 0.25 0.25 {}
-T {Rfilter carries no DC, so vbn keeps the diode's voltage. The time constant is 1.9 us, so a cold start waits about 20 us for vbn.} 0 2200 0 0 0.25 0.25 {}
-T {Mfilter_en and Mfilter_late open the path as en_dac falls and close it only when en_late has risen, some 70 ns after en_dac,} 0 2225 0 0 0.25 0.25 {}
+T {Rfilter, with the diode and the switches behind it, and the line's capacitance (Cfilter, the two base legs' gates in dco_core and the wire) put a pole near 64 kHz at tt,} 0 2150 0 0 0.25 0.25 {}
+T {well below the loop's 4.5 MHz, so the diode's and the leg's noise reach the ring tails some 35 dB down there.} 0 2175 0 0 0.25 0.25 {}
+T {Rfilter carries no DC, so vbn keeps the diode's voltage. The time constant is 2.5 us at tt and 4.2 us at ss, -40 C, with high R and C, so a cold start waits 61 us for vbn.} 0 2200 0 0 0.25 0.25 {}
+T {Mfilter_en opens the path as en_dac falls, and Mfilter_late closes it only once late_b has fallen, 65 to 100 ns after en_dac rises,} 0 2225 0 0 0.25 0.25 {}
 T {by which time the diode has settled within 1 mV; the leg's drain dumps its charge on the diode at the exit, and a path closed at 25 ns moved vbn by 0.15 mV.} 0 2250 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=Mfilter_en W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Both switches must pass the line's 0.9 V with 1.71 V on the gate at -40 C. Two nfet_01v8 of 0.42/0.15 there were 10.8 Mohm, and the line took 60 us.} 0 2275 0 0 0.25 0.25 {}
+T {Mfilter_en is 0.35 um long, near the least threshold of the nfet_01v8 family. Mfilter_late is a p switch whose drain on the line is the inner diffusion of two fingers.} 0 2300 0 0 0.25 0.25 {}
+T {In standby at 125 C that junction leaks 0.84 pA into the line, against 7 to 10 pA out of it through an n switch's drain. Cfilter is large for that leak: 100 ms of standby at ss_hot moves the ring 0.5 %.} 0 2325 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=Mfilter_en W=1.68 L=0.35 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 1 {name=l121 lab=vbn_diode}
 C {lab_pin.sym} -20 2400 0 0 {name=l122 lab=en_dac}
 C {lab_pin.sym} 20 2430 0 1 {name=l123 lab=filter_mid}
 C {lab_pin.sym} 20 2400 0 1 {name=l124 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 260 2400 0 0 {name=Mfilter_late W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 2400 0 0 {name=Mfilter_late W=3 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 2370 0 1 {name=l125 lab=filter_mid}
-C {lab_pin.sym} 240 2400 0 0 {name=l126 lab=en_late}
+C {lab_pin.sym} 240 2400 0 0 {name=l126 lab=late_b}
 C {lab_pin.sym} 280 2430 0 1 {name=l127 lab=filter_in}
-C {lab_pin.sym} 280 2400 0 1 {name=l128 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 520 2400 0 0 {name=Rfilter W=0.35 L=107 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 280 2400 0 1 {name=l128 lab=VDD}
+C {sky130_fd_pr/res_high_po.sym} 520 2400 0 0 {name=Rfilter W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 520 2370 0 1 {name=l129 lab=filter_in}
 C {lab_pin.sym} 520 2430 0 1 {name=l130 lab=vbn}
 C {lab_pin.sym} 500 2400 0 0 {name=l131 lab=VSS}
-T {100 kOhm} 540 2390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 2400 0 0 {name=Cfilter[7:0] model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+T {47 kOhm} 540 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 2400 0 0 {name=Cfilter[7:0] model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 780 2370 0 1 {name=l132 lab=vbn}
 C {lab_pin.sym} 780 2430 0 1 {name=l133 lab=VSS}
-T {8 x 1.25 pF} 800 2390 0 0 0.2 0.2 {}
+T {8 x 3.2 pF} 800 2390 0 0 0.2 0.2 {}
 T {Delay} 0 2520 0 0 0.3 0.3 {}
-T {Rdelay and Cdelay give about 70 ns into a plain inverter; its slow input edge costs only a short crowbar current.} 0 2550 0 0 0.25 0.25 {}
+T {Rdelay and Cdelay delay en_dac by about 70 ns into a plain inverter, whose output late_b drives Mfilter_late. The slow input edge costs only a short crowbar current.} 0 2550 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 2700 0 0 {name=Rdelay W=0.35 L=107 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 2670 0 1 {name=l134 lab=en_dac_b}
+C {lab_pin.sym} 0 2670 0 1 {name=l134 lab=en_dac}
 C {lab_pin.sym} 0 2730 0 1 {name=l135 lab=delay}
 C {lab_pin.sym} -20 2700 0 0 {name=l136 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 2700 0 0 {name=Cdelay model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
@@ -233,10 +237,10 @@ C {lab_pin.sym} 260 2730 0 1 {name=l138 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 520 2650 0 0 {name=Mlate_p W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 2620 0 1 {name=l139 lab=VDD}
 C {lab_pin.sym} 500 2650 0 0 {name=l140 lab=delay}
-C {lab_pin.sym} 540 2680 0 1 {name=l141 lab=en_late}
+C {lab_pin.sym} 540 2680 0 1 {name=l141 lab=late_b}
 C {lab_pin.sym} 540 2650 0 1 {name=l142 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 520 2800 0 0 {name=Mlate_n W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 2770 0 1 {name=l143 lab=en_late}
+C {lab_pin.sym} 540 2770 0 1 {name=l143 lab=late_b}
 C {lab_pin.sym} 500 2800 0 0 {name=l144 lab=delay}
 C {lab_pin.sym} 540 2830 0 1 {name=l145 lab=VSS}
 C {lab_pin.sym} 540 2800 0 1 {name=l146 lab=VSS}
@@ -248,8 +252,8 @@ C {capa.sym} 1600 1520 0 0 {name=cw_filter_in value=3f}
 C {lab_pin.sym} 1600 1490 0 1 {name=l149 lab=filter_in}
 C {lab_pin.sym} 1600 1550 0 1 {name=l150 lab=VSS}
 T {wire estimate} 1620 1510 0 0 0.2 0.2 {}
-C {capa.sym} 1860 1520 0 0 {name=cw_en_late value=1f}
-C {lab_pin.sym} 1860 1490 0 1 {name=l151 lab=en_late}
+C {capa.sym} 1860 1520 0 0 {name=cw_late_b value=1f}
+C {lab_pin.sym} 1860 1490 0 1 {name=l151 lab=late_b}
 C {lab_pin.sym} 1860 1550 0 1 {name=l152 lab=VSS}
 T {wire estimate} 1880 1510 0 0 0.2 0.2 {}
 C {capa.sym} 1600 1680 0 0 {name=cw_sink_src value=1f}
