@@ -94,10 +94,10 @@ The controller adds ``rst_n``, ``standby``, a register port (``reg_addr``,
 
 The table gives each figure at the three sign-off corners, from the
 schematic benches named in the last column, all in one ``signoff run
-signoff/agrquad.toml`` in ``.ci/run`` on a clean clone of fd4d07d. Every
+signoff/agrquad.toml`` in ``.ci/run`` on a clean clone of 464f8d4. Every
 figure meets its limit. The deterministic jitter is judged with the lock
-code on the fine DAC's carry with the largest step, the 640 carry at tt and
-ff_cold and the 512 carry at ss_hot.
+code on the fine DAC's carry with the largest step, the 768 carry at tt,
+the 896 carry at ss_hot and the 640 carry at ff_cold.
 
 ===================================== ============== ========= ========= ========= ==========
 Parameter                             Limit          tt        ss_hot    ff_cold   Bench
@@ -106,19 +106,22 @@ Band cover, low end (MHz)             at most 500    279.7     214.5     374.8  
 Band cover, high end (MHz)            at least 800   1107.2    884.1     1401.4    dco
 Band overlap (% of fine range)        at least 25    84.4      80.4      85.8      dco
 Fine range (% of frequency)                          52.1      40.2      67.3      dco
-Band step (%)                                        8.2       8.4       8.1       dco
-Drift at fixed codes (%)                             3.3       7.8       8.4       dco
-Supply pushing (% per 100 mV)                        1.86      4.35      0.28      dco
-Drift allowance (%)                   at least 0     37.1      16.1      42.3      dco
-Restart error after a long clamp (%)  at most 0.01   0.0006    0.0024    0.0021    dco
-Step when the gates open (%)          at most 0.05   0.0002    0.0012    0.0125    dco
-DAC carry step (ps)                   at most 25     4.5       4.0       9.7       dco_step
+Band step (%)                                        8.2       8.4       8.2       dco
+Drift at fixed codes (%)                             3.3       7.8       8.5       dco
+Supply pushing (% per 100 mV)                        1.86      4.34      0.27      dco
+Drift allowance (%)                   at least 0     37.2      16.2      42.2      dco
+Restart error after a long clamp (%)  at most 0.01   0.0006    0.0024    0.0019    dco
+Step when the gates open (%)          at most 0.05   0.0002    0.0012    0.0144    dco
+DAC carry step (ps)                   at most 25     4.5       4.1       9.7       dco_step
 DAC DNL at the carries (LSB)          at most 1      0.068     0.107     0.022     dco_step
 DCO settling to 5 % (ns)                             4.0       5.6       3.8       loop
 TDC step (ps)                         at most 45     27.6      35.7      21.2      tdc
-Lock wander (ps p-p)                  at most 50     12.2      16.1      5.7       loop
-Deterministic jitter (ps p-p)         at most 35     15.0      20.1      8.5       loop
-Model against transistors (%)         at most 20     1.4       4.2       2.2       loop
+Lock wander (ps p-p)                  at most 50     11.0      15.5      4.6       loop
+Deterministic jitter (ps p-p)         at most 35     13.3      18.5      7.4       loop
+Model against transistors (%)         at most 20     5.6       4.2       2.3       loop
+Ring at the band 0 check (MHz)        at least 800   1073.2    862.0     1349.4    cold_start
+Ring's error after the bias wait (%)  at most 0.01   0.0000    0.0000    0.0000    cold_start
+Ring within 0.01 % after reset (us)                  24.3      32.1      18.0      cold_start
 ===================================== ============== ========= ========= ========= ==========
 
 The restart error is the ring's frequency 50 ns after its release from the
@@ -130,32 +133,47 @@ worst one-code step of the current into the main tails at the carries of
 the binary bits and of the seven units, in bands 0 and 31 with the ring
 clamped, against the end-point LSB.
 
+The cold start bench ramps the supply from zero in 20 ns with no initial
+condition and releases reset at the ramp's end, with every pin as the
+controller holds it through reset and the bias wait and the ring clamped.
+The vbn line's transient then gives its level over the band 0 check, the
+last check of a band search that finds no band at code 480 (6144 + 2 + 32 x
+136 + 8 cycles after reset, for 128 cycles), and at the end of the bias
+wait. Ring runs with the line forced to those levels and 2 mV each side of
+its operating point give the ring's frequency at band 0, fine 896 over the
+check, and its error at the end of the wait through the line's gain. The
+settling time is the time after reset from which the ring stays within
+0.01 % of its settled frequency.
+
 The drift runs sit at the 800 MHz and 500 MHz lock codes, which come from
 the curve through the band's ends and its middle code. The supply pushing is
 the change of the ring's frequency at the 800 MHz lock code from 1.71 to
 1.89 V at -40 C, per 100 mV.
 
-The DCO rows also hold at two crossings of the ranges, process ss at -40 C
-and 1.71 V and process ff at 125 C and 1.71 V, each with its own rows in the
-same run.
+The DCO and cold start rows also hold at two crossings of the ranges,
+process ss with high R and C at -40 C and 1.71 V and process ff with low R
+and C at 125 C and 1.71 V, each with its own rows in the same run.
 
 ===================================== ============== ============ ============
 Parameter                             Limit          ss crossing  ff crossing
 ===================================== ============== ============ ============
-Band cover, low end (MHz)             at most 500    210.8        442.7
-Band cover, high end (MHz)            at least 800   884.3        1268.2
-Band overlap (% of fine range)        at least 25    80.3         82.4
-Lock code margin at 500 MHz (%)       at least 12.5  40.8         23.3
-Lock code margin at 800 MHz (%)       at least 12.5  40.9         42.4
-Drift allowance (%)                   at least 0     14.9         8.4
-Supply pushing (% per 100 mV)                        4.70         0.23
+Band cover, low end (MHz)             at most 500    214.2        451.9
+Band cover, high end (MHz)            at least 800   881.2        1265.8
+Band overlap (% of fine range)        at least 25    80.4         82.2
+Lock code margin at 500 MHz (%)       at least 12.5  41.0         20.1
+Lock code margin at 800 MHz (%)       at least 12.5  39.2         40.9
+Drift allowance (%)                   at least 0     16.1         6.2
+Supply pushing (% per 100 mV)                        4.47         0.00
+Ring at the band 0 check (MHz)        at least 800   858.7        1234.6
+Ring's error after the bias wait (%)  at most 0.01   0.0002       0.0000
+Ring within 0.01 % after reset (us)                  43.7         19.1
 ===================================== ============== ============ ============
 
 The passives can also stand against the transistors, which no sign-off
 corner holds. A second configuration, ``signoff/crossings.toml``, runs the
-dco, tdc and DAC DNL benches at four such crossings with the band, overlap,
-lock margin, drift, TDC and DNL rows, and the model bench at the two ff
-crossings (section 8). Its figures below come from the same CI run.
+dco, tdc, DAC DNL and cold start benches at four such crossings with the
+band, overlap, lock margin, drift, TDC, DNL and cold start rows, and the
+model bench at every crossing (section 8). Its figures below come from the same CI run.
 The drift allowance at ss with low resistance and capacitance at 125 C is
 missed and listed as an open item (section 12).
 
@@ -164,18 +182,21 @@ Parameter                             Limit          ss, low RC,  ss, low RC,  f
                                                      -40 C 1.71 V 125 C 1.71 V 27 C 1.80 V  -40 C 1.89 V
 ===================================== ============== ============ ============ ============ ============
 Band cover, low end (MHz)             at most 500    420.3        430.5        162.3        143.2
-Band cover, high end (MHz)            at least 800   1000.1       989.7        1145.9       1174.4
+Band cover, high end (MHz)            at least 800   1000.3       989.7        1145.9       1174.4
 Band overlap (% of fine range)        at least 25    78.3         75.9         86.6         87.6
-Fine range (% of frequency)                          25.0         23.8         94.3         123.0
+Fine range (% of frequency)                          24.9         23.8         94.3         123.0
 Band step (%)                                        5.3          5.7          11.2         11.5
-Lock code margin at 500 MHz (%)       at least 12.5  45.2         40.0         44.3         45.5
-Lock code margin at 800 MHz (%)       at least 12.5  39.8         39.8         46.2         41.2
+Lock code margin at 500 MHz (%)       at least 12.5  45.1         40.0         44.3         45.5
+Lock code margin at 800 MHz (%)       at least 12.5  39.7         39.8         46.2         41.2
 Drift at fixed codes (%)                             9.3          9.4          11.6         10.9
-Supply pushing (% per 100 mV)                        5.18         5.20         -0.20        -0.91
-Drift allowance (%)                   at least 0     1.04         -0.64        60.0         89.7
+Supply pushing (% per 100 mV)                        5.15         5.18         -0.21        -0.92
+Drift allowance (%)                   at least 0     1.10         -0.61        60.0         89.6
 TDC step (ps)                         at most 45     33.78        35.67        23.61        21.23
 TDC threshold offset (ps)             -25 to 25      -16.5        3.9          -10.9        -10.8
-DAC DNL, worst carry (LSB)            at most 0.5    0.097        0.201        0.024        0.025
+DAC DNL, worst carry (LSB)            at most 0.5    0.110        0.201        0.024        0.025
+Ring at the band 0 check (MHz)        at least 800   984.7        973.2        1094.0       1113.1
+Ring's error after the bias wait (%)  at most 0.01   0.0000       0.0000       0.0001       0.0000
+Ring within 0.01 % after reset (us)                  34.4         19.2         30.7         29.8
 ===================================== ============== ============ ============ ============ ============
 
 The TDC gives clean thermometer codes and the right sign beyond its range
@@ -193,19 +214,21 @@ draw throughout. It judges 16 ring cycles once every gate is open:
 the spacing error is the worst of the four spacings between rising edges at
 clk_out against 90 degrees, and the duty error the worst departure of a
 phase from 50 %. The table gives the figures of the clean-clone CI run of
-fd4d07d (schematic), with 30 fixed-seed mismatch samples at tt.
+464f8d4 (schematic), with 30 fixed-seed mismatch samples at tt.
 
 ===================================== ============== ========= ========= =========
 Parameter                             Limit          tt        ss_hot    ff_cold
 ===================================== ============== ========= ========= =========
-Spacing error, no mismatch (deg)      at most 4      0.14      0.07      0.15
-Spacing error, 30 samples (deg)       at most 4      3.46
+Spacing error, no mismatch (deg)      at most 4      0.15      0.07      0.14
+Spacing error, 30 samples (deg)       at most 4      3.57
 Ring spacing, 30 samples (deg)                       2.21
 Duty cycle (%)                        50 +/- 2       52.2      53.0      52.2
 ===================================== ============== ========= ========= =========
 
-The spacing row is met over the 30 samples, at 3.46 degrees on sample 10
-(3.56 on sample 15 in the run of ac0dd4f, before the DAC's copies became
+The spacing row is met over the 30 samples, at 3.57 degrees on sample 10
+(3.46 in the run of fd4d07d, where the bias devices drew other mismatch of
+their own; every later MOSFET draws the same, doc/failures/dco_bias_cold_start_line.rst;
+3.56 on sample 15 in the run of ac0dd4f, before the DAC's copies became
 multiplied instances and its p switches were taken out, 3.46 in the run of
 535b3f0, before the tail mirror's diode was widened,
 and 3.76 on sample 17 in the run of f1f2b46, before the bias-line change).
@@ -230,7 +253,7 @@ up to 1.1 %.
 Each band spans the whole fine code. Adjacent bands overlap, so a frequency
 can be reached with its lock code at least 12.5 % of the fine range from
 either DAC end. The plot shows the 32 bands at the three corners (dco bench,
-schematic, clean-clone CI run of fd4d07d).
+schematic, clean-clone CI run of 464f8d4).
 
 .. image:: plots/tuning_curves.png
 
@@ -312,16 +335,16 @@ clamped, which is the state a clamp of any length leaves.
 
 The transistor runs take 100 time steps a DCO cycle and the settling run
 the same. The plot shows the three responses to the step at tt, from the
-clean-clone CI run of fd4d07d (settling run, transistor step run, model).
-In that run the carry run locked on the 640 carry at N = 8 in band 6 at tt,
-on the 512 carry at N = 5 in band 11 at ss_hot and on the 640 carry at
-N = 7 in band 21 at ff_cold, with the reference moved by +1.046, -0.163 and
-+0.141 %. Over its 20 judged cycles the wander is 12.2 ps at tt, 16.1 ps at
-ss_hot and 5.7 ps at ff_cold, and the worst TIE 15.0, 20.1 and 8.5 ps.
+clean-clone CI run of 464f8d4 (settling run, transistor step run, model).
+In that run the carry run locked on the 768 carry at N = 6 in band 16 at
+tt, on the 896 carry at N = 7 in band 5 at ss_hot and on the 640 carry at
+N = 7 in band 21 at ff_cold, with the reference moved by +0.341, +0.477 and
++0.142 %. Over its 20 judged cycles the wander is 11.0 ps at tt, 15.5 ps at
+ss_hot and 4.6 ps at ff_cold, and the worst TIE 13.3, 18.5 and 7.4 ps.
 Every divider cycle held N ring cycles and every judged correction had the
-right sign. After the step the model differs from the transistors by 1.4 %
-of the step at tt, 4.2 % at ss_hot and 2.2 % at ff_cold, and the settling
-run from the step run by 4.8, 5.5 and 9.3 %.
+right sign. After the step the model differs from the transistors by 5.6 %
+of the step at tt, 4.2 % at ss_hot and 2.3 % at ff_cold, and the settling
+run from the step run by 2.6, 5.5 and 11.3 %.
 At ff_cold the step lands beside the TDC's lowest threshold; since the
 sign beyond the range counts as the code past it for three readings, the
 runs no longer split on which of the two they read there
@@ -334,7 +357,7 @@ settles within the model's count plus one cycle at every corner.
 -----------------------------
 
 These figures are the model's, from the model bench (``bench/model.py``)
-in the clean-clone CI run of fd4d07d. ngspice has no periodic noise analysis
+in the clean-clone CI run of 464f8d4. ngspice has no periodic noise analysis
 and its devices are silent in transient, so every noise and jitter figure
 here is an estimate from simulated sensitivities and device noise, not a
 simulated jitter.
@@ -342,7 +365,8 @@ simulated jitter.
 At its own corner the bench measures the blocks on the schematics: the
 800 MHz lock code that the controller's band search takes, the TDC step,
 the fine DAC's DNL, and one run of the ring with every load it drives
-through a standby exit, which gives the restart offset, the DAC's lag, the
+through a standby exit at 100 time steps a cycle
+(doc/failures/model_restart_walk_grid.rst), which gives the restart offset, the DAC's lag, the
 384 and 512 carry steps on whole divider cycles and the analog power. The
 ring's impulse sensitivity comes from 32 charge kicks of 4 fC on its four
 nodes in one transient, and its device noise from ``.noise`` at 8 bias
@@ -356,10 +380,9 @@ The RTL then runs a cold start and six standby exits (cocotb on Icarus,
 ring's white, flicker and slow FM drawn exactly as the noise model draws
 them and the reading noise, and its gains are read bit for bit. The exits
 move the ring by +0.2 and -0.2 %, and by each of those with the drift that
-the vbn line's droop adds over 1 ms and 100 ms of standby. The droop comes
+the vbn line's leak adds over 1 ms and 100 ms of standby. The leak comes
 from an operating point of the standby state with the line held at its lock
-level (the leak out of the line), the line's capacitance from a small AC
-run, and the ring's gain to the line from two runs with it forced 2 mV
+level, the line's capacitance from a small AC run, and the ring's gain to the line from two runs with it forced 2 mV
 either side. Each noise draw (seed) runs its own cold start and relocks,
 and the loop on its own gains. CI runs seeds 1 and 2, and every row takes
 the worst. The quantised loop (``model/noise_model.py``) runs 131,072
@@ -376,42 +399,42 @@ Free-running ring at 800 MHz          Unit          tt          ss_hot      ff_c
 ===================================== ============= =========== =========== ===========
 Ring devices, at 1 MHz                dBc/Hz        -90.9       -92.8       -89.6
 Fine DAC, at 1 MHz                    dBc/Hz        -99.0       -99.7       -97.7
-Bias, at 1 MHz                        dBc/Hz        -94.7       -96.1       -92.6
-All sources, at 100 kHz               dBc/Hz        -58.6       -62.1       -56.6
-All sources, at 1 MHz                 dBc/Hz        -88.9       -90.6       -87.4
+Bias, at 1 MHz                        dBc/Hz        -95.7       -96.4       -94.1
+All sources, at 100 kHz               dBc/Hz        -60.1       -63.2       -58.0
+All sources, at 1 MHz                 dBc/Hz        -89.2       -90.6       -87.8
 All sources, at 10 MHz                dBc/Hz        -110.8      -112.3      -109.9
-Flicker corner                        kHz           277         216         420
+Flicker corner                        kHz           275         216         416
 ===================================== ============= =========== =========== ===========
 
 ===================================== ============= ============= ============= =============
 Locked loop                           Limit         tt            ss_hot        ff_cold
 ===================================== ============= ============= ============= =============
-Phase noise at 10 MHz (dBc/Hz)                      -107.3        -107.5        -106.0
-Jitter, ring devices (ps rms)                       7.28          5.44          7.56
-Jitter, fine DAC (ps rms)                           2.96          2.51          3.17
-Jitter, bias (ps rms)                               4.34          3.23          4.83
+Phase noise at 10 MHz (dBc/Hz)                      -105.6        -107.8        -107.2
+Jitter, ring devices (ps rms)                       7.02          5.51          7.64
+Jitter, fine DAC (ps rms)                           2.87          2.54          3.21
+Jitter, bias (ps rms)                               3.72          3.19          4.25
 Jitter, reference buffer, TDC (ps)                  0.05          0.08          0.05
-Jitter, TDC quantisation                            4.95          3.96          4.38
+Jitter, TDC quantisation                            4.87          4.03          4.24
 Jitter, fine quantisation                           0.00          0.00          0.00
 Jitter, clock gate and phase buffer                 0.04          0.05          0.05
-Integrated jitter (ps rms)            at most 14    9.78          7.55          10.07
+Integrated jitter (ps rms)            at most 14    9.25          7.64          9.82
 Analog power (mW)                                   4.29          3.60          5.22
-Figure of merit (dB)                                -213.9        -216.9        -212.8
-Bandwidth, seeds 1 and 2 (MHz)        3 to 6        3.46, 3.18    3.91, 4.65    4.19, 5.07
-Bandwidth's margin (%)                at least 10   6.1           22.4          15.5
-Peaking, worst seed (dB)              at most 2     1.35          1.19          1.21
-Bandwidth, the step's gains (MHz)                   7.16          12.51         4.75
-Threshold gain, RTL and fitted                      1.40, 1.24    1.78, 1.95    1.05, 1.05
-Lag pass-through, seeds 1 and 2                     0.693, 0.622  0.557, 0.590  0.723, 0.793
-Measured G against the plant (%)      -12 to 12     +6.3          +5.8          +5.8
-Relock, +0.2 % and -0.2 % drift (us)  at most 1     0.47, 0.45    0.53, 0.41    0.49, 0.60
-Relock with 1 ms of droop (us)        at most 1     0.509         0.569         0.549
-Relock with 100 ms of droop (us)      at most 1     0.499         not run       0.549
-First edge after the exit (us)        at most 1     0.780         0.700         0.870
-Phase error at that edge (ps)         at most 100   34.1          83.7          29.7
-vbn line's standby leak (pA)                        0.004         7.23          0.001
-vbn line's droop (uV/ms)                            0.40          604.6         0.09
-Restart offset (ps)                                 586           608           557
+Figure of merit (dB)                                -214.4        -216.8        -213.0
+Bandwidth, seeds 1 and 2 (MHz)        3 to 6        3.75, 3.41    4.02, 4.66    3.94, 4.86
+Bandwidth's margin (%)                at least 10   13.6          22.4          18.9
+Peaking, worst seed (dB)              at most 2     1.43          1.54          1.23
+Bandwidth, the step's gains (MHz)                   6.96          12.71         5.42
+Threshold gain, RTL and fitted                      1.39, 1.29    1.83, 1.95    1.13, 1.06
+Lag pass-through, seeds 1 and 2                     0.670, 0.666  0.546, 0.599  0.729, 0.780
+Measured G against the plant (%)      -12 to 12     +3.2          +5.9          -5.9
+Relock, +0.2 % and -0.2 % drift (us)  at most 1     0.47, 0.44    0.56, 0.41    0.49, 0.49
+Relock with 1 ms of standby (us)      at most 1     0.499         0.589         0.549
+Relock with 100 ms of standby (us)    at most 1     0.499         0.569         0.539
+First edge after the exit (us)        at most 1     0.780         0.720         0.920
+Phase error at that edge (ps)         at most 100   32.0          81.7          37.5
+vbn line's standby leak, in (pA)                    0.001         0.843         0.001
+vbn line's rise (uV/ms)                             0.04          28.61         0.05
+Restart offset (ps)                                 585           608           556
 DAC lag (ns)                                        1.57          2.09          1.29
 ===================================== ============= ============= ============= =============
 
@@ -420,9 +443,10 @@ modulation, and the quantisation terms what the quantised runs hold beyond
 them (the fine term from a run with a DAC of no steps), so the rows add in
 squares to about the total. The plan's section 4 budgets the DCO's device
 noise at 11.2 ps in all (ring 8, bias 4, DAC 2.5). Every CI corner meets it
-in all (ring, bias and DAC add in squares to 9.51 ps at ff_cold), and the
-bias term is over its 4 ps at tt and ff_cold and the DAC's over its 2.5 ps
-at every corner. The budget and the spectra are those of the seed with the
+in all (ring, bias and DAC add in squares to 9.31 ps at ff_cold), and the
+bias term is over its 4 ps at ff_cold and the DAC's over its 2.5 ps at
+every corner. The vbn filter's pole at 64 kHz (tt), down from 85 kHz,
+takes the bias term from 4.34 to 3.72 ps at tt. The budget and the spectra are those of the seed with the
 most jitter (seed 2 at tt, seed 1 at ss_hot and ff_cold). The noisiest crossing, ff with high R and C at -40 C, is in
 the crossings table below. The ring's tail devices are lvt
 (doc/failures/dco_ring_noise_crossing.rst), and the noise estimate takes
@@ -433,7 +457,13 @@ signed transfers and the lvt tails. The gains come from the controller's
 own cold start around the plant with the ring's white, flicker and slow FM,
 which calibrated on both seeds at every corner and crossing
 (doc/failures/calibration_ring_flicker.rst). The bandwidth's 10 % margin
-is missed at tt, on seed 2 (``signoff/pending``). The crossings
+is met on both seeds at every CI corner, at 13.6 % at tt, where it was
+missed in the run of fd4d07d (6.1 %, seed 2), with the calibration's noise
+drawn on other blocks; over eight seeds on fd4d07d it was missed on some
+seeds, and that table has not been rerun. The relocks after 1 ms and 100 ms
+of standby add the vbn line's rise over that time to the 0.2 % drift; its
+leak comes from the operating point of the standby state with the line held
+at its lock level. The crossings
 configuration runs the same bench at every crossing, with the jitter rows
 at the two where the ring is noisiest, ff with high R and C at -40 C,
 1.89 V and at 27 C, 1.80 V.
@@ -441,23 +471,24 @@ at the two where the ring is noisiest, ff with high R and C at -40 C,
 ===================================== ============= ============= ============= ============= =============
 Crossing                              Limit         ss, -40 C     ss, 125 C     ff, 27 C      ff, -40 C
 ===================================== ============= ============= ============= ============= =============
-Jitter, ring devices (ps rms)                       3.00          3.22          10.37         10.60
-Jitter, fine DAC (ps rms)                           1.04          0.97          4.51          4.09
-Jitter, bias (ps rms)                               1.14          1.18          5.57          4.73
-Jitter, TDC quantisation                            2.21          2.48          5.00          5.16
-Integrated jitter (ps rms)            at most 14    3.87          4.13          13.10         12.83
-Bandwidth, worst seed (MHz)           3 to 6        9.02          10.67         3.59          4.17
-Peaking, worst seed (dB)              at most 2     1.16          1.13          1.39          1.36
-Relock, worse sign and seed (us)      at most 1     0.579         0.519         0.609         0.669
-First edge after the exit (us)        at most 1     0.740         0.710         0.900         0.950
-Measured G against the plant (%)      -12 to 12     +4.7          +3.6          +8.2          +6.3
+Jitter, ring devices (ps rms)                       2.84          3.21          10.10         10.62
+Jitter, fine DAC (ps rms)                           0.99          0.97          4.42          4.08
+Jitter, bias (ps rms)                               1.10          1.16          4.89          4.14
+Jitter, TDC quantisation                            2.34          2.46          4.88          5.20
+Integrated jitter (ps rms)            at most 14    4.42          4.10          12.58         12.62
+Bandwidth, worst seed (MHz)           3 to 6        12.78         10.44         3.80          4.42
+Peaking, worst seed (dB)              at most 2     1.24          1.12          1.38          1.36
+Relock, worse sign and seed (us)      at most 1     0.579         0.519         0.659         0.649
+Relock with 100 ms of standby (us)                  0.579         0.539         0.659         0.649
+First edge after the exit (us)        at most 1     0.740         0.710         0.910         0.950
+Measured G against the plant (%)      -12 to 12     -2.1          +1.5          +10.9         +4.7
 Loop gain G                                         0.073         0.065         0.271         0.375
 ===================================== ============= ============= ============= ============= =============
 
 The ss crossings' columns are low resistance and capacitance at 1.71 V, the
 ff crossings' high resistance and capacitance, at 1.80 V and 27 C and at
 1.89 V and -40 C. At the ff crossings the device terms add in squares to
-12.60 ps at 27 C and 12.31 ps at -40 C, over the plan's 11.2 ps, and the
+12.06 ps at 27 C and 12.11 ps at -40 C, over the plan's 11.2 ps, and the
 ring's share leads (jitter_budget_crossing in ``signoff/pending``). At the
 ss crossings the bandwidth is over its row (``signoff/pending``).
 The figure of merit is 10 log10((jitter / 1 s)^2 (power / 1 mW)) on the
@@ -467,10 +498,11 @@ locked loop's phase noise by source at the corner with the most jitter.
 .. image:: plots/phase_noise.png
 
 The same bench over eight seeds at every corner and crossing (``make
-seeds`` on fd4d07d, schematic) gave the figures below, failures included.
+seeds`` on fd4d07d, schematic, before the vbn filter's mend) gave the
+figures below, failures included; it has not been rerun on this design.
 Every cold start calibrated. The 100 ms column is empty at the two 125 C
-corners with low or typical passives, where the vbn line's droop takes the
-ring out of the retained codes' reach.
+corners with low or typical passives, where the vbn line's droop through
+the n switch then took the ring out of the retained codes' reach.
 The bandwidth spreads over the seeds with the noise of the loop gain's and
 the lag pass-through's measurements, and at ss with low R and C the
 threshold's gain that the dither reads is low, so the bandwidth there is
@@ -514,8 +546,13 @@ Address Name         Bits  Content
 10 Sequences
 ------------
 
-After reset the controller runs a cold start. The ring is clamped while the
-bias settles, and the band search then runs the ring at the final N with the
+After reset the controller runs a cold start. The ring is clamped for 6144
+reference cycles while the bias settles. The filtered vbn line charges
+through its two switches and Rfilter, and from a 20 ns supply ramp it brings
+the ring within 0.01 % of its settled frequency 24.3 us after reset at tt
+and 43.7 us after it at its slowest crossing, ss with high R and C, -40 C,
+1.71 V (cold start bench, schematic, clean-clone CI run of 464f8d4). The
+band search then runs the ring at the final N with the
 gates closed, counting divider edges against reference cycles through a
 Gray counter. It climbs from the slowest band (31) and stops at the first
 band whose fine code 480 reaches the target, and checks that the band's
@@ -559,7 +596,7 @@ the retained codes that runs out reruns the cold start. A recalibration
 command is held until the sequencer reaches lock or cal_fail.
 
 The plot shows a cold start at tt with N = 6 in the logic bench of the
-clean-clone CI run of fd4d07d (RTL around the bench's plant): the band
+clean-clone CI run of 464f8d4 (RTL around the bench's plant): the band
 search from band 31, the fine search, the restart, the three gain passes
 with the loop closed, the three dither windows on the threshold and the
 gates opening.
@@ -574,7 +611,7 @@ and loop bench results.
 Step                              Reference cycles
 ================================= =============================================
 Reset synchroniser                2
-Bias wait                         2048 (the vbn filter settles in 19 us)
+Bias wait                         6144 (the vbn line settles in 44 us at most)
 Band search                       136 a band, from band 31 to the chosen band
 Band check at 12.5 % or 87.5 %    136
 Fine search                       5200 (10 windows of 520)
@@ -583,7 +620,7 @@ First lock                        65 or more, then 512 of settling
 Loop gain passes                  3 of about 1000, and some 34 for the divisions
 Threshold gain                    3 windows of 2064, and some 36 for each division
 Gates open                        8 or more in the lock window
-Whole cold start                  20,100 to 22,000 in the logic bench's lock cases
+Whole cold start                  24,200 to 26,100 in the logic bench's lock cases
 ================================= =============================================
 
 The standby request is synchronised to the reference clock. Entry freezes
@@ -595,11 +632,12 @@ the retained codes. The loop closes two cycles later, and the gates open
 once the error has held the lock window, two TDC steps either side of the
 threshold, for 8 cycles. The lock monitor's 64-cycle hold then selects the
 near-lock gains. In standby the filtered vbn line keeps its charge behind
-two off switches. At 125 C it droops by some 0.6 mV a millisecond, 0.11 %
-of frequency at ss_hot, so a standby of more than about 2 ms there ends
-beyond the 0.2 % drift of the relock row (section 8,
-doc/failures/dco_bias_standby_droop.rst). At 27 C and -40 C the droop is
-under 0.01 uV a millisecond.
+two off switches. The p switch's drain on the line leaks 0.84 pA into it at
+125 C, so the line rises by 28.6 uV a millisecond at ss_hot and the ring by
+0.005 % a millisecond, 0.51 % over 100 ms of standby, which the relock after
+100 ms of standby takes within 0.57 us (section 8,
+doc/failures/dco_bias_cold_start_line.rst). At 27 C and -40 C the rise is
+under 0.1 uV a millisecond.
 
 ================================= =============================================
 Standby step                      Reference cycles
@@ -648,7 +686,7 @@ cycles after the first fine update. The loop bench runs this mode.
 ------------------
 
 The table gives the sequences' times in reference cycles from the logic
-bench in the clean-clone CI run of fd4d07d: the RTL around the phase-domain plant built
+bench in the clean-clone CI run of 464f8d4: the RTL around the phase-domain plant built
 from the corners' schematic bench results, at tt and N = 8 unless the row
 says otherwise. Each figure names its case. Cycles are counted by a poll
 once a reference period. Lock here is the lock monitor's 64-cycle hold;
@@ -658,9 +696,9 @@ cycles (section 8 gives that time after a standby exit).
 ============================= ===================================== ========= ======================
 Sequence                      From and to                           Cycles    Case
 ============================= ===================================== ========= ======================
-Cold start, N = 6             N written to calibrated, gates open   20,159    lock_n6_tt
-Cold start, all lock cases    the same, N = 5 to 8, G 0.045 to 0.55 20,159 to lock cases
-                              with and without the ring's flicker   21,935
+Cold start, N = 6             N written to calibrated, gates open   24,255    lock_n6_tt
+Cold start, all lock cases    the same, N = 5 to 8, G 0.045 to 0.55 24,255 to lock cases
+                              with and without the ring's flicker   26,031
 Standby entry                 request to ring clamped               8         standby_exit
 Standby exit                  release to lock, gates open           122       standby_exit
 Standby exit in holdover      release to lock, gates open           124       standby_in_holdover
@@ -669,7 +707,7 @@ Reference return              first edge to lock, gates open,       125       ho
                               worst of four phases
 Gap of 3 to 7 periods         gap to lock, gates open, worst of 20  189       holdover_short_gaps
 Band table -20 % in standby   release to the cold start             8,218     standby_band_down
-                              release to lock, gates open           30,180    standby_band_down
+                              release to lock, gates open           34,276    standby_band_down
 Band table +20 % in standby   release to lock on the retained band  637       standby_band_up
 ============================= ===================================== ========= ======================
 
@@ -679,25 +717,23 @@ Band table +20 % in standby   release to lock on the retained band  637       st
 The figures above come from schematics. The DCO core is not drawn yet, so no
 figure is from an extracted layout. The standby, power and flow rows have no
 bench yet. The model's binding rows are met at every CI corner on both
-seeds that CI runs and on all eight of ``make seeds``, with the controller
-calibrating around the plant with the ring's flicker FM. The bandwidth
-spreads over the seeds by more than its 10 % margins allow (3.18 MHz at tt
-on seed 2 in the CI run of fd4d07d), and at the ss crossings it reads 9.0
-to 10.7 MHz, since the dither reads the threshold's gain low where the
-phase noise is small against the TDC step
-(doc/failures/near_gains_pass_through.rst). The vbn line droops by some
-0.6 mV a millisecond in standby at 125 C, so the relock after 100 ms of
-standby at ss_hot is out of reach; the follower that held the line drew
-other mismatch in the quadrature run (doc/failures/dco_bias_standby_droop.rst). The model's limit cycle with the measured
+seeds that CI runs, and were on all eight of ``make seeds`` on fd4d07d,
+with the controller calibrating around the plant with the ring's flicker
+FM. The bandwidth spread over those eight seeds by more than its 10 %
+margins allow (3.18 MHz at tt on one seed); CI's two seeds meet the margin
+on this design, and the eight-seed run has not been repeated. At the ss
+crossings the bandwidth reads 10.4 to 12.8 MHz, since the dither reads the
+threshold's gain low where the phase noise is small against the TDC step
+(doc/failures/near_gains_pass_through.rst). The model's limit cycle with the measured
 carries is 27.4 ps against 20, set by the high G of the ff crossings and
 the carry's phase step (doc/failures/dco_dac_carry_loop.rst). The DCO's
-device noise at the ff crossings is 12.31 and 12.60 ps in squares against
+device noise at the ff crossings is 12.11 and 12.06 ps in squares against
 the plan's 11.2, with the 14 ps jitter row met. The phase spacing over the
-30-sample mismatch run meets its row on the present draws (3.46 degrees)
+30-sample mismatch run meets its row on the present draws (3.57 degrees)
 and missed it on earlier ones (4.44 degrees), and the first inverter of
 each clock gate cannot grow further without taking the ss_hot top band
 under 880 MHz (doc/failures/clk_quadrature_mismatch.rst).
 The drift allowance is missed at ss with low resistance and capacitance,
-125 C and 1.71 V (-0.64 %), where the ring's tails run in triode and the
+125 C and 1.71 V (-0.61 %), where the ring's tails run in triode and the
 ring follows the supply (doc/failures/dco_drift_ss_low_rc.rst). Every open
 item is listed with its reason in ``signoff/pending``.

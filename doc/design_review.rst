@@ -1027,7 +1027,7 @@ clean-clone CI run gives its own.
      - model bench's standby_droop figures at every corner and crossing;
        relock_standby_1ms and relock_standby_100ms rows with that droop's
        drift added to the 0.2 %.
-     - open, vbn_line_droop and relock_standby_100ms in signoff/pending
+     - met, see CS2 below
    * - MR10
      - The gates opened only after a 64-cycle lock hold, 0.96 to 1.38 us
        after a standby exit.
@@ -1043,4 +1043,70 @@ clean-clone CI run gives its own.
        row standby_gates_crossings; logic bench's standby cases, which
        allow the gates open only in lock or after 8 readings in the lock
        window.
+     - met
+
+11 Review of the cold start
+---------------------------
+
+A cold start from a supply ramp at ss with high R and C, -40 C, 1.71 V
+ended in cal_fail, since no bench had started the bias from zero at the
+slow and cold end. The cold start bench now does so at every corner and
+crossing, and the mend changed the vbn filter of dco_bias. The figures
+after each fix are from development runs of ``signoff sim`` on the
+schematics (doc/failures/dco_bias_cold_start_line.rst), until the
+clean-clone CI run gives its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 22 12
+
+   * - Case
+     - Failing case
+     - Fix or reason
+     - Test or run
+     - State
+   * - CS1
+     - The vbn line was 35 mV low 64 us after reset, and the ring at band 0,
+       fine 896 ran 799.36 MHz over the band 0 check against 800; the filter
+       switches, two nfet_01v8 of 0.42/0.15, were 10.8 Mohm in series
+       there. The 2048-cycle wait was also short with high resistance at
+       every corner (0.066 % at ss_hot against 0.01 %).
+     - A p switch on the line side and an nfet_01v8 at 0.35 um on the diode
+       side, which pass the line's level at every corner, and a bias wait of
+       6144 cycles.
+     - cold start bench rows cold_start_check and cold_start_bias_wait at
+       every corner and crossing of both configurations.
+     - met
+   * - CS2
+     - With the p switch the line's standby leak fell to 0.84 pA, into the
+       line, and the relock after 100 ms of standby came within the
+       retained codes' reach at 125 C: the first edge after it came at 1.20
+       us at ss_hot and 1.12 us at ss with low R and C, 125 C, on the old
+       10 pF.
+     - Cfilter of 8 units of 40 x 40 um (25.6 pF) behind 47 kohm, so 100 ms
+       moves the ring by 0.51 % at ss_hot; the first edge then came at 0.72
+       us there and 0.71 us at ss with low R and C, 125 C.
+     - model bench rows standby_gates, relock_standby_1ms and
+       relock_standby_100ms; crossings row standby_gates_crossings.
+     - met
+   * - CS3
+     - The first mend moved two devices from the kit's nfet_01v8 mismatch
+       stream to the other, so every device after dco_bias drew other
+       mismatch, and the quadrature run read 4.21 degrees on sample 15.
+     - The count of each kind in dco_bias is kept: the start-up sense is an
+       nfet_01v8 of 8/0.5, which holds the start node low at every corner
+       and crossing. The 747 MOSFETs of agrquad_ring after dco_bias draw
+       exactly what they drew before.
+     - quadrature bench's 30-sample run (3.57 degrees, sample 10); cold
+       start bench, whose ramp starts the bias from zero.
+     - met
+   * - CS4
+     - The model bench's guard on the ring's walk after a standby exit read
+       42.6 to 52.9 ps at ff with high R and C, -40 C, against 50, for
+       Cfilter units from 24 to 27 um on the old design, so whether the
+       relock was judged there was set by the time grid.
+     - The ring run takes 100 steps a cycle, where the walk reads 42.3 to
+       42.5 ps for the same circuits
+       (doc/failures/model_restart_walk_grid.rst).
+     - model bench's relock rows at every corner and crossing.
      - met

@@ -77,4 +77,13 @@ Figures
 The cold start bench's rows are cold_start_check (the ring at band 0,
 fine 896 over the band 0 check reaches 800 MHz) and cold_start_bias_wait
 (the ring within 0.01 % of its settled frequency at the end of the bias
-wait), at every corner and crossing.
+wait), at every corner and crossing. In the clean-clone CI run of 464f8d4
+(schematic) the ring over the check read 858.7 MHz at the ss crossing and
+862.0 to 1349.4 MHz elsewhere, and came within 0.01 % of its settled
+frequency 18.0 to 43.7 us after reset, the slowest at the ss crossing,
+against the 61.4 us wait. Over the same run the model bench read the line's
+rise in standby as 28.6 uV a millisecond at ss_hot and 36.0 at ss with low
+R and C, 125 C, the relock after 100 ms of standby 0.499 to 0.659 us at
+every corner and crossing, and the jitter 9.25, 7.64 and 9.82 ps at tt,
+ss_hot and ff_cold (9.78, 7.55 and 10.07 before), the vbn filter's lower
+pole taking the bias term at tt from 4.34 to 3.72 ps.

@@ -41,3 +41,15 @@ The model bench prints the droop at every corner and crossing, and judges
 the relock with the drift that 1 ms and 100 ms of standby add to the 0.2 %
 case. At ss_hot 100 ms of droop moves the ring by some 11 %, past what the
 retained codes reach, so that relock is not run and its row has no figure.
+
+Mend
+----
+
+The switch on the line side is now a pfet_01v8_lvt whose drain on the line
+is the inner diffusion of two fingers, and the line is 25.6 pF
+(doc/failures/dco_bias_cold_start_line.rst). The leak is 0.84 pA into the
+line at 125 C, 29 uV a millisecond upward at ss_hot, and the relock after
+100 ms of standby runs at every corner and crossing, within 0.659 us
+(clean-clone CI run of 464f8d4, model). The
+device count of dco_bias is unchanged, so the quadrature run's draws are
+those of the run above.
