@@ -102,7 +102,7 @@ def ring_at(header, netlists, folder, levels, band=0, fine=CODE_HIGH):
     """Ring frequency at BAND and FINE with the vbn line forced to each of LEVELS.
 
     The forced line stands in for its filter over the run's few ns, in which
-    the line's 10 pF moves by microvolts.
+    the line's 25 pF moves by microvolts.
     """
     guess = dco_sweep._guess(band, fine)
     settle, planned = dco_sweep.settling(None)
