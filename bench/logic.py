@@ -58,7 +58,10 @@ def run(runner, folder, module, out, **env):
     if out.exists():
         out.unlink()
     out.parent.mkdir(parents=True, exist_ok=True)
-    env = dict(env, LOGIC_OUT=str(out), PYTHONPATH=str(BENCH))
+    # one thread a simulation: the plant's NumPy and SciPy would otherwise keep
+    # BLAS threads spinning beside the simulator for the whole run
+    env = dict(env, LOGIC_OUT=str(out), PYTHONPATH=str(BENCH), OPENBLAS_NUM_THREADS="1",
+               OMP_NUM_THREADS="1")
 
     # The runner lays this process's environment over extra_env, so a variable
     # of the same name here would take the run's place. Such names leave the

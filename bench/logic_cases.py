@@ -750,5 +750,6 @@ async def logic_cases(dut):
         results.append(dict(name=name, failures=case.failures, figures=case.figures))
         if name == TRACED:
             save_trace(plant, started)
-        task.cancel()
+        plant.stop()
+        await task
         out_path().write_text(json.dumps(results, indent=1))

@@ -151,9 +151,21 @@ def quiet_inputs(dut, gates_open):
     dut.gate_st.value = int(gates_open)
 
 
+# L and H are levels; "-" is unknown, and must not reach int() as a minus sign
+_LEVELS = str.maketrans("LH-", "01X")
+
+
 def resolved(signal, unknown=None):
-    value = signal.value
-    return int(value) if value.is_resolvable else unknown
+    """The signal as an unsigned integer, UNKNOWN where a bit is X, Z, U, W or -.
+
+    L and H count as 0 and 1, as in cocotb's is_resolvable. The value is read
+    as its bit string once, where a test of it bit by bit would build an
+    object for every bit.
+    """
+    try:
+        return int(str(signal.value).translate(_LEVELS), 2)
+    except ValueError:
+        return unknown
 
 
 class Plant:
@@ -214,8 +226,10 @@ class Plant:
         self.arbiter_seen = 0
 
         self.next_ref = 1_000.0
-        from cocotb.triggers import Event
-        self.wake = Event()
+        # the event loop: the one that may handle events is the newest
+        self.generation = 0
+        self.looping = False
+        self.finished = None
 
     def set_flicker(self, flicker_s2, periods, seed, t_ref_ps=T_REF_PS):
         """The ring's flicker FM, S_t(f) = FLICKER_S2 / f^3, as the noise model's,
@@ -285,39 +299,58 @@ class Plant:
         heapq.heappush(self.events, (round(t), kind, id(data) if data is not None else 0, data))
 
     async def run(self):
-        from cocotb.triggers import First, Timer
+        """Drives the plant's events until stop().
+
+        A loop sleeps on a plain timer until the next event. A poke that comes
+        while it sleeps hands the events to a fresh loop, and the sleeping one
+        ends when it wakes, without handling any. A timer raced by a wake
+        event would cost two tasks at every event of the run.
+        """
+        import cocotb
+        from cocotb.triggers import Event
         from cocotb.utils import get_sim_time
 
         self.now = float(get_sim_time("ps"))
         self.next_ref = self.now + 1_000.0
         self._push(self.next_ref, "ref_rise")
         self._push(self.now + 1, "sample")
-        while not self.stopped:
+        self.finished = Event()
+        self.looping = True
+        cocotb.start_soon(self._loop(self.generation))
+        await self.finished.wait()
+
+    async def _loop(self, generation):
+        from cocotb.triggers import Timer
+        from cocotb.utils import get_sim_time
+
+        while not self.stopped and generation == self.generation:
             now = get_sim_time("ps")
             # an idle tick keeps the wake RC and the gates moving with no clock at all
             if not self.events:
                 self._push(now + T_REF_PS, "sample")
             t = self.events[0][0]
             if t > now:
-                self.wake.clear()
-                await First(Timer(t - now, unit="ps"), self.wake.wait())
+                await Timer(t - now, unit="ps")
                 continue
             _, kind, _, data = heapq.heappop(self.events)
             self.now = float(max(t, now))
             self._handle(kind, data)
 
     def stop(self):
-        """Ends run() at its next wake. A cancelled run() keeps running inside its
-        First and fails the simulation's test, so a run that must pass stops here."""
+        """Ends run() now; every loop ends at its next wake."""
         self.stopped = True
-        self.wake.set()
+        if self.finished is not None:
+            self.finished.set()
 
     def poke(self):
         """Reads the controller again after the case has driven an input."""
+        import cocotb
         from cocotb.utils import get_sim_time
 
         self._push(get_sim_time("ps") + 1, "sample")
-        self.wake.set()
+        if self.looping and not self.stopped:
+            self.generation += 1
+            cocotb.start_soon(self._loop(self.generation))
 
     def _handle(self, kind, data):
         dut = self.dut

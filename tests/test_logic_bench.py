@@ -17,13 +17,12 @@ os.environ.setdefault("LOGIC_ORDER", "none")
 import logic                                          # noqa: E402
 import logic_cases                                    # noqa: E402
 import logic_reset                                    # noqa: E402
-from logic_env import Corner, Plant, PlantError, load_corner, loop_model  # noqa: E402
+from logic_env import Corner, Plant, PlantError, load_corner, loop_model, resolved  # noqa: E402
 
 
 class Value:
     def __init__(self, text):
         self.text = text
-        self.is_resolvable = all(bit in "01" for bit in text)
 
     def __int__(self):
         return int(self.text, 2)
@@ -90,6 +89,36 @@ def test_lock_point_climbs_from_the_slowest_band():
 def test_corner_refuses_garbled_tables(changes):
     with pytest.raises(PlantError):
         Corner("bad", entry(**changes))
+
+
+# ------------------------------------------------------------------------------
+# Reading the controller's pins
+# ------------------------------------------------------------------------------
+class Pin:
+    def __init__(self, value):
+        self.value = value
+
+
+def test_resolved_reads_bits_msb_first():
+    from cocotb.types import Logic, LogicArray
+    assert resolved(Pin(LogicArray("0110"))) == 6
+    assert resolved(Pin(LogicArray("1000000000"))) == 512
+    assert resolved(Pin(LogicArray("0000000001"))) == 1
+    assert resolved(Pin(LogicArray("H0L1"))) == 9
+    assert resolved(Pin(Logic("1")), 0) == 1 and resolved(Pin(Logic("0")), 1) == 0
+
+
+def test_resolved_gives_the_fallback_where_cocotb_cannot_resolve():
+    from cocotb.types import Logic, LogicArray
+    levels = "01XZUWLH-"
+    for first in levels:
+        assert resolved(Pin(Logic(first)), 7) == (int(Logic(first)) if Logic(first).is_resolvable
+                                                 else 7)
+        for second in levels:
+            value = LogicArray(first + second)
+            expected = int(value) if value.is_resolvable else None
+            assert resolved(Pin(value)) == expected, first + second
+    assert resolved(Pin(LogicArray("01X0")), 5) == 5
 
 
 # ------------------------------------------------------------------------------

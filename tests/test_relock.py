@@ -144,10 +144,12 @@ def test_worst_in_both_orders():
 class Value:
     def __init__(self, number):
         self.number = number
-        self.is_resolvable = True
 
     def __int__(self):
         return self.number
+
+    def __str__(self):
+        return format(self.number, "b")
 
 
 class Signal:
