@@ -94,7 +94,7 @@ The controller adds ``rst_n``, ``standby``, a register port (``reg_addr``,
 
 The table gives each figure at the three sign-off corners, from the
 schematic benches named in the last column, all in one ``signoff run
-signoff/agrquad.toml`` in ``.ci/run`` on a clean clone of 464f8d4. Every
+signoff/agrquad.toml`` in ``.ci/run`` on a clean clone of d876b09. Every
 figure meets its limit. The deterministic jitter is judged with the lock
 code on the fine DAC's carry with the largest step, the 768 carry at tt,
 the 896 carry at ss_hot and the 640 carry at ff_cold.
@@ -181,7 +181,7 @@ missed and listed as an open item (section 12).
 Parameter                             Limit          ss, low RC,  ss, low RC,  ff, high RC, ff, high RC,
                                                      -40 C 1.71 V 125 C 1.71 V 27 C 1.80 V  -40 C 1.89 V
 ===================================== ============== ============ ============ ============ ============
-Band cover, low end (MHz)             at most 500    420.3        430.5        162.3        143.2
+Band cover, low end (MHz)             at most 500    420.5        430.5        162.3        143.2
 Band cover, high end (MHz)            at least 800   1000.3       989.7        1145.9       1174.4
 Band overlap (% of fine range)        at least 25    78.3         75.9         86.6         87.6
 Fine range (% of frequency)                          24.9         23.8         94.3         123.0
@@ -214,7 +214,7 @@ draw throughout. It judges 16 ring cycles once every gate is open:
 the spacing error is the worst of the four spacings between rising edges at
 clk_out against 90 degrees, and the duty error the worst departure of a
 phase from 50 %. The table gives the figures of the clean-clone CI run of
-464f8d4 (schematic), with 30 fixed-seed mismatch samples at tt.
+d876b09 (schematic), with 30 fixed-seed mismatch samples at tt.
 
 ===================================== ============== ========= ========= =========
 Parameter                             Limit          tt        ss_hot    ff_cold
@@ -253,7 +253,7 @@ up to 1.1 %.
 Each band spans the whole fine code. Adjacent bands overlap, so a frequency
 can be reached with its lock code at least 12.5 % of the fine range from
 either DAC end. The plot shows the 32 bands at the three corners (dco bench,
-schematic, clean-clone CI run of 464f8d4).
+schematic, clean-clone CI run of d876b09).
 
 .. image:: plots/tuning_curves.png
 
@@ -335,7 +335,7 @@ clamped, which is the state a clamp of any length leaves.
 
 The transistor runs take 100 time steps a DCO cycle and the settling run
 the same. The plot shows the three responses to the step at tt, from the
-clean-clone CI run of 464f8d4 (settling run, transistor step run, model).
+clean-clone CI run of d876b09 (settling run, transistor step run, model).
 In that run the carry run locked on the 768 carry at N = 6 in band 16 at
 tt, on the 896 carry at N = 7 in band 5 at ss_hot and on the 640 carry at
 N = 7 in band 21 at ff_cold, with the reference moved by +0.341, +0.477 and
@@ -357,7 +357,7 @@ settles within the model's count plus one cycle at every corner.
 -----------------------------
 
 These figures are the model's, from the model bench (``bench/model.py``)
-in the clean-clone CI run of 464f8d4. ngspice has no periodic noise analysis
+in the clean-clone CI run of d876b09. ngspice has no periodic noise analysis
 and its devices are silent in transient, so every noise and jitter figure
 here is an estimate from simulated sensitivities and device noise, not a
 simulated jitter.
@@ -551,7 +551,7 @@ reference cycles while the bias settles. The filtered vbn line charges
 through its two switches and Rfilter, and from a 20 ns supply ramp it brings
 the ring within 0.01 % of its settled frequency 24.3 us after reset at tt
 and 43.7 us after it at its slowest crossing, ss with high R and C, -40 C,
-1.71 V (cold start bench, schematic, clean-clone CI run of 464f8d4). The
+1.71 V (cold start bench, schematic, clean-clone CI run of d876b09). The
 band search then runs the ring at the final N with the
 gates closed, counting divider edges against reference cycles through a
 Gray counter. It climbs from the slowest band (31) and stops at the first
@@ -596,7 +596,7 @@ the retained codes that runs out reruns the cold start. A recalibration
 command is held until the sequencer reaches lock or cal_fail.
 
 The plot shows a cold start at tt with N = 6 in the logic bench of the
-clean-clone CI run of 464f8d4 (RTL around the bench's plant): the band
+clean-clone CI run of d876b09 (RTL around the bench's plant): the band
 search from band 31, the fine search, the restart, the three gain passes
 with the loop closed, the three dither windows on the threshold and the
 gates opening.
@@ -686,7 +686,7 @@ cycles after the first fine update. The loop bench runs this mode.
 ------------------
 
 The table gives the sequences' times in reference cycles from the logic
-bench in the clean-clone CI run of 464f8d4: the RTL around the phase-domain plant built
+bench in the clean-clone CI run of d876b09: the RTL around the phase-domain plant built
 from the corners' schematic bench results, at tt and N = 8 unless the row
 says otherwise. Each figure names its case. Cycles are counted by a poll
 once a reference period. Lock here is the lock monitor's 64-cycle hold;

@@ -41,7 +41,7 @@ closes the loop.
 ---------
 
 The figures below come from `signoff run signoff/agrquad.toml` in `.ci/run`
-on a clean clone of 464f8d4 with an empty HOME, on the schematics (no
+on a clean clone of d876b09 with an empty HOME, on the schematics (no
 layout is drawn yet), except the model figures. The corners are tt
 (27 C, 1.80 V), ss_hot (125 C, 1.71 V) and ff_cold (-40 C, 1.89 V). A figure
 outside its limit is marked "missed" and is listed in `signoff/pending`.
@@ -216,7 +216,7 @@ noisiest. Its figures come from the same `.ci/run`. The drift allowance at ss wi
 
 | Figure | Limit | ss, low RC, -40 C, 1.71 V | ss, low RC, 125 C, 1.71 V | ff, high RC, 27 C, 1.80 V | ff, high RC, -40 C, 1.89 V |
 |---|---|---|---|---|---|
-| Band cover, low end (MHz) | at most 500 | 420.3 | 430.5 | 162.3 | 143.2 |
+| Band cover, low end (MHz) | at most 500 | 420.5 | 430.5 | 162.3 | 143.2 |
 | Band cover, high end (MHz) | at least 800 | 1000.3 | 989.7 | 1145.9 | 1174.4 |
 | Band overlap (% of fine range) | at least 25 | 78.3 | 75.9 | 86.6 | 87.6 |
 | Fine range (% of frequency) | | 24.9 | 23.8 | 94.3 | 123.0 |
@@ -240,46 +240,48 @@ noisiest. Its figures come from the same `.ci/run`. The drift allowance at ss wi
 | Ring within 0.01 % of its settled frequency after reset (us) | | 34.4 | 19.2 | 30.7 | 29.8 |
 
 The bench CPU time of the same run is given below, bench and simulators
-together, as each bench prints it. The machine has 8 cores. Both
-configurations run side by side, signoff with `-j 6` for agrquad and `-j 2`
-for the crossings, and every simulator holds one of 8 machine-wide slots
-while it runs (`bench/spice.py`), so no more than 8 simulator threads ran at
-once. The sign-off took 41 minutes of wall time and the whole `.ci/run` 42.6
-minutes, with about 295 CPU minutes in all, against 45 minutes; nothing
-else ran on the machine. The model bench's ring run now takes 100 time
-steps a cycle (doc/failures/model_restart_walk_grid.rst), and the cold
-start bench and the longer bias wait add the rest of the 58 CPU minutes over
-the run of fd4d07d. The longest bench run was the loop bench at ss_hot, 24
-of its 150 minutes. The crossings' model bench at ff with high R and C,
--40 C, took 15.1 minutes, 6.7 of them from writing one short ring deck to
-its result while the other benches held the simulator slots, so its
-time-out is now 40 minutes; every other bench run took less than half of
-its time-out (the crossings' dco bench at ss with low R and C, 125 C, 9.1
-of 45 minutes), by the times of their run folders' files. Machines of one
-kind differ by more than ten times, and the same commit's `.ci/run` has
-taken 34 and 41 minutes here before, so the 45 minutes hold with little
-margin.
+together, as each bench prints it. The machine has 8 cores, and the same
+decks took about 1.5 times the CPU there that they took in the clean-clone
+run of 464f8d4 on another machine (the loop bench at tt 43.8 CPU minutes
+against 30.2, the dco bench 7.8 against 4.9). Both configurations run side
+by side, signoff with `-j 6` for agrquad and `-j 2` for the crossings, and
+every simulator holds one of 8 machine-wide slots while it runs
+(`bench/spice.py`), so no more than 8 simulator threads ran at once. The
+sign-off of agrquad took 53 minutes of wall time (50 its rows, 2.8 its
+faults), that of the crossings 65, and the whole `.ci/run` 67.7 minutes,
+with 427 CPU minutes in all, against 45 minutes; the run of 464f8d4 took
+42.6 minutes and about 295 CPU minutes on its machine. Nothing else ran on
+the machine. The 45 minutes are missed on this machine and are listed in
+`signoff/pending`. The logic bench's plant waits on one plain timer an event
+and reads the controller's pins as bit strings, and each cocotb simulation
+runs one BLAS thread. The longest bench run was the loop bench at ff_cold,
+31 of its 150 minutes. The crossings' dco bench at ff with high R and C,
+-40 C, took 26.2 of its 45 minutes, more than half, for 16.1 CPU minutes;
+every other bench run took less than half of its time-out (the crossings'
+model bench at ff with high R and C, -40 C, 17.8 of 40 minutes), by the
+times of their run folders' files. Machines of one kind differ by more than
+ten times.
 
 | Bench (CPU minutes) | tt | ss_hot | ff_cold | ss crossing | ff crossing |
 |---|---|---|---|---|---|
-| dco | 4.9 | 4.5 | 8.3 | 6.8 | 5.0 |
-| dco_step | 2.5 | 2.4 | 4.3 | | |
-| tdc | 0.22 | 0.20 | 0.27 | | |
-| quadrature, nominal run | 0.62 | 0.57 | 0.48 | | |
-| quadrature, 30 samples at tt | 14.3 in all | | | | |
-| loop | 30.2 | 26.7 | 37.2 | | |
-| model | 10.2 | 9.3 | 13.0 | | |
-| cold_start | 0.6 | 0.6 | 0.9 | 0.8 | 0.7 |
-| logic (once, no corner) | 12.1 | | | | |
-| faults: logic rerun, tdc reruns, model reruns | 11.7, 0.68 in all, 3.0 in all | | | | |
+| dco | 7.8 | 7.7 | 14.5 | 10.7 | 8.2 |
+| dco_step | 4.5 | 3.8 | 7.5 | | |
+| tdc | 0.35 | 0.25 | 0.35 | | |
+| quadrature, nominal run | 0.73 | 0.70 | 0.87 | | |
+| quadrature, 30 samples at tt | 21.0 in all | | | | |
+| loop | 43.8 | 39.7 | 53.0 | | |
+| model | 16.1 | 14.7 | 20.7 | | |
+| cold_start | 1.2 | 1.1 | 1.4 | 1.3 | 1.1 |
+| logic (once, no corner) | 7.7 | | | | |
+| faults: logic rerun, tdc reruns, model reruns | 8.2, 1.07 in all, 2.55 in all | | | | |
 
 | Bench, crossings configuration (CPU minutes) | ss, low RC, -40 C | ss, low RC, 125 C | ff, high RC, 27 C | ff, high RC, -40 C |
 |---|---|---|---|---|
-| dco | 6.2 | 4.4 | 5.0 | 10.8 |
-| dac_dnl | 0.95 | 0.30 | 0.35 | 1.5 |
-| tdc | 0.22 | 0.20 | 0.23 | 0.27 |
-| model | 11.1 | 9.3 | 10.9 | 15.6 |
-| cold_start | 0.7 | 0.8 | 0.8 | 0.7 |
+| dco | 10.4 | 7.5 | 8.1 | 16.1 |
+| dac_dnl | 1.3 | 0.47 | 0.50 | 2.5 |
+| tdc | 0.30 | 0.25 | 0.33 | 0.40 |
+| model | 16.3 | 13.8 | 15.6 | 23.5 |
+| cold_start | 1.15 | 0.93 | 1.13 | 1.10 |
 
 Every transient and operating-point deck runs on ngspice's KLU solver,
 which took 0.6 to 0.7 of Sparse's CPU on the same decks; the `.noise`
