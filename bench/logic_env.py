@@ -226,9 +226,9 @@ class Plant:
         self.arbiter_seen = 0
 
         self.next_ref = 1_000.0
-        # the event loop: the one that may handle events is the newest
+        # the event loop: the one that may handle events is the newest; FINISHED
+        # is made when run() starts
         self.generation = 0
-        self.looping = False
         self.finished = None
 
     def set_flicker(self, flicker_s2, periods, seed, t_ref_ps=T_REF_PS):
@@ -315,7 +315,6 @@ class Plant:
         self._push(self.next_ref, "ref_rise")
         self._push(self.now + 1, "sample")
         self.finished = Event()
-        self.looping = True
         cocotb.start_soon(self._loop(self.generation))
         await self.finished.wait()
 
@@ -348,7 +347,7 @@ class Plant:
         from cocotb.utils import get_sim_time
 
         self._push(get_sim_time("ps") + 1, "sample")
-        if self.looping and not self.stopped:
+        if self.finished is not None and not self.stopped:
             self.generation += 1
             cocotb.start_soon(self._loop(self.generation))
 
